@@ -1,0 +1,474 @@
+import functools
+import hashlib
+import heapq
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+KIT_NAME = "ihp-sg13g2"
+NGSPICE = "ngspice"
+DECKS = Path(__file__).parent / "decks"
+
+# ngspice 45 treats gminsteps=1 (its default) as dynamic gmin stepping and
+# any larger count as the fixed SPICE3 ladder, so the retry tries a
+# different homotopy rather than the same one again
+GMIN_STEPS = ".options gminsteps=20"
+
+# a first run that failed is retried once only when its log names one of
+# these convergence failures, matched without regard to case because
+# ngspice writes both "Timestep too small" and "timestep too small"
+CONVERGENCE_FAILURES = ("singular matrix", "timestep too small", "iteration limit", "no convergence")
+
+_FIGURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
+_REFERENCE = re.compile(
+    r"""^\s*\.(?P<kind>inc\w*|lib)\s+(?:"(?P<double>[^"]*)"|'(?P<single>[^']*)'|(?P<bare>[^\s;]+))(?:\s+(?P<section>[^\s;]+))?""",
+    re.IGNORECASE,
+)
+_SOURCEPATH = re.compile(r"^\s*(?:set|setcs)\s+sourcepath\s*=\s*\((.*)\)\s*$", re.IGNORECASE)
+_OSDI = re.compile(r"^\s*osdi\s+(.+?)\s*$", re.IGNORECASE)
+_VARIABLE = re.compile(r"\$\{?(\w+)\}?")
+
+
+class JobError(Exception):
+    def __init__(self, message, deck, log):
+        super().__init__(message)
+        self.deck = Path(deck)
+        self.log = Path(log)
+
+
+class FigureError(ValueError):
+    pass
+
+
+class SourceError(FileNotFoundError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    deck: str
+    figures: tuple[str, ...]
+    name: str = ""
+
+    def __post_init__(self):
+        object.__setattr__(self, "figures", tuple(self.figures))
+
+
+@functools.lru_cache(maxsize=None)
+def _environment(folder):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(folder),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        autoescape=False,
+    )
+
+
+def render(template, folder=None, **values):
+    return _environment(str(Path(folder or DECKS))).get_template(template).render(**values)
+
+
+def parse_figures(text, figures):
+    wanted = set(figures)
+    found = {}
+    for line in text.splitlines():
+        match = _FIGURE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise FigureError(f"figure {name} printed more than once")
+        try:
+            number = float(value)
+        except ValueError:
+            raise FigureError(f"figure {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise FigureError(f"figure {name} is not finite: {value}")
+        found[name] = number
+
+    missing = [name for name in figures if name not in found]
+    if missing:
+        raise FigureError(f"figures not printed: {', '.join(missing)}")
+    return {name: found[name] for name in figures}
+
+
+def error_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("Error") or "ERROR" in line or "error:" in line:
+            lines.append(line.strip())
+    return lines
+
+
+def is_convergence_failure(text):
+    lowered = text.lower()
+    return any(phrase in lowered for phrase in CONVERGENCE_FAILURES)
+
+
+def with_gmin_steps(deck):
+    title, _, body = deck.partition("\n")
+    return f"{title}\n{GMIN_STEPS}\n{body}"
+
+
+def ngspice_version(env):
+    result = subprocess.run(
+        [NGSPICE, "-v"], env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, check=True
+    )
+    return result.stdout
+
+
+def references(text, section=None, title=False):
+    # .lib with one name opens a section definition, which is read only when
+    # another .lib names it, so its body is skipped unless it is the section asked for
+    found = []
+    current = None
+    seen_section = section is None
+    in_control = False
+    lines = text.splitlines()[1:] if title else text.splitlines()
+    for line in lines:
+        lowered = line.strip().lower()
+        if title and re.match(r"\.end\b", lowered):
+            break
+        if in_control:
+            in_control = not lowered.startswith(".endc")
+            continue
+        if lowered.startswith(".control"):
+            in_control = True
+            continue
+        if lowered.startswith(".endl"):
+            current = None
+            continue
+        match = _REFERENCE.match(line)
+        if not match:
+            continue
+        name = match.group("double") or match.group("single") or match.group("bare")
+        if match.group("kind").lower() == "lib" and match.group("section") is None:
+            current = name.lower()
+            if section is not None and current == section.lower():
+                seen_section = True
+            continue
+        wanted = current is None if section is None else current == section.lower()
+        if wanted:
+            found.append((name, match.group("section") if match.group("kind").lower() == "lib" else None))
+    if not seen_section:
+        raise SourceError(f"no section {section}")
+    return found
+
+
+class _Folders:
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._free = []
+        self._count = 0
+
+    def acquire(self):
+        with self._lock:
+            if self._free:
+                return heapq.heappop(self._free)
+            self._count += 1
+            return self._count - 1
+
+    def release(self, number):
+        with self._lock:
+            heapq.heappush(self._free, number)
+
+
+class Pool:
+    def __init__(self, root=Path("build"), executor=None, jobs=None, pdk_root=None):
+        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ValueError("PDK_ROOT is not set and no pdk_root was given")
+        self.root = Path(root)
+        self.pdk_root = Path(pdk_root)
+        self.executor = executor
+        self.jobs = jobs or os.cpu_count() or 1
+        self.ngspice_runs = 0
+        self.env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(self.pdk_root), PDK=KIT_NAME)
+
+        self.spiceinit_path = self.pdk_root / KIT_NAME / "libs.tech/ngspice/.spiceinit"
+        self.spiceinit = self.spiceinit_path.read_bytes()
+        self.sourcepath, self.osdi = self._read_spiceinit(self.spiceinit.decode("latin-1"))
+
+        self._lock = threading.Lock()
+        self._folders = _Folders()
+        self._version = None
+        self._digests = {}
+        self._references = {}
+
+    # kit start-up file
+
+    def _expand(self, text):
+        def value(match):
+            name = match.group(1)
+            if name not in self.env:
+                raise ValueError(f"{self.spiceinit_path}: unknown variable ${name}")
+            return self.env[name]
+
+        return _VARIABLE.sub(value, text)
+
+    def _read_spiceinit(self, text):
+        sourcepath = []
+        osdi = []
+        for line in text.splitlines():
+            if line.lstrip().startswith("*"):
+                continue
+            match = _SOURCEPATH.match(line)
+            if match:
+                # $sourcepath is the list so far, which ngspice starts empty
+                # here because the installed spinit sets none
+                entries = []
+                for word in match.group(1).split():
+                    if word == "$sourcepath":
+                        entries.extend(sourcepath)
+                    else:
+                        entries.append(Path(self._expand(word.strip("'\""))))
+                sourcepath = list(dict.fromkeys(entries))
+                continue
+            match = _OSDI.match(line)
+            if match:
+                path = Path(self._expand(match.group(1).strip("'\"")))
+                if not path.is_file():
+                    raise SourceError(f"{self.spiceinit_path}: OSDI file {path} not found")
+                osdi.append(path)
+        return sourcepath, osdi
+
+    # cache key
+
+    def version(self):
+        with self._lock:
+            if self._version is None:
+                self._version = ngspice_version(self.env)
+            return self._version
+
+    def _digest(self, path):
+        digest = self._digests.get(path)
+        if digest is None:
+            digest = hashlib.sha256(path.read_bytes()).digest()
+            self._digests[path] = digest
+        return digest
+
+    def _resolve(self, name, folder, where):
+        path = Path(name).expanduser()
+        if path.is_absolute():
+            candidates = [path]
+        else:
+            candidates = ([folder / path] if folder else []) + [directory / path for directory in self.sourcepath]
+        for candidate in candidates:
+            if candidate.is_file():
+                return Path(os.path.abspath(candidate))
+        raise SourceError(f"{where}: cannot find {name} (tried {', '.join(str(c) for c in candidates)})")
+
+    def _file_references(self, path, section):
+        entry = (path, section.lower() if section else None)
+        if entry not in self._references:
+            try:
+                found = references(path.read_text(encoding="latin-1"), section)
+            except SourceError as error:
+                raise SourceError(f"{path}: {error}") from None
+            self._references[entry] = found
+        return self._references[entry]
+
+    def sources(self, deck):
+        # the deck's own folder is the run folder, which holds nothing of the
+        # kit, so its relative names resolve against the source path alone
+        files = {}
+        visited = set()
+
+        def visit(found, folder, where):
+            for name, section in found:
+                path = self._resolve(name, folder, where)
+                files.setdefault(path, None)
+                entry = (path, section.lower() if section else None)
+                if entry in visited:
+                    continue
+                visited.add(entry)
+                inside = f"{path} section {section}" if section else str(path)
+                visit(self._file_references(path, section), path.parent, inside)
+
+        visit(references(deck, title=True), None, "deck")
+        return list(files)
+
+    def key(self, job):
+        digest = hashlib.sha256()
+
+        def feed(label, data):
+            digest.update(label.encode() + b"\0" + len(data).to_bytes(8, "big") + data)
+
+        feed("deck", job.deck.encode())
+        feed("spiceinit", self.spiceinit)
+        for path in self.osdi:
+            feed("osdi", self._digest(path))
+        for path in self.sources(job.deck):
+            feed("source", self._digest(path))
+        feed("ngspice -v", self.version().encode())
+        return digest.hexdigest()
+
+    # cache records
+
+    def record_path(self, key):
+        return self.root / "cache" / key[:2] / f"{key}.json"
+
+    def _load(self, key, job):
+        path = self.record_path(key)
+        try:
+            record = json.loads(path.read_text())
+            figures = record["figures"]
+            values = {name: float(figures[name]) for name in job.figures if name in figures}
+        except FileNotFoundError:
+            return None
+        except (ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"{path}: garbled cache record ({error})") from None
+
+        # a record made for a job that expected fewer figures is a miss
+        if len(values) < len(job.figures):
+            return None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise ValueError(f"{path}: cache record holds a figure that is not finite")
+        return values
+
+    def _store(self, key, job, figures):
+        path = self.record_path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        record = {"name": job.name, "key": key, "figures": figures}
+        handle, temporary = tempfile.mkstemp(prefix=f".{key}.", suffix=".tmp", dir=path.parent)
+        try:
+            with os.fdopen(handle, "w") as stream:
+                json.dump(record, stream, indent=1, allow_nan=False)
+                stream.write("\n")
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+
+    # ngspice runs
+
+    def _ngspice(self, folder):
+        with self._lock:
+            self.ngspice_runs += 1
+        with open(folder / "run.log", "wb") as log:
+            result = subprocess.run(
+                [NGSPICE, "-b", "deck.sp"],
+                cwd=folder,
+                env=self.env,
+                stdin=subprocess.DEVNULL,
+                stdout=log,
+                stderr=subprocess.STDOUT,
+            )
+        text = (folder / "run.log").read_text(errors="replace")
+        return result.returncode, text
+
+    def _attempt(self, folder, deck, figures):
+        (folder / "deck.sp").write_text(deck)
+        status, text = self._ngspice(folder)
+        reasons = []
+        if status != 0:
+            reasons.append(f"ngspice exited with status {status}")
+        errors = error_lines(text)
+        if errors:
+            reasons.append(f"ngspice printed an error ({errors[0]})")
+        values = None
+        try:
+            values = parse_figures(text, figures)
+        except FigureError as error:
+            reasons.append(str(error))
+        return values, reasons, text
+
+    def _fail(self, key, job, folder, reasons, retried):
+        failed = self.root / "failed"
+        failed.mkdir(parents=True, exist_ok=True)
+        deck = failed / f"{key}.sp"
+        log = failed / f"{key}.log"
+        shutil.copyfile(folder / "deck.sp", deck)
+        shutil.copyfile(folder / "run.log", log)
+        note = ""
+        if retried:
+            shutil.copyfile(folder / "run.first.log", failed / f"{key}.first.log")
+            note = f" after a retry with {GMIN_STEPS} (first log {failed / f'{key}.first.log'})"
+        label = f"job {job.name}" if job.name else "job"
+        raise JobError(f"{label} failed{note}: {'; '.join(reasons)}; deck {deck}, log {log}", deck, log)
+
+    def _simulate(self, job, key):
+        number = self._folders.acquire()
+        try:
+            folder = self.root / "runs" / f"worker-{number}"
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            (folder / ".spiceinit").write_bytes(self.spiceinit)
+
+            values, reasons, text = self._attempt(folder, job.deck, job.figures)
+            retried = False
+            if reasons and is_convergence_failure(text):
+                retried = True
+                os.replace(folder / "run.log", folder / "run.first.log")
+                values, reasons, text = self._attempt(folder, with_gmin_steps(job.deck), job.figures)
+            if reasons:
+                self._fail(key, job, folder, reasons, retried)
+
+            self._store(key, job, values)
+            return values
+        finally:
+            self._folders.release(number)
+
+    # public entry points
+
+    def run_one(self, job):
+        key = self.key(job)
+        cached = self._load(key, job)
+        if cached is not None:
+            return cached
+        return self._simulate(job, key)
+
+    def run(self, jobs):
+        # identical jobs share one run, and cache hits start none
+        results = [None] * len(jobs)
+        groups = {}
+        for index, job in enumerate(jobs):
+            key = self.key(job)
+            cached = self._load(key, job)
+            if cached is None:
+                groups.setdefault((key, job.figures), []).append(index)
+            else:
+                results[index] = cached
+        if not groups:
+            return results
+
+        executor = self.executor or ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            futures = {
+                executor.submit(self._simulate, jobs[indices[0]], key): indices
+                for (key, _), indices in groups.items()
+            }
+            done, running = wait(futures, return_when=FIRST_EXCEPTION)
+
+            # on a failure, jobs not yet started are cancelled and those running
+            # finish, so that no ngspice outlives the call, and the failure of
+            # the earliest job in the list is raised
+            if any(future.exception() for future in done if not future.cancelled()):
+                for future in running:
+                    future.cancel()
+                wait(running)
+                failures = [
+                    (min(indices), future.exception())
+                    for future, indices in futures.items()
+                    if not future.cancelled() and future.exception() is not None
+                ]
+                raise min(failures, key=lambda failure: failure[0])[1]
+
+            for future, indices in futures.items():
+                for index in indices:
+                    results[index] = dict(future.result())
+        finally:
+            if self.executor is None:
+                executor.shutdown(wait=True)
+        return results

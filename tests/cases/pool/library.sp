@@ -1,0 +1,10 @@
+load from a model library section
+.lib {{ library }} {{ section }}
+v1 in 0 1
+xload in 0 load
+.control
+op
+let iin = -i(v1)
+echo "iin = $&iin"
+.endc
+.end

@@ -1,0 +1,1 @@
+.param scale = 1.0

@@ -1,0 +1,3 @@
+.subckt load a b
+r1 a b 1k
+.ends load

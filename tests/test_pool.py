@@ -1,0 +1,301 @@
+import json
+import math
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from jigstack import pool as pool_module
+from jigstack.pool import (
+    FigureError,
+    Job,
+    JobError,
+    Pool,
+    SourceError,
+    error_lines,
+    is_convergence_failure,
+    parse_figures,
+    render,
+)
+
+CASES = Path(__file__).parent / "cases" / "pool"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def divider(top, bottom):
+    return Job(render("divider.sp", CASES, top=top, bottom=bottom), ("vout",), f"divider {top} {bottom}")
+
+
+# deck templates
+
+def test_render_keeps_spice_braces_and_dollars():
+    deck = render("nmos_off.sp", CASES, process="tt", vdd=1.2, w="0.74u", l="0.13u")
+
+    assert deck.startswith("sg13_lv_nmos drain current with the gate off\n")
+    assert ".lib cornerMOSlv.lib mos_tt\n" in deck
+    assert "vd d 0 {supply}\n" in deck
+    assert 'echo "id = $&id"' in deck
+    assert deck.endswith(".end\n")
+
+
+def test_render_refuses_a_missing_value():
+    with pytest.raises(jinja2.UndefinedError):
+        render("nmos_off.sp", CASES, process="tt", vdd=1.2, w="0.74u")
+
+
+# figure parsing
+
+def test_parse_figures_reads_echo_and_print_lines():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nid_3 = 1.56058E-14\nig = -2.5e-12\nother = nan\n"
+
+    assert parse_figures(text, ["ig", "id_3"]) == {"ig": -2.5e-12, "id_3": 1.56058e-14}
+
+
+def test_parse_figures_refuses_a_figure_printed_twice():
+    with pytest.raises(FigureError, match="more than once"):
+        parse_figures("id = 1e-12\nid = 1e-12\n", ["id"])
+
+
+def test_parse_figures_refuses_a_missing_figure():
+    with pytest.raises(FigureError, match="ig"):
+        parse_figures("id = 1e-12\n", ["id", "ig"])
+
+
+@pytest.mark.parametrize("value", ["nan", "-NAN", "INF", "-inf", "", "1.0e-12 A"])
+def test_parse_figures_refuses_a_value_that_is_not_a_finite_number(value):
+    with pytest.raises(FigureError):
+        parse_figures(f"id = {value}\n", ["id"])
+
+
+# log checks
+
+def test_error_lines_match_the_ngspice_error_forms():
+    text = (
+        "Error: unknown subckt: xm d g 0 0 nosuch\n"
+        "ERROR: fatal error in ngspice, exit(1)\n"
+        "osdi error: cannot open library\n"
+        "Warning: singular matrix:  check node a\n"
+        "no error was found\n"
+        "id_error = 1e-12\n"
+    )
+
+    assert error_lines(text) == [
+        "Error: unknown subckt: xm d g 0 0 nosuch",
+        "ERROR: fatal error in ngspice, exit(1)",
+        "osdi error: cannot open library",
+    ]
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: singular matrix:  check node v1#branch",
+        "doAnalyses: OP:  Timestep too small; cause unrecorded.",
+        "doAnalyses: iteration limit reached",
+        "no convergence without gmin stepping",
+    ],
+)
+def test_convergence_failures_are_recognised(line):
+    assert is_convergence_failure(f"Note: Starting source stepping\n{line}\n")
+
+
+def test_other_failures_are_not_convergence_failures():
+    assert not is_convergence_failure("Netlist line no. 3:\nClosing \"}\" not found in line fragment\n")
+
+
+# cache key
+
+def test_key_follows_a_byte_of_an_included_netlist(tmp_path):
+    netlist = tmp_path / "load.cir"
+    shutil.copyfile(CASES / "load.cir", netlist)
+    job = Job(render("included.sp", CASES, netlist=netlist), ("iin",))
+    before = Pool(tmp_path).key(job)
+
+    data = bytearray(netlist.read_bytes())
+    data[data.index(b"1k")] = ord("2")
+    netlist.write_bytes(bytes(data))
+
+    assert Pool(tmp_path).key(job) != before
+
+
+def test_key_follows_the_deck_text(tmp_path):
+    pool = Pool(tmp_path)
+
+    assert pool.key(divider("1k", "1k")) != pool.key(divider("1k", "2k"))
+    assert pool.key(divider("1k", "1k")) == pool.key(divider("1k", "1k"))
+
+
+def test_key_follows_the_ngspice_version_text(tmp_path, monkeypatch):
+    job = divider("1k", "1k")
+    before = Pool(tmp_path).key(job)
+
+    monkeypatch.setattr(pool_module, "ngspice_version", lambda env: "******\n** ngspice-44 : other build\n")
+
+    assert Pool(tmp_path).key(job) != before
+
+
+def test_key_reads_the_kit_model_files_through_the_source_path(tmp_path):
+    pool = Pool(tmp_path)
+    deck = render("nmos_off.sp", CASES, process="tt", vdd=1.2, w="0.74u", l="0.13u")
+    names = [path.name for path in pool.sources(deck)]
+
+    assert names == ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"]
+    assert [path.name for path in pool.osdi] == ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def test_key_follows_a_file_named_inside_a_library_section(tmp_path):
+    library = tmp_path / "library"
+    shutil.copytree(CASES / "library", library)
+    job = Job(render("library.sp", CASES, library=library / "models.lib", section="typical"), ("iin",))
+    pool = Pool(tmp_path)
+    before = pool.key(job)
+
+    assert [path.relative_to(library).as_posix() for path in pool.sources(job.deck)] == [
+        "models.lib",
+        "parts/typical.inc",
+        "parts/common.inc",
+    ]
+
+    common = library / "parts" / "common.inc"
+    common.write_text(common.read_text().replace("1k", "2k"))
+
+    assert Pool(tmp_path).key(job) != before
+
+
+def test_key_refuses_a_file_that_cannot_be_found(tmp_path):
+    library = tmp_path / "library"
+    shutil.copytree(CASES / "library", library)
+    pool = Pool(tmp_path)
+
+    with pytest.raises(SourceError, match="absent.inc"):
+        pool.run_one(Job(render("library.sp", CASES, library=library / "models.lib", section="slow"), ("iin",)))
+    with pytest.raises(SourceError, match="no section fast"):
+        pool.key(Job(render("library.sp", CASES, library=library / "models.lib", section="fast"), ("iin",)))
+    with pytest.raises(SourceError, match="absent.cir"):
+        pool.key(Job(render("included.sp", CASES, netlist=tmp_path / "absent.cir"), ("iin",)))
+    assert pool.ngspice_runs == 0
+
+
+# ngspice runs
+
+def test_kit_nmos_runs_and_a_second_run_hits_the_cache(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    job = Job(render("nmos_off.sp", CASES, process="tt", vdd=1.2, w="0.74u", l="0.13u"), ("id",), "nmos off")
+    pool = Pool(tmp_path)
+
+    figures = pool.run_one(job)
+
+    assert pool.ngspice_runs == 1
+    assert math.isfinite(figures["id"]) and 1e-13 < figures["id"] < 1e-9
+    assert pool.run_one(job) == figures
+    assert pool.ngspice_runs == 1
+
+    record = json.loads(pool.record_path(pool.key(job)).read_text())
+    assert record["name"] == "nmos off" and record["figures"] == figures
+    assert not list((tmp_path / "cache").rglob("*.tmp"))
+
+    fresh = Pool(tmp_path)
+    assert fresh.run([job]) == [figures]
+    assert fresh.ngspice_runs == 0
+
+
+def test_cache_record_without_a_wanted_figure_is_a_miss(tmp_path):
+    deck = render("divider.sp", CASES, top="3k", bottom="1k")
+    pool = Pool(tmp_path)
+
+    assert pool.run_one(Job(deck, ("vout",))) == {"vout": pytest.approx(0.25)}
+    assert pool.run_one(Job(deck, ("vout", "iin"))) == {"vout": pytest.approx(0.25), "iin": pytest.approx(2.5e-4)}
+    assert pool.ngspice_runs == 2
+    assert pool.run_one(Job(deck, ("iin",))) == {"iin": pytest.approx(2.5e-4)}
+    assert pool.ngspice_runs == 2
+
+
+def failed_run(tmp_path, deck, figures):
+    pool = Pool(tmp_path)
+    job = Job(deck, figures, "failing")
+    with pytest.raises(JobError) as caught:
+        pool.run_one(job)
+    error = caught.value
+    key = pool.key(job)
+
+    assert str(error.deck) in str(error) and str(error.log) in str(error)
+    assert error.deck == tmp_path / "failed" / f"{key}.sp" and error.deck.is_file()
+    assert error.log == tmp_path / "failed" / f"{key}.log" and error.log.is_file()
+    assert not pool.record_path(key).exists()
+    return pool, error
+
+
+def test_deck_printing_nan_fails(tmp_path):
+    pool, error = failed_run(tmp_path, case("nan.sp"), ("ratio",))
+
+    assert "not finite" in str(error)
+    assert pool.ngspice_runs == 1
+
+
+def test_syntax_error_fails_without_a_retry(tmp_path):
+    pool, error = failed_run(tmp_path, case("syntax_error.sp"), ("va",))
+
+    assert "exited with status 1" in str(error)
+    assert "Closing" in error.log.read_text()
+    assert pool.ngspice_runs == 1
+
+
+def test_error_line_fails_even_when_ngspice_exits_cleanly(tmp_path):
+    pool, error = failed_run(tmp_path, case("control_error.sp"), ("va",))
+
+    assert "exited" not in str(error) and "printed an error" in str(error)
+
+
+def test_singular_matrix_is_retried_once_then_fails(tmp_path):
+    pool, error = failed_run(tmp_path, case("singular.sp"), ("va",))
+
+    assert pool.ngspice_runs == 2
+    assert "after a retry" in str(error)
+    assert error.deck.read_text().splitlines()[1] == ".options gminsteps=20"
+    assert "spice3 gmin stepping" in error.log.read_text()
+    assert "dynamic gmin stepping" in error.log.with_suffix(".first.log").read_text()
+
+
+def test_convergence_failure_is_retried_with_gmin_steps(tmp_path):
+    pool = Pool(tmp_path)
+    job = Job(case("gmin_retry.sp"), ("va",))
+
+    assert pool.run_one(job) == {"va": 1.0}
+    assert pool.ngspice_runs == 2
+    assert pool.record_path(pool.key(job)).is_file()
+
+
+def test_results_come_back_in_job_order_from_one_folder_per_worker(tmp_path):
+    values = [("1k", "1k"), ("3k", "1k"), ("1k", "3k"), ("1k", "4k"), ("4k", "1k")]
+    jobs = [divider(top, bottom) for top, bottom in values] + [divider("3k", "1k")]
+    pool = Pool(tmp_path, jobs=2)
+
+    results = pool.run(jobs)
+
+    assert [result["vout"] for result in results] == pytest.approx([0.5, 0.25, 0.75, 0.8, 0.2, 0.25])
+    assert pool.ngspice_runs == 5
+    assert {path.name for path in (tmp_path / "runs").iterdir()} <= {"worker-0", "worker-1"}
+
+
+def test_run_takes_an_executor_and_raises_the_failed_job(tmp_path):
+    broken = Job(case("syntax_error.sp"), ("va",), "broken")
+    with ThreadPoolExecutor(max_workers=3) as executor:
+        pool = Pool(tmp_path, executor=executor)
+        assert pool.run([divider("1k", "1k"), divider("2k", "2k")]) == [{"vout": 0.5}, {"vout": 0.5}]
+
+        with pytest.raises(JobError, match="job broken failed"):
+            pool.run([divider("1k", "5k"), broken, divider("5k", "1k")])
+
+        assert executor.submit(lambda: 1).result() == 1
+
+
+def test_pool_needs_a_kit_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        Pool(tmp_path)
