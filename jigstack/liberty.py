@@ -1,0 +1,372 @@
+import re
+from bisect import bisect_right
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Attribute:
+    name: str
+    value: str
+    line: int = field(default=0, compare=False)
+
+
+@dataclass
+class ComplexAttribute:
+    name: str
+    values: list[str]
+    line: int = field(default=0, compare=False)
+
+
+_MISSING = object()
+
+
+@dataclass
+class Group:
+    name: str
+    args: list[str]
+    children: list = field(default_factory=list)
+    line: int = field(default=0, compare=False)
+
+    def groups(self, name=None) -> list["Group"]:
+        return [child for child in self.children
+                if isinstance(child, Group) and (name is None or child.name == name)]
+
+    def group(self, name, arg=None) -> "Group | None":
+        for child in self.children:
+            if isinstance(child, Group) and child.name == name:
+                if arg is None or (child.args and unquote(child.args[0]) == arg):
+                    return child
+        return None
+
+    def attribute(self, name) -> "Attribute | None":
+        for child in self.children:
+            if isinstance(child, Attribute) and child.name == name:
+                return child
+        return None
+
+    def value(self, name, default=_MISSING) -> str:
+        attribute = self.attribute(name)
+        if attribute is None:
+            if default is _MISSING:
+                raise KeyError(f"{self.name} ({', '.join(self.args)}) has no attribute {name}")
+            return default
+        return unquote(attribute.value)
+
+    def set(self, name, value: str) -> None:
+        attribute = self.attribute(name)
+        if attribute is None:
+            self.children.append(Attribute(name, value))
+        else:
+            attribute.value = value
+
+    def complex(self, name) -> "ComplexAttribute | None":
+        for child in self.children:
+            if isinstance(child, ComplexAttribute) and child.name == name:
+                return child
+        return None
+
+
+@dataclass
+class Library(Group):
+    leading_comment: str = ""
+    source: str = field(default="<string>", compare=False, repr=False)
+
+
+# tokenizer
+# Each match is the skipped whitespace and comments followed by one token, or by the
+# end of the text. A backslash before a newline is a line continuation and is skipped
+# like a blank. The last alternatives catch an unterminated comment or string and any
+# stray character.
+_COMMENT = r'/\*[^*]*\*+(?:[^/*][^*]*\*+)*/'
+_SKIP = r'\s*+(?:(?:\\\r?\n|' + _COMMENT + r')\s*)*+'
+_STRING = r'"[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*"'
+_CHARACTER = r'[A-Za-z0-9_.+\-]'
+_BUS = r'\[[A-Za-z0-9_:.]*\]'
+_WORD = rf'{_CHARACTER}+(?:{_BUS}{_CHARACTER}*)*|{_BUS}(?:{_CHARACTER}|{_BUS})*'
+_TOKEN = re.compile(_SKIP + r'(?:(' + _STRING + r')|(' + _WORD + r')|([(){}:;,])|(/\*|"|\S|\Z))', re.S)
+_LEXEME = re.compile(_STRING + r'|' + _WORD, re.S)
+_NAME = re.compile(_WORD)
+_COMMENTS = re.compile(r'(?:\s|' + _COMMENT + r')*')
+_CONTINUATION = re.compile(r'\\\r?\n')
+_STRING_TOKEN, _WORD_TOKEN = 1, 2
+
+
+class _Parser:
+    def __init__(self, text, source):
+        self.text = text
+        self.source = source
+        self.newlines = [match.start() for match in re.finditer('\n', text)]
+        self.lexemes = []
+        self.kinds = []
+        self.positions = []
+        for match in _TOKEN.finditer(text):
+            kind = match.lastindex
+            lexeme = match.group(kind)
+            if not lexeme:
+                break
+            self.lexemes.append(lexeme)
+            self.kinds.append(kind)
+            self.positions.append(match.start(kind))
+
+    def line(self, index):
+        if index >= len(self.positions):
+            return len(self.newlines) + 1
+        return bisect_right(self.newlines, self.positions[index]) + 1
+
+    def fail(self, index, what):
+        lexeme = self.lexemes[index] if index < len(self.lexemes) else ""
+        if lexeme == "/*":
+            what = "unterminated comment"
+        elif lexeme == '"':
+            what = "unterminated string"
+        raise LibertyError(f"{self.source}:{self.line(index)}: {what}")
+
+    def describe(self, index):
+        if index >= len(self.lexemes):
+            return "end of file"
+        return f"'{self.lexemes[index][:40]}'"
+
+    def is_value(self, index):
+        return index < len(self.kinds) and self.kinds[index] <= _WORD_TOKEN
+
+    def ends_line(self, index):
+        # a simple attribute may omit its semicolon at the end of a line, as the
+        # kit's I/O and SRAM libraries do
+        start = self.positions[index - 1] + len(self.lexemes[index - 1])
+        end = self.positions[index] if index < len(self.positions) else len(self.text)
+        gap = _CONTINUATION.sub(" ", self.text[start:end])
+        return "\n" in gap or index >= len(self.positions)
+
+    def parse(self):
+        lexemes = self.lexemes
+        count = len(lexemes)
+        if count == 0:
+            raise LibertyError(f"{self.source}:1: no library group")
+        leading = self.text[:self.positions[0]].strip()
+
+        root = Group("", [], [])
+        stack = [root]
+        children = root.children
+        index = 0
+        while index < count:
+            lexeme = lexemes[index]
+
+            if lexeme == "}":
+                if len(stack) == 1:
+                    self.fail(index, "'}' without an open group")
+                stack.pop()
+                children = stack[-1].children
+                index += 1
+                continue
+
+            if self.kinds[index] != _WORD_TOKEN:
+                self.fail(index, f"unexpected {self.describe(index)}")
+            separator = lexemes[index + 1] if index + 1 < count else None
+
+            # simple attribute
+            if separator == ":":
+                if not self.is_value(index + 2):
+                    self.fail(index + 2, f"expected a value for {lexeme}, found {self.describe(index + 2)}")
+                children.append(Attribute(lexeme, lexemes[index + 2], self.line(index)))
+                if index + 3 < count and lexemes[index + 3] == ";":
+                    index += 4
+                elif index + 3 < count and self.ends_line(index + 3):
+                    index += 3
+                else:
+                    self.fail(index + 3, f"expected ';' after {lexeme}, found {self.describe(index + 3)}")
+                continue
+
+            if separator != "(":
+                self.fail(index + 1, f"expected ':' or '(' after {lexeme}, found {self.describe(index + 1)}")
+
+            # argument list
+            values = []
+            cursor = index + 2
+            if cursor < count and lexemes[cursor] == ")":
+                cursor += 1
+            else:
+                while True:
+                    if not self.is_value(cursor):
+                        self.fail(cursor, f"expected a value in {lexeme} (...), found {self.describe(cursor)}")
+                    values.append(lexemes[cursor])
+                    cursor += 1
+                    if cursor < count and lexemes[cursor] == ",":
+                        cursor += 1
+                    elif cursor < count and lexemes[cursor] == ")":
+                        cursor += 1
+                        break
+                    else:
+                        self.fail(cursor, f"expected ',' or ')' in {lexeme} (...), found {self.describe(cursor)}")
+
+            # group or complex attribute
+            terminator = lexemes[cursor] if cursor < count else None
+            if terminator == "{":
+                group = Group(lexeme, values, [], self.line(index))
+                children.append(group)
+                stack.append(group)
+                children = group.children
+            elif terminator == ";":
+                if lexeme == "define" and len(values) != 3:
+                    self.fail(index, f"define takes 3 values, found {len(values)}")
+                children.append(ComplexAttribute(lexeme, values, self.line(index)))
+            else:
+                self.fail(cursor, f"expected ';' or '{{' after {lexeme} (...), found {self.describe(cursor)}")
+            index = cursor + 1
+
+        if len(stack) > 1:
+            group = stack[-1]
+            raise LibertyError(f"{self.source}:{group.line}: group {group.name} ({', '.join(group.args)}) "
+                               f"is not closed before the end of the file")
+        libraries = [child for child in root.children if isinstance(child, Group) and child.name == "library"]
+        others = [child for child in root.children if all(child is not library for library in libraries)]
+        if others or len(libraries) != 1:
+            line = others[0].line if others else libraries[1].line if libraries else 1
+            raise LibertyError(f"{self.source}:{line}: expected exactly one library group")
+        top = libraries[0]
+        return Library(top.name, top.args, top.children, top.line,
+                       leading_comment=leading, source=self.source)
+
+
+def parse(text: str, source: str = "<string>") -> Library:
+    return _Parser(text, source).parse()
+
+
+def read(path) -> Library:
+    path = Path(path)
+    return parse(path.read_text(encoding="utf-8"), str(path))
+
+
+# writer
+def _check_lexeme(lexeme, node, source):
+    if not isinstance(lexeme, str) or _LEXEME.fullmatch(lexeme) is None:
+        raise LibertyError(f"{source}:{node.line}: {lexeme!r} in {node.name} "
+                           f"is not a Liberty word or string")
+
+
+def _check_name(node, source):
+    if not isinstance(node.name, str) or _NAME.fullmatch(node.name) is None:
+        raise LibertyError(f"{source}:{node.line}: {node.name!r} is not a Liberty name")
+
+
+def _write_group(group, depth, lines, source):
+    indent = "  " * depth
+    _check_name(group, source)
+    for argument in group.args:
+        _check_lexeme(argument, group, source)
+    lines.append(f"{indent}{group.name} ({', '.join(group.args)}) {{")
+
+    inner = indent + "  "
+    for child in group.children:
+        if isinstance(child, Attribute):
+            _check_name(child, source)
+            _check_lexeme(child.value, child, source)
+            lines.append(f"{inner}{child.name} : {child.value};")
+        elif isinstance(child, ComplexAttribute):
+            _check_name(child, source)
+            for value in child.values:
+                _check_lexeme(value, child, source)
+            if child.name == "values" and len(child.values) > 1:
+                # table rows one to a line, as the kit writes them
+                lines.append(f"{inner}{child.name} ( \\")
+                rows = [f"{inner}  {value}, \\" for value in child.values]
+                rows[-1] = f"{inner}  {child.values[-1]} \\"
+                lines.extend(rows)
+                lines.append(f"{inner});")
+            else:
+                lines.append(f"{inner}{child.name} ({', '.join(child.values)});")
+        elif isinstance(child, Group):
+            _write_group(child, depth + 1, lines, source)
+        else:
+            raise LibertyError(f"{source}:{group.line}: {type(child).__name__} in {group.name} "
+                               f"is not a Liberty statement")
+
+    lines.append(f"{indent}}}")
+
+
+def write(library: Library) -> str:
+    lines = []
+    comment = library.leading_comment.strip()
+    if comment:
+        if _COMMENTS.fullmatch(comment) is None:
+            raise LibertyError(f"{library.source}: leading comment is not a /* */ comment")
+        lines.append(comment)
+        lines.append("")
+    _write_group(library, 0, lines, library.source)
+    lines.append("")
+    return "\n".join(lines)
+
+
+# equality key
+def data(node) -> tuple:
+    if isinstance(node, Attribute):
+        return ("attribute", node.name, node.value)
+    if isinstance(node, ComplexAttribute):
+        return ("complex", node.name, tuple(node.values))
+    if isinstance(node, Group):
+        key = ("group", node.name, tuple(node.args), tuple(data(child) for child in node.children))
+        if isinstance(node, Library):
+            return ("library", node.leading_comment.strip()) + key
+        return key
+    raise TypeError(f"{type(node).__name__} is not a Liberty node")
+
+
+def unquote(lexeme: str) -> str:
+    if len(lexeme) >= 2 and lexeme[0] == '"' and lexeme[-1] == '"':
+        return _CONTINUATION.sub("", lexeme[1:-1])
+    return lexeme
+
+
+# units
+_PREFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6}
+_NUMBER = re.compile(r"[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?")
+_UNIT = re.compile(rf"({_NUMBER.pattern})([A-Za-z]*?)(s|V|A|W|ohm)")
+_SIMPLE_UNITS = {
+    "time": ("time_unit", "s"),
+    "voltage": ("voltage_unit", "V"),
+    "current": ("current_unit", "A"),
+    "leakage_power": ("leakage_power_unit", "W"),
+    "resistance": ("pulling_resistance_unit", "ohm"),
+}
+
+
+def _scale(library, name, line, multiplier, prefix, lexeme):
+    if prefix not in _PREFIXES:
+        raise LibertyError(f"{library.source}:{line}: {name} {lexeme} has an unknown prefix '{prefix}'")
+    return float(multiplier) * _PREFIXES[prefix]
+
+
+def units(library: Library) -> dict[str, float]:
+    scales = {}
+    for quantity, (name, symbol) in _SIMPLE_UNITS.items():
+        attribute = library.attribute(name)
+        if attribute is None:
+            raise LibertyError(f"{library.source}:{library.line}: library has no {name}")
+        match = _UNIT.fullmatch(unquote(attribute.value).strip())
+        if match is None or match.group(3) != symbol:
+            raise LibertyError(f"{library.source}:{attribute.line}: "
+                               f"{name} {attribute.value} is not a unit of {symbol}")
+        scales[quantity] = _scale(library, name, attribute.line,
+                                  match.group(1), match.group(2), attribute.value)
+
+    # capacitance is given as (multiplier, pf) with the farad in lower case
+    capacitance = library.complex("capacitive_load_unit")
+    if capacitance is None:
+        raise LibertyError(f"{library.source}:{library.line}: library has no capacitive_load_unit")
+    lexeme = f"({', '.join(capacitance.values)})"
+    if len(capacitance.values) != 2:
+        raise LibertyError(f"{library.source}:{capacitance.line}: "
+                           f"capacitive_load_unit {lexeme} needs two values")
+    multiplier = unquote(capacitance.values[0])
+    unit = unquote(capacitance.values[1]).lower()
+    if _NUMBER.fullmatch(multiplier) is None or not unit.endswith("f"):
+        raise LibertyError(f"{library.source}:{capacitance.line}: "
+                           f"capacitive_load_unit {lexeme} is not a unit of F")
+    scales["capacitance"] = _scale(library, "capacitive_load_unit", capacitance.line,
+                                   multiplier, unit[:-1], lexeme)
+    order = ("time", "voltage", "current", "leakage_power", "capacitance", "resistance")
+    return {quantity: scales[quantity] for quantity in order}

@@ -1,0 +1,212 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from jigstack import liberty
+from jigstack.liberty import Attribute, ComplexAttribute, LibertyError
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+STDCELL_CORNERS = [
+    "fast_1p32V_m40C", "fast_1p65V_m40C", "slow_1p08V_125C",
+    "slow_1p35V_125C", "typ_1p20V_25C", "typ_1p50V_25C",
+]
+
+
+def kit_lib(folder):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / folder / "lib"
+    assert path.is_dir(), f"{path} is missing"
+    return path
+
+
+def round_trip_failures(paths):
+    failures = []
+    for path in paths:
+        try:
+            library = liberty.read(path)
+            again = liberty.parse(liberty.write(library), f"{path} (written)")
+        except LibertyError as error:
+            failures.append(str(error))
+            continue
+        if liberty.data(again) != liberty.data(library):
+            failures.append(f"{path}: data differ after write")
+    return failures
+
+
+# kit round trip
+def test_stdcell_folder_holds_the_six_corners():
+    names = sorted(path.name for path in kit_lib("sg13g2_stdcell").glob("*.lib"))
+    assert names == [f"sg13g2_stdcell_{corner}.lib" for corner in STDCELL_CORNERS]
+
+
+@pytest.mark.parametrize("corner", STDCELL_CORNERS)
+def test_stdcell_round_trip(corner):
+    path = kit_lib("sg13g2_stdcell") / f"sg13g2_stdcell_{corner}.lib"
+    text = path.read_text()
+    library = liberty.parse(text, str(path))
+    written = liberty.write(library)
+    again = liberty.parse(written, "written")
+
+    assert liberty.data(again) == liberty.data(library)
+    assert liberty.write(again) == written
+    assert library.leading_comment.startswith("/*")
+    assert "Licensed under the Apache License" in library.leading_comment
+    assert written.startswith(library.leading_comment)
+    assert again.leading_comment == library.leading_comment
+
+    selection = library.group("wire_load_selection")
+    assert selection.complex("wire_load_from_area").values == ["0", "635", "0_1k"]
+    assert len(library.groups("cell")) > 50
+
+
+@pytest.mark.parametrize("folder", ["sg13g2_io", "sg13g2_sram"])
+def test_io_and_sram_round_trip(folder):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / folder / "lib"
+    paths = sorted(path.glob("*.lib"))
+    if not paths:
+        pytest.skip(f"the kit has no {folder} Liberty files")
+    assert round_trip_failures(paths) == []
+
+
+# own lexeme case
+@pytest.fixture(scope="module")
+def lexemes():
+    return liberty.read(CASES / "lexemes.lib")
+
+
+def test_lexemes_survive(lexemes):
+    again = liberty.parse(liberty.write(lexemes))
+    assert liberty.data(again) == liberty.data(lexemes)
+
+    selection = again.group("wire_load_selection", "4_metls_routing")
+    assert [area.values for area in selection.children] == [
+        ["0", "635", "0_1k"], ["1.27008e+06", "3.1752e+06", "500k"]]
+    assert again.attribute("nom_voltage").value == "1.20"
+    assert again.attribute("revision").value == "1.0.0"
+    assert again.complex("voltage_map").values == ["VDD", "1.20"]
+    assert again.complex("define").values == ['"add_pg_pin_to_lib"', '"library"', '"boolean"']
+    assert again.group("wire_load").args == ['"0_1k"']
+    assert again.leading_comment.startswith("/* lexeme case")
+    assert "not data" not in liberty.write(again)
+
+    cell = again.group("cell", "lexeme_cell")
+    assert cell.value("area") == "9000.0"
+    assert cell.group("leakage_power").value("when") == "!A&B"
+    assert cell.group("pin", "A_ADDR[9:0]").value("direction") == "input"
+    rows = cell.group("pin", "Y").group("timing").group("cell_rise").complex("values").values
+    assert rows == ['"0.0807687, 0.15146"', '"-0.116643, 0.187459"']
+    table = cell.group("statetable").attribute("table").value
+    assert table.startswith('"L L : - : L ,\\\n')
+    assert liberty.unquote(table) == "L L : - : L ,               H - : - : N "
+
+
+def test_layout_and_line_are_not_data(lexemes):
+    spread = liberty.parse(liberty.write(lexemes).replace(";\n", " ;\n\n"))
+    assert liberty.data(spread) == liberty.data(lexemes)
+    assert spread == lexemes
+    assert spread.group("cell").line != lexemes.group("cell").line
+
+    changed = liberty.parse(liberty.write(lexemes))
+    changed.group("cell").group("leakage_power").set("value", "1.2")
+    assert liberty.data(changed) != liberty.data(lexemes)
+    assert changed != lexemes
+
+
+def test_tree_access(lexemes):
+    cell = liberty.parse(liberty.write(lexemes)).group("cell")
+    assert [pin.args for pin in cell.groups("pin")] == [["A_ADDR[9:0]"], ["Y"]]
+    assert cell.group("pin", "Z") is None
+    assert cell.attribute("missing") is None
+    assert cell.complex("missing") is None
+    assert cell.value("missing", None) is None
+    with pytest.raises(KeyError):
+        cell.value("missing")
+
+    cell.set("area", "12.7008")
+    cell.set("cell_footprint", '"inv"')
+    assert cell.value("area") == "12.7008"
+    assert cell.children[-1] == Attribute("cell_footprint", '"inv"')
+    assert cell.value("cell_footprint") == "inv"
+    assert ComplexAttribute("index_1", ['"1"'], line=5) == ComplexAttribute("index_1", ['"1"'], line=9)
+
+
+def test_writer_refuses_a_bad_lexeme(lexemes):
+    library = liberty.parse(liberty.write(lexemes))
+    library.group("cell").set("area", "1 2")
+    with pytest.raises(LibertyError, match="'1 2'"):
+        liberty.write(library)
+
+
+# bad input
+@pytest.mark.parametrize("name, line, what", [
+    ("unterminated_group", 2, "not closed"),
+    ("stray_token", 5, "unexpected '&'"),
+    ("missing_semicolon", 4, "expected ';'"),
+    ("unterminated_string", 4, "unterminated string"),
+])
+def test_bad_input_names_file_and_line(name, line, what):
+    path = CASES / f"{name}.lib"
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}:{line}: ")
+    assert what in message
+
+
+@pytest.mark.parametrize("text", [
+    "library (x) {\n  a : 1;\n}\n}\n",
+    "a : 1;\nlibrary (x) {\n}\n",
+    "library (x) {\n  a (1, );\n}\n",
+    "library (x) {\n  a : 1; /* open\n}\n",
+    "library (x) {\n  index_1 (\"1\")\n}\n",
+    "",
+])
+def test_garbage_is_refused(text):
+    with pytest.raises(LibertyError, match="^case.lib:[0-9]+: "):
+        liberty.parse(text, "case.lib")
+
+
+# units
+def test_kit_units():
+    path = kit_lib("sg13g2_stdcell") / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert liberty.units(liberty.read(path)) == {
+        "time": 1e-9, "voltage": 1.0, "current": 1e-6,
+        "leakage_power": 1e-12, "capacitance": 1e-12, "resistance": 1e3,
+    }
+
+
+def test_other_prefixes(lexemes):
+    assert liberty.units(lexemes) == {
+        "time": 1e-12, "voltage": 1.0, "current": 1e-3,
+        "leakage_power": 1e-9, "capacitance": 1e-15, "resistance": 1.0,
+    }
+
+
+def test_missing_leakage_power_unit(lexemes):
+    library = liberty.parse(liberty.write(lexemes), "header.lib")
+    library.children.remove(library.attribute("leakage_power_unit"))
+    with pytest.raises(LibertyError, match="^header.lib:[0-9]+: .*leakage_power_unit"):
+        liberty.units(library)
+
+
+@pytest.mark.parametrize("name, lexeme", [
+    ("leakage_power_unit", '"1qW"'),
+    ("leakage_power_unit", '"1pA"'),
+    ("time_unit", '"ns"'),
+])
+def test_garbled_unit(lexemes, name, lexeme):
+    library = liberty.parse(liberty.write(lexemes), "header.lib")
+    library.set(name, lexeme)
+    with pytest.raises(LibertyError, match=f"^header.lib:[0-9]+: {name}"):
+        liberty.units(library)
+
+
+def test_garbled_capacitive_load_unit(lexemes):
+    library = liberty.parse(liberty.write(lexemes), "header.lib")
+    library.complex("capacitive_load_unit").values = ["1", "qf"]
+    with pytest.raises(LibertyError, match="capacitive_load_unit"):
+        liberty.units(library)
