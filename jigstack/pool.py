@@ -355,25 +355,28 @@ class Pool:
     def _ngspice(self, folder):
         with self._lock:
             self.ngspice_runs += 1
-        with open(folder / "run.log", "wb") as log:
+        # stderr goes to its own file because ngspice notes written there can
+        # land in the middle of a figure line on a shared stream
+        with open(folder / "run.log", "wb") as log, open(folder / "run.err", "wb") as err:
             result = subprocess.run(
                 [NGSPICE, "-b", "deck.sp"],
                 cwd=folder,
                 env=self.env,
                 stdin=subprocess.DEVNULL,
                 stdout=log,
-                stderr=subprocess.STDOUT,
+                stderr=err,
             )
         text = (folder / "run.log").read_text(errors="replace")
-        return result.returncode, text
+        notes = (folder / "run.err").read_text(errors="replace")
+        return result.returncode, text, notes
 
     def _attempt(self, folder, deck, figures):
         (folder / "deck.sp").write_text(deck)
-        status, text = self._ngspice(folder)
+        status, text, notes = self._ngspice(folder)
         reasons = []
         if status != 0:
             reasons.append(f"ngspice exited with status {status}")
-        errors = error_lines(text)
+        errors = error_lines(text) + error_lines(notes)
         if errors:
             reasons.append(f"ngspice printed an error ({errors[0]})")
         values = None
@@ -381,7 +384,7 @@ class Pool:
             values = parse_figures(text, figures)
         except FigureError as error:
             reasons.append(str(error))
-        return values, reasons, text
+        return values, reasons, text + notes
 
     def _fail(self, key, job, folder, reasons, retried):
         failed = self.root / "failed"
@@ -389,7 +392,7 @@ class Pool:
         deck = failed / f"{key}.sp"
         log = failed / f"{key}.log"
         shutil.copyfile(folder / "deck.sp", deck)
-        shutil.copyfile(folder / "run.log", log)
+        log.write_bytes((folder / "run.log").read_bytes() + (folder / "run.err").read_bytes())
         note = ""
         if retried:
             shutil.copyfile(folder / "run.first.log", failed / f"{key}.first.log")
