@@ -413,7 +413,7 @@ class Pool:
             retried = False
             if reasons and is_convergence_failure(text):
                 retried = True
-                os.replace(folder / "run.log", folder / "run.first.log")
+                (folder / "run.first.log").write_bytes((folder / "run.log").read_bytes() + (folder / "run.err").read_bytes())
                 values, reasons, text = self._attempt(folder, with_gmin_steps(job.deck), job.figures)
             if reasons:
                 self._fail(key, job, folder, reasons, retried)
