@@ -1,0 +1,20 @@
+direct leakage run of {{ cell }}
+.lib cornerMOSlv.lib mos_{{ process }}
+.include sg13g2_stdcell.spice
+.temp {{ temp }}
+* at the default abstol of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance, so a leakage current would depend on the solver's history
+.option abstol=1e-18 vntol=1e-9
+{% for source in sources -%}
+v{{ source.port }} {{ source.port }} 0 {{ source.volts }}
+{% endfor -%}
+xcell {{ ports | join(" ") }} {{ cell }}
+.control
+op
+let p = {% for source in sources if source.delivers %}{{ " + " if not loop.first }}{{ source.volts }} * (-i(v{{ source.port }})){% endfor %}
+echo "power = $&p"
+{% for output in outputs -%}
+let v_{{ output }} = v({{ output }})
+echo "v_{{ output }} = $&v_{{ output }}"
+{% endfor -%}
+.endc
+.end

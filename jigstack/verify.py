@@ -1,0 +1,503 @@
+import argparse
+import importlib
+import math
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from jigstack import boolean, liberty, pending, spec
+from jigstack.kit import Kit, states_from_kit
+from jigstack.library import library_name
+from jigstack.pool import Job, Pool, render
+
+CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_buf_1")
+CORNERS = ("typ_1p20V_25C", "typ_1p20V_150C")
+TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
+REPORT = Path("reports/playback_tt.md")
+RAIL_TOLERANCE = 0.1
+SECTIONS = ("Points", "States", "Misses", "Command")
+NO_MISSES = "No state missed its limit."
+
+
+class VerifyError(Exception):
+    pass
+
+
+class DirectError(VerifyError):
+    pass
+
+
+class ReportError(VerifyError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    vdd: float
+    temp: float
+    corner: str | None
+
+
+@dataclass
+class Row:
+    cell: str
+    when: str
+    point: Point
+    source: str
+    predicted_w: float
+    ngspice_w: float
+    error_pct: float
+    limit_w: float
+    miss: bool
+    extrapolation: bool
+
+
+@dataclass
+class Result:
+    cells: list[str]
+    points: list[Point]
+    rows: list[Row]
+    left_out: dict[str, str]
+    failures: list[str]
+    limits: spec.Limits
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+@dataclass(frozen=True)
+class Summary:
+    rows: int
+    misses: int
+    passed: bool
+
+
+def number(value):
+    return f"{value:.12g}"
+
+
+def label(point):
+    return f"{point.process} {number(point.vdd)} V {number(point.temp)} C"
+
+
+def fitted(temp):
+    sweeps = importlib.import_module("jigstack.sweeps")
+    return any(math.isclose(temp, fitted_temp, abs_tol=1e-9) for fitted_temp in sweeps.FIT_TEMPERATURES)
+
+
+def predict(cell, corner):
+    return importlib.import_module("jigstack.leakage").predict(cell, corner)
+
+
+# playback points
+
+def points(written_corners, temperatures):
+    names = [corner.name for corner in written_corners]
+    if len(set(names)) != len(names):
+        raise VerifyError(f"a written corner is given twice: {', '.join(names)}")
+    supplies = {(corner.process, corner.vdd) for corner in written_corners}
+    if len(supplies) != 1:
+        raise VerifyError(f"written corners {', '.join(names)} do not share one process and supply")
+    ((process, vdd),) = supplies
+
+    found = [Point(corner.process, corner.vdd, corner.temp, corner.name) for corner in written_corners]
+    for temp in temperatures:
+        if not any(math.isclose(point.temp, temp, abs_tol=1e-9) for point in found):
+            found.append(Point(process, vdd, float(temp), None))
+    return sorted(found, key=lambda point: point.temp)
+
+
+def compare(predicted_w, ngspice_w, limits):
+    if not (math.isfinite(predicted_w) and math.isfinite(ngspice_w)):
+        raise VerifyError(f"cannot compare {predicted_w!r} W with {ngspice_w!r} W")
+    difference = predicted_w - ngspice_w
+    if ngspice_w != 0:
+        error_pct = difference / abs(ngspice_w) * 100
+    else:
+        error_pct = math.copysign(math.inf, difference) if difference else 0.0
+    limit_w = limits.state_limit_w(ngspice_w)
+    return error_pct, limit_w, abs(difference) > limit_w
+
+
+def worst(rows):
+    if not rows:
+        raise VerifyError("no rows to pick the worst error from")
+    return max(rows, key=lambda row: abs(row.error_pct))
+
+
+# written library
+
+def written_cells(library):
+    names = [liberty.unquote(group.args[0]) for group in library.groups("cell") if group.args]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise VerifyError(f"{library.source}: cells listed twice: {', '.join(repeated)}")
+    return set(names)
+
+
+def cell_states(library, cell):
+    group = library.group("cell", cell)
+    if group is None:
+        raise VerifyError(f"{library.source}: no cell {cell}")
+    scale = liberty.units(library)["leakage_power"]
+
+    states = []
+    for leakage in group.groups("leakage_power"):
+        where = f"{library.source}:{leakage.line}: {cell}"
+        when = leakage.attribute("when")
+        value = leakage.attribute("value")
+        if when is None or value is None:
+            raise VerifyError(f"{where}: leakage_power without a when string and a value")
+        text = liberty.unquote(value.value)
+        try:
+            watts = float(text) * scale
+        except ValueError:
+            raise VerifyError(f"{where}: leakage value {text!r} is not a number") from None
+        if not math.isfinite(watts):
+            raise VerifyError(f"{where}: leakage value {text!r} is not finite")
+        states.append((liberty.unquote(when.value), watts))
+
+    whens = [when for when, _ in states]
+    if not states or len(set(whens)) != len(whens):
+        raise VerifyError(f"{library.source}: {cell} has no leakage states or repeats a when string")
+    return states
+
+
+def library_states(path, cell):
+    return cell_states(liberty.read(path), cell)
+
+
+# direct ngspice runs
+
+def output_functions(kit, cell):
+    functions = {}
+    for pin in kit.cell_liberty(cell).groups("pin"):
+        if pin.value("direction", "") == "output":
+            functions[liberty.unquote(pin.args[0])] = boolean.parse(pin.value("function"))
+    if not functions:
+        raise DirectError(f"{cell}: no output pin with a function")
+    return functions
+
+
+def direct_job(kit, cell, when, vector, point):
+    subcircuit = kit.subcircuit(cell)
+    power, ground = subcircuit.supplies
+    outputs = list(output_functions(kit, cell))
+
+    sources = []
+    for port in subcircuit.ports:
+        if port == power:
+            volts = point.vdd
+        elif port == ground:
+            volts = 0.0
+        elif port in vector:
+            volts = point.vdd if vector[port] else 0.0
+        elif port in outputs:
+            continue
+        else:
+            raise DirectError(f"{cell}: port {port} is neither a supply, an input nor an output")
+        sources.append({"port": port, "volts": number(volts), "delivers": volts != 0})
+    unknown = set(vector) - set(subcircuit.ports)
+    if unknown:
+        raise DirectError(f"{cell}: inputs {', '.join(sorted(unknown))} are not subcircuit ports")
+
+    deck = render(
+        "direct.sp",
+        cell=cell,
+        process=point.process,
+        temp=number(point.temp),
+        sources=sources,
+        ports=subcircuit.ports,
+        outputs=outputs,
+    )
+    figures = ("power", *(f"v_{output}" for output in outputs))
+    return Job(deck, figures, f"{cell} {when} at {label(point)}")
+
+
+def check_outputs(cell, when, levels, voltages, vdd):
+    for output, level in levels.items():
+        rail = vdd if level else 0.0
+        voltage = voltages[output]
+        if abs(voltage - rail) > RAIL_TOLERANCE * vdd:
+            raise DirectError(
+                f"{cell} {when}: output {output} sits at {voltage:.4g} V, "
+                f"more than {RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
+
+
+def direct(cells, point, pool, kit):
+    jobs = []
+    expected = []
+    for cell in cells:
+        functions = output_functions(kit, cell)
+        for when, vector in states_from_kit(kit, cell):
+            jobs.append(direct_job(kit, cell, when, vector, point))
+            levels = {output: function.evaluate(vector) for output, function in functions.items()}
+            expected.append((cell, when, levels))
+
+    powers = {}
+    for (cell, when, levels), figures in zip(expected, pool.run(jobs), strict=True):
+        voltages = {output: figures[f"v_{output}"] for output in levels}
+        check_outputs(cell, when, levels, voltages, point.vdd)
+        if not figures["power"] > 0:
+            raise DirectError(f"{cell} {when} at {label(point)}: ngspice power {figures['power']!r} W is not positive")
+        powers[(cell, when)] = figures["power"]
+    return powers
+
+
+# playback
+
+def _values(cell, states, whens, where):
+    values = dict(states)
+    if len(values) != len(states) or set(values) != set(whens):
+        raise VerifyError(f"{cell}: the states of {where} do not match the kit's when strings")
+    return values
+
+
+def playback(cells, written_corners, temperatures, library_folder, pending_rows, pool, kit, limits):
+    listed = pending.left_out_cells(pending_rows)
+    left_out = {cell: listed[cell] for cell in cells if cell in listed}
+    whens = {cell: [when for when, _ in states_from_kit(kit, cell)] for cell in cells}
+    played = points(written_corners, temperatures)
+    rows = []
+    failures = []
+
+    for point in played:
+        corner = spec.Corner(point.corner or label(point), point.process, point.vdd, point.temp)
+        measured = direct(cells, point, pool, kit)
+
+        library = None
+        present = set()
+        if point.corner is not None:
+            path = Path(library_folder) / f"{library_name(corner)}.lib"
+            library = liberty.read(path)
+            present = written_cells(library)
+
+        for cell in cells:
+            if cell in present:
+                source = "library"
+                values = _values(cell, cell_states(library, cell), whens[cell], library.source)
+                if cell in left_out:
+                    failures.append(f"{cell} is written to {library.source} although a pending row leaves it out")
+            else:
+                source = "prediction"
+                values = _values(cell, predict(cell, corner), whens[cell], f"the prediction at {label(point)}")
+                if library is not None and cell not in left_out:
+                    failures.append(f"{cell} is missing from {library.source} and has no pending row")
+
+            for when in whens[cell]:
+                error_pct, limit_w, miss = compare(values[when], measured[(cell, when)], limits)
+                rows.append(Row(cell, when, point, source, values[when], measured[(cell, when)],
+                                error_pct, limit_w, miss, limits.is_extrapolation(point.temp)))
+
+    # verdict per cell
+    for cell in cells:
+        cell_rows = [row for row in rows if row.cell == cell]
+        misses = [row for row in cell_rows if row.miss]
+        if cell in left_out and not misses:
+            failures.append(f"{cell} is left out by a pending row but misses nowhere, so its row must be removed")
+        elif cell not in left_out and misses:
+            row = worst(misses)
+            failures.append(f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows, worst "
+                            f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}")
+
+    return Result(list(cells), played, rows, left_out, failures, limits)
+
+
+# report
+
+def _escape(text):
+    return str(text).replace("|", "\\|")
+
+
+def _table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    out += ["| " + " | ".join(_escape(field) for field in line) + " |" for line in lines]
+    return out
+
+
+def _temperature(row):
+    text = number(row.point.temp)
+    return f"{text} (extrapolation)" if row.extrapolation else text
+
+
+def _state_line(row, result):
+    if not row.miss:
+        verdict = "pass"
+    elif row.cell in result.left_out:
+        verdict = "miss, left out"
+    else:
+        verdict = "miss"
+    return [row.cell, row.when, _temperature(row), row.source,
+            f"{row.predicted_w * 1e12:.3f}", f"{row.ngspice_w * 1e12:.3f}",
+            f"{row.error_pct:+.2f}", f"{row.limit_w * 1e12:.3f}", verdict]
+
+
+def _listing(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def write_report(result, path, command):
+    if "-->" in command or "\n" in command:
+        raise ReportError(f"command {command!r} cannot go into a comment")
+    limits = result.limits
+    processes = sorted({point.process for point in result.points})
+    lines = [
+        f"<!-- generated by {command}; do not edit -->",
+        f"# Leakage playback at {_listing(processes)}",
+        "",
+        f"Every input state of {_listing(result.cells)} was compared with a direct ngspice operating point "
+        f"of the kit netlist at {len(result.points)} points. "
+        "At a written corner the leakage was read back from the written library. "
+        "At the other temperatures, and for a cell that a pending row leaves out, it was taken from the model "
+        "prediction. "
+        f"A state misses when its error exceeds {number(limits.state_error_pct)} % of the ngspice value "
+        f"or {number(limits.state_error_floor_pw)} pW, whichever is larger.",
+        "",
+    ]
+    if result.passed:
+        lines += ["The playback passed.", ""]
+    else:
+        lines += ["The playback failed."] + [f"- {failure}" for failure in result.failures] + [""]
+
+    # points
+    point_lines = []
+    for point in result.points:
+        sources = sorted({row.source for row in result.rows if row.point == point})
+        point_lines.append([
+            point.process, number(point.vdd), number(point.temp), point.corner or "none", ", ".join(sources),
+            "yes" if fitted(point.temp) else "no", "yes" if result.limits.is_extrapolation(point.temp) else "no",
+        ])
+    lines += ["## Points", ""]
+    lines += _table(["process", "vdd V", "temperature C", "written corner", "source", "fitted", "extrapolation"],
+                    point_lines)
+
+    # states and misses
+    lines += ["", "## States", ""]
+    lines += _table(["cell", "state", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
+                     "limit pW", "result"], [_state_line(row, result) for row in result.rows])
+    misses = [row for row in result.rows if row.miss]
+    lines += ["", "## Misses", ""]
+    if misses:
+        lines += _table(["cell", "state", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
+                         "limit pW", "result"], [_state_line(row, result) for row in misses])
+    else:
+        lines.append(NO_MISSES)
+
+    lines += ["", "## Command", "", "```", command, "```", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def _section_tables(text, path):
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            current = line[3:].strip()
+            if current in sections:
+                raise ReportError(f"{path}: section {current} appears twice")
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    missing = [name for name in SECTIONS if name not in sections]
+    if missing:
+        raise ReportError(f"{path}: no section {', '.join('## ' + name for name in missing)}")
+    return sections
+
+
+def _table_rows(lines):
+    rows = [line for line in lines if line.startswith("|")]
+    return rows[2:]
+
+
+def read_report(path):
+    path = Path(path)
+    text = path.read_text()
+    if not text.startswith("<!-- generated by "):
+        raise ReportError(f"{path}: the first line is not the generated-by comment")
+    if "\nThe playback passed.\n" in text:
+        passed = True
+    elif "\nThe playback failed.\n" in text:
+        passed = False
+    else:
+        raise ReportError(f"{path}: no verdict")
+    sections = _section_tables(text, path)
+
+    states = _table_rows(sections["States"])
+    if not states:
+        raise ReportError(f"{path}: the States table has no rows")
+    marked = sum(1 for line in states if line.rstrip(" |").split("|")[-1].strip().startswith("miss"))
+    misses = _table_rows(sections["Misses"])
+    if not misses and NO_MISSES not in sections["Misses"]:
+        raise ReportError(f"{path}: the Misses section has neither a table nor the sentence that none missed")
+    if len(misses) != marked:
+        raise ReportError(f"{path}: {len(misses)} rows under Misses but {marked} misses under States")
+    return Summary(len(states), len(misses), passed)
+
+
+# command line
+
+def point_line(point, rows):
+    here = [row for row in rows if row.point == point]
+    corner = point.corner or "extra temperature"
+    missed = sum(1 for row in here if row.miss)
+    largest = worst(here)
+    return (f"{label(point)} ({corner}): {len(here)} states, {missed} missed, "
+            f"worst {largest.error_pct:+.2f} % for {largest.cell} {largest.when}")
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(
+        prog="python -m jigstack.verify", description="Play leakage views back against direct ngspice runs.")
+    parser.add_argument("--cell", action="append", dest="cells", help="cell to play back, repeatable")
+    parser.add_argument("--corner", action="append", dest="corners", help="written corner, repeatable")
+    parser.add_argument("--temperature", action="append", type=float, dest="temperatures",
+                        help="extra temperature in C, repeatable")
+    parser.add_argument("--library-folder", default="build/lib")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--limits", default="spec/leakage_limits.toml")
+    parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--report", default=str(REPORT))
+    args = parser.parse_args(argv)
+    command = shlex.join(["python", "-m", "jigstack.verify", *argv])
+
+    # A report left from an earlier run would read as this run's result if
+    # the playback stops on an error, so it is removed first.
+    report = Path(args.report)
+    report.unlink(missing_ok=True)
+
+    try:
+        limits = spec.limits(args.limits)
+        corners = [spec.corner(name, args.corner_file) for name in args.corners or CORNERS]
+        rows = pending.read(args.pending)
+        kit = Kit()
+        pool = Pool(root=Path(args.build), jobs=args.jobs)
+        temperatures = TEMPERATURES if args.temperatures is None else args.temperatures
+        result = playback(args.cells or list(CELLS), corners, temperatures, args.library_folder, rows, pool, kit,
+                          limits)
+        write_report(result, report, command)
+    except Exception as error:
+        print(f"playback stopped: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+    for point in result.points:
+        print(point_line(point, result.rows))
+    if result.passed:
+        print(f"playback passed, report {report}")
+        return 0
+    print(f"playback failed, report {report}")
+    for failure in result.failures:
+        print(f"  {failure}")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,382 @@
+import copy
+import shutil
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from jigstack import spec, verify
+from jigstack.kit import REFERENCE_CORNER, Kit, states_from_kit
+from jigstack.pending import Row as PendingRow
+from jigstack.pool import Job, Pool, render
+from jigstack.verify import (
+    DirectError,
+    Point,
+    ReportError,
+    Row,
+    VerifyError,
+    check_outputs,
+    compare,
+    library_states,
+    points,
+    read_report,
+    worst,
+)
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "verify"
+CORNER_FILE = ROOT / "signoff/jigstack.limits.toml"
+COOL = "typ_1p20V_25C"
+HOT = "typ_1p20V_150C"
+PAIR = ("sg13g2_inv_8", "sg13g2_buf_1")
+
+NGSPICE_W = {
+    ("sg13g2_inv_8", "A&!Y"): 600e-12,
+    ("sg13g2_inv_8", "!A&Y"): 300e-12,
+    ("sg13g2_buf_1", "!A&!X"): 100e-12,
+    ("sg13g2_buf_1", "A&X"): 120e-12,
+}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return spec.limits(ROOT / "spec/leakage_limits.toml")
+
+
+@pytest.fixture(autouse=True)
+def sweeps(monkeypatch):
+    module = types.ModuleType("jigstack.sweeps")
+    module.FIT_TEMPERATURES = (-40.0, 25.0, 125.0)
+    monkeypatch.setitem(sys.modules, "jigstack.sweeps", module)
+
+
+def corner(name):
+    return spec.corner(name, CORNER_FILE)
+
+
+def stub_simulation(monkeypatch, kit, measured, off=None):
+    off = off or {}
+
+    def direct(cells, point, pool, kit_):
+        return {key: value for key, value in measured.items() if key[0] in cells}
+
+    def predict(cell, corner_):
+        return [(when, measured[(cell, when)] * off.get((cell, when, corner_.temp), 1.0))
+                for when, _ in states_from_kit(kit, cell)]
+
+    module = types.ModuleType("jigstack.leakage")
+    module.predict = predict
+    monkeypatch.setitem(sys.modules, "jigstack.leakage", module)
+    monkeypatch.setattr(verify, "direct", direct)
+
+
+def play(tmp_path, kit, limits, case, rows=(), cells=PAIR):
+    shutil.copy(CASES / case, tmp_path / f"jigstack_sg13g2_{COOL}.lib")
+    return verify.playback(list(cells), [corner(COOL)], [85.0], tmp_path, list(rows), None, kit, limits)
+
+
+def left_out(cell):
+    return PendingRow(f"jigstack:liberty:{cell}/*/present", "the prediction misses its limit")
+
+
+# comparison
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize(("reference_pw", "off_pw", "miss"), [
+    (100, 5.01, True),
+    (100, 4.99, False),
+    (10, 1.01, True),
+    (10, 0.99, False),
+])
+def test_compare_limit(limits, sign, reference_pw, off_pw, miss):
+    error_pct, limit_w, missed = compare((reference_pw + sign * off_pw) * 1e-12, reference_pw * 1e-12, limits)
+
+    assert missed is miss
+    assert error_pct == pytest.approx(sign * off_pw / reference_pw * 100)
+    assert limit_w == pytest.approx(max(reference_pw * 0.05, 1) * 1e-12)
+
+
+def test_compare_refuses_a_value_that_is_not_finite(limits):
+    with pytest.raises(VerifyError):
+        compare(float("nan"), 1e-12, limits)
+
+
+def test_worst_takes_the_largest_error_in_either_order():
+    point = Point("tt", 1.2, 25.0, COOL)
+    low = Row("c", "A", point, "library", 0, 0, -7.0, 0, True, False)
+    high = Row("c", "!A", point, "library", 0, 0, 6.0, 0, True, False)
+
+    assert worst([low, high]) is low
+    assert worst([high, low]) is low
+
+
+# library read-back
+
+def test_library_states_in_picowatt():
+    assert library_states(CASES / "picowatt.lib", "sg13g2_inv_8") == [
+        ("A&!Y", pytest.approx(600e-12)), ("!A&Y", pytest.approx(300e-12))]
+
+
+def test_library_states_scale_nanowatt():
+    assert library_states(CASES / "nanowatt.lib", "sg13g2_buf_1") == [
+        ("!A&!X", pytest.approx(100e-12)), ("A&X", pytest.approx(120e-12))]
+
+
+@pytest.mark.parametrize(("cell", "value"), [("sg13g2_inv_8", "3.1.4"), ("sg13g2_buf_1", "abc")])
+def test_library_states_refuse_a_garbled_value(cell, value):
+    with pytest.raises(VerifyError, match=f"garbled.lib:.*{cell}: leakage value '{value}'"):
+        library_states(CASES / "garbled.lib", cell)
+
+
+def test_library_states_refuse_a_missing_cell():
+    with pytest.raises(VerifyError, match="no cell sg13g2_buf_1"):
+        library_states(CASES / "inverter.lib", "sg13g2_buf_1")
+
+
+# points
+
+def test_points_add_extra_temperatures_once():
+    found = points([corner(HOT), corner(COOL)], [-40, 25, 85])
+
+    assert found == [
+        Point("tt", 1.2, -40.0, None),
+        Point("tt", 1.2, 25.0, COOL),
+        Point("tt", 1.2, 85.0, None),
+        Point("tt", 1.2, 150.0, HOT),
+    ]
+
+
+def test_points_refuse_corners_of_two_supplies():
+    with pytest.raises(VerifyError, match="one process and supply"):
+        points([corner(COOL), corner("typ_1p50V_25C")], [85])
+
+
+# playback decisions
+
+def test_playback_passes_when_every_state_matches(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+
+    assert result.passed, result.failures
+    assert [(row.point.temp, row.source) for row in result.rows] == [(25.0, "library")] * 4 + [(85.0, "prediction")] * 4
+
+
+def test_written_cell_with_a_miss_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_inv_8", "A&!Y", 85.0): 1.06})
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+
+    assert result.failures == ["sg13g2_inv_8 misses its limit in 1 of 4 rows, worst +6.00 % for A&!Y at tt 1.2 V 85 C"]
+
+
+def test_left_out_cell_with_a_miss_passes(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0): 1.06})
+    result = play(tmp_path, kit, limits, "inverter.lib", [left_out("sg13g2_buf_1")])
+
+    assert result.passed, result.failures
+    assert {row.source for row in result.rows if row.cell == "sg13g2_buf_1"} == {"prediction"}
+
+
+def test_left_out_cell_that_misses_nowhere_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    result = play(tmp_path, kit, limits, "inverter.lib", [left_out("sg13g2_buf_1")])
+
+    assert result.failures == [
+        "sg13g2_buf_1 is left out by a pending row but misses nowhere, so its row must be removed"]
+
+
+def test_cell_missing_from_the_library_without_a_row_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    result = play(tmp_path, kit, limits, "inverter.lib")
+
+    assert len(result.failures) == 1
+    assert "sg13g2_buf_1 is missing from" in result.failures[0]
+
+
+def test_written_cell_with_a_pending_row_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0): 1.06})
+    result = play(tmp_path, kit, limits, "picowatt.lib", [left_out("sg13g2_buf_1")])
+
+    assert len(result.failures) == 1
+    assert "sg13g2_buf_1 is written to" in result.failures[0]
+
+
+def test_swapped_when_values_in_the_library_miss(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    result = play(tmp_path, kit, limits, "swapped.lib")
+
+    misses = [(row.when, row.point.temp, row.source, round(row.error_pct)) for row in result.rows if row.miss]
+    assert misses == [("A&!Y", 25.0, "library", -50), ("!A&Y", 25.0, "library", 100)]
+    assert not result.passed
+
+
+def test_prediction_without_a_state_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    predict = sys.modules["jigstack.leakage"].predict
+    monkeypatch.setattr(sys.modules["jigstack.leakage"], "predict", lambda cell, corner_: predict(cell, corner_)[1:])
+
+    with pytest.raises(VerifyError, match="sg13g2_inv_8: the states of the prediction at tt 1.2 V 85 C"):
+        play(tmp_path, kit, limits, "picowatt.lib")
+
+
+def test_playback_rows_at_extra_temperatures_and_extrapolation(tmp_path, monkeypatch, kit, limits):
+    measured = {("sg13g2_nand3_1", when): (20 + index) * 1e-12
+                for index, (when, _) in enumerate(states_from_kit(kit, "sg13g2_nand3_1"))}
+    stub_simulation(monkeypatch, kit, measured, {("sg13g2_nand3_1", "A&!B&C", 115.0): 1.2})
+    for name in (COOL, HOT):
+        shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{name}.lib")
+    result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], verify.TEMPERATURES, tmp_path,
+                             [left_out("sg13g2_nand3_1")], None, kit, limits)
+
+    assert [point.temp for point in result.points] == [-40, 0, 25, 40, 85, 115, 150]
+    found = {(row.when, row.point.temp): row for row in result.rows}
+    for when in ("A&B&!C", "A&!B&C"):
+        assert found[(when, 85.0)].source == "prediction"
+        assert not found[(when, 85.0)].extrapolation
+        assert found[(when, 150.0)].point.corner == HOT
+        assert found[(when, 150.0)].extrapolation
+    assert [key for key, row in found.items() if row.miss] == [("A&!B&C", 115.0)]
+    assert result.passed, result.failures
+
+
+# report
+
+@pytest.fixture
+def failed_result(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    return play(tmp_path, kit, limits, "swapped.lib")
+
+
+def test_report_reads_back(tmp_path, failed_result):
+    path = tmp_path / "playback_tt.md"
+    verify.write_report(failed_result, path, "python -m jigstack.verify")
+
+    text = path.read_text()
+    assert text.startswith("<!-- generated by python -m jigstack.verify; do not edit -->\n")
+    assert "| sg13g2_inv_8 | A&!Y | 25 | library | 300.000 | 600.000 | -50.00 | 30.000 | miss |" in text
+    assert read_report(path) == verify.Summary(rows=8, misses=2, passed=False)
+
+
+def test_report_of_a_pass_reads_back(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+    path = tmp_path / "playback_tt.md"
+    verify.write_report(result, path, "python -m jigstack.verify")
+
+    assert read_report(path) == verify.Summary(rows=8, misses=0, passed=True)
+
+
+def test_report_without_misses_section_fails(tmp_path, failed_result):
+    path = tmp_path / "playback_tt.md"
+    verify.write_report(failed_result, path, "python -m jigstack.verify")
+    text = path.read_text()
+    start = text.index("## Misses")
+    path.write_text(text[:start] + text[text.index("## Command"):])
+
+    with pytest.raises(ReportError, match="no section ## Misses"):
+        read_report(path)
+
+
+# command line
+
+def arguments(tmp_path, pending_text):
+    (tmp_path / "pending").write_text(pending_text)
+    return ["--corner", COOL, "--temperature", "85", "--cell", "sg13g2_inv_8", "--cell", "sg13g2_buf_1",
+            "--library-folder", str(tmp_path / "lib"), "--pending", str(tmp_path / "pending"),
+            "--limits", str(ROOT / "spec/leakage_limits.toml"), "--corner-file", str(CORNER_FILE),
+            "--build", str(tmp_path / "build"), "--report", str(tmp_path / "playback_tt.md")]
+
+
+def test_main_passes_and_writes_the_report(tmp_path, monkeypatch, kit, capsys):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    (tmp_path / "lib").mkdir()
+    shutil.copy(CASES / "picowatt.lib", tmp_path / "lib" / f"jigstack_sg13g2_{COOL}.lib")
+
+    assert verify.main(arguments(tmp_path, "# nothing pending\n")) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("playback passed")
+    assert read_report(tmp_path / "playback_tt.md").rows == 8
+
+
+def test_main_fails_on_a_miss(tmp_path, monkeypatch, kit):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    (tmp_path / "lib").mkdir()
+    shutil.copy(CASES / "swapped.lib", tmp_path / "lib" / f"jigstack_sg13g2_{COOL}.lib")
+
+    assert verify.main(arguments(tmp_path, "")) == 1
+
+
+@pytest.mark.parametrize("case", [None, "garbled.lib"])
+def test_main_stops_on_a_missing_or_garbled_library(tmp_path, monkeypatch, kit, case):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    (tmp_path / "lib").mkdir()
+    if case:
+        shutil.copy(CASES / case, tmp_path / "lib" / f"jigstack_sg13g2_{COOL}.lib")
+    (tmp_path / "playback_tt.md").write_text("an earlier report\n")
+
+    assert verify.main(arguments(tmp_path, "")) == 2
+    assert not (tmp_path / "playback_tt.md").exists()
+
+
+# output rails
+
+@pytest.mark.parametrize(("level", "voltage", "fails"), [
+    (True, 1.079, True),
+    (True, 1.081, False),
+    (False, 0.119, False),
+    (False, 0.121, True),
+])
+def test_output_rail_tolerance(level, voltage, fails):
+    if fails:
+        with pytest.raises(DirectError, match=f"cell A: output Y sits at {voltage} V"):
+            check_outputs("cell", "A", {"Y": level}, {"Y": voltage}, 1.2)
+    else:
+        check_outputs("cell", "A", {"Y": level}, {"Y": voltage}, 1.2)
+
+
+# ngspice runs
+
+class InvertedNandKit(Kit):
+    def cell_liberty(self, cell, corner_name=REFERENCE_CORNER):
+        group = copy.deepcopy(super().cell_liberty(cell, corner_name))
+        if cell == "sg13g2_nand3_1":
+            group.group("pin", "Y").set("function", '"(A&B&C)"')
+        return group
+
+
+@pytest.fixture(scope="module")
+def pool(tmp_path_factory):
+    return Pool(root=tmp_path_factory.mktemp("build"))
+
+
+@pytest.fixture
+def one_state(monkeypatch):
+    def states(kit, cell):
+        return [state for state in states_from_kit(kit, cell) if state[0] == "A&B&!C"]
+
+    monkeypatch.setattr(verify, "states_from_kit", states)
+
+
+def test_direct_run_of_a_nand3_state(kit, pool, one_state):
+    point = Point("tt", 1.2, 25.0, COOL)
+    vector = {"A": True, "B": True, "C": False}
+    (figures,) = pool.run([verify.direct_job(kit, "sg13g2_nand3_1", "A&B&!C", vector, point)])
+    powers = verify.direct(["sg13g2_nand3_1"], point, pool, kit)
+
+    assert 5e-12 < figures["power"] < 100e-12
+    assert figures["v_Y"] == pytest.approx(1.2, abs=1e-3)
+    assert powers == {("sg13g2_nand3_1", "A&B&!C"): figures["power"]}
+
+    deck = render("currents.sp", CASES, process="tt", vdd="1.2", temp="25")
+    (currents,) = pool.run([Job(deck, ("i_vdd", "i_a", "i_b"), "nand3 source currents")])
+    assert currents["i_vdd"] > 0
+    assert figures["power"] == pytest.approx(1.2 * (currents["i_vdd"] + currents["i_a"] + currents["i_b"]), rel=1e-4)
+
+
+def test_direct_run_with_a_wrong_output_fails(pool, one_state):
+    with pytest.raises(DirectError, match=r"sg13g2_nand3_1 A&B&!C: output Y sits at 1\.2 V"):
+        verify.direct(["sg13g2_nand3_1"], Point("tt", 1.2, 25.0, COOL), pool, InvertedNandKit())
