@@ -403,7 +403,8 @@ class Pool:
     def _simulate(self, job, key):
         number = self._folders.acquire()
         try:
-            folder = self.root / "runs" / f"worker-{number}"
+            # the process id keeps two pools on one build folder apart
+            folder = self.root / "runs" / f"worker-{os.getpid()}-{number}"
             if folder.exists():
                 shutil.rmtree(folder)
             folder.mkdir(parents=True)
