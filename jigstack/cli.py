@@ -1,0 +1,173 @@
+import argparse
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jigstack import device as dev
+from jigstack import fit, kit as kits, leakage, library, pending, spec, sweeps, verify
+from jigstack.pool import Pool
+
+# the written cells, with the buffer that Yosys's ABC needs in any library
+CELLS = verify.CELLS
+CORNERS = verify.CORNERS
+
+# longer channels swept for length scaling
+DOUBLED_LENGTHS = (
+    sweeps.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1),
+    sweeps.geometry_key("sg13_lv_pmos", 1.12e-6, 0.13e-6, 1),
+)
+TOLERANCE = 1e-6
+
+
+def fitted_models(process, jobs, build):
+    kit = kits.Kit()
+    geometries = sweeps.geometries(kit, CELLS, DOUBLED_LENGTHS)
+    pool = Pool(root=Path(build), jobs=jobs)
+    data = sweeps.run(pool, geometries, process)
+    devices = []
+    residuals = {}
+    for geometry in geometries:
+        model, report = fit.fit_device(geometry, data[geometry.key])
+        devices.append(model.to_json())
+        residuals[geometry.key] = report
+    return {
+        "generated_by": f"make fit (jigstack fit --process {process}); do not edit",
+        "kit": kits.KIT_NAME,
+        "process": process,
+        "fitted_temperatures_c": list(sweeps.FIT_TEMPERATURES),
+        "grid": {
+            "vgs": list(sweeps.SUB_VGS),
+            "vds": list(sweeps.SUB_VDS),
+            "vsb": list(sweeps.SUB_VSB),
+            "term_voltage": list(sweeps.GATE_V),
+            "threshold_current_per_square_a": sweeps.THRESHOLD_DENSITY,
+            "threshold_vds": sweeps.THRESHOLD_VDS,
+        },
+        "residuals": residuals,
+        "devices": devices,
+    }
+
+
+def dump(document):
+    # the generator line comes first so that the file names its command
+    text = json.dumps(document, indent=1)
+    return text + "\n"
+
+
+def command_fit(args):
+    document = fitted_models(args.process, args.jobs, args.build)
+    path = dev.model_path(args.process, args.models)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(dump(document))
+    print(f"wrote {path}")
+    for key, report in document["residuals"].items():
+        terms = ", ".join(f"{name} {value.get('max_pct', value.get('max_mv')):.2f}" for name, value in report.items())
+        print(f"  {key}: {terms}")
+    return 0
+
+
+def differences(fresh, committed, path="", found=None):
+    found = [] if found is None else found
+    if isinstance(fresh, dict) and isinstance(committed, dict):
+        for key in sorted(set(fresh) | set(committed)):
+            if key == "generated_by":
+                continue
+            if key not in fresh or key not in committed:
+                found.append(f"{path}/{key}: present in one model only")
+            else:
+                differences(fresh[key], committed[key], f"{path}/{key}", found)
+    elif isinstance(fresh, list) and isinstance(committed, list):
+        if len(fresh) != len(committed):
+            found.append(f"{path}: {len(fresh)} entries against {len(committed)}")
+        else:
+            for index, (a, b) in enumerate(zip(fresh, committed)):
+                differences(a, b, f"{path}[{index}]", found)
+    elif isinstance(fresh, (int, float)) and isinstance(committed, (int, float)) and not isinstance(fresh, bool):
+        if not np.isclose(fresh, committed, rtol=TOLERANCE, atol=0.0):
+            found.append(f"{path}: {fresh!r} against {committed!r}")
+    elif fresh != committed:
+        found.append(f"{path}: {fresh!r} against {committed!r}")
+    return found
+
+
+def command_check_model(args):
+    path = dev.model_path(args.process, args.models)
+    try:
+        committed = json.loads(path.read_text())
+    except FileNotFoundError:
+        print(f"{path}: missing; run make fit", file=sys.stderr)
+        return 1
+    fresh = json.loads(dump(fitted_models(args.process, args.jobs, args.build)))
+    found = differences(fresh, committed)
+    if found:
+        print(f"the refit differs from {path} in {len(found)} places:")
+        for line in found[:20]:
+            print(f"  {line}")
+        return 1
+    print(f"the refit equals {path} within {TOLERANCE:g} in every parameter")
+    return 0
+
+
+def command_views(args):
+    kit = kits.Kit()
+    rows = pending.read(args.pending)
+    left_out = pending.left_out_cells(rows)
+    cells = [cell for cell in CELLS if cell not in left_out]
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in CORNERS:
+        corner = spec.corner(name)
+        models = dev.load(corner.process, args.models)
+        leakages = [library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)) for cell in cells]
+        view = library.view(corner, leakages, kit, "make views")
+        path = out / f"{library.library_name(corner)}.lib"
+        library.write_view(path, view)
+        print(f"wrote {path} ({len(cells)} cells, left out: {', '.join(sorted(left_out)) or 'none'})")
+    return 0
+
+
+def command_samples(args):
+    target = Path(args.target)
+    target.mkdir(parents=True, exist_ok=True)
+    for path in sorted(Path(args.out).glob("*.lib")):
+        shutil.copyfile(path, target / path.name)
+        print(f"copied {path} to {target}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jigstack")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--models", default="models")
+    parser.add_argument("--jobs", type=int)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    for name in ("fit", "check-model"):
+        sub = commands.add_parser(name)
+        sub.add_argument("--process", default="tt")
+    sub = commands.add_parser("views")
+    sub.add_argument("--out", default="build/lib")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub = commands.add_parser("samples")
+    sub.add_argument("--out", default="build/lib")
+    sub.add_argument("--target", default="lib")
+    commands.add_parser("playback", add_help=False)
+
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv[0] == "playback":
+        return verify.main(argv[1:])
+    args = parser.parse_args(argv)
+    handler = {
+        "fit": command_fit,
+        "check-model": command_check_model,
+        "views": command_views,
+        "samples": command_samples,
+    }[args.command]
+    return handler(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

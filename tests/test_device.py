@@ -1,0 +1,273 @@
+import json
+import math
+import re
+
+import numpy as np
+import pytest
+
+from jigstack.device import (
+    Core,
+    Device,
+    ModelError,
+    ModelSet,
+    Table,
+    Threshold,
+    channel_basis,
+    load,
+    model_path,
+)
+from jigstack.sweeps import FIT_TEMPERATURES, geometry_key
+
+NODES = np.array([0.05, 0.10, 0.15])
+COEFFICIENTS = np.array([
+    [-30.0, -2.0, 0.10, 0.00],
+    [-28.0, -3.0, 0.20, 0.01],
+    [-27.0, -5.0, 0.00, 0.02],
+])
+
+
+def node_log(k, temp):
+    u = 4.0 * (298.15 / (temp + 273.15) - 1.0)
+    return sum(c * u**power for power, c in enumerate(COEFFICIENTS[k]))
+
+
+def log_linear(k, fraction, temp):
+    return math.exp((1 - fraction) * node_log(k, temp) + fraction * node_log(k + 1, temp))
+
+
+def arrhenius(prefactor, energy_ev, temp):
+    return prefactor * math.exp(-energy_ev / (8.617333262e-5 * (temp + 273.15)))
+
+
+def table(low, high):
+    # flat in temperature, log-linear from 0.05 V to 1.8 V
+    return Table(np.array([0.05, 1.8]), np.array([[math.log(low), 0, 0, 0], [math.log(high), 0, 0, 0]]))
+
+
+def mos(model, log_io=-15.0):
+    w, l = 0.74e-6, 0.13e-6
+    return Device(
+        key=geometry_key(model, w, l, 1),
+        model=model,
+        w=w,
+        l=l,
+        ng=1,
+        ad=2.5e-13,
+        as_=3.5e-13,
+        threshold=Threshold(vth0=0.45, kappa=8e-4, k1=0.3, k2=0.02, k3=1e-5),
+        core=Core(log_io=log_io, m=1.5, eta=0.04, n0=1.4, n1=1.5e-3),
+        channel=np.zeros(channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
+        gate_on=table(1e-15, 1e-11),
+        edge=table(2e-16, 5e-12),
+        diode=table(1e-15, 3e-14),
+        gidl=table(1e-17, 1e-12),
+    )
+
+
+def channel(device, vd, vg, vs, vb, temp=25.0):
+    return device.channel_current(vg - vs, vd - vs, vs - vb, temp)
+
+
+# table interpolation
+
+@pytest.mark.parametrize(
+    "voltage, temp, expected",
+    [
+        (0.10, 25.0, math.exp(node_log(1, 25.0))),
+        (0.10, 125.0, math.exp(node_log(1, 125.0))),
+        (0.07, 25.0, log_linear(0, 0.4, 25.0)),
+        (0.07, 37.0, log_linear(0, 0.4, 37.0)),
+        (0.13, -20.0, log_linear(1, 0.6, -20.0)),
+        (0.15, -40.0, math.exp(node_log(2, -40.0))),
+        (0.20, 125.0, log_linear(1, 2.0, 125.0)),
+        (0.02, 25.0, 0.4 * math.exp(node_log(0, 25.0))),
+        (0.0, 25.0, 0.0),
+        (-0.1, 25.0, 0.0),
+    ],
+)
+def test_table_point(voltage, temp, expected):
+    assert Table(NODES, COEFFICIENTS)(voltage, temp) == pytest.approx(expected, rel=1e-9, abs=0.0)
+
+
+def test_table_corners_all_differ():
+    values = Table(NODES, COEFFICIENTS)(np.array([0.05, 0.05, 0.15, 0.15]), np.array([-40.0, 125.0, -40.0, 125.0]))
+
+    assert len(set(values.tolist())) == 4
+
+
+def test_table_evaluates_arrays_pointwise():
+    voltage = np.array([0.07, 0.13, 0.20])
+    temp = np.array([37.0, -20.0, 125.0])
+    expected = [log_linear(0, 0.4, 37.0), log_linear(1, 0.6, -20.0), log_linear(1, 2.0, 125.0)]
+
+    assert Table(NODES, COEFFICIENTS)(voltage, temp) == pytest.approx(expected, rel=1e-9)
+
+
+def test_zero_node_is_linear_in_current():
+    coefficients = COEFFICIENTS.copy()
+    coefficients[0] = np.nan
+    zeroed = Table(NODES, coefficients)
+
+    assert zeroed(0.05, 25.0) == 0.0
+    assert zeroed(0.03, 25.0) == 0.0
+    assert zeroed(0.075, 25.0) == pytest.approx(0.5 * math.exp(node_log(1, 25.0)), rel=1e-9)
+    assert zeroed(0.125, 25.0) == pytest.approx(log_linear(1, 0.5, 25.0), rel=1e-9)
+
+
+# table fit and file form
+
+def test_fit_reproduces_arrhenius_law_between_temperatures():
+    temps = np.tile(FIT_TEMPERATURES, len(NODES))
+    voltage = np.repeat(NODES, len(FIT_TEMPERATURES))
+    laws = {0.05: (1e-6, 0.40), 0.10: (3e-6, 0.35), 0.15: (2e-5, 0.30)}
+    current = np.array([arrhenius(*laws[v], t) for v, t in zip(voltage, temps)])
+
+    fitted = Table.fit(voltage, temps, current)
+
+    for node, law in laws.items():
+        assert fitted(node, 37.0) == pytest.approx(arrhenius(*law, 37.0), rel=1e-9)
+
+
+def test_fit_lowers_degree_and_empties_unresolved_nodes():
+    temps = np.tile(FIT_TEMPERATURES, 3)
+    voltage = np.repeat(NODES, len(FIT_TEMPERATURES))
+    current = np.array([arrhenius(1e-6, 0.4, t) for t in temps])
+    floor = np.zeros_like(current)
+    floor[voltage == 0.05] = 1.0
+    floor[(voltage == 0.10) & (temps < 100.0)] = 1.0
+
+    fitted = Table.fit(voltage, temps, current, floor=floor)
+
+    assert np.isnan(fitted.coefficients[0]).all()
+    assert fitted.coefficients[1][2:].tolist() == [0.0, 0.0]
+    assert fitted(0.10, 37.0) == pytest.approx(arrhenius(1e-6, 0.4, 37.0), rel=1e-9)
+
+
+def test_table_json_round_trip_writes_null_rows():
+    coefficients = COEFFICIENTS.copy()
+    coefficients[1] = np.nan
+    original = Table(NODES, coefficients)
+
+    text = json.dumps(original.to_json())
+    restored = Table.from_json(json.loads(text))
+
+    assert json.loads(text)["coefficients"][1] is None
+    np.testing.assert_array_equal(restored.voltage, original.voltage)
+    np.testing.assert_array_equal(restored.coefficients, original.coefficients)
+
+
+# terminal currents
+
+BIASES = [
+    (1.2, 0.0, 0.0, 0.0),
+    (0.0, 1.2, 1.2, 0.0),
+    (0.4, 0.0, 0.1, 0.0),
+    (1.2, 1.2, 0.3, -0.2),
+    (-0.3, 0.7, 0.9, 0.0),
+]
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("bias", BIASES)
+def test_terminal_currents_sum_to_zero(model, bias):
+    currents = mos(model).currents(*bias, 55.0)
+
+    assert abs(sum(currents)) <= 1e-12 * max(abs(c) for c in currents)
+
+
+@pytest.mark.parametrize("bias", BIASES)
+def test_pmos_mirrors_nmos(bias):
+    nmos = mos("sg13_lv_nmos").currents(*bias, 25.0)
+    pmos = mos("sg13_lv_pmos").currents(*(-v for v in bias), 25.0)
+
+    assert pmos == pytest.approx([-c for c in nmos], rel=1e-12)
+
+
+def test_swapping_drain_and_source_swaps_channel_sign():
+    device = mos("sg13_lv_nmos")
+
+    forward = channel(device, 0.9, 0.2, 0.3, 0.0)
+    backward = channel(device, 0.3, 0.2, 0.9, 0.0)
+
+    assert forward > 0
+    assert backward == pytest.approx(-forward, rel=1e-12)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 25.0, 125.0])
+def test_channel_rises_with_gate_up_to_full_swing(temp):
+    gate = np.linspace(-0.35, 1.8, 431)
+
+    current = mos("sg13_lv_nmos").channel_current(gate, 0.6, 0.2, temp)
+
+    assert np.isfinite(current).all()
+    assert (np.diff(current) > 0).all()
+
+
+def test_correction_is_frozen_above_threshold():
+    device = mos("sg13_lv_nmos")
+    device.channel = 0.05 * np.random.default_rng(7).standard_normal(device.channel.shape)
+    limit = device.vth(0.2, 0.6, 25.0)
+    gate = np.linspace(limit, 1.8, 50)
+
+    ratio = device.channel_current(gate, 0.6, 0.2, 25.0) / np.exp(device.log_core(gate, 0.6, 0.2, 25.0))
+
+    assert ratio == pytest.approx(np.full_like(ratio, ratio[0]), rel=1e-12)
+    assert ratio[0] != pytest.approx(1.0, rel=1e-6)
+
+
+def test_gate_side_sign_follows_voltage():
+    device = mos("sg13_lv_nmos")
+
+    assert (device.gate_side(np.array([0.01, 0.3, 1.2, 1.8]), 25.0) > 0).all()
+    assert (device.gate_side(np.array([-0.01, -0.3, -1.2, -1.8]), 25.0) < 0).all()
+
+
+# slope factor
+
+@pytest.mark.parametrize("temp", [-40.0, 25.0, 125.0])
+def test_decade_slope_matches_slope_factor(temp):
+    # take the gate pair at the foot of the sweep, as the threshold falls to
+    # about 0.32 V at 125 C and this drain bias, and the knee bends the slope
+    device = mos("sg13_lv_nmos")
+    low, high = (device.channel_current(gate, 1.2, 0.0, temp) for gate in (-0.35, -0.25))
+
+    millivolts_per_decade = 100.0 / math.log10(high / low)
+    thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
+    expected = device.slope(temp) * thermal * math.log(10) * 1e3
+
+    assert millivolts_per_decade == pytest.approx(expected, rel=5e-3)
+
+
+# model files
+
+def test_load_returns_written_devices(tmp_path):
+    device = mos("sg13_lv_pmos", log_io=-16.0)
+    model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [device.to_json()]}))
+
+    models = load("tt", tmp_path)
+    found = models.device("sg13_lv_pmos", 0.74e-6, 0.13e-6, 1)
+
+    assert models.process == "tt"
+    assert found.core == device.core
+    assert found.currents(0.0, 1.2, 1.2, 1.2, 25.0) == pytest.approx(device.currents(0.0, 1.2, 1.2, 1.2, 25.0), rel=1e-12)
+
+
+def test_load_missing_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        load("tt", tmp_path)
+
+
+@pytest.mark.parametrize("text", ['{"process": "tt", "devices": [', '{"process": "tt"}', "[]"])
+def test_load_garbled_file_fails(tmp_path, text):
+    model_path("tt", tmp_path).write_text(text)
+
+    with pytest.raises(ModelError, match="unreadable"):
+        load("tt", tmp_path)
+
+
+def test_unknown_geometry_fails_naming_it():
+    models = ModelSet("tt", {}, {})
+    key = geometry_key("sg13_lv_nmos", 0.74e-6, 0.26e-6, 1)
+
+    with pytest.raises(ModelError, match=re.escape(key)):
+        models.device("sg13_lv_nmos", 0.74e-6, 0.26e-6, 1)

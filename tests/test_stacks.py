@@ -1,0 +1,175 @@
+import math
+
+import numpy as np
+import pytest
+
+from jigstack import device as dev
+from jigstack import stacks
+from jigstack.kit import Device, Kit, Subcircuit
+from jigstack.stacks import SolveError, solve, switch_levels
+
+VDD = 1.2
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def table(low, high):
+    return dev.Table(np.array([0.05, 1.8]), np.array([[math.log(low), 0, 0, 0], [math.log(high), 0, 0, 0]]))
+
+
+def zero_table():
+    return dev.Table(np.array([0.05, 1.8]), np.full((2, 4), np.nan))
+
+
+def model(instance, terms=True):
+    small = {
+        "gate_on": table(1e-16, 1e-12),
+        "edge": table(1e-17, 1e-13),
+        "diode": table(1e-16, 1e-15),
+        "gidl": table(1e-18, 1e-14),
+    }
+    zero = {name: zero_table() for name in small}
+    return dev.Device(
+        key=instance.name,
+        model=instance.model,
+        w=instance.w,
+        l=instance.l,
+        ng=instance.ng,
+        ad=instance.ad,
+        as_=instance.as_,
+        threshold=dev.Threshold(vth0=0.45, kappa=6e-4, k1=0.3, k2=0.0, k3=0.0),
+        core=dev.Core(log_io=-15.0 if instance.model == NMOS else -16.0, m=1.5, eta=0.04, n0=1.4, n1=1e-3),
+        channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
+        **(small if terms else zero),
+    )
+
+
+def mos(name, drain, gate, source, kind, w=0.74e-6):
+    bulk = "VSS" if kind == NMOS else "VDD"
+    return Device(name, drain, gate, source, bulk, kind, w, 0.13e-6, 1, 2.5e-13, 2.5e-13, 2.2e-6, 2.2e-6, 1)
+
+
+def inverter():
+    return Subcircuit("inverter", ["Y", "A", "VDD", "VSS"], [
+        Device("XN0", "Y", "A", "VSS", "VSS", NMOS, 5.92e-6, 0.13e-6, 8, 1.125e-12, 1.347e-12, 8.96e-6, 1.104e-05, 1),
+        Device("XP0", "Y", "A", "VDD", "VDD", PMOS, 8.96e-6, 0.13e-6, 8, 1.702e-12, 2.038e-12, 1.2e-5, 1.484e-05, 1),
+    ])
+
+
+def nand():
+    return Subcircuit("nand", ["Y", "A", "B", "VDD", "VSS"], [
+        mos("XP0", "Y", "A", "VDD", PMOS, 1.12e-6),
+        mos("XP1", "Y", "B", "VDD", PMOS, 1.12e-6),
+        mos("XN0", "Y", "A", "mid", NMOS),
+        mos("XN1", "mid", "B", "VSS", NMOS),
+    ])
+
+
+def drawn(subcircuit, solution, high):
+    total = 0.0
+    for instance in subcircuit.devices:
+        pins = (instance.drain, instance.gate, instance.source, instance.bulk)
+        total += sum(current for pin, current in zip(pins, solution.currents[instance.name]) if pin in high)
+    return VDD * total
+
+
+# switch levels
+
+def test_nand3_on_chain_carries_output_level(kit):
+    levels = switch_levels(kit.subcircuit("sg13g2_nand3_1"), {"VDD": True, "VSS": False, "A": True, "B": True, "C": False})
+
+    assert levels["Y"] is True
+    assert levels["net2"] is True
+    assert levels["net3"] is True
+
+
+def test_nand3_node_between_off_devices_has_no_level(kit):
+    levels = switch_levels(kit.subcircuit("sg13g2_nand3_1"), {"VDD": True, "VSS": False, "A": False, "B": True, "C": False})
+
+    assert levels["Y"] is True
+    assert levels.get("net2") is None
+    assert levels.get("net3") is None
+
+
+@pytest.mark.parametrize("level", [False, True])
+def test_buffer_resolves_stage_by_stage(kit, level):
+    levels = switch_levels(kit.subcircuit("sg13g2_buf_1"), {"VDD": True, "VSS": False, "A": level})
+
+    assert levels["net1"] is (not level)
+    assert levels["X"] is level
+
+
+def test_short_between_rails_fails():
+    subcircuit = Subcircuit("short", ["Y", "A", "B", "VDD", "VSS"], [
+        mos("XP0", "Y", "A", "VDD", PMOS),
+        mos("XN0", "Y", "B", "VSS", NMOS),
+    ])
+    devices = [model(instance) for instance in subcircuit.devices]
+
+    with pytest.raises(SolveError, match="XN0 shorts the rails"):
+        solve(subcircuit, devices, {"A": False, "B": True}, VDD, 25.0)
+
+
+# node solution
+
+@pytest.mark.parametrize("level", [False, True])
+def test_inverter_power_is_current_drawn_from_high_nodes(level):
+    subcircuit = inverter()
+    devices = [model(instance) for instance in subcircuit.devices]
+
+    solution = solve(subcircuit, devices, {"A": level}, VDD, 25.0)
+
+    high = {"VDD", "A"} if level else {"VDD"}
+    assert solution.power > 0
+    assert solution.power == pytest.approx(drawn(subcircuit, solution, high), rel=1e-12)
+    assert solution.supply_power == pytest.approx(drawn(subcircuit, solution, {"VDD"}), rel=1e-12)
+    assert solution.input_power == pytest.approx(drawn(subcircuit, solution, high - {"VDD"}), rel=1e-12, abs=0.0)
+
+
+@pytest.mark.parametrize("level, rail", [(False, VDD), (True, 0.0)])
+def test_inverter_output_sits_at_rail(level, rail):
+    subcircuit = inverter()
+    devices = [model(instance) for instance in subcircuit.devices]
+
+    solution = solve(subcircuit, devices, {"A": level}, VDD, 25.0)
+
+    assert solution.voltages["Y"] == pytest.approx(rail, abs=3e-3)
+
+
+def test_off_stack_node_balances_channel_currents():
+    # drop the gate and junction terms, so that the two channel currents
+    # alone must meet at the node
+    subcircuit = nand()
+    devices = [model(instance, terms=False) for instance in subcircuit.devices]
+
+    solution = solve(subcircuit, devices, {"A": False, "B": False}, VDD, 25.0)
+
+    voltage = dict(solution.voltages, VDD=VDD, VSS=0.0, A=0.0, B=0.0)
+    upper, lower = (
+        device.channel_current(
+            voltage[instance.gate] - voltage[instance.source],
+            voltage[instance.drain] - voltage[instance.source],
+            voltage[instance.source] - voltage[instance.bulk],
+            25.0,
+        )
+        for instance, device in zip(subcircuit.devices[2:], devices[2:])
+    )
+    assert 0.0 < voltage["mid"] < 0.3
+    assert upper > 0
+    assert upper == pytest.approx(lower, rel=1e-6)
+
+
+def test_iteration_limit_fails_loudly(monkeypatch):
+    subcircuit = nand()
+    devices = [model(instance) for instance in subcircuit.devices]
+    assert solve(subcircuit, devices, {"A": False, "B": False}, VDD, 25.0).iterations > 1
+
+    monkeypatch.setattr(stacks, "MAX_ITERATIONS", 1)
+
+    with pytest.raises(SolveError, match="no solution in 1 iterations"):
+        solve(subcircuit, devices, {"A": False, "B": False}, VDD, 25.0)
