@@ -1,0 +1,95 @@
+device sweep of {{ model }} w={{ w }} l={{ l }} ng={{ ng }} at {{ temp }} C
+.lib cornerMOSlv.lib mos_{{ process }}
+.temp {{ temp }}
+* the default abstol of 1 pA leaves the internal nodes of the PSP subcircuit
+* loose at leakage currents, so it is tightened by six decades
+.option abstol=1e-18 vntol=1e-9
+
+vd d 0 0
+vg g 0 0
+vs s 0 0
+vb b 0 0
+xdut d g s b {{ model }} w={{ w }} l={{ l }} ng={{ ng }} ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
+
+* a second copy with gate and both diffusions tied, for the bare junctions
+vj j 0 0
+vbj bj 0 0
+xjunction j j j bj {{ model }} w={{ w }} l={{ l }} ng={{ ng }} ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
+
+.control
+* every analysis starts from a reset circuit, because once ngspice has
+* stepped gmin or sources in one analysis, later analyses of the same run
+* read up to 0.5 pA more gate current, all of it into the bulk
+{%- for vsb in sub_vsb %}
+{%- set a = loop.index0 %}
+{%- for vds in sub_vds %}
+{%- set b = loop.index0 %}
+reset
+alter vb = {{ sign * -vsb }}
+alter vd = {{ sign * vds }}
+dc vg {{ sign * sub_vgs[0] }} {{ sign * sub_vgs[-1] }} {{ sign * vgs_step }}
+let idrain = {{ -sign }} * i(vd)
+let isource = {{ sign }} * i(vs)
+let igate = {{ -sign }} * i(vg)
+let k = 0
+while k < {{ sub_vgs | length }}
+  let x = idrain[k]
+  let y = isource[k]
+  let z = igate[k]
+  echo "sd_{{ a }}_{{ b }}_$&k = $&x"
+  echo "ss_{{ a }}_{{ b }}_$&k = $&y"
+  echo "sg_{{ a }}_{{ b }}_$&k = $&z"
+  let k = k + 1
+end
+{%- endfor %}
+{%- endfor %}
+
+* threshold by constant current at a small drain bias
+{%- for vsb in threshold_vsb %}
+reset
+alter vd = {{ sign * threshold_vds }}
+alter vb = {{ sign * -vsb }}
+dc vg {{ sign * threshold_vgs[0] }} {{ sign * threshold_vgs[1] }} {{ sign * threshold_vgs[2] }}
+let idrain = {{ -sign }} * i(vd)
+meas dc found_{{ loop.index0 }} find v(g) when idrain={{ threshold_current }}
+let x = {{ sign }} * found_{{ loop.index0 }}
+echo "vth_{{ loop.index0 }} = $&x"
+{%- endfor %}
+
+* gate on: drain, source and bulk tied
+reset
+dc vg 0 {{ sign * gate_v[-1] }} {{ sign * gate_step }}
+let igate = {{ -sign }} * i(vg)
+let k = 0
+while k < {{ gate_v | length }}
+  let x = igate[k]
+  echo "gon_$&k = $&x"
+  let k = k + 1
+end
+
+* edge and junction: gate, source and bulk at 0
+reset
+dc vd 0 {{ sign * gate_v[-1] }} {{ sign * gate_step }}
+let igate = {{ -sign }} * i(vg)
+let ibulk = {{ sign }} * i(vb)
+let k = 0
+while k < {{ gate_v | length }}
+  let x = igate[k]
+  let y = ibulk[k]
+  echo "edge_$&k = $&x"
+  echo "junc_$&k = $&y"
+  let k = k + 1
+end
+
+* bare junctions: gate and diffusions together against the bulk
+reset
+dc vj 0 {{ sign * gate_v[-1] }} {{ sign * gate_step }}
+let ibulk = {{ sign }} * i(vbj)
+let k = 0
+while k < {{ gate_v | length }}
+  let x = ibulk[k]
+  echo "diode_$&k = $&x"
+  let k = k + 1
+end
+.endc
+.end

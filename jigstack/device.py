@@ -1,0 +1,307 @@
+import itertools
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+T0 = 298.15
+PHI = 0.8
+VTH_VDS = 0.05
+
+# scaled bias and temperature variables of the polynomial terms
+VGS_RANGE = (-0.35, 0.6)
+VDS_RANGE = (0.01, 1.8)
+VSB_RANGE = (0.0, 1.65)
+CHANNEL_DEGREE = 4
+CHANNEL_TEMPERATURE_DEGREE = 2
+TERM_TEMPERATURE_DEGREE = 3
+
+
+def kelvin(temp_c):
+    return np.asarray(temp_c, dtype=float) + 273.15
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * kelvin(temp_c) / CHARGE
+
+
+def temperature_variable(temp_c):
+    return 4.0 * (T0 / kelvin(temp_c) - 1.0)
+
+
+def scaled(value, bounds):
+    low, high = bounds
+    return (np.clip(value, low, high) - 0.5 * (low + high)) / (0.5 * (high - low))
+
+
+def channel_exponents():
+    return [e for e in itertools.product(range(CHANNEL_DEGREE + 1), repeat=3) if sum(e) <= CHANNEL_DEGREE]
+
+
+def temperature_basis(temp_c, shape, degree=CHANNEL_TEMPERATURE_DEGREE):
+    u = np.broadcast_to(temperature_variable(temp_c), shape)
+    return [u**power for power in range(degree + 1)]
+
+
+def channel_basis(vgs, vds, vsb, temp_c):
+    x = scaled(vgs, VGS_RANGE)
+    y = scaled(vds, VDS_RANGE)
+    z = scaled(vsb, VSB_RANGE)
+    shape = np.broadcast(x, y, z).shape
+    columns = []
+    for i, j, k in channel_exponents():
+        monomial = np.broadcast_to(x**i * y**j * z**k, shape)
+        columns += [monomial * t for t in temperature_basis(temp_c, shape)]
+    return np.stack(columns, axis=-1)
+
+
+@dataclass
+class Table:
+    """ln I at each voltage node as a polynomial in the temperature variable.
+
+    A row of NaN marks a node where the term is not resolved from the others
+    and counts as zero current."""
+
+    voltage: np.ndarray
+    coefficients: np.ndarray
+
+    @classmethod
+    def fit(cls, voltage, temps, current, floor=None):
+        nodes = np.unique(voltage)
+        rows = []
+        for node in nodes:
+            pick = voltage == node
+            limit = 0.0 if floor is None else floor[pick]
+            resolved = current[pick] > limit
+            values = current[pick][resolved]
+            row = np.full(TERM_TEMPERATURE_DEGREE + 1, np.nan)
+
+            # a node resolved at fewer temperatures gets a lower degree
+            degree = min(TERM_TEMPERATURE_DEGREE, len(values) - 1)
+            if degree >= 0:
+                basis = np.stack(temperature_basis(temps[pick][resolved], values.shape, degree), axis=-1)
+                coefficients, *_ = np.linalg.lstsq(basis, np.log(values), rcond=None)
+                row[: degree + 1] = coefficients
+                row[degree + 1 :] = 0.0
+            rows.append(row)
+        return cls(nodes, np.array(rows))
+
+    def __call__(self, magnitude, temp_c):
+        nodes = self.voltage
+        magnitude, temp = np.broadcast_arrays(np.asarray(magnitude, dtype=float), np.asarray(temp_c, dtype=float))
+        powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE), axis=-1)
+        x = np.maximum(magnitude, nodes[0])
+        index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
+        low = np.einsum("...k,...k->...", self.coefficients[index], powers)
+        high = np.einsum("...k,...k->...", self.coefficients[index + 1], powers)
+        fraction = (x - nodes[index]) / (nodes[index + 1] - nodes[index])
+
+        # log-linear between resolved nodes, linear next to a zero node
+        resolved = ~np.isnan(low) & ~np.isnan(high)
+        with np.errstate(invalid="ignore"):
+            logarithmic = np.exp(np.where(resolved, low + fraction * (high - low), 0.0))
+            linear = (1 - fraction) * np.exp(np.nan_to_num(low, nan=-np.inf)) + fraction * np.exp(
+                np.nan_to_num(high, nan=-np.inf)
+            )
+        value = np.where(resolved, logarithmic, np.maximum(linear, 0.0))
+        return np.where(magnitude < nodes[0], value * np.maximum(magnitude, 0.0) / nodes[0], value)
+
+    def to_json(self):
+        return {"voltage": list(map(float, self.voltage)), "coefficients": [None if np.isnan(row[0]) else list(map(float, row)) for row in self.coefficients]}
+
+    @classmethod
+    def from_json(cls, data):
+        width = TERM_TEMPERATURE_DEGREE + 1
+        rows = [np.full(width, np.nan) if row is None else np.array(row, dtype=float) for row in data["coefficients"]]
+        return cls(np.array(data["voltage"], dtype=float), np.array(rows))
+
+
+@dataclass
+class Threshold:
+    vth0: float
+    kappa: float
+    k1: float
+    k2: float
+    k3: float
+
+
+@dataclass
+class Core:
+    log_io: float
+    m: float
+    eta: float
+    n0: float
+    n1: float
+
+
+@dataclass
+class Device:
+    key: str
+    model: str
+    w: float
+    l: float
+    ng: int
+    ad: float
+    as_: float
+    threshold: Threshold
+    core: Core
+    channel: np.ndarray
+    gate_on: Table
+    edge: Table
+    diode: Table
+    gidl: Table
+
+    # threshold and subthreshold law
+
+    def vth(self, vsb, vds, temp_c):
+        p = self.threshold
+        dt = kelvin(temp_c) - T0
+        body = p.k1 * (np.sqrt(PHI + np.maximum(vsb, 0.0)) - np.sqrt(PHI)) - p.k2 * vsb + p.k3 * dt * vsb
+        return p.vth0 - p.kappa * dt + body - self.core.eta * (vds - VTH_VDS)
+
+    def slope(self, temp_c):
+        return self.core.n0 + self.core.n1 * (kelvin(temp_c) - T0)
+
+    def log_core(self, vgs, vds, vsb, temp_c):
+        vt = thermal_voltage(temp_c)
+        x = (vgs - self.vth(vsb, vds, temp_c)) / (self.slope(temp_c) * vt)
+        smooth = np.logaddexp(0.0, x / 2.0)
+        return (
+            self.core.log_io
+            + np.log(self.w / self.l)
+            + self.core.m * np.log(kelvin(temp_c) / T0)
+            + 2.0 * np.log(smooth)
+            + np.log(-np.expm1(-np.maximum(vds, 1e-12) / vt))
+        )
+
+    def log_channel(self, vgs, vds, vsb, temp_c):
+        # the correction is frozen above threshold and outside the swept box,
+        # so that an on device stays monotonic and finite
+        limit = self.vth(np.clip(vsb, *VSB_RANGE), np.clip(vds, *VDS_RANGE), temp_c)
+        clamped = np.minimum(vgs, limit)
+        correction = channel_basis(clamped, vds, vsb, temp_c) @ self.channel
+        return self.log_core(vgs, vds, vsb, temp_c) + correction
+
+    def channel_current(self, vgs, vds, vsb, temp_c):
+        # drain to source, symmetric in the two diffusions
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (vgs, vds, vsb)))
+        forward = vds >= 0
+        gate = np.where(forward, vgs, vgs - vds)
+        drain = np.abs(vds)
+        body = np.where(forward, vsb, vsb + vds)
+        current = np.exp(self.log_channel(gate, drain, body, temp_c))
+        return np.where(forward, current, -current)
+
+    # gate, edge and junction terms
+
+    def gate_side(self, voltage, temp_c):
+        # current from the gate into one diffusion; negative voltage is the edge
+        voltage = np.asarray(voltage, dtype=float)
+        on = self.gate_on(voltage, temp_c)
+        edge = self.edge(-voltage, temp_c)
+        return np.where(voltage >= 0, on, -edge)
+
+    def junction_current(self, reverse, gate_to_diffusion, temp_c, area=1.0):
+        # diffusion to bulk: the bare diode by area, and band-to-band
+        # tunnelling where the gate sits below the diffusion
+        reverse = np.asarray(reverse, dtype=float)
+        drop = np.minimum(reverse, -np.asarray(gate_to_diffusion, dtype=float))
+        diode = np.where(reverse > 0, self.diode(reverse, temp_c), 0.0) * area
+        tunnelling = np.where(drop > 0, self.gidl(drop, temp_c), 0.0)
+        return diode + tunnelling
+
+    # terminal currents
+
+    def currents(self, vd, vg, vs, vb, temp_c):
+        sign = 1.0 if self.model.endswith("nmos") else -1.0
+        vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
+        channel = self.channel_current(vg - vs, vd - vs, vs - vb, temp_c)
+        gate_drain = self.gate_side(vg - vd, temp_c)
+        gate_source = self.gate_side(vg - vs, temp_c)
+        junction_drain = self.junction_current(vd - vb, vg - vd, temp_c)
+        junction_source = self.junction_current(vs - vb, vg - vs, temp_c, self.as_ / self.ad)
+        drain = channel - gate_drain + junction_drain
+        source = -channel - gate_source + junction_source
+        gate = gate_drain + gate_source
+        bulk = -(junction_drain + junction_source)
+        return tuple(sign * current for current in (drain, gate, source, bulk))
+
+    # model file
+
+    def to_json(self):
+        return {
+            "key": self.key,
+            "model": self.model,
+            "w": self.w,
+            "l": self.l,
+            "ng": self.ng,
+            "ad": self.ad,
+            "as": self.as_,
+            "threshold": vars(self.threshold),
+            "core": vars(self.core),
+            "channel": list(map(float, self.channel)),
+            "gate_on": self.gate_on.to_json(),
+            "edge": self.edge.to_json(),
+            "diode": self.diode.to_json(),
+            "gidl": self.gidl.to_json(),
+        }
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(
+            key=data["key"],
+            model=data["model"],
+            w=data["w"],
+            l=data["l"],
+            ng=data["ng"],
+            ad=data["ad"],
+            as_=data["as"],
+            threshold=Threshold(**data["threshold"]),
+            core=Core(**data["core"]),
+            channel=np.array(data["channel"]),
+            gate_on=Table.from_json(data["gate_on"]),
+            edge=Table.from_json(data["edge"]),
+            diode=Table.from_json(data["diode"]),
+            gidl=Table.from_json(data["gidl"]),
+        )
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class ModelSet:
+    process: str
+    devices: dict
+    document: dict
+
+    def device(self, model, w, l, ng):
+        from jigstack.sweeps import geometry_key
+
+        key = geometry_key(model, w, l, ng)
+        try:
+            return self.devices[key]
+        except KeyError:
+            raise ModelError(f"no fitted model for {key} at process {self.process}") from None
+
+
+def model_path(process, folder="models"):
+    return Path(folder) / f"sg13g2_lv_{process}.json"
+
+
+def load(process, folder="models"):
+    path = model_path(process, folder)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: missing; run make fit") from None
+    try:
+        document = json.loads(text)
+        devices = {entry["key"]: Device.from_json(entry) for entry in document["devices"]}
+        return ModelSet(document["process"], devices, document)
+    except (ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: unreadable model file ({error})") from None

@@ -1,0 +1,40 @@
+from functools import lru_cache
+
+from jigstack import device as dev
+from jigstack import kit as kits
+from jigstack import stacks
+
+
+@lru_cache(maxsize=None)
+def _models(process, folder):
+    return dev.load(process, folder)
+
+
+@lru_cache(maxsize=None)
+def _kit():
+    return kits.Kit()
+
+
+def cell_devices(models, subcircuit):
+    found = []
+    for device in subcircuit.devices:
+        if device.m != 1:
+            raise dev.ModelError(f"{subcircuit.name}: {device.name} has m={device.m}")
+        found.append(models.device(device.model, device.w, device.l, device.ng))
+    return found
+
+
+def solve_states(cell, process, vdd, temp, models=None, kit=None):
+    kit = kit or _kit()
+    models = models or _models(process, "models")
+    subcircuit = kit.subcircuit(cell)
+    devices = cell_devices(models, subcircuit)
+    out = []
+    for when, vector in kits.states_from_kit(kit, cell):
+        inputs = {pin: level for pin, level in vector.items() if pin in subcircuit.ports}
+        out.append((when, stacks.solve(subcircuit, devices, inputs, vdd, temp)))
+    return out
+
+
+def predict(cell, corner, models=None, kit=None):
+    return [(when, solution.power) for when, solution in solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit)]

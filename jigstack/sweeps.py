@@ -1,0 +1,165 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from jigstack import pool as jobs
+
+FIT_TEMPERATURES = (-40.0, -15.0, 10.0, 25.0, 55.0, 70.0, 100.0, 125.0)
+DEVICE_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+SUB_VGS = tuple(round(-0.35 + 0.05 * k, 4) for k in range(20))
+SUB_VDS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.65, 1.8)
+SUB_VSB = (0.0, 0.1, 0.2, 0.35, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.65)
+GATE_V = tuple(round(0.05 * k, 4) for k in range(37))
+THRESHOLD_VDS = 0.05
+THRESHOLD_VSB = SUB_VSB
+THRESHOLD_VGS = (-0.2, 1.2, 0.005)
+THRESHOLD_DENSITY = 100e-9
+
+
+@dataclass(frozen=True)
+class Geometry:
+    model: str
+    w: float
+    l: float
+    ng: int
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+
+    @property
+    def key(self):
+        return geometry_key(self.model, self.w, self.l, self.ng)
+
+    @property
+    def sign(self):
+        return 1 if self.model.endswith("nmos") else -1
+
+
+def geometry_key(model, w, l, ng):
+    return f"{model}:w={w * 1e6:.4g}u:l={l * 1e6:.4g}u:ng={ng}"
+
+
+def geometries(kit, cells, doubled_lengths=()):
+    found = {}
+    for cell in cells:
+        for device in kit.subcircuit(cell).devices:
+            if device.model not in DEVICE_TYPES:
+                raise ValueError(f"{cell}: device {device.name} has model {device.model}")
+            geometry = Geometry(device.model, device.w, device.l, device.ng, device.ad, device.as_, device.pd, device.ps)
+            found.setdefault(geometry.key, geometry)
+
+    # longer channels for length scaling
+    for key in doubled_lengths:
+        base = found[key]
+        longer = Geometry(base.model, base.w, 2 * base.l, base.ng, base.ad, base.as_, base.pd, base.ps)
+        found.setdefault(longer.key, longer)
+    return [found[key] for key in sorted(found)]
+
+
+def threshold_current(geometry):
+    return THRESHOLD_DENSITY * geometry.w / geometry.l
+
+
+def figures():
+    names = []
+    for a in range(len(SUB_VSB)):
+        for b in range(len(SUB_VDS)):
+            for c in range(len(SUB_VGS)):
+                names += [f"sd_{a}_{b}_{c}", f"ss_{a}_{b}_{c}", f"sg_{a}_{b}_{c}"]
+    names += [f"vth_{a}" for a in range(len(THRESHOLD_VSB))]
+    names += [f"gon_{k}" for k in range(len(GATE_V))]
+    for k in range(len(GATE_V)):
+        names += [f"edge_{k}", f"junc_{k}"]
+    names += [f"diode_{k}" for k in range(len(GATE_V))]
+    return tuple(names)
+
+
+def deck(geometry, process, temp):
+    return jobs.render(
+        "device_sweep.sp",
+        model=geometry.model,
+        w=f"{geometry.w:.6g}",
+        l=f"{geometry.l:.6g}",
+        ng=geometry.ng,
+        ad=f"{geometry.ad:.6g}",
+        as_=f"{geometry.as_:.6g}",
+        pd=f"{geometry.pd:.6g}",
+        ps=f"{geometry.ps:.6g}",
+        process=process,
+        temp=f"{temp:g}",
+        sign=geometry.sign,
+        sub_vgs=SUB_VGS,
+        sub_vds=SUB_VDS,
+        sub_vsb=SUB_VSB,
+        vgs_step=0.05,
+        threshold_vds=THRESHOLD_VDS,
+        threshold_vsb=THRESHOLD_VSB,
+        threshold_vgs=THRESHOLD_VGS,
+        threshold_current=f"{threshold_current(geometry):.6g}",
+        gate_v=GATE_V,
+        gate_step=0.05,
+    )
+
+
+def job(geometry, process, temp):
+    return jobs.Job(deck(geometry, process, temp), figures(), name=f"{geometry.key}@{temp:g}C/{process}")
+
+
+@dataclass
+class Sweep:
+    temp: float
+    vgs: np.ndarray
+    vds: np.ndarray
+    vsb: np.ndarray
+    drain: np.ndarray
+    source: np.ndarray
+    gate: np.ndarray
+    threshold_vsb: np.ndarray
+    threshold: np.ndarray
+    gate_v: np.ndarray
+    gate_on: np.ndarray
+    edge: np.ndarray
+    junction: np.ndarray
+    diode: np.ndarray
+
+
+def unpack(values, temp):
+    vsb, vds, vgs = np.meshgrid(SUB_VSB, SUB_VDS, SUB_VGS, indexing="ij")
+    shape = vsb.shape
+
+    def grid(prefix):
+        out = np.empty(shape)
+        for a in range(shape[0]):
+            for b in range(shape[1]):
+                for c in range(shape[2]):
+                    out[a, b, c] = values[f"{prefix}_{a}_{b}_{c}"]
+        return out.ravel()
+
+    count = len(GATE_V)
+    return Sweep(
+        temp=temp,
+        vgs=vgs.ravel(),
+        vds=vds.ravel(),
+        vsb=vsb.ravel(),
+        drain=grid("sd"),
+        source=grid("ss"),
+        gate=grid("sg"),
+        threshold_vsb=np.array(THRESHOLD_VSB),
+        threshold=np.array([values[f"vth_{a}"] for a in range(len(THRESHOLD_VSB))]),
+        gate_v=np.array(GATE_V),
+        gate_on=np.array([values[f"gon_{k}"] for k in range(count)]),
+        edge=np.array([values[f"edge_{k}"] for k in range(count)]),
+        junction=np.array([values[f"junc_{k}"] for k in range(count)]),
+        diode=np.array([values[f"diode_{k}"] for k in range(count)]),
+    )
+
+
+def run(pool, geometry_list, process, temperatures=FIT_TEMPERATURES):
+    plan = [(geometry, temp) for geometry in geometry_list for temp in temperatures]
+    results = pool.run([job(geometry, process, temp) for geometry, temp in plan])
+    sweeps = {}
+    for (geometry, temp), values in zip(plan, results):
+        sweeps.setdefault(geometry.key, []).append(unpack(values, temp))
+    return sweeps
