@@ -16,7 +16,7 @@ VGS_RANGE = (-0.35, 0.6)
 VDS_RANGE = (0.01, 1.8)
 VSB_RANGE = (0.0, 1.65)
 CHANNEL_DEGREE = 4
-CHANNEL_TEMPERATURE_DEGREE = 2
+CHANNEL_TEMPERATURE_DEGREE = 3
 TERM_TEMPERATURE_DEGREE = 3
 
 
@@ -69,7 +69,7 @@ class Table:
     coefficients: np.ndarray
 
     @classmethod
-    def fit(cls, voltage, temps, current, floor=None):
+    def fit(cls, voltage, temps, current, floor=None, degree=TERM_TEMPERATURE_DEGREE, least=1, ceiling=None):
         nodes = np.unique(voltage)
         rows = []
         for node in nodes:
@@ -80,12 +80,20 @@ class Table:
             row = np.full(TERM_TEMPERATURE_DEGREE + 1, np.nan)
 
             # a node resolved at fewer temperatures gets a lower degree
-            degree = min(TERM_TEMPERATURE_DEGREE, len(values) - 1)
-            if degree >= 0:
-                basis = np.stack(temperature_basis(temps[pick][resolved], values.shape, degree), axis=-1)
+            used = min(degree, len(values) - 1)
+            if len(values) >= least:
+                basis = np.stack(temperature_basis(temps[pick][resolved], values.shape, used), axis=-1)
                 coefficients, *_ = np.linalg.lstsq(basis, np.log(values), rcond=None)
-                row[: degree + 1] = coefficients
-                row[degree + 1 :] = 0.0
+                row[: used + 1] = coefficients
+                row[used + 1 :] = 0.0
+
+            # a node whose fit overshoots the ceiling where it was hidden is dropped
+            if ceiling is not None and not np.isnan(row[0]):
+                hidden = ~resolved
+                if np.any(hidden):
+                    powers = np.stack(temperature_basis(temps[pick][hidden], (hidden.sum(),), TERM_TEMPERATURE_DEGREE), axis=-1)
+                    if np.any(np.exp(powers @ row) > ceiling[pick][hidden]):
+                        row[:] = np.nan
             rows.append(row)
         return cls(nodes, np.array(rows))
 

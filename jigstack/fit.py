@@ -54,10 +54,12 @@ def term_data(sweep_list, name, geometry):
 def fit_terms(geometry, sweep_list):
     tables = {name: dev.Table.fit(*term_data(sweep_list, name, geometry)) for name in ("gate_on", "edge", "diode")}
 
-    # tunnelling is kept only where it stands clear of the diode
+    # tunnelling is kept only where it stands clear of the diode, and is
+    # linear in the temperature variable because the diode hides it at the
+    # hot end, where a cubic would run away
     voltage, temps, current = term_data(sweep_list, "gidl", geometry)
     _, _, bulk = term_data(sweep_list, "bulk", geometry)
-    tables["gidl"] = dev.Table.fit(voltage, temps, current, floor=0.02 * bulk)
+    tables["gidl"] = dev.Table.fit(voltage, temps, current, floor=0.02 * bulk, degree=1, least=3, ceiling=0.5 * bulk)
     return tables
 
 
