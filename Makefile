@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
-JIGSTACK := $(BIN)/jigstack --jobs $(JOBS)
+JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 
 .PHONY: venv fit views models samples playback unit test
 

@@ -157,8 +157,12 @@ def main(argv=None):
     commands.add_parser("playback", add_help=False)
 
     argv = list(sys.argv[1:] if argv is None else argv)
-    if argv and argv[0] == "playback":
-        return verify.main(argv[1:])
+    if "playback" in argv:
+        # the playback keeps its own options; the global ones pass through
+        split = argv.index("playback")
+        known = parser.parse_args([*argv[:split], "views"])
+        forwarded = [f"--build={known.build}"] + ([f"--jobs={known.jobs}"] if known.jobs else [])
+        return verify.main([*forwarded, *argv[split + 1 :]])
     args = parser.parse_args(argv)
     handler = {
         "fit": command_fit,
