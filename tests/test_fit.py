@@ -1,0 +1,76 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from jigstack import device, kit, leakage, pool
+
+CASES = Path(__file__).parent / "cases" / "fit"
+MODEL = Path("models/sg13g2_lv_tt.json")
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+TERM_LIMIT_PCT = 1.5
+
+
+@pytest.fixture(scope="module")
+def models():
+    return device.load("tt")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return pool.Pool(root=tmp_path_factory.mktemp("fit"))
+
+
+def test_model_file_names_its_command():
+    first = MODEL.read_text().splitlines()[1]
+    assert '"generated_by": "make fit' in first
+    assert json.loads(MODEL.read_text())["kit"] == kit.KIT_NAME
+
+
+def test_slope_factor_against_the_decade_slope_of_one_sweep(models, runs):
+    figures = runs.run_one(pool.Job((CASES / "subthreshold_pair.sp").read_text(), ("source_low", "source_high")))
+
+    # hand calculation: mV per decade over 100 mV of gate at vds = 1.2 V
+    slope = 0.1 / math.log10(figures["source_high"] / figures["source_low"])
+    thermal = BOLTZMANN * 298.15 / CHARGE
+    measured_n = slope / (thermal * math.log(10))
+    assert 1.2 < measured_n < 1.6
+
+    nmos = models.device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1)
+    low = float(nmos.channel_current(0.05, 1.2, 0.0, 25.0))
+    high = float(nmos.channel_current(0.15, 1.2, 0.0, 25.0))
+    fitted_n = 0.1 / (thermal * math.log(high / low))
+    assert fitted_n == pytest.approx(measured_n, rel=0.02)
+
+
+def test_on_gate_current_against_nand3_input_power(models, runs):
+    figures = runs.run_one(pool.Job((CASES / "nand3_inputs.sp").read_text(), ("i_a", "i_b", "i_c")))
+    measured = 1.2 * sum(figures.values())
+
+    # three on NMOS at -40 C, each drawing gate current into both halves of its channel
+    nmos = models.device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1)
+    on_gate = 3 * 1.2 * 2 * float(nmos.gate_side(1.2, -40.0))
+    assert 0.9 * measured < on_gate < measured
+
+    states = dict(leakage.solve_states("sg13g2_nand3_1", "tt", 1.2, -40.0, models, kit.Kit()))
+    assert states["A&B&C"].input_power == pytest.approx(measured, rel=0.01)
+
+
+def residuals(term):
+    document = json.loads(MODEL.read_text())
+    return {key: report[term]["max_pct"] for key, report in document["residuals"].items()}
+
+
+@pytest.mark.parametrize("term", ["gate_on", "edge"])
+def test_term_residual_within_budget(term):
+    worst = residuals(term)
+    assert max(worst.values()) <= TERM_LIMIT_PCT, worst
+
+
+@pytest.mark.parametrize("term", ["diode", "bulk", "channel"])
+@pytest.mark.xfail(strict=True, reason="listed miss: term residual over the 1.5 % budget somewhere on its sweep")
+def test_term_residual_over_budget(term):
+    worst = residuals(term)
+    assert max(worst.values()) <= TERM_LIMIT_PCT, worst
