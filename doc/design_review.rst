@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was raised later against the same plan. Each finding below has its failing case, its severity, the fix that the project carries, and the test or run that covers it. A finding whose part is not built yet names its pending row. The figures come from the runs named in the last column, on the kit's tt models at 1.2 V.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - On devices treated as shorts put the full supply across the off device of ``sg13g2_nand3_1`` ``A&B&!C``, and the prediction at 150 C was 7.8 % or more above ngspice.
+     - serious
+     - Every node of the cell is solved by Kirchhoff's current law with the fitted current law of every device, on devices included, so that an on NMOS passes a degraded high to the off device below it.
+     - ``make playback``: rows ``A&B&!C`` and ``A&!B&C`` of ``sg13g2_nand3_1`` at 85 C and 150 C in ``reports/playback_tt.md`` (``A&B&!C`` at 150 C: 2677.3 pW written against 2705.6 pW in ngspice, -1.05 %), and ``tests/test_verify.py`` for their presence.
+   * - R2
+     - The gate sweep stopped below threshold, so the on-gate current, 49.0 of 52.8 pW of ``sg13g2_nand3_1`` ``A&B&C`` at -40 C, was extrapolated.
+     - serious
+     - A gate sweep from 0 to 1.8 V with drain, source and bulk tied, per geometry and temperature.
+     - ``tests/test_fit.py::test_on_gate_current_against_nand3_input_power`` (47.0 pW of on-gate power against 49.0 pW of input power in ngspice, the rest being PMOS edge current), and playback of ``sg13g2_inv_8`` and ``sg13g2_nand3_1`` ``A&B&C`` at -40 C.
+   * - R3
+     - The temperature-sign fault was absorbed by a refit, and kappa alone was not identifiable from subthreshold data.
+     - serious
+     - The threshold is extracted at each fitted temperature by a constant current of 100 nA per square at 50 mV, and kappa is fitted to those values. ``make fit`` writes the model file, ``make views`` uses it without refitting, and ``make models`` fails when a refit differs by more than 1e-6.
+     - ``[[fault]]`` ``kappa_sign`` with build ``make views``, which fails the playback.
+   * - R4
+     - A header copied from the kit states ``nom_temperature : 25`` in a 150 C view.
+     - serious
+     - Units and thresholds come from the kit, and ``nom_*``, ``operating_conditions`` and ``default_operating_conditions`` from the corner.
+     - ``tests/test_library.py`` header test at 150 C, and signoff's liberty items at ``typ_1p20V_150C``.
+   * - R5
+     - Playback of predictions could not see a swapped ``when`` inside the writer.
+     - serious
+     - The playback reads every written state back from the written library through the Liberty reader.
+     - ``[[fault]]`` ``swapped_when`` (``A&B&C`` and ``A&B&!C`` of ``sg13g2_nand3_1``, 238.6 and 37.9 pW in ngspice at 25 C).
+   * - R6
+     - A gate term linear in temperature spends the error budget at -40 C.
+     - serious
+     - Each gate, edge and junction term is a table in voltage whose nodes carry ln I as a cubic in 1/T, and the channel correction is cubic in 1/T too. The model file records the residual of every term.
+     - ``tests/test_fit.py`` term residual tests (gate and edge terms within 1.5 %; diode, bulk and channel terms are listed misses), and playback at -40 C. The ff corners are not built yet (pending rows ``jigstack:liberty:fast_1p32V_m40C/present`` and ``jigstack:liberty:fast_1p65V_m40C/present``).
+   * - R7
+     - A rescale kept base leakage for cells outside the view.
+     - serious
+     - Rescale must subset the base to the view's cells and refuse any other cell by name.
+     - Not built yet: pending row ``release:liberty-edit``.
+   * - R8
+     - The cache key missed the simulator version and the cell netlist.
+     - minor
+     - The key hashes the whole ``ngspice -v`` output and the bytes of every file that the deck reads through ``.lib`` or ``.include``.
+     - ``tests/test_pool.py``, a changed byte of an included netlist changes the key.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - In ``sg13g2_nand3_1`` ``!A&B&!C`` at -40 C the on device B is isolated between two off devices, and its gate current can only leave through them. Adding its full gate current to a subthreshold-only node solution overstates the state.
+     - serious
+     - Gate, edge and junction currents enter Kirchhoff's law at every internal node, and the power is taken from the source currents of the solution, so nothing is counted twice.
+     - ``make playback``: ``!A&B&!C`` at -40 C, 29.09 pW predicted against 29.09 pW in ngspice.
+   * - 2
+     - A miss at an unwritten temperature could be listed while the cell stayed in every library, and a rescale would then write it.
+     - serious
+     - A cell with a miss at any playback point is left out of every corner's library by a pending row ``jigstack:liberty:CELL/*/present``, the views command reads that list, and the playback fails when a written cell misses or a listed cell passes everywhere. The rescale rule waits for the rescale.
+     - ``tests/test_verify.py`` playback decisions, and pending row ``release:liberty-edit`` for the rescale.
+   * - 3
+     - One threshold and one DIBL value per device type cannot hold 1.5 % across 130 nm and 260 nm devices.
+     - serious
+     - Every distinct (w, l, ng) is fitted on its own, and the 260 nm devices have their own parameters.
+     - ``make models`` (eight geometries in ``models/sg13g2_lv_tt.json``) and the ``doubled_length`` fault, whose 260 nm middle device moves the nand3 states by up to 385 % at 150 C.
+
+Findings of this work
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - At ngspice's default abstol of 1 pA, a lone off NMOS at -40 C read 0.54 or 0.69 pA depending on the sweep history, and ``sg13g2_nand3_1`` ``A&B&!C`` read 16.3 pW instead of 37.9 pW at 25 C.
+     - serious
+     - Every sweep and direct deck sets ``abstol=1e-18`` and ``vntol=1e-9``.
+     - ``jigstack/decks/device_sweep.sp`` and ``jigstack/decks/direct.sp``, and the playback.
+   * - W2
+     - Within one ngspice run, analyses after a gmin or source stepping read up to 0.5 pA more gate current into the bulk, which put the PMOS on-gate table 10 % high at -40 C.
+     - serious
+     - Every analysis of a sweep deck starts after ``reset``.
+     - Playback at -40 C.

@@ -1,0 +1,178 @@
+jigstack reference manual
+=========================
+
+jigstack predicts the leakage of every input state of an sg13g2 standard cell from the cell's transistors, at any temperature and supply, and writes the result as Liberty leakage views. The device currents come from a model fitted to ngspice sweeps of the kit's PSP models, and each state is solved at node level with that model. Every number in a written view comes from the project's own ngspice runs, except the cell area, which is the LEF size.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - sweeps and fit
+     - ``make fit``
+     - kit MOS models through the kit's ``.spiceinit``, cell netlists
+     - ``models/sg13g2_lv_tt.json``
+   * - views
+     - ``make views``
+     - the committed model file, kit Liberty header and cells, LEF, ``signoff/pending``
+     - ``build/lib/jigstack_sg13g2_CORNER.lib``
+   * - model check
+     - ``make models``
+     - a fresh fit
+     - exit status: fails when any parameter differs from the committed file by more than 1e-6
+   * - playback
+     - ``make playback``
+     - written views, model file, direct ngspice runs
+     - ``reports/playback_tt.md``, exit status
+   * - sign-off
+     - ``signoff run signoff/jigstack.toml``
+     - everything above
+     - ``build/signoff/jigstack/report.json``
+
+``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output.
+
+Sweeps
+------
+
+Each distinct device geometry (type, w, l, ng) of the written cells is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling. One deck per geometry and temperature holds five analyses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - analysis
+     - gate
+     - drain
+     - source to bulk
+     - reads
+   * - subthreshold
+     - -0.35 to 0.6 V in 50 mV steps
+     - 14 values from 10 mV to 1.8 V
+     - 11 values from 0 to 1.65 V
+     - drain, source and gate currents
+   * - threshold
+     - constant current of 100 nA per square
+     - 50 mV
+     - 11 values from 0 to 1.65 V
+     - gate voltage
+   * - gate on
+     - 0 to 1.8 V
+     - tied to source and bulk
+     - 0
+     - gate current
+   * - edge and junction
+     - 0
+     - 0 to 1.8 V
+     - 0
+     - gate and bulk currents
+   * - bare junction
+     - tied to both diffusions
+     - 0 to 1.8 V against the bulk
+     - 0
+     - bulk current
+
+PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. Every deck tightens ``abstol`` to 1e-18 A and ``vntol`` to 1 nV, because at the default 1 pA the internal nodes of the PSP subcircuit settle anywhere inside the tolerance at leakage currents. Every analysis starts after ``reset``, because an analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk.
+
+Device model
+------------
+
+The channel current follows the subthreshold law of Gu and Elmasry, equations (1), (3) and (5), continued above threshold by an EKV-style interpolation so that an on device stays finite and monotonic:
+
+.. code-block:: text
+
+   I_ch = I_o (T/T0)^m (W/L) [ln(1 + exp(x/2))]^2 (1 - exp(-Vds/VT)) exp(R)
+   x    = (Vgs - Vth) / (n(T) VT)
+   Vth  = Vth0 - kappa (T - T0) + k1 (sqrt(phi + Vsb) - sqrt(phi)) - k2 Vsb + k3 (T - T0) Vsb - eta (Vds - 50 mV)
+   n(T) = n0 + n1 (T - T0)
+
+with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa and the body terms are fitted to the constant-current thresholds, then I_o, m, eta, n0 and n1 to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in the scaled Vgs, Vds and Vsb and of degree 3 in u = 4 (T0/T - 1), fitted by linear least squares below threshold and frozen above it and outside the swept box.
+
+The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
+
+Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep.
+
+Cell states
+-----------
+
+The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. ``cell_leakage_power`` is the mean over all states, each equally likely.
+
+Leakage views
+-------------
+
+Each view takes its units and thresholds from the kit's ``typ_1p20V_25C`` header, and ``nom_*``, ``operating_conditions`` and ``default_operating_conditions`` from its corner. ``voltage_map``, ``pg_pin`` and every ``related_pg_pin`` name the supply ports of the kit's SPICE subcircuits. A cell has its LEF area, its pins with direction and function, one ``leakage_power`` group per kit ``when`` and ``cell_leakage_power``. This release writes no timing arcs and no pin capacitance. A cell that ``signoff/pending`` leaves out by a row ``jigstack:liberty:CELL/*/present`` is written to no view.
+
+Playback
+--------
+
+The playback compares every state of every written cell with a direct ngspice operating point of the kit netlist. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. At the extra temperatures -40, 0, 40, 85 and 115 C, of which 0, 40, 85 and 115 C were not fitted, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere.
+
+In the run that wrote ``reports/playback_tt.md`` (``make playback`` on the committed model file), the worst state error per point was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - source
+     - worst error
+     - state
+   * - -40 C
+     - prediction
+     - -0.14 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - 0 C
+     - prediction
+     - +0.79 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - 25 C
+     - ``typ_1p20V_25C`` view
+     - +1.04 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - 40 C
+     - prediction
+     - +0.99 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - 85 C
+     - prediction
+     - -0.86 %
+     - ``sg13g2_inv_8`` ``!A&Y``
+   * - 115 C
+     - prediction
+     - -1.15 %
+     - ``sg13g2_inv_8`` ``!A&Y``
+   * - 150 C (extrapolation)
+     - ``typ_1p20V_150C`` view
+     - -1.73 %
+     - ``sg13g2_nand3_1`` ``!A&B&C``
+
+Sign-off and faults
+-------------------
+
+``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the two tt 1.2 V corners, lists the three cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted in
+     - fails
+   * - ``swapped_when``
+     - the writer trades ``A&B&C`` and ``A&B&!C`` of ``sg13g2_nand3_1``
+     - the playback
+   * - ``pw_as_nw``
+     - the writer states nW and writes pW
+     - signoff's arcs check, on leakage
+   * - ``kappa_sign``
+     - the model evaluation flips the sign of kappa; built by ``make views`` with no refit
+     - the playback
+   * - ``doubled_length``
+     - the netlist reader doubles the length of XN1 of ``sg13g2_nand3_1``
+     - the playback
+
+Limits
+------
+
+The 5 % or 1 pW state limit, the 40 % kit median limit and the fitted temperature range come from ``spec/leakage_limits.toml``, and the corners from ``signoff/jigstack.limits.toml``. Both files are locked copies.
