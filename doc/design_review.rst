@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was raised later against the same plan. Each finding below has its failing case, its severity, the fix that the project carries, and the test or run that covers it. A finding whose part is not built yet names its pending row. The figures come from the runs named in the last column, on the kit's tt models at 1.2 V.
+This table keeps the faults found in the plan before any design work, the cases raised against the same plan later, and the faults found while building it. Each finding has its failing case, its severity, the fix that the project carries, and the test or run that covers it. A finding whose part is not built yet names its pending row. The figures come from the runs named in the last column, on the kit's tt models at 1.2 V.
 
-Findings of the first review
-----------------------------
+Findings in the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,8 @@ Findings of the first review
      - The key hashes the whole ``ngspice -v`` output and the bytes of every file that the deck reads through ``.lib`` or ``.include``.
      - ``tests/test_pool.py``, a changed byte of an included netlist changes the key.
 
-Cases of the second review
---------------------------
+Cases raised later
+------------------
 
 .. list-table::
    :header-rows: 1

@@ -5,8 +5,8 @@ class ExpressionError(Exception):
     pass
 
 
-# precedence, tightest first: ! and ', then ^, then & * and juxtaposition, then | and +
-# This is the order of the Liberty reference manual, which puts XOR above AND.
+# precedence, tightest first: ! and ', then ^, then & * and juxtaposition, then | and +;
+# XOR binds tighter than AND in Liberty, unlike in most languages
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)|([01])(?![A-Za-z0-9_\[])|([!'&*|+^()])|(\S))")
 _NAME, _CONSTANT, _OPERATOR, _STRAY = 1, 2, 3, 4
 _OPERAND_START = {"!", "("}

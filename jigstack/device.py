@@ -60,10 +60,9 @@ def channel_basis(vgs, vds, vsb, temp_c):
 
 @dataclass
 class Table:
-    """ln I at each voltage node as a polynomial in the temperature variable.
-
-    A row of NaN marks a node where the term is not resolved from the others
-    and counts as zero current."""
+    # ln I at each voltage node is a polynomial in the temperature variable;
+    # a row of NaN marks a node where the term is not resolved from the
+    # others, and counts as zero current
 
     voltage: np.ndarray
     coefficients: np.ndarray

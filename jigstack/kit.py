@@ -128,8 +128,8 @@ def _spice_lines(path):
 
 
 def read_netlist(path):
-    # A cell with a line that is not a MOS device (the antenna diodes) is kept
-    # as its error, so that only a request for that cell fails.
+    # a cell with a line that is not a MOS device (the antenna diodes) is kept
+    # as its error, so that only a request for that cell fails
     cells = {}
     current = None
     for number, text in _spice_lines(path):

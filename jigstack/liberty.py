@@ -78,10 +78,9 @@ class Library(Group):
 
 
 # tokenizer
-# Each match is the skipped whitespace and comments followed by one token, or by the
-# end of the text. A backslash before a newline is a line continuation and is skipped
-# like a blank. The last alternatives catch an unterminated comment or string and any
-# stray character.
+# each match is the skipped white space and comments, then one token or the end
+# of the text; a backslash before a newline is skipped like a blank, and the
+# last alternatives catch an unterminated comment or string and a stray character
 _COMMENT = r'/\*[^*]*\*+(?:[^/*][^*]*\*+)*/'
 _SKIP = r'\s*+(?:(?:\\\r?\n|' + _COMMENT + r')\s*)*+'
 _STRING = r'"[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*"'

@@ -352,14 +352,18 @@ class Pool:
 
     # ngspice runs
 
-    def _ngspice(self, folder):
+    def _ngspice(self, folder, number):
         with self._lock:
             self.ngspice_runs += 1
         # stderr goes to its own file because ngspice notes written there can
         # land in the middle of a figure line on a shared stream
+        # each worker's ngspice is held to one processor: left free, eight
+        # runs on eight processors took six times as long as four
+        processors = sorted(os.sched_getaffinity(0))
+        processor = processors[number % len(processors)]
         with open(folder / "run.log", "wb") as log, open(folder / "run.err", "wb") as err:
             result = subprocess.run(
-                [NGSPICE, "-b", "deck.sp"],
+                ["taskset", "--cpu-list", str(processor), NGSPICE, "-b", "deck.sp"],
                 cwd=folder,
                 env=self.env,
                 stdin=subprocess.DEVNULL,
@@ -370,9 +374,9 @@ class Pool:
         notes = (folder / "run.err").read_text(errors="replace")
         return result.returncode, text, notes
 
-    def _attempt(self, folder, deck, figures):
+    def _attempt(self, folder, number, deck, figures):
         (folder / "deck.sp").write_text(deck)
-        status, text, notes = self._ngspice(folder)
+        status, text, notes = self._ngspice(folder, number)
         reasons = []
         if status != 0:
             reasons.append(f"ngspice exited with status {status}")
@@ -410,12 +414,12 @@ class Pool:
             folder.mkdir(parents=True)
             (folder / ".spiceinit").write_bytes(self.spiceinit)
 
-            values, reasons, text = self._attempt(folder, job.deck, job.figures)
+            values, reasons, text = self._attempt(folder, number, job.deck, job.figures)
             retried = False
             if reasons and is_convergence_failure(text):
                 retried = True
                 (folder / "run.first.log").write_bytes((folder / "run.log").read_bytes() + (folder / "run.err").read_bytes())
-                values, reasons, text = self._attempt(folder, with_gmin_steps(job.deck), job.figures)
+                values, reasons, text = self._attempt(folder, number, with_gmin_steps(job.deck), job.figures)
             if reasons:
                 self._fail(key, job, folder, reasons, retried)
 

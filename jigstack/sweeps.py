@@ -67,7 +67,7 @@ def figures():
     for a in range(len(SUB_VSB)):
         for b in range(len(SUB_VDS)):
             for c in range(len(SUB_VGS)):
-                names += [f"sd_{a}_{b}_{c}", f"ss_{a}_{b}_{c}", f"sg_{a}_{b}_{c}"]
+                names += [f"sd_{a}_{b}_{c}", f"ss_{a}_{b}_{c}"]
     names += [f"vth_{a}" for a in range(len(THRESHOLD_VSB))]
     names += [f"gon_{k}" for k in range(len(GATE_V))]
     for k in range(len(GATE_V)):
@@ -115,7 +115,6 @@ class Sweep:
     vsb: np.ndarray
     drain: np.ndarray
     source: np.ndarray
-    gate: np.ndarray
     threshold_vsb: np.ndarray
     threshold: np.ndarray
     gate_v: np.ndarray
@@ -145,7 +144,6 @@ def unpack(values, temp):
         vsb=vsb.ravel(),
         drain=grid("sd"),
         source=grid("ss"),
-        gate=grid("sg"),
         threshold_vsb=np.array(THRESHOLD_VSB),
         threshold=np.array([values[f"vth_{a}"] for a in range(len(THRESHOLD_VSB))]),
         gate_v=np.array(GATE_V),

@@ -469,8 +469,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.verify", *argv])
 
-    # A report left from an earlier run would read as this run's result if
-    # the playback stops on an error, so it is removed first.
+    # an old report would read as this run's result if the playback stopped
+    # on an error, so it is removed first
     report = Path(args.report)
     report.unlink(missing_ok=True)
 

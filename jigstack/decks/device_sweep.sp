@@ -17,37 +17,34 @@ vbj bj 0 0
 xjunction j j j bj {{ model }} w={{ w }} l={{ l }} ng={{ ng }} ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
 
 .control
-* every analysis starts from a reset circuit, because once ngspice has
-* stepped gmin or sources in one analysis, later analyses of the same run
-* read up to 0.5 pA more gate current, all of it into the bulk
+* once ngspice has stepped gmin or sources in one analysis, later analyses of
+* the same run read up to 0.5 pA more gate current, all of it into the bulk,
+* so the gate is not read in the subthreshold grid and each later analysis
+* starts from a reset circuit
 {%- for vsb in sub_vsb %}
 {%- set a = loop.index0 %}
+alter vb = {{ sign * -vsb }}
 {%- for vds in sub_vds %}
 {%- set b = loop.index0 %}
-reset
-alter vb = {{ sign * -vsb }}
 alter vd = {{ sign * vds }}
 dc vg {{ sign * sub_vgs[0] }} {{ sign * sub_vgs[-1] }} {{ sign * vgs_step }}
 let idrain = {{ -sign }} * i(vd)
 let isource = {{ sign }} * i(vs)
-let igate = {{ -sign }} * i(vg)
 let k = 0
 while k < {{ sub_vgs | length }}
   let x = idrain[k]
   let y = isource[k]
-  let z = igate[k]
   echo "sd_{{ a }}_{{ b }}_$&k = $&x"
   echo "ss_{{ a }}_{{ b }}_$&k = $&y"
-  echo "sg_{{ a }}_{{ b }}_$&k = $&z"
   let k = k + 1
 end
 {%- endfor %}
 {%- endfor %}
 
 * threshold by constant current at a small drain bias
-{%- for vsb in threshold_vsb %}
 reset
 alter vd = {{ sign * threshold_vds }}
+{%- for vsb in threshold_vsb %}
 alter vb = {{ sign * -vsb }}
 dc vg {{ sign * threshold_vgs[0] }} {{ sign * threshold_vgs[1] }} {{ sign * threshold_vgs[2] }}
 let idrain = {{ -sign }} * i(vd)

@@ -92,7 +92,7 @@ The playback passed.
 | sg13g2_nand3_1 | A&B&!C | 115 | prediction | 834.584 | 838.641 | -0.48 | 41.932 | pass |
 | sg13g2_nand3_1 | A&B&C | 115 | prediction | 7409.264 | 7367.660 | +0.56 | 368.383 | pass |
 | sg13g2_buf_1 | !A&!X | 115 | prediction | 3122.832 | 3116.620 | +0.20 | 155.831 | pass |
-| sg13g2_buf_1 | A&X | 115 | prediction | 2836.877 | 2839.210 | -0.08 | 141.961 | pass |
+| sg13g2_buf_1 | A&X | 115 | prediction | 2836.873 | 2839.210 | -0.08 | 141.961 | pass |
 | sg13g2_inv_8 | A&!Y | 150 (extrapolation) | library | 67030.800 | 67283.700 | -0.38 | 3364.185 | pass |
 | sg13g2_inv_8 | !A&Y | 150 (extrapolation) | library | 24174.500 | 24583.800 | -1.66 | 1229.190 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 150 (extrapolation) | library | 521.799 | 528.995 | -1.36 | 26.450 | pass |
@@ -104,7 +104,7 @@ The playback passed.
 | sg13g2_nand3_1 | A&B&!C | 150 (extrapolation) | library | 2677.260 | 2705.610 | -1.05 | 135.280 | pass |
 | sg13g2_nand3_1 | A&B&C | 150 (extrapolation) | library | 25294.800 | 25227.300 | +0.27 | 1261.365 | pass |
 | sg13g2_buf_1 | !A&!X | 150 (extrapolation) | library | 10543.000 | 10559.200 | -0.15 | 527.960 | pass |
-| sg13g2_buf_1 | A&X | 150 (extrapolation) | library | 9438.080 | 9494.070 | -0.59 | 474.704 | pass |
+| sg13g2_buf_1 | A&X | 150 (extrapolation) | library | 9438.040 | 9494.070 | -0.59 | 474.704 | pass |
 
 ## Misses
 
