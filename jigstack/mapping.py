@@ -1,0 +1,216 @@
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from jigstack import liberty
+
+DESIGN = Path("tests/cases/mapping/majority_parity.v")
+TOP = "majority_parity"
+TIMEOUT = 300
+
+_TOP_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+_NO_BUFFER = re.compile(r"cannot (?:detect|find) (?:the )?buffer|buffer, or inverter\) are missing", re.I)
+_ERROR = re.compile(r"\bERROR\b")
+_FAULT = re.compile(r"ERROR|Error|Assertion")
+
+# netlist reader
+_COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*", re.S)
+_IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
+_MODULE = re.compile(rf"\s*module\s+({_IDENTIFIER})([^;]*);(.*?)\bendmodule\b", re.S)
+_DECLARATION = re.compile(r"(?:input|output|inout|wire)\b")
+_ASSIGN = re.compile(r"assign\b([^=]*)=(.*)", re.S)
+_CONNECTION = re.compile(r"[\w$\s\[\]:{},']*")
+_ESCAPED = re.compile(r"\\\S+")
+_INSTANCE = re.compile(rf"({_IDENTIFIER})\s*(?:#\s*\(.*\)\s*)?({_IDENTIFIER})\s*\((.*)\)", re.S)
+
+
+class MappingError(Exception):
+    def __init__(self, library, design, reason):
+        super().__init__(f"{library}: {design}: {reason}")
+        self.library = library
+        self.design = design
+        self.reason = reason
+
+
+@dataclass
+class Mapping:
+    library: Path
+    design: Path
+    top: str
+    cells: dict[str, int]
+    log: str
+
+
+def library_cells(path) -> set[str]:
+    library = liberty.read(path)
+    names = set()
+    for group in library.groups("cell"):
+        if len(group.args) != 1:
+            raise liberty.LibertyError(f"{library.source}:{group.line}: cell group needs one name")
+        names.add(liberty.unquote(group.args[0]))
+    return names
+
+
+def _name(identifier):
+    return identifier[1:] if identifier.startswith("\\") else identifier
+
+
+def read_netlist(text, top) -> dict[str, int]:
+    text = _COMMENT.sub(" ", text)
+    cells = {}
+    modules = []
+    position = 0
+    while text[position:].strip():
+        match = _MODULE.match(text, position)
+        if match is None:
+            raise ValueError(f"unparsed netlist text {text[position:].strip()[:60]!r}")
+        modules.append(_name(match.group(1)))
+        position = match.end()
+
+        for statement in match.group(3).split(";"):
+            statement = statement.strip()
+            if not statement or _DECLARATION.match(statement):
+                continue
+            assign = _ASSIGN.match(statement)
+            if assign:
+                if _CONNECTION.fullmatch(_ESCAPED.sub(" ", assign.group(2))) is None:
+                    raise ValueError(f"assign with logic in {modules[-1]}: {statement[:60]!r}")
+                continue
+            instance = _INSTANCE.fullmatch(statement)
+            if instance is None:
+                raise ValueError(f"unparsed statement in {modules[-1]}: {statement[:60]!r}")
+            cell = _name(instance.group(1))
+            cells[cell] = cells.get(cell, 0) + 1
+
+    if modules != [top]:
+        raise ValueError(f"netlist holds modules {', '.join(modules) or 'none'}, expected {top} alone")
+    return dict(sorted(cells.items()))
+
+
+def _script(library, design, top, netlist):
+    return "\n".join([
+        # ABC reads the Liberty file itself, because Yosys's merged SCL cache is
+        # keyed by path and serves the old cells of a file rewritten within a second
+        "libcache -scl -disable",
+        f'read_liberty -lib "{library}"',
+        f'read_verilog "{design}"',
+        f"synth -top {top} -flatten",
+        f'abc -liberty "{library}"',
+        "opt_clean",
+        f'stat -liberty "{library}"',
+        # unmapped gates such as $_AND_ are written as instances, which would
+        # otherwise appear as assign expressions that name no cell
+        f'write_verilog -noattr -noexpr "{netlist}"',
+        "",
+    ])
+
+
+def _faults(log):
+    lines = [line.strip() for line in log.splitlines() if _FAULT.search(line)]
+    if not lines:
+        lines = [line.strip() for line in log.splitlines() if line.strip()][-1:]
+    return "; ".join(lines[:4]) or "no output"
+
+
+def _run(library, design, top, executable, folder, cells):
+    def fail(reason):
+        return MappingError(library, design, reason)
+
+    script = folder / "map.ys"
+    netlist = folder / "mapped.v"
+    netlist.unlink(missing_ok=True)
+    script.write_text(_script(library.resolve(), design.resolve(), top, netlist.resolve()))
+
+    try:
+        result = subprocess.run([executable, "-s", str(script)], cwd=folder, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, errors="replace", timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise fail(f"Yosys ran longer than {TIMEOUT} s") from None
+    except OSError as error:
+        raise fail(f"Yosys did not start: {error}") from None
+    log = result.stdout + result.stderr
+
+    if result.returncode != 0:
+        raise fail(f"Yosys exited with status {result.returncode}: {_faults(log)}")
+    errors = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+    if errors:
+        raise fail(f"Yosys printed {errors[0]}")
+    buffers = [line.strip() for line in log.splitlines() if _NO_BUFFER.search(line)]
+    if buffers:
+        raise fail(f"ABC found no buffer: {buffers[0]}")
+
+    try:
+        counts = read_netlist(netlist.read_text(errors="replace"), top)
+    except FileNotFoundError:
+        raise fail("Yosys wrote no netlist") from None
+    except ValueError as error:
+        raise fail(f"mapped netlist: {error}") from None
+    if not counts:
+        raise fail("mapped netlist holds no cell")
+    foreign = {cell: count for cell, count in counts.items() if cell not in cells}
+    if foreign:
+        listed = ", ".join(f"{cell} {count}" for cell, count in foreign.items())
+        raise fail(f"mapped netlist holds cells that the library lacks: {listed}")
+    return Mapping(library, design, top, counts, log)
+
+
+def map_design(library, design, top, yosys="yosys", workdir=None) -> Mapping:
+    library = Path(library)
+    design = Path(design)
+
+    def fail(reason):
+        return MappingError(library, design, reason)
+
+    try:
+        cells = library_cells(library)
+    except (OSError, UnicodeDecodeError, liberty.LibertyError) as error:
+        raise fail(f"library not read: {error}") from None
+    if not cells:
+        raise fail("library holds no cell")
+    if not design.is_file():
+        raise fail("design file is missing")
+    if _TOP_NAME.fullmatch(top) is None:
+        raise fail(f"top {top!r} is not a plain Verilog name")
+    for path in (library, design):
+        if '"' in str(path.resolve()) or "\n" in str(path.resolve()):
+            raise fail(f"{path} cannot be quoted in a Yosys script")
+    executable = shutil.which(yosys)
+    if executable is None:
+        raise fail(f"{yosys} is not on the PATH")
+
+    if workdir is not None:
+        folder = Path(workdir)
+        folder.mkdir(parents=True, exist_ok=True)
+        return _run(library, design, top, executable, folder, cells)
+    with tempfile.TemporaryDirectory(prefix="jigstack-mapping-") as scratch:
+        return _run(library, design, top, executable, Path(scratch), cells)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m jigstack.mapping", description="Map a small design with each Liberty file given.")
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--top", default=TOP)
+    parser.add_argument("libraries", nargs="+", metavar="LIB")
+    args = parser.parse_args(argv)
+
+    failed = False
+    for library in args.libraries:
+        try:
+            mapping = map_design(library, args.design, args.top)
+        except MappingError as error:
+            print(f"{library}: {args.design} does not map, {error.reason}")
+            failed = True
+            continue
+        counts = ", ".join(f"{cell} {count}" for cell, count in mapping.cells.items())
+        print(f"{library}: {args.top} maps to {sum(mapping.cells.values())} cells, {counts}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
