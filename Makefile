@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 
-.PHONY: venv fit views models samples playback unit test
+.PHONY: venv fit views models samples playback mapping unit test
 
 venv: $(VENV)/.installed
 
@@ -30,8 +30,11 @@ samples: views
 playback: venv
 	$(JIGSTACK) playback
 
+mapping: views
+	$(BIN)/python -m jigstack.mapping build/lib/*.lib
+
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback
+test: unit models playback mapping
 	signoff run signoff/jigstack.toml

@@ -29,6 +29,10 @@ Flow
      - ``make playback``
      - written views, model file, direct ngspice runs
      - ``reports/playback_tt.md``, exit status
+   * - mapping
+     - ``make mapping``
+     - written views, ``tests/cases/mapping/majority_parity.v``
+     - exit status: fails unless Yosys and ABC map the design to the view's own cells
    * - sign-off
      - ``signoff run signoff/jigstack.toml``
      - everything above
@@ -39,7 +43,7 @@ Flow
 Sweeps
 ------
 
-Each distinct device geometry (type, w, l, ng) of the written cells is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling. One deck per geometry and temperature holds five analyses.
+Each distinct device geometry (type, w, l, ng) of the written cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling. One deck per geometry and temperature holds five analyses.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +149,13 @@ In the run that wrote ``reports/playback_tt.md`` (``make playback`` on the commi
      - ``sg13g2_inv_8`` ``!A&Y``
    * - 150 C (extrapolation)
      - ``typ_1p20V_150C`` view
-     - -1.73 %
-     - ``sg13g2_nand3_1`` ``!A&B&C``
+     - -1.76 %
+     - ``sg13g2_nand2_1`` ``!A&B``
 
 Sign-off and faults
 -------------------
 
-``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the two tt 1.2 V corners, lists the three cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
+``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the two tt 1.2 V corners, lists the four cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +180,8 @@ Limits
 ------
 
 The 5 % or 1 pW state limit, the 40 % kit median limit and the fitted temperature range come from ``spec/leakage_limits.toml``, and the corners from ``signoff/jigstack.limits.toml``. Both files are locked copies.
+
+Mapping
+-------
+
+``make mapping`` maps ``tests/cases/mapping/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. Both views map the design to 12 cells: 4 ``sg13g2_inv_8``, 6 ``sg13g2_nand2_1`` and 2 ``sg13g2_nand3_1``.

@@ -10,7 +10,8 @@ from jigstack import device as dev
 from jigstack import fit, kit as kits, leakage, library, pending, spec, sweeps, verify
 from jigstack.pool import Pool
 
-# the written cells, with the buffer that Yosys's ABC needs in any library
+# the written cells, with the buffer and the two-input NAND that Yosys's ABC
+# needs in any library
 CELLS = verify.CELLS
 CORNERS = verify.CORNERS
 

@@ -11,7 +11,7 @@ from jigstack.kit import Kit, states_from_kit
 from jigstack.library import library_name
 from jigstack.pool import Job, Pool, render
 
-CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_buf_1")
+CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_buf_1")
 CORNERS = ("typ_1p20V_25C", "typ_1p20V_150C")
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
 REPORT = Path("reports/playback_tt.md")
