@@ -11,7 +11,6 @@ from jigstack import liberty
 
 DESIGN = Path("tests/cases/mapping/majority_parity.v")
 TOP = "majority_parity"
-TIMEOUT = 300
 
 _TOP_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 _NO_BUFFER = re.compile(r"cannot (?:detect|find) (?:the )?buffer|buffer, or inverter\) are missing", re.I)
@@ -128,9 +127,7 @@ def _run(library, design, top, executable, folder, cells):
 
     try:
         result = subprocess.run([executable, "-s", str(script)], cwd=folder, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, errors="replace", timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise fail(f"Yosys ran longer than {TIMEOUT} s") from None
+                                capture_output=True, text=True, errors="replace")
     except OSError as error:
         raise fail(f"Yosys did not start: {error}") from None
     log = result.stdout + result.stderr
