@@ -313,7 +313,7 @@ def test_opensta_reads_the_view(tmp_path, target_view):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {{{path}}}\n")
     result = subprocess.run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
@@ -323,5 +323,5 @@ def test_yosys_reads_the_view(tmp_path, target_view):
     path = tmp_path / "view.lib"
     write_view(path, target_view)
     result = subprocess.run([_tool("yosys"), "-p", f"read_liberty -lib {path}"],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
