@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 
-.PHONY: venv fit views models samples playback mapping unit test
+.PHONY: venv fit views models samples playback mapping kit-median unit test
 
 venv: $(VENV)/.installed
 
@@ -30,11 +30,16 @@ samples: views
 playback: venv
 	$(JIGSTACK) playback
 
+# the kit median at the corners that have a model file
+kit-median: venv
+	$(BIN)/python -m jigstack.kitcompare --corner typ_1p20V_25C --corner typ_1p50V_25C \
+		--cell sg13g2_inv_8 --cell sg13g2_nand3_1 --cell sg13g2_nand2_1 --cell sg13g2_buf_1
+
 mapping: views
 	$(BIN)/python -m jigstack.mapping build/lib/*.lib
 
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback mapping
+test: unit models playback mapping kit-median
 	signoff run signoff/jigstack.toml

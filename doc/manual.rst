@@ -185,3 +185,8 @@ Mapping
 -------
 
 ``make mapping`` maps ``tests/cases/mapping/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. Both views map the design to 12 cells: 4 ``sg13g2_inv_8``, 6 ``sg13g2_nand2_1`` and 2 ``sg13g2_nand3_1``.
+
+Kit comparison
+--------------
+
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared and the four ss and ff corners stand in ``signoff/pending``. In the run of ``make kit-median`` on the committed model file, the median was 4.4 % at ``typ_1p20V_25C`` and 2.2 % at ``typ_1p50V_25C`` over 16 states, with the worst state ``sg13g2_nand3_1`` ``A&B&!C`` at -16.3 % and -12.2 %.

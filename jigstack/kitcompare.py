@@ -1,0 +1,90 @@
+import argparse
+import statistics
+import sys
+from dataclasses import dataclass
+
+from jigstack import device as dev
+from jigstack import kit as kits
+from jigstack import leakage, liberty, spec
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    cell: str
+    when: str
+    predicted_w: float
+    kit_w: float
+
+    @property
+    def error_pct(self):
+        return 100.0 * (self.predicted_w - self.kit_w) / self.kit_w
+
+
+def kit_states(kit, cell, corner_name):
+    library = kit.stdcell_library(corner_name)
+    scale = liberty.units(library)["leakage_power"]
+    group = kit.cell_liberty(cell, corner_name)
+    states = {}
+    for entry in group.groups("leakage_power"):
+        when = liberty.unquote(entry.value("when"))
+        try:
+            value = float(entry.value("value"))
+        except ValueError:
+            raise CompareError(f"{cell} at {corner_name}: leakage value of {when!r} is not a number") from None
+        if value <= 0:
+            raise CompareError(f"{cell} at {corner_name}: leakage value of {when!r} is not positive")
+        states[when] = value * scale
+    if not states:
+        raise CompareError(f"{cell} at {corner_name}: the kit gives no leakage states")
+    return states
+
+
+def compare(cells, corner, models, kit):
+    rows = []
+    for cell in cells:
+        shipped = kit_states(kit, cell, corner.name)
+        predicted = dict(leakage.predict(cell, corner, models, kit))
+        if set(predicted) != set(shipped):
+            raise CompareError(f"{cell} at {corner.name}: the kit's states differ from the predicted ones")
+        rows += [Row(cell, when, predicted[when], shipped[when]) for when in shipped]
+    return rows
+
+
+def median_error(rows):
+    if not rows:
+        raise CompareError("no state to compare")
+    return statistics.median(abs(row.error_pct) for row in rows)
+
+
+def within(median, limits):
+    return median <= limits.kit_median_error_pct
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jigstack.kitcompare")
+    parser.add_argument("--cell", action="append", dest="cells", required=True)
+    parser.add_argument("--corner", action="append", dest="corners", required=True)
+    parser.add_argument("--models", default="models")
+    args = parser.parse_args(argv)
+
+    limits = spec.limits()
+    kit = kits.Kit()
+    failed = False
+    for name in args.corners:
+        corner = spec.corner(name)
+        rows = compare(args.cells, corner, dev.load(corner.process, args.models), kit)
+        median = median_error(rows)
+        worst = max(rows, key=lambda row: abs(row.error_pct))
+        verdict = "pass" if within(median, limits) else "FAIL"
+        print(f"{name}: median {median:.1f} % over {len(rows)} states (limit {limits.kit_median_error_pct:g} %), "
+              f"worst {worst.error_pct:+.1f} % for {worst.cell} {worst.when}: {verdict}")
+        failed = failed or verdict != "pass"
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
