@@ -1,0 +1,22 @@
+flat leakage run of {{ top }}
+.lib cornerMOSlv.lib mos_{{ process }}
+.include sg13g2_stdcell.spice
+.temp {{ temp }}
+* at the default abstol of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance, so a leakage current would depend on the solver's history
+.option abstol=1e-18 vntol=1e-9
+{% for source in sources -%}
+{{ source.name }} {{ source.node }} 0 {{ source.volts }}
+{% endfor -%}
+{% for instance in instances -%}
+{{ instance.name }} {{ instance.nodes | join(" ") }} {{ instance.cell }}
+{% endfor -%}
+.control
+op
+let p = {% for source in sources if source.delivers %}{{ " + " if not loop.first }}{{ source.volts }} * (-i({{ source.name }})){% endfor %}
+echo "power = $&p"
+{% for node in nodes -%}
+let v_{{ node }} = v({{ node }})
+echo "v_{{ node }} = $&v_{{ node }}"
+{% endfor -%}
+.endc
+.end
