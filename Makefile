@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 
-.PHONY: venv fit views models samples playback mapping kit-median unit test
+.PHONY: venv fit views models samples playback mapping design-power kit-median unit test
 
 venv: $(VENV)/.installed
 
@@ -29,6 +29,8 @@ samples: views
 
 playback: venv
 	$(JIGSTACK) playback
+	$(JIGSTACK) playback --corner typ_1p50V_25C --temperature 0 --temperature 85 \
+		--report reports/playback_tt_1p50V.md
 
 # the kit median at the corners that have a model file
 kit-median: venv
@@ -38,8 +40,11 @@ kit-median: venv
 mapping: views
 	$(BIN)/python -m jigstack.mapping build/lib/*.lib
 
+design-power: views
+	$(BIN)/python -m jigstack.design_power build/lib/*.lib
+
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback mapping kit-median
+test: unit models playback mapping design-power kit-median
 	signoff run signoff/jigstack.toml

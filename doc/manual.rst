@@ -114,7 +114,7 @@ Playback
 
 The playback compares every state of every written cell with a direct ngspice operating point of the kit netlist. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. At the extra temperatures -40, 0, 40, 85 and 115 C, of which 0, 40, 85 and 115 C were not fitted, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere.
 
-In the run that wrote ``reports/playback_tt.md`` (``make playback`` on the committed model file), the worst state error per point was:
+The playback takes one supply per run, so ``make playback`` runs it at 1.2 V, with the two 1.2 V corners and the extra temperatures, and again at 1.5 V with ``typ_1p50V_25C``, 0 C and 85 C. In the runs that wrote ``reports/playback_tt.md`` and ``reports/playback_tt_1p50V.md`` (``make playback`` on the committed model file), the worst state error per point was:
 
 .. list-table::
    :header-rows: 1
@@ -151,11 +151,23 @@ In the run that wrote ``reports/playback_tt.md`` (``make playback`` on the commi
      - ``typ_1p20V_150C`` view
      - -1.76 %
      - ``sg13g2_nand2_1`` ``!A&B``
+   * - 0 C at 1.5 V
+     - prediction
+     - +0.59 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - 25 C at 1.5 V
+     - ``typ_1p50V_25C`` view
+     - +1.28 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - 85 C at 1.5 V
+     - prediction
+     - +1.29 %
+     - ``sg13g2_inv_8`` ``A&!Y``
 
 Sign-off and faults
 -------------------
 
-``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the two tt 1.2 V corners, lists the four cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
+``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the three tt corners, lists the four cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +202,8 @@ Kit comparison
 --------------
 
 ``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared and the four ss and ff corners stand in ``signoff/pending``. In the run of ``make kit-median`` on the committed model file, the median was 4.4 % at ``typ_1p20V_25C`` and 2.2 % at ``typ_1p50V_25C`` over 16 states, with the worst state ``sg13g2_nand3_1`` ``A&B&!C`` at -16.3 % and -12.2 %.
+
+Design leakage
+--------------
+
+``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the hand sum of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the hand sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state; without them it weights the states by a duty of one half. In the run of ``make design-power`` on the committed views, the 12-cell design differed from ngspice by +0.57 % and +0.45 % at ``typ_1p20V_25C``, -0.64 % and -0.61 % at ``typ_1p20V_150C``, and +0.80 % and +0.71 % at ``typ_1p50V_25C``, for the vectors a=1 b=0 c=1 and a=0 b=0 c=0.

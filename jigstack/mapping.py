@@ -126,7 +126,7 @@ def _run(library, design, top, executable, folder, cells):
     script.write_text(_script(library.resolve(), design.resolve(), top, netlist.resolve()))
 
     try:
-        result = subprocess.run([executable, "-s", str(script)], cwd=folder, stdin=subprocess.DEVNULL,
+        result = subprocess.run([executable, "-s", str(script.resolve())], cwd=folder, stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True, errors="replace")
     except OSError as error:
         raise fail(f"Yosys did not start: {error}") from None

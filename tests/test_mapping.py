@@ -11,7 +11,7 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "mapping"
 DESIGN = CASES / "majority_parity.v"
 TOP = "majority_parity"
-SAMPLES = ["jigstack_sg13g2_typ_1p20V_25C.lib", "jigstack_sg13g2_typ_1p20V_150C.lib"]
+SAMPLES = ["jigstack_sg13g2_typ_1p20V_25C.lib", "jigstack_sg13g2_typ_1p20V_150C.lib", "jigstack_sg13g2_typ_1p50V_25C.lib"]
 
 INVERTER = """
 module majority_parity(a, y);
@@ -104,6 +104,16 @@ def test_two_input_case_maps_and_keeps_its_files(tmp_path):
     assert "ABC RESULTS" in result.log
     assert (tmp_path / "map.ys").is_file()
     assert (tmp_path / "mapped.v").is_file()
+
+
+def test_relative_work_folder(tmp_path, monkeypatch):
+    library = (CASES / "two_input.lib").resolve()
+    design = DESIGN.resolve()
+    monkeypatch.chdir(tmp_path)
+    result = map_design(library, design, TOP, workdir=Path("scratch"))
+
+    assert (tmp_path / "scratch" / "mapped.v").is_file()
+    assert sum(result.cells.values()) > 0
 
 
 def test_default_design_is_the_majority_case():

@@ -11,6 +11,7 @@ def test_samples_are_committed():
     assert [path.name for path in SAMPLES] == [
         "jigstack_sg13g2_typ_1p20V_150C.lib",
         "jigstack_sg13g2_typ_1p20V_25C.lib",
+        "jigstack_sg13g2_typ_1p50V_25C.lib",
     ]
 
 

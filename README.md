@@ -2,7 +2,7 @@
 
 jigstack writes state-dependent leakage views of IHP sg13g2 standard cells at temperatures and supplies that the kit does not ship. It fits a stack-leakage device model, after Gu and Elmasry, to ngspice sweeps of the kit's own MOS models, solves each input state of a cell from its transistors, and writes Liberty leakage views that OpenSTA and Yosys read. A lossless Liberty reader and writer carries the kit's libraries and the written views.
 
-This release writes leakage views with no timing arcs. It covers `sg13g2_inv_8` and `sg13g2_nand3_1` at the corners `typ_1p20V_25C` and `typ_1p20V_150C`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC maps nothing with a library that lacks a buffer or a two-input NAND. Everything not built yet stands in `signoff/pending`.
+This release writes leakage views with no timing arcs. It covers `sg13g2_inv_8` and `sg13g2_nand3_1` at the corners `typ_1p20V_25C`, `typ_1p20V_150C` and `typ_1p50V_25C`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC maps nothing with a library that lacks a buffer or a two-input NAND. Everything not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -11,9 +11,9 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | command | what it does |
 |---|---|
 | `make models` | the main job: refits the device model from fresh ngspice sweeps, fails when the refit differs from `models/sg13g2_lv_tt.json` by more than 1e-6 in any parameter, and writes the views to `build/lib/` |
-| `make test` | the tests: unit tests, `make models`, the playback against direct ngspice runs, the Yosys mapping of a small design with each view, and `signoff run signoff/jigstack.toml` |
+| `make test` | the tests: unit tests, `make models`, the playback against direct ngspice runs, the Yosys mapping of a small design with each view, its total leakage in OpenSTA against a flat ngspice run, the median error against the kit's tables, and `signoff run signoff/jigstack.toml` |
 
-Other targets are `make fit` (rewrites the committed model file), `make views` (writes views from the committed model file without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback` and `make mapping`.
+Other targets are `make fit` (rewrites the committed model file), `make views` (writes views from the committed model file without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback`, `make mapping`, `make design-power` and `make kit-median`.
 
 ## Tools
 
