@@ -106,3 +106,8 @@ Findings of this work
      - serious
      - Every analysis of a sweep deck starts after ``reset``.
      - Playback at -40 C.
+   * - W3
+     - An operating point that ngspice reached only by stepping gmin or sources is no reference: at ss and -40 C, ``sg13g2_nand3_1`` ``A&B&!C`` drew 3.4 pA into each high input that no device accounts for at its node voltages, and the state read 8.3 pW against 2.8 pW from the devices.
+     - serious
+     - A direct or flat run whose ngspice notes show stepping or a transient operating point fails. The flat design deck starts every net at its logic level, so that it needs no stepping.
+     - ``tests/test_pool.py::test_forbidden_note_fails_a_job`` on that ss state, and every playback and design-power run, none of which steps at tt.

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, liberty, spec
+from jigstack import boolean, liberty, spec, verify
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
 from jigstack.library import library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
@@ -450,8 +450,12 @@ def _flat(circuit, kit, process, vdd, temp):
     if len(set(devices)) != len(devices):
         raise PowerError(f"{where}: source and instance names collide in lower case")
 
+    # every net starts at its logic level, because a run that ngspice can
+    # only reach by stepping gmin or sources is no reference
+    starts = [{"node": node, "volts": _number(vdd if level else 0.0)}
+              for node, level in circuit.nodes.items() if node not in netlist.inputs]
     deck = render("design_leakage.sp", top=netlist.top, process=process, temp=_number(temp),
-                  sources=sources, instances=instances, nodes=list(circuit.nodes))
+                  sources=sources, instances=instances, nodes=list(circuit.nodes), starts=starts)
     return deck, list(circuit.nodes)
 
 
@@ -578,7 +582,7 @@ def compare(library, design, top, vector, pool, kit, corner_file=CORNER_FILE) ->
 
     deck, nodes = _flat(circuit, kit, corner.process, corner.vdd, corner.temp)
     figures = pool.run_one(Job(deck, ("power", *(f"v_{node}" for node in nodes)),
-                               f"{top} {vector_label(vector)} at {corner.name}"))
+                               f"{top} {vector_label(vector)} at {corner.name}", forbidden=verify.STEPPED))
     check_rails({node: circuit.nodes[node] for node in nodes}, figures, corner.vdd,
                 f"{library}: {top} at {vector_label(vector)}")
 

@@ -59,9 +59,11 @@ class Job:
     deck: str
     figures: tuple[str, ...]
     name: str = ""
+    forbidden: tuple[str, ...] = ()
 
     def __post_init__(self):
         object.__setattr__(self, "figures", tuple(self.figures))
+        object.__setattr__(self, "forbidden", tuple(self.forbidden))
 
 
 @functools.lru_cache(maxsize=None)
@@ -108,6 +110,10 @@ def error_lines(text):
         if line.lstrip().startswith("Error") or "ERROR" in line or "error:" in line:
             lines.append(line.strip())
     return lines
+
+
+def forbidden_notes(text, phrases):
+    return [line.strip() for line in text.splitlines() if any(phrase in line for phrase in phrases)]
 
 
 def is_convergence_failure(text):
@@ -305,6 +311,7 @@ class Pool:
             digest.update(label.encode() + b"\0" + len(data).to_bytes(8, "big") + data)
 
         feed("deck", job.deck.encode())
+        feed("forbidden", "\n".join(job.forbidden).encode())
         feed("spiceinit", self.spiceinit)
         for path in self.osdi:
             feed("osdi", self._digest(path))
@@ -374,13 +381,13 @@ class Pool:
         notes = (folder / "run.err").read_text(errors="replace")
         return result.returncode, text, notes
 
-    def _attempt(self, folder, number, deck, figures):
+    def _attempt(self, folder, number, deck, figures, forbidden=()):
         (folder / "deck.sp").write_text(deck)
         status, text, notes = self._ngspice(folder, number)
         reasons = []
         if status != 0:
             reasons.append(f"ngspice exited with status {status}")
-        errors = error_lines(text) + error_lines(notes)
+        errors = error_lines(text) + error_lines(notes) + forbidden_notes(notes, forbidden)
         if errors:
             reasons.append(f"ngspice printed an error ({errors[0]})")
         values = None
@@ -414,12 +421,12 @@ class Pool:
             folder.mkdir(parents=True)
             (folder / ".spiceinit").write_bytes(self.spiceinit)
 
-            values, reasons, text = self._attempt(folder, number, job.deck, job.figures)
+            values, reasons, text = self._attempt(folder, number, job.deck, job.figures, job.forbidden)
             retried = False
             if reasons and is_convergence_failure(text):
                 retried = True
                 (folder / "run.first.log").write_bytes((folder / "run.log").read_bytes() + (folder / "run.err").read_bytes())
-                values, reasons, text = self._attempt(folder, number, with_gmin_steps(job.deck), job.figures)
+                values, reasons, text = self._attempt(folder, number, with_gmin_steps(job.deck), job.figures, job.forbidden)
             if reasons:
                 self._fail(key, job, folder, reasons, retried)
 

@@ -16,6 +16,11 @@ CORNERS = ("typ_1p20V_25C", "typ_1p20V_150C")
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
 REPORT = Path("reports/playback_tt.md")
 RAIL_TOLERANCE = 0.1
+
+# an operating point that ngspice reached only by stepping gmin or sources is
+# no reference: at ss and -40 C such a run of sg13g2_nand3_1 A&B&!C drew 3.4 pA
+# into each high input that no device accounts for at its node voltages
+STEPPED = ("stepping", "Transient op")
 SECTIONS = ("Points", "States", "Misses", "Command")
 NO_MISSES = "No state missed its limit."
 
@@ -214,7 +219,7 @@ def direct_job(kit, cell, when, vector, point):
         outputs=outputs,
     )
     figures = ("power", *(f"v_{output}" for output in outputs))
-    return Job(deck, figures, f"{cell} {when} at {label(point)}")
+    return Job(deck, figures, f"{cell} {when} at {label(point)}", forbidden=STEPPED)
 
 
 def check_outputs(cell, when, levels, voltages, vdd):

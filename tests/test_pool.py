@@ -16,6 +16,7 @@ from jigstack.pool import (
     Pool,
     SourceError,
     error_lines,
+    forbidden_notes,
     is_convergence_failure,
     parse_figures,
     render,
@@ -300,3 +301,20 @@ def test_pool_needs_a_kit_root(tmp_path, monkeypatch):
 
     with pytest.raises(ValueError, match="PDK_ROOT"):
         Pool(tmp_path)
+
+
+def test_forbidden_note_fails_a_job(tmp_path):
+    deck = (CASES / "stepped_nand3.sp").read_text()
+    pool = Pool(root=tmp_path)
+    assert pool.run_one(Job(deck, ("power",), "stepping allowed"))["power"] > 0
+    with pytest.raises(JobError, match="stepping"):
+        pool.run_one(Job(deck, ("power",), "stepping refused", forbidden=("stepping",)))
+    refused = pool.key(Job(deck, ("power",), forbidden=("stepping",)))
+    assert not pool.record_path(refused).exists()
+
+
+def test_forbidden_notes_pick_lines():
+    text = "Note: Starting dynamic gmin stepping\nNote: all fine\nNote: Transient op started\n"
+    assert forbidden_notes(text, ("stepping", "Transient op")) == [
+        "Note: Starting dynamic gmin stepping", "Note: Transient op started"]
+    assert forbidden_notes(text, ()) == []

@@ -10,6 +10,9 @@ flat leakage run of {{ top }}
 {% for instance in instances -%}
 {{ instance.name }} {{ instance.nodes | join(" ") }} {{ instance.cell }}
 {% endfor -%}
+{% for start in starts -%}
+.nodeset v({{ start.node }})={{ start.volts }}
+{% endfor -%}
 .control
 op
 let p = {% for source in sources if source.delivers %}{{ " + " if not loop.first }}{{ source.volts }} * (-i({{ source.name }})){% endfor %}
