@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 
-.PHONY: venv fit views models samples playback mapping design-power kit-median unit test
+.PHONY: venv fit views models samples playback mapping design-power kit-median paper unit test
 
 venv: $(VENV)/.installed
 
@@ -43,8 +43,12 @@ mapping: views
 design-power: views
 	$(BIN)/python -m jigstack.design_power build/lib/*.lib
 
+# reported, not gated
+paper: venv
+	$(JIGSTACK) paper
+
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback mapping design-power kit-median
+test: unit models playback mapping design-power kit-median paper
 	signoff run signoff/jigstack.toml

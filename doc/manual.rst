@@ -207,3 +207,8 @@ Design leakage
 --------------
 
 ``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the hand sum of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the hand sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state; without them it weights the states by a duty of one half. In the run of ``make design-power`` on the committed views, the 12-cell design differed from ngspice by +0.57 % and +0.45 % at ``typ_1p20V_25C``, -0.64 % and -0.61 % at ``typ_1p20V_150C``, and +0.80 % and +0.71 % at ``typ_1p50V_25C``, for the vectors a=1 b=0 c=1 and a=0 b=0 c=0.
+
+Paper report
+------------
+
+``make paper`` writes ``reports/paper_tt.md``. It recomputes the closed forms of Section II of Gu and Elmasry, equations (9) and (13) to (21), first with the paper's own parameters and then with the fitted 0.74/0.13 um NMOS at 25 C, and sets them against ngspice operating points of one, two and three such devices in series with every gate at 0 V and 1.2 V across the stack. Nothing in it is gated. In the run of ``make paper`` on the committed model file, the paper's C recomputes to 1.4016 (printed 1.4), the root of equation (15) to 0.5671 (printed 0.6), and Vds3 to 14.66 mV from (15) and 16.28 mV from (14) at 300 K (printed 16 mV). With the fitted parameters, (14) gives 16.23 mV against 18.36 mV for the lowest device of the ngspice three-stack, and the ngspice currents into the top drain stand at 6.24 : 1.54 : 1 against 12.0 : 1.74 : 1 from (21).

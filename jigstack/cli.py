@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import fit, kit as kits, leakage, library, pending, spec, sweeps, verify
+from jigstack import fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
 from jigstack.pool import Pool
 
 # the written cells, with the buffer and the two-input NAND that Yosys's ABC
@@ -157,8 +157,14 @@ def main(argv=None):
     sub.add_argument("--out", default="build/lib")
     sub.add_argument("--target", default="lib")
     commands.add_parser("playback", add_help=False)
+    commands.add_parser("paper", add_help=False)
 
     argv = list(sys.argv[1:] if argv is None else argv)
+    if "paper" in argv:
+        split = argv.index("paper")
+        known = parser.parse_args([*argv[:split], "views"])
+        forwarded = [f"--build={known.build}", f"--models={known.models}"] + ([f"--jobs={known.jobs}"] if known.jobs else [])
+        return paper.main([*forwarded, *argv[split + 1 :]])
     if "playback" in argv:
         # the playback keeps its own options; the global ones pass through
         split = argv.index("playback")

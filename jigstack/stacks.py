@@ -1,3 +1,4 @@
+import heapq
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -50,6 +51,30 @@ def switch_levels(subcircuit, fixed):
                 raise SolveError(f"{subcircuit.name}: {device.name} shorts the rails at switch level")
         if not changed:
             return levels
+
+
+def stack_depth(subcircuit, levels, node):
+    # the fewest off devices in series between a node and the rail opposite
+    # its level, on devices counting none
+    power, ground = subcircuit.supplies
+    target = ground if levels[node] else power
+    best = {node: 0}
+    queue = [(0, node)]
+    while queue:
+        depth, here = heapq.heappop(queue)
+        if here == target:
+            return depth
+        if depth > best.get(here, depth):
+            continue
+        for device in subcircuit.devices:
+            if here not in (device.drain, device.source):
+                continue
+            there = device.source if here == device.drain else device.drain
+            step = depth + (0 if conducts(device, levels.get(device.gate)) else 1)
+            if step < best.get(there, step + 1):
+                best[there] = step
+                heapq.heappush(queue, (step, there))
+    raise SolveError(f"{subcircuit.name}: no path from {node} to {target}")
 
 
 def solve(subcircuit, devices, vector, vdd, temp):

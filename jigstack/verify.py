@@ -3,10 +3,10 @@ import importlib
 import math
 import shlex
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, liberty, pending, spec
+from jigstack import boolean, liberty, pending, spec, stacks
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import library_name
 from jigstack.pool import Job, Pool, render
@@ -67,6 +67,7 @@ class Result:
     left_out: dict[str, str]
     failures: list[str]
     limits: spec.Limits
+    depths: dict = field(default_factory=dict)
 
     @property
     def passed(self):
@@ -254,6 +255,21 @@ def direct(cells, point, pool, kit):
 
 # playback
 
+def off_stacks(kit, cells):
+    # off devices in series under each output, per state, from the switch levels
+    depths = {}
+    for cell in cells:
+        subcircuit = kit.subcircuit(cell)
+        power, ground = subcircuit.supplies
+        outputs = list(output_functions(kit, cell))
+        for when, vector in states_from_kit(kit, cell):
+            fixed = {power: True, ground: False}
+            fixed.update({pin: level for pin, level in vector.items() if pin in subcircuit.ports and pin not in outputs})
+            levels = stacks.switch_levels(subcircuit, fixed)
+            depths[(cell, when)] = {output: stacks.stack_depth(subcircuit, levels, output) for output in outputs}
+    return depths
+
+
 def _values(cell, states, whens, where):
     values = dict(states)
     if len(values) != len(states) or set(values) != set(whens):
@@ -308,7 +324,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
             failures.append(f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows, worst "
                             f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}")
 
-    return Result(list(cells), played, rows, left_out, failures, limits)
+    return Result(list(cells), played, rows, left_out, failures, limits, off_stacks(kit, cells))
 
 
 # report
@@ -379,6 +395,13 @@ def write_report(result, path, command):
     lines += ["## Points", ""]
     lines += _table(["process", "vdd V", "temperature C", "written corner", "source", "fitted", "extrapolation"],
                     point_lines)
+
+    # off stacks
+    if result.depths:
+        lines += ["", "## Stacks", "", "Off devices in series between each output and the rail opposite its level, from the switch levels of the state.", ""]
+        lines += _table(["cell", "state", "off devices in series"],
+                        [[cell, when, ", ".join(f"{output} {depth}" for output, depth in outputs.items())]
+                         for (cell, when), outputs in result.depths.items()])
 
     # states and misses
     lines += ["", "## States", ""]

@@ -173,3 +173,31 @@ def test_iteration_limit_fails_loudly(monkeypatch):
 
     with pytest.raises(SolveError, match="no solution in 1 iterations"):
         solve(subcircuit, devices, {"A": False, "B": False}, VDD, 25.0)
+
+
+@pytest.mark.parametrize(("vector", "depth"), [
+    ({"A": False, "B": False, "C": False}, 3),
+    ({"A": True, "B": True, "C": False}, 1),
+    ({"A": False, "B": True, "C": True}, 1),
+    ({"A": True, "B": True, "C": True}, 1),
+])
+def test_stack_depth_of_nand3(vector, depth):
+    subcircuit = Kit().subcircuit("sg13g2_nand3_1")
+    levels = switch_levels(subcircuit, {"VDD": True, "VSS": False, **vector})
+    assert stacks.stack_depth(subcircuit, levels, "Y") == depth
+
+
+def parallel_paths(order):
+    # Y reaches VSS through two off devices in series, or through one
+    long = [mos("XN0", "Y", "A", "mid", NMOS), mos("XN1", "mid", "A", "VSS", NMOS)]
+    short = [mos("XN2", "Y", "A", "VSS", NMOS)]
+    pull = [mos("XP0", "Y", "A", "VDD", PMOS)]
+    devices = long + short if order else short + long
+    return Subcircuit("paths", ["Y", "A", "VDD", "VSS"], devices + pull)
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_stack_depth_takes_the_shortest_path_in_either_order(order):
+    subcircuit = parallel_paths(order)
+    levels = switch_levels(subcircuit, {"VDD": True, "VSS": False, "A": False})
+    assert stacks.stack_depth(subcircuit, levels, "Y") == 1

@@ -17,6 +17,29 @@ The playback passed.
 | tt | 1.2 | 115 | none | prediction | no | no |
 | tt | 1.2 | 150 | typ_1p20V_150C | library | no | yes |
 
+## Stacks
+
+Off devices in series between each output and the rail opposite its level, from the switch levels of the state.
+
+| cell | state | off devices in series |
+|---|---|---|
+| sg13g2_inv_8 | A&!Y | Y 1 |
+| sg13g2_inv_8 | !A&Y | Y 1 |
+| sg13g2_nand3_1 | !A&!B&!C | Y 3 |
+| sg13g2_nand3_1 | !A&!B&C | Y 2 |
+| sg13g2_nand3_1 | !A&B&!C | Y 2 |
+| sg13g2_nand3_1 | !A&B&C | Y 1 |
+| sg13g2_nand3_1 | A&!B&!C | Y 2 |
+| sg13g2_nand3_1 | A&!B&C | Y 1 |
+| sg13g2_nand3_1 | A&B&!C | Y 1 |
+| sg13g2_nand3_1 | A&B&C | Y 1 |
+| sg13g2_nand2_1 | !A&!B | Y 2 |
+| sg13g2_nand2_1 | !A&B | Y 1 |
+| sg13g2_nand2_1 | A*!B | Y 1 |
+| sg13g2_nand2_1 | A*B | Y 1 |
+| sg13g2_buf_1 | !A&!X | X 1 |
+| sg13g2_buf_1 | A&X | X 1 |
+
 ## States
 
 | cell | state | temperature C | source | prediction pW | ngspice pW | error % | limit pW | result |
