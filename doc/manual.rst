@@ -102,7 +102,7 @@ Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not 
 Cell states
 -----------
 
-The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. ``cell_leakage_power`` is the mean over all states, each equally likely.
+The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. ``cell_leakage_power`` is the mean over all states, each equally likely. The playback report lists, per state, the fewest off devices in series between each output and the rail opposite its level (the stack depth), from the switch levels alone.
 
 Leakage views
 -------------

@@ -11,9 +11,9 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | command | what it does |
 |---|---|
 | `make models` | the main job: refits the device model from fresh ngspice sweeps, fails when the refit differs from `models/sg13g2_lv_tt.json` by more than 1e-6 in any parameter, and writes the views to `build/lib/` |
-| `make test` | the tests: unit tests, `make models`, the playback against direct ngspice runs, the Yosys mapping of a small design with each view, its total leakage in OpenSTA against a flat ngspice run, the median error against the kit's tables, and `signoff run signoff/jigstack.toml` |
+| `make test` | the tests: unit tests, `make models`, the playback against direct ngspice runs, the Yosys mapping of a small design with each view, its total leakage in OpenSTA against a flat ngspice run, the median error against the kit's tables, the paper report, and `signoff run signoff/jigstack.toml` |
 
-Other targets are `make fit` (rewrites the committed model file), `make views` (writes views from the committed model file without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback`, `make mapping`, `make design-power` and `make kit-median`.
+Other targets are `make fit` (rewrites the committed model file), `make views` (writes views from the committed model file without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback`, `make mapping`, `make design-power`, `make kit-median` and `make paper`.
 
 ## Tools
 
