@@ -36,6 +36,19 @@ class Geometry:
     def sign(self):
         return 1 if self.model.endswith("nmos") else -1
 
+    def instance(self):
+        # the values of an instance line, as a deck template takes them
+        return {
+            "model": self.model,
+            "w": f"{self.w:.6g}",
+            "l": f"{self.l:.6g}",
+            "ng": self.ng,
+            "ad": f"{self.ad:.6g}",
+            "as_": f"{self.as_:.6g}",
+            "pd": f"{self.pd:.6g}",
+            "ps": f"{self.ps:.6g}",
+        }
+
 
 def geometry_key(model, w, l, ng):
     return f"{model}:w={w * 1e6:.4g}u:l={l * 1e6:.4g}u:ng={ng}"
@@ -79,14 +92,7 @@ def figures():
 def deck(geometry, process, temp):
     return jobs.render(
         "device_sweep.sp",
-        model=geometry.model,
-        w=f"{geometry.w:.6g}",
-        l=f"{geometry.l:.6g}",
-        ng=geometry.ng,
-        ad=f"{geometry.ad:.6g}",
-        as_=f"{geometry.as_:.6g}",
-        pd=f"{geometry.pd:.6g}",
-        ps=f"{geometry.ps:.6g}",
+        **geometry.instance(),
         process=process,
         temp=f"{temp:g}",
         sign=geometry.sign,
