@@ -29,13 +29,10 @@ samples: views
 
 playback: venv
 	$(JIGSTACK) playback
-	$(JIGSTACK) playback --corner typ_1p50V_25C --temperature 0 --temperature 85 \
-		--report reports/playback_tt_1p50V.md
 
 # the kit median at the corners that have a model file
 kit-median: venv
-	$(BIN)/python -m jigstack.kitcompare --corner typ_1p20V_25C --corner typ_1p50V_25C \
-		--cell sg13g2_inv_8 --cell sg13g2_nand3_1 --cell sg13g2_nand2_1 --cell sg13g2_buf_1
+	$(BIN)/python -m jigstack.kitcompare --corner typ_1p20V_25C --corner typ_1p50V_25C
 
 mapping: views
 	$(BIN)/python -m jigstack.mapping build/lib/*.lib

@@ -77,7 +77,7 @@ Cases raised later
      - A miss at an unwritten temperature could be listed while the cell stayed in every library, and a rescale would then write it.
      - serious
      - A cell with a miss at any playback point is left out of every corner's library by a pending row ``jigstack:liberty:CELL/*/present``, the views command reads that list, and the playback fails when a written cell misses or a listed cell passes everywhere. The rescale rule waits for the rescale.
-     - ``tests/test_verify.py`` playback decisions, and pending row ``release:liberty-edit`` for the rescale.
+     - ``tests/test_verify.py`` playback decisions, and ``make views``, which leaves ``sg13g2_nor2_2`` out of all three views for its miss at 150 C (``A&B``, -5.79 %). The rescale rule stands in pending row ``release:liberty-edit``.
    * - 3
      - One threshold and one DIBL value per device type cannot hold 1.5 % across 130 nm and 260 nm devices.
      - serious

@@ -43,7 +43,7 @@ Flow
 Sweeps
 ------
 
-Each distinct device geometry (type, w, l, ng) of the written cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling. One deck per geometry and temperature holds five analyses.
+Each distinct device geometry (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``, eleven geometries in all) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling. One deck per geometry and temperature holds five analyses.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Playback
 
 The playback compares every state of every written cell with a direct ngspice operating point of the kit netlist. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. At the extra temperatures -40, 0, 40, 85 and 115 C, of which 0, 40, 85 and 115 C were not fitted, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere.
 
-The playback takes one supply per run, so ``make playback`` runs it at 1.2 V, with the two 1.2 V corners and the extra temperatures, and again at 1.5 V with ``typ_1p50V_25C``, 0 C and 85 C. In the runs that wrote ``reports/playback_tt.md`` and ``reports/playback_tt_1p50V.md`` (``make playback`` on the committed model file), the worst state error per point was:
+At 1.5 V the extra temperatures are 0 C and 85 C only, because the direct run of ``sg13g2_a21oi_1`` ``A1&!A2&!B1&Y`` at 1.5 V and -40 C reaches its operating point only by stepping, which the playback refuses. ``sg13g2_nor2_2`` misses at 150 C (``A&B``, -5.79 %), so a pending row leaves it out of every view and the playback uses its predictions. In the run that wrote ``reports/playback_tt.md`` (``make playback`` on the committed model file), the worst state error per point among the written cells, 28 states at each point, was:
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +149,8 @@ The playback takes one supply per run, so ``make playback`` runs it at 1.2 V, wi
      - ``sg13g2_inv_8`` ``!A&Y``
    * - 150 C (extrapolation)
      - ``typ_1p20V_150C`` view
-     - -1.76 %
-     - ``sg13g2_nand2_1`` ``!A&B``
+     - -1.77 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - 0 C at 1.5 V
      - prediction
      - +0.59 %
@@ -167,7 +167,7 @@ The playback takes one supply per run, so ``make playback`` runs it at 1.2 V, wi
 Sign-off and faults
 -------------------
 
-``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the three tt corners, lists the four cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
+``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the three tt corners, lists the seven characterised cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
 
 .. list-table::
    :header-rows: 1
@@ -196,17 +196,17 @@ The 5 % or 1 pW state limit, the 40 % kit median limit and the fitted temperatur
 Mapping
 -------
 
-``make mapping`` maps ``tests/cases/mapping/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. Both views map the design to 12 cells: 4 ``sg13g2_inv_8``, 6 ``sg13g2_nand2_1`` and 2 ``sg13g2_nand3_1``.
+``make mapping`` maps ``tests/cases/mapping/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. In the run of ``make mapping`` on the committed views, each view maps the design to 9 cells: 3 ``sg13g2_a21oi_1``, 4 ``sg13g2_inv_8`` and 2 ``sg13g2_nand3_1``.
 
 Kit comparison
 --------------
 
-``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared and the four ss and ff corners stand in ``signoff/pending``. In the run of ``make kit-median`` on the committed model file, the median was 4.4 % at ``typ_1p20V_25C`` and 2.2 % at ``typ_1p50V_25C`` over 16 states, with the worst state ``sg13g2_nand3_1`` ``A&B&!C`` at -16.3 % and -12.2 %.
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared over the written cells and the four ss and ff corners stand in ``signoff/pending``. In the run of ``make kit-median`` on the committed model file, the median was 4.6 % at ``typ_1p20V_25C`` and 2.1 % at ``typ_1p50V_25C`` over the 28 states of the written cells, with the worst state ``sg13g2_nand3_1`` ``A&B&!C`` at -16.3 % and -12.2 %.
 
 Design leakage
 --------------
 
-``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the hand sum of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the hand sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state; without them it weights the states by a duty of one half. In the run of ``make design-power`` on the committed views, the 12-cell design differed from ngspice by +0.57 % and +0.45 % at ``typ_1p20V_25C``, -0.64 % and -0.61 % at ``typ_1p20V_150C``, and +0.80 % and +0.71 % at ``typ_1p50V_25C``, for the vectors a=1 b=0 c=1 and a=0 b=0 c=0.
+``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the hand sum of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the hand sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state; without them it weights the states by a duty of one half. In the run of ``make design-power`` on the committed views, the 9-cell design differed from ngspice by +0.73 % and +0.03 % at ``typ_1p20V_25C``, -0.55 % and -1.19 % at ``typ_1p20V_150C``, and +0.97 % and +0.22 % at ``typ_1p50V_25C``, for the vectors a=1 b=0 c=1 and a=0 b=0 c=0.
 
 Paper report
 ------------

@@ -13,8 +13,7 @@ from jigstack.pool import Pool
 # the written cells, with the buffer and the two-input NAND that Yosys's ABC
 # needs in any library
 CELLS = verify.CELLS
-# the playback takes one supply at a time, so the 1.5 V corner has a run of its own
-CORNERS = (*verify.CORNERS, "typ_1p50V_25C")
+CORNERS = verify.CORNERS
 
 # longer channels swept for length scaling
 DOUBLED_LENGTHS = (

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import leakage, liberty, spec
+from jigstack import leakage, liberty, pending, spec, verify
 
 
 class CompareError(Exception):
@@ -66,17 +66,22 @@ def within(median, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jigstack.kitcompare")
-    parser.add_argument("--cell", action="append", dest="cells", required=True)
+    parser.add_argument("--cell", action="append", dest="cells")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--corner", action="append", dest="corners", required=True)
     parser.add_argument("--models", default="models")
     args = parser.parse_args(argv)
 
     limits = spec.limits()
     kit = kits.Kit()
+
+    # every written cell, unless cells are named
+    left_out = pending.left_out_cells(pending.read(args.pending))
+    cells = args.cells or [cell for cell in verify.CELLS if cell not in left_out]
     failed = False
     for name in args.corners:
         corner = spec.corner(name)
-        rows = compare(args.cells, corner, dev.load(corner.process, args.models), kit)
+        rows = compare(cells, corner, dev.load(corner.process, args.models), kit)
         median = median_error(rows)
         worst = max(rows, key=lambda row: abs(row.error_pct))
         verdict = "pass" if within(median, limits) else "FAIL"

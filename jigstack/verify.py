@@ -11,9 +11,14 @@ from jigstack.kit import Kit, states_from_kit
 from jigstack.library import library_name
 from jigstack.pool import Job, Pool, render
 
-CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_buf_1")
-CORNERS = ("typ_1p20V_25C", "typ_1p20V_150C")
+CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_nand2_1",
+         "sg13g2_buf_1")
+CORNERS = ("typ_1p20V_25C", "typ_1p20V_150C", "typ_1p50V_25C")
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
+
+# extra temperatures per supply; at 1.5 V and -40 C the direct run of
+# sg13g2_a21oi_1 A1&!A2&!B1&Y reaches its operating point only by stepping
+SUPPLY_TEMPERATURES = {1.2: TEMPERATURES, 1.5: (0.0, 85.0)}
 REPORT = Path("reports/playback_tt.md")
 RAIL_TOLERANCE = 0.1
 
@@ -101,19 +106,28 @@ def predict(cell, corner):
 # playback points
 
 def points(written_corners, temperatures):
+    # temperatures is one list for corners of one supply, or a map from each
+    # supply to its own list
     names = [corner.name for corner in written_corners]
     if len(set(names)) != len(names):
         raise VerifyError(f"a written corner is given twice: {', '.join(names)}")
-    supplies = {(corner.process, corner.vdd) for corner in written_corners}
-    if len(supplies) != 1:
-        raise VerifyError(f"written corners {', '.join(names)} do not share one process and supply")
-    ((process, vdd),) = supplies
+    supplies = sorted({(corner.process, corner.vdd) for corner in written_corners})
+    if not isinstance(temperatures, dict):
+        if len(supplies) != 1:
+            raise VerifyError(f"written corners {', '.join(names)} do not share one process and supply")
+        temperatures = {supplies[0][1]: temperatures}
 
-    found = [Point(corner.process, corner.vdd, corner.temp, corner.name) for corner in written_corners]
-    for temp in temperatures:
-        if not any(math.isclose(point.temp, temp, abs_tol=1e-9) for point in found):
-            found.append(Point(process, vdd, float(temp), None))
-    return sorted(found, key=lambda point: point.temp)
+    found = []
+    for process, vdd in supplies:
+        here = [Point(c.process, c.vdd, c.temp, c.name) for c in written_corners if (c.process, c.vdd) == (process, vdd)]
+        extra = [temps for supply, temps in temperatures.items() if math.isclose(supply, vdd, abs_tol=1e-9)]
+        if len(extra) != 1:
+            raise VerifyError(f"no extra temperatures are given for {process} at {number(vdd)} V")
+        for temp in extra[0]:
+            if not any(math.isclose(point.temp, temp, abs_tol=1e-9) for point in here):
+                here.append(Point(process, vdd, float(temp), None))
+        found += sorted(here, key=lambda point: point.temp)
+    return found
 
 
 def compare(predicted_w, ngspice_w, limits):
@@ -351,7 +365,7 @@ def _state_line(row, result):
         verdict = "miss, left out"
     else:
         verdict = "miss"
-    return [row.cell, row.when, _temperature(row), row.source,
+    return [row.cell, row.when, number(row.point.vdd), _temperature(row), row.source,
             f"{row.predicted_w * 1e12:.3f}", f"{row.ngspice_w * 1e12:.3f}",
             f"{row.error_pct:+.2f}", f"{row.limit_w * 1e12:.3f}", verdict]
 
@@ -405,12 +419,12 @@ def write_report(result, path, command):
 
     # states and misses
     lines += ["", "## States", ""]
-    lines += _table(["cell", "state", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
+    lines += _table(["cell", "state", "vdd V", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
                      "limit pW", "result"], [_state_line(row, result) for row in result.rows])
     misses = [row for row in result.rows if row.miss]
     lines += ["", "## Misses", ""]
     if misses:
-        lines += _table(["cell", "state", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
+        lines += _table(["cell", "state", "vdd V", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
                          "limit pW", "result"], [_state_line(row, result) for row in misses])
     else:
         lines.append(NO_MISSES)
@@ -508,7 +522,7 @@ def main(argv=None):
         rows = pending.read(args.pending)
         kit = Kit()
         pool = Pool(root=Path(args.build), jobs=args.jobs)
-        temperatures = TEMPERATURES if args.temperatures is None else args.temperatures
+        temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
         result = playback(args.cells or list(CELLS), corners, temperatures, args.library_folder, rows, pool, kit,
                           limits)
         write_report(result, report, command)
