@@ -51,10 +51,12 @@ def channel_basis(vgs, vds, vsb, temp_c):
     y = scaled(vds, VDS_RANGE)
     z = scaled(vsb, VSB_RANGE)
     shape = np.broadcast(x, y, z).shape
+    powers = [[value**power for power in range(CHANNEL_DEGREE + 1)] for value in (x, y, z)]
+    temperature = temperature_basis(temp_c, shape)
     columns = []
     for i, j, k in channel_exponents():
-        monomial = np.broadcast_to(x**i * y**j * z**k, shape)
-        columns += [monomial * t for t in temperature_basis(temp_c, shape)]
+        monomial = np.broadcast_to(powers[0][i] * powers[1][j] * powers[2][k], shape)
+        columns += [monomial * t for t in temperature]
     return np.stack(columns, axis=-1)
 
 
@@ -96,23 +98,26 @@ class Table:
             rows.append(row)
         return cls(nodes, np.array(rows))
 
+    def __post_init__(self):
+        self.known = ~np.isnan(self.coefficients[:, 0])
+        self.filled = np.nan_to_num(self.coefficients, nan=0.0)
+
     def __call__(self, magnitude, temp_c):
         nodes = self.voltage
         magnitude, temp = np.broadcast_arrays(np.asarray(magnitude, dtype=float), np.asarray(temp_c, dtype=float))
         powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE), axis=-1)
         x = np.maximum(magnitude, nodes[0])
         index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
-        low = np.einsum("...k,...k->...", self.coefficients[index], powers)
-        high = np.einsum("...k,...k->...", self.coefficients[index + 1], powers)
+        low = np.einsum("...k,...k->...", self.filled[index], powers)
+        high = np.einsum("...k,...k->...", self.filled[index + 1], powers)
         fraction = (x - nodes[index]) / (nodes[index + 1] - nodes[index])
 
         # log-linear between resolved nodes, linear next to a zero node
-        resolved = ~np.isnan(low) & ~np.isnan(high)
-        with np.errstate(invalid="ignore"):
-            logarithmic = np.exp(np.where(resolved, low + fraction * (high - low), 0.0))
-            linear = (1 - fraction) * np.exp(np.nan_to_num(low, nan=-np.inf)) + fraction * np.exp(
-                np.nan_to_num(high, nan=-np.inf)
-            )
+        low_known = self.known[index]
+        high_known = self.known[index + 1]
+        resolved = low_known & high_known
+        logarithmic = np.exp(np.where(resolved, low + fraction * (high - low), 0.0))
+        linear = (1 - fraction) * np.where(low_known, np.exp(low), 0.0) + fraction * np.where(high_known, np.exp(high), 0.0)
         value = np.where(resolved, logarithmic, np.maximum(linear, 0.0))
         return np.where(magnitude < nodes[0], value * np.maximum(magnitude, 0.0) / nodes[0], value)
 
@@ -226,10 +231,13 @@ class Device:
         sign = 1.0 if self.model.endswith("nmos") else -1.0
         vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
         channel = self.channel_current(vg - vs, vd - vs, vs - vb, temp_c)
-        gate_drain = self.gate_side(vg - vd, temp_c)
-        gate_source = self.gate_side(vg - vs, temp_c)
-        junction_drain = self.junction_current(vd - vb, vg - vd, temp_c)
-        junction_source = self.junction_current(vs - vb, vg - vs, temp_c, self.as_ / self.ad)
+
+        # both diffusions in one call of each term
+        overlap = np.stack(np.broadcast_arrays(vg - vd, vg - vs))
+        reverse = np.stack(np.broadcast_arrays(vd - vb, vs - vb))
+        area = np.array([1.0, self.as_ / self.ad]).reshape((2,) + (1,) * (overlap.ndim - 1))
+        gate_drain, gate_source = self.gate_side(overlap, temp_c)
+        junction_drain, junction_source = self.junction_current(reverse, overlap, temp_c, area)
         drain = channel - gate_drain + junction_drain
         source = -channel - gate_source + junction_source
         gate = gate_drain + gate_source

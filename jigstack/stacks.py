@@ -98,26 +98,29 @@ def solve(subcircuit, devices, vector, vdd, temp):
             for model, pins in zip(devices, terminals)
         ], known
 
-    def residual(values):
-        flows, _ = device_currents(values)
-        total = np.zeros(len(nodes))
-        scale = np.zeros(len(nodes))
-        for pins, currents in zip(terminals, flows):
-            for node, current in zip(pins, currents):
+    def residuals(batch):
+        # one row of node voltages per candidate, every device evaluated once
+        # over all rows
+        count = batch.shape[0]
+        total = np.zeros((count, len(nodes)))
+        scale = np.zeros((count, len(nodes)))
+        for model, pins in zip(devices, terminals):
+            volts = [batch[:, index[t]] if t in index else np.full(count, voltage[t]) for t in pins]
+            for node, current in zip(pins, model.currents(*volts, temp)):
                 if node in index:
-                    total[index[node]] += float(current)
-                    scale[index[node]] += abs(float(current))
+                    current = np.broadcast_to(current, (count,))
+                    total[:, index[node]] += current
+                    scale[:, index[node]] += np.abs(current)
         return total, scale
 
     values = guess.copy()
     for iteration in range(1, MAX_ITERATIONS + 1):
-        total, scale = residual(values)
-        scale = np.maximum(scale, 1e-30)
-        jacobian = np.empty((len(nodes), len(nodes)))
-        for k in range(len(nodes)):
-            probe = values.copy()
-            probe[k] += PROBE
-            jacobian[:, k] = (residual(probe)[0] - total) / PROBE
+        batch = np.tile(values, (len(nodes) + 1, 1))
+        batch[1:] += PROBE * np.eye(len(nodes))
+        totals, scales = residuals(batch)
+        total = totals[0]
+        scale = np.maximum(scales[0], 1e-30)
+        jacobian = ((totals[1:] - total) / PROBE).T
         try:
             step = -np.linalg.solve(jacobian / scale[:, None], total / scale)
         except np.linalg.LinAlgError:
