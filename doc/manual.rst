@@ -57,7 +57,7 @@ Each distinct device geometry (type, w, l, ng) of the characterised cells (``sg1
      - -0.35 to 0.6 V in 50 mV steps
      - 14 values from 10 mV to 1.8 V
      - 11 values from 0 to 1.65 V
-     - drain, source and gate currents
+     - drain and source currents
    * - threshold
      - constant current of 100 nA per square
      - 50 mV
@@ -79,7 +79,7 @@ Each distinct device geometry (type, w, l, ng) of the characterised cells (``sg1
      - 0
      - bulk current
 
-PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. Every deck tightens ``abstol`` to 1e-18 A and ``vntol`` to 1 nV, because at the default 1 pA the internal nodes of the PSP subcircuit settle anywhere inside the tolerance at leakage currents. Every analysis starts after ``reset``, because an analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk.
+PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. Every deck tightens ``abstol`` to 1e-18 A and ``vntol`` to 1 nV, because at the default 1 pA the internal nodes of the PSP subcircuit settle anywhere inside the tolerance at leakage currents. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``. Each ngspice run is held to one processor, because eight free runs on this eight-processor machine each took about six times as long as four.
 
 Device model
 ------------
