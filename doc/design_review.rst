@@ -104,7 +104,7 @@ Findings of this work
    * - W2
      - Within one ngspice run, analyses after a gmin or source stepping read up to 0.5 pA more gate current into the bulk, which put the PMOS on-gate table 10 % high at -40 C.
      - serious
-     - Every analysis of a sweep deck starts after ``reset``.
+     - The subthreshold grid reads no gate current, and every later analysis of a sweep deck starts after ``reset``.
      - Playback at -40 C.
    * - W3
      - An operating point that ngspice reached only by stepping gmin or sources is no reference: at ss and -40 C, ``sg13g2_nand3_1`` ``A&B&!C`` drew 3.4 pA into each high input that no device accounts for at its node voltages, and the state read 8.3 pW against 2.8 pW from the devices.
