@@ -131,9 +131,13 @@ def command_views(args):
 
 
 def command_samples(args):
+    built = sorted(Path(args.out).glob("*.lib"))
+    if not built:
+        print(f"no library in {args.out}; run make views", file=sys.stderr)
+        return 1
     target = Path(args.target)
     target.mkdir(parents=True, exist_ok=True)
-    for path in sorted(Path(args.out).glob("*.lib")):
+    for path in built:
         shutil.copyfile(path, target / path.name)
         print(f"copied {path} to {target}")
     return 0
@@ -158,18 +162,17 @@ def main(argv=None):
     commands.add_parser("playback", add_help=False)
     commands.add_parser("paper", add_help=False)
 
+    # the playback and the paper report keep their own options, and the
+    # global ones pass through
     argv = list(sys.argv[1:] if argv is None else argv)
-    if "paper" in argv:
-        split = argv.index("paper")
+    own = {"playback": (verify.main, ()), "paper": (paper.main, ("models",))}
+    split = next((index for index, word in enumerate(argv) if not word.startswith("-") and word in own), None)
+    if split is not None:
+        handler, extra = own[argv[split]]
         known = parser.parse_args([*argv[:split], "views"])
-        forwarded = [f"--build={known.build}", f"--models={known.models}"] + ([f"--jobs={known.jobs}"] if known.jobs else [])
-        return paper.main([*forwarded, *argv[split + 1 :]])
-    if "playback" in argv:
-        # the playback keeps its own options; the global ones pass through
-        split = argv.index("playback")
-        known = parser.parse_args([*argv[:split], "views"])
-        forwarded = [f"--build={known.build}"] + ([f"--jobs={known.jobs}"] if known.jobs else [])
-        return verify.main([*forwarded, *argv[split + 1 :]])
+        forwarded = [f"--build={known.build}"] + [f"--{name}={getattr(known, name)}" for name in extra]
+        forwarded += [f"--jobs={known.jobs}"] if known.jobs else []
+        return handler([*forwarded, *argv[split + 1 :]])
     args = parser.parse_args(argv)
     handler = {
         "fit": command_fit,

@@ -124,3 +124,19 @@ def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, c
 
     assert command_check_model(args) == status
     assert text in capsys.readouterr().out
+
+
+def test_samples_without_built_libraries_fail(tmp_path):
+    args = argparse.Namespace(out=str(tmp_path / "empty"), target=str(tmp_path / "lib"))
+    assert cli.command_samples(args) == 1
+    assert not (tmp_path / "lib").exists()
+
+
+def test_playback_and_paper_get_the_global_options(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(cli.verify, "main", lambda argv: seen.setdefault("playback", argv) and 0)
+    monkeypatch.setattr(cli.paper, "main", lambda argv: seen.setdefault("paper", argv) and 0)
+    cli.main(["--jobs", "3", "playback", "--temperature", "85"])
+    cli.main(["--models", "elsewhere", "paper"])
+    assert seen["playback"] == ["--build=build", "--jobs=3", "--temperature", "85"]
+    assert seen["paper"] == ["--build=build", "--models=elsewhere"]
