@@ -82,7 +82,7 @@ Cases raised later
      - One threshold and one DIBL value per device type cannot hold 1.5 % across 130 nm and 260 nm devices.
      - serious
      - Every distinct (w, l, ng) is fitted on its own, and the 260 nm devices have their own parameters.
-     - ``make models`` (eight geometries in ``models/sg13g2_lv_tt.json``) and the ``doubled_length`` fault, whose 260 nm middle device moves the nand3 states by up to 385 % at 150 C.
+     - ``make models`` (eleven geometries in ``models/sg13g2_lv_tt.json``) and the ``doubled_length`` fault, whose 260 nm middle device moves the nand3 states by up to 385 % at 150 C.
 
 Findings of this work
 ---------------------

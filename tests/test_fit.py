@@ -1,16 +1,21 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from jigstack import device, kit, leakage, pool
+from jigstack import device, kit, leakage, pending, pool
 
 CASES = Path(__file__).parent / "cases" / "fit"
 MODEL = Path("models/sg13g2_lv_tt.json")
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 TERM_LIMIT_PCT = 1.5
+RESIDUAL_ROW = "release:term-residual"
+RESIDUAL_REASON = re.compile(
+    r"worst diode (?P<diode>[0-9.]+) %, bulk (?P<bulk>[0-9.]+) % and channel (?P<channel>[0-9.]+) % "
+    r"over the (?P<count>[0-9]+) geometries of (?P<path>\S+)\)")
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +37,7 @@ def test_model_file_names_its_command():
 def test_slope_factor_against_the_decade_slope_of_one_sweep(models, runs):
     figures = runs.run_one(pool.Job((CASES / "subthreshold_pair.sp").read_text(), ("source_low", "source_high")))
 
-    # hand calculation: mV per decade over 100 mV of gate at vds = 1.2 V
+    # decade slope of the ngspice pair: mV per decade over 100 mV of gate at vds = 1.2 V
     slope = 0.1 / math.log10(figures["source_high"] / figures["source_low"])
     thermal = BOLTZMANN * 298.15 / CHARGE
     measured_n = slope / (thermal * math.log(10))
@@ -74,3 +79,47 @@ def test_term_residual_within_budget(term):
 def test_term_residual_over_budget(term):
     worst = residuals(term)
     assert max(worst.values()) <= TERM_LIMIT_PCT, worst
+
+
+# pending row against the model file
+def stale_figures(reason, document):
+    match = RESIDUAL_REASON.search(reason)
+    if match is None:
+        raise ValueError(f"{RESIDUAL_ROW}: no residual figures in {reason!r}")
+    found = []
+    count = len(document["residuals"])
+    if int(match["count"]) != count:
+        found.append(f"{match['count']} geometries against {count}")
+    for term in ("diode", "bulk", "channel"):
+        worst = max(report[term]["max_pct"] for report in document["residuals"].values())
+        if f"{worst:.1f}" != match[term]:
+            found.append(f"{term} {match[term]} % against {worst:.1f} %")
+    return found
+
+
+def residual_reason():
+    rows = {row.key: row.reason for row in pending.read()}
+    return rows[RESIDUAL_ROW]
+
+
+def test_residual_row_matches_the_model_file():
+    reason = residual_reason()
+    assert stale_figures(reason, json.loads(MODEL.read_text())) == []
+    assert Path(RESIDUAL_REASON.search(reason)["path"]) == MODEL
+
+
+@pytest.mark.parametrize("old, new", [
+    ("channel 75.7 %", "channel 75.8 %"),
+    ("channel 75.7 %", "channel 75.6 %"),
+    ("over the 11 geometries", "over the 8 geometries"),
+    ("worst diode 38.7 %", "worst diode 13.6 %"),
+])
+def test_residual_row_one_step_off_is_stale(old, new):
+    reason = residual_reason()
+    assert old in reason
+    assert stale_figures(reason.replace(old, new), json.loads(MODEL.read_text())) != []
+
+
+def test_residual_row_without_figures_fails():
+    with pytest.raises(ValueError, match="no residual figures"):
+        stale_figures("the terms exceed their budget", json.loads(MODEL.read_text()))
