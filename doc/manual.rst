@@ -31,7 +31,7 @@ Flow
      - ``reports/playback_tt.md``, exit status
    * - mapping
      - ``make mapping``
-     - written views, ``tests/cases/mapping/majority_parity.v``
+     - written views, ``jigstack/designs/majority_parity.v``
      - exit status: fails unless Yosys and ABC map the design to the view's own cells
    * - sign-off
      - ``signoff run signoff/jigstack.toml``
@@ -39,6 +39,13 @@ Flow
      - ``build/signoff/jigstack/report.json``
 
 ``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output.
+
+Ngspice runs
+------------
+
+Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review). Each run is pinned to one processor with ``taskset`` and runs one thread.
+
+Every deck sets ``abstol`` to 1e-18 A and ``vntol`` to 1 nV. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). The decks carry only a short label at that line.
 
 Sweeps
 ------
@@ -79,12 +86,12 @@ Each distinct device geometry (type, w, l, ng) of the characterised cells (``sg1
      - 0
      - bulk current
 
-PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. Every deck tightens ``abstol`` to 1e-18 A and ``vntol`` to 1 nV, because at the default 1 pA the internal nodes of the PSP subcircuit settle anywhere inside the tolerance at leakage currents. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``. Each ngspice run is held to one processor, because eight free runs on this eight-processor machine each took about six times as long as four.
+PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
 
 Device model
 ------------
 
-The channel current follows the subthreshold law of Gu and Elmasry, equations (1), (3) and (5), continued above threshold by an EKV-style interpolation so that an on device stays finite and monotonic:
+The channel current follows the subthreshold law of *Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits*, Section II, equations (1), (3) and (5), continued above threshold by an EKV-style interpolation so that an on device stays finite and monotonic:
 
 .. code-block:: text
 
@@ -196,19 +203,115 @@ The 5 % or 1 pW state limit, the 40 % kit median limit and the fitted temperatur
 Mapping
 -------
 
-``make mapping`` maps ``tests/cases/mapping/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. In the run of ``make mapping`` on the committed views, each view maps the design to 9 cells: 3 ``sg13g2_a21oi_1``, 4 ``sg13g2_inv_8`` and 2 ``sg13g2_nand3_1``.
+``make mapping`` maps ``jigstack/designs/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. In the run of ``make mapping`` on the committed views, each view maps the design to 9 cells: 3 ``sg13g2_a21oi_1``, 4 ``sg13g2_inv_8`` and 2 ``sg13g2_nand3_1``.
 
 Kit comparison
 --------------
 
-``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared over the written cells and the four ss and ff corners stand in ``signoff/pending``. In the run of ``make kit-median`` on the committed model file, the median was 4.6 % at ``typ_1p20V_25C`` and 2.1 % at ``typ_1p50V_25C`` over the 28 states of the written cells, with the worst state ``sg13g2_nand3_1`` ``A&B&!C`` at -16.3 % and -12.2 %.
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared over the written cells and the four ss and ff corners stand in ``signoff/pending``. The run of ``make kit-median`` on the committed model file gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - states
+     - median error
+     - worst state
+     - worst error
+   * - ``typ_1p20V_25C``
+     - 28
+     - 4.6 %
+     - ``sg13g2_nand3_1`` ``A&B&!C``
+     - -16.3 %
+   * - ``typ_1p50V_25C``
+     - 28
+     - 2.1 %
+     - ``sg13g2_nand3_1`` ``A&B&!C``
+     - -12.2 %
 
 Design leakage
 --------------
 
-``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the hand sum of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the hand sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state; without them it weights the states by a duty of one half. In the run of ``make design-power`` on the committed views, the 9-cell design differed from ngspice by +0.73 % and +0.03 % at ``typ_1p20V_25C``, -0.55 % and -1.19 % at ``typ_1p20V_150C``, and +0.97 % and +0.22 % at ``typ_1p50V_25C``, for the vectors a=1 b=0 c=1 and a=0 b=0 c=0.
+``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the Liberty state sum, which adds the value of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the Liberty state sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state. Without them it weights the states by a duty of one half.
+
+In the run of ``make design-power`` on the committed views, the design mapped to 9 cells, OpenSTA equalled the Liberty state sum to the printed seven digits in every row, and the totals were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - inputs
+     - OpenSTA, nW
+     - ngspice, nW
+     - error
+   * - ``typ_1p20V_25C``
+     - a=1 b=0 c=1
+     - 2.7456
+     - 2.7257
+     - +0.73 %
+   * - ``typ_1p20V_25C``
+     - a=0 b=0 c=0
+     - 1.8999
+     - 1.8994
+     - +0.03 %
+   * - ``typ_1p20V_150C``
+     - a=1 b=0 c=1
+     - 259.02
+     - 260.45
+     - -0.55 %
+   * - ``typ_1p20V_150C``
+     - a=0 b=0 c=0
+     - 139.41
+     - 141.09
+     - -1.19 %
+   * - ``typ_1p50V_25C``
+     - a=1 b=0 c=1
+     - 8.0892
+     - 8.0113
+     - +0.97 %
+   * - ``typ_1p50V_25C``
+     - a=0 b=0 c=0
+     - 4.8260
+     - 4.8153
+     - +0.22 %
 
 Paper report
 ------------
 
-``make paper`` writes ``reports/paper_tt.md``. It recomputes the closed forms of Section II of Gu and Elmasry, equations (9) and (13) to (21), first with the paper's own parameters and then with the fitted 0.74/0.13 um NMOS at 25 C, and sets them against ngspice operating points of one, two and three such devices in series with every gate at 0 V and 1.2 V across the stack. Nothing in it is gated. In the run of ``make paper`` on the committed model file, the paper's C recomputes to 1.4016 (printed 1.4), the root of equation (15) to 0.5671 (printed 0.6), and Vds3 to 14.66 mV from (15) and 16.28 mV from (14) at 300 K (printed 16 mV). With the fitted parameters, (14) gives 16.23 mV against 18.36 mV for the lowest device of the ngspice three-stack, and the ngspice currents into the top drain stand at 6.24 : 1.54 : 1 against 12.0 : 1.74 : 1 from (21).
+``make paper`` writes ``reports/paper_tt.md``. It recomputes the closed forms of *Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits*, Section II, equations (9) and (13) to (21), first with the paper's own parameters and then with the fitted 0.74/0.13 um NMOS at 25 C, and sets them against ngspice operating points of one, two and three such devices in series with every gate at 0 V and 1.2 V across the stack. Nothing in it is gated. The run of ``make paper`` on the committed model file gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - printed
+     - recomputed
+     - fitted sg13g2
+     - ngspice
+   * - C of (13)
+     - 1.4
+     - 1.4016
+     - 1.1966
+     -
+   * - x, root of (15)
+     - 0.6
+     - 0.5671
+     - 0.5671
+     -
+   * - Vds3 of (15), mV
+     - 16
+     - 14.66
+     - 14.57
+     -
+   * - Vds3 of (14), mV
+     -
+     - 16.28
+     - 16.23
+     - 18.36
+   * - I_s1 : I_s2 : I_s3 of (21)
+     - 23.31 : 1.8 : 1
+     - 23.80 : 1.838 : 1
+     - 12.03 : 1.736 : 1
+     - 6.24 : 1.54 : 1
+
+The recomputed column uses V_T at 300 K. The ngspice currents are those into the top drain of each stack, and Vds3 in ngspice is the voltage across the lowest device of the three-stack.

@@ -2,7 +2,7 @@ flat leakage run of {{ top }}
 .lib cornerMOSlv.lib mos_{{ process }}
 .include sg13g2_stdcell.spice
 .temp {{ temp }}
-* at the default abstol of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance, so a leakage current would depend on the solver's history
+* leakage tolerances
 .option abstol=1e-18 vntol=1e-9
 {% for source in sources -%}
 {{ source.name }} {{ source.node }} 0 {{ source.volts }}

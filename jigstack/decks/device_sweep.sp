@@ -1,8 +1,7 @@
 device sweep of {{ model }} w={{ w }} l={{ l }} ng={{ ng }} at {{ temp }} C
 .lib cornerMOSlv.lib mos_{{ process }}
 .temp {{ temp }}
-* the default abstol of 1 pA leaves the internal nodes of the PSP subcircuit
-* loose at leakage currents, so it is tightened by six decades
+* leakage tolerances
 .option abstol=1e-18 vntol=1e-9
 
 vd d 0 0

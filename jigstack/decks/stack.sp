@@ -1,7 +1,7 @@
 {{ devices | length }} series {{ model }} with every gate off at {{ temp }} C
 .lib cornerMOSlv.lib mos_{{ process }}
 .temp {{ temp }}
-* at the default abstol of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance, so a leakage current would depend on the solver's history
+* leakage tolerances
 .option abstol=1e-18 vntol=1e-9
 vdrain top 0 {{ vdd }}
 vgate gate 0 0
