@@ -45,12 +45,12 @@ Ngspice runs
 
 Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review). Each run is pinned to one processor with ``taskset`` and runs one thread.
 
-Every deck sets ``abstol`` to 1e-18 A and ``vntol`` to 1 nV. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). The decks carry only a short label at that line.
+Every deck sets ``abstol`` to 1e-18 A and ``vntol`` to 1 nV. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1).
 
 Sweeps
 ------
 
-Each distinct device geometry (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``, eleven geometries in all) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling. One deck per geometry and temperature holds five analyses.
+Each of the nine distinct device geometries (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling, eleven geometries in all. One deck per geometry and temperature holds five analyses.
 
 .. list-table::
    :header-rows: 1
