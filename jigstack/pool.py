@@ -325,23 +325,38 @@ class Pool:
     def record_path(self, key):
         return self.root / "cache" / key[:2] / f"{key}.json"
 
+    @staticmethod
+    def _figures(record, key):
+        # every figure is checked, wanted or not, because a record that holds one
+        # garbled figure was not written by this pool
+        if not isinstance(record, dict) or not isinstance(record.get("figures"), dict):
+            raise ValueError("no table of figures")
+        if record.get("key") != key:
+            raise ValueError(f"filed under key {record.get('key')!r}")
+        figures = {}
+        for name, value in record["figures"].items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"figure {name} is not a number: {value!r}")
+            if not math.isfinite(value):
+                raise ValueError(f"figure {name} is not finite: {value}")
+            figures[name] = float(value)
+        return figures
+
     def _load(self, key, job):
         path = self.record_path(key)
         try:
-            record = json.loads(path.read_text())
-            figures = record["figures"]
-            values = {name: float(figures[name]) for name in job.figures if name in figures}
+            data = path.read_bytes()
         except FileNotFoundError:
             return None
-        except (ValueError, KeyError, TypeError) as error:
-            raise ValueError(f"{path}: garbled cache record ({error})") from None
+        try:
+            figures = self._figures(json.loads(data), key)
+        except ValueError as error:
+            raise ValueError(f"{path}: garbled cache record ({error}); delete it to run the job again") from None
 
         # a record made for a job that expected fewer figures is a miss
-        if len(values) < len(job.figures):
+        if any(name not in figures for name in job.figures):
             return None
-        if not all(math.isfinite(value) for value in values.values()):
-            raise ValueError(f"{path}: cache record holds a figure that is not finite")
-        return values
+        return {name: figures[name] for name in job.figures}
 
     def _store(self, key, job, figures):
         path = self.record_path(key)

@@ -1,6 +1,7 @@
 import os
 import json
 import math
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -215,6 +216,69 @@ def test_cache_record_without_a_wanted_figure_is_a_miss(tmp_path):
     assert pool.ngspice_runs == 2
     assert pool.run_one(Job(deck, ("iin",))) == {"iin": pytest.approx(2.5e-4)}
     assert pool.ngspice_runs == 2
+
+
+def record(key, figures, **fields):
+    return json.dumps({"name": "divider", "key": key, "figures": figures, **fields})
+
+
+def planted(tmp_path, text):
+    pool = Pool(tmp_path)
+    job = divider("3k", "1k")
+    path = pool.record_path(pool.key(job))
+    path.parent.mkdir(parents=True)
+    path.write_text(text(pool.key(job)))
+    return pool, job, path
+
+
+GARBLED = {
+    "empty": lambda key: "",
+    "truncated": lambda key: record(key, {"vout": 0.25})[:-9],
+    "list": lambda key: json.dumps([key, {"vout": 0.25}]),
+    "no figures": lambda key: json.dumps({"name": "divider", "key": key}),
+    "figures as a list": lambda key: json.dumps({"name": "divider", "key": key, "figures": [0.25]}),
+    "another key": lambda key: record("0" * 64, {"vout": 0.25}),
+    "no key": lambda key: json.dumps({"name": "divider", "figures": {"vout": 0.25}}),
+    "string": lambda key: record(key, {"vout": "0.25"}),
+    "word": lambda key: record(key, {"vout": "abc"}),
+    "NaN": lambda key: record(key, {"vout": math.nan}),
+    "infinite": lambda key: record(key, {"vout": -math.inf}),
+    "boolean": lambda key: record(key, {"vout": True}),
+    "null": lambda key: record(key, {"vout": None}),
+    "nested": lambda key: record(key, {"vout": [0.25]}),
+    "garbled figure not wanted": lambda key: record(key, {"vout": 0.25, "iin": "junk"}),
+}
+
+
+@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_cache_record_fails_naming_it(tmp_path, text):
+    pool, job, path = planted(tmp_path, text)
+    before = path.read_bytes()
+
+    with pytest.raises(ValueError, match=re.escape(str(path))):
+        pool.run_one(job)
+    with pytest.raises(ValueError, match=re.escape(str(path))):
+        pool.run([divider("1k", "1k"), job])
+
+    assert pool.ngspice_runs == 0
+    assert path.read_bytes() == before
+
+
+def test_sound_cache_record_is_read_without_a_run(tmp_path):
+    pool, job, path = planted(tmp_path, lambda key: record(key, {"vout": 0.3, "iin": 7}))
+
+    assert pool.run_one(job) == {"vout": 0.3}
+    assert pool.ngspice_runs == 0
+
+
+@pytest.mark.parametrize("figures", [{}, {"iin": 2.5e-4}])
+def test_cache_record_lacking_the_figure_is_rerun_and_replaced(tmp_path, figures):
+    pool, job, path = planted(tmp_path, lambda key: record(key, figures))
+
+    assert pool.run_one(job) == {"vout": pytest.approx(0.25)}
+    assert pool.ngspice_runs == 1
+    assert json.loads(path.read_text())["figures"] == {"vout": pytest.approx(0.25)}
+    assert Pool(tmp_path).run_one(job) == {"vout": pytest.approx(0.25)}
 
 
 def failed_run(tmp_path, deck, figures):
