@@ -1,3 +1,5 @@
+import math
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
@@ -131,6 +133,23 @@ class Sweep:
 
 
 def unpack(values, temp):
+    # exactly the sweep's figures, each a finite number
+    names = figures()
+    where = f"sweep at {temp:g} C"
+    missing = [name for name in names if name not in values]
+    if missing:
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise jobs.FigureError(f"{where}: figure {missing[0]}{more} missing")
+    extra = sorted(set(values) - set(names), key=str)
+    if extra:
+        raise jobs.FigureError(f"{where}: {extra[0]!r} is not a figure of the sweep")
+    for name in names:
+        value = values[name]
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+            raise jobs.FigureError(f"{where}: figure {name} is not a number: {value!r}")
+        if not math.isfinite(value):
+            raise jobs.FigureError(f"{where}: figure {name} is not finite: {value}")
+
     vsb, vds, vgs = np.meshgrid(SUB_VSB, SUB_VDS, SUB_VGS, indexing="ij")
     shape = vsb.shape
 
