@@ -99,6 +99,20 @@ class Table:
         return cls(nodes, np.array(rows))
 
     def __post_init__(self):
+        voltage = np.asarray(self.voltage, dtype=float)
+        shape = np.shape(self.coefficients)
+        if voltage.ndim != 1 or len(voltage) < 2:
+            raise ValueError(f"table has {voltage.size} voltage nodes where two or more are needed")
+        if shape != (len(voltage), TERM_TEMPERATURE_DEGREE + 1):
+            raise ValueError(f"table of {len(voltage)} voltage nodes has coefficients of shape {shape}")
+
+        # evaluation below the first node scales toward zero volts by that node
+        if not (np.isfinite(voltage).all() and voltage[0] > 0 and (np.diff(voltage) > 0).all()):
+            raise ValueError(f"table voltage nodes are not positive and rising: {voltage.tolist()}")
+        empty = np.isnan(self.coefficients).all(axis=1)
+        if not np.isfinite(self.coefficients[~empty]).all():
+            raise ValueError("table row mixes numbers with NaN or infinity")
+
         self.known = ~np.isnan(self.coefficients[:, 0])
         self.filled = np.nan_to_num(self.coefficients, nan=0.0)
 

@@ -26,9 +26,9 @@ COEFFICIENTS = np.array([
 ])
 
 
-def node_log(k, temp):
+def node_log(k, temp, coefficients=COEFFICIENTS):
     u = 4.0 * (298.15 / (temp + 273.15) - 1.0)
-    return sum(c * u**power for power, c in enumerate(COEFFICIENTS[k]))
+    return sum(c * u**power for power, c in enumerate(coefficients[k]))
 
 
 def log_linear(k, fraction, temp):
@@ -112,6 +112,78 @@ def test_zero_node_is_linear_in_current():
     assert zeroed(0.03, 25.0) == 0.0
     assert zeroed(0.075, 25.0) == pytest.approx(0.5 * math.exp(node_log(1, 25.0)), rel=1e-9)
     assert zeroed(0.125, 25.0) == pytest.approx(log_linear(1, 0.5, 25.0), rel=1e-9)
+
+
+def test_unresolved_upper_node_is_zero_and_linear_in_current_from_the_resolved_one():
+    coefficients = COEFFICIENTS.copy()
+    coefficients[2] = np.nan
+    upper = Table(NODES, coefficients)
+    voltage = np.array([0.07, 0.10, 0.125, 0.13, 0.13, 0.15, 0.15, 0.20])
+    temp = np.array([37.0, -20.0, 25.0, -20.0, 125.0, 25.0, 125.0, 25.0])
+    expected = [
+        log_linear(0, 0.4, 37.0),
+        math.exp(node_log(1, -20.0)),
+        0.5 * math.exp(node_log(1, 25.0)),
+        0.4 * math.exp(node_log(1, -20.0)),
+        0.4 * math.exp(node_log(1, 125.0)),
+        0.0,
+        0.0,
+        0.0,
+    ]
+
+    assert upper(voltage, temp) == pytest.approx(expected, rel=1e-9, abs=0.0)
+
+
+def test_unresolved_inner_node_is_zero_between_resolved_neighbours():
+    nodes = np.append(NODES, 0.20)
+    coefficients = np.vstack([COEFFICIENTS, [-26.0, -4.0, 0.30, 0.03]])
+    coefficients[2] = np.nan
+    inner = Table(nodes, coefficients)
+    voltage = np.array([0.10, 0.1375, 0.15, 0.1625, 0.20, 0.22])
+    temp = np.array([70.0, 70.0, 70.0, -15.0, -15.0, -15.0])
+    expected = [
+        math.exp(node_log(1, 70.0, coefficients)),
+        0.25 * math.exp(node_log(1, 70.0, coefficients)),
+        0.0,
+        0.25 * math.exp(node_log(3, -15.0, coefficients)),
+        math.exp(node_log(3, -15.0, coefficients)),
+        1.4 * math.exp(node_log(3, -15.0, coefficients)),
+    ]
+
+    assert inner(voltage, temp) == pytest.approx(expected, rel=1e-9, abs=0.0)
+
+
+def garbled_row():
+    coefficients = COEFFICIENTS.copy()
+    coefficients[1, 2] = np.nan
+    return NODES, coefficients
+
+
+def infinite_row():
+    coefficients = COEFFICIENTS.copy()
+    coefficients[2, 0] = -np.inf
+    return NODES, coefficients
+
+
+@pytest.mark.parametrize(
+    "voltage, coefficients",
+    [
+        (NODES[:1], COEFFICIENTS[:1]),
+        (NODES[::-1], COEFFICIENTS),
+        (np.array([0.05, 0.10, 0.10]), COEFFICIENTS),
+        (np.array([0.0, 0.10, 0.15]), COEFFICIENTS),
+        (np.array([0.05, np.nan, 0.15]), COEFFICIENTS),
+        (NODES, COEFFICIENTS[:2]),
+        (NODES, COEFFICIENTS[:, :3]),
+        garbled_row(),
+        infinite_row(),
+    ],
+    ids=["one node", "falling", "repeated", "node at zero", "NaN node", "rows short", "row narrow", "row part NaN",
+         "row infinite"],
+)
+def test_garbled_table_fails(voltage, coefficients):
+    with pytest.raises(ValueError, match="table"):
+        Table(voltage, coefficients)
 
 
 # table fit and file form
@@ -262,6 +334,15 @@ def test_load_garbled_file_fails(tmp_path, text):
     model_path("tt", tmp_path).write_text(text)
 
     with pytest.raises(ModelError, match="unreadable"):
+        load("tt", tmp_path)
+
+
+def test_load_fails_on_a_garbled_table(tmp_path):
+    entry = mos("sg13_lv_nmos").to_json()
+    entry["gidl"]["coefficients"][1] = [-30.0, None, 0.0, 0.0]
+    model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [entry]}))
+
+    with pytest.raises(ModelError, match="unreadable.*table row mixes"):
         load("tt", tmp_path)
 
 
