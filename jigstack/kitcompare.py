@@ -1,4 +1,5 @@
 import argparse
+import math
 import statistics
 import sys
 from dataclasses import dataclass
@@ -60,6 +61,15 @@ def median_error(rows):
     return statistics.median(abs(row.error_pct) for row in rows)
 
 
+def worst_state(rows):
+    if not rows:
+        raise CompareError("no state to compare")
+    for row in rows:
+        if not math.isfinite(row.error_pct):
+            raise CompareError(f"{row.cell} {row.when}: error {row.error_pct} is not finite")
+    return max(rows, key=lambda row: abs(row.error_pct))
+
+
 def within(median, limits):
     return median <= limits.kit_median_error_pct
 
@@ -83,7 +93,7 @@ def main(argv=None):
         corner = spec.corner(name)
         rows = compare(cells, corner, dev.load(corner.process, args.models), kit)
         median = median_error(rows)
-        worst = max(rows, key=lambda row: abs(row.error_pct))
+        worst = worst_state(rows)
         verdict = "pass" if within(median, limits) else "FAIL"
         print(f"{name}: median {median:.1f} % over {len(rows)} states (limit {limits.kit_median_error_pct:g} %), "
               f"worst {worst.error_pct:+.1f} % for {worst.cell} {worst.when}: {verdict}")

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from jigstack import kit, kitcompare, liberty, spec
@@ -26,6 +28,41 @@ def test_median_just_past_the_limit_fails(limits):
 def test_no_rows_fail():
     with pytest.raises(CompareError):
         kitcompare.median_error([])
+
+
+@pytest.mark.parametrize(
+    "errors, expected",
+    [
+        ([10, 30, 20], 30),
+        ([30, 10, 20], 30),
+        ([-10, -30, -20], -30),
+        ([-30, -10, -20], -30),
+        ([20, -30.5, 30], -30.5),
+        ([-30.5, 30, 20], -30.5),
+        ([-30, 30.5, 20], 30.5),
+        ([20, 30.5, -30], 30.5),
+    ],
+)
+def test_worst_state_has_the_largest_error_magnitude(errors, expected):
+    worst = kitcompare.worst_state(rows(errors))
+
+    assert worst.error_pct == pytest.approx(expected)
+    assert worst.when == f"s{errors.index(expected)}"
+
+
+def test_worst_state_of_no_rows_fails():
+    with pytest.raises(CompareError, match="no state"):
+        kitcompare.worst_state([])
+
+
+@pytest.mark.parametrize("predicted", [math.nan, math.inf])
+@pytest.mark.parametrize("position", [0, 2])
+def test_worst_state_fails_on_an_error_that_is_not_finite(predicted, position):
+    compared = rows([10, -50, 30])
+    compared[position] = Row("cell", "bad", predicted, 100e-12)
+
+    with pytest.raises(CompareError, match="cell bad"):
+        kitcompare.worst_state(compared)
 
 
 def test_kit_states_in_watts():
