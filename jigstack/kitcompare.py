@@ -55,19 +55,21 @@ def compare(cells, corner, models, kit):
     return rows
 
 
-def median_error(rows):
-    if not rows:
-        raise CompareError("no state to compare")
-    return statistics.median(abs(row.error_pct) for row in rows)
-
-
-def worst_state(rows):
+def _finite(rows):
     if not rows:
         raise CompareError("no state to compare")
     for row in rows:
         if not math.isfinite(row.error_pct):
             raise CompareError(f"{row.cell} {row.when}: error {row.error_pct} is not finite")
-    return max(rows, key=lambda row: abs(row.error_pct))
+    return rows
+
+
+def median_error(rows):
+    return statistics.median(abs(row.error_pct) for row in _finite(rows))
+
+
+def worst_state(rows):
+    return max(_finite(rows), key=lambda row: abs(row.error_pct))
 
 
 def within(median, limits):

@@ -55,14 +55,15 @@ def test_worst_state_of_no_rows_fails():
         kitcompare.worst_state([])
 
 
+@pytest.mark.parametrize("reduction", [kitcompare.worst_state, kitcompare.median_error])
 @pytest.mark.parametrize("predicted", [math.nan, math.inf])
 @pytest.mark.parametrize("position", [0, 2])
-def test_worst_state_fails_on_an_error_that_is_not_finite(predicted, position):
+def test_reduction_fails_on_an_error_that_is_not_finite(reduction, predicted, position):
     compared = rows([10, -50, 30])
     compared[position] = Row("cell", "bad", predicted, 100e-12)
 
     with pytest.raises(CompareError, match="cell bad"):
-        kitcompare.worst_state(compared)
+        reduction(compared)
 
 
 def test_kit_states_in_watts():
