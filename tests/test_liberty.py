@@ -67,9 +67,15 @@ def test_io_and_sram_round_trip(folder):
     assert root, "PDK_ROOT is not set"
     path = Path(root) / "ihp-sg13g2" / "libs.ref" / folder / "lib"
     paths = sorted(path.glob("*.lib"))
-    if not paths:
-        pytest.skip(f"the kit has no {folder} Liberty files")
+    assert paths, f"the kit has no {folder} Liberty files in {path}"
     assert round_trip_failures(paths) == []
+
+
+def test_io_and_sram_round_trip_fails_without_files(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "lib").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(AssertionError, match="no sg13g2_io Liberty files"):
+        test_io_and_sram_round_trip("sg13g2_io")
 
 
 # own lexeme case
