@@ -95,6 +95,10 @@ _CONTINUATION = re.compile(r'\\\r?\n')
 _STRING_TOKEN, _WORD_TOKEN = 1, 2
 
 
+def _shown(text):
+    return text.encode("utf-8", "surrogateescape").decode("utf-8", "backslashreplace")
+
+
 class _Parser:
     def __init__(self, text, source):
         self.text = text
@@ -123,12 +127,14 @@ class _Parser:
             what = "unterminated comment"
         elif lexeme == '"':
             what = "unterminated string"
+        elif len(lexeme) == 1 and "\udc80" <= lexeme <= "\udcff":
+            what = f"byte 0x{ord(lexeme) - 0xdc00:02x} outside a comment or string is not UTF-8"
         raise LibertyError(f"{self.source}:{self.line(index)}: {what}")
 
     def describe(self, index):
         if index >= len(self.lexemes):
             return "end of file"
-        return f"'{self.lexemes[index][:40]}'"
+        return f"'{_shown(self.lexemes[index][:40])}'"
 
     def is_value(self, index):
         return index < len(self.kinds) and self.kinds[index] <= _WORD_TOKEN
@@ -235,9 +241,15 @@ def parse(text: str, source: str = "<string>") -> Library:
     return _Parser(text, source).parse()
 
 
+# a byte that is not UTF-8 is read as a surrogate and written back as the same
+# byte, so a Latin-1 comment or string survives the round trip
 def read(path) -> Library:
     path = Path(path)
-    return parse(path.read_text(encoding="utf-8"), str(path))
+    return parse(path.read_text(encoding="utf-8", errors="surrogateescape"), str(path))
+
+
+def write_file(path, library: Library) -> None:
+    Path(path).write_text(write(library), encoding="utf-8", errors="surrogateescape")
 
 
 # writer

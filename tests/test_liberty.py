@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -147,12 +149,85 @@ def test_writer_refuses_a_bad_lexeme(lexemes):
         liberty.write(library)
 
 
+# constructs that other tools write
+OTHER_TOOL_CASES = ["latin1_bytes"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on the PATH"
+    return path
+
+
+def write_case(name, folder):
+    written = folder / f"{name}.lib"
+    liberty.write_file(written, liberty.read(CASES / f"{name}.lib"))
+    return written
+
+
+@pytest.mark.parametrize("name", OTHER_TOOL_CASES)
+def test_other_tool_case_round_trip(name):
+    library = liberty.read(CASES / f"{name}.lib")
+    written = liberty.write(library)
+    again = liberty.parse(written, f"{name} (written)")
+    assert liberty.data(again) == liberty.data(library)
+    assert liberty.write(again) == written
+
+
+@pytest.mark.parametrize("name", OTHER_TOOL_CASES)
+def test_opensta_reads_written_case(name, tmp_path):
+    written = write_case(name, tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{written}}}\nexit\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+
+
+@pytest.mark.parametrize("name", OTHER_TOOL_CASES)
+def test_yosys_reads_written_case(name, tmp_path):
+    written = write_case(name, tmp_path)
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {written}"],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "ERROR" not in output, output
+
+
+def test_missing_tool_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(AssertionError, match="sta is not on the PATH"):
+        tool("sta")
+
+
+def test_latin1_bytes_survive(tmp_path):
+    path = CASES / "latin1_bytes.lib"
+    assert b"25 \xb0C" in path.read_bytes()
+    library = liberty.read(path)
+    written = write_case("latin1_bytes", tmp_path)
+    data = written.read_bytes()
+    assert data.startswith(b"/* operating point 25 \xb0C, written in Latin-1 */\n")
+    assert b'comment : "typical corner at 25 \xb0C";' in data
+    assert liberty.data(liberty.read(written)) == liberty.data(library)
+
+
+def test_message_shows_a_byte_that_is_not_utf8():
+    text = b'library (x) {\n  "a\xe9" : 1;\n}\n'.decode("utf-8", "surrogateescape")
+    with pytest.raises(LibertyError) as caught:
+        liberty.parse(text, "case.lib")
+    assert str(caught.value) == "case.lib:2: unexpected '\"a\\xe9\"'"
+    assert str(caught.value).encode("utf-8")
+
+
 # bad input
 @pytest.mark.parametrize("name, line, what", [
     ("unterminated_group", 2, "not closed"),
     ("stray_token", 5, "unexpected '&'"),
     ("missing_semicolon", 4, "expected ';'"),
     ("unterminated_string", 4, "unterminated string"),
+    ("latin1_name", 10, "byte 0xe9 outside a comment or string is not UTF-8"),
 ])
 def test_bad_input_names_file_and_line(name, line, what):
     path = CASES / f"{name}.lib"
