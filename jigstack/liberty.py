@@ -82,21 +82,50 @@ class Library(Group):
 # of the text; a backslash before a newline is skipped like a blank, and the
 # last alternatives catch an unterminated comment or string and a stray character
 _COMMENT = r'/\*[^*]*\*+(?:[^/*][^*]*\*+)*/'
-_SKIP = r'\s*+(?:(?:\\\r?\n|' + _COMMENT + r')\s*)*+'
+_LINE_COMMENT = r'//[^\n]*'
+_SKIP = r'\s*+(?:(?:\\\r?\n|' + _COMMENT + r'|' + _LINE_COMMENT + r')\s*)*+'
 _STRING = r'"[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*"'
 _CHARACTER = r'[A-Za-z0-9_.+\-]'
 _BUS = r'\[[A-Za-z0-9_:.]*\]'
 _WORD = rf'{_CHARACTER}+(?:{_BUS}{_CHARACTER}*)*|{_BUS}(?:{_CHARACTER}|{_BUS})*'
-_TOKEN = re.compile(_SKIP + r'(?:(' + _STRING + r')|(' + _WORD + r')|([(){}:;,])|(/\*|"|\S|\Z))', re.S)
+
+
+def _expression(between):
+    term = rf"(?:[!(]{between})*+(?:{_WORD})(?:{between}[')])*+"
+    return rf"{term}(?:{between}(?:[&|^*+\-]|/(?![/*])){between}{term})*+"
+
+
+# a simple attribute's value is taken with its colon, so that an unquoted
+# expression such as !D or 0.3 * VDD is one lexeme; its terms may be parted by
+# blanks, comments and line continuations
+_BETWEEN = r'(?:[ \t]|\\\r?\n|' + _COMMENT + r')*+'
+_TOKEN = re.compile(_SKIP + r'(?:(' + _STRING + r')|(' + _WORD + r')|(:)' + _SKIP + r'(' + _expression(_BETWEEN)
+                    + r')?|([(){};,])|(/\*|"|\S|\Z))', re.S)
 _LEXEME = re.compile(_STRING + r'|' + _WORD, re.S)
+_VALUE = re.compile(_STRING + r'|' + _expression(r'[ \t]*+'), re.S)
 _NAME = re.compile(_WORD)
 _COMMENTS = re.compile(r'(?:\s|' + _COMMENT + r')*')
 _CONTINUATION = re.compile(r'\\\r?\n')
-_STRING_TOKEN, _WORD_TOKEN = 1, 2
+_INSIDE = re.compile(r'[ \t]*+(?:(?:' + _COMMENT + r'|\\\r?\n)[ \t]*+)++')
+_LEADING = re.compile(rf'({_COMMENT})|{_LINE_COMMENT}')
+_GAP = re.compile(r'\\\r?\n|' + _COMMENT + r'|//|\n')
+_STRING_TOKEN, _WORD_TOKEN, _COLON_TOKEN, _VALUE_GROUP = 1, 2, 3, 4
 
 
 def _shown(text):
     return text.encode("utf-8", "surrogateescape").decode("utf-8", "backslashreplace")
+
+
+def _balanced(value):
+    depth = 0
+    for character in value:
+        if character == "(":
+            depth += 1
+        elif character == ")":
+            depth -= 1
+            if depth < 0:
+                return False
+    return depth == 0
 
 
 class _Parser:
@@ -112,8 +141,15 @@ class _Parser:
             lexeme = match.group(kind)
             if not lexeme:
                 break
-            self.lexemes.append(lexeme)
-            self.kinds.append(kind)
+            if kind == _VALUE_GROUP:
+                self.lexemes.append(":")
+                self.kinds.append(_COLON_TOKEN)
+                self.positions.append(match.start(_COLON_TOKEN))
+                self.lexemes.append(lexeme)
+                self.kinds.append(_WORD_TOKEN)
+            else:
+                self.lexemes.append(lexeme)
+                self.kinds.append(kind)
             self.positions.append(match.start(kind))
 
     def line(self, index):
@@ -139,20 +175,37 @@ class _Parser:
     def is_value(self, index):
         return index < len(self.kinds) and self.kinds[index] <= _WORD_TOKEN
 
-    def ends_line(self, index):
-        # a simple attribute may omit its semicolon at the end of a line, as the
-        # kit's I/O and SRAM libraries do
+    def end(self, index, name, expected):
+        # a statement may leave out its ';' at the end of its line, as the kit's
+        # I/O and SRAM libraries do, or right before a '}', as OpenSTA reads; a
+        # '//' comment after it keeps its line end, as in Yosys, so it needs the ';'
+        if index >= len(self.positions):
+            return index
+        if self.lexemes[index] == ";":
+            return index + 1
         start = self.positions[index - 1] + len(self.lexemes[index - 1])
-        end = self.positions[index] if index < len(self.positions) else len(self.text)
-        gap = _CONTINUATION.sub(" ", self.text[start:end])
-        return "\n" in gap or index >= len(self.positions)
+        for match in _GAP.finditer(self.text, start, self.positions[index]):
+            mark = match.group()
+            if mark == "//":
+                raise LibertyError(f"{self.source}:{self.line(index - 1)}: "
+                                   f"the '//' comment after {name} needs a ';' before it")
+            if mark[0] != "\\" and "\n" in mark:
+                return index
+        if self.lexemes[index] == "}":
+            return index
+        self.fail(index, f"expected {expected} after {name}, found {self.describe(index)}")
 
     def parse(self):
         lexemes = self.lexemes
         count = len(lexemes)
         if count == 0:
             raise LibertyError(f"{self.source}:1: no library group")
-        leading = self.text[:self.positions[0]].strip()
+        # a '//' comment is dropped from the leading comment, because OpenSTA
+        # does not read it
+        leading = self.text[:self.positions[0]]
+        if "//" in leading:
+            leading = _LEADING.sub(lambda match: match.group(1) or "", leading)
+        leading = leading.strip()
 
         root = Group("", [], [])
         stack = [root]
@@ -160,6 +213,11 @@ class _Parser:
         index = 0
         while index < count:
             lexeme = lexemes[index]
+
+            # a ';' with no statement, such as one after a '}', is not data
+            if lexeme == ";":
+                index += 1
+                continue
 
             if lexeme == "}":
                 if len(stack) == 1:
@@ -177,13 +235,16 @@ class _Parser:
             if separator == ":":
                 if not self.is_value(index + 2):
                     self.fail(index + 2, f"expected a value for {lexeme}, found {self.describe(index + 2)}")
-                children.append(Attribute(lexeme, lexemes[index + 2], self.line(index)))
-                if index + 3 < count and lexemes[index + 3] == ";":
-                    index += 4
-                elif index + 3 < count and self.ends_line(index + 3):
-                    index += 3
-                else:
-                    self.fail(index + 3, f"expected ';' after {lexeme}, found {self.describe(index + 3)}")
+                value = lexemes[index + 2]
+                if value[0] != '"':
+                    # an unquoted expression keeps its blanks as written, and a
+                    # comment or line continuation inside it is written as one blank
+                    if "/*" in value or "\\" in value:
+                        value = _INSIDE.sub(" ", value)
+                    if ("(" in value or ")" in value) and not _balanced(value):
+                        self.fail(index + 2, f"unbalanced parentheses in {lexeme} : {_shown(value)}")
+                children.append(Attribute(lexeme, value, self.line(index)))
+                index = self.end(index + 3, lexeme, "';'")
                 continue
 
             if separator != "(":
@@ -215,13 +276,12 @@ class _Parser:
                 children.append(group)
                 stack.append(group)
                 children = group.children
-            elif terminator == ";":
+                index = cursor + 1
+            else:
                 if lexeme == "define" and len(values) != 3:
                     self.fail(index, f"define takes 3 values, found {len(values)}")
                 children.append(ComplexAttribute(lexeme, values, self.line(index)))
-            else:
-                self.fail(cursor, f"expected ';' or '{{' after {lexeme} (...), found {self.describe(cursor)}")
-            index = cursor + 1
+                index = self.end(cursor, f"{lexeme} (...)", "';' or '{'")
 
         if len(stack) > 1:
             group = stack[-1]
@@ -259,6 +319,14 @@ def _check_lexeme(lexeme, node, source):
                            f"is not a Liberty word or string")
 
 
+def _check_value(attribute, source):
+    value = attribute.value
+    if not isinstance(value, str) or _VALUE.fullmatch(value) is None or (
+            value[0] != '"' and not _balanced(value)):
+        raise LibertyError(f"{source}:{attribute.line}: {value!r} in {attribute.name} "
+                           f"is not a Liberty value")
+
+
 def _check_name(node, source):
     if not isinstance(node.name, str) or _NAME.fullmatch(node.name) is None:
         raise LibertyError(f"{source}:{node.line}: {node.name!r} is not a Liberty name")
@@ -275,7 +343,7 @@ def _write_group(group, depth, lines, source):
     for child in group.children:
         if isinstance(child, Attribute):
             _check_name(child, source)
-            _check_lexeme(child.value, child, source)
+            _check_value(child, source)
             lines.append(f"{inner}{child.name} : {child.value};")
         elif isinstance(child, ComplexAttribute):
             _check_name(child, source)

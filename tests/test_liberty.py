@@ -150,7 +150,10 @@ def test_writer_refuses_a_bad_lexeme(lexemes):
 
 
 # constructs that other tools write
-OTHER_TOOL_CASES = ["latin1_bytes"]
+OTHER_TOOL_CASES = [
+    "complex_without_semicolon", "semicolon_after_group", "operator_values",
+    "arithmetic_values", "line_comments", "latin1_bytes",
+]
 
 
 def tool(name):
@@ -202,6 +205,88 @@ def test_missing_tool_fails(monkeypatch):
         tool("sta")
 
 
+def test_complex_attribute_without_semicolon():
+    library = liberty.read(CASES / "complex_without_semicolon.lib")
+    maps = [child.values for child in library.children
+            if isinstance(child, ComplexAttribute) and child.name == "voltage_map"]
+    assert maps == [["VDD", "1.20"], ["VSS", "0.0"]]
+    assert library.complex("capacitive_load_unit").values == ["1", "pf"]
+    assert library.group("wire_load").children == [
+        Attribute("area", "0.36"), ComplexAttribute("fanout_length", ["1", "6.43"])]
+    assert library.group("cell").children == [Attribute("area", "5.4432")]
+
+    next_line = liberty.parse('library (x) {\n  index_1 ("1")\n}\n')
+    assert next_line.children == [ComplexAttribute("index_1", ['"1"'])]
+    comment_line = liberty.parse('library (x) {\n  a : 1\n  // note\n  index_1 ("1")\n  // note\n}\n')
+    assert comment_line.children == [Attribute("a", "1"), ComplexAttribute("index_1", ['"1"'])]
+
+
+def test_semicolon_after_group_is_not_data():
+    text = (CASES / "semicolon_after_group.lib").read_text()
+    plain = text.replace("} ;", "}").replace("};", "}")
+    assert plain != text
+    library = liberty.parse(text)
+    assert liberty.data(library) == liberty.data(liberty.parse(plain))
+    assert [pin.args for pin in library.group("cell").groups("pin")] == [["A"], ["Y"]]
+    assert "};" not in liberty.write(library)
+
+    empty = liberty.parse("library (x) {\n  ;\n  a : 1;;\n  b (2); ;\n}\n;\n")
+    assert liberty.data(empty) == liberty.data(liberty.parse("library (x) {\n  a : 1;\n  b (2);\n}\n"))
+
+
+def test_operator_values_keep_their_lexemes():
+    library = liberty.read(CASES / "operator_values.lib")
+    cell = library.group("cell")
+    assert cell.group("ff").children == [
+        Attribute("next_state", "!D"), Attribute("clocked_on", "CLK"),
+        Attribute("clear", "RESET_B'"), Attribute("preset", "SET_B ^ RESET_B")]
+    assert cell.group("pin", "Q").value("function") == "IQ & RESET_B"
+    assert cell.group("pin", "Q_N").value("function") == "IQN | SET_B"
+    written = liberty.write(library)
+    assert "next_state : !D;" in written
+    assert "preset : SET_B ^ RESET_B;" in written
+
+
+def test_arithmetic_values_keep_their_lexemes():
+    library = liberty.read(CASES / "arithmetic_values.lib")
+    values = {attribute.name: attribute.value
+              for name in ("input_voltage", "output_voltage") for attribute in library.group(name).children}
+    assert values == {
+        "vil": "0.3 * VDD", "vih": "0.7 * VDD", "vimin": "-0.5", "vimax": "VDD + 0.5",
+        "vol": "VDD / 10", "voh": "0.9 * VDD", "vomin": "-0.5", "vomax": "VDD + 0.5",
+    }
+
+    blanks = liberty.parse("library (x) {\n  a : 0.3  *\tVDD;\n  b : 0.3*VDD;\n  c : !(A & B);\n}\n")
+    assert [attribute.value for attribute in blanks.children] == ["0.3  *\tVDD", "0.3*VDD", "!(A & B)"]
+    assert "a : 0.3  *\tVDD;" in liberty.write(blanks)
+
+
+@pytest.mark.parametrize("value", ["0.3 /* c */ * VDD", "(0.3 * VDD", "0.3 * VDD)", "0.3 *", "D CLK"])
+def test_writer_refuses_a_bad_expression(lexemes, value):
+    library = liberty.parse(liberty.write(lexemes))
+    library.set("nom_voltage", "(0.3 * VDD)")
+    assert "nom_voltage : (0.3 * VDD);" in liberty.write(library)
+    library.set("nom_voltage", value)
+    with pytest.raises(LibertyError, match="is not a Liberty value"):
+        liberty.write(library)
+
+
+def test_line_comments_are_not_data():
+    library = liberty.read(CASES / "line_comments.lib")
+    assert library.leading_comment == "/* line comments, which Yosys reads and OpenSTA does not */"
+    assert [child.name for child in library.children] == [
+        "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+        "pulling_resistance_unit", "capacitive_load_unit", "cell"]
+    cell = library.group("cell")
+    assert cell.attribute("cell_footprint").value == '"a//b"'
+    assert cell.group("pin", "A").children == [Attribute("direction", "input")]
+    written = liberty.write(library)
+    assert "//" not in written.replace('"a//b"', "")
+
+    between = liberty.parse("/* a */\n// b\n/* c */\nlibrary (x) {\n}\n")
+    assert between.leading_comment == "/* a */\n\n/* c */"
+
+
 def test_latin1_bytes_survive(tmp_path):
     path = CASES / "latin1_bytes.lib"
     assert b"25 \xb0C" in path.read_bytes()
@@ -227,6 +312,8 @@ def test_message_shows_a_byte_that_is_not_utf8():
     ("stray_token", 5, "unexpected '&'"),
     ("missing_semicolon", 4, "expected ';'"),
     ("unterminated_string", 4, "unterminated string"),
+    ("unbalanced_expression", 12, "unbalanced parentheses in next_state : !(D & CLK"),
+    ("line_comment_without_semicolon", 13, "the '//' comment after function needs a ';'"),
     ("latin1_name", 10, "byte 0xe9 outside a comment or string is not UTF-8"),
 ])
 def test_bad_input_names_file_and_line(name, line, what):
@@ -243,7 +330,12 @@ def test_bad_input_names_file_and_line(name, line, what):
     "a : 1;\nlibrary (x) {\n}\n",
     "library (x) {\n  a (1, );\n}\n",
     "library (x) {\n  a : 1; /* open\n}\n",
-    "library (x) {\n  index_1 (\"1\")\n}\n",
+    "library (x) {\n  index_1 (\"1\") // no semicolon\n}\n",
+    "library (x) {\n  a : 1 // no semicolon\n}\n",
+    "library (x) {\n  a : D CLK;\n}\n",
+    "library (x) {\n  a : D & ;\n}\n",
+    "library (x) {\n  a : & D;\n}\n",
+    "library (x) {\n  a : (D & CLK));\n}\n",
     "",
 ])
 def test_garbage_is_refused(text):
