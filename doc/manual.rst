@@ -116,6 +116,63 @@ Leakage views
 
 Each view takes its units and thresholds from the kit's ``typ_1p20V_25C`` header, and ``nom_*``, ``operating_conditions`` and ``default_operating_conditions`` from its corner. ``voltage_map``, ``pg_pin`` and every ``related_pg_pin`` name the supply ports of the kit's SPICE subcircuits. A cell has its LEF area, its pins with direction and function, one ``leakage_power`` group per kit ``when`` and ``cell_leakage_power``. This release writes no timing arcs and no pin capacitance. A cell that ``signoff/pending`` leaves out by a row ``jigstack:liberty:CELL/*/present`` is written to no view.
 
+Liberty reader and writer
+-------------------------
+
+The reader builds a tree of groups, simple attributes, complex attributes and ``define`` statements in file order, and keeps every value as the text written in the file, so that ``0_1k`` and ``1.20`` survive unchanged. The writer prints the tree with fixed indentation. Two libraries are equal when their trees are, and ``parse(write(parse(text)))`` equals ``parse(text)`` for every Liberty file of the kit (stdcell, I/O and SRAM) and every written view. The leading comment is kept, and every other comment is dropped. A byte that is not UTF-8 is read as a surrogate and written back as the same byte by ``liberty.write_file``.
+
+Libraries written by other tools carry constructs beyond the kit's style. The reader takes each construct that OpenSTA 3.1.0 or Yosys 0.69 reads with the same data, and refuses the others with the file and line. The cases are in ``tests/cases/liberty/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - construct
+     - OpenSTA
+     - Yosys
+     - jigstack
+   * - simple or complex attribute without ``;`` at the end of its line or before ``}``
+     - reads
+     - reads, except a complex attribute before ``}``
+     - reads
+   * - ``;`` after a group's ``}``
+     - reads
+     - reads
+     - reads, not data
+   * - unquoted value with operators (``next_state : !D ;``)
+     - reads
+     - reads
+     - reads, value kept as written
+   * - arithmetic value (``vil : 0.3 * VDD ;``)
+     - reads
+     - reads
+     - reads, value kept as written
+   * - ``//`` line comment
+     - refuses
+     - reads
+     - reads, not data
+   * - Latin-1 byte in a comment or quoted string
+     - reads
+     - reads
+     - reads, byte kept
+   * - Latin-1 byte in a name
+     - refuses
+     - refuses
+     - refuses
+   * - ``//`` comment after a statement that has no ``;``
+     - refuses
+     - misreads the next statement
+     - refuses
+   * - unbalanced parentheses in a value
+     - refuses
+     - refuses
+     - refuses
+   * - two simple attributes on one line with no ``;`` between them
+     - reads both
+     - drops the second
+     - refuses
+
+The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank.
+
 Playback
 --------
 
