@@ -111,3 +111,53 @@ Findings of this work
      - serious
      - A direct or flat run whose ngspice notes show stepping or a transient operating point fails. The flat design deck starts every net at its logic level, so that it needs no stepping.
      - ``tests/test_pool.py::test_forbidden_note_fails_a_job`` on that ss state, and every playback and design-power run, none of which steps at tt.
+
+Faults found in the first release
+---------------------------------
+
+The first release was read against the project's rules after it landed. The faults below had a failing case. Each was mended, and each test named here fails on the first release's code and passes on the mended code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Pending row ``release:term-residual`` gave 13.6 %, 106.8 % and 75.7 % over eight geometries, while ``models/sg13g2_lv_tt.json`` held eleven geometries whose worst diode, bulk and channel residuals are 38.7 %, 194.3 % and 75.7 %.
+     - minor
+     - The row gives the model file's figures, and a test holds it to them.
+     - ``tests/test_fit.py::test_residual_row_matches_the_model_file``, with rows one step off on each figure and a row without figures, which fail.
+   * - F2
+     - The I/O and SRAM round trip was skipped, and so counted as no failure, when the kit had no such Liberty file.
+     - serious
+     - A missing file fails the test.
+     - ``tests/test_liberty.py::test_io_and_sram_round_trip_fails_without_files``, with ``PDK_ROOT`` pointed at an empty kit.
+   * - F3
+     - A Latin-1 byte in a comment ended the read in a bare ``UnicodeDecodeError`` with no file or line, while OpenSTA and Yosys read the file.
+     - minor
+     - Bytes that are not UTF-8 are read as surrogates and written back unchanged. Such a byte outside a comment or string fails with the file and line.
+     - ``tests/test_liberty.py::test_latin1_bytes_survive`` and ``test_message_shows_a_byte_that_is_not_utf8`` on ``latin1_bytes.lib`` and ``latin1_name.lib``.
+   * - F4
+     - Five constructs that OpenSTA or Yosys reads were refused: a complex attribute without ``;`` at its line end or before ``}``, ``;`` after ``}``, unquoted operator values, arithmetic values and ``//`` comments.
+     - serious
+     - The reader takes each with the data the tools give it and keeps it through the round trip. The constructs and the tools' results are tabled in the manual's Liberty reader section.
+     - ``tests/test_liberty.py``: round trip, OpenSTA read and Yosys read of the written text of each case, and the refusal cases.
+   * - F5
+     - A cache record whose figure was the string ``"0.25"`` or ``true``, or that was filed under another key, gave a figure.
+     - serious
+     - A record must be a table of finite numbers under its own key, or the run fails naming the file.
+     - ``tests/test_pool.py::test_garbled_cache_record_fails_naming_it`` (15 garbled records).
+   * - F6
+     - ``sweeps.unpack`` raised a bare ``KeyError`` on a missing figure and took NaN, infinity, strings and booleans as currents.
+     - serious
+     - Exactly the sweep's figures, each a finite number, or the sweep fails naming the figure.
+     - ``tests/test_sweeps.py``.
+   * - F7
+     - A term table with one node, unordered nodes, a node at 0 V or a row that mixes numbers with NaN gave NaN or wrong currents.
+     - minor
+     - Such a table is refused when it is made or loaded.
+     - ``tests/test_device.py::test_garbled_table_fails`` and ``test_load_fails_on_a_garbled_table``. An unresolved node next to a resolved one is pinned by ``test_unresolved_upper_node_is_zero_and_linear_in_current_from_the_resolved_one``.
