@@ -115,7 +115,7 @@ Findings of this work
 Faults found in the first release
 ---------------------------------
 
-The first release was read against the project's rules after it landed. The faults below had a failing case. Each was mended, and each test named here fails on the first release's code and passes on the mended code.
+The first release was read against the project's rules after it landed. Each fault below had a failing case and was mended. Every test named in the last column holds cases that fail on the first release's code and pass on the mended code.
 
 .. list-table::
    :header-rows: 1
@@ -160,4 +160,4 @@ The first release was read against the project's rules after it landed. The faul
      - A term table with one node, unordered nodes, a node at 0 V or a row that mixes numbers with NaN gave NaN or wrong currents.
      - minor
      - Such a table is refused when it is made or loaded.
-     - ``tests/test_device.py::test_garbled_table_fails`` and ``test_load_fails_on_a_garbled_table``. An unresolved node next to a resolved one is pinned by ``test_unresolved_upper_node_is_zero_and_linear_in_current_from_the_resolved_one``.
+     - ``tests/test_device.py::test_garbled_table_fails`` and ``test_load_fails_on_a_garbled_table``. An unresolved node next to a resolved one was already evaluated as zero current with a linear fall to it, and ``test_unresolved_upper_node_is_zero_and_linear_in_current_from_the_resolved_one`` holds that.
