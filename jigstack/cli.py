@@ -10,11 +10,6 @@ from jigstack import device as dev
 from jigstack import fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
 from jigstack.pool import Pool
 
-# the written cells, with the buffer and the two-input NAND that Yosys's ABC
-# needs in any library
-CELLS = verify.CELLS
-CORNERS = verify.CORNERS
-
 # longer channels swept for length scaling
 DOUBLED_LENGTHS = (
     sweeps.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1),
@@ -25,7 +20,7 @@ TOLERANCE = 1e-6
 
 def fitted_models(process, jobs, build):
     kit = kits.Kit()
-    geometries = sweeps.geometries(kit, CELLS, DOUBLED_LENGTHS)
+    geometries = sweeps.geometries(kit, spec.written_cells(), DOUBLED_LENGTHS)
     pool = Pool(root=Path(build), jobs=jobs)
     data = sweeps.run(pool, geometries, process)
     devices = []
@@ -116,11 +111,10 @@ def command_views(args):
     kit = kits.Kit()
     rows = pending.read(args.pending)
     left_out = pending.left_out_cells(rows)
-    cells = [cell for cell in CELLS if cell not in left_out]
+    cells = [cell for cell in spec.written_cells() if cell not in left_out]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name in CORNERS:
-        corner = spec.corner(name)
+    for corner in spec.written_corners():
         models = dev.load(corner.process, args.models)
         leakages = [library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)) for cell in cells]
         view = library.view(corner, leakages, kit, "make views")

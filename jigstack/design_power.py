@@ -8,19 +8,16 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, liberty, spec, verify
+from jigstack import boolean, liberty, spec
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
-from jigstack.library import library_name
+from jigstack.library import LibraryError, cell_states, library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
-from jigstack.pool import Job, Pool, render
-from jigstack.verify import RAIL_TOLERANCE, VerifyError, cell_states
+from jigstack.pool import STEPPED, Job, Pool, render
 
 STA = "sta"
-CORNER_FILE = "signoff/jigstack.limits.toml"
+CORNER_FILE = spec.CORNER_FILE
 VECTORS = ({"a": True, "b": False, "c": True}, {"a": False, "b": False, "c": False})
 LIBERTY_ERROR_PCT = 0.1
-NGSPICE_ERROR_PCT = 5.0
-NGSPICE_FLOOR_W = 1e-12
 
 # mapped netlist
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -86,6 +83,7 @@ class Comparison:
     opensta_w: float
     ngspice_w: float
     liberty_sum_w: float
+    limits: spec.Limits
     error_pct: float = field(init=False)
 
     def __post_init__(self):
@@ -111,7 +109,7 @@ class Comparison:
             found.append(f"OpenSTA {self.opensta_w:.6e} W differs from the Liberty sum "
                          f"{self.liberty_sum_w:.6e} W by {self.liberty_error_pct:+.3f} %, "
                          f"more than {LIBERTY_ERROR_PCT:g} %")
-        limit_w = max(abs(self.ngspice_w) * NGSPICE_ERROR_PCT / 100, NGSPICE_FLOOR_W)
+        limit_w = self.limits.state_limit_w(self.ngspice_w)
         if abs(self.opensta_w - self.ngspice_w) > limit_w:
             found.append(f"OpenSTA {self.opensta_w:.6e} W differs from ngspice {self.ngspice_w:.6e} W "
                          f"by {self.error_pct:+.2f} %, more than {limit_w * 1e12:.3f} pW")
@@ -271,7 +269,7 @@ def library_cells(library, names) -> dict[str, Cell]:
             raise PowerError(f"{library.source}: no cell {name}")
         try:
             states = cell_states(library, name)
-        except (VerifyError, liberty.LibertyError) as error:
+        except (LibraryError, liberty.LibertyError) as error:
             raise PowerError(str(error)) from None
         cells[name] = _cell(group, library.source, states)
     return cells
@@ -558,12 +556,12 @@ def check_rails(levels, figures, vdd, where):
     for node, level in levels.items():
         rail = vdd if level else 0.0
         voltage = figures[f"v_{node}"]
-        if not abs(voltage - rail) <= RAIL_TOLERANCE * vdd:
-            raise PowerError(f"{where}: net {node} sits at {voltage:.4g} V, more than {RAIL_TOLERANCE:.0%} "
+        if not abs(voltage - rail) <= spec.RAIL_TOLERANCE * vdd:
+            raise PowerError(f"{where}: net {node} sits at {voltage:.4g} V, more than {spec.RAIL_TOLERANCE:.0%} "
                              f"of the supply from the {_number(rail)} V rail")
 
 
-def compare(library, design, top, vector, pool, kit, corner_file=CORNER_FILE) -> Comparison:
+def compare(library, design, top, vector, pool, kit, limits, corner_file=CORNER_FILE) -> Comparison:
     library = Path(library)
     view = _read_library(library)
     corner = library_corner(view, corner_file)
@@ -582,11 +580,11 @@ def compare(library, design, top, vector, pool, kit, corner_file=CORNER_FILE) ->
 
     deck, nodes = _flat(circuit, kit, corner.process, corner.vdd, corner.temp)
     figures = pool.run_one(Job(deck, ("power", *(f"v_{node}" for node in nodes)),
-                               f"{top} {vector_label(vector)} at {corner.name}", forbidden=verify.STEPPED))
+                               f"{top} {vector_label(vector)} at {corner.name}", forbidden=STEPPED))
     check_rails({node: circuit.nodes[node] for node in nodes}, figures, corner.vdd,
                 f"{library}: {top} at {vector_label(vector)}")
 
-    return Comparison(library, dict(vector), opensta_w, figures["power"], liberty_sum_w)
+    return Comparison(library, dict(vector), opensta_w, figures["power"], liberty_sum_w, limits)
 
 
 # command line
@@ -610,14 +608,16 @@ def main(argv=None) -> int:
     parser.add_argument("--vector", action="append", dest="vectors", type=parse_vector,
                         help="input levels such as a=1,b=0,c=1, repeatable")
     parser.add_argument("--corner-file", default=CORNER_FILE)
+    parser.add_argument("--limits", default=spec.LIMITS)
     parser.add_argument("--build", default="build")
     parser.add_argument("libraries", nargs="+", metavar="LIB")
     args = parser.parse_args(argv)
 
     try:
+        limits = spec.limits(args.limits)
         kit = Kit()
         pool = Pool(root=Path(args.build))
-    except (KitError, OSError, ValueError) as error:
+    except (spec.SpecError, KitError, OSError, ValueError) as error:
         print(f"design leakage check stopped: {error}", file=sys.stderr)
         return 2
 
@@ -626,7 +626,7 @@ def main(argv=None) -> int:
         for vector in args.vectors or VECTORS:
             where = f"{library}: {args.top} at {vector_label(vector)}"
             try:
-                comparison = compare(library, args.design, args.top, vector, pool, kit, args.corner_file)
+                comparison = compare(library, args.design, args.top, vector, pool, kit, limits, args.corner_file)
             except Exception as error:
                 print(f"{where}: check stopped: {type(error).__name__}: {error}")
                 failed = True

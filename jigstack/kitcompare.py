@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import leakage, liberty, pending, spec, verify
+from jigstack import leakage, liberty, pending, spec
 
 
 class CompareError(Exception):
@@ -77,7 +77,7 @@ def main(argv=None):
 
     # every written cell, unless cells are named
     left_out = pending.left_out_cells(pending.read(args.pending))
-    cells = args.cells or [cell for cell in verify.CELLS if cell not in left_out]
+    cells = args.cells or [cell for cell in spec.written_cells() if cell not in left_out]
     failed = False
     for name in args.corners:
         corner = spec.corner(name)

@@ -199,3 +199,31 @@ def write_view(path, library):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.write(library))
+
+
+def cell_states(library, cell):
+    group = library.group("cell", cell)
+    if group is None:
+        raise LibraryError(f"{library.source}: no cell {cell}")
+    scale = liberty.units(library)["leakage_power"]
+
+    states = []
+    for leakage in group.groups("leakage_power"):
+        where = f"{library.source}:{leakage.line}: {cell}"
+        when = leakage.attribute("when")
+        value = leakage.attribute("value")
+        if when is None or value is None:
+            raise LibraryError(f"{where}: leakage_power without a when string and a value")
+        text = liberty.unquote(value.value)
+        try:
+            watts = float(text) * scale
+        except ValueError:
+            raise LibraryError(f"{where}: leakage value {text!r} is not a number") from None
+        if not math.isfinite(watts):
+            raise LibraryError(f"{where}: leakage value {text!r} is not finite")
+        states.append((liberty.unquote(when.value), watts))
+
+    whens = [when for when, _ in states]
+    if not states or len(set(whens)) != len(whens):
+        raise LibraryError(f"{library.source}: {cell} has no leakage states or repeats a when string")
+    return states

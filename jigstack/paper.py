@@ -6,9 +6,8 @@ from pathlib import Path
 
 from jigstack import device as dev
 from jigstack.kit import Kit
-from jigstack.pool import Job, Pool, render
+from jigstack.pool import STEPPED, Job, Pool, render
 from jigstack.sweeps import geometries, geometry_key
-from jigstack.verify import STEPPED
 
 TITLE = "Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits"
 

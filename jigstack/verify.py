@@ -8,24 +8,15 @@ from pathlib import Path
 
 from jigstack import boolean, liberty, pending, spec, stacks
 from jigstack.kit import Kit, states_from_kit
-from jigstack.library import library_name
-from jigstack.pool import Job, Pool, render
+from jigstack.library import LibraryError, cell_states, library_name
+from jigstack.pool import STEPPED, Job, Pool, render
 
-CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_nand2_1",
-         "sg13g2_buf_1")
-CORNERS = ("typ_1p20V_25C", "typ_1p20V_150C", "typ_1p50V_25C")
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
 
 # extra temperatures per supply; at 1.5 V and -40 C the direct run of
 # sg13g2_a21oi_1 A1&!A2&!B1&Y reaches its operating point only by stepping
 SUPPLY_TEMPERATURES = {1.2: TEMPERATURES, 1.5: (0.0, 85.0)}
 REPORT = Path("reports/playback_tt.md")
-RAIL_TOLERANCE = 0.1
-
-# an operating point that ngspice reached only by stepping gmin or sources is
-# no reference: at ss and -40 C such a run of sg13g2_nand3_1 A&B&!C drew 3.4 pA
-# into each high input that no device accounts for at its node voltages
-STEPPED = ("stepping", "Transient op")
 SECTIONS = ("Points", "States", "Misses", "Command")
 NO_MISSES = "No state missed its limit."
 
@@ -119,7 +110,8 @@ def points(written_corners, temperatures):
 
     found = []
     for process, vdd in supplies:
-        here = [Point(c.process, c.vdd, c.temp, c.name) for c in written_corners if (c.process, c.vdd) == (process, vdd)]
+        here = [Point(c.process, c.vdd, c.temp, c.name)
+                for c in written_corners if (c.process, c.vdd) == (process, vdd)]
         extra = [temps for supply, temps in temperatures.items() if math.isclose(supply, vdd, abs_tol=1e-9)]
         if len(extra) != 1:
             raise VerifyError(f"no extra temperatures are given for {process} at {number(vdd)} V")
@@ -158,36 +150,11 @@ def written_cells(library):
     return set(names)
 
 
-def cell_states(library, cell):
-    group = library.group("cell", cell)
-    if group is None:
-        raise VerifyError(f"{library.source}: no cell {cell}")
-    scale = liberty.units(library)["leakage_power"]
-
-    states = []
-    for leakage in group.groups("leakage_power"):
-        where = f"{library.source}:{leakage.line}: {cell}"
-        when = leakage.attribute("when")
-        value = leakage.attribute("value")
-        if when is None or value is None:
-            raise VerifyError(f"{where}: leakage_power without a when string and a value")
-        text = liberty.unquote(value.value)
-        try:
-            watts = float(text) * scale
-        except ValueError:
-            raise VerifyError(f"{where}: leakage value {text!r} is not a number") from None
-        if not math.isfinite(watts):
-            raise VerifyError(f"{where}: leakage value {text!r} is not finite")
-        states.append((liberty.unquote(when.value), watts))
-
-    whens = [when for when, _ in states]
-    if not states or len(set(whens)) != len(whens):
-        raise VerifyError(f"{library.source}: {cell} has no leakage states or repeats a when string")
-    return states
-
-
-def library_states(path, cell):
-    return cell_states(liberty.read(path), cell)
+def written_states(library, cell):
+    try:
+        return cell_states(library, cell)
+    except LibraryError as error:
+        raise VerifyError(str(error)) from None
 
 
 # direct ngspice runs
@@ -241,10 +208,10 @@ def check_outputs(cell, when, levels, voltages, vdd):
     for output, level in levels.items():
         rail = vdd if level else 0.0
         voltage = voltages[output]
-        if abs(voltage - rail) > RAIL_TOLERANCE * vdd:
+        if abs(voltage - rail) > spec.RAIL_TOLERANCE * vdd:
             raise DirectError(
                 f"{cell} {when}: output {output} sits at {voltage:.4g} V, "
-                f"more than {RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
+                f"more than {spec.RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
 
 
 def direct(cells, point, pool, kit):
@@ -278,7 +245,8 @@ def off_stacks(kit, cells):
         outputs = list(output_functions(kit, cell))
         for when, vector in states_from_kit(kit, cell):
             fixed = {power: True, ground: False}
-            fixed.update({pin: level for pin, level in vector.items() if pin in subcircuit.ports and pin not in outputs})
+            inputs = {pin: level for pin, level in vector.items() if pin in subcircuit.ports and pin not in outputs}
+            fixed.update(inputs)
             levels = stacks.switch_levels(subcircuit, fixed)
             depths[(cell, when)] = {output: stacks.stack_depth(subcircuit, levels, output) for output in outputs}
     return depths
@@ -313,7 +281,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
         for cell in cells:
             if cell in present:
                 source = "library"
-                values = _values(cell, cell_states(library, cell), whens[cell], library.source)
+                values = _values(cell, written_states(library, cell), whens[cell], library.source)
                 if cell in left_out:
                     failures.append(f"{cell} is written to {library.source} although a pending row leaves it out")
             else:
@@ -412,7 +380,9 @@ def write_report(result, path, command):
 
     # off stacks
     if result.depths:
-        lines += ["", "## Stacks", "", "Off devices in series between each output and the rail opposite its level, from the switch levels of the state.", ""]
+        lines += ["", "## Stacks", "",
+                  "Off devices in series between each output and the rail opposite its level, "
+                  "from the switch levels of the state.", ""]
         lines += _table(["cell", "state", "off devices in series"],
                         [[cell, when, ", ".join(f"{output} {depth}" for output, depth in outputs.items())]
                          for (cell, when), outputs in result.depths.items()])
@@ -518,13 +488,16 @@ def main(argv=None):
 
     try:
         limits = spec.limits(args.limits)
-        corners = [spec.corner(name, args.corner_file) for name in args.corners or CORNERS]
+        if args.corners:
+            corners = [spec.corner(name, args.corner_file) for name in args.corners]
+        else:
+            corners = spec.written_corners(corner_file=args.corner_file)
+        cells = args.cells or list(spec.written_cells())
         rows = pending.read(args.pending)
         kit = Kit()
         pool = Pool(root=Path(args.build), jobs=args.jobs)
         temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
-        result = playback(args.cells or list(CELLS), corners, temperatures, args.library_folder, rows, pool, kit,
-                          limits)
+        result = playback(cells, corners, temperatures, args.library_folder, rows, pool, kit, limits)
         write_report(result, report, command)
     except Exception as error:
         print(f"playback stopped: {type(error).__name__}: {error}", file=sys.stderr)

@@ -1,10 +1,11 @@
 import argparse
 import copy
 import json
+from pathlib import Path
 
 import pytest
 
-from jigstack import cli
+from jigstack import cli, pending
 from jigstack.cli import command_check_model, differences, dump
 from jigstack.device import model_path
 
@@ -114,7 +115,10 @@ def test_check_model_with_garbled_committed_file_fails_before_sweeping(tmp_path,
         command_check_model(args)
 
 
-@pytest.mark.parametrize("committed, status, text", [(DOCUMENT, 0, "equals"), (set_slope(1.42), 1, "/devices[0]/core/n0: 1.41 against 1.42")])
+@pytest.mark.parametrize("committed, status, text", [
+    (DOCUMENT, 0, "equals"),
+    (set_slope(1.42), 1, "/devices[0]/core/n0: 1.41 against 1.42"),
+])
 def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, capsys, committed, status, text):
     args = arguments(tmp_path)
     path = model_path("tt", args.models)
@@ -130,6 +134,24 @@ def test_samples_without_built_libraries_fail(tmp_path):
     args = argparse.Namespace(out=str(tmp_path / "empty"), target=str(tmp_path / "lib"))
     assert cli.command_samples(args) == 1
     assert not (tmp_path / "lib").exists()
+
+
+def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypatch, capsys):
+    root = Path(__file__).parents[1]
+    monkeypatch.chdir(root)
+    written = []
+    monkeypatch.setattr(cli.dev, "load", lambda process, models: process)
+    monkeypatch.setattr(cli.leakage, "predict", lambda cell, corner, models, kit: [])
+    monkeypatch.setattr(cli.library, "view", lambda corner, leakages, kit, command: [item.cell for item in leakages])
+    monkeypatch.setattr(cli.library, "write_view", lambda path, view: written.append((path.name, view)))
+    args = argparse.Namespace(pending=str(root / "signoff/pending"), out=str(tmp_path / "lib"), models="models")
+
+    assert cli.command_views(args) == 0
+    left_out = pending.left_out_cells(pending.read(root / "signoff/pending"))
+    cells = [cell for cell in ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
+                               "sg13g2_nand2_1", "sg13g2_buf_1") if cell not in left_out]
+    assert written == [(f"jigstack_sg13g2_{name}.lib", cells)
+                       for name in ("typ_1p20V_25C", "typ_1p20V_150C", "typ_1p50V_25C")]
 
 
 def test_playback_and_paper_get_the_global_options(monkeypatch):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import design_power
+from jigstack import design_power, spec
 from jigstack.design_power import (
     Comparison,
     PowerError,
@@ -22,6 +22,7 @@ CASES = Path(__file__).parent / "cases" / "design_power"
 DESIGN = ROOT / "tests/cases/mapping/majority_parity.v"
 TOP = "majority_parity"
 CORNER_FILE = ROOT / "signoff/jigstack.limits.toml"
+LIMITS_FILE = ROOT / "spec/leakage_limits.toml"
 COOL = ROOT / "lib/jigstack_sg13g2_typ_1p20V_25C.lib"
 HOT = ROOT / "lib/jigstack_sg13g2_typ_1p20V_150C.lib"
 TWO_CELLS = CASES / "two_cells.v"
@@ -82,6 +83,11 @@ def kit():
     return Kit()
 
 
+@pytest.fixture(scope="module")
+def limits():
+    return spec.limits(LIMITS_FILE)
+
+
 @pytest.fixture
 def pool(tmp_path):
     return Pool(root=tmp_path / "build")
@@ -92,8 +98,10 @@ def figures(comparison):
             f"ngspice {comparison.ngspice_w:.6e} W")
 
 
-def picowatts(opensta_pw, ngspice_pw, liberty_pw):
-    return Comparison(Path("case.lib"), {"a": True}, opensta_pw * 1e-12, ngspice_pw * 1e-12, liberty_pw * 1e-12)
+def picowatts(opensta_pw, ngspice_pw, liberty_pw, limits=None):
+    limits = limits or spec.limits(LIMITS_FILE)
+    return Comparison(Path("case.lib"), {"a": True}, opensta_pw * 1e-12, ngspice_pw * 1e-12, liberty_pw * 1e-12,
+                      limits)
 
 
 # committed views
@@ -102,32 +110,41 @@ def picowatts(opensta_pw, ngspice_pw, liberty_pw):
     (COOL, {"a": True, "b": False, "c": True}),
     (HOT, {"a": False, "b": False, "c": False}),
 ])
-def test_committed_view_matches_ngspice(library, vector, pool, kit):
-    comparison = compare(library, DESIGN, TOP, vector, pool, kit, CORNER_FILE)
+def test_committed_view_matches_ngspice(library, vector, pool, kit, limits):
+    comparison = compare(library, DESIGN, TOP, vector, pool, kit, limits, CORNER_FILE)
     assert comparison.passed, f"{figures(comparison)}: {'; '.join(comparison.failures)}"
 
 
-def test_nanowatt_unit_fails_against_ngspice(tmp_path, pool, kit):
+def test_nanowatt_unit_fails_against_ngspice(tmp_path, pool, kit, limits):
     text = COOL.read_text()
     assert text.count('leakage_power_unit : "1pW";') == 1
     library = tmp_path / COOL.name
     library.write_text(text.replace('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";'))
 
-    comparison = compare(library, DESIGN, TOP, {"a": True, "b": False, "c": True}, pool, kit, CORNER_FILE)
+    comparison = compare(library, DESIGN, TOP, {"a": True, "b": False, "c": True}, pool, kit, limits, CORNER_FILE)
     assert not comparison.passed, figures(comparison)
     assert len(comparison.failures) == 1 and "ngspice" in comparison.failures[0], comparison.failures
     assert 900 < comparison.opensta_w / comparison.ngspice_w < 1100, figures(comparison)
 
 
-def test_missing_sta_fails(monkeypatch, pool, kit):
+def test_missing_sta_fails(monkeypatch, pool, kit, limits):
     monkeypatch.setattr(design_power, "STA", "nosta")
     with pytest.raises(PowerError, match="nosta is not on the PATH"):
-        compare(COOL, DESIGN, TOP, {"a": True, "b": False, "c": True}, pool, kit, CORNER_FILE)
+        compare(COOL, DESIGN, TOP, {"a": True, "b": False, "c": True}, pool, kit, limits, CORNER_FILE)
 
 
 def test_missing_library_fails_the_command(tmp_path, capsys):
     assert main(["--build", str(tmp_path / "build"), str(tmp_path / "missing.lib")]) == 1
     assert "check stopped" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [None, "state_error_pct = 5\n", "state_error_pct = \n"])
+def test_missing_or_garbled_limits_stop_the_command(tmp_path, capsys, text):
+    limits = tmp_path / "leakage_limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    assert main(["--build", str(tmp_path / "build"), "--limits", str(limits), str(COOL)]) == 2
+    assert f"design leakage check stopped: {limits}" in capsys.readouterr().err
 
 
 # hand sum
@@ -229,6 +246,27 @@ def test_ngspice_limit(opensta_pw, ngspice_pw, passed):
 ])
 def test_liberty_limit(opensta_pw, liberty_pw, passed):
     comparison = picowatts(opensta_pw, opensta_pw, liberty_pw)
+    assert comparison.passed is passed, comparison.failures
+
+
+@pytest.mark.parametrize("opensta_pw, ngspice_pw, passed", [
+    (109.99, 100, True),
+    (110.01, 100, False),
+    (90.01, 100, True),
+    (89.99, 100, False),
+    (11.99, 10, True),
+    (12.01, 10, False),
+    (8.01, 10, True),
+    (7.99, 10, False),
+])
+def test_ngspice_limit_is_read_from_the_limits_file(tmp_path, opensta_pw, ngspice_pw, passed):
+    text = LIMITS_FILE.read_text()
+    assert text.count("state_error_pct = 5\n") == 1 and text.count("state_error_floor_pw = 1\n") == 1
+    path = tmp_path / "leakage_limits.toml"
+    path.write_text(text.replace("state_error_pct = 5\n", "state_error_pct = 10\n")
+                    .replace("state_error_floor_pw = 1\n", "state_error_floor_pw = 2\n"))
+
+    comparison = picowatts(opensta_pw, ngspice_pw, opensta_pw, spec.limits(path))
     assert comparison.passed is passed, comparison.failures
 
 

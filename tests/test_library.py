@@ -12,6 +12,7 @@ from jigstack.library import (
     HEADER_ATTRIBUTES,
     CellLeakage,
     LibraryError,
+    cell_states,
     compact,
     library_name,
     power_lexeme,
@@ -20,6 +21,7 @@ from jigstack.library import (
 )
 
 ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "verify"
 HOT = "typ_1p20V_150C"
 
 
@@ -127,7 +129,8 @@ def test_header_holds_nothing_else_of_the_kit(hot_view):
 
 def test_voltage_maps(hot_view):
     maps = [[liberty.unquote(value) for value in child.values]
-            for child in hot_view.children if isinstance(child, liberty.ComplexAttribute) and child.name == "voltage_map"]
+            for child in hot_view.children
+            if isinstance(child, liberty.ComplexAttribute) and child.name == "voltage_map"]
     assert maps == [["VDD", "1.2"], ["VSS", "0"]]
 
 
@@ -183,7 +186,8 @@ def test_cell_area_and_pins(kit, hot_view):
 
 def test_no_capacitance_or_timing(target_view):
     for cell in target_view.groups("cell"):
-        assert {child.name for child in cell.children} <= {"area", "pg_pin", "pin", "cell_leakage_power", "leakage_power"}
+        names = {child.name for child in cell.children}
+        assert names <= {"area", "pg_pin", "pin", "cell_leakage_power", "leakage_power"}
         for pin in cell.groups("pin"):
             assert {child.name for child in pin.children} <= {
                 "direction", "function", "related_power_pin", "related_ground_pin"}
@@ -298,6 +302,50 @@ def test_write_view(tmp_path, hot_view):
     path = tmp_path / "views" / "hot.lib"
     write_view(path, hot_view)
     assert liberty.data(liberty.read(path)) == liberty.data(hot_view)
+
+
+# read-back
+
+def test_written_states_read_back(tmp_path, hot_view, nand3):
+    path = tmp_path / "hot.lib"
+    write_view(path, hot_view)
+
+    states = cell_states(liberty.read(path), "sg13g2_nand3_1")
+    assert [when for when, _ in states] == [when for when, _ in nand3.states]
+    assert [watts for _, watts in states] == pytest.approx([watts for _, watts in nand3.states], rel=5e-6)
+
+
+def test_states_in_picowatt():
+    assert cell_states(liberty.read(CASES / "picowatt.lib"), "sg13g2_inv_8") == [
+        ("A&!Y", pytest.approx(600e-12)), ("!A&Y", pytest.approx(300e-12))]
+
+
+def test_states_scale_nanowatt():
+    assert cell_states(liberty.read(CASES / "nanowatt.lib"), "sg13g2_buf_1") == [
+        ("!A&!X", pytest.approx(100e-12)), ("A&X", pytest.approx(120e-12))]
+
+
+@pytest.mark.parametrize(("cell", "value"), [("sg13g2_inv_8", "3.1.4"), ("sg13g2_buf_1", "abc")])
+def test_states_refuse_a_garbled_value(cell, value):
+    with pytest.raises(LibraryError, match=rf"garbled\.lib:\d+: {cell}: leakage value '{value}'"):
+        cell_states(liberty.read(CASES / "garbled.lib"), cell)
+
+
+def test_states_refuse_a_missing_cell():
+    with pytest.raises(LibraryError, match=r"inverter\.lib: no cell sg13g2_buf_1"):
+        cell_states(liberty.read(CASES / "inverter.lib"), "sg13g2_buf_1")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda group: group.children.pop(0), "without a when string and a value"),
+    (lambda group: group.set("value", "inf"), "leakage value 'inf' is not finite"),
+    (lambda group: group.set("when", '"!A&Y"'), "repeats a when string"),
+])
+def test_states_refuse_a_broken_group(edit, message):
+    library = liberty.read(CASES / "picowatt.lib")
+    edit(library.group("cell", "sg13g2_inv_8").groups("leakage_power")[0])
+    with pytest.raises(LibraryError, match=message):
+        cell_states(library, "sg13g2_inv_8")
 
 
 def _tool(name):

@@ -102,7 +102,12 @@ def test_vds3_keeps_the_dropped_term():
     assert kept < vds3(1.4016, 1.45, 0.08, 1.5, ROOM_VT)
 
 
-@pytest.mark.parametrize("c, n, vt", [(0.0, 1.45, ROOM_VT), (1.4, 0.0, ROOM_VT), (1.4, 1.45, 0.0), (-1.4, 1.45, ROOM_VT)])
+@pytest.mark.parametrize("c, n, vt", [
+    (0.0, 1.45, ROOM_VT),
+    (1.4, 0.0, ROOM_VT),
+    (1.4, 1.45, 0.0),
+    (-1.4, 1.45, ROOM_VT),
+])
 def test_vds3_refuses_parameters_that_are_not_positive(c, n, vt):
     with pytest.raises(PaperError):
         vds3(c, n, 0.08, 1.2, vt)

@@ -18,7 +18,6 @@ from jigstack.verify import (
     VerifyError,
     check_outputs,
     compare,
-    library_states,
     points,
     read_report,
     worst,
@@ -116,29 +115,6 @@ def test_worst_takes_the_largest_error_in_either_order():
     assert worst([high, low]) is low
 
 
-# library read-back
-
-def test_library_states_in_picowatt():
-    assert library_states(CASES / "picowatt.lib", "sg13g2_inv_8") == [
-        ("A&!Y", pytest.approx(600e-12)), ("!A&Y", pytest.approx(300e-12))]
-
-
-def test_library_states_scale_nanowatt():
-    assert library_states(CASES / "nanowatt.lib", "sg13g2_buf_1") == [
-        ("!A&!X", pytest.approx(100e-12)), ("A&X", pytest.approx(120e-12))]
-
-
-@pytest.mark.parametrize(("cell", "value"), [("sg13g2_inv_8", "3.1.4"), ("sg13g2_buf_1", "abc")])
-def test_library_states_refuse_a_garbled_value(cell, value):
-    with pytest.raises(VerifyError, match=f"garbled.lib:.*{cell}: leakage value '{value}'"):
-        library_states(CASES / "garbled.lib", cell)
-
-
-def test_library_states_refuse_a_missing_cell():
-    with pytest.raises(VerifyError, match="no cell sg13g2_buf_1"):
-        library_states(CASES / "inverter.lib", "sg13g2_buf_1")
-
-
 # points
 
 def test_points_add_extra_temperatures_once():
@@ -229,6 +205,13 @@ def test_swapped_when_values_in_the_library_miss(tmp_path, monkeypatch, kit, lim
     misses = [(row.when, row.point.temp, row.source, round(row.error_pct)) for row in result.rows if row.miss]
     assert misses == [("A&!Y", 25.0, "library", -50), ("!A&Y", 25.0, "library", 100)]
     assert not result.passed
+
+
+def test_garbled_library_value_stops_the_playback(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+
+    with pytest.raises(VerifyError, match=rf"{COOL}\.lib:\d+: sg13g2_inv_8: leakage value '3\.1\.4'"):
+        play(tmp_path, kit, limits, "garbled.lib")
 
 
 def test_prediction_without_a_state_fails(tmp_path, monkeypatch, kit, limits):
@@ -336,6 +319,35 @@ def test_main_stops_on_a_missing_or_garbled_library(tmp_path, monkeypatch, kit, 
 
     assert verify.main(arguments(tmp_path, "")) == 2
     assert not (tmp_path / "playback_tt.md").exists()
+
+
+def test_main_plays_back_the_written_cells_and_corners(tmp_path, monkeypatch):
+    seen = {}
+
+    def playback(cells, corners, *rest):
+        seen.update(cells=cells, corners=[corner.name for corner in corners])
+        raise VerifyError("stopped after the arguments")
+
+    monkeypatch.setattr(verify, "playback", playback)
+    monkeypatch.chdir(ROOT)
+
+    assert verify.main(["--build", str(tmp_path / "build"), "--report", str(tmp_path / "playback_tt.md")]) == 2
+    assert seen == {
+        "cells": ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
+                  "sg13g2_nand2_1", "sg13g2_buf_1"],
+        "corners": [COOL, HOT, "typ_1p50V_25C"],
+    }
+
+
+def test_main_stops_on_a_corner_file_without_a_written_corner(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    corner_file = tmp_path / "corners.toml"
+    corner_file.write_text('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+
+    options = ["--corner-file", str(corner_file), "--build", str(tmp_path / "build"),
+               "--report", str(tmp_path / "playback_tt.md")]
+    assert verify.main(options) == 2
+    assert "typ_1p20V_150C, typ_1p50V_25C have a lib but are no corner of" in capsys.readouterr().err
 
 
 # output rails

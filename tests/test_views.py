@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import liberty
+from jigstack import liberty, pending, spec
+from jigstack.library import library_name
 
+ROOT = Path(__file__).parents[1]
 SAMPLES = sorted(Path("lib").glob("*.lib"))
 
 
@@ -29,3 +31,14 @@ def test_every_leakage_group_names_its_supply(path):
     groups = [group for cell in library.groups("cell") for group in cell.groups("leakage_power")]
     assert groups
     assert all(group.value("related_pg_pin") == "VDD" for group in groups)
+
+
+def test_samples_hold_the_written_cells_in_order():
+    left_out = pending.left_out_cells(pending.read(ROOT / "signoff/pending"))
+    cells = [cell for cell in spec.written_cells(ROOT / "signoff/jigstack.toml") if cell not in left_out]
+    corners = spec.written_corners(ROOT / "signoff/jigstack.toml", ROOT / "signoff/jigstack.limits.toml")
+
+    assert sorted(path.name for path in SAMPLES) == sorted(f"{library_name(corner)}.lib" for corner in corners)
+    for path in SAMPLES:
+        names = [liberty.unquote(group.args[0]) for group in liberty.read(path).groups("cell")]
+        assert names == cells, path.name
