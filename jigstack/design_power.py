@@ -12,23 +12,13 @@ from jigstack import boolean, liberty, spec
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
 from jigstack.library import LibraryError, cell_states, library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
+from jigstack.netlist import CONSTANT, HIGH, LOW, PLAIN, Netlist, NetlistError, constant_level, read_scalar
 from jigstack.pool import STEPPED, Job, Pool, render
 
 STA = "sta"
 CORNER_FILE = spec.CORNER_FILE
 VECTORS = ({"a": True, "b": False, "c": True}, {"a": False, "b": False, "c": False})
 LIBERTY_ERROR_PCT = 0.1
-
-# mapped netlist
-_NAME = r"[A-Za-z_][A-Za-z0-9_]*"
-_CONSTANT = r"1'[bh][01]"
-_COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*", re.S)
-_MODULE = re.compile(rf"\s*module\s+({_NAME})\s*\(([^()]*)\)\s*;(.*?)\bendmodule\b", re.S)
-_DECLARATION = re.compile(rf"(input|output|wire)\s+({_NAME}(?:\s*,\s*{_NAME})*)")
-_ASSIGN = re.compile(rf"assign\s+({_NAME})\s*=\s*({_NAME}|{_CONSTANT})")
-_INSTANCE = re.compile(rf"({_NAME})\s+({_NAME})\s*\((.*)\)", re.S)
-_CONNECTION = re.compile(rf"\.({_NAME})\s*\(\s*({_NAME}|{_CONSTANT})\s*\)")
-_LOW, _HIGH = "1'b0", "1'b1"
 
 # OpenSTA report
 _PROBLEM = re.compile(r"\b(?:Warning|Error)\b")
@@ -40,23 +30,6 @@ _TCL_UNSAFE = re.compile(r'["$\[\]\\{}\n]')
 
 class PowerError(Exception):
     pass
-
-
-@dataclass
-class Instance:
-    name: str
-    cell: str
-    pins: dict[str, str]
-
-
-@dataclass
-class Netlist:
-    top: str
-    inputs: list[str]
-    outputs: list[str]
-    wires: list[str]
-    instances: list[Instance]
-    assigns: list[tuple[str, str]]
 
 
 @dataclass
@@ -130,93 +103,11 @@ def _number(value):
 
 # mapped netlist
 
-def _names(text):
-    return [name.strip() for name in text.split(",")]
-
-
-def _constant(token):
-    return _HIGH if token.endswith("1") else _LOW
-
-
 def read_mapped(path, top) -> Netlist:
-    path = Path(path)
     try:
-        text = _COMMENT.sub(" ", path.read_text(errors="replace"))
-    except OSError as error:
-        raise PowerError(f"{path}: netlist not read: {error}") from None
-    if "\\" in text:
-        raise PowerError(f"{path}: escaped names are not supported")
-
-    def fail(reason):
-        return PowerError(f"{path}: {reason}")
-
-    match = _MODULE.match(text)
-    if match is None:
-        raise fail("no module")
-    if text[match.end():].strip():
-        raise fail("more than one module")
-    if match.group(1) != top:
-        raise fail(f"module {match.group(1)} is not {top}")
-    header = _names(match.group(2)) if match.group(2).strip() else []
-    if any(re.fullmatch(_NAME, name) is None for name in header) or len(set(header)) != len(header):
-        raise fail(f"module header ({match.group(2).strip()}) is not a list of distinct port names")
-
-    netlist = Netlist(top, [], [], [], [], [])
-    declared = {"input": netlist.inputs, "output": netlist.outputs, "wire": netlist.wires}
-    for statement in match.group(3).split(";"):
-        statement = " ".join(statement.split())
-        if not statement:
-            continue
-
-        declaration = _DECLARATION.fullmatch(statement)
-        if declaration:
-            names = declared[declaration.group(1)]
-            for name in _names(declaration.group(2)):
-                if name in names:
-                    raise fail(f"{declaration.group(1)} {name} is declared twice")
-                names.append(name)
-            continue
-
-        assign = _ASSIGN.fullmatch(statement)
-        if assign:
-            netlist.assigns.append((assign.group(1), assign.group(2)))
-            continue
-
-        instance = _INSTANCE.fullmatch(statement)
-        if instance is None:
-            raise fail(f"unparsed statement {statement[:60]!r}")
-        pins = {}
-        for connection in instance.group(3).split(","):
-            found = _CONNECTION.fullmatch(connection.strip())
-            if found is None:
-                raise fail(f"instance {instance.group(2)}: unparsed connection {connection.strip()[:40]!r}")
-            if found.group(1) in pins:
-                raise fail(f"instance {instance.group(2)}: pin {found.group(1)} is connected twice")
-            pins[found.group(1)] = found.group(2)
-        netlist.instances.append(Instance(instance.group(2), instance.group(1), pins))
-
-    # declarations
-    both = set(netlist.inputs) & set(netlist.outputs)
-    if both:
-        raise fail(f"ports {', '.join(sorted(both))} are both input and output")
-    ports = netlist.inputs + netlist.outputs
-    if sorted(ports) != sorted(header):
-        raise fail(f"declared ports {', '.join(ports) or 'none'} differ from the header")
-    names = [instance.name for instance in netlist.instances]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise fail(f"instance names {', '.join(repeated)} are used twice")
-
-    known = set(ports) | set(netlist.wires)
-    used = [net for instance in netlist.instances for net in instance.pins.values()]
-    used += [net for assign in netlist.assigns for net in assign]
-    unknown = sorted({net for net in used if net not in known and re.fullmatch(_CONSTANT, net) is None})
-    if unknown:
-        raise fail(f"nets {', '.join(unknown)} are not declared")
-    for target, _ in netlist.assigns:
-        if target in netlist.inputs:
-            raise fail(f"input {target} is assigned")
-    return netlist
+        return read_scalar(path, top)
+    except NetlistError as error:
+        raise PowerError(str(error)) from None
 
 
 # library cells
@@ -314,7 +205,7 @@ def resolve(netlist, cells, vector) -> Circuit:
         return net
 
     def key(net):
-        return _constant(net) if re.fullmatch(_CONSTANT, net) else net
+        return constant_level(net) if CONSTANT.fullmatch(net) else net
 
     for target, origin in netlist.assigns:
         parent[find(key(target))] = find(key(origin))
@@ -322,14 +213,14 @@ def resolve(netlist, cells, vector) -> Circuit:
     declared = netlist.inputs + netlist.outputs + netlist.wires
     order = {net: index for index, net in enumerate(dict.fromkeys(declared))}
     members = {}
-    for net in [*order, _LOW, _HIGH]:
+    for net in [*order, LOW, HIGH]:
         members.setdefault(find(net), set()).add(net)
-    if find(_LOW) == find(_HIGH):
+    if find(LOW) == find(HIGH):
         raise PowerError(f"{where}: constant 0 and constant 1 are joined")
 
     def node(net):
         group = members[find(key(net))]
-        for constant in (_LOW, _HIGH):
+        for constant in (LOW, HIGH):
             if constant in group:
                 return constant
         return min(group, key=lambda name: order[name])
@@ -350,16 +241,16 @@ def resolve(netlist, cells, vector) -> Circuit:
             else:
                 loads.setdefault(node(net), []).append(label)
     for name, found in drivers.items():
-        if name in (_LOW, _HIGH):
+        if name in (LOW, HIGH):
             found.append(f"constant {name}")
         if len(found) > 1:
             raise PowerError(f"{where}: net {name} is driven by {', '.join(found)}")
-    undriven = [name for name in loads if name not in drivers and name not in (_LOW, _HIGH)]
+    undriven = [name for name in loads if name not in drivers and name not in (LOW, HIGH)]
     if undriven:
         raise PowerError(f"{where}: nets {', '.join(sorted(undriven))} are driven by nothing")
 
     # levels, one instance at a time in signal order
-    levels = {_LOW: False, _HIGH: True}
+    levels = {LOW: False, HIGH: True}
     for port in netlist.inputs:
         levels[node(port)] = bool(vector[port])
     pending = list(range(len(netlist.instances)))
@@ -380,7 +271,7 @@ def resolve(netlist, cells, vector) -> Circuit:
             states[index] = values
         pending = [index for index in pending if index not in ready]
 
-    connected = [name for name in set(drivers) | set(loads) if name not in (_LOW, _HIGH)]
+    connected = [name for name in set(drivers) | set(loads) if name not in (LOW, HIGH)]
     nodes = {name: levels[name] for name in sorted(connected, key=lambda name: order[name])}
     return Circuit(netlist, cells, nodes, pins, states)
 
@@ -424,7 +315,7 @@ def _flat(circuit, kit, process, vdd, temp):
             raise PowerError(f"{where}: instance {instance.name}: {instance.cell} has subcircuit ports "
                              f"{', '.join(signals)}, the netlist connects {', '.join(sorted(pins))}")
         rails = {power: power, ground: ground}
-        constants = {_HIGH: power, _LOW: ground}
+        constants = {HIGH: power, LOW: ground}
         nodes = [rails[port] if port in rails else constants.get(pins[port], pins[port])
                  for port in subcircuit.ports]
         instances.append({"name": f"x{instance.name}", "cell": instance.cell, "nodes": nodes})
@@ -593,7 +484,7 @@ def parse_vector(text):
     vector = {}
     for item in text.split(","):
         name, equals, level = item.strip().partition("=")
-        if not equals or re.fullmatch(_NAME, name) is None or level not in ("0", "1") or name in vector:
+        if not equals or PLAIN.fullmatch(name) is None or level not in ("0", "1") or name in vector:
             raise argparse.ArgumentTypeError(f"{text!r} is not a list such as a=1,b=0,c=1")
         vector[name] = level == "1"
     return vector

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jigstack import liberty
+from jigstack.netlist import NetlistError, read
 
 DESIGN = Path("tests/cases/mapping/majority_parity.v")
 TOP = "majority_parity"
@@ -16,16 +17,6 @@ _TOP_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 _NO_BUFFER = re.compile(r"cannot (?:detect|find) (?:the )?buffer|buffer, or inverter\) are missing", re.I)
 _ERROR = re.compile(r"\bERROR\b")
 _FAULT = re.compile(r"ERROR|Error|Assertion")
-
-# netlist reader
-_COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*", re.S)
-_IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
-_MODULE = re.compile(rf"\s*module\s+({_IDENTIFIER})([^;]*);(.*?)\bendmodule\b", re.S)
-_DECLARATION = re.compile(r"(?:input|output|inout|wire)\b")
-_ASSIGN = re.compile(r"assign\b([^=]*)=(.*)", re.S)
-_CONNECTION = re.compile(r"[\w$\s\[\]:{},']*")
-_ESCAPED = re.compile(r"\\\S+")
-_INSTANCE = re.compile(rf"({_IDENTIFIER})\s*(?:#\s*\(.*\)\s*)?({_IDENTIFIER})\s*\((.*)\)", re.S)
 
 
 class MappingError(Exception):
@@ -53,42 +44,6 @@ def library_cells(path) -> set[str]:
             raise liberty.LibertyError(f"{library.source}:{group.line}: cell group needs one name")
         names.add(liberty.unquote(group.args[0]))
     return names
-
-
-def _name(identifier):
-    return identifier[1:] if identifier.startswith("\\") else identifier
-
-
-def read_netlist(text, top) -> dict[str, int]:
-    text = _COMMENT.sub(" ", text)
-    cells = {}
-    modules = []
-    position = 0
-    while text[position:].strip():
-        match = _MODULE.match(text, position)
-        if match is None:
-            raise ValueError(f"unparsed netlist text {text[position:].strip()[:60]!r}")
-        modules.append(_name(match.group(1)))
-        position = match.end()
-
-        for statement in match.group(3).split(";"):
-            statement = statement.strip()
-            if not statement or _DECLARATION.match(statement):
-                continue
-            assign = _ASSIGN.match(statement)
-            if assign:
-                if _CONNECTION.fullmatch(_ESCAPED.sub(" ", assign.group(2))) is None:
-                    raise ValueError(f"assign with logic in {modules[-1]}: {statement[:60]!r}")
-                continue
-            instance = _INSTANCE.fullmatch(statement)
-            if instance is None:
-                raise ValueError(f"unparsed statement in {modules[-1]}: {statement[:60]!r}")
-            cell = _name(instance.group(1))
-            cells[cell] = cells.get(cell, 0) + 1
-
-    if modules != [top]:
-        raise ValueError(f"netlist holds modules {', '.join(modules) or 'none'}, expected {top} alone")
-    return dict(sorted(cells.items()))
 
 
 def _script(library, design, top, netlist):
@@ -141,11 +96,11 @@ def _run(library, design, top, executable, folder, cells):
     if buffers:
         raise fail(f"ABC found no buffer: {buffers[0]}")
 
+    if not netlist.is_file():
+        raise fail("Yosys wrote no netlist")
     try:
-        counts = read_netlist(netlist.read_text(errors="replace"), top)
-    except FileNotFoundError:
-        raise fail("Yosys wrote no netlist") from None
-    except ValueError as error:
+        counts = read(netlist, top).cell_counts()
+    except NetlistError as error:
         raise fail(f"mapped netlist: {error}") from None
     if not counts:
         raise fail("mapped netlist holds no cell")

@@ -161,7 +161,8 @@ def test_liberty_sum_takes_the_state_of_each_instance(vector, expected_pw):
     (UNDRIVEN, "driven by nothing"),
     (LOOP, "form a loop"),
     (FOREIGN, "no cell case_buf"),
-    ("module two_cells(a, b, y, z);\n  input a;\n", "no module"),
+    ("module two_cells(a, b, y, z);\n  input a;\n", r"two_cells\.v: no module"),
+    (UNDRIVEN.replace("wire n;", "wire [1:0] n;"), r"two_cells\.v: bus n \[1:0\] is not supported"),
 ])
 def test_liberty_sum_fails_on_a_broken_netlist(tmp_path, text, message):
     netlist = tmp_path / "two_cells.v"
@@ -177,7 +178,7 @@ def test_vector_must_set_every_input_alone(vector):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(PowerError, match="netlist not read"):
+    with pytest.raises(PowerError, match=r"missing\.v: netlist not read"):
         liberty_sum(TWO_CELLS_LIBRARY, tmp_path / "missing.v", "two_cells", {"a": True, "b": False})
 
 

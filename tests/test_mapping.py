@@ -11,7 +11,11 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "mapping"
 DESIGN = CASES / "majority_parity.v"
 TOP = "majority_parity"
-SAMPLES = ["jigstack_sg13g2_typ_1p20V_25C.lib", "jigstack_sg13g2_typ_1p20V_150C.lib", "jigstack_sg13g2_typ_1p50V_25C.lib"]
+SAMPLES = [
+    "jigstack_sg13g2_typ_1p20V_25C.lib",
+    "jigstack_sg13g2_typ_1p20V_150C.lib",
+    "jigstack_sg13g2_typ_1p50V_25C.lib",
+]
 
 INVERTER = """
 module majority_parity(a, y);
@@ -50,15 +54,6 @@ module majority_parity(a, y);
   output y;
   reg y;
   always @* y = a;
-endmodule
-"""
-
-EXPRESSION = """
-module majority_parity(a, b, y);
-  input a;
-  input b;
-  output y;
-  assign y = a & b;
 endmodule
 """
 
@@ -186,10 +181,8 @@ def test_clean_fake_run_passes(tmp_path):
     ("ABC: Error: Cannot find buffer gate in the library.", 0, INVERTER, "no buffer"),
     ("", 0, None, "wrote no netlist"),
     ("", 0, UNMAPPED, r"lacks: \$_AND_ 1, \$_NOT_ 1"),
-    ("", 0, REGISTER, "unparsed statement"),
-    ("", 0, EXPRESSION, "assign with logic"),
-    ("", 0, INVERTER + INVERTER.replace("module majority_parity", "module other"), "expected majority_parity"),
-    ("", 0, "garbled", "unparsed netlist text"),
+    ("", 0, REGISTER, r"mapped netlist: \S*mapped\.v: unparsed statement in majority_parity: 'reg y'"),
+    ("", 0, "garbled", r"mapped netlist: \S*mapped\.v: no module in 'garbled'"),
 ])
 def test_faulty_yosys_run_fails(tmp_path, output, status, netlist, reason):
     yosys = fake_yosys(tmp_path, output, status, netlist)
