@@ -10,7 +10,7 @@ from pathlib import Path
 from jigstack import liberty
 from jigstack.netlist import NetlistError, read
 
-DESIGN = Path("tests/cases/mapping/majority_parity.v")
+DESIGN = Path(__file__).parent / "designs" / "majority_parity.v"
 TOP = "majority_parity"
 
 _TOP_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")

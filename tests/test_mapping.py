@@ -111,9 +111,18 @@ def test_relative_work_folder(tmp_path, monkeypatch):
     assert sum(result.cells.values()) > 0
 
 
-def test_default_design_is_the_majority_case():
-    assert ROOT / mapping.DESIGN == DESIGN
+def test_default_design_ships_with_the_package():
+    assert mapping.DESIGN == Path(mapping.__file__).parent / "designs" / "majority_parity.v"
+    assert mapping.DESIGN.is_file()
     assert mapping.TOP == TOP
+
+
+def test_default_design_maps_from_any_folder(tmp_path, monkeypatch, capsys):
+    library = (CASES / "two_input.lib").resolve()
+    monkeypatch.chdir(tmp_path)
+
+    assert main([str(library)]) == 0
+    assert capsys.readouterr().out.startswith(f"{library}: {TOP} maps to ")
 
 
 # libraries that fail
