@@ -147,7 +147,7 @@ def test_missing_or_garbled_limits_stop_the_command(tmp_path, capsys, text):
     assert f"design leakage check stopped: {limits}" in capsys.readouterr().err
 
 
-# hand sum
+# Liberty state sum
 
 @pytest.mark.parametrize("vector, expected_pw", [
     ({"a": True, "b": False}, 4 + 16),

@@ -49,7 +49,7 @@ def runs(tmp_path_factory, kit):
     return paper.stacks(Pool(root=tmp_path_factory.mktemp("paper")), kit=kit)
 
 
-# hand values
+# closed-form values
 
 def test_c_of_the_paper_parameters_is_1p4():
     assert paper_c(0.8, 0.1, 0.08, 0.9) == pytest.approx(1.40, rel=0.005)
