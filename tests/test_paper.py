@@ -49,7 +49,7 @@ def runs(tmp_path_factory, kit):
     return paper.stacks(Pool(root=tmp_path_factory.mktemp("paper")), kit=kit)
 
 
-# hand values
+# closed-form values
 
 def test_c_of_the_paper_parameters_is_1p4():
     assert paper_c(0.8, 0.1, 0.08, 0.9) == pytest.approx(1.40, rel=0.005)
@@ -102,7 +102,12 @@ def test_vds3_keeps_the_dropped_term():
     assert kept < vds3(1.4016, 1.45, 0.08, 1.5, ROOM_VT)
 
 
-@pytest.mark.parametrize("c, n, vt", [(0.0, 1.45, ROOM_VT), (1.4, 0.0, ROOM_VT), (1.4, 1.45, 0.0), (-1.4, 1.45, ROOM_VT)])
+@pytest.mark.parametrize("c, n, vt", [
+    (0.0, 1.45, ROOM_VT),
+    (1.4, 0.0, ROOM_VT),
+    (1.4, 1.45, 0.0),
+    (-1.4, 1.45, ROOM_VT),
+])
 def test_vds3_refuses_parameters_that_are_not_positive(c, n, vt):
     with pytest.raises(PaperError):
         vds3(c, n, 0.08, 1.2, vt)
