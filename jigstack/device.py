@@ -92,7 +92,8 @@ class Table:
             if ceiling is not None and not np.isnan(row[0]):
                 hidden = ~resolved
                 if np.any(hidden):
-                    powers = np.stack(temperature_basis(temps[pick][hidden], (hidden.sum(),), TERM_TEMPERATURE_DEGREE), axis=-1)
+                    hidden_basis = temperature_basis(temps[pick][hidden], (hidden.sum(),), TERM_TEMPERATURE_DEGREE)
+                    powers = np.stack(hidden_basis, axis=-1)
                     if np.any(np.exp(powers @ row) > ceiling[pick][hidden]):
                         row[:] = np.nan
             rows.append(row)
@@ -131,12 +132,14 @@ class Table:
         high_known = self.known[index + 1]
         resolved = low_known & high_known
         logarithmic = np.exp(np.where(resolved, low + fraction * (high - low), 0.0))
-        linear = (1 - fraction) * np.where(low_known, np.exp(low), 0.0) + fraction * np.where(high_known, np.exp(high), 0.0)
+        linear = ((1 - fraction) * np.where(low_known, np.exp(low), 0.0)
+                  + fraction * np.where(high_known, np.exp(high), 0.0))
         value = np.where(resolved, logarithmic, np.maximum(linear, 0.0))
         return np.where(magnitude < nodes[0], value * np.maximum(magnitude, 0.0) / nodes[0], value)
 
     def to_json(self):
-        return {"voltage": list(map(float, self.voltage)), "coefficients": [None if np.isnan(row[0]) else list(map(float, row)) for row in self.coefficients]}
+        rows = [None if np.isnan(row[0]) else list(map(float, row)) for row in self.coefficients]
+        return {"voltage": list(map(float, self.voltage)), "coefficients": rows}
 
     @classmethod
     def from_json(cls, data):

@@ -83,7 +83,8 @@ def channel_data(model, sweep_list):
     # below a third of it, and in subthreshold only, as the correction is
     # frozen above threshold
     limit = model.vth(vsb, vds, temps)
-    usable = (channel > 3.0 * (np.abs(gate_source) + junction_source)) & (channel > 0) & (vgs <= limit) & (vgs + vsb >= 0) & (vds + vsb <= VDB_MAX)
+    usable = ((channel > 3.0 * (np.abs(gate_source) + junction_source)) & (channel > 0) & (vgs <= limit)
+              & (vgs + vsb >= 0) & (vds + vsb <= VDB_MAX))
     weight = np.where(usable, channel / np.maximum(channel + others, 1e-300), 0.0)
     return dict(temps=temps, vgs=vgs, vds=vds, vsb=vsb, channel=channel, drain=drain, weight=weight, usable=usable)
 
@@ -153,7 +154,8 @@ def residuals(model, geometry, sweep_list):
     temps = np.concatenate([np.full(len(s.vgs), s.temp) for s in sweep_list])
     vgs, vds, vsb = stack(sweep_list, "vgs"), stack(sweep_list, "vds"), stack(sweep_list, "vsb")
     measured = stack(sweep_list, "drain")
-    keep = (vds >= 0.05) & (vgs <= model.vth(vsb, vds, temps)) & (vgs + vsb >= 0) & (vds + vsb <= VDB_MAX) & (measured > 0)
+    keep = ((vds >= 0.05) & (vgs <= model.vth(vsb, vds, temps)) & (vgs + vsb >= 0) & (vds + vsb <= VDB_MAX)
+            & (measured > 0))
     predicted = sweep_currents(model, vgs, vds, vsb, temps)[0]
     out["channel"] = relative(predicted[keep], measured[keep])
     return out

@@ -37,4 +37,5 @@ def solve_states(cell, process, vdd, temp, models=None, kit=None):
 
 
 def predict(cell, corner, models=None, kit=None):
-    return [(when, solution.power) for when, solution in solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit)]
+    solutions = solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit)
+    return [(when, solution.power) for when, solution in solutions]

@@ -162,7 +162,8 @@ def _cell(leakage, kit, supplies, library):
             unknown = _variables(leakage.cell, "function", liberty.unquote(function.value)) - pin_names
             if unknown:
                 raise LibraryError(
-                    f"{leakage.cell}: function of {pin_name} names signals other than pins: {', '.join(sorted(unknown))}")
+                    f"{leakage.cell}: function of {pin_name} names signals other than pins: "
+                    f"{', '.join(sorted(unknown))}")
             attributes.append(Attribute("function", function.value))
         attributes += [
             Attribute("related_power_pin", power),
@@ -198,7 +199,7 @@ def view(corner: Corner, cells: list[CellLeakage], kit, command: str):
 def write_view(path, library):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.write(library))
+    liberty.write_file(path, library)
 
 
 def cell_states(library, cell):

@@ -36,7 +36,8 @@ STEPPED = ("stepping", "Transient op")
 
 _FIGURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
 _REFERENCE = re.compile(
-    r"""^\s*\.(?P<kind>inc\w*|lib)\s+(?:"(?P<double>[^"]*)"|'(?P<single>[^']*)'|(?P<bare>[^\s;]+))(?:\s+(?P<section>[^\s;]+))?""",
+    r"""^\s*\.(?P<kind>inc\w*|lib)\s+"""
+    r"""(?:"(?P<double>[^"]*)"|'(?P<single>[^']*)'|(?P<bare>[^\s;]+))(?:\s+(?P<section>[^\s;]+))?""",
     re.IGNORECASE,
 )
 _SOURCEPATH = re.compile(r"^\s*(?:set|setcs)\s+sourcepath\s*=\s*\((.*)\)\s*$", re.IGNORECASE)
@@ -445,8 +446,10 @@ class Pool:
             retried = False
             if reasons and is_convergence_failure(text):
                 retried = True
-                (folder / "run.first.log").write_bytes((folder / "run.log").read_bytes() + (folder / "run.err").read_bytes())
-                values, reasons, text = self._attempt(folder, number, with_gmin_steps(job.deck), job.figures, job.forbidden)
+                first = (folder / "run.log").read_bytes() + (folder / "run.err").read_bytes()
+                (folder / "run.first.log").write_bytes(first)
+                deck = with_gmin_steps(job.deck)
+                values, reasons, text = self._attempt(folder, number, deck, job.figures, job.forbidden)
             if reasons:
                 self._fail(key, job, folder, reasons, retried)
 

@@ -62,7 +62,8 @@ def geometries(kit, cells, doubled_lengths=()):
         for device in kit.subcircuit(cell).devices:
             if device.model not in DEVICE_TYPES:
                 raise ValueError(f"{cell}: device {device.name} has model {device.model}")
-            geometry = Geometry(device.model, device.w, device.l, device.ng, device.ad, device.as_, device.pd, device.ps)
+            geometry = Geometry(device.model, device.w, device.l, device.ng,
+                                device.ad, device.as_, device.pd, device.ps)
             found.setdefault(geometry.key, geometry)
 
     # longer channels for length scaling

@@ -321,7 +321,8 @@ def test_load_returns_written_devices(tmp_path):
 
     assert models.process == "tt"
     assert found.core == device.core
-    assert found.currents(0.0, 1.2, 1.2, 1.2, 25.0) == pytest.approx(device.currents(0.0, 1.2, 1.2, 1.2, 25.0), rel=1e-12)
+    expected = device.currents(0.0, 1.2, 1.2, 1.2, 25.0)
+    assert found.currents(0.0, 1.2, 1.2, 1.2, 25.0) == pytest.approx(expected, rel=1e-12)
 
 
 def test_load_missing_file_fails(tmp_path):

@@ -95,7 +95,8 @@ def test_garbled_spice_number_fails(text):
         spice_number(text)
 
 
-NMOS_LINE = "XN1 net2 B net3 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1"
+NMOS_LINE = ("XN1 net2 B net3 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 "
+             "ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1")
 
 
 @pytest.mark.parametrize("line", [

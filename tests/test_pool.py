@@ -345,7 +345,8 @@ def test_results_come_back_in_job_order_from_one_folder_per_worker(tmp_path):
 
     assert [result["vout"] for result in results] == pytest.approx([0.5, 0.25, 0.75, 0.8, 0.2, 0.25])
     assert pool.ngspice_runs == 5
-    assert {path.name for path in (tmp_path / "runs").iterdir()} <= {f"worker-{os.getpid()}-0", f"worker-{os.getpid()}-1"}
+    folders = {path.name for path in (tmp_path / "runs").iterdir()}
+    assert folders <= {f"worker-{os.getpid()}-0", f"worker-{os.getpid()}-1"}
 
 
 def test_run_takes_an_executor_and_raises_the_failed_job(tmp_path):

@@ -81,7 +81,8 @@ def drawn(subcircuit, solution, high):
 # switch levels
 
 def test_nand3_on_chain_carries_output_level(kit):
-    levels = switch_levels(kit.subcircuit("sg13g2_nand3_1"), {"VDD": True, "VSS": False, "A": True, "B": True, "C": False})
+    inputs = {"VDD": True, "VSS": False, "A": True, "B": True, "C": False}
+    levels = switch_levels(kit.subcircuit("sg13g2_nand3_1"), inputs)
 
     assert levels["Y"] is True
     assert levels["net2"] is True
@@ -89,7 +90,8 @@ def test_nand3_on_chain_carries_output_level(kit):
 
 
 def test_nand3_node_between_off_devices_has_no_level(kit):
-    levels = switch_levels(kit.subcircuit("sg13g2_nand3_1"), {"VDD": True, "VSS": False, "A": False, "B": True, "C": False})
+    inputs = {"VDD": True, "VSS": False, "A": False, "B": True, "C": False}
+    levels = switch_levels(kit.subcircuit("sg13g2_nand3_1"), inputs)
 
     assert levels["Y"] is True
     assert levels.get("net2") is None

@@ -15,7 +15,9 @@ flat leakage run of {{ top }}
 {% endfor -%}
 .control
 op
-let p = {% for source in sources if source.delivers %}{{ " + " if not loop.first }}{{ source.volts }} * (-i({{ source.name }})){% endfor %}
+let p = {% for source in sources if source.delivers -%}
+{{ " + " if not loop.first }}{{ source.volts }} * (-i({{ source.name }}))
+{%- endfor %}
 echo "power = $&p"
 {% for node in nodes -%}
 let v_{{ node }} = v({{ node }})

@@ -10,7 +10,9 @@ v{{ source.port }} {{ source.port }} 0 {{ source.volts }}
 xcell {{ ports | join(" ") }} {{ cell }}
 .control
 op
-let p = {% for source in sources if source.delivers %}{{ " + " if not loop.first }}{{ source.volts }} * (-i(v{{ source.port }})){% endfor %}
+let p = {% for source in sources if source.delivers -%}
+{{ " + " if not loop.first }}{{ source.volts }} * (-i(v{{ source.port }}))
+{%- endfor %}
 echo "power = $&p"
 {% for output in outputs -%}
 let v_{{ output }} = v({{ output }})

@@ -8,7 +8,8 @@ vgate gate 0 0
 vsource bottom 0 0
 vbulk bulk 0 0
 {% for device in devices -%}
-{{ device.name }} {{ device.drain }} gate {{ device.source }} bulk {{ model }} w={{ w }} l={{ l }} ng={{ ng }} ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
+{{ device.name }} {{ device.drain }} gate {{ device.source }} bulk {{ model }} w={{ w }} l={{ l }} ng={{ ng }}
++ ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
 {% endfor -%}
 .control
 op
