@@ -99,12 +99,19 @@ def stale_figures(reason, document):
 
 def residual_reason():
     rows = {row.key: row.reason for row in pending.read()}
-    return rows[RESIDUAL_ROW]
+    return rows.get(RESIDUAL_ROW)
 
 
 def test_residual_row_matches_the_model_file():
+    # with no row, every term must be within its budget
     reason = residual_reason()
-    assert stale_figures(reason, json.loads(MODEL.read_text())) == []
+    document = json.loads(MODEL.read_text())
+    if reason is None:
+        over = {term: max(report[term]["max_pct"] for report in document["residuals"].values())
+                for term in ("diode", "bulk", "channel")}
+        assert all(value <= TERM_LIMIT_PCT for value in over.values()), f"{RESIDUAL_ROW} is missing: {over}"
+        return
+    assert stale_figures(reason, document) == []
     assert Path(RESIDUAL_REASON.search(reason)["path"]) == MODEL
 
 
@@ -116,6 +123,7 @@ def test_residual_row_matches_the_model_file():
 ])
 def test_residual_row_one_step_off_is_stale(old, new):
     reason = residual_reason()
+    assert reason is not None, f"no {RESIDUAL_ROW} row to alter"
     assert old in reason
     assert stale_figures(reason.replace(old, new), json.loads(MODEL.read_text())) != []
 
