@@ -3,8 +3,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
+KIT_TYPICAL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+RESCALED := build/rescale
 
-.PHONY: venv fit views models samples playback mapping design-power kit-median paper unit test
+.PHONY: venv fit views models samples playback rescale mapping design-power kit-median paper unit test
 
 venv: $(VENV)/.installed
 
@@ -30,6 +32,15 @@ samples: views
 playback: venv
 	$(JIGSTACK) playback
 
+# the kit's typical library at a written corner and at a point with no
+# fitted temperature and no written view
+rescale: venv
+	rm -rf $(RESCALED)
+	$(JIGSTACK) rescale $(KIT_TYPICAL) --vdd 1.2 --temp 150 -o $(RESCALED)/jigstack_sg13g2_typ_1p20V_150C.lib
+	$(JIGSTACK) rescale $(KIT_TYPICAL) --vdd 1.35 --temp 85 -o $(RESCALED)/jigstack_sg13g2_typ_1p35V_85C.lib
+	$(BIN)/python -m jigstack.mapping $(RESCALED)/*.lib
+	$(JIGSTACK) playback --libraries $(RESCALED) --report reports/playback_rescale.md
+
 # the kit median at the corners that have a model file
 kit-median: venv
 	$(BIN)/python -m jigstack.kitcompare --corner typ_1p20V_25C --corner typ_1p50V_25C
@@ -47,5 +58,6 @@ paper: venv
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback mapping design-power kit-median paper
+test: unit models playback rescale mapping design-power kit-median paper
+	signoff run signoff/rescale.toml
 	signoff run signoff/jigstack.toml

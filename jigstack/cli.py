@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
+from jigstack import edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
 from jigstack.pool import Pool
 
 # longer channels swept for length scaling
@@ -155,6 +155,7 @@ def main(argv=None):
     sub.add_argument("--target", default="lib")
     commands.add_parser("playback", add_help=False)
     commands.add_parser("paper", add_help=False)
+    edit.add_parsers(commands)
 
     # the playback and the paper report keep their own options, and the
     # global ones pass through
@@ -168,6 +169,8 @@ def main(argv=None):
         forwarded += [f"--jobs={known.jobs}"] if known.jobs else []
         return handler([*forwarded, *argv[split + 1 :]])
     args = parser.parse_args(argv)
+    if hasattr(args, "handler"):
+        return edit.run(args, argv[argv.index(args.command) + 1 :])
     handler = {
         "fit": command_fit,
         "check-model": command_check_model,

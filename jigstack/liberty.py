@@ -1,6 +1,8 @@
+import copy
 import re
 from bisect import bisect_right
 from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 
@@ -449,3 +451,296 @@ def units(library: Library) -> dict[str, float]:
                                    multiplier, unit[:-1], lexeme)
     order = ("time", "voltage", "current", "leakage_power", "capacitance", "resistance")
     return {quantity: scales[quantity] for quantity in order}
+
+
+# editing
+def cell_name(group: Group, source="<string>") -> str:
+    if len(group.args) != 1:
+        raise LibertyError(f"{source}:{group.line}: cell ({', '.join(group.args)}) does not name one cell")
+    return unquote(group.args[0])
+
+
+def cell_names(library: Library) -> list[str]:
+    names = [cell_name(group, library.source) for group in library.groups("cell")]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LibertyError(f"{library.source}: cells listed twice: {', '.join(repeated)}")
+    return names
+
+
+def _copy(library, children):
+    return Library(library.name, list(library.args), children, library.line,
+                   leading_comment=library.leading_comment, source=library.source)
+
+
+def subset(library: Library, cells) -> Library:
+    wanted = list(cells)
+    if not wanted:
+        raise LibertyError(f"{library.source}: no cells to keep")
+    repeated = sorted({name for name in wanted if wanted.count(name) > 1})
+    if repeated:
+        raise LibertyError(f"{library.source}: cells given twice: {', '.join(repeated)}")
+    present = cell_names(library)
+    unknown = [name for name in wanted if name not in present]
+    if unknown:
+        raise LibertyError(f"{library.source}: no cell {', '.join(unknown)}")
+
+    kept = [copy.deepcopy(child) for child in library.children
+            if not (isinstance(child, Group) and child.name == "cell") or cell_name(child, library.source) in wanted]
+    return _copy(library, kept)
+
+
+# a leakage unit is kept as an exact decimal, so that a value moved from one
+# unit to another is written with no rounding
+_EXPONENTS = {"": 0, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "M": 6}
+
+
+def leakage_unit(library: Library) -> Decimal:
+    attribute = library.attribute("leakage_power_unit")
+    if attribute is None:
+        raise LibertyError(f"{library.source}:{library.line}: library has no leakage_power_unit")
+    match = _UNIT.fullmatch(unquote(attribute.value).strip())
+    if match is None or match.group(3) != "W" or match.group(2) not in _EXPONENTS:
+        raise LibertyError(f"{library.source}:{attribute.line}: "
+                           f"leakage_power_unit {attribute.value} is not a unit of W")
+    return Decimal(match.group(1)).scaleb(_EXPONENTS[match.group(2)])
+
+
+def _decimal(attribute, source):
+    text = unquote(attribute.value).strip()
+    try:
+        number = Decimal(text)
+    except InvalidOperation:
+        number = None
+    if number is None or not number.is_finite() or _NUMBER.fullmatch(text.lstrip("+-")) is None:
+        raise LibertyError(f"{source}:{attribute.line}: {attribute.name} {attribute.value} is not a number")
+    return number
+
+
+def decimal_lexeme(number: Decimal) -> str:
+    number = number.normalize()
+    if number == 0:
+        return "0"
+    if -9 <= number.adjusted() < 15:
+        return format(number, "f")
+    return format(number, "e")
+
+
+def _converted(attribute, source, factor):
+    if factor == 1:
+        _decimal(attribute, source)
+        return Attribute(attribute.name, attribute.value, attribute.line)
+    return Attribute(attribute.name, decimal_lexeme(_decimal(attribute, source) * factor), attribute.line)
+
+
+def _number_or_text(lexeme):
+    text = unquote(lexeme).strip()
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def _nominal(library):
+    return {child.name: child.value for child in library.children
+            if isinstance(child, Attribute) and child.name.startswith("nom_")}
+
+
+def operating_conditions(library: Library) -> "Group | None":
+    groups = library.groups("operating_conditions")
+    default = library.attribute("default_operating_conditions")
+    if default is not None:
+        found = library.group("operating_conditions", unquote(default.value))
+        if found is None:
+            raise LibertyError(f"{library.source}:{default.line}: default_operating_conditions "
+                               f"{default.value} names no operating_conditions group")
+        return found
+    if len(groups) > 1:
+        raise LibertyError(f"{library.source}: {len(groups)} operating_conditions groups and no "
+                           f"default_operating_conditions")
+    return groups[0] if groups else None
+
+
+def voltage_maps(library: Library) -> dict:
+    maps = {}
+    for child in library.children:
+        if isinstance(child, ComplexAttribute) and child.name == "voltage_map":
+            if len(child.values) != 2:
+                raise LibertyError(f"{library.source}:{child.line}: voltage_map "
+                                   f"({', '.join(child.values)}) needs a name and a voltage")
+            maps[unquote(child.values[0])] = child.values[1]
+    return maps
+
+
+def _compare(name, mine, theirs, base, view):
+    if mine is None or theirs is None or _number_or_text(mine) != _number_or_text(theirs):
+        shown = [value if value is not None else "absent" for value in (mine, theirs)]
+        raise LibertyError(f"{name} differs: {shown[0]} in {base.source}, {shown[1]} in {view.source}")
+
+
+def check_same_corner(base: Library, view: Library) -> None:
+    mine, theirs = _nominal(base), _nominal(view)
+    for name in sorted(set(mine) | set(theirs)):
+        _compare(name, mine.get(name), theirs.get(name), base, view)
+
+    conditions = [operating_conditions(library) for library in (base, view)]
+    if conditions.count(None) == 1:
+        shown = ["a group" if group else "none" for group in conditions]
+        raise LibertyError(f"operating_conditions differ: {shown[0]} in {base.source}, "
+                           f"{shown[1]} in {view.source}")
+    if conditions[0] is not None:
+        values = [{child.name: child.value for child in group.children if isinstance(child, Attribute)}
+                  for group in conditions]
+        for name in sorted(set(values[0]) | set(values[1])):
+            _compare(f"operating_conditions {name}", values[0].get(name), values[1].get(name), base, view)
+
+    maps = [voltage_maps(library) for library in (base, view)]
+    if maps[0] and maps[1]:
+        for name in sorted(set(maps[0]) | set(maps[1])):
+            _compare(f"voltage_map {name}", maps[0].get(name), maps[1].get(name), base, view)
+
+
+def _first_index(children, test, default):
+    return next((index for index, child in enumerate(children) if test(child)), default)
+
+
+def _is_leakage(child):
+    return ((isinstance(child, Attribute) and child.name == "cell_leakage_power")
+            or (isinstance(child, Group) and child.name == "leakage_power"))
+
+
+def _is_group(child):
+    return isinstance(child, Group)
+
+
+def _merge_cell(cell, incoming, factor, view):
+    name = cell_name(incoming, view.source)
+
+    # pg pins where the base has none, and the pins' supplies with them
+    supplies = []
+    if not cell.groups("pg_pin"):
+        supplies = [copy.deepcopy(group) for group in incoming.groups("pg_pin")]
+    if supplies:
+        for pin in cell.groups("pin"):
+            source = incoming.group("pin", unquote(pin.args[0])) if pin.args else None
+            for related in ("related_power_pin", "related_ground_pin"):
+                attribute = source.attribute(related) if source is not None else None
+                if attribute is not None and pin.attribute(related) is None:
+                    at = _first_index(pin.children, _is_group, len(pin.children))
+                    pin.children.insert(at, Attribute(related, attribute.value))
+    supply_names = {unquote(group.args[0]) for group in cell.groups("pg_pin") + supplies if group.args}
+
+    # leakage of the view, in the base's unit
+    replacement = []
+    total = incoming.attribute("cell_leakage_power")
+    if total is not None:
+        replacement.append(_converted(total, view.source, factor))
+    for group in incoming.groups("leakage_power"):
+        value = group.attribute("value")
+        if value is None:
+            raise LibertyError(f"{view.source}:{group.line}: {name} has a leakage_power group without a value")
+        related = group.attribute("related_pg_pin")
+        if related is not None and unquote(related.value) not in supply_names:
+            raise LibertyError(f"{view.source}:{related.line}: {name} related_pg_pin {related.value} "
+                               f"names no pg_pin of the merged cell")
+        moved = copy.deepcopy(group)
+        moved.children = [_converted(child, view.source, factor) if original is value else child
+                          for original, child in zip(group.children, moved.children)]
+        replacement.append(moved)
+    if not replacement:
+        raise LibertyError(f"{view.source}:{incoming.line}: {name} has no leakage to merge")
+
+    # the view's leakage takes the place of the base's, or goes before the pins
+    children = cell.children
+    at = _first_index(children, _is_leakage, None)
+    if at is None:
+        at = _first_index(children, lambda child: _is_group(child) and child.name != "pg_pin", len(children))
+    before = [child for child in children[:at] if not _is_leakage(child)]
+    after = [child for child in children[at:] if not _is_leakage(child)]
+    cell.children = before + supplies + replacement + after
+
+
+def merge(base: Library, view: Library) -> Library:
+    check_same_corner(base, view)
+    factor = leakage_unit(view) / leakage_unit(base)
+    merged = copy.deepcopy(base)
+    cells = dict(zip(cell_names(merged), merged.groups("cell")))
+    cell_names(view)
+    for incoming in view.groups("cell"):
+        name = cell_name(incoming, view.source)
+        if name not in cells:
+            raise LibertyError(f"{view.source}:{incoming.line}: cell {name} is not in {base.source}")
+        _merge_cell(cells[name], incoming, factor, view)
+
+    # voltage maps where the base has none
+    maps = [child for child in view.children if isinstance(child, ComplexAttribute) and child.name == "voltage_map"]
+    if maps and not voltage_maps(merged):
+        children = merged.children
+        after = [index for index, child in enumerate(children)
+                 if isinstance(child, Attribute) and child.name.startswith("nom_")]
+        at = after[-1] + 1 if after else _first_index(children, _is_group, len(children))
+        children[at:at] = [copy.deepcopy(child) for child in maps]
+    return merged
+
+
+# a path names groups by name and first argument, as in
+# cell(sg13g2_inv_8)/pin(A)/capacitance; a group without arguments is named
+# by its name alone
+_STEP = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*(?:\(\s*([^()]*?)\s*\))?\s*")
+
+
+def _steps(path):
+    steps = []
+    for part in path.split("/"):
+        match = _STEP.fullmatch(part)
+        if match is None:
+            raise LibertyError(f"path {path!r}: {part!r} is not a step such as pin(A) or capacitance")
+        steps.append((match.group(1), match.group(2)))
+    return steps
+
+
+def _find(group, name, argument, path):
+    found = [child for child in group.groups(name)
+             if (argument is None and not child.args)
+             or (argument is not None and len(child.args) >= 1 and unquote(child.args[0]) == unquote(argument))]
+    step = f"{name}({argument})" if argument is not None else name
+    if not found:
+        raise LibertyError(f"path {path!r} names nothing: no {step} in {group.name} ({', '.join(group.args)})")
+    if len(found) > 1:
+        raise LibertyError(f"path {path!r} is ambiguous: {len(found)} groups {step}")
+    return found[0]
+
+
+def edit(library: Library, path: str, value: "str | None" = None) -> Library:
+    # a value sets or adds the attribute, and no value removes it
+    steps = _steps(path)
+    *groups, (name, argument) = steps
+    if argument is not None:
+        raise LibertyError(f"path {path!r} ends in a group; it must end in an attribute")
+    edited = copy.deepcopy(library)
+    target = edited
+    for group_name, group_argument in groups:
+        target = _find(target, group_name, group_argument, path)
+
+    attributes = [child for child in target.children if isinstance(child, Attribute) and child.name == name]
+    others = [child for child in target.children if not isinstance(child, Attribute) and child.name == name]
+    if others:
+        raise LibertyError(f"path {path!r} names a {type(others[0]).__name__}, not a simple attribute")
+    if len(attributes) > 1:
+        raise LibertyError(f"path {path!r} is ambiguous: {len(attributes)} attributes {name}")
+
+    if value is None:
+        if not attributes:
+            raise LibertyError(f"path {path!r} names nothing: no attribute {name} to remove")
+        target.children.remove(attributes[0])
+        return edited
+
+    lexeme = value.strip()
+    if _VALUE.fullmatch(lexeme) is None or (lexeme[0] != '"' and not _balanced(lexeme)):
+        raise LibertyError(f"{value!r} is not a Liberty value; quote a string such as \"A&B\"")
+    if attributes:
+        attributes[0].value = lexeme
+    else:
+        at = _first_index(target.children, _is_group, len(target.children))
+        target.children.insert(at, Attribute(name, lexeme))
+    return edited

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from jigstack import boolean, liberty, pending, spec, stacks
 from jigstack.kit import Kit, states_from_kit
-from jigstack.library import LibraryError, cell_states, library_name
+from jigstack.library import LibraryError, cell_states, corner_of, library_name
 from jigstack.pool import STEPPED, Job, Pool, render
 
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
@@ -155,6 +155,28 @@ def written_states(library, cell):
         return cell_states(library, cell)
     except LibraryError as error:
         raise VerifyError(str(error)) from None
+
+
+def library_points(folder):
+    # every library of a folder, at the point that its own header names
+    paths = sorted(Path(folder).glob("*.lib"))
+    if not paths:
+        raise VerifyError(f"{folder}: no library to play back")
+    corners = []
+    cells = []
+    for path in paths:
+        library = liberty.read(path)
+        try:
+            corner = corner_of(library)
+        except LibraryError as error:
+            raise VerifyError(str(error)) from None
+        if path.name != f"{library_name(corner)}.lib":
+            raise VerifyError(f"{path}: holds library {library_name(corner)}, so it must be named "
+                              f"{library_name(corner)}.lib")
+        corners.append(corner)
+        cells += [cell for cell in liberty.cell_names(library) if cell not in cells]
+    temperatures = {corner.vdd: () for corner in corners}
+    return cells, corners, temperatures
 
 
 # direct ngspice runs
@@ -472,6 +494,8 @@ def main(argv=None):
     parser.add_argument("--temperature", action="append", type=float, dest="temperatures",
                         help="extra temperature in C, repeatable")
     parser.add_argument("--library-folder", default="build/lib")
+    parser.add_argument("--libraries", help="play back every library in this folder at the point its header "
+                                            "names, with no extra temperatures")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default="spec/leakage_limits.toml")
     parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml")
@@ -488,16 +512,23 @@ def main(argv=None):
 
     try:
         limits = spec.limits(args.limits)
-        if args.corners:
-            corners = [spec.corner(name, args.corner_file) for name in args.corners]
+        folder = args.library_folder
+        if args.libraries:
+            if args.corners or args.temperatures or args.cells:
+                raise VerifyError("--libraries takes its cells, points and temperatures from the libraries")
+            cells, corners, temperatures = library_points(args.libraries)
+            folder = args.libraries
         else:
-            corners = spec.written_corners(corner_file=args.corner_file)
-        cells = args.cells or list(spec.written_cells())
+            if args.corners:
+                corners = [spec.corner(name, args.corner_file) for name in args.corners]
+            else:
+                corners = spec.written_corners(corner_file=args.corner_file)
+            cells = args.cells or list(spec.written_cells())
+            temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
         rows = pending.read(args.pending)
         kit = Kit()
         pool = Pool(root=Path(args.build), jobs=args.jobs)
-        temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
-        result = playback(cells, corners, temperatures, args.library_folder, rows, pool, kit, limits)
+        result = playback(cells, corners, temperatures, folder, rows, pool, kit, limits)
         write_report(result, report, command)
     except Exception as error:
         print(f"playback stopped: {type(error).__name__}: {error}", file=sys.stderr)

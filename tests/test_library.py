@@ -121,10 +121,26 @@ def test_units_and_thresholds_equal_the_kit(kit, hot_view):
 def test_header_holds_nothing_else_of_the_kit(hot_view):
     names = {child.name for child in hot_view.children}
     assert names == set(HEADER_ATTRIBUTES) | {
-        "nom_process", "nom_temperature", "nom_voltage", "voltage_map",
+        "comment", "nom_process", "nom_temperature", "nom_voltage", "voltage_map",
         "operating_conditions", "default_operating_conditions", "cell",
     }
     assert not hot_view.groups("wire_load")
+
+
+def test_comment_labels_150c_as_extrapolation(hot_view):
+    assert hot_view.children[0].name == "comment"
+    assert hot_view.value("comment") == (
+        "leakage from jigstack fits to ngspice runs of the ihp-sg13g2 tt models at 1.2 V and 150 C; "
+        "150 C lies outside the fitted range of -40 C to 125 C, so every value is an extrapolation")
+
+
+@pytest.mark.parametrize("temp, extrapolation", [
+    (125.0, False), (125.5, True), (-40.0, False), (-40.5, True), (25.0, False)])
+def test_comment_label_at_the_ends_of_the_fitted_range(kit, nand3, temp, extrapolation):
+    point = spec.Corner(f"typ_1p20V_{temp}C", "tt", 1.2, temp)
+    comment = view(point, [nand3], kit, "make views").value("comment")
+    assert ("extrapolation" in comment) == extrapolation
+    assert ("inside the fitted range of -40 C to 125 C" in comment) != extrapolation
 
 
 def test_voltage_maps(hot_view):

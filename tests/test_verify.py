@@ -408,3 +408,33 @@ def test_direct_run_of_a_nand3_state(kit, pool, one_state):
 def test_direct_run_with_a_wrong_output_fails(pool, one_state):
     with pytest.raises(DirectError, match=r"sg13g2_nand3_1 A&B&!C: output Y sits at 1\.2 V"):
         verify.direct(["sg13g2_nand3_1"], Point("tt", 1.2, 25.0, COOL), pool, InvertedNandKit())
+
+
+# libraries played back at the point that each names
+
+def test_library_points_come_from_the_headers(tmp_path):
+    shutil.copy(ROOT / "lib" / f"jigstack_sg13g2_{HOT}.lib", tmp_path)
+    shutil.copy(ROOT / "lib" / "jigstack_sg13g2_typ_1p50V_25C.lib", tmp_path)
+    cells, corners, temperatures = verify.library_points(tmp_path)
+    assert corners == [spec.Corner(HOT, "tt", 1.2, 150.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
+    assert temperatures == {1.2: (), 1.5: ()}
+    assert cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_nand2_1",
+                     "sg13g2_buf_1"]
+    assert [point.corner for point in points(corners, temperatures)] == [HOT, "typ_1p50V_25C"]
+
+
+def test_library_points_refuse_a_file_named_for_another_point(tmp_path):
+    shutil.copy(ROOT / "lib" / f"jigstack_sg13g2_{HOT}.lib", tmp_path / f"jigstack_sg13g2_{COOL}.lib")
+    with pytest.raises(VerifyError, match=f"holds library jigstack_sg13g2_{HOT}, so it must be named"):
+        verify.library_points(tmp_path)
+
+
+def test_library_points_refuse_an_empty_folder(tmp_path):
+    with pytest.raises(VerifyError, match="no library to play back"):
+        verify.library_points(tmp_path)
+
+
+def test_main_takes_no_cells_or_corners_with_libraries(tmp_path, capsys):
+    status = verify.main(["--libraries", str(tmp_path), "--corner", COOL, "--report", str(tmp_path / "r.md")])
+    assert status == 2
+    assert "--libraries takes its cells, points and temperatures from the libraries" in capsys.readouterr().err

@@ -1,0 +1,251 @@
+import argparse
+import copy
+import math
+import re
+import shlex
+import sys
+from pathlib import Path
+
+from jigstack import device as dev
+from jigstack import kit as kits
+from jigstack import leakage, liberty, library, pending, spec
+from jigstack.liberty import Attribute, ComplexAttribute, Group, LibertyError
+
+# characterised at the base's corner, so a rescale leaves them out
+DROPPED_LIBRARY = {
+    "default_max_capacitance", "default_max_fanout", "default_max_transition",
+    "default_input_pin_cap", "default_inout_pin_cap", "default_output_pin_cap",
+}
+DROPPED_GROUPS = {"timing", "internal_power", "receiver_capacitance", "min_pulse_width", "minimum_period"}
+DROPPED_PIN = {
+    "capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range",
+    "max_transition", "min_transition", "max_capacitance", "min_capacitance", "max_fanout", "min_fanout",
+    "min_pulse_width_high", "min_pulse_width_low", "min_period",
+}
+PIN_GROUPS = {"pin", "bus", "bundle"}
+HEADER_GROUPS = {"operating_conditions"}
+HEADER_ATTRIBUTES = {"comment", "default_operating_conditions"}
+_BASE_PROCESS = re.compile(r"_(typ|slow|fast)_")
+
+
+class EditError(Exception):
+    pass
+
+
+# operating point
+
+def covered_range(models, limits):
+    # a stacked device's drain, gate and source-bulk voltages all reach the
+    # supply, so the lowest top of the three sweeps bounds it
+    grid = models.document["grid"]
+    supplies = (min(grid["vds"]), min(max(grid["vds"]), max(grid["vsb"]), max(grid["term_voltage"])))
+    temperatures = (limits.fit_range_c[0], max(limits.fit_range_c[1], *limits.extrapolation_c))
+    return supplies, temperatures
+
+
+def check_point(vdd, temp, models, limits, source):
+    (low_v, high_v), (low_t, high_t) = covered_range(models, limits)
+    if not low_v <= vdd <= high_v:
+        raise EditError(f"{library.compact(vdd)} V is outside {library.compact(low_v)} V to "
+                        f"{library.compact(high_v)} V, the supplies whose terminal voltages the sweeps of "
+                        f"{source} cover")
+    if not low_t <= temp <= high_t:
+        raise EditError(f"{library.compact(temp)} C is outside {library.compact(low_t)} C to "
+                        f"{library.compact(high_t)} C, the temperatures that the playback covers")
+
+
+def chosen_cells(requested, models, kit, rows):
+    left_out = pending.left_out_cells(rows)
+    if requested is None:
+        requested = [cell for cell in spec.written_cells() if cell not in left_out]
+    if not requested:
+        raise EditError("no cells")
+    repeated = sorted({cell for cell in requested if requested.count(cell) > 1})
+    if repeated:
+        raise EditError(f"cells given twice: {', '.join(repeated)}")
+    for cell in requested:
+        if cell in left_out:
+            raise EditError(f"{cell} is left out by signoff/pending: {left_out[cell]}")
+        try:
+            leakage.cell_devices(models, kit.subcircuit(cell))
+        except dev.ModelError as error:
+            raise EditError(f"{cell} is not covered by the model: {error}") from None
+        except kits.KitError as error:
+            raise EditError(f"{cell}: {error}") from None
+    return list(requested)
+
+
+def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models_folder="models",
+                 pending_path="signoff/pending", kit=None):
+    kit = kit or kits.Kit()
+    limits = spec.limits()
+    models = dev.load(process, models_folder)
+    check_point(vdd, temp, models, limits, dev.model_path(process, models_folder))
+    chosen = chosen_cells(cells, models, kit, pending.read(pending_path))
+    corner = spec.Corner(library.point_name(process, vdd, temp), process, vdd, temp)
+    leakages = [library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)) for cell in chosen]
+    return library.view(corner, leakages, kit, command, limits)
+
+
+# rescale
+
+def _strip(group):
+    kept = []
+    for child in group.children:
+        if isinstance(child, Group) and child.name in DROPPED_GROUPS:
+            continue
+        if group.name in PIN_GROUPS and not isinstance(child, Group) and child.name in DROPPED_PIN:
+            continue
+        if isinstance(child, Group):
+            _strip(child)
+        kept.append(child)
+    group.children = kept
+
+
+def _is_header(child):
+    if isinstance(child, Group):
+        return child.name in HEADER_GROUPS
+    if isinstance(child, ComplexAttribute):
+        return child.name == "voltage_map"
+    return child.name in HEADER_ATTRIBUTES or child.name.startswith("nom_")
+
+
+def rescale(base: liberty.Library, view: liberty.Library) -> liberty.Library:
+    result = liberty.subset(base, liberty.cell_names(view))
+    result.args = list(view.args)
+    for cell in result.groups("cell"):
+        _strip(cell)
+
+    # the view's name, point, supplies and comment in place of the base's
+    children = [child for child in result.children
+                if not (isinstance(child, Attribute) and child.name in DROPPED_LIBRARY)]
+    at = next((index for index, child in enumerate(children) if _is_header(child)), 0)
+    before = children[:at]
+    after = [child for child in children[at:] if not _is_header(child)]
+    header = [copy.deepcopy(child) for child in view.children if _is_header(child)]
+    result.children = before + header + after
+    return liberty.merge(result, view)
+
+
+def base_process(base):
+    match = _BASE_PROCESS.search(base.args[0] if base.args else "")
+    if match is None:
+        raise EditError(f"{base.source}: library {', '.join(base.args)} names no typ, slow or fast corner; "
+                        f"give --process")
+    return next(key for key, value in library.PROCESS_NAMES.items() if value == match.group(1))
+
+
+# command line
+
+def _cells(text):
+    return [cell.strip() for cell in text.split(",") if cell.strip()] if text is not None else None
+
+
+def _write(path, result):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_file(path, result)
+    print(f"wrote {path} ({len(result.groups('cell'))} cells)")
+
+
+def _generated(command, leading):
+    if "*/" in command or "\n" in command:
+        raise EditError(f"command {command!r} cannot go into a comment")
+    line = f"/* generated by {command}; do not edit */"
+    return f"{line}\n{leading}" if leading else line
+
+
+def _command(name, argv):
+    # file paths are named by their file name only, so that a written
+    # library does not change with the folder it was made in
+    words = ["jigstack", name]
+    for word in argv:
+        words.append(Path(word).name if word.endswith(".lib") else word)
+    return shlex.join(words)
+
+
+def command_subset(args):
+    _write(args.out, liberty.subset(liberty.read(args.input), _cells(args.cells)))
+
+
+def command_merge(args):
+    _write(args.out, liberty.merge(liberty.read(args.base), liberty.read(args.view)))
+
+
+def command_edit(args):
+    if (args.value is None) == (not args.remove):
+        raise EditError("give either a VALUE or --remove")
+    _write(args.out, liberty.edit(liberty.read(args.input), args.path, args.value))
+
+
+def command_view(args):
+    command = _command("view", args.argv)
+    result = leakage_view(args.process, args.vdd, args.temp, _cells(args.cells), command,
+                          args.models, args.pending)
+    _write(args.out, result)
+
+
+def command_rescale(args):
+    base = liberty.read(args.base)
+    process = args.process or base_process(base)
+    command = _command("rescale", args.argv)
+    view = leakage_view(process, args.vdd, args.temp, _cells(args.cells), command, args.models, args.pending)
+    result = rescale(base, view)
+    result.leading_comment = _generated(command, base.leading_comment.strip())
+    _write(args.out, result)
+
+
+def _number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
+def add_parsers(commands):
+    sub = commands.add_parser("subset", help="keep the named cells of a library")
+    sub.add_argument("input")
+    sub.add_argument("--cells", required=True, help="comma-separated cell names")
+    sub.add_argument("-o", "--out", required=True)
+    sub.set_defaults(handler=command_subset)
+
+    sub = commands.add_parser("merge", help="put the leakage of a view of the same corner into a base library")
+    sub.add_argument("base")
+    sub.add_argument("view")
+    sub.add_argument("-o", "--out", required=True)
+    sub.set_defaults(handler=command_merge)
+
+    sub = commands.add_parser("edit", help="set, add or remove one attribute")
+    sub.add_argument("input")
+    sub.add_argument("path", help="such as cell(sg13g2_inv_8)/pin(A)/capacitance")
+    sub.add_argument("value", nargs="?")
+    sub.add_argument("--remove", action="store_true")
+    sub.add_argument("-o", "--out", required=True)
+    sub.set_defaults(handler=command_edit)
+
+    for name, text in (("view", "write a leakage view at any point"),
+                       ("rescale", "write a view at a new point and merge it into a subset of a base")):
+        sub = commands.add_parser(name, help=text)
+        if name == "rescale":
+            sub.add_argument("base")
+        sub.add_argument("--process", choices=sorted(library.PROCESS_NAMES), required=name == "view")
+        sub.add_argument("--vdd", type=_number, required=True)
+        sub.add_argument("--temp", type=_number, required=True)
+        sub.add_argument("--cells", help="comma-separated cell names")
+        sub.add_argument("--pending", default="signoff/pending")
+        sub.add_argument("-o", "--out", required=True)
+        sub.set_defaults(handler=command_view if name == "view" else command_rescale)
+
+
+ERRORS = (EditError, LibertyError, library.LibraryError, kits.KitError, dev.ModelError, spec.SpecError,
+          pending.PendingError, OSError)
+
+
+def run(args, argv):
+    args.argv = argv
+    try:
+        args.handler(args)
+    except ERRORS as error:
+        print(f"jigstack {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,556 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jigstack import cli, device, edit, liberty, library, pending, spec
+from jigstack.edit import EditError
+from jigstack.kit import Kit
+from jigstack.liberty import LibertyError
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "edit"
+KIT_TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def case(name):
+    return liberty.read(CASES / f"{name}.lib")
+
+
+def kit_typical():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_TYPICAL
+
+
+def leakage_values(library, cell="sg13g2_nand2_1"):
+    group = library.group("cell", cell)
+    values = {liberty.unquote(state.value("when")): state.attribute("value").value
+              for state in group.groups("leakage_power")}
+    return group.attribute("cell_leakage_power").value, values
+
+
+def round_trip(library):
+    again = liberty.parse(liberty.write(library), "written")
+    assert liberty.data(again) == liberty.data(library)
+    assert liberty.write(again) == liberty.write(library)
+
+
+def every_node(group):
+    for child in group.children:
+        yield group, child
+        if isinstance(child, liberty.Group):
+            yield from every_node(child)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def models():
+    return device.load("tt", ROOT / "models")
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return spec.limits(ROOT / "spec/leakage_limits.toml")
+
+
+# subset
+
+def test_subset_keeps_named_cells_and_library_groups():
+    base = case("base_nw")
+    kept = edit.liberty.subset(base, ["sg13g2_nand2_1"])
+    assert liberty.cell_names(kept) == ["sg13g2_nand2_1"]
+    others = [liberty.data(child) for child in base.children if getattr(child, "name", "") != "cell"]
+    assert [liberty.data(child) for child in kept.children if child.name != "cell"] == others
+    assert liberty.data(kept.group("cell", "sg13g2_nand2_1")) == liberty.data(base.group("cell", "sg13g2_nand2_1"))
+    assert liberty.cell_names(base) == ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    round_trip(kept)
+
+
+def test_subset_keeps_the_file_order():
+    kept = liberty.subset(case("base_nw"), ["sg13g2_nand2_1", "sg13g2_inv_1"])
+    assert liberty.cell_names(kept) == ["sg13g2_inv_1", "sg13g2_nand2_1"]
+
+
+@pytest.mark.parametrize("cells, message", [
+    (["sg13g2_nand2_1", "sg13g2_nor4_2"], "no cell sg13g2_nor4_2"),
+    (["sg13g2_inv_1", "sg13g2_inv_1"], "cells given twice: sg13g2_inv_1"),
+    ([], "no cells to keep"),
+])
+def test_subset_refusals(cells, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.subset(case("base_nw"), cells)
+
+
+# merge: units
+
+@pytest.mark.parametrize("base, view, expected", [
+    ("base_nw", "view_pw", ("0.13825", {"A&B": "0.2386", "!A&B": "0.0379"})),
+    ("base_pw", "view_nw", ("138.25", {"A&B": "238.6", "!A&B": "37.9"})),
+    ("base_nw", "view_nw", ("0.13825", {"A&B": "0.2386", "!A&B": "0.0379"})),
+    ("base_pw", "view_pw", ("138.25", {"A&B": "238.6", "!A&B": "37.9"})),
+])
+def test_merge_converts_leakage_exactly(base, view, expected):
+    merged = liberty.merge(case(base), case(view))
+    assert leakage_values(merged) == expected
+    assert merged.value("leakage_power_unit") == case(base).value("leakage_power_unit")
+    round_trip(merged)
+
+
+def test_merge_keeps_a_lexeme_in_the_same_unit():
+    view = liberty.edit(case("view_pw"), "cell(sg13g2_nand2_1)/cell_leakage_power", "138.250")
+    assert leakage_values(liberty.merge(case("base_pw"), view))[0] == "138.250"
+
+
+def test_merge_by_ten_picowatt():
+    view = liberty.edit(case("view_pw"), "leakage_power_unit", '"10pW"')
+    assert leakage_values(liberty.merge(case("base_nw"), view))[1]["!A&B"] == "0.379"
+
+
+@pytest.mark.parametrize("which", ["base", "view"])
+@pytest.mark.parametrize("unit", ['"1xW"', '"1nJ"', '"nW"', "1"])
+def test_merge_refuses_a_garbled_unit(which, unit):
+    libraries = {"base": case("base_nw"), "view": case("view_pw")}
+    libraries[which] = liberty.edit(libraries[which], "leakage_power_unit", unit)
+    with pytest.raises(LibertyError, match=f"{which}_.w.lib:.*leakage_power_unit .* is not a unit of W"):
+        liberty.merge(libraries["base"], libraries["view"])
+
+
+def test_merge_refuses_a_missing_unit():
+    view = liberty.edit(case("view_pw"), "leakage_power_unit")
+    with pytest.raises(LibertyError, match="view_pw.lib.*has no leakage_power_unit"):
+        liberty.merge(case("base_nw"), view)
+
+
+@pytest.mark.parametrize("value", ["0.2x", "nan", "1_0", '"-"'])
+def test_merge_refuses_a_garbled_value(value):
+    path = "cell(sg13g2_nand2_1)/cell_leakage_power"
+    with pytest.raises(LibertyError, match=f"view_pw.lib:.*cell_leakage_power .* is not a number"):
+        liberty.merge(case("base_nw"), liberty.edit(case("view_pw"), path, value))
+
+
+# merge: what is kept and added
+
+def test_merge_keeps_everything_else_in_place():
+    base = case("base_nw")
+    merged = liberty.merge(base, case("view_pw"))
+
+    def rest(library, cell):
+        return [liberty.data(child) for child in library.group("cell", cell).children
+                if child.name not in ("leakage_power", "cell_leakage_power", "pg_pin",
+                                      "related_power_pin", "related_ground_pin")
+                and child.name != "pin"]
+
+    assert rest(merged, "sg13g2_nand2_1") == rest(base, "sg13g2_nand2_1")
+    assert liberty.data(merged.group("cell", "sg13g2_inv_1")) == liberty.data(base.group("cell", "sg13g2_inv_1"))
+    for name in ("Y", "A", "B"):
+        pin = [child for child in merged.group("cell", "sg13g2_nand2_1").group("pin", name).children
+               if child.name not in ("related_power_pin", "related_ground_pin")]
+        assert [liberty.data(child) for child in pin] == [
+            liberty.data(child) for child in base.group("cell", "sg13g2_nand2_1").group("pin", name).children]
+    assert merged.args == base.args and merged.leading_comment == base.leading_comment
+
+
+def test_merge_adds_pg_pins_and_voltage_maps():
+    merged = liberty.merge(case("base_nw"), case("view_pw"))
+    cell = merged.group("cell", "sg13g2_nand2_1")
+    names = [child.name for child in cell.children]
+    assert names[:7] == ["area", "cell_footprint", "pg_pin", "pg_pin", "cell_leakage_power",
+                         "leakage_power", "leakage_power"]
+    assert cell.group("pin", "A").value("related_power_pin") == "VDD"
+    assert cell.group("pin", "Y").value("related_ground_pin") == "VSS"
+    assert all(state.value("related_pg_pin") == "VDD" for state in cell.groups("leakage_power"))
+    assert liberty.voltage_maps(merged) == {"VDD": "1.2", "VSS": "0"}
+    after = [child.name for child in merged.children].index("nom_voltage") + 1
+    assert [child.name for child in merged.children][after:after + 2] == ["voltage_map", "voltage_map"]
+    assert merged.group("cell", "sg13g2_inv_1").groups("pg_pin") == []
+
+
+def test_merge_keeps_the_base_pg_pins_and_voltage_maps():
+    base = liberty.merge(case("base_nw"), case("view_pw"))
+    again = liberty.merge(base, case("view_pw"))
+    assert liberty.data(again) == liberty.data(base)
+
+
+def test_merge_refuses_a_related_pg_pin_that_names_no_pg_pin():
+    view = liberty.parse(liberty.write(case("view_pw")).replace("related_pg_pin : VDD", "related_pg_pin : VPWR"),
+                         "view_vpwr.lib")
+    with pytest.raises(LibertyError, match="view_vpwr.lib:.*related_pg_pin VPWR names no pg_pin"):
+        liberty.merge(case("base_nw"), view)
+
+
+# merge: one corner only
+
+@pytest.mark.parametrize("path, value, attribute", [
+    ("nom_temperature", "150", "nom_temperature"),
+    ("nom_voltage", "1.5", "nom_voltage"),
+    ("nom_process", "2", "nom_process"),
+    ("operating_conditions(case_view_point)/temperature", "150", "operating_conditions temperature"),
+    ("operating_conditions(case_view_point)/voltage", "1.35", "operating_conditions voltage"),
+])
+def test_merge_refuses_another_corner_in_both_orders(path, value, attribute):
+    base = liberty.merge(case("base_nw"), case("view_pw"))
+    view = liberty.edit(case("view_pw"), path, value)
+    name = path.split("/")[-1]
+    original = (liberty.operating_conditions(base) if "/" in path else base).attribute(name).value
+    assert original != value
+
+    with pytest.raises(LibertyError) as forward:
+        liberty.merge(base, view)
+    assert str(forward.value) == f"{attribute} differs: {original} in {base.source}, {value} in {view.source}"
+
+    with pytest.raises(LibertyError) as backward:
+        liberty.merge(view, base)
+    assert str(backward.value) == f"{attribute} differs: {value} in {view.source}, {original} in {base.source}"
+
+
+def test_merge_refuses_an_absent_nominal_value():
+    view = liberty.edit(case("view_pw"), "nom_temperature")
+    with pytest.raises(LibertyError, match="nom_temperature differs: 25 in .*base_nw.lib, absent in .*view_pw.lib"):
+        liberty.merge(case("base_nw"), view)
+
+
+def test_merge_refuses_another_voltage_map():
+    base = liberty.merge(case("base_nw"), case("view_pw"))
+    text = liberty.write(case("view_pw")).replace("voltage_map (VDD, 1.2)", "voltage_map (VDD, 1.5)")
+    view = liberty.parse(text, "view_map.lib")
+    with pytest.raises(LibertyError, match=r"voltage_map VDD differs: 1.2 in .*, 1.5 in view_map.lib"):
+        liberty.merge(base, view)
+    with pytest.raises(LibertyError, match=r"voltage_map VDD differs: 1.5 in view_map.lib, 1.2 in "):
+        liberty.merge(view, base)
+
+
+def test_merge_refuses_a_cell_that_the_base_lacks():
+    base = liberty.subset(case("base_nw"), ["sg13g2_inv_1"])
+    with pytest.raises(LibertyError, match="cell sg13g2_nand2_1 is not in .*base_nw.lib"):
+        liberty.merge(base, case("view_pw"))
+
+
+def test_merge_of_a_kit_library_and_a_view_of_its_corner(kit):
+    base = liberty.read(kit_typical())
+    view = liberty.read(ROOT / "lib" / "jigstack_sg13g2_typ_1p20V_25C.lib")
+    merged = liberty.merge(base, view)
+    assert liberty.cell_names(merged) == liberty.cell_names(base)
+    for cell in liberty.cell_names(view):
+        assert leakage_values(merged, cell) == leakage_values(view, cell)
+    round_trip(merged)
+
+
+def test_kit_library_and_a_view_at_150c_do_not_merge():
+    base = liberty.read(kit_typical())
+    view = liberty.read(ROOT / "lib" / "jigstack_sg13g2_typ_1p20V_150C.lib")
+    with pytest.raises(LibertyError, match="nom_temperature differs: 25 in .*, 150 in "):
+        liberty.merge(base, view)
+
+
+# edit
+
+def test_edit_sets_adds_and_removes():
+    base = case("base_nw")
+    path = "cell(sg13g2_nand2_1)/pin(A)/capacitance"
+    assert liberty.edit(base, path, "0.0042").group("cell", "sg13g2_nand2_1").group("pin", "A").value(
+        "capacitance") == "0.0042"
+    added = liberty.edit(base, "cell(sg13g2_inv_1)/pin(Y)/max_fanout", "8")
+    pin = added.group("cell", "sg13g2_inv_1").group("pin", "Y")
+    assert [child.name for child in pin.children][-1] == "max_fanout"
+    removed = liberty.edit(base, path)
+    assert removed.group("cell", "sg13g2_nand2_1").group("pin", "A").attribute("capacitance") is None
+    assert base.group("cell", "sg13g2_nand2_1").group("pin", "A").value("capacitance") == "0.003"
+    round_trip(removed)
+
+
+def test_edit_reaches_a_group_without_arguments():
+    edited = liberty.edit(case("base_nw"), "cell(sg13g2_nand2_1)/pin(Y)/internal_power/related_pin", '"B"')
+    group = edited.group("cell", "sg13g2_nand2_1").group("pin", "Y").group("internal_power")
+    assert group.value("related_pin") == "B"
+
+
+@pytest.mark.parametrize("path, value, message", [
+    ("cell(sg13g2_nor4_2)/area", "1", "names nothing: no cell\\(sg13g2_nor4_2\\)"),
+    ("cell(sg13g2_nand2_1)/pin(C)/capacitance", "1", "names nothing: no pin\\(C\\)"),
+    ("cell(sg13g2_inv_1)/pin(A)/max_transition", None, "names nothing: no attribute max_transition"),
+    ("cell(sg13g2_nand2_1)/leakage_power/value", "1", "is ambiguous: 2 groups leakage_power"),
+    ("cell(sg13g2_nand2_1)/pin(A)", "1", "ends in a group"),
+    ("cell(sg13g2_nand2_1)/pin(A)/rise_capacitance_range", "1", "names a ComplexAttribute"),
+    ("cell(sg13g2_nand2_1)/pin(Y)/timing", "1", "names a Group"),
+    ("cell(sg13g2_nand2_1)/pin(A/capacitance", "1", "is not a step"),
+    ("cell(sg13g2_nand2_1)/area", "7 2", "is not a Liberty value"),
+    ("cell(sg13g2_nand2_1)/area", "(7", "is not a Liberty value"),
+])
+def test_edit_refusals(path, value, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.edit(case("base_nw"), path, value)
+
+
+# view at any point
+
+@pytest.mark.parametrize("process, vdd, temp, name", [
+    ("tt", 1.35, 85, "typ_1p35V_85C"),
+    ("tt", 1.2, 150, "typ_1p20V_150C"),
+    ("ff", 1.32, -40, "fast_1p32V_m40C"),
+    ("ss", 1.08, 125, "slow_1p08V_125C"),
+    ("tt", 1.275, 27.5, "typ_1p275V_27p5C"),
+])
+def test_point_names_follow_the_kit(process, vdd, temp, name):
+    assert library.point_name(process, vdd, temp) == name
+
+
+def test_point_names_match_the_locked_corners():
+    for corner in spec.corners(ROOT / spec.CORNER_FILE):
+        assert library.point_name(corner.process, corner.vdd, corner.temp) == corner.name
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("sf", 1.2, 25), ("tt", 0, 25), ("tt", -1.2, 25),
+                                                ("tt", float("nan"), 25)])
+def test_bad_point_names_fail(process, vdd, temp):
+    with pytest.raises(library.LibraryError):
+        library.point_name(process, vdd, temp)
+
+
+def test_covered_range(models, limits):
+    assert edit.covered_range(models, limits) == ((0.01, 1.65), (-40.0, 150.0))
+
+
+@pytest.mark.parametrize("vdd, temp, message", [
+    (1.66, 85, "1.66 V is outside 0.01 V to 1.65 V"),
+    (0.009, 85, "0.009 V is outside 0.01 V to 1.65 V"),
+    (1.2, 150.5, "150.5 C is outside -40 C to 150 C"),
+    (1.2, -40.5, "-40.5 C is outside -40 C to 150 C"),
+])
+def test_point_beyond_the_playback_fails(models, limits, vdd, temp, message):
+    with pytest.raises(EditError, match=message):
+        edit.check_point(vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.65, 150), (0.01, -40), (1.35, 85)])
+def test_point_at_the_ends_passes(models, limits, vdd, temp):
+    edit.check_point(vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+
+
+def test_cells_that_a_pending_row_leaves_out_are_refused(models, kit):
+    rows = pending.read(ROOT / "signoff/pending")
+    with pytest.raises(EditError, match="sg13g2_nor2_2 is left out by signoff/pending: playback miss"):
+        edit.chosen_cells(["sg13g2_inv_8", "sg13g2_nor2_2"], models, kit, rows)
+
+
+def test_a_cell_with_no_fitted_geometry_is_refused(models, kit):
+    with pytest.raises(EditError, match="sg13g2_dfrbp_1 is not covered by the model: no fitted model for"):
+        edit.chosen_cells(["sg13g2_dfrbp_1"], models, kit, [])
+
+
+def test_an_unknown_cell_is_refused(models, kit):
+    with pytest.raises(EditError, match="sg13g2_nokit_1"):
+        edit.chosen_cells(["sg13g2_nokit_1"], models, kit, [])
+
+
+def test_default_cells_are_the_written_cells_less_the_left_out(models, kit):
+    rows = pending.read(ROOT / "signoff/pending")
+    chosen = edit.chosen_cells(None, models, kit, rows)
+    assert chosen == [cell for cell in spec.written_cells(ROOT / spec.SIGNOFF) if cell != "sg13g2_nor2_2"]
+
+
+@pytest.fixture(scope="module")
+def point_view(kit):
+    return edit.leakage_view("tt", 1.35, 85, ["sg13g2_nand2_1", "sg13g2_inv_8"], "jigstack view", kit=kit)
+
+
+def test_view_at_an_unfitted_point(point_view):
+    assert point_view.args == ["jigstack_sg13g2_typ_1p35V_85C"]
+    assert point_view.value("nom_voltage") == "1.35" and point_view.value("nom_temperature") == "85"
+    assert "extrapolation" not in point_view.value("comment")
+    assert library.corner_of(point_view) == spec.Corner("typ_1p35V_85C", "tt", 1.35, 85.0)
+    round_trip(point_view)
+
+
+def test_corner_of_refuses_a_header_that_disagrees(point_view):
+    edited = liberty.edit(point_view, "nom_temperature", "25")
+    with pytest.raises(library.LibraryError, match="states nom_voltage 1.35 and nom_temperature 25"):
+        library.corner_of(edited)
+    renamed = liberty.Library("library", ["sg13g2_stdcell_typ_1p20V_25C"], point_view.children)
+    with pytest.raises(library.LibraryError, match="is not named jigstack_sg13g2_PROCESS_VDDV_TEMPC"):
+        library.corner_of(renamed)
+
+
+# rescale
+
+@pytest.fixture(scope="module")
+def rescaled(point_view):
+    return edit.rescale(liberty.read(kit_typical()), point_view)
+
+
+def test_rescale_drops_what_the_base_corner_characterised(rescaled):
+    names = {child.name for _, child in every_node(rescaled)}
+    assert not names & {"timing", "internal_power", "max_transition", "max_capacitance", "min_capacitance",
+                        "rise_capacitance", "fall_capacitance", "default_max_transition"}
+    assert not [child for parent, child in every_node(rescaled) if parent.name == "pin" and child.name == "capacitance"]
+
+
+def test_rescale_takes_the_view_header(rescaled, point_view):
+    assert rescaled.args == point_view.args
+    for name in ("nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions", "comment"):
+        assert rescaled.value(name) == point_view.value(name), name
+    assert liberty.data(liberty.operating_conditions(rescaled)) == liberty.data(
+        liberty.operating_conditions(point_view))
+    assert len(rescaled.groups("operating_conditions")) == 1
+    assert liberty.voltage_maps(rescaled) == {"VDD": "1.35", "VSS": "0"}
+    assert rescaled.value("leakage_power_unit") == "1pW"
+
+
+def test_rescale_keeps_the_base_cells_pins_functions_and_areas(rescaled, point_view):
+    base = liberty.read(kit_typical())
+    assert liberty.cell_names(rescaled) == ["sg13g2_inv_8", "sg13g2_nand2_1"]
+    for name in liberty.cell_names(rescaled):
+        cell, kit_cell = rescaled.group("cell", name), base.group("cell", name)
+        assert cell.value("area") == kit_cell.value("area")
+        assert cell.value("cell_footprint") == kit_cell.value("cell_footprint")
+        for pin in kit_cell.groups("pin"):
+            kept = cell.group("pin", pin.args[0])
+            assert kept.value("direction") == pin.value("direction")
+            assert kept.value("function", None) == pin.value("function", None)
+        assert leakage_values(rescaled, name) == leakage_values(point_view, name)
+    round_trip(rescaled)
+
+
+def test_rescale_of_a_cell_that_the_base_lacks_fails(point_view):
+    base = liberty.subset(liberty.read(kit_typical()), ["sg13g2_inv_8"])
+    with pytest.raises(LibertyError, match="no cell sg13g2_nand2_1"):
+        edit.rescale(base, point_view)
+
+
+def test_base_process_from_the_library_name():
+    assert edit.base_process(liberty.read(kit_typical())) == "tt"
+    with pytest.raises(EditError, match="names no typ, slow or fast corner"):
+        edit.base_process(case("base_nw"))
+
+
+# command line
+
+def run(argv, capsys):
+    status = cli.main(argv)
+    captured = capsys.readouterr()
+    return status, captured.out + captured.err
+
+
+def test_rescale_refuses_a_listed_miss_by_name(tmp_path, capsys):
+    status, output = run(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150",
+                          "--cells", "sg13g2_nand3_1,sg13g2_nor2_2", "-o", str(tmp_path / "out.lib")], capsys)
+    assert status == 1
+    assert "jigstack rescale: sg13g2_nor2_2 is left out by signoff/pending" in output
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_rescale_refuses_a_cell_with_no_fitted_geometry(tmp_path, capsys):
+    status, output = run(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150",
+                          "--cells", "sg13g2_dfrbp_1", "-o", str(tmp_path / "out.lib")], capsys)
+    assert status == 1
+    assert "jigstack rescale: sg13g2_dfrbp_1 is not covered by the model" in output
+
+
+def test_view_beyond_the_playback_fails(tmp_path, capsys):
+    status, output = run(["view", "--process", "tt", "--vdd", "1.8", "--temp", "25", "-o",
+                          str(tmp_path / "out.lib")], capsys)
+    assert status == 1 and "1.8 V is outside 0.01 V to 1.65 V" in output
+
+
+def test_subset_command(tmp_path, capsys):
+    out = tmp_path / "subset.lib"
+    status, output = run(["subset", str(CASES / "base_nw.lib"), "--cells", "sg13g2_inv_1", "-o", str(out)], capsys)
+    assert status == 0, output
+    assert liberty.cell_names(liberty.read(out)) == ["sg13g2_inv_1"]
+
+
+def test_merge_and_edit_commands(tmp_path, capsys):
+    merged = tmp_path / "merged.lib"
+    status, output = run(["merge", str(CASES / "base_nw.lib"), str(CASES / "view_pw.lib"), "-o", str(merged)], capsys)
+    assert status == 0, output
+    edited = tmp_path / "edited.lib"
+    status, output = run(["edit", str(merged), "cell(sg13g2_nand2_1)/pin(A)/capacitance", "--remove",
+                          "-o", str(edited)], capsys)
+    assert status == 0, output
+    cell = liberty.read(edited).group("cell", "sg13g2_nand2_1")
+    assert cell.group("pin", "A").attribute("capacitance") is None
+    assert leakage_values(liberty.read(edited))[1]["!A&B"] == "0.0379"
+
+
+@pytest.mark.parametrize("argv", [
+    ["edit", "IN", "cell(sg13g2_inv_1)/area", "-o", "OUT"],
+    ["edit", "IN", "cell(sg13g2_inv_1)/area", "1", "--remove", "-o", "OUT"],
+])
+def test_edit_needs_a_value_or_remove(argv, tmp_path, capsys):
+    argv = [str(CASES / "base_nw.lib") if word == "IN" else str(tmp_path / "o.lib") if word == "OUT" else word
+            for word in argv]
+    status, output = run(argv, capsys)
+    assert status == 1 and "give either a VALUE or --remove" in output
+
+
+def test_edit_on_a_missing_path_fails(tmp_path, capsys):
+    status, output = run(["edit", str(CASES / "base_nw.lib"), "cell(sg13g2_inv_1)/pin(Q)/capacitance", "1",
+                          "-o", str(tmp_path / "o.lib")], capsys)
+    assert status == 1 and "names nothing: no pin(Q)" in output
+
+
+def garbled_models(tmp_path):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    (folder / "sg13g2_lv_tt.json").write_text('{"devices": [')
+    return folder
+
+
+def garbled_pending(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("jigstack:liberty:sg13g2_nand3_1/*/present\n")
+    return path
+
+
+@pytest.mark.parametrize("argv, named", [
+    (["subset", "GARBLED", "--cells", "sg13g2_nand2_1", "-o", "OUT"], "garbled.lib:3"),
+    (["merge", "GARBLED", "VIEW", "-o", "OUT"], "garbled.lib:3"),
+    (["merge", "BASE", "GARBLED", "-o", "OUT"], "garbled.lib:3"),
+    (["edit", "GARBLED", "cell(sg13g2_nand2_1)/area", "1", "-o", "OUT"], "garbled.lib:3"),
+    (["rescale", "GARBLED", "--vdd", "1.2", "--temp", "25", "-o", "OUT"], "garbled.lib:3"),
+    (["subset", "MISSING", "--cells", "sg13g2_nand2_1", "-o", "OUT"], "missing.lib"),
+    (["--models", "MODELS", "view", "--process", "tt", "--vdd", "1.2", "--temp", "25", "-o", "OUT"],
+     "sg13g2_lv_tt.json: unreadable model file"),
+    (["view", "--process", "tt", "--vdd", "1.2", "--temp", "25", "--pending", "PENDING", "-o", "OUT"],
+     "pending:1: jigstack:liberty:sg13g2_nand3_1/*/present has no reason"),
+    (["rescale", "KIT", "--vdd", "1.2", "--temp", "25", "--pending", "PENDING", "-o", "OUT"],
+     "pending:1: jigstack:liberty:sg13g2_nand3_1/*/present has no reason"),
+])
+def test_garbled_input_fails_with_the_file_named(argv, named, tmp_path, capsys):
+    words = {
+        "GARBLED": str(CASES / "garbled.lib"), "BASE": str(CASES / "base_nw.lib"),
+        "VIEW": str(CASES / "view_pw.lib"), "MISSING": str(tmp_path / "missing.lib"),
+        "OUT": str(tmp_path / "out.lib"), "KIT": str(kit_typical()),
+    }
+    if "MODELS" in argv:
+        words["MODELS"] = str(garbled_models(tmp_path))
+    if "PENDING" in argv:
+        words["PENDING"] = str(garbled_pending(tmp_path))
+    status, output = run([words.get(word, word) for word in argv], capsys)
+    assert status == 1
+    assert named in output
+    assert not (tmp_path / "out.lib").exists()
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on the PATH"
+    return path
+
+
+def test_opensta_reads_a_merged_library(tmp_path):
+    written = tmp_path / "merged.lib"
+    liberty.write_file(written, liberty.merge(case("base_nw"), case("view_pw")))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{written}}}\nexit\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
