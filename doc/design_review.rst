@@ -48,8 +48,8 @@ Findings in the plan
    * - R7
      - A rescale kept base leakage for cells outside the view.
      - serious
-     - Rescale must subset the base to the view's cells and refuse any other cell by name.
-     - Not built yet: pending row ``release:liberty-edit``.
+     - A rescale keeps only the cells of the view it writes, and refuses by name a cell that the model does not cover, a cell that ``signoff/pending`` leaves out and a cell that the base lacks. The result takes the view's name and conditions.
+     - ``tests/test_edit.py``: ``test_rescale_keeps_the_base_cells_pins_functions_and_areas`` (two of the kit's cells kept), ``test_rescale_refuses_a_listed_miss_by_name`` (``sg13g2_nor2_2``), ``test_rescale_refuses_a_cell_with_no_fitted_geometry`` (``sg13g2_dfrbp_1``) and ``test_rescale_of_a_cell_that_the_base_lacks_fails``; ``make rescale`` (round trip, OpenSTA read in ``signoff run signoff/rescale.toml``, playback).
    * - R8
      - The cache key missed the simulator version and the cell netlist.
      - minor
@@ -76,13 +76,51 @@ Cases raised later
    * - 2
      - A miss at an unwritten temperature could be listed while the cell stayed in every library, and a rescale would then write it.
      - serious
-     - A cell with a miss at any playback point is left out of every corner's library by a pending row ``jigstack:liberty:CELL/*/present``, the views command reads that list, and the playback fails when a written cell misses or a listed cell passes everywhere. The rescale rule waits for the rescale.
-     - ``tests/test_verify.py`` playback decisions, and ``make views``, which leaves ``sg13g2_nor2_2`` out of all three views for its miss at 150 C (``A&B``, -5.79 %). The rescale rule stands in pending row ``release:liberty-edit``.
+     - A cell with a miss at any playback point is left out of every corner's library by a pending row ``jigstack:liberty:CELL/*/present``, the views command reads that list, and the playback fails when a written cell misses or a listed cell passes everywhere. The view and rescale subcommands refuse such a cell by name.
+     - ``tests/test_verify.py`` playback decisions, and ``make views``, which leaves ``sg13g2_nor2_2`` out of all three views for its miss at 150 C (``A&B``, -5.79 %). ``tests/test_edit.py::test_rescale_refuses_a_listed_miss_by_name`` and ``test_cells_that_a_pending_row_leaves_out_are_refused``.
    * - 3
      - One threshold and one DIBL value per device type cannot hold 1.5 % across 130 nm and 260 nm devices.
      - serious
      - Every distinct (w, l, ng) is fitted on its own, and the 260 nm devices have their own parameters.
      - ``make models`` (eleven geometries in ``models/sg13g2_lv_tt.json``) and the ``doubled_length`` fault, whose 260 nm middle device moves the nand3 states by up to 385 % at 150 C.
+
+Findings in the plan after the first release
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - With a nodeset of the output alone, ``sg13g2_mux2_1`` ``!A0&A1&S`` still stepped at ``fast_1p32V_150C``.
+     - serious
+     - Every node with a switch-level value is nodeset at its level.
+     - Not built yet: pending rows ``release:cell:sg13g2_mux2_1`` and the six ss and ff corner rows.
+   * - P2
+     - A rescale that kept the base's arcs under the new corner's name would carry ``sg13g2_nand3_1`` ``cell_rise`` 26 % off at 1.5 V and 40 % off at slow 125 C.
+     - serious
+     - A rescale drops timing and internal power groups, pin capacitance and design-rule limits. Pending row ``release:rescale-timing`` stands until they are characterised.
+     - ``tests/test_edit.py::test_rescale_drops_what_the_base_corner_characterised``, and ``signoff run signoff/rescale.toml`` in ``make test``, whose OpenSTA read of both rescaled libraries passes with no warning.
+   * - P3
+     - A merge that refused differing ``leakage_power_unit`` values could never reach the unit conversion.
+     - serious
+     - A merge refuses differing ``nom_*`` values, operating conditions and ``voltage_map``, converts the leakage unit exactly, and fails on an unreadable unit.
+     - ``tests/test_edit.py``: ``test_merge_converts_leakage_exactly`` (pW into nW and nW into pW, 37.9 written 0.0379 and back), ``test_merge_refuses_a_garbled_unit`` (four garbled units in base and in view), and ``test_merge_refuses_another_corner_in_both_orders``.
+   * - P4
+     - A leave-top-out test at 5 % could pass a junction term 4 % off at 125 C, which is then used further out at 150 C and 175 C.
+     - serious
+     - States are held to the state limit at 100 C and 125 C and each term to its 1.5 % budget.
+     - Not built yet: the leave-top-out run does not exist in this release.
+   * - P5
+     - The time budget did not count the new direct runs, and a wall-time speed ratio moves fourfold on two cores.
+     - serious
+     - The budget counts the runs, and the speed bench compares CPU seconds per state and point outside CI.
+     - Not built yet: ``make bench`` does not exist in this release, and ``.ci/run`` was timed on eight cores only.
 
 Findings of this work
 ---------------------

@@ -29,14 +29,18 @@ Flow
      - ``make playback``
      - written views, model file, direct ngspice runs
      - ``reports/playback_tt.md``, exit status
+   * - rescale
+     - ``make rescale``
+     - the kit's ``typ_1p20V_25C`` library, the committed model file, direct ngspice runs
+     - ``build/rescale/``, ``reports/playback_rescale.md``, exit status
    * - mapping
      - ``make mapping``
      - written views, ``jigstack/designs/majority_parity.v``
      - exit status: fails unless Yosys and ABC map the design to the view's own cells
    * - sign-off
-     - ``signoff run signoff/jigstack.toml``
+     - ``signoff run signoff/rescale.toml`` and ``signoff run signoff/jigstack.toml``
      - everything above
-     - ``build/signoff/jigstack/report.json``
+     - ``build/signoff/rescale/report.json``, ``build/signoff/jigstack/report.json``
 
 ``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output. A garbled cache record stops the run with its file named, and the job runs again once that file is deleted.
 
@@ -114,7 +118,7 @@ The states of a cell are the kit's ``when`` strings, each matched to exactly one
 Leakage views
 -------------
 
-Each view takes its units and thresholds from the kit's ``typ_1p20V_25C`` header, and ``nom_*``, ``operating_conditions`` and ``default_operating_conditions`` from its corner. ``voltage_map``, ``pg_pin`` and every ``related_pg_pin`` name the supply ports of the kit's SPICE subcircuits. A cell has its LEF area, its pins with direction and function, one ``leakage_power`` group per kit ``when`` and ``cell_leakage_power``. This release writes no timing arcs and no pin capacitance. A cell that ``signoff/pending`` leaves out by a row ``jigstack:liberty:CELL/*/present`` is written to no view.
+Each view takes its units and thresholds from the kit's ``typ_1p20V_25C`` header, and ``nom_*``, ``operating_conditions`` and ``default_operating_conditions`` from its corner. ``voltage_map``, ``pg_pin`` and every ``related_pg_pin`` name the supply ports of the kit's SPICE subcircuits. The library's ``comment`` names the process, supply and temperature, and a temperature outside the fitted range of -40 C to 125 C is stated there as an extrapolation. A cell has its LEF area, its pins with direction and function, one ``leakage_power`` group per kit ``when`` and ``cell_leakage_power``. This release writes no timing arcs and no pin capacitance. A cell that ``signoff/pending`` leaves out by a row ``jigstack:liberty:CELL/*/present`` is written to no view.
 
 Liberty reader and writer
 -------------------------
@@ -172,6 +176,60 @@ Libraries written by other tools carry constructs beyond the kit's style. The re
      - refuses
 
 The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank.
+
+Liberty editor
+--------------
+
+Each editing operation is a ``jigstack`` subcommand that reads and writes Liberty files, and a function of the package (``liberty.subset``, ``liberty.merge``, ``liberty.edit``, ``edit.leakage_view`` and ``edit.rescale``). A subcommand that fails prints the reason with the file and line, writes nothing and exits with status 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcommand
+     - keeps
+     - replaces or adds
+     - refuses
+   * - ``subset IN --cells A,B -o OUT``
+     - the named cells in file order, and every library-level attribute and group
+     - nothing
+     - a cell that ``IN`` lacks, a cell named twice, an empty list
+   * - ``merge BASE VIEW -o OUT``
+     - every group and attribute of ``BASE`` in place, and its name and leading comment
+     - each view cell's ``cell_leakage_power`` and ``leakage_power`` groups, converted to the base's ``leakage_power_unit``; ``pg_pin`` groups, the pins' ``related_power_pin`` and ``related_ground_pin``, and ``voltage_map`` where the base has none
+     - a differing ``nom_*`` value, operating condition or ``voltage_map``; a view cell that the base lacks; an unreadable ``leakage_power_unit``; a ``related_pg_pin`` that names no ``pg_pin`` of the merged cell
+   * - ``edit IN PATH [VALUE] [--remove] -o OUT``
+     - everything else
+     - the simple attribute at ``PATH``, such as ``cell(sg13g2_inv_8)/pin(A)/capacitance``; a new attribute goes before the group's first subgroup
+     - a path that names nothing or more than one node, ends in a group or complex attribute, or a value that is not a Liberty value
+   * - ``view --process P --vdd V --temp T [--cells ...] -o OUT``
+     - not applicable
+     - a leakage view named in the kit's pattern, such as ``jigstack_sg13g2_typ_1p35V_85C``
+     - a point beyond the playback's reach, a cell that the model does not cover or that ``signoff/pending`` leaves out
+   * - ``rescale BASE --vdd V --temp T [--process P] [--cells ...] -o OUT``
+     - the base's cells, pins, functions, areas, footprints, wire loads and templates
+     - the view's library name, ``comment``, ``nom_*``, operating conditions, ``voltage_map`` and leakage
+     - as ``view``, and a cell that the base lacks
+
+A merge joins data of one corner. ``nom_*`` values, the attributes of the default ``operating_conditions`` group and the ``voltage_map`` entries are compared as numbers, so ``1.20`` equals ``1.2``, and a refusal names the attribute and both values in the order of the command line. Leakage values are converted exactly in decimal arithmetic, so 37.9 in a 1 pW view is written 0.0379 in a 1 nW base, and a value in the same unit keeps its text.
+
+A rescale writes the view at the new point for the chosen cells, keeps only those cells of the base, and merges the view into them. Without ``--cells`` it takes the cells of ``signoff/jigstack.toml`` less those that ``signoff/pending`` leaves out, and without ``--process`` the process of the base's name (``typ`` is ``tt``). It drops the timing and internal power groups, the pin capacitance and its ranges, the pins' design-rule limits and the library's ``default_max_*`` and ``default_*_pin_cap``, because they were characterised at the base's corner and would miss at the new one. The kit's ``sg13g2_nand3_1`` ``cell_rise`` moves by -26 % from 1.2 V to 1.5 V. The result's leading comment names the command, followed by the base's licence.
+
+A view or rescale point must lie inside the supplies whose terminal voltages the sweeps cover and the temperatures that the playback covers. A stacked device's drain, gate and source-bulk voltages all reach the supply, so the highest supply is the lowest top of the three sweeps. With the committed tt model file the supplies run from 0.01 V to 1.65 V and the temperatures from -40 C to 150 C, the upper end being the extrapolation temperature of the playback.
+
+``make rescale`` rescales the kit's typical library to ``typ_1p20V_150C`` and to 1.35 V and 85 C, a point at which no model was fitted and no view is written, in ``build/rescale/``. Yosys maps ``jigstack/designs/`` with each, ``signoff run signoff/rescale.toml`` reads and checks both at their points, and the playback reads every state back from both files and compares it with direct ngspice runs, held to the limit of the views. In the run that wrote ``reports/playback_rescale.md`` (``make rescale`` on the committed model file), all 28 states at each point were within the limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - worst error
+     - state
+   * - tt, 1.2 V, 150 C (extrapolation)
+     - -1.77 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+   * - tt, 1.35 V, 85 C
+     - +1.40 %
+     - ``sg13g2_inv_8`` ``A&!Y``
 
 Playback
 --------

@@ -145,6 +145,11 @@ def _write(path, result):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_file(path, result)
+
+    # every written file is read back before it counts as written
+    if liberty.data(liberty.read(path)) != liberty.data(result):
+        path.unlink()
+        raise EditError(f"{path}: the written text reads back as other data")
     print(f"wrote {path} ({len(result.groups('cell'))} cells)")
 
 

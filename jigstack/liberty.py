@@ -631,10 +631,10 @@ def _merge_cell(cell, incoming, factor, view):
     supply_names = {unquote(group.args[0]) for group in cell.groups("pg_pin") + supplies if group.args}
 
     # leakage of the view, in the base's unit
-    replacement = []
     total = incoming.attribute("cell_leakage_power")
-    if total is not None:
-        replacement.append(_converted(total, view.source, factor))
+    if total is None:
+        raise LibertyError(f"{view.source}:{incoming.line}: {name} has no cell_leakage_power to merge")
+    replacement = [_converted(total, view.source, factor)]
     for group in incoming.groups("leakage_power"):
         value = group.attribute("value")
         if value is None:
@@ -647,8 +647,6 @@ def _merge_cell(cell, incoming, factor, view):
         moved.children = [_converted(child, view.source, factor) if original is value else child
                           for original, child in zip(group.children, moved.children)]
         replacement.append(moved)
-    if not replacement:
-        raise LibertyError(f"{view.source}:{incoming.line}: {name} has no leakage to merge")
 
     # the view's leakage takes the place of the base's, or goes before the pins
     children = cell.children

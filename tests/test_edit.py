@@ -185,6 +185,18 @@ def test_merge_refuses_a_related_pg_pin_that_names_no_pg_pin():
         liberty.merge(case("base_nw"), view)
 
 
+def test_merge_refuses_a_view_cell_without_cell_leakage_power():
+    view = liberty.edit(case("view_pw"), "cell(sg13g2_nand2_1)/cell_leakage_power")
+    with pytest.raises(LibertyError, match="view_pw.lib:.*sg13g2_nand2_1 has no cell_leakage_power to merge"):
+        liberty.merge(case("base_nw"), view)
+
+
+def test_merge_refuses_a_leakage_group_without_a_value():
+    text = liberty.write(case("view_pw")).replace("      value : 37.9;\n", "")
+    with pytest.raises(LibertyError, match="view_novalue.lib:.*leakage_power group without a value"):
+        liberty.merge(case("base_nw"), liberty.parse(text, "view_novalue.lib"))
+
+
 # merge: one corner only
 
 @pytest.mark.parametrize("path, value, attribute", [
@@ -554,3 +566,16 @@ def test_opensta_reads_a_merged_library(tmp_path):
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
+
+
+def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch):
+    original = liberty.write
+
+    def lossy(library):
+        return original(library).replace("area : 5.4432;", "area : 5.4433;")
+
+    monkeypatch.setattr(liberty, "write", lossy)
+    out = tmp_path / "out.lib"
+    with pytest.raises(EditError, match="reads back as other data"):
+        edit._write(out, case("base_nw"))
+    assert not out.exists()

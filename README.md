@@ -4,6 +4,18 @@ jigstack writes state-dependent leakage views of IHP sg13g2 standard cells at te
 
 This release writes leakage views with no timing arcs, at the tt corners `typ_1p20V_25C`, `typ_1p20V_150C` and `typ_1p50V_25C`. It covers `sg13g2_inv_8`, `sg13g2_nand3_1`, `sg13g2_xor2_1` and `sg13g2_a21oi_1`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC needs a buffer, and its mapper failed on views whose only gates were an inverter and a three-input NAND. `sg13g2_nor2_2` is characterised but left out of every view, because one of its states misses the limit at 150 C, and `sg13g2_mux2_1` is not written. Everything not built yet stands in `signoff/pending`.
 
+## Editing libraries
+
+The `jigstack` command subsets, merges and edits Liberty files, writes a leakage view at any process, supply and temperature that the playback covers, and rescales a library to a new point:
+
+    jigstack subset IN --cells sg13g2_inv_8,sg13g2_nand3_1 -o OUT
+    jigstack merge BASE VIEW -o OUT
+    jigstack edit IN 'cell(sg13g2_inv_8)/pin(A)/capacitance' 0.0042 -o OUT
+    jigstack view --process tt --vdd 1.35 --temp 85 -o jigstack_sg13g2_typ_1p35V_85C.lib
+    jigstack rescale sg13g2_stdcell_typ_1p20V_25C.lib --vdd 1.35 --temp 85 -o jigstack_sg13g2_typ_1p35V_85C.lib
+
+`make venv` installs the command in `.venv/bin/`. A rescaled library holds the base's cells, pins, functions and areas with leakage at the new point. It holds no timing arcs, internal power, pin capacitance or design-rule limits, because the base's were characterised at the base's corner and would be wrong at the new one, and the project does not characterise them yet. Do not time a design with a rescaled library. The manual's Liberty editor section gives what each subcommand keeps, replaces and refuses.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` it needs.
@@ -11,9 +23,9 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | command | what it does |
 |---|---|
 | `make models` | the main job: refits the device model from fresh ngspice sweeps, fails when the refit differs from `models/sg13g2_lv_tt.json` by more than 1e-6 in any parameter, and writes the views to `build/lib/` |
-| `make test` | the tests: unit tests, `make models`, the playback against direct ngspice runs, the Yosys mapping of a small design with each view, its total leakage in OpenSTA against a flat ngspice run, the median error against the kit's tables, the paper report, and `signoff run signoff/jigstack.toml` |
+| `make test` | the tests: unit tests, `make models`, the playback against direct ngspice runs, the rescale of the kit's typical library to two points with its mapping and playback, the Yosys mapping of a small design with each view, its total leakage in OpenSTA against a flat ngspice run, the median error against the kit's tables, the paper report, `signoff run signoff/rescale.toml` and `signoff run signoff/jigstack.toml` |
 
-Other targets are `make fit` (rewrites the committed model file), `make views` (writes views from the committed model file without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback`, `make mapping`, `make design-power`, `make kit-median` and `make paper`.
+Other targets are `make fit` (rewrites the committed model file), `make views` (writes views from the committed model file without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback`, `make rescale`, `make mapping`, `make design-power`, `make kit-median` and `make paper`.
 
 ## Tools
 
@@ -26,6 +38,6 @@ The project needs these tools on the PATH, with `PDK_ROOT` naming the folder tha
 | OpenSTA (`sta`) and Yosys | reading the written views |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/jigstack.toml` is the sign-off. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
+`signoff run signoff/jigstack.toml` is the sign-off of the views, and `signoff run signoff/rescale.toml` that of the rescaled libraries. Only SIGNOFF PASS on the last line is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
 The reference manual is in `doc/`.
