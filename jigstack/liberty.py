@@ -13,6 +13,7 @@ class Attribute:
     name: str
     value: str
     line: int = field(default=0, compare=False)
+    comments: list[str] = field(default_factory=list, compare=False)
 
 
 @dataclass
@@ -20,6 +21,7 @@ class ComplexAttribute:
     name: str
     values: list[str]
     line: int = field(default=0, compare=False)
+    comments: list[str] = field(default_factory=list, compare=False)
 
 
 _MISSING = object()
@@ -31,6 +33,8 @@ class Group:
     args: list[str]
     children: list = field(default_factory=list)
     line: int = field(default=0, compare=False)
+    comments: list[str] = field(default_factory=list, compare=False)
+    closing_comments: list[str] = field(default_factory=list, compare=False)
 
     def groups(self, name=None) -> list["Group"]:
         return [child for child in self.children
@@ -75,6 +79,7 @@ class Group:
 class Library(Group):
     leading_comment: str = ""
     source: str = field(default="<string>", compare=False, repr=False)
+    trailing_comments: list[str] = field(default_factory=list, compare=False)
 
 
 # tokenizer
@@ -108,12 +113,28 @@ _COMMENTS = re.compile(r'(?:\s|' + _COMMENT + r')*')
 _CONTINUATION = re.compile(r'\\\r?\n')
 _INSIDE = re.compile(r'[ \t]*+(?:(?:' + _COMMENT + r'|\\\r?\n)[ \t]*+)++')
 _LEADING = re.compile(rf'({_COMMENT})|{_LINE_COMMENT}')
+_ANY_COMMENT = re.compile(rf'{_COMMENT}|{_LINE_COMMENT}')
+_BLOCK_COMMENT = re.compile(_COMMENT)
+_MARK = re.compile(r'/[/*]')
 _GAP = re.compile(r'\\\r?\n|' + _COMMENT + r'|//|\n')
 _STRING_TOKEN, _WORD_TOKEN, _COLON_TOKEN, _VALUE_GROUP = 1, 2, 3, 4
 
 
 def _shown(text):
     return text.encode("utf-8", "surrogateescape").decode("utf-8", "backslashreplace")
+
+
+def _block(comment):
+    if not comment.startswith("//"):
+        return comment
+    body = comment[2:].strip()
+    if "*/" in body:
+        return None
+    return f"/* {body} */" if body else "/* */"
+
+
+def _blocks(text):
+    return _LEADING.sub(lambda match: match.group(1) or _block(match.group()) or match.group(), text)
 
 
 def _balanced(value):
@@ -151,6 +172,43 @@ class _Parser:
                 self.lexemes.append(lexeme)
                 self.kinds.append(kind)
             self.positions.append(match.start(kind))
+        self.comments = self.find_comments()
+        self.marked = sorted(self.comments, reverse=True)
+
+    # comments keyed by the index of the token that follows them, or of the
+    # unquoted value that holds them; only the rare '/*' and '//' marks are
+    # looked at, so a file without comments costs one scan
+    def find_comments(self):
+        comments = {}
+        text, positions, lexemes = self.text, self.positions, self.lexemes
+        if not positions:
+            return comments
+        covered = positions[0]
+        for match in _MARK.finditer(text, covered):
+            at = match.start()
+            if at < covered:
+                continue
+            index = bisect_right(positions, at)
+            end = positions[index - 1] + len(lexemes[index - 1])
+            if at < end:
+                covered = end
+                if self.kinds[index - 1] == _WORD_TOKEN:
+                    found = _BLOCK_COMMENT.findall(lexemes[index - 1])
+                    if found:
+                        comments.setdefault(index - 1, []).extend(found)
+                continue
+            covered = positions[index] if index < len(positions) else len(text)
+            found = _ANY_COMMENT.findall(text, end, covered)
+            if found:
+                comments.setdefault(index, []).extend(found)
+        return comments
+
+    def taken(self, end):
+        comments = []
+        marked = self.marked
+        while marked and marked[-1] < end:
+            comments.extend(self.comments[marked.pop()])
+        return comments
 
     def line(self, index):
         if index >= len(self.positions):
@@ -200,16 +258,17 @@ class _Parser:
         count = len(lexemes)
         if count == 0:
             raise LibertyError(f"{self.source}:1: no library group")
-        # a '//' comment is dropped from the leading comment, because OpenSTA
-        # does not read it
+        # a '//' comment becomes a block comment, because OpenSTA does not read
+        # it; one whose body holds '*/' is kept as it is and refused by the writer
         leading = self.text[:self.positions[0]]
         if "//" in leading:
-            leading = _LEADING.sub(lambda match: match.group(1) or "", leading)
+            leading = _blocks(leading)
         leading = leading.strip()
 
         root = Group("", [], [])
         stack = [root]
         children = root.children
+        marked = self.marked
         index = 0
         while index < count:
             lexeme = lexemes[index]
@@ -222,6 +281,8 @@ class _Parser:
             if lexeme == "}":
                 if len(stack) == 1:
                     self.fail(index, "'}' without an open group")
+                if marked and marked[-1] <= index:
+                    stack[-1].closing_comments = self.taken(index + 1)
                 stack.pop()
                 children = stack[-1].children
                 index += 1
@@ -243,8 +304,12 @@ class _Parser:
                         value = _INSIDE.sub(" ", value)
                     if ("(" in value or ")" in value) and not _balanced(value):
                         self.fail(index + 2, f"unbalanced parentheses in {lexeme} : {_shown(value)}")
-                children.append(Attribute(lexeme, value, self.line(index)))
-                index = self.end(index + 3, lexeme, "';'")
+                attribute = Attribute(lexeme, value, self.line(index))
+                end = self.end(index + 3, lexeme, "';'")
+                if marked and marked[-1] < end:
+                    attribute.comments = self.taken(end)
+                children.append(attribute)
+                index = end
                 continue
 
             if separator != "(":
@@ -273,6 +338,8 @@ class _Parser:
             terminator = lexemes[cursor] if cursor < count else None
             if terminator == "{":
                 group = Group(lexeme, values, [], self.line(index))
+                if marked and marked[-1] <= cursor:
+                    group.comments = self.taken(cursor + 1)
                 children.append(group)
                 stack.append(group)
                 children = group.children
@@ -280,8 +347,12 @@ class _Parser:
             else:
                 if lexeme == "define" and len(values) != 3:
                     self.fail(index, f"define takes 3 values, found {len(values)}")
-                children.append(ComplexAttribute(lexeme, values, self.line(index)))
-                index = self.end(cursor, f"{lexeme} (...)", "';' or '{'")
+                attribute = ComplexAttribute(lexeme, values, self.line(index))
+                end = self.end(cursor, f"{lexeme} (...)", "';' or '{'")
+                if marked and marked[-1] < end:
+                    attribute.comments = self.taken(end)
+                children.append(attribute)
+                index = end
 
         if len(stack) > 1:
             group = stack[-1]
@@ -293,8 +364,9 @@ class _Parser:
             line = others[0].line if others else libraries[1].line if libraries else 1
             raise LibertyError(f"{self.source}:{line}: expected exactly one library group")
         top = libraries[0]
-        return Library(top.name, top.args, top.children, top.line,
-                       leading_comment=leading, source=self.source)
+        return Library(top.name, top.args, top.children, top.line, comments=top.comments,
+                       closing_comments=top.closing_comments, leading_comment=leading, source=self.source,
+                       trailing_comments=self.taken(count + 1))
 
 
 def parse(text: str, source: str = "<string>") -> Library:
@@ -332,15 +404,50 @@ def _check_name(node, source):
         raise LibertyError(f"{source}:{node.line}: {node.name!r} is not a Liberty name")
 
 
+def _describe(node):
+    if isinstance(node, Group):
+        return f"{node.name} ({', '.join(node.args)})"
+    return node.name
+
+
+def _unwritable(comment, where, node, source):
+    return LibertyError(f"{source}:{node.line}: the comment {_shown(comment)!r} {where} {_describe(node)} "
+                        f"holds '*/', so it cannot be written as a /* */ comment")
+
+
+# a '//' comment is written as a block comment, because OpenSTA does not read it
+def _written_comments(comments, node, where, source):
+    written = []
+    for comment in comments:
+        if not isinstance(comment, str) or _ANY_COMMENT.fullmatch(comment) is None:
+            raise LibertyError(f"{source}:{node.line}: {comment!r} {where} {_describe(node)} "
+                               f"is not a Liberty comment")
+        block = _block(comment)
+        if block is None:
+            raise _unwritable(comment, where, node, source)
+        written.append(block)
+    return written
+
+
 def _write_group(group, depth, lines, source):
     indent = "  " * depth
     _check_name(group, source)
     for argument in group.args:
         _check_lexeme(argument, group, source)
-    lines.append(f"{indent}{group.name} ({', '.join(group.args)}) {{")
+    header = f"{indent}{group.name} ({', '.join(group.args)})"
+    if group.comments and depth == 0:
+        # the library's own comments stay in its header line, because on a line
+        # before it they would be read back into the leading comment, and Yosys
+        # ends a statement at a line break between ')' and '{'
+        header += "".join(f" {comment}" for comment in _written_comments(group.comments, group, "in", source))
+    elif group.comments:
+        lines.extend(indent + comment for comment in _written_comments(group.comments, group, "before", source))
+    lines.append(header + " {")
 
     inner = indent + "  "
     for child in group.children:
+        if isinstance(child, (Attribute, ComplexAttribute)) and child.comments:
+            lines.extend(inner + comment for comment in _written_comments(child.comments, child, "before", source))
         if isinstance(child, Attribute):
             _check_name(child, source)
             _check_value(child, source)
@@ -364,18 +471,29 @@ def _write_group(group, depth, lines, source):
             raise LibertyError(f"{source}:{group.line}: {type(child).__name__} in {group.name} "
                                f"is not a Liberty statement")
 
+    if group.closing_comments:
+        lines.extend(inner + comment for comment in _written_comments(
+            group.closing_comments, group, "before the closing brace of", source))
     lines.append(f"{indent}}}")
 
 
 def write(library: Library) -> str:
     lines = []
+    source = library.source
     comment = library.leading_comment.strip()
     if comment:
+        if "//" in comment:
+            comment = _blocks(comment)
+            for match in _LEADING.finditer(comment):
+                if match.group(1) is None:
+                    raise _unwritable(match.group(), "before", library, source)
         if _COMMENTS.fullmatch(comment) is None:
-            raise LibertyError(f"{library.source}: leading comment is not a /* */ comment")
+            raise LibertyError(f"{source}:{library.line}: the leading comment is not a /* */ comment")
         lines.append(comment)
         lines.append("")
-    _write_group(library, 0, lines, library.source)
+    _write_group(library, 0, lines, source)
+    if library.trailing_comments:
+        lines.extend(_written_comments(library.trailing_comments, library, "after", source))
     lines.append("")
     return "\n".join(lines)
 
@@ -392,6 +510,35 @@ def data(node) -> tuple:
             return ("library", node.leading_comment.strip()) + key
         return key
     raise TypeError(f"{type(node).__name__} is not a Liberty node")
+
+
+# comment key
+def _body(comment):
+    if comment.startswith("//"):
+        return comment[2:].strip()
+    return comment[2:-2].strip()
+
+
+def _comments(node, parent, found):
+    if isinstance(node, Group):
+        path = f"{parent}{node.name}({','.join(node.args)})"
+    else:
+        path = parent + node.name
+    found.extend((path, _body(comment)) for comment in node.comments)
+    if isinstance(node, Group):
+        for child in node.children:
+            _comments(child, path + "/", found)
+        found.extend((path + "/}", _body(comment)) for comment in node.closing_comments)
+    return path
+
+
+# the path of a comment names the node that follows it, with '/}' for the
+# closing brace of a group and '}' after the library's path for a comment after it
+def comments(library: Library) -> tuple:
+    found = []
+    path = _comments(library, "", found)
+    found.extend((path + "}", _body(comment)) for comment in getattr(library, "trailing_comments", []))
+    return tuple(found)
 
 
 def unquote(lexeme: str) -> str:

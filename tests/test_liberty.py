@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -23,17 +24,46 @@ def kit_lib(folder):
     return path
 
 
+# the reader's count is checked against this scanner, which shares no pattern
+# with the reader
+_STRING_OR_COMMENT = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|//[^\n]*', re.S)
+
+
+def comment_count(text):
+    # leading text
+    rest = text.lstrip()
+    while rest.startswith(("/*", "//")):
+        if rest.startswith("/*"):
+            rest = rest[rest.index("*/") + 2:].lstrip()
+        else:
+            rest = rest.partition("\n")[2].lstrip()
+
+    return sum(1 for match in _STRING_OR_COMMENT.finditer(rest) if match.group()[0] == "/")
+
+
+def comment_failures(path, text, library, again):
+    failures = []
+    if liberty.comments(again) != liberty.comments(library):
+        failures.append(f"{path}: comments differ after write")
+    expected = comment_count(text)
+    if len(liberty.comments(library)) != expected:
+        failures.append(f"{path}: {len(liberty.comments(library))} comments kept of {expected}")
+    return failures
+
+
 def round_trip_failures(paths):
     failures = []
     for path in paths:
         try:
-            library = liberty.read(path)
+            text = Path(path).read_text(encoding="utf-8", errors="surrogateescape")
+            library = liberty.parse(text, str(path))
             again = liberty.parse(liberty.write(library), f"{path} (written)")
         except LibertyError as error:
             failures.append(str(error))
             continue
         if liberty.data(again) != liberty.data(library):
             failures.append(f"{path}: data differ after write")
+        failures += comment_failures(path, text, library, again)
     return failures
 
 
@@ -52,6 +82,7 @@ def test_stdcell_round_trip(corner):
     again = liberty.parse(written, "written")
 
     assert liberty.data(again) == liberty.data(library)
+    assert comment_failures(path, text, library, again) == []
     assert liberty.write(again) == written
     assert library.leading_comment.startswith("/*")
     assert "Licensed under the Apache License" in library.leading_comment
@@ -80,6 +111,57 @@ def test_io_and_sram_round_trip_fails_without_files(monkeypatch, tmp_path):
         test_io_and_sram_round_trip("sg13g2_io")
 
 
+def test_round_trip_notices_a_lost_comment():
+    text = (CASES / "comments.lib").read_text()
+    assert comment_count(text) == len(liberty.comments(liberty.parse(text))) > 0
+    assert comment_count(text + "/* one more */\n") == comment_count(text) + 1
+    assert comment_count('library (x) {\n  a : "/* in a string */";\n  b : "x\\"// y";\n}\n') == 0
+
+    library = liberty.parse(text)
+    again = liberty.parse(liberty.write(library))
+    again.group("cell").closing_comments.clear()
+    assert comment_failures("case", text, library, again) == ["case: comments differ after write"]
+
+
+def test_sram_units_comment_stays_before_library_features():
+    path = kit_lib("sg13g2_sram") / "RM_IHPSG13_1P_1024x64_c2_bm_bist_typ_1p20V_25C.lib"
+    library = liberty.read(path)
+    written = liberty.write(library)
+    again = liberty.parse(written, "written")
+    for tree in (library, again):
+        features = tree.complex("library_features")
+        assert features is not None
+        assert len(features.comments) == 1
+        assert "implicit units overview:" in features.comments[0]
+        assert features.comments[0].startswith("/*\n")
+    assert again.complex("library_features").comments == library.complex("library_features").comments
+    assert [node for node, _ in liberty.comments(again)] == [
+        "library(RM_IHPSG13_1P_1024x64_c2_bm_bist_typ_1p20V_25C)/library_features"]
+    assert "\n  " + features.comments[0] + "\n  library_features (report_delay_calculation);\n" in written
+
+
+# the writer changes layout only; besides blanks and line breaks it writes a ';'
+# after every attribute, where the kit sometimes leaves it out, and its own line
+# continuations in value tables
+_LAYOUT = re.compile(r'("(?:[^"\\]|\\.)*")|\\\r?\n|;|\s+', re.S)
+
+
+def squeezed(text):
+    return _LAYOUT.sub(lambda match: match.group(1) or "", text)
+
+
+@pytest.mark.parametrize("folder, name", [
+    ("sg13g2_stdcell", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    ("sg13g2_sram", "RM_IHPSG13_1P_1024x64_c2_bm_bist_typ_1p20V_25C.lib"),
+])
+def test_written_kit_text_differs_only_in_layout(folder, name):
+    path = kit_lib(folder) / name
+    text = path.read_text(encoding="utf-8", errors="surrogateescape")
+    written = liberty.write(liberty.parse(text, str(path)))
+    assert squeezed(written) == squeezed(text)
+    assert squeezed('a : "x ; y" ;\n  b (1, \\\n 2);') == 'a:"x ; y"b(1,2)'
+
+
 # own lexeme case
 @pytest.fixture(scope="module")
 def lexemes():
@@ -99,7 +181,7 @@ def test_lexemes_survive(lexemes):
     assert again.complex("define").values == ['"add_pg_pin_to_lib"', '"library"', '"boolean"']
     assert again.group("wire_load").args == ['"0_1k"']
     assert again.leading_comment.startswith("/* lexeme case")
-    assert "not data" not in liberty.write(again)
+    assert again.group("wire_load").comments == ["/* comments inside the library are not data */"]
 
     cell = again.group("cell", "lexeme_cell")
     assert cell.value("area") == "9000.0"
@@ -117,6 +199,12 @@ def test_layout_and_line_are_not_data(lexemes):
     assert liberty.data(spread) == liberty.data(lexemes)
     assert spread == lexemes
     assert spread.group("cell").line != lexemes.group("cell").line
+
+    bare = liberty.parse(liberty.write(lexemes).replace("/* comments inside the library are not data */", ""))
+    assert bare.group("wire_load").comments == []
+    assert liberty.data(bare) == liberty.data(lexemes)
+    assert bare == lexemes
+    assert liberty.comments(bare) != liberty.comments(lexemes)
 
     changed = liberty.parse(liberty.write(lexemes))
     changed.group("cell").group("leakage_power").set("value", "1.2")
@@ -152,7 +240,7 @@ def test_writer_refuses_a_bad_lexeme(lexemes):
 # constructs that other tools write
 OTHER_TOOL_CASES = [
     "complex_without_semicolon", "semicolon_after_group", "operator_values",
-    "arithmetic_values", "line_comments", "latin1_bytes",
+    "arithmetic_values", "line_comments", "latin1_bytes", "comments",
 ]
 
 
@@ -170,10 +258,13 @@ def write_case(name, folder):
 
 @pytest.mark.parametrize("name", OTHER_TOOL_CASES)
 def test_other_tool_case_round_trip(name):
-    library = liberty.read(CASES / f"{name}.lib")
+    path = CASES / f"{name}.lib"
+    text = path.read_text(encoding="utf-8", errors="surrogateescape")
+    library = liberty.parse(text, str(path))
     written = liberty.write(library)
     again = liberty.parse(written, f"{name} (written)")
     assert liberty.data(again) == liberty.data(library)
+    assert comment_failures(path, text, library, again) == []
     assert liberty.write(again) == written
 
 
@@ -272,19 +363,137 @@ def test_writer_refuses_a_bad_expression(lexemes, value):
 
 
 def test_line_comments_are_not_data():
-    library = liberty.read(CASES / "line_comments.lib")
-    assert library.leading_comment == "/* line comments, which Yosys reads and OpenSTA does not */"
+    path = CASES / "line_comments.lib"
+    library = liberty.read(path)
+    assert library.leading_comment == ("/* line comments, which Yosys reads and OpenSTA does not */\n"
+                                       "/* a line comment before the library */")
     assert [child.name for child in library.children] == [
         "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
         "pulling_resistance_unit", "capacitive_load_unit", "cell"]
     cell = library.group("cell")
     assert cell.attribute("cell_footprint").value == '"a//b"'
     assert cell.group("pin", "A").children == [Attribute("direction", "input")]
+    assert library.attribute("delay_model").comments == ["// after an opening brace"]
+    assert cell.comments == ["// after a complex attribute", "// on a line of its own",
+                             "/* a block comment that holds // is one comment */"]
+    assert cell.closing_comments == ["// after a closing brace"]
+
+    bare = liberty.parse(re.sub(r"(?m) *// [a-z ]+$", "", path.read_text()))
+    assert liberty.comments(bare) == (("library(line_comments)/cell(comment_cell)",
+                                       "a block comment that holds // is one comment"),)
+    assert bare.children == library.children
+
     written = liberty.write(library)
-    assert "//" not in written.replace('"a//b"', "")
+    assert [match.group() for match in _STRING_OR_COMMENT.finditer(written) if match.group()[0] != '"'] == [
+        "/* line comments, which Yosys reads and OpenSTA does not */", "/* a line comment before the library */",
+        "/* after an opening brace */", "/* after a simple attribute */", "/* after a complex attribute */",
+        "/* on a line of its own */", "/* a block comment that holds // is one comment */",
+        "/* after a closing brace */"]
 
     between = liberty.parse("/* a */\n// b\n/* c */\nlibrary (x) {\n}\n")
-    assert between.leading_comment == "/* a */\n\n/* c */"
+    assert between.leading_comment == "/* a */\n/* b */\n/* c */"
+    assert liberty.comments(between) == ()
+
+    spelled = liberty.parse("library (x) {\n  //x\n  a : 1; /* y */\n  //\n}\n")
+    assert liberty.comments(spelled) == liberty.comments(
+        liberty.parse("library (x) {\n  /* x */\n  a : 1;\n  // y\n  /**/\n}\n"))
+    assert liberty.write(spelled) == "library (x) {\n  /* x */\n  a : 1;\n  /* y */\n  /* */\n}\n"
+
+
+def test_comments_case_keeps_every_comment():
+    path = CASES / "comments.lib"
+    library = liberty.read(path)
+    assert library.leading_comment == "/* comments at every place a statement can hold one */"
+    expected = [
+        ("library(comments)", "between the library name and its parenthesis"),
+        ("library(comments)/delay_model", "before a simple attribute"),
+        ("library(comments)/time_unit", "before the colon"),
+        ("library(comments)/voltage_unit", "between the colon and the value"),
+        ("library(comments)/current_unit", "before the semicolon"),
+        ("library(comments)/capacitive_load_unit", "a line comment before a complex attribute"),
+        ("library(comments)/capacitive_load_unit", "inside an argument list"),
+        ("library(comments)/voltage_map", "before the closing parenthesis"),
+        ("library(comments)/voltage_map", "before the semicolon"),
+        ("library(comments)/input_voltage(cmos_input)",
+         "a block comment over several lines,\n      whose inner lines keep their layout"),
+        ("library(comments)/input_voltage(cmos_input)/vil", "inside an unquoted value"),
+        ("library(comments)/input_voltage(cmos_input)/vih", "after an unquoted value"),
+        ("library(comments)/cell(comment_cell)", "between the cell name and its parenthesis"),
+        ("library(comments)/cell(comment_cell)", "before the cell name"),
+        ("library(comments)/cell(comment_cell)", "after the cell name"),
+        ("library(comments)/cell(comment_cell)", "before the opening brace"),
+        ("library(comments)/cell(comment_cell)/pin(A)", "a line comment after a statement"),
+        ("library(comments)/cell(comment_cell)/pin(A)/}", "before the closing brace of a pin"),
+        ("library(comments)/cell(comment_cell)/pin(Y)", "between a closing brace and its semicolon"),
+        ("library(comments)/cell(comment_cell)/}", "a line comment before the closing brace of a cell"),
+        ("library(comments)/}", "before the closing brace of the library"),
+        ("library(comments)}", "after the library"),
+        ("library(comments)}", "a line comment after the library"),
+    ]
+    assert list(liberty.comments(library)) == expected
+
+    written = liberty.write(library)
+    again = liberty.parse(written, "written")
+    assert list(liberty.comments(again)) == expected
+    assert liberty.data(again) == liberty.data(library)
+    assert liberty.write(again) == written
+
+    # verbatim text on the nodes
+    voltage = library.group("input_voltage")
+    assert voltage.attribute("vil").value == "0.3 * VDD"
+    assert voltage.attribute("vil").comments == ["/* inside an unquoted value */"]
+    assert library.trailing_comments == ["/* after the library */", "// a line comment after the library"]
+    assert again.trailing_comments == ["/* after the library */", "/* a line comment after the library */"]
+    assert voltage.comments[0].startswith("/*\n    a block comment over several lines,\n")
+
+    # layout of the written text
+    assert written.startswith("/* comments at every place a statement can hold one */\n\n"
+                              "library (comments) /* between the library name and its parenthesis */ {\n"
+                              "  /* before a simple attribute */\n  delay_model : table_lookup;\n")
+    assert ("\n  /*\n    a block comment over several lines,\n      whose inner lines keep their layout\n  */\n"
+            "  input_voltage (cmos_input) {\n") in written
+    assert ("\n      /* before the closing brace of a pin */\n    }\n"
+            "    /* between a closing brace and its semicolon */\n    pin (Y) {\n") in written
+    assert written.endswith("  /* before the closing brace of the library */\n}\n"
+                            "/* after the library */\n/* a line comment after the library */\n")
+
+    # comments are not data; no string in the case holds a comment mark, and the
+    # reader takes a comment and its blanks inside a value as one blank
+    bare = liberty.parse(re.sub(r"[ \t]*(?:/\*.*?\*/|//[^\n]*)[ \t]*", " ", path.read_text(), flags=re.S))
+    assert liberty.comments(bare) == ()
+    assert bare.children == library.children
+
+
+def test_line_comment_holding_block_end_is_refused():
+    path = CASES / "line_comment_holding_block_end.lib"
+    library = liberty.read(path)
+    assert library.group("cell").attribute("area").comments == ["// area in um2 */ from the layout"]
+    with pytest.raises(LibertyError) as caught:
+        liberty.write(library)
+    assert str(caught.value) == (f"{path}:12: the comment '// area in um2 */ from the layout' before area "
+                                 f"holds '*/', so it cannot be written as a /* */ comment")
+
+
+@pytest.mark.parametrize("text, line, where", [
+    ("// a */ b\nlibrary (x) {\n  a : 1;\n}\n", 2, "before library (x)"),
+    ("library // a */ b\n(x) {\n  a : 1;\n}\n", 1, "in library (x)"),
+    ("library (x) {\n  a : 1;\n  pin (A) {\n  // a */ b\n  }\n}\n", 3, "before the closing brace of pin (A)"),
+    ("library (x) {\n  a : 1;\n}\n// a */ b\n", 1, "after library (x)"),
+])
+def test_line_comment_holding_block_end_is_refused_anywhere(text, line, where):
+    library = liberty.parse(text, "case.lib")
+    with pytest.raises(LibertyError) as caught:
+        liberty.write(library)
+    assert str(caught.value).startswith(f"case.lib:{line}: the comment '// a */ b' {where} holds '*/'")
+
+
+@pytest.mark.parametrize("comment", ["note", "/* a */ b */", "// a\nb : 1;", 7])
+def test_writer_refuses_a_bad_comment(lexemes, comment):
+    library = liberty.parse(liberty.write(lexemes), "header.lib")
+    library.group("cell").comments.append(comment)
+    with pytest.raises(LibertyError, match="^header.lib:[0-9]+: .* before cell \\(lexeme_cell\\) "
+                                           "is not a Liberty comment"):
+        liberty.write(library)
 
 
 def test_latin1_bytes_survive(tmp_path):
