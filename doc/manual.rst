@@ -123,7 +123,7 @@ Each view takes its units and thresholds from the kit's ``typ_1p20V_25C`` header
 Liberty reader and writer
 -------------------------
 
-The reader builds a tree of groups, simple attributes, complex attributes and ``define`` statements in file order, and keeps every value as the text written in the file, so that ``0_1k`` and ``1.20`` survive unchanged. The writer prints the tree with fixed indentation. Two libraries are equal when their trees are, and ``parse(write(parse(text)))`` equals ``parse(text)`` for every Liberty file of the kit (stdcell, I/O and SRAM) and every written view. The leading comment is kept, and every other comment is dropped. A byte that is not UTF-8 is read as a surrogate and written back as the same byte by ``liberty.write_file``.
+The reader builds a tree of groups, simple attributes, complex attributes and ``define`` statements in file order, and keeps every value as the text written in the file, so that ``0_1k`` and ``1.20`` survive unchanged. The writer prints the tree with fixed indentation. Two libraries are equal when their trees are, and ``parse(write(parse(text)))`` equals ``parse(text)`` for every Liberty file of the kit (stdcell, I/O and SRAM) and every written view. The leading comment is kept as data. Every other comment is kept as its text with the statement that follows it, or with the statement that holds it, and is written on its own lines before that statement. Comments before a group's closing brace stay with the group, and comments after the library with the library. Comments are not data, and ``liberty.comments`` lists them with the path of their statement, so that the round trip compares them too. The written text of every kit Liberty file then differs from the original only in white space, in the ``;`` that the writer puts after every statement, and in the line continuations of its value tables. A byte that is not UTF-8 is read as a surrogate and written back as the same byte by ``liberty.write_file``.
 
 Libraries written by other tools carry constructs beyond the kit's style. The reader takes each construct that OpenSTA 3.1.0 or Yosys 0.69 reads with the same data, and refuses the others with the file and line. The cases are in ``tests/cases/liberty/``.
 
@@ -153,7 +153,7 @@ Libraries written by other tools carry constructs beyond the kit's style. The re
    * - ``//`` line comment
      - refuses
      - reads
-     - reads, not data
+     - reads, written as a ``/* */`` comment; refuses one that holds ``*/``
    * - Latin-1 byte in a comment or quoted string
      - reads
      - reads
@@ -175,7 +175,7 @@ Libraries written by other tools carry constructs beyond the kit's style. The re
      - drops the second
      - refuses
 
-The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank.
+The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank, and the comment goes before its statement. A comment between ``library (...)`` and ``{`` stays on that line, because on a line of its own above the library it would be read back as part of the leading comment.
 
 Liberty editor
 --------------

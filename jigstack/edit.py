@@ -34,11 +34,21 @@ class EditError(Exception):
 
 # operating point
 
+def _sweep(models, name):
+    values = models.document.get("grid", {}).get(name)
+    if (not isinstance(values, list) or not values
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       for value in values)):
+        raise EditError(f"the {models.process} model file has no readable grid {name}")
+    return values
+
+
 def covered_range(models, limits):
     # a stacked device's drain, gate and source-bulk voltages all reach the
     # supply, so the lowest top of the three sweeps bounds it
-    grid = models.document["grid"]
-    supplies = (min(grid["vds"]), min(max(grid["vds"]), max(grid["vsb"]), max(grid["term_voltage"])))
+    drain = _sweep(models, "vds")
+    tops = [max(_sweep(models, name)) for name in ("vds", "vsb", "term_voltage")]
+    supplies = (min(drain), min(tops))
     temperatures = (limits.fit_range_c[0], max(limits.fit_range_c[1], *limits.extrapolation_c))
     return supplies, temperatures
 
@@ -147,7 +157,8 @@ def _write(path, result):
     liberty.write_file(path, result)
 
     # every written file is read back before it counts as written
-    if liberty.data(liberty.read(path)) != liberty.data(result):
+    again = liberty.read(path)
+    if liberty.data(again) != liberty.data(result) or liberty.comments(again) != liberty.comments(result):
         path.unlink()
         raise EditError(f"{path}: the written text reads back as other data")
     print(f"wrote {path} ({len(result.groups('cell'))} cells)")

@@ -615,9 +615,6 @@ def cell_names(library: Library) -> list[str]:
     return names
 
 
-def _copy(library, children):
-    return Library(library.name, list(library.args), children, library.line,
-                   leading_comment=library.leading_comment, source=library.source)
 
 
 def subset(library: Library, cells) -> Library:
@@ -632,9 +629,11 @@ def subset(library: Library, cells) -> Library:
     if unknown:
         raise LibertyError(f"{library.source}: no cell {', '.join(unknown)}")
 
-    kept = [copy.deepcopy(child) for child in library.children
-            if not (isinstance(child, Group) and child.name == "cell") or cell_name(child, library.source) in wanted]
-    return _copy(library, kept)
+    kept = copy.deepcopy(library)
+    kept.children = [child for child in kept.children
+                     if not (isinstance(child, Group) and child.name == "cell")
+                     or cell_name(child, library.source) in wanted]
+    return kept
 
 
 # a leakage unit is kept as an exact decimal, so that a value moved from one
@@ -676,8 +675,9 @@ def decimal_lexeme(number: Decimal) -> str:
 def _converted(attribute, source, factor):
     if factor == 1:
         _decimal(attribute, source)
-        return Attribute(attribute.name, attribute.value, attribute.line)
-    return Attribute(attribute.name, decimal_lexeme(_decimal(attribute, source) * factor), attribute.line)
+        return copy.deepcopy(attribute)
+    lexeme = decimal_lexeme(_decimal(attribute, source) * factor)
+    return Attribute(attribute.name, lexeme, attribute.line, list(attribute.comments))
 
 
 def _number_or_text(lexeme):

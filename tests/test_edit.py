@@ -35,6 +35,7 @@ def leakage_values(library, cell="sg13g2_nand2_1"):
 def round_trip(library):
     again = liberty.parse(liberty.write(library), "written")
     assert liberty.data(again) == liberty.data(library)
+    assert liberty.comments(again) == liberty.comments(library)
     assert liberty.write(again) == liberty.write(library)
 
 
@@ -86,6 +87,24 @@ def test_subset_keeps_the_file_order():
 def test_subset_refusals(cells, message):
     with pytest.raises(LibertyError, match=message):
         liberty.subset(case("base_nw"), cells)
+
+
+def test_subset_keeps_the_comments_of_what_it_keeps():
+    assert [body for _, body in liberty.comments(liberty.subset(case("base_nw"), ["sg13g2_inv_1"]))] == [
+        "design-rule default of the base corner"]
+    assert liberty.comments(liberty.subset(case("base_nw"), ["sg13g2_nand2_1"])) == liberty.comments(case("base_nw"))
+
+
+def test_subset_of_a_sram_library_keeps_its_units_comment():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = (Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_sram" / "lib"
+            / "RM_IHPSG13_1P_1024x64_c2_bm_bist_typ_1p20V_25C.lib")
+    library = liberty.read(path)
+    kept = liberty.subset(library, liberty.cell_names(library))
+    assert liberty.comments(kept) == liberty.comments(library)
+    assert any("implicit units overview" in body for _, body in liberty.comments(kept))
+    round_trip(kept)
 
 
 # merge: units
@@ -155,6 +174,17 @@ def test_merge_keeps_everything_else_in_place():
         assert [liberty.data(child) for child in pin] == [
             liberty.data(child) for child in base.group("cell", "sg13g2_nand2_1").group("pin", name).children]
     assert merged.args == base.args and merged.leading_comment == base.leading_comment
+
+
+def test_merge_keeps_the_comments_of_base_and_view():
+    merged = liberty.merge(case("base_nw"), case("view_pw"))
+    assert liberty.comments(merged) == (
+        ("library(case_base_nw)/default_max_transition", "design-rule default of the base corner"),
+        ("library(case_base_nw)/cell(sg13g2_nand2_1)/leakage_power()", "input A low"),
+        ("library(case_base_nw)/cell(sg13g2_nand2_1)/pin(Y)/timing()", "arc of the base corner"),
+        ("library(case_base_nw)/cell(sg13g2_nand2_1)/pin(B)", "second input"),
+    )
+    round_trip(merged)
 
 
 def test_merge_adds_pg_pins_and_voltage_maps():
@@ -329,6 +359,37 @@ def test_covered_range(models, limits):
     assert edit.covered_range(models, limits) == ((0.01, 1.65), (-40.0, 150.0))
 
 
+def grid_models(vds, vsb, term_voltage):
+    grid = {"vds": vds, "vsb": vsb, "term_voltage": term_voltage}
+    return device.ModelSet("tt", {}, {"grid": {name: value for name, value in grid.items() if value is not None}})
+
+
+@pytest.mark.parametrize("vds, vsb, term, top", [
+    ([0.01, 1.8], [0.0, 1.65], [0.0, 1.8], 1.65),
+    ([0.01, 1.5], [0.0, 1.65], [0.0, 1.8], 1.5),
+    ([0.01, 1.8], [0.0, 1.8], [0.0, 1.6], 1.6),
+    ([0.02, 1.8], [0.0, 1.7], [0.0, 1.75], 1.7),
+])
+def test_covered_supply_is_the_lowest_top_in_any_order(limits, vds, vsb, term, top):
+    assert edit.covered_range(grid_models(vds, vsb, term), limits)[0] == (vds[0], top)
+
+
+@pytest.mark.parametrize("extrapolation, top", [((150.0,), 150.0), ((100.0,), 125.0), ((175.0, 150.0), 175.0)])
+def test_covered_temperature_is_the_highest_played_back(models, limits, extrapolation, top):
+    changed = spec.Limits(limits.state_error_pct, limits.state_error_floor_pw, limits.kit_median_error_pct,
+                          limits.fit_range_c, extrapolation, limits.cells)
+    assert edit.covered_range(models, changed)[1] == (-40.0, top)
+
+
+@pytest.mark.parametrize("vds, vsb, term", [
+    (None, [0.0, 1.65], [0.0, 1.8]), ([], [0.0, 1.65], [0.0, 1.8]), ([0.01, "1.8"], [0.0, 1.65], [0.0, 1.8]),
+    ([0.01, 1.8], [0.0, float("nan")], [0.0, 1.8]), ([0.01, 1.8], [0.0, 1.65], [True]),
+])
+def test_garbled_grid_fails(limits, vds, vsb, term):
+    with pytest.raises(EditError, match="the tt model file has no readable grid"):
+        edit.covered_range(grid_models(vds, vsb, term), limits)
+
+
 @pytest.mark.parametrize("vdd, temp, message", [
     (1.66, 85, "1.66 V is outside 0.01 V to 1.65 V"),
     (0.009, 85, "0.009 V is outside 0.01 V to 1.65 V"),
@@ -401,6 +462,12 @@ def test_rescale_drops_what_the_base_corner_characterised(rescaled):
     assert not names & {"timing", "internal_power", "max_transition", "max_capacitance", "min_capacitance",
                         "rise_capacitance", "fall_capacitance", "default_max_transition"}
     assert not [child for parent, child in every_node(rescaled) if parent.name == "pin" and child.name == "capacitance"]
+
+
+def test_rescale_drops_a_comment_with_its_node(point_view):
+    base = liberty.edit(case("base_pw"), "nom_temperature", "85")
+    view = liberty.subset(point_view, ["sg13g2_nand2_1"])
+    assert [body for _, body in liberty.comments(edit.rescale(base, view))] == ["second input"]
 
 
 def test_rescale_takes_the_view_header(rescaled, point_view):

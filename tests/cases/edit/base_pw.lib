@@ -8,6 +8,7 @@ library (case_base_pw) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ns";
   voltage_unit : "1V";
+  /* design-rule default of the base corner */
   default_max_transition : 2.5;
   default_input_pin_cap : 0.006;
   nom_process : 1;
@@ -55,6 +56,7 @@ library (case_base_pw) {
       function : "!(A&B)";
       max_capacitance : 0.3;
       min_capacitance : 0.001;
+      /* arc of the base corner */
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -84,6 +86,7 @@ library (case_base_pw) {
       rise_capacitance_range (0.0028, 0.0031);
       max_transition : 2.5;
     }
+    /* second input */
     pin (B) {
       direction : input;
       capacitance : 0.0031;

@@ -50,6 +50,7 @@ library (case_view_nw) {
       value : 0.2386;
       related_pg_pin : VDD;
     }
+    /* input A low */
     leakage_power () {
       when : "!A&B";
       value : 0.0379;

@@ -50,6 +50,7 @@ library (case_view_pw) {
       value : 238.6;
       related_pg_pin : VDD;
     }
+    /* input A low */
     leakage_power () {
       when : "!A&B";
       value : 37.9;
