@@ -615,8 +615,6 @@ def cell_names(library: Library) -> list[str]:
     return names
 
 
-
-
 def subset(library: Library, cells) -> Library:
     wanted = list(cells)
     if not wanted:

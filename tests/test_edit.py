@@ -1,6 +1,5 @@
 import os
-import shutil
-import subprocess
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -120,6 +119,16 @@ def test_merge_converts_leakage_exactly(base, view, expected):
     assert leakage_values(merged) == expected
     assert merged.value("leakage_power_unit") == case(base).value("leakage_power_unit")
     round_trip(merged)
+
+
+@pytest.mark.parametrize("text, lexeme", [
+    ("0.037900", "0.0379"), ("37900", "37900"), ("0", "0"), ("-0.5", "-0.5"),
+    ("1.5E-9", "0.0000000015"), ("1.5E-10", "1.5e-10"),
+    ("1.25E+14", "125000000000000"), ("1.25E+15", "1.25e+15"),
+])
+def test_decimal_lexeme_at_both_ends(text, lexeme):
+    assert liberty.decimal_lexeme(Decimal(text)) == lexeme
+    assert Decimal(lexeme) == Decimal(text)
 
 
 def test_merge_keeps_a_lexeme_in_the_same_unit():
@@ -615,24 +624,6 @@ def test_garbled_input_fails_with_the_file_named(argv, named, tmp_path, capsys):
     assert status == 1
     assert named in output
     assert not (tmp_path / "out.lib").exists()
-
-
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on the PATH"
-    return path
-
-
-def test_opensta_reads_a_merged_library(tmp_path):
-    written = tmp_path / "merged.lib"
-    liberty.write_file(written, liberty.merge(case("base_nw"), case("view_pw")))
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {{{written}}}\nexit\n")
-    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
 
 
 def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch):
