@@ -142,7 +142,7 @@ def base_process(base):
     if match is None:
         raise EditError(f"{base.source}: library {', '.join(base.args)} names no typ, slow or fast corner; "
                         f"give --process")
-    return next(key for key, value in library.PROCESS_NAMES.items() if value == match.group(1))
+    return library.PROCESSES[match.group(1)]
 
 
 # command line

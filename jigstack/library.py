@@ -52,6 +52,7 @@ class CellLeakage:
 
 # process names of the kit's corner pattern, as in typ_1p20V_25C
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
+PROCESSES = {name: process for process, name in PROCESS_NAMES.items()}
 PREFIX = "jigstack_sg13g2_"
 _POINT = re.compile(r"(typ|slow|fast)_([0-9]+p[0-9]+)V_(m?[0-9]+(?:p[0-9]+)?)C")
 
@@ -76,7 +77,7 @@ def corner_of(library):
     match = _POINT.fullmatch(name[len(PREFIX):]) if name.startswith(PREFIX) else None
     if match is None:
         raise LibraryError(f"{library.source}: library {name or '()'} is not named {PREFIX}PROCESS_VDDV_TEMPC")
-    process = next(key for key, value in PROCESS_NAMES.items() if value == match.group(1))
+    process = PROCESSES[match.group(1)]
     try:
         vdd = float(library.value("nom_voltage"))
         temp = float(library.value("nom_temperature"))

@@ -143,11 +143,10 @@ def worst(rows):
 # written library
 
 def written_cells(library):
-    names = [liberty.unquote(group.args[0]) for group in library.groups("cell") if group.args]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise VerifyError(f"{library.source}: cells listed twice: {', '.join(repeated)}")
-    return set(names)
+    try:
+        return set(liberty.cell_names(library))
+    except liberty.LibertyError as error:
+        raise VerifyError(str(error)) from None
 
 
 def written_states(library, cell):
@@ -173,8 +172,11 @@ def library_points(folder):
         if path.name != f"{library_name(corner)}.lib":
             raise VerifyError(f"{path}: holds library {library_name(corner)}, so it must be named "
                               f"{library_name(corner)}.lib")
+        names = liberty.cell_names(library)
+        if not names:
+            raise VerifyError(f"{path}: no cell to play back")
         corners.append(corner)
-        cells += [cell for cell in liberty.cell_names(library) if cell not in cells]
+        cells += [cell for cell in names if cell not in cells]
     temperatures = {corner.vdd: () for corner in corners}
     return cells, corners, temperatures
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import design_power, spec
+from jigstack import design_power, mapping, spec
 from jigstack.design_power import (
     Comparison,
     PowerError,
@@ -19,7 +19,7 @@ from jigstack.pool import Pool
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "design_power"
-DESIGN = ROOT / "tests/cases/mapping/majority_parity.v"
+DESIGN = mapping.DESIGN
 TOP = "majority_parity"
 CORNER_FILE = ROOT / "signoff/jigstack.limits.toml"
 LIMITS_FILE = ROOT / "spec/leakage_limits.toml"

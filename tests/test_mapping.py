@@ -9,7 +9,7 @@ from jigstack.mapping import MappingError, library_cells, main, map_design
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "mapping"
-DESIGN = CASES / "majority_parity.v"
+DESIGN = mapping.DESIGN
 TOP = "majority_parity"
 SAMPLES = [
     "jigstack_sg13g2_typ_1p20V_25C.lib",

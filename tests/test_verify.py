@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import spec, verify
+from jigstack import liberty, spec, verify
 from jigstack.kit import REFERENCE_CORNER, Kit, states_from_kit
 from jigstack.pending import Row as PendingRow
 from jigstack.pool import Job, Pool, render
@@ -426,6 +426,14 @@ def test_library_points_come_from_the_headers(tmp_path):
 def test_library_points_refuse_a_file_named_for_another_point(tmp_path):
     shutil.copy(ROOT / "lib" / f"jigstack_sg13g2_{HOT}.lib", tmp_path / f"jigstack_sg13g2_{COOL}.lib")
     with pytest.raises(VerifyError, match=f"holds library jigstack_sg13g2_{HOT}, so it must be named"):
+        verify.library_points(tmp_path)
+
+
+def test_library_points_refuse_a_library_without_cells(tmp_path):
+    library = liberty.read(ROOT / "lib" / f"jigstack_sg13g2_{HOT}.lib")
+    library.children = [child for child in library.children if child.name != "cell"]
+    liberty.write_file(tmp_path / f"jigstack_sg13g2_{HOT}.lib", library)
+    with pytest.raises(VerifyError, match="no cell to play back"):
         verify.library_points(tmp_path)
 
 
