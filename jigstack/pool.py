@@ -52,6 +52,14 @@ class JobError(Exception):
         self.log = Path(log)
 
 
+class SteppedError(JobError):
+    # ngspice reached the operating point, but only by a homotopy that the
+    # job refuses
+    def __init__(self, message, deck, log, notes):
+        super().__init__(message, deck, log)
+        self.notes = list(notes)
+
+
 class FigureError(ValueError):
     pass
 
@@ -416,9 +424,11 @@ class Pool:
             values = parse_figures(text, figures)
         except FigureError as error:
             reasons.append(str(error))
-        return values, reasons, text + notes
+        refused = forbidden_notes(notes, forbidden)
+        stepped = refused if len(refused) == len(errors) and len(reasons) == 1 else []
+        return values, reasons, text + notes, stepped
 
-    def _fail(self, key, job, folder, reasons, retried):
+    def _fail(self, key, job, folder, reasons, retried, stepped=()):
         failed = self.root / "failed"
         failed.mkdir(parents=True, exist_ok=True)
         deck = failed / f"{key}.sp"
@@ -430,7 +440,10 @@ class Pool:
             shutil.copyfile(folder / "run.first.log", failed / f"{key}.first.log")
             note = f" after a retry with {GMIN_STEPS} (first log {failed / f'{key}.first.log'})"
         label = f"job {job.name}" if job.name else "job"
-        raise JobError(f"{label} failed{note}: {'; '.join(reasons)}; deck {deck}, log {log}", deck, log)
+        message = f"{label} failed{note}: {'; '.join(reasons)}; deck {deck}, log {log}"
+        if stepped:
+            raise SteppedError(message, deck, log, stepped)
+        raise JobError(message, deck, log)
 
     def _simulate(self, job, key):
         number = self._folders.acquire()
@@ -442,16 +455,16 @@ class Pool:
             folder.mkdir(parents=True)
             (folder / ".spiceinit").write_bytes(self.spiceinit)
 
-            values, reasons, text = self._attempt(folder, number, job.deck, job.figures, job.forbidden)
+            values, reasons, text, stepped = self._attempt(folder, number, job.deck, job.figures, job.forbidden)
             retried = False
             if reasons and is_convergence_failure(text):
                 retried = True
                 first = (folder / "run.log").read_bytes() + (folder / "run.err").read_bytes()
                 (folder / "run.first.log").write_bytes(first)
                 deck = with_gmin_steps(job.deck)
-                values, reasons, text = self._attempt(folder, number, deck, job.figures, job.forbidden)
+                values, reasons, text, stepped = self._attempt(folder, number, deck, job.figures, job.forbidden)
             if reasons:
-                self._fail(key, job, folder, reasons, retried)
+                self._fail(key, job, folder, reasons, retried, stepped)
 
             self._store(key, job, values)
             return values
@@ -467,8 +480,20 @@ class Pool:
             return cached
         return self._simulate(job, key)
 
-    def run(self, jobs):
+    def outcomes(self, jobs):
+        # like run, but a job that stepped gives its SteppedError in its place
+        # and the other jobs go on
+        return self.run(jobs, keep_stepped=True)
+
+    def _simulate_keeping(self, job, key):
+        try:
+            return self._simulate(job, key)
+        except SteppedError as error:
+            return error
+
+    def run(self, jobs, keep_stepped=False):
         # identical jobs share one run, and cache hits start none
+        simulate = self._simulate_keeping if keep_stepped else self._simulate
         results = [None] * len(jobs)
         groups = {}
         for index, job in enumerate(jobs):
@@ -484,7 +509,7 @@ class Pool:
         executor = self.executor or ThreadPoolExecutor(max_workers=self.jobs)
         try:
             futures = {
-                executor.submit(self._simulate, jobs[indices[0]], key): indices
+                executor.submit(simulate, jobs[indices[0]], key): indices
                 for (key, _), indices in groups.items()
             }
             done, running = wait(futures, return_when=FIRST_EXCEPTION)
@@ -504,8 +529,9 @@ class Pool:
                 raise min(failures, key=lambda failure: failure[0])[1]
 
             for future, indices in futures.items():
+                outcome = future.result()
                 for index in indices:
-                    results[index] = dict(future.result())
+                    results[index] = outcome if isinstance(outcome, SteppedError) else dict(outcome)
         finally:
             if self.executor is None:
                 executor.shutdown(wait=True)

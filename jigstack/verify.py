@@ -193,6 +193,21 @@ def output_functions(kit, cell):
     return functions
 
 
+def starts(subcircuit, vector, outputs, vdd, instance="xcell"):
+    # every output and internal stage output starts at its switch level,
+    # because an output nodeset alone still let sg13g2_mux2_1 step at ff 150 C
+    power, ground = subcircuit.supplies
+    fixed = {power: True, ground: False}
+    fixed.update({pin: level for pin, level in vector.items() if pin in subcircuit.ports and pin not in outputs})
+    found = []
+    for node, level in stacks.switch_levels(subcircuit, fixed).items():
+        if node in fixed:
+            continue
+        name = node if node in outputs else f"{instance}.{node}"
+        found.append({"node": name, "volts": number(vdd if level else 0.0)})
+    return found
+
+
 def direct_job(kit, cell, when, vector, point):
     subcircuit = kit.subcircuit(cell)
     power, ground = subcircuit.supplies
@@ -223,6 +238,7 @@ def direct_job(kit, cell, when, vector, point):
         sources=sources,
         ports=subcircuit.ports,
         outputs=outputs,
+        starts=starts(subcircuit, vector, outputs, point.vdd),
     )
     figures = ("power", *(f"v_{output}" for output in outputs))
     return Job(deck, figures, f"{cell} {when} at {label(point)}", forbidden=STEPPED)

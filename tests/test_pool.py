@@ -16,6 +16,7 @@ from jigstack.pool import (
     JobError,
     Pool,
     SourceError,
+    SteppedError,
     error_lines,
     forbidden_notes,
     is_convergence_failure,
@@ -376,6 +377,45 @@ def test_forbidden_note_fails_a_job(tmp_path):
         pool.run_one(Job(deck, ("power",), "stepping refused", forbidden=("stepping",)))
     refused = pool.key(Job(deck, ("power",), forbidden=("stepping",)))
     assert not pool.record_path(refused).exists()
+
+
+def test_stepped_job_raises_its_own_error_with_the_notes(tmp_path):
+    deck = (CASES / "stepped_nand3.sp").read_text()
+    pool = Pool(root=tmp_path)
+
+    with pytest.raises(SteppedError) as caught:
+        pool.run_one(Job(deck, ("power",), "stepping refused", forbidden=("stepping",)))
+
+    assert caught.value.notes
+    assert all("stepping" in note for note in caught.value.notes)
+
+
+def test_a_broken_deck_is_no_stepped_error(tmp_path):
+    pool = Pool(root=tmp_path)
+
+    with pytest.raises(JobError) as caught:
+        pool.run_one(Job(case("syntax_error.sp"), ("va",), "broken", forbidden=("stepping",)))
+
+    assert not isinstance(caught.value, SteppedError)
+
+
+def test_outcomes_keep_a_stepped_job_in_its_place_and_go_on(tmp_path):
+    stepped = Job((CASES / "stepped_nand3.sp").read_text(), ("power",), "stepping refused", forbidden=("stepping",))
+    pool = Pool(root=tmp_path, jobs=2)
+
+    first = pool.outcomes([divider("1k", "3k"), stepped, divider("3k", "1k")])
+    second = pool.outcomes([stepped, divider("1k", "1k")])
+
+    assert first[0] == {"vout": pytest.approx(0.75)} and first[2] == {"vout": pytest.approx(0.25)}
+    assert isinstance(first[1], SteppedError)
+    assert isinstance(second[0], SteppedError) and second[1] == {"vout": pytest.approx(0.5)}
+
+
+def test_outcomes_still_raise_a_broken_job(tmp_path):
+    pool = Pool(root=tmp_path, jobs=2)
+
+    with pytest.raises(JobError, match="job broken failed"):
+        pool.outcomes([divider("1k", "1k"), Job(case("syntax_error.sp"), ("va",), "broken")])
 
 
 def test_forbidden_notes_pick_lines():

@@ -3,11 +3,14 @@ direct leakage run of {{ cell }}
 .include sg13g2_stdcell.spice
 .temp {{ temp }}
 * leakage tolerances
-.option abstol=1e-18 vntol=1e-9
+.option abstol=1e-16 vntol=1e-9 itl1=2000
 {% for source in sources -%}
 v{{ source.port }} {{ source.port }} 0 {{ source.volts }}
 {% endfor -%}
 xcell {{ ports | join(" ") }} {{ cell }}
+{% for start in starts -%}
+.nodeset v({{ start.node }})={{ start.volts }}
+{% endfor -%}
 .control
 op
 let p = {% for source in sources if source.delivers -%}
