@@ -9,16 +9,22 @@ from pathlib import Path
 from jigstack import boolean, liberty, pending, spec, stacks
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import LibraryError, cell_states, corner_of, library_name
-from jigstack.pool import STEPPED, Job, Pool, render
+from jigstack.pool import STEPPED, Job, Pool, SteppedError, render
 
-TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 115.0)
-
-# extra temperatures per supply; at 1.5 V and -40 C the direct run of
-# sg13g2_a21oi_1 A1&!A2&!B1&Y reaches its operating point only by stepping
-SUPPLY_TEMPERATURES = {1.2: TEMPERATURES, 1.5: (0.0, 85.0)}
-REPORT = Path("reports/playback_tt.md")
+# extra temperatures per process and supply, beside the written corners
+UNFITTED = (-40.0, 0.0, 85.0, 150.0)
+SUPPLY_TEMPERATURES = {
+    ("tt", 1.2): (-40.0, 0.0, 40.0, 85.0, 115.0),
+    ("tt", 1.5): (-40.0, 0.0, 85.0),
+    ("ss", 1.08): UNFITTED,
+    ("ss", 1.35): UNFITTED,
+    ("ff", 1.32): UNFITTED,
+    ("ff", 1.65): UNFITTED,
+}
+REPORTS = Path("reports")
 SECTIONS = ("Points", "States", "Misses", "Command")
 NO_MISSES = "No state missed its limit."
+VERDICTS = ("miss", "no reference")
 
 
 class VerifyError(Exception):
@@ -53,6 +59,7 @@ class Row:
     limit_w: float
     miss: bool
     extrapolation: bool
+    stepped: bool = False
 
 
 @dataclass
@@ -97,8 +104,8 @@ def predict(cell, corner):
 # playback points
 
 def points(written_corners, temperatures):
-    # temperatures is one list for corners of one supply, or a map from each
-    # supply to its own list
+    # temperatures is one list for corners of one process and supply, or a
+    # map from each (process, supply) to its own list
     names = [corner.name for corner in written_corners]
     if len(set(names)) != len(names):
         raise VerifyError(f"a written corner is given twice: {', '.join(names)}")
@@ -106,13 +113,14 @@ def points(written_corners, temperatures):
     if not isinstance(temperatures, dict):
         if len(supplies) != 1:
             raise VerifyError(f"written corners {', '.join(names)} do not share one process and supply")
-        temperatures = {supplies[0][1]: temperatures}
+        temperatures = {supplies[0]: temperatures}
 
     found = []
     for process, vdd in supplies:
         here = [Point(c.process, c.vdd, c.temp, c.name)
                 for c in written_corners if (c.process, c.vdd) == (process, vdd)]
-        extra = [temps for supply, temps in temperatures.items() if math.isclose(supply, vdd, abs_tol=1e-9)]
+        extra = [temps for (where, supply), temps in temperatures.items()
+                 if where == process and math.isclose(supply, vdd, abs_tol=1e-9)]
         if len(extra) != 1:
             raise VerifyError(f"no extra temperatures are given for {process} at {number(vdd)} V")
         for temp in extra[0]:
@@ -135,9 +143,11 @@ def compare(predicted_w, ngspice_w, limits):
 
 
 def worst(rows):
-    if not rows:
+    # a state without a reference has no error to rank
+    compared = [row for row in rows if not row.stepped]
+    if not compared:
         raise VerifyError("no rows to pick the worst error from")
-    return max(rows, key=lambda row: abs(row.error_pct))
+    return max(compared, key=lambda row: abs(row.error_pct))
 
 
 # written library
@@ -177,7 +187,7 @@ def library_points(folder):
             raise VerifyError(f"{path}: no cell to play back")
         corners.append(corner)
         cells += [cell for cell in names if cell not in cells]
-    temperatures = {corner.vdd: () for corner in corners}
+    temperatures = {(corner.process, corner.vdd): () for corner in corners}
     return cells, corners, temperatures
 
 
@@ -264,8 +274,13 @@ def direct(cells, point, pool, kit):
             levels = {output: function.evaluate(vector) for output, function in functions.items()}
             expected.append((cell, when, levels))
 
+    # a state whose run stepped has no reference and maps to its error
     powers = {}
-    for (cell, when, levels), figures in zip(expected, pool.run(jobs), strict=True):
+    outcomes = pool.outcomes(jobs)
+    for (cell, when, levels), figures in zip(expected, outcomes, strict=True):
+        if isinstance(figures, SteppedError):
+            powers[(cell, when)] = figures
+            continue
         voltages = {output: figures[f"v_{output}"] for output in levels}
         check_outputs(cell, when, levels, voltages, point.vdd)
         if not figures["power"] > 0:
@@ -331,20 +346,30 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
                     failures.append(f"{cell} is missing from {library.source} and has no pending row")
 
             for when in whens[cell]:
-                error_pct, limit_w, miss = compare(values[when], measured[(cell, when)], limits)
-                rows.append(Row(cell, when, point, source, values[when], measured[(cell, when)],
+                reference = measured[(cell, when)]
+                if isinstance(reference, SteppedError):
+                    rows.append(Row(cell, when, point, source, values[when], math.nan, math.nan, math.nan, True,
+                                    limits.is_extrapolation(point.temp), stepped=True))
+                    continue
+                error_pct, limit_w, miss = compare(values[when], reference, limits)
+                rows.append(Row(cell, when, point, source, values[when], reference,
                                 error_pct, limit_w, miss, limits.is_extrapolation(point.temp)))
 
     # verdict per cell
     for cell in cells:
         cell_rows = [row for row in rows if row.cell == cell]
         misses = [row for row in cell_rows if row.miss]
+        unreferenced = [row for row in misses if row.stepped]
         if cell in left_out and not misses:
             failures.append(f"{cell} is left out by a pending row but misses nowhere, so its row must be removed")
-        elif cell not in left_out and misses:
+        elif cell not in left_out and len(unreferenced) < len(misses):
             row = worst(misses)
             failures.append(f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows, worst "
                             f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}")
+        elif cell not in left_out and unreferenced:
+            row = unreferenced[0]
+            failures.append(f"{cell} has no reference in {len(unreferenced)} of {len(cell_rows)} rows, because "
+                            f"their direct runs stepped, first {row.when} at {label(row.point)}")
 
     return Result(list(cells), played, rows, left_out, failures, limits, off_stacks(kit, cells))
 
@@ -369,10 +394,13 @@ def _temperature(row):
 def _state_line(row, result):
     if not row.miss:
         verdict = "pass"
-    elif row.cell in result.left_out:
-        verdict = "miss, left out"
     else:
-        verdict = "miss"
+        verdict = "no reference" if row.stepped else "miss"
+        if row.cell in result.left_out:
+            verdict += ", left out"
+    if row.stepped:
+        return [row.cell, row.when, number(row.point.vdd), _temperature(row), row.source,
+                f"{row.predicted_w * 1e12:.3f}", "stepped", "none", "none", verdict]
     return [row.cell, row.when, number(row.point.vdd), _temperature(row), row.source,
             f"{row.predicted_w * 1e12:.3f}", f"{row.ngspice_w * 1e12:.3f}",
             f"{row.error_pct:+.2f}", f"{row.limit_w * 1e12:.3f}", verdict]
@@ -398,7 +426,9 @@ def write_report(result, path, command):
         "At the other temperatures, and for a cell that a pending row leaves out, it was taken from the model "
         "prediction. "
         f"A state misses when its error exceeds {number(limits.state_error_pct)} % of the ngspice value "
-        f"or {number(limits.state_error_floor_pw)} pW, whichever is larger.",
+        f"or {number(limits.state_error_floor_pw)} pW, whichever is larger. "
+        "A state whose direct run reached its operating point only by gmin or source stepping, or by a "
+        "transient operating point, has no reference and counts as a miss.",
         "",
     ]
     if result.passed:
@@ -483,7 +513,7 @@ def read_report(path):
     states = _table_rows(sections["States"])
     if not states:
         raise ReportError(f"{path}: the States table has no rows")
-    marked = sum(1 for line in states if line.rstrip(" |").split("|")[-1].strip().startswith("miss"))
+    marked = sum(1 for line in states if line.rstrip(" |").split("|")[-1].strip().startswith(VERDICTS))
     misses = _table_rows(sections["Misses"])
     if not misses and NO_MISSES not in sections["Misses"]:
         raise ReportError(f"{path}: the Misses section has neither a table nor the sentence that none missed")
@@ -498,9 +528,14 @@ def point_line(point, rows):
     here = [row for row in rows if row.point == point]
     corner = point.corner or "extra temperature"
     missed = sum(1 for row in here if row.miss)
-    largest = worst(here)
-    return (f"{label(point)} ({corner}): {len(here)} states, {missed} missed, "
-            f"worst {largest.error_pct:+.2f} % for {largest.cell} {largest.when}")
+    stepped = sum(1 for row in here if row.stepped)
+    line = f"{label(point)} ({corner}): {len(here)} states, {missed} missed"
+    if stepped:
+        line += f" ({stepped} without a reference)"
+    if stepped < len(here):
+        largest = worst(here)
+        line += f", worst {largest.error_pct:+.2f} % for {largest.cell} {largest.when}"
+    return line
 
 
 def main(argv=None):
@@ -508,6 +543,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m jigstack.verify", description="Play leakage views back against direct ngspice runs.")
     parser.add_argument("--cell", action="append", dest="cells", help="cell to play back, repeatable")
+    parser.add_argument("--process", help="play back the written corners of this process only")
     parser.add_argument("--corner", action="append", dest="corners", help="written corner, repeatable")
     parser.add_argument("--temperature", action="append", type=float, dest="temperatures",
                         help="extra temperature in C, repeatable")
@@ -519,20 +555,20 @@ def main(argv=None):
     parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--report", help="report path, by default reports/playback_PROCESS.md")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.verify", *argv])
 
     # an old report would read as this run's result if the playback stopped
     # on an error, so it is removed first
-    report = Path(args.report)
+    report = Path(args.report or REPORTS / f"playback_{args.process or 'all'}.md")
     report.unlink(missing_ok=True)
 
     try:
         limits = spec.limits(args.limits)
         folder = args.library_folder
         if args.libraries:
-            if args.corners or args.temperatures or args.cells:
+            if args.corners or args.temperatures or args.cells or args.process:
                 raise VerifyError("--libraries takes its cells, points and temperatures from the libraries")
             cells, corners, temperatures = library_points(args.libraries)
             folder = args.libraries
@@ -541,6 +577,10 @@ def main(argv=None):
                 corners = [spec.corner(name, args.corner_file) for name in args.corners]
             else:
                 corners = spec.written_corners(corner_file=args.corner_file)
+            if args.process:
+                corners = [corner for corner in corners if corner.process == args.process]
+                if not corners:
+                    raise VerifyError(f"no written corner of process {args.process}")
             cells = args.cells or list(spec.written_cells())
             temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
         rows = pending.read(args.pending)
