@@ -470,8 +470,9 @@ def compare(library, design, top, vector, pool, kit, limits, corner_file=CORNER_
     liberty_sum_w = _state_power(circuit)
 
     deck, nodes = _flat(circuit, kit, corner.process, corner.vdd, corner.temp)
-    figures = pool.run_one(Job(deck, ("power", *(f"v_{node}" for node in nodes)),
-                               f"{top} {vector_label(vector)} at {corner.name}", forbidden=STEPPED))
+    name = f"{top} {vector_label(vector)} at {corner.name}"
+    job = Job(deck, ("power", *(f"v_{node}" for node in nodes)), name, forbidden=STEPPED)
+    (figures,) = pool.run([job], stage=f"flat {name}")
     check_rails({node: circuit.nodes[node] for node in nodes}, figures, corner.vdd,
                 f"{library}: {top} at {vector_label(vector)}")
 

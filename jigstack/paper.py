@@ -199,7 +199,7 @@ def stacks(pool, temp=TEMPERATURE, vdd=VDD, process="tt", kit=None) -> dict:
     kit = kit or Kit(pdk_root=pool.pdk_root)
     geometry = stack_geometry(kit)
     jobs = [stack_job(geometry, count, process, temp, vdd) for count in COUNTS]
-    results = pool.run([job for job, _ in jobs])
+    results = pool.run([job for job, _ in jobs], stage=f"paper stacks {process}")
     return {
         count: read_stack(count, vdd, figures, nodes)
         for count, (_, nodes), figures in zip(COUNTS, jobs, results)

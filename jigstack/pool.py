@@ -7,9 +7,10 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,7 @@ import jinja2
 KIT_NAME = "ihp-sg13g2"
 NGSPICE = "ngspice"
 DECKS = Path(__file__).parent / "decks"
+STAGE = "ngspice runs"
 
 # ngspice 45 treats gminsteps=1 (its default) as dynamic gmin stepping and
 # any larger count as the fixed SPICE3 ladder, so the retry tries a
@@ -201,6 +203,46 @@ class _Folders:
     def release(self, number):
         with self._lock:
             heapq.heappush(self._free, number)
+
+
+class Progress:
+    def __init__(self, stage, total, stream=None):
+        self.stage = stage
+        self.total = total
+        self.stream = stream or sys.stderr
+        self.live = self.stream.isatty()
+        self.cached = 0
+        self.ran = 0
+        self.failed = 0
+        self._width = 0
+
+    def line(self, stopped=False):
+        finished = self.cached + self.ran + self.failed
+        decks = "deck" if self.total == 1 else "decks"
+        counts = f"{self.cached} cached, {self.ran} run, {self.failed} failed"
+        if stopped:
+            return f"{self.stage}: stopped at {finished} of {self.total} {decks}, {counts}"
+        if finished == self.total:
+            return f"{self.stage}: {self.total} {decks}, {counts}"
+        return f"{self.stage}: {finished} of {self.total} {decks}, {counts}"
+
+    def _draw(self, text):
+        # pad over the last line drawn, which may have been longer
+        self.stream.write("\r" + text.ljust(self._width))
+        self._width = max(self._width, len(text))
+
+    def show(self):
+        if self.live:
+            self._draw(self.line())
+            self.stream.flush()
+
+    def end(self, stopped=False):
+        if self.live:
+            self._draw(self.line(stopped))
+            self.stream.write("\n")
+        else:
+            self.stream.write(self.line(stopped) + "\n")
+        self.stream.flush()
 
 
 class Pool:
@@ -480,10 +522,10 @@ class Pool:
             return cached
         return self._simulate(job, key)
 
-    def outcomes(self, jobs):
+    def outcomes(self, jobs, stage=None, stream=None):
         # like run, but a job that stepped gives its SteppedError in its place
         # and the other jobs go on
-        return self.run(jobs, keep_stepped=True)
+        return self.run(jobs, keep_stepped=True, stage=stage, stream=stream)
 
     def _simulate_keeping(self, job, key):
         try:
@@ -491,7 +533,26 @@ class Pool:
         except SteppedError as error:
             return error
 
-    def run(self, jobs, keep_stepped=False):
+    def run(self, jobs, keep_stepped=False, stage=None, stream=None):
+        progress = Progress(stage or STAGE, len(jobs), stream)
+        try:
+            results = self._run(jobs, keep_stepped, progress)
+        except BaseException:
+            progress.end(stopped=True)
+            raise
+        progress.end()
+        return results
+
+    @staticmethod
+    def _count(progress, future, count):
+        if future.cancelled():
+            return
+        if future.exception() is None and not isinstance(future.result(), SteppedError):
+            progress.ran += count
+        else:
+            progress.failed += count
+
+    def _run(self, jobs, keep_stepped, progress):
         # identical jobs share one run, and cache hits start none
         simulate = self._simulate_keeping if keep_stepped else self._simulate
         results = [None] * len(jobs)
@@ -503,6 +564,8 @@ class Pool:
                 groups.setdefault((key, job.figures), []).append(index)
             else:
                 results[index] = cached
+                progress.cached += 1
+        progress.show()
         if not groups:
             return results
 
@@ -512,15 +575,26 @@ class Pool:
                 executor.submit(simulate, jobs[indices[0]], key): indices
                 for (key, _), indices in groups.items()
             }
-            done, running = wait(futures, return_when=FIRST_EXCEPTION)
+
+            # runs are counted here on the calling thread, as wait returns,
+            # because a done callback may still be running on its worker then
+            running = set(futures)
+            failed = False
+            while running and not failed:
+                done, running = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    self._count(progress, future, len(futures[future]))
+                failed = any(future.exception() for future in done if not future.cancelled())
+                progress.show()
 
             # on a failure, jobs not yet started are cancelled and those running
             # finish, so that no ngspice outlives the call, and the failure of
             # the earliest job in the list is raised
-            if any(future.exception() for future in done if not future.cancelled()):
+            if failed:
                 for future in running:
                     future.cancel()
-                wait(running)
+                for future in wait(running).done:
+                    self._count(progress, future, len(futures[future]))
                 failures = [
                     (min(indices), future.exception())
                     for future, indices in futures.items()

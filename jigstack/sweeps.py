@@ -182,7 +182,7 @@ def unpack(values, temp):
 
 def run(pool, geometry_list, process, temperatures=FIT_TEMPERATURES):
     plan = [(geometry, temp) for geometry in geometry_list for temp in temperatures]
-    results = pool.run([job(geometry, process, temp) for geometry, temp in plan])
+    results = pool.run([job(geometry, process, temp) for geometry, temp in plan], stage=f"sweeps {process}")
     sweeps = {}
     for (geometry, temp), values in zip(plan, results):
         sweeps.setdefault(geometry.key, []).append(unpack(values, temp))

@@ -1,3 +1,4 @@
+import io
 import os
 import json
 import math
@@ -423,3 +424,75 @@ def test_forbidden_notes_pick_lines():
     assert forbidden_notes(text, ("stepping", "Transient op")) == [
         "Note: Starting dynamic gmin stepping", "Note: Transient op started"]
     assert forbidden_notes(text, ()) == []
+
+
+# progress lines
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def stepped_job():
+    return Job(case("stepped_nand3.sp"), ("power",), "stepping refused", forbidden=("stepping",))
+
+
+def test_progress_line_counts_cached_run_and_failed_decks(tmp_path):
+    pool = Pool(root=tmp_path, jobs=1)
+    pool.run([divider("1k", "1k")], stream=io.StringIO())
+    stream = io.StringIO()
+
+    jobs = [divider("1k", "1k"), divider("1k", "3k"), stepped_job(), divider("1k", "3k")]
+    results = pool.outcomes(jobs, stage="mixed tt", stream=stream)
+
+    assert isinstance(results[2], SteppedError)
+    assert stream.getvalue() == "mixed tt: 4 decks, 1 cached, 2 run, 1 failed\n"
+
+
+def test_progress_line_says_a_broken_stage_stopped(tmp_path):
+    pool = Pool(root=tmp_path, jobs=1)
+    pool.run([divider("1k", "1k")], stream=io.StringIO())
+    stream = io.StringIO()
+
+    with pytest.raises(JobError, match="job broken failed"):
+        pool.run([divider("1k", "1k"), Job(case("syntax_error.sp"), ("va",), "broken")], stage="broken tt",
+                 stream=stream)
+
+    assert stream.getvalue() == "broken tt: stopped at 2 of 2 decks, 1 cached, 0 run, 1 failed\n"
+
+
+def test_stage_of_cache_hits_prints_its_line_on_stderr(tmp_path, capsys):
+    pool = Pool(root=tmp_path, jobs=1)
+    jobs = [divider("1k", "1k"), divider("1k", "3k")]
+    pool.run(jobs, stage="first")
+    capsys.readouterr()
+
+    assert pool.run(jobs) == [{"vout": pytest.approx(0.5)}, {"vout": pytest.approx(0.75)}]
+    assert capsys.readouterr().err == "ngspice runs: 2 decks, 2 cached, 0 run, 0 failed\n"
+    assert pool.ngspice_runs == 2
+
+
+def test_stream_that_is_no_terminal_gets_one_line(tmp_path):
+    pool = Pool(root=tmp_path, jobs=1)
+    stream = io.StringIO()
+
+    pool.run([divider("1k", "1k"), divider("1k", "3k"), divider("3k", "1k")], stage="sweeps tt", stream=stream)
+
+    assert stream.getvalue() == "sweeps tt: 3 decks, 0 cached, 3 run, 0 failed\n"
+
+
+def test_terminal_line_is_redrawn_in_place_and_ends_with_a_newline(tmp_path):
+    pool = Pool(root=tmp_path, jobs=1)
+    stream = Terminal()
+
+    pool.run([divider("1k", "1k"), divider("1k", "3k")], stage="sweeps tt", stream=stream)
+
+    text = stream.getvalue()
+    assert text.startswith("\r") and text.endswith("\n") and text.count("\n") == 1
+    drawn = text[1:-1].split("\r")
+    assert drawn[0] == "sweeps tt: 0 of 2 decks, 0 cached, 0 run, 0 failed"
+    assert drawn[-1].rstrip() == "sweeps tt: 2 decks, 0 cached, 2 run, 0 failed"
+
+    # a shorter line is padded so that no tail of the longer one stays on screen
+    widths = [len(line) for line in drawn]
+    assert widths == sorted(widths) and widths[-1] > len(drawn[-1].rstrip())
