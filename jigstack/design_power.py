@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, liberty, spec
+from jigstack import boolean, liberty, spec, stacks
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
 from jigstack.library import LibraryError, cell_states, library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
@@ -339,10 +339,16 @@ def _flat(circuit, kit, process, vdd, temp):
     if len(set(devices)) != len(devices):
         raise PowerError(f"{where}: source and instance names collide in lower case")
 
-    # every net starts at its logic level, because a run that ngspice can
-    # only reach by stepping gmin or sources is no reference
+    # every net and every internal stage output starts at its logic level,
+    # because a run that ngspice can only reach by stepping gmin or sources is
+    # no reference
     starts = [{"node": node, "volts": _number(vdd if level else 0.0)}
               for node, level in circuit.nodes.items() if node not in netlist.inputs]
+    for instance, values in zip(netlist.instances, circuit.levels):
+        subcircuit = kit.subcircuit(instance.cell)
+        for node, level in stacks.node_levels(subcircuit, values).items():
+            if node not in subcircuit.ports:
+                starts.append({"node": f"x{instance.name}.{node}", "volts": _number(vdd if level else 0.0)})
     deck = render("design_leakage.sp", top=netlist.top, process=process, temp=_number(temp),
                   sources=sources, instances=instances, nodes=list(circuit.nodes), starts=starts)
     return deck, list(circuit.nodes)

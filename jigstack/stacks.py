@@ -53,6 +53,15 @@ def switch_levels(subcircuit, fixed):
             return levels
 
 
+def node_levels(subcircuit, inputs):
+    # the switch level of every node that the supplies and inputs do not fix
+    power, ground = subcircuit.supplies
+    fixed = {power: True, ground: False}
+    fixed.update({pin: level for pin, level in inputs.items() if pin in subcircuit.ports})
+    levels = switch_levels(subcircuit, fixed)
+    return {node: level for node, level in levels.items() if node not in fixed}
+
+
 def stack_depth(subcircuit, levels, node):
     # the fewest off devices in series between a node and the rail opposite
     # its level, on devices counting none

@@ -203,19 +203,12 @@ def output_functions(kit, cell):
     return functions
 
 
-def starts(subcircuit, vector, outputs, vdd, instance="xcell"):
+def starts(subcircuit, vector, outputs, vdd):
     # every output and internal stage output starts at its switch level,
     # because an output nodeset alone still let sg13g2_mux2_1 step at ff 150 C
-    power, ground = subcircuit.supplies
-    fixed = {power: True, ground: False}
-    fixed.update({pin: level for pin, level in vector.items() if pin in subcircuit.ports and pin not in outputs})
-    found = []
-    for node, level in stacks.switch_levels(subcircuit, fixed).items():
-        if node in fixed:
-            continue
-        name = node if node in outputs else f"{instance}.{node}"
-        found.append({"node": name, "volts": number(vdd if level else 0.0)})
-    return found
+    inputs = {pin: level for pin, level in vector.items() if pin not in outputs}
+    return [{"node": node if node in outputs else f"xcell.{node}", "volts": number(vdd if level else 0.0)}
+            for node, level in stacks.node_levels(subcircuit, inputs).items()]
 
 
 def direct_job(kit, cell, when, vector, point):
@@ -276,7 +269,7 @@ def direct(cells, point, pool, kit):
 
     # a state whose run stepped has no reference and maps to its error
     powers = {}
-    outcomes = pool.outcomes(jobs)
+    outcomes = pool.outcomes(jobs, stage=f"playback {label(point)}")
     for (cell, when, levels), figures in zip(expected, outcomes, strict=True):
         if isinstance(figures, SteppedError):
             powers[(cell, when)] = figures
@@ -409,6 +402,18 @@ def _state_line(row, result):
 def _listing(items):
     items = list(items)
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def by_process(result):
+    # one result per process, each holding the verdict of the whole playback,
+    # since a cell left out of every view may miss at one process only
+    parts = {}
+    for process in sorted({point.process for point in result.points}):
+        points = [point for point in result.points if point.process == process]
+        rows = [row for row in result.rows if row.point.process == process]
+        parts[process] = Result(result.cells, points, rows, result.left_out, result.failures, result.limits,
+                                result.depths)
+    return parts
 
 
 def write_report(result, path, command):
@@ -555,14 +560,20 @@ def main(argv=None):
     parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report", help="report path, by default reports/playback_PROCESS.md")
+    parser.add_argument("--report", help="one report of every point, in place of reports/playback_PROCESS.md "
+                                         "for each process")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.verify", *argv])
 
     # an old report would read as this run's result if the playback stopped
     # on an error, so it is removed first
-    report = Path(args.report or REPORTS / f"playback_{args.process or 'all'}.md")
-    report.unlink(missing_ok=True)
+    if args.report:
+        reports = [Path(args.report)]
+    else:
+        processes = [args.process] if args.process else sorted({c.process for c in spec.corners(args.corner_file)})
+        reports = [REPORTS / f"playback_{process}.md" for process in processes]
+    for report in reports:
+        report.unlink(missing_ok=True)
 
     try:
         limits = spec.limits(args.limits)
@@ -587,17 +598,27 @@ def main(argv=None):
         kit = Kit()
         pool = Pool(root=Path(args.build), jobs=args.jobs)
         result = playback(cells, corners, temperatures, folder, rows, pool, kit, limits)
-        write_report(result, report, command)
+        if args.report:
+            written = {reports[0]: result}
+        else:
+            parts = by_process(result)
+            missing = [path for path in reports if path.stem.removeprefix("playback_") not in parts]
+            if missing:
+                raise VerifyError(f"no written corner for {', '.join(str(path) for path in missing)}")
+            written = {path: parts[path.stem.removeprefix("playback_")] for path in reports}
+        for path, part in written.items():
+            write_report(part, path, command)
     except Exception as error:
         print(f"playback stopped: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
     for point in result.points:
         print(point_line(point, result.rows))
+    named = ", ".join(str(path) for path in written)
     if result.passed:
-        print(f"playback passed, report {report}")
+        print(f"playback passed, reports {named}")
         return 0
-    print(f"playback failed, report {report}")
+    print(f"playback failed, reports {named}")
     for failure in result.failures:
         print(f"  {failure}")
     return 1

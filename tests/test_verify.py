@@ -9,7 +9,7 @@ import pytest
 from jigstack import liberty, spec, verify
 from jigstack.kit import REFERENCE_CORNER, Kit, states_from_kit
 from jigstack.pending import Row as PendingRow
-from jigstack.pool import Job, Pool, render
+from jigstack.pool import Job, Pool, SteppedError, render
 from jigstack.verify import (
     DirectError,
     Point,
@@ -134,7 +134,7 @@ def test_points_refuse_corners_of_two_supplies():
 
 
 def test_points_take_temperatures_per_supply():
-    found = points([corner("typ_1p50V_25C"), corner(COOL)], {1.5: [0], 1.2: [85]})
+    found = points([corner("typ_1p50V_25C"), corner(COOL)], {("tt", 1.5): [0], ("tt", 1.2): [85]})
 
     assert found == [
         Point("tt", 1.2, 25.0, COOL),
@@ -146,7 +146,7 @@ def test_points_take_temperatures_per_supply():
 
 def test_points_refuse_a_supply_without_temperatures():
     with pytest.raises(VerifyError, match="no extra temperatures"):
-        points([corner(COOL), corner("typ_1p50V_25C")], {1.2: [85]})
+        points([corner(COOL), corner("typ_1p50V_25C")], {("tt", 1.2): [85], ("ss", 1.5): [0]})
 
 
 # playback decisions
@@ -229,7 +229,7 @@ def test_playback_rows_at_extra_temperatures_and_extrapolation(tmp_path, monkeyp
     stub_simulation(monkeypatch, kit, measured, {("sg13g2_nand3_1", "A&!B&C", 115.0): 1.2})
     for name in (COOL, HOT):
         shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{name}.lib")
-    result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], verify.TEMPERATURES, tmp_path,
+    result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], verify.SUPPLY_TEMPERATURES[("tt", 1.2)], tmp_path,
                              [left_out("sg13g2_nand3_1")], None, kit, limits)
 
     assert [point.temp for point in result.points] == [-40, 0, 25, 40, 85, 115, 150]
@@ -334,8 +334,9 @@ def test_main_plays_back_the_written_cells_and_corners(tmp_path, monkeypatch):
     assert verify.main(["--build", str(tmp_path / "build"), "--report", str(tmp_path / "playback_tt.md")]) == 2
     assert seen == {
         "cells": ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
-                  "sg13g2_nand2_1", "sg13g2_buf_1"],
-        "corners": [COOL, HOT, "typ_1p50V_25C"],
+                  "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1"],
+        "corners": [COOL, "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C", "fast_1p32V_m40C",
+                    "fast_1p65V_m40C", HOT, "slow_1p08V_150C", "fast_1p32V_150C"],
     }
 
 
@@ -347,7 +348,7 @@ def test_main_stops_on_a_corner_file_without_a_written_corner(tmp_path, monkeypa
     options = ["--corner-file", str(corner_file), "--build", str(tmp_path / "build"),
                "--report", str(tmp_path / "playback_tt.md")]
     assert verify.main(options) == 2
-    assert "typ_1p20V_150C, typ_1p50V_25C have a lib but are no corner of" in capsys.readouterr().err
+    assert "typ_1p50V_25C, slow_1p08V_125C, " in capsys.readouterr().err
 
 
 # output rails
@@ -417,7 +418,7 @@ def test_library_points_come_from_the_headers(tmp_path):
     shutil.copy(ROOT / "lib" / "jigstack_sg13g2_typ_1p50V_25C.lib", tmp_path)
     cells, corners, temperatures = verify.library_points(tmp_path)
     assert corners == [spec.Corner(HOT, "tt", 1.2, 150.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
-    assert temperatures == {1.2: (), 1.5: ()}
+    assert temperatures == {("tt", 1.2): (), ("tt", 1.5): ()}
     assert cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_nand2_1",
                      "sg13g2_buf_1"]
     assert [point.corner for point in points(corners, temperatures)] == [HOT, "typ_1p50V_25C"]
@@ -446,3 +447,146 @@ def test_main_takes_no_cells_or_corners_with_libraries(tmp_path, capsys):
     status = verify.main(["--libraries", str(tmp_path), "--corner", COOL, "--report", str(tmp_path / "r.md")])
     assert status == 2
     assert "--libraries takes its cells, points and temperatures from the libraries" in capsys.readouterr().err
+
+
+# states whose direct run stepped
+
+def stepped(name="stepped run"):
+    return SteppedError(f"job {name} failed", "deck.sp", "run.log", ["Note: Starting dynamic gmin stepping"])
+
+
+def stub_stepping(monkeypatch, kit, measured, stepped_states):
+    stub_simulation(monkeypatch, kit, measured)
+
+    def direct(cells, point, pool, kit_):
+        return {key: (stepped() if (*key, point.temp) in stepped_states else value)
+                for key, value in measured.items() if key[0] in cells}
+
+    monkeypatch.setattr(verify, "direct", direct)
+
+
+def test_written_cell_without_a_reference_fails(tmp_path, monkeypatch, kit, limits):
+    stub_stepping(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0)})
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+
+    (row,) = [row for row in result.rows if row.stepped]
+    assert (row.cell, row.when, row.point.temp, row.miss) == ("sg13g2_buf_1", "A&X", 85.0, True)
+    assert result.failures == ["sg13g2_buf_1 has no reference in 1 of 4 rows, because their direct runs stepped, "
+                               "first A&X at tt 1.2 V 85 C"]
+
+
+def test_left_out_cell_without_a_reference_passes(tmp_path, monkeypatch, kit, limits):
+    stub_stepping(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0)})
+    result = play(tmp_path, kit, limits, "inverter.lib", [left_out("sg13g2_buf_1")])
+
+    assert result.passed, result.failures
+
+
+def test_a_miss_outranks_a_missing_reference(tmp_path, monkeypatch, kit, limits):
+    measured = dict(NGSPICE_W)
+    stub_stepping(monkeypatch, kit, measured, {("sg13g2_inv_8", "!A&Y", 85.0)})
+    stub = verify.direct
+    stub_simulation(monkeypatch, kit, measured, {("sg13g2_inv_8", "A&!Y", 85.0): 1.07})
+    monkeypatch.setattr(verify, "direct", stub)
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+
+    assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows, worst +7.00 % for A&!Y at tt 1.2 V 85 C"]
+
+
+def test_worst_skips_a_row_without_a_reference_in_either_order():
+    point = Point("ss", 1.35, 150.0, None)
+    compared = Row("c", "A", point, "prediction", 1, 1, 2.0, 0, False, True)
+    none = Row("c", "!A", point, "prediction", 1, float("nan"), float("nan"), float("nan"), True, True, stepped=True)
+
+    assert worst([compared, none]) is compared
+    assert worst([none, compared]) is compared
+    with pytest.raises(VerifyError):
+        worst([none])
+
+
+def test_report_counts_a_state_without_a_reference_as_a_miss(tmp_path, monkeypatch, kit, limits):
+    stub_stepping(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0)})
+    result = play(tmp_path, kit, limits, "inverter.lib", [left_out("sg13g2_buf_1")])
+    path = tmp_path / "playback_tt.md"
+    verify.write_report(result, path, "python -m jigstack.verify")
+
+    assert "| sg13g2_buf_1 | A&X | 1.2 | 85 | prediction | 120.000 | stepped | none | none | no reference, left out |" \
+        in path.read_text()
+    assert read_report(path) == verify.Summary(rows=8, misses=1, passed=True)
+    line = verify.point_line(Point("tt", 1.2, 85.0, None), result.rows)
+    assert line.startswith("tt 1.2 V 85 C (extra temperature): 4 states, 1 missed (1 without a reference), worst")
+
+
+def test_direct_keeps_a_stepped_state_and_checks_the_rest(kit, monkeypatch):
+    class SteppingPool:
+        def outcomes(self, jobs, stage=None):
+            self.stage = stage
+            return [stepped(job.name) if "A&X" in job.name else {"power": 1e-10, "v_X": 0.0} for job in jobs]
+
+    pool = SteppingPool()
+    powers = verify.direct(["sg13g2_buf_1"], Point("tt", 1.2, 25.0, COOL), pool, kit)
+
+    assert powers[("sg13g2_buf_1", "!A&!X")] == 1e-10
+    assert isinstance(powers[("sg13g2_buf_1", "A&X")], SteppedError)
+    assert pool.stage == "playback tt 1.2 V 25 C"
+
+
+# one report per process
+
+def test_reports_per_process_share_the_verdict(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 150.0): 1.2})
+    ss = spec.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+    for name in (COOL, ss.name):
+        shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{name}.lib")
+    result = verify.playback(["sg13g2_buf_1"], [corner(COOL), ss], {("tt", 1.2): [150.0], ("ss", 1.08): [0.0]},
+                             tmp_path, [left_out("sg13g2_buf_1")], None, kit, limits)
+    parts = verify.by_process(result)
+
+    assert sorted(parts) == ["ss", "tt"]
+    assert [point.temp for point in parts["ss"].points] == [0.0, 125.0]
+    assert {row.point.process for row in parts["ss"].rows} == {"ss"}
+    assert not any(row.miss for row in parts["ss"].rows)
+    assert parts["ss"].passed and parts["tt"].passed
+    assert len(parts["ss"].rows) + len(parts["tt"].rows) == len(result.rows)
+
+
+def test_main_plays_back_one_process(tmp_path, monkeypatch):
+    seen = {}
+
+    def playback(cells, corners, *rest):
+        seen.update(corners=[corner.name for corner in corners])
+        raise VerifyError("stopped after the arguments")
+
+    monkeypatch.setattr(verify, "playback", playback)
+    monkeypatch.chdir(ROOT)
+
+    assert verify.main(["--process", "ss", "--build", str(tmp_path / "build"),
+                        "--report", str(tmp_path / "playback_ss.md")]) == 2
+    assert seen == {"corners": ["slow_1p08V_125C", "slow_1p35V_125C", "slow_1p08V_150C"]}
+
+
+def test_main_refuses_a_process_without_a_written_corner(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+
+    assert verify.main(["--process", "nokit", "--build", str(tmp_path / "build"),
+                        "--report", str(tmp_path / "playback.md")]) == 2
+    assert "no written corner of process nokit" in capsys.readouterr().err
+
+
+# nodesets
+
+def test_starts_set_every_switch_level_node_of_the_mux(kit):
+    subcircuit = kit.subcircuit("sg13g2_mux2_1")
+    found = verify.starts(subcircuit, {"A0": False, "A1": True, "S": True, "X": True}, ["X"], 1.32)
+
+    assert {start["node"]: start["volts"] for start in found} == {
+        "X": "1.32", "xcell.Sb": "0", "xcell.net6": "0", "xcell.net5": "1.32", "xcell.net4": "0", "xcell.net3": "0"}
+
+
+def test_direct_deck_carries_the_options_and_nodesets(kit):
+    vector = {"A0": False, "A1": True, "S": True}
+    deck = verify.direct_job(kit, "sg13g2_mux2_1", "!A0&A1&S", vector, Point("ff", 1.32, 150.0, None)).deck
+
+    assert ".option abstol=1e-16 vntol=1e-9 itl1=2000\n" in deck
+    assert ".nodeset v(xcell.Sb)=0\n" in deck and ".nodeset v(X)=1.32\n" in deck
+    assert ".nodeset v(A1)" not in deck and ".nodeset v(VDD)" not in deck
