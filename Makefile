@@ -5,8 +5,10 @@ JOBS ?= $(shell nproc)
 JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 KIT_TYPICAL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RESCALED := build/rescale
+PROCESSES := tt ss ff
+KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
-.PHONY: venv fit views models samples playback rescale mapping design-power kit-median paper unit test
+.PHONY: venv fit views models samples playback convergence rescale mapping design-power kit-median paper unit test
 
 venv: $(VENV)/.installed
 
@@ -17,20 +19,25 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 fit: venv
-	$(JIGSTACK) fit --process tt
+	for process in $(PROCESSES); do $(JIGSTACK) fit --process $$process || exit 1; done
 
 views: venv
 	$(JIGSTACK) views
 
 models: venv
-	$(JIGSTACK) check-model --process tt
+	for process in $(PROCESSES); do $(JIGSTACK) check-model --process $$process || exit 1; done
 	$(MAKE) views
 
 samples: views
 	$(JIGSTACK) samples
 
+# one report per process
 playback: venv
 	$(JIGSTACK) playback
+
+# every state at the nine corners and at 175 C, none stepping unless listed
+convergence: venv
+	$(BIN)/python -m jigstack.convergence --jobs $(JOBS)
 
 # the kit's typical library at a written corner and at a point with no
 # fitted temperature and no written view
@@ -41,9 +48,9 @@ rescale: venv
 	$(BIN)/python -m jigstack.mapping $(RESCALED)/*.lib
 	$(JIGSTACK) playback --libraries $(RESCALED) --report reports/playback_rescale.md
 
-# the kit median at the corners that have a model file
+# the kit median at the six shipped corners
 kit-median: venv
-	$(BIN)/python -m jigstack.kitcompare --corner typ_1p20V_25C --corner typ_1p50V_25C
+	$(BIN)/python -m jigstack.kitcompare $(addprefix --corner ,$(KIT_CORNERS))
 
 mapping: views
 	$(BIN)/python -m jigstack.mapping build/lib/*.lib
@@ -58,6 +65,6 @@ paper: venv
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback rescale mapping design-power kit-median paper
+test: unit models playback convergence rescale mapping design-power kit-median paper
 	signoff run signoff/rescale.toml
 	signoff run signoff/jigstack.toml

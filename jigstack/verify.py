@@ -257,7 +257,7 @@ def check_outputs(cell, when, levels, voltages, vdd):
                 f"more than {spec.RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
 
 
-def direct(cells, point, pool, kit):
+def direct(cells, point, pool, kit, stage="playback"):
     jobs = []
     expected = []
     for cell in cells:
@@ -269,7 +269,7 @@ def direct(cells, point, pool, kit):
 
     # a state whose run stepped has no reference and maps to its error
     powers = {}
-    outcomes = pool.outcomes(jobs, stage=f"playback {label(point)}")
+    outcomes = pool.outcomes(jobs, stage=f"{stage} {label(point)}")
     for (cell, when, levels), figures in zip(expected, outcomes, strict=True):
         if isinstance(figures, SteppedError):
             powers[(cell, when)] = figures

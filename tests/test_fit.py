@@ -9,6 +9,7 @@ from jigstack import device, kit, leakage, pending, pool
 
 CASES = Path(__file__).parent / "cases" / "fit"
 MODEL = Path("models/sg13g2_lv_tt.json")
+MODELS = [Path(f"models/sg13g2_lv_{process}.json") for process in ("tt", "ss", "ff")]
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 TERM_LIMIT_PCT = 1.5
@@ -63,29 +64,32 @@ def test_on_gate_current_against_nand3_input_power(models, runs):
     assert states["A&B&C"].input_power == pytest.approx(measured, rel=0.01)
 
 
-def residuals(term):
-    document = json.loads(MODEL.read_text())
+def residuals(term, path):
+    document = json.loads(path.read_text())
     return {key: report[term]["max_pct"] for key, report in document["residuals"].items()}
 
 
+@pytest.mark.parametrize("path", MODELS, ids=str)
 @pytest.mark.parametrize("term", ["gate_on", "edge"])
-def test_term_residual_within_budget(term):
-    worst = residuals(term)
+def test_term_residual_within_budget(term, path):
+    worst = residuals(term, path)
     assert max(worst.values()) <= TERM_LIMIT_PCT, worst
 
 
+@pytest.mark.parametrize("path", MODELS, ids=str)
 @pytest.mark.parametrize("term", ["diode", "bulk", "channel"])
 @pytest.mark.xfail(strict=True, reason="listed miss: term residual over the 1.5 % budget somewhere on its sweep")
-def test_term_residual_over_budget(term):
-    worst = residuals(term)
+def test_term_residual_over_budget(term, path):
+    worst = residuals(term, path)
     assert max(worst.values()) <= TERM_LIMIT_PCT, worst
 
 
 # pending row against the model file
-def stale_figures(reason, document):
-    match = RESIDUAL_REASON.search(reason)
-    if match is None:
-        raise ValueError(f"{RESIDUAL_ROW}: no residual figures in {reason!r}")
+def stale_figures(reason, document, path=MODEL):
+    matches = [match for match in RESIDUAL_REASON.finditer(reason) if Path(match["path"]) == path]
+    if len(matches) != 1:
+        raise ValueError(f"{RESIDUAL_ROW}: no residual figures of {path} in {reason!r}")
+    (match,) = matches
     found = []
     count = len(document["residuals"])
     if int(match["count"]) != count:
@@ -102,17 +106,17 @@ def residual_reason():
     return rows.get(RESIDUAL_ROW)
 
 
-def test_residual_row_matches_the_model_file():
+@pytest.mark.parametrize("path", MODELS, ids=str)
+def test_residual_row_matches_the_model_file(path):
     # with no row, every term must be within its budget
     reason = residual_reason()
-    document = json.loads(MODEL.read_text())
+    document = json.loads(path.read_text())
     if reason is None:
         over = {term: max(report[term]["max_pct"] for report in document["residuals"].values())
                 for term in ("diode", "bulk", "channel")}
         assert all(value <= TERM_LIMIT_PCT for value in over.values()), f"{RESIDUAL_ROW} is missing: {over}"
         return
-    assert stale_figures(reason, document) == []
-    assert Path(RESIDUAL_REASON.search(reason)["path"]) == MODEL
+    assert stale_figures(reason, document, path) == []
 
 
 @pytest.mark.parametrize("old, new", [

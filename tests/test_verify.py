@@ -229,7 +229,8 @@ def test_playback_rows_at_extra_temperatures_and_extrapolation(tmp_path, monkeyp
     stub_simulation(monkeypatch, kit, measured, {("sg13g2_nand3_1", "A&!B&C", 115.0): 1.2})
     for name in (COOL, HOT):
         shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{name}.lib")
-    result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], verify.SUPPLY_TEMPERATURES[("tt", 1.2)], tmp_path,
+    temperatures = verify.SUPPLY_TEMPERATURES[("tt", 1.2)]
+    result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], temperatures, tmp_path,
                              [left_out("sg13g2_nand3_1")], None, kit, limits)
 
     assert [point.temp for point in result.points] == [-40, 0, 25, 40, 85, 115, 150]
