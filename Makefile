@@ -50,7 +50,7 @@ rescale: venv
 
 # the kit median at the six shipped corners
 kit-median: venv
-	$(BIN)/python -m jigstack.kitcompare $(addprefix --corner ,$(KIT_CORNERS))
+	$(BIN)/python -m jigstack.kitcompare --jobs $(JOBS) $(addprefix --corner ,$(KIT_CORNERS))
 
 mapping: views
 	$(BIN)/python -m jigstack.mapping build/lib/*.lib

@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -114,9 +115,11 @@ def command_views(args):
     cells = [cell for cell in spec.written_cells() if cell not in left_out]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for corner in spec.written_corners():
-        models = dev.load(corner.process, args.models)
-        leakages = [library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)) for cell in cells]
+    corners = spec.written_corners()
+    requests = [(cell, corner) for corner in corners for cell in cells]
+    found = iter(leakage.predict_all(requests, args.models, args.jobs or os.cpu_count()))
+    for corner in corners:
+        leakages = [library.CellLeakage(cell, next(found)) for cell in cells]
         view = library.view(corner, leakages, kit, "make views")
         path = out / f"{library.library_name(corner)}.lib"
         library.write_view(path, view)

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import statistics
 import sys
 from dataclasses import dataclass
@@ -44,11 +45,15 @@ def kit_states(kit, cell, corner_name):
     return states
 
 
-def compare(cells, corner, models, kit):
+def compare(cells, corner, models, kit, predictions=None):
+    # predictions, when given, maps each cell to its predicted states
     rows = []
     for cell in cells:
         shipped = kit_states(kit, cell, corner.name)
-        predicted = dict(leakage.predict(cell, corner, models, kit))
+        if predictions is None:
+            predicted = dict(leakage.predict(cell, corner, models, kit))
+        else:
+            predicted = dict(predictions[cell])
         if set(predicted) != set(shipped):
             raise CompareError(f"{cell} at {corner.name}: the kit's states differ from the predicted ones")
         rows += [Row(cell, when, predicted[when], shipped[when]) for when in shipped]
@@ -82,6 +87,7 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--corner", action="append", dest="corners", required=True)
     parser.add_argument("--models", default="models")
+    parser.add_argument("--jobs", type=int, help="prediction worker processes, by default one per core")
     args = parser.parse_args(argv)
 
     limits = spec.limits()
@@ -90,10 +96,16 @@ def main(argv=None):
     # every written cell, unless cells are named
     left_out = pending.left_out_cells(pending.read(args.pending))
     cells = args.cells or [cell for cell in spec.written_cells() if cell not in left_out]
+    corners = [spec.corner(name) for name in args.corners]
+    requests = [(cell, corner) for corner in corners for cell in cells]
+    found = iter(leakage.predict_all(requests, args.models, args.jobs or os.cpu_count()))
+    predictions = {(corner.name, cell): next(found) for cell, corner in requests}
+
     failed = False
-    for name in args.corners:
-        corner = spec.corner(name)
-        rows = compare(cells, corner, dev.load(corner.process, args.models), kit)
+    for corner in corners:
+        name = corner.name
+        here = {cell: predictions[(name, cell)] for cell in cells}
+        rows = compare(cells, corner, dev.load(corner.process, args.models), kit, here)
         median = median_error(rows)
         worst = worst_state(rows)
         verdict = "pass" if within(median, limits) else "FAIL"

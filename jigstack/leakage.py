@@ -1,3 +1,5 @@
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from functools import lru_cache
 
 from jigstack import device as dev
@@ -39,3 +41,18 @@ def solve_states(cell, process, vdd, temp, models=None, kit=None):
 def predict(cell, corner, models=None, kit=None):
     solutions = solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit)
     return [(when, solution.power) for when, solution in solutions]
+
+
+def _predict_one(request):
+    cell, corner, folder = request
+    return predict(cell, corner, _models(corner.process, folder), _kit())
+
+
+def predict_all(requests, folder="models", jobs=None):
+    # one worker process per core, because a state solve is bound by numpy's
+    # per-call overhead and not by ngspice
+    work = [(cell, corner, str(folder)) for cell, corner in requests]
+    if (jobs or 1) <= 1 or len(work) <= 1:
+        return [_predict_one(request) for request in work]
+    with ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(_predict_one, work))

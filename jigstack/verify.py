@@ -97,8 +97,8 @@ def fitted(temp):
     return any(math.isclose(temp, fitted_temp, abs_tol=1e-9) for fitted_temp in sweeps.FIT_TEMPERATURES)
 
 
-def predict(cell, corner):
-    return importlib.import_module("jigstack.leakage").predict(cell, corner)
+def predict_all(requests, jobs):
+    return importlib.import_module("jigstack.leakage").predict_all(requests, jobs=jobs)
 
 
 # playback points
@@ -315,16 +315,22 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
     rows = []
     failures = []
 
+    # written libraries first, then every prediction that they do not hold
+    corners = {}
+    libraries = {}
     for point in played:
         corner = spec.Corner(point.corner or label(point), point.process, point.vdd, point.temp)
-        measured = direct(cells, point, pool, kit)
-
-        library = None
-        present = set()
+        corners[point] = corner
         if point.corner is not None:
-            path = Path(library_folder) / f"{library_name(corner)}.lib"
-            library = liberty.read(path)
-            present = written_cells(library)
+            library = liberty.read(Path(library_folder) / f"{library_name(corner)}.lib")
+            libraries[point] = (library, written_cells(library))
+    requests = [(cell, point) for point in played for cell in cells if cell not in libraries.get(point, (None, ()))[1]]
+    found = predict_all([(cell, corners[point]) for cell, point in requests], getattr(pool, "jobs", 1))
+    predicted = dict(zip(requests, found, strict=True))
+
+    for point in played:
+        measured = direct(cells, point, pool, kit)
+        library, present = libraries.get(point, (None, set()))
 
         for cell in cells:
             if cell in present:
@@ -334,7 +340,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
                     failures.append(f"{cell} is written to {library.source} although a pending row leaves it out")
             else:
                 source = "prediction"
-                values = _values(cell, predict(cell, corner), whens[cell], f"the prediction at {label(point)}")
+                values = _values(cell, predicted[(cell, point)], whens[cell], f"the prediction at {label(point)}")
                 if library is not None and cell not in left_out:
                     failures.append(f"{cell} is missing from {library.source} and has no pending row")
 

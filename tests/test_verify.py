@@ -71,6 +71,7 @@ def stub_simulation(monkeypatch, kit, measured, off=None):
 
     module = types.ModuleType("jigstack.leakage")
     module.predict = predict
+    module.predict_all = lambda requests, jobs=None: [module.predict(cell, corner_) for cell, corner_ in requests]
     monkeypatch.setitem(sys.modules, "jigstack.leakage", module)
     monkeypatch.setattr(verify, "direct", direct)
 

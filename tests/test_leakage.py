@@ -1,0 +1,15 @@
+from jigstack import leakage
+from jigstack.spec import Corner
+
+
+def test_predictions_in_worker_processes_equal_the_serial_ones_in_order():
+    requests = [("sg13g2_buf_1", Corner("typ_1p20V_25C", "tt", 1.2, 25.0)),
+                ("sg13g2_inv_8", Corner("slow_1p08V_125C", "ss", 1.08, 125.0)),
+                ("sg13g2_buf_1", Corner("fast_1p32V_m40C", "ff", 1.32, -40.0))]
+
+    serial = leakage.predict_all(requests, jobs=1)
+    parallel = leakage.predict_all(requests, jobs=2)
+
+    assert parallel == serial
+    assert [[when for when, _ in states] for states in serial] == [["!A&!X", "A&X"], ["A&!Y", "!A&Y"], ["!A&!X", "A&X"]]
+    assert serial[0] != serial[2]
