@@ -6,6 +6,8 @@ JIGSTACK := $(BIN)/python -m jigstack.cli --jobs $(JOBS)
 KIT_TYPICAL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RESCALED := build/rescale
 PROCESSES := tt ss ff
+# the steps of make test after models take the views that it wrote
+VIEWS := views
 KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
 .PHONY: venv fit views models samples playback convergence rescale mapping design-power kit-median paper unit test
@@ -52,10 +54,10 @@ rescale: venv
 kit-median: venv
 	$(BIN)/python -m jigstack.kitcompare --jobs $(JOBS) $(addprefix --corner ,$(KIT_CORNERS))
 
-mapping: views
+mapping: $(VIEWS)
 	$(BIN)/python -m jigstack.mapping build/lib/*.lib
 
-design-power: views
+design-power: $(VIEWS)
 	$(BIN)/python -m jigstack.design_power build/lib/*.lib
 
 # reported, not gated
@@ -65,6 +67,16 @@ paper: venv
 unit: venv
 	$(BIN)/python -m pytest -q
 
-test: unit models playback convergence rescale mapping design-power kit-median paper
-	signoff run signoff/rescale.toml
-	signoff run signoff/jigstack.toml
+# each step timed, in the order of the prerequisites it replaces
+STEPS := unit models playback convergence rescale mapping design-power kit-median paper
+
+test: venv
+	@for step in $(STEPS); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step VIEWS= || exit 1; \
+	  echo "make $$step: $$(( $$(date +%s) - start )) s"; \
+	done
+	@start=$$(date +%s); signoff run signoff/rescale.toml; status=$$?; \
+	  echo "signoff rescale: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/jigstack.toml; status=$$?; \
+	  echo "signoff jigstack: $$(( $$(date +%s) - start )) s"; exit $$status
