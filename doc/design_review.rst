@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults found in the plan before any design work, the cases raised against the same plan later, and the faults found while building it. Each finding has its failing case, its severity, the fix that the project carries, and the test or run that covers it. A finding whose part is not built yet names its pending row. The figures come from the runs named in the last column, on the kit's tt models at 1.2 V.
+This table keeps the faults found in the plan before any design work, the cases raised against the same plan later, and the faults found while building it. Each finding has its failing case, its severity, the fix that the project carries, and the test or run that covers it. A finding whose part is not built yet names its pending row. The figures come from the runs named in the last column, on the kit's tt models at 1.2 V unless a process or supply is named.
 
 Findings in the plan
 --------------------
@@ -44,7 +44,7 @@ Findings in the plan
      - A gate term linear in temperature spends the error budget at -40 C.
      - serious
      - Each gate, edge and junction term is a table in voltage whose nodes carry ln I as a cubic in 1/T, and the channel correction is cubic in 1/T too. The model file records the residual of every term.
-     - ``tests/test_fit.py`` term residual tests (gate and edge terms within 1.5 %; diode, bulk and channel terms are listed misses), and playback at -40 C. The ff corners are not built yet (pending rows ``jigstack:liberty:fast_1p32V_m40C/present`` and ``jigstack:liberty:fast_1p65V_m40C/present``).
+     - ``tests/test_fit.py`` term residual tests on the tt, ss and ff model files (gate and edge terms within 1.5 %; diode, bulk and channel terms are listed misses), and playback at -40 C at every supply of the three processes, written at ``fast_1p32V_m40C`` and ``fast_1p65V_m40C`` (worst written state +0.36 % and -0.51 % in ``reports/playback_ff.md``).
    * - R7
      - A rescale kept base leakage for cells outside the view.
      - serious
@@ -99,8 +99,8 @@ Findings in the plan after the first release
    * - P1
      - With a nodeset of the output alone, ``sg13g2_mux2_1`` ``!A0&A1&S`` still stepped at ``fast_1p32V_150C``.
      - serious
-     - Every node with a switch-level value is nodeset at its level.
-     - Not built yet: pending rows ``release:cell:sg13g2_mux2_1`` and the six ss and ff corner rows.
+     - Every node with a switch-level value, the outputs and every internal stage output, is nodeset at its level in the direct and flat decks.
+     - ``make convergence``: 480 direct runs of the eight characterised cells at the nine corners and at 175 C, of which ``!A0&A1&S`` at ``fast_1p32V_150C`` converges and one steps, ``A0&!A1&S`` at ff, 1.32 V and 175 C, listed by the pending row ``release:direct-run:sg13g2_mux2_1/A0&!A1&S/fast_1p32V_175C``. The same state also steps at ss, 1.35 V and 150 C, a playback point, so ``sg13g2_mux2_1`` is left out of every view by its pending row. ``tests/test_verify.py::test_starts_set_every_switch_level_node_of_the_mux`` and ``tests/test_design_power.py::test_flat_deck_starts_nets_and_internal_stage_outputs_at_their_levels``.
    * - P2
      - A rescale that kept the base's arcs under the new corner's name would carry ``sg13g2_nand3_1`` ``cell_rise`` 26 % off at 1.5 V and 40 % off at slow 125 C.
      - serious
@@ -137,8 +137,8 @@ Findings of this work
    * - W1
      - At ngspice's default abstol of 1 pA, a lone off NMOS at -40 C read 0.54 or 0.69 pA depending on the sweep history, and ``sg13g2_nand3_1`` ``A&B&!C`` read 16.3 pW instead of 37.9 pW at 25 C.
      - serious
-     - Every sweep and direct deck sets ``abstol=1e-18`` and ``vntol=1e-9``.
-     - ``jigstack/decks/device_sweep.sp`` and ``jigstack/decks/direct.sp``, and the playback.
+     - The sweep decks set ``abstol=1e-18`` and ``vntol=1e-9``. The direct, flat and stack decks set ``abstol=1e-16``, ``vntol=1e-9`` and ``itl1=2000`` (finding W4).
+     - ``tests/test_direct_runs.py::test_a_state_that_converges_at_both_abstols_gives_one_power`` (``A&B&!C`` at 25 C within 1e-4 at 1e-16 and 1e-18), the sweep tolerance measurement in the manual's Sweeps section, and the playback.
    * - W2
      - Within one ngspice run, analyses after a gmin or source stepping read up to 0.5 pA more gate current into the bulk, which put the PMOS on-gate table 10 % high at -40 C.
      - serious
@@ -147,8 +147,14 @@ Findings of this work
    * - W3
      - An operating point that ngspice reached only by stepping gmin or sources is no reference: at ss and -40 C, ``sg13g2_nand3_1`` ``A&B&!C`` drew 3.4 pA into each high input that no device accounts for at its node voltages, and the state read 8.3 pW against 2.8 pW from the devices.
      - serious
-     - A direct or flat run whose ngspice notes show stepping or a transient operating point fails. The flat design deck starts every net at its logic level, so that it needs no stepping.
-     - ``tests/test_pool.py::test_forbidden_note_fails_a_job`` on that ss state, and every playback and design-power run, none of which steps at tt.
+     - A direct, flat or stack run whose ngspice notes show stepping or a transient operating point fails with its own error. The playback keeps such a state as a row without a reference, which counts as a miss, and the convergence check lists it. The flat design deck starts every net and every internal stage output at its logic level.
+     - ``tests/test_pool.py::test_forbidden_note_fails_a_job`` and ``test_stepped_job_raises_its_own_error_with_the_notes`` on that ss state, ``tests/test_verify.py`` rows without a reference, and every playback and design-power run, none of which steps at a written corner.
+
+   * - W4
+     - At ``abstol=1e-18`` ngspice reached some cold operating points only by stepping, and a run that fell back to the transient operating point kept its gmin shunts on every node. In the probe of the plan (Ngspice runs), 40 of 288 direct runs of ``sg13g2_mux2_1``, ``sg13g2_nand3_1`` and ``sg13g2_a21oi_1`` from -40 C to -20 C stepped, and the 15 that ended in the transient operating point were off by a median of 66 % and by up to 45 times. A probe of this release's direct decks, with the nodesets of finding P1, ran every state of the eight characterised cells at 44 points (each of the six supplies from -40 C to 175 C) outside CI. At ``abstol=1e-18`` 53 of the 1760 runs stepped, and the 11 that ended in the transient operating point were off by a median of 7.4 %, the worst being ``sg13g2_nand3_1`` ``A&!B&!C`` at tt, 1.5 V and -40 C with a negative power 9.3 times the reference. The 42 that completed gmin or source stepping agreed within 0.061 %. At ``abstol=1e-16`` 1758 of the 1760 runs converged directly, and at ``abstol=1e-15`` all 1760 did, within 5.8e-4 of the 1e-16 powers.
+     - serious
+     - The direct, flat and stack decks set ``.option abstol=1e-16 vntol=1e-9 itl1=2000`` and a nodeset of every switch-level node (finding P1). The refusal of a stepped run stays, and no other setting is tried in its place.
+     - ``tests/test_direct_runs.py``: the four states that stepped before (ss 1.08 V -40 C ``sg13g2_nand3_1`` ``A&B&!C``, ff 1.32 V -40 C ``A&!B&!C``, tt 1.5 V -40 C ``sg13g2_a21oi_1`` ``A1&!A2&!B1&Y`` and every state of ``sg13g2_mux2_1`` at tt 1.2 V -40 C) converge directly, the first agrees with a run at ``reltol=1e-6 vntol=1e-12`` within 1e-4, and the same deck at ``abstol=1e-18`` steps. ``make convergence`` and the playback at -40 C at every supply, -40 C at tt 1.5 V included.
 
 Faults found in the first release
 ---------------------------------

@@ -16,19 +16,23 @@ Flow
    * - sweeps and fit
      - ``make fit``
      - kit MOS models through the kit's ``.spiceinit``, cell netlists
-     - ``models/sg13g2_lv_tt.json``
+     - ``models/sg13g2_lv_tt.json``, ``models/sg13g2_lv_ss.json``, ``models/sg13g2_lv_ff.json``
    * - views
      - ``make views``
      - the committed model file, kit Liberty header and cells, LEF, ``signoff/pending``
      - ``build/lib/jigstack_sg13g2_CORNER.lib``
    * - model check
      - ``make models``
-     - a fresh fit
-     - exit status: fails when any parameter differs from the committed file by more than 1e-6
+     - a fresh fit of each process
+     - exit status: fails when any parameter differs from its committed file by more than 1e-6
    * - playback
      - ``make playback``
-     - written views, model file, direct ngspice runs
-     - ``reports/playback_tt.md``, exit status
+     - written views, model files, direct ngspice runs
+     - ``reports/playback_tt.md``, ``reports/playback_ss.md``, ``reports/playback_ff.md``, exit status
+   * - convergence
+     - ``make convergence``
+     - direct ngspice runs, ``signoff/pending``
+     - ``reports/convergence.md``, exit status
    * - rescale
      - ``make rescale``
      - the kit's ``typ_1p20V_25C`` library, the committed model file, direct ngspice runs
@@ -49,7 +53,11 @@ Ngspice runs
 
 Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review). Each run is pinned to one processor with ``taskset`` and runs one thread.
 
-Every deck sets ``abstol`` to 1e-18 A and ``vntol`` to 1 nV. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1).
+The direct, flat and stack decks set ``.option abstol=1e-16 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
+
+``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, one run stepped: ``sg13g2_mux2_1`` ``A0&!A1&S`` at ff, 1.32 V and 175 C, which is listed. The playback meets one more, the same state at ss, 1.35 V and 150 C. Both converge directly at ``abstol=1e-15``, but the decks keep one setting for every run.
+
+Long pool runs print one line per stage to standard error, with its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``). On a terminal the line is redrawn as each deck ends.
 
 Sweeps
 ------
@@ -234,62 +242,230 @@ A view or rescale point must lie inside the supplies whose terminal voltages the
 Playback
 --------
 
-The playback compares every state of every written cell with a direct ngspice operating point of the kit netlist. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. At the extra temperatures -40, 0, 40, 85 and 115 C, of which 0, 40, 85 and 115 C were not fitted, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere.
-
-At 1.5 V the extra temperatures are 0 C and 85 C only, because the direct run of ``sg13g2_a21oi_1`` ``A1&!A2&!B1&Y`` at 1.5 V and -40 C reaches its operating point only by stepping, which the playback refuses. ``sg13g2_nor2_2`` misses at 150 C (``A&B``, -5.79 %), so a pending row leaves it out of every view and the playback uses its predictions. In the run that wrote ``reports/playback_tt.md`` (``make playback`` on the committed model file), the worst state error per point among the written cells, 28 states at each point, was:
+The playback compares every state of every characterised cell with a direct ngspice operating point of the kit netlist, at every written corner and at extra temperatures per process and supply. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. Elsewhere, and for a cell that a pending row leaves out, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A state whose direct run stepped has no reference and counts as a miss. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere. One run covers the three processes, so that this verdict takes every point into account, and writes one report per process.
 
 .. list-table::
    :header-rows: 1
 
-   * - temperature
+   * - process
+     - supply
+     - written corners
+     - extra temperatures
+   * - tt
+     - 1.2 V
+     - 25 C, 150 C
+     - -40, 0, 40, 85 and 115 C
+   * - tt
+     - 1.5 V
+     - 25 C
+     - -40, 0 and 85 C
+   * - ss
+     - 1.08 V
+     - 125 C, 150 C
+     - -40, 0 and 85 C
+   * - ss
+     - 1.35 V
+     - 125 C
+     - -40, 0, 85 and 150 C
+   * - ff
+     - 1.32 V
+     - -40 C, 150 C
+     - 0 and 85 C
+   * - ff
+     - 1.65 V
+     - -40 C
+     - 0, 85 and 150 C
+
+Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -16.62 %, and at tt, 1.2 V and 150 C, -5.79 %) and is within 3.1 % at every ff point. ``sg13g2_mux2_1`` is within 1.95 % wherever it has a reference, but the direct run of ``A0&!A1&S`` at ss, 1.35 V and 150 C steps. Pending rows leave both cells out of every view, and the playback uses their predictions. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files), the worst state error per point among the six written cells, 28 states at each point, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - supply
+     - temperature
      - source
      - worst error
      - state
-   * - -40 C
+   * - tt
+     - 1.2 V
+     - -40 C
      - prediction
      - -0.14 %
      - ``sg13g2_inv_8`` ``A&!Y``
-   * - 0 C
+   * - tt
+     - 1.2 V
+     - 0 C
      - prediction
      - +0.79 %
      - ``sg13g2_inv_8`` ``A&!Y``
-   * - 25 C
+   * - tt
+     - 1.2 V
+     - 25 C
      - ``typ_1p20V_25C`` view
      - +1.04 %
      - ``sg13g2_inv_8`` ``A&!Y``
-   * - 40 C
+   * - tt
+     - 1.2 V
+     - 40 C
      - prediction
      - +0.99 %
      - ``sg13g2_inv_8`` ``A&!Y``
-   * - 85 C
+   * - tt
+     - 1.2 V
+     - 85 C
      - prediction
      - -0.86 %
      - ``sg13g2_inv_8`` ``!A&Y``
-   * - 115 C
+   * - tt
+     - 1.2 V
+     - 115 C
      - prediction
      - -1.15 %
      - ``sg13g2_inv_8`` ``!A&Y``
-   * - 150 C (extrapolation)
+   * - tt
+     - 1.2 V
+     - 150 C (extrapolation)
      - ``typ_1p20V_150C`` view
      - -1.77 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
-   * - 0 C at 1.5 V
+   * - tt
+     - 1.5 V
+     - -40 C
+     - prediction
+     - -0.65 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - tt
+     - 1.5 V
+     - 0 C
      - prediction
      - +0.59 %
      - ``sg13g2_inv_8`` ``A&!Y``
-   * - 25 C at 1.5 V
+   * - tt
+     - 1.5 V
+     - 25 C
      - ``typ_1p50V_25C`` view
      - +1.28 %
      - ``sg13g2_inv_8`` ``A&!Y``
-   * - 85 C at 1.5 V
+   * - tt
+     - 1.5 V
+     - 85 C
      - prediction
      - +1.29 %
      - ``sg13g2_inv_8`` ``A&!Y``
+   * - ss
+     - 1.08 V
+     - -40 C
+     - prediction
+     - -0.35 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ss
+     - 1.08 V
+     - 0 C
+     - prediction
+     - -0.12 %
+     - ``sg13g2_a21oi_1`` ``A1&A2&B1&!Y``
+   * - ss
+     - 1.08 V
+     - 85 C
+     - prediction
+     - +1.61 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ss
+     - 1.08 V
+     - 125 C
+     - ``slow_1p08V_125C`` view
+     - +0.97 %
+     - ``sg13g2_nand3_1`` ``A&B&C``
+   * - ss
+     - 1.08 V
+     - 150 C (extrapolation)
+     - ``slow_1p08V_150C`` view
+     - -3.32 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+   * - ss
+     - 1.35 V
+     - -40 C
+     - prediction
+     - -0.91 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ss
+     - 1.35 V
+     - 0 C
+     - prediction
+     - +0.51 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ss
+     - 1.35 V
+     - 85 C
+     - prediction
+     - +2.25 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ss
+     - 1.35 V
+     - 125 C
+     - ``slow_1p35V_125C`` view
+     - -1.65 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+   * - ss
+     - 1.35 V
+     - 150 C (extrapolation)
+     - prediction
+     - -4.32 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+   * - ff
+     - 1.32 V
+     - -40 C
+     - ``fast_1p32V_m40C`` view
+     - +0.36 %
+     - ``sg13g2_nand3_1`` ``A&B&C``
+   * - ff
+     - 1.32 V
+     - 0 C
+     - prediction
+     - +1.11 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ff
+     - 1.32 V
+     - 85 C
+     - prediction
+     - -1.17 %
+     - ``sg13g2_inv_8`` ``!A&Y``
+   * - ff
+     - 1.32 V
+     - 150 C (extrapolation)
+     - ``fast_1p32V_150C`` view
+     - -1.43 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+   * - ff
+     - 1.65 V
+     - -40 C
+     - ``fast_1p65V_m40C`` view
+     - -0.51 %
+     - ``sg13g2_inv_8`` ``A&!Y``
+   * - ff
+     - 1.65 V
+     - 0 C
+     - prediction
+     - +0.62 %
+     - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
+   * - ff
+     - 1.65 V
+     - 85 C
+     - prediction
+     - +1.16 %
+     - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
+   * - ff
+     - 1.65 V
+     - 150 C (extrapolation)
+     - prediction
+     - -1.44 %
+     - ``sg13g2_nand3_1`` ``A&B&!C``
 
 Sign-off and faults
 -------------------
 
-``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to the three tt corners, lists the seven characterised cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
+``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to each of the nine locked corners, lists the eight characterised cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +499,7 @@ Mapping
 Kit comparison
 --------------
 
-``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at each shipped corner that has a model file, and fails when the median of the absolute errors exceeds 40 %. This release has the tt model only, so the two tt corners are compared over the written cells and the four ss and ff corners stand in ``signoff/pending``. The run of ``make kit-median`` on the committed model file gave:
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files gave:
 
 .. list-table::
    :header-rows: 1
@@ -343,13 +519,33 @@ Kit comparison
      - 2.1 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -12.2 %
+   * - ``slow_1p08V_125C``
+     - 28
+     - 1.5 %
+     - ``sg13g2_nand3_1`` ``A&!B&!C``
+     - -7.0 %
+   * - ``slow_1p35V_125C``
+     - 28
+     - 1.9 %
+     - ``sg13g2_nand3_1`` ``A&!B&!C``
+     - -6.3 %
+   * - ``fast_1p32V_m40C``
+     - 28
+     - 2.5 %
+     - ``sg13g2_nand3_1`` ``A&B&!C``
+     - -10.8 %
+   * - ``fast_1p65V_m40C``
+     - 28
+     - 1.2 %
+     - ``sg13g2_nand3_1`` ``A&B&!C``
+     - -6.7 %
 
 Design leakage
 --------------
 
 ``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the Liberty state sum, which adds the value of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the Liberty state sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state. Without them it weights the states by a duty of one half.
 
-In the run of ``make design-power`` on the committed views, the design mapped to 9 cells, OpenSTA equalled the Liberty state sum to the printed seven digits in every row, and the totals were:
+In the run of ``make design-power`` on the committed views, the design mapped to 9 cells in each of the nine views, OpenSTA equalled the Liberty state sum within one unit in the seventh printed digit in every row, and the totals were:
 
 .. list-table::
    :header-rows: 1
@@ -366,9 +562,59 @@ In the run of ``make design-power`` on the committed views, the design mapped to
      - +0.73 %
    * - ``typ_1p20V_25C``
      - a=0 b=0 c=0
-     - 1.8999
+     - 1.8998
      - 1.8994
      - +0.03 %
+   * - ``typ_1p50V_25C``
+     - a=1 b=0 c=1
+     - 8.0892
+     - 8.0113
+     - +0.97 %
+   * - ``typ_1p50V_25C``
+     - a=0 b=0 c=0
+     - 4.826
+     - 4.8152
+     - +0.22 %
+   * - ``slow_1p08V_125C``
+     - a=1 b=0 c=1
+     - 14.334
+     - 14.413
+     - -0.55 %
+   * - ``slow_1p08V_125C``
+     - a=0 b=0 c=0
+     - 6.6943
+     - 6.6811
+     - +0.20 %
+   * - ``slow_1p35V_125C``
+     - a=1 b=0 c=1
+     - 22.751
+     - 22.904
+     - -0.67 %
+   * - ``slow_1p35V_125C``
+     - a=0 b=0 c=0
+     - 10.309
+     - 10.393
+     - -0.80 %
+   * - ``fast_1p32V_m40C``
+     - a=1 b=0 c=1
+     - 5.6288
+     - 5.6167
+     - +0.21 %
+   * - ``fast_1p32V_m40C``
+     - a=0 b=0 c=0
+     - 3.9763
+     - 3.9747
+     - +0.04 %
+   * - ``fast_1p65V_m40C``
+     - a=1 b=0 c=1
+     - 24.509
+     - 24.604
+     - -0.39 %
+   * - ``fast_1p65V_m40C``
+     - a=0 b=0 c=0
+     - 13.197
+     - 13.225
+     - -0.21 %
    * - ``typ_1p20V_150C``
      - a=1 b=0 c=1
      - 259.02
@@ -379,16 +625,26 @@ In the run of ``make design-power`` on the committed views, the design mapped to
      - 139.41
      - 141.09
      - -1.19 %
-   * - ``typ_1p50V_25C``
+   * - ``slow_1p08V_150C``
      - a=1 b=0 c=1
-     - 8.0892
-     - 8.0113
-     - +0.97 %
-   * - ``typ_1p50V_25C``
+     - 44.252
+     - 45.387
+     - -2.50 %
+   * - ``slow_1p08V_150C``
      - a=0 b=0 c=0
-     - 4.8260
-     - 4.8153
-     - +0.22 %
+     - 18.829
+     - 18.956
+     - -0.67 %
+   * - ``fast_1p32V_150C``
+     - a=1 b=0 c=1
+     - 1384.42
+     - 1385.15
+     - -0.05 %
+   * - ``fast_1p32V_150C``
+     - a=0 b=0 c=0
+     - 678.28
+     - 685.07
+     - -0.99 %
 
 Paper report
 ------------

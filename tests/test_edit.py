@@ -434,7 +434,8 @@ def test_an_unknown_cell_is_refused(models, kit):
 def test_default_cells_are_the_written_cells_less_the_left_out(models, kit):
     rows = pending.read(ROOT / "signoff/pending")
     chosen = edit.chosen_cells(None, models, kit, rows)
-    assert chosen == [cell for cell in spec.written_cells(ROOT / spec.SIGNOFF) if cell != "sg13g2_nor2_2"]
+    assert chosen == [cell for cell in spec.written_cells(ROOT / spec.SIGNOFF)
+                      if cell not in ("sg13g2_nor2_2", "sg13g2_mux2_1")]
 
 
 @pytest.fixture(scope="module")

@@ -12,7 +12,7 @@ CORNER_FILE = ROOT / "signoff/jigstack.limits.toml"
 SIGNOFF = ROOT / "signoff/jigstack.toml"
 
 WRITTEN_CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
-                 "sg13g2_nand2_1", "sg13g2_buf_1")
+                 "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1")
 
 LIMITS_TEXT = """\
 state_error_pct = 5
@@ -85,8 +85,14 @@ def test_written_cells_of_the_signoff_configuration():
 def test_written_corners_of_the_signoff_configuration():
     assert spec.written_corners(SIGNOFF, CORNER_FILE) == [
         Corner("typ_1p20V_25C", "tt", 1.2, 25.0),
-        Corner("typ_1p20V_150C", "tt", 1.2, 150.0),
         Corner("typ_1p50V_25C", "tt", 1.5, 25.0),
+        Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
+        Corner("slow_1p35V_125C", "ss", 1.35, 125.0),
+        Corner("fast_1p32V_m40C", "ff", 1.32, -40.0),
+        Corner("fast_1p65V_m40C", "ff", 1.65, -40.0),
+        Corner("typ_1p20V_150C", "tt", 1.2, 150.0),
+        Corner("slow_1p08V_150C", "ss", 1.08, 150.0),
+        Corner("fast_1p32V_150C", "ff", 1.32, 150.0),
     ]
 
 

@@ -11,6 +11,12 @@ SAMPLES = sorted(Path("lib").glob("*.lib"))
 
 def test_samples_are_committed():
     assert [path.name for path in SAMPLES] == [
+        "jigstack_sg13g2_fast_1p32V_150C.lib",
+        "jigstack_sg13g2_fast_1p32V_m40C.lib",
+        "jigstack_sg13g2_fast_1p65V_m40C.lib",
+        "jigstack_sg13g2_slow_1p08V_125C.lib",
+        "jigstack_sg13g2_slow_1p08V_150C.lib",
+        "jigstack_sg13g2_slow_1p35V_125C.lib",
         "jigstack_sg13g2_typ_1p20V_150C.lib",
         "jigstack_sg13g2_typ_1p20V_25C.lib",
         "jigstack_sg13g2_typ_1p50V_25C.lib",
