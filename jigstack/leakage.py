@@ -26,7 +26,9 @@ def cell_devices(models, subcircuit):
     return found
 
 
-def solve_states(cell, process, vdd, temp, models=None, kit=None):
+def solve_states(cell, process, vdd, temp, models=None, kit=None, keep_errors=False):
+    # with keep_errors, a state without a solution gives its SolveError in
+    # place of its solution
     kit = kit or _kit()
     models = models or _models(process, "models")
     subcircuit = kit.subcircuit(cell)
@@ -34,24 +36,30 @@ def solve_states(cell, process, vdd, temp, models=None, kit=None):
     out = []
     for when, vector in kits.states_from_kit(kit, cell):
         inputs = {pin: level for pin, level in vector.items() if pin in subcircuit.ports}
-        out.append((when, stacks.solve(subcircuit, devices, inputs, vdd, temp)))
+        try:
+            out.append((when, stacks.solve(subcircuit, devices, inputs, vdd, temp)))
+        except stacks.SolveError as error:
+            if not keep_errors:
+                raise
+            out.append((when, error))
     return out
 
 
-def predict(cell, corner, models=None, kit=None):
-    solutions = solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit)
-    return [(when, solution.power) for when, solution in solutions]
+def predict(cell, corner, models=None, kit=None, keep_errors=False):
+    solutions = solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit, keep_errors)
+    return [(when, solution if isinstance(solution, stacks.SolveError) else solution.power)
+            for when, solution in solutions]
 
 
 def _predict_one(request):
-    cell, corner, folder = request
-    return predict(cell, corner, _models(corner.process, folder), _kit())
+    cell, corner, folder, keep_errors = request
+    return predict(cell, corner, _models(corner.process, folder), _kit(), keep_errors)
 
 
-def predict_all(requests, folder="models", jobs=None):
+def predict_all(requests, folder="models", jobs=None, keep_errors=False):
     # one worker process per core, because a state solve is bound by numpy's
     # per-call overhead and not by ngspice
-    work = [(cell, corner, str(folder)) for cell, corner in requests]
+    work = [(cell, corner, str(folder), keep_errors) for cell, corner in requests]
     if (jobs or 1) <= 1 or len(work) <= 1:
         return [_predict_one(request) for request in work]
     with ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=multiprocessing.get_context("fork")) as pool:

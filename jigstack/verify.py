@@ -24,7 +24,7 @@ SUPPLY_TEMPERATURES = {
 REPORTS = Path("reports")
 SECTIONS = ("Points", "States", "Misses", "Command")
 NO_MISSES = "No state missed its limit."
-VERDICTS = ("miss", "no reference")
+VERDICTS = ("miss", "no reference", "no prediction")
 
 
 class VerifyError(Exception):
@@ -60,6 +60,11 @@ class Row:
     miss: bool
     extrapolation: bool
     stepped: bool = False
+    unsolved: bool = False
+
+    @property
+    def compared(self):
+        return not (self.stepped or self.unsolved)
 
 
 @dataclass
@@ -98,7 +103,7 @@ def fitted(temp):
 
 
 def predict_all(requests, jobs):
-    return importlib.import_module("jigstack.leakage").predict_all(requests, jobs=jobs)
+    return importlib.import_module("jigstack.leakage").predict_all(requests, jobs=jobs, keep_errors=True)
 
 
 # playback points
@@ -143,8 +148,8 @@ def compare(predicted_w, ngspice_w, limits):
 
 
 def worst(rows):
-    # a state without a reference has no error to rank
-    compared = [row for row in rows if not row.stepped]
+    # a state without a reference or a prediction has no error to rank
+    compared = [row for row in rows if row.compared]
     if not compared:
         raise VerifyError("no rows to pick the worst error from")
     return max(compared, key=lambda row: abs(row.error_pct))
@@ -346,9 +351,12 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
 
             for when in whens[cell]:
                 reference = measured[(cell, when)]
-                if isinstance(reference, SteppedError):
-                    rows.append(Row(cell, when, point, source, values[when], math.nan, math.nan, math.nan, True,
-                                    limits.is_extrapolation(point.temp), stepped=True))
+                stepped = isinstance(reference, SteppedError)
+                unsolved = isinstance(values[when], stacks.SolveError)
+                if stepped or unsolved:
+                    rows.append(Row(cell, when, point, source, math.nan if unsolved else values[when],
+                                    math.nan if stepped else reference, math.nan, math.nan, True,
+                                    limits.is_extrapolation(point.temp), stepped=stepped, unsolved=unsolved))
                     continue
                 error_pct, limit_w, miss = compare(values[when], reference, limits)
                 rows.append(Row(cell, when, point, source, values[when], reference,
@@ -359,16 +367,23 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
         cell_rows = [row for row in rows if row.cell == cell]
         misses = [row for row in cell_rows if row.miss]
         unreferenced = [row for row in misses if row.stepped]
+        unsolved = [row for row in misses if row.unsolved and not row.stepped]
         if cell in left_out and not misses:
             failures.append(f"{cell} is left out by a pending row but misses nowhere, so its row must be removed")
-        elif cell not in left_out and len(unreferenced) < len(misses):
+        elif cell in left_out or not misses:
+            continue
+        elif any(row.compared for row in misses):
             row = worst(misses)
             failures.append(f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows, worst "
                             f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}")
-        elif cell not in left_out and unreferenced:
+        elif unreferenced:
             row = unreferenced[0]
             failures.append(f"{cell} has no reference in {len(unreferenced)} of {len(cell_rows)} rows, because "
                             f"their direct runs stepped, first {row.when} at {label(row.point)}")
+        else:
+            row = unsolved[0]
+            failures.append(f"{cell} has no prediction in {len(unsolved)} of {len(cell_rows)} rows, because the "
+                            f"state solver found no solution, first {row.when} at {label(row.point)}")
 
     return Result(list(cells), played, rows, left_out, failures, limits, off_stacks(kit, cells))
 
@@ -394,12 +409,14 @@ def _state_line(row, result):
     if not row.miss:
         verdict = "pass"
     else:
-        verdict = "no reference" if row.stepped else "miss"
+        verdict = "no reference" if row.stepped else "no prediction" if row.unsolved else "miss"
         if row.cell in result.left_out:
             verdict += ", left out"
-    if row.stepped:
+    if not row.compared:
+        prediction = "no solution" if row.unsolved else f"{row.predicted_w * 1e12:.3f}"
+        reference = "stepped" if row.stepped else f"{row.ngspice_w * 1e12:.3f}"
         return [row.cell, row.when, number(row.point.vdd), _temperature(row), row.source,
-                f"{row.predicted_w * 1e12:.3f}", "stepped", "none", "none", verdict]
+                prediction, reference, "none", "none", verdict]
     return [row.cell, row.when, number(row.point.vdd), _temperature(row), row.source,
             f"{row.predicted_w * 1e12:.3f}", f"{row.ngspice_w * 1e12:.3f}",
             f"{row.error_pct:+.2f}", f"{row.limit_w * 1e12:.3f}", verdict]
@@ -439,7 +456,8 @@ def write_report(result, path, command):
         f"A state misses when its error exceeds {number(limits.state_error_pct)} % of the ngspice value "
         f"or {number(limits.state_error_floor_pw)} pW, whichever is larger. "
         "A state whose direct run reached its operating point only by gmin or source stepping, or by a "
-        "transient operating point, has no reference and counts as a miss.",
+        "transient operating point, has no reference and counts as a miss, and so does a state for which the "
+        "state solver found no solution.",
         "",
     ]
     if result.passed:
@@ -540,10 +558,13 @@ def point_line(point, rows):
     corner = point.corner or "extra temperature"
     missed = sum(1 for row in here if row.miss)
     stepped = sum(1 for row in here if row.stepped)
+    unsolved = sum(1 for row in here if row.unsolved)
     line = f"{label(point)} ({corner}): {len(here)} states, {missed} missed"
     if stepped:
         line += f" ({stepped} without a reference)"
-    if stepped < len(here):
+    if unsolved:
+        line += f" ({unsolved} without a prediction)"
+    if any(row.compared for row in here):
         largest = worst(here)
         line += f", worst {largest.error_pct:+.2f} % for {largest.cell} {largest.when}"
     return line

@@ -1,3 +1,5 @@
+import pytest
+
 from jigstack import leakage
 from jigstack.spec import Corner
 
@@ -13,3 +15,21 @@ def test_predictions_in_worker_processes_equal_the_serial_ones_in_order():
     assert parallel == serial
     assert [[when for when, _ in states] for states in serial] == [["!A&!X", "A&X"], ["A&!Y", "!A&Y"], ["!A&!X", "A&X"]]
     assert serial[0] != serial[2]
+
+
+def test_a_state_without_a_solution_fails_or_is_kept(monkeypatch):
+    corner = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    solve = leakage.stacks.solve
+
+    def failing(subcircuit, devices, inputs, vdd, temp):
+        if inputs["A"]:
+            raise leakage.stacks.SolveError(f"{subcircuit.name} {inputs}: no solution in 200 iterations")
+        return solve(subcircuit, devices, inputs, vdd, temp)
+
+    monkeypatch.setattr(leakage.stacks, "solve", failing)
+
+    with pytest.raises(leakage.stacks.SolveError, match="no solution"):
+        leakage.predict_all([("sg13g2_inv_8", corner)], jobs=1)
+    ((first, second),) = leakage.predict_all([("sg13g2_inv_8", corner)], jobs=1, keep_errors=True)
+    assert first[0] == "A&!Y" and isinstance(first[1], leakage.stacks.SolveError)
+    assert second[0] == "!A&Y" and second[1] > 0

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from jigstack import liberty, spec, verify
+from jigstack.stacks import SolveError
 from jigstack.kit import REFERENCE_CORNER, Kit, states_from_kit
 from jigstack.pending import Row as PendingRow
 from jigstack.pool import Job, Pool, SteppedError, render
@@ -71,7 +72,7 @@ def stub_simulation(monkeypatch, kit, measured, off=None):
 
     module = types.ModuleType("jigstack.leakage")
     module.predict = predict
-    module.predict_all = lambda requests, jobs=None: [module.predict(cell, corner_) for cell, corner_ in requests]
+    module.predict_all = lambda requests, **options: [module.predict(cell, corner_) for cell, corner_ in requests]
     monkeypatch.setitem(sys.modules, "jigstack.leakage", module)
     monkeypatch.setattr(verify, "direct", direct)
 
@@ -592,3 +593,46 @@ def test_direct_deck_carries_the_options_and_nodesets(kit):
     assert ".option abstol=1e-16 vntol=1e-9 itl1=2000\n" in deck
     assert ".nodeset v(xcell.Sb)=0\n" in deck and ".nodeset v(X)=1.32\n" in deck
     assert ".nodeset v(A1)" not in deck and ".nodeset v(VDD)" not in deck
+
+
+# states without a prediction
+
+def stub_unsolved(monkeypatch, kit, measured, unsolved_states, off=None):
+    stub_simulation(monkeypatch, kit, measured, off)
+    predict = sys.modules["jigstack.leakage"].predict
+
+    def predict_all(requests, **options):
+        assert options.get("keep_errors") is True
+        return [[(when, SolveError(f"{cell} {when}: no solution") if (cell, when, corner_.temp) in unsolved_states
+                  else value) for when, value in predict(cell, corner_)] for cell, corner_ in requests]
+
+    monkeypatch.setattr(sys.modules["jigstack.leakage"], "predict_all", predict_all)
+
+
+def test_written_cell_without_a_prediction_fails(tmp_path, monkeypatch, kit, limits):
+    stub_unsolved(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0)})
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+
+    (row,) = [row for row in result.rows if row.unsolved]
+    assert (row.cell, row.when, row.miss, row.compared) == ("sg13g2_buf_1", "A&X", True, False)
+    assert result.failures == ["sg13g2_buf_1 has no prediction in 1 of 4 rows, because the state solver found no "
+                               "solution, first A&X at tt 1.2 V 85 C"]
+
+
+def test_a_miss_outranks_a_missing_prediction_in_the_verdict(tmp_path, monkeypatch, kit, limits):
+    stub_unsolved(monkeypatch, kit, NGSPICE_W, {("sg13g2_inv_8", "!A&Y", 85.0)}, {("sg13g2_inv_8", "A&!Y", 85.0): 0.9})
+    result = play(tmp_path, kit, limits, "picowatt.lib")
+
+    assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows, worst -10.00 % for A&!Y at tt 1.2 V 85 C"]
+
+
+def test_report_shows_a_state_without_a_prediction(tmp_path, monkeypatch, kit, limits):
+    stub_unsolved(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 85.0)})
+    result = play(tmp_path, kit, limits, "inverter.lib", [left_out("sg13g2_buf_1")])
+    path = tmp_path / "playback_tt.md"
+    verify.write_report(result, path, "python -m jigstack.verify")
+
+    assert "| sg13g2_buf_1 | A&X | 1.2 | 85 | prediction | no solution | 120.000 | none | none | " \
+           "no prediction, left out |" in path.read_text()
+    assert read_report(path) == verify.Summary(rows=8, misses=1, passed=True)
+    assert "(1 without a prediction)" in verify.point_line(Point("tt", 1.2, 85.0, None), result.rows)
