@@ -242,7 +242,7 @@ A view or rescale point must lie inside the supplies whose terminal voltages the
 Playback
 --------
 
-The playback compares every state of every characterised cell with a direct ngspice operating point of the kit netlist, at every written corner and at extra temperatures per process and supply. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. Elsewhere, and for a cell that a pending row leaves out, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A state whose direct run stepped has no reference and counts as a miss. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere. One run covers the three processes, so that this verdict takes every point into account, and writes one report per process.
+The playback compares every state of every characterised cell with a direct ngspice operating point of the kit netlist, at every written corner and at extra temperatures per process and supply. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. Elsewhere, and for a cell that a pending row leaves out, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A state whose direct run stepped has no reference, and a state that the solver cannot solve has no prediction. Either counts as a miss, so a model that sends the solver astray fails the playback with the rest of its states compared instead of stopping it. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere. One run covers the three processes, so that this verdict takes every point into account, and writes one report per process.
 
 .. list-table::
    :header-rows: 1
