@@ -92,6 +92,8 @@ Each of the nine distinct device geometries (type, w, l, ng) of the characterise
 
 PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
 
+The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-16 A. In ``python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
+
 Device model
 ------------
 

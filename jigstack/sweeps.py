@@ -17,6 +17,7 @@ THRESHOLD_VDS = 0.05
 THRESHOLD_VSB = SUB_VSB
 THRESHOLD_VGS = (-0.2, 1.2, 0.005)
 THRESHOLD_DENSITY = 100e-9
+SWEEP_ABSTOL = "1e-18"
 
 
 @dataclass(frozen=True)
@@ -92,12 +93,13 @@ def figures():
     return tuple(names)
 
 
-def deck(geometry, process, temp):
+def deck(geometry, process, temp, abstol=SWEEP_ABSTOL):
     return jobs.render(
         "device_sweep.sp",
         **geometry.instance(),
         process=process,
         temp=f"{temp:g}",
+        abstol=abstol,
         sign=geometry.sign,
         sub_vgs=SUB_VGS,
         sub_vds=SUB_VDS,
@@ -112,8 +114,11 @@ def deck(geometry, process, temp):
     )
 
 
-def job(geometry, process, temp):
-    return jobs.Job(deck(geometry, process, temp), figures(), name=f"{geometry.key}@{temp:g}C/{process}")
+def job(geometry, process, temp, abstol=SWEEP_ABSTOL, forbidden=()):
+    name = f"{geometry.key}@{temp:g}C/{process}"
+    if abstol != SWEEP_ABSTOL:
+        name += f"/abstol={abstol}"
+    return jobs.Job(deck(geometry, process, temp, abstol), figures(), name=name, forbidden=forbidden)
 
 
 @dataclass

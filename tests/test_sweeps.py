@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from jigstack.pool import FigureError
-from jigstack.sweeps import GATE_V, SUB_VDS, SUB_VGS, SUB_VSB, THRESHOLD_VSB, figures, unpack
+from jigstack.sweeps import GATE_V, SUB_VDS, SUB_VGS, SUB_VSB, THRESHOLD_VSB, Geometry, deck, figures, job, unpack
+
+GEOMETRY = Geometry("sg13_lv_nmos", 5.92e-6, 0.13e-6, 8, 1.1e-12, 1.3e-12, 9.4e-6, 12.1e-6)
 
 
 def values():
@@ -93,3 +95,18 @@ def test_unpack_fails_on_a_figure_that_is_not_a_number(name, value):
 def test_unpack_fails_on_a_figure_the_sweep_does_not_print(extra):
     with pytest.raises(FigureError, match="is not a figure of the sweep"):
         unpack(with_value(extra, 1e-12), 25.0)
+
+
+def test_default_deck_keeps_the_tight_tolerance():
+    lines = deck(GEOMETRY, "tt", 25.0).splitlines()
+
+    assert ".option abstol=1e-18 vntol=1e-9" in lines
+    assert job(GEOMETRY, "tt", 25.0).name == "sg13_lv_nmos:w=5.92u:l=0.13u:ng=8@25C/tt"
+
+
+def test_deck_takes_another_tolerance():
+    loose = job(GEOMETRY, "ss", -40.0, abstol="1e-16")
+
+    assert ".option abstol=1e-16 vntol=1e-9" in loose.deck.splitlines()
+    assert loose.deck.replace("abstol=1e-16", "abstol=1e-18") == deck(GEOMETRY, "ss", -40.0)
+    assert loose.name.endswith("@-40C/ss/abstol=1e-16")

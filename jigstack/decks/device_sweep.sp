@@ -2,7 +2,7 @@ device sweep of {{ model }} w={{ w }} l={{ l }} ng={{ ng }} at {{ temp }} C
 .lib cornerMOSlv.lib mos_{{ process }}
 .temp {{ temp }}
 * leakage tolerances
-.option abstol=1e-18 vntol=1e-9
+.option abstol={{ abstol }} vntol=1e-9
 
 vd d 0 0
 vg g 0 0
