@@ -62,7 +62,7 @@ Long pool runs print one line per stage to standard error, with its decks, cache
 Sweeps
 ------
 
-Each of the nine distinct device geometries (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling, eleven geometries in all. One deck per geometry and temperature holds five analyses.
+Each of the nine distinct device geometries (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling, eleven geometries in all. ``sg13g2_mux2_1`` adds no geometry of its own. The sweeps and the fit are repeated for each of the kit's tt, ss and ff MOS corners (``mos_tt``, ``mos_ss`` and ``mos_ff``), and each process has its own model file. One deck per geometry and temperature holds five analyses.
 
 .. list-table::
    :header-rows: 1
