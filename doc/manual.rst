@@ -55,7 +55,7 @@ Every deck is a template in ``jigstack/decks/`` with a title line. The pool rend
 
 The direct, flat and stack decks set ``.option abstol=1e-16 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
 
-``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, one run stepped: ``sg13g2_mux2_1`` ``A0&!A1&S`` at ff, 1.32 V and 175 C, which is listed. The playback meets one more, the same state at ss, 1.35 V and 150 C. Both converge directly at ``abstol=1e-15``, but the decks keep one setting for every run.
+``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, one run stepped: ``sg13g2_mux2_1`` ``A0&!A1&S`` at ff, 1.32 V and 175 C, which is listed. The same state also steps at ss, 1.35 V and 150 C, a playback point outside this check. In a probe run outside CI, both converged directly at ``abstol=1e-15``, but the decks keep one setting for every run and no other setting is tried after a stepped run.
 
 Long pool runs print one line per stage to standard error, with its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``). On a terminal the line is redrawn as each deck ends.
 
