@@ -120,7 +120,7 @@ Findings in the plan after the first release
      - The time budget did not count the new direct runs, and a wall-time speed ratio moves fourfold on two cores.
      - serious
      - The budget counts the runs, and the speed bench compares CPU seconds per state and point outside CI.
-     - Not built yet: ``make bench`` does not exist in this release, and ``.ci/run`` was timed on eight cores only.
+     - ``.ci/run`` from a fresh clone with an empty ``HOME``: 12 min 49 s on eight cores and 34 min 10 s pinned to two (``taskset -c 0,1``), each ``make test`` step in the table below. ``make bench`` is not built yet.
 
 Findings of this work
 ---------------------
@@ -205,3 +205,53 @@ The first release was read against the project's rules after it landed. Each fau
      - minor
      - Such a table is refused when it is made or loaded.
      - ``tests/test_device.py::test_garbled_table_fails`` and ``test_load_fails_on_a_garbled_table``. An unresolved node next to a resolved one was already evaluated as zero current with a linear fall to it, and ``test_unresolved_upper_node_is_zero_and_linear_in_current_from_the_resolved_one`` holds that.
+
+CI time
+-------
+
+The two runs below were made on this release's code from fresh clones with an empty ``HOME``, one on all eight cores of the build machine (commit ``60aeb66``) and one pinned to two cores with ``taskset -c 0,1`` (commit ``75fe77e``, which differs from the first in the manual only). ``JOBS`` follows ``nproc`` in both. The rest of each run, about 40 s, is the virtual environment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - eight cores
+     - two cores
+   * - ``make unit``
+     - 70 s
+     - 71 s
+   * - ``make models`` (three fits, their checks and the nine views)
+     - 189 s
+     - 595 s
+   * - ``make playback``
+     - 115 s
+     - 359 s
+   * - ``make convergence``
+     - 9 s
+     - 21 s
+   * - ``make rescale``
+     - 24 s
+     - 26 s
+   * - ``make mapping``
+     - 4 s
+     - 3 s
+   * - ``make design-power``
+     - 16 s
+     - 15 s
+   * - ``make kit-median``
+     - 11 s
+     - 27 s
+   * - ``make paper``
+     - 2 s
+     - 2 s
+   * - ``signoff run signoff/rescale.toml``
+     - 6 s
+     - 12 s
+   * - ``signoff run signoff/jigstack.toml``
+     - 291 s, of which faults 273 s
+     - 877 s, of which faults 830 s
+   * - whole run
+     - 12 min 49 s
+     - 34 min 10 s
+
+The faults check takes 36 % of the run on eight cores and 40 % on two, more than a quarter. ``signoff`` makes one copy of the project per fault, and each copy rebuilds the nine views. ``make playback`` then runs in a clean copy and in the three copies whose faults the playback catches, and each run reads back all 29 points and predicts the cells that the views do not hold at the extra temperatures. The direct runs come from the copied cache, so the time is spent in the state solver, whose Newton steps are small numpy calls, from about 1.7 s per point for ``sg13g2_nand3_1`` to 6 s for ``sg13g2_mux2_1`` on one core. The solver's worker processes divide that by the cores, so two cores take three times as long as eight.
