@@ -95,6 +95,8 @@ def judge(cells, points, runs, stepped, listed):
 
 
 def check(cells, points, pool, kit, listed):
+    if not cells or not points:
+        raise ConvergenceError("no cell or no point to run")
     runs = {}
     stepped = []
     for point in points:

@@ -124,3 +124,9 @@ def test_main_stops_on_a_missing_pending_file(tmp_path, capsys):
     assert convergence.main(["--pending", str(tmp_path / "missing"), "--report", str(report)]) == 2
     assert "missing" in capsys.readouterr().err
     assert not report.exists()
+
+
+@pytest.mark.parametrize("cells, points", [([], [HOT_FF]), (["sg13g2_buf_1"], [])])
+def test_a_check_with_nothing_to_run_fails(kit, cells, points):
+    with pytest.raises(ConvergenceError, match="no cell or no point"):
+        convergence.check(cells, points, FakePool([]), kit, {})

@@ -9,6 +9,7 @@ from jigstack.mapping import MappingError, library_cells, main, map_design
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "mapping"
+NETLISTS = Path(__file__).parent / "cases" / "netlist"
 DESIGN = mapping.DESIGN
 TOP = "majority_parity"
 SAMPLES = [
@@ -17,36 +18,9 @@ SAMPLES = [
     "jigstack_sg13g2_typ_1p50V_25C.lib",
 ]
 
-INVERTER = """
-module majority_parity(a, y);
-  input a;
-  wire a;
-  output y;
-  wire y;
-  case_inv _0_ (
-    .A(a),
-    .Y(y)
-  );
-endmodule
-"""
+INVERTER = (NETLISTS / "inverter.v").read_text().replace("module top(", f"module {TOP}(")
 
-UNMAPPED = """
-module majority_parity(a, b, y);
-  input a;
-  input b;
-  output y;
-  wire _0_;
-  \\$_AND_  _1_ (
-    .A(a),
-    .B(b),
-    .Y(_0_)
-  );
-  \\$_NOT_  _2_ (
-    .A(_0_),
-    .Y(y)
-  );
-endmodule
-"""
+UNMAPPED = (NETLISTS / "unmapped.v").read_text().replace("module top(", f"module {TOP}(")
 
 REGISTER = """
 module majority_parity(a, y);

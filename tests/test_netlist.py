@@ -8,36 +8,9 @@ from jigstack.netlist import Instance, NetlistError, read, read_scalar
 CASES = Path(__file__).parent / "cases"
 KIT_PAIR = CASES / "design_power" / "kit_pair.v"
 
-INVERTER = """
-module top(a, y);
-  input a;
-  wire a;
-  output y;
-  wire y;
-  case_inv _0_ (
-    .A(a),
-    .Y(y)
-  );
-endmodule
-"""
+INVERTER = (CASES / "netlist" / "inverter.v").read_text()
 
-UNMAPPED = """
-module top(a, b, y);
-  input a;
-  input b;
-  output y;
-  wire _0_;
-  \\$_AND_  _1_ (
-    .A(a),
-    .B(b),
-    .Y(_0_)
-  );
-  \\$_NOT_  _2_ (
-    .A(_0_),
-    .Y(y)
-  );
-endmodule
-"""
+UNMAPPED = (CASES / "netlist" / "unmapped.v").read_text()
 
 BUS = """
 module top(a, y);
