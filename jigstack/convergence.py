@@ -10,7 +10,7 @@ from jigstack import pending, spec
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import Pool, SteppedError
-from jigstack.verify import Point, direct, label
+from jigstack.verify import Point, direct, escape, label
 
 # beyond the locked corners, at the supply of each process's hot corner
 HOT_TEMPERATURE = 175.0
@@ -144,7 +144,7 @@ def write_report(result, path, command):
         lines += ["| cell | state | point | first note | pending row |", "|---|---|---|---|---|"]
         for entry in result.stepped:
             row = "listed" if entry.key in result.listed else "none"
-            lines.append(f"| {entry.cell} | {entry.when.replace('|', chr(92) + '|')} | {name(entry.point)} | "
+            lines.append(f"| {entry.cell} | {escape(entry.when)} | {name(entry.point)} | "
                          f"{entry.note} | {row} |")
     else:
         lines.append("No run stepped.")

@@ -390,13 +390,13 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
 
 # report
 
-def _escape(text):
+def escape(text):
     return str(text).replace("|", "\\|")
 
 
 def _table(header, lines):
     out = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    out += ["| " + " | ".join(_escape(field) for field in line) + " |" for line in lines]
+    out += ["| " + " | ".join(escape(field) for field in line) + " |" for line in lines]
     return out
 
 

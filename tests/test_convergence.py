@@ -130,3 +130,12 @@ def test_main_stops_on_a_missing_pending_file(tmp_path, capsys):
 def test_a_check_with_nothing_to_run_fails(kit, cells, points):
     with pytest.raises(ConvergenceError, match="no cell or no point"):
         convergence.check(cells, points, FakePool([]), kit, {})
+
+
+def test_report_escapes_a_bar_in_a_state(tmp_path, kit):
+    result = convergence.Result(["cell"], [HOT_FF], {("cell", HOT_FF): ["A|B"]},
+                                [Stepped("cell", "A|B", HOT_FF, "note")], {}, [])
+    path = tmp_path / "convergence.md"
+    convergence.write_report(result, path, "python -m jigstack.convergence")
+
+    assert "| cell | A\\|B | fast_1p32V_175C | note | none |" in path.read_text()
