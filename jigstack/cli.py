@@ -19,15 +19,18 @@ DOUBLED_LENGTHS = (
 TOLERANCE = 1e-6
 
 
-def fitted_models(process, jobs, build):
+def fitted_models(process, jobs, build, committed=None):
+    # with a committed document, every parameter that it removed as
+    # undetermined stays removed in the refit
     kit = kits.Kit()
     geometries = sweeps.geometries(kit, spec.written_cells(), DOUBLED_LENGTHS)
     pool = Pool(root=Path(build), jobs=jobs)
     data = sweeps.run(pool, geometries, process)
+    structures = {entry["key"]: entry.get("removed") for entry in (committed or {}).get("devices", [])}
     devices = []
     residuals = {}
     for geometry in geometries:
-        model, report = fit.fit_device(geometry, data[geometry.key])
+        model, report = fit.fit_device(geometry, data[geometry.key], structures.get(geometry.key))
         devices.append(model.to_json())
         residuals[geometry.key] = report
     return {
@@ -54,6 +57,19 @@ def dump(document):
     return text + "\n"
 
 
+def residual_line(report):
+    terms = []
+    for name, value in report.items():
+        if "max_pct" in value:
+            terms.append(f"{name} {value['max_pct']:.2f} %")
+        elif "max_mv" in value:
+            terms.append(f"{name} {value['max_mv']:.2f} mV")
+        else:
+            terms.append(f"drain within a factor of {value['worst_factor']:.3g} where the signs agree, "
+                         f"{value['beyond_factor_10']} of {value['points']} points beyond 10")
+    return ", ".join(terms)
+
+
 def command_fit(args):
     document = fitted_models(args.process, args.jobs, args.build)
     path = dev.model_path(args.process, args.models)
@@ -61,8 +77,7 @@ def command_fit(args):
     path.write_text(dump(document))
     print(f"wrote {path}")
     for key, report in document["residuals"].items():
-        terms = ", ".join(f"{name} {value.get('max_pct', value.get('max_mv')):.2f}" for name, value in report.items())
-        print(f"  {key}: {terms}")
+        print(f"  {key}: {residual_line(report)}")
     return 0
 
 
@@ -97,7 +112,7 @@ def command_check_model(args):
     except FileNotFoundError:
         print(f"{path}: missing; run make fit", file=sys.stderr)
         return 1
-    fresh = json.loads(dump(fitted_models(args.process, args.jobs, args.build)))
+    fresh = json.loads(dump(fitted_models(args.process, args.jobs, args.build, committed)))
     found = differences(fresh, committed)
     if found:
         print(f"the refit differs from {path} in {len(found)} places:")

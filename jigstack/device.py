@@ -18,6 +18,7 @@ VSB_RANGE = (0.0, 1.65)
 CHANNEL_DEGREE = 4
 CHANNEL_TEMPERATURE_DEGREE = 3
 TERM_TEMPERATURE_DEGREE = 3
+TEMPERATURE_SPAN_C = (-40.0, 125.0)
 
 
 def kelvin(temp_c):
@@ -37,6 +38,21 @@ def scaled(value, bounds):
     return (np.clip(value, low, high) - 0.5 * (low + high)) / (0.5 * (high - low))
 
 
+def scaled_temperature(temp_c):
+    # the temperature variable mapped onto [-1, 1] over the fitted span, and
+    # left free outside it
+    low, high = (temperature_variable(t) for t in TEMPERATURE_SPAN_C)
+    return (temperature_variable(temp_c) - 0.5 * (low + high)) / (0.5 * (high - low))
+
+
+def legendre(x, degree):
+    # P0 .. P(degree) by Bonnet's recursion
+    values = [np.ones_like(x), x]
+    for k in range(1, degree):
+        values.append(((2 * k + 1) * x * values[k] - k * values[k - 1]) / (k + 1))
+    return values[: degree + 1]
+
+
 def channel_exponents():
     return [e for e in itertools.product(range(CHANNEL_DEGREE + 1), repeat=3) if sum(e) <= CHANNEL_DEGREE]
 
@@ -47,17 +63,112 @@ def temperature_basis(temp_c, shape, degree=CHANNEL_TEMPERATURE_DEGREE):
 
 
 def channel_basis(vgs, vds, vsb, temp_c):
+    # products of Legendre polynomials of the scaled biases and temperature,
+    # which keep the least-squares columns near orthogonal over the sweep box
     x = scaled(vgs, VGS_RANGE)
     y = scaled(vds, VDS_RANGE)
     z = scaled(vsb, VSB_RANGE)
-    shape = np.broadcast(x, y, z).shape
-    powers = [[value**power for power in range(CHANNEL_DEGREE + 1)] for value in (x, y, z)]
-    temperature = temperature_basis(temp_c, shape)
+    shape = np.broadcast(x, y, z, np.asarray(temp_c, dtype=float)).shape
+    polynomials = [legendre(np.broadcast_to(value, shape), CHANNEL_DEGREE) for value in (x, y, z)]
+    temperature = legendre(np.broadcast_to(scaled_temperature(temp_c), shape), CHANNEL_TEMPERATURE_DEGREE)
     columns = []
     for i, j, k in channel_exponents():
-        monomial = np.broadcast_to(powers[0][i] * powers[1][j] * powers[2][k], shape)
-        columns += [monomial * t for t in temperature]
+        product = polynomials[0][i] * polynomials[1][j] * polynomials[2][k]
+        columns += [product * t for t in temperature]
     return np.stack(columns, axis=-1)
+
+
+def grid_interpolate(axes, values, points):
+    # multilinear on a rectilinear grid, each coordinate held at the ends of
+    # its axis
+    points = np.broadcast_arrays(*(np.asarray(p, dtype=float) for p in points))
+    shape = points[0].shape
+    lows, fractions = [], []
+    for axis, point in zip(axes, points):
+        axis = np.asarray(axis, dtype=float)
+        x = np.clip(point.ravel(), axis[0], axis[-1])
+        if len(axis) == 1:
+            lows.append(np.zeros(x.shape, dtype=int))
+            fractions.append(np.zeros(x.shape))
+            continue
+        low = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
+        lows.append(low)
+        fractions.append((x - axis[low]) / (axis[low + 1] - axis[low]))
+    result = np.zeros(lows[0].shape)
+    for corner in itertools.product((0, 1), repeat=len(axes)):
+        index = []
+        weight = np.ones(result.shape)
+        for step, low, fraction, axis in zip(corner, lows, fractions, axes):
+            top = len(axis) - 1
+            index.append(np.minimum(low + step, top))
+            weight = weight * (fraction if step else 1.0 - fraction)
+        result = result + weight * values[tuple(index)]
+    return result.reshape(shape)
+
+
+@dataclass
+class Usable:
+    # the usable gate interval of the channel sweep on each (vsb, vds) grid
+    # line at each fitted temperature; a line without a usable point takes the
+    # interval of the nearest line that has one
+
+    temperature_c: np.ndarray
+    vsb: np.ndarray
+    vds: np.ndarray
+    low: np.ndarray
+    high: np.ndarray
+
+    def __post_init__(self):
+        axes = [np.asarray(a, dtype=float) for a in (self.temperature_c, self.vsb, self.vds)]
+        self.temperature_c, self.vsb, self.vds = axes
+        self.low = np.asarray(self.low, dtype=float)
+        self.high = np.asarray(self.high, dtype=float)
+        shape = tuple(len(a) for a in axes)
+        for axis in axes:
+            if axis.ndim != 1 or len(axis) == 0 or not np.isfinite(axis).all() or (np.diff(axis) <= 0).any():
+                raise ValueError(f"usable gate interval axis is not rising: {axis.tolist()}")
+        if self.low.shape != shape or self.high.shape != shape:
+            raise ValueError(f"usable gate interval of shape {self.low.shape} and {self.high.shape} on a grid of {shape}")
+        if not (np.isfinite(self.low).all() and np.isfinite(self.high).all() and (self.low <= self.high).all()):
+            raise ValueError("usable gate interval is not finite or has its low end above its high end")
+
+    @classmethod
+    def from_mask(cls, temperature_c, vsb, vds, vgs, mask):
+        # mask has the axes (temperature, vsb, vds, vgs)
+        vgs = np.asarray(vgs, dtype=float)
+        grid_vsb, grid_vds = np.meshgrid(vsb, vds, indexing="ij")
+        low = np.empty(mask.shape[:3])
+        high = np.empty(mask.shape[:3])
+        for t in range(mask.shape[0]):
+            found = mask[t].any(axis=-1)
+            if not found.any():
+                raise ValueError(f"no usable channel point at {temperature_c[t]:g} C")
+            lows = np.where(mask[t], vgs, np.inf).min(axis=-1)
+            highs = np.where(mask[t], vgs, -np.inf).max(axis=-1)
+            distance = np.hypot(grid_vsb[..., None, None] - grid_vsb[found], grid_vds[..., None, None] - grid_vds[found])
+            nearest = np.argmin(distance.reshape(distance.shape[:2] + (-1,)), axis=-1)
+            low[t] = np.where(found, lows, lows[found][nearest])
+            high[t] = np.where(found, highs, highs[found][nearest])
+        return cls(np.asarray(temperature_c, dtype=float), np.asarray(vsb, dtype=float), np.asarray(vds, dtype=float),
+                   low, high)
+
+    def interval(self, vds, vsb, temp_c):
+        axes = (self.temperature_c, self.vsb, self.vds)
+        points = (temp_c, vsb, vds)
+        return grid_interpolate(axes, self.low, points), grid_interpolate(axes, self.high, points)
+
+    def to_json(self):
+        return {
+            "temperature_c": list(map(float, self.temperature_c)),
+            "vsb": list(map(float, self.vsb)),
+            "vds": list(map(float, self.vds)),
+            "low": self.low.tolist(),
+            "high": self.high.tolist(),
+        }
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(*(np.array(data[name], dtype=float) for name in ("temperature_c", "vsb", "vds", "low", "high")))
 
 
 @dataclass
@@ -68,6 +179,7 @@ class Table:
 
     voltage: np.ndarray
     coefficients: np.ndarray
+    lowest_c: float = None
 
     @classmethod
     def fit(cls, voltage, temps, current, floor=None, degree=TERM_TEMPERATURE_DEGREE, least=1, ceiling=None):
@@ -97,7 +209,7 @@ class Table:
                     if np.any(np.exp(powers @ row) > ceiling[pick][hidden]):
                         row[:] = np.nan
             rows.append(row)
-        return cls(nodes, np.array(rows))
+        return cls(nodes, np.array(rows), float(np.min(temps)))
 
     def __post_init__(self):
         voltage = np.asarray(self.voltage, dtype=float)
@@ -118,8 +230,12 @@ class Table:
         self.filled = np.nan_to_num(self.coefficients, nan=0.0)
 
     def __call__(self, magnitude, temp_c):
+        # below the lowest fitted temperature the table is held at that
+        # temperature; above its last node it goes on along its last interval
         nodes = self.voltage
         magnitude, temp = np.broadcast_arrays(np.asarray(magnitude, dtype=float), np.asarray(temp_c, dtype=float))
+        if self.lowest_c is not None:
+            temp = np.maximum(temp, self.lowest_c)
         powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE), axis=-1)
         x = np.maximum(magnitude, nodes[0])
         index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
@@ -139,13 +255,13 @@ class Table:
 
     def to_json(self):
         rows = [None if np.isnan(row[0]) else list(map(float, row)) for row in self.coefficients]
-        return {"voltage": list(map(float, self.voltage)), "coefficients": rows}
+        return {"voltage": list(map(float, self.voltage)), "lowest_c": self.lowest_c, "coefficients": rows}
 
     @classmethod
     def from_json(cls, data):
         width = TERM_TEMPERATURE_DEGREE + 1
         rows = [np.full(width, np.nan) if row is None else np.array(row, dtype=float) for row in data["coefficients"]]
-        return cls(np.array(data["voltage"], dtype=float), np.array(rows))
+        return cls(np.array(data["voltage"], dtype=float), np.array(rows), data["lowest_c"])
 
 
 @dataclass
@@ -182,6 +298,8 @@ class Device:
     edge: Table
     diode: Table
     gidl: Table
+    usable: Usable = None
+    removed: dict = None
 
     # threshold and subthreshold law
 
@@ -197,21 +315,33 @@ class Device:
     def log_core(self, vgs, vds, vsb, temp_c):
         vt = thermal_voltage(temp_c)
         x = (vgs - self.vth(vsb, vds, temp_c)) / (self.slope(temp_c) * vt)
-        smooth = np.logaddexp(0.0, x / 2.0)
+
+        # ln of the softplus runs into its asymptote x / 2 far below threshold,
+        # where the softplus itself underflows
+        half = x / 2.0
+        held = np.maximum(half, -30.0)
+        smooth = np.log(np.logaddexp(0.0, held)) + (half - held)
         return (
             self.core.log_io
             + np.log(self.w / self.l)
             + self.core.m * np.log(kelvin(temp_c) / T0)
-            + 2.0 * np.log(smooth)
+            + 2.0 * smooth
             + np.log(-np.expm1(-np.maximum(vds, 1e-12) / vt))
         )
 
     def log_channel(self, vgs, vds, vsb, temp_c):
-        # the correction is frozen above threshold and outside the swept box,
-        # so that an on device stays monotonic and finite
-        limit = self.vth(np.clip(vsb, *VSB_RANGE), np.clip(vds, *VDS_RANGE), temp_c)
-        clamped = np.minimum(vgs, limit)
-        correction = channel_basis(clamped, vds, vsb, temp_c) @ self.channel
+        # the correction is frozen above threshold and held to the usable
+        # points of its sweep, so that an on device stays monotonic and no
+        # bias or temperature reaches a polynomial without data
+        held_vds = np.clip(vds, *VDS_RANGE)
+        held_vsb = np.clip(vsb, *VSB_RANGE)
+        gate = np.minimum(vgs, self.vth(held_vsb, held_vds, temp_c))
+        temp = temp_c
+        if self.usable is not None:
+            low, high = self.usable.interval(held_vds, held_vsb, temp_c)
+            gate = np.clip(gate, low, high)
+            temp = np.maximum(temp_c, self.usable.temperature_c[0])
+        correction = channel_basis(gate, held_vds, held_vsb, temp) @ self.channel
         return self.log_core(vgs, vds, vsb, temp_c) + correction
 
     def channel_current(self, vgs, vds, vsb, temp_c):
@@ -279,6 +409,8 @@ class Device:
             "edge": self.edge.to_json(),
             "diode": self.diode.to_json(),
             "gidl": self.gidl.to_json(),
+            "usable_vgs": None if self.usable is None else self.usable.to_json(),
+            "removed": self.removed,
         }
 
     @classmethod
@@ -298,6 +430,8 @@ class Device:
             edge=Table.from_json(data["edge"]),
             diode=Table.from_json(data["diode"]),
             gidl=Table.from_json(data["gidl"]),
+            usable=None if data["usable_vgs"] is None else Usable.from_json(data["usable_vgs"]),
+            removed=data["removed"],
         )
 
 

@@ -2,35 +2,107 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from jigstack import device as dev
+from jigstack import sweeps
 
 TERM_START = 0.05
 
 # the gate never sits below the bulk in a cell, and the drain stays inside
 # the junction sweep
 VDB_MAX = 1.8
-RIDGE = 1e-8
-TERMS = ("gate_on", "edge", "diode", "gidl")
+
+# a parameter is kept only where its value is at least this many standard
+# errors, with the residual floored at one part in a million of the current
+# (or a microvolt of threshold), the resolution of a sweep's figures; a
+# parameter below it moves with the last bits of the data and the machine
+SIGNIFICANCE = 3.0
+RESOLUTION = 1e-6
+
+THRESHOLD_NAMES = ("vth0", "kappa", "k1", "k2", "k3")
+CORE_NAMES = ("log_io", "m", "eta", "n0", "n1")
+CORE_START = (np.log(3e-7), 1.0, 0.05, 1.35, 0.0)
+CORE_SCALE = (1.0, 0.1, 0.01, 0.1, 1e-4)
+CORE_EVALUATIONS = 2000
+CORE_POLISH = 20
+CORE_STEP = 1e-13
+
+# every sweep point's drain current within this factor of ngspice's
+DRAIN_FACTOR = 10.0
 
 
 class FitError(Exception):
     pass
 
 
-def fit_threshold(sweep_list):
+def reduction(matrix, target):
+    # Householder QR on unit-norm columns; every subset of the columns is
+    # then solved from the triangle alone
+    norms = np.sqrt(np.einsum("ij,ij->j", matrix, matrix))
+    if not (norms > 0).all():
+        raise FitError("least squares: a basis column is zero on every point")
+    q, r = np.linalg.qr(matrix / norms)
+    projected = q.T @ target
+    rest = target - q @ projected
+    return norms, r, projected, float(rest @ rest), len(target)
+
+
+def subset_solve(reduced, keep):
+    norms, r, projected, rest, count = reduced
+    keep = np.asarray(keep, dtype=int)
+    q, triangle = np.linalg.qr(r[:, keep])
+    inner = q.T @ projected
+    scaled = np.linalg.solve(triangle, inner)
+    misfit = rest + float(np.sum((projected - q @ inner) ** 2))
+    freedom = max(count - len(keep), 1)
+    sigma = max(np.sqrt(misfit / freedom), RESOLUTION)
+    inverse = np.linalg.inv(triangle)
+    errors = sigma * np.sqrt(np.einsum("ij,ij->i", inverse, inverse))
+    return scaled / norms[keep], errors / norms[keep]
+
+
+def determined(matrix, target, protected=(), keep=None):
+    # backward elimination: drop the least determined column until every
+    # column left stands at SIGNIFICANCE standard errors; with keep, solve
+    # on those columns alone
+    reduced = reduction(matrix, target)
+    size = matrix.shape[1]
+    fixed = keep is not None
+    keep = list(range(size)) if keep is None else sorted(keep)
+    while True:
+        values, errors = subset_solve(reduced, keep)
+        if fixed:
+            break
+        ratio = np.abs(values) / errors
+        candidates = [k for k, column in enumerate(keep) if column not in protected]
+        if not candidates:
+            break
+        weakest = min(candidates, key=lambda k: (ratio[k], keep[k]))
+        if ratio[weakest] >= SIGNIFICANCE:
+            break
+        del keep[weakest]
+    coefficients = np.zeros(size)
+    coefficients[keep] = values
+    return coefficients, [column for column in range(size) if column not in keep]
+
+
+def names_removed(names, removed):
+    return [names[k] for k in removed]
+
+
+def indices_of(names, removed):
+    return None if removed is None else [k for k, name in enumerate(names) if name not in removed]
+
+
+def fit_threshold(sweep_list, removed=None):
     temps = np.concatenate([np.full(len(s.threshold), s.temp) for s in sweep_list])
     vsb = np.concatenate([s.threshold_vsb for s in sweep_list])
     measured = np.concatenate([s.threshold for s in sweep_list])
     dt = dev.kelvin(temps) - dev.T0
 
-    def residual(p):
-        vth0, kappa, k1, k2, k3 = p
-        body = k1 * (np.sqrt(dev.PHI + vsb) - np.sqrt(dev.PHI)) - k2 * vsb + k3 * dt * vsb
-        return vth0 - kappa * dt + body - measured
-
-    result = least_squares(residual, [0.45, 1e-3, 0.3, 0.0, 0.0], method="lm")
-    if not result.success:
-        raise FitError(f"threshold fit: {result.message}")
-    return dev.Threshold(*map(float, result.x)), float(np.abs(result.fun).max())
+    # vth = vth0 - kappa dt + k1 (sqrt(phi + vsb) - sqrt(phi)) - k2 vsb + k3 dt vsb
+    basis = np.stack([np.ones_like(dt), -dt, np.sqrt(dev.PHI + vsb) - np.sqrt(dev.PHI), -vsb, dt * vsb], axis=-1)
+    values, dropped = determined(basis, measured, protected=(0, 1), keep=indices_of(THRESHOLD_NAMES, removed))
+    worst = float(np.abs(basis @ values - measured).max())
+    return dev.Threshold(*map(float, values)), worst, names_removed(THRESHOLD_NAMES, dropped)
 
 
 def term_data(sweep_list, name, geometry):
@@ -89,33 +161,109 @@ def channel_data(model, sweep_list):
     return dict(temps=temps, vgs=vgs, vds=vds, vsb=vsb, channel=channel, drain=drain, weight=weight, usable=usable)
 
 
-def fit_core(model, data):
+def core_jacobian(model, vgs, vds, vsb, temps):
+    # derivatives of log_core by log_io, m, eta, n0 and n1
+    vt = dev.thermal_voltage(temps)
+    slope = model.slope(temps)
+    dt = dev.kelvin(temps) - dev.T0
+    x = (vgs - model.vth(vsb, vds, temps)) / (slope * vt)
+    half = np.maximum(x / 2.0, -30.0)
+    rise = 0.5 * (1.0 + np.tanh(half / 2.0)) / np.logaddexp(0.0, half)
+    return np.stack([
+        np.ones_like(x),
+        np.log(dev.kelvin(temps) / dev.T0),
+        rise * (vds - dev.VTH_VDS) / (slope * vt),
+        -rise * x / slope,
+        -rise * x * dt / slope,
+    ], axis=-1)
+
+
+def fit_core(model, data, removed=None):
     pick = data["usable"] & (data["vgs"] <= model.vth(data["vsb"], data["vds"], data["temps"]) - 0.1)
     args = [data[name][pick] for name in ("vgs", "vds", "vsb", "temps")]
     target = np.log(data["channel"][pick])
     weight = data["weight"][pick]
+    start = np.array(CORE_START)
+    scale = np.array(CORE_SCALE)
 
-    def residual(p):
-        model.core = dev.Core(*p)
-        return weight * (model.log_core(*args) - target)
+    def solve(free):
+        def full(p):
+            values = start.copy()
+            values[free] = p
+            return values
 
-    result = least_squares(residual, [np.log(3e-7), 1.0, 0.05, 1.35, 0.0], method="lm")
-    if not result.success:
-        raise FitError(f"core fit: {result.message}")
-    model.core = dev.Core(*map(float, result.x))
+        def residual(p):
+            model.core = dev.Core(*full(p))
+            return weight * (model.log_core(*args) - target)
+
+        def jacobian(p):
+            model.core = dev.Core(*full(p))
+            return weight[:, None] * core_jacobian(model, *args)[:, free]
+
+        # from a fixed start and scaling to the end of the iteration count or
+        # of the progress that rounding allows, so that the stopping point is
+        # the minimum itself and not a place on the way to it
+        result = least_squares(residual, start[free], jac=jacobian, method="lm", x_scale=scale[free],
+                               xtol=1e-15, ftol=1e-15, gtol=1e-15, max_nfev=CORE_EVALUATIONS)
+        if result.status <= 0:
+            raise FitError(f"core fit: {result.message}")
+
+        # Levenberg-Marquardt stops short of the minimum by up to 1e-8 in m,
+        # which another machine's rounding moves, so Gauss-Newton steps on the
+        # analytic Jacobian finish the way
+        point = result.x
+        for _ in range(CORE_POLISH):
+            rows = jacobian(point)
+            step = np.linalg.lstsq(rows * scale[free], -residual(point), rcond=None)[0]
+            point = point + step * scale[free]
+            if np.abs(step).max() <= CORE_STEP:
+                break
+        else:
+            raise FitError(f"core fit: Gauss-Newton steps still {np.abs(step).max():.3g} after {CORE_POLISH}")
+        values = full(point)
+        model.core = dev.Core(*values)
+        rows = jacobian(point)
+        result.fun = residual(point)
+        freedom = max(len(target) - len(free), 1)
+        sigma = max(np.sqrt(float(result.fun @ result.fun) / freedom), RESOLUTION)
+        errors = np.full(len(start), np.inf)
+        errors[free] = sigma * np.sqrt(np.diag(np.linalg.inv(rows.T @ rows)))
+        return values, errors
+
+    # m, eta and n1 are set to zero where the points leave them undetermined
+    if removed is not None:
+        free = [k for k, name in enumerate(CORE_NAMES) if name not in removed]
+        for k in range(len(start)):
+            if k not in free:
+                start[k] = 0.0
+        solve(free)
+        return list(removed)
+    free = list(range(len(start)))
+    while True:
+        values, errors = solve(free)
+        ratio = {k: abs(values[k]) / errors[k] for k in free if CORE_NAMES[k] in ("m", "eta", "n1")}
+        weakest = min(ratio, key=lambda k: (ratio[k], k), default=None)
+        if weakest is None or ratio[weakest] >= SIGNIFICANCE:
+            return [CORE_NAMES[k] for k in range(len(start)) if k not in free]
+        free.remove(weakest)
+        start[weakest] = 0.0
 
 
-def fit_correction(model, data):
+def fit_correction(model, data, removed=None):
     pick = data["usable"]
     args = [data[name][pick] for name in ("vgs", "vds", "vsb", "temps")]
     weight = data["weight"][pick]
     target = np.log(data["channel"][pick]) - model.log_core(*args)
     basis = dev.channel_basis(*args) * weight[:, None]
-    size = basis.shape[1]
-    system = np.vstack([basis, np.sqrt(RIDGE) * np.eye(size)])
-    rhs = np.concatenate([target * weight, np.zeros(size)])
-    coefficients, *_ = np.linalg.lstsq(system, rhs, rcond=None)
-    model.channel = coefficients
+    keep = None if removed is None else [k for k in range(basis.shape[1]) if k not in set(removed)]
+    model.channel, dropped = determined(basis, target * weight, keep=keep)
+    return dropped
+
+
+def usable_vgs(data, count):
+    shape = (count, len(sweeps.SUB_VSB), len(sweeps.SUB_VDS), len(sweeps.SUB_VGS))
+    temps = data["temps"].reshape(shape)[:, 0, 0, 0]
+    return dev.Usable.from_mask(temps, sweeps.SUB_VSB, sweeps.SUB_VDS, sweeps.SUB_VGS, data["usable"].reshape(shape))
 
 
 def sweep_currents(model, vgs, vds, vsb, temps):
@@ -161,8 +309,33 @@ def residuals(model, geometry, sweep_list):
     return out
 
 
-def fit_device(geometry, sweep_list):
-    threshold, threshold_error = fit_threshold(sweep_list)
+def drain_agreement(model, sweep_list):
+    # the terminal drain current of every subthreshold sweep point, usable or
+    # not, against the measured one; a point whose two currents have opposite
+    # signs counts as beyond any factor
+    temps = np.concatenate([np.full(len(s.vgs), s.temp) for s in sweep_list])
+    vgs, vds, vsb = stack(sweep_list, "vgs"), stack(sweep_list, "vds"), stack(sweep_list, "vsb")
+    measured = stack(sweep_list, "drain")
+    predicted = sweep_currents(model, vgs, vds, vsb, temps)[0]
+    same = (predicted * measured) > 0
+    factor = np.where(same, np.exp(np.abs(np.log(np.abs(predicted) / np.where(same, np.abs(measured), 1.0)))), np.inf)
+    worst = int(np.argmax(np.where(same, factor, 0.0)))
+    return {
+        "points": int(len(measured)),
+        "opposite_sign": int((~same).sum()),
+        "beyond_factor_10": int((factor > DRAIN_FACTOR).sum()),
+        "worst_factor": float(factor[worst]),
+        "worst_at": {"temp_c": float(temps[worst]), "vgs": float(vgs[worst]), "vds": float(vds[worst]),
+                     "vsb": float(vsb[worst]), "measured_a": float(measured[worst]),
+                     "predicted_a": float(predicted[worst])},
+        "largest_opposite_a": float(np.abs(measured[~same]).max()) if (~same).any() else 0.0,
+    }
+
+
+def fit_device(geometry, sweep_list, structure=None):
+    # with structure, the parameters that a committed fit removed stay removed
+    structure = structure or {}
+    threshold, threshold_error, threshold_removed = fit_threshold(sweep_list, structure.get("threshold"))
     tables = fit_terms(geometry, sweep_list)
     model = dev.Device(
         key=geometry.key,
@@ -173,13 +346,20 @@ def fit_device(geometry, sweep_list):
         ad=geometry.ad,
         as_=geometry.as_,
         threshold=threshold,
-        core=dev.Core(np.log(3e-7), 1.0, 0.05, 1.35, 0.0),
+        core=dev.Core(*CORE_START),
         channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
         **tables,
     )
     data = channel_data(model, sweep_list)
-    fit_core(model, data)
-    fit_correction(model, data)
+    core_removed = fit_core(model, data, structure.get("core"))
+    channel_removed = fit_correction(model, data, structure.get("channel"))
+    model.usable = usable_vgs(data, len(sweep_list))
+    model.removed = {
+        "threshold": threshold_removed,
+        "core": core_removed,
+        "channel": [int(k) for k in channel_removed],
+    }
     report = residuals(model, geometry, sweep_list)
     report["threshold"] = {"max_mv": 1e3 * threshold_error}
+    report["drain"] = drain_agreement(model, sweep_list)
     return model, report
