@@ -199,7 +199,7 @@ def test_flat_deck_binds_instances_in_kit_port_order(kit):
 def test_flat_deck_starts_nets_and_internal_stage_outputs_at_their_levels(kit):
     lines = flat_deck(CASES / "kit_pair.v", "kit_pair", {"a": False}, kit, "tt", 1.2, 25).splitlines()
 
-    assert ".option abstol=1e-16 vntol=1e-9 itl1=2000" in lines
+    assert ".option abstol=1e-15 vntol=1e-9 itl1=2000" in lines
     assert [line for line in lines if line.startswith(".nodeset")] == [
         ".nodeset v(y)=0", ".nodeset v(z)=1.2", ".nodeset v(x_0_.net1)=0"]
 

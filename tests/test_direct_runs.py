@@ -6,7 +6,9 @@ from jigstack.kit import Kit, states_from_kit
 from jigstack.pool import Pool, SteppedError
 from jigstack.verify import Point, direct_job
 
-OPTIONS = ".option abstol=1e-16 vntol=1e-9 itl1=2000\n"
+OPTIONS = ".option abstol=1e-15 vntol=1e-9 itl1=2000\n"
+TIGHT = ".option abstol=1e-15 reltol=1e-6 vntol=1e-12 itl1=2000\n"
+COLD = ".option abstol=1e-18 vntol=1e-9 itl1=2000\n"
 
 # states that stepped at abstol 1e-18 with an output nodeset alone
 CASES = [
@@ -14,6 +16,8 @@ CASES = [
     ("sg13g2_nand3_1", "A&!B&!C", Point("ff", 1.32, -40.0, "fast_1p32V_m40C")),
     ("sg13g2_a21oi_1", "A1&!A2&!B1&Y", Point("tt", 1.5, -40.0, None)),
 ]
+# stepped at abstol 1e-16 with every switch-level node set
+HOT_MUX = ("sg13g2_mux2_1", "A0&!A1&S", Point("ss", 1.35, 150.0, None))
 MUX = ("sg13g2_mux2_1", Point("tt", 1.2, -40.0, None))
 
 
@@ -36,8 +40,13 @@ def job(kit, cell, when, point, options=None):
     return found
 
 
-def test_the_listed_stepping_states_converge_directly(kit, pool):
-    jobs = [job(kit, cell, when, point) for cell, when, point in CASES]
+def case_id(case):
+    cell, when, point = case
+    return f"{cell}-{when}-{point.process}-{point.vdd:g}V-{point.temp:g}C"
+
+
+def test_the_stepping_states_converge_directly(kit, pool):
+    jobs = [job(kit, cell, when, point) for cell, when, point in [*CASES, HOT_MUX]]
     cell, point = MUX
     jobs += [job(kit, cell, when, point) for when, _ in states_from_kit(kit, cell)]
 
@@ -47,20 +56,23 @@ def test_the_listed_stepping_states_converge_directly(kit, pool):
     assert all(outcome["power"] > 0 for outcome in outcomes)
 
 
-def test_a_tighter_second_run_agrees_within_1e_4(kit, pool):
-    cell, when, point = CASES[0]
-    tight = ".option abstol=1e-16 reltol=1e-6 vntol=1e-12 itl1=2000\n"
+@pytest.mark.parametrize("case", [*CASES, HOT_MUX], ids=case_id)
+def test_a_tighter_second_run_agrees_within_1e_4(kit, pool, case):
+    cell, when, point = case
 
-    plain, second = pool.run([job(kit, cell, when, point), job(kit, cell, when, point, tight)])
+    plain, second = pool.outcomes([job(kit, cell, when, point), job(kit, cell, when, point, TIGHT)])
 
+    assert not isinstance(plain, SteppedError)
+    assert not isinstance(second, SteppedError), f"the run at {TIGHT.strip()} stepped"
     assert plain["power"] == pytest.approx(second["power"], rel=1e-4)
 
 
 def test_a_state_that_converges_at_both_abstols_gives_one_power(kit, pool):
+    point = Point("tt", 1.2, 25.0, "typ_1p20V_25C")
+
     looser, tighter = pool.run([
-        job(kit, "sg13g2_nand3_1", "A&B&!C", Point("tt", 1.2, 25.0, "typ_1p20V_25C")),
-        job(kit, "sg13g2_nand3_1", "A&B&!C", Point("tt", 1.2, 25.0, "typ_1p20V_25C"),
-            ".option abstol=1e-18 vntol=1e-9 itl1=2000\n"),
+        job(kit, "sg13g2_nand3_1", "A&B&!C", point),
+        job(kit, "sg13g2_nand3_1", "A&B&!C", point, COLD),
     ])
 
     assert looser["power"] == pytest.approx(tighter["power"], rel=1e-4)
@@ -69,15 +81,7 @@ def test_a_state_that_converges_at_both_abstols_gives_one_power(kit, pool):
 def test_the_same_deck_at_abstol_1e_18_steps(kit, pool):
     cell, when, point = CASES[0]
 
-    (outcome,) = pool.outcomes([job(kit, cell, when, point, ".option abstol=1e-18 vntol=1e-9 itl1=2000\n")])
-
-    assert isinstance(outcome, SteppedError)
-
-
-def test_a_mux_state_that_still_steps_is_refused(kit, pool):
-    # listed for the playback at ss 1.35 V 150 C; abstol 1e-15 reaches it
-    # directly, but the decks keep one setting for every run
-    (outcome,) = pool.outcomes([job(kit, "sg13g2_mux2_1", "A0&!A1&S", Point("ss", 1.35, 150.0, None))])
+    (outcome,) = pool.outcomes([job(kit, cell, when, point, COLD)])
 
     assert isinstance(outcome, SteppedError)
     assert "stepping" in outcome.notes[0]

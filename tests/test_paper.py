@@ -164,7 +164,7 @@ def test_stack_deck_is_tight_and_refuses_stepping(kit):
     job, nodes = paper.stack_job(paper.stack_geometry(kit), 3, "tt", 25.0, 1.2)
 
     assert nodes == ["n1", "n2"]
-    assert ".option abstol=1e-16 vntol=1e-9 itl1=2000\n" in job.deck
+    assert ".option abstol=1e-15 vntol=1e-9 itl1=2000\n" in job.deck
     assert job.forbidden == ("stepping", "Transient op")
     assert job.deck.count(" sg13_lv_nmos w=") == 3
 

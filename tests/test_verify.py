@@ -590,7 +590,7 @@ def test_direct_deck_carries_the_options_and_nodesets(kit):
     vector = {"A0": False, "A1": True, "S": True}
     deck = verify.direct_job(kit, "sg13g2_mux2_1", "!A0&A1&S", vector, Point("ff", 1.32, 150.0, None)).deck
 
-    assert ".option abstol=1e-16 vntol=1e-9 itl1=2000\n" in deck
+    assert ".option abstol=1e-15 vntol=1e-9 itl1=2000\n" in deck
     assert ".nodeset v(xcell.Sb)=0\n" in deck and ".nodeset v(X)=1.32\n" in deck
     assert ".nodeset v(A1)" not in deck and ".nodeset v(VDD)" not in deck
 

@@ -3,7 +3,7 @@ flat leakage run of {{ top }}
 .include sg13g2_stdcell.spice
 .temp {{ temp }}
 * leakage tolerances
-.option abstol=1e-16 vntol=1e-9 itl1=2000
+.option abstol=1e-15 vntol=1e-9 itl1=2000
 {% for source in sources -%}
 {{ source.name }} {{ source.node }} 0 {{ source.volts }}
 {% endfor -%}

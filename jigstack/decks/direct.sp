@@ -3,7 +3,7 @@ direct leakage run of {{ cell }}
 .include sg13g2_stdcell.spice
 .temp {{ temp }}
 * leakage tolerances
-.option abstol=1e-16 vntol=1e-9 itl1=2000
+.option abstol=1e-15 vntol=1e-9 itl1=2000
 {% for source in sources -%}
 v{{ source.port }} {{ source.port }} 0 {{ source.volts }}
 {% endfor -%}

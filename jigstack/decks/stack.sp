@@ -2,7 +2,7 @@
 .lib cornerMOSlv.lib mos_{{ process }}
 .temp {{ temp }}
 * leakage tolerances
-.option abstol=1e-16 vntol=1e-9 itl1=2000
+.option abstol=1e-15 vntol=1e-9 itl1=2000
 vdrain top 0 {{ vdd }}
 vgate gate 0 0
 vsource bottom 0 0
