@@ -53,9 +53,13 @@ Ngspice runs
 
 Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review). Each run is pinned to one processor with ``taskset`` and runs one thread.
 
-The direct, flat and stack decks set ``.option abstol=1e-16 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
+The direct, flat and stack decks set ``.option abstol=1e-15 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
 
-``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, one run stepped: ``sg13g2_mux2_1`` ``A0&!A1&S`` at ff, 1.32 V and 175 C, which is listed. The same state also steps at ss, 1.35 V and 150 C, a playback point outside this check. In a probe run outside CI, both converged directly at ``abstol=1e-15``, but the decks keep one setting for every run and no other setting is tried after a stepped run.
+The decks ran at ``abstol=1e-16`` before. At that setting, state ``A0&!A1&S`` of ``sg13g2_mux2_1`` at ss, 1.35 V and 150 C reached its operating point only by source stepping, and in a probe run outside CI it still did so with every internal node set to its own converged solution. At 1e-15 A the same deck converges directly, at 5120.02 pW against 5120.08 pW from the stepped run at 1e-16 A. In a probe run outside CI of 1760 direct runs, the eight cells at 44 points, every run converged directly at 1e-15 A, and every power was within 5.8e-4 of its value at 1e-16 A. At the highest supply of 1.65 V, a current of 1e-15 A is 1.65e-15 W, a thousandth of the 1 pW floor of the state limit. A run that still steps at 1e-15 A is refused, and no other setting is tried in its place.
+
+``tests/test_direct_runs.py`` holds the setting. Three cold states that stepped at 1e-18 A, the mux state above and every state of ``sg13g2_mux2_1`` at tt, 1.2 V and -40 C must converge directly, and the first of the cold states must still step and be refused at 1e-18 A. In ``test_a_tighter_second_run_agrees_within_1e_4`` the three cold states and the mux state are run again at ``.option abstol=1e-15 reltol=1e-6 vntol=1e-12 itl1=2000`` and must agree in power within 1e-4. Every second run converged directly. The largest difference was 4.8e-5, for ``A1&!A2&!B1&Y`` of ``sg13g2_a21oi_1`` at tt, 1.5 V and -40 C (81.5482 pW against 81.5521 pW), and the mux state differed by 1.2e-5. Ngspice prints each power to six significant digits.
+
+``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, no run stepped.
 
 Long pool runs print one line per stage to standard error, with its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``). On a terminal the line is redrawn as each deck ends.
 
@@ -100,7 +104,7 @@ Each of the nine distinct device geometries (type, w, l, ng) of the characterise
 
 PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
 
-The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-16 A. In ``python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
+The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-15 A. In ``python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
 
 Device model
 ------------
