@@ -8,6 +8,10 @@ RESCALED := build/rescale
 PROCESSES := tt ss ff
 # the steps of make test after models take the views that it wrote
 VIEWS := views
+# one BLAS and OpenMP thread in every Python step: the fit of one process
+# takes about ten times the CPU time with the threads free
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
 .PHONY: venv fit views models samples playback convergence rescale mapping design-power kit-median paper unit test

@@ -118,11 +118,36 @@ The channel current follows the subthreshold law of *Power Dissipation Analysis 
    Vth  = Vth0 - kappa (T - T0) + k1 (sqrt(phi + Vsb) - sqrt(phi)) - k2 Vsb + k3 (T - T0) Vsb - eta (Vds - 50 mV)
    n(T) = n0 + n1 (T - T0)
 
-with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa and the body terms are fitted to the constant-current thresholds, then I_o, m, eta, n0 and n1 to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in the scaled Vgs, Vds and Vsb and of degree 3 in u = 4 (T0/T - 1), fitted by linear least squares below threshold and frozen above it and outside the swept box.
+with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa and the body terms are fitted to the constant-current thresholds by linear least squares. I_o, m, eta, n0 and n1 are then fitted to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in Vgs, Vds and Vsb and of degree 3 in u = 4 (T0/T - 1), fitted by linear least squares on the usable sweep points. A point is usable where it lies below threshold, where Vgs + Vsb is at least 0, where the drain stays within 1.8 V of the bulk, and where the channel carries at least three times the gate and junction currents of the source terminal.
 
-The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
+The correction is evaluated only on its data. For each (Vds, Vsb) line of the sweep grid at each fitted temperature, the usable points span an interval of Vgs. A line without a usable point takes the interval of the nearest line that has one. The interval at any bias and temperature is interpolated linearly between lines and temperatures, and Vgs is held inside it before R is evaluated, with Vds and Vsb held inside the swept box. Below -40 C, the lowest fitted temperature, R is evaluated at -40 C. Above 125 C it follows its polynomial in u, until the leave-top-out test chooses the temperature form (``release:leave-top-out``). The first ss fit, without this hold, put the correction of the 0.55/0.13 um NMOS at a factor of 2.5e25 at -40 C, Vgs -0.35 V and Vsb 1.65 V, where no point was usable. The model file records each interval under ``usable_vgs``.
 
-Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep.
+The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
+
+Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign.
+
+Reproducible refit
+------------------
+
+``make models`` refits every model file and fails when any parameter differs from the committed one by more than one part in a million. The refit must give that on any x86-64 machine, whatever OpenBLAS kernel or numpy dispatch it runs. The first ss and ff fits did not: on an AVX2 machine their correction coefficients and ``m`` moved by up to 5.2e-5 against the AVX-512 machine that wrote the files. The fit is therefore built so that no parameter depends on the order of summation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how it is fitted
+   * - threshold
+     - linear least squares by Householder QR on columns scaled to unit norm
+   * - core (I_o, m, eta, n0, n1)
+     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until no parameter moves by more than 1e-13 of its scale, at most 20 steps
+   * - correction R
+     - products of Legendre polynomials of the biases scaled to [-1, 1] over the swept box and of u scaled to [-1, 1] over -40 C to 125 C, solved by QR
+   * - tables
+     - ordinary least squares of ln I on 1, u, u^2 and u^3 at each node
+
+A parameter that the data leave undetermined is removed from the model, not tolerated by the check. Its standard error is computed from the fit's own residual, floored at one part in a million of the current (1 uV for the threshold), and a parameter that is not at least three standard errors is removed, the weakest first, until every one left is. ``kappa`` and ``Vth0`` of the threshold, and ``I_o`` and ``n0`` of the core, are never removed. The model file lists every removed parameter under ``removed``, and ``make models`` refits with that list, so that a removal cannot flip between machines. numpy and scipy are pinned to exact versions in ``pyproject.toml``, because a new wheel brings its own OpenBLAS and its own vectorised ``exp`` and ``log``. The Makefile sets one OpenMP and OpenBLAS thread for its Python steps. With the threads free, the fit of one process took 138.5 CPU seconds against 12.1 s.
+
+``tests/test_refit.py`` refits two geometries per process (the 0.74/0.13 um NMOS and the 1.12/0.13 um PMOS of ``sg13g2_nand3_1``) from sweep records committed in ``tests/cases/fit`` and compares every parameter and residual with the committed model files within one part in a million. It runs the refit in a subprocess under each OpenBLAS core type that the processor executes (Haswell, Zen, Sandybridge and Prescott, and SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch turned off (and its AVX-512 dispatch where present), and in the test process from records moved by one part in 1e12 in a fixed pattern. A move of one part in 1e4 must show as a difference.
 
 Cell states
 -----------

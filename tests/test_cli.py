@@ -124,7 +124,7 @@ def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, c
     path = model_path("tt", args.models)
     path.parent.mkdir()
     path.write_text(dump(committed))
-    monkeypatch.setattr(cli, "fitted_models", lambda process, jobs, build: copy.deepcopy(DOCUMENT))
+    monkeypatch.setattr(cli, "fitted_models", lambda process, jobs, build, committed: copy.deepcopy(DOCUMENT))
 
     assert command_check_model(args) == status
     assert text in capsys.readouterr().out

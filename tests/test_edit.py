@@ -435,7 +435,7 @@ def test_default_cells_are_the_written_cells_less_the_left_out(models, kit):
     rows = pending.read(ROOT / "signoff/pending")
     chosen = edit.chosen_cells(None, models, kit, rows)
     assert chosen == [cell for cell in spec.written_cells(ROOT / spec.SIGNOFF)
-                      if cell not in ("sg13g2_nor2_2", "sg13g2_mux2_1")]
+                      if cell != "sg13g2_nor2_2"]
 
 
 @pytest.fixture(scope="module")

@@ -120,8 +120,8 @@ def test_residual_row_matches_the_model_file(path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("channel 75.7 %", "channel 75.8 %"),
-    ("channel 75.7 %", "channel 75.6 %"),
+    ("channel 2007.4 %", "channel 2007.5 %"),
+    ("channel 2007.4 %", "channel 2007.3 %"),
     ("over the 11 geometries", "over the 8 geometries"),
     ("worst diode 38.7 %", "worst diode 13.6 %"),
 ])
@@ -135,3 +135,22 @@ def test_residual_row_one_step_off_is_stale(old, new):
 def test_residual_row_without_figures_fails():
     with pytest.raises(ValueError, match="no residual figures"):
         stale_figures("the terms exceed their budget", json.loads(MODEL.read_text()))
+
+
+# drain current at every sweep point, usable or not
+
+def beyond_factor_10(path):
+    document = json.loads(path.read_text())
+    return sum(report["drain"]["beyond_factor_10"] for report in document["residuals"].values())
+
+
+@pytest.mark.parametrize("path", MODELS, ids=str)
+@pytest.mark.xfail(strict=True, reason="listed miss: drain currents beyond a factor of 10 at some sweep points")
+def test_every_sweep_point_within_a_factor_of_10(path):
+    assert beyond_factor_10(path) == 0
+
+
+def test_residual_row_gives_the_counts_beyond_a_factor_of_10():
+    tt, ss, ff = (f"{beyond_factor_10(path)} ({path.stem.rsplit('_', 1)[1]})" for path in MODELS)
+
+    assert f"the drain current of {tt}, {ss} and {ff} of the" in residual_reason()
