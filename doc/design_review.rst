@@ -137,8 +137,8 @@ Findings of this work
    * - W1
      - At ngspice's default abstol of 1 pA, a lone off NMOS at -40 C read 0.54 or 0.69 pA depending on the sweep history, and ``sg13g2_nand3_1`` ``A&B&!C`` read 16.3 pW instead of 37.9 pW at 25 C.
      - serious
-     - The sweep decks set ``abstol=1e-18`` and ``vntol=1e-9``. The direct, flat and stack decks set ``abstol=1e-16``, ``vntol=1e-9`` and ``itl1=2000`` (finding W4).
-     - ``tests/test_direct_runs.py::test_a_state_that_converges_at_both_abstols_gives_one_power`` (``A&B&!C`` at 25 C within 1e-4 at 1e-16 and 1e-18), the sweep tolerance measurement in the manual's Sweeps section, and the playback.
+     - The sweep decks set ``abstol=1e-18`` and ``vntol=1e-9``. The direct, flat and stack decks set ``abstol=1e-15``, ``vntol=1e-9`` and ``itl1=2000`` (findings W4 and S3).
+     - ``tests/test_direct_runs.py::test_a_state_that_converges_at_both_abstols_gives_one_power`` (``A&B&!C`` at 25 C within 1e-4 at 1e-15 and 1e-18), the sweep tolerance measurement in the manual's Sweeps section, and the playback.
    * - W2
      - Within one ngspice run, analyses after a gmin or source stepping read up to 0.5 pA more gate current into the bulk, which put the PMOS on-gate table 10 % high at -40 C.
      - serious
@@ -153,8 +153,68 @@ Findings of this work
    * - W4
      - At ``abstol=1e-18`` ngspice reached some cold operating points only by stepping, and a run that fell back to the transient operating point kept its gmin shunts on every node. In the probe of the plan (Ngspice runs), 40 of 288 direct runs of ``sg13g2_mux2_1``, ``sg13g2_nand3_1`` and ``sg13g2_a21oi_1`` from -40 C to -20 C stepped, and the 15 that ended in the transient operating point were off by a median of 66 % and by up to 45 times. A probe of this release's direct decks, with the nodesets of finding P1, ran every state of the eight characterised cells at 44 points (each of the six supplies from -40 C to 175 C) outside CI. At ``abstol=1e-18`` 53 of the 1760 runs stepped, and the 11 that ended in the transient operating point were off by a median of 7.4 %, the worst being ``sg13g2_nand3_1`` ``A&!B&!C`` at tt, 1.5 V and -40 C with a negative power 9.3 times the reference. The 42 that completed gmin or source stepping agreed within 0.061 %. At ``abstol=1e-16`` 1758 of the 1760 runs converged directly, and at ``abstol=1e-15`` all 1760 did, within 5.8e-4 of the 1e-16 powers.
      - serious
-     - The direct, flat and stack decks set ``.option abstol=1e-16 vntol=1e-9 itl1=2000`` and a nodeset of every switch-level node (finding P1). The refusal of a stepped run stays, and no other setting is tried in its place.
+     - The direct, flat and stack decks set ``.option abstol=1e-16 vntol=1e-9 itl1=2000``, and ``abstol=1e-15`` since finding S3, and a nodeset of every switch-level node (finding P1). The refusal of a stepped run stays, and no other setting is tried in its place.
      - ``tests/test_direct_runs.py``: the four states that stepped before (ss 1.08 V -40 C ``sg13g2_nand3_1`` ``A&B&!C``, ff 1.32 V -40 C ``A&!B&!C``, tt 1.5 V -40 C ``sg13g2_a21oi_1`` ``A1&!A2&!B1&Y`` and every state of ``sg13g2_mux2_1`` at tt 1.2 V -40 C) converge directly, the first agrees with a run at ``reltol=1e-6 vntol=1e-12`` within 1e-4, and the same deck at ``abstol=1e-18`` steps. ``make convergence`` and the playback at -40 C at every supply, -40 C at tt 1.5 V included.
+
+Findings after the release with nine corners
+--------------------------------------------
+
+The release with nine corners was run from fresh clones on an AVX2 machine and against direct ngspice runs that the project had not made before. The review of the plan changes that followed (Q1 to Q5) was taken in at the same time. Q1 to Q3 concern parts that are not built yet, and their rows name the pending rows that stand for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - On an eight-core AMD EPYC with AVX2 and no AVX-512, ``make models`` failed on a fresh clone. The tt refit differed from the committed file in 32 places (``/devices[0]/channel[0]``: -0.002457557809 against -0.002457554447), ss in 23 and ff in 50, up to 5.2e-5, ``core/m`` among them. A refit of the old code from sweep records moved by one part in 1e12 moved the same coefficients by up to 2e-6.
+     - serious
+     - The threshold is solved by QR, the core by Levenberg-Marquardt with the analytic Jacobian from a fixed start and scaling and then Gauss-Newton steps to the minimum, the correction in a Legendre basis by QR. A parameter that is not three standard errors is removed and listed under ``removed``, and ``make models`` refits with the committed list. numpy and scipy are pinned, and the Makefile sets one OpenMP and OpenBLAS thread. The manual's Reproducible refit section gives the method.
+     - ``tests/test_refit.py``: the refit of two geometries per process from committed sweep records equals the committed files within 1e-6 in the test process, under ``OPENBLAS_CORETYPE`` Haswell, Zen, Sandybridge and Prescott (SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch off, and from records moved by 1e-12 (a move of 1e-4 shows). ``make models`` on this AVX2 machine. The largest relative move of any parameter or residual for 1e-12 records, over all 33 geometries in a probe outside CI, was 1.2e-10.
+   * - S2
+     - The channel correction ran away where it had no data. The ss 0.55/0.13 um NMOS correction reached 2.5e25, and the 0.74/0.13 um NMOS stack device of ``sg13g2_nand3_1`` was solved at corrections of e^20 to e^33 in six states at ss and -40 C, with net2 at 0.586 V against 0.190 V in ngspice. At -55 C an off device drew 1.4e18 A.
+     - serious
+     - The correction is evaluated only inside the usable gate interval of its (Vds, Vsb) grid line, interpolated between lines and fitted temperatures, and at -40 C below -40 C. Every term table is held at -40 C below -40 C. The tables go on along their last interval above 1.8 V, because a hold there put the drain current 21 times low at 2.15 V from drain to gate.
+     - ``tests/test_refit.py``: every drain current of the recorded sweeps of 1 fA or more within a factor of 10 (tt passes; ss and ff are listed misses, see ``release:term-residual``), opposite signs only below 5 fA. The ``drain`` entry of each model file over every sweep point, and ``tests/test_fit.py::test_every_sweep_point_within_a_factor_of_10`` (listed miss, 20, 63 and 12 of 271040 points). ``tests/test_stack_nodes.py``: every node of every state of ``sg13g2_nand3_1`` within 20 mV of ngspice at tt 1.2 V 25 C (passes) and at ss 1.65 V -40 C (six pass, two are listed misses in ``release:stack-nodes``). ``tests/test_device.py`` for the interval and the hold.
+   * - S3
+     - At ``abstol=1e-16``, ``sg13g2_mux2_1`` ``A0&!A1&S`` at ss, 1.35 V and 150 C reached its operating point only by source stepping, so the cell had no reference there and was left out of every view.
+     - serious
+     - The direct, flat and stack decks run at ``abstol=1e-15``. A stepped run is still refused and no other setting is tried. 1e-15 A at 1.65 V is a thousandth of the 1 pW floor of the state limit.
+     - ``tests/test_direct_runs.py``: three cold states and the mux state converge directly and agree with runs at ``reltol=1e-6`` within 1e-4 (worst 4.8e-5), the same deck at 1e-18 steps. ``make convergence`` (480 runs, none stepped) and ``make playback``, in which ``sg13g2_mux2_1`` is within 1.84 % at every point and is written.
+   * - S4
+     - ``sg13g2_nor2_2`` missed inside the fitted range (``A&B`` -9.85 % at ss, 1.08 V and 125 C) and in states that its pending row did not name.
+     - serious
+     - NOR2_CAUSE
+     - ``jigstack device-playback`` and ``reports/device_playback.md``; ``make playback``. The pending row names every missing state with its error.
+   * - Q1
+     - A kit ``when`` that covers two vectors (``B&C`` of ``sg13g2_nor3_1``) breaks the one-vector rule and the mean check.
+     - serious
+     - Not built yet: the cell record and the per-vector groups come with the next families of cells.
+     - Pending row ``release:per-vector-when``.
+   * - Q2
+     - A sampled CI playback cannot judge the pending rows or the written views.
+     - serious
+     - Not built yet: ``make playback-all`` with hashes of what it judged.
+     - Pending rows ``release:playback-all`` and ``release:playback-sample``. CI still plays back every cell at every point.
+   * - Q3
+     - The 60-minute budget rested on a solver speed that nothing enforced.
+     - serious
+     - Not built yet: the batched solver and the shared direct decks.
+     - Pending rows ``release:batched-solver``, ``release:shared-decks`` and ``release:fault-nand3``, and the CI time table below.
+   * - Q4
+     - Holding each voltage on its own left the runaway point of the ss 0.55/0.13 um NMOS (-40 C, Vgs -0.35 V, Vsb 1.65 V) inside the separate Vgs and Vsb ranges.
+     - serious
+     - As S2: Vgs is held inside the usable interval of its own grid line, interpolated between lines.
+     - As S2.
+   * - Q5
+     - Varying the BLAS kernel alone does not make the refit reproducible: numpy's ``exp`` and ``log`` take other code on AVX-512, and unpinned wheels bring other kernels.
+     - serious
+     - As S1.
+     - As S1, and ``.ci/run`` green on this AVX2 machine.
 
 Faults found in the first release
 ---------------------------------

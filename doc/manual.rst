@@ -307,7 +307,7 @@ The playback compares every state of every characterised cell with a direct ngsp
      - -40 C
      - 0, 85 and 150 C
 
-Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -16.62 %, and at tt, 1.2 V and 150 C, -5.79 %) and is within 3.1 % at every ff point. ``sg13g2_mux2_1`` is within 1.95 % wherever it has a reference, but the direct run of ``A0&!A1&S`` at ss, 1.35 V and 150 C steps. Pending rows leave both cells out of every view, and the playback uses their predictions. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files), the worst state error per point among the six written cells, 28 states at each point, was:
+Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -17.09 %, at ss, 1.08 V and 125 C, -10.49 %, and at tt, 1.2 V and 150 C, -6.25 %) and is within 2.9 % at every ff point. A pending row leaves it out of every view, and the playback uses its predictions. ``sg13g2_mux2_1`` has a reference at every point since the direct decks run at ``abstol=1e-15``, is within 1.84 % everywhere (``A0&A1&!S`` at ss, 1.08 V and 150 C) and is written. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files), the worst state error per point among the seven written cells, 40 states at each point less the four of ``sg13g2_nor2_2``, was:
 
 .. list-table::
    :header-rows: 1
@@ -328,37 +328,37 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - 1.2 V
      - 0 C
      - prediction
-     - +0.79 %
-     - ``sg13g2_inv_8`` ``A&!Y``
+     - +0.58 %
+     - ``sg13g2_nand3_1`` ``A&B&C``
    * - tt
      - 1.2 V
      - 25 C
      - ``typ_1p20V_25C`` view
-     - +1.04 %
+     - +0.80 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.2 V
      - 40 C
      - prediction
-     - +0.99 %
+     - +0.83 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.2 V
      - 85 C
      - prediction
-     - -0.86 %
+     - -0.97 %
      - ``sg13g2_inv_8`` ``!A&Y``
    * - tt
      - 1.2 V
      - 115 C
      - prediction
-     - -1.15 %
-     - ``sg13g2_inv_8`` ``!A&Y``
+     - -1.13 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - tt
      - 1.2 V
      - 150 C (extrapolation)
      - ``typ_1p20V_150C`` view
-     - -1.77 %
+     - -2.03 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - tt
      - 1.5 V
@@ -370,127 +370,127 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - 1.5 V
      - 0 C
      - prediction
-     - +0.59 %
+     - +0.52 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.5 V
      - 25 C
      - ``typ_1p50V_25C`` view
-     - +1.28 %
+     - +1.20 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.5 V
      - 85 C
      - prediction
-     - +1.29 %
+     - +1.49 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.08 V
      - -40 C
      - prediction
-     - -0.35 %
+     - -0.33 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.08 V
      - 0 C
      - prediction
-     - -0.12 %
+     - -0.13 %
      - ``sg13g2_a21oi_1`` ``A1&A2&B1&!Y``
    * - ss
      - 1.08 V
      - 85 C
      - prediction
-     - +1.61 %
+     - +1.97 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.08 V
      - 125 C
      - ``slow_1p08V_125C`` view
-     - +0.97 %
-     - ``sg13g2_nand3_1`` ``A&B&C``
+     - -1.08 %
+     - ``sg13g2_a21oi_1`` ``A1&A2&B1&!Y``
    * - ss
      - 1.08 V
      - 150 C (extrapolation)
      - ``slow_1p08V_150C`` view
-     - -3.32 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -3.66 %
+     - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.35 V
      - -40 C
      - prediction
-     - -0.91 %
+     - -0.90 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.35 V
      - 0 C
      - prediction
-     - +0.51 %
+     - +0.48 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.35 V
      - 85 C
      - prediction
-     - +2.25 %
+     - +2.55 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.35 V
      - 125 C
      - ``slow_1p35V_125C`` view
-     - -1.65 %
+     - -1.76 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ss
      - 1.35 V
      - 150 C (extrapolation)
      - prediction
-     - -4.32 %
+     - -4.22 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ff
      - 1.32 V
      - -40 C
      - ``fast_1p32V_m40C`` view
-     - +0.36 %
+     - +0.24 %
      - ``sg13g2_nand3_1`` ``A&B&C``
    * - ff
      - 1.32 V
      - 0 C
      - prediction
-     - +1.11 %
+     - +1.38 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ff
      - 1.32 V
      - 85 C
      - prediction
-     - -1.17 %
-     - ``sg13g2_inv_8`` ``!A&Y``
+     - -1.25 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ff
      - 1.32 V
      - 150 C (extrapolation)
      - ``fast_1p32V_150C`` view
-     - -1.43 %
+     - -1.70 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ff
      - 1.65 V
      - -40 C
      - ``fast_1p65V_m40C`` view
-     - -0.51 %
+     - -0.63 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ff
      - 1.65 V
      - 0 C
      - prediction
-     - +0.62 %
+     - +0.61 %
      - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
    * - ff
      - 1.65 V
      - 85 C
      - prediction
-     - +1.16 %
+     - +1.32 %
      - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
    * - ff
      - 1.65 V
      - 150 C (extrapolation)
      - prediction
-     - -1.44 %
+     - -1.64 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
 
 Sign-off and faults

@@ -12,6 +12,7 @@ from jigstack.device import (
     ModelSet,
     Table,
     Threshold,
+    Usable,
     channel_basis,
     load,
     model_path,
@@ -353,3 +354,98 @@ def test_unknown_geometry_fails_naming_it():
 
     with pytest.raises(ModelError, match=re.escape(key)):
         models.device("sg13_lv_nmos", 0.74e-6, 0.26e-6, 1)
+
+
+# usable gate interval and the hold of the correction
+
+def test_grid_interpolation_off_the_grid_and_in_the_last_interval():
+    from jigstack.device import grid_interpolate
+
+    axes = (np.array([-40.0, 25.0, 125.0]), np.array([0.0, 0.5, 1.65]))
+    values = np.array([[1.0, 2.0, 4.0], [3.0, 7.0, 8.0], [5.0, 11.0, 17.0]])
+    assert len(set(values[[0, 0, -1, -1], [0, -1, 0, -1]].tolist())) == 4
+
+    # off the grid in both axes, and in the last interval of both
+    inner = grid_interpolate(axes, values, (np.array(57.5), np.array(0.25)))
+    last = grid_interpolate(axes, values, (np.array(100.0), np.array(1.0)))
+
+    assert float(inner) == pytest.approx(0.675 * (0.5 * 3 + 0.5 * 7) + 0.325 * (0.5 * 5 + 0.5 * 11))
+    fraction = 0.5 / 1.15
+    expected = 0.25 * ((1 - fraction) * 7 + fraction * 8) + 0.75 * ((1 - fraction) * 11 + fraction * 17)
+    assert float(last) == pytest.approx(expected)
+
+
+def test_grid_interpolation_holds_at_the_ends():
+    from jigstack.device import grid_interpolate
+
+    axes = (np.array([-40.0, 125.0]), np.array([0.0, 1.65]))
+    values = np.array([[1.0, 2.0], [3.0, 5.0]])
+
+    found = grid_interpolate(axes, values, (np.array([-55.0, 175.0]), np.array([-0.1, 2.0])))
+
+    assert found.tolist() == [1.0, 5.0]
+
+
+def usable(low=-0.1, high=0.3):
+    shape = (2, 2, 2)
+    return Usable(np.array([-40.0, 125.0]), np.array([0.0, 1.65]), np.array([0.01, 1.8]),
+                  np.full(shape, low), np.full(shape, high))
+
+
+def test_a_line_without_usable_points_takes_the_nearest_line():
+    vgs = np.array([-0.1, 0.0, 0.1])
+    mask = np.zeros((1, 2, 3, 3), dtype=bool)
+    mask[0, 0, 0] = [False, True, True]
+    mask[0, 1, 2] = [True, True, False]
+
+    found = Usable.from_mask([25.0], [0.0, 1.0], [0.1, 0.5, 1.0], vgs, mask)
+
+    # (vsb 0, vds 1.0) is 0.9 V from the first usable line and 1 V from the second
+    assert found.low[0].tolist() == [[0.0, 0.0, 0.0], [-0.1, -0.1, -0.1]]
+    assert found.high[0].tolist() == [[0.1, 0.1, 0.1], [0.0, 0.0, 0.0]]
+
+
+def test_a_temperature_without_usable_points_fails():
+    with pytest.raises(ValueError, match="no usable channel point at 25 C"):
+        Usable.from_mask([25.0], [0.0], [0.1], np.array([0.0]), np.zeros((1, 1, 1, 1), dtype=bool))
+
+
+@pytest.mark.parametrize("low, high", [(0.3, -0.1), (np.nan, 0.3)], ids=["reversed", "NaN"])
+def test_garbled_usable_interval_fails(low, high):
+    with pytest.raises(ValueError, match="usable gate interval"):
+        usable(low, high)
+
+
+def correction_only(device, gate, temp):
+    return np.log(device.channel_current(gate, 0.6, 0.2, temp)) - device.log_core(gate, 0.6, 0.2, temp)
+
+
+def test_correction_is_held_inside_the_usable_interval():
+    device = mos("sg13_lv_nmos")
+    device.channel = 0.05 * np.random.default_rng(11).standard_normal(device.channel.shape)
+    device.usable = usable(-0.1, 0.2)
+
+    below = correction_only(device, np.array([-0.35, -0.2, -0.1]), 25.0)
+    inside = correction_only(device, np.array([-0.05, 0.1]), 25.0)
+
+    assert below == pytest.approx(np.full(3, below[-1]), rel=1e-12)
+    assert inside[0] != pytest.approx(below[-1], rel=1e-6)
+    assert inside[1] != pytest.approx(inside[0], rel=1e-6)
+
+
+def test_correction_is_held_below_the_lowest_fitted_temperature():
+    device = mos("sg13_lv_nmos")
+    device.channel = 0.05 * np.random.default_rng(13).standard_normal(device.channel.shape)
+    device.usable = usable()
+
+    cold = [correction_only(device, 0.0, temp) for temp in (-55.0, -40.0, -20.0)]
+
+    assert cold[0] == pytest.approx(cold[1], rel=1e-12)
+    assert cold[2] != pytest.approx(cold[1], rel=1e-6)
+
+
+def test_table_is_held_below_its_lowest_temperature():
+    held = Table(NODES, COEFFICIENTS, -40.0)
+
+    assert held(0.10, -55.0) == pytest.approx(math.exp(node_log(1, -40.0)), rel=1e-12)
+    assert held(0.10, -20.0) == pytest.approx(math.exp(node_log(1, -20.0)), rel=1e-12)

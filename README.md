@@ -2,7 +2,7 @@
 
 jigstack writes state-dependent leakage views of IHP sg13g2 standard cells at temperatures and supplies that the kit does not ship. It fits a stack-leakage device model, after Section II of "Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits" (Gu and Elmasry), to ngspice sweeps of the kit's own MOS models, solves each input state of a cell from its transistors, and writes Liberty leakage views that OpenSTA and Yosys read. A lossless Liberty reader and writer carries the kit's libraries and the written views.
 
-This release writes leakage views with no timing arcs at the nine locked corners: the six shipped corners (`typ_1p20V_25C`, `typ_1p50V_25C`, `slow_1p08V_125C`, `slow_1p35V_125C`, `fast_1p32V_m40C` and `fast_1p65V_m40C`) and `typ_1p20V_150C`, `slow_1p08V_150C` and `fast_1p32V_150C`, from one device model per process. It covers `sg13g2_inv_8`, `sg13g2_nand3_1`, `sg13g2_xor2_1` and `sg13g2_a21oi_1`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC needs a buffer, and its mapper failed on views whose only gates were an inverter and a three-input NAND. `sg13g2_nor2_2` and `sg13g2_mux2_1` are characterised but left out of every view: a state of `sg13g2_nor2_2` misses the limit at 150 C, and one direct run of `sg13g2_mux2_1` at ss, 1.35 V and 150 C reaches its operating point only by stepping, so it has no reference there. Everything not built yet stands in `signoff/pending`.
+This release writes leakage views with no timing arcs at the nine locked corners: the six shipped corners (`typ_1p20V_25C`, `typ_1p50V_25C`, `slow_1p08V_125C`, `slow_1p35V_125C`, `fast_1p32V_m40C` and `fast_1p65V_m40C`) and `typ_1p20V_150C`, `slow_1p08V_150C` and `fast_1p32V_150C`, from one device model per process. It covers `sg13g2_inv_8`, `sg13g2_nand3_1`, `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC needs a buffer, and its mapper failed on views whose only gates were an inverter and a three-input NAND. `sg13g2_nor2_2` is characterised but left out of every view, because its states miss the 5 % limit at ss at 125 C and 150 C (by up to -17.09 %) and at tt at 150 C. Everything not built yet stands in `signoff/pending`.
 
 ## Editing libraries
 
