@@ -10,7 +10,7 @@ PROCESSES := tt ss ff
 VIEWS := views
 KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
-.PHONY: venv fit views models samples playback convergence rescale mapping design-power kit-median paper unit test
+.PHONY: venv fit views models samples playback device-playback convergence rescale mapping design-power kit-median paper unit test
 
 venv: $(VENV)/.installed
 
@@ -36,6 +36,10 @@ samples: views
 # one report per process
 playback: venv
 	$(JIGSTACK) playback
+
+# each device of each state against a single-device run, reported and not gated
+device-playback: venv
+	$(JIGSTACK) device-playback
 
 # every state at the nine corners and at 175 C, none stepping unless listed
 convergence: venv

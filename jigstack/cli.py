@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
+from jigstack import device_playback, edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
 from jigstack.pool import Pool
 
 # longer channels swept for length scaling
@@ -158,12 +158,17 @@ def main(argv=None):
     sub.add_argument("--target", default="lib")
     commands.add_parser("playback", add_help=False)
     commands.add_parser("paper", add_help=False)
+    commands.add_parser("device-playback", add_help=False)
     edit.add_parsers(commands)
 
-    # the playback and the paper report keep their own options, and the
-    # global ones pass through
+    # the playback, the paper report and the device playback keep their own
+    # options, and the global ones pass through
     argv = list(sys.argv[1:] if argv is None else argv)
-    own = {"playback": (verify.main, ()), "paper": (paper.main, ("models",))}
+    own = {
+        "playback": (verify.main, ()),
+        "paper": (paper.main, ("models",)),
+        "device-playback": (device_playback.main, ("models",)),
+    }
     split = next((index for index, word in enumerate(argv) if not word.startswith("-") and word in own), None)
     if split is not None:
         handler, extra = own[argv[split]]
