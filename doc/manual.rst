@@ -29,6 +29,10 @@ Flow
      - ``make playback``
      - written views, model files, direct ngspice runs
      - ``reports/playback_tt.md``, ``reports/playback_ss.md``, ``reports/playback_ff.md``, exit status
+   * - device playback
+     - ``make device-playback``
+     - model files, single-device ngspice runs
+     - ``reports/device_playback.md``
    * - convergence
      - ``make convergence``
      - direct ngspice runs, ``signoff/pending``
@@ -463,6 +467,114 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - prediction
      - -1.44 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
+
+Device playback
+---------------
+
+The device playback looks inside a state. Each state of a cell is solved as for a view, and the solved node voltages, the rails and the inputs give every device its four terminal voltages. Each device is then run alone in ngspice at exactly those voltages and temperature, from ``jigstack/decks/device_point.sp``, and each term of the device model is set against the same term of the ngspice operating point. The deck instantiates the kit's MOS subcircuit through ``.lib cornerMOSlv.lib mos_PROCESS`` with the instance's own w, l, ng, ad, as, pd and ps, drives all four terminals, runs ``op`` and prints the terminal currents and the PSP operating-point currents. Its runs go through the pool like every other deck, so they are cached, and a run that steps fails. A missing or unreadable figure, a stepped run and a state without a solution stop the playback with the cell, state, device and point named. Nothing in it is gated.
+
+The deck sets ``.option abstol=1e-16 vntol=1e-9 itl1=2000``, as the direct runs do. At the sweeps' 1e-18 A, a conducting 1.12/0.13 um PMOS of ``sg13g2_nand3_1`` at ff, 1.32 V and -40 C, with 1.5 nV across it, reached its operating point only by source stepping, because the node behind the gate resistance of the kit's PSP card cannot meet that tolerance in floating point. At 1e-16 A the same run converged directly and gave the same operating-point currents to the six printed digits.
+
+``make device-playback`` runs ``jigstack device-playback`` with no point, which plays back the characterised cells at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.32 V and -40 C, and ``sg13g2_nor2_2`` at each point of its playback misses and at ss, 1.65 V and 52 C. It reads the model files in ``--models`` as they stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+     - default
+   * - ``--process``
+     - MOS corner of the one point played back (``tt``, ``ss`` or ``ff``)
+     - none
+   * - ``--vdd``
+     - supply of that point, V
+     - none
+   * - ``--temperature``
+     - temperature of that point, C
+     - none
+   * - ``--cell``
+     - cell to play back, repeatable; at a given point each such cell gets a table of every term of every device
+     - the cells of ``signoff/jigstack.toml``
+   * - ``--models``
+     - folder of the model files
+     - ``models``
+   * - ``--build``
+     - folder of the cache and run folders
+     - ``build``
+   * - ``--jobs``
+     - ngspice runs at once
+     - one per processor
+   * - ``--report``
+     - Markdown report
+     - ``reports/device_playback.md``
+
+A point needs all of ``--process``, ``--vdd`` and ``--temperature``. Each device has seven terms, each a current in amperes in the physical direction given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - direction
+     - model
+     - ngspice
+   * - channel
+     - drain to source
+     - the channel current with its correction
+     - PSP ``ids`` and ``idedge``, with the drain-source conductance that the terminals carry
+   * - gate on or edge, at drain and at source
+     - gate into the diffusion
+     - the gate-on table where the gate sits above the diffusion in the NMOS frame, the edge table below
+     - ``igd`` or ``igs``, each with half of ``igb``
+   * - diode, at drain and at source
+     - diffusion into the bulk
+     - the bare-junction table, the source side scaled by as/ad
+     - ``-ijd`` or ``-ijs``
+   * - tunnelling, at drain and at source
+     - diffusion into the bulk
+     - the band-to-band table where the gate sits below the diffusion
+     - ``igidl`` with ``iavl``, or ``igisl``
+
+The model terms are those that the solver adds into its terminal currents, and they must rebuild them. PSP reports its operating-point currents in the NMOS frame, with drain and source swapped wherever that frame's drain-source voltage is negative, and the playback turns them back to the instance's own terminals. ``ids`` leaves out a drain-source conductance of about 1 fS that the terminal currents include, so the channel is read off the terminal of the lower diffusion, less its gate share and plus its junction share, as the fit reads the channel off the sweep's source. The higher diffusion's terminal current, the bulk terminal current and the two junction currents must equal the sums of their terms within 1e-4 of the summed magnitudes plus 1e-18 A. The gate terminal current is not checked, because its path through the gate resistance loses about 1e-16 A to rounding at a gate voltage of 1 V. The error of a term is the model current less the ngspice current, over the ngspice current, so a negative error is a model current too small in magnitude in either direction.
+
+The report lists, for each state, the term with the largest relative error and the term with the largest difference in amperes, and for each ``sg13g2_nor2_2`` point a table of every term of every device in the listed states with the solved terminal voltages. A term whose model and ngspice currents are both below 1e-18 A is marked and not ranked. Neither is the channel of a device that conducts at switch level, because it carries the current of the cell's leakage paths at microvolts, so its error measures the on-resistance.
+
+In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli --jobs 3 device-playback`` on the committed model files), the largest difference in every missing ``sg13g2_nor2_2`` state was the drain diode of XP1, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - states
+     - model
+     - ngspice
+     - error
+   * - ss, 1.08 V, 125 C
+     - ``A&B``
+     - -1.6090e-10 A
+     - -2.2508e-10 A
+     - -28.51 %
+   * - ss, 1.35 V, 125 C
+     - ``A&B``
+     - -1.9907e-10 A
+     - -2.7838e-10 A
+     - -28.49 %
+   * - ss, 1.08 V, 150 C
+     - ``A&!B``, ``!A&B``, ``A&B``
+     - -7.6766e-10 A
+     - -1.0864e-09 A
+     - -29.34 %
+   * - ss, 1.35 V, 150 C
+     - ``A&!B``, ``!A&B``, ``A&B``
+     - -9.4926e-10 A
+     - -1.3423e-09 A
+     - -29.28 %
+   * - tt, 1.2 V, 150 C
+     - ``A&B``
+     - -9.1696e-10 A
+     - -1.2965e-09 A
+     - -29.28 %
+
+The error is the same at the fitted 125 C as at 150 C. Almost all of this device's junction current in ngspice is the gate-edge component, and the drain between the two gates has as much gate edge as the two sources together, whereas the model splits the bare junction by area, which gives the drain 36 % of it. The source diode of XP1 at the inner node is too large by 24 to 28 % for the same reason. At ss, 1.65 V and 52 C, where ``!A&B`` reads +4.40 %, the largest difference is the drain tunnelling of XP1, -4.9659e-11 A against -3.7894e-11 A (+31.05 %).
 
 Sign-off and faults
 -------------------
