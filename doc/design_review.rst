@@ -188,7 +188,7 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
    * - S4
      - ``sg13g2_nor2_2`` missed inside the fitted range (``A&B`` -9.85 % at ss, 1.08 V and 125 C) and in states that its pending row did not name.
      - serious
-     - NOR2_CAUSE
+     - The device playback found the fault: the drain diode of XP1, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, is 28.5 % to 29.3 % low against a single-device ngspice run at the solved voltages, at 125 C as at 150 C. Its junction current in ngspice is almost all gate-edge current, which splits equally between the drain and the sources, while the model splits the bare junction by area (36 % to the drain). The fault lies in neither the refit nor the hold of the correction, so it is not mended here. The cell stays out of every view, and its row names every missing state, its error and this cause.
      - ``jigstack device-playback`` and ``reports/device_playback.md``; ``make playback``. The pending row names every missing state with its error.
    * - Q1
      - A kit ``when`` that covers two vectors (``B&C`` of ``sg13g2_nor3_1``) breaks the one-vector rule and the mean check.

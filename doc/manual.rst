@@ -502,7 +502,7 @@ Device playback
 
 The device playback looks inside a state. Each state of a cell is solved as for a view, and the solved node voltages, the rails and the inputs give every device its four terminal voltages. Each device is then run alone in ngspice at exactly those voltages and temperature, from ``jigstack/decks/device_point.sp``, and each term of the device model is set against the same term of the ngspice operating point. The deck instantiates the kit's MOS subcircuit through ``.lib cornerMOSlv.lib mos_PROCESS`` with the instance's own w, l, ng, ad, as, pd and ps, drives all four terminals, runs ``op`` and prints the terminal currents and the PSP operating-point currents. Its runs go through the pool like every other deck, so they are cached, and a run that steps fails. A missing or unreadable figure, a stepped run and a state without a solution stop the playback with the cell, state, device and point named. Nothing in it is gated.
 
-The deck sets ``.option abstol=1e-16 vntol=1e-9 itl1=2000``, as the direct runs do. At the sweeps' 1e-18 A, a conducting 1.12/0.13 um PMOS of ``sg13g2_nand3_1`` at ff, 1.32 V and -40 C, with 1.5 nV across it, reached its operating point only by source stepping, because the node behind the gate resistance of the kit's PSP card cannot meet that tolerance in floating point. At 1e-16 A the same run converged directly and gave the same operating-point currents to the six printed digits.
+The deck sets ``.option abstol=1e-15 vntol=1e-9 itl1=2000``, as the direct runs do. At the sweeps' 1e-18 A, a conducting 1.12/0.13 um PMOS of ``sg13g2_nand3_1`` at ff, 1.32 V and -40 C, with 1.5 nV across it, reached its operating point only by source stepping, because the node behind the gate resistance of the kit's PSP card cannot meet that tolerance in floating point. At 1e-16 A the same run converged directly and gave the same operating-point currents to the six printed digits, and the report is made at 1e-15 A, the setting of the direct runs.
 
 ``make device-playback`` runs ``jigstack device-playback`` with no point, which plays back the characterised cells at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.32 V and -40 C, and ``sg13g2_nor2_2`` at each point of its playback misses and at ss, 1.65 V and 52 C. It reads the model files in ``--models`` as they stand.
 
@@ -567,7 +567,7 @@ The model terms are those that the solver adds into its terminal currents, and t
 
 The report lists, for each state, the term with the largest relative error and the term with the largest difference in amperes, and for each ``sg13g2_nor2_2`` point a table of every term of every device in the listed states with the solved terminal voltages. A term whose model and ngspice currents are both below 1e-18 A is marked and not ranked. Neither is the channel of a device that conducts at switch level, because it carries the current of the cell's leakage paths at microvolts, so its error measures the on-resistance.
 
-In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli --jobs 3 device-playback`` on the committed model files), the largest difference in every missing ``sg13g2_nor2_2`` state was the drain diode of XP1, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply:
+In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli --jobs 4 device-playback`` on the committed model files), the largest difference in every missing ``sg13g2_nor2_2`` state was the drain diode of XP1, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply:
 
 .. list-table::
    :header-rows: 1
@@ -603,7 +603,7 @@ In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli -
      - -1.2965e-09 A
      - -29.28 %
 
-The error is the same at the fitted 125 C as at 150 C. Almost all of this device's junction current in ngspice is the gate-edge component, and the drain between the two gates has as much gate edge as the two sources together, whereas the model splits the bare junction by area, which gives the drain 36 % of it. The source diode of XP1 at the inner node is too large by 24 to 28 % for the same reason. At ss, 1.65 V and 52 C, where ``!A&B`` reads +4.40 %, the largest difference is the drain tunnelling of XP1, -4.9659e-11 A against -3.7894e-11 A (+31.05 %).
+The error is the same at the fitted 125 C as at 150 C. Almost all of this device's junction current in ngspice is the gate-edge component, and the drain between the two gates has as much gate edge as the two sources together, whereas the model splits the bare junction by area, which gives the drain 36 % of it. The source diode of XP1 at the inner node is too large by 24 to 28 % for the same reason. At ss, 1.65 V and 52 C, a point outside the playback where ``!A&B`` read +4.40 % in the release with nine corners, the largest difference is the drain tunnelling of XP1, -4.9659e-11 A against -3.7894e-11 A (+31.05 %).
 
 Sign-off and faults
 -------------------

@@ -93,7 +93,7 @@ def test_deck_has_its_title_first_and_the_four_voltages():
     assert lines[0].startswith("single sg13_lv_nmos w=7.4e-07 l=1.3e-07 ng=1 at vd=1.2")
     assert ".lib cornerMOSlv.lib mos_ss" in lines
     assert ".temp 125" in lines
-    assert ".option abstol=1e-16 vntol=1e-9 itl1=2000" in lines
+    assert ".option abstol=1e-15 vntol=1e-9 itl1=2000" in lines
     assert {"vd d 0 1.2", "vg g 0 0.050000000000000003", "vs s 0 0", "vb b 0 -0.25"} <= set(lines)
     assert "let x = @n.xdut.nsg13_lv_nmos[igidl]" in lines
     assert job.figures == dp.FIGURES

@@ -4,7 +4,7 @@ single {{ model }} w={{ w }} l={{ l }} ng={{ ng }} at vd={{ vd }} vg={{ vg }} vs
 * leakage tolerances of the direct runs: at 1e-18 A the node behind the gate
 * resistance of the kit's PSP card cannot meet the tolerance in floating
 * point, and the run steps
-.option abstol=1e-16 vntol=1e-9 itl1=2000
+.option abstol=1e-15 vntol=1e-9 itl1=2000
 
 vd d 0 {{ vd }}
 vg g 0 {{ vg }}
