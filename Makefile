@@ -26,6 +26,7 @@ $(VENV)/.installed: pyproject.toml
 
 fit: venv
 	for process in $(PROCESSES); do $(JIGSTACK) fit --process $$process || exit 1; done
+	$(BIN)/python -m jigstack.residuals
 
 views: venv
 	$(JIGSTACK) views

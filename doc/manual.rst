@@ -128,7 +128,7 @@ The correction is evaluated only on its data. For each (Vds, Vsb) line of the sw
 
 The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
 
-Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign.
+Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign. ``make fit`` ends with ``python -m jigstack.residuals``, which lists every geometry and term over the 1.5 % budget, and every geometry with a drain current beyond a factor of 10, in ``reports/term_residual.md``.
 
 Reproducible refit
 ------------------
