@@ -33,7 +33,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` naming the folder tha
 
 | tool | use |
 |---|---|
-| Python 3.11 | the package, with numpy, scipy and jinja2 from PyPI |
+| Python 3.11 | the package, with numpy 2.4.6, scipy 1.17.1 and jinja2 3.1.6 from PyPI, pinned in `pyproject.toml` because a refit must equal the committed model files to one part in a million on any machine |
 | ngspice | sweeps and direct runs, with the kit's compiled PSP models loaded through its `.spiceinit` |
 | OpenSTA (`sta`) and Yosys | reading the written views |
 | `signoff` | the project's sign-off |
