@@ -190,6 +190,11 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
      - serious
      - The device playback found the fault: the drain diode of XP1, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, is 28.5 % to 29.3 % low against a single-device ngspice run at the solved voltages, at 125 C as at 150 C. Its junction current in ngspice is almost all gate-edge current, which splits equally between the drain and the sources, while the model splits the bare junction by area (36 % to the drain). The fault lies in neither the refit nor the hold of the correction, so it is not mended here. The cell stays out of every view, and its row names every missing state, its error and this cause.
      - ``jigstack device-playback`` and ``reports/device_playback.md``; ``make playback``. The pending row names every missing state with its error.
+   * - S5
+     - With ``sg13g2_mux2_1`` in the views, the ``kappa_sign`` fault's build failed: the state solver found no solution of ``!A0&A1&!S`` and ``A0&!A1&S`` at ss, 1.08 V and 150 C, so ``signoff`` counted no catch. net5 sits at the supply between two off PMOS devices, on the kink of their junction currents at zero bias, and the one-sided 100 nV probe of the Jacobian straddled the kink and sent Newton back and forth by 40 nV until the iteration limit.
+     - serious
+     - The Jacobian comes from central differences. The views of the committed model files are unchanged to every written digit.
+     - ``tests/test_stacks.py::test_node_between_off_devices_at_a_rail_settles_on_the_junction_kink`` (fails with the one-sided probe), and the ``kappa_sign`` fault in ``signoff run signoff/jigstack.toml``.
    * - Q1
      - A kit ``when`` that covers two vectors (``B&C`` of ``sg13g2_nor3_1``) breaks the one-vector rule and the mean check.
      - serious

@@ -156,7 +156,7 @@ A parameter that the data leave undetermined is removed from the model, not tole
 Cell states
 -----------
 
-The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. ``cell_leakage_power`` is the mean over all states, each equally likely. The playback report lists, per state, the fewest off devices in series between each output and the rail opposite its level (the stack depth), from the switch levels alone.
+The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. Its Jacobian comes from central differences of 100 nV. A node between two off devices whose other ends sit at the same rail settles exactly on the kink of its junction currents at zero bias, and a one-sided probe across that kink sent Newton back and forth by 40 nV for ever (``sg13g2_mux2_1`` net5 at ss, 1.08 V and 150 C with the threshold's temperature term negated, which the ``kappa_sign`` fault plants). ``cell_leakage_power`` is the mean over all states, each equally likely. The playback report lists, per state, the fewest off devices in series between each output and the rail opposite its level (the stack depth), from the switch levels alone.
 
 Leakage views
 -------------

@@ -124,12 +124,17 @@ def solve(subcircuit, devices, vector, vdd, temp):
 
     values = guess.copy()
     for iteration in range(1, MAX_ITERATIONS + 1):
-        batch = np.tile(values, (len(nodes) + 1, 1))
-        batch[1:] += PROBE * np.eye(len(nodes))
+        # central differences: a node that settles at a rail sits on the
+        # kink of its junction currents, and a one-sided probe across the
+        # kink gives a slope that sends Newton back and forth for ever
+        count = len(nodes)
+        batch = np.tile(values, (2 * count + 1, 1))
+        batch[1 : count + 1] += PROBE * np.eye(count)
+        batch[count + 1 :] -= PROBE * np.eye(count)
         totals, scales = residuals(batch)
         total = totals[0]
         scale = np.maximum(scales[0], 1e-30)
-        jacobian = ((totals[1:] - total) / PROBE).T
+        jacobian = ((totals[1 : count + 1] - totals[count + 1 :]) / (2 * PROBE)).T
         try:
             step = -np.linalg.solve(jacobian / scale[:, None], total / scale)
         except np.linalg.LinAlgError:

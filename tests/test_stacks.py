@@ -1,10 +1,11 @@
+import copy
 import math
 
 import numpy as np
 import pytest
 
 from jigstack import device as dev
-from jigstack import stacks
+from jigstack import leakage, stacks
 from jigstack.kit import Device, Kit, Subcircuit
 from jigstack.stacks import SolveError, solve, switch_levels
 
@@ -203,3 +204,19 @@ def test_stack_depth_takes_the_shortest_path_in_either_order(order):
     subcircuit = parallel_paths(order)
     levels = switch_levels(subcircuit, {"VDD": True, "VSS": False, "A": False})
     assert stacks.stack_depth(subcircuit, levels, "Y") == 1
+
+
+def test_node_between_off_devices_at_a_rail_settles_on_the_junction_kink(kit):
+    # with the threshold's temperature term negated, net5 of the mux sits at
+    # the supply between two off PMOS devices, on the kink of their junction
+    # currents at zero bias; a one-sided probe across the kink sent Newton
+    # back and forth by 40 nV until the iteration limit
+    models = copy.deepcopy(dev.load("ss"))
+    for device in models.devices.values():
+        device.threshold.kappa = -device.threshold.kappa
+    subcircuit = kit.subcircuit("sg13g2_mux2_1")
+
+    solution = solve(subcircuit, leakage.cell_devices(models, subcircuit), {"A0": False, "A1": True, "S": False},
+                     1.08, 150.0)
+
+    assert solution.voltages["net5"] == pytest.approx(1.08, abs=1e-6)
