@@ -171,10 +171,10 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
      - fix
      - test or run
    * - S1
-     - On an eight-core AMD EPYC with AVX2 and no AVX-512, ``make models`` failed on a fresh clone. The tt refit differed from the committed file in 32 places (``/devices[0]/channel[0]``: -0.002457557809 against -0.002457554447), ss in 23 and ff in 50, up to 5.2e-5, ``core/m`` among them. A refit of the old code from sweep records moved by one part in 1e12 moved the same coefficients by up to 2e-6.
+     - On an eight-core AMD EPYC with AVX2 and no AVX-512, ``make models`` failed on a fresh clone. The tt refit differed from the committed file in 32 places (``/devices[0]/channel[0]``: -0.002457557809 against -0.002457554447), ss in 23 and ff in 50, up to 5.2e-5, ``core/m`` among them. A refit of the old code from sweep records moved by one part in 1e12 moved correction coefficients by more than 1e-6, channel[61] of the tt 0.55/0.13 um NMOS by 4.0e-6.
      - serious
      - The threshold is solved by QR, the core by Levenberg-Marquardt with the analytic Jacobian from a fixed start and scaling and then Gauss-Newton steps to the minimum, the correction in a Legendre basis by QR. A parameter that is not three standard errors is removed and listed under ``removed``, and ``make models`` refits with the committed list. numpy and scipy are pinned, and the Makefile sets one OpenMP and OpenBLAS thread. The manual's Reproducible refit section gives the method.
-     - ``tests/test_refit.py``: the refit of two geometries per process from committed sweep records equals the committed files within 1e-6 in the test process, under ``OPENBLAS_CORETYPE`` Haswell, Zen, Sandybridge and Prescott (SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch off, and from records moved by 1e-12 (a move of 1e-4 shows). ``make models`` on this AVX2 machine. The largest relative move of any parameter or residual for 1e-12 records, over all 33 geometries in a probe outside CI, was 1.2e-10.
+     - ``tests/test_refit.py``: the refit of two geometries per process from committed sweep records equals the committed files within 1e-6 in the test process, under ``OPENBLAS_CORETYPE`` Haswell, Zen, Sandybridge and Prescott (SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch off, and from records moved by 1e-12 (a move of 1e-4 shows). ``make models`` on this AVX2 machine. The largest relative move of any parameter or residual figure for records moved by 1e-12, over all 33 geometries in a probe outside CI, was 1.5e-9 (the predicted current at the worst drain point of the tt 1.12/0.13 um PMOS).
    * - S2
      - The channel correction ran away where it had no data. The ss 0.55/0.13 um NMOS correction reached 2.5e25, and the 0.74/0.13 um NMOS stack device of ``sg13g2_nand3_1`` was solved at corrections of e^20 to e^33 in six states at ss and -40 C, with net2 at 0.586 V against 0.190 V in ngspice. At -55 C an off device drew 1.4e18 A.
      - serious
