@@ -274,49 +274,49 @@ The first release was read against the project's rules after it landed. Each fau
 CI time
 -------
 
-The two runs below were made on this release's code from fresh clones with an empty ``HOME``, one on all eight cores of the build machine (commit ``60aeb66``) and one pinned to two cores with ``taskset -c 0,1`` (commit ``75fe77e``, which differs from the first in the manual only). ``JOBS`` follows ``nproc`` in both. The rest of each run, about 40 s, is the virtual environment.
+The runs below were made from fresh clones with an empty ``HOME`` on the eight cores of the build machine, an AMD EPYC with AVX2 and no AVX-512. The first column is the release with nine corners (commit ``60aeb66``), the second this release (commit ``80b3c7a``). ``JOBS`` follows ``nproc``. The two-core figures of the release with nine corners (34 min 10 s in all, faults 830 s) were not measured again. The rest of each run, about 40 s, is the virtual environment.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - eight cores
-     - two cores
+     - nine corners
+     - this release
    * - ``make unit``
      - 70 s
-     - 71 s
+     - 114 s
    * - ``make models`` (three fits, their checks and the nine views)
      - 189 s
-     - 595 s
+     - 133 s
    * - ``make playback``
      - 115 s
-     - 359 s
+     - 56 s
    * - ``make convergence``
      - 9 s
-     - 21 s
+     - 4 s
    * - ``make rescale``
      - 24 s
-     - 26 s
+     - 24 s
    * - ``make mapping``
      - 4 s
-     - 3 s
+     - 2 s
    * - ``make design-power``
      - 16 s
-     - 15 s
+     - 10 s
    * - ``make kit-median``
      - 11 s
-     - 27 s
+     - 10 s
    * - ``make paper``
      - 2 s
-     - 2 s
+     - 1 s
    * - ``signoff run signoff/rescale.toml``
      - 6 s
-     - 12 s
+     - 4 s
    * - ``signoff run signoff/jigstack.toml``
      - 291 s, of which faults 273 s
-     - 877 s, of which faults 830 s
+     - 178 s, of which faults 168 s
    * - whole run
      - 12 min 49 s
-     - 34 min 10 s
+     - 9 min 12 s
 
-The faults check takes 36 % of the run on eight cores and 40 % on two, more than a quarter. ``signoff`` makes one copy of the project per fault, and each copy rebuilds the nine views. ``make playback`` then runs in a clean copy and in the three copies whose faults the playback catches, and each run reads back all 29 points and predicts the cells that the views do not hold at the extra temperatures. The direct runs come from the copied cache, so the time is spent in the state solver, whose Newton steps are small numpy calls, from about 1.7 s per point for ``sg13g2_nand3_1`` to 6 s for ``sg13g2_mux2_1`` on one core. The solver's worker processes divide that by the cores, so two cores take three times as long as eight.
+``make unit`` grew by the refit tests, which refit six geometries in five subprocesses under other OpenBLAS kernels and numpy dispatch (about 90 s), and by the stack-node runs. The faults check still rebuilds nine views in each of four copies and replays all 29 points in three of them, so the state solver bound of the release with nine corners stands (``release:batched-solver``).

@@ -259,7 +259,7 @@ A rescale writes the view at the new point for the chosen cells, keeps only thos
 
 A view or rescale point must lie inside the supplies whose terminal voltages the sweeps cover and the temperatures that the playback covers. A stacked device's drain, gate and source-bulk voltages all reach the supply, so the highest supply is the lowest top of the three sweeps. With the committed tt model file the supplies run from 0.01 V to 1.65 V and the temperatures from -40 C to 150 C, the upper end being the extrapolation temperature of the playback.
 
-``make rescale`` rescales the kit's typical library to ``typ_1p20V_150C`` and to 1.35 V and 85 C, a point at which no model was fitted and no view is written, in ``build/rescale/``. Yosys maps ``jigstack/designs/`` with each, ``signoff run signoff/rescale.toml`` reads and checks both at their points, and the playback reads every state back from both files and compares it with direct ngspice runs, held to the limit of the views. In the run that wrote ``reports/playback_rescale.md`` (``make rescale`` on the committed model file), all 28 states at each point were within the limit:
+``make rescale`` rescales the kit's typical library to ``typ_1p20V_150C`` and to 1.35 V and 85 C, a point at which no model was fitted and no view is written, in ``build/rescale/``. Yosys maps ``jigstack/designs/`` with each, ``signoff run signoff/rescale.toml`` reads and checks both at their points, and the playback reads every state back from both files and compares it with direct ngspice runs, held to the limit of the views. In the run that wrote ``reports/playback_rescale.md`` (``make rescale`` on the committed model file, in the CI run of commit ``80b3c7a``), all 36 states at each point were within the limit:
 
 .. list-table::
    :header-rows: 1
@@ -268,10 +268,10 @@ A view or rescale point must lie inside the supplies whose terminal voltages the
      - worst error
      - state
    * - tt, 1.2 V, 150 C (extrapolation)
-     - -1.77 %
+     - -2.03 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - tt, 1.35 V, 85 C
-     - +1.40 %
+     - +1.59 %
      - ``sg13g2_inv_8`` ``A&!Y``
 
 Playback
@@ -642,7 +642,7 @@ Mapping
 Kit comparison
 --------------
 
-``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files gave:
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files, in the CI run of commit ``80b3c7a``, gave:
 
 .. list-table::
    :header-rows: 1
@@ -653,32 +653,32 @@ Kit comparison
      - worst state
      - worst error
    * - ``typ_1p20V_25C``
-     - 28
+     - 36
      - 4.6 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -16.3 %
    * - ``typ_1p50V_25C``
-     - 28
+     - 36
      - 2.1 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
-     - -12.2 %
+     - -12.3 %
    * - ``slow_1p08V_125C``
-     - 28
-     - 1.5 %
+     - 36
+     - 1.0 %
      - ``sg13g2_nand3_1`` ``A&!B&!C``
-     - -7.0 %
+     - -6.9 %
    * - ``slow_1p35V_125C``
-     - 28
-     - 1.9 %
+     - 36
+     - 1.3 %
      - ``sg13g2_nand3_1`` ``A&!B&!C``
-     - -6.3 %
+     - -6.2 %
    * - ``fast_1p32V_m40C``
-     - 28
+     - 36
      - 2.5 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -10.8 %
    * - ``fast_1p65V_m40C``
-     - 28
+     - 36
      - 1.2 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -6.7 %
@@ -688,7 +688,7 @@ Design leakage
 
 ``make design-power`` maps the mapping design with each view, sets every input by case analysis, and compares OpenSTA's total leakage (``report_power``) with two references: the Liberty state sum, which adds the value of each instance's ``when`` state read from the view, and a flat ngspice operating point of the mapped netlist built from the kit's subcircuits. OpenSTA must agree with the Liberty state sum within 0.1 % and with ngspice within 5 % or 1 pW. With a case value on every input, OpenSTA carries the values through the cell functions and puts each instance in exactly one state. Without them it weights the states by a duty of one half.
 
-In the run of ``make design-power`` on the committed views, the design mapped to 9 cells in each of the nine views, OpenSTA equalled the Liberty state sum within one unit in the seventh printed digit in every row, and the totals were:
+In the run of ``make design-power`` on the committed views, in the CI run of commit ``80b3c7a``, the design mapped to 9 cells in each of the nine views, OpenSTA equalled the Liberty state sum within one unit in the seventh printed digit in every row, and the totals were:
 
 .. list-table::
    :header-rows: 1
@@ -700,99 +700,99 @@ In the run of ``make design-power`` on the committed views, the design mapped to
      - error
    * - ``typ_1p20V_25C``
      - a=1 b=0 c=1
-     - 2.7456
+     - 2.7402
      - 2.7257
-     - +0.73 %
+     - +0.53 %
    * - ``typ_1p20V_25C``
      - a=0 b=0 c=0
-     - 1.8998
+     - 1.898
      - 1.8994
-     - +0.03 %
+     - -0.07 %
    * - ``typ_1p50V_25C``
      - a=1 b=0 c=1
-     - 8.0892
+     - 8.0843
      - 8.0113
-     - +0.97 %
+     - +0.91 %
    * - ``typ_1p50V_25C``
      - a=0 b=0 c=0
-     - 4.826
+     - 4.8252
      - 4.8152
-     - +0.22 %
-   * - ``slow_1p08V_125C``
-     - a=1 b=0 c=1
-     - 14.334
-     - 14.413
-     - -0.55 %
-   * - ``slow_1p08V_125C``
-     - a=0 b=0 c=0
-     - 6.6943
-     - 6.6811
-     - +0.20 %
-   * - ``slow_1p35V_125C``
-     - a=1 b=0 c=1
-     - 22.751
-     - 22.904
-     - -0.67 %
-   * - ``slow_1p35V_125C``
-     - a=0 b=0 c=0
-     - 10.309
-     - 10.393
-     - -0.80 %
-   * - ``fast_1p32V_m40C``
-     - a=1 b=0 c=1
-     - 5.6288
-     - 5.6167
      - +0.21 %
+   * - ``slow_1p08V_125C``
+     - a=1 b=0 c=1
+     - 14.297
+     - 14.413
+     - -0.81 %
+   * - ``slow_1p08V_125C``
+     - a=0 b=0 c=0
+     - 6.6902
+     - 6.6811
+     - +0.14 %
+   * - ``slow_1p35V_125C``
+     - a=1 b=0 c=1
+     - 22.693
+     - 22.904
+     - -0.92 %
+   * - ``slow_1p35V_125C``
+     - a=0 b=0 c=0
+     - 10.311
+     - 10.393
+     - -0.79 %
+   * - ``fast_1p32V_m40C``
+     - a=1 b=0 c=1
+     - 5.6216
+     - 5.6167
+     - +0.09 %
    * - ``fast_1p32V_m40C``
      - a=0 b=0 c=0
-     - 3.9763
+     - 3.9752
      - 3.9747
-     - +0.04 %
+     - +0.01 %
    * - ``fast_1p65V_m40C``
      - a=1 b=0 c=1
-     - 24.509
+     - 24.487
      - 24.604
-     - -0.39 %
+     - -0.48 %
    * - ``fast_1p65V_m40C``
      - a=0 b=0 c=0
-     - 13.197
+     - 13.195
      - 13.225
-     - -0.21 %
+     - -0.23 %
    * - ``typ_1p20V_150C``
      - a=1 b=0 c=1
-     - 259.02
+     - 258.39
      - 260.45
-     - -0.55 %
+     - -0.79 %
    * - ``typ_1p20V_150C``
      - a=0 b=0 c=0
-     - 139.41
+     - 139.46
      - 141.09
-     - -1.19 %
+     - -1.16 %
    * - ``slow_1p08V_150C``
      - a=1 b=0 c=1
-     - 44.252
+     - 43.949
      - 45.387
-     - -2.50 %
+     - -3.17 %
    * - ``slow_1p08V_150C``
      - a=0 b=0 c=0
-     - 18.829
+     - 18.814
      - 18.956
-     - -0.67 %
+     - -0.75 %
    * - ``fast_1p32V_150C``
      - a=1 b=0 c=1
-     - 1384.42
-     - 1385.15
-     - -0.05 %
+     - 1389.7
+     - 1385.2
+     - +0.33 %
    * - ``fast_1p32V_150C``
      - a=0 b=0 c=0
-     - 678.28
+     - 678.92
      - 685.07
-     - -0.99 %
+     - -0.90 %
 
 Paper report
 ------------
 
-``make paper`` writes ``reports/paper_tt.md``. It recomputes the closed forms of *Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits*, Section II, equations (9) and (13) to (21), first with the paper's own parameters and then with the fitted 0.74/0.13 um NMOS at 25 C, and sets them against ngspice operating points of one, two and three such devices in series with every gate at 0 V and 1.2 V across the stack. Nothing in it is gated. The run of ``make paper`` on the committed model file gave:
+``make paper`` writes ``reports/paper_tt.md``. It recomputes the closed forms of *Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits*, Section II, equations (9) and (13) to (21), first with the paper's own parameters and then with the fitted 0.74/0.13 um NMOS at 25 C, and sets them against ngspice operating points of one, two and three such devices in series with every gate at 0 V and 1.2 V across the stack. Nothing in it is gated. The run of ``make paper`` on the committed model file, in the CI run of commit ``80b3c7a``, gave:
 
 .. list-table::
    :header-rows: 1
@@ -805,7 +805,7 @@ Paper report
    * - C of (13)
      - 1.4
      - 1.4016
-     - 1.1966
+     - 1.1931
      -
    * - x, root of (15)
      - 0.6
@@ -820,12 +820,12 @@ Paper report
    * - Vds3 of (14), mV
      -
      - 16.28
-     - 16.23
+     - 16.25
      - 18.36
    * - I_s1 : I_s2 : I_s3 of (21)
      - 23.31 : 1.8 : 1
      - 23.80 : 1.838 : 1
-     - 12.03 : 1.736 : 1
+     - 12.05 : 1.734 : 1
      - 6.24 : 1.54 : 1
 
 The recomputed column uses V_T at 300 K. The ngspice currents are those into the top drain of each stack, and Vds3 in ngspice is the voltage across the lowest device of the three-stack.

@@ -221,11 +221,10 @@ def fit_core(model, data, removed=None):
         else:
             raise FitError(f"core fit: Gauss-Newton steps still {np.abs(step).max():.3g} after {CORE_POLISH}")
         values = full(point)
-        model.core = dev.Core(*values)
+        misfit = residual(point)
         rows = jacobian(point)
-        result.fun = residual(point)
         freedom = max(len(target) - len(free), 1)
-        sigma = max(np.sqrt(float(result.fun @ result.fun) / freedom), RESOLUTION)
+        sigma = max(np.sqrt(float(misfit @ misfit) / freedom), RESOLUTION)
         errors = np.full(len(start), np.inf)
         errors[free] = sigma * np.sqrt(np.diag(np.linalg.inv(rows.T @ rows)))
         return values, errors
