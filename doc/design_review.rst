@@ -274,7 +274,7 @@ The first release was read against the project's rules after it landed. Each fau
 CI time
 -------
 
-The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The release with nine corners is commit ``60aeb66`` (eight cores) and ``75fe77e`` (two cores, which differs in the manual only); this release is commit ``80b3c7a`` (eight cores) and ``de7a8ba`` (two cores, which differs in the fit's code layout and documents only). ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment.
+The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The release with nine corners is commit ``60aeb66`` (eight cores) and ``75fe77e`` (two cores, which differs in the manual only); this release is commit ``80b3c7a`` (eight cores) and ``de7a8ba`` (two cores, which differs in one local variable of the fit and in documents). ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment.
 
 .. list-table::
    :header-rows: 1
