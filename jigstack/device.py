@@ -168,6 +168,8 @@ class Usable:
 
     @classmethod
     def from_json(cls, data):
+        if not isinstance(data, dict):
+            raise ValueError("no usable gate intervals of the channel correction")
         return cls(*(np.array(data[name], dtype=float) for name in ("temperature_c", "vsb", "vds", "low", "high")))
 
 
@@ -430,7 +432,7 @@ class Device:
             edge=Table.from_json(data["edge"]),
             diode=Table.from_json(data["diode"]),
             gidl=Table.from_json(data["gidl"]),
-            usable=None if data["usable_vgs"] is None else Usable.from_json(data["usable_vgs"]),
+            usable=Usable.from_json(data["usable_vgs"]),
             removed=data["removed"],
         )
 

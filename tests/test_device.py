@@ -315,6 +315,7 @@ def test_decade_slope_matches_slope_factor(temp):
 
 def test_load_returns_written_devices(tmp_path):
     device = mos("sg13_lv_pmos", log_io=-16.0)
+    device.usable = usable()
     model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [device.to_json()]}))
 
     models = load("tt", tmp_path)
@@ -340,11 +341,23 @@ def test_load_garbled_file_fails(tmp_path, text):
 
 
 def test_load_fails_on_a_garbled_table(tmp_path):
-    entry = mos("sg13_lv_nmos").to_json()
+    device = mos("sg13_lv_nmos")
+    device.usable = usable()
+    entry = device.to_json()
     entry["gidl"]["coefficients"][1] = [-30.0, None, 0.0, 0.0]
     model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [entry]}))
 
     with pytest.raises(ModelError, match="unreadable.*table row mixes"):
+        load("tt", tmp_path)
+
+
+def test_load_fails_without_usable_gate_intervals(tmp_path):
+    # a model file whose correction has no usable interval would evaluate it
+    # anywhere, so it is unreadable
+    entry = mos("sg13_lv_nmos").to_json()
+    model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [entry]}))
+
+    with pytest.raises(ModelError, match="unreadable.*no usable gate intervals"):
         load("tt", tmp_path)
 
 

@@ -105,6 +105,7 @@ def test_every_recorded_drain_current_of_1_fa_or_more_within_a_factor_of_10(proc
         predicted = fit.sweep_currents(model, *biases, temps)[0]
         pick = np.abs(measured) >= 1e-15
         ratio = predicted[pick] / measured[pick]
+        assert pick.sum() > len(pick) // 2, model.key
 
         assert (ratio > 1 / fit.DRAIN_FACTOR).all() and (ratio < fit.DRAIN_FACTOR).all(), model.key
 

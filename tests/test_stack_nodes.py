@@ -62,6 +62,7 @@ def test_stack_nodes_within_20_mv_of_ngspice(kit, pool, label, when):
 
     solved = dict(leakage.solve_states(CELL, point.process, point.vdd, point.temp, kit=kit, keep_errors=True))[when]
     assert not isinstance(solved, SolveError), solved
+    assert sorted(solved.voltages) == nodes
     misses = [f"{node}: {volts:.4f} V against {figures[f'n_{node}']:.4f} V"
               for node, volts in solved.voltages.items() if abs(volts - figures[f"n_{node}"]) > LIMIT_V]
     assert misses == []
