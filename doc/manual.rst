@@ -257,7 +257,25 @@ A merge joins data of one corner. ``nom_*`` values, the attributes of the defaul
 
 A rescale writes the view at the new point for the chosen cells, keeps only those cells of the base, and merges the view into them. Without ``--cells`` it takes the cells of ``signoff/jigstack.toml`` less those that ``signoff/pending`` leaves out, and without ``--process`` the process of the base's name (``typ`` is ``tt``). It drops the timing and internal power groups, the pin capacitance and its ranges, the pins' design-rule limits and the library's ``default_max_*`` and ``default_*_pin_cap``, because they were characterised at the base's corner and would miss at the new one. The kit's ``sg13g2_nand3_1`` ``cell_rise`` moves by -26 % from 1.2 V to 1.5 V. The result's leading comment names the command, followed by the base's licence.
 
-A view or rescale point must lie inside the supplies whose terminal voltages the sweeps cover and the temperatures that the playback covers. A stacked device's drain, gate and source-bulk voltages all reach the supply, so the highest supply is the lowest top of the three sweeps. With the committed tt model file the supplies run from 0.01 V to 1.65 V and the temperatures from -40 C to 150 C, the upper end being the extrapolation temperature of the playback.
+A view or rescale point must lie inside the accepted range of its process, the supplies and temperatures between the lowest and highest playback points of that process. The playback holds every corner of each range, the lowest and highest supply at the lowest and highest temperature, so every accepted point lies between points that were played back. A refusal names the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - supplies
+     - temperatures
+   * - tt
+     - 1.2 V to 1.5 V
+     - -40 C to 150 C
+   * - ss
+     - 1.08 V to 1.35 V
+     - -40 C to 150 C
+   * - ff
+     - 1.32 V to 1.65 V
+     - -40 C to 150 C
+
+The point must also lie inside the supplies whose terminal voltages the sweeps of the model file cover. A stacked device's drain, gate and source-bulk voltages all reach the supply, so the highest such supply is the lowest top of the three sweeps (1.65 V with the committed model files). ``--cells`` takes only cells that the playback checks, the cells of ``signoff/jigstack.toml``, and refuses a cell that a pending row leaves out at the process of the point.
 
 ``make rescale`` rescales the kit's typical library to ``typ_1p20V_150C`` and to 1.35 V and 85 C, a point at which no model was fitted and no view is written, in ``build/rescale/``. Yosys maps ``jigstack/designs/`` with each, ``signoff run signoff/rescale.toml`` reads and checks both at their points, and the playback reads every state back from both files and compares it with direct ngspice runs, held to the limit of the views. In the run that wrote ``reports/playback_rescale.md`` (``make rescale`` on the committed model file, in the CI run of commit ``80b3c7a``), all 36 states at each point were within the limit:
 
@@ -293,7 +311,7 @@ The playback compares every state of every characterised cell with a direct ngsp
    * - tt
      - 1.5 V
      - 25 C
-     - -40, 0 and 85 C
+     - -40, 0, 85 and 150 C
    * - ss
      - 1.08 V
      - 125 C, 150 C
@@ -311,7 +329,9 @@ The playback compares every state of every characterised cell with a direct ngsp
      - -40 C
      - 0, 85 and 150 C
 
-Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -17.09 %, at ss, 1.08 V and 125 C, -10.49 %, and at tt, 1.2 V and 150 C, -6.25 %) and is within 2.9 % at every ff point. A pending row leaves it out of every view, and the playback uses its predictions. ``sg13g2_mux2_1`` has a reference at every point since the direct decks run at ``abstol=1e-15``, is within 1.84 % everywhere (``A0&A1&!S`` at ss, 1.08 V and 150 C) and is written. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files), the worst state error per point among the seven written cells, 40 states at each point less the four of ``sg13g2_nor2_2``, was:
+Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. The tt points at 1.5 V and 150 C and the ff points at 1.65 V and 150 C are there because they are corners of the accepted range of their process.
+
+A cell that misses at any point of a process is left out of every view and rescale of that process, and a pending row keyed ``jigstack:liberty:CELL/typ_*/present`` (``slow_*``, ``fast_*``, or ``*`` for all three) says so with its errors. Such a row names every corner of a process, and the pending reader refuses any other corner pattern. The playback uses the prediction for a cell at the processes where it is left out, and fails on a cell that misses at a process without a row, on a cell written at a process whose row leaves it out, and on a row under which the cell misses nowhere at that process. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -17.09 %, at ss, 1.08 V and 125 C, -10.49 %, at tt, 1.5 V and 150 C, -6.79 %, and at tt, 1.2 V and 150 C, -6.25 %) and is within 2.85 % at every ff point, so it is left out of the tt and ss views and written in the ff views. ``sg13g2_mux2_1`` has a reference at every point since the direct decks run at ``abstol=1e-15``, and is written. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files, with the per-process pending rows of this release), the worst state error per point among the written cells of each process (36 states a point at tt and ss, 40 at ff) was:
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +357,7 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
    * - tt
      - 1.2 V
      - 25 C
-     - ``typ_1p20V_25C`` view
+     - library
      - +0.80 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
@@ -360,8 +380,8 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - tt
      - 1.2 V
-     - 150 C (extrapolation)
-     - ``typ_1p20V_150C`` view
+     - 150 C
+     - library
      - -2.03 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - tt
@@ -379,7 +399,7 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
    * - tt
      - 1.5 V
      - 25 C
-     - ``typ_1p50V_25C`` view
+     - library
      - +1.20 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
@@ -388,6 +408,12 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - prediction
      - +1.49 %
      - ``sg13g2_inv_8`` ``A&!Y``
+   * - tt
+     - 1.5 V
+     - 150 C
+     - prediction
+     - -2.82 %
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ss
      - 1.08 V
      - -40 C
@@ -409,13 +435,13 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
    * - ss
      - 1.08 V
      - 125 C
-     - ``slow_1p08V_125C`` view
+     - library
      - -1.08 %
      - ``sg13g2_a21oi_1`` ``A1&A2&B1&!Y``
    * - ss
      - 1.08 V
-     - 150 C (extrapolation)
-     - ``slow_1p08V_150C`` view
+     - 150 C
+     - library
      - -3.66 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
@@ -439,19 +465,19 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
    * - ss
      - 1.35 V
      - 125 C
-     - ``slow_1p35V_125C`` view
+     - library
      - -1.76 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ss
      - 1.35 V
-     - 150 C (extrapolation)
+     - 150 C
      - prediction
      - -4.22 %
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ff
      - 1.32 V
      - -40 C
-     - ``fast_1p32V_m40C`` view
+     - library
      - +0.24 %
      - ``sg13g2_nand3_1`` ``A&B&C``
    * - ff
@@ -468,22 +494,22 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
    * - ff
      - 1.32 V
-     - 150 C (extrapolation)
-     - ``fast_1p32V_150C`` view
-     - -1.70 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - 150 C
+     - library
+     - -2.13 %
+     - ``sg13g2_nor2_2`` ``A&B``
    * - ff
      - 1.65 V
      - -40 C
-     - ``fast_1p65V_m40C`` view
+     - library
      - -0.63 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ff
      - 1.65 V
      - 0 C
      - prediction
-     - +0.61 %
-     - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
+     - +0.70 %
+     - ``sg13g2_nor2_2`` ``A&!B``
    * - ff
      - 1.65 V
      - 85 C
@@ -492,10 +518,10 @@ Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. ``sg13g2_nor2_2
      - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
    * - ff
      - 1.65 V
-     - 150 C (extrapolation)
+     - 150 C
      - prediction
-     - -1.64 %
-     - ``sg13g2_nand3_1`` ``A&B&!C``
+     - -2.85 %
+     - ``sg13g2_nor2_2`` ``A&B``
 
 Device playback
 ---------------

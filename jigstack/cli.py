@@ -126,19 +126,21 @@ def command_check_model(args):
 def command_views(args):
     kit = kits.Kit()
     rows = pending.read(args.pending)
-    left_out = pending.left_out_cells(rows)
-    cells = [cell for cell in spec.written_cells() if cell not in left_out]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     corners = spec.written_corners()
-    requests = [(cell, corner) for corner in corners for cell in cells]
+    left_out = {process: pending.left_out_cells(rows, process) for process in {corner.process for corner in corners}}
+    cells = {corner: [cell for cell in spec.written_cells() if cell not in left_out[corner.process]]
+             for corner in corners}
+    requests = [(cell, corner) for corner in corners for cell in cells[corner]]
     found = iter(leakage.predict_all(requests, args.models, args.jobs or os.cpu_count()))
     for corner in corners:
-        leakages = [library.CellLeakage(cell, next(found)) for cell in cells]
+        leakages = [library.CellLeakage(cell, next(found)) for cell in cells[corner]]
         view = library.view(corner, leakages, kit, "make views")
         path = out / f"{library.library_name(corner)}.lib"
         library.write_view(path, view)
-        print(f"wrote {path} ({len(cells)} cells, left out: {', '.join(sorted(left_out)) or 'none'})")
+        names = ", ".join(sorted(left_out[corner.process])) or "none"
+        print(f"wrote {path} ({len(leakages)} cells, left out: {names})")
     return 0
 
 

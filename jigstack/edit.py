@@ -8,7 +8,7 @@ from pathlib import Path
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import leakage, liberty, library, pending, spec
+from jigstack import leakage, liberty, library, pending, spec, verify
 from jigstack.liberty import Attribute, ComplexAttribute, Group, LibertyError
 
 # characterised at the base's corner, so a rescale leaves them out
@@ -53,7 +53,21 @@ def covered_range(models, limits):
     return supplies, temperatures
 
 
-def check_point(vdd, temp, models, limits, source):
+def check_point(process, vdd, temp, models, limits, source):
+    # inside the range of the process's playback points first, then inside
+    # the sweeps of the model file
+    try:
+        (low_v, high_v), (low_t, high_t) = verify.accepted_range(process)
+    except verify.VerifyError as error:
+        raise EditError(str(error)) from None
+    played = f"the {process} playback covers ({verify.range_text((low_v, high_v), (low_t, high_t))})"
+    if not low_v <= vdd <= high_v:
+        raise EditError(f"{library.compact(vdd)} V is outside {library.compact(low_v)} V to "
+                        f"{library.compact(high_v)} V, the supplies that {played}")
+    if not low_t <= temp <= high_t:
+        raise EditError(f"{library.compact(temp)} C is outside {library.compact(low_t)} C to "
+                        f"{library.compact(high_t)} C, the temperatures that {played}")
+
     (low_v, high_v), (low_t, high_t) = covered_range(models, limits)
     if not low_v <= vdd <= high_v:
         raise EditError(f"{library.compact(vdd)} V is outside {library.compact(low_v)} V to "
@@ -61,11 +75,11 @@ def check_point(vdd, temp, models, limits, source):
                         f"{source} cover")
     if not low_t <= temp <= high_t:
         raise EditError(f"{library.compact(temp)} C is outside {library.compact(low_t)} C to "
-                        f"{library.compact(high_t)} C, the temperatures that the playback covers")
+                        f"{library.compact(high_t)} C, the temperatures of the fitted range and its extrapolation")
 
 
 def chosen_cells(requested, models, kit, rows):
-    left_out = pending.left_out_cells(rows)
+    left_out = pending.left_out_cells(rows, models.process)
     if requested is None:
         requested = [cell for cell in spec.written_cells() if cell not in left_out]
     if not requested:
@@ -73,9 +87,12 @@ def chosen_cells(requested, models, kit, rows):
     repeated = sorted({cell for cell in requested if requested.count(cell) > 1})
     if repeated:
         raise EditError(f"cells given twice: {', '.join(repeated)}")
+    played = spec.written_cells()
     for cell in requested:
+        if cell not in played:
+            raise EditError(f"{cell} is not played back; the playback checks {', '.join(played)}")
         if cell in left_out:
-            raise EditError(f"{cell} is left out by signoff/pending: {left_out[cell]}")
+            raise EditError(f"{cell} is left out at {models.process} by signoff/pending: {left_out[cell]}")
         try:
             leakage.cell_devices(models, kit.subcircuit(cell))
         except dev.ModelError as error:
@@ -90,7 +107,7 @@ def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models
     kit = kit or kits.Kit()
     limits = spec.limits()
     models = dev.load(process, models_folder)
-    check_point(vdd, temp, models, limits, dev.model_path(process, models_folder))
+    check_point(process, vdd, temp, models, limits, dev.model_path(process, models_folder))
     chosen = chosen_cells(cells, models, kit, pending.read(pending_path))
     corner = spec.Corner(library.point_name(process, vdd, temp), process, vdd, temp)
     leakages = [library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)) for cell in chosen]

@@ -94,18 +94,21 @@ def main(argv=None):
     kit = kits.Kit()
 
     # every written cell, unless cells are named
-    left_out = pending.left_out_cells(pending.read(args.pending))
-    cells = args.cells or [cell for cell in spec.written_cells() if cell not in left_out]
+    listed = pending.read(args.pending)
     corners = [spec.corner(name) for name in args.corners]
-    requests = [(cell, corner) for corner in corners for cell in cells]
+    cells = {}
+    for corner in corners:
+        left_out = pending.left_out_cells(listed, corner.process)
+        cells[corner.name] = args.cells or [cell for cell in spec.written_cells() if cell not in left_out]
+    requests = [(cell, corner) for corner in corners for cell in cells[corner.name]]
     found = iter(leakage.predict_all(requests, args.models, args.jobs or os.cpu_count()))
     predictions = {(corner.name, cell): next(found) for cell, corner in requests}
 
     failed = False
     for corner in corners:
         name = corner.name
-        here = {cell: predictions[(name, cell)] for cell in cells}
-        rows = compare(cells, corner, dev.load(corner.process, args.models), kit, here)
+        here = {cell: predictions[(name, cell)] for cell in cells[name]}
+        rows = compare(cells[name], corner, dev.load(corner.process, args.models), kit, here)
         median = median_error(rows)
         worst = worst_state(rows)
         verdict = "pass" if within(median, limits) else "FAIL"

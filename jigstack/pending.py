@@ -2,7 +2,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-_PRESENT = re.compile(r"jigstack:liberty:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/present")
+from jigstack.library import PROCESS_NAMES
+
+_PRESENT = re.compile(r"jigstack:liberty:(?P<cell>[^/\s]+)/(?P<corners>[^/\s]+)/present")
 
 
 class PendingError(Exception):
@@ -39,10 +41,29 @@ def read(path="signoff/pending"):
     return rows
 
 
-def left_out_cells(rows):
+def row_processes(row, corners):
+    # a cell leaves the libraries of a whole process, so a row names every
+    # corner of one process or of all of them
+    if corners == "*":
+        return set(PROCESS_NAMES)
+    for process, name in PROCESS_NAMES.items():
+        if corners == f"{name}_*":
+            return {process}
+    patterns = ", ".join(f"{name}_*" for name in PROCESS_NAMES.values())
+    raise PendingError(f"{row.key}: a cell row names the corners {patterns} or *, not {corners}")
+
+
+def left_out(rows):
     cells = {}
     for row in rows:
         match = _PRESENT.fullmatch(row.key)
         if match and match.group("cell").startswith("sg13g2_"):
-            cells.setdefault(match.group("cell"), row.reason)
+            for process in row_processes(row, match.group("corners")):
+                cells.setdefault(match.group("cell"), {}).setdefault(process, row.reason)
     return cells
+
+
+def left_out_cells(rows, process):
+    if process not in PROCESS_NAMES:
+        raise PendingError(f"process {process!r} is none of {', '.join(PROCESS_NAMES)}")
+    return {cell: reasons[process] for cell, reasons in left_out(rows).items() if process in reasons}

@@ -15,7 +15,7 @@ from jigstack.pool import STEPPED, Job, Pool, SteppedError, render
 UNFITTED = (-40.0, 0.0, 85.0, 150.0)
 SUPPLY_TEMPERATURES = {
     ("tt", 1.2): (-40.0, 0.0, 40.0, 85.0, 115.0),
-    ("tt", 1.5): (-40.0, 0.0, 85.0),
+    ("tt", 1.5): (-40.0, 0.0, 85.0, 150.0),
     ("ss", 1.08): UNFITTED,
     ("ss", 1.35): UNFITTED,
     ("ff", 1.32): UNFITTED,
@@ -72,7 +72,7 @@ class Result:
     cells: list[str]
     points: list[Point]
     rows: list[Row]
-    left_out: dict[str, str]
+    left_out: dict[tuple[str, str], str]
     failures: list[str]
     limits: spec.Limits
     depths: dict = field(default_factory=dict)
@@ -133,6 +133,28 @@ def points(written_corners, temperatures):
                 here.append(Point(process, vdd, float(temp), None))
         found += sorted(here, key=lambda point: point.temp)
     return found
+
+
+def accepted_range(process, written_corners=None, temperatures=SUPPLY_TEMPERATURES):
+    # a view is written only between played-back points, so every corner of
+    # the accepted range must be a playback point itself
+    corners = spec.written_corners() if written_corners is None else written_corners
+    here = [point for point in points(corners, temperatures) if point.process == process]
+    if not here:
+        raise VerifyError(f"the playback has no point at process {process}")
+    supplies = (min(point.vdd for point in here), max(point.vdd for point in here))
+    temps = (min(point.temp for point in here), max(point.temp for point in here))
+    missing = [f"{number(vdd)} V {number(temp)} C" for vdd in supplies for temp in temps
+               if not any(math.isclose(point.vdd, vdd, abs_tol=1e-9) and math.isclose(point.temp, temp, abs_tol=1e-9)
+                          for point in here)]
+    if missing:
+        raise VerifyError(f"the {process} playback has no point at {_listing(missing)}, "
+                          f"a corner of its range {range_text(supplies, temps)}")
+    return supplies, temps
+
+
+def range_text(supplies, temps):
+    return f"{number(supplies[0])} V to {number(supplies[1])} V and {number(temps[0])} C to {number(temps[1])} C"
 
 
 def compare(predicted_w, ngspice_w, limits):
@@ -313,8 +335,8 @@ def _values(cell, states, whens, where):
 
 
 def playback(cells, written_corners, temperatures, library_folder, pending_rows, pool, kit, limits):
-    listed = pending.left_out_cells(pending_rows)
-    left_out = {cell: listed[cell] for cell in cells if cell in listed}
+    listed = pending.left_out(pending_rows)
+    left_out = {(cell, process): reason for cell in cells for process, reason in listed.get(cell, {}).items()}
     whens = {cell: [when for when, _ in states_from_kit(kit, cell)] for cell in cells}
     played = points(written_corners, temperatures)
     rows = []
@@ -341,12 +363,13 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
             if cell in present:
                 source = "library"
                 values = _values(cell, written_states(library, cell), whens[cell], library.source)
-                if cell in left_out:
-                    failures.append(f"{cell} is written to {library.source} although a pending row leaves it out")
+                if (cell, point.process) in left_out:
+                    failures.append(f"{cell} is written to {library.source} although a pending row leaves it out "
+                                    f"at {point.process}")
             else:
                 source = "prediction"
                 values = _values(cell, predicted[(cell, point)], whens[cell], f"the prediction at {label(point)}")
-                if library is not None and cell not in left_out:
+                if library is not None and (cell, point.process) not in left_out:
                     failures.append(f"{cell} is missing from {library.source} and has no pending row")
 
             for when in whens[cell]:
@@ -362,30 +385,35 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
                 rows.append(Row(cell, when, point, source, values[when], reference,
                                 error_pct, limit_w, miss, limits.is_extrapolation(point.temp)))
 
-    # verdict per cell
+    # verdict per cell and process
+    processes = sorted({point.process for point in played})
     for cell in cells:
-        cell_rows = [row for row in rows if row.cell == cell]
-        misses = [row for row in cell_rows if row.miss]
-        unreferenced = [row for row in misses if row.stepped]
-        unsolved = [row for row in misses if row.unsolved and not row.stepped]
-        if cell in left_out and not misses:
-            failures.append(f"{cell} is left out by a pending row but misses nowhere, so its row must be removed")
-        elif cell in left_out or not misses:
-            continue
-        elif any(row.compared for row in misses):
-            row = worst(misses)
-            failures.append(f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows, worst "
-                            f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}")
-        elif unreferenced:
-            row = unreferenced[0]
-            failures.append(f"{cell} has no reference in {len(unreferenced)} of {len(cell_rows)} rows, because "
-                            f"their direct runs stepped, first {row.when} at {label(row.point)}")
-        else:
-            row = unsolved[0]
-            failures.append(f"{cell} has no prediction in {len(unsolved)} of {len(cell_rows)} rows, because the "
-                            f"state solver found no solution, first {row.when} at {label(row.point)}")
-
+        for process in processes:
+            here = [row for row in rows if (row.cell, row.point.process) == (cell, process)]
+            failures += _verdict(cell, process, here, (cell, process) in left_out)
     return Result(list(cells), played, rows, left_out, failures, limits, off_stacks(kit, cells))
+
+
+def _verdict(cell, process, cell_rows, listed):
+    misses = [row for row in cell_rows if row.miss]
+    unreferenced = [row for row in misses if row.stepped]
+    unsolved = [row for row in misses if row.unsolved and not row.stepped]
+    if listed and not misses:
+        return [f"{cell} is left out at {process} by a pending row but misses nowhere at {process}, "
+                f"so the row must be removed"]
+    if listed or not misses:
+        return []
+    if any(row.compared for row in misses):
+        row = worst(misses)
+        return [f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows at {process}, worst "
+                f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}"]
+    if unreferenced:
+        row = unreferenced[0]
+        return [f"{cell} has no reference in {len(unreferenced)} of {len(cell_rows)} rows at {process}, because "
+                f"their direct runs stepped, first {row.when} at {label(row.point)}"]
+    row = unsolved[0]
+    return [f"{cell} has no prediction in {len(unsolved)} of {len(cell_rows)} rows at {process}, because the "
+            f"state solver found no solution, first {row.when} at {label(row.point)}"]
 
 
 # report
@@ -410,7 +438,7 @@ def _state_line(row, result):
         verdict = "pass"
     else:
         verdict = "no reference" if row.stepped else "no prediction" if row.unsolved else "miss"
-        if row.cell in result.left_out:
+        if (row.cell, row.point.process) in result.left_out:
             verdict += ", left out"
     if not row.compared:
         prediction = "no solution" if row.unsolved else f"{row.predicted_w * 1e12:.3f}"
@@ -429,7 +457,7 @@ def _listing(items):
 
 def by_process(result):
     # one result per process, each holding the verdict of the whole playback,
-    # since a cell left out of every view may miss at one process only
+    # so that no report of a failed playback reads as passed
     parts = {}
     for process in sorted({point.process for point in result.points}):
         points = [point for point in result.points if point.process == process]

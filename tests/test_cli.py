@@ -148,13 +148,19 @@ def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypa
                               jobs=1)
 
     assert cli.command_views(args) == 0
-    left_out = pending.left_out_cells(pending.read(root / "signoff/pending"))
-    cells = [cell for cell in ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
-                               "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1") if cell not in left_out]
-    assert written == [(f"jigstack_sg13g2_{name}.lib", cells)
-                       for name in ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C",
-                                    "fast_1p32V_m40C", "fast_1p65V_m40C", "typ_1p20V_150C", "slow_1p08V_150C",
-                                    "fast_1p32V_150C")]
+    rows = pending.read(root / "signoff/pending")
+    names = ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C", "fast_1p32V_m40C",
+             "fast_1p65V_m40C", "typ_1p20V_150C", "slow_1p08V_150C", "fast_1p32V_150C")
+    processes = {"typ": "tt", "slow": "ss", "fast": "ff"}
+    expected = []
+    for name in names:
+        left_out = pending.left_out_cells(rows, processes[name.split("_")[0]])
+        expected.append((f"jigstack_sg13g2_{name}.lib",
+                         [cell for cell in ("sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1",
+                                            "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1")
+                          if cell not in left_out]))
+    assert written == expected
+    assert [len(cells) for _, cells in written] == [7, 7, 7, 7, 8, 8, 7, 7, 8]
 
 
 def test_playback_and_paper_get_the_global_options(monkeypatch):

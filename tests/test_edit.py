@@ -399,31 +399,60 @@ def test_garbled_grid_fails(limits, vds, vsb, term):
         edit.covered_range(grid_models(vds, vsb, term), limits)
 
 
-@pytest.mark.parametrize("vdd, temp, message", [
-    (1.66, 85, "1.66 V is outside 0.01 V to 1.65 V"),
-    (0.009, 85, "0.009 V is outside 0.01 V to 1.65 V"),
-    (1.2, 150.5, "150.5 C is outside -40 C to 150 C"),
-    (1.2, -40.5, "-40.5 C is outside -40 C to 150 C"),
+@pytest.mark.parametrize("process, vdd, temp, message", [
+    ("tt", 1.51, 85, "1.51 V is outside 1.2 V to 1.5 V, the supplies that the tt playback covers "
+                     r"\(1.2 V to 1.5 V and -40 C to 150 C\)"),
+    ("tt", 1.19, 85, "1.19 V is outside 1.2 V to 1.5 V"),
+    ("tt", 0.01, 85, "0.01 V is outside 1.2 V to 1.5 V"),
+    ("tt", 1.2, 150.5, "150.5 C is outside -40 C to 150 C, the temperatures that the tt playback covers"),
+    ("tt", 1.2, -40.5, "-40.5 C is outside -40 C to 150 C"),
+    ("ss", 1.65, 150, "1.65 V is outside 1.08 V to 1.35 V, the supplies that the ss playback covers"),
+    ("ss", 1.07, 25, "1.07 V is outside 1.08 V to 1.35 V"),
+    ("ff", 1.31, 25, "1.31 V is outside 1.32 V to 1.65 V, the supplies that the ff playback covers"),
+    ("ff", 1.66, 25, "1.66 V is outside 1.32 V to 1.65 V"),
 ])
-def test_point_beyond_the_playback_fails(models, limits, vdd, temp, message):
+def test_point_beyond_the_playback_fails(models, limits, process, vdd, temp, message):
     with pytest.raises(EditError, match=message):
-        edit.check_point(vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+        edit.check_point(process, vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
 
 
-@pytest.mark.parametrize("vdd, temp", [(1.65, 150), (0.01, -40), (1.35, 85)])
-def test_point_at_the_ends_passes(models, limits, vdd, temp):
-    edit.check_point(vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+@pytest.mark.parametrize("process, vdd, temp", [
+    ("tt", 1.2, -40), ("tt", 1.5, 150), ("tt", 1.35, 85), ("ss", 1.08, 150), ("ss", 1.35, -40),
+    ("ff", 1.32, -40), ("ff", 1.65, 150),
+])
+def test_point_at_the_ends_passes(models, limits, process, vdd, temp):
+    edit.check_point(process, vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+
+
+def test_point_inside_the_playback_beyond_the_sweeps_fails(limits):
+    with pytest.raises(EditError, match="1.45 V is outside 0.01 V to 1.4 V, the supplies whose terminal voltages"):
+        edit.check_point("tt", 1.45, 25, grid_models([0.01, 1.4], [0.0, 1.65], [0.0, 1.8]), limits, "a.json")
 
 
 def test_cells_that_a_pending_row_leaves_out_are_refused(models, kit):
     rows = pending.read(ROOT / "signoff/pending")
-    with pytest.raises(EditError, match="sg13g2_nor2_2 is left out by signoff/pending: playback miss"):
+    with pytest.raises(EditError, match="sg13g2_nor2_2 is left out at tt by signoff/pending: playback miss at tt"):
         edit.chosen_cells(["sg13g2_inv_8", "sg13g2_nor2_2"], models, kit, rows)
 
 
+def test_a_cell_left_out_at_another_process_is_taken(kit):
+    rows = pending.read(ROOT / "signoff/pending")
+    ff = device.load("ff", ROOT / "models")
+    assert "sg13g2_nor2_2" in edit.chosen_cells(None, ff, kit, rows)
+    assert edit.chosen_cells(["sg13g2_nor2_2"], ff, kit, rows) == ["sg13g2_nor2_2"]
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_a22oi_1", "sg13g2_dfrbp_1"])
+def test_a_cell_that_the_playback_does_not_check_is_refused(models, kit, cell):
+    with pytest.raises(EditError, match=f"{cell} is not played back; the playback checks sg13g2_inv_8, "):
+        edit.chosen_cells(["sg13g2_inv_8", cell], models, kit, [])
+
+
 def test_a_cell_with_no_fitted_geometry_is_refused(models, kit):
-    with pytest.raises(EditError, match="sg13g2_dfrbp_1 is not covered by the model: no fitted model for"):
-        edit.chosen_cells(["sg13g2_dfrbp_1"], models, kit, [])
+    without = device.ModelSet("tt", {key: value for key, value in models.devices.items() if "pmos" not in key},
+                              models.document)
+    with pytest.raises(EditError, match="sg13g2_inv_8 is not covered by the model: no fitted model for sg13_lv_pmos"):
+        edit.chosen_cells(["sg13g2_inv_8"], without, kit, [])
 
 
 def test_an_unknown_cell_is_refused(models, kit):
@@ -530,21 +559,22 @@ def test_rescale_refuses_a_listed_miss_by_name(tmp_path, capsys):
     status, output = run(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150",
                           "--cells", "sg13g2_nand3_1,sg13g2_nor2_2", "-o", str(tmp_path / "out.lib")], capsys)
     assert status == 1
-    assert "jigstack rescale: sg13g2_nor2_2 is left out by signoff/pending" in output
+    assert "jigstack rescale: sg13g2_nor2_2 is left out at tt by signoff/pending" in output
     assert not (tmp_path / "out.lib").exists()
 
 
-def test_rescale_refuses_a_cell_with_no_fitted_geometry(tmp_path, capsys):
+def test_rescale_refuses_a_cell_that_the_playback_does_not_check(tmp_path, capsys):
     status, output = run(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150",
-                          "--cells", "sg13g2_dfrbp_1", "-o", str(tmp_path / "out.lib")], capsys)
+                          "--cells", "sg13g2_nand3_1,sg13g2_inv_1", "-o", str(tmp_path / "out.lib")], capsys)
     assert status == 1
-    assert "jigstack rescale: sg13g2_dfrbp_1 is not covered by the model" in output
+    assert "jigstack rescale: sg13g2_inv_1 is not played back" in output
+    assert not (tmp_path / "out.lib").exists()
 
 
 def test_view_beyond_the_playback_fails(tmp_path, capsys):
     status, output = run(["view", "--process", "tt", "--vdd", "1.8", "--temp", "25", "-o",
                           str(tmp_path / "out.lib")], capsys)
-    assert status == 1 and "1.8 V is outside 0.01 V to 1.65 V" in output
+    assert status == 1 and "1.8 V is outside 1.2 V to 1.5 V, the supplies that the tt playback covers" in output
 
 
 def test_subset_command(tmp_path, capsys):

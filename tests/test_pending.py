@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack.pending import PendingError, Row, left_out_cells, read
+from jigstack.pending import PendingError, Row, left_out, left_out_cells, read
 
 CASES = Path(__file__).parent / "cases" / "verify"
 
@@ -12,7 +12,7 @@ def test_read_skips_comments_and_blank_lines():
 
     assert [row.key for row in rows] == [
         "jigstack:liberty:sg13g2_buf_1/*/present",
-        "jigstack:liberty:sg13g2_xor2_1/typ_1p20V_25C/present",
+        "jigstack:liberty:sg13g2_xor2_1/typ_*/present",
         "jigstack:liberty:typ_1p50V_25C/present",
         "jigstack:liberty:other_cell/*/present",
         "jigstack:paper",
@@ -21,15 +21,43 @@ def test_read_skips_comments_and_blank_lines():
     assert rows[4].reason == "the paper is not written"
 
 
-def test_left_out_cells_takes_kit_cells_at_any_corner():
-    assert left_out_cells(read(CASES / "pending")) == {
-        "sg13g2_buf_1": "the prediction misses its limit",
-        "sg13g2_xor2_1": "misses at 25 C",
+@pytest.mark.parametrize("process, cells", [
+    ("tt", {"sg13g2_buf_1": "the prediction misses its limit", "sg13g2_xor2_1": "misses at 25 C"}),
+    ("ss", {"sg13g2_buf_1": "the prediction misses its limit"}),
+    ("ff", {"sg13g2_buf_1": "the prediction misses its limit"}),
+])
+def test_left_out_cells_takes_kit_cells_at_their_processes(process, cells):
+    assert left_out_cells(read(CASES / "pending"), process) == cells
+
+
+def test_left_out_names_every_process_of_a_cell():
+    assert left_out(read(CASES / "pending")) == {
+        "sg13g2_buf_1": dict.fromkeys(("tt", "ss", "ff"), "the prediction misses its limit"),
+        "sg13g2_xor2_1": {"tt": "misses at 25 C"},
     }
 
 
+def test_rows_of_two_processes_keep_their_own_reasons():
+    rows = [Row("jigstack:liberty:sg13g2_nor2_2/slow_*/present", "misses at ss"),
+            Row("jigstack:liberty:sg13g2_nor2_2/typ_*/present", "misses at tt")]
+    assert left_out_cells(rows, "ss") == {"sg13g2_nor2_2": "misses at ss"}
+    assert left_out_cells(rows, "tt") == {"sg13g2_nor2_2": "misses at tt"}
+    assert left_out_cells(rows, "ff") == {}
+
+
+@pytest.mark.parametrize("corners", ["typ_1p20V_25C", "typ*", "fast_", "*_*", "tt_*"])
+def test_cell_row_of_part_of_a_process_fails(corners):
+    with pytest.raises(PendingError, match=f"names the corners typ_\\*, slow_\\*, fast_\\* or \\*, not "):
+        left_out([Row(f"jigstack:liberty:sg13g2_nor2_2/{corners}/present", "misses")])
+
+
+def test_unknown_process_fails():
+    with pytest.raises(PendingError, match="process 'sf'"):
+        left_out_cells([], "sf")
+
+
 def test_left_out_cells_of_no_rows_is_empty():
-    assert left_out_cells([Row("jigstack:paper", "not written")]) == {}
+    assert left_out_cells([Row("jigstack:paper", "not written")], "tt") == {}
 
 
 def test_missing_file_fails(tmp_path):

@@ -86,6 +86,33 @@ def left_out(cell):
     return PendingRow(f"jigstack:liberty:{cell}/*/present", "the prediction misses its limit")
 
 
+# accepted range
+
+@pytest.mark.parametrize("process, supplies, temps", [
+    ("tt", (1.2, 1.5), (-40.0, 150.0)), ("ss", (1.08, 1.35), (-40.0, 150.0)), ("ff", (1.32, 1.65), (-40.0, 150.0)),
+])
+def test_accepted_range_of_each_process(process, supplies, temps):
+    corners = spec.written_corners(ROOT / spec.SIGNOFF, CORNER_FILE)
+    assert verify.accepted_range(process, corners) == (supplies, temps)
+
+
+@pytest.mark.parametrize("temperatures, missing", [
+    ({("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-40.0]}, "1.5 V 150 C"),
+    ({("tt", 1.2): [150.0], ("tt", 1.5): [-40.0, 150.0]}, "1.2 V -40 C"),
+    ({("tt", 1.2): [-40.0], ("tt", 1.5): [150.0]}, "1.2 V 150 C and 1.5 V -40 C"),
+])
+def test_a_range_without_a_corner_point_fails(temperatures, missing):
+    corners = [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
+    with pytest.raises(VerifyError, match=f"the tt playback has no point at {missing}, a corner of its range "
+                                          "1.2 V to 1.5 V and -40 C to 150 C"):
+        verify.accepted_range("tt", corners, temperatures)
+
+
+def test_a_range_of_a_process_without_points_fails():
+    with pytest.raises(VerifyError, match="the playback has no point at process ss"):
+        verify.accepted_range("ss", [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)], {("tt", 1.2): []})
+
+
 # comparison
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -165,7 +192,7 @@ def test_written_cell_with_a_miss_fails(tmp_path, monkeypatch, kit, limits):
     stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_inv_8", "A&!Y", 85.0): 1.06})
     result = play(tmp_path, kit, limits, "picowatt.lib")
 
-    assert result.failures == ["sg13g2_inv_8 misses its limit in 1 of 4 rows, worst +6.00 % for A&!Y at tt 1.2 V 85 C"]
+    assert result.failures == ["sg13g2_inv_8 misses its limit in 1 of 4 rows at tt, worst +6.00 % for A&!Y at tt 1.2 V 85 C"]
 
 
 def test_left_out_cell_with_a_miss_passes(tmp_path, monkeypatch, kit, limits):
@@ -181,7 +208,7 @@ def test_left_out_cell_that_misses_nowhere_fails(tmp_path, monkeypatch, kit, lim
     result = play(tmp_path, kit, limits, "inverter.lib", [left_out("sg13g2_buf_1")])
 
     assert result.failures == [
-        "sg13g2_buf_1 is left out by a pending row but misses nowhere, so its row must be removed"]
+        "sg13g2_buf_1 is left out at tt by a pending row but misses nowhere at tt, so the row must be removed"]
 
 
 def test_cell_missing_from_the_library_without_a_row_fails(tmp_path, monkeypatch, kit, limits):
@@ -474,7 +501,7 @@ def test_written_cell_without_a_reference_fails(tmp_path, monkeypatch, kit, limi
 
     (row,) = [row for row in result.rows if row.stepped]
     assert (row.cell, row.when, row.point.temp, row.miss) == ("sg13g2_buf_1", "A&X", 85.0, True)
-    assert result.failures == ["sg13g2_buf_1 has no reference in 1 of 4 rows, because their direct runs stepped, "
+    assert result.failures == ["sg13g2_buf_1 has no reference in 1 of 4 rows at tt, because their direct runs stepped, "
                                "first A&X at tt 1.2 V 85 C"]
 
 
@@ -493,7 +520,7 @@ def test_a_miss_outranks_a_missing_reference(tmp_path, monkeypatch, kit, limits)
     monkeypatch.setattr(verify, "direct", stub)
     result = play(tmp_path, kit, limits, "picowatt.lib")
 
-    assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows, worst +7.00 % for A&!Y at tt 1.2 V 85 C"]
+    assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows at tt, worst +7.00 % for A&!Y at tt 1.2 V 85 C"]
 
 
 def test_worst_skips_a_row_without_a_reference_in_either_order():
@@ -536,21 +563,60 @@ def test_direct_keeps_a_stepped_state_and_checks_the_rest(kit, monkeypatch):
 
 # one report per process
 
+def process_pair(tmp_path, ss_case):
+    ss = spec.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+    shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{COOL}.lib")
+    shutil.copy(CASES / ss_case, tmp_path / f"jigstack_sg13g2_{ss.name}.lib")
+    return [corner(COOL), ss], {("tt", 1.2): [150.0], ("ss", 1.08): [0.0]}
+
+
 def test_reports_per_process_share_the_verdict(tmp_path, monkeypatch, kit, limits):
     stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 150.0): 1.2})
-    ss = spec.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
-    for name in (COOL, ss.name):
-        shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{name}.lib")
-    result = verify.playback(["sg13g2_buf_1"], [corner(COOL), ss], {("tt", 1.2): [150.0], ("ss", 1.08): [0.0]},
-                             tmp_path, [left_out("sg13g2_buf_1")], None, kit, limits)
+    corners, temperatures = process_pair(tmp_path, "inverter.lib")
+    result = verify.playback(["sg13g2_buf_1"], corners, temperatures, tmp_path, [left_out("sg13g2_buf_1")], None,
+                             kit, limits)
     parts = verify.by_process(result)
 
     assert sorted(parts) == ["ss", "tt"]
     assert [point.temp for point in parts["ss"].points] == [0.0, 125.0]
     assert {row.point.process for row in parts["ss"].rows} == {"ss"}
     assert not any(row.miss for row in parts["ss"].rows)
-    assert parts["ss"].passed and parts["tt"].passed
+    assert result.failures == ["sg13g2_buf_1 is left out at ss by a pending row but misses nowhere at ss, "
+                               "so the row must be removed"]
+    assert not parts["ss"].passed and not parts["tt"].passed
     assert len(parts["ss"].rows) + len(parts["tt"].rows) == len(result.rows)
+
+
+def test_a_miss_at_one_process_leaves_the_cell_out_there_only(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 150.0): 1.2})
+    corners, temperatures = process_pair(tmp_path, "picowatt.lib")
+    row = PendingRow("jigstack:liberty:sg13g2_buf_1/typ_*/present", "misses at tt 150 C")
+    result = verify.playback(["sg13g2_buf_1"], corners, temperatures, tmp_path, [row], None, kit, limits)
+
+    assert result.passed, result.failures
+    assert {(row.point.process, row.point.temp, row.source) for row in result.rows} == {
+        ("tt", 25.0, "prediction"), ("tt", 150.0, "prediction"), ("ss", 0.0, "prediction"), ("ss", 125.0, "library")}
+    assert [row.when for row in result.rows if row.miss] == ["A&X"]
+
+
+def test_a_cell_missing_at_a_process_without_a_row_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 150.0): 1.2})
+    corners, temperatures = process_pair(tmp_path, "inverter.lib")
+    row = PendingRow("jigstack:liberty:sg13g2_buf_1/typ_*/present", "misses at tt 150 C")
+    result = verify.playback(["sg13g2_buf_1"], corners, temperatures, tmp_path, [row], None, kit, limits)
+
+    assert result.failures == [f"sg13g2_buf_1 is missing from {tmp_path}/jigstack_sg13g2_slow_1p08V_125C.lib "
+                               f"and has no pending row"]
+
+
+def test_a_cell_written_at_the_process_of_its_row_fails(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 0.0): 1.2})
+    corners, temperatures = process_pair(tmp_path, "picowatt.lib")
+    row = PendingRow("jigstack:liberty:sg13g2_buf_1/slow_*/present", "misses at ss 0 C")
+    result = verify.playback(["sg13g2_buf_1"], corners, temperatures, tmp_path, [row], None, kit, limits)
+
+    assert result.failures[0] == (f"sg13g2_buf_1 is written to {tmp_path}/jigstack_sg13g2_slow_1p08V_125C.lib "
+                                  f"although a pending row leaves it out at ss")
 
 
 def test_main_plays_back_one_process(tmp_path, monkeypatch):
@@ -615,7 +681,7 @@ def test_written_cell_without_a_prediction_fails(tmp_path, monkeypatch, kit, lim
 
     (row,) = [row for row in result.rows if row.unsolved]
     assert (row.cell, row.when, row.miss, row.compared) == ("sg13g2_buf_1", "A&X", True, False)
-    assert result.failures == ["sg13g2_buf_1 has no prediction in 1 of 4 rows, because the state solver found no "
+    assert result.failures == ["sg13g2_buf_1 has no prediction in 1 of 4 rows at tt, because the state solver found no "
                                "solution, first A&X at tt 1.2 V 85 C"]
 
 
@@ -623,7 +689,7 @@ def test_a_miss_outranks_a_missing_prediction_in_the_verdict(tmp_path, monkeypat
     stub_unsolved(monkeypatch, kit, NGSPICE_W, {("sg13g2_inv_8", "!A&Y", 85.0)}, {("sg13g2_inv_8", "A&!Y", 85.0): 0.9})
     result = play(tmp_path, kit, limits, "picowatt.lib")
 
-    assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows, worst -10.00 % for A&!Y at tt 1.2 V 85 C"]
+    assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows at tt, worst -10.00 % for A&!Y at tt 1.2 V 85 C"]
 
 
 def test_report_shows_a_state_without_a_prediction(tmp_path, monkeypatch, kit, limits):

@@ -40,11 +40,12 @@ def test_every_leakage_group_names_its_supply(path):
 
 
 def test_samples_hold_the_written_cells_in_order():
-    left_out = pending.left_out_cells(pending.read(ROOT / "signoff/pending"))
-    cells = [cell for cell in spec.written_cells(ROOT / "signoff/jigstack.toml") if cell not in left_out]
+    rows = pending.read(ROOT / "signoff/pending")
     corners = spec.written_corners(ROOT / "signoff/jigstack.toml", ROOT / "signoff/jigstack.limits.toml")
 
     assert sorted(path.name for path in SAMPLES) == sorted(f"{library_name(corner)}.lib" for corner in corners)
-    for path in SAMPLES:
-        names = [liberty.unquote(group.args[0]) for group in liberty.read(path).groups("cell")]
-        assert names == cells, path.name
+    for corner in corners:
+        left_out = pending.left_out_cells(rows, corner.process)
+        cells = [cell for cell in spec.written_cells(ROOT / "signoff/jigstack.toml") if cell not in left_out]
+        library = liberty.read(ROOT / "lib" / f"{library_name(corner)}.lib")
+        assert [liberty.unquote(group.args[0]) for group in library.groups("cell")] == cells, corner.name
