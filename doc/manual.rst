@@ -243,7 +243,7 @@ Each editing operation is a ``jigstack`` subcommand that reads and writes Libert
    * - ``edit IN PATH [VALUE] [--remove] -o OUT``
      - everything else
      - the simple attribute at ``PATH``, such as ``cell(sg13g2_inv_8)/pin(A)/capacitance``; a new attribute goes before the group's first subgroup
-     - a path that names nothing or more than one node, ends in a group or complex attribute, or a value that is not a Liberty value
+     - a path that names nothing or more than one node, ends in a group or complex attribute, or a value that is not a Liberty value or that the value rules below refuse
    * - ``view --process P --vdd V --temp T [--cells ...] -o OUT``
      - not applicable
      - a leakage view named in the kit's pattern, such as ``jigstack_sg13g2_typ_1p35V_85C``
@@ -254,6 +254,10 @@ Each editing operation is a ``jigstack`` subcommand that reads and writes Libert
      - as ``view``, and a cell that the base lacks
 
 A merge joins data of one corner. ``nom_*`` values, the attributes of the default ``operating_conditions`` group and the ``voltage_map`` entries are compared as numbers, so ``1.20`` equals ``1.2``, and a refusal names the attribute and both values in the order of the command line. Leakage values are converted exactly in decimal arithmetic, so 37.9 in a 1 pW view is written 0.0379 in a 1 nW base, and a value in the same unit keeps its text.
+
+An edit keeps the kind of the value that it replaces. A value is a number such as ``-1.5e-3`` or ``.9``, a quoted string, or a bare word, which is any other unquoted value, an expression such as ``!A`` included. A value of another kind than the old one is refused, and the message names both kinds and the old value. An unquoted number followed by letters, such as ``0.0042pf``, ``1.2V`` or ``3ns``, is refused whatever the old value, because a library gives its units once in its unit attributes. An attribute named ``area`` or ``capacitance``, or whose name ends in ``_area``, ``_capacitance`` or ``_pin_cap``, takes only a number that is not negative, so ``-0`` is taken and ``-1e-9`` is refused. A new attribute has no old value and takes a value of any kind, under the same rules for unit suffixes, areas and capacitances.
+
+In a probe run outside CI, OpenSTA 3.1.0 read such values without a warning. The kit's ``typ_1p20V_25C`` library was edited and read with ``read_liberty``, and ``get_property`` gave an area of 0 for ``sg13g2_inv_8`` with ``area : abc`` and of -1 with ``area : -1``. With the rise and fall capacitances of its pin A and their ranges removed, ``capacitance : 0.0042pf`` gave the library's ``default_input_pin_cap`` of 0.006, and ``capacitance : -0.01`` gave -0.01.
 
 A rescale writes the view at the new point for the chosen cells, keeps only those cells of the base, and merges the view into them. Without ``--cells`` it takes the cells of ``signoff/jigstack.toml`` less those that ``signoff/pending`` leaves out, and without ``--process`` the process of the base's name (``typ`` is ``tt``). It drops the timing and internal power groups, the pin capacitance and its ranges, the pins' design-rule limits and the library's ``default_max_*`` and ``default_*_pin_cap``, because they were characterised at the base's corner and would miss at the new one. The kit's ``sg13g2_nand3_1`` ``cell_rise`` moves by -26 % from 1.2 V to 1.5 V. The result's leading comment names the command, followed by the base's licence.
 

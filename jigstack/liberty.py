@@ -854,6 +854,35 @@ def _find(group, name, argument, path):
     return found[0]
 
 
+# OpenSTA 3.1.0 reads an unparsed area or capacitance as zero or as the
+# library default, and a negative one as it stands, all without a warning
+_SIGNED_NUMBER = re.compile(r"[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+_SUFFIXED = re.compile(_SIGNED_NUMBER.pattern + r"[A-Za-z]+")
+_SIZES = re.compile(r"(?:.*_)?(?:area|capacitance)|.*_pin_cap")
+
+
+def _kind(lexeme):
+    if lexeme[0] == '"':
+        return "quoted string"
+    if _SIGNED_NUMBER.fullmatch(lexeme):
+        return "number"
+    return "bare word"
+
+
+def _check_kind(path, name, lexeme, old):
+    if lexeme[0] != '"' and _SUFFIXED.fullmatch(lexeme):
+        raise LibertyError(f"path {path!r}: {lexeme} is a number with a unit suffix; give the number alone, "
+                           f"in the library's unit")
+    kind = _kind(lexeme)
+    if old is not None and _kind(old) != kind:
+        raise LibertyError(f"path {path!r}: {lexeme} is a {kind}, but the old value {old} is a {_kind(old)}")
+    if _SIZES.fullmatch(name):
+        if kind != "number":
+            raise LibertyError(f"path {path!r}: {name} takes a number, not the {kind} {lexeme}")
+        if Decimal(lexeme) < 0:
+            raise LibertyError(f"path {path!r}: {name} {lexeme} is negative")
+
+
 def edit(library: Library, path: str, value: "str | None" = None) -> Library:
     # a value sets or adds the attribute, and no value removes it
     steps = _steps(path)
@@ -881,6 +910,7 @@ def edit(library: Library, path: str, value: "str | None" = None) -> Library:
     lexeme = value.strip()
     if _VALUE.fullmatch(lexeme) is None or (lexeme[0] != '"' and not _balanced(lexeme)):
         raise LibertyError(f"{value!r} is not a Liberty value; quote a string such as \"A&B\"")
+    _check_kind(path, name, lexeme, attributes[0].value if attributes else None)
     if attributes:
         attributes[0].value = lexeme
     else:

@@ -145,7 +145,7 @@ def test_merge_by_ten_picowatt():
 @pytest.mark.parametrize("unit", ['"1xW"', '"1nJ"', '"nW"', "1"])
 def test_merge_refuses_a_garbled_unit(which, unit):
     libraries = {"base": case("base_nw"), "view": case("view_pw")}
-    libraries[which] = liberty.edit(libraries[which], "leakage_power_unit", unit)
+    libraries[which].set("leakage_power_unit", unit)
     with pytest.raises(LibertyError, match=f"{which}_.w.lib:.*leakage_power_unit .* is not a unit of W"):
         liberty.merge(libraries["base"], libraries["view"])
 
@@ -158,9 +158,10 @@ def test_merge_refuses_a_missing_unit():
 
 @pytest.mark.parametrize("value", ["0.2x", "nan", "1_0", '"-"'])
 def test_merge_refuses_a_garbled_value(value):
-    path = "cell(sg13g2_nand2_1)/cell_leakage_power"
+    view = case("view_pw")
+    view.group("cell", "sg13g2_nand2_1").set("cell_leakage_power", value)
     with pytest.raises(LibertyError, match=f"view_pw.lib:.*cell_leakage_power .* is not a number"):
-        liberty.merge(case("base_nw"), liberty.edit(case("view_pw"), path, value))
+        liberty.merge(case("base_nw"), view)
 
 
 # merge: what is kept and added
@@ -337,6 +338,76 @@ def test_edit_reaches_a_group_without_arguments():
 def test_edit_refusals(path, value, message):
     with pytest.raises(LibertyError, match=message):
         liberty.edit(case("base_nw"), path, value)
+
+
+@pytest.mark.parametrize("path, value, kind, old, old_kind", [
+    ("nom_temperature", "hot", "bare word", "25", "number"),
+    ("delay_model", "3", "number", "table_lookup", "bare word"),
+    ("nom_temperature", '"25"', "quoted string", "25", "number"),
+    ("comment", "7", "number", '"base case"', "quoted string"),
+    ("delay_model", '"table_lookup"', "quoted string", "table_lookup", "bare word"),
+    ("comment", "base", "bare word", '"base case"', "quoted string"),
+    ("cell(sg13g2_inv_1)/pin(Y)/function", "!A", "bare word", '"!A"', "quoted string"),
+])
+def test_edit_refuses_another_kind_of_value(path, value, kind, old, old_kind):
+    with pytest.raises(LibertyError) as refused:
+        liberty.edit(case("base_nw"), path, value)
+    assert str(refused.value) == f"path {path!r}: {value} is a {kind}, but the old value {old} is a {old_kind}"
+
+
+@pytest.mark.parametrize("path, value", [
+    ("nom_temperature", "-40"), ("nom_temperature", "+1.5e2"), ("nom_voltage", ".9"),
+    ("delay_model", "piecewise_cmos"), ("comment", '"other case"'), ("voltage_unit", '"1mV"'),
+    ("cell(sg13g2_inv_1)/pin(Y)/direction", "input"),
+])
+def test_edit_takes_a_value_of_the_same_kind(path, value):
+    edited = liberty.edit(case("base_nw"), path, value)
+    *groups, name = path.split("/")
+    target = edited.group("cell", "sg13g2_inv_1").group("pin", "Y") if groups else edited
+    assert target.attribute(name).value == value
+
+
+@pytest.mark.parametrize("path, value", [
+    ("cell(sg13g2_nand2_1)/pin(A)/capacitance", "0.0042pf"),
+    ("nom_voltage", "1.2V"),
+    ("delay_model", "3ns"),
+    ("comment", "1e-3s"),
+    ("cell(sg13g2_inv_1)/pin(A)/rise_capacitance", "4.2fF"),
+])
+def test_edit_refuses_a_unit_suffix_whatever_the_old_value(path, value):
+    with pytest.raises(LibertyError, match=f"{value} is a number with a unit suffix"):
+        liberty.edit(case("base_nw"), path, value)
+
+
+@pytest.mark.parametrize("path", [
+    "cell(sg13g2_inv_1)/area", "cell(sg13g2_inv_1)/pin(A)/capacitance", "cell(sg13g2_inv_1)/pin(Y)/max_capacitance",
+    "default_input_pin_cap", "cell(sg13g2_inv_1)/pin(A)/fall_capacitance", "default_wire_load_area",
+])
+def test_area_and_capacitance_take_zero_but_not_less(path):
+    name = path.split("/")[-1]
+    for value in ("-0", "0", "-0.0e3", "1e-9"):
+        liberty.edit(case("base_nw"), path, value)
+    for value in ("-1e-9", "-1"):
+        with pytest.raises(LibertyError) as refused:
+            liberty.edit(case("base_nw"), path, value)
+        assert str(refused.value) == f"path {path!r}: {name} {value} is negative"
+
+
+@pytest.mark.parametrize("path, value, kind", [
+    ("cell(sg13g2_inv_1)/pin(A)/rise_capacitance", "abc", "bare word"),
+    ("cell(sg13g2_inv_1)/pin(A)/rise_capacitance", '"0.003"', "quoted string"),
+    ("default_output_pin_cap", "zero", "bare word"),
+])
+def test_new_area_or_capacitance_takes_only_a_number(path, value, kind):
+    with pytest.raises(LibertyError, match=f"{path.split('/')[-1]} takes a number, not the {kind} {value}"):
+        liberty.edit(case("base_nw"), path, value)
+
+
+@pytest.mark.parametrize("name, value", [("cell_footprint", '"inv"'), ("cell_footprint", "inv"),
+                                         ("dont_use", "true"), ("cell_leakage_power", "-0.1")])
+def test_new_attribute_takes_any_kind(name, value):
+    edited = liberty.edit(case("base_nw"), f"cell(sg13g2_inv_1)/{name}", value)
+    assert edited.group("cell", "sg13g2_inv_1").attribute(name).value == value
 
 
 # view at any point
@@ -582,6 +653,20 @@ def test_edit_on_a_missing_path_fails(tmp_path, capsys):
     status, output = run(["edit", str(CASES / "base_nw.lib"), "cell(sg13g2_inv_1)/pin(Q)/capacitance", "1",
                           "-o", str(tmp_path / "o.lib")], capsys)
     assert status == 1 and "names nothing: no pin(Q)" in output
+
+
+@pytest.mark.parametrize("path, value, message", [
+    ("cell(sg13g2_inv_8)/area", "abc", "abc is a bare word, but the old value 18.144 is a number"),
+    ("cell(sg13g2_inv_8)/area", "-1", "area -1 is negative"),
+    ("cell(sg13g2_inv_8)/pin(A)/capacitance", "0.0042pf", "0.0042pf is a number with a unit suffix"),
+    ("cell(sg13g2_inv_8)/pin(A)/capacitance", "-1e-9", "capacitance -1e-9 is negative"),
+])
+def test_edit_of_the_kit_library_refuses_what_opensta_misreads(path, value, message, tmp_path, capsys):
+    out = tmp_path / "o.lib"
+    status, output = run(["edit", "-o", str(out), str(kit_typical()), path, "--", value], capsys)
+    assert status == 1
+    assert f"jigstack edit: path {path!r}: {message}" in output
+    assert not out.exists()
 
 
 def garbled_models(tmp_path):
