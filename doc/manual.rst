@@ -213,12 +213,20 @@ Libraries written by other tools carry constructs beyond the kit's style. The re
      - refuses
      - refuses
      - refuses
+   * - argument list that ends in ``,`` (``single_area_parameterised (3.0, 5.5, 8.0, ) ;``)
+     - refuses
+     - reads
+     - reads the values before the comma, written without it
+   * - empty value between commas, or a lone comma (``(3.0, , 5.5)``, ``( , )``)
+     - refuses
+     - reads
+     - refuses
    * - two simple attributes on one line with no ``;`` between them
      - reads both
      - drops the second
      - refuses
 
-The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank, and the comment goes before its statement. A comment between ``library (...)`` and ``{`` stays on that line, because on a line of its own above the library it would be read back as part of the leading comment.
+An empty value is refused, although Yosys reads it, because a value left out of a list would shift the values after it. The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank, and the comment goes before its statement. A comment between ``library (...)`` and ``{`` stays on that line, because on a line of its own above the library it would be read back as part of the leading comment.
 
 Liberty editor
 --------------

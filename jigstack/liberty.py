@@ -330,6 +330,11 @@ class _Parser:
                     cursor += 1
                     if cursor < count and lexemes[cursor] == ",":
                         cursor += 1
+
+                        # a comma may end the list, as Yosys reads it
+                        if cursor < count and lexemes[cursor] == ")":
+                            cursor += 1
+                            break
                     elif cursor < count and lexemes[cursor] == ")":
                         cursor += 1
                         break

@@ -240,7 +240,7 @@ def test_writer_refuses_a_bad_lexeme(lexemes):
 # constructs that other tools write
 OTHER_TOOL_CASES = [
     "complex_without_semicolon", "semicolon_after_group", "operator_values",
-    "arithmetic_values", "line_comments", "latin1_bytes", "comments",
+    "arithmetic_values", "line_comments", "latin1_bytes", "comments", "trailing_comma",
 ]
 
 
@@ -323,6 +323,30 @@ def test_semicolon_after_group_is_not_data():
 
     empty = liberty.parse("library (x) {\n  ;\n  a : 1;;\n  b (2); ;\n}\n;\n")
     assert liberty.data(empty) == liberty.data(liberty.parse("library (x) {\n  a : 1;\n  b (2);\n}\n"))
+
+
+def test_trailing_comma_ends_the_list():
+    library = liberty.read(CASES / "trailing_comma.lib")
+    assert library.complex("single_area_parameterised").values == ["3.0", "5.5", "8.0"]
+    assert library.complex("capacitive_load_unit").values == ["1", "pf"]
+    assert library.group("wire_load").args == ['"0_1k"']
+    assert library.group("wire_load").complex("fanout_length").values == ["1", "6.43"]
+
+    text = (CASES / "trailing_comma.lib").read_text()
+    plain = re.sub(r",\s*\)", ")", text)
+    assert plain != text
+    assert liberty.data(library) == liberty.data(liberty.parse(plain))
+    assert "single_area_parameterised (3.0, 5.5, 8.0);" in liberty.write(library)
+
+
+@pytest.mark.parametrize("values, found", [
+    ("3.0, , 5.5", "','"), (", ", "','"), (",", "','"), ("3.0, ,", "','"), ("3.0,,", "','"),
+])
+def test_empty_value_in_a_list_is_refused(values, found):
+    text = f"library (x) {{\n  single_area_parameterised ( {values} ) ;\n}}\n"
+    with pytest.raises(LibertyError) as caught:
+        liberty.parse(text, "case.lib")
+    assert str(caught.value) == f"case.lib:2: expected a value in single_area_parameterised (...), found {found}"
 
 
 def test_operator_values_keep_their_lexemes():
@@ -537,7 +561,6 @@ def test_bad_input_names_file_and_line(name, line, what):
 @pytest.mark.parametrize("text", [
     "library (x) {\n  a : 1;\n}\n}\n",
     "a : 1;\nlibrary (x) {\n}\n",
-    "library (x) {\n  a (1, );\n}\n",
     "library (x) {\n  a : 1; /* open\n}\n",
     "library (x) {\n  index_1 (\"1\") // no semicolon\n}\n",
     "library (x) {\n  a : 1 // no semicolon\n}\n",
