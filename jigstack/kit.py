@@ -233,19 +233,6 @@ class Kit:
             raise KitError(f"kit {self.name} ships no stdcell corner {corner_name}")
         return path
 
-    def shipped_corners(self):
-        prefix = "sg13g2_stdcell_"
-        names = sorted(path.stem[len(prefix):] for path in self._stdcell_lib.glob(prefix + "*.lib"))
-        if not names:
-            raise KitError(f"kit {self.name}: no stdcell Liberty files in {self._stdcell_lib}")
-        return names
-
-    def liberty_files(self):
-        files = sorted((self.root / "libs.ref").rglob("*.lib"))
-        if not files:
-            raise KitError(f"kit {self.name}: no Liberty files under {self.root / 'libs.ref'}")
-        return files
-
     def subcircuit(self, cell):
         if self._subcircuits is None:
             self._subcircuits = read_netlist(self._require(self.netlist))

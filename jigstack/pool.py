@@ -16,7 +16,8 @@ from pathlib import Path
 
 import jinja2
 
-KIT_NAME = "ihp-sg13g2"
+from jigstack.kit import KIT_NAME
+
 NGSPICE = "ngspice"
 DECKS = Path(__file__).parent / "decks"
 STAGE = "ngspice runs"
@@ -246,13 +247,12 @@ class Progress:
 
 
 class Pool:
-    def __init__(self, root=Path("build"), executor=None, jobs=None, pdk_root=None):
+    def __init__(self, root=Path("build"), jobs=None, pdk_root=None):
         pdk_root = pdk_root or os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise ValueError("PDK_ROOT is not set and no pdk_root was given")
         self.root = Path(root)
         self.pdk_root = Path(pdk_root)
-        self.executor = executor
         self.jobs = jobs or os.cpu_count() or 1
         self.ngspice_runs = 0
         self.env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(self.pdk_root), PDK=KIT_NAME)
@@ -515,13 +515,6 @@ class Pool:
 
     # public entry points
 
-    def run_one(self, job):
-        key = self.key(job)
-        cached = self._load(key, job)
-        if cached is not None:
-            return cached
-        return self._simulate(job, key)
-
     def outcomes(self, jobs, stage=None, stream=None):
         # like run, but a job that stepped gives its SteppedError in its place
         # and the other jobs go on
@@ -569,7 +562,7 @@ class Pool:
         if not groups:
             return results
 
-        executor = self.executor or ThreadPoolExecutor(max_workers=self.jobs)
+        executor = ThreadPoolExecutor(max_workers=self.jobs)
         try:
             futures = {
                 executor.submit(simulate, jobs[indices[0]], key): indices
@@ -607,6 +600,5 @@ class Pool:
                 for index in indices:
                     results[index] = outcome if isinstance(outcome, SteppedError) else dict(outcome)
         finally:
-            if self.executor is None:
-                executor.shutdown(wait=True)
+            executor.shutdown(wait=True)
         return results

@@ -342,7 +342,7 @@ def runs(tmp_path_factory):
 
 
 def test_single_device_run_matches_the_subthreshold_pair_and_mirrors(runs):
-    pair = runs.run_one(pool.Job((CASES / "subthreshold_pair.sp").read_text(), ("source_low", "source_high")))
+    pair = runs.run([pool.Job((CASES / "subthreshold_pair.sp").read_text(), ("source_low", "source_high"))])[0]
     forward = (1.2, 0.05, 0.0, 0.0)
     mirrored = (0.0, 0.05, 1.2, 0.0)
     first, second = runs.run([dp.device_job(PAIR, forward, "tt", 25.0, "forward"),

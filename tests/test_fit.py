@@ -36,7 +36,7 @@ def test_model_file_names_its_command():
 
 
 def test_slope_factor_against_the_decade_slope_of_one_sweep(models, runs):
-    figures = runs.run_one(pool.Job((CASES / "subthreshold_pair.sp").read_text(), ("source_low", "source_high")))
+    figures = runs.run([pool.Job((CASES / "subthreshold_pair.sp").read_text(), ("source_low", "source_high"))])[0]
 
     # decade slope of the ngspice pair: mV per decade over 100 mV of gate at vds = 1.2 V
     slope = 0.1 / math.log10(figures["source_high"] / figures["source_low"])
@@ -52,7 +52,7 @@ def test_slope_factor_against_the_decade_slope_of_one_sweep(models, runs):
 
 
 def test_on_gate_current_against_nand3_input_power(models, runs):
-    figures = runs.run_one(pool.Job((CASES / "nand3_inputs.sp").read_text(), ("i_a", "i_b", "i_c")))
+    figures = runs.run([pool.Job((CASES / "nand3_inputs.sp").read_text(), ("i_a", "i_b", "i_c"))])[0]
     measured = 1.2 * sum(figures.values())
 
     # three on NMOS at -40 C, each drawing gate current into both halves of its channel

@@ -55,22 +55,15 @@ def test_kit_paths_exist(kit):
     assert kit.models.is_dir()
 
 
-def test_shipped_corners(kit):
-    corners = kit.shipped_corners()
-    assert len(corners) == 6
-    assert "typ_1p20V_25C" in corners
-    assert kit.stdcell_liberty("typ_1p20V_25C").is_file()
+@pytest.mark.parametrize("corner", ["fast_1p32V_m40C", "fast_1p65V_m40C", "slow_1p08V_125C", "slow_1p35V_125C",
+                                    "typ_1p20V_25C", "typ_1p50V_25C"])
+def test_every_shipped_corner_has_a_stdcell_library(kit, corner):
+    assert kit.stdcell_liberty(corner).is_file()
 
 
 def test_corner_not_shipped_fails(kit):
     with pytest.raises(KitError, match="typ_1p20V_150C"):
         kit.stdcell_liberty("typ_1p20V_150C")
-
-
-def test_liberty_files_cover_all_libraries(kit):
-    folders = {path.parent.parent.name for path in kit.liberty_files()}
-    assert {"sg13g2_stdcell", "sg13g2_io", "sg13g2_sram"} <= folders
-    assert all(path.suffix == ".lib" for path in kit.liberty_files())
 
 
 # spice numbers and device lines

@@ -111,6 +111,12 @@ def test_io_and_sram_round_trip_fails_without_files(monkeypatch, tmp_path):
         test_io_and_sram_round_trip("sg13g2_io")
 
 
+def test_round_trip_covers_every_kit_liberty_file():
+    root = kit_lib("sg13g2_stdcell").parents[1]
+    folders = {path.relative_to(root).parts[:2] for path in root.rglob("*.lib")}
+    assert folders == {("sg13g2_stdcell", "lib"), ("sg13g2_io", "lib"), ("sg13g2_sram", "lib")}
+
+
 def test_round_trip_notices_a_lost_comment():
     text = (CASES / "comments.lib").read_text()
     assert comment_count(text) == len(liberty.comments(liberty.parse(text))) > 0

@@ -4,7 +4,6 @@ import json
 import math
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -178,7 +177,7 @@ def test_key_refuses_a_file_that_cannot_be_found(tmp_path):
     pool = Pool(tmp_path)
 
     with pytest.raises(SourceError, match="absent.inc"):
-        pool.run_one(Job(render("library.sp", CASES, library=library / "models.lib", section="slow"), ("iin",)))
+        pool.run([Job(render("library.sp", CASES, library=library / "models.lib", section="slow"), ("iin",))])
     with pytest.raises(SourceError, match="no section fast"):
         pool.key(Job(render("library.sp", CASES, library=library / "models.lib", section="fast"), ("iin",)))
     with pytest.raises(SourceError, match="absent.cir"):
@@ -193,11 +192,11 @@ def test_kit_nmos_runs_and_a_second_run_hits_the_cache(tmp_path, monkeypatch):
     job = Job(render("nmos_off.sp", CASES, process="tt", vdd=1.2, w="0.74u", l="0.13u"), ("id",), "nmos off")
     pool = Pool(tmp_path)
 
-    figures = pool.run_one(job)
+    figures = pool.run([job])[0]
 
     assert pool.ngspice_runs == 1
     assert math.isfinite(figures["id"]) and 1e-13 < figures["id"] < 1e-9
-    assert pool.run_one(job) == figures
+    assert pool.run([job])[0] == figures
     assert pool.ngspice_runs == 1
 
     record = json.loads(pool.record_path(pool.key(job)).read_text())
@@ -213,10 +212,10 @@ def test_cache_record_without_a_wanted_figure_is_a_miss(tmp_path):
     deck = render("divider.sp", CASES, top="3k", bottom="1k")
     pool = Pool(tmp_path)
 
-    assert pool.run_one(Job(deck, ("vout",))) == {"vout": pytest.approx(0.25)}
-    assert pool.run_one(Job(deck, ("vout", "iin"))) == {"vout": pytest.approx(0.25), "iin": pytest.approx(2.5e-4)}
+    assert pool.run([Job(deck, ("vout",))])[0] == {"vout": pytest.approx(0.25)}
+    assert pool.run([Job(deck, ("vout", "iin"))])[0] == {"vout": pytest.approx(0.25), "iin": pytest.approx(2.5e-4)}
     assert pool.ngspice_runs == 2
-    assert pool.run_one(Job(deck, ("iin",))) == {"iin": pytest.approx(2.5e-4)}
+    assert pool.run([Job(deck, ("iin",))])[0] == {"iin": pytest.approx(2.5e-4)}
     assert pool.ngspice_runs == 2
 
 
@@ -258,7 +257,7 @@ def test_garbled_cache_record_fails_naming_it(tmp_path, text):
     before = path.read_bytes()
 
     with pytest.raises(ValueError, match=re.escape(str(path))):
-        pool.run_one(job)
+        pool.run([job])
     with pytest.raises(ValueError, match=re.escape(str(path))):
         pool.run([divider("1k", "1k"), job])
 
@@ -269,7 +268,7 @@ def test_garbled_cache_record_fails_naming_it(tmp_path, text):
 def test_sound_cache_record_is_read_without_a_run(tmp_path):
     pool, job, path = planted(tmp_path, lambda key: record(key, {"vout": 0.3, "iin": 7}))
 
-    assert pool.run_one(job) == {"vout": 0.3}
+    assert pool.run([job])[0] == {"vout": 0.3}
     assert pool.ngspice_runs == 0
 
 
@@ -277,17 +276,17 @@ def test_sound_cache_record_is_read_without_a_run(tmp_path):
 def test_cache_record_lacking_the_figure_is_rerun_and_replaced(tmp_path, figures):
     pool, job, path = planted(tmp_path, lambda key: record(key, figures))
 
-    assert pool.run_one(job) == {"vout": pytest.approx(0.25)}
+    assert pool.run([job])[0] == {"vout": pytest.approx(0.25)}
     assert pool.ngspice_runs == 1
     assert json.loads(path.read_text())["figures"] == {"vout": pytest.approx(0.25)}
-    assert Pool(tmp_path).run_one(job) == {"vout": pytest.approx(0.25)}
+    assert Pool(tmp_path).run([job])[0] == {"vout": pytest.approx(0.25)}
 
 
 def failed_run(tmp_path, deck, figures):
     pool = Pool(tmp_path)
     job = Job(deck, figures, "failing")
     with pytest.raises(JobError) as caught:
-        pool.run_one(job)
+        pool.run([job])
     error = caught.value
     key = pool.key(job)
 
@@ -333,7 +332,7 @@ def test_convergence_failure_is_retried_with_gmin_steps(tmp_path):
     pool = Pool(tmp_path)
     job = Job(case("gmin_retry.sp"), ("va",))
 
-    assert pool.run_one(job) == {"va": 1.0}
+    assert pool.run([job])[0] == {"va": 1.0}
     assert pool.ngspice_runs == 2
     assert pool.record_path(pool.key(job)).is_file()
 
@@ -351,16 +350,13 @@ def test_results_come_back_in_job_order_from_one_folder_per_worker(tmp_path):
     assert folders <= {f"worker-{os.getpid()}-0", f"worker-{os.getpid()}-1"}
 
 
-def test_run_takes_an_executor_and_raises_the_failed_job(tmp_path):
+def test_run_raises_the_failed_job(tmp_path):
     broken = Job(case("syntax_error.sp"), ("va",), "broken")
-    with ThreadPoolExecutor(max_workers=3) as executor:
-        pool = Pool(tmp_path, executor=executor)
-        assert pool.run([divider("1k", "1k"), divider("2k", "2k")]) == [{"vout": 0.5}, {"vout": 0.5}]
+    pool = Pool(tmp_path, jobs=3)
+    assert pool.run([divider("1k", "1k"), divider("2k", "2k")]) == [{"vout": 0.5}, {"vout": 0.5}]
 
-        with pytest.raises(JobError, match="job broken failed"):
-            pool.run([divider("1k", "5k"), broken, divider("5k", "1k")])
-
-        assert executor.submit(lambda: 1).result() == 1
+    with pytest.raises(JobError, match="job broken failed"):
+        pool.run([divider("1k", "5k"), broken, divider("5k", "1k")])
 
 
 def test_pool_needs_a_kit_root(tmp_path, monkeypatch):
@@ -373,9 +369,9 @@ def test_pool_needs_a_kit_root(tmp_path, monkeypatch):
 def test_forbidden_note_fails_a_job(tmp_path):
     deck = (CASES / "stepped_nand3.sp").read_text()
     pool = Pool(root=tmp_path)
-    assert pool.run_one(Job(deck, ("power",), "stepping allowed"))["power"] > 0
+    assert pool.run([Job(deck, ("power",), "stepping allowed")])[0]["power"] > 0
     with pytest.raises(JobError, match="stepping"):
-        pool.run_one(Job(deck, ("power",), "stepping refused", forbidden=("stepping",)))
+        pool.run([Job(deck, ("power",), "stepping refused", forbidden=("stepping",))])
     refused = pool.key(Job(deck, ("power",), forbidden=("stepping",)))
     assert not pool.record_path(refused).exists()
 
@@ -385,7 +381,7 @@ def test_stepped_job_raises_its_own_error_with_the_notes(tmp_path):
     pool = Pool(root=tmp_path)
 
     with pytest.raises(SteppedError) as caught:
-        pool.run_one(Job(deck, ("power",), "stepping refused", forbidden=("stepping",)))
+        pool.run([Job(deck, ("power",), "stepping refused", forbidden=("stepping",))])
 
     assert caught.value.notes
     assert all("stepping" in note for note in caught.value.notes)
@@ -395,7 +391,7 @@ def test_a_broken_deck_is_no_stepped_error(tmp_path):
     pool = Pool(root=tmp_path)
 
     with pytest.raises(JobError) as caught:
-        pool.run_one(Job(case("syntax_error.sp"), ("va",), "broken", forbidden=("stepping",)))
+        pool.run([Job(case("syntax_error.sp"), ("va",), "broken", forbidden=("stepping",))])
 
     assert not isinstance(caught.value, SteppedError)
 
