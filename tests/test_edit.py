@@ -712,7 +712,7 @@ def test_garbled_input_fails_with_the_file_named(argv, named, tmp_path, capsys):
     assert not (tmp_path / "out.lib").exists()
 
 
-def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch):
+def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch, capsys):
     original = liberty.write
 
     def lossy(library):
@@ -720,6 +720,7 @@ def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(liberty, "write", lossy)
     out = tmp_path / "out.lib"
-    with pytest.raises(EditError, match="reads back as other data"):
-        edit._write(out, case("base_nw"))
+    status, output = run(["subset", str(CASES / "base_nw.lib"), "--cells", "sg13g2_inv_1", "-o", str(out)], capsys)
+    assert status == 1
+    assert f"jigstack subset: {out}: the written text reads back as other data" in output
     assert not out.exists()

@@ -222,10 +222,21 @@ def test_garbled_model_file_fails_and_removes_an_old_report(tmp_path):
     assert not report.exists()
 
 
-def test_span_reads_the_same_in_both_orders():
-    assert paper._span([2e-12, 1e-12], 1e12, 3) == "1.000 to 2.000"
-    assert paper._span([1e-12, 2e-12], 1e12, 3) == "1.000 to 2.000"
-    assert paper._span([1e-12, 1.0001e-12], 1e12, 3) == "1.000"
+def loss_sentence(fitted, losses):
+    nodes = {1: (), 2: (0.05,), 3: (0.1, 0.05)}
+    runs = {count: paper.Stack(count, 1.2, (10 - count) * 1e-12 + loss, (10 - count) * 1e-12, nodes[count])
+            for count, loss in zip(paper.COUNTS, losses)}
+    (line,) = [line for line in paper.report_lines(fitted, runs) if line.startswith("The drain current exceeds")]
+    return line
+
+
+@pytest.mark.parametrize("losses, span", [
+    ((2e-12, 1e-12, 1.5e-12), "1.000 to 2.000"),
+    ((1e-12, 1.5e-12, 2e-12), "1.000 to 2.000"),
+    ((1e-12, 1.0001e-12, 1e-12), "1.000"),
+])
+def test_drain_loss_span_reads_the_same_in_either_order(fitted, losses, span):
+    assert loss_sentence(fitted, losses).startswith(f"The drain current exceeds the source current by {span} pA,")
 
 
 def test_a_kit_without_the_stack_device_is_refused():
