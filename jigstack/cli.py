@@ -52,7 +52,6 @@ def fitted_models(process, jobs, build, committed=None):
 
 
 def dump(document):
-    # the generator line comes first so that the file names its command
     text = json.dumps(document, indent=1)
     return text + "\n"
 
