@@ -67,6 +67,8 @@ The decks ran at ``abstol=1e-16`` before. At that setting, state ``A0&!A1&S`` of
 
 Long pool runs print one line per stage to standard error, with its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``). On a terminal the line is redrawn as each deck ends.
 
+A run that fails is run once more when its output names a convergence failure (``singular matrix``, ``timestep too small``, ``iteration limit`` or ``no convergence``, in upper or lower case). The second run takes the same deck with ``.options gminsteps=20`` after the title line. Ngspice 45 reads the default count of 1 as dynamic gmin stepping and a larger count as the fixed SPICE3 gmin ladder, so the second run tries another homotopy rather than the same one again. It runs in the same run folder and is checked as the first run is, so a direct, flat or stack run whose second run steps is still refused. The first log is kept as ``run.first.log`` in the run folder until the worker's next job. A second run that passes is cached under the key of the deck as written, and it leaves no mark in the cache record or the progress line. A run that fails both times is reported as failed after a retry with ``.options gminsteps=20``, with its second deck and log in ``build/failed/KEY.sp`` and ``build/failed/KEY.log`` and its first log in ``build/failed/KEY.first.log``.
+
 Sweeps
 ------
 
