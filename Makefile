@@ -25,10 +25,12 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 fit: venv
+	mkdir -p models reports
 	for process in $(PROCESSES); do $(JIGSTACK) fit --process $$process || exit 1; done
 	$(BIN)/python -m jigstack.residuals
 
 views: venv
+	mkdir -p build/lib
 	$(JIGSTACK) views
 
 models: venv
@@ -36,24 +38,29 @@ models: venv
 	$(MAKE) views
 
 samples: views
+	mkdir -p lib
 	$(JIGSTACK) samples
 
 # one report per process
 playback: venv
+	mkdir -p reports
 	$(JIGSTACK) playback
 
 # each device of each state against a single-device run, reported and not gated
 device-playback: venv
+	mkdir -p reports
 	$(JIGSTACK) device-playback
 
 # every state at the nine corners and at 175 C, none stepping unless listed
 convergence: venv
+	mkdir -p reports
 	$(BIN)/python -m jigstack.convergence --jobs $(JOBS)
 
 # the kit's typical library at a written corner and at a point with no
 # fitted temperature and no written view
 rescale: venv
 	rm -rf $(RESCALED)
+	mkdir -p $(RESCALED) reports
 	$(JIGSTACK) rescale $(KIT_TYPICAL) --vdd 1.2 --temp 150 -o $(RESCALED)/jigstack_sg13g2_typ_1p20V_150C.lib
 	$(JIGSTACK) rescale $(KIT_TYPICAL) --vdd 1.35 --temp 85 -o $(RESCALED)/jigstack_sg13g2_typ_1p35V_85C.lib
 	$(BIN)/python -m jigstack.mapping $(RESCALED)/*.lib
@@ -71,6 +78,7 @@ design-power: $(VIEWS)
 
 # reported, not gated
 paper: venv
+	mkdir -p reports
 	$(JIGSTACK) paper
 
 unit: venv

@@ -52,6 +52,33 @@ Flow
 
 ``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output. A garbled cache record stops the run with its file named, and the job runs again once that file is deleted.
 
+Project folder
+--------------
+
+The locked limits, the sign-off configuration and corner file, the pending list and the model files are read from the project folder, whatever the current folder. ``make venv`` installs the package editable, so the project folder is the folder above the installed ``jigstack`` package. The global option ``--project DIR`` of ``jigstack`` names another folder and takes precedence. A folder that holds no ``spec/leakage_limits.toml`` is refused with exit status 1, and the message names ``--project``. The defaults below lie in the project folder, while a path given on the command line is taken relative to the current folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file or option
+     - default in the project folder
+   * - locked limits
+     - ``spec/leakage_limits.toml``
+   * - sign-off configuration and corner file
+     - ``signoff/jigstack.toml``, ``signoff/jigstack.limits.toml``
+   * - ``--pending``
+     - ``signoff/pending``
+   * - ``--models``
+     - ``models``
+   * - ``--build``
+     - ``build``
+   * - ``--out`` of ``views`` and ``samples``, ``--library-folder`` of ``playback``
+     - ``build/lib``
+   * - ``--target`` of ``samples``
+     - ``lib``
+   * - reports
+     - ``reports``
+
 Ngspice runs
 ------------
 
@@ -273,6 +300,29 @@ A view or rescale point must lie inside the supplies whose terminal voltages the
    * - tt, 1.35 V, 85 C
      - +1.59 %
      - ``sg13g2_inv_8`` ``A&!Y``
+
+Writing files
+~~~~~~~~~~~~~
+
+Every library, model file and report that jigstack writes goes through ``jigstack.files``, and so do the scripts that it writes for Yosys and OpenSTA. The text is written to a temporary file ``.NAME.XXXXXXXX.tmp`` beside the target and read back, and a library is parsed again and compared with the written data and comments. Only then is the temporary file renamed over the target, so that the target holds either its old text or the whole new one. The written file takes the mode 0666 less the umask, whatever the mode of the file that it replaces. The run folders and cache records of the ngspice pool are the pool's own, and a cache record is written to a temporary name and renamed as well.
+
+When a write fails, the temporary file is removed and the old target is left as it was. The message names the target and the cause, as in ``jigstack subset: cannot write build/x.lib: [Errno 28] No space left on device``, and the subcommand exits with status 1.
+
+The following outputs are refused before any input is read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - message
+   * - the same file as an input, in any spelling, through a symbolic link or as a hard link
+     - ``cannot write OUT: it is the input IN``
+   * - a file in a folder that does not exist
+     - ``cannot write OUT: no folder FOLDER``
+   * - an existing file that may not be written
+     - ``cannot write OUT: [Errno 13] Permission denied``
+
+The inputs of ``subset``, ``merge`` and ``edit`` are their Liberty files, and those of ``view`` and ``rescale`` are the base, the three model files and the pending list. The paper report, the device playback and ``jigstack.residuals`` take the model files as inputs. No folder is created, so the Makefile creates ``build/lib``, ``build/rescale``, ``lib``, ``models`` and ``reports`` in the targets that write into them. The reports of the playback, the convergence check, the device playback and the paper are removed when their run starts, so that a run that stops leaves no report of an earlier run.
 
 Playback
 --------

@@ -1,14 +1,13 @@
 import argparse
 import json
 import os
-import shutil
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from jigstack import device as dev
 from jigstack import device_playback, edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
+from jigstack import files, project
 from jigstack.pool import Pool
 
 # longer channels swept for length scaling
@@ -24,7 +23,7 @@ def fitted_models(process, jobs, build, committed=None):
     # undetermined stays removed in the refit
     kit = kits.Kit()
     geometries = sweeps.geometries(kit, spec.written_cells(), DOUBLED_LENGTHS)
-    pool = Pool(root=Path(build), jobs=jobs)
+    pool = Pool(root=project.path("build", build), jobs=jobs)
     data = sweeps.run(pool, geometries, process)
     structures = {entry["key"]: entry.get("removed") for entry in (committed or {}).get("devices", [])}
     devices = []
@@ -71,10 +70,10 @@ def residual_line(report):
 
 
 def command_fit(args):
-    document = fitted_models(args.process, args.jobs, args.build)
     path = dev.model_path(args.process, args.models)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(dump(document))
+    files.check_output(path)
+    document = fitted_models(args.process, args.jobs, args.build)
+    files.write_text(path, dump(document))
     print(f"wrote {path}")
     for key, report in document["residuals"].items():
         print(f"  {key}: {residual_line(report)}")
@@ -124,12 +123,12 @@ def command_check_model(args):
 
 
 def command_views(args):
+    out = project.path("build/lib", args.out)
+    files.check_folder(out)
     kit = kits.Kit()
     rows = pending.read(args.pending)
     left_out = pending.left_out_cells(rows)
     cells = [cell for cell in spec.written_cells() if cell not in left_out]
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     corners = spec.written_corners()
     requests = [(cell, corner) for corner in corners for cell in cells]
     found = iter(leakage.predict_all(requests, args.models, args.jobs or os.cpu_count()))
@@ -137,28 +136,33 @@ def command_views(args):
         leakages = [library.CellLeakage(cell, next(found)) for cell in cells]
         view = library.view(corner, leakages, kit, "make views")
         path = out / f"{library.library_name(corner)}.lib"
-        library.write_view(path, view)
+        library.write_view(path, view, [dev.model_path(corner.process, args.models)])
         print(f"wrote {path} ({len(cells)} cells, left out: {', '.join(sorted(left_out)) or 'none'})")
     return 0
 
 
 def command_samples(args):
-    built = sorted(Path(args.out).glob("*.lib"))
+    out = project.path("build/lib", args.out)
+    built = sorted(out.glob("*.lib"))
     if not built:
-        print(f"no library in {args.out}; run make views", file=sys.stderr)
+        print(f"no library in {out}; run make views", file=sys.stderr)
         return 1
-    target = Path(args.target)
-    target.mkdir(parents=True, exist_ok=True)
+    target = project.path("lib", args.target)
+    files.check_folder(target)
     for path in built:
-        shutil.copyfile(path, target / path.name)
+        files.copy(path, target / path.name)
         print(f"copied {path} to {target}")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jigstack")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--models", default="models")
+    parser.add_argument("--project", metavar="DIR",
+                        help="project folder, which holds spec/leakage_limits.toml, signoff/ and models/; the "
+                             "defaults of the other paths lie in it (default: the folder above the installed "
+                             "jigstack package)")
+    parser.add_argument("--build")
+    parser.add_argument("--models")
     parser.add_argument("--jobs", type=int)
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -166,11 +170,11 @@ def main(argv=None):
         sub = commands.add_parser(name)
         sub.add_argument("--process", default="tt")
     sub = commands.add_parser("views")
-    sub.add_argument("--out", default="build/lib")
-    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--out")
+    sub.add_argument("--pending")
     sub = commands.add_parser("samples")
-    sub.add_argument("--out", default="build/lib")
-    sub.add_argument("--target", default="lib")
+    sub.add_argument("--out")
+    sub.add_argument("--target")
     commands.add_parser("playback", add_help=False)
     commands.add_parser("paper", add_help=False)
     commands.add_parser("device-playback", add_help=False)
@@ -188,19 +192,28 @@ def main(argv=None):
     if split is not None:
         handler, extra = own[argv[split]]
         known = parser.parse_args([*argv[:split], "views"])
-        forwarded = [f"--build={known.build}"] + [f"--{name}={getattr(known, name)}" for name in extra]
-        forwarded += [f"--jobs={known.jobs}"] if known.jobs else []
-        return handler([*forwarded, *argv[split + 1 :]])
+        forwarded = [f"--{name}={getattr(known, name)}" for name in ("build", *extra, "jobs")
+                     if getattr(known, name)]
+        return _in_project(argv[split], known.project, handler, [*forwarded, *argv[split + 1 :]])
     args = parser.parse_args(argv)
     if hasattr(args, "handler"):
-        return edit.run(args, argv[argv.index(args.command) + 1 :])
+        return _in_project(args.command, args.project, edit.run, args, argv[argv.index(args.command) + 1 :])
     handler = {
         "fit": command_fit,
         "check-model": command_check_model,
         "views": command_views,
         "samples": command_samples,
     }[args.command]
-    return handler(args)
+    return _in_project(args.command, args.project, handler, args)
+
+
+def _in_project(command, folder, handler, *arguments):
+    try:
+        with project.chosen(folder):
+            return handler(*arguments)
+    except (project.ProjectError, files.WriteError) as error:
+        print(f"jigstack {command}: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -4,9 +4,8 @@ import re
 import shlex
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from jigstack import pending, spec
+from jigstack import files, pending, project, spec
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import Pool, SteppedError
@@ -14,7 +13,7 @@ from jigstack.verify import Point, direct, escape, label
 
 # beyond the locked corners, at the supply of each process's hot corner
 HOT_TEMPERATURE = 175.0
-REPORT = Path("reports/convergence.md")
+REPORT = "reports/convergence.md"
 ROW = re.compile(r"release:direct-run:(?P<cell>[^/\s]+)/(?P<when>[^/\s]+)/(?P<point>[^/\s]+)")
 
 
@@ -149,9 +148,7 @@ def write_report(result, path, command):
     else:
         lines.append("No run stepped.")
     lines += ["", "## Command", "", "```", command, "```", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    files.write_text(path, "\n".join(lines))
 
 
 def main(argv=None):
@@ -159,20 +156,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m jigstack.convergence",
         description="Run every state of the written cells directly at every locked corner and at 175 C.")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--corner-file", default=spec.CORNER_FILE)
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--pending")
+    parser.add_argument("--corner-file")
+    parser.add_argument("--build")
     parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--report")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.convergence", *argv])
-    report = Path(args.report)
-    report.unlink(missing_ok=True)
 
     try:
+        report = project.path(REPORT, args.report)
+        files.check_output(report)
+        report.unlink(missing_ok=True)
         listed = listed_misses(pending.read(args.pending))
         points = run_points(spec.corners(args.corner_file))
-        pool = Pool(root=Path(args.build), jobs=args.jobs)
+        pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
         result = check(list(spec.written_cells()), points, pool, Kit(), listed)
         write_report(result, report, command)
     except Exception as error:

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, liberty, spec, stacks
+from jigstack import boolean, files, liberty, project, spec, stacks
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
 from jigstack.library import LibraryError, cell_states, library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
@@ -16,7 +16,6 @@ from jigstack.netlist import CONSTANT, HIGH, LOW, PLAIN, Netlist, NetlistError, 
 from jigstack.pool import STEPPED, Job, Pool, render
 
 STA = "sta"
-CORNER_FILE = spec.CORNER_FILE
 VECTORS = ({"a": True, "b": False, "c": True}, {"a": False, "b": False, "c": False})
 LIBERTY_ERROR_PCT = 0.1
 
@@ -402,7 +401,7 @@ def opensta_leakage(library, netlist, top, vector, sta="sta") -> float:
     script = render("leakage.tcl", library=library, netlist=netlist, top=top, cases=cases)
     with tempfile.TemporaryDirectory(prefix="jigstack-sta-") as scratch:
         path = Path(scratch) / "leakage.tcl"
-        path.write_text(script)
+        files.write_text(path, script)
         try:
             result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(path)], cwd=scratch,
                                     stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
@@ -417,7 +416,8 @@ def opensta_leakage(library, netlist, top, vector, sta="sta") -> float:
 
 # corner of a view
 
-def library_corner(library, corner_file=CORNER_FILE) -> spec.Corner:
+def library_corner(library, corner_file=None) -> spec.Corner:
+    corner_file = project.path(spec.CORNER_FILE, corner_file)
     view = library if isinstance(library, liberty.Library) else _read_library(library)
     name = liberty.unquote(view.args[0]) if view.args else ""
     groups = view.groups("operating_conditions")
@@ -458,7 +458,7 @@ def check_rails(levels, figures, vdd, where):
                              f"of the supply from the {_number(rail)} V rail")
 
 
-def compare(library, design, top, vector, pool, kit, limits, corner_file=CORNER_FILE) -> Comparison:
+def compare(library, design, top, vector, pool, kit, limits, corner_file=None) -> Comparison:
     library = Path(library)
     view = _read_library(library)
     corner = library_corner(view, corner_file)
@@ -505,17 +505,17 @@ def main(argv=None) -> int:
     parser.add_argument("--top", default=TOP)
     parser.add_argument("--vector", action="append", dest="vectors", type=parse_vector,
                         help="input levels such as a=1,b=0,c=1, repeatable")
-    parser.add_argument("--corner-file", default=CORNER_FILE)
-    parser.add_argument("--limits", default=spec.LIMITS)
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--corner-file")
+    parser.add_argument("--limits")
+    parser.add_argument("--build")
     parser.add_argument("libraries", nargs="+", metavar="LIB")
     args = parser.parse_args(argv)
 
     try:
         limits = spec.limits(args.limits)
         kit = Kit()
-        pool = Pool(root=Path(args.build))
-    except (spec.SpecError, KitError, OSError, ValueError) as error:
+        pool = Pool(root=project.path("build", args.build))
+    except (spec.SpecError, KitError, OSError, ValueError, project.ProjectError) as error:
         print(f"design leakage check stopped: {error}", file=sys.stderr)
         return 2
 

@@ -1,10 +1,12 @@
 import itertools
 import json
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from jigstack import project
+
+MODELS = "models"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 T0 = 298.15
@@ -457,11 +459,11 @@ class ModelSet:
             raise ModelError(f"no fitted model for {key} at process {self.process}") from None
 
 
-def model_path(process, folder="models"):
-    return Path(folder) / f"sg13g2_lv_{process}.json"
+def model_path(process, folder=None):
+    return project.path(MODELS, folder) / f"sg13g2_lv_{process}.json"
 
 
-def load(process, folder="models"):
+def load(process, folder=None):
     path = model_path(process, folder)
     try:
         text = path.read_text()

@@ -9,7 +9,7 @@ import numpy as np
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import leakage, spec, stacks
+from jigstack import files, leakage, project, spec, stacks
 from jigstack.pool import STEPPED, Job, JobError, Pool, render
 from jigstack.sweeps import Geometry
 
@@ -292,7 +292,7 @@ def plan(cell, process, vdd, temp, models, kit):
     return planned
 
 
-def play_points(requests, models="models", pool=None, kit=None):
+def play_points(requests, models=None, pool=None, kit=None):
     # one pool run for every device of every request, one list of rows per request
     kit = kit or kits.Kit()
     pool = pool or Pool()
@@ -320,7 +320,7 @@ def play_points(requests, models="models", pool=None, kit=None):
     return out
 
 
-def play(cell, process, vdd, temp, models="models", pool=None, kit=None):
+def play(cell, process, vdd, temp, models=None, pool=None, kit=None):
     return play_points([(cell, process, vdd, temp)], models, pool, kit)[0]
 
 
@@ -444,9 +444,7 @@ def write_report(path, command, rows, details):
             lines += ["", f"Below {FLOOR_A:g} A in both: {', '.join(quiet)}."]
     lines.append("")
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    files.write_text(path, "\n".join(lines))
 
 
 # command line
@@ -485,21 +483,23 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", dest="cells",
                         help="cell to play back, repeatable (default: the cells of signoff/jigstack.toml); at a "
                              "given point, every term of every device of the cell is listed")
-    parser.add_argument("--models", default="models",
+    parser.add_argument("--models",
                         help="folder of the model files sg13g2_lv_PROCESS.json (default: models)")
-    parser.add_argument("--build", default="build", help="folder of the run cache and run folders (default: build)")
+    parser.add_argument("--build", help="folder of the run cache and run folders (default: build)")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per processor)")
-    parser.add_argument("--report", default=str(REPORT), help=f"Markdown report to write (default: {REPORT})")
+    parser.add_argument("--report", help=f"Markdown report to write (default: {REPORT})")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.cli", "device-playback", *argv])
-    report = Path(args.report)
-
-    # an old report would read as this run's result if the run stopped
-    report.unlink(missing_ok=True)
 
     try:
+        report = project.path(str(REPORT), args.report)
+        files.check_output(report, [dev.model_path(process, args.models) for process in ("tt", "ss", "ff")])
+
+        # an old report would read as this run's result if the run stopped
+        report.unlink(missing_ok=True)
+
         requests, wanted = requests_of(args)
-        pool = Pool(root=Path(args.build), jobs=args.jobs)
+        pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
         found = play_points(requests, args.models, pool, kits.Kit())
         rows = [row for group in found for row in group]
         details = []

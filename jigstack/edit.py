@@ -8,7 +8,7 @@ from pathlib import Path
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import leakage, liberty, library, pending, spec
+from jigstack import files, leakage, liberty, library, pending, project, spec
 from jigstack.liberty import Attribute, ComplexAttribute, Group, LibertyError
 
 # characterised at the base's corner, so a rescale leaves them out
@@ -85,8 +85,8 @@ def chosen_cells(requested, models, kit, rows):
     return list(requested)
 
 
-def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models_folder="models",
-                 pending_path="signoff/pending", kit=None):
+def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models_folder=None,
+                 pending_path=None, kit=None):
     kit = kit or kits.Kit()
     limits = spec.limits()
     models = dev.load(process, models_folder)
@@ -151,17 +151,13 @@ def _cells(text):
     return [cell.strip() for cell in text.split(",") if cell.strip()] if text is not None else None
 
 
-def _write(path, result):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_file(path, result)
-
-    # every written file is read back before it counts as written
-    again = liberty.read(path)
-    if liberty.data(again) != liberty.data(result) or liberty.comments(again) != liberty.comments(result):
-        path.unlink()
-        raise EditError(f"{path}: the written text reads back as other data")
+def _write(path, result, inputs):
+    liberty.write_file(path, result, inputs)
     print(f"wrote {path} ({len(result.groups('cell'))} cells)")
+
+
+def _model_files(models):
+    return [dev.model_path(process, models) for process in sorted(library.PROCESS_NAMES)]
 
 
 def _generated(command, leading):
@@ -181,34 +177,44 @@ def _command(name, argv):
 
 
 def command_subset(args):
-    _write(args.out, liberty.subset(liberty.read(args.input), _cells(args.cells)))
+    inputs = [args.input]
+    files.check_output(args.out, inputs)
+    _write(args.out, liberty.subset(liberty.read(args.input), _cells(args.cells)), inputs)
 
 
 def command_merge(args):
-    _write(args.out, liberty.merge(liberty.read(args.base), liberty.read(args.view)))
+    inputs = [args.base, args.view]
+    files.check_output(args.out, inputs)
+    _write(args.out, liberty.merge(liberty.read(args.base), liberty.read(args.view)), inputs)
 
 
 def command_edit(args):
     if (args.value is None) == (not args.remove):
         raise EditError("give either a VALUE or --remove")
-    _write(args.out, liberty.edit(liberty.read(args.input), args.path, args.value))
+    inputs = [args.input]
+    files.check_output(args.out, inputs)
+    _write(args.out, liberty.edit(liberty.read(args.input), args.path, args.value), inputs)
 
 
 def command_view(args):
+    inputs = [*_model_files(args.models), project.path(pending.PENDING, args.pending)]
+    files.check_output(args.out, inputs)
     command = _command("view", args.argv)
     result = leakage_view(args.process, args.vdd, args.temp, _cells(args.cells), command,
                           args.models, args.pending)
-    _write(args.out, result)
+    _write(args.out, result, inputs)
 
 
 def command_rescale(args):
+    inputs = [args.base, *_model_files(args.models), project.path(pending.PENDING, args.pending)]
+    files.check_output(args.out, inputs)
     base = liberty.read(args.base)
     process = args.process or base_process(base)
     command = _command("rescale", args.argv)
     view = leakage_view(process, args.vdd, args.temp, _cells(args.cells), command, args.models, args.pending)
     result = rescale(base, view)
     result.leading_comment = _generated(command, base.leading_comment.strip())
-    _write(args.out, result)
+    _write(args.out, result, inputs)
 
 
 def _number(text):
@@ -248,13 +254,13 @@ def add_parsers(commands):
         sub.add_argument("--vdd", type=_number, required=True)
         sub.add_argument("--temp", type=_number, required=True)
         sub.add_argument("--cells", help="comma-separated cell names")
-        sub.add_argument("--pending", default="signoff/pending")
+        sub.add_argument("--pending")
         sub.add_argument("-o", "--out", required=True)
         sub.set_defaults(handler=command_view if name == "view" else command_rescale)
 
 
 ERRORS = (EditError, LibertyError, library.LibraryError, kits.KitError, dev.ModelError, spec.SpecError,
-          pending.PendingError, OSError)
+          pending.PendingError, project.ProjectError, OSError)
 
 
 def run(args, argv):

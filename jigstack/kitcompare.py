@@ -84,9 +84,9 @@ def within(median, limits):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jigstack.kitcompare")
     parser.add_argument("--cell", action="append", dest="cells")
-    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--pending")
     parser.add_argument("--corner", action="append", dest="corners", required=True)
-    parser.add_argument("--models", default="models")
+    parser.add_argument("--models")
     parser.add_argument("--jobs", type=int, help="prediction worker processes, by default one per core")
     args = parser.parse_args(argv)
 

@@ -4,6 +4,7 @@ from functools import lru_cache
 
 from jigstack import device as dev
 from jigstack import kit as kits
+from jigstack import project
 from jigstack import stacks
 
 
@@ -30,7 +31,7 @@ def solve_states(cell, process, vdd, temp, models=None, kit=None, keep_errors=Fa
     # with keep_errors, a state without a solution gives its SolveError in
     # place of its solution
     kit = kit or _kit()
-    models = models or _models(process, "models")
+    models = models or _models(process, str(project.path(dev.MODELS)))
     subcircuit = kit.subcircuit(cell)
     devices = cell_devices(models, subcircuit)
     out = []
@@ -56,9 +57,10 @@ def _predict_one(request):
     return predict(cell, corner, _models(corner.process, folder), _kit(), keep_errors)
 
 
-def predict_all(requests, folder="models", jobs=None, keep_errors=False):
+def predict_all(requests, folder=None, jobs=None, keep_errors=False):
     # one worker process per core, because a state solve is bound by numpy's
     # per-call overhead and not by ngspice
+    folder = project.path(dev.MODELS, folder)
     work = [(cell, corner, str(folder), keep_errors) for cell, corner in requests]
     if (jobs or 1) <= 1 or len(work) <= 1:
         return [_predict_one(request) for request in work]

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from jigstack import files
+
 
 class LibertyError(Exception):
     pass
@@ -382,8 +384,14 @@ def read(path) -> Library:
     return parse(path.read_text(encoding="utf-8", errors="surrogateescape"), str(path))
 
 
-def write_file(path, library: Library) -> None:
-    Path(path).write_text(write(library), encoding="utf-8", errors="surrogateescape")
+def write_file(path, library: Library, inputs=()) -> None:
+    # every written file is parsed back before the rename puts it in place
+    def check(temporary):
+        again = parse(Path(temporary).read_text(encoding="utf-8", errors="surrogateescape"), str(path))
+        if data(again) != data(library) or comments(again) != comments(library):
+            raise LibertyError("the written text reads back as other data")
+
+    files.write_text(path, write(library), inputs, check, errors="surrogateescape")
 
 
 # writer

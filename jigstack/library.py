@@ -1,7 +1,6 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from jigstack import boolean, liberty, spec
 from jigstack.liberty import Attribute, ComplexAttribute, Group
@@ -244,10 +243,8 @@ def view(corner: Corner, cells: list[CellLeakage], kit, command: str, limits: sp
     return library
 
 
-def write_view(path, library):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_file(path, library)
+def write_view(path, library, inputs=()):
+    liberty.write_file(path, library, inputs)
 
 
 def cell_states(library, cell):

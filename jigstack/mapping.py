@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from jigstack import liberty
+from jigstack import files, liberty
 from jigstack.netlist import NetlistError, read
 
 DESIGN = Path(__file__).parent / "designs" / "majority_parity.v"
@@ -78,7 +78,7 @@ def _run(library, design, top, executable, folder, cells):
     script = folder / "map.ys"
     netlist = folder / "mapped.v"
     netlist.unlink(missing_ok=True)
-    script.write_text(_script(library.resolve(), design.resolve(), top, netlist.resolve()))
+    files.write_text(script, _script(library.resolve(), design.resolve(), top, netlist.resolve()))
 
     try:
         result = subprocess.run([executable, "-s", str(script.resolve())], cwd=folder, stdin=subprocess.DEVNULL,

@@ -2,9 +2,9 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from jigstack import device as dev
+from jigstack import files, project
 from jigstack.kit import Kit
 from jigstack.pool import STEPPED, Job, Pool, render
 from jigstack.sweeps import geometries, geometry_key
@@ -343,10 +343,8 @@ def report_lines(fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD):
     ]
 
 
-def write_report(path, fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(report_lines(fitted, runs, process, temp, vdd)) + "\n")
+def write_report(path, fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD, inputs=()):
+    files.write_text(path, "\n".join(report_lines(fitted, runs, process, temp, vdd)) + "\n", inputs)
 
 
 # command line
@@ -356,22 +354,25 @@ def main(argv=None) -> int:
         prog="python -m jigstack.paper",
         description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.")
     parser.add_argument("--process", default="tt")
-    parser.add_argument("--models", default="models")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--models")
+    parser.add_argument("--build")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    report = Path(args.report or f"reports/paper_{args.process}.md")
-
-    # an old report would read as this run's result if the run stopped
-    report.unlink(missing_ok=True)
 
     try:
+        report = project.path(f"reports/paper_{args.process}.md", args.report)
+        model_file = dev.model_path(args.process, args.models)
+        files.check_output(report, [model_file])
+
+        # an old report would read as this run's result if the run stopped
+        report.unlink(missing_ok=True)
+
         models = dev.load(args.process, args.models)
         fitted = fitted_parameters(models)
-        pool = Pool(root=Path(args.build), jobs=args.jobs)
+        pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
         runs = stacks(pool, process=args.process)
-        write_report(report, fitted, runs, args.process)
+        write_report(report, fitted, runs, args.process, inputs=[model_file])
     except Exception as error:
         print(f"paper report stopped: {type(error).__name__}: {error}", file=sys.stderr)
         return 2

@@ -1,7 +1,9 @@
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
+from jigstack import project
+
+PENDING = "signoff/pending"
 _PRESENT = re.compile(r"jigstack:liberty:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/present")
 
 
@@ -15,8 +17,8 @@ class Row:
     reason: str
 
 
-def read(path="signoff/pending"):
-    path = Path(path)
+def read(path=None):
+    path = project.path(PENDING, path)
     try:
         text = path.read_text()
     except FileNotFoundError:

@@ -1,9 +1,9 @@
 import argparse
 import json
 import sys
-from pathlib import Path
 
 from jigstack import device as dev
+from jigstack import files, project
 
 BUDGET_PCT = 1.5
 TERMS = ("gate_on", "edge", "diode", "bulk", "channel")
@@ -79,21 +79,22 @@ def render(documents):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jigstack.residuals",
                                      description="list the term residuals of the model files over their budget")
-    parser.add_argument("--models", default="models", help="folder of the model files")
-    parser.add_argument("--report", default=REPORT, help="Markdown report to write")
+    parser.add_argument("--models", help="folder of the model files")
+    parser.add_argument("--report", help="Markdown report to write")
     args = parser.parse_args(argv)
     documents = {}
     try:
+        report = project.path(REPORT, args.report)
+        files.check_output(report, [dev.model_path(process, args.models) for process in PROCESSES])
         for process in PROCESSES:
             path = dev.model_path(process, args.models)
             documents[process] = (path, json.loads(path.read_text()))
-        text = render(documents)
-    except (OSError, ValueError, ResidualError) as error:
+        files.write_text(report, render(documents))
+    except (OSError, ValueError, ResidualError, project.ProjectError) as error:
         print(f"residuals: {error}", file=sys.stderr)
         return 1
-    Path(args.report).write_text(text)
     count = sum(len(over_budget(document)) for _, document in documents.values())
-    print(f"{count} terms over the {BUDGET_PCT:g} % budget, report {args.report}")
+    print(f"{count} terms over the {BUDGET_PCT:g} % budget, report {report}")
     return 0
 
 

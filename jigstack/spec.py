@@ -2,9 +2,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jigstack import project
+
 SIGNOFF = "signoff/jigstack.toml"
 CORNER_FILE = "signoff/jigstack.limits.toml"
-LIMITS = "spec/leakage_limits.toml"
+LIMITS = project.LIMITS
 
 # a direct or flat run whose output sits further than this fraction of the
 # supply from its rail has not reached the state it was set up for
@@ -89,7 +91,8 @@ def _tables(value, key):
     return value
 
 
-def limits(path=LIMITS):
+def limits(path=None):
+    path = project.path(LIMITS, path)
     table = _load(path)
     try:
         fit_range = _numbers(table["fit_range_c"], "fit_range_c")
@@ -107,7 +110,8 @@ def limits(path=LIMITS):
         raise SpecError(f"{path}: bad or missing entry {error}") from None
 
 
-def corners(path=CORNER_FILE):
+def corners(path=None):
+    path = project.path(CORNER_FILE, path)
     table = _load(path)
     try:
         return [Corner(_text(c["name"], "name"), _text(c["process"], "process"), _number(c["vdd"], "vdd"),
@@ -116,7 +120,8 @@ def corners(path=CORNER_FILE):
         raise SpecError(f"{path}: bad or missing corner entry {error}") from None
 
 
-def corner(name, path=CORNER_FILE):
+def corner(name, path=None):
+    path = project.path(CORNER_FILE, path)
     for entry in corners(path):
         if entry.name == name:
             return entry
@@ -125,7 +130,8 @@ def corner(name, path=CORNER_FILE):
 
 # written library, from the sign-off configuration
 
-def written_cells(path=SIGNOFF):
+def written_cells(path=None):
+    path = project.path(SIGNOFF, path)
     table = _load(path)
     try:
         library = table["library"]
@@ -139,7 +145,9 @@ def written_cells(path=SIGNOFF):
     return cells
 
 
-def written_corners(path=SIGNOFF, corner_file=CORNER_FILE):
+def written_corners(path=None, corner_file=None):
+    path = project.path(SIGNOFF, path)
+    corner_file = project.path(CORNER_FILE, corner_file)
     table = _load(path)
     try:
         entries = _tables(table.get("corner", []), "corner")

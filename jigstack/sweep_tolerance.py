@@ -3,11 +3,10 @@ import math
 import numbers
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from jigstack import cli, kit as kits, spec, sweeps
+from jigstack import cli, files, kit as kits, project, spec, sweeps
 from jigstack.pool import STEPPED, FigureError, Pool, SteppedError
 
 REFERENCE_ABSTOL = sweeps.SWEEP_ABSTOL
@@ -143,9 +142,9 @@ def command_line(processes, jobs, build, report):
         words += ["--process", process]
     if jobs is not None:
         words += ["--jobs", str(jobs)]
-    if build != DEFAULT_BUILD:
+    if build not in (None, DEFAULT_BUILD):
         words += ["--build", str(build)]
-    if report != DEFAULT_REPORT:
+    if report not in (None, DEFAULT_REPORT):
         words += ["--report", str(report)]
     return " ".join(words)
 
@@ -261,13 +260,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--process", action="append", required=True)
     parser.add_argument("--jobs", type=int)
-    parser.add_argument("--build", default=DEFAULT_BUILD)
-    parser.add_argument("--report", default=DEFAULT_REPORT)
+    parser.add_argument("--build")
+    parser.add_argument("--report")
     args = parser.parse_args(argv)
     processes = list(dict.fromkeys(args.process))
+    path = project.path(DEFAULT_REPORT, args.report)
+    files.check_output(path)
 
     geometries = sweeps.geometries(kits.Kit(), spec.written_cells(), cli.DOUBLED_LENGTHS)
-    pool = Pool(root=Path(args.build), jobs=args.jobs)
+    pool = Pool(root=project.path(DEFAULT_BUILD, args.build), jobs=args.jobs)
     found = summaries()
     steady = summaries()
     stepping = {}
@@ -278,9 +279,7 @@ def main(argv=None):
 
     command = command_line(processes, args.jobs, args.build, args.report)
     text = report(found, steady, stepping, processes, command, len(geometries))
-    path = Path(args.report)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    files.write_text(path, text)
     print(verdict(found, processes))
     print(f"wrote {path} ({pool.ngspice_runs} ngspice runs)")
     return 0

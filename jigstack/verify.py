@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, liberty, pending, spec, stacks
+from jigstack import boolean, files, liberty, pending, project, spec, stacks
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import LibraryError, cell_states, corner_of, library_name
 from jigstack.pool import STEPPED, Job, Pool, SteppedError, render
@@ -21,7 +21,7 @@ SUPPLY_TEMPERATURES = {
     ("ff", 1.32): UNFITTED,
     ("ff", 1.65): UNFITTED,
 }
-REPORTS = Path("reports")
+REPORTS = "reports"
 SECTIONS = ("Points", "States", "Misses", "Command")
 NO_MISSES = "No state missed its limit."
 VERDICTS = ("miss", "no reference", "no prediction")
@@ -499,9 +499,7 @@ def write_report(result, path, command):
         lines.append(NO_MISSES)
 
     lines += ["", "## Command", "", "```", command, "```", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    files.write_text(path, "\n".join(lines))
 
 
 def _section_tables(text, path):
@@ -579,13 +577,13 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", dest="corners", help="written corner, repeatable")
     parser.add_argument("--temperature", action="append", type=float, dest="temperatures",
                         help="extra temperature in C, repeatable")
-    parser.add_argument("--library-folder", default="build/lib")
+    parser.add_argument("--library-folder")
     parser.add_argument("--libraries", help="play back every library in this folder at the point its header "
                                             "names, with no extra temperatures")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--limits", default="spec/leakage_limits.toml")
-    parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--pending")
+    parser.add_argument("--limits")
+    parser.add_argument("--corner-file")
+    parser.add_argument("--build")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--report", help="one report of every point, in place of reports/playback_PROCESS.md "
                                          "for each process")
@@ -598,13 +596,15 @@ def main(argv=None):
         reports = [Path(args.report)]
     else:
         processes = [args.process] if args.process else sorted({c.process for c in spec.corners(args.corner_file)})
-        reports = [REPORTS / f"playback_{process}.md" for process in processes]
+        reports = [project.path(REPORTS) / f"playback_{process}.md" for process in processes]
     for report in reports:
         report.unlink(missing_ok=True)
 
     try:
+        for report in reports:
+            files.check_output(report)
         limits = spec.limits(args.limits)
-        folder = args.library_folder
+        folder = project.path("build/lib", args.library_folder)
         if args.libraries:
             if args.corners or args.temperatures or args.cells or args.process:
                 raise VerifyError("--libraries takes its cells, points and temperatures from the libraries")
@@ -623,7 +623,7 @@ def main(argv=None):
             temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
         rows = pending.read(args.pending)
         kit = Kit()
-        pool = Pool(root=Path(args.build), jobs=args.jobs)
+        pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
         result = playback(cells, corners, temperatures, folder, rows, pool, kit, limits)
         if args.report:
             written = {reports[0]: result}

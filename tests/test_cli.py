@@ -143,7 +143,8 @@ def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypa
     monkeypatch.setattr(cli.dev, "load", lambda process, models: process)
     monkeypatch.setattr(cli.leakage, "predict_all", lambda requests, folder, jobs: [[] for _ in requests])
     monkeypatch.setattr(cli.library, "view", lambda corner, leakages, kit, command: [item.cell for item in leakages])
-    monkeypatch.setattr(cli.library, "write_view", lambda path, view: written.append((path.name, view)))
+    monkeypatch.setattr(cli.library, "write_view", lambda path, view, inputs: written.append((path.name, view)))
+    (tmp_path / "lib").mkdir()
     args = argparse.Namespace(pending=str(root / "signoff/pending"), out=str(tmp_path / "lib"), models="models",
                               jobs=1)
 
@@ -163,5 +164,5 @@ def test_playback_and_paper_get_the_global_options(monkeypatch):
     monkeypatch.setattr(cli.paper, "main", lambda argv: seen.setdefault("paper", argv) and 0)
     cli.main(["--jobs", "3", "playback", "--temperature", "85"])
     cli.main(["--models", "elsewhere", "paper"])
-    assert seen["playback"] == ["--build=build", "--jobs=3", "--temperature", "85"]
-    assert seen["paper"] == ["--build=build", "--models=elsewhere"]
+    assert seen["playback"] == ["--jobs=3", "--temperature", "85"]
+    assert seen["paper"] == ["--models=elsewhere"]

@@ -365,7 +365,7 @@ def test_device_playback_gets_the_global_options(monkeypatch):
     seen = {}
     monkeypatch.setattr(cli.device_playback, "main", lambda argv: seen.setdefault("argv", argv) and 0)
     cli.main(["--jobs", "3", "--models", "elsewhere", "device-playback", "--cell", "sg13g2_nor2_2"])
-    assert seen["argv"] == ["--build=build", "--models=elsewhere", "--jobs=3", "--cell", "sg13g2_nor2_2"]
+    assert seen["argv"] == ["--models=elsewhere", "--jobs=3", "--cell", "sg13g2_nor2_2"]
 
 
 def test_a_partial_point_is_refused(tmp_path, capsys):

@@ -6,6 +6,7 @@ import pytest
 
 from jigstack import cli, device, edit, liberty, library, pending, spec
 from jigstack.edit import EditError
+from jigstack.files import WriteError
 from jigstack.kit import Kit
 from jigstack.liberty import LibertyError
 
@@ -635,6 +636,6 @@ def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(liberty, "write", lossy)
     out = tmp_path / "out.lib"
-    with pytest.raises(EditError, match="reads back as other data"):
-        edit._write(out, case("base_nw"))
-    assert not out.exists()
+    with pytest.raises(WriteError, match="reads back as other data"):
+        liberty.write_file(out, case("base_nw"))
+    assert list(tmp_path.iterdir()) == []

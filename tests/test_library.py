@@ -316,6 +316,7 @@ def test_round_trip(target_view):
 
 def test_write_view(tmp_path, hot_view):
     path = tmp_path / "views" / "hot.lib"
+    path.parent.mkdir()
     write_view(path, hot_view)
     assert liberty.data(liberty.read(path)) == liberty.data(hot_view)
 
