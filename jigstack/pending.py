@@ -1,9 +1,10 @@
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
+from jigstack import project
 from jigstack.library import PROCESS_NAMES
 
+PENDING = "signoff/pending"
 _PRESENT = re.compile(r"jigstack:liberty:(?P<cell>[^/\s]+)/(?P<corners>[^/\s]+)/present")
 
 
@@ -17,8 +18,8 @@ class Row:
     reason: str
 
 
-def read(path="signoff/pending"):
-    path = Path(path)
+def read(path=None):
+    path = project.path(PENDING, path)
     try:
         text = path.read_text()
     except FileNotFoundError:

@@ -752,5 +752,5 @@ def test_a_write_that_reads_back_as_other_data_fails(tmp_path, monkeypatch, caps
     out = tmp_path / "out.lib"
     status, output = run(["subset", str(CASES / "base_nw.lib"), "--cells", "sg13g2_inv_1", "-o", str(out)], capsys)
     assert status == 1
-    assert f"jigstack subset: {out}: the written text reads back as other data" in output
-    assert not out.exists()
+    assert "reads back as other data" in output and str(out) in output
+    assert list(tmp_path.iterdir()) == []
