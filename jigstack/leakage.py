@@ -1,4 +1,5 @@
 import multiprocessing
+import signal
 from concurrent.futures import ProcessPoolExecutor
 from functools import lru_cache
 
@@ -62,5 +63,12 @@ def predict_all(requests, folder="models", jobs=None, keep_errors=False):
     work = [(cell, corner, str(folder), keep_errors) for cell, corner in requests]
     if (jobs or 1) <= 1 or len(work) <= 1:
         return [_predict_one(request) for request in work]
-    with ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=multiprocessing.get_context("fork")) as pool:
+
+    # the workers leave a Ctrl-C to this process, which cancels the cells not
+    # started and waits for those being solved
+    pool = ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=multiprocessing.get_context("fork"),
+                               initializer=signal.signal, initargs=(signal.SIGINT, signal.SIG_IGN))
+    try:
         return list(pool.map(_predict_one, work))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)

@@ -205,16 +205,62 @@ class _Folders:
             heapq.heappush(self._free, number)
 
 
-class Progress:
-    def __init__(self, stage, total, stream=None):
-        self.stage = stage
-        self.total = total
+class Stopped(Exception):
+    pass
+
+
+class Status:
+    # one line redrawn in place on a terminal
+    def __init__(self, stream=None):
         self.stream = stream or sys.stderr
         self.live = self.stream.isatty()
+        self._width = 0
+
+    def _draw(self, text):
+        # pad over the last line drawn, which may have been longer
+        self.stream.write("\r" + text.ljust(self._width))
+        self._width = max(self._width, len(text))
+
+
+class Steps(Status):
+    # a line for each step of a stage, redrawn on a terminal and written
+    # one after another to a file
+    def __init__(self, stage, total, stream=None):
+        super().__init__(stream)
+        self.stage = stage
+        self.total = total
+        self.done = 0
+
+    def step(self, name):
+        self.done += 1
+        text = f"{self.stage}: {self.done} of {self.total} {name}"
+        if self.live:
+            self._draw(text)
+        else:
+            self.stream.write(text + "\n")
+        self.stream.flush()
+
+    def end(self):
+        if self.live and self._width:
+            self.stream.write("\n")
+            self.stream.flush()
+            self._width = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.end()
+
+
+class Progress(Status):
+    def __init__(self, stage, total, stream=None):
+        super().__init__(stream)
+        self.stage = stage
+        self.total = total
         self.cached = 0
         self.ran = 0
         self.failed = 0
-        self._width = 0
 
     def line(self, stopped=False):
         finished = self.cached + self.ran + self.failed
@@ -225,11 +271,6 @@ class Progress:
         if finished == self.total:
             return f"{self.stage}: {self.total} {decks}, {counts}"
         return f"{self.stage}: {finished} of {self.total} {decks}, {counts}"
-
-    def _draw(self, text):
-        # pad over the last line drawn, which may have been longer
-        self.stream.write("\r" + text.ljust(self._width))
-        self._width = max(self._width, len(text))
 
     def show(self):
         if self.live:
@@ -262,6 +303,9 @@ class Pool:
         self.sourcepath, self.osdi = self._read_spiceinit(self.spiceinit.decode("latin-1"))
 
         self._lock = threading.Lock()
+        self._children_lock = threading.Lock()
+        self._children = set()
+        self._stopping = False
         self._folders = _Folders()
         self._version = None
         self._digests = {}
@@ -439,18 +483,36 @@ class Pool:
         # runs on eight processors took six times as long as four
         processors = sorted(os.sched_getaffinity(0))
         processor = processors[number % len(processors)]
+        # ngspice runs in its own process group, so that a Ctrl-C on the
+        # terminal reaches only this process, which then kills every run
         with open(folder / "run.log", "wb") as log, open(folder / "run.err", "wb") as err:
-            result = subprocess.run(
-                ["taskset", "--cpu-list", str(processor), NGSPICE, "-b", "deck.sp"],
-                cwd=folder,
-                env=self.env,
-                stdin=subprocess.DEVNULL,
-                stdout=log,
-                stderr=err,
-            )
+            with self._children_lock:
+                if self._stopping:
+                    raise Stopped("the pool was interrupted")
+                process = subprocess.Popen(
+                    ["taskset", "--cpu-list", str(processor), NGSPICE, "-b", "deck.sp"],
+                    cwd=folder,
+                    env=self.env,
+                    stdin=subprocess.DEVNULL,
+                    stdout=log,
+                    stderr=err,
+                    process_group=0,
+                )
+                self._children.add(process)
+            try:
+                status = process.wait()
+            except BaseException:
+                process.kill()
+                process.wait()
+                raise
+            finally:
+                with self._children_lock:
+                    self._children.discard(process)
+        if self._stopping:
+            raise Stopped("the pool was interrupted")
         text = (folder / "run.log").read_text(errors="replace")
         notes = (folder / "run.err").read_text(errors="replace")
-        return result.returncode, text, notes
+        return status, text, notes
 
     def _attempt(self, folder, number, deck, figures, forbidden=()):
         (folder / "deck.sp").write_text(deck)
@@ -537,6 +599,12 @@ class Pool:
         progress = Progress(stage or STAGE, len(jobs), stream)
         try:
             results = self._run(jobs, keep_stepped, progress)
+        except KeyboardInterrupt:
+            # the command prints the interrupt itself, so only a line drawn
+            # on a terminal is finished here
+            if progress.live:
+                progress.end(stopped=True)
+            raise
         except BaseException:
             progress.end(stopped=True)
             raise
@@ -570,11 +638,10 @@ class Pool:
             return results
 
         executor = self.executor or ThreadPoolExecutor(max_workers=self.jobs)
+        futures = {}
         try:
-            futures = {
-                executor.submit(simulate, jobs[indices[0]], key): indices
-                for (key, _), indices in groups.items()
-            }
+            for (key, _), indices in groups.items():
+                futures[executor.submit(simulate, jobs[indices[0]], key)] = indices
 
             # runs are counted here on the calling thread, as wait returns,
             # because a done callback may still be running on its worker then
@@ -606,7 +673,22 @@ class Pool:
                 outcome = future.result()
                 for index in indices:
                     results[index] = outcome if isinstance(outcome, SteppedError) else dict(outcome)
+        except KeyboardInterrupt:
+            self._stop(futures)
+            raise
         finally:
             if self.executor is None:
-                executor.shutdown(wait=True)
+                executor.shutdown(wait=True, cancel_futures=True)
+            self._stopping = False
         return results
+
+    def _stop(self, futures):
+        # on an interrupt no job starts and every ngspice running is killed,
+        # and the workers are waited for, so that none outlives the call
+        with self._children_lock:
+            self._stopping = True
+            for process in self._children:
+                process.kill()
+        for future in futures:
+            future.cancel()
+        wait(futures)

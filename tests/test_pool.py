@@ -4,6 +4,9 @@ import json
 import math
 import re
 import shutil
+import signal
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,6 +21,7 @@ from jigstack.pool import (
     Pool,
     SourceError,
     SteppedError,
+    Steps,
     error_lines,
     forbidden_notes,
     is_convergence_failure,
@@ -496,3 +500,59 @@ def test_terminal_line_is_redrawn_in_place_and_ends_with_a_newline(tmp_path):
     # a shorter line is padded so that no tail of the longer one stays on screen
     widths = [len(line) for line in drawn]
     assert widths == sorted(widths) and widths[-1] > len(drawn[-1].rstrip())
+
+
+def test_steps_write_a_line_each_to_a_file():
+    stream = io.StringIO()
+
+    with Steps("fit tt", 2, stream) as steps:
+        steps.step("sg13_lv_nmos:w=0.74u:l=0.13u:ng=1")
+        steps.step("sg13_lv_pmos:w=1.12u:l=0.13u:ng=1")
+
+    assert stream.getvalue() == ("fit tt: 1 of 2 sg13_lv_nmos:w=0.74u:l=0.13u:ng=1\n"
+                                 "fit tt: 2 of 2 sg13_lv_pmos:w=1.12u:l=0.13u:ng=1\n")
+
+
+def test_steps_redraw_one_terminal_line_and_end_it_on_an_interrupt():
+    stream = Terminal()
+
+    with pytest.raises(KeyboardInterrupt):
+        with Steps("leakage tt 1.2 V 25 C", 3, stream) as steps:
+            steps.step("sg13g2_nand3_1")
+            steps.step("sg13g2_inv_8")
+            raise KeyboardInterrupt
+
+    assert stream.getvalue() == ("\rleakage tt 1.2 V 25 C: 1 of 3 sg13g2_nand3_1"
+                                 "\rleakage tt 1.2 V 25 C: 2 of 3 sg13g2_inv_8  \n")
+
+
+@pytest.mark.parametrize("stream, text", [
+    (io.StringIO(), ""),
+    (Terminal(), "\rnmos tt: 0 of 2 decks, 0 cached, 0 run, 0 failed"
+                 "\rnmos tt: stopped at 0 of 2 decks, 0 cached, 0 run, 0 failed\n"),
+])
+def test_an_interrupt_kills_the_running_ngspice_and_starts_no_other(tmp_path, monkeypatch, stream, text):
+    pids = tmp_path / "pids"
+    monkeypatch.setattr(pool_module, "NGSPICE", str(CASES / "ngspice_stand_in.sh"))
+    monkeypatch.setenv("NGSPICE_STAND_IN_PIDS", str(pids))
+    pool = Pool(tmp_path / "build", jobs=1)
+
+    def interrupt():
+        # polled by count, so that a stand-in that never starts fails the
+        # test rather than hanging it
+        for _ in range(3000):
+            if pids.exists() and pids.read_text().strip():
+                break
+            time.sleep(0.01)
+        signal.pthread_kill(threading.main_thread().ident, signal.SIGINT)
+
+    threading.Thread(target=interrupt, daemon=True).start()
+    with pytest.raises(KeyboardInterrupt):
+        pool.run([divider("1k", "1k"), divider("1k", "3k")], stage="nmos tt", stream=stream)
+
+    (pid,) = [int(word) for word in pids.read_text().split()]
+    with pytest.raises(ProcessLookupError):
+        os.kill(pid, 0)
+    assert stream.getvalue() == text
+    assert not (tmp_path / "build" / "failed").exists() and not (tmp_path / "build" / "cache").exists()
+    assert all(thread.daemon or thread is threading.main_thread() for thread in threading.enumerate())
