@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import shutil
 import sys
@@ -7,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from jigstack import arguments
 from jigstack import device as dev
 from jigstack import device_playback, edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
-from jigstack.pool import Pool
+from jigstack.pool import JobError, Pool, Steps
 
 # longer channels swept for length scaling
 DOUBLED_LENGTHS = (
@@ -17,6 +19,18 @@ DOUBLED_LENGTHS = (
     sweeps.geometry_key("sg13_lv_pmos", 1.12e-6, 0.13e-6, 1),
 )
 TOLERANCE = 1e-6
+ERRORS = edit.ERRORS + (JobError, fit.FitError, ValueError)
+SUBCOMMANDS = {
+    "fit": "sweep the MOS devices of the written cells in ngspice and write the model file of one process",
+    "check-model": f"refit one process and compare every parameter with its committed model file within "
+                   f"{TOLERANCE:g} relative",
+    "views": "write a leakage view at each written corner, of the written cells that the pending list keeps",
+    "samples": "copy the written views to the committed samples",
+    "playback": "play the views back against direct ngspice runs (jigstack playback --help)",
+    "paper": "set the stack forms of Gu and Elmasry against the model and ngspice (jigstack paper --help)",
+    "device-playback": "set each device term of each state against a single-device ngspice run "
+                       "(jigstack device-playback --help)",
+}
 
 
 def fitted_models(process, jobs, build, committed=None):
@@ -29,10 +43,12 @@ def fitted_models(process, jobs, build, committed=None):
     structures = {entry["key"]: entry.get("removed") for entry in (committed or {}).get("devices", [])}
     devices = []
     residuals = {}
-    for geometry in geometries:
-        model, report = fit.fit_device(geometry, data[geometry.key], structures.get(geometry.key))
-        devices.append(model.to_json())
-        residuals[geometry.key] = report
+    with Steps(f"fit {process}", len(geometries)) as steps:
+        for geometry in geometries:
+            steps.step(geometry.key)
+            model, report = fit.fit_device(geometry, data[geometry.key], structures.get(geometry.key))
+            devices.append(model.to_json())
+            residuals[geometry.key] = report
     return {
         "generated_by": f"make fit (jigstack fit --process {process}); do not edit",
         "kit": kits.KIT_NAME,
@@ -58,16 +74,17 @@ def dump(document):
 
 
 def residual_line(report):
-    terms = []
+    relative = [f"{name} {value['max_pct']:.2f} %" for name, value in report.items() if "max_pct" in value]
+    parts = [f"largest relative error {', '.join(relative)}"] if relative else []
     for name, value in report.items():
         if "max_pct" in value:
-            terms.append(f"{name} {value['max_pct']:.2f} %")
-        elif "max_mv" in value:
-            terms.append(f"{name} {value['max_mv']:.2f} mV")
+            continue
+        if "max_mv" in value:
+            parts.append(f"largest {name} error {value['max_mv']:.2f} mV")
         else:
-            terms.append(f"drain within a factor of {value['worst_factor']:.3g} where the signs agree, "
-                         f"{value['beyond_factor_10']} of {value['points']} points beyond 10")
-    return ", ".join(terms)
+            parts.append(f"{name} current within a factor of {value['worst_factor']:.3g} where the signs agree, "
+                         f"{value['beyond_factor_10']} of {value['points']} sweep points beyond a factor of 10")
+    return "; ".join(parts)
 
 
 def command_fit(args):
@@ -87,21 +104,25 @@ def differences(fresh, committed, path="", found=None):
         for key in sorted(set(fresh) | set(committed)):
             if key == "generated_by":
                 continue
-            if key not in fresh or key not in committed:
-                found.append(f"{path}/{key}: present in one model only")
+            if key not in committed:
+                found.append(f"{path}/{key}: in the fresh model only")
+            elif key not in fresh:
+                found.append(f"{path}/{key}: in the committed model only")
             else:
                 differences(fresh[key], committed[key], f"{path}/{key}", found)
     elif isinstance(fresh, list) and isinstance(committed, list):
         if len(fresh) != len(committed):
-            found.append(f"{path}: {len(fresh)} entries against {len(committed)}")
+            found.append(f"{path}: fresh {len(fresh)} entries, committed {len(committed)}")
         else:
             for index, (a, b) in enumerate(zip(fresh, committed)):
                 differences(a, b, f"{path}[{index}]", found)
     elif isinstance(fresh, (int, float)) and isinstance(committed, (int, float)) and not isinstance(fresh, bool):
         if not np.isclose(fresh, committed, rtol=TOLERANCE, atol=0.0):
-            found.append(f"{path}: {fresh!r} against {committed!r}")
+            relative = abs(fresh - committed) / abs(committed) if committed else math.inf
+            found.append(f"{path}: fresh {fresh!r}, committed {committed!r}, relative difference {relative:.3g} "
+                         f"over {TOLERANCE:g}")
     elif fresh != committed:
-        found.append(f"{path}: {fresh!r} against {committed!r}")
+        found.append(f"{path}: fresh {fresh!r}, committed {committed!r}")
     return found
 
 
@@ -112,14 +133,22 @@ def command_check_model(args):
     except FileNotFoundError:
         print(f"{path}: missing; run make fit", file=sys.stderr)
         return 1
+    except json.JSONDecodeError as error:
+        print(f"{path}: not a model file ({error})", file=sys.stderr)
+        return 1
     fresh = json.loads(dump(fitted_models(args.process, args.jobs, args.build, committed)))
     found = differences(fresh, committed)
     if found:
-        print(f"the refit differs from {path} in {len(found)} places:")
+        places = "place" if len(found) == 1 else "places"
+        print(f"the fresh refit differs from the committed {path} in {len(found)} {places}, numbers by more than "
+              f"{TOLERANCE:g} relative to the committed value:")
         for line in found[:20]:
             print(f"  {line}")
+        if len(found) > 20:
+            print(f"  and {len(found) - 20} more")
         return 1
-    print(f"the refit equals {path} within {TOLERANCE:g} in every parameter")
+    print(f"the fresh refit equals the committed {path} within {TOLERANCE:g} relative to the committed value "
+          f"in every parameter")
     return 0
 
 
@@ -155,25 +184,38 @@ def command_samples(args):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jigstack")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--models", default="models")
-    parser.add_argument("--jobs", type=int)
-    commands = parser.add_subparsers(dest="command", required=True)
+def dispatch(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="jigstack",
+        description="Characterise the leakage of sg13g2 standard cells in ngspice and write and edit Liberty files.",
+        epilog=arguments.EXIT_STATUSES)
+    parser.add_argument("--build", default="build", metavar="DIR",
+                        help="folder of the ngspice result cache and run folders (default: build)")
+    parser.add_argument("--models", default="models", metavar="DIR",
+                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models)")
+    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
+                        help="ngspice runs, or state-solving processes of views, at once (default: one per "
+                             "processor)")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="SUBCOMMAND")
 
     for name in ("fit", "check-model"):
-        sub = commands.add_parser(name)
-        sub.add_argument("--process", default="tt")
-    sub = commands.add_parser("views")
-    sub.add_argument("--out", default="build/lib")
-    sub.add_argument("--pending", default="signoff/pending")
-    sub = commands.add_parser("samples")
-    sub.add_argument("--out", default="build/lib")
-    sub.add_argument("--target", default="lib")
-    commands.add_parser("playback", add_help=False)
-    commands.add_parser("paper", add_help=False)
-    commands.add_parser("device-playback", add_help=False)
+        sub = commands.add_parser(name, help=SUBCOMMANDS[name], description=SUBCOMMANDS[name],
+                                  epilog=arguments.EXIT_STATUSES)
+        sub.add_argument("--process", default="tt", choices=tuple(library.PROCESS_NAMES),
+                         help="MOS corner of the kit (default: tt)")
+    sub = commands.add_parser("views", help=SUBCOMMANDS["views"], description=SUBCOMMANDS["views"],
+                              epilog=arguments.EXIT_STATUSES)
+    sub.add_argument("--out", default="build/lib", metavar="DIR", help="folder of the views (default: build/lib)")
+    sub.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                     help="pending list whose rows leave cells out (default: signoff/pending)")
+    sub = commands.add_parser("samples", help=SUBCOMMANDS["samples"], description=SUBCOMMANDS["samples"],
+                              epilog=arguments.EXIT_STATUSES)
+    sub.add_argument("--out", default="build/lib", metavar="DIR",
+                     help="folder of the written views (default: build/lib)")
+    sub.add_argument("--target", default="lib", metavar="DIR", help="folder to copy them to (default: lib)")
+    commands.add_parser("playback", add_help=False, help=SUBCOMMANDS["playback"])
+    commands.add_parser("paper", add_help=False, help=SUBCOMMANDS["paper"])
+    commands.add_parser("device-playback", add_help=False, help=SUBCOMMANDS["device-playback"])
     edit.add_parsers(commands)
 
     # the playback, the paper report and the device playback keep their own
@@ -200,7 +242,21 @@ def main(argv=None):
         "views": command_views,
         "samples": command_samples,
     }[args.command]
-    return handler(args)
+    try:
+        return handler(args)
+    except ERRORS as error:
+        print(f"jigstack {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+def main(argv=None):
+    # a Ctrl-C ends every subcommand with one line, after the pools have
+    # killed their ngspice runs
+    try:
+        return dispatch(argv)
+    except KeyboardInterrupt:
+        print("jigstack: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

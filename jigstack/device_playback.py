@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jigstack import arguments
 from jigstack import device as dev
 from jigstack import kit as kits
 from jigstack import leakage, spec, stacks
@@ -478,18 +479,22 @@ def main(argv=None):
         description="Set each device of each state at the terminal voltages that the state solver found against "
                     "a single-device ngspice run at those voltages, term by term. Without a point, the "
                     "characterised cells are played back at tt 1.2 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C, "
-                    "and sg13g2_nor2_2 at the points of its playback misses and at ss 1.65 V 52 C.")
+                    "and sg13g2_nor2_2 at the points of its playback misses and at ss 1.65 V 52 C.",
+        epilog=arguments.EXIT_STATUSES)
     parser.add_argument("--process", choices=("tt", "ss", "ff"), help="MOS corner of the one point")
-    parser.add_argument("--vdd", type=float, help="supply of the one point, in V")
-    parser.add_argument("--temperature", type=float, help="temperature of the one point, in C")
-    parser.add_argument("--cell", action="append", dest="cells",
+    parser.add_argument("--vdd", type=arguments.number("V"), help="supply of the one point, in V")
+    parser.add_argument("--temperature", type=arguments.number("C"), help="temperature of the one point, in C")
+    parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
                         help="cell to play back, repeatable (default: the cells of signoff/jigstack.toml); at a "
                              "given point, every term of every device of the cell is listed")
-    parser.add_argument("--models", default="models",
+    parser.add_argument("--models", default="models", metavar="DIR",
                         help="folder of the model files sg13g2_lv_PROCESS.json (default: models)")
-    parser.add_argument("--build", default="build", help="folder of the run cache and run folders (default: build)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per processor)")
-    parser.add_argument("--report", default=str(REPORT), help=f"Markdown report to write (default: {REPORT})")
+    parser.add_argument("--build", default="build", metavar="DIR",
+                        help="folder of the ngspice result cache and run folders (default: build)")
+    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
+                        help="ngspice runs at once (default: one per processor)")
+    parser.add_argument("--report", default=str(REPORT), metavar="FILE",
+                        help=f"Markdown report to write (default: {REPORT})")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.cli", "device-playback", *argv])
     report = Path(args.report)
@@ -510,7 +515,7 @@ def main(argv=None):
         write_report(report, command, rows, details)
     except Exception as error:
         print(f"device playback stopped: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
+        return 1
 
     for (point, cell, state), group in states_of(rows).items():
         row, term = largest_difference(group)

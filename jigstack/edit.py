@@ -1,4 +1,3 @@
-import argparse
 import copy
 import math
 import re
@@ -6,10 +5,12 @@ import shlex
 import sys
 from pathlib import Path
 
+from jigstack import arguments
 from jigstack import device as dev
 from jigstack import kit as kits
 from jigstack import leakage, liberty, library, pending, spec
 from jigstack.liberty import Attribute, ComplexAttribute, Group, LibertyError
+from jigstack.pool import Steps
 
 # characterised at the base's corner, so a rescale leaves them out
 DROPPED_LIBRARY = {
@@ -93,7 +94,12 @@ def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models
     check_point(vdd, temp, models, limits, dev.model_path(process, models_folder))
     chosen = chosen_cells(cells, models, kit, pending.read(pending_path))
     corner = spec.Corner(library.point_name(process, vdd, temp), process, vdd, temp)
-    leakages = [library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)) for cell in chosen]
+    leakages = []
+    stage = f"leakage {process} {library.compact(vdd)} V {library.compact(temp)} C"
+    with Steps(stage, len(chosen)) as steps:
+        for cell in chosen:
+            steps.step(cell)
+            leakages.append(library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)))
     return library.view(corner, leakages, kit, command, limits)
 
 
@@ -211,45 +217,46 @@ def command_rescale(args):
     _write(args.out, result)
 
 
-def _number(text):
-    value = float(text)
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
-    return value
-
-
 def add_parsers(commands):
-    sub = commands.add_parser("subset", help="keep the named cells of a library")
-    sub.add_argument("input")
-    sub.add_argument("--cells", required=True, help="comma-separated cell names")
-    sub.add_argument("-o", "--out", required=True)
+    text = "keep the named cells of a library"
+    sub = commands.add_parser("subset", help=text, description=text, epilog=arguments.EXIT_STATUSES)
+    sub.add_argument("input", help="Liberty file to read")
+    sub.add_argument("--cells", required=True, help="comma-separated cell names, kept in file order")
+    sub.add_argument("-o", "--out", required=True, help="Liberty file to write")
     sub.set_defaults(handler=command_subset)
 
-    sub = commands.add_parser("merge", help="put the leakage of a view of the same corner into a base library")
-    sub.add_argument("base")
-    sub.add_argument("view")
-    sub.add_argument("-o", "--out", required=True)
+    text = "put the leakage of a view of the same corner into a base library"
+    sub = commands.add_parser("merge", help=text, description=text, epilog=arguments.EXIT_STATUSES)
+    sub.add_argument("base", help="Liberty library that keeps everything but the leakage")
+    sub.add_argument("view", help="leakage view of the same corner")
+    sub.add_argument("-o", "--out", required=True, help="Liberty file to write")
     sub.set_defaults(handler=command_merge)
 
-    sub = commands.add_parser("edit", help="set, add or remove one attribute")
-    sub.add_argument("input")
-    sub.add_argument("path", help="such as cell(sg13g2_inv_8)/pin(A)/capacitance")
-    sub.add_argument("value", nargs="?")
-    sub.add_argument("--remove", action="store_true")
-    sub.add_argument("-o", "--out", required=True)
+    text = "set, add or remove one simple attribute"
+    sub = commands.add_parser("edit", help=text, description=text, epilog=arguments.EXIT_STATUSES)
+    sub.add_argument("input", help="Liberty file to read")
+    sub.add_argument("path", help="attribute path, such as cell(sg13g2_inv_8)/pin(A)/capacitance")
+    sub.add_argument("value", nargs="?", help="Liberty value to set, in the library's own units")
+    sub.add_argument("--remove", action="store_true", help="remove the attribute in place of setting it")
+    sub.add_argument("-o", "--out", required=True, help="Liberty file to write")
     sub.set_defaults(handler=command_edit)
 
     for name, text in (("view", "write a leakage view at any point"),
                        ("rescale", "write a view at a new point and merge it into a subset of a base")):
-        sub = commands.add_parser(name, help=text)
+        sub = commands.add_parser(name, help=text, description=text, epilog=arguments.EXIT_STATUSES)
         if name == "rescale":
-            sub.add_argument("base")
-        sub.add_argument("--process", choices=sorted(library.PROCESS_NAMES), required=name == "view")
-        sub.add_argument("--vdd", type=_number, required=True)
-        sub.add_argument("--temp", type=_number, required=True)
-        sub.add_argument("--cells", help="comma-separated cell names")
-        sub.add_argument("--pending", default="signoff/pending")
-        sub.add_argument("-o", "--out", required=True)
+            sub.add_argument("base", help="Liberty library whose cells, pins and functions are kept")
+        process = "MOS corner of the kit" + ("" if name == "view" else
+                                             " (default: typ, slow or fast in the base's library name)")
+        sub.add_argument("--process", choices=sorted(library.PROCESS_NAMES), required=name == "view",
+                         help=process)
+        sub.add_argument("--vdd", type=arguments.number("V"), required=True, help="supply voltage in V")
+        sub.add_argument("--temp", type=arguments.number("C"), required=True, help="temperature in C")
+        sub.add_argument("--cells", help="comma-separated cell names (default: the cells of "
+                                         "signoff/jigstack.toml that the pending list keeps)")
+        sub.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                         help="pending list whose rows leave cells out (default: signoff/pending)")
+        sub.add_argument("-o", "--out", required=True, help="Liberty file to write")
         sub.set_defaults(handler=command_view if name == "view" else command_rescale)
 
 

@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from jigstack import arguments
 from jigstack import device as dev
 from jigstack.kit import Kit
 from jigstack.pool import STEPPED, Job, Pool, render
@@ -353,13 +354,19 @@ def write_report(path, fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD):
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
-        prog="python -m jigstack.paper",
-        description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.")
-    parser.add_argument("--process", default="tt")
-    parser.add_argument("--models", default="models")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report")
+        prog="jigstack paper",
+        description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.",
+        epilog=arguments.EXIT_STATUSES)
+    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"),
+                        help="MOS corner of the kit (default: tt)")
+    parser.add_argument("--models", default="models", metavar="DIR",
+                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models)")
+    parser.add_argument("--build", default="build", metavar="DIR",
+                        help="folder of the ngspice result cache and run folders (default: build)")
+    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
+                        help="ngspice runs at once (default: one per processor)")
+    parser.add_argument("--report", metavar="FILE",
+                        help="Markdown report to write (default: reports/paper_PROCESS.md)")
     args = parser.parse_args(argv)
     report = Path(args.report or f"reports/paper_{args.process}.md")
 
@@ -374,7 +381,7 @@ def main(argv=None) -> int:
         write_report(report, fitted, runs, args.process)
     except Exception as error:
         print(f"paper report stopped: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
+        return 1
 
     ratios = " : ".join(f"{runs[count].drain / runs[3].drain:.3f}" for count in COUNTS)
     print(f"ngspice I_s1 : I_s2 : I_s3 = {ratios}, lowest Vds of three {runs[3].vds[-1] * 1e3:.2f} mV; "

@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jigstack import arguments
 from jigstack import boolean, liberty, pending, spec, stacks
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import LibraryError, cell_states, corner_of, library_name
@@ -573,22 +574,33 @@ def point_line(point, rows):
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(
-        prog="python -m jigstack.verify", description="Play leakage views back against direct ngspice runs.")
-    parser.add_argument("--cell", action="append", dest="cells", help="cell to play back, repeatable")
-    parser.add_argument("--process", help="play back the written corners of this process only")
-    parser.add_argument("--corner", action="append", dest="corners", help="written corner, repeatable")
-    parser.add_argument("--temperature", action="append", type=float, dest="temperatures",
-                        help="extra temperature in C, repeatable")
-    parser.add_argument("--library-folder", default="build/lib")
-    parser.add_argument("--libraries", help="play back every library in this folder at the point its header "
-                                            "names, with no extra temperatures")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--limits", default="spec/leakage_limits.toml")
-    parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report", help="one report of every point, in place of reports/playback_PROCESS.md "
-                                         "for each process")
+        prog="jigstack playback", description="Play leakage views back against direct ngspice runs.",
+        epilog=arguments.EXIT_STATUSES)
+    parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
+                        help="cell to play back, repeatable (default: the cells of signoff/jigstack.toml)")
+    parser.add_argument("--process", help="play back the written corners of this process only (tt, ss or ff)")
+    parser.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
+                        help="written corner, such as typ_1p20V_25C, repeatable (default: every written corner)")
+    parser.add_argument("--temperature", action="append", type=arguments.number("C"), dest="temperatures",
+                        metavar="TEMPERATURE",
+                        help="extra temperature in C, repeatable (default: the extra temperatures of each supply)")
+    parser.add_argument("--library-folder", default="build/lib", metavar="DIR",
+                        help="folder of the views read back at the written corners (default: build/lib)")
+    parser.add_argument("--libraries", metavar="DIR",
+                        help="play back every library in this folder at the point its header names, with no "
+                             "extra temperatures")
+    parser.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                        help="pending list whose rows leave cells out (default: signoff/pending)")
+    parser.add_argument("--limits", default="spec/leakage_limits.toml", metavar="FILE",
+                        help="state limit and temperature ranges (default: spec/leakage_limits.toml)")
+    parser.add_argument("--corner-file", default="signoff/jigstack.limits.toml", metavar="FILE",
+                        help="written corners (default: signoff/jigstack.limits.toml)")
+    parser.add_argument("--build", default="build", metavar="DIR",
+                        help="folder of the ngspice result cache and run folders (default: build)")
+    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
+                        help="ngspice runs at once (default: one per processor)")
+    parser.add_argument("--report", metavar="FILE",
+                        help="one report of every point, in place of reports/playback_PROCESS.md for each process")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "jigstack.verify", *argv])
 
@@ -637,7 +649,7 @@ def main(argv=None):
             write_report(part, path, command)
     except Exception as error:
         print(f"playback stopped: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
+        return 1
 
     for point in result.points:
         print(point_line(point, result.rows))

@@ -1,13 +1,15 @@
 import argparse
 import copy
-import json
+import re
 from pathlib import Path
 
 import pytest
 
-from jigstack import cli, pending
-from jigstack.cli import command_check_model, differences, dump
-from jigstack.device import model_path
+from jigstack import arguments, cli, edit, pending, sweeps
+from jigstack.cli import command_check_model, differences, dump, residual_line
+from jigstack.device import ModelError, model_path
+
+ROOT = Path(__file__).parents[1]
 
 DOCUMENT = {
     "generated_by": "make fit (jigstack fit --process tt); do not edit",
@@ -51,7 +53,7 @@ def fill_empty_row(document):
     document["devices"][0]["gate_on"]["coefficients"][0] = [-31.0, 0.0, 0.0, 0.0]
 
 
-def arguments(tmp_path):
+def namespace(tmp_path):
     return argparse.Namespace(process="tt", models=str(tmp_path / "models"), jobs=1, build=str(tmp_path / "build"))
 
 
@@ -74,19 +76,32 @@ def test_parameter_tolerance_in_both_orders(offset, count):
 
 
 @pytest.mark.parametrize(
-    "edit, text",
+    "change, text",
     [
-        (drop_slope, "/devices[0]/core/n0: present in one model only"),
-        (extend_channel, "/devices[0]/channel: 4 entries against 3"),
-        (rename_process, "/process: 'ff' against 'tt'"),
-        (fill_empty_row, "/devices[0]/gate_on/coefficients[0]: [-31.0, 0.0, 0.0, 0.0] against None"),
+        (drop_slope, "/devices[0]/core/n0: in the committed model only"),
+        (extend_channel, "/devices[0]/channel: fresh 4 entries, committed 3"),
+        (rename_process, "/process: fresh 'ff', committed 'tt'"),
+        (fill_empty_row, "/devices[0]/gate_on/coefficients[0]: fresh [-31.0, 0.0, 0.0, 0.0], committed None"),
     ],
 )
-def test_structural_change_gives_one_line(edit, text):
-    found = differences(changed(edit), DOCUMENT)
+def test_structural_change_gives_one_line(change, text):
+    found = differences(changed(change), DOCUMENT)
 
     assert len(found) == 1
     assert found[0].startswith(text)
+
+
+def test_a_key_of_the_fresh_model_alone_is_named_so():
+    assert differences(DOCUMENT, changed(drop_slope)) == ["/devices[0]/core/n0: in the fresh model only"]
+
+
+@pytest.mark.parametrize("fresh, committed, text", [
+    (1.42, 1.41, "fresh 1.42, committed 1.41, relative difference 0.00709 over 1e-06"),
+    (1.41, 1.42, "fresh 1.41, committed 1.42, relative difference 0.00704 over 1e-06"),
+    (1e-9, 0.0, "fresh 1e-09, committed 0.0, relative difference inf over 1e-06"),
+])
+def test_a_number_line_names_fresh_committed_and_the_relative_bound(fresh, committed, text):
+    assert differences(set_slope(fresh), set_slope(committed)) == [f"/devices[0]/core/n0: {text}"]
 
 
 def test_generator_line_is_ignored():
@@ -100,34 +115,38 @@ def test_check_model_without_committed_file_fails_before_sweeping(tmp_path, monk
     (tmp_path / "models").mkdir()
     monkeypatch.setattr(cli, "fitted_models", no_sweep)
 
-    assert command_check_model(arguments(tmp_path)) == 1
+    assert command_check_model(namespace(tmp_path)) == 1
     assert "missing" in capsys.readouterr().err
 
 
-def test_check_model_with_garbled_committed_file_fails_before_sweeping(tmp_path, monkeypatch):
-    args = arguments(tmp_path)
+def test_check_model_with_garbled_committed_file_fails_before_sweeping(tmp_path, monkeypatch, capsys):
+    args = namespace(tmp_path)
     path = model_path("tt", args.models)
     path.parent.mkdir()
     path.write_text('{"process": "tt", "devices": [')
     monkeypatch.setattr(cli, "fitted_models", no_sweep)
 
-    with pytest.raises(json.JSONDecodeError):
-        command_check_model(args)
+    assert command_check_model(args) == 1
+    assert f"{path}: not a model file" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("committed, status, text", [
-    (DOCUMENT, 0, "equals"),
-    (set_slope(1.42), 1, "/devices[0]/core/n0: 1.41 against 1.42"),
+@pytest.mark.parametrize("committed, status, lines", [
+    (DOCUMENT, 0, ["the fresh refit equals the committed {path} within 1e-06 relative to the committed value in "
+                   "every parameter"]),
+    (set_slope(1.42), 1, ["the fresh refit differs from the committed {path} in 1 place, numbers by more than "
+                          "1e-06 relative to the committed value:",
+                          "  /devices[0]/core/n0: fresh 1.41, committed 1.42, relative difference 0.00704 over "
+                          "1e-06"]),
 ])
-def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, capsys, committed, status, text):
-    args = arguments(tmp_path)
+def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, capsys, committed, status, lines):
+    args = namespace(tmp_path)
     path = model_path("tt", args.models)
     path.parent.mkdir()
     path.write_text(dump(committed))
     monkeypatch.setattr(cli, "fitted_models", lambda process, jobs, build, committed: copy.deepcopy(DOCUMENT))
 
     assert command_check_model(args) == status
-    assert text in capsys.readouterr().out
+    assert capsys.readouterr().out.splitlines() == [line.format(path=path) for line in lines]
 
 
 def test_samples_without_built_libraries_fail(tmp_path):
@@ -165,3 +184,214 @@ def test_playback_and_paper_get_the_global_options(monkeypatch):
     cli.main(["--models", "elsewhere", "paper"])
     assert seen["playback"] == ["--build=build", "--jobs=3", "--temperature", "85"]
     assert seen["paper"] == ["--build=build", "--models=elsewhere"]
+
+
+def test_check_model_cuts_a_long_list_after_twenty_lines(tmp_path, monkeypatch, capsys):
+    args = namespace(tmp_path)
+    path = model_path("tt", args.models)
+    path.parent.mkdir()
+    path.write_text(dump({"values": list(range(22))}))
+    monkeypatch.setattr(cli, "fitted_models", lambda process, jobs, build, committed: {"values": [-1] * 22})
+
+    assert command_check_model(args) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "in 22 places" in lines[0] and len(lines) == 22
+    assert lines[-1] == "  and 2 more"
+
+
+# residual lines
+
+def test_residual_line_names_the_unit_of_every_figure():
+    report = {
+        "gate_on": {"max_pct": 0.1388, "rms_pct": 0.0518},
+        "channel": {"max_pct": 11.898, "rms_pct": 1.584},
+        "threshold": {"max_mv": 4.0001},
+        "drain": {"points": 24640, "opposite_sign": 0, "beyond_factor_10": 3, "worst_factor": 7.7262},
+    }
+
+    assert residual_line(report) == (
+        "largest relative error gate_on 0.14 %, channel 11.90 %; largest threshold error 4.00 mV; drain current "
+        "within a factor of 7.73 where the signs agree, 3 of 24640 sweep points beyond a factor of 10")
+
+
+def test_residual_line_refuses_a_report_term_without_figures():
+    with pytest.raises(KeyError):
+        residual_line({"channel": {"rms_pct": 1.0}})
+
+
+# command line
+
+def run(argv, capsys):
+    try:
+        status = cli.main(argv)
+    except SystemExit as stop:
+        status = stop.code
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+@pytest.mark.parametrize("argv, program, texts", [
+    ([], "jigstack", ["--build DIR", "--models DIR", "--jobs N", "ngspice runs", "(default: build)",
+                      "(default: models)", "one per processor", "130 when interrupted", "check-model", "paper"]),
+    (["fit"], "jigstack fit", ["MOS corner", "(default: tt)"]),
+    (["check-model"], "jigstack check-model", ["1e-06 relative", "(default: tt)"]),
+    (["views"], "jigstack views", ["(default: build/lib)", "(default: signoff/pending)"]),
+    (["samples"], "jigstack samples", ["(default: build/lib)", "(default: lib)"]),
+    (["view"], "jigstack view", ["supply voltage in V", "temperature in C"]),
+    (["rescale"], "jigstack rescale", ["supply voltage in V", "temperature in C", "base's library name"]),
+    (["--jobs", "2", "playback"], "jigstack playback", ["extra temperature in C", "ngspice runs at once",
+                                                        "(default: build/lib)", "usage error"]),
+    (["paper"], "jigstack paper", ["ngspice runs at once", "(default: tt)", "(default: models)"]),
+    (["device-playback"], "jigstack device-playback", ["supply of the one point, in V",
+                                                       "temperature of the one point, in C"]),
+])
+def test_help_names_the_program_the_units_and_the_defaults(capsys, argv, program, texts):
+    status, out, err = run([*argv, "--help"], capsys)
+
+    assert status == 0 and err == ""
+    assert out.startswith(f"usage: {program} ")
+    text = " ".join(out.split())
+    for wanted in texts:
+        assert wanted in text
+
+
+@pytest.mark.parametrize("argv", [[], ["fit"], ["check-model"], ["views"], ["samples"], ["subset"], ["merge"],
+                                  ["edit"], ["view"], ["rescale"], ["playback"], ["paper"], ["device-playback"]])
+def test_help_describes_every_option_and_subcommand(capsys, argv):
+    # an option listed without text on its own line has no continuation line
+    _, out, _ = run([*argv, "--help"], capsys)
+    blocks = [block.splitlines() for block in out.split("\n\n")]
+    lines = [line for block in blocks if block[0] in ("options:", "positional arguments:") for line in block[1:]]
+
+    entries = [index for index, line in enumerate(lines)
+               if re.match(r"^ {2}\S|^ {4}\S", line) and line.strip() != "SUBCOMMAND"]
+    assert len(entries) > 1
+    for index in entries:
+        described = re.match(r"^ +\S+(?: \S+)*(?:, \S+(?: \S+)*)? {2,}\S", lines[index])
+        continued = index + 1 < len(lines) and re.match(r"^ {10,}\S", lines[index + 1])
+        assert described or continued, lines[index]
+
+
+@pytest.mark.parametrize("argv, option, unit", [
+    (["view", "--process", "tt", "--vdd", "abc", "--temp", "25", "-o", "x.lib"], "--vdd", "in V"),
+    (["view", "--process", "tt", "--vdd", "1.2", "--temp", "nan", "-o", "x.lib"], "--temp", "in C"),
+    (["rescale", "base.lib", "--vdd", "inf", "--temp", "25", "-o", "x.lib"], "--vdd", "in V"),
+    (["playback", "--temperature", "hot"], "--temperature", "in C"),
+    (["device-playback", "--vdd", "1.2V"], "--vdd", "in V"),
+    (["device-playback", "--temperature=-inf"], "--temperature", "in C"),
+    (["--jobs", "four", "views"], "--jobs", "number of jobs"),
+    (["--jobs", "0", "playback"], "--jobs", "number of jobs"),
+    (["paper", "--jobs", "1.5"], "--jobs", "number of jobs"),
+])
+def test_a_text_or_infinite_number_is_a_usage_error_naming_option_and_unit(capsys, argv, option, unit):
+    status, out, err = run(argv, capsys)
+
+    assert status == 2 and out == ""
+    message = err.splitlines()[-1]
+    assert f"argument {option}: " in message and unit in message
+    assert "_number" not in err and "invalid" not in err
+
+
+@pytest.mark.parametrize("text, value", [("1e308", 1e308), ("-40", -40.0), (" 1.35 ", 1.35)])
+def test_a_finite_number_is_taken(text, value):
+    assert arguments.number("V")(text) == value
+
+
+@pytest.mark.parametrize("text", ["1e309", "-1e309", "nan", "", "1,2"])
+def test_a_number_past_the_finite_range_is_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="is not a finite number in V"):
+        arguments.number("V")(text)
+
+
+@pytest.mark.parametrize("text, taken", [("1", True), ("0", False), ("-1", False), ("2", True)])
+def test_a_count_starts_at_one(text, taken):
+    parse = arguments.count("jobs")
+    if taken:
+        assert parse(text) == int(text)
+    else:
+        with pytest.raises(argparse.ArgumentTypeError, match="1 or more"):
+            parse(text)
+
+
+def test_refused_inputs_exit_with_status_1(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    report = str(tmp_path / "report.md")
+
+    assert run(["--models", str(tmp_path / "none"), "check-model"], capsys)[0] == 1
+    assert run(["samples", "--out", str(tmp_path / "empty"), "--target", str(tmp_path / "lib")], capsys)[0] == 1
+    status, _, err = run(["view", "--process", "tt", "--vdd", "9", "--temp", "25", "-o", str(tmp_path / "v.lib")],
+                         capsys)
+    assert status == 1 and err.startswith("jigstack view: 9 V is outside")
+    status, _, err = run(["playback", "--libraries", str(tmp_path), "--cell", "sg13g2_inv_8", "--report", report],
+                         capsys)
+    assert status == 1 and err.startswith("playback stopped: ")
+    assert run(["--models", str(tmp_path / "none"), "paper", "--report", report], capsys)[0] == 1
+    assert run(["device-playback", "--process", "tt", "--report", report], capsys)[0] == 1
+
+
+@pytest.mark.parametrize("command", ["fit", "check-model", "views"])
+def test_a_model_error_stops_a_subcommand_with_one_line_and_status_1(tmp_path, monkeypatch, capsys, command):
+    def refuse(*args, **options):
+        raise ModelError("models/sg13g2_lv_tt.json: no devices")
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(cli, "fitted_models", refuse)
+    monkeypatch.setattr(cli.leakage, "predict_all", refuse)
+
+    status, out, err = run(["--models", "models", command, "--out", str(tmp_path)] if command == "views"
+                           else [command], capsys)
+
+    assert status == 1 and out == ""
+    assert err == f"jigstack {command}: models/sg13g2_lv_tt.json: no devices\n"
+
+
+@pytest.mark.parametrize("argv, target", [
+    (["views"], (cli, "command_views")),
+    (["fit"], (cli, "command_fit")),
+    (["subset", "in.lib", "--cells", "a", "-o", "out.lib"], (edit, "command_subset")),
+    (["--jobs", "1", "playback", "--cell", "sg13g2_nand3_1"], (cli.verify, "main")),
+    (["paper"], (cli.paper, "main")),
+    (["device-playback"], (cli.device_playback, "main")),
+])
+def test_an_interrupt_prints_one_line_and_exits_with_130(monkeypatch, capsys, argv, target):
+    def interrupted(*args):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(*target, interrupted)
+
+    assert run(argv, capsys) == (130, "", "jigstack: interrupted\n")
+
+
+# progress
+
+class Model:
+    def to_json(self):
+        return {}
+
+
+def test_the_fit_names_each_geometry_as_it_is_fitted(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    fitted = []
+    monkeypatch.setattr(cli.sweeps, "run", lambda pool, geometries, process: {g.key: None for g in geometries})
+    monkeypatch.setattr(cli.fit, "fit_device", lambda geometry, data, structure: fitted.append(geometry.key)
+                        or (Model(), {}))
+
+    document = cli.fitted_models("ss", 1, tmp_path / "build")
+
+    lines = capsys.readouterr().err.splitlines()
+    assert len(fitted) == len(document["residuals"]) > 1
+    assert lines == [f"fit ss: {index} of {len(fitted)} {key}" for index, key in enumerate(fitted, 1)]
+    assert sweeps.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1) in fitted
+
+
+def test_a_view_names_each_cell_with_the_point_as_it_is_predicted(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    predicted = []
+    monkeypatch.setattr(edit.leakage, "predict", lambda cell, corner, models, kit: predicted.append(cell) or [])
+    monkeypatch.setattr(edit.library, "view", lambda corner, leakages, kit, command, limits: leakages)
+
+    edit.leakage_view("tt", 1.35, 85, ["sg13g2_nand2_1", "sg13g2_inv_8"], "jigstack view")
+
+    assert predicted == ["sg13g2_nand2_1", "sg13g2_inv_8"]
+    assert capsys.readouterr().err.splitlines() == ["leakage tt 1.35 V 85 C: 1 of 2 sg13g2_nand2_1",
+                                                    "leakage tt 1.35 V 85 C: 2 of 2 sg13g2_inv_8"]

@@ -371,7 +371,7 @@ def test_device_playback_gets_the_global_options(monkeypatch):
 def test_a_partial_point_is_refused(tmp_path, capsys):
     status = dp.main(["--process", "ss", "--vdd", "1.08", "--report", str(tmp_path / "report.md")])
 
-    assert status == 2
+    assert status == 1
     assert "--process, --vdd and --temperature together" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists()
 

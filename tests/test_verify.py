@@ -320,7 +320,7 @@ def test_main_stops_on_a_missing_or_garbled_library(tmp_path, monkeypatch, kit, 
         shutil.copy(CASES / case, tmp_path / "lib" / f"jigstack_sg13g2_{COOL}.lib")
     (tmp_path / "playback_tt.md").write_text("an earlier report\n")
 
-    assert verify.main(arguments(tmp_path, "")) == 2
+    assert verify.main(arguments(tmp_path, "")) == 1
     assert not (tmp_path / "playback_tt.md").exists()
 
 
@@ -334,7 +334,7 @@ def test_main_plays_back_the_written_cells_and_corners(tmp_path, monkeypatch):
     monkeypatch.setattr(verify, "playback", playback)
     monkeypatch.chdir(ROOT)
 
-    assert verify.main(["--build", str(tmp_path / "build"), "--report", str(tmp_path / "playback_tt.md")]) == 2
+    assert verify.main(["--build", str(tmp_path / "build"), "--report", str(tmp_path / "playback_tt.md")]) == 1
     assert seen == {
         "cells": ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
                   "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1"],
@@ -350,7 +350,7 @@ def test_main_stops_on_a_corner_file_without_a_written_corner(tmp_path, monkeypa
 
     options = ["--corner-file", str(corner_file), "--build", str(tmp_path / "build"),
                "--report", str(tmp_path / "playback_tt.md")]
-    assert verify.main(options) == 2
+    assert verify.main(options) == 1
     assert "typ_1p50V_25C, slow_1p08V_125C, " in capsys.readouterr().err
 
 
@@ -448,7 +448,7 @@ def test_library_points_refuse_an_empty_folder(tmp_path):
 
 def test_main_takes_no_cells_or_corners_with_libraries(tmp_path, capsys):
     status = verify.main(["--libraries", str(tmp_path), "--corner", COOL, "--report", str(tmp_path / "r.md")])
-    assert status == 2
+    assert status == 1
     assert "--libraries takes its cells, points and temperatures from the libraries" in capsys.readouterr().err
 
 
@@ -564,7 +564,7 @@ def test_main_plays_back_one_process(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
 
     assert verify.main(["--process", "ss", "--build", str(tmp_path / "build"),
-                        "--report", str(tmp_path / "playback_ss.md")]) == 2
+                        "--report", str(tmp_path / "playback_ss.md")]) == 1
     assert seen == {"corners": ["slow_1p08V_125C", "slow_1p35V_125C", "slow_1p08V_150C"]}
 
 
@@ -572,7 +572,7 @@ def test_main_refuses_a_process_without_a_written_corner(tmp_path, monkeypatch, 
     monkeypatch.chdir(ROOT)
 
     assert verify.main(["--process", "nokit", "--build", str(tmp_path / "build"),
-                        "--report", str(tmp_path / "playback.md")]) == 2
+                        "--report", str(tmp_path / "playback.md")]) == 1
     assert "no written corner of process nokit" in capsys.readouterr().err
 
 
