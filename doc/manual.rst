@@ -52,6 +52,121 @@ Flow
 
 ``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output. A garbled cache record stops the run with its file named, and the job runs again once that file is deleted.
 
+Command line
+------------
+
+``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--build``, ``--models`` and ``--jobs`` stand before the subcommand. ``playback``, ``paper`` and ``device-playback`` get ``--build`` and ``--jobs`` passed on and also take them after the subcommand, and so do ``paper`` and ``device-playback`` with ``--models``. ``jigstack --help`` lists the subcommands, and ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcommand
+     - option
+     - meaning
+     - default
+   * - any, before the subcommand
+     - ``--build DIR``
+     - folder of the ngspice result cache and run folders
+     - ``build``
+   * - any, before the subcommand
+     - ``--models DIR``
+     - folder of the model files ``sg13g2_lv_PROCESS.json``
+     - ``models``
+   * - any, before the subcommand
+     - ``--jobs N``
+     - ngspice runs at once, and for ``views`` the state-solving processes, a whole number of 1 or more
+     - one per processor
+   * - ``fit``, ``check-model``
+     - ``--process``
+     - MOS corner, ``tt``, ``ss`` or ``ff``
+     - ``tt``
+   * - ``views``
+     - ``--out DIR``
+     - folder of the written views
+     - ``build/lib``
+   * - ``views``, ``view``, ``rescale``, ``playback``
+     - ``--pending FILE``
+     - pending list whose rows leave cells out
+     - ``signoff/pending``
+   * - ``samples``
+     - ``--out DIR``, ``--target DIR``
+     - folder of the written views, and the folder they are copied to
+     - ``build/lib``, ``lib``
+   * - ``subset``, ``merge``, ``edit``
+     - as under Liberty editor
+     - Liberty files to read and ``-o OUT`` to write
+     - none
+   * - ``view``, ``rescale``
+     - ``--vdd``, ``--temp``
+     - supply in V and temperature in C, both required
+     - none
+   * - ``view``, ``rescale``
+     - ``--process``
+     - MOS corner, required by ``view``
+     - for ``rescale``, the corner in the base's library name
+   * - ``view``, ``rescale``
+     - ``--cells A,B``
+     - cells to write
+     - the cells of ``signoff/jigstack.toml`` that the pending list keeps
+   * - ``playback``
+     - ``--cell``, ``--corner``
+     - a cell and a written corner, each repeatable
+     - every cell of ``signoff/jigstack.toml`` at every written corner
+   * - ``playback``
+     - ``--process``
+     - the written corners of this process only
+     - all three processes
+   * - ``playback``
+     - ``--temperature``
+     - extra temperature in C, repeatable
+     - the extra temperatures of each supply, as under Playback
+   * - ``playback``
+     - ``--library-folder DIR``
+     - views read back at the written corners
+     - ``build/lib``
+   * - ``playback``
+     - ``--libraries DIR``
+     - every library of the folder at the point its header names, with no extra temperatures
+     - none
+   * - ``playback``
+     - ``--limits FILE``, ``--corner-file FILE``
+     - state limit and fitted range, and the written corners
+     - ``spec/leakage_limits.toml``, ``signoff/jigstack.limits.toml``
+   * - ``playback``
+     - ``--report FILE``
+     - one report of every point
+     - ``reports/playback_PROCESS.md`` for each process
+   * - ``paper``
+     - ``--process``, ``--report FILE``
+     - MOS corner and the Markdown report
+     - ``tt``, ``reports/paper_PROCESS.md``
+   * - ``device-playback``
+     - as under Device playback
+     - one point with ``--vdd`` in V and ``--temperature`` in C
+     - the points of ``make device-playback``
+
+A number is refused unless it is finite, and ``--jobs`` unless it is a whole number of 1 or more. Such a refusal is a usage error that names the option and its unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit status
+     - meaning
+   * - 0
+     - done, and every check passed
+   * - 1
+     - refused input, a failed check, or a run stopped on an error, with the reason on stderr
+   * - 2
+     - usage error, such as an unknown option, a missing argument or a number that is not finite
+   * - 130
+     - interrupted
+
+Progress goes to stderr. Each batch of ngspice runs gives a line with its stage and its counts of decks cached, run and failed. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``), and ``view`` and ``rescale`` name each cell with the point as they predict it (``leakage tt 1.35 V 85 C: 2 of 7 sg13g2_nand3_1``). On a terminal each stage is one line redrawn in place. In a file each fitted geometry and predicted cell has a line of its own, and a batch of ngspice runs only its last line.
+
+The fit prints, for each geometry, the largest relative error of each term in percent, the largest threshold error in mV, and the worst factor between the fitted and the swept drain current where their signs agree, with the count of sweep points beyond a factor of 10. ``check-model`` names the fresh value of each difference first and the committed value second. A differing number is given with its difference relative to the committed value, the quantity that ``make models`` bounds.
+
+A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the cell in hand, and the rest are cancelled.
+
 Ngspice runs
 ------------
 
