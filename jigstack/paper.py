@@ -3,6 +3,7 @@ import math
 import sys
 from dataclasses import dataclass
 
+from jigstack import arguments
 from jigstack import device as dev
 from jigstack import files, project
 from jigstack.kit import Kit
@@ -351,13 +352,21 @@ def write_report(path, fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD, in
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
-        prog="python -m jigstack.paper",
-        description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.")
-    parser.add_argument("--process", default="tt")
-    parser.add_argument("--models")
-    parser.add_argument("--build")
-    parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report")
+        prog="jigstack paper",
+        description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.",
+        epilog=arguments.EXIT_STATUSES)
+    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"),
+                        help="MOS corner of the kit (default: tt)")
+    parser.add_argument("--models", metavar="DIR",
+                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
+                             "folder)")
+    parser.add_argument("--build", metavar="DIR",
+                        help="folder of the ngspice result cache and run folders (default: build in the project "
+                             "folder)")
+    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
+                        help="ngspice runs at once (default: one per processor)")
+    parser.add_argument("--report", metavar="FILE",
+                        help="Markdown report to write (default: reports/paper_PROCESS.md in the project folder)")
     args = parser.parse_args(argv)
 
     try:
@@ -375,7 +384,7 @@ def main(argv=None) -> int:
         write_report(report, fitted, runs, args.process, inputs=[model_file])
     except Exception as error:
         print(f"paper report stopped: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
+        return 1
 
     ratios = " : ".join(f"{runs[count].drain / runs[3].drain:.3f}" for count in COUNTS)
     print(f"ngspice I_s1 : I_s2 : I_s3 = {ratios}, lowest Vds of three {runs[3].vds[-1] * 1e3:.2f} mV; "

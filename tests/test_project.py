@@ -21,12 +21,18 @@ def jigstack(argv, cwd, command=(str(ENTRY),)):
                           stdin=subprocess.DEVNULL)
 
 
+def messages(result):
+    # progress lines name each cell as it is predicted; anything else is a
+    # message
+    return "".join(line for line in result.stderr.splitlines(keepends=True) if not line.startswith("leakage "))
+
+
 def written(path):
     return liberty.cell_names(liberty.read(path))
 
 
 def default_cells(folder=ROOT):
-    left_out = pending.left_out_cells(pending.read(folder / "signoff/pending"))
+    left_out = pending.left_out_cells(pending.read(folder / "signoff/pending"), "tt")
     return [cell for cell in spec.written_cells(folder / "signoff/jigstack.toml") if cell not in left_out]
 
 
@@ -59,12 +65,12 @@ def test_view_and_rescale_run_from_another_folder(elsewhere):
     assert ENTRY.is_file(), f"{ENTRY}: no jigstack entry point; run make venv"
 
     view = jigstack(["view", *POINT, "-o", "view.lib"], elsewhere)
-    assert (view.returncode, view.stderr) == (0, "")
+    assert (view.returncode, messages(view)) == (0, "")
     assert written(elsewhere / "view.lib") == default_cells()
 
     rescale = jigstack(["rescale", str(KIT_TYPICAL), "--vdd", "1.2", "--temp", "25", "-o", "rescaled.lib"],
                        elsewhere)
-    assert (rescale.returncode, rescale.stderr) == (0, "")
+    assert (rescale.returncode, messages(rescale)) == (0, "")
     assert sorted(written(elsewhere / "rescaled.lib")) == sorted(default_cells())
     assert sorted(entry.name for entry in elsewhere.iterdir()) == ["rescaled.lib", "view.lib"]
 
@@ -73,12 +79,12 @@ def test_the_project_option_takes_precedence(elsewhere, copied_project):
     view = jigstack(["--project", str(copied_project), "view", *POINT, "--cells", "sg13g2_inv_8", "-o", "view.lib"],
                     elsewhere)
     assert view.returncode == 1
-    assert view.stderr == ("jigstack view: sg13g2_inv_8 is left out by signoff/pending: left out to mark this "
-                           "copy\n")
+    assert view.stderr == ("jigstack view: sg13g2_inv_8 is left out at tt by signoff/pending: left out to mark "
+                           "this copy\n")
 
     rescale = jigstack(["--project", "../project", "rescale", str(KIT_TYPICAL), "--vdd", "1.2", "--temp", "25",
                         "-o", "rescaled.lib"], elsewhere)
-    assert (rescale.returncode, rescale.stderr) == (0, "")
+    assert (rescale.returncode, messages(rescale)) == (0, "")
     cells = sorted(written(elsewhere / "rescaled.lib"))
     assert cells == sorted(default_cells(copied_project))
     assert "sg13g2_inv_8" not in cells and "sg13g2_inv_8" in default_cells()
@@ -90,7 +96,7 @@ def test_a_path_on_the_command_line_stays_relative_to_the_current_folder(elsewhe
     shutil.copyfile(ROOT / "signoff/pending", elsewhere / "mine/pending")
     view = jigstack(["--project", str(copied_project), "view", *POINT, "--cells", "sg13g2_inv_8",
                      "--pending", "mine/pending", "-o", "view.lib"], elsewhere)
-    assert (view.returncode, view.stderr) == (0, "")
+    assert (view.returncode, messages(view)) == (0, "")
     assert written(elsewhere / "view.lib") == ["sg13g2_inv_8"]
 
 
@@ -127,5 +133,5 @@ def test_a_package_outside_a_project_asks_for_the_project_option(tmp_path, elsew
 
     result = jigstack(["--project", str(ROOT), "view", *POINT, "--cells", "sg13g2_nand3_1", "-o", "view.lib"],
                       elsewhere, module)
-    assert (result.returncode, result.stderr) == (0, "")
+    assert (result.returncode, messages(result)) == (0, "")
     assert written(elsewhere / "view.lib") == ["sg13g2_nand3_1"]
