@@ -82,7 +82,7 @@ The locked limits, the sign-off configuration and corner file, the pending list 
 Command line
 ------------
 
-``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build`` and ``--jobs`` passed on and also take them after the subcommand, and so do ``paper`` and ``device-playback`` with ``--models``. ``jigstack --help`` lists the subcommands, and ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
+``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build``, ``--models`` and ``--jobs`` passed on and also take them after the subcommand. ``jigstack --help`` lists the subcommands, and ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
 
 .. list-table::
    :header-rows: 1

@@ -231,7 +231,7 @@ def dispatch(argv=None):
     # options, and the global ones pass through
     argv = list(sys.argv[1:] if argv is None else argv)
     own = {
-        "playback": (verify.main, ()),
+        "playback": (verify.main, ("models",)),
         "paper": (paper.main, ("models",)),
         "device-playback": (device_playback.main, ("models",)),
     }

@@ -92,8 +92,8 @@ def fitted(temp):
     return any(math.isclose(temp, fitted_temp, abs_tol=1e-9) for fitted_temp in sweeps.FIT_TEMPERATURES)
 
 
-def predict_all(requests, jobs):
-    return leakage.predict_all(requests, jobs=jobs, keep_errors=True)
+def predict_all(requests, jobs, models=None):
+    return leakage.predict_all(requests, folder=models, jobs=jobs, keep_errors=True)
 
 
 # playback points
@@ -324,7 +324,7 @@ def _values(cell, states, whens, where):
     return values
 
 
-def playback(cells, written_corners, temperatures, library_folder, pending_rows, pool, kit, limits):
+def playback(cells, written_corners, temperatures, library_folder, pending_rows, pool, kit, limits, models=None):
     listed = pending.left_out(pending_rows)
     left_out = {(cell, process): reason for cell in cells for process, reason in listed.get(cell, {}).items()}
     whens = {cell: [when for when, _ in states_from_kit(kit, cell)] for cell in cells}
@@ -342,7 +342,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
             library = liberty.read(Path(library_folder) / f"{library_name(corner)}.lib")
             libraries[point] = (library, written_cells(library))
     requests = [(cell, point) for point in played for cell in cells if cell not in libraries.get(point, (None, ()))[1]]
-    found = predict_all([(cell, corners[point]) for cell, point in requests], getattr(pool, "jobs", 1))
+    found = predict_all([(cell, corners[point]) for cell, point in requests], getattr(pool, "jobs", 1), models)
     predicted = dict(zip(requests, found, strict=True))
 
     for point in played:
@@ -566,6 +566,9 @@ def main(argv=None):
                              "project folder)")
     parser.add_argument("--corner-file", metavar="FILE",
                         help="written corners (default: signoff/jigstack.limits.toml in the project folder)")
+    parser.add_argument("--models", metavar="DIR",
+                        help="folder of the model files sg13g2_lv_PROCESS.json, for the predictions (default: "
+                             "models in the project folder)")
     parser.add_argument("--build", metavar="DIR",
                         help="folder of the ngspice result cache and run folders (default: build in the project "
                              "folder)")
@@ -574,7 +577,7 @@ def main(argv=None):
     parser.add_argument("--report", metavar="FILE",
                         help="one report of every point, in place of reports/playback_PROCESS.md for each process")
     args = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "jigstack.verify", *argv])
+    command = shlex.join(["jigstack", "playback", *argv])
 
     # an old report would read as this run's result if the playback stopped
     # on an error, so it is removed first
@@ -610,7 +613,7 @@ def main(argv=None):
         rows = pending.read(args.pending)
         kit = Kit()
         pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
-        result = playback(cells, corners, temperatures, folder, rows, pool, kit, limits)
+        result = playback(cells, corners, temperatures, folder, rows, pool, kit, limits, args.models)
         if args.report:
             written = {reports[0]: result}
         else:

@@ -187,9 +187,9 @@ def test_playback_and_paper_get_the_global_options(monkeypatch):
     seen = {}
     monkeypatch.setattr(cli.verify, "main", lambda argv: seen.setdefault("playback", argv) and 0)
     monkeypatch.setattr(cli.paper, "main", lambda argv: seen.setdefault("paper", argv) and 0)
-    cli.main(["--jobs", "3", "playback", "--temperature", "85"])
+    cli.main(["--jobs", "3", "--models", "other", "playback", "--temperature", "85"])
     cli.main(["--models", "elsewhere", "paper"])
-    assert seen["playback"] == ["--jobs=3", "--temperature", "85"]
+    assert seen["playback"] == ["--models=other", "--jobs=3", "--temperature", "85"]
     assert seen["paper"] == ["--models=elsewhere"]
 
 

@@ -542,9 +542,15 @@ def test_an_interrupt_kills_the_running_ngspice_and_starts_no_other(tmp_path, mo
             time.sleep(0.01)
         signal.pthread_kill(threading.main_thread().ident, signal.SIGINT)
 
-    threading.Thread(target=interrupt, daemon=True).start()
-    with pytest.raises(KeyboardInterrupt):
-        pool.run([divider("1k", "1k"), divider("1k", "3k")], stage="nmos tt", stream=stream)
+    # a shell starts a background job with SIGINT ignored, and Python then
+    # keeps it ignored, so the handler is set here
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        threading.Thread(target=interrupt, daemon=True).start()
+        with pytest.raises(KeyboardInterrupt):
+            pool.run([divider("1k", "1k"), divider("1k", "3k")], stage="nmos tt", stream=stream)
+    finally:
+        signal.signal(signal.SIGINT, previous)
 
     (pid,) = [int(word) for word in pids.read_text().split()]
     with pytest.raises(ProcessLookupError):

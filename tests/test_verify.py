@@ -564,6 +564,21 @@ def process_pair(tmp_path, ss_case):
     return [corner(COOL), ss], {("tt", 1.2): [150.0], ("ss", 1.08): [0.0]}
 
 
+def test_predictions_come_from_the_given_model_folder(tmp_path, monkeypatch, kit, limits):
+    stub_simulation(monkeypatch, kit, NGSPICE_W)
+    folders = []
+    predict_all = leakage.predict_all
+
+    def recording(requests, **options):
+        folders.append(options.get("folder"))
+        return predict_all(requests)
+
+    monkeypatch.setattr(leakage, "predict_all", recording)
+    shutil.copy(CASES / "picowatt.lib", tmp_path / f"jigstack_sg13g2_{COOL}.lib")
+    verify.playback(list(PAIR), [corner(COOL)], [85.0], tmp_path, [], None, kit, limits, "elsewhere")
+    assert folders == ["elsewhere"]
+
+
 def test_reports_per_process_share_the_verdict(tmp_path, monkeypatch, kit, limits):
     stub_simulation(monkeypatch, kit, NGSPICE_W, {("sg13g2_buf_1", "A&X", 150.0): 1.2})
     corners, temperatures = process_pair(tmp_path, "inverter.lib")
