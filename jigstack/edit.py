@@ -154,6 +154,42 @@ def rescale(base: liberty.Library, view: liberty.Library) -> liberty.Library:
     return liberty.merge(result, view)
 
 
+def dropped_cells(base_cells, kept, requested, models, kit, rows, process):
+    characterised = spec.written_cells()
+    listed = pending.left_out_cells(rows, process)
+    found = []
+    for cell in base_cells:
+        if cell in kept:
+            continue
+        try:
+            leakage.cell_devices(models, kit.subcircuit(cell))
+        except kits.KitError as error:
+            found.append((0, cell, f"not read from the kit netlist ({error})"))
+            continue
+        except dev.ModelError as error:
+            found.append((1, cell, f"no fitted geometry ({error})"))
+            continue
+        if cell in listed:
+            found.append((2, cell, f"left out by a pending row ({listed[cell]})"))
+        elif cell not in characterised:
+            found.append((3, cell, "not characterised"))
+        else:
+            found.append((4, cell, "not named by --cells"))
+    return {cell: reason for _, cell, reason in sorted(found, key=lambda item: item[0])}
+
+
+def dropped_lines(source, dropped, kept, total):
+    lines = [f"left out of {source}:"] if dropped else []
+    lines += [f"  {cell}: {reason}" for cell, reason in dropped.items()]
+    return lines + [f"kept {kept} of {total} cells"]
+
+
+def dropped_comment(lines):
+    # a pending reason or a kit error may hold '*/', which would end the comment
+    body = "\n   ".join(line.replace("*/", "* /") for line in lines)
+    return f"/* {body} */"
+
+
 def base_process(base):
     match = _BASE_PROCESS.search(base.args[0] if base.args else "")
     if match is None:
@@ -228,9 +264,21 @@ def command_rescale(args):
     base = liberty.read(args.base)
     process = args.process or base_process(base)
     command = _command("rescale", args.argv)
-    view = leakage_view(process, args.vdd, args.temp, _cells(args.cells), command, args.models, args.pending)
+    requested = _cells(args.cells)
+    kit = kits.Kit()
+    view = leakage_view(process, args.vdd, args.temp, requested, command, args.models, args.pending, kit=kit)
     result = rescale(base, view)
-    result.leading_comment = _generated(command, base.leading_comment.strip())
+
+    # every base cell that the result lacks is named with its reason
+    base_cells = liberty.cell_names(base)
+    kept = liberty.cell_names(result)
+    dropped = dropped_cells(base_cells, kept, requested, dev.load(process, args.models), kit,
+                            pending.read(args.pending), process)
+    counts = (dropped, len(kept), len(base_cells))
+    print("\n".join(dropped_lines(args.base, *counts)), file=sys.stderr)
+    comment = dropped_comment(dropped_lines(Path(args.base).name, *counts))
+    leading = base.leading_comment.strip()
+    result.leading_comment = _generated(command, f"{comment}\n{leading}" if leading else comment)
     _write(args.out, result, inputs)
 
 

@@ -612,6 +612,64 @@ def test_rescale_of_a_cell_that_the_base_lacks_fails(point_view):
         edit.rescale(base, point_view)
 
 
+# cells that a rescale leaves out
+
+def test_dropped_cells_are_named_with_their_reasons_in_order(models, kit):
+    base = ["sg13g2_inv_8", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nor2_2", "sg13g2_antennanp",
+            "sg13g2_nand3_1"]
+    rows = pending.read(ROOT / "signoff/pending")
+    dropped = edit.dropped_cells(base, ["sg13g2_inv_8"], ["sg13g2_inv_8"], models, kit, rows, "tt")
+    assert list(dropped) == ["sg13g2_antennanp", "sg13g2_dfrbp_1", "sg13g2_nor2_2", "sg13g2_inv_1",
+                             "sg13g2_nand3_1"]
+    assert dropped["sg13g2_antennanp"].startswith("not read from the kit netlist (")
+    assert "not a MOS device line: 'XD1 " in dropped["sg13g2_antennanp"]
+    assert dropped["sg13g2_dfrbp_1"].startswith("no fitted geometry (no fitted model for sg13_lv_")
+    assert dropped["sg13g2_nor2_2"].startswith("left out by a pending row (playback miss at tt and ss")
+    assert dropped["sg13g2_inv_1"] == "not characterised"
+    assert dropped["sg13g2_nand3_1"] == "not named by --cells"
+
+
+def listed(*cells):
+    return [pending.Row(f"jigstack:liberty:{cell}/*/present", f"listed {cell}") for cell in cells]
+
+
+@pytest.mark.parametrize("rows, reasons", [
+    ([], ["no fitted geometry", "not characterised"]),
+    (listed("sg13g2_inv_1"), ["no fitted geometry", "left out by a pending row (listed sg13g2_inv_1)"]),
+    (listed("sg13g2_dfrbp_1"), ["no fitted geometry", "not characterised"]),
+    (listed("sg13g2_dfrbp_1", "sg13g2_inv_1"),
+     ["no fitted geometry", "left out by a pending row (listed sg13g2_inv_1)"]),
+])
+def test_dropped_cells_give_the_stronger_reason(rows, reasons, models, kit):
+    for base in (["sg13g2_dfrbp_1", "sg13g2_inv_1"], ["sg13g2_inv_1", "sg13g2_dfrbp_1"]):
+        dropped = edit.dropped_cells(base + ["sg13g2_inv_8"], ["sg13g2_inv_8"], None, models, kit, rows, "tt")
+        assert list(dropped) == ["sg13g2_dfrbp_1", "sg13g2_inv_1"]
+        assert dropped["sg13g2_dfrbp_1"].startswith(reasons[0])
+        assert dropped["sg13g2_inv_1"] == reasons[1]
+
+
+def test_dropped_lines_end_with_the_count():
+    dropped = {"sg13g2_inv_1": "not characterised", "sg13g2_tiehi": "no fitted geometry (sg13_lv_nmos)"}
+    assert edit.dropped_lines("base.lib", dropped, 2, 4) == [
+        "left out of base.lib:",
+        "  sg13g2_inv_1: not characterised",
+        "  sg13g2_tiehi: no fitted geometry (sg13_lv_nmos)",
+        "kept 2 of 4 cells",
+    ]
+    assert edit.dropped_lines("base.lib", {}, 3, 3) == ["kept 3 of 3 cells"]
+
+
+@pytest.mark.parametrize("reason", ["ends */ early", "*/", "/* opens */ and closes", "a // slash"])
+def test_dropped_comment_stays_one_comment(reason):
+    comment = edit.dropped_comment(edit.dropped_lines("base.lib", {"sg13g2_inv_1": reason}, 1, 2))
+    assert comment.count("*/") == 1 and comment.endswith("*/")
+    text = f"{comment}\nlibrary (cells) {{\n  cell (sg13g2_inv_8) {{\n    area : 1;\n  }}\n}}\n"
+    library = liberty.parse(text, "comment")
+    assert library.leading_comment == comment
+    assert liberty.cell_names(library) == ["sg13g2_inv_8"]
+    round_trip(library)
+
+
 def test_base_process_from_the_library_name():
     assert edit.base_process(liberty.read(kit_typical())) == "tt"
     with pytest.raises(EditError, match="names no typ, slow or fast corner"):
@@ -640,6 +698,58 @@ def test_rescale_refuses_a_cell_that_the_playback_does_not_check(tmp_path, capsy
     assert status == 1
     assert "jigstack rescale: sg13g2_inv_1 is not played back" in output
     assert not (tmp_path / "out.lib").exists()
+
+
+def cell_lines(lines):
+    return [line.strip() for line in lines if line.startswith("  ")]
+
+
+def test_rescale_names_every_cell_that_it_leaves_out(tmp_path, capsys):
+    out = tmp_path / "out.lib"
+    status = cli.main(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150", "-o", str(out)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    base = liberty.cell_names(liberty.read(kit_typical()))
+    written = liberty.read(out)
+    kept = liberty.cell_names(written)
+    assert len(base) == 84 and len(kept) == 7
+
+    # one line a cell, each left-out cell once
+    lines = captured.err.splitlines()
+    assert lines[0] == f"left out of {kit_typical()}:"
+    assert lines[-1] == "kept 7 of 84 cells"
+    named = [line.split(":")[0] for line in cell_lines(lines)]
+    assert len(lines) == 79 and len(named) == 77
+    assert sorted(named) == sorted(cell for cell in base if cell not in kept)
+    reasons = dict(line.split(": ", 1) for line in cell_lines(lines))
+    assert reasons["sg13g2_nor2_2"].startswith("left out by a pending row (playback miss")
+    assert reasons["sg13g2_dfrbp_1"].startswith("no fitted geometry (no fitted model for sg13_lv_")
+    assert reasons["sg13g2_inv_1"] == "not characterised"
+    assert reasons["sg13g2_antennanp"].startswith("not read from the kit netlist")
+
+    # the same list in the written library, after the generator line
+    comment = written.leading_comment
+    assert comment.startswith("/* generated by jigstack rescale sg13g2_stdcell_typ_1p20V_25C.lib ")
+    listing = comment[comment.index("*/\n/* left out of ") + 3:]
+    listing = listing[:listing.index("*/") + 2]
+    assert listing.startswith(f"/* left out of {KIT_TYPICAL}:\n") and listing.endswith("kept 7 of 84 cells */")
+    assert cell_lines(line[3:] for line in listing.splitlines()[1:]) == cell_lines(lines)
+    assert "Copyright 2024 IHP PDK Authors" in comment[comment.index(listing) + len(listing):]
+
+
+def test_rescale_keeps_a_pending_reason_with_a_comment_end(tmp_path, capsys):
+    rows = tmp_path / "pending"
+    rows.write_text("jigstack:liberty:sg13g2_xor2_1/*/present    drifts */ past its limit\n")
+    out = tmp_path / "out.lib"
+    status = cli.main(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150", "--cells", "sg13g2_inv_8",
+                       "--pending", str(rows), "-o", str(out)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert "  sg13g2_xor2_1: left out by a pending row (drifts */ past its limit)" in captured.err.splitlines()
+    assert "  sg13g2_nand3_1: not named by --cells" in captured.err.splitlines()
+    assert captured.err.splitlines()[-1] == "kept 1 of 84 cells"
+    comment = liberty.read(out).leading_comment
+    assert "     sg13g2_xor2_1: left out by a pending row (drifts * / past its limit)\n" in comment
 
 
 def test_view_beyond_the_playback_fails(tmp_path, capsys):
