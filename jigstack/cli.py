@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from jigstack import coverage
 from jigstack import device as dev
 from jigstack import device_playback, edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
 from jigstack import files, project
@@ -180,6 +181,7 @@ def main(argv=None):
     commands.add_parser("paper", add_help=False)
     commands.add_parser("device-playback", add_help=False)
     edit.add_parsers(commands)
+    coverage.add_parser(commands)
 
     # the playback, the paper report and the device playback keep their own
     # options, and the global ones pass through
@@ -204,6 +206,7 @@ def main(argv=None):
         "check-model": command_check_model,
         "views": command_views,
         "samples": command_samples,
+        "coverage": coverage.command,
     }[args.command]
     return _in_project(args.command, args.project, handler, args)
 

@@ -117,7 +117,7 @@ def _statement(netlist, statement, fail):
     netlist.instances.append(Instance(name, cell, pins, " ".join((parameters or "").split())))
 
 
-def read(path, top) -> Netlist:
+def _modules(path):
     path = Path(path)
     try:
         text = _COMMENT.sub(" ", path.read_text(errors="replace"))
@@ -138,11 +138,13 @@ def read(path, top) -> Netlist:
         position = match.end()
     if not modules:
         raise fail("no module")
-    found = [unescaped(match.group(1)) for match in modules]
-    if found != [top]:
-        raise fail(f"netlist holds modules {', '.join(found)}, expected {top} alone")
+    return modules
 
-    (module,) = modules
+
+def _module(path, module):
+    def fail(reason):
+        return NetlistError(f"{path}: {reason}")
+
     netlist = Netlist(path, module.group(1), _names(module.group(2) or ""))
     header = netlist.ports
     if any(re.fullmatch(_IDENTIFIER, name) is None for name in header) or len(set(header)) != len(header):
@@ -156,8 +158,29 @@ def read(path, top) -> Netlist:
     names = [instance.name for instance in netlist.instances]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
-        raise fail(f"instance names {', '.join(repeated)} are used twice")
+        raise fail(f"instance names {', '.join(repeated)} are used twice in {unescaped(netlist.top)}")
     return netlist
+
+
+def read(path, top) -> Netlist:
+    path = Path(path)
+    modules = _modules(path)
+    found = [unescaped(match.group(1)) for match in modules]
+    if found != [top]:
+        raise NetlistError(f"{path}: netlist holds modules {', '.join(found)}, expected {top} alone")
+    return _module(path, modules[0])
+
+
+def read_modules(path) -> dict[str, Netlist]:
+    path = Path(path)
+    modules = {}
+    for match in _modules(path):
+        netlist = _module(path, match)
+        name = unescaped(netlist.top)
+        if name in modules:
+            raise NetlistError(f"{path}: module {name} is defined twice")
+        modules[name] = netlist
+    return modules
 
 
 def _identifiers(netlist):

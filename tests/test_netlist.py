@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack.netlist import Instance, NetlistError, read, read_scalar
+from jigstack.netlist import Instance, NetlistError, read, read_modules, read_scalar
 
 CASES = Path(__file__).parent / "cases"
 KIT_PAIR = CASES / "design_power" / "kit_pair.v"
@@ -116,6 +116,30 @@ def test_garbled_netlist_fails_naming_the_file(tmp_path, reader, text, message):
 @pytest.mark.parametrize("reader", [read, read_scalar])
 def test_missing_netlist_fails(tmp_path, reader):
     fails(reader, tmp_path / "missing.v", "netlist not read")
+
+
+# several modules
+
+def test_every_module_is_read_in_file_order(tmp_path):
+    path = written(tmp_path, INVERTER + INVERTER.replace("module top", "module other").replace("_0_", "_1_"))
+    modules = read_modules(path)
+    assert list(modules) == ["top", "other"]
+    assert [instance.name for instance in modules["other"].instances] == ["_1_"]
+    assert modules["top"].cell_counts() == read(written(tmp_path, INVERTER), "top").cell_counts()
+
+
+@pytest.mark.parametrize("text, message", [
+    (INVERTER + INVERTER, "module top is defined twice"),
+    (INVERTER + edited("module top", "module other").replace(".A(a)", ".A(a & a)"),
+     r"instance _0_: connection \.A\(a & a\) holds logic"),
+    (INVERTER + "garbled\n", "unparsed netlist text 'garbled'"),
+])
+def test_a_garbled_module_fails_naming_the_file(tmp_path, text, message):
+    fails(lambda path, top: read_modules(path), written(tmp_path, text), message)
+
+
+def test_a_missing_netlist_of_modules_fails(tmp_path):
+    fails(lambda path, top: read_modules(path), tmp_path / "missing.v", "netlist not read")
 
 
 # refusals of the scalar reader
