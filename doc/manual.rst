@@ -318,6 +318,26 @@ A view or rescale point must lie inside the accepted range of its process, the s
 
 The point must also lie inside the supplies whose terminal voltages the sweeps of the model file cover. A stacked device's drain, gate and source-bulk voltages all reach the supply, so the highest such supply is the lowest top of the three sweeps (1.65 V with the committed model files). ``--cells`` takes only cells that the playback checks, the cells of ``signoff/jigstack.toml``, and refuses a cell that a pending row leaves out at the process of the point.
 
+A rescale names every base cell that it leaves out, one line a cell with its reason, on stderr and in a comment after the generator line of the written library, and closes the list with the count of kept cells, such as ``kept 7 of 84 cells``. A cell is given the first reason of the table that holds for it, so a cell that is neither characterised nor covered by the model file is named for its missing geometry. A ``*/`` in a reason is written ``* /`` in the comment, so that the comment ends where the list ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reason
+     - the cell
+   * - ``not read from the kit netlist``
+     - has a subcircuit that the kit reader does not take as MOS devices, such as the diode of ``sg13g2_antennanp``
+   * - ``no fitted geometry``
+     - has a transistor whose geometry has no fitted model in the model file of the process, named in the reason
+   * - ``left out by a pending row``
+     - is left out at the process by a row of the pending list, whose reason follows
+   * - ``not characterised``
+     - is not among the cells of ``signoff/jigstack.toml``
+   * - ``not named by --cells``
+     - is characterised but was not named when ``--cells`` was given
+
+In the run of ``jigstack rescale sg13g2_stdcell_typ_1p20V_25C.lib --vdd 1.2 --temp 150`` on the committed tt model file, 7 of the 84 cells of the kit's typical library were kept. Of the 77 left out, 48 had no fitted geometry and 27 were not characterised, ``sg13g2_nor2_2`` was left out by its pending row and ``sg13g2_antennanp`` was not read from the kit netlist.
+
 ``make rescale`` rescales the kit's typical library to ``typ_1p20V_150C`` and to 1.35 V and 85 C, a point at which no model was fitted and no view is written, in ``build/rescale/``. Yosys maps ``jigstack/designs/`` with each, ``signoff run signoff/rescale.toml`` reads and checks both at their points, and the playback reads every state back from both files and compares it with direct ngspice runs, held to the limit of the views. In the run that wrote ``reports/playback_rescale.md`` (``make rescale`` on the committed model file, in the CI run of commit ``80b3c7a``), all 36 states at each point were within the limit:
 
 .. list-table::
@@ -728,6 +748,41 @@ Mapping
 -------
 
 ``make mapping`` maps ``jigstack/designs/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. In the run of ``make mapping`` on the committed views, each view maps the design to 9 cells: 3 ``sg13g2_a21oi_1``, 4 ``sg13g2_inv_8`` and 2 ``sg13g2_nand3_1``.
+
+Coverage
+--------
+
+``jigstack coverage`` counts the cell instances of a mapped Verilog netlist and shows, for each cell type, whether one of the given Liberty libraries holds leakage for it. A library holds leakage for a cell that has a ``cell_leakage_power`` attribute or at least one ``leakage_power`` group. The netlist is read with the reader of the mapping, and instances are counted through the hierarchy from the top module, so the cells of a module that is instantiated twice count twice. A module of the netlist that holds no instance is a black box and is counted as a cell of its own name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``NETLIST``
+     - the mapped netlist, such as the ``write_verilog`` output of Yosys
+   * - ``LIBRARY...``
+     - one or more Liberty files, looked up in the order given
+   * - ``--top NAME``
+     - the top module, by default the one module that no other module instantiates
+   * - ``--allow-missing``
+     - exit with status 0 when some instances have no leakage
+
+The table gives each cell type with its instance count, ``yes`` or ``no`` for leakage, and where it was found. That is the first library that holds leakage for the cell, with the number of its ``leakage_power`` states, and otherwise the first library that holds the cell at all. A cell that no library holds is shown as ``not in any library``. The last line gives the instances without leakage as a count and a share of all instances, with the libraries named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - status
+     - when
+   * - 0
+     - every instance has leakage, or ``--allow-missing`` is given
+   * - 1
+     - an instance has no leakage, or a file is missing or unreadable, the top module is not found or not unique, or the top holds no cell instance
+   * - 2
+     - the command line is not understood
+
+In a run on ``jigstack/designs/majority_parity.v`` mapped by Yosys 0.69 with the kit's typical library, ``lib/jigstack_sg13g2_typ_1p20V_25C.lib`` held leakage for ``sg13g2_a21oi_1`` and ``sg13g2_nand3_1`` only, and the command exited with status 1 after ``4 of 6 instances (66.7 %) have no leakage in lib/jigstack_sg13g2_typ_1p20V_25C.lib``.
 
 Kit comparison
 --------------
