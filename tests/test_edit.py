@@ -624,9 +624,22 @@ def test_dropped_cells_are_named_with_their_reasons_in_order(models, kit):
     assert dropped["sg13g2_antennanp"].startswith("not read from the kit netlist (")
     assert "not a MOS device line: 'XD1 " in dropped["sg13g2_antennanp"]
     assert dropped["sg13g2_dfrbp_1"].startswith("no fitted geometry (no fitted model for sg13_lv_")
-    assert dropped["sg13g2_nor2_2"].startswith("left out by a pending row (playback miss at tt and ss")
+    assert dropped["sg13g2_nor2_2"].startswith("left out by a pending row (playback miss at tt,")
     assert dropped["sg13g2_inv_1"] == "not characterised"
     assert dropped["sg13g2_nand3_1"] == "not named by --cells"
+
+
+@pytest.mark.parametrize("process, reason", [
+    ("tt", "left out by a pending row (playback miss at tt,"),
+    ("ss", "left out by a pending row (playback miss at ss,"),
+    ("ff", "not named by --cells"),
+])
+def test_dropped_cells_follow_the_pending_rows_of_the_process(process, reason, kit):
+    rows = pending.read(ROOT / "signoff/pending")
+    models = device.load(process, ROOT / "models")
+    dropped = edit.dropped_cells(["sg13g2_inv_8", "sg13g2_nor2_2"], ["sg13g2_inv_8"], ["sg13g2_inv_8"], models,
+                                 kit, rows, process)
+    assert dropped["sg13g2_nor2_2"].startswith(reason)
 
 
 def listed(*cells):
