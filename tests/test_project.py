@@ -26,7 +26,7 @@ def written(path):
 
 
 def default_cells(folder=ROOT):
-    left_out = pending.left_out_cells(pending.read(folder / "signoff/pending"))
+    left_out = pending.left_out_cells(pending.read(folder / "signoff/pending"), "tt")
     return [cell for cell in spec.written_cells(folder / "signoff/jigstack.toml") if cell not in left_out]
 
 
@@ -64,7 +64,8 @@ def test_view_and_rescale_run_from_another_folder(elsewhere):
 
     rescale = jigstack(["rescale", str(KIT_TYPICAL), "--vdd", "1.2", "--temp", "25", "-o", "rescaled.lib"],
                        elsewhere)
-    assert (rescale.returncode, rescale.stderr) == (0, "")
+    assert rescale.returncode == 0, rescale.stderr
+    assert rescale.stderr.splitlines()[-1] == f"kept {len(default_cells())} of 84 cells"
     assert sorted(written(elsewhere / "rescaled.lib")) == sorted(default_cells())
     assert sorted(entry.name for entry in elsewhere.iterdir()) == ["rescaled.lib", "view.lib"]
 
