@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from jigstack import arguments
+from jigstack import arguments, coverage
 from jigstack import device as dev
 from jigstack import device_playback, edit, fit, kit as kits, leakage, library, paper, pending, spec, sweeps, verify
 from jigstack import files, project
@@ -226,6 +226,7 @@ def dispatch(argv=None):
     commands.add_parser("paper", add_help=False, help=SUBCOMMANDS["paper"])
     commands.add_parser("device-playback", add_help=False, help=SUBCOMMANDS["device-playback"])
     edit.add_parsers(commands)
+    coverage.add_parser(commands)
 
     # the playback, the paper report and the device playback keep their own
     # options, and the global ones pass through
@@ -250,6 +251,7 @@ def dispatch(argv=None):
         "check-model": command_check_model,
         "views": command_views,
         "samples": command_samples,
+        "coverage": coverage.command,
     }[args.command]
     return _in_project(args.command, args.project, handler, args)
 

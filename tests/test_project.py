@@ -70,7 +70,8 @@ def test_view_and_rescale_run_from_another_folder(elsewhere):
 
     rescale = jigstack(["rescale", str(KIT_TYPICAL), "--vdd", "1.2", "--temp", "25", "-o", "rescaled.lib"],
                        elsewhere)
-    assert (rescale.returncode, messages(rescale)) == (0, "")
+    assert rescale.returncode == 0, rescale.stderr
+    assert messages(rescale).splitlines()[-1] == f"kept {len(default_cells())} of 84 cells"
     assert sorted(written(elsewhere / "rescaled.lib")) == sorted(default_cells())
     assert sorted(entry.name for entry in elsewhere.iterdir()) == ["rescaled.lib", "view.lib"]
 
@@ -84,7 +85,8 @@ def test_the_project_option_takes_precedence(elsewhere, copied_project):
 
     rescale = jigstack(["--project", "../project", "rescale", str(KIT_TYPICAL), "--vdd", "1.2", "--temp", "25",
                         "-o", "rescaled.lib"], elsewhere)
-    assert (rescale.returncode, messages(rescale)) == (0, "")
+    assert rescale.returncode == 0, rescale.stderr
+    assert messages(rescale).splitlines()[-1] == f"kept {len(default_cells(copied_project))} of 84 cells"
     cells = sorted(written(elsewhere / "rescaled.lib"))
     assert cells == sorted(default_cells(copied_project))
     assert "sg13g2_inv_8" not in cells and "sg13g2_inv_8" in default_cells()
