@@ -221,6 +221,66 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
      - As S1.
      - As S1, and ``.ci/run`` green on this AVX2 machine.
 
+Findings from a fresh clone of the refit release
+------------------------------------------------
+
+The refit release was tried from a fresh clone as a new user would, and its views were set against direct ngspice runs at points that its playback never held. The review of the plan changes named three smaller points that belong here: a miss leaves its cell out of the views and rescales of that process only, the accepted-range rule adds playback points such as tt 1.5 V 150 C, and the Makefile creates the folders it writes into because a missing output folder is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - ``view`` and ``rescale`` took any supply from 0.01 V to 1.65 V at -40 C to 150 C at every process. At ss, 1.65 V and 150 C, ``sg13g2_inv_8`` ``A&!Y`` read -6.94 %, where the ss playback had no point above 1.35 V, and at 0.01 V nine of 28 states had outputs on the wrong side of half the supply.
+     - serious
+     - Each process accepts the supplies and temperatures between its lowest and highest playback points, and the playback holds every corner of that range: tt 1.2 V to 1.5 V, ss 1.08 V to 1.35 V, ff 1.32 V to 1.65 V, each at -40 C to 150 C. tt 1.5 V 150 C and ff 1.65 V 150 C were added to the playback. A refusal names the range.
+     - ``tests/test_verify.py::test_accepted_range_of_each_process`` and ``test_a_range_without_a_corner_point_fails``; ``tests/test_edit.py::test_point_beyond_the_playback_fails`` (ss 1.65 V among the cases), ``test_point_at_the_ends_passes`` and ``test_view_beyond_the_playback_fails``. ``make playback``: every state of the written cells within the limit at the two new points (worst -3.18 % at tt 1.5 V 150 C and -2.85 % at ff 1.65 V 150 C, both ``sg13g2_nor2_2``).
+   * - U2
+     - A listed miss left its cell out of the views of all three processes, so ``sg13g2_nor2_2`` was missing from the ff views although every ff point was within 2.9 %.
+     - serious
+     - A pending row names the corners of one process (``typ_*``, ``slow_*``, ``fast_*``) or all (``*``), and the reader refuses any other pattern. The views, ``rescale``, the kit comparison and the playback leave a cell out per process, and the playback judges each cell at each process. ``sg13g2_nor2_2`` is written in the three ff views.
+     - ``tests/test_pending.py``; ``tests/test_verify.py::test_a_miss_at_one_process_leaves_the_cell_out_there_only``, ``test_a_cell_written_at_the_process_of_its_row_fails``, ``test_a_cell_missing_at_a_process_without_a_row_fails`` and ``test_reports_per_process_share_the_verdict``; ``tests/test_edit.py::test_a_cell_left_out_at_another_process_is_taken``; ``tests/test_views.py::test_samples_hold_the_written_cells_in_order``; signoff's liberty items, open only for ``sg13g2_nor2_2`` at the six tt and ss corners.
+   * - U3
+     - A rescale of the kit's typical library kept 6 of its 84 cells and named none of the 78 it dropped, ``--cells`` wrote cells that no playback had checked (``sg13g2_inv_1``, ``sg13g2_nor2_1``, ``sg13g2_a22oi_1``), and OpenSTA reported the power of a design with leakage on 53 of its 279 instances with exit 0.
+     - serious
+     - ``rescale`` names every base cell it leaves out with its reason, on stderr and in a comment of the written library, and ends with a count (``kept 7 of 84 cells``). ``--cells`` takes only cells that the playback checks. ``jigstack coverage NETLIST LIBRARY...`` gives the share of a mapped design's instances that have no leakage and fails unless ``--allow-missing`` is given.
+     - ``tests/test_edit.py::test_rescale_names_every_cell_that_it_leaves_out``, ``test_a_cell_that_the_playback_does_not_check_is_refused`` and ``test_rescale_refuses_a_cell_that_the_playback_does_not_check``; ``tests/test_coverage.py``, with ``jigstack/designs/majority_parity.v`` mapped by Yosys and checked against a written view and the kit's typical library.
+   * - U4
+     - Run from another folder, ``view`` and ``rescale`` failed with ``spec/leakage_limits.toml: missing``, even with absolute ``--models`` and ``--pending``.
+     - moderate
+     - The limits, the sign-off configuration, the pending list and the model files are found in the project folder, the folder above the installed package or the one that ``--project`` names.
+     - ``tests/test_project.py``, which runs the installed ``jigstack`` from a temporary folder.
+   * - U5
+     - An existing output was truncated in place, an injected ENOSPC left it at 0 bytes with no file name, an output equal to the input overwrote it (``subset`` left 1 of 84 cells in a copy of the kit library), and a missing output folder was created.
+     - serious
+     - Every file goes to a temporary file in the target's folder, is read back, and is renamed over the target. An output that is an input, and a missing output folder, are refused before anything is read, and a write error names the file and leaves it as it was. The Makefile creates the folders it writes into.
+     - ``tests/test_files.py``: the write error injected after a first chunk, directly and through ``jigstack subset``, a read-back that differs, an output equal to an input in six spellings, a missing folder, and the old file compared byte for byte after each failure.
+   * - U6
+     - ``edit`` took ``area abc``, ``area -1`` and ``capacitance 0.0042pf``. OpenSTA 3.1.0 read the area as 0 and the suffixed capacitance as the library's default, with no warning.
+     - moderate
+     - ``edit`` refuses a value of another kind than the old one (number, quoted string, bare word), a number with a unit suffix, and a negative area or capacitance.
+     - ``tests/test_edit.py::test_edit_refuses_another_kind_of_value``, ``test_edit_refuses_a_unit_suffix_whatever_the_old_value``, ``test_area_and_capacitance_take_zero_but_not_less`` and ``test_edit_of_the_kit_library_refuses_what_opensta_misreads``.
+   * - U7
+     - No help text for most subcommands and options, no units on ``--vdd`` and ``--temp``, the internal name ``_number`` in a usage error, a 46-line traceback on Ctrl-C, 4 to 80 s of silence in ``view``, ``rescale`` and the fit, and ``check-model`` differences that named neither side.
+     - minor
+     - Help texts with units and defaults, exit status 1 for refused input and 2 for usage, one line and status 130 on Ctrl-C with every ngspice run killed, progress lines for the fit, ``view`` and ``rescale``, and units on every printed figure.
+     - ``tests/test_cli.py`` (help, usage errors, statuses, interrupt, progress, ``check-model`` lines) and ``tests/test_pool.py::test_an_interrupt_kills_the_running_ngspice_and_starts_no_other``.
+   * - U8
+     - Product code kept for tests only (``verify.read_report``, ``Pool.run_one``, ``Kit.shipped_corners``, ``Kit.liberty_files``, ``Pool(executor=)``), ``KIT_NAME`` defined twice, ``verify`` importing through ``importlib`` for tests, and the sweep runs' gmin retry missing from the manual.
+     - minor
+     - Removed or merged, tests reach the product through its public functions, and the manual's Ngspice runs section gives the retry.
+     - The unit suite.
+   * - U9
+     - A complex attribute whose list ends in a comma, ``single_area_parameterised ( 3.0, 5.5, 8.0, )``, was refused, while Yosys reads it.
+     - minor
+     - The reader takes a comma before the closing parenthesis and still refuses an empty value between commas.
+     - ``tests/test_liberty.py::test_trailing_comma_ends_the_list`` with the round trip of ``tests/cases/liberty/trailing_comma.lib``, and ``test_empty_value_in_a_list_is_refused``.
+
 Faults found in the first release
 ---------------------------------
 
