@@ -906,7 +906,7 @@ In a run on ``jigstack/designs/majority_parity.v`` mapped by Yosys 0.69 with the
 Kit comparison
 --------------
 
-``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files, in the CI run of commit ``80b3c7a``, gave:
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files with the per-process pending rows of this release, in which the two fast corners hold ``sg13g2_nor2_2``, gave:
 
 .. list-table::
    :header-rows: 1
@@ -937,12 +937,12 @@ Kit comparison
      - ``sg13g2_nand3_1`` ``A&!B&!C``
      - -6.2 %
    * - ``fast_1p32V_m40C``
-     - 36
+     - 40
      - 2.5 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -10.8 %
    * - ``fast_1p65V_m40C``
-     - 36
+     - 40
      - 1.2 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -6.7 %
