@@ -31,3 +31,14 @@ def count(what):
         return value
 
     return parse
+
+
+def add_run_options(parser):
+    parser.add_argument("--models", metavar="DIR",
+                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
+                             "folder)")
+    parser.add_argument("--build", metavar="DIR",
+                        help="folder of the ngspice result cache and run folders (default: build in the project "
+                             "folder)")
+    parser.add_argument("--jobs", type=count("jobs"), metavar="N", help="ngspice runs at once (default: one per "
+                                                                         "processor)")

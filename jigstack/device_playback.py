@@ -485,14 +485,7 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
                         help="cell to play back, repeatable (default: the cells of signoff/jigstack.toml); at a "
                              "given point, every term of every device of the cell is listed")
-    parser.add_argument("--models", metavar="DIR",
-                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
-                             "folder)")
-    parser.add_argument("--build", metavar="DIR",
-                        help="folder of the ngspice result cache and run folders (default: build in the project "
-                             "folder)")
-    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
-                        help="ngspice runs at once (default: one per processor)")
+    arguments.add_run_options(parser)
     parser.add_argument("--report", metavar="FILE",
                         help=f"Markdown report to write (default: {REPORT} in the project folder)")
     args = parser.parse_args(argv)

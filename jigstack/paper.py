@@ -357,14 +357,7 @@ def main(argv=None) -> int:
         epilog=arguments.EXIT_STATUSES)
     parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"),
                         help="MOS corner of the kit (default: tt)")
-    parser.add_argument("--models", metavar="DIR",
-                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
-                             "folder)")
-    parser.add_argument("--build", metavar="DIR",
-                        help="folder of the ngspice result cache and run folders (default: build in the project "
-                             "folder)")
-    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
-                        help="ngspice runs at once (default: one per processor)")
+    arguments.add_run_options(parser)
     parser.add_argument("--report", metavar="FILE",
                         help="Markdown report to write (default: reports/paper_PROCESS.md in the project folder)")
     args = parser.parse_args(argv)

@@ -566,14 +566,7 @@ def main(argv=None):
                              "project folder)")
     parser.add_argument("--corner-file", metavar="FILE",
                         help="written corners (default: signoff/jigstack.limits.toml in the project folder)")
-    parser.add_argument("--models", metavar="DIR",
-                        help="folder of the model files sg13g2_lv_PROCESS.json, for the predictions (default: "
-                             "models in the project folder)")
-    parser.add_argument("--build", metavar="DIR",
-                        help="folder of the ngspice result cache and run folders (default: build in the project "
-                             "folder)")
-    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
-                        help="ngspice runs at once (default: one per processor)")
+    arguments.add_run_options(parser)
     parser.add_argument("--report", metavar="FILE",
                         help="one report of every point, in place of reports/playback_PROCESS.md for each process")
     args = parser.parse_args(argv)
