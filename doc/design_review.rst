@@ -120,7 +120,7 @@ Findings in the plan after the first release
      - The time budget did not count the new direct runs, and a wall-time speed ratio moves fourfold on two cores.
      - serious
      - The budget counts the runs, and the speed bench compares CPU seconds per state and point outside CI.
-     - ``.ci/run`` from a fresh clone with an empty ``HOME``: 12 min 49 s on eight cores and 34 min 10 s pinned to two (``taskset -c 0,1``) for the release with nine corners, and 9 min 12 s and 20 min 31 s for this release, each ``make test`` step in the table below. ``make bench`` is not built yet.
+     - ``.ci/run`` from a fresh clone with an empty ``HOME``: 12 min 49 s on eight cores and 34 min 10 s pinned to two (``taskset -c 0,1``) for the release with nine corners, 9 min 12 s and 20 min 31 s for the refit release, and 10 min 48 s and 23 min 0 s for this release, each ``make test`` step in the table below. ``make bench`` is not built yet.
 
 Findings of this work
 ---------------------
@@ -334,75 +334,75 @@ The first release was read against the project's rules after it landed. Each fau
 CI time
 -------
 
-The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The release with nine corners is commit ``60aeb66`` (eight cores) and ``75fe77e`` (two cores, which differs in the manual only); this release is commit ``80b3c7a`` (eight cores) and ``de7a8ba`` (two cores, which differs in one local variable of the fit and in documents). ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment.
+The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The refit release is commit ``80b3c7a`` (eight cores) and ``de7a8ba`` (two cores, which differs in one local variable of the fit and in documents); this release is commit ``9cf17cf`` on both. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``).
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - nine corners, eight cores
-     - nine corners, two cores
+     - refit release, eight cores
+     - refit release, two cores
      - this release, eight cores
      - this release, two cores
    * - ``make unit``
-     - 70 s
-     - 71 s
      - 114 s
      - 120 s
+     - 187 s
+     - 175 s
    * - ``make models`` (three fits, their checks and the nine views)
-     - 189 s
-     - 595 s
      - 133 s
      - 366 s
+     - 139 s
+     - 362 s
    * - ``make playback``
-     - 115 s
-     - 359 s
      - 56 s
      - 164 s
+     - 47 s
+     - 177 s
    * - ``make convergence``
-     - 9 s
-     - 21 s
+     - 4 s
+     - 11 s
      - 4 s
      - 11 s
    * - ``make rescale``
      - 24 s
-     - 26 s
-     - 24 s
      - 20 s
-   * - ``make mapping``
-     - 4 s
-     - 3 s
-     - 2 s
-     - 2 s
-   * - ``make design-power``
      - 16 s
-     - 15 s
+     - 24 s
+   * - ``make mapping``
+     - 2 s
+     - 2 s
+     - 2 s
+     - 1 s
+   * - ``make design-power``
      - 10 s
      - 9 s
-   * - ``make kit-median``
+     - 10 s
      - 11 s
-     - 27 s
+   * - ``make kit-median``
      - 10 s
      - 28 s
+     - 11 s
+     - 28 s
    * - ``make paper``
-     - 2 s
-     - 2 s
      - 1 s
+     - 1 s
+     - 2 s
      - 1 s
    * - ``signoff run signoff/rescale.toml``
-     - 6 s
-     - 12 s
      - 4 s
      - 9 s
+     - 3 s
+     - 10 s
    * - ``signoff run signoff/jigstack.toml``
-     - 291 s, of which faults 273 s
-     - 877 s, of which faults 830 s
      - 178 s, of which faults 168 s
      - 478 s, of which faults 444 s
+     - 201 s, of which faults 189 s
+     - 561 s, of which faults 524 s
    * - whole run
-     - 12 min 49 s
-     - 34 min 10 s
      - 9 min 12 s
      - 20 min 31 s
+     - 10 min 48 s
+     - 23 min 0 s
 
-``make unit`` grew by the refit tests, which refit six geometries in five subprocesses under other OpenBLAS kernels and numpy dispatch (about 90 s), and by the stack-node runs. The faults check still rebuilds nine views in each of four copies and replays all 29 points in three of them, and takes 36 % of the two-core run, so the state solver remains the budget's bound (``release:batched-solver``). The other steps took less time than in the release with nine corners on the same machine, which was not traced to a cause.
+``make unit`` grew by 73 s on eight cores, most of it in the tests of this release that run the installed command from a temporary folder (``tests/test_project.py``, 38 s in a helper's run on two cores) and map a design with Yosys (``tests/test_coverage.py``). The faults check grew by the two added playback points and by ``sg13g2_nor2_2`` in the three ff views. It rebuilds nine views in each of four copies and replays all 31 points in three of them, and takes 38 % of the two-core run, so the state solver remains the budget's bound (``release:batched-solver``).
