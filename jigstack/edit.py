@@ -44,17 +44,15 @@ def _sweep(models, name):
     return values
 
 
-def covered_range(models, limits):
+def covered_supplies(models):
     # a stacked device's drain, gate and source-bulk voltages all reach the
     # supply, so the lowest top of the three sweeps bounds it
     drain = _sweep(models, "vds")
     tops = [max(_sweep(models, name)) for name in ("vds", "vsb", "term_voltage")]
-    supplies = (min(drain), min(tops))
-    temperatures = (limits.fit_range_c[0], max(limits.fit_range_c[1], *limits.extrapolation_c))
-    return supplies, temperatures
+    return min(drain), min(tops)
 
 
-def check_point(process, vdd, temp, models, limits, source):
+def check_point(process, vdd, temp, models, source):
     # inside the range of the process's playback points first, then inside
     # the sweeps of the model file
     try:
@@ -69,14 +67,11 @@ def check_point(process, vdd, temp, models, limits, source):
         raise EditError(f"{library.compact(temp)} C is outside {library.compact(low_t)} C to "
                         f"{library.compact(high_t)} C, the temperatures that {played}")
 
-    (low_v, high_v), (low_t, high_t) = covered_range(models, limits)
+    low_v, high_v = covered_supplies(models)
     if not low_v <= vdd <= high_v:
         raise EditError(f"{library.compact(vdd)} V is outside {library.compact(low_v)} V to "
                         f"{library.compact(high_v)} V, the supplies whose terminal voltages the sweeps of "
                         f"{source} cover")
-    if not low_t <= temp <= high_t:
-        raise EditError(f"{library.compact(temp)} C is outside {library.compact(low_t)} C to "
-                        f"{library.compact(high_t)} C, the temperatures of the fitted range and its extrapolation")
 
 
 def chosen_cells(requested, models, kit, rows):
@@ -108,7 +103,7 @@ def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models
     kit = kit or kits.Kit()
     limits = spec.limits()
     models = dev.load(process, models_folder)
-    check_point(process, vdd, temp, models, limits, dev.model_path(process, models_folder))
+    check_point(process, vdd, temp, models, dev.model_path(process, models_folder))
     chosen = chosen_cells(cells, models, kit, pending.read(pending_path))
     corner = spec.Corner(library.point_name(process, vdd, temp), process, vdd, temp)
     leakages = []

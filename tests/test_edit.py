@@ -435,8 +435,8 @@ def test_bad_point_names_fail(process, vdd, temp):
         library.point_name(process, vdd, temp)
 
 
-def test_covered_range(models, limits):
-    assert edit.covered_range(models, limits) == ((0.01, 1.65), (-40.0, 150.0))
+def test_covered_supplies(models):
+    assert edit.covered_supplies(models) == (0.01, 1.65)
 
 
 def grid_models(vds, vsb, term_voltage):
@@ -450,24 +450,17 @@ def grid_models(vds, vsb, term_voltage):
     ([0.01, 1.8], [0.0, 1.8], [0.0, 1.6], 1.6),
     ([0.02, 1.8], [0.0, 1.7], [0.0, 1.75], 1.7),
 ])
-def test_covered_supply_is_the_lowest_top_in_any_order(limits, vds, vsb, term, top):
-    assert edit.covered_range(grid_models(vds, vsb, term), limits)[0] == (vds[0], top)
-
-
-@pytest.mark.parametrize("extrapolation, top", [((150.0,), 150.0), ((100.0,), 125.0), ((175.0, 150.0), 175.0)])
-def test_covered_temperature_is_the_highest_played_back(models, limits, extrapolation, top):
-    changed = spec.Limits(limits.state_error_pct, limits.state_error_floor_pw, limits.kit_median_error_pct,
-                          limits.fit_range_c, extrapolation, limits.cells)
-    assert edit.covered_range(models, changed)[1] == (-40.0, top)
+def test_covered_supply_is_the_lowest_top_in_any_order(vds, vsb, term, top):
+    assert edit.covered_supplies(grid_models(vds, vsb, term)) == (vds[0], top)
 
 
 @pytest.mark.parametrize("vds, vsb, term", [
     (None, [0.0, 1.65], [0.0, 1.8]), ([], [0.0, 1.65], [0.0, 1.8]), ([0.01, "1.8"], [0.0, 1.65], [0.0, 1.8]),
     ([0.01, 1.8], [0.0, float("nan")], [0.0, 1.8]), ([0.01, 1.8], [0.0, 1.65], [True]),
 ])
-def test_garbled_grid_fails(limits, vds, vsb, term):
+def test_garbled_grid_fails(vds, vsb, term):
     with pytest.raises(EditError, match="the tt model file has no readable grid"):
-        edit.covered_range(grid_models(vds, vsb, term), limits)
+        edit.covered_supplies(grid_models(vds, vsb, term))
 
 
 @pytest.mark.parametrize("process, vdd, temp, message", [
@@ -482,22 +475,22 @@ def test_garbled_grid_fails(limits, vds, vsb, term):
     ("ff", 1.31, 25, "1.31 V is outside 1.32 V to 1.65 V, the supplies that the ff playback covers"),
     ("ff", 1.66, 25, "1.66 V is outside 1.32 V to 1.65 V"),
 ])
-def test_point_beyond_the_playback_fails(models, limits, process, vdd, temp, message):
+def test_point_beyond_the_playback_fails(models, process, vdd, temp, message):
     with pytest.raises(EditError, match=message):
-        edit.check_point(process, vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+        edit.check_point(process, vdd, temp, models, "models/sg13g2_lv_tt.json")
 
 
 @pytest.mark.parametrize("process, vdd, temp", [
     ("tt", 1.2, -40), ("tt", 1.5, 150), ("tt", 1.35, 85), ("ss", 1.08, 150), ("ss", 1.35, -40),
     ("ff", 1.32, -40), ("ff", 1.65, 150),
 ])
-def test_point_at_the_ends_passes(models, limits, process, vdd, temp):
-    edit.check_point(process, vdd, temp, models, limits, "models/sg13g2_lv_tt.json")
+def test_point_at_the_ends_passes(models, process, vdd, temp):
+    edit.check_point(process, vdd, temp, models, "models/sg13g2_lv_tt.json")
 
 
-def test_point_inside_the_playback_beyond_the_sweeps_fails(limits):
+def test_point_inside_the_playback_beyond_the_sweeps_fails():
     with pytest.raises(EditError, match="1.45 V is outside 0.01 V to 1.4 V, the supplies whose terminal voltages"):
-        edit.check_point("tt", 1.45, 25, grid_models([0.01, 1.4], [0.0, 1.65], [0.0, 1.8]), limits, "a.json")
+        edit.check_point("tt", 1.45, 25, grid_models([0.01, 1.4], [0.0, 1.65], [0.0, 1.8]), "a.json")
 
 
 def test_cells_that_a_pending_row_leaves_out_are_refused(models, kit):
