@@ -28,49 +28,82 @@ def cell_devices(models, subcircuit):
     return found
 
 
-def solve_states(cell, process, vdd, temp, models=None, kit=None, keep_errors=False):
-    # with keep_errors, a state without a solution gives its SolveError in
-    # place of its solution
+def point_label(process, vdd, temp):
+    return f"{process} {vdd:.12g} V {temp:.12g} C"
+
+
+def solve_points(cell, process, points, models=None, kit=None, keep_errors=False):
+    # every state at every (vdd, temp) point in one batch, one list of
+    # (when, solution) per point. With keep_errors, a state without a
+    # solution gives its SolveError in place of its solution.
     kit = kit or _kit()
     models = models or _models(process, str(project.path(dev.MODELS)))
     subcircuit = kit.subcircuit(cell)
     devices = cell_devices(models, subcircuit)
-    out = []
-    for when, vector in kits.states_from_kit(kit, cell):
-        inputs = {pin: level for pin, level in vector.items() if pin in subcircuit.ports}
-        try:
-            out.append((when, stacks.solve(subcircuit, devices, inputs, vdd, temp)))
-        except stacks.SolveError as error:
-            if not keep_errors:
-                raise
-            out.append((when, error))
-    return out
+    states = [(when, {pin: level for pin, level in vector.items() if pin in subcircuit.ports})
+              for when, vector in kits.states_from_kit(kit, cell)]
+    cases = [stacks.Case(inputs, vdd, temp, f"{cell} {when} at {point_label(process, vdd, temp)}")
+             for vdd, temp in points for when, inputs in states]
+    solved = stacks.solve_batch(subcircuit, devices, cases)
+    if not keep_errors:
+        for solution in solved:
+            if isinstance(solution, stacks.SolveError):
+                raise solution
+    found = iter(solved)
+    return [[(when, next(found)) for when, _ in states] for _ in points]
+
+
+def solve_states(cell, process, vdd, temp, models=None, kit=None, keep_errors=False):
+    return solve_points(cell, process, [(vdd, temp)], models, kit, keep_errors)[0]
+
+
+def predict_points(cell, process, points, models=None, kit=None, keep_errors=False):
+    return [[(when, solution if isinstance(solution, stacks.SolveError) else solution.power)
+             for when, solution in states]
+            for states in solve_points(cell, process, points, models, kit, keep_errors)]
 
 
 def predict(cell, corner, models=None, kit=None, keep_errors=False):
-    solutions = solve_states(cell, corner.process, corner.vdd, corner.temp, models, kit, keep_errors)
-    return [(when, solution if isinstance(solution, stacks.SolveError) else solution.power)
-            for when, solution in solutions]
+    return predict_points(cell, corner.process, [(corner.vdd, corner.temp)], models, kit, keep_errors)[0]
 
 
-def _predict_one(request):
-    cell, corner, folder, keep_errors = request
-    return predict(cell, corner, _models(corner.process, folder), _kit(), keep_errors)
+def _predict_batch(work):
+    cell, process, points, folder, keep_errors = work
+    return predict_points(cell, process, points, _models(process, folder), _kit(), keep_errors)
 
 
 def predict_all(requests, folder=None, jobs=None, keep_errors=False):
-    # one worker process per core, because a state solve is bound by numpy's
-    # per-call overhead and not by ngspice
-    folder = project.path(dev.MODELS, folder)
-    work = [(cell, corner, str(folder), keep_errors) for cell, corner in requests]
+    # one batch for each (cell, process), holding every point requested of it
+    folder = str(project.path(dev.MODELS, folder))
+    batches = {}
+    for cell, corner in requests:
+        points = batches.setdefault((cell, corner.process), [])
+        if (corner.vdd, corner.temp) not in points:
+            points.append((corner.vdd, corner.temp))
+    work = [(cell, process, points, folder, keep_errors) for (cell, process), points in batches.items()]
     if (jobs or 1) <= 1 or len(work) <= 1:
-        return [_predict_one(request) for request in work]
+        found = [_predict_batch(batch) for batch in work]
+    else:
+        found = _farm(work, jobs)
 
-    # the workers leave a Ctrl-C to this process, which cancels the cells not
-    # started and waits for those being solved
+    values = {}
+    for (cell, process, points, _, _), states in zip(work, found):
+        for point, predicted in zip(points, states):
+            values[(cell, process, point)] = predicted
+    return [values[(cell, corner.process, (corner.vdd, corner.temp))] for cell, corner in requests]
+
+
+def _farm(work, jobs):
+    # one worker process per core. The kit and the model files are read here
+    # first, so that the forked workers share them and none reads the kit's
+    # Liberty file again. The workers leave a Ctrl-C to this process, which
+    # cancels the batches not started and waits for those being solved.
+    for cell, process, _, folder, _ in work:
+        kits.states_from_kit(_kit(), cell)
+        _models(process, folder)
     pool = ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=multiprocessing.get_context("fork"),
                                initializer=signal.signal, initargs=(signal.SIGINT, signal.SIG_IGN))
     try:
-        return list(pool.map(_predict_one, work))
+        return list(pool.map(_predict_batch, work))
     finally:
         pool.shutdown(wait=True, cancel_futures=True)

@@ -274,10 +274,7 @@ def test_a_channel_read_at_half_gives_plus_100_percent(tmp_path, kit):
 def test_a_state_without_a_solution_fails_naming_it(tmp_path, kit, monkeypatch):
     write_models(tmp_path, kit, "sg13g2_inv_8")
 
-    def unsolved(subcircuit, devices, vector, vdd, temp):
-        raise dp.stacks.SolveError("no solution in 200 iterations")
-
-    monkeypatch.setattr(leakage.stacks, "solve", unsolved)
+    monkeypatch.setattr(leakage.stacks, "MAX_ITERATIONS", 1)
     with pytest.raises(dp.DevicePlaybackError, match=r"sg13g2_inv_8 \S+ at tt 1.2 V 25 C: no solution"):
         dp.play("sg13g2_inv_8", "tt", 1.2, 25.0, tmp_path, Replay({}), kit)
 

@@ -18,18 +18,14 @@ def test_predictions_in_worker_processes_equal_the_serial_ones_in_order():
 
 
 def test_a_state_without_a_solution_fails_or_is_kept(monkeypatch):
-    corner = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
-    solve = leakage.stacks.solve
-
-    def failing(subcircuit, devices, inputs, vdd, temp):
-        if inputs["A"]:
-            raise leakage.stacks.SolveError(f"{subcircuit.name} {inputs}: no solution in 200 iterations")
-        return solve(subcircuit, devices, inputs, vdd, temp)
-
-    monkeypatch.setattr(leakage.stacks, "solve", failing)
+    # at this point the inverter settles in three iterations with A high and
+    # in two with A low
+    corner = Corner("point", "tt", 1.2, 85.0)
+    monkeypatch.setattr(leakage.stacks, "MAX_ITERATIONS", 2)
 
     with pytest.raises(leakage.stacks.SolveError, match="no solution"):
         leakage.predict_all([("sg13g2_inv_8", corner)], jobs=1)
     ((first, second),) = leakage.predict_all([("sg13g2_inv_8", corner)], jobs=1, keep_errors=True)
     assert first[0] == "A&!Y" and isinstance(first[1], leakage.stacks.SolveError)
+    assert str(first[1]) == "sg13g2_inv_8 A&!Y at tt 1.2 V 85 C: no solution in 2 iterations"
     assert second[0] == "!A&Y" and second[1] > 0
