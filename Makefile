@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
-.PHONY: venv fit views models samples playback device-playback convergence rescale mapping design-power kit-median paper unit test
+.PHONY: venv fit views models samples playback device-playback convergence rescale mapping design-power kit-median paper unit test bench
 
 venv: $(VENV)/.installed
 
@@ -83,6 +83,11 @@ paper: venv
 
 unit: venv
 	$(BIN)/python -m pytest -q
+
+# prediction against direct ngspice runs in CPU time, outside make test
+bench: venv
+	mkdir -p reports
+	$(BIN)/python -m bench.speed --jobs $(JOBS)
 
 # each step timed, in the order of the prerequisites it replaces
 STEPS := unit models playback convergence rescale mapping design-power kit-median paper
