@@ -196,7 +196,7 @@ Progress goes to stderr. Each batch of ngspice runs gives a line with its stage 
 
 The fit prints, for each geometry, the largest relative error of each term in percent, the largest threshold error in mV, and the worst factor between the fitted and the swept drain current where their signs agree, with the count of sweep points beyond a factor of 10. ``check-model`` names the fresh value of each difference first and the committed value second. A differing number is given with its difference relative to the committed value, the quantity that ``make models`` bounds.
 
-A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the cell in hand, and the rest are cancelled.
+A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the batch in hand, and the batches not started are cancelled.
 
 Ngspice runs
 ------------
@@ -305,6 +305,31 @@ Cell states
 -----------
 
 The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. Its Jacobian comes from central differences of 100 nV. A node between two off devices whose other ends sit at the same rail settles exactly on the kink of its junction currents at zero bias, and a one-sided probe across that kink sent Newton back and forth by 40 nV for ever (``sg13g2_mux2_1`` net5 at ss, 1.08 V and 150 C with the threshold's temperature term negated, which the ``kappa_sign`` fault plants). ``cell_leakage_power`` is the mean over all states, each equally likely. The playback report lists, per state, the fewest off devices in series between each output and the rail opposite its level (the stack depth), from the switch levels alone.
+
+The states of a cell are solved as one batch at every point that a command asks of one process. Each row of the batch is one state at one point, and every device is evaluated once per iteration over all rows that have not converged, each row at its own temperature. The devices that share a fitted model are evaluated in one call, and each device is probed only at its own free nodes. A row takes the steps that the state would take alone, with each step capped at 50 mV and every node clipped to between -0.1 and 1.1 times the row's supply, and a row that has converged is frozen. A row that reaches the iteration limit, whose node equations are singular, or whose node currents are not finite fails with a message that names the cell, the state and the point (``sg13g2_nand3_1 !A&!B&!C at tt 1.2 V 85 C: node currents not finite at iteration 1``), and the other rows keep their values. The playback records such a state as unsolved, and ``views``, ``view``, ``rescale`` and ``make kit-median`` stop on it.
+
+``leakage.predict_all`` groups its requests by cell and process, solves each group as one batch in a worker process, and returns the results in the order of the requests. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, and a row to give the same bits in a batch as alone.
+
+Prediction speed
+----------------
+
+``make bench`` times the prediction against direct ngspice runs of the same states, and is not part of ``make test``. It predicts every state of the written cells at 20 points of tt, at 1.2 V and 1.5 V and at -40, -15, 10, 25, 50, 75, 100, 125, 150 and 175 C, through ``leakage.predict_all``. It then runs the same states and points as direct ngspice operating points through the pool, in a fresh temporary folder under ``build``, so that no result comes from the cache. It writes ``reports/speed_bench.md`` with the command, the CPU model from ``/proc/cpuinfo``, the processors given to the run, the counts and the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured as
+   * - prediction CPU time
+     - user and system time of the command and of its reaped worker processes over the prediction, reading the kit and the model files included
+   * - ngspice CPU time
+     - user and system time of the reaped ngspice processes over the runs
+   * - CPU time per state and point
+     - each CPU time over the number of states and points
+   * - ratio
+     - ngspice CPU time per state and point over prediction CPU time per state and point
+
+Both figures are CPU times, so the ratio does not depend on the number of processors given to the run. The goal is a ratio of 100, and the report states whether it was met. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
 
 Leakage views
 -------------
