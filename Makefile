@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
-.PHONY: venv fit views models samples playback device-playback convergence rescale mapping design-power kit-median paper unit test bench
+.PHONY: venv fit views models samples leave-top-out playback device-playback convergence rescale mapping design-power kit-median paper unit test bench
 
 venv: $(VENV)/.installed
 
@@ -66,6 +66,12 @@ rescale: venv
 	$(BIN)/python -m jigstack.mapping $(RESCALED)/*.lib
 	$(JIGSTACK) playback --libraries $(RESCALED) --report reports/playback_rescale.md
 
+# the model fitted without the 100 C and 125 C sweeps, every state predicted
+# at both against direct runs; uses the sweeps that models left in the cache
+leave-top-out: venv
+	mkdir -p reports
+	$(BIN)/python -m jigstack.leave_top_out --jobs $(JOBS)
+
 # the kit median at the six shipped corners
 kit-median: venv
 	$(BIN)/python -m jigstack.kitcompare --jobs $(JOBS) $(addprefix --corner ,$(KIT_CORNERS))
@@ -90,7 +96,7 @@ bench: venv
 	$(BIN)/python -m bench.speed --jobs $(JOBS)
 
 # each step timed, in the order of the prerequisites it replaces
-STEPS := unit models playback convergence rescale mapping design-power kit-median paper
+STEPS := unit models leave-top-out playback convergence rescale mapping design-power kit-median paper
 
 test: venv
 	@for step in $(STEPS); do \

@@ -1,6 +1,6 @@
 import itertools
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -18,9 +18,12 @@ VGS_RANGE = (-0.35, 0.6)
 VDS_RANGE = (0.01, 1.8)
 VSB_RANGE = (0.0, 1.65)
 CHANNEL_DEGREE = 4
-CHANNEL_TEMPERATURE_DEGREE = 3
 TERM_TEMPERATURE_DEGREE = 3
-TEMPERATURE_SPAN_C = (-40.0, 125.0)
+
+# the channel correction and the junction tables are quadratic in u, with a
+# cubic that acts only below a knot; the leave-top-out run chose the knots
+CHANNEL_KNOT_C = 40.0
+JUNCTION_KNOT_C = 25.0
 
 
 def kelvin(temp_c):
@@ -40,13 +43,6 @@ def scaled(value, bounds):
     return (np.clip(value, low, high) - 0.5 * (low + high)) / (0.5 * (high - low))
 
 
-def scaled_temperature(temp_c):
-    # the temperature variable mapped onto [-1, 1] over the fitted span, and
-    # left free outside it
-    low, high = (temperature_variable(t) for t in TEMPERATURE_SPAN_C)
-    return (temperature_variable(temp_c) - 0.5 * (low + high)) / (0.5 * (high - low))
-
-
 def legendre(x, degree):
     # P0 .. P(degree) by Bonnet's recursion
     values = [np.ones_like(x), x]
@@ -59,9 +55,15 @@ def channel_exponents():
     return [e for e in itertools.product(range(CHANNEL_DEGREE + 1), repeat=3) if sum(e) <= CHANNEL_DEGREE]
 
 
-def temperature_basis(temp_c, shape, degree=CHANNEL_TEMPERATURE_DEGREE):
+def temperature_basis(temp_c, shape, degree=TERM_TEMPERATURE_DEGREE, knot_c=None):
+    # powers of u, or with a knot 1, u, u^2 and the cold-side cubic
+    # (u - u_knot)^3 above u_knot, which takes the bend of the cold end so
+    # that the hot end extrapolates as a quadratic in u
     u = np.broadcast_to(temperature_variable(temp_c), shape)
-    return [u**power for power in range(degree + 1)]
+    if knot_c is None:
+        return [u**power for power in range(degree + 1)]
+    cold = np.maximum(u - temperature_variable(knot_c), 0.0)
+    return [np.ones(shape), u, u * u, cold**3][: degree + 1]
 
 
 def channel_basis(vgs, vds, vsb, temp_c):
@@ -72,7 +74,7 @@ def channel_basis(vgs, vds, vsb, temp_c):
     z = scaled(vsb, VSB_RANGE)
     shape = np.broadcast(x, y, z, np.asarray(temp_c, dtype=float)).shape
     polynomials = [legendre(np.broadcast_to(value, shape), CHANNEL_DEGREE) for value in (x, y, z)]
-    temperature = legendre(np.broadcast_to(scaled_temperature(temp_c), shape), CHANNEL_TEMPERATURE_DEGREE)
+    temperature = temperature_basis(temp_c, shape, knot_c=CHANNEL_KNOT_C)
     columns = []
     for i, j, k in channel_exponents():
         product = polynomials[0][i] * polynomials[1][j] * polynomials[2][k]
@@ -184,9 +186,11 @@ class Table:
     voltage: np.ndarray
     coefficients: np.ndarray
     lowest_c: float = None
+    knot_c: float = None
 
     @classmethod
-    def fit(cls, voltage, temps, current, floor=None, degree=TERM_TEMPERATURE_DEGREE, least=1, ceiling=None):
+    def fit(cls, voltage, temps, current, floor=None, degree=TERM_TEMPERATURE_DEGREE, least=1, ceiling=None,
+            knot_c=None):
         nodes = np.unique(voltage)
         rows = []
         for node in nodes:
@@ -199,7 +203,7 @@ class Table:
             # a node resolved at fewer temperatures gets a lower degree
             used = min(degree, len(values) - 1)
             if len(values) >= least:
-                basis = np.stack(temperature_basis(temps[pick][resolved], values.shape, used), axis=-1)
+                basis = np.stack(temperature_basis(temps[pick][resolved], values.shape, used, knot_c), axis=-1)
                 coefficients, *_ = np.linalg.lstsq(basis, np.log(values), rcond=None)
                 row[: used + 1] = coefficients
                 row[used + 1 :] = 0.0
@@ -208,12 +212,13 @@ class Table:
             if ceiling is not None and not np.isnan(row[0]):
                 hidden = ~resolved
                 if np.any(hidden):
-                    hidden_basis = temperature_basis(temps[pick][hidden], (hidden.sum(),), TERM_TEMPERATURE_DEGREE)
+                    hidden_basis = temperature_basis(temps[pick][hidden], (hidden.sum(),), TERM_TEMPERATURE_DEGREE,
+                                                     knot_c)
                     powers = np.stack(hidden_basis, axis=-1)
                     if np.any(np.exp(powers @ row) > ceiling[pick][hidden]):
                         row[:] = np.nan
             rows.append(row)
-        return cls(nodes, np.array(rows), float(np.min(temps)))
+        return cls(nodes, np.array(rows), float(np.min(temps)), knot_c)
 
     def __post_init__(self):
         voltage = np.asarray(self.voltage, dtype=float)
@@ -240,7 +245,7 @@ class Table:
         magnitude, temp = np.broadcast_arrays(np.asarray(magnitude, dtype=float), np.asarray(temp_c, dtype=float))
         if self.lowest_c is not None:
             temp = np.maximum(temp, self.lowest_c)
-        powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE), axis=-1)
+        powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE, self.knot_c), axis=-1)
         x = np.maximum(magnitude, nodes[0])
         index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
         low = np.einsum("...k,...k->...", self.filled[index], powers)
@@ -259,13 +264,14 @@ class Table:
 
     def to_json(self):
         rows = [None if np.isnan(row[0]) else list(map(float, row)) for row in self.coefficients]
-        return {"voltage": list(map(float, self.voltage)), "lowest_c": self.lowest_c, "coefficients": rows}
+        return {"voltage": list(map(float, self.voltage)), "lowest_c": self.lowest_c, "knot_c": self.knot_c,
+                "coefficients": rows}
 
     @classmethod
     def from_json(cls, data):
         width = TERM_TEMPERATURE_DEGREE + 1
         rows = [np.full(width, np.nan) if row is None else np.array(row, dtype=float) for row in data["coefficients"]]
-        return cls(np.array(data["voltage"], dtype=float), np.array(rows), data["lowest_c"])
+        return cls(np.array(data["voltage"], dtype=float), np.array(rows), data["lowest_c"], data["knot_c"])
 
 
 @dataclass
@@ -275,6 +281,7 @@ class Threshold:
     k1: float
     k2: float
     k3: float
+    kappa2: float = 0.0
 
 
 @dataclass
@@ -311,7 +318,8 @@ class Device:
         p = self.threshold
         dt = kelvin(temp_c) - T0
         body = p.k1 * (np.sqrt(PHI + np.maximum(vsb, 0.0)) - np.sqrt(PHI)) - p.k2 * vsb + p.k3 * dt * vsb
-        return p.vth0 - p.kappa * dt + body - self.core.eta * (vds - VTH_VDS)
+        curvature = p.kappa2 * dt * dt
+        return p.vth0 - p.kappa * dt - curvature + body - self.core.eta * (vds - VTH_VDS)
 
     def slope(self, temp_c):
         return self.core.n0 + self.core.n1 * (kelvin(temp_c) - T0)
@@ -419,6 +427,9 @@ class Device:
 
     @classmethod
     def from_json(cls, data):
+        names = {field.name for field in fields(Threshold)}
+        if set(data["threshold"]) != names:
+            raise ValueError(f"{data['key']}: threshold parameters {sorted(data['threshold'])}, not {sorted(names)}")
         return cls(
             key=data["key"],
             model=data["model"],

@@ -17,16 +17,21 @@ VDB_MAX = 1.8
 SIGNIFICANCE = 3.0
 RESOLUTION = 1e-6
 
-THRESHOLD_NAMES = ("vth0", "kappa", "k1", "k2", "k3")
+THRESHOLD_NAMES = ("vth0", "kappa", "k1", "k2", "k3", "kappa2")
 CORE_NAMES = ("log_io", "m", "eta", "n0", "n1")
 CORE_START = (np.log(3e-7), 1.0, 0.05, 1.35, 0.0)
 CORE_SCALE = (1.0, 0.1, 0.01, 0.1, 1e-4)
 CORE_EVALUATIONS = 2000
 CORE_POLISH = 20
-CORE_STEP = 1e-13
+CORE_STEP = 1e-12
 
 # every sweep point's drain current within this factor of ngspice's
 DRAIN_FACTOR = 10.0
+
+# a bare-junction point this far from the geometric mean of its two voltage
+# neighbours is a glitch of ngspice's DC sweep (one 0.15 V point of the ff
+# 1 um PMOS at 10 C reads 27 times low) and is left out of the fit
+GLITCH_FACTOR = 1.2
 
 
 class FitError(Exception):
@@ -98,11 +103,26 @@ def fit_threshold(sweep_list, removed=None):
     measured = np.concatenate([s.threshold for s in sweep_list])
     dt = dev.kelvin(temps) - dev.T0
 
-    # vth = vth0 - kappa dt + k1 (sqrt(phi + vsb) - sqrt(phi)) - k2 vsb + k3 dt vsb
-    basis = np.stack([np.ones_like(dt), -dt, np.sqrt(dev.PHI + vsb) - np.sqrt(dev.PHI), -vsb, dt * vsb], axis=-1)
+    # vth = vth0 - kappa dt + k1 (sqrt(phi + vsb) - sqrt(phi)) - k2 vsb + k3 dt vsb - kappa2 dt^2
+    basis = np.stack([np.ones_like(dt), -dt, np.sqrt(dev.PHI + vsb) - np.sqrt(dev.PHI), -vsb, dt * vsb, -dt * dt],
+                     axis=-1)
     values, dropped = determined(basis, measured, protected=(0, 1), keep=indices_of(THRESHOLD_NAMES, removed))
     worst = float(np.abs(basis @ values - measured).max())
     return dev.Threshold(*map(float, values)), worst, names_removed(THRESHOLD_NAMES, dropped)
+
+
+def glitches(values):
+    # interior points only, each against its two neighbours in voltage
+    values = np.asarray(values, dtype=float)
+    found = np.zeros(values.shape, dtype=bool)
+    if values.ndim != 1 or len(values) < 3:
+        return found
+    positive = values > 0
+    logs = np.log(np.where(positive, values, 1.0))
+    middle = 0.5 * (logs[:-2] + logs[2:])
+    clear = positive[:-2] & positive[2:]
+    found[1:-1] = clear & (~positive[1:-1] | (np.abs(logs[1:-1] - middle) > np.log(GLITCH_FACTOR)))
+    return found
 
 
 def term_data(sweep_list, name, geometry):
@@ -120,11 +140,16 @@ def term_data(sweep_list, name, geometry):
     else:
         current = np.concatenate([s.junction for s in sweep_list])
     keep = voltage >= TERM_START
+    if name in ("diode", "gidl", "bulk"):
+        keep &= ~np.concatenate([glitches(s.diode) for s in sweep_list])
     return voltage[keep], temps[keep], current[keep]
 
 
 def fit_terms(geometry, sweep_list):
-    tables = {name: dev.Table.fit(*term_data(sweep_list, name, geometry)) for name in ("gate_on", "edge", "diode")}
+    # the gate terms are cubic in the temperature variable, and the bare
+    # junction quadratic with a cubic below its knot
+    tables = {name: dev.Table.fit(*term_data(sweep_list, name, geometry)) for name in ("gate_on", "edge")}
+    tables["diode"] = dev.Table.fit(*term_data(sweep_list, "diode", geometry), knot_c=dev.JUNCTION_KNOT_C)
 
     # tunnelling is kept only where it stands clear of the diode, and is
     # linear in the temperature variable because the diode hides it at the

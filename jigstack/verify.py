@@ -14,7 +14,7 @@ from jigstack.pool import STEPPED, Job, Pool, SteppedError, render
 # extra temperatures per process and supply, beside the written corners
 UNFITTED = (-40.0, 0.0, 85.0, 150.0)
 SUPPLY_TEMPERATURES = {
-    ("tt", 1.2): (-40.0, 0.0, 40.0, 85.0, 115.0),
+    ("tt", 1.2): (-40.0, 0.0, 40.0, 85.0, 115.0, 175.0),
     ("tt", 1.5): (-40.0, 0.0, 85.0, 150.0),
     ("ss", 1.08): UNFITTED,
     ("ss", 1.35): UNFITTED,
@@ -126,14 +126,19 @@ def points(written_corners, temperatures):
 
 
 def accepted_range(process, written_corners=None, temperatures=SUPPLY_TEMPERATURES):
-    # a view is written only between played-back points, so every corner of
-    # the accepted range must be a playback point itself
+    # a view is written only between played-back points, so the range spans
+    # the temperatures that every supply plays back, and every corner of it
+    # must be a playback point itself
     corners = spec.written_corners() if written_corners is None else written_corners
     here = [point for point in points(corners, temperatures) if point.process == process]
     if not here:
         raise VerifyError(f"the playback has no point at process {process}")
     supplies = (min(point.vdd for point in here), max(point.vdd for point in here))
-    temps = (min(point.temp for point in here), max(point.temp for point in here))
+    spans = {}
+    for point in here:
+        low, high = spans.get(point.vdd, (point.temp, point.temp))
+        spans[point.vdd] = (min(low, point.temp), max(high, point.temp))
+    temps = (max(low for low, _ in spans.values()), min(high for _, high in spans.values()))
     missing = [f"{number(vdd)} V {number(temp)} C" for vdd in supplies for temp in temps
                if not any(math.isclose(point.vdd, vdd, abs_tol=1e-9) and math.isclose(point.temp, temp, abs_tol=1e-9)
                           for point in here)]

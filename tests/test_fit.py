@@ -120,10 +120,10 @@ def test_residual_row_matches_the_model_file(path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("channel 2007.4 %", "channel 2007.5 %"),
-    ("channel 2007.4 %", "channel 2007.3 %"),
+    ("channel 1661.9 %", "channel 1662.0 %"),
+    ("channel 1661.9 %", "channel 1661.8 %"),
     ("over the 11 geometries", "over the 8 geometries"),
-    ("worst diode 38.7 %", "worst diode 13.6 %"),
+    ("worst diode 6.3 %", "worst diode 13.6 %"),
 ])
 def test_residual_row_one_step_off_is_stale(old, new):
     reason = residual_reason()

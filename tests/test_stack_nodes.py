@@ -12,11 +12,7 @@ CELL = "sg13g2_nand3_1"
 LIMIT_V = 0.020
 POINTS = {"ss 1.65 V -40 C": Point("ss", 1.65, -40.0, None), "tt 1.2 V 25 C": Point("tt", 1.2, 25.0, "typ_1p20V_25C")}
 STATES = ("!A&!B&!C", "!A&!B&C", "!A&B&!C", "!A&B&C", "A&!B&!C", "A&!B&C", "A&B&!C", "A&B&C")
-MISSES = {
-    ("ss 1.65 V -40 C", "!A&!B&!C"): "listed miss: the solver finds no solution, because the current into net2 is "
-                                     "not monotonic in net2 where XN0 sits at the low end of its usable gate interval",
-    ("ss 1.65 V -40 C", "!A&!B&C"): "listed miss: net2 0.0928 V against 0.1177 V in ngspice, 25 mV off",
-}
+MISSES = {}
 
 
 @pytest.fixture(scope="module")

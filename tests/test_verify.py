@@ -90,15 +90,26 @@ def test_accepted_range_of_each_process(process, supplies, temps):
 
 
 @pytest.mark.parametrize("temperatures, missing", [
-    ({("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-40.0]}, "1.5 V 150 C"),
-    ({("tt", 1.2): [150.0], ("tt", 1.5): [-40.0, 150.0]}, "1.2 V -40 C"),
-    ({("tt", 1.2): [-40.0], ("tt", 1.5): [150.0]}, "1.2 V 150 C and 1.5 V -40 C"),
+    ({("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-20.0, 150.0]}, "1.2 V -20 C"),
+    ({("tt", 1.2): [-20.0, 150.0], ("tt", 1.5): [-40.0, 150.0]}, "1.5 V -20 C"),
+    ({("tt", 1.2): [-20.0, 150.0], ("tt", 1.5): [-40.0, 175.0]}, "1.5 V -20 C and 1.5 V 150 C"),
 ])
 def test_a_range_without_a_corner_point_fails(temperatures, missing):
     corners = [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
     with pytest.raises(VerifyError, match=f"the tt playback has no point at {missing}, a corner of its range "
-                                          "1.2 V to 1.5 V and -40 C to 150 C"):
+                                          "1.2 V to 1.5 V and -20 C to 150 C"):
         verify.accepted_range("tt", corners, temperatures)
+
+
+@pytest.mark.parametrize("temperatures", [
+    {("tt", 1.2): [-40.0, 150.0, 175.0], ("tt", 1.5): [-40.0, 150.0]},
+    {("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-40.0, 150.0, 175.0]},
+    {("tt", 1.2): [-50.0, -40.0, 150.0], ("tt", 1.5): [-40.0, 150.0]},
+    {("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-50.0, -40.0, 150.0]},
+])
+def test_a_temperature_played_back_at_one_supply_only_stays_outside_the_range(temperatures):
+    corners = [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
+    assert verify.accepted_range("tt", corners, temperatures) == ((1.2, 1.5), (-40.0, 150.0))
 
 
 def test_a_range_of_a_process_without_points_fails():
@@ -255,13 +266,15 @@ def test_playback_rows_at_extra_temperatures_and_extrapolation(tmp_path, monkeyp
     result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], temperatures, tmp_path,
                              [left_out("sg13g2_nand3_1")], None, kit, limits)
 
-    assert [point.temp for point in result.points] == [-40, 0, 25, 40, 85, 115, 150]
+    assert [point.temp for point in result.points] == [-40, 0, 25, 40, 85, 115, 150, 175]
     found = {(row.when, row.point.temp): row for row in result.rows}
     for when in ("A&B&!C", "A&!B&C"):
         assert found[(when, 85.0)].source == "prediction"
         assert not found[(when, 85.0)].extrapolation
         assert found[(when, 150.0)].point.corner == HOT
         assert found[(when, 150.0)].extrapolation
+        assert found[(when, 175.0)].source == "prediction"
+        assert found[(when, 175.0)].extrapolation
     assert [key for key, row in found.items() if row.miss] == [("A&!B&C", 115.0)]
     assert result.passed, result.failures
 
