@@ -267,14 +267,14 @@ The channel current follows the subthreshold law of *Power Dissipation Analysis 
 
    I_ch = I_o (T/T0)^m (W/L) [ln(1 + exp(x/2))]^2 (1 - exp(-Vds/VT)) exp(R)
    x    = (Vgs - Vth) / (n(T) VT)
-   Vth  = Vth0 - kappa (T - T0) + k1 (sqrt(phi + Vsb) - sqrt(phi)) - k2 Vsb + k3 (T - T0) Vsb - eta (Vds - 50 mV)
+   Vth  = Vth0 - kappa (T - T0) - kappa2 (T - T0)^2 + k1 (sqrt(phi + Vsb) - sqrt(phi)) - k2 Vsb + k3 (T - T0) Vsb - eta (Vds - 50 mV)
    n(T) = n0 + n1 (T - T0)
 
-with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa and the body terms are fitted to the constant-current thresholds by linear least squares. I_o, m, eta, n0 and n1 are then fitted to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in Vgs, Vds and Vsb and of degree 3 in u = 4 (T0/T - 1), fitted by linear least squares on the usable sweep points. A point is usable where it lies below threshold, where Vgs + Vsb is at least 0, where the drain stays within 1.8 V of the bulk, and where the channel carries at least three times the gate and junction currents of the source terminal.
+with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa, kappa2 and the body terms are fitted to the constant-current thresholds by linear least squares. The thresholds bend with temperature: for the 0.55/0.13 um NMOS at ss, a line through the thresholds from -40 C to 70 C misses the one at 125 C by 7.4 mV, which moves the off current by about 17 %, while a quadratic through the same points misses it by 0.11 mV. I_o, m, eta, n0 and n1 are then fitted to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in Vgs, Vds and Vsb, with each bias product multiplied by the temperature functions 1, u, u^2 and max(u - u40, 0)^3, where u = 4 (T0/T - 1) and u40 is its value at 40 C. It is fitted by linear least squares on the usable sweep points. The cubic acts only below 40 C, where it takes the bend of the cold end, so that the hot end extrapolates as a quadratic in u. The form and its knot were chosen by the leave-top-out run (see Leave-top-out run). A point is usable where it lies below threshold, where Vgs + Vsb is at least 0, where the drain stays within 1.8 V of the bulk, and where the channel carries at least three times the gate and junction currents of the source terminal.
 
-The correction is evaluated only on its data. For each (Vds, Vsb) line of the sweep grid at each fitted temperature, the usable points span an interval of Vgs. A line without a usable point takes the interval of the nearest line that has one. The interval at any bias and temperature is interpolated linearly between lines and temperatures, and Vgs is held inside it before R is evaluated, with Vds and Vsb held inside the swept box. Below -40 C, the lowest fitted temperature, R is evaluated at -40 C. Above 125 C it follows its polynomial in u, until the leave-top-out test chooses the temperature form (``release:leave-top-out``). The first ss fit, without this hold, put the correction of the 0.55/0.13 um NMOS at a factor of 2.5e25 at -40 C, Vgs -0.35 V and Vsb 1.65 V, where no point was usable. The model file records each interval under ``usable_vgs``.
+The correction is evaluated only on its data. For each (Vds, Vsb) line of the sweep grid at each fitted temperature, the usable points span an interval of Vgs. A line without a usable point takes the interval of the nearest line that has one. The interval at any bias and temperature is interpolated linearly between lines and temperatures, and Vgs is held inside it before R is evaluated, with Vds and Vsb held inside the swept box. Below -40 C, the lowest fitted temperature, R is evaluated at -40 C. Above 125 C it follows its quadratic in u. The first ss fit, without this hold, put the correction of the 0.55/0.13 um NMOS at a factor of 2.5e25 at -40 C, Vgs -0.35 V and Vsb 1.65 V, where no point was usable. The model file records each interval under ``usable_vgs``.
 
-The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
+The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a function of u: cubic for the gate and edge terms, the temperature functions of R with the knot at 25 C for the bare junction, and linear for band-to-band tunnelling, which the junction hides at the hot end. A bare-junction sweep point more than a factor of 1.2 from the geometric mean of its two voltage neighbours is a glitch of ngspice's DC sweep and is left out of the fit of the junction and tunnelling terms. The 0.15 V point of the 1/0.13 um PMOS at ff and 10 C reads 3.41e-17 A between 6.46e-16 A and 1.2e-15 A, and it alone put the cubic of that node 60 times high at 125 C in a fit without the 100 C and 125 C sweeps. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
 
 Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign. ``make fit`` ends with ``python -m jigstack.residuals``, which lists every geometry and term over the 1.5 % budget, and every geometry with a drain current beyond a factor of 10, in ``reports/term_residual.md``.
 
@@ -291,11 +291,11 @@ Reproducible refit
    * - threshold
      - linear least squares by Householder QR on columns scaled to unit norm
    * - core (I_o, m, eta, n0, n1)
-     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until no parameter moves by more than 1e-13 of its scale, at most 20 steps
+     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until no parameter moves by more than 1e-12 of its scale, at most 20 steps
    * - correction R
-     - products of Legendre polynomials of the biases scaled to [-1, 1] over the swept box and of u scaled to [-1, 1] over -40 C to 125 C, solved by QR
+     - products of Legendre polynomials of the biases scaled to [-1, 1] over the swept box and of the temperature functions of u, solved by QR
    * - tables
-     - ordinary least squares of ln I on 1, u, u^2 and u^3 at each node
+     - ordinary least squares of ln I at each node on 1, u, u^2 and u^3 (gate and edge terms) or on 1, u, u^2 and max(u - u25, 0)^3 (bare junction)
 
 A parameter that the data leave undetermined is removed from the model, not tolerated by the check. Its standard error is computed from the fit's own residual, floored at one part in a million of the current (1 uV for the threshold), and a parameter that is not at least three standard errors is removed, the weakest first, until every one left is. ``kappa`` and ``Vth0`` of the threshold, and ``I_o`` and ``n0`` of the core, are never removed. The model file lists every removed parameter under ``removed``, and ``make models`` refits with that list, so that a removal cannot flip between machines. numpy and scipy are pinned to exact versions in ``pyproject.toml``, because a new wheel brings its own OpenBLAS and its own vectorised ``exp`` and ``log``. The Makefile sets one OpenMP and OpenBLAS thread for its Python steps. With the threads free, the fit of one process took 138.5 CPU seconds against 12.1 s.
 
@@ -442,7 +442,7 @@ In a probe run outside CI, OpenSTA 3.1.0 read such values without a warning. The
 
 A rescale writes the view at the new point for the chosen cells, keeps only those cells of the base, and merges the view into them. Without ``--cells`` it takes the cells of ``signoff/jigstack.toml`` less those that ``signoff/pending`` leaves out, and without ``--process`` the process of the base's name (``typ`` is ``tt``). It drops the timing and internal power groups, the pin capacitance and its ranges, the pins' design-rule limits and the library's ``default_max_*`` and ``default_*_pin_cap``, because they were characterised at the base's corner and would miss at the new one. The kit's ``sg13g2_nand3_1`` ``cell_rise`` moves by -26 % from 1.2 V to 1.5 V. The result's leading comment names the command, followed by the base's licence.
 
-A view or rescale point must lie inside the accepted range of its process, the supplies and temperatures between the lowest and highest playback points of that process. The playback holds every corner of each range, the lowest and highest supply at the lowest and highest temperature, so every accepted point lies between points that were played back. A refusal names the range.
+A view or rescale point must lie inside the accepted range of its process: the supplies between the lowest and highest playback supply, and the temperatures that every supply of the process plays back, from the highest of their lowest temperatures to the lowest of their highest. The playback holds every corner of each range, so every accepted point lies between points that were played back. A temperature played back at one supply only, such as 175 C at tt and 1.2 V, stays outside the range. A refusal names the range.
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +523,7 @@ The inputs of ``subset``, ``merge`` and ``edit`` are their Liberty files, and th
 Playback
 --------
 
-The playback compares every state of every characterised cell with a direct ngspice operating point of the kit netlist, at every written corner and at extra temperatures per process and supply. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. Elsewhere, and for a cell that a pending row leaves out, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and 150 C is labelled extrapolation. A state whose direct run stepped has no reference, and a state that the solver cannot solve has no prediction. Either counts as a miss, so a model that sends the solver astray fails the playback with the rest of its states compared instead of stopping it. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere. One run covers the three processes, so that this verdict takes every point into account, and writes one report per process.
+The playback compares every state of every characterised cell with a direct ngspice operating point of the kit netlist, at every written corner and at extra temperatures per process and supply. At a written corner the value is read back from the view through the Liberty reader, so a fault in the writer is seen. Elsewhere, and for a cell that a pending row leaves out, the prediction is used. A state misses when its error exceeds 5 % of the ngspice value or 1 pW, whichever is larger, and a temperature above the fitted 125 C is labelled extrapolation. A state whose direct run stepped has no reference, and a state that the solver cannot solve has no prediction. Either counts as a miss, so a model that sends the solver astray fails the playback with the rest of its states compared instead of stopping it. A written cell that misses fails the playback, and so does a left-out cell that misses nowhere. One run covers the three processes, so that this verdict takes every point into account, and writes one report per process.
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +535,7 @@ The playback compares every state of every characterised cell with a direct ngsp
    * - tt
      - 1.2 V
      - 25 C, 150 C
-     - -40, 0, 40, 85 and 115 C
+     - -40, 0, 40, 85, 115 and 175 C
    * - tt
      - 1.5 V
      - 25 C
@@ -557,7 +557,7 @@ The playback compares every state of every characterised cell with a direct ngsp
      - -40 C
      - 0, 85 and 150 C
 
-Of these temperatures, 0, 40, 85, 115 and 150 C were not fitted. The tt points at 1.5 V and 150 C and the ff points at 1.65 V and 150 C are there because they are corners of the accepted range of their process.
+Of these temperatures, 0, 40, 85, 115, 150 and 175 C were not fitted, and 150 C and 175 C are labelled extrapolation. 175 C at tt and 1.2 V is a second extrapolation point under the same limit. The tt points at 1.5 V and 150 C and the ff points at 1.65 V and 150 C are there because they are corners of the accepted range of their process.
 
 A cell that misses at any point of a process is left out of every view and rescale of that process, and a pending row keyed ``jigstack:liberty:CELL/typ_*/present`` (``slow_*``, ``fast_*``, or ``*`` for all three) says so with its errors. Such a row names every corner of a process, and the pending reader refuses any other corner pattern. The playback uses the prediction for a cell at the processes where it is left out, and fails on a cell that misses at a process without a row, on a cell written at a process whose row leaves it out, and on a row under which the cell misses nowhere at that process. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -17.09 %, at ss, 1.08 V and 125 C, -10.49 %, at tt, 1.5 V and 150 C, -6.79 %, and at tt, 1.2 V and 150 C, -6.25 %) and is within 2.85 % at every ff point, so it is left out of the tt and ss views and written in the ff views. ``sg13g2_mux2_1`` has a reference at every point since the direct decks run at ``abstol=1e-15``, and is written. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files, with the per-process pending rows of this release), the worst state error per point among the written cells of each process (36 states a point at tt and ss, 40 at ff) was:
 
