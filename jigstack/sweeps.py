@@ -90,6 +90,8 @@ def figures():
     for k in range(len(GATE_V)):
         names += [f"edge_{k}", f"junc_{k}"]
     names += [f"diode_{k}" for k in range(len(GATE_V))]
+    names += [f"ijd_{k}" for k in range(len(GATE_V))]
+    names += [f"ijs_{k}" for k in range(len(GATE_V))]
     return tuple(names)
 
 
@@ -136,6 +138,8 @@ class Sweep:
     edge: np.ndarray
     junction: np.ndarray
     diode: np.ndarray
+    drain_diode: np.ndarray
+    source_diode: np.ndarray
 
 
 def unpack(values, temp):
@@ -182,6 +186,8 @@ def unpack(values, temp):
         edge=np.array([values[f"edge_{k}"] for k in range(count)]),
         junction=np.array([values[f"junc_{k}"] for k in range(count)]),
         diode=np.array([values[f"diode_{k}"] for k in range(count)]),
+        drain_diode=np.array([values[f"ijd_{k}"] for k in range(count)]),
+        source_diode=np.array([values[f"ijs_{k}"] for k in range(count)]),
     )
 
 

@@ -79,12 +79,21 @@ end
 
 * bare junctions: gate and diffusions together against the bulk
 reset
+* PSP's own junction current of each diffusion; -ijd and -ijs are the
+* reverse currents in the NMOS frame for both device types
+save all @n.xjunction.n{{ model }}[ijd] @n.xjunction.n{{ model }}[ijs]
 dc vj 0 {{ sign * gate_v[-1] }} {{ sign * gate_step }}
 let ibulk = {{ sign }} * i(vbj)
+let jdrain = -1 * @n.xjunction.n{{ model }}[ijd]
+let jsource = -1 * @n.xjunction.n{{ model }}[ijs]
 let k = 0
 while k < {{ gate_v | length }}
   let x = ibulk[k]
+  let y = jdrain[k]
+  let z = jsource[k]
   echo "diode_$&k = $&x"
+  echo "ijd_$&k = $&y"
+  echo "ijs_$&k = $&z"
   let k = k + 1
 end
 .endc
