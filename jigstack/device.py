@@ -176,6 +176,67 @@ class Usable:
 
 
 @dataclass
+class Share:
+    # the drain's part of the bare junction current of the device at each
+    # fitted temperature and term voltage, read from PSP's own junction
+    # currents; interpolated on that grid and held at the ends of both axes
+
+    temperature_c: np.ndarray
+    voltage: np.ndarray
+    drain: np.ndarray
+
+    def __post_init__(self):
+        axes = [np.asarray(a, dtype=float) for a in (self.temperature_c, self.voltage)]
+        self.temperature_c, self.voltage = axes
+        self.drain = np.asarray(self.drain, dtype=float)
+        for axis in axes:
+            if axis.ndim != 1 or len(axis) == 0 or not np.isfinite(axis).all() or (np.diff(axis) <= 0).any():
+                raise ValueError(f"drain share axis is not rising: {axis.tolist()}")
+        shape = (len(self.temperature_c), len(self.voltage))
+        if self.drain.shape != shape:
+            raise ValueError(f"drain share of shape {self.drain.shape} on a grid of {shape}")
+        if not (np.isfinite(self.drain).all() and (self.drain > 0).all() and (self.drain < 1).all()):
+            raise ValueError("drain share is not a number between 0 and 1 at every grid point")
+
+    @classmethod
+    def fit(cls, temps, voltage, drain, source):
+        # one point per temperature and voltage, each diffusion's reverse
+        # current positive
+        temps, voltage, drain, source = (np.asarray(a, dtype=float) for a in (temps, voltage, drain, source))
+        temperature_axis = np.unique(temps)
+        voltage_axis = np.unique(voltage)
+        shape = (len(temperature_axis), len(voltage_axis))
+        if temps.size != shape[0] * shape[1]:
+            raise ValueError(f"{temps.size} junction points where the grid of {shape} needs one at each node")
+        share = np.full(shape, np.nan)
+        for temp, volts, d, s in zip(temps, voltage, drain, source):
+            if not (np.isfinite(d) and np.isfinite(s) and d > 0 and s > 0):
+                raise ValueError(f"junction currents {d!r} A at the drain and {s!r} A at the source at {temp:g} C "
+                                 f"and {volts:g} V are not both positive")
+            share[np.searchsorted(temperature_axis, temp), np.searchsorted(voltage_axis, volts)] = d / (d + s)
+        if np.isnan(share).any():
+            t, v = np.argwhere(np.isnan(share))[0]
+            raise ValueError(f"no junction point at {temperature_axis[t]:g} C and {voltage_axis[v]:g} V")
+        return cls(temperature_axis, voltage_axis, share)
+
+    def __call__(self, reverse, temp_c):
+        return grid_interpolate((self.temperature_c, self.voltage), self.drain, (temp_c, reverse))
+
+    def to_json(self):
+        return {
+            "temperature_c": list(map(float, self.temperature_c)),
+            "voltage": list(map(float, self.voltage)),
+            "drain": self.drain.tolist(),
+        }
+
+    @classmethod
+    def from_json(cls, data):
+        if not isinstance(data, dict):
+            raise ValueError("no drain share of the bare junction")
+        return cls(*(np.array(data[name], dtype=float) for name in ("temperature_c", "voltage", "drain")))
+
+
+@dataclass
 class Table:
     # ln I at each voltage node is a polynomial in the temperature variable;
     # a row of NaN marks a node where the term is not resolved from the
@@ -302,6 +363,7 @@ class Device:
     edge: Table
     diode: Table
     gidl: Table
+    drain_share: Share
     usable: Usable = None
     removed: dict = None
 
@@ -367,14 +429,21 @@ class Device:
         edge = self.edge(-voltage, temp_c)
         return np.where(voltage >= 0, on, -edge)
 
-    def junction_current(self, reverse, gate_to_diffusion, temp_c, area=1.0):
-        # diffusion to bulk: the bare diode by area, and band-to-band
-        # tunnelling where the gate sits below the diffusion
+    def bare_diode(self, reverse, temp_c, drain=True):
+        # one diffusion's part of the device's bare junction, the drain's
+        # measured share or the rest
+        reverse = np.asarray(reverse, dtype=float)
+        share = self.drain_share(reverse, temp_c)
+        total = np.where(reverse > 0, self.diode(reverse, temp_c), 0.0)
+        return total * np.where(drain, share, 1.0 - share)
+
+    def junction_current(self, reverse, gate_to_diffusion, temp_c, drain=True):
+        # diffusion to bulk: the bare diode, and band-to-band tunnelling
+        # where the gate sits below the diffusion
         reverse = np.asarray(reverse, dtype=float)
         drop = np.minimum(reverse, -np.asarray(gate_to_diffusion, dtype=float))
-        diode = np.where(reverse > 0, self.diode(reverse, temp_c), 0.0) * area
         tunnelling = np.where(drop > 0, self.gidl(drop, temp_c), 0.0)
-        return diode + tunnelling
+        return self.bare_diode(reverse, temp_c, drain) + tunnelling
 
     # terminal currents
 
@@ -386,9 +455,9 @@ class Device:
         # both diffusions in one call of each term
         overlap = np.stack(np.broadcast_arrays(vg - vd, vg - vs))
         reverse = np.stack(np.broadcast_arrays(vd - vb, vs - vb))
-        area = np.array([1.0, self.as_ / self.ad]).reshape((2,) + (1,) * (overlap.ndim - 1))
+        side = np.array([True, False]).reshape((2,) + (1,) * (overlap.ndim - 1))
         gate_drain, gate_source = self.gate_side(overlap, temp_c)
-        junction_drain, junction_source = self.junction_current(reverse, overlap, temp_c, area)
+        junction_drain, junction_source = self.junction_current(reverse, overlap, temp_c, side)
         drain = channel - gate_drain + junction_drain
         source = -channel - gate_source + junction_source
         gate = gate_drain + gate_source
@@ -413,6 +482,7 @@ class Device:
             "edge": self.edge.to_json(),
             "diode": self.diode.to_json(),
             "gidl": self.gidl.to_json(),
+            "drain_share": self.drain_share.to_json(),
             "usable_vgs": None if self.usable is None else self.usable.to_json(),
             "removed": self.removed,
         }
@@ -434,6 +504,7 @@ class Device:
             edge=Table.from_json(data["edge"]),
             diode=Table.from_json(data["diode"]),
             gidl=Table.from_json(data["gidl"]),
+            drain_share=Share.from_json(data["drain_share"]),
             usable=Usable.from_json(data["usable_vgs"]),
             removed=data["removed"],
         )

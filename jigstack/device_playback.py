@@ -117,14 +117,11 @@ def model_terms(model, voltages, temp):
     # diffusion, each diffusion into the bulk
     sign = 1.0 if model.model.endswith("nmos") else -1.0
     d, g, s, b = (sign * v for v in voltages)
-    area = model.as_ / model.ad
     channel = float(model.channel_current(g - s, d - s, s - b, temp))
     gate = {"drain": float(model.gate_side(g - d, temp)), "source": float(model.gate_side(g - s, temp))}
     reverse = {"drain": d - b, "source": s - b}
     overlap = {"drain": g - d, "source": g - s}
-    scale = {"drain": 1.0, "source": area}
-    diode = {side: float(model.diode(reverse[side], temp)) * scale[side] if reverse[side] > 0 else 0.0
-             for side in SIDES}
+    diode = {side: float(model.bare_diode(reverse[side], temp, side == "drain")) for side in SIDES}
     drop = {side: min(reverse[side], -overlap[side]) for side in SIDES}
     tunnelling = {side: float(model.gidl(drop[side], temp)) if drop[side] > 0 else 0.0 for side in SIDES}
 

@@ -105,22 +105,40 @@ def fit_threshold(sweep_list, removed=None):
     return dev.Threshold(*map(float, values)), worst, names_removed(THRESHOLD_NAMES, dropped)
 
 
+def measured_share(sweep):
+    # the drain's part of the bare junction, from PSP's junction current of
+    # each diffusion; zero where both are zero, at zero volts
+    total = sweep.drain_diode + sweep.source_diode
+    return np.divide(sweep.drain_diode, total, out=np.zeros_like(total), where=total != 0)
+
+
 def term_data(sweep_list, name, geometry):
     voltage = np.concatenate([s.gate_v for s in sweep_list])
     temps = np.concatenate([np.full(len(s.gate_v), s.temp) for s in sweep_list])
-    share = 1.0 + geometry.as_ / geometry.ad
     if name == "gate_on":
         current = np.concatenate([s.gate_on / 2.0 for s in sweep_list])
     elif name == "edge":
         current = np.concatenate([-s.edge for s in sweep_list])
     elif name == "diode":
-        current = np.concatenate([s.diode / share for s in sweep_list])
+        current = np.concatenate([s.diode for s in sweep_list])
     elif name == "gidl":
-        current = np.concatenate([s.junction - s.diode / share for s in sweep_list])
+        current = np.concatenate([s.junction - measured_share(s) * s.diode for s in sweep_list])
     else:
         current = np.concatenate([s.junction for s in sweep_list])
     keep = voltage >= TERM_START
     return voltage[keep], temps[keep], current[keep]
+
+
+def fit_share(sweep_list):
+    voltage = np.concatenate([s.gate_v for s in sweep_list])
+    temps = np.concatenate([np.full(len(s.gate_v), s.temp) for s in sweep_list])
+    drain = np.concatenate([s.drain_diode for s in sweep_list])
+    source = np.concatenate([s.source_diode for s in sweep_list])
+    keep = voltage >= TERM_START
+    try:
+        return dev.Share.fit(temps[keep], voltage[keep], drain[keep], source[keep])
+    except ValueError as error:
+        raise FitError(f"drain share: {error}") from None
 
 
 def fit_terms(geometry, sweep_list):
@@ -146,7 +164,7 @@ def channel_data(model, sweep_list):
 
     gate_source = model.gate_side(vgs, temps)
     gate_drain = model.gate_side(vgs - vds, temps)
-    junction_source = model.junction_current(vsb, vgs, temps, model.as_ / model.ad)
+    junction_source = model.junction_current(vsb, vgs, temps, drain=False)
     junction_drain = model.junction_current(vds + vsb, vgs - vds, temps)
     channel = source - gate_source + junction_source
     others = np.abs(gate_source) + np.abs(gate_drain) + junction_source + junction_drain
@@ -347,6 +365,7 @@ def fit_device(geometry, sweep_list, structure=None):
         threshold=threshold,
         core=dev.Core(*CORE_START),
         channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
+        drain_share=fit_share(sweep_list),
         **tables,
     )
     data = channel_data(model, sweep_list)

@@ -9,6 +9,7 @@ BUDGET_PCT = 1.5
 TERMS = ("gate_on", "edge", "diode", "bulk", "channel")
 PROCESSES = ("tt", "ss", "ff")
 REPORT = "reports/term_residual.md"
+ROOM_C = 25.0
 
 
 class ResidualError(Exception):
@@ -73,7 +74,47 @@ def render(documents):
                 raise ResidualError(f"{path}: {key} has no readable drain figures") from None
             if beyond:
                 lines.append(row)
+
+    lines += [
+        "",
+        "## Drain share of the bare junction",
+        "",
+        "The drain's part of each geometry's bare junction current, from PSP's junction currents of the drain and "
+        "the source in the bare-junction sweep, as its least and greatest value over the term voltages at the "
+        "lowest fitted temperature, at 25 C and at the highest, and over the whole grid. The area share is "
+        "ad / (ad + as).",
+        "",
+        "| process | geometry | area share | coldest | at 25 C | hottest | whole grid |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for process, (path, document) in documents.items():
+        for key, area, share in drain_shares(document, path):
+            cold, hot = share.temperature_c[0], share.temperature_c[-1]
+            room = share(share.voltage, ROOM_C)
+            lines.append(f"| {process} | {key} | {area:.4f} | {span(share.drain[0])} at {cold:g} C | {span(room)} | "
+                         f"{span(share.drain[-1])} at {hot:g} C | {span(share.drain)} |")
     return "\n".join(lines) + "\n"
+
+
+def span(values):
+    return f"{values.min():.4f} to {values.max():.4f}"
+
+
+def drain_shares(document, path="model file"):
+    try:
+        devices = document["devices"]
+    except (KeyError, TypeError):
+        raise ResidualError(f"{path}: no devices") from None
+    found = []
+    for entry in devices:
+        key = entry.get("key", "a device") if isinstance(entry, dict) else "a device"
+        try:
+            area = float(entry["ad"]) / (float(entry["ad"]) + float(entry["as"]))
+            share = dev.Share.from_json(entry["drain_share"])
+        except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+            raise ResidualError(f"{path}: {key} has no readable drain share ({error})") from None
+        found.append((key, area, share))
+    return found
 
 
 def main(argv=None):

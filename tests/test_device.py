@@ -10,6 +10,7 @@ from jigstack.device import (
     Device,
     ModelError,
     ModelSet,
+    Share,
     Table,
     Threshold,
     Usable,
@@ -62,6 +63,7 @@ def mos(model, log_io=-15.0):
         edge=table(2e-16, 5e-12),
         diode=table(1e-15, 3e-14),
         gidl=table(1e-17, 1e-12),
+        drain_share=Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), 0.5)),
     )
 
 

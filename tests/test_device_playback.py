@@ -45,6 +45,7 @@ def tiny(instance):
         edge=table(1e-17, 1e-13),
         diode=table(1e-16, 1e-15),
         gidl=table(1e-18, 1e-14),
+        drain_share=dev.Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), 0.5)),
         usable=dev.Usable(np.array([-40.0, 125.0]), np.array([0.0, 1.65]), np.array([0.01, 1.8]),
                           np.full((2, 2, 2), -0.35), np.full((2, 2, 2), 0.6)),
     )

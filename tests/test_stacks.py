@@ -46,6 +46,7 @@ def model(instance, terms=True):
         threshold=dev.Threshold(vth0=0.45, kappa=6e-4, k1=0.3, k2=0.0, k3=0.0),
         core=dev.Core(log_io=-15.0 if instance.model == NMOS else -16.0, m=1.5, eta=0.04, n0=1.4, n1=1e-3),
         channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
+        drain_share=dev.Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), 0.5)),
         **(small if terms else zero),
     )
 
