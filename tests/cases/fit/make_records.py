@@ -9,7 +9,11 @@ from jigstack.cli import DOUBLED_LENGTHS
 from jigstack.pool import Pool
 
 HERE = Path(__file__).parent
-KEYS = ("sg13_lv_nmos:w=0.74u:l=0.13u:ng=1", "sg13_lv_pmos:w=1.12u:l=0.13u:ng=1")
+KEYS = (
+    "sg13_lv_nmos:w=0.74u:l=0.13u:ng=1",
+    "sg13_lv_pmos:w=1.12u:l=0.13u:ng=1",
+    "sg13_lv_nmos:w=1.48u:l=0.13u:ng=2",
+)
 
 
 def main(build="build"):

@@ -15,11 +15,11 @@ Every geometry and term of the committed model files whose largest error against
 | tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 82.0 |
 | tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 26.8 |
 | tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 3.8 |
-| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 113.7 |
-| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 15.2 |
+| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 72.4 |
+| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 9.3 |
 | tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.2 |
-| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 75.6 |
-| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 9.1 |
+| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 72.4 |
+| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.9 |
 | tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 83.9 |
 | tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 23.0 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 83.5 |
@@ -29,10 +29,10 @@ Every geometry and term of the committed model files whose largest error against
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | diode | 38.7 |
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 194.3 |
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 23.0 |
-| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 186.0 |
-| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 42.3 |
-| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 106.8 |
-| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 25.8 |
+| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 84.9 |
+| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 23.0 |
+| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 84.9 |
+| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 23.0 |
 | ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 5.0 |
 | ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | bulk | 83.3 |
 | ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 57.7 |
@@ -43,11 +43,11 @@ Every geometry and term of the committed model files whose largest error against
 | ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 83.4 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 31.2 |
 | ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 4.1 |
-| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 116.3 |
-| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 143.0 |
+| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 83.8 |
+| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 142.9 |
 | ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.1 |
-| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 75.2 |
-| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 60.3 |
+| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 83.8 |
+| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 60.8 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | diode | 3.5 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 68.7 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 117.1 |
@@ -57,10 +57,10 @@ Every geometry and term of the committed model files whose largest error against
 | ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 128.2 |
 | ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 68.9 |
 | ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 317.8 |
-| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 188.4 |
-| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 82.2 |
-| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 105.9 |
-| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 64.7 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 71.3 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 81.0 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 71.3 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 65.9 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 11.8 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | bulk | 54.9 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 8.0 |
@@ -71,11 +71,11 @@ Every geometry and term of the committed model files whose largest error against
 | ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 56.4 |
 | ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 25.3 |
 | ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 3.8 |
-| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 113.6 |
-| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 12.1 |
+| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 55.8 |
+| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 8.5 |
 | ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.0 |
-| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 74.4 |
-| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.2 |
+| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 55.8 |
+| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.1 |
 | ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | diode | 1.6 |
 | ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 89.2 |
 | ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 17.9 |
@@ -86,10 +86,10 @@ Every geometry and term of the committed model files whose largest error against
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | diode | 726.8 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 87.4 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 17.9 |
-| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 191.8 |
-| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 25.3 |
-| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 108.2 |
-| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 19.2 |
+| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 87.3 |
+| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 17.9 |
+| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 87.3 |
+| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 17.9 |
 
 ## Drain current at every sweep point
 
@@ -101,21 +101,61 @@ The drain current of every subthreshold sweep point, usable or not, against ngsp
 | tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 3 | 24640 | 28.4 | 9.46e-16 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 5 | 24640 | 21.1 | 3.41e-15 |
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 3 | 24640 | 11.8 | 8.54e-16 |
-| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 4 | 24640 | 29.3 | 1.92e-15 |
-| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 3 | 24640 | 8.92 | 7.75e-15 |
+| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 8.73 | 1.92e-15 |
+| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 8.73 | 7.75e-15 |
 | ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 9 | 24640 | 47.2 | 1.25e-17 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 8 | 24640 | 47.1 | 7.34e-18 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 2 | 24640 | 10.7 | 0 |
-| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | 6 | 24640 | 10.6 | 2.26e-17 |
-| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 3 | 24640 | 10.5 | 1.42e-17 |
+| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | 6 | 24640 | 10.4 | 2.26e-17 |
+| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 3 | 24640 | 10.4 | 1.42e-17 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 2.63e-16 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 7.23e-18 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 9 | 24640 | 61.5 | 1.37e-15 |
 | ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 8.15e-16 |
-| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 10 | 24640 | 17.2 | 2.12e-15 |
-| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 4 | 24640 | 13.2 | 7.72e-16 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 4 | 24640 | 12.5 | 1.18e-16 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 4 | 24640 | 12.5 | 7.72e-16 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 2 | 24640 | 6.23 | 2.07e-15 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 4 | 24640 | 6.23 | 1.41e-14 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 2 | 24640 | 6.23 | 4.71e-15 |
-| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 6.38 | 4.16e-15 |
-| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 6.28 | 1.67e-14 |
+| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 6.23 | 4.16e-15 |
+| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 6.23 | 1.67e-14 |
+
+## Drain share of the bare junction
+
+The drain's part of each geometry's bare junction current, from PSP's junction currents of the drain and the source in the bare-junction sweep, as its least and greatest value over the term voltages at the lowest fitted temperature, at 25 C and at the highest, and over the whole grid. The area share is ad / (ad + as).
+
+| process | geometry | area share | coldest | at 25 C | hottest | whole grid |
+|---|---|---|---|---|---|---|
+| tt | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | 0.3585 | 0.4891 to 0.4934 at -40 C | 0.4647 to 0.4797 | 0.3624 to 0.4384 at 125 C | 0.3624 to 0.4934 |
+| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 0.4551 | 0.4972 to 0.4983 at -40 C | 0.4907 to 0.4948 | 0.4567 to 0.4830 at 125 C | 0.4567 to 0.4983 |
+| tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 0.3585 | 0.4650 to 0.4778 at -40 C | 0.4996 to 0.4998 | 0.4999 to 0.5000 at 125 C | 0.4650 to 0.5000 |
+| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 0.4551 | 0.4908 to 0.4942 at -40 C | 0.4999 to 0.4999 | 0.5000 to 0.5000 at 125 C | 0.4908 to 0.5000 |
+| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | 0.3585 | 0.4890 to 0.4933 at -40 C | 0.4646 to 0.4796 | 0.3603 to 0.4379 at 125 C | 0.3603 to 0.4933 |
+| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 0.4551 | 0.4972 to 0.4983 at -40 C | 0.4907 to 0.4947 | 0.4558 to 0.4829 at 125 C | 0.4558 to 0.4983 |
+| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 0.3585 | 0.4641 to 0.4770 at -40 C | 0.4996 to 0.4998 | 0.4999 to 0.5000 at 125 C | 0.4641 to 0.5000 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 0.4551 | 0.4905 to 0.4940 at -40 C | 0.4999 to 0.4999 | 0.5000 to 0.5000 at 125 C | 0.4905 to 0.5000 |
+| ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | 0.3585 | 0.4891 to 0.4934 at -40 C | 0.4648 to 0.4798 | 0.3647 to 0.4388 at 125 C | 0.3647 to 0.4934 |
+| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 0.4551 | 0.4972 to 0.4983 at -40 C | 0.4907 to 0.4948 | 0.4575 to 0.4832 at 125 C | 0.4575 to 0.4983 |
+| ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 0.5000 | 0.5000 to 0.5000 at -40 C | 0.5000 to 0.5000 | 0.5000 to 0.5000 at 125 C | 0.5000 to 0.5000 |
+| ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 0.3585 | 0.4659 to 0.4785 at -40 C | 0.4996 to 0.4998 | 0.4999 to 0.5000 at 125 C | 0.4659 to 0.5000 |
+| ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 0.4551 | 0.4910 to 0.4944 at -40 C | 0.4999 to 0.4999 | 0.5000 to 0.5000 at 125 C | 0.4910 to 0.5000 |
