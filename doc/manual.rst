@@ -252,7 +252,7 @@ Each of the nine distinct device geometries (type, w, l, ng) of the characterise
      - tied to both diffusions
      - 0 to 1.8 V against the bulk
      - 0
-     - bulk current
+     - bulk current, and PSP's junction current of each diffusion
 
 PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
 
@@ -274,9 +274,52 @@ with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa and the body terms are fitted to
 
 The correction is evaluated only on its data. For each (Vds, Vsb) line of the sweep grid at each fitted temperature, the usable points span an interval of Vgs. A line without a usable point takes the interval of the nearest line that has one. The interval at any bias and temperature is interpolated linearly between lines and temperatures, and Vgs is held inside it before R is evaluated, with Vds and Vsb held inside the swept box. Below -40 C, the lowest fitted temperature, R is evaluated at -40 C. Above 125 C it follows its polynomial in u, until the leave-top-out test chooses the temperature form (``release:leave-top-out``). The first ss fit, without this hold, put the correction of the 0.55/0.13 um NMOS at a factor of 2.5e25 at -40 C, Vgs -0.35 V and Vsb 1.65 V, where no point was usable. The model file records each interval under ``usable_vgs``.
 
-The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the junction scales with the diffusion area, and tunnelling counts where the gate sits below the diffusion.
+The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a polynomial in u, cubic for the gate, edge and junction terms and linear for band-to-band tunnelling, which the junction hides at the hot end. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the bare junction is split by the drain share described below, and tunnelling counts where the gate sits below the diffusion.
 
 Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign. ``make fit`` ends with ``python -m jigstack.residuals``, which lists every geometry and term over the 1.5 % budget, and every geometry with a drain current beyond a factor of 10, in ``reports/term_residual.md``.
+
+Junction split
+~~~~~~~~~~~~~~
+
+The bare-junction table holds the reverse current of both diffusions together. The drain takes its measured share of it and the source takes the rest, each at its own reverse voltage. The share is read in the bare-junction sweep from PSP's junction current of each diffusion (the operating-point values ``ijd`` and ``ijs``), as ijd / (ijd + ijs), at every fitted temperature and at every term voltage from 50 mV to 1.8 V. The model file records the grid under ``drain_share``. It is interpolated bilinearly and held at the ends of both axes, so above 125 C the share of 125 C is used. The band-to-band table is fitted to the bulk current of the drain sweep less the drain's share of the bare junction at the same voltage, and the same table serves the source.
+
+The kit's junction model divides a diffusion's current into a bottom part by area, an isolation-edge part by perimeter and a gate-edge part by the gate width that the diffusion borders. A device with one gate has equal diffusions, and its share is 1/2. With two or more gates, the drain diffusions border as much gate width as the source diffusions but have less area, and the share moves with temperature and voltage as the parts change weight. In the run of ``make fit`` that wrote the committed model files, ``reports/term_residual.md`` gave the following shares, each as its least and greatest value over the term voltages and the three processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - geometry
+     - ad / (ad + as)
+     - share at -40 C
+     - share at 25 C
+     - share at 125 C
+   * - every device with ng=1
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+   * - 1.48/0.13 um NMOS, ng=2
+     - 0.3585
+     - 0.4890 to 0.4934
+     - 0.4646 to 0.4798
+     - 0.3603 to 0.4388
+   * - 5.92/0.13 um NMOS, ng=8
+     - 0.4551
+     - 0.4972 to 0.4983
+     - 0.4907 to 0.4948
+     - 0.4558 to 0.4832
+   * - 2.24/0.13 um PMOS, ng=2
+     - 0.3585
+     - 0.4641 to 0.4785
+     - 0.4996 to 0.4998
+     - 0.4999 to 0.5000
+   * - 8.96/0.13 um PMOS, ng=8
+     - 0.4551
+     - 0.4905 to 0.4944
+     - 0.4999
+     - 0.5000
+
+The NMOS share falls toward the area share as the temperature rises and is lowest at the lowest voltage. The PMOS share stays within 0.0005 of 1/2 from 25 C up. A split by area put the drain diode of the 2.24/0.13 um PMOS of ``sg13g2_nor2_2`` 28.5 % below a single-device run at ss, 1.08 V and 125 C, and the measured share puts it 0.30 % below (see Device playback). ``tests/test_junction.py`` plays back every state of that cell at that point and holds each diode term of 1 fA or more within 5 % of PSP's junction current of the device run alone.
 
 Reproducible refit
 ------------------
@@ -296,10 +339,12 @@ Reproducible refit
      - products of Legendre polynomials of the biases scaled to [-1, 1] over the swept box and of u scaled to [-1, 1] over -40 C to 125 C, solved by QR
    * - tables
      - ordinary least squares of ln I on 1, u, u^2 and u^3 at each node
+   * - drain share
+     - the ratio of the two junction currents at each grid point, with no solve
 
 A parameter that the data leave undetermined is removed from the model, not tolerated by the check. Its standard error is computed from the fit's own residual, floored at one part in a million of the current (1 uV for the threshold), and a parameter that is not at least three standard errors is removed, the weakest first, until every one left is. ``kappa`` and ``Vth0`` of the threshold, and ``I_o`` and ``n0`` of the core, are never removed. The model file lists every removed parameter under ``removed``, and ``make models`` refits with that list, so that a removal cannot flip between machines. numpy and scipy are pinned to exact versions in ``pyproject.toml``, because a new wheel brings its own OpenBLAS and its own vectorised ``exp`` and ``log``. The Makefile sets one OpenMP and OpenBLAS thread for its Python steps. With the threads free, the fit of one process took 138.5 CPU seconds against 12.1 s.
 
-``tests/test_refit.py`` refits two geometries per process (the 0.74/0.13 um NMOS and the 1.12/0.13 um PMOS of ``sg13g2_nand3_1``) from sweep records committed in ``tests/cases/fit`` and compares every parameter and residual with the committed model files within one part in a million. It runs the refit in a subprocess under each OpenBLAS core type that the processor executes (Haswell, Zen, Sandybridge and Prescott, and SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch turned off (and its AVX-512 dispatch where present), and in the test process from records moved by one part in 1e12 in a fixed pattern. A move of one part in 1e4 must show as a difference.
+``tests/test_refit.py`` refits three geometries per process (the 0.74/0.13 um NMOS and the 1.12/0.13 um PMOS of ``sg13g2_nand3_1``, and the 1.48/0.13 um NMOS with ng=2 of ``sg13g2_nor2_2``, whose drain share varies most) from sweep records committed in ``tests/cases/fit`` and compares every parameter and residual with the committed model files within one part in a million. It runs the refit in a subprocess under each OpenBLAS core type that the processor executes (Haswell, Zen, Sandybridge and Prescott, and SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch turned off (and its AVX-512 dispatch where present), and in the test process from records moved by one part in 1e12 in a fixed pattern. A move of one part in 1e4 must show as a difference.
 
 Cell states
 -----------
@@ -785,7 +830,7 @@ A point needs all of ``--process``, ``--vdd`` and ``--temperature``. Each device
      - ``igd`` or ``igs``, each with half of ``igb``
    * - diode, at drain and at source
      - diffusion into the bulk
-     - the bare-junction table, the source side scaled by as/ad
+     - the drain's share of the bare-junction table at the drain, the rest at the source
      - ``-ijd`` or ``-ijs``
    * - tunnelling, at drain and at source
      - diffusion into the bulk
@@ -796,7 +841,7 @@ The model terms are those that the solver adds into its terminal currents, and t
 
 The report lists, for each state, the term with the largest relative error and the term with the largest difference in amperes, and for each ``sg13g2_nor2_2`` point a table of every term of every device in the listed states with the solved terminal voltages. A term whose model and ngspice currents are both below 1e-18 A is marked and not ranked. Neither is the channel of a device that conducts at switch level, because it carries the current of the cell's leakage paths at microvolts, so its error measures the on-resistance.
 
-In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli --jobs 4 device-playback`` on the committed model files), the largest difference in every missing ``sg13g2_nor2_2`` state was the drain diode of XP1, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply:
+In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli --jobs 2 device-playback`` on the committed model files), the drain diode of XP1 of ``sg13g2_nor2_2``, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply, gave the figures below. It was the largest difference in every state of the cell that missed its limit while the junction was split by area, and the last column gives its error in that release's run (``python -m jigstack.cli --jobs 4 device-playback``).
 
 .. list-table::
    :header-rows: 1
@@ -806,33 +851,39 @@ In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli -
      - model
      - ngspice
      - error
+     - error with the split by area
    * - ss, 1.08 V, 125 C
      - ``A&B``
-     - -1.6090e-10 A
+     - -2.2441e-10 A
      - -2.2508e-10 A
+     - -0.30 %
      - -28.51 %
    * - ss, 1.35 V, 125 C
      - ``A&B``
-     - -1.9907e-10 A
+     - -2.7764e-10 A
      - -2.7838e-10 A
+     - -0.26 %
      - -28.49 %
    * - ss, 1.08 V, 150 C
      - ``A&!B``, ``!A&B``, ``A&B``
-     - -7.6766e-10 A
+     - -1.0706e-09 A
      - -1.0864e-09 A
+     - -1.45 %
      - -29.34 %
    * - ss, 1.35 V, 150 C
      - ``A&!B``, ``!A&B``, ``A&B``
-     - -9.4926e-10 A
+     - -1.3239e-09 A
      - -1.3423e-09 A
+     - -1.37 %
      - -29.28 %
    * - tt, 1.2 V, 150 C
      - ``A&B``
-     - -9.1696e-10 A
+     - -1.2789e-09 A
      - -1.2965e-09 A
+     - -1.36 %
      - -29.28 %
 
-The error is the same at the fitted 125 C as at 150 C. Almost all of this device's junction current in ngspice is the gate-edge component, and the drain between the two gates has as much gate edge as the two sources together, whereas the model splits the bare junction by area, which gives the drain 36 % of it. The source diode of XP1 at the inner node is too large by 24 to 28 % for the same reason. At ss, 1.65 V and 52 C, a point outside the playback where ``!A&B`` read +4.40 % in the release with nine corners, the largest difference is the drain tunnelling of XP1, -4.9659e-11 A against -3.7894e-11 A (+31.05 %).
+The split by area gave the drain 36 % of the bare junction of this device, where PSP gives it half. At ss, 1.65 V and 52 C, a point outside the playback where ``!A&B`` read +4.40 % in the release with nine corners, the largest difference is the drain tunnelling of XP1, -4.3722e-11 A against -3.7894e-11 A (+15.38 %).
 
 Sign-off and faults
 -------------------
