@@ -270,11 +270,11 @@ The channel current follows the subthreshold law of *Power Dissipation Analysis 
    Vth  = Vth0 - kappa (T - T0) - kappa2 (T - T0)^2 + k1 (sqrt(phi + Vsb) - sqrt(phi)) - k2 Vsb + k3 (T - T0) Vsb - eta (Vds - 50 mV)
    n(T) = n0 + n1 (T - T0)
 
-with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa, kappa2 and the body terms are fitted to the constant-current thresholds by linear least squares. The thresholds bend with temperature: for the 0.55/0.13 um NMOS at ss, a line through the thresholds from -40 C to 70 C misses the one at 125 C by 7.4 mV, which moves the off current by about 17 %, while a quadratic through the same points misses it by 0.11 mV. I_o, m, eta, n0 and n1 are then fitted to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in Vgs, Vds and Vsb, with each bias product multiplied by the temperature functions 1, u, u^2 and max(u - u40, 0)^3, where u = 4 (T0/T - 1) and u40 is its value at 40 C. It is fitted by linear least squares on the usable sweep points. The cubic acts only below 40 C, where it takes the bend of the cold end, so that the hot end extrapolates as a quadratic in u. The form and its knot were chosen by the leave-top-out run (see Leave-top-out run). A point is usable where it lies below threshold, where Vgs + Vsb is at least 0, where the drain stays within 1.8 V of the bulk, and where the channel carries at least three times the gate and junction currents of the source terminal.
+with T0 = 298.15 K and phi = 0.8 V. Vth0, kappa, kappa2 and the body terms are fitted to the constant-current thresholds by linear least squares. The thresholds bend with temperature: for the 0.55/0.13 um NMOS at ss, a line through the thresholds from -40 C to 70 C misses the one at 125 C by 7.4 mV, which moves the off current by about 17 %, while a quadratic through the same points misses it by 0.11 mV. I_o, m, eta, n0 and n1 are then fitted to the subthreshold currents, weighted by the share of the drain current that the channel carries. R is a correction of degree 4 in Vgs, Vds and Vsb, with each bias product multiplied by the temperature functions 1, u, u^2 and max(u - u35, 0)^3, where u = 4 (T0/T - 1) and u35 is its value at 35 C. It is fitted by linear least squares on the usable sweep points. The cubic acts only below 35 C, where it takes the bend of the cold end, so that the hot end extrapolates as a quadratic in u. The form and its knot were chosen by the leave-top-out run (see Leave-top-out run). A point is usable where it lies below threshold, where Vgs + Vsb is at least 0, where the drain stays within 1.8 V of the bulk, and where the channel carries at least three times the gate and junction currents of the source terminal.
 
 The correction is evaluated only on its data. For each (Vds, Vsb) line of the sweep grid at each fitted temperature, the usable points span an interval of Vgs. A line without a usable point takes the interval of the nearest line that has one. The interval at any bias and temperature is interpolated linearly between lines and temperatures, and Vgs is held inside it before R is evaluated, with Vds and Vsb held inside the swept box. Below -40 C, the lowest fitted temperature, R is evaluated at -40 C. Above 125 C it follows its quadratic in u. The first ss fit, without this hold, put the correction of the 0.55/0.13 um NMOS at a factor of 2.5e25 at -40 C, Vgs -0.35 V and Vsb 1.65 V, where no point was usable. The model file records each interval under ``usable_vgs``.
 
-The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a function of u: cubic for the gate and edge terms, the temperature functions of R with the knot at 25 C for the bare junction, and linear for band-to-band tunnelling, which the junction hides at the hot end. A bare-junction sweep point more than a factor of 1.2 from the geometric mean of its two voltage neighbours is a glitch of ngspice's DC sweep and is left out of the fit of the junction and tunnelling terms. The 0.15 V point of the 1/0.13 um PMOS at ff and 10 C reads 3.41e-17 A between 6.46e-16 A and 1.2e-15 A, and it alone put the cubic of that node 60 times high at 125 C in a fit without the 100 C and 125 C sweeps. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the bare junction is split by the drain share described below, and tunnelling counts where the gate sits below the diffusion.
+The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a function of u: cubic for the gate and edge terms, the temperature functions of R with the knot at 25 C for the bare junction, and linear for band-to-band tunnelling, which the junction hides at the hot end. A bare-junction sweep point more than a factor of 1.2 from the geometric mean of its two voltage neighbours is a glitch of ngspice's DC sweep and is left out of the fit of the junction and tunnelling terms. A deep glitch also puts its inner neighbours off their own means, and they are left out with it. The 0.15 V point of the 1/0.13 um PMOS at ff and 10 C reads 3.41e-17 A between 6.46e-16 A and 1.2e-15 A, and it alone put the cubic of that node 60 times high at 125 C in a fit without the 100 C and 125 C sweeps. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the bare junction is split by the drain share described below, and tunnelling counts where the gate sits below the diffusion.
 
 Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign. ``make fit`` ends with ``python -m jigstack.residuals``, which lists every geometry and term over the 1.5 % budget, and every geometry with a drain current beyond a factor of 10, in ``reports/term_residual.md``.
 
@@ -345,6 +345,59 @@ Reproducible refit
 A parameter that the data leave undetermined is removed from the model, not tolerated by the check. Its standard error is computed from the fit's own residual, floored at one part in a million of the current (1 uV for the threshold), and a parameter that is not at least three standard errors is removed, the weakest first, until every one left is. ``kappa`` and ``Vth0`` of the threshold, and ``I_o`` and ``n0`` of the core, are never removed. The model file lists every removed parameter under ``removed``, and ``make models`` refits with that list, so that a removal cannot flip between machines. numpy and scipy are pinned to exact versions in ``pyproject.toml``, because a new wheel brings its own OpenBLAS and its own vectorised ``exp`` and ``log``. The Makefile sets one OpenMP and OpenBLAS thread for its Python steps. With the threads free, the fit of one process took 138.5 CPU seconds against 12.1 s.
 
 ``tests/test_refit.py`` refits three geometries per process (the 0.74/0.13 um NMOS and the 1.12/0.13 um PMOS of ``sg13g2_nand3_1``, and the 1.48/0.13 um NMOS with ng=2 of ``sg13g2_nor2_2``, whose drain share varies most) from sweep records committed in ``tests/cases/fit`` and compares every parameter and residual with the committed model files within one part in a million. It runs the refit in a subprocess under each OpenBLAS core type that the processor executes (Haswell, Zen, Sandybridge and Prescott, and SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch turned off (and its AVX-512 dispatch where present), and in the test process from records moved by one part in 1e12 in a fixed pattern. A move of one part in 1e4 must show as a difference.
+
+Leave-top-out run
+-----------------
+
+``make leave-top-out`` (``python -m jigstack.leave_top_out``, a step of ``make test``) fits every geometry of each process again without its 100 C and 125 C sweeps, from the sweeps that ``make models`` left in the cache, and predicts every state of the written cells from that reduced fit at both temperatures and at both playback supplies of the process, 160 states a process. Each is set against a direct ngspice run under the state limit. Each term of the reduced fit is also set against its own sweep at both temperatures, against the 1.5 % term budget. A table node that the full fit resolves and the reduced fit does not is listed with the full fit's value at 125 C against its sweep. The run writes ``reports/leave_top_out.md`` and fails on a state that misses, has no solution or whose direct run stepped, unless a pending row ``release:leave-top-out-PROCESS`` lists that process, and it fails on such a row when nothing at its process misses. The 150 C and 175 C playback points play no part in it.
+
+The temperature forms were chosen by this run. With the forms of the previous release (a linear threshold in temperature, and a correction and tables cubic in u), the reduced fit missed 70 of the 160 states at ss (``sg13g2_nand3_1`` ``A&B&!C`` at 1.08 V and 125 C, -18.3 %), and at ff the solver found no solution for ``sg13g2_xor2_1`` ``A&B`` at 125 C, where a glitch of the bare-junction sweep had put one node of the 1/0.13 um PMOS table 60 times high. The quadratic threshold, the cold-side cubic of the correction and of the bare-junction tables, and the glitch filter answer these. The knot of the correction was then chosen from these runs, each on the committed sweeps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - knot of the correction
+     - tt misses
+     - ss misses
+     - ff misses
+     - worst state
+   * - 25 C
+     - 15
+     - 1
+     - 0
+     - ``sg13g2_nand2_1`` ``A*B``, tt 1.5 V 125 C, -5.47 %
+   * - 30 C
+     - 0
+     - 5
+     - 2
+     - ``sg13g2_nand3_1`` ``A&B&!C``, ss 1.08 V 125 C, -5.31 %
+   * - 32 C
+     - 0
+     - 0
+     - 2
+     - ``sg13g2_inv_8`` ``A&!Y``, ff 1.65 V 125 C, -5.26 %
+   * - 35 C
+     - 0
+     - 0
+     - 2
+     - ``sg13g2_inv_8`` ``A&!Y``, ff 1.65 V 125 C, -5.34 %
+   * - 37 C
+     - 0
+     - 0
+     - 2
+     - ``sg13g2_inv_8`` ``A&!Y``, ff 1.65 V 125 C, -5.40 %
+   * - 40 C
+     - 0
+     - 4
+     - 0
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``, ss 1.35 V 125 C, -5.65 %
+   * - 45 C
+     - 0
+     - 12
+     - 0
+     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``, ss 1.35 V 125 C, -6.13 %
+
+No knot passes at the three processes together. 35 C, in the middle of the knots at which tt and ss pass, was taken, and the two states that miss at ff stand in ``release:leave-top-out-ff``. The whole range was then fitted with that form. In the run that wrote ``reports/leave_top_out.md``, the worst state per process over both supplies and both temperatures was -2.81 % at tt (``sg13g2_mux2_1`` ``A0&!A1&!S``, 1.2 V, 125 C), -3.92 % at ss (``sg13g2_nor2_2`` ``!A&!B``, 1.35 V, 125 C) and -5.34 % at ff (``sg13g2_inv_8`` ``A&!Y``, 1.65 V, 125 C, with ``sg13g2_nor2_2`` ``!A&B`` at -5.24 % the other miss). At 125 C the largest term errors of the reduced fit against their own sweeps were 7.4 % (gate on), 2.2 % (edge), 23.3 % (bare junction), 53.8 % (bulk) and 77.6 % (channel), each at a few grid points of one geometry, and every geometry is over the 1.5 % budget in the bulk and channel terms (``release:term-residual``). The reduced fit resolved every table node that the full fit resolves, so no node had to be checked apart.
 
 Cell states
 -----------
@@ -525,7 +578,7 @@ A rescale names every base cell that it leaves out, one line a cell with its rea
    * - ``not named by --cells``
      - is characterised but was not named when ``--cells`` was given
 
-In the run of ``jigstack rescale sg13g2_stdcell_typ_1p20V_25C.lib --vdd 1.2 --temp 150`` on the committed tt model file, 7 of the 84 cells of the kit's typical library were kept. Of the 77 left out, 48 had no fitted geometry and 27 were not characterised, ``sg13g2_nor2_2`` was left out by its pending row and ``sg13g2_antennanp`` was not read from the kit netlist.
+In the run of ``jigstack rescale sg13g2_stdcell_typ_1p20V_25C.lib --vdd 1.2 --temp 150`` on the committed tt model file, 8 of the 84 cells of the kit's typical library were kept. Of the 76 left out, 48 had no fitted geometry and 27 were not characterised, and ``sg13g2_antennanp`` was not read from the kit netlist.
 
 ``make rescale`` rescales the kit's typical library to ``typ_1p20V_150C`` and to 1.35 V and 85 C, a point at which no model was fitted and no view is written, in ``build/rescale/``. Yosys maps ``jigstack/designs/`` with each, ``signoff run signoff/rescale.toml`` reads and checks both at their points, and the playback reads every state back from both files and compares it with direct ngspice runs, held to the limit of the views. In the run that wrote ``reports/playback_rescale.md`` (``make rescale`` on the committed model file, in the CI run of commit ``80b3c7a``), all 36 states at each point were within the limit:
 
@@ -604,7 +657,7 @@ The playback compares every state of every characterised cell with a direct ngsp
 
 Of these temperatures, 0, 40, 85, 115, 150 and 175 C were not fitted, and 150 C and 175 C are labelled extrapolation. 175 C at tt and 1.2 V is a second extrapolation point under the same limit. The tt points at 1.5 V and 150 C and the ff points at 1.65 V and 150 C are there because they are corners of the accepted range of their process.
 
-A cell that misses at any point of a process is left out of every view and rescale of that process, and a pending row keyed ``jigstack:liberty:CELL/typ_*/present`` (``slow_*``, ``fast_*``, or ``*`` for all three) says so with its errors. Such a row names every corner of a process, and the pending reader refuses any other corner pattern. The playback uses the prediction for a cell at the processes where it is left out, and fails on a cell that misses at a process without a row, on a cell written at a process whose row leaves it out, and on a row under which the cell misses nowhere at that process. ``sg13g2_nor2_2`` misses at tt and ss (``A&B`` at ss, 1.35 V and 150 C, -17.09 %, at ss, 1.08 V and 125 C, -10.49 %, at tt, 1.5 V and 150 C, -6.79 %, and at tt, 1.2 V and 150 C, -6.25 %) and is within 2.85 % at every ff point, so it is left out of the tt and ss views and written in the ff views. ``sg13g2_mux2_1`` has a reference at every point since the direct decks run at ``abstol=1e-15``, and is written. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files, with the per-process pending rows of this release), the worst state error per point among the written cells of each process (36 states a point at tt and ss, 40 at ff) was:
+A cell that misses at any point of a process is left out of every view and rescale of that process, and a pending row keyed ``jigstack:liberty:CELL/typ_*/present`` (``slow_*``, ``fast_*``, or ``*`` for all three) says so with its errors. Such a row names every corner of a process, and the pending reader refuses any other corner pattern. The playback uses the prediction for a cell at the processes where it is left out, and fails on a cell that misses at a process without a row, on a cell written at a process whose row leaves it out, and on a row under which the cell misses nowhere at that process. ``sg13g2_nor2_2`` missed at tt and ss until the bare junction was split by the measured drain share (``A&B`` at ss, 1.35 V and 150 C, -17.09 % before and -1.69 % after), and is now written at every process. ``sg13g2_mux2_1`` has a reference at every point since the direct decks run at ``abstol=1e-15``, and is written. In the run that wrote ``reports/playback_tt.md``, ``reports/playback_ss.md`` and ``reports/playback_ff.md`` (``make playback`` on the committed model files of this release), the worst state error per point over the 40 states of the written cells was:
 
 .. list-table::
    :header-rows: 1
@@ -619,56 +672,62 @@ A cell that misses at any point of a process is left out of every view and resca
      - 1.2 V
      - -40 C
      - prediction
-     - -0.14 %
+     - -0.11 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.2 V
      - 0 C
      - prediction
-     - +0.58 %
-     - ``sg13g2_nand3_1`` ``A&B&C``
+     - +0.57 %
+     - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.2 V
      - 25 C
      - library
-     - +0.80 %
+     - +1.06 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.2 V
      - 40 C
      - prediction
-     - +0.83 %
+     - +1.18 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.2 V
      - 85 C
      - prediction
-     - -0.97 %
+     - -0.98 %
      - ``sg13g2_inv_8`` ``!A&Y``
    * - tt
      - 1.2 V
      - 115 C
      - prediction
-     - -1.13 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -1.51 %
+     - ``sg13g2_inv_8`` ``!A&Y``
    * - tt
      - 1.2 V
      - 150 C
      - library
-     - -2.03 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -2.17 %
+     - ``sg13g2_inv_8`` ``!A&Y``
+   * - tt
+     - 1.2 V
+     - 175 C
+     - prediction
+     - -2.70 %
+     - ``sg13g2_nand3_1`` ``!A&!B&!C``
    * - tt
      - 1.5 V
      - -40 C
      - prediction
-     - -0.65 %
+     - -0.52 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.5 V
      - 0 C
      - prediction
-     - +0.52 %
-     - ``sg13g2_inv_8`` ``A&!Y``
+     - +0.50 %
+     - ``sg13g2_buf_1`` ``A&X``
    * - tt
      - 1.5 V
      - 25 C
@@ -679,19 +738,19 @@ A cell that misses at any point of a process is left out of every view and resca
      - 1.5 V
      - 85 C
      - prediction
-     - +1.49 %
+     - +1.36 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - tt
      - 1.5 V
      - 150 C
      - prediction
-     - -2.82 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -2.09 %
+     - ``sg13g2_inv_8`` ``!A&Y``
    * - ss
      - 1.08 V
      - -40 C
      - prediction
-     - -0.33 %
+     - -0.25 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.08 V
@@ -703,98 +762,98 @@ A cell that misses at any point of a process is left out of every view and resca
      - 1.08 V
      - 85 C
      - prediction
-     - +1.97 %
+     - +1.56 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.08 V
      - 125 C
      - library
-     - -1.08 %
+     - -1.03 %
      - ``sg13g2_a21oi_1`` ``A1&A2&B1&!Y``
    * - ss
      - 1.08 V
      - 150 C
      - library
-     - -3.66 %
-     - ``sg13g2_inv_8`` ``A&!Y``
+     - -2.15 %
+     - ``sg13g2_nand3_1`` ``!A&!B&!C``
    * - ss
      - 1.35 V
      - -40 C
      - prediction
-     - -0.90 %
-     - ``sg13g2_inv_8`` ``A&!Y``
+     - -0.55 %
+     - ``sg13g2_nand3_1`` ``A&B&C``
    * - ss
      - 1.35 V
      - 0 C
      - prediction
-     - +0.48 %
+     - +0.35 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ss
      - 1.35 V
      - 85 C
      - prediction
-     - +2.55 %
-     - ``sg13g2_inv_8`` ``A&!Y``
+     - +1.58 %
+     - ``sg13g2_nand3_1`` ``A&B&C``
    * - ss
      - 1.35 V
      - 125 C
      - library
-     - -1.76 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -1.53 %
+     - ``sg13g2_nor2_2`` ``!A&!B``
    * - ss
      - 1.35 V
      - 150 C
      - prediction
-     - -4.22 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -2.13 %
+     - ``sg13g2_nor2_2`` ``!A&!B``
    * - ff
      - 1.32 V
      - -40 C
      - library
-     - +0.24 %
+     - +0.36 %
      - ``sg13g2_nand3_1`` ``A&B&C``
    * - ff
      - 1.32 V
      - 0 C
      - prediction
-     - +1.38 %
+     - +1.13 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ff
      - 1.32 V
      - 85 C
      - prediction
-     - -1.25 %
-     - ``sg13g2_a21oi_1`` ``!A1&A2&!B1&Y``
+     - -1.17 %
+     - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
    * - ff
      - 1.32 V
      - 150 C
      - library
-     - -2.13 %
-     - ``sg13g2_nor2_2`` ``A&B``
+     - -2.39 %
+     - ``sg13g2_nor2_2`` ``!A&!B``
    * - ff
      - 1.65 V
      - -40 C
      - library
-     - -0.63 %
+     - -0.49 %
      - ``sg13g2_inv_8`` ``A&!Y``
    * - ff
      - 1.65 V
      - 0 C
      - prediction
-     - +0.70 %
-     - ``sg13g2_nor2_2`` ``A&!B``
+     - +0.61 %
+     - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
    * - ff
      - 1.65 V
      - 85 C
      - prediction
-     - +1.32 %
-     - ``sg13g2_a21oi_1`` ``A1&A2&!B1&!Y``
+     - +1.36 %
+     - ``sg13g2_nor2_2`` ``A&!B``
    * - ff
      - 1.65 V
      - 150 C
      - prediction
-     - -2.85 %
-     - ``sg13g2_nor2_2`` ``A&B``
+     - -1.85 %
+     - ``sg13g2_nand3_1`` ``A&B&!C``
 
 Device playback
 ---------------

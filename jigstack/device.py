@@ -22,7 +22,7 @@ TERM_TEMPERATURE_DEGREE = 3
 
 # the channel correction and the junction tables are quadratic in u, with a
 # cubic that acts only below a knot; the leave-top-out run chose the knots
-CHANNEL_KNOT_C = 40.0
+CHANNEL_KNOT_C = 35.0
 JUNCTION_KNOT_C = 25.0
 
 

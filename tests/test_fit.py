@@ -3,9 +3,10 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from jigstack import device, kit, leakage, pending, pool
+from jigstack import device, fit, kit, leakage, pending, pool
 
 CASES = Path(__file__).parent / "cases" / "fit"
 MODEL = Path("models/sg13g2_lv_tt.json")
@@ -120,8 +121,8 @@ def test_residual_row_matches_the_model_file(path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("channel 1661.9 %", "channel 1662.0 %"),
-    ("channel 1661.9 %", "channel 1661.8 %"),
+    ("channel 1655.9 %", "channel 1656.0 %"),
+    ("channel 1655.9 %", "channel 1655.8 %"),
     ("over the 11 geometries", "over the 8 geometries"),
     ("worst diode 6.3 %", "worst diode 13.6 %"),
 ])
@@ -154,3 +155,26 @@ def test_residual_row_gives_the_counts_beyond_a_factor_of_10():
     tt, ss, ff = (f"{beyond_factor_10(path)} ({path.stem.rsplit('_', 1)[1]})" for path in MODELS)
 
     assert f"the drain current of {tt}, {ss} and {ff} of the" in residual_reason()
+
+
+# glitches of the bare-junction sweep
+
+@pytest.mark.parametrize("factor, found", [(1.21, True), (1.19, False), (1 / 1.21, True), (1 / 1.19, False)])
+def test_a_junction_point_off_its_neighbours_is_a_glitch(factor, found):
+    values = np.array([1e-16, 2e-16, 4e-16 * factor, 8e-16, 1.6e-15])
+    assert fit.glitches(values).tolist() == [False, False, found, False, False]
+
+
+def test_a_deep_glitch_takes_its_inner_neighbour_with_it_at_either_side_of_the_sweep():
+    # the neighbour sits off the mean of the glitch and its other neighbour
+    assert fit.glitches(np.array([1e-16, 5e-18, 4e-16, 8e-16, 1.6e-15])).tolist() == [False, True, True, False, False]
+    assert fit.glitches(np.array([1e-16, 2e-16, 4e-16, 3e-14, 1.6e-15])).tolist() == [False, False, True, True, False]
+
+
+def test_a_non_positive_point_between_positive_neighbours_is_a_glitch_and_an_end_never_is():
+    assert fit.glitches(np.array([0.0, 2e-16, -1e-16, 8e-16, 5e-14])).tolist() == [False, False, True, False, False]
+
+
+def test_a_point_beside_a_non_positive_neighbour_or_a_short_sweep_has_no_glitch():
+    assert not fit.glitches(np.array([0.0, 3e-14, 4e-16])).any()
+    assert not fit.glitches(np.array([1e-16, 5e-18])).any()

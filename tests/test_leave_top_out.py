@@ -18,7 +18,7 @@ def limits():
 
 def sweep(temp):
     empty = np.zeros(1)
-    return Sweep(temp, *([empty] * 12))
+    return Sweep(temp, *([empty] * 14))
 
 
 # the reduced set of sweeps

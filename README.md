@@ -2,7 +2,7 @@
 
 jigstack writes state-dependent leakage views of IHP sg13g2 standard cells at temperatures and supplies that the kit does not ship. It fits a stack-leakage device model, after Section II of "Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits" (Gu and Elmasry), to ngspice sweeps of the kit's own MOS models, solves each input state of a cell from its transistors, and writes Liberty leakage views that OpenSTA and Yosys read. A lossless Liberty reader and writer carries the kit's libraries and the written views.
 
-This release writes leakage views with no timing arcs at the nine locked corners: the six shipped corners (`typ_1p20V_25C`, `typ_1p50V_25C`, `slow_1p08V_125C`, `slow_1p35V_125C`, `fast_1p32V_m40C` and `fast_1p65V_m40C`) and `typ_1p20V_150C`, `slow_1p08V_150C` and `fast_1p32V_150C`, from one device model per process. It covers `sg13g2_inv_8`, `sg13g2_nand3_1`, `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC needs a buffer, and its mapper failed on views whose only gates were an inverter and a three-input NAND. `sg13g2_nor2_2` is written in the ff views and left out of the tt and ss views, because its states miss the 5 % limit at ss at 125 C and 150 C (by up to -17.09 %) and at tt at 150 C, while every ff point is within 2.85 %. Everything not built yet stands in `signoff/pending`.
+This release writes leakage views with no timing arcs at the nine locked corners: the six shipped corners (`typ_1p20V_25C`, `typ_1p50V_25C`, `slow_1p08V_125C`, `slow_1p35V_125C`, `fast_1p32V_m40C` and `fast_1p65V_m40C`) and `typ_1p20V_150C`, `slow_1p08V_150C` and `fast_1p32V_150C`, from one device model per process. It covers `sg13g2_inv_8`, `sg13g2_nand3_1`, `sg13g2_nor2_2`, `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1`, with `sg13g2_buf_1` and `sg13g2_nand2_1` beside them because Yosys's ABC needs a buffer, and its mapper failed on views whose only gates were an inverter and a three-input NAND. Every written state is within the 5 % limit at every playback point, 150 C and 175 C included. Everything not built yet stands in `signoff/pending`.
 
 ## Editing libraries
 
@@ -25,7 +25,7 @@ The `jigstack` command subsets, merges and edits Liberty files, writes a leakage
 | ss | 1.08 V to 1.35 V | -40 C to 150 C |
 | ff | 1.32 V to 1.65 V | -40 C to 150 C |
 
-A rescaled library keeps only the base's cells that the playback checks at that process (seven of the kit's 84 at tt and ss, eight at ff), and names every other base cell with its reason on standard error and in a comment of the library, with a count such as "kept 7 of 84 cells". It holds their pins, functions and areas with leakage at the new point. It holds no timing arcs, internal power, pin capacitance or design-rule limits, because the base's were characterised at the base's corner and would be wrong at the new one, and the project does not characterise them yet. Do not time a design with a rescaled library, and check with `jigstack coverage` which instances of a design have no leakage in it. A failed subcommand leaves every file as it was. The manual's Liberty editor section gives what each subcommand keeps, replaces and refuses.
+A rescaled library keeps only the base's cells that the playback checks at that process (eight of the kit's 84), and names every other base cell with its reason on standard error and in a comment of the library, with a count such as "kept 8 of 84 cells". It holds their pins, functions and areas with leakage at the new point. It holds no timing arcs, internal power, pin capacitance or design-rule limits, because the base's were characterised at the base's corner and would be wrong at the new one, and the project does not characterise them yet. Do not time a design with a rescaled library, and check with `jigstack coverage` which instances of a design have no leakage in it. A failed subcommand leaves every file as it was. The manual's Liberty editor section gives what each subcommand keeps, replaces and refuses.
 
 ## Set-up
 

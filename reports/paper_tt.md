@@ -9,10 +9,10 @@ The paper's own numbers are recomputed with V_T at 300 K, where 0.6 V_T is 15.5 
 
 | parameter | paper | fitted sg13g2 |
 |---|---|---|
-| k1, V^0.5 | 0.80 | 0.2436 |
-| k2 | 0.10 | 0.0000 |
-| eta | 0.08 | 0.0569 |
-| n | 1.45 | 1.3704 |
+| k1, V^0.5 | 0.80 | 0.2670 |
+| k2 | 0.10 | 0.0095 |
+| eta | 0.08 | 0.0568 |
+| n | 1.45 | 1.3706 |
 | phi_s, V | 0.90 | 0.80 |
 | temperature | 300 K | 25 C |
 | V_T, mV | 25.852 | 25.693 |
@@ -23,17 +23,17 @@ The printed column evaluates the printed forms with the paper's parameters. The 
 
 | quantity | paper as printed | recomputed | fitted sg13g2 | ngspice |
 |---|---|---|---|---|
-| C of (13) | 1.4 | 1.4016 | 1.1931 |  |
+| C of (13) | 1.4 | 1.4016 | 1.1965 |  |
 | x, root of (15) | 0.6 | 0.5671 | 0.5671 |  |
 | Vds3 of (15) and (16), x V_T, mV | 16 | 14.66 | 14.57 |  |
-| Vds3 of (14), mV |  | 16.28 | 16.25 | 18.36 |
-| Vds2 of (9), two-stack lower device, mV |  | 68.49 | 57.21 | 48.98 |
-| Vds2 of (13), three-stack middle device, mV |  | 68.49 | 57.21 | 48.71 |
-| exp(C Vds3 / n V_T) with Vds3 of (15) | 1.8 | 1.730 | 1.638 |  |
-| exp(C Vds3 / n V_T) with Vds3 of (14) | 1.8 | 1.838 | 1.734 |  |
-| I_s1 / I_s3 of (21) | 23.31 | 23.80 | 12.05 | 6.24 |
-| I_s2 / I_s3 of (21) | 1.8 | 1.838 | 1.734 | 1.543 |
-| I_s1 / I_s2 of (21) | 12.95 | 12.95 | 6.95 | 4.05 |
+| Vds3 of (14), mV |  | 16.28 | 16.23 | 18.36 |
+| Vds2 of (9), two-stack lower device, mV |  | 68.49 | 56.97 | 48.98 |
+| Vds2 of (13), three-stack middle device, mV |  | 68.49 | 56.97 | 48.71 |
+| exp(C Vds3 / n V_T) with Vds3 of (15) | 1.8 | 1.730 | 1.641 |  |
+| exp(C Vds3 / n V_T) with Vds3 of (14) | 1.8 | 1.838 | 1.736 |  |
+| I_s1 / I_s3 of (21) | 23.31 | 23.80 | 12.03 | 6.24 |
+| I_s2 / I_s3 of (21) | 1.8 | 1.838 | 1.736 | 1.543 |
+| I_s1 / I_s2 of (21) | 12.95 | 12.95 | 6.93 | 4.05 |
 
 ## Vds3 of (14) against the supply
 
@@ -41,13 +41,13 @@ Equation (15) drops the eta^2 Vdd / (C n V_T) term of (14) and sets C / n to 1. 
 
 | Vdd, V | eta^2 Vdd / (C n V_T), paper | Vds3, paper, mV | eta^2 Vdd / (C n V_T), fitted | Vds3, fitted, mV |
 |---|---|---|---|---|
-| 0.9 | 0.1096 | 15.91 | 0.0693 | 16.01 |
-| 1.0 | 0.1218 | 16.03 | 0.0770 | 16.09 |
-| 1.1 | 0.1340 | 16.16 | 0.0847 | 16.17 |
-| 1.2 | 0.1462 | 16.28 | 0.0924 | 16.25 |
-| 1.3 | 0.1584 | 16.40 | 0.1001 | 16.33 |
-| 1.4 | 0.1705 | 16.53 | 0.1078 | 16.41 |
-| 1.5 | 0.1827 | 16.65 | 0.1155 | 16.49 |
+| 0.9 | 0.1096 | 15.91 | 0.0689 | 15.99 |
+| 1.0 | 0.1218 | 16.03 | 0.0766 | 16.07 |
+| 1.1 | 0.1340 | 16.16 | 0.0842 | 16.15 |
+| 1.2 | 0.1462 | 16.28 | 0.0919 | 16.23 |
+| 1.3 | 0.1584 | 16.40 | 0.0996 | 16.31 |
+| 1.4 | 0.1705 | 16.53 | 0.1072 | 16.39 |
+| 1.5 | 0.1827 | 16.65 | 0.1149 | 16.47 |
 
 ## ngspice runs
 

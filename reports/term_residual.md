@@ -5,86 +5,84 @@ Every geometry and term of the committed model files whose largest error against
 
 | process | geometry | term | largest error % |
 |---|---|---|---|
-| tt | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 4.7 |
+| tt | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 6.3 |
 | tt | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | bulk | 71.6 |
-| tt | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 11.9 |
-| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | diode | 4.6 |
-| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | bulk | 71.8 |
-| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | channel | 9.7 |
-| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | diode | 13.6 |
-| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 82.0 |
-| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 26.8 |
-| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 3.8 |
+| tt | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 11.5 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | diode | 6.1 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | bulk | 71.7 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | channel | 9.0 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | diode | 6.1 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 36.6 |
+| tt | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 26.9 |
+| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 5.1 |
 | tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 72.4 |
-| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 9.3 |
-| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.2 |
+| tt | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 8.7 |
+| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 4.0 |
 | tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 72.4 |
-| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.9 |
+| tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.6 |
 | tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 83.9 |
-| tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 23.0 |
+| tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 30.3 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 83.5 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 23.0 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 82.1 |
-| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 2007.4 |
-| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | diode | 38.7 |
-| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 194.3 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 1655.9 |
+| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | diode | 3.3 |
+| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 83.6 |
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 23.0 |
 | tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 84.9 |
 | tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 23.0 |
 | tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 84.9 |
 | tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 23.0 |
-| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 5.0 |
+| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 6.7 |
 | ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | bulk | 83.3 |
-| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 57.7 |
-| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | diode | 4.8 |
+| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 66.0 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | diode | 6.4 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | bulk | 83.4 |
-| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | channel | 90.7 |
-| ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | diode | 4.8 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | channel | 89.3 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | diode | 6.4 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 83.4 |
-| ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 31.2 |
-| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 4.1 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 31.7 |
+| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 5.4 |
 | ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 83.8 |
-| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 142.9 |
-| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.1 |
+| ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 148.3 |
+| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 4.1 |
 | ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 83.8 |
-| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 60.8 |
-| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | diode | 3.5 |
-| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 68.7 |
-| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 117.1 |
+| ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 68.1 |
+| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | diode | 3.8 |
+| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 68.6 |
+| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 98.0 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 69.0 |
-| ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 83.1 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 80.6 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 68.9 |
-| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 128.2 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 116.6 |
 | ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 68.9 |
-| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 317.8 |
-| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 71.3 |
-| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 81.0 |
-| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 71.3 |
-| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 65.9 |
-| ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 11.8 |
+| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 271.4 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 71.2 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 77.8 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 71.2 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 56.5 |
+| ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 12.0 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | bulk | 54.9 |
-| ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 8.0 |
-| ff | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | diode | 4.3 |
+| ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 7.8 |
+| ff | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | diode | 5.7 |
 | ff | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | bulk | 55.1 |
-| ff | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | channel | 8.3 |
-| ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | diode | 4.3 |
+| ff | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | channel | 7.3 |
+| ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | diode | 5.7 |
 | ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | bulk | 56.4 |
-| ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 25.3 |
-| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 3.8 |
+| ff | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | channel | 25.5 |
+| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | diode | 4.9 |
 | ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | bulk | 55.8 |
-| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 8.5 |
-| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.0 |
+| ff | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | channel | 7.8 |
+| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | diode | 3.7 |
 | ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 55.8 |
-| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.1 |
-| ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | diode | 1.6 |
+| ff | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 7.6 |
 | ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 89.2 |
 | ff | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 17.9 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 86.1 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 17.9 |
-| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 67.5 |
-| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 25.1 |
-| ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | diode | 726.8 |
-| ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 87.4 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 67.4 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 45.9 |
+| ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 87.3 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 17.9 |
 | ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 87.3 |
 | ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 17.9 |
@@ -98,24 +96,24 @@ The drain current of every subthreshold sweep point, usable or not, against ngsp
 | process | geometry | points beyond | of | largest factor, same sign | largest opposite current A |
 |---|---|---|---|---|---|
 | tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 2 | 24640 | 8.73 | 1.07e-15 |
-| tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 3 | 24640 | 28.4 | 9.46e-16 |
-| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 5 | 24640 | 21.1 | 3.41e-15 |
-| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 3 | 24640 | 11.8 | 8.54e-16 |
-| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 8.73 | 1.92e-15 |
-| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 8.73 | 7.75e-15 |
-| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 9 | 24640 | 47.2 | 1.25e-17 |
-| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 8 | 24640 | 47.1 | 7.34e-18 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 3 | 24640 | 9.85 | 9.46e-16 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 5 | 24640 | 17.6 | 3.41e-15 |
+| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 3 | 24640 | 16.7 | 8.54e-16 |
+| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 3 | 24640 | 8.73 | 1.92e-15 |
+| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 3 | 24640 | 8.73 | 7.75e-15 |
+| ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 9 | 24640 | 17.8 | 1.25e-17 |
+| ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 8 | 24640 | 46.2 | 7.34e-18 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 2 | 24640 | 10.7 | 0 |
 | ss | sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 | 6 | 24640 | 10.4 | 2.26e-17 |
 | ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 3 | 24640 | 10.4 | 1.42e-17 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 2.63e-16 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 7.23e-18 |
-| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 9 | 24640 | 61.5 | 1.37e-15 |
-| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 8.15e-16 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 9 | 24640 | 68.9 | 3.87e-16 |
+| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 4 | 24640 | 287 | 0 |
 | ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 4 | 24640 | 12.5 | 1.18e-16 |
 | ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 4 | 24640 | 12.5 | 7.72e-16 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 2 | 24640 | 6.23 | 2.07e-15 |
-| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 4 | 24640 | 6.23 | 1.41e-14 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 3 | 24640 | 12.7 | 1.41e-14 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 2 | 24640 | 6.23 | 4.71e-15 |
 | ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 6.23 | 4.16e-15 |
 | ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 6.23 | 1.67e-14 |
