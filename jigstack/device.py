@@ -22,7 +22,7 @@ TERM_TEMPERATURE_DEGREE = 3
 
 # the channel correction and the junction tables are quadratic in u, with a
 # cubic that acts only below a knot; the leave-top-out run chose the knots
-CHANNEL_KNOT_C = 35.0
+CHANNEL_KNOT_C = {"sg13_lv_nmos": 35.0, "sg13_lv_pmos": 45.0}
 JUNCTION_KNOT_C = 25.0
 
 
@@ -66,7 +66,7 @@ def temperature_basis(temp_c, shape, degree=TERM_TEMPERATURE_DEGREE, knot_c=None
     return [np.ones(shape), u, u * u, cold**3][: degree + 1]
 
 
-def channel_basis(vgs, vds, vsb, temp_c):
+def channel_basis(vgs, vds, vsb, temp_c, knot_c=None):
     # products of Legendre polynomials of the scaled biases and temperature,
     # which keep the least-squares columns near orthogonal over the sweep box
     x = scaled(vgs, VGS_RANGE)
@@ -74,7 +74,7 @@ def channel_basis(vgs, vds, vsb, temp_c):
     z = scaled(vsb, VSB_RANGE)
     shape = np.broadcast(x, y, z, np.asarray(temp_c, dtype=float)).shape
     polynomials = [legendre(np.broadcast_to(value, shape), CHANNEL_DEGREE) for value in (x, y, z)]
-    temperature = temperature_basis(temp_c, shape, knot_c=CHANNEL_KNOT_C)
+    temperature = temperature_basis(temp_c, shape, knot_c=knot_c)
     columns = []
     for i, j, k in channel_exponents():
         product = polynomials[0][i] * polynomials[1][j] * polynomials[2][k]
@@ -373,6 +373,7 @@ class Device:
     drain_share: Share
     usable: Usable = None
     removed: dict = None
+    channel_knot_c: float = None
 
     # threshold and subthreshold law
 
@@ -415,7 +416,7 @@ class Device:
             low, high = self.usable.interval(held_vds, held_vsb, temp_c)
             gate = np.clip(gate, low, high)
             temp = np.maximum(temp_c, self.usable.temperature_c[0])
-        correction = channel_basis(gate, held_vds, held_vsb, temp) @ self.channel
+        correction = channel_basis(gate, held_vds, held_vsb, temp, self.channel_knot_c) @ self.channel
         return self.log_core(vgs, vds, vsb, temp_c) + correction
 
     def channel_current(self, vgs, vds, vsb, temp_c):
@@ -493,6 +494,7 @@ class Device:
             "drain_share": self.drain_share.to_json(),
             "usable_vgs": None if self.usable is None else self.usable.to_json(),
             "removed": self.removed,
+            "channel_knot_c": self.channel_knot_c,
         }
 
     @classmethod
@@ -518,6 +520,7 @@ class Device:
             drain_share=Share.from_json(data["drain_share"]),
             usable=Usable.from_json(data["usable_vgs"]),
             removed=data["removed"],
+            channel_knot_c=None if data["channel_knot_c"] is None else float(data["channel_knot_c"]),
         )
 
 

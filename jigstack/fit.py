@@ -296,7 +296,7 @@ def fit_correction(model, data, removed=None):
     args = [data[name][pick] for name in ("vgs", "vds", "vsb", "temps")]
     weight = data["weight"][pick]
     target = np.log(data["channel"][pick]) - model.log_core(*args)
-    basis = dev.channel_basis(*args) * weight[:, None]
+    basis = dev.channel_basis(*args, model.channel_knot_c) * weight[:, None]
     keep = None if removed is None else [k for k in range(basis.shape[1]) if k not in set(removed)]
     model.channel, dropped = determined(basis, target * weight, keep=keep)
     return dropped
@@ -390,6 +390,7 @@ def fit_device(geometry, sweep_list, structure=None):
         threshold=threshold,
         core=dev.Core(*CORE_START),
         channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
+        channel_knot_c=dev.CHANNEL_KNOT_C[geometry.model],
         drain_share=fit_share(sweep_list),
         **tables,
     )

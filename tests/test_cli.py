@@ -164,11 +164,12 @@ def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypa
     monkeypatch.setattr(cli.library, "view", lambda corner, leakages, kit, command: [item.cell for item in leakages])
     monkeypatch.setattr(cli.library, "write_view", lambda path, view, inputs: written.append((path.name, view)))
     (tmp_path / "lib").mkdir()
-    args = argparse.Namespace(pending=str(root / "signoff/pending"), out=str(tmp_path / "lib"), models="models",
+    left_out = root / "tests/cases/edit/pending_nor2_2"
+    args = argparse.Namespace(pending=str(left_out), out=str(tmp_path / "lib"), models="models",
                               jobs=1)
 
     assert cli.command_views(args) == 0
-    rows = pending.read(root / "signoff/pending")
+    rows = pending.read(left_out)
     names = ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C", "fast_1p32V_m40C",
              "fast_1p65V_m40C", "typ_1p20V_150C", "slow_1p08V_150C", "fast_1p32V_150C")
     processes = {"typ": "tt", "slow": "ss", "fast": "ff"}

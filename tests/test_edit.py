@@ -11,6 +11,7 @@ from jigstack.liberty import LibertyError
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "edit"
+LEFT_OUT = CASES / "pending_nor2_2"
 KIT_TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
@@ -494,13 +495,13 @@ def test_point_inside_the_playback_beyond_the_sweeps_fails():
 
 
 def test_cells_that_a_pending_row_leaves_out_are_refused(models, kit):
-    rows = pending.read(ROOT / "signoff/pending")
+    rows = pending.read(LEFT_OUT)
     with pytest.raises(EditError, match="sg13g2_nor2_2 is left out at tt by signoff/pending: playback miss at tt"):
         edit.chosen_cells(["sg13g2_inv_8", "sg13g2_nor2_2"], models, kit, rows)
 
 
 def test_a_cell_left_out_at_another_process_is_taken(kit):
-    rows = pending.read(ROOT / "signoff/pending")
+    rows = pending.read(LEFT_OUT)
     ff = device.load("ff", ROOT / "models")
     assert "sg13g2_nor2_2" in edit.chosen_cells(None, ff, kit, rows)
     assert edit.chosen_cells(["sg13g2_nor2_2"], ff, kit, rows) == ["sg13g2_nor2_2"]
@@ -525,7 +526,7 @@ def test_an_unknown_cell_is_refused(models, kit):
 
 
 def test_default_cells_are_the_written_cells_less_the_left_out(models, kit):
-    rows = pending.read(ROOT / "signoff/pending")
+    rows = pending.read(LEFT_OUT)
     chosen = edit.chosen_cells(None, models, kit, rows)
     assert chosen == [cell for cell in spec.written_cells(ROOT / spec.SIGNOFF)
                       if cell != "sg13g2_nor2_2"]
@@ -610,7 +611,7 @@ def test_rescale_of_a_cell_that_the_base_lacks_fails(point_view):
 def test_dropped_cells_are_named_with_their_reasons_in_order(models, kit):
     base = ["sg13g2_inv_8", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nor2_2", "sg13g2_antennanp",
             "sg13g2_nand3_1"]
-    rows = pending.read(ROOT / "signoff/pending")
+    rows = pending.read(LEFT_OUT)
     dropped = edit.dropped_cells(base, ["sg13g2_inv_8"], ["sg13g2_inv_8"], models, kit, rows, "tt")
     assert list(dropped) == ["sg13g2_antennanp", "sg13g2_dfrbp_1", "sg13g2_nor2_2", "sg13g2_inv_1",
                              "sg13g2_nand3_1"]
@@ -628,7 +629,7 @@ def test_dropped_cells_are_named_with_their_reasons_in_order(models, kit):
     ("ff", "not named by --cells"),
 ])
 def test_dropped_cells_follow_the_pending_rows_of_the_process(process, reason, kit):
-    rows = pending.read(ROOT / "signoff/pending")
+    rows = pending.read(LEFT_OUT)
     models = device.load(process, ROOT / "models")
     dropped = edit.dropped_cells(["sg13g2_inv_8", "sg13g2_nor2_2"], ["sg13g2_inv_8"], ["sg13g2_inv_8"], models,
                                  kit, rows, process)
@@ -692,7 +693,8 @@ def run(argv, capsys):
 
 def test_rescale_refuses_a_listed_miss_by_name(tmp_path, capsys):
     status, output = run(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150",
-                          "--cells", "sg13g2_nand3_1,sg13g2_nor2_2", "-o", str(tmp_path / "out.lib")], capsys)
+                          "--cells", "sg13g2_nand3_1,sg13g2_nor2_2", "--pending", str(LEFT_OUT),
+                          "-o", str(tmp_path / "out.lib")], capsys)
     assert status == 1
     assert "jigstack rescale: sg13g2_nor2_2 is left out at tt by signoff/pending" in output
     assert not (tmp_path / "out.lib").exists()
@@ -712,7 +714,8 @@ def cell_lines(lines):
 
 def test_rescale_names_every_cell_that_it_leaves_out(tmp_path, capsys):
     out = tmp_path / "out.lib"
-    status = cli.main(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150", "-o", str(out)])
+    status = cli.main(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "150", "--pending", str(LEFT_OUT),
+                       "-o", str(out)])
     captured = capsys.readouterr()
     assert status == 0, captured.err
     base = liberty.cell_names(liberty.read(kit_typical()))

@@ -456,8 +456,8 @@ def test_library_points_come_from_the_headers(tmp_path):
     cells, corners, temperatures = verify.library_points(tmp_path)
     assert corners == [spec.Corner(HOT, "tt", 1.2, 150.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
     assert temperatures == {("tt", 1.2): (), ("tt", 1.5): ()}
-    assert cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1",
-                     "sg13g2_nand2_1", "sg13g2_buf_1"]
+    assert cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
+                     "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1"]
     assert [point.corner for point in points(corners, temperatures)] == [HOT, "typ_1p50V_25C"]
 
 

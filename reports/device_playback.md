@@ -9,47 +9,47 @@ For each state, the term with the largest relative error and the term with the l
 
 | point | cell | state | worst term | model A | ngspice A | error % | largest difference | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.2 V 25 C | sg13g2_inv_8 | A&!Y | XP0 gate on at source | 0.0000e+00 | 5.7804e-18 | -100.00 | XP0 channel | -3.6482e-10 | -3.5927e-10 | +1.55 |
+| tt 1.2 V 25 C | sg13g2_inv_8 | A&!Y | XP0 gate on at source | 0.0000e+00 | 5.7804e-18 | -100.00 | XP0 channel | -3.6499e-10 | -3.5927e-10 | +1.59 |
 | tt 1.2 V 25 C | sg13g2_inv_8 | !A&Y | XN0 tunnelling at drain | 2.2963e-14 | 2.0860e-14 | +10.08 | XN0 channel | 1.2310e-10 | 1.2337e-10 | -0.22 |
 | tt 1.2 V 25 C | sg13g2_nand3_1 | !A&!B&!C | XN2 edge at drain | -1.5326e-16 | -1.2010e-16 | +27.61 | XN2 channel | 1.7797e-12 | 1.8011e-12 | -1.19 |
 | tt 1.2 V 25 C | sg13g2_nand3_1 | !A&!B&C | XN0 tunnelling at drain | 2.8694e-15 | 2.5441e-15 | +12.79 | XN1 channel | 3.1905e-12 | 3.2116e-12 | -0.66 |
 | tt 1.2 V 25 C | sg13g2_nand3_1 | !A&B&!C | XN0 channel | 1.1823e-14 | 1.3844e-14 | -14.60 | XN2 channel | 5.3952e-12 | 5.4325e-12 | -0.69 |
 | tt 1.2 V 25 C | sg13g2_nand3_1 | !A&B&C | XN0 tunnelling at drain | 2.8694e-15 | 2.6075e-15 | +10.04 | XN0 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
 | tt 1.2 V 25 C | sg13g2_nand3_1 | A&!B&!C | XN1 tunnelling at drain | 1.6362e-16 | 1.5534e-16 | +5.33 | XN2 channel | 3.1286e-12 | 3.1510e-12 | -0.71 |
-| tt 1.2 V 25 C | sg13g2_nand3_1 | A&!B&C | XP0 channel | -1.4962e-18 | -1.4285e-18 | +4.74 | XN1 channel | 1.3791e-11 | 1.3840e-11 | -0.35 |
-| tt 1.2 V 25 C | sg13g2_nand3_1 | A&B&!C | XP0 channel | -1.4763e-18 | -1.4095e-18 | +4.74 | XN2 channel | 1.3531e-11 | 1.3576e-11 | -0.33 |
-| tt 1.2 V 25 C | sg13g2_nand3_1 | A&B&C | XP0 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP0 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 1.2234e-18 | -100.00 | XP0 channel | -7.5564e-11 | -7.5272e-11 | +0.39 |
+| tt 1.2 V 25 C | sg13g2_nand3_1 | A&!B&C | XP0 channel | -1.4974e-18 | -1.4290e-18 | +4.78 | XN1 channel | 1.3791e-11 | 1.3840e-11 | -0.35 |
+| tt 1.2 V 25 C | sg13g2_nand3_1 | A&B&!C | XP0 channel | -1.4775e-18 | -1.4100e-18 | +4.78 | XN2 channel | 1.3531e-11 | 1.3576e-11 | -0.33 |
+| tt 1.2 V 25 C | sg13g2_nand3_1 | A&B&C | XP0 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP0 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 1.2234e-18 | -100.00 | XP0 channel | -7.5596e-11 | -7.5271e-11 | +0.43 |
 | tt 1.2 V 25 C | sg13g2_nor2_2 | !A&!B | XN0 tunnelling at drain | 5.7404e-15 | 5.2150e-15 | +10.07 | XN0 channel | 3.0719e-11 | 3.0844e-11 | -0.40 |
-| tt 1.2 V 25 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 6.6197e-21 | 1.4754e-18 | -99.55 | XP1 channel | -9.1206e-11 | -8.9819e-11 | +1.55 |
-| tt 1.2 V 25 C | sg13g2_nor2_2 | A&B | XP1 tunnelling at drain | -3.4755e-13 | -2.9558e-13 | +17.58 | XP1 channel | -2.2974e-11 | -2.2611e-11 | +1.61 |
-| tt 1.2 V 25 C | sg13g2_xor2_1 | !A&!B&!X | XP3 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP3 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_xor2_1 | A&B&!X | XP3 gate on at drain | -1.3443e-20 | -4.2319e-18 | -99.68 | XP1 channel | -1.0556e-11 | -1.0426e-11 | +1.24 |
-| tt 1.2 V 25 C | sg13g2_xor2_1 | A&!B&X | XP1 gate on at drain | -5.6288e-21 | -1.9044e-18 | -99.70 | XN3 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
-| tt 1.2 V 25 C | sg13g2_xor2_1 | !A&B&X | XP1 tunnelling at drain | -1.5465e-13 | -1.3154e-13 | +17.57 | XP1 channel | -4.1567e-11 | -4.1033e-11 | +1.30 |
+| tt 1.2 V 25 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 6.6746e-21 | 1.4755e-18 | -99.55 | XP1 channel | -9.1246e-11 | -8.9819e-11 | +1.59 |
+| tt 1.2 V 25 C | sg13g2_nor2_2 | A&B | XP1 tunnelling at drain | -3.4755e-13 | -2.9558e-13 | +17.58 | XP1 channel | -2.2995e-11 | -2.2642e-11 | +1.56 |
+| tt 1.2 V 25 C | sg13g2_xor2_1 | !A&!B&!X | XP3 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP3 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_xor2_1 | A&B&!X | XP3 gate on at drain | -1.3446e-20 | -4.2323e-18 | -99.68 | XP0 channel | -1.0501e-11 | -1.0617e-11 | -1.09 |
+| tt 1.2 V 25 C | sg13g2_xor2_1 | A&!B&X | XP1 gate on at drain | -5.6282e-21 | -1.9042e-18 | -99.70 | XN3 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
+| tt 1.2 V 25 C | sg13g2_xor2_1 | !A&B&X | XP1 tunnelling at drain | -1.5465e-13 | -1.3154e-13 | +17.57 | XP1 channel | -4.1524e-11 | -4.1033e-11 | +1.20 |
 | tt 1.2 V 25 C | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | XN1 tunnelling at drain | 2.8694e-15 | 2.5441e-15 | +12.79 | XN0 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
-| tt 1.2 V 25 C | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP2 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
+| tt 1.2 V 25 C | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP2 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
 | tt 1.2 V 25 C | sg13g2_a21oi_1 | !A1&A2&!B1&Y | XN0 tunnelling at drain | 2.8694e-15 | 2.6075e-15 | +10.04 | XN1 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
-| tt 1.2 V 25 C | sg13g2_a21oi_1 | !A1&A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP2 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
+| tt 1.2 V 25 C | sg13g2_a21oi_1 | !A1&A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP2 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
 | tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&!A2&!B1&Y | XN0 tunnelling at drain | 2.8694e-15 | 2.6075e-15 | +10.04 | XN0 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
-| tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&!A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP2 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&A2&!B1&!Y | XP2 gate on at drain | -1.4770e-20 | -4.2332e-18 | -99.65 | XP1 channel | -3.6976e-11 | -3.6922e-11 | +0.14 |
-| tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4779e-13 | +17.58 | XP2 channel | -1.8435e-11 | -1.8161e-11 | +1.51 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&!A1&!S | XP5 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP5 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&!A1&!S | XP4 gate on at drain | -1.6020e-20 | -1.9142e-18 | -99.16 | XP2 channel | -4.1567e-11 | -4.1033e-11 | +1.30 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&A1&!S | XP5 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP5 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&A1&!S | XP4 tunnelling at drain | -1.5465e-13 | -1.3152e-13 | +17.59 | XP2 channel | -4.1567e-11 | -4.1033e-11 | +1.30 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&!A1&S | XP0 tunnelling at drain | -1.2915e-13 | -1.0985e-13 | +17.57 | XP5 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&!A1&S | XP0 tunnelling at drain | -1.2915e-13 | -1.0985e-13 | +17.57 | XP5 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&A1&S | XP2 gate on at drain | -1.6020e-20 | -1.9142e-18 | -99.16 | XP4 channel | -4.1567e-11 | -4.1033e-11 | +1.30 |
-| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&A1&S | XP2 tunnelling at drain | -1.5465e-13 | -1.3152e-13 | +17.59 | XP4 channel | -4.1567e-11 | -4.1033e-11 | +1.30 |
+| tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&!A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP2 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&A2&!B1&!Y | XP2 gate on at drain | -1.4772e-20 | -4.2335e-18 | -99.65 | XP1 channel | -3.6981e-11 | -3.6922e-11 | +0.16 |
+| tt 1.2 V 25 C | sg13g2_a21oi_1 | A1&A2&B1&!Y | XP2 tunnelling at drain | -1.7377e-13 | -1.4779e-13 | +17.58 | XP2 channel | -1.8440e-11 | -1.8164e-11 | +1.52 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&!A1&!S | XP5 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP5 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&!A1&!S | XP4 gate on at drain | -1.6013e-20 | -1.9140e-18 | -99.16 | XP2 channel | -4.1524e-11 | -4.1033e-11 | +1.20 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&A1&!S | XP5 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP5 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&A1&!S | XP4 tunnelling at drain | -1.5465e-13 | -1.3152e-13 | +17.59 | XP2 channel | -4.1524e-11 | -4.1033e-11 | +1.20 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&!A1&S | XP0 tunnelling at drain | -1.2915e-13 | -1.0985e-13 | +17.57 | XP5 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&!A1&S | XP0 tunnelling at drain | -1.2915e-13 | -1.0985e-13 | +17.57 | XP5 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | !A0&A1&S | XP2 gate on at drain | -1.6013e-20 | -1.9140e-18 | -99.16 | XP4 channel | -4.1524e-11 | -4.1033e-11 | +1.20 |
+| tt 1.2 V 25 C | sg13g2_mux2_1 | A0&A1&S | XP2 tunnelling at drain | -1.5465e-13 | -1.3152e-13 | +17.59 | XP4 channel | -4.1524e-11 | -4.1033e-11 | +1.20 |
 | tt 1.2 V 25 C | sg13g2_nand2_1 | !A&!B | XN0 tunnelling at drain | 2.8694e-15 | 2.5441e-15 | +12.79 | XN1 channel | 3.1905e-12 | 3.2116e-12 | -0.66 |
 | tt 1.2 V 25 C | sg13g2_nand2_1 | !A&B | XN0 tunnelling at drain | 2.8694e-15 | 2.6075e-15 | +10.04 | XN0 channel | 1.5355e-11 | 1.5423e-11 | -0.44 |
-| tt 1.2 V 25 C | sg13g2_nand2_1 | A*!B | XP0 channel | -1.4962e-18 | -1.4285e-18 | +4.74 | XN1 channel | 1.3791e-11 | 1.3840e-11 | -0.35 |
-| tt 1.2 V 25 C | sg13g2_nand2_1 | A*B | XP1 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP1 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_buf_1 | !A&!X | XP1 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP1 channel | -4.5523e-11 | -4.4910e-11 | +1.37 |
-| tt 1.2 V 25 C | sg13g2_buf_1 | A&X | XP0 tunnelling at drain | -1.2915e-13 | -1.0985e-13 | +17.57 | XP0 channel | -3.6197e-11 | -3.5719e-11 | +1.34 |
-| ss 1.08 V 125 C | sg13g2_inv_8 | A&!Y | XP0 gate on at source | 0.0000e+00 | 1.6184e-17 | -100.00 | XP0 channel | -2.6171e-09 | -2.5854e-09 | +1.23 |
+| tt 1.2 V 25 C | sg13g2_nand2_1 | A*!B | XP0 channel | -1.4974e-18 | -1.4290e-18 | +4.78 | XN1 channel | 1.3791e-11 | 1.3840e-11 | -0.35 |
+| tt 1.2 V 25 C | sg13g2_nand2_1 | A*B | XP1 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP1 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_buf_1 | !A&!X | XP1 tunnelling at drain | -1.7377e-13 | -1.4781e-13 | +17.56 | XP1 channel | -4.5528e-11 | -4.4910e-11 | +1.38 |
+| tt 1.2 V 25 C | sg13g2_buf_1 | A&X | XP0 tunnelling at drain | -1.2915e-13 | -1.0985e-13 | +17.57 | XP0 channel | -3.6187e-11 | -3.5719e-11 | +1.31 |
+| ss 1.08 V 125 C | sg13g2_inv_8 | A&!Y | XP0 gate on at source | 0.0000e+00 | 1.6184e-17 | -100.00 | XP0 channel | -2.6177e-09 | -2.5854e-09 | +1.25 |
 | ss 1.08 V 125 C | sg13g2_inv_8 | !A&Y | XN0 tunnelling at drain | 5.6515e-16 | 1.0413e-15 | -45.73 | XN0 channel | 9.3580e-10 | 9.3266e-10 | +0.34 |
 | ss 1.08 V 125 C | sg13g2_nand3_1 | !A&!B&!C | XN2 edge at drain | -8.4458e-17 | -6.7444e-17 | +25.23 | XN2 channel | 1.5974e-11 | 1.6444e-11 | -2.86 |
 | ss 1.08 V 125 C | sg13g2_nand3_1 | !A&!B&C | XN1 diode at drain | 5.4850e-14 | 5.7734e-14 | -5.00 | XN0 channel | 2.8487e-11 | 2.8151e-11 | +1.19 |
@@ -58,38 +58,38 @@ For each state, the term with the largest relative error and the term with the l
 | ss 1.08 V 125 C | sg13g2_nand3_1 | A&!B&!C | XN1 tunnelling at drain | 1.4137e-18 | 2.6459e-18 | -46.57 | XN1 channel | 2.7863e-11 | 2.7506e-11 | +1.30 |
 | ss 1.08 V 125 C | sg13g2_nand3_1 | A&!B&C | XN1 tunnelling at drain | 0.0000e+00 | 2.9399e-18 | -100.00 | XN1 channel | 1.0524e-10 | 1.0452e-10 | +0.69 |
 | ss 1.08 V 125 C | sg13g2_nand3_1 | A&B&!C | XN2 tunnelling at drain | 0.0000e+00 | 1.3010e-18 | -100.00 | XN2 channel | 1.0282e-10 | 1.0217e-10 | +0.64 |
-| ss 1.08 V 125 C | sg13g2_nand3_1 | A&B&C | XP0 gate on at source | 0.0000e+00 | 2.1041e-18 | -100.00 | XP0 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 3.5123e-18 | -100.00 | XP0 channel | -5.5930e-10 | -5.5588e-10 | +0.62 |
+| ss 1.08 V 125 C | sg13g2_nand3_1 | A&B&C | XP0 gate on at source | 0.0000e+00 | 2.1041e-18 | -100.00 | XP0 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 3.5125e-18 | -100.00 | XP0 channel | -5.5793e-10 | -5.5590e-10 | +0.37 |
 | ss 1.08 V 125 C | sg13g2_nor2_2 | !A&!B | XN0 tunnelling at drain | 1.4119e-16 | 2.6033e-16 | -45.76 | XN0 channel | 2.3326e-10 | 2.3317e-10 | +0.04 |
-| ss 1.08 V 125 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 4.3058e-20 | 4.1510e-18 | -98.96 | XP1 channel | -6.5506e-10 | -6.4634e-10 | +1.35 |
-| ss 1.08 V 125 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 1.2252e-18 | -100.00 | XP1 channel | -2.1665e-10 | -2.2272e-10 | -2.73 |
-| ss 1.08 V 125 C | sg13g2_xor2_1 | !A&!B&!X | XP3 gate on at source | -1.1822e-20 | 2.0930e-18 | -100.56 | XP3 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_xor2_1 | A&B&!X | XP2 gate on at source | 0.0000e+00 | 1.7656e-18 | -100.00 | XP1 channel | -9.6892e-11 | -9.9968e-11 | -3.08 |
-| ss 1.08 V 125 C | sg13g2_xor2_1 | A&!B&X | XP0 gate on at source | 0.0000e+00 | 1.5571e-18 | -100.00 | XP0 channel | -2.5098e-10 | -2.4916e-10 | +0.73 |
-| ss 1.08 V 125 C | sg13g2_xor2_1 | !A&B&X | XN4 tunnelling at drain | 0.0000e+00 | 2.9399e-18 | -100.00 | XP1 channel | -2.9368e-10 | -2.8951e-10 | +1.44 |
+| ss 1.08 V 125 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 4.3414e-20 | 4.1513e-18 | -98.95 | XP1 channel | -6.5352e-10 | -6.4634e-10 | +1.11 |
+| ss 1.08 V 125 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 1.2239e-18 | -100.00 | XP1 channel | -2.1607e-10 | -2.2317e-10 | -3.18 |
+| ss 1.08 V 125 C | sg13g2_xor2_1 | !A&!B&!X | XP3 gate on at source | -1.1767e-20 | 2.0931e-18 | -100.56 | XP3 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_xor2_1 | A&B&!X | XP2 gate on at source | 0.0000e+00 | 1.7657e-18 | -100.00 | XP1 channel | -9.6913e-11 | -9.9985e-11 | -3.07 |
+| ss 1.08 V 125 C | sg13g2_xor2_1 | A&!B&X | XP0 gate on at source | 0.0000e+00 | 1.5570e-18 | -100.00 | XP0 channel | -2.5104e-10 | -2.4915e-10 | +0.76 |
+| ss 1.08 V 125 C | sg13g2_xor2_1 | !A&B&X | XN4 tunnelling at drain | 0.0000e+00 | 2.9399e-18 | -100.00 | XP1 channel | -2.9372e-10 | -2.8951e-10 | +1.46 |
 | ss 1.08 V 125 C | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | XN0 tunnelling at drain | 7.0982e-17 | 1.3017e-16 | -45.47 | XN0 channel | 1.1701e-10 | 1.1658e-10 | +0.36 |
-| ss 1.08 V 125 C | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | XP2 edge at source | 1.0888e-20 | 2.1131e-18 | -99.48 | XP2 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
+| ss 1.08 V 125 C | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | XP2 edge at source | 1.0980e-20 | 2.1132e-18 | -99.48 | XP2 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
 | ss 1.08 V 125 C | sg13g2_a21oi_1 | !A1&A2&!B1&Y | XN0 tunnelling at drain | 7.0982e-17 | 1.3017e-16 | -45.47 | XN1 channel | 1.1700e-10 | 1.1658e-10 | +0.36 |
-| ss 1.08 V 125 C | sg13g2_a21oi_1 | !A1&A2&B1&!Y | XP2 edge at source | 2.1587e-20 | 2.1219e-18 | -98.98 | XP2 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
+| ss 1.08 V 125 C | sg13g2_a21oi_1 | !A1&A2&B1&!Y | XP2 edge at source | 2.1771e-20 | 2.1221e-18 | -98.97 | XP2 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
 | ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&!A2&!B1&Y | XN2 tunnelling at drain | 0.0000e+00 | 2.9399e-18 | -100.00 | XN2 channel | 1.0524e-10 | 1.0452e-10 | +0.69 |
-| ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&!A2&B1&!Y | XP2 edge at source | 2.1587e-20 | 2.1219e-18 | -98.98 | XP2 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&A2&!B1&!Y | XP1 gate on at source | 0.0000e+00 | 1.7656e-18 | -100.00 | XP1 channel | -2.7417e-10 | -2.7348e-10 | +0.25 |
-| ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&A2&B1&!Y | XP2 tunnelling at drain | -7.5968e-14 | -1.7339e-13 | -56.19 | XP2 channel | -1.5880e-10 | -1.6150e-10 | -1.67 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&!A1&!S | XP5 gate on at source | -2.0840e-20 | 2.0845e-18 | -101.00 | XP5 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&!A1&!S | XP3 gate on at source | -5.8522e-21 | 1.5516e-18 | -100.38 | XP2 channel | -2.9368e-10 | -2.8951e-10 | +1.44 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&A1&!S | XP5 gate on at source | -3.0178e-20 | 2.0758e-18 | -101.45 | XP5 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&A1&!S | XP2 edge at source | 1.9401e-20 | 1.8395e-18 | -98.95 | XP2 channel | -2.9368e-10 | -2.8951e-10 | +1.44 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&!A1&S | XP5 gate on at source | -2.0840e-20 | 2.0845e-18 | -101.00 | XP5 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&!A1&S | XP5 gate on at source | -3.0178e-20 | 2.0758e-18 | -101.45 | XP5 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&A1&S | XP1 gate on at source | 0.0000e+00 | 1.5571e-18 | -100.00 | XP4 channel | -2.9368e-10 | -2.8951e-10 | +1.44 |
-| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&A1&S | XP0 gate on at source | 0.0000e+00 | 1.4480e-18 | -100.00 | XP4 channel | -2.9368e-10 | -2.8951e-10 | +1.44 |
+| ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&!A2&B1&!Y | XP2 edge at source | 2.1771e-20 | 2.1221e-18 | -98.97 | XP2 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&A2&!B1&!Y | XP1 gate on at source | 0.0000e+00 | 1.7657e-18 | -100.00 | XP1 channel | -2.7445e-10 | -2.7349e-10 | +0.35 |
+| ss 1.08 V 125 C | sg13g2_a21oi_1 | A1&A2&B1&!Y | XP2 tunnelling at drain | -7.5968e-14 | -1.7339e-13 | -56.19 | XP2 channel | -1.5882e-10 | -1.6150e-10 | -1.66 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&!A1&!S | XP5 gate on at source | -2.0865e-20 | 2.0845e-18 | -101.00 | XP5 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&!A1&!S | XP3 gate on at source | -5.8558e-21 | 1.5515e-18 | -100.38 | XP2 channel | -2.9372e-10 | -2.8951e-10 | +1.46 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&A1&!S | XP5 gate on at source | -3.0214e-20 | 2.0757e-18 | -101.46 | XP5 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&A1&!S | XP2 edge at source | 1.9427e-20 | 1.8395e-18 | -98.94 | XP2 channel | -2.9372e-10 | -2.8951e-10 | +1.46 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&!A1&S | XP5 gate on at source | -2.0865e-20 | 2.0845e-18 | -101.00 | XP5 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&!A1&S | XP5 gate on at source | -3.0214e-20 | 2.0757e-18 | -101.46 | XP5 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | !A0&A1&S | XP1 gate on at source | 0.0000e+00 | 1.5570e-18 | -100.00 | XP4 channel | -2.9372e-10 | -2.8951e-10 | +1.46 |
+| ss 1.08 V 125 C | sg13g2_mux2_1 | A0&A1&S | XP0 gate on at source | 0.0000e+00 | 1.4480e-18 | -100.00 | XP4 channel | -2.9372e-10 | -2.8951e-10 | +1.46 |
 | ss 1.08 V 125 C | sg13g2_nand2_1 | !A&!B | XN1 diode at drain | 5.4850e-14 | 5.7734e-14 | -5.00 | XN0 channel | 2.8487e-11 | 2.8151e-11 | +1.19 |
 | ss 1.08 V 125 C | sg13g2_nand2_1 | !A&B | XN0 tunnelling at drain | 7.0982e-17 | 1.3017e-16 | -45.47 | XN0 channel | 1.1701e-10 | 1.1658e-10 | +0.36 |
 | ss 1.08 V 125 C | sg13g2_nand2_1 | A*!B | XN1 tunnelling at drain | 0.0000e+00 | 2.9399e-18 | -100.00 | XN1 channel | 1.0524e-10 | 1.0452e-10 | +0.69 |
-| ss 1.08 V 125 C | sg13g2_nand2_1 | A*B | XP1 gate on at source | 0.0000e+00 | 2.1041e-18 | -100.00 | XP1 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_buf_1 | !A&!X | XP1 gate on at source | -6.5893e-21 | 2.0979e-18 | -100.31 | XP1 channel | -3.2666e-10 | -3.2317e-10 | +1.08 |
-| ss 1.08 V 125 C | sg13g2_buf_1 | A&X | XP0 gate on at source | 0.0000e+00 | 1.4480e-18 | -100.00 | XP0 channel | -2.4620e-10 | -2.4372e-10 | +1.02 |
-| ff 1.32 V -40 C | sg13g2_inv_8 | A&!Y | XP0 gate on at source | 0.0000e+00 | 5.1029e-18 | -100.00 | XP0 channel | -1.7696e-10 | -1.7377e-10 | +1.84 |
+| ss 1.08 V 125 C | sg13g2_nand2_1 | A*B | XP1 gate on at source | 0.0000e+00 | 2.1041e-18 | -100.00 | XP1 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_buf_1 | !A&!X | XP1 gate on at source | -6.5934e-21 | 2.0979e-18 | -100.31 | XP1 channel | -3.2689e-10 | -3.2317e-10 | +1.15 |
+| ss 1.08 V 125 C | sg13g2_buf_1 | A&X | XP0 gate on at source | 0.0000e+00 | 1.4480e-18 | -100.00 | XP0 channel | -2.4631e-10 | -2.4372e-10 | +1.06 |
+| ff 1.32 V -40 C | sg13g2_inv_8 | A&!Y | XP0 gate on at source | 0.0000e+00 | 5.1029e-18 | -100.00 | XP0 channel | -1.7858e-10 | -1.7377e-10 | +2.76 |
 | ff 1.32 V -40 C | sg13g2_inv_8 | !A&Y | XN0 tunnelling at drain | 2.9831e-13 | 3.8190e-13 | -21.89 | XN0 channel | 2.9549e-11 | 2.9143e-11 | +1.39 |
 | ff 1.32 V -40 C | sg13g2_nand3_1 | !A&!B&!C | XN2 edge at drain | -3.1294e-16 | -2.4136e-16 | +29.66 | XP0 gate on at drain | -2.5658e-11 | -2.5676e-11 | -0.07 |
 | ff 1.32 V -40 C | sg13g2_nand3_1 | !A&!B&C | XN0 tunnelling at drain | 3.7291e-14 | 4.7658e-14 | -21.75 | XN2 gate on at drain | 4.6229e-11 | 4.6279e-11 | -0.11 |
@@ -98,57 +98,57 @@ For each state, the term with the largest relative error and the term with the l
 | ff 1.32 V -40 C | sg13g2_nand3_1 | A&!B&!C | XN1 tunnelling at drain | 2.3242e-15 | 2.9997e-15 | -22.52 | XP1 gate on at drain | -2.5658e-11 | -2.5676e-11 | -0.07 |
 | ff 1.32 V -40 C | sg13g2_nand3_1 | A&!B&C | XN1 tunnelling at drain | 1.6114e-15 | 1.9989e-15 | -19.38 | XN2 gate on at drain | 4.6229e-11 | 4.6279e-11 | -0.11 |
 | ff 1.32 V -40 C | sg13g2_nand3_1 | A&B&!C | XN2 tunnelling at drain | 1.0171e-15 | 1.2087e-15 | -15.85 | XP2 gate on at drain | -2.5658e-11 | -2.5676e-11 | -0.07 |
-| ff 1.32 V -40 C | sg13g2_nand3_1 | A&B&C | XP0 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP0 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 1.0353e-18 | -100.00 | XP0 channel | -3.5093e-11 | -3.4915e-11 | +0.51 |
+| ff 1.32 V -40 C | sg13g2_nand3_1 | A&B&C | XP0 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP0 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 1.0351e-18 | -100.00 | XP0 channel | -3.5118e-11 | -3.4910e-11 | +0.60 |
 | ff 1.32 V -40 C | sg13g2_nor2_2 | !A&!B | XN0 tunnelling at drain | 7.4579e-14 | 9.5474e-14 | -21.89 | XN0 channel | 7.3881e-12 | 7.2866e-12 | +1.39 |
-| ff 1.32 V -40 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 5.8459e-21 | 1.3025e-18 | -99.55 | XP1 channel | -4.4514e-11 | -4.3444e-11 | +2.46 |
-| ff 1.32 V -40 C | sg13g2_nor2_2 | A&B | XP1 tunnelling at drain | -4.4277e-13 | -5.7452e-13 | -22.93 | XP0 channel | -8.7825e-12 | -8.9756e-12 | -2.15 |
-| ff 1.32 V -40 C | sg13g2_xor2_1 | !A&!B&!X | XP3 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP3 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_xor2_1 | A&B&!X | XP3 gate on at drain | -1.6381e-20 | -3.9843e-18 | -99.59 | XP0 channel | -4.1667e-12 | -4.2555e-12 | -2.09 |
-| ff 1.32 V -40 C | sg13g2_xor2_1 | A&!B&X | XP1 gate on at drain | -9.2753e-21 | -1.8218e-18 | -99.49 | XP0 channel | -1.6514e-11 | -1.6417e-11 | +0.59 |
-| ff 1.32 V -40 C | sg13g2_xor2_1 | !A&B&X | XP1 tunnelling at drain | -1.9717e-13 | -2.5721e-13 | -23.34 | XP1 channel | -2.0994e-11 | -2.0399e-11 | +2.92 |
+| ff 1.32 V -40 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 5.8744e-21 | 1.3025e-18 | -99.55 | XP1 channel | -4.4646e-11 | -4.3444e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_nor2_2 | A&B | XP1 tunnelling at drain | -4.4277e-13 | -5.7452e-13 | -22.93 | XP0 channel | -8.7814e-12 | -8.9831e-12 | -2.25 |
+| ff 1.32 V -40 C | sg13g2_xor2_1 | !A&!B&!X | XP3 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP3 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_xor2_1 | A&B&!X | XP3 gate on at drain | -1.6390e-20 | -3.9876e-18 | -99.59 | XP0 channel | -4.1601e-12 | -4.2570e-12 | -2.28 |
+| ff 1.32 V -40 C | sg13g2_xor2_1 | A&!B&X | XP1 gate on at drain | -9.2756e-21 | -1.8252e-18 | -99.49 | XP0 channel | -1.6517e-11 | -1.6416e-11 | +0.61 |
+| ff 1.32 V -40 C | sg13g2_xor2_1 | !A&B&X | XP1 tunnelling at drain | -1.9717e-13 | -2.5721e-13 | -23.34 | XP1 channel | -2.0985e-11 | -2.0399e-11 | +2.88 |
 | ff 1.32 V -40 C | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | XN0 tunnelling at drain | 3.7291e-14 | 4.7737e-14 | -21.88 | XN0 channel | 3.7041e-12 | 3.6440e-12 | +1.65 |
-| ff 1.32 V -40 C | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP2 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
+| ff 1.32 V -40 C | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP2 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
 | ff 1.32 V -40 C | sg13g2_a21oi_1 | !A1&A2&!B1&Y | XN0 tunnelling at drain | 3.7291e-14 | 4.7737e-14 | -21.88 | XN0 channel | 3.7041e-12 | 3.6440e-12 | +1.65 |
-| ff 1.32 V -40 C | sg13g2_a21oi_1 | !A1&A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP2 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
+| ff 1.32 V -40 C | sg13g2_a21oi_1 | !A1&A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP2 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
 | ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&!A2&!B1&Y | XN0 tunnelling at drain | 3.7291e-14 | 4.7737e-14 | -21.88 | XN0 channel | 3.7041e-12 | 3.6440e-12 | +1.65 |
-| ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&!A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP2 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&A2&!B1&!Y | XP2 gate on at drain | -1.9861e-20 | -3.9876e-18 | -99.50 | XN1 gate on at drain | 4.6229e-11 | 4.6279e-11 | -0.11 |
-| ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8749e-13 | -22.99 | XP2 channel | -7.5350e-12 | -7.4456e-12 | +1.20 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&!A1&!S | XP5 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP5 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&!A1&!S | XP4 gate on at drain | -2.5476e-20 | -1.8371e-18 | -98.61 | XP2 channel | -2.0994e-11 | -2.0399e-11 | +2.92 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&A1&!S | XP5 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP5 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&A1&!S | XP2 tunnelling at drain | -1.9717e-13 | -2.5721e-13 | -23.34 | XP2 channel | -2.0994e-11 | -2.0399e-11 | +2.92 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&!A1&S | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP5 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&!A1&S | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP5 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&A1&S | XP2 gate on at drain | -2.5476e-20 | -1.8371e-18 | -98.61 | XP4 channel | -2.0994e-11 | -2.0399e-11 | +2.92 |
-| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&A1&S | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP4 channel | -2.0994e-11 | -2.0399e-11 | +2.92 |
+| ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&!A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP2 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&A2&!B1&!Y | XP2 gate on at drain | -1.9869e-20 | -3.9909e-18 | -99.50 | XP1 channel | -1.7194e-11 | -1.7122e-11 | +0.42 |
+| ff 1.32 V -40 C | sg13g2_a21oi_1 | A1&A2&B1&!Y | XP2 tunnelling at drain | -2.2139e-13 | -2.8749e-13 | -22.99 | XP2 channel | -7.5358e-12 | -7.4467e-12 | +1.20 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&!A1&!S | XP5 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP5 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&!A1&!S | XP4 gate on at drain | -2.5475e-20 | -1.8405e-18 | -98.62 | XP2 channel | -2.0985e-11 | -2.0399e-11 | +2.88 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&A1&!S | XP5 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP5 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&A1&!S | XP2 tunnelling at drain | -1.9717e-13 | -2.5721e-13 | -23.34 | XP2 channel | -2.0985e-11 | -2.0399e-11 | +2.88 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&!A1&S | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP5 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&!A1&S | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP5 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | !A0&A1&S | XP2 gate on at drain | -2.5475e-20 | -1.8405e-18 | -98.62 | XP4 channel | -2.0985e-11 | -2.0399e-11 | +2.88 |
+| ff 1.32 V -40 C | sg13g2_mux2_1 | A0&A1&S | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP4 channel | -2.0985e-11 | -2.0399e-11 | +2.88 |
 | ff 1.32 V -40 C | sg13g2_nand2_1 | !A&!B | XN0 tunnelling at drain | 3.7291e-14 | 4.7658e-14 | -21.75 | XP1 gate on at drain | -2.5658e-11 | -2.5676e-11 | -0.07 |
 | ff 1.32 V -40 C | sg13g2_nand2_1 | !A&B | XN0 tunnelling at drain | 3.7291e-14 | 4.7737e-14 | -21.88 | XN0 channel | 3.7041e-12 | 3.6440e-12 | +1.65 |
 | ff 1.32 V -40 C | sg13g2_nand2_1 | A*!B | XN1 tunnelling at drain | 1.6114e-15 | 1.9989e-15 | -19.38 | XP1 gate on at drain | -2.5658e-11 | -2.5676e-11 | -0.07 |
-| ff 1.32 V -40 C | sg13g2_nand2_1 | A*B | XP1 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP1 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_buf_1 | !A&!X | XP1 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP1 channel | -2.2317e-11 | -2.1723e-11 | +2.73 |
-| ff 1.32 V -40 C | sg13g2_buf_1 | A&X | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP0 channel | -1.9049e-11 | -1.8613e-11 | +2.34 |
+| ff 1.32 V -40 C | sg13g2_nand2_1 | A*B | XP1 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP1 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_buf_1 | !A&!X | XP1 tunnelling at drain | -2.2139e-13 | -2.8874e-13 | -23.33 | XP1 channel | -2.2324e-11 | -2.1723e-11 | +2.77 |
+| ff 1.32 V -40 C | sg13g2_buf_1 | A&X | XP0 tunnelling at drain | -1.6491e-13 | -2.1521e-13 | -23.37 | XP0 channel | -1.8983e-11 | -1.8613e-11 | +1.98 |
 | ss 1.08 V 150 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 8.2628e-18 | -100.00 | XP1 diode at drain | -1.0742e-09 | -1.0864e-09 | -1.12 |
 | ss 1.08 V 150 C | sg13g2_nor2_2 | !A&!B | XN0 tunnelling at drain | 1.3652e-16 | 4.5827e-16 | -70.21 | XN0 channel | 6.3438e-10 | 6.3686e-10 | -0.39 |
-| ss 1.08 V 150 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 1.3350e-19 | 9.8115e-18 | -98.64 | XP1 channel | -1.7279e-09 | -1.7079e-09 | +1.17 |
-| ss 1.08 V 150 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 2.8771e-18 | -100.00 | XP1 channel | -6.1895e-10 | -6.3997e-10 | -3.29 |
-| ss 1.35 V 125 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 4.2394e-18 | -100.00 | XP0 channel | -6.7461e-10 | -6.6479e-10 | +1.48 |
-| ss 1.35 V 125 C | sg13g2_nor2_2 | !A&!B | XP1 diode at source | -1.1412e-17 | -1.3711e-17 | -16.77 | XN0 channel | 2.6607e-10 | 2.7063e-10 | -1.68 |
-| ss 1.35 V 125 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 2.6171e-20 | 5.1358e-18 | -99.49 | XP1 channel | -8.0749e-10 | -7.9399e-10 | +1.70 |
-| ss 1.35 V 125 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 1.3050e-18 | -100.00 | XP1 channel | -2.3251e-10 | -2.4022e-10 | -3.21 |
-| ss 1.35 V 150 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 9.8699e-18 | -100.00 | XP0 channel | -1.7574e-09 | -1.7360e-09 | +1.23 |
+| ss 1.08 V 150 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 1.3403e-19 | 9.8120e-18 | -98.63 | XP1 channel | -1.7206e-09 | -1.7079e-09 | +0.74 |
+| ss 1.08 V 150 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 2.8711e-18 | -100.00 | XP1 channel | -6.1595e-10 | -6.4226e-10 | -4.10 |
+| ss 1.35 V 125 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 4.2395e-18 | -100.00 | XP0 channel | -6.7306e-10 | -6.6480e-10 | +1.24 |
+| ss 1.35 V 125 C | sg13g2_nor2_2 | !A&!B | XP1 diode at source | -1.1534e-17 | -1.3857e-17 | -16.77 | XN0 channel | 2.6607e-10 | 2.7063e-10 | -1.68 |
+| ss 1.35 V 125 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 2.6401e-20 | 5.1360e-18 | -99.49 | XP1 channel | -8.0598e-10 | -7.9399e-10 | +1.51 |
+| ss 1.35 V 125 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 1.3038e-18 | -100.00 | XP1 channel | -2.3192e-10 | -2.4074e-10 | -3.66 |
+| ss 1.35 V 150 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 9.8698e-18 | -100.00 | XP1 diode at drain | -1.3278e-09 | -1.3423e-09 | -1.08 |
 | ss 1.35 V 150 C | sg13g2_nor2_2 | !A&!B | XN0 tunnelling at drain | 3.1850e-14 | 4.1877e-14 | -23.94 | XN0 channel | 7.2074e-10 | 7.3697e-10 | -2.20 |
-| ss 1.35 V 150 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 8.1336e-20 | 1.1986e-17 | -99.32 | XP1 channel | -2.1017e-09 | -2.0736e-09 | +1.36 |
-| ss 1.35 V 150 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 3.0663e-18 | -100.00 | XP1 channel | -6.6650e-10 | -6.9325e-10 | -3.86 |
-| ss 1.65 V 52 C | sg13g2_nor2_2 | A&!B | XP1 gate on at drain | -9.0059e-22 | -1.5011e-18 | -99.94 | XP0 tunnelling at drain | -4.5364e-12 | -3.8528e-12 | +17.74 |
+| ss 1.35 V 150 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 8.1728e-20 | 1.1986e-17 | -99.32 | XP1 channel | -2.0945e-09 | -2.0736e-09 | +1.01 |
+| ss 1.35 V 150 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 3.0606e-18 | -100.00 | XP1 channel | -6.6342e-10 | -6.9588e-10 | -4.67 |
+| ss 1.65 V 52 C | sg13g2_nor2_2 | A&!B | XP1 gate on at drain | -9.0071e-22 | -1.5027e-18 | -99.94 | XP0 tunnelling at drain | -4.5348e-12 | -3.8514e-12 | +17.74 |
 | ss 1.65 V 52 C | sg13g2_nor2_2 | !A&!B | XN0 channel | 8.9913e-12 | 8.8758e-12 | +1.30 | XN0 channel | 8.9913e-12 | 8.8758e-12 | +1.30 |
 | ss 1.65 V 52 C | sg13g2_nor2_2 | !A&B | XP1 tunnelling at drain | -4.3722e-11 | -3.7894e-11 | +15.38 | XP1 tunnelling at drain | -4.3722e-11 | -3.7894e-11 | +15.38 |
 | ss 1.65 V 52 C | sg13g2_nor2_2 | A&B | XP1 tunnelling at drain | -4.3722e-11 | -3.7893e-11 | +15.38 | XP1 tunnelling at drain | -4.3722e-11 | -3.7893e-11 | +15.38 |
-| tt 1.2 V 150 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 1.2357e-16 | -100.00 | XP0 channel | -1.0708e-08 | -1.0983e-08 | -2.50 |
+| tt 1.2 V 150 C | sg13g2_nor2_2 | A&!B | XP0 gate on at source | 0.0000e+00 | 1.2359e-16 | -100.00 | XP0 channel | -1.0689e-08 | -1.0984e-08 | -2.69 |
 | tt 1.2 V 150 C | sg13g2_nor2_2 | !A&!B | XN0 gate on at source | 0.0000e+00 | -3.8832e-18 | -100.00 | XN0 channel | 4.9675e-09 | 5.0541e-09 | -1.71 |
-| tt 1.2 V 150 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 2.4827e-18 | 1.4546e-16 | -98.29 | XP1 channel | -1.2454e-08 | -1.2636e-08 | -1.44 |
-| tt 1.2 V 150 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 4.3443e-17 | -100.00 | XP1 channel | -4.0459e-09 | -4.1230e-09 | -1.87 |
+| tt 1.2 V 150 C | sg13g2_nor2_2 | !A&B | XP1 edge at source | 2.4609e-18 | 1.4545e-16 | -98.31 | XP1 channel | -1.2416e-08 | -1.2636e-08 | -1.74 |
+| tt 1.2 V 150 C | sg13g2_nor2_2 | A&B | XP0 gate on at source | 0.0000e+00 | 4.3554e-17 | -100.00 | XP1 channel | -4.0327e-09 | -4.1008e-09 | -1.66 |
 
 ## sg13g2_nor2_2 at ss 1.08 V 125 C
 
@@ -156,21 +156,21 @@ Every term of every device in A&B, with the terminal voltages vd / vg / vs / vb 
 
 | state | device | switch | voltages V | term | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|
-| A&B | XN0 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 2.2495e-10 | 5.8967e-11 | +281.48 |
+| A&B | XN0 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 2.2466e-10 | 5.8891e-11 | +281.48 |
 |  |  |  |  | gate on at drain | 3.8984e-12 | 3.9051e-12 | -0.17 |
 |  |  |  |  | gate on at source | 3.8984e-12 | 3.9051e-12 | -0.17 |
-| A&B | XN1 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 2.2495e-10 | 5.8967e-11 | +281.48 |
+| A&B | XN1 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 2.2466e-10 | 5.8891e-11 | +281.48 |
 |  |  |  |  | gate on at drain | 3.8984e-12 | 3.9051e-12 | -0.17 |
 |  |  |  |  | gate on at source | 3.8984e-12 | 3.9051e-12 | -0.17 |
-| A&B | XP0 | off | 1.0391 / 1.0800 / 1.0800 / 1.0800 | channel | -1.9341e-10 | -1.9443e-10 | -0.52 |
-|  |  |  |  | edge at drain | 1.8674e-14 | 1.8230e-14 | +2.44 |
-|  |  |  |  | gate on at source | 0.0000e+00 | 1.2252e-18 | -100.00 |
-|  |  |  |  | diode at drain | -1.1595e-11 | -1.1943e-11 | -2.91 |
-| A&B | XP1 | off | 0.0000 / 1.0800 / 1.0391 / 1.0800 | channel | -2.1665e-10 | -2.2272e-10 | -2.73 |
+| A&B | XP0 | off | 1.0392 / 1.0800 / 1.0800 / 1.0800 | channel | -1.9288e-10 | -1.9422e-10 | -0.69 |
+|  |  |  |  | edge at drain | 1.8638e-14 | 1.8191e-14 | +2.46 |
+|  |  |  |  | gate on at source | 0.0000e+00 | 1.2239e-18 | -100.00 |
+|  |  |  |  | diode at drain | -1.1573e-11 | -1.1923e-11 | -2.93 |
+| A&B | XP1 | off | 0.0000 / 1.0800 / 1.0392 / 1.0800 | channel | -2.1607e-10 | -2.2317e-10 | -3.18 |
 |  |  |  |  | edge at drain | 8.2265e-13 | 8.2315e-13 | -0.06 |
-|  |  |  |  | edge at source | 1.8674e-14 | 1.8236e-14 | +2.40 |
+|  |  |  |  | edge at source | 1.8638e-14 | 1.8197e-14 | +2.43 |
 |  |  |  |  | diode at drain | -2.2448e-10 | -2.2508e-10 | -0.27 |
-|  |  |  |  | diode at source | -1.1601e-11 | -1.1949e-11 | -2.91 |
+|  |  |  |  | diode at source | -1.1579e-11 | -1.1929e-11 | -2.94 |
 |  |  |  |  | tunnelling at drain | -1.5194e-13 | -3.4677e-13 | -56.18 |
 
 Below 1e-18 A in both: A&B XN0 diode at drain, A&B XN0 diode at source, A&B XN0 tunnelling at drain, A&B XN0 tunnelling at source, A&B XN1 diode at drain, A&B XN1 diode at source, A&B XN1 tunnelling at drain, A&B XN1 tunnelling at source, A&B XP0 diode at source, A&B XP0 tunnelling at drain, A&B XP0 tunnelling at source, A&B XP1 tunnelling at source.
@@ -181,55 +181,55 @@ Every term of every device in A&!B, !A&B, A&B, with the terminal voltages vd / v
 
 | state | device | switch | voltages V | term | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|
-| A&!B | XN0 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 4.3010e-09 | 1.1283e-09 | +281.19 |
+| A&!B | XN0 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 4.2943e-09 | 1.1266e-09 | +281.19 |
 |  |  |  |  | gate on at drain | 4.2829e-12 | 4.3030e-12 | -0.47 |
 |  |  |  |  | gate on at source | 4.2829e-12 | 4.3030e-12 | -0.47 |
-|  |  |  |  | diode at drain | 3.8991e-18 | 7.9876e-18 | -51.19 |
-| A&!B | XN1 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 4.5377e-15 | 4.7678e-15 | -4.83 |
-|  |  |  |  | diode at drain | 3.8991e-18 | 7.9876e-18 | -51.19 |
-| A&!B | XP0 | off | 0.2107 / 1.0800 / 1.0800 / 1.0800 | channel | -1.4745e-09 | -1.4671e-09 | +0.50 |
-|  |  |  |  | edge at drain | 5.8699e-13 | 5.8826e-13 | -0.22 |
+|  |  |  |  | diode at drain | 3.8931e-18 | 7.9752e-18 | -51.19 |
+| A&!B | XN1 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 4.5307e-15 | 4.7605e-15 | -4.83 |
+|  |  |  |  | diode at drain | 3.8931e-18 | 7.9752e-18 | -51.19 |
+| A&!B | XP0 | off | 0.2107 / 1.0800 / 1.0800 / 1.0800 | channel | -1.4678e-09 | -1.4671e-09 | +0.05 |
+|  |  |  |  | edge at drain | 5.8699e-13 | 5.8825e-13 | -0.22 |
 |  |  |  |  | gate on at source | 0.0000e+00 | 8.2628e-18 | -100.00 |
-|  |  |  |  | diode at drain | -8.7376e-10 | -8.8398e-10 | -1.16 |
-|  |  |  |  | tunnelling at drain | -1.8149e-15 | -1.3519e-14 | -86.57 |
-| A&!B | XP1 | on | 0.0000 / 0.0000 / 0.2107 / 1.0800 | channel | -3.2225e-09 | -3.1866e-09 | +1.13 |
-|  |  |  |  | gate on at drain | -4.0736e-19 | -6.0474e-17 | -99.33 |
+|  |  |  |  | diode at drain | -8.7376e-10 | -8.8397e-10 | -1.16 |
+|  |  |  |  | tunnelling at drain | -1.8148e-15 | -1.3518e-14 | -86.57 |
+| A&!B | XP1 | on | 0.0000 / 0.0000 / 0.2107 / 1.0800 | channel | -3.2159e-09 | -3.1869e-09 | +0.91 |
+|  |  |  |  | gate on at drain | -4.0673e-19 | -6.0479e-17 | -99.33 |
 |  |  |  |  | gate on at source | -1.0061e-13 | -1.0036e-13 | +0.25 |
 |  |  |  |  | diode at drain | -1.0742e-09 | -1.0864e-09 | -1.12 |
-|  |  |  |  | diode at source | -8.7383e-10 | -8.8408e-10 | -1.16 |
-| !A&B | XN0 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 2.9620e-15 | 3.1122e-15 | -4.83 |
-|  |  |  |  | diode at drain | 2.5451e-18 | 5.2139e-18 | -51.19 |
-| !A&B | XN1 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 2.8075e-09 | 7.3650e-10 | +281.19 |
+|  |  |  |  | diode at source | -8.7382e-10 | -8.8408e-10 | -1.16 |
+| !A&B | XN0 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 2.9543e-15 | 3.1041e-15 | -4.83 |
+|  |  |  |  | diode at drain | 2.5385e-18 | 5.2003e-18 | -51.19 |
+| !A&B | XN1 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 2.8002e-09 | 7.3458e-10 | +281.19 |
 |  |  |  |  | gate on at drain | 4.2829e-12 | 4.3030e-12 | -0.47 |
 |  |  |  |  | gate on at source | 4.2829e-12 | 4.3030e-12 | -0.47 |
-|  |  |  |  | diode at drain | 2.5451e-18 | 5.2139e-18 | -51.19 |
-| !A&B | XP0 | on | 1.0800 / 0.0000 / 1.0800 / 1.0800 | channel | -1.7341e-09 | -2.0072e-10 | +763.94 |
+|  |  |  |  | diode at drain | 2.5385e-18 | 5.2003e-18 | -51.19 |
+| !A&B | XP0 | on | 1.0800 / 0.0000 / 1.0800 / 1.0800 | channel | -1.7268e-09 | -2.0152e-10 | +756.87 |
 |  |  |  |  | gate on at drain | -6.2139e-12 | -6.2318e-12 | -0.29 |
 |  |  |  |  | gate on at source | -6.2139e-12 | -6.2318e-12 | -0.29 |
-|  |  |  |  | diode at drain | -3.4795e-16 | -4.1901e-16 | -16.96 |
-| !A&B | XP1 | off | 0.0000 / 1.0800 / 1.0800 / 1.0800 | channel | -1.7279e-09 | -1.7079e-09 | +1.17 |
+|  |  |  |  | diode at drain | -3.4934e-16 | -4.2068e-16 | -16.96 |
+| !A&B | XP1 | off | 0.0000 / 1.0800 / 1.0800 / 1.0800 | channel | -1.7206e-09 | -1.7079e-09 | +0.74 |
 |  |  |  |  | edge at drain | 9.4129e-13 | 9.4327e-13 | -0.21 |
-|  |  |  |  | edge at source | 1.3350e-19 | 9.8115e-18 | -98.64 |
+|  |  |  |  | edge at source | 1.3403e-19 | 9.8120e-18 | -98.63 |
 |  |  |  |  | diode at drain | -1.0742e-09 | -1.0864e-09 | -1.12 |
-|  |  |  |  | diode at source | -3.4813e-16 | -4.1964e-16 | -17.04 |
+|  |  |  |  | diode at source | -3.4951e-16 | -4.2131e-16 | -17.04 |
 |  |  |  |  | tunnelling at drain | -2.0321e-13 | -6.6472e-13 | -69.43 |
-| A&B | XN0 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 8.5142e-10 | 2.2335e-10 | +281.19 |
+| A&B | XN0 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 8.4992e-10 | 2.2296e-10 | +281.19 |
 |  |  |  |  | gate on at drain | 4.2829e-12 | 4.3030e-12 | -0.47 |
 |  |  |  |  | gate on at source | 4.2829e-12 | 4.3030e-12 | -0.47 |
-|  |  |  |  | diode at drain | 7.7185e-19 | 1.5812e-18 | -51.19 |
-| A&B | XN1 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 8.5142e-10 | 2.2335e-10 | +281.19 |
+|  |  |  |  | diode at drain | 7.7049e-19 | 1.5784e-18 | -51.19 |
+| A&B | XN1 | on | 0.0000 / 1.0800 / 0.0000 / 0.0000 | channel | 8.4992e-10 | 2.2296e-10 | +281.19 |
 |  |  |  |  | gate on at drain | 4.2829e-12 | 4.3030e-12 | -0.47 |
 |  |  |  |  | gate on at source | 4.2829e-12 | 4.3030e-12 | -0.47 |
-|  |  |  |  | diode at drain | 7.7185e-19 | 1.5812e-18 | -51.19 |
-| A&B | XP0 | off | 1.0402 / 1.0800 / 1.0800 / 1.0800 | channel | -5.0986e-10 | -5.1301e-10 | -0.61 |
-|  |  |  |  | edge at drain | 2.0913e-14 | 2.0385e-14 | +2.59 |
-|  |  |  |  | gate on at source | 0.0000e+00 | 2.8771e-18 | -100.00 |
-|  |  |  |  | diode at drain | -5.4508e-11 | -5.6843e-11 | -4.11 |
-| A&B | XP1 | off | 0.0000 / 1.0800 / 1.0402 / 1.0800 | channel | -6.1895e-10 | -6.3997e-10 | -3.29 |
+|  |  |  |  | diode at drain | 7.7049e-19 | 1.5784e-18 | -51.19 |
+| A&B | XP0 | off | 1.0404 / 1.0800 / 1.0800 / 1.0800 | channel | -5.0726e-10 | -5.1192e-10 | -0.91 |
+|  |  |  |  | edge at drain | 2.0837e-14 | 2.0302e-14 | +2.64 |
+|  |  |  |  | gate on at source | 0.0000e+00 | 2.8711e-18 | -100.00 |
+|  |  |  |  | diode at drain | -5.4311e-11 | -5.6662e-11 | -4.15 |
+| A&B | XP1 | off | 0.0000 / 1.0800 / 1.0404 / 1.0800 | channel | -6.1595e-10 | -6.4226e-10 | -4.10 |
 |  |  |  |  | edge at drain | 9.4129e-13 | 9.4328e-13 | -0.21 |
-|  |  |  |  | edge at source | 2.0913e-14 | 2.0397e-14 | +2.53 |
+|  |  |  |  | edge at source | 2.0837e-14 | 2.0314e-14 | +2.57 |
 |  |  |  |  | diode at drain | -1.0742e-09 | -1.0864e-09 | -1.12 |
-|  |  |  |  | diode at source | -5.4536e-11 | -5.6904e-11 | -4.16 |
+|  |  |  |  | diode at source | -5.4338e-11 | -5.6722e-11 | -4.20 |
 |  |  |  |  | tunnelling at drain | -2.0321e-13 | -6.6472e-13 | -69.43 |
 
 Below 1e-18 A in both: A&!B XN0 diode at source, A&!B XN0 tunnelling at drain, A&!B XN0 tunnelling at source, A&!B XN1 edge at drain, A&!B XN1 gate on at source, A&!B XN1 diode at source, A&!B XN1 tunnelling at drain, A&!B XN1 tunnelling at source, A&!B XP0 diode at source, A&!B XP0 tunnelling at source, A&!B XP1 tunnelling at drain, A&!B XP1 tunnelling at source, !A&B XN0 edge at drain, !A&B XN0 gate on at source, !A&B XN0 diode at source, !A&B XN0 tunnelling at drain, !A&B XN0 tunnelling at source, !A&B XN1 diode at source, !A&B XN1 tunnelling at drain, !A&B XN1 tunnelling at source, !A&B XP0 diode at source, !A&B XP0 tunnelling at drain, !A&B XP0 tunnelling at source, !A&B XP1 tunnelling at source, A&B XN0 diode at source, A&B XN0 tunnelling at drain, A&B XN0 tunnelling at source, A&B XN1 diode at source, A&B XN1 tunnelling at drain, A&B XN1 tunnelling at source, A&B XP0 diode at source, A&B XP0 tunnelling at drain, A&B XP0 tunnelling at source, A&B XP1 tunnelling at source.
@@ -240,21 +240,21 @@ Every term of every device in A&B, with the terminal voltages vd / vg / vs / vb 
 
 | state | device | switch | voltages V | term | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|
-| A&B | XN0 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 2.7863e-10 | 5.0282e-11 | +454.15 |
+| A&B | XN0 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 2.7834e-10 | 5.0228e-11 | +454.14 |
 |  |  |  |  | gate on at drain | 1.8827e-11 | 1.8833e-11 | -0.03 |
 |  |  |  |  | gate on at source | 1.8827e-11 | 1.8833e-11 | -0.03 |
-| A&B | XN1 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 2.7863e-10 | 5.0282e-11 | +454.15 |
+| A&B | XN1 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 2.7834e-10 | 5.0228e-11 | +454.14 |
 |  |  |  |  | gate on at drain | 1.8827e-11 | 1.8833e-11 | -0.03 |
 |  |  |  |  | gate on at source | 1.8827e-11 | 1.8833e-11 | -0.03 |
-| A&B | XP0 | off | 1.3039 / 1.3500 / 1.3500 / 1.3500 | channel | -2.0632e-10 | -2.0723e-10 | -0.44 |
-|  |  |  |  | edge at drain | 2.1046e-14 | 2.0850e-14 | +0.94 |
-|  |  |  |  | gate on at source | 0.0000e+00 | 1.3050e-18 | -100.00 |
-|  |  |  |  | diode at drain | -1.3068e-11 | -1.3253e-11 | -1.40 |
-| A&B | XP1 | off | 0.0000 / 1.3500 / 1.3039 / 1.3500 | channel | -2.3251e-10 | -2.4022e-10 | -3.21 |
+| A&B | XP0 | off | 1.3040 / 1.3500 / 1.3500 / 1.3500 | channel | -2.0578e-10 | -2.0703e-10 | -0.61 |
+|  |  |  |  | edge at drain | 2.1009e-14 | 2.0808e-14 | +0.96 |
+|  |  |  |  | gate on at source | 0.0000e+00 | 1.3038e-18 | -100.00 |
+|  |  |  |  | diode at drain | -1.3045e-11 | -1.3232e-11 | -1.42 |
+| A&B | XP1 | off | 0.0000 / 1.3500 / 1.3040 / 1.3500 | channel | -2.3192e-10 | -2.4074e-10 | -3.66 |
 |  |  |  |  | edge at drain | 1.3976e-12 | 1.3980e-12 | -0.03 |
-|  |  |  |  | edge at source | 2.1046e-14 | 2.0858e-14 | +0.91 |
+|  |  |  |  | edge at source | 2.1009e-14 | 2.0815e-14 | +0.93 |
 |  |  |  |  | diode at drain | -2.7771e-10 | -2.7838e-10 | -0.24 |
-|  |  |  |  | diode at source | -1.3075e-11 | -1.3260e-11 | -1.40 |
+|  |  |  |  | diode at source | -1.3051e-11 | -1.3239e-11 | -1.42 |
 |  |  |  |  | tunnelling at drain | -8.0028e-12 | -1.0735e-11 | -25.45 |
 
 Below 1e-18 A in both: A&B XN0 diode at drain, A&B XN0 diode at source, A&B XN0 tunnelling at drain, A&B XN0 tunnelling at source, A&B XN1 diode at drain, A&B XN1 diode at source, A&B XN1 tunnelling at drain, A&B XN1 tunnelling at source, A&B XP0 diode at source, A&B XP0 tunnelling at drain, A&B XP0 tunnelling at source, A&B XP1 tunnelling at source.
@@ -265,53 +265,53 @@ Every term of every device in A&!B, !A&B, A&B, with the terminal voltages vd / v
 
 | state | device | switch | voltages V | term | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|
-| A&!B | XN0 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 5.2988e-09 | 9.6462e-10 | +449.32 |
+| A&!B | XN0 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 5.2914e-09 | 9.6327e-10 | +449.31 |
 |  |  |  |  | gate on at drain | 2.0808e-11 | 2.0861e-11 | -0.25 |
 |  |  |  |  | gate on at source | 2.0808e-11 | 2.0861e-11 | -0.25 |
-|  |  |  |  | diode at drain | 2.3784e-18 | 4.8723e-18 | -51.19 |
-| A&!B | XN1 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 2.7679e-15 | 2.9083e-15 | -4.83 |
-|  |  |  |  | diode at drain | 2.3784e-18 | 4.8723e-18 | -51.19 |
-| A&!B | XP0 | off | 0.2474 / 1.3500 / 1.3500 / 1.3500 | channel | -1.7574e-09 | -1.7360e-09 | +1.23 |
-|  |  |  |  | edge at drain | 9.8737e-13 | 9.8917e-13 | -0.18 |
-|  |  |  |  | gate on at source | 0.0000e+00 | 9.8699e-18 | -100.00 |
+|  |  |  |  | diode at drain | 2.3751e-18 | 4.8655e-18 | -51.19 |
+| A&!B | XN1 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 2.7641e-15 | 2.9042e-15 | -4.83 |
+|  |  |  |  | diode at drain | 2.3751e-18 | 4.8655e-18 | -51.19 |
+| A&!B | XP0 | off | 0.2474 / 1.3500 / 1.3500 / 1.3500 | channel | -1.7500e-09 | -1.7360e-09 | +0.81 |
+|  |  |  |  | edge at drain | 9.8735e-13 | 9.8915e-13 | -0.18 |
+|  |  |  |  | gate on at source | 0.0000e+00 | 9.8698e-18 | -100.00 |
 |  |  |  |  | diode at drain | -1.0958e-09 | -1.1080e-09 | -1.10 |
-|  |  |  |  | tunnelling at drain | -3.1284e-13 | -9.2979e-13 | -66.35 |
-| A&!B | XP1 | on | 0.0000 / 0.0000 / 0.2474 / 1.3500 | channel | -3.9502e-09 | -3.9000e-09 | +1.29 |
-|  |  |  |  | gate on at drain | -2.4849e-19 | -8.7524e-17 | -99.72 |
-|  |  |  |  | gate on at source | -1.2300e-13 | -1.2179e-13 | +1.00 |
+|  |  |  |  | tunnelling at drain | -3.1278e-13 | -9.2963e-13 | -66.35 |
+| A&!B | XP1 | on | 0.0000 / 0.0000 / 0.2474 / 1.3500 | channel | -3.9428e-09 | -3.9012e-09 | +1.07 |
+|  |  |  |  | gate on at drain | -2.4814e-19 | -8.7550e-17 | -99.72 |
+|  |  |  |  | gate on at source | -1.2301e-13 | -1.2179e-13 | +1.00 |
 |  |  |  |  | diode at drain | -1.3278e-09 | -1.3423e-09 | -1.08 |
 |  |  |  |  | diode at source | -1.0958e-09 | -1.1081e-09 | -1.10 |
-| !A&B | XN0 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 1.8088e-15 | 1.9005e-15 | -4.83 |
-|  |  |  |  | diode at drain | 1.5542e-18 | 3.1839e-18 | -51.19 |
-| !A&B | XN1 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 3.4626e-09 | 6.3035e-10 | +449.32 |
+| !A&B | XN0 | off | 0.0000 / 0.0000 / 0.0000 / 0.0000 | channel | 1.8050e-15 | 1.8966e-15 | -4.83 |
+|  |  |  |  | diode at drain | 1.5510e-18 | 3.1773e-18 | -51.19 |
+| !A&B | XN1 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 3.4554e-09 | 6.2904e-10 | +449.32 |
 |  |  |  |  | gate on at drain | 2.0808e-11 | 2.0861e-11 | -0.25 |
 |  |  |  |  | gate on at source | 2.0808e-11 | 2.0861e-11 | -0.25 |
-|  |  |  |  | diode at drain | 1.5542e-18 | 3.1839e-18 | -51.19 |
-| !A&B | XP0 | on | 1.3500 / 0.0000 / 1.3500 / 1.3500 | channel | -2.1159e-09 | -1.5765e-10 | +1242.12 |
+|  |  |  |  | diode at drain | 1.5510e-18 | 3.1773e-18 | -51.19 |
+| !A&B | XP0 | on | 1.3500 / 0.0000 / 1.3500 / 1.3500 | channel | -2.1087e-09 | -1.5841e-10 | +1231.15 |
 |  |  |  |  | gate on at drain | -1.4178e-11 | -1.4201e-11 | -0.16 |
 |  |  |  |  | gate on at source | -1.4178e-11 | -1.4201e-11 | -0.16 |
-|  |  |  |  | diode at drain | -2.1200e-16 | -2.5529e-16 | -16.96 |
-| !A&B | XP1 | off | 0.0000 / 1.3500 / 1.3500 / 1.3500 | channel | -2.1017e-09 | -2.0736e-09 | +1.36 |
+|  |  |  |  | diode at drain | -2.1302e-16 | -2.5652e-16 | -16.96 |
+| !A&B | XP1 | off | 0.0000 / 1.3500 / 1.3500 / 1.3500 | channel | -2.0945e-09 | -2.0736e-09 | +1.01 |
 |  |  |  |  | edge at drain | 1.5998e-12 | 1.6026e-12 | -0.17 |
-|  |  |  |  | edge at source | 8.1336e-20 | 1.1986e-17 | -99.32 |
+|  |  |  |  | edge at source | 8.1728e-20 | 1.1986e-17 | -99.32 |
 |  |  |  |  | diode at drain | -1.3278e-09 | -1.3423e-09 | -1.08 |
-|  |  |  |  | diode at source | -2.1210e-16 | -2.5568e-16 | -17.04 |
+|  |  |  |  | diode at source | -2.1313e-16 | -2.5691e-16 | -17.04 |
 |  |  |  |  | tunnelling at drain | -1.0686e-11 | -1.8433e-11 | -42.03 |
-| A&B | XN0 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 1.0241e-09 | 1.8643e-10 | +449.32 |
+| A&B | XN0 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 1.0226e-09 | 1.8615e-10 | +449.32 |
 |  |  |  |  | gate on at drain | 2.0808e-11 | 2.0861e-11 | -0.25 |
 |  |  |  |  | gate on at source | 2.0808e-11 | 2.0861e-11 | -0.25 |
-| A&B | XN1 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 1.0241e-09 | 1.8643e-10 | +449.32 |
+| A&B | XN1 | on | 0.0000 / 1.3500 / 0.0000 / 0.0000 | channel | 1.0226e-09 | 1.8615e-10 | +449.32 |
 |  |  |  |  | gate on at drain | 2.0808e-11 | 2.0861e-11 | -0.25 |
 |  |  |  |  | gate on at source | 2.0808e-11 | 2.0861e-11 | -0.25 |
-| A&B | XP0 | off | 1.3054 / 1.3500 / 1.3500 / 1.3500 | channel | -5.4421e-10 | -5.4708e-10 | -0.52 |
-|  |  |  |  | edge at drain | 2.3444e-14 | 2.3174e-14 | +1.16 |
-|  |  |  |  | gate on at source | 0.0000e+00 | 3.0663e-18 | -100.00 |
-|  |  |  |  | diode at drain | -6.1106e-11 | -6.2830e-11 | -2.74 |
-| A&B | XP1 | off | 0.0000 / 1.3500 / 1.3054 / 1.3500 | channel | -6.6650e-10 | -6.9325e-10 | -3.86 |
+| A&B | XP0 | off | 1.3055 / 1.3500 / 1.3500 / 1.3500 | channel | -5.4155e-10 | -5.4605e-10 | -0.82 |
+|  |  |  |  | edge at drain | 2.3363e-14 | 2.3085e-14 | +1.21 |
+|  |  |  |  | gate on at source | 0.0000e+00 | 3.0606e-18 | -100.00 |
+|  |  |  |  | diode at drain | -6.0895e-11 | -6.2640e-11 | -2.79 |
+| A&B | XP1 | off | 0.0000 / 1.3500 / 1.3055 / 1.3500 | channel | -6.6342e-10 | -6.9588e-10 | -4.67 |
 |  |  |  |  | edge at drain | 1.5998e-12 | 1.6027e-12 | -0.18 |
-|  |  |  |  | edge at source | 2.3444e-14 | 2.3191e-14 | +1.09 |
+|  |  |  |  | edge at source | 2.3363e-14 | 2.3101e-14 | +1.13 |
 |  |  |  |  | diode at drain | -1.3278e-09 | -1.3423e-09 | -1.08 |
-|  |  |  |  | diode at source | -6.1137e-11 | -6.2895e-11 | -2.79 |
+|  |  |  |  | diode at source | -6.0925e-11 | -6.2705e-11 | -2.84 |
 |  |  |  |  | tunnelling at drain | -1.0686e-11 | -1.8433e-11 | -42.03 |
 
 Below 1e-18 A in both: A&!B XN0 diode at source, A&!B XN0 tunnelling at drain, A&!B XN0 tunnelling at source, A&!B XN1 edge at drain, A&!B XN1 gate on at source, A&!B XN1 diode at source, A&!B XN1 tunnelling at drain, A&!B XN1 tunnelling at source, A&!B XP0 diode at source, A&!B XP0 tunnelling at source, A&!B XP1 tunnelling at drain, A&!B XP1 tunnelling at source, !A&B XN0 edge at drain, !A&B XN0 gate on at source, !A&B XN0 diode at source, !A&B XN0 tunnelling at drain, !A&B XN0 tunnelling at source, !A&B XN1 diode at source, !A&B XN1 tunnelling at drain, !A&B XN1 tunnelling at source, !A&B XP0 diode at source, !A&B XP0 tunnelling at drain, !A&B XP0 tunnelling at source, !A&B XP1 tunnelling at source, A&B XN0 diode at drain, A&B XN0 diode at source, A&B XN0 tunnelling at drain, A&B XN0 tunnelling at source, A&B XN1 diode at drain, A&B XN1 diode at source, A&B XN1 tunnelling at drain, A&B XN1 tunnelling at source, A&B XP0 diode at source, A&B XP0 tunnelling at drain, A&B XP0 tunnelling at source, A&B XP1 tunnelling at source.
@@ -322,13 +322,13 @@ Every term of every device in !A&B, with the terminal voltages vd / vg / vs / vb
 
 | state | device | switch | voltages V | term | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|
-| !A&B | XN1 | on | 0.0000 / 1.6500 / 0.0000 / 0.0000 | channel | 1.3891e-10 | 1.4739e-11 | +842.47 |
+| !A&B | XN1 | on | 0.0000 / 1.6500 / 0.0000 / 0.0000 | channel | 1.3892e-10 | 1.4740e-11 | +842.47 |
 |  |  |  |  | gate on at drain | 5.7410e-11 | 5.7417e-11 | -0.01 |
 |  |  |  |  | gate on at source | 5.7410e-11 | 5.7417e-11 | -0.01 |
-| !A&B | XP0 | on | 1.6500 / 0.0000 / 1.6500 / 1.6500 | channel | -5.5215e-11 | -2.1452e-12 | +2473.90 |
+| !A&B | XP0 | on | 1.6500 / 0.0000 / 1.6500 / 1.6500 | channel | -5.5226e-11 | -2.1344e-12 | +2487.42 |
 |  |  |  |  | gate on at drain | -1.9835e-11 | -1.9837e-11 | -0.01 |
 |  |  |  |  | gate on at source | -1.9835e-11 | -1.9837e-11 | -0.01 |
-| !A&B | XP1 | off | 0.0000 / 1.6500 / 1.6500 / 1.6500 | channel | -3.5380e-11 | -3.6676e-11 | -3.53 |
+| !A&B | XP1 | off | 0.0000 / 1.6500 / 1.6500 / 1.6500 | channel | -3.5391e-11 | -3.6676e-11 | -3.51 |
 |  |  |  |  | edge at drain | 1.4608e-12 | 1.4609e-12 | -0.01 |
 |  |  |  |  | diode at drain | -9.3603e-13 | -9.3533e-13 | +0.08 |
 |  |  |  |  | tunnelling at drain | -4.3722e-11 | -3.7894e-11 | +15.38 |
@@ -341,23 +341,23 @@ Every term of every device in A&B, with the terminal voltages vd / vg / vs / vb 
 
 | state | device | switch | voltages V | term | model A | ngspice A | error % |
 |---|---|---|---|---|---|---|---|
-| A&B | XN0 | on | 0.0000 / 1.2000 / 0.0000 / 0.0000 | channel | 2.7048e-09 | 6.2833e-10 | +330.47 |
+| A&B | XN0 | on | 0.0000 / 1.2000 / 0.0000 / 0.0000 | channel | 2.6982e-09 | 6.2680e-10 | +330.47 |
 |  |  |  |  | gate on at drain | 3.7228e-11 | 3.7341e-11 | -0.30 |
 |  |  |  |  | gate on at source | 3.7228e-11 | 3.7341e-11 | -0.30 |
-|  |  |  |  | diode at drain | 1.8194e-18 | 3.6429e-18 | -50.06 |
-| A&B | XN1 | on | 0.0000 / 1.2000 / 0.0000 / 0.0000 | channel | 2.7048e-09 | 6.2833e-10 | +330.47 |
+|  |  |  |  | diode at drain | 1.8150e-18 | 3.6340e-18 | -50.06 |
+| A&B | XN1 | on | 0.0000 / 1.2000 / 0.0000 / 0.0000 | channel | 2.6982e-09 | 6.2680e-10 | +330.47 |
 |  |  |  |  | gate on at drain | 3.7228e-11 | 3.7341e-11 | -0.30 |
 |  |  |  |  | gate on at source | 3.7228e-11 | 3.7341e-11 | -0.30 |
-|  |  |  |  | diode at drain | 1.8194e-18 | 3.6429e-18 | -50.06 |
-| A&B | XP0 | off | 1.1523 / 1.2000 / 1.2000 / 1.2000 | channel | -3.9067e-09 | -3.9015e-09 | +0.13 |
-|  |  |  |  | edge at drain | 1.0315e-13 | 1.0281e-13 | +0.33 |
-|  |  |  |  | gate on at source | 0.0000e+00 | 4.3443e-17 | -100.00 |
-|  |  |  |  | diode at drain | -6.9480e-11 | -7.1930e-11 | -3.41 |
-| A&B | XP1 | off | 0.0000 / 1.2000 / 1.1523 / 1.2000 | channel | -4.0459e-09 | -4.1230e-09 | -1.87 |
+|  |  |  |  | diode at drain | 1.8150e-18 | 3.6340e-18 | -50.06 |
+| A&B | XP0 | off | 1.1521 / 1.2000 / 1.2000 / 1.2000 | channel | -3.8929e-09 | -3.9115e-09 | -0.48 |
+|  |  |  |  | edge at drain | 1.0364e-13 | 1.0336e-13 | +0.28 |
+|  |  |  |  | gate on at source | 0.0000e+00 | 4.3554e-17 | -100.00 |
+|  |  |  |  | diode at drain | -6.9815e-11 | -7.2230e-11 | -3.34 |
+| A&B | XP1 | off | 0.0000 / 1.2000 / 1.1521 / 1.2000 | channel | -4.0327e-09 | -4.1008e-09 | -1.66 |
 |  |  |  |  | edge at drain | 4.2403e-12 | 4.2478e-12 | -0.18 |
-|  |  |  |  | edge at source | 1.0315e-13 | 1.0300e-13 | +0.14 |
+|  |  |  |  | edge at source | 1.0364e-13 | 1.0355e-13 | +0.09 |
 |  |  |  |  | diode at drain | -1.2825e-09 | -1.2965e-09 | -1.08 |
-|  |  |  |  | diode at source | -6.9513e-11 | -7.1997e-11 | -3.45 |
+|  |  |  |  | diode at source | -6.9848e-11 | -7.2298e-11 | -3.39 |
 |  |  |  |  | tunnelling at drain | -2.3768e-12 | -5.1846e-12 | -54.16 |
 
 Below 1e-18 A in both: A&B XN0 diode at source, A&B XN0 tunnelling at drain, A&B XN0 tunnelling at source, A&B XN1 diode at source, A&B XN1 tunnelling at drain, A&B XN1 tunnelling at source, A&B XP0 diode at source, A&B XP0 tunnelling at drain, A&B XP0 tunnelling at source, A&B XP1 tunnelling at source.

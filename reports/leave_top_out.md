@@ -8,18 +8,18 @@ Each geometry was fitted without its 100 C and 125 C sweeps. Every state of the 
 
 | process | supply (V) | temperature (C) | states | missed | worst (%) | worst state |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 100 | 40 | 0 | -1.79 | sg13g2_inv_8 !A&Y |
-| tt | 1.2 | 125 | 40 | 0 | -2.81 | sg13g2_mux2_1 A0&!A1&!S |
+| tt | 1.2 | 100 | 40 | 0 | -1.81 | sg13g2_a21oi_1 A1&A2&!B1&!Y |
+| tt | 1.2 | 125 | 40 | 0 | -2.96 | sg13g2_inv_8 A&!Y |
 | tt | 1.5 | 100 | 40 | 0 | -1.78 | sg13g2_inv_8 !A&Y |
-| tt | 1.5 | 125 | 40 | 0 | -2.51 | sg13g2_mux2_1 A0&!A1&!S |
+| tt | 1.5 | 125 | 40 | 0 | -2.39 | sg13g2_inv_8 !A&Y |
 | ss | 1.08 | 100 | 40 | 0 | -1.63 | sg13g2_nand3_1 A&B&!C |
 | ss | 1.08 | 125 | 40 | 0 | -3.58 | sg13g2_nand3_1 A&B&!C |
 | ss | 1.35 | 100 | 40 | 0 | -2.01 | sg13g2_nor2_2 !A&!B |
 | ss | 1.35 | 125 | 40 | 0 | -3.92 | sg13g2_nor2_2 !A&!B |
-| ff | 1.32 | 100 | 40 | 0 | -2.81 | sg13g2_nor2_2 A&!B |
-| ff | 1.32 | 125 | 40 | 0 | -4.33 | sg13g2_nor2_2 A&!B |
-| ff | 1.65 | 100 | 40 | 0 | -2.95 | sg13g2_inv_8 A&!Y |
-| ff | 1.65 | 125 | 40 | 2 | -5.34 | sg13g2_inv_8 A&!Y |
+| ff | 1.32 | 100 | 40 | 0 | -1.97 | sg13g2_a21oi_1 A1&A2&!B1&!Y |
+| ff | 1.32 | 125 | 40 | 0 | -2.63 | sg13g2_a21oi_1 A1&A2&!B1&!Y |
+| ff | 1.65 | 100 | 40 | 0 | -1.75 | sg13g2_nand3_1 A&B&!C |
+| ff | 1.65 | 125 | 40 | 0 | -2.14 | sg13g2_nor2_2 A&B |
 
 States without a solution or with a stepped direct run:
 
@@ -40,7 +40,7 @@ Largest error over the geometries, at each held-out temperature.
 | tt | bulk | 100 | 21.53 | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 11 of 11 |
 | tt | bulk | 125 | 34.87 | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 11 of 11 |
 | tt | channel | 100 | 21.45 | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 11 of 11 |
-| tt | channel | 125 | 19.44 | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 11 of 11 |
+| tt | channel | 125 | 19.58 | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 11 of 11 |
 | ss | gate_on | 100 | 2.53 | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 1 of 11 |
 | ss | gate_on | 125 | 7.10 | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 1 of 11 |
 | ss | edge | 100 | 0.30 | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 0 of 11 |

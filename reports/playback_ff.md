@@ -69,7 +69,7 @@ Off devices in series between each output and the rail opposite its level, from 
 
 | cell | state | vdd V | temperature C | source | prediction pW | ngspice pW | error % | limit pW | result |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_8 | A&!Y | 1.32 | -40 | library | 1261.190 | 1258.800 | +0.19 | 62.940 | pass |
+| sg13g2_inv_8 | A&!Y | 1.32 | -40 | library | 1263.320 | 1258.800 | +0.36 | 62.940 | pass |
 | sg13g2_inv_8 | !A&Y | 1.32 | -40 | library | 591.437 | 591.385 | +0.01 | 29.569 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.32 | -40 | library | 206.646 | 206.800 | -0.07 | 10.340 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.32 | -40 | library | 261.340 | 261.587 | -0.09 | 13.079 | pass |
@@ -78,38 +78,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.32 | -40 | library | 138.086 | 138.185 | -0.07 | 6.909 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.32 | -40 | library | 195.741 | 195.910 | -0.09 | 9.795 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.32 | -40 | library | 73.492 | 73.532 | -0.05 | 3.677 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.32 | -40 | library | 464.780 | 463.100 | +0.36 | 23.155 | pass |
-| sg13g2_nor2_2 | A&!B | 1.32 | -40 | library | 298.236 | 298.287 | -0.02 | 14.914 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.32 | -40 | library | 464.811 | 463.100 | +0.37 | 23.155 | pass |
+| sg13g2_nor2_2 | A&!B | 1.32 | -40 | library | 298.267 | 298.287 | -0.01 | 14.914 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.32 | -40 | library | 298.513 | 298.490 | +0.01 | 14.925 | pass |
-| sg13g2_nor2_2 | !A&B | 1.32 | -40 | library | 446.715 | 445.846 | +0.19 | 22.292 | pass |
-| sg13g2_nor2_2 | A&B | 1.32 | -40 | library | 513.687 | 514.617 | -0.18 | 25.731 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.32 | -40 | library | 421.297 | 420.825 | +0.11 | 21.041 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.32 | -40 | library | 464.139 | 464.655 | -0.11 | 23.233 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.32 | -40 | library | 377.853 | 377.925 | -0.02 | 18.896 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.32 | -40 | library | 320.695 | 320.139 | +0.17 | 16.007 | pass |
+| sg13g2_nor2_2 | !A&B | 1.32 | -40 | library | 446.890 | 445.846 | +0.23 | 22.292 | pass |
+| sg13g2_nor2_2 | A&B | 1.32 | -40 | library | 513.686 | 514.617 | -0.18 | 25.731 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.32 | -40 | library | 421.308 | 420.825 | +0.11 | 21.041 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.32 | -40 | library | 464.202 | 464.655 | -0.10 | 23.233 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.32 | -40 | library | 377.857 | 377.925 | -0.02 | 18.896 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.32 | -40 | library | 320.683 | 320.139 | +0.17 | 16.007 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.32 | -40 | library | 214.869 | 214.964 | -0.04 | 10.748 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | -40 | library | 290.401 | 289.934 | +0.16 | 14.497 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | -40 | library | 290.412 | 289.934 | +0.16 | 14.497 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.32 | -40 | library | 273.188 | 273.287 | -0.04 | 13.664 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | -40 | library | 344.708 | 344.328 | +0.11 | 17.216 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | -40 | library | 344.718 | 344.328 | +0.11 | 17.216 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.32 | -40 | library | 149.270 | 149.287 | -0.01 | 7.464 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | -40 | library | 344.708 | 344.328 | +0.11 | 17.216 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | -40 | library | 293.674 | 293.838 | -0.06 | 14.692 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | -40 | library | 379.502 | 379.974 | -0.12 | 18.999 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | -40 | library | 522.724 | 522.367 | +0.07 | 26.118 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | -40 | library | 488.753 | 488.210 | +0.11 | 24.410 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | -40 | library | 465.098 | 464.669 | +0.09 | 23.233 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.32 | -40 | library | 595.696 | 595.574 | +0.02 | 29.779 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | -40 | library | 576.509 | 575.747 | +0.13 | 28.787 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.32 | -40 | library | 518.884 | 518.049 | +0.16 | 25.902 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.32 | -40 | library | 542.538 | 541.589 | +0.18 | 27.079 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.32 | -40 | library | 649.481 | 648.953 | +0.08 | 32.448 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | -40 | library | 344.718 | 344.328 | +0.11 | 17.216 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | -40 | library | 293.746 | 293.838 | -0.03 | 14.692 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | -40 | library | 379.503 | 379.974 | -0.12 | 18.999 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | -40 | library | 522.734 | 522.367 | +0.07 | 26.118 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | -40 | library | 488.746 | 488.210 | +0.11 | 24.410 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | -40 | library | 465.109 | 464.669 | +0.09 | 23.233 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.32 | -40 | library | 595.676 | 595.574 | +0.02 | 29.779 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | -40 | library | 576.432 | 575.747 | +0.12 | 28.787 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.32 | -40 | library | 518.807 | 518.049 | +0.15 | 25.902 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.32 | -40 | library | 542.444 | 541.589 | +0.16 | 27.079 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.32 | -40 | library | 649.374 | 648.953 | +0.06 | 32.448 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.32 | -40 | library | 139.296 | 139.409 | -0.08 | 6.970 | pass |
 | sg13g2_nand2_1 | !A&B | 1.32 | -40 | library | 197.616 | 197.732 | -0.06 | 9.887 | pass |
 | sg13g2_nand2_1 | A*!B | 1.32 | -40 | library | 73.697 | 73.732 | -0.05 | 3.687 | pass |
-| sg13g2_nand2_1 | A*B | 1.32 | -40 | library | 309.853 | 308.733 | +0.36 | 15.437 | pass |
-| sg13g2_buf_1 | !A&!X | 1.32 | -40 | library | 209.732 | 209.163 | +0.27 | 10.458 | pass |
-| sg13g2_buf_1 | A&X | 1.32 | -40 | library | 184.163 | 183.730 | +0.24 | 9.186 | pass |
-| sg13g2_inv_8 | A&!Y | 1.32 | 0 | prediction | 3178.693 | 3143.280 | +1.13 | 157.164 | pass |
+| sg13g2_nand2_1 | A*B | 1.32 | -40 | library | 309.874 | 308.733 | +0.37 | 15.437 | pass |
+| sg13g2_buf_1 | !A&!X | 1.32 | -40 | library | 209.743 | 209.163 | +0.28 | 10.458 | pass |
+| sg13g2_buf_1 | A&X | 1.32 | -40 | library | 184.076 | 183.730 | +0.19 | 9.186 | pass |
+| sg13g2_inv_8 | A&!Y | 1.32 | 0 | prediction | 3177.963 | 3143.280 | +1.10 | 157.164 | pass |
 | sg13g2_inv_8 | !A&Y | 1.32 | 0 | prediction | 1105.590 | 1105.360 | +0.02 | 55.268 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.32 | 0 | prediction | 277.911 | 278.087 | -0.06 | 13.904 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.32 | 0 | prediction | 357.541 | 357.851 | -0.09 | 17.893 | pass |
@@ -118,38 +118,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.32 | 0 | prediction | 190.530 | 190.689 | -0.08 | 9.534 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.32 | 0 | prediction | 298.568 | 298.867 | -0.10 | 14.943 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.32 | 0 | prediction | 132.455 | 132.658 | -0.15 | 6.633 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.32 | 0 | prediction | 1179.874 | 1166.710 | +1.13 | 58.336 | pass |
-| sg13g2_nor2_2 | A&!B | 1.32 | 0 | prediction | 699.829 | 701.301 | -0.21 | 35.065 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.32 | 0 | prediction | 1179.733 | 1166.710 | +1.12 | 58.336 | pass |
+| sg13g2_nor2_2 | A&!B | 1.32 | 0 | prediction | 700.681 | 701.301 | -0.09 | 35.065 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.32 | 0 | prediction | 556.163 | 556.212 | -0.01 | 27.811 | pass |
-| sg13g2_nor2_2 | !A&B | 1.32 | 0 | prediction | 966.100 | 959.035 | +0.74 | 47.952 | pass |
-| sg13g2_nor2_2 | A&B | 1.32 | 0 | prediction | 781.197 | 782.783 | -0.20 | 39.139 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.32 | 0 | prediction | 802.850 | 798.653 | +0.53 | 39.933 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.32 | 0 | prediction | 959.988 | 961.865 | -0.20 | 48.093 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.32 | 0 | prediction | 725.315 | 725.719 | -0.06 | 36.286 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.32 | 0 | prediction | 674.330 | 670.125 | +0.63 | 33.506 | pass |
+| sg13g2_nor2_2 | !A&B | 1.32 | 0 | prediction | 967.618 | 959.035 | +0.89 | 47.952 | pass |
+| sg13g2_nor2_2 | A&B | 1.32 | 0 | prediction | 781.433 | 782.783 | -0.17 | 39.139 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.32 | 0 | prediction | 802.802 | 798.653 | +0.52 | 39.933 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.32 | 0 | prediction | 960.154 | 961.865 | -0.18 | 48.093 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.32 | 0 | prediction | 725.294 | 725.719 | -0.06 | 36.286 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.32 | 0 | prediction | 674.087 | 670.125 | +0.59 | 33.506 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.32 | 0 | prediction | 332.628 | 332.781 | -0.05 | 16.639 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | 0 | prediction | 572.201 | 567.911 | +0.76 | 28.396 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | 0 | prediction | 572.154 | 567.911 | +0.75 | 28.396 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.32 | 0 | prediction | 445.633 | 445.763 | -0.03 | 22.288 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | 0 | prediction | 647.899 | 643.708 | +0.65 | 32.185 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | 0 | prediction | 647.852 | 643.708 | +0.64 | 32.185 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.32 | 0 | prediction | 273.655 | 273.797 | -0.05 | 13.690 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | 0 | prediction | 647.899 | 643.707 | +0.65 | 32.185 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | 0 | prediction | 688.331 | 689.556 | -0.18 | 34.478 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | 0 | prediction | 583.929 | 583.832 | +0.02 | 29.192 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | 0 | prediction | 961.034 | 956.973 | +0.42 | 47.849 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | 0 | prediction | 1032.431 | 1028.480 | +0.38 | 51.424 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | 0 | prediction | 912.526 | 908.460 | +0.45 | 45.423 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.32 | 0 | prediction | 1079.645 | 1076.120 | +0.33 | 53.806 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | 0 | prediction | 1158.477 | 1150.740 | +0.67 | 57.537 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.32 | 0 | prediction | 1109.969 | 1102.220 | +0.70 | 55.111 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.32 | 0 | prediction | 1229.874 | 1222.240 | +0.62 | 61.112 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.32 | 0 | prediction | 1277.088 | 1269.880 | +0.57 | 63.494 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | 0 | prediction | 647.852 | 643.707 | +0.64 | 32.185 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | 0 | prediction | 688.428 | 689.556 | -0.16 | 34.478 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | 0 | prediction | 583.918 | 583.832 | +0.01 | 29.192 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | 0 | prediction | 960.987 | 956.973 | +0.42 | 47.849 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | 0 | prediction | 1032.167 | 1028.480 | +0.36 | 51.424 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | 0 | prediction | 912.479 | 908.460 | +0.44 | 45.423 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.32 | 0 | prediction | 1079.470 | 1076.120 | +0.31 | 53.806 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | 0 | prediction | 1158.658 | 1150.740 | +0.69 | 57.537 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.32 | 0 | prediction | 1110.150 | 1102.220 | +0.72 | 55.111 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.32 | 0 | prediction | 1229.837 | 1222.240 | +0.62 | 61.112 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.32 | 0 | prediction | 1277.140 | 1269.880 | +0.57 | 63.494 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.32 | 0 | prediction | 192.388 | 192.550 | -0.08 | 9.627 | pass |
 | sg13g2_nand2_1 | !A&B | 1.32 | 0 | prediction | 305.393 | 305.532 | -0.05 | 15.277 | pass |
 | sg13g2_nand2_1 | A*!B | 1.32 | 0 | prediction | 133.415 | 133.566 | -0.11 | 6.678 | pass |
-| sg13g2_nand2_1 | A*B | 1.32 | 0 | prediction | 786.583 | 777.810 | +1.13 | 38.891 | pass |
-| sg13g2_buf_1 | !A&!X | 1.32 | 0 | prediction | 494.647 | 490.300 | +0.89 | 24.515 | pass |
-| sg13g2_buf_1 | A&X | 1.32 | 0 | prediction | 439.039 | 435.387 | +0.84 | 21.769 | pass |
-| sg13g2_inv_8 | A&!Y | 1.32 | 85 | prediction | 51862.015 | 51449.600 | +0.80 | 2572.480 | pass |
+| sg13g2_nand2_1 | A*B | 1.32 | 0 | prediction | 786.489 | 777.810 | +1.12 | 38.891 | pass |
+| sg13g2_buf_1 | !A&!X | 1.32 | 0 | prediction | 494.600 | 490.300 | +0.88 | 24.515 | pass |
+| sg13g2_buf_1 | A&X | 1.32 | 0 | prediction | 439.266 | 435.387 | +0.89 | 21.769 | pass |
+| sg13g2_inv_8 | A&!Y | 1.32 | 85 | prediction | 51860.751 | 51449.600 | +0.80 | 2572.480 | pass |
 | sg13g2_inv_8 | !A&Y | 1.32 | 85 | prediction | 14974.309 | 15142.500 | -1.11 | 757.125 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.32 | 85 | prediction | 644.501 | 646.331 | -0.28 | 32.317 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.32 | 85 | prediction | 937.939 | 940.177 | -0.24 | 47.009 | pass |
@@ -158,38 +158,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.32 | 85 | prediction | 656.539 | 658.570 | -0.31 | 32.928 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.32 | 85 | prediction | 1973.948 | 1990.250 | -0.82 | 99.513 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.32 | 85 | prediction | 1672.228 | 1687.470 | -0.90 | 84.374 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.32 | 85 | prediction | 19423.996 | 19273.600 | +0.78 | 963.680 | pass |
-| sg13g2_nor2_2 | A&!B | 1.32 | 85 | prediction | 10971.952 | 11075.700 | -0.94 | 553.785 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.32 | 85 | prediction | 19428.312 | 19273.600 | +0.80 | 963.680 | pass |
+| sg13g2_nor2_2 | A&!B | 1.32 | 85 | prediction | 10959.616 | 11075.700 | -1.05 | 553.785 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.32 | 85 | prediction | 7492.136 | 7576.340 | -1.11 | 378.817 | pass |
-| sg13g2_nor2_2 | !A&B | 1.32 | 85 | prediction | 13262.255 | 13135.700 | +0.96 | 656.785 | pass |
-| sg13g2_nor2_2 | A&B | 1.32 | 85 | prediction | 4511.825 | 4544.940 | -0.73 | 227.247 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.32 | 85 | prediction | 9497.783 | 9483.230 | +0.15 | 474.161 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.32 | 85 | prediction | 12650.589 | 12794.100 | -1.12 | 639.705 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.32 | 85 | prediction | 8957.023 | 9056.870 | -1.10 | 452.843 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.32 | 85 | prediction | 9546.632 | 9543.380 | +0.03 | 477.169 | pass |
+| sg13g2_nor2_2 | !A&B | 1.32 | 85 | prediction | 13240.220 | 13135.700 | +0.80 | 656.785 | pass |
+| sg13g2_nor2_2 | A&B | 1.32 | 85 | prediction | 4506.895 | 4544.940 | -0.84 | 227.247 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.32 | 85 | prediction | 9499.222 | 9483.230 | +0.17 | 474.161 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.32 | 85 | prediction | 12644.884 | 12794.100 | -1.17 | 639.705 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.32 | 85 | prediction | 8958.952 | 9056.870 | -1.08 | 452.843 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.32 | 85 | prediction | 9554.839 | 9543.380 | +0.12 | 477.169 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.32 | 85 | prediction | 2540.783 | 2564.720 | -0.93 | 128.236 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | 85 | prediction | 6758.814 | 6708.470 | +0.75 | 335.423 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | 85 | prediction | 6760.253 | 6708.470 | +0.77 | 335.423 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.32 | 85 | prediction | 4019.089 | 4062.830 | -1.08 | 203.142 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | 85 | prediction | 6887.833 | 6837.150 | +0.74 | 341.857 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | 85 | prediction | 6889.271 | 6837.150 | +0.76 | 341.857 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.32 | 85 | prediction | 3576.800 | 3614.840 | -1.05 | 180.742 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | 85 | prediction | 6887.831 | 6837.140 | +0.74 | 341.857 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | 85 | prediction | 10722.315 | 10849.700 | -1.17 | 542.485 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | 85 | prediction | 3493.732 | 3501.940 | -0.23 | 175.097 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | 85 | prediction | 10584.817 | 10577.100 | +0.07 | 528.855 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | 85 | prediction | 14308.119 | 14362.700 | -0.38 | 718.135 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | 85 | prediction | 11637.311 | 11643.900 | -0.06 | 582.195 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.32 | 85 | prediction | 11387.875 | 11402.400 | -0.13 | 570.120 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | 85 | prediction | 14367.201 | 14294.500 | +0.51 | 714.725 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.32 | 85 | prediction | 15419.720 | 15361.500 | +0.38 | 768.075 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.32 | 85 | prediction | 18090.479 | 18079.900 | +0.06 | 903.995 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.32 | 85 | prediction | 15170.248 | 15119.800 | +0.33 | 755.990 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | 85 | prediction | 6889.270 | 6837.140 | +0.76 | 341.857 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | 85 | prediction | 10718.524 | 10849.700 | -1.21 | 542.485 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | 85 | prediction | 3492.830 | 3501.940 | -0.26 | 175.097 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | 85 | prediction | 10586.256 | 10577.100 | +0.09 | 528.855 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | 85 | prediction | 14318.256 | 14362.700 | -0.31 | 718.135 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | 85 | prediction | 11638.750 | 11643.900 | -0.04 | 582.195 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.32 | 85 | prediction | 11394.168 | 11402.400 | -0.07 | 570.120 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | 85 | prediction | 14362.862 | 14294.500 | +0.48 | 714.725 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.32 | 85 | prediction | 15415.381 | 15361.500 | +0.35 | 768.075 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.32 | 85 | prediction | 18094.838 | 18079.900 | +0.08 | 903.995 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.32 | 85 | prediction | 15170.764 | 15119.800 | +0.34 | 755.990 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.32 | 85 | prediction | 666.802 | 668.909 | -0.32 | 33.445 | pass |
 | sg13g2_nand2_1 | !A&B | 1.32 | 85 | prediction | 2145.108 | 2167.020 | -1.01 | 108.351 | pass |
 | sg13g2_nand2_1 | A*!B | 1.32 | 85 | prediction | 1702.819 | 1719.030 | -0.94 | 85.951 | pass |
-| sg13g2_nand2_1 | A*B | 1.32 | 85 | prediction | 12949.380 | 12849.300 | +0.78 | 642.465 | pass |
-| sg13g2_buf_1 | !A&!X | 1.32 | 85 | prediction | 7822.217 | 7790.010 | +0.41 | 389.501 | pass |
-| sg13g2_buf_1 | A&X | 1.32 | 85 | prediction | 7003.883 | 6978.430 | +0.36 | 348.921 | pass |
-| sg13g2_inv_8 | A&!Y | 1.32 | 150 (extrapolation) | library | 369495.000 | 366237.000 | +0.89 | 18311.850 | pass |
+| sg13g2_nand2_1 | A*B | 1.32 | 85 | prediction | 12952.257 | 12849.300 | +0.80 | 642.465 | pass |
+| sg13g2_buf_1 | !A&!X | 1.32 | 85 | prediction | 7823.655 | 7790.010 | +0.43 | 389.501 | pass |
+| sg13g2_buf_1 | A&X | 1.32 | 85 | prediction | 6998.105 | 6978.430 | +0.28 | 348.921 | pass |
+| sg13g2_inv_8 | A&!Y | 1.32 | 150 (extrapolation) | library | 367867.000 | 366237.000 | +0.45 | 18311.850 | pass |
 | sg13g2_inv_8 | !A&Y | 1.32 | 150 (extrapolation) | library | 112046.000 | 114347.000 | -2.01 | 5717.350 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.32 | 150 (extrapolation) | library | 2394.120 | 2427.000 | -1.35 | 121.350 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.32 | 150 (extrapolation) | library | 3979.740 | 4022.920 | -1.07 | 201.146 | pass |
@@ -198,38 +198,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.32 | 150 (extrapolation) | library | 3551.940 | 3591.810 | -1.11 | 179.590 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.32 | 150 (extrapolation) | library | 13057.800 | 13262.400 | -1.54 | 663.120 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.32 | 150 (extrapolation) | library | 12435.500 | 12625.400 | -1.50 | 631.270 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.32 | 150 (extrapolation) | library | 137977.000 | 137285.000 | +0.50 | 6864.250 | pass |
-| sg13g2_nor2_2 | A&!B | 1.32 | 150 (extrapolation) | library | 82538.100 | 83148.000 | -0.73 | 4157.400 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.32 | 150 (extrapolation) | library | 137910.000 | 137285.000 | +0.46 | 6864.250 | pass |
+| sg13g2_nor2_2 | A&!B | 1.32 | 150 (extrapolation) | library | 82244.000 | 83148.000 | -1.09 | 4157.400 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.32 | 150 (extrapolation) | library | 55810.600 | 57178.700 | -2.39 | 2858.935 | pass |
-| sg13g2_nor2_2 | !A&B | 1.32 | 150 (extrapolation) | library | 92971.400 | 91831.200 | +1.24 | 4591.560 | pass |
-| sg13g2_nor2_2 | A&B | 1.32 | 150 (extrapolation) | library | 30581.600 | 30711.600 | -0.42 | 1535.580 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.32 | 150 (extrapolation) | library | 66708.800 | 66953.300 | -0.37 | 3347.665 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.32 | 150 (extrapolation) | library | 92508.900 | 93559.000 | -1.12 | 4677.950 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.32 | 150 (extrapolation) | library | 65659.700 | 66584.900 | -1.39 | 3329.245 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.32 | 150 (extrapolation) | library | 68602.900 | 68765.000 | -0.24 | 3438.250 | pass |
+| sg13g2_nor2_2 | !A&B | 1.32 | 150 (extrapolation) | library | 92319.200 | 91831.200 | +0.53 | 4591.560 | pass |
+| sg13g2_nor2_2 | A&B | 1.32 | 150 (extrapolation) | library | 30492.400 | 30711.600 | -0.71 | 1535.580 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.32 | 150 (extrapolation) | library | 66686.600 | 66953.300 | -0.40 | 3347.665 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.32 | 150 (extrapolation) | library | 92478.000 | 93559.000 | -1.16 | 4677.950 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.32 | 150 (extrapolation) | library | 65594.100 | 66584.900 | -1.49 | 3329.245 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.32 | 150 (extrapolation) | library | 68495.000 | 68765.000 | -0.39 | 3438.250 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.32 | 150 (extrapolation) | library | 17631.900 | 17955.000 | -1.80 | 897.750 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 46367.200 | 46123.900 | +0.53 | 2306.195 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 46345.000 | 46123.900 | +0.48 | 2306.195 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.32 | 150 (extrapolation) | library | 28397.800 | 28957.700 | -1.93 | 1447.885 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 46542.300 | 46279.000 | +0.57 | 2313.950 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 46520.100 | 46279.000 | +0.52 | 2313.950 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.32 | 150 (extrapolation) | library | 26710.500 | 27197.100 | -1.79 | 1359.855 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 46542.300 | 46279.000 | +0.57 | 2313.950 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | 150 (extrapolation) | library | 78819.800 | 79776.200 | -1.20 | 3988.810 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 22894.000 | 22925.500 | -0.14 | 1146.275 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | 150 (extrapolation) | library | 74068.700 | 74423.200 | -0.48 | 3721.160 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | 150 (extrapolation) | library | 103552.000 | 104116.000 | -0.54 | 5205.800 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | 150 (extrapolation) | library | 83170.400 | 83704.200 | -0.64 | 4185.210 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.32 | 150 (extrapolation) | library | 80098.100 | 80386.900 | -0.36 | 4019.345 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | 150 (extrapolation) | library | 99959.600 | 99781.000 | +0.18 | 4989.050 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.32 | 150 (extrapolation) | library | 109063.000 | 109070.000 | -0.01 | 5453.500 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.32 | 150 (extrapolation) | library | 129442.000 | 129463.000 | -0.02 | 6473.150 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.32 | 150 (extrapolation) | library | 105988.000 | 105741.000 | +0.23 | 5287.050 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 46520.000 | 46279.000 | +0.52 | 2313.950 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.32 | 150 (extrapolation) | library | 78797.800 | 79776.200 | -1.23 | 3988.810 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.32 | 150 (extrapolation) | library | 22849.200 | 22925.500 | -0.33 | 1146.275 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.32 | 150 (extrapolation) | library | 74046.500 | 74423.200 | -0.51 | 3721.160 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.32 | 150 (extrapolation) | library | 103378.000 | 104116.000 | -0.71 | 5205.800 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.32 | 150 (extrapolation) | library | 83148.200 | 83704.200 | -0.66 | 4185.210 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.32 | 150 (extrapolation) | library | 79981.200 | 80386.900 | -0.50 | 4019.345 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.32 | 150 (extrapolation) | library | 99887.500 | 99781.000 | +0.11 | 4989.050 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.32 | 150 (extrapolation) | library | 108991.000 | 109070.000 | -0.07 | 5453.500 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.32 | 150 (extrapolation) | library | 129218.000 | 129463.000 | -0.19 | 6473.150 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.32 | 150 (extrapolation) | library | 105822.000 | 105741.000 | +0.08 | 5287.050 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.32 | 150 (extrapolation) | library | 3615.030 | 3657.010 | -1.15 | 182.851 | pass |
 | sg13g2_nand2_1 | !A&B | 1.32 | 150 (extrapolation) | library | 14381.000 | 14660.300 | -1.91 | 733.015 | pass |
 | sg13g2_nand2_1 | A*!B | 1.32 | 150 (extrapolation) | library | 12693.600 | 12899.400 | -1.60 | 644.970 | pass |
-| sg13g2_nand2_1 | A*B | 1.32 | 150 (extrapolation) | library | 91987.000 | 91535.100 | +0.49 | 4576.755 | pass |
-| sg13g2_buf_1 | !A&!X | 1.32 | 150 (extrapolation) | library | 56135.500 | 56149.400 | -0.02 | 2807.470 | pass |
-| sg13g2_buf_1 | A&X | 1.32 | 150 (extrapolation) | library | 50049.600 | 50031.900 | +0.04 | 2501.595 | pass |
-| sg13g2_inv_8 | A&!Y | 1.65 | -40 | library | 5893.250 | 5922.500 | -0.49 | 296.125 | pass |
+| sg13g2_nand2_1 | A*B | 1.32 | 150 (extrapolation) | library | 91942.600 | 91535.100 | +0.45 | 4576.755 | pass |
+| sg13g2_buf_1 | !A&!X | 1.32 | 150 (extrapolation) | library | 56113.300 | 56149.400 | -0.06 | 2807.470 | pass |
+| sg13g2_buf_1 | A&X | 1.32 | 150 (extrapolation) | library | 49999.700 | 50031.900 | -0.06 | 2501.595 | pass |
+| sg13g2_inv_8 | A&!Y | 1.65 | -40 | library | 5894.760 | 5922.500 | -0.47 | 296.125 | pass |
 | sg13g2_inv_8 | !A&Y | 1.65 | -40 | library | 1586.730 | 1588.690 | -0.12 | 79.434 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.65 | -40 | library | 560.000 | 560.528 | -0.09 | 28.026 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.65 | -40 | library | 1032.660 | 1033.250 | -0.06 | 51.663 | pass |
@@ -238,38 +238,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.65 | -40 | library | 370.702 | 370.808 | -0.03 | 18.540 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.65 | -40 | library | 848.035 | 848.031 | +0.00 | 42.402 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.65 | -40 | library | 193.371 | 193.294 | +0.04 | 9.665 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.65 | -40 | library | 2162.190 | 2172.310 | -0.47 | 108.616 | pass |
-| sg13g2_nor2_2 | A&!B | 1.65 | -40 | library | 1417.990 | 1416.480 | +0.11 | 70.824 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.65 | -40 | library | 2161.930 | 2172.310 | -0.48 | 108.616 | pass |
+| sg13g2_nor2_2 | A&!B | 1.65 | -40 | library | 1418.200 | 1416.480 | +0.12 | 70.824 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.65 | -40 | library | 801.141 | 802.144 | -0.13 | 40.107 | pass |
-| sg13g2_nor2_2 | !A&B | 1.65 | -40 | library | 1818.820 | 1825.440 | -0.36 | 91.272 | pass |
-| sg13g2_nor2_2 | A&B | 1.65 | -40 | library | 2702.140 | 2707.910 | -0.21 | 135.395 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.65 | -40 | library | 1437.080 | 1440.840 | -0.26 | 72.042 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.65 | -40 | library | 2300.290 | 2301.080 | -0.03 | 115.054 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.65 | -40 | library | 1542.940 | 1542.580 | +0.02 | 77.129 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.65 | -40 | library | 1059.640 | 1062.830 | -0.30 | 53.141 | pass |
+| sg13g2_nor2_2 | !A&B | 1.65 | -40 | library | 1818.480 | 1825.440 | -0.38 | 91.272 | pass |
+| sg13g2_nor2_2 | A&B | 1.65 | -40 | library | 2702.120 | 2707.910 | -0.21 | 135.395 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.65 | -40 | library | 1436.990 | 1440.840 | -0.27 | 72.042 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.65 | -40 | library | 2300.270 | 2301.080 | -0.04 | 115.054 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.65 | -40 | library | 1542.910 | 1542.580 | +0.02 | 77.129 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.65 | -40 | library | 1059.610 | 1062.830 | -0.30 | 53.141 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.65 | -40 | library | 581.474 | 582.227 | -0.13 | 29.111 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | -40 | library | 1084.600 | 1088.010 | -0.31 | 54.401 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | -40 | library | 1084.510 | 1088.010 | -0.32 | 54.401 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.65 | -40 | library | 1059.870 | 1060.430 | -0.05 | 53.022 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | -40 | library | 1556.740 | 1560.220 | -0.22 | 78.011 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | -40 | library | 1556.660 | 1560.220 | -0.23 | 78.011 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.65 | -40 | library | 396.853 | 397.007 | -0.04 | 19.850 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | -40 | library | 1556.740 | 1560.220 | -0.22 | 78.011 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | -40 | library | 1397.530 | 1395.780 | +0.13 | 69.789 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | -40 | library | 1992.380 | 1995.370 | -0.15 | 99.768 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | -40 | library | 2040.960 | 2045.330 | -0.21 | 102.267 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | -40 | library | 1924.320 | 1926.890 | -0.13 | 96.344 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | -40 | library | 1877.460 | 1881.230 | -0.20 | 94.061 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.65 | -40 | library | 2557.800 | 2563.850 | -0.24 | 128.193 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | -40 | library | 2388.120 | 2394.960 | -0.29 | 119.748 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.65 | -40 | library | 2224.620 | 2230.860 | -0.28 | 111.543 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.65 | -40 | library | 2271.490 | 2276.520 | -0.22 | 113.826 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.65 | -40 | library | 2904.960 | 2913.470 | -0.29 | 145.673 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | -40 | library | 1556.660 | 1560.220 | -0.23 | 78.011 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | -40 | library | 1397.520 | 1395.780 | +0.12 | 69.789 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | -40 | library | 1992.370 | 1995.370 | -0.15 | 99.768 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | -40 | library | 2040.870 | 2045.330 | -0.22 | 102.267 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | -40 | library | 1924.270 | 1926.890 | -0.14 | 96.344 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | -40 | library | 1877.370 | 1881.230 | -0.21 | 94.061 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.65 | -40 | library | 2557.760 | 2563.850 | -0.24 | 128.193 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | -40 | library | 2387.880 | 2394.960 | -0.30 | 119.748 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.65 | -40 | library | 2224.380 | 2230.860 | -0.29 | 111.543 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.65 | -40 | library | 2271.270 | 2276.520 | -0.23 | 113.826 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.65 | -40 | library | 2904.760 | 2913.470 | -0.30 | 145.673 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.65 | -40 | library | 378.576 | 379.091 | -0.14 | 18.955 | pass |
 | sg13g2_nand2_1 | !A&B | 1.65 | -40 | library | 856.977 | 857.297 | -0.04 | 42.865 | pass |
 | sg13g2_nand2_1 | A*!B | 1.65 | -40 | library | 193.956 | 193.871 | +0.04 | 9.694 | pass |
-| sg13g2_nand2_1 | A*B | 1.65 | -40 | library | 1441.460 | 1448.210 | -0.47 | 72.410 | pass |
-| sg13g2_buf_1 | !A&!X | 1.65 | -40 | library | 868.763 | 872.312 | -0.41 | 43.616 | pass |
-| sg13g2_buf_1 | A&X | 1.65 | -40 | library | 698.095 | 700.967 | -0.41 | 35.048 | pass |
-| sg13g2_inv_8 | A&!Y | 1.65 | 0 | prediction | 10633.650 | 10629.200 | +0.04 | 531.460 | pass |
+| sg13g2_nand2_1 | A*B | 1.65 | -40 | library | 1441.290 | 1448.210 | -0.48 | 72.410 | pass |
+| sg13g2_buf_1 | !A&!X | 1.65 | -40 | library | 868.677 | 872.312 | -0.42 | 43.616 | pass |
+| sg13g2_buf_1 | A&X | 1.65 | -40 | library | 697.935 | 700.967 | -0.43 | 35.048 | pass |
+| sg13g2_inv_8 | A&!Y | 1.65 | 0 | prediction | 10623.934 | 10629.200 | -0.05 | 531.460 | pass |
 | sg13g2_inv_8 | !A&Y | 1.65 | 0 | prediction | 2584.463 | 2579.090 | +0.21 | 128.954 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.65 | 0 | prediction | 749.132 | 749.031 | +0.01 | 37.452 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.65 | 0 | prediction | 1412.771 | 1412.660 | +0.01 | 70.633 | pass |
@@ -278,38 +278,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.65 | 0 | prediction | 503.453 | 503.469 | -0.00 | 25.173 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.65 | 0 | prediction | 1211.469 | 1211.070 | +0.03 | 60.554 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.65 | 0 | prediction | 309.954 | 309.655 | +0.10 | 15.483 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.65 | 0 | prediction | 3918.077 | 3919.430 | -0.03 | 195.972 | pass |
-| sg13g2_nor2_2 | A&!B | 1.65 | 0 | prediction | 2446.921 | 2433.640 | +0.55 | 121.682 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.65 | 0 | prediction | 3917.406 | 3919.430 | -0.05 | 195.972 | pass |
+| sg13g2_nor2_2 | A&!B | 1.65 | 0 | prediction | 2449.053 | 2433.640 | +0.63 | 121.682 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.65 | 0 | prediction | 1301.755 | 1299.480 | +0.18 | 64.974 | pass |
-| sg13g2_nor2_2 | !A&B | 1.65 | 0 | prediction | 3111.755 | 3114.190 | -0.08 | 155.709 | pass |
-| sg13g2_nor2_2 | A&B | 1.65 | 0 | prediction | 3856.016 | 3853.690 | +0.06 | 192.684 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.65 | 0 | prediction | 2341.076 | 2340.630 | +0.02 | 117.031 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.65 | 0 | prediction | 3720.923 | 3705.280 | +0.42 | 185.264 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.65 | 0 | prediction | 2454.977 | 2445.780 | +0.38 | 122.289 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.65 | 0 | prediction | 1837.436 | 1836.180 | +0.07 | 91.809 | pass |
+| sg13g2_nor2_2 | !A&B | 1.65 | 0 | prediction | 3112.874 | 3114.190 | -0.04 | 155.709 | pass |
+| sg13g2_nor2_2 | A&B | 1.65 | 0 | prediction | 3856.287 | 3853.690 | +0.07 | 192.684 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.65 | 0 | prediction | 2340.852 | 2340.630 | +0.01 | 117.031 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.65 | 0 | prediction | 3720.813 | 3705.280 | +0.42 | 185.264 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.65 | 0 | prediction | 2454.566 | 2445.780 | +0.36 | 122.289 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.65 | 0 | prediction | 1836.607 | 1836.180 | +0.02 | 91.809 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.65 | 0 | prediction | 841.955 | 841.171 | +0.09 | 42.059 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | 0 | prediction | 1788.549 | 1788.990 | -0.02 | 89.450 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | 0 | prediction | 1788.326 | 1788.990 | -0.04 | 89.450 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.65 | 0 | prediction | 1557.508 | 1556.030 | +0.09 | 77.802 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | 0 | prediction | 2447.001 | 2447.410 | -0.02 | 122.370 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | 0 | prediction | 2446.777 | 2447.410 | -0.03 | 122.370 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.65 | 0 | prediction | 640.653 | 639.580 | +0.17 | 31.979 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | 0 | prediction | 2447.001 | 2447.400 | -0.02 | 122.370 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | 0 | prediction | 2410.485 | 2395.790 | +0.61 | 119.790 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | 0 | prediction | 2849.743 | 2848.210 | +0.05 | 142.411 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | 0 | prediction | 3203.132 | 3202.320 | +0.03 | 160.116 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | 0 | prediction | 3245.998 | 3236.910 | +0.28 | 161.846 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | 0 | prediction | 3029.698 | 3028.600 | +0.04 | 151.430 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.65 | 0 | prediction | 3950.869 | 3948.520 | +0.06 | 197.426 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | 0 | prediction | 3904.818 | 3904.410 | +0.01 | 195.220 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.65 | 0 | prediction | 3731.384 | 3730.690 | +0.02 | 186.534 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.65 | 0 | prediction | 3947.684 | 3938.990 | +0.22 | 196.950 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.65 | 0 | prediction | 4652.555 | 4650.610 | +0.04 | 232.531 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | 0 | prediction | 2446.777 | 2447.400 | -0.03 | 122.370 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | 0 | prediction | 2410.290 | 2395.790 | +0.61 | 119.790 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | 0 | prediction | 2849.706 | 2848.210 | +0.05 | 142.411 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | 0 | prediction | 3202.908 | 3202.320 | +0.02 | 160.116 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | 0 | prediction | 3244.758 | 3236.910 | +0.24 | 161.846 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | 0 | prediction | 3029.474 | 3028.600 | +0.03 | 151.430 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.65 | 0 | prediction | 3950.125 | 3948.520 | +0.04 | 197.426 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | 0 | prediction | 3905.250 | 3904.410 | +0.02 | 195.220 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.65 | 0 | prediction | 3731.816 | 3730.690 | +0.03 | 186.534 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.65 | 0 | prediction | 3947.100 | 3938.990 | +0.21 | 196.950 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.65 | 0 | prediction | 4652.467 | 4650.610 | +0.04 | 232.531 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.65 | 0 | prediction | 513.058 | 512.992 | +0.01 | 25.650 | pass |
 | sg13g2_nand2_1 | !A&B | 1.65 | 0 | prediction | 1228.611 | 1227.850 | +0.06 | 61.393 | pass |
-| sg13g2_nand2_1 | A*!B | 1.65 | 0 | prediction | 311.755 | 311.402 | +0.11 | 15.570 | pass |
-| sg13g2_nand2_1 | A*B | 1.65 | 0 | prediction | 2612.052 | 2612.960 | -0.03 | 130.648 | pass |
-| sg13g2_buf_1 | !A&!X | 1.65 | 0 | prediction | 1545.069 | 1545.080 | -0.00 | 77.254 | pass |
-| sg13g2_buf_1 | A&X | 1.65 | 0 | prediction | 1269.626 | 1268.860 | +0.06 | 63.443 | pass |
-| sg13g2_inv_8 | A&!Y | 1.65 | 85 | prediction | 92131.911 | 92322.000 | -0.21 | 4616.100 | pass |
+| sg13g2_nand2_1 | A*!B | 1.65 | 0 | prediction | 311.756 | 311.402 | +0.11 | 15.570 | pass |
+| sg13g2_nand2_1 | A*B | 1.65 | 0 | prediction | 2611.605 | 2612.960 | -0.05 | 130.648 | pass |
+| sg13g2_buf_1 | !A&!X | 1.65 | 0 | prediction | 1544.845 | 1545.080 | -0.02 | 77.254 | pass |
+| sg13g2_buf_1 | A&X | 1.65 | 0 | prediction | 1270.282 | 1268.860 | +0.11 | 63.443 | pass |
+| sg13g2_inv_8 | A&!Y | 1.65 | 85 | prediction | 92238.933 | 92322.000 | -0.09 | 4616.100 | pass |
 | sg13g2_inv_8 | !A&Y | 1.65 | 85 | prediction | 23600.190 | 23635.000 | -0.15 | 1181.750 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.65 | 85 | prediction | 1458.897 | 1459.600 | -0.05 | 72.980 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.65 | 85 | prediction | 2808.015 | 2808.200 | -0.01 | 140.410 | pass |
@@ -318,38 +318,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.65 | 85 | prediction | 1267.415 | 1269.260 | -0.15 | 63.463 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.65 | 85 | prediction | 4202.374 | 4227.190 | -0.59 | 211.359 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.65 | 85 | prediction | 2642.544 | 2668.450 | -0.97 | 133.422 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.65 | 85 | prediction | 34487.063 | 34508.500 | -0.06 | 1725.425 | pass |
-| sg13g2_nor2_2 | A&!B | 1.65 | 85 | prediction | 19768.007 | 19503.100 | +1.36 | 975.155 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.65 | 85 | prediction | 34478.833 | 34508.500 | -0.09 | 1725.425 | pass |
+| sg13g2_nor2_2 | A&!B | 1.65 | 85 | prediction | 19737.867 | 19503.100 | +1.20 | 975.155 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.65 | 85 | prediction | 11813.233 | 11832.100 | -0.16 | 591.605 | pass |
-| sg13g2_nor2_2 | !A&B | 1.65 | 85 | prediction | 23798.225 | 23806.800 | -0.04 | 1190.340 | pass |
-| sg13g2_nor2_2 | A&B | 1.65 | 85 | prediction | 10905.016 | 10967.800 | -0.57 | 548.390 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.65 | 85 | prediction | 16627.986 | 16650.300 | -0.13 | 832.515 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.65 | 85 | prediction | 23556.625 | 23382.000 | +0.75 | 1169.100 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.65 | 85 | prediction | 16059.790 | 15972.300 | +0.55 | 798.615 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.65 | 85 | prediction | 16103.744 | 16150.700 | -0.29 | 807.535 | pass |
+| sg13g2_nor2_2 | !A&B | 1.65 | 85 | prediction | 23789.490 | 23806.800 | -0.07 | 1190.340 | pass |
+| sg13g2_nor2_2 | A&B | 1.65 | 85 | prediction | 10898.853 | 10967.800 | -0.63 | 548.390 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.65 | 85 | prediction | 16625.243 | 16650.300 | -0.15 | 832.515 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.65 | 85 | prediction | 23558.676 | 23382.000 | +0.76 | 1169.100 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.65 | 85 | prediction | 16071.763 | 15972.300 | +0.62 | 798.615 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.65 | 85 | prediction | 16111.810 | 16150.700 | -0.24 | 807.535 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.65 | 85 | prediction | 4247.664 | 4254.260 | -0.16 | 212.713 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | 85 | prediction | 12266.981 | 12273.500 | -0.05 | 613.675 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | 85 | prediction | 12264.237 | 12273.500 | -0.08 | 613.675 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.65 | 85 | prediction | 7431.572 | 7442.550 | -0.15 | 372.127 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | 85 | prediction | 13398.713 | 13404.000 | -0.04 | 670.200 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | 85 | prediction | 13395.970 | 13404.000 | -0.06 | 670.200 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.65 | 85 | prediction | 5642.033 | 5673.340 | -0.55 | 283.667 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | 85 | prediction | 13398.708 | 13404.000 | -0.04 | 670.200 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | 85 | prediction | 19319.569 | 19114.900 | +1.07 | 955.745 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | 85 | prediction | 8348.859 | 8382.700 | -0.40 | 419.135 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | 85 | prediction | 19249.707 | 19271.800 | -0.11 | 963.590 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | 85 | prediction | 25142.002 | 25072.400 | +0.28 | 1253.620 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | 85 | prediction | 20688.307 | 20735.500 | -0.23 | 1036.775 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.65 | 85 | prediction | 21237.588 | 21296.000 | -0.27 | 1064.800 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | 85 | prediction | 26058.640 | 26087.800 | -0.11 | 1304.390 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.65 | 85 | prediction | 27497.269 | 27551.700 | -0.20 | 1377.585 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.65 | 85 | prediction | 31950.902 | 31887.900 | +0.20 | 1594.395 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.65 | 85 | prediction | 28046.510 | 28111.900 | -0.23 | 1405.595 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | 85 | prediction | 13395.964 | 13404.000 | -0.06 | 670.200 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | 85 | prediction | 19324.453 | 19114.900 | +1.10 | 955.745 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | 85 | prediction | 8347.190 | 8382.700 | -0.42 | 419.135 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | 85 | prediction | 19246.963 | 19271.800 | -0.13 | 963.590 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | 85 | prediction | 25162.041 | 25072.400 | +0.36 | 1253.620 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | 85 | prediction | 20685.564 | 20735.500 | -0.24 | 1036.775 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.65 | 85 | prediction | 21242.822 | 21296.000 | -0.25 | 1064.800 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | 85 | prediction | 26044.641 | 26087.800 | -0.17 | 1304.390 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.65 | 85 | prediction | 27483.269 | 27551.700 | -0.25 | 1377.585 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.65 | 85 | prediction | 31959.684 | 31887.900 | +0.23 | 1594.395 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.65 | 85 | prediction | 28040.487 | 28111.900 | -0.25 | 1405.595 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.65 | 85 | prediction | 1290.586 | 1291.350 | -0.06 | 64.568 | pass |
 | sg13g2_nand2_1 | !A&B | 1.65 | 85 | prediction | 4474.495 | 4479.660 | -0.12 | 223.983 | pass |
 | sg13g2_nand2_1 | A*!B | 1.65 | 85 | prediction | 2684.955 | 2710.440 | -0.94 | 135.522 | pass |
-| sg13g2_nand2_1 | A*B | 1.65 | 85 | prediction | 22991.432 | 23006.200 | -0.06 | 1150.310 | pass |
-| sg13g2_buf_1 | !A&!X | 1.65 | 85 | prediction | 13617.188 | 13632.500 | -0.11 | 681.625 | pass |
-| sg13g2_buf_1 | A&X | 1.65 | 85 | prediction | 11887.461 | 11907.700 | -0.17 | 595.385 | pass |
-| sg13g2_inv_8 | A&!Y | 1.65 | 150 (extrapolation) | prediction | 584774.676 | 583217.000 | +0.27 | 29160.850 | pass |
+| sg13g2_nand2_1 | A*B | 1.65 | 85 | prediction | 22985.945 | 23006.200 | -0.09 | 1150.310 | pass |
+| sg13g2_buf_1 | !A&!X | 1.65 | 85 | prediction | 13614.444 | 13632.500 | -0.13 | 681.625 | pass |
+| sg13g2_buf_1 | A&X | 1.65 | 85 | prediction | 11876.205 | 11907.700 | -0.26 | 595.385 | pass |
+| sg13g2_inv_8 | A&!Y | 1.65 | 150 (extrapolation) | prediction | 585076.464 | 583217.000 | +0.32 | 29160.850 | pass |
 | sg13g2_inv_8 | !A&Y | 1.65 | 150 (extrapolation) | prediction | 167445.057 | 167528.000 | -0.05 | 8376.400 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.65 | 150 (extrapolation) | prediction | 3905.095 | 3944.740 | -1.01 | 197.237 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.65 | 150 (extrapolation) | prediction | 7332.078 | 7381.240 | -0.67 | 369.062 | pass |
@@ -358,37 +358,37 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.65 | 150 (extrapolation) | prediction | 5169.416 | 5222.040 | -1.01 | 261.102 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.65 | 150 (extrapolation) | prediction | 20778.439 | 21111.800 | -1.58 | 1055.590 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.65 | 150 (extrapolation) | prediction | 18356.124 | 18701.900 | -1.85 | 935.095 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.65 | 150 (extrapolation) | prediction | 218596.197 | 218506.000 | +0.04 | 10925.300 | pass |
-| sg13g2_nor2_2 | A&!B | 1.65 | 150 (extrapolation) | prediction | 131061.282 | 129091.000 | +1.53 | 6454.550 | pass |
-| sg13g2_nor2_2 | !A&!B | 1.65 | 150 (extrapolation) | prediction | 83291.015 | 83780.500 | -0.58 | 4189.025 | pass |
-| sg13g2_nor2_2 | !A&B | 1.65 | 150 (extrapolation) | prediction | 147418.439 | 146622.000 | +0.54 | 7331.100 | pass |
-| sg13g2_nor2_2 | A&B | 1.65 | 150 (extrapolation) | prediction | 47870.966 | 48400.700 | -1.09 | 2420.035 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.65 | 150 (extrapolation) | prediction | 104147.922 | 104324.000 | -0.17 | 5216.200 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.65 | 150 (extrapolation) | prediction | 145546.902 | 144880.000 | +0.46 | 7244.000 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.65 | 150 (extrapolation) | prediction | 102490.833 | 101972.000 | +0.51 | 5098.600 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.65 | 150 (extrapolation) | prediction | 105862.726 | 105928.000 | -0.06 | 5296.400 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.65 | 150 (extrapolation) | prediction | 219246.743 | 218506.000 | +0.34 | 10925.300 | pass |
+| sg13g2_nor2_2 | A&!B | 1.65 | 150 (extrapolation) | prediction | 130196.203 | 129091.000 | +0.86 | 6454.550 | pass |
+| sg13g2_nor2_2 | !A&!B | 1.65 | 150 (extrapolation) | prediction | 83291.014 | 83780.500 | -0.58 | 4189.025 | pass |
+| sg13g2_nor2_2 | !A&B | 1.65 | 150 (extrapolation) | prediction | 147224.493 | 146622.000 | +0.41 | 7331.100 | pass |
+| sg13g2_nor2_2 | A&B | 1.65 | 150 (extrapolation) | prediction | 47789.109 | 48400.700 | -1.26 | 2420.035 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.65 | 150 (extrapolation) | prediction | 104364.824 | 104324.000 | +0.04 | 5216.200 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.65 | 150 (extrapolation) | prediction | 145496.219 | 144880.000 | +0.43 | 7244.000 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.65 | 150 (extrapolation) | prediction | 102352.821 | 101972.000 | +0.37 | 5098.600 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.65 | 150 (extrapolation) | prediction | 105781.652 | 105928.000 | -0.14 | 5296.400 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.65 | 150 (extrapolation) | prediction | 26156.924 | 26260.700 | -0.40 | 1313.035 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 73885.205 | 73836.800 | +0.07 | 3691.840 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 74102.077 | 73836.800 | +0.36 | 3691.840 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.65 | 150 (extrapolation) | prediction | 43856.280 | 43972.900 | -0.27 | 2198.645 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 75441.693 | 75362.300 | +0.11 | 3768.115 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 75658.535 | 75362.300 | +0.39 | 3768.115 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.65 | 150 (extrapolation) | prediction | 39603.770 | 39999.000 | -0.99 | 1999.950 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 75441.645 | 75361.900 | +0.11 | 3768.095 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | 150 (extrapolation) | prediction | 124824.644 | 123882.000 | +0.76 | 6194.100 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 36507.186 | 36778.600 | -0.74 | 1838.930 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | 150 (extrapolation) | prediction | 115972.628 | 116194.000 | -0.19 | 5809.700 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | 150 (extrapolation) | prediction | 162160.021 | 161365.000 | +0.49 | 8068.250 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | 150 (extrapolation) | prediction | 129479.377 | 130024.000 | -0.42 | 6501.200 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.65 | 150 (extrapolation) | prediction | 124906.392 | 125015.000 | -0.09 | 6250.750 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | 150 (extrapolation) | prediction | 157545.106 | 157571.000 | -0.02 | 7878.550 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.65 | 150 (extrapolation) | prediction | 171053.328 | 171414.000 | -0.21 | 8570.700 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.65 | 150 (extrapolation) | prediction | 203731.251 | 202725.000 | +0.50 | 10136.250 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.65 | 150 (extrapolation) | prediction | 166478.348 | 166387.000 | +0.05 | 8319.350 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 75658.487 | 75361.900 | +0.39 | 3768.095 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.65 | 150 (extrapolation) | prediction | 124777.694 | 123882.000 | +0.72 | 6194.100 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.65 | 150 (extrapolation) | prediction | 36479.482 | 36778.600 | -0.81 | 1838.930 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.65 | 150 (extrapolation) | prediction | 116189.556 | 116194.000 | -0.00 | 5809.700 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.65 | 150 (extrapolation) | prediction | 161940.923 | 161365.000 | +0.36 | 8068.250 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.65 | 150 (extrapolation) | prediction | 129696.317 | 130024.000 | -0.25 | 6501.200 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.65 | 150 (extrapolation) | prediction | 124821.581 | 125015.000 | -0.15 | 6250.750 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.65 | 150 (extrapolation) | prediction | 157594.646 | 157571.000 | +0.02 | 7878.550 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.65 | 150 (extrapolation) | prediction | 171102.877 | 171414.000 | -0.18 | 8570.700 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.65 | 150 (extrapolation) | prediction | 203344.772 | 202725.000 | +0.31 | 10136.250 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.65 | 150 (extrapolation) | prediction | 166226.151 | 166387.000 | -0.10 | 8319.350 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.65 | 150 (extrapolation) | prediction | 5262.982 | 5307.890 | -0.85 | 265.395 | pass |
 | sg13g2_nand2_1 | !A&B | 1.65 | 150 (extrapolation) | prediction | 22962.391 | 23020.800 | -0.25 | 1151.040 | pass |
 | sg13g2_nand2_1 | A*!B | 1.65 | 150 (extrapolation) | prediction | 18709.851 | 19042.800 | -1.75 | 952.140 | pass |
-| sg13g2_nand2_1 | A*B | 1.65 | 150 (extrapolation) | prediction | 145732.732 | 145692.000 | +0.03 | 7284.600 | pass |
-| sg13g2_buf_1 | !A&!X | 1.65 | 150 (extrapolation) | prediction | 87919.857 | 88006.700 | -0.10 | 4400.335 | pass |
-| sg13g2_buf_1 | A&X | 1.65 | 150 (extrapolation) | prediction | 77519.797 | 77480.100 | +0.05 | 3874.005 | pass |
+| sg13g2_nand2_1 | A*B | 1.65 | 150 (extrapolation) | prediction | 146166.496 | 145692.000 | +0.33 | 7284.600 | pass |
+| sg13g2_buf_1 | !A&!X | 1.65 | 150 (extrapolation) | prediction | 88136.758 | 88006.700 | +0.15 | 4400.335 | pass |
+| sg13g2_buf_1 | A&X | 1.65 | 150 (extrapolation) | prediction | 77352.404 | 77480.100 | -0.16 | 3874.005 | pass |
 
 ## Misses
 

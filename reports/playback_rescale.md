@@ -64,29 +64,29 @@ Off devices in series between each output and the rail opposite its level, from 
 | cell | state | vdd V | temperature C | source | prediction pW | ngspice pW | error % | limit pW | result |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 150 (extrapolation) | library | 3826.530 | 3879.200 | -1.36 | 193.960 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8396.560 | 8482.490 | -1.01 | 424.125 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8401.700 | 8482.490 | -0.95 | 424.125 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 150 (extrapolation) | library | 6100.650 | 6193.020 | -1.49 | 309.651 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8403.590 | 8488.620 | -1.00 | 424.431 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8408.730 | 8488.620 | -0.94 | 424.431 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 150 (extrapolation) | library | 5772.280 | 5837.810 | -1.12 | 291.891 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8403.590 | 8488.620 | -1.00 | 424.431 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 150 (extrapolation) | library | 15408.100 | 15708.400 | -1.91 | 785.420 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 4569.870 | 4593.380 | -0.51 | 229.669 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 150 (extrapolation) | library | 10446.300 | 10559.200 | -1.07 | 527.960 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 150 (extrapolation) | library | 9415.870 | 9494.070 | -0.82 | 474.704 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 150 (extrapolation) | library | 66339.000 | 67283.700 | -1.40 | 3364.185 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8408.730 | 8488.620 | -0.94 | 424.431 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 150 (extrapolation) | library | 15417.000 | 15708.400 | -1.86 | 785.420 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 4572.360 | 4593.380 | -0.46 | 229.669 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 150 (extrapolation) | library | 10451.500 | 10559.200 | -1.02 | 527.960 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 150 (extrapolation) | library | 9391.850 | 9494.070 | -1.08 | 474.704 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 150 (extrapolation) | library | 66150.300 | 67283.700 | -1.68 | 3364.185 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 150 (extrapolation) | library | 24050.900 | 24583.800 | -2.17 | 1229.190 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 14304.200 | 14470.800 | -1.15 | 723.540 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 20519.000 | 20657.200 | -0.67 | 1032.860 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 150 (extrapolation) | library | 16254.300 | 16434.700 | -1.10 | 821.735 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 150 (extrapolation) | library | 15721.900 | 15818.100 | -0.61 | 790.905 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 150 (extrapolation) | library | 18568.100 | 18740.900 | -0.92 | 937.045 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 150 (extrapolation) | library | 20518.300 | 20705.100 | -0.90 | 1035.255 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 150 (extrapolation) | library | 24782.900 | 24926.700 | -0.58 | 1246.335 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 150 (extrapolation) | library | 19985.800 | 20087.900 | -0.51 | 1004.395 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 14309.300 | 14470.800 | -1.12 | 723.540 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 20536.600 | 20657.200 | -0.58 | 1032.860 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 150 (extrapolation) | library | 16259.500 | 16434.700 | -1.07 | 821.735 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 150 (extrapolation) | library | 15746.400 | 15818.100 | -0.45 | 790.905 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 150 (extrapolation) | library | 18549.300 | 18740.900 | -1.02 | 937.045 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 150 (extrapolation) | library | 20499.500 | 20705.100 | -0.99 | 1035.255 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 150 (extrapolation) | library | 24776.500 | 24926.700 | -0.60 | 1246.335 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 150 (extrapolation) | library | 19986.300 | 20087.900 | -0.51 | 1004.395 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 150 (extrapolation) | library | 798.224 | 804.670 | -0.80 | 40.233 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 150 (extrapolation) | library | 3072.350 | 3118.530 | -1.48 | 155.927 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 150 (extrapolation) | library | 2743.980 | 2763.300 | -0.70 | 138.165 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 150 (extrapolation) | library | 16645.400 | 16818.700 | -1.03 | 840.935 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 150 (extrapolation) | library | 16655.700 | 16818.700 | -0.97 | 840.935 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 150 (extrapolation) | library | 522.149 | 528.995 | -1.29 | 26.450 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 150 (extrapolation) | library | 842.312 | 848.882 | -0.77 | 42.444 | pass |
 | sg13g2_nand3_1 | !A&B&!C | 1.2 | 150 (extrapolation) | library | 806.850 | 813.296 | -0.79 | 40.665 | pass |
@@ -94,39 +94,39 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 150 (extrapolation) | library | 786.448 | 792.641 | -0.78 | 39.632 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 150 (extrapolation) | library | 2788.030 | 2807.340 | -0.69 | 140.367 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 150 (extrapolation) | library | 2687.560 | 2704.810 | -0.64 | 135.240 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 150 (extrapolation) | library | 24967.900 | 25227.300 | -1.03 | 1261.365 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 150 (extrapolation) | library | 17058.500 | 17418.700 | -2.07 | 870.935 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 150 (extrapolation) | library | 24983.300 | 25227.300 | -0.97 | 1261.365 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 150 (extrapolation) | library | 17036.600 | 17418.700 | -2.19 | 870.935 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 150 (extrapolation) | library | 12084.700 | 12293.100 | -1.70 | 614.655 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 150 (extrapolation) | library | 16654.600 | 16889.000 | -1.39 | 844.450 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 150 (extrapolation) | library | 6580.750 | 6631.250 | -0.76 | 331.562 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 150 (extrapolation) | library | 12655.200 | 12794.200 | -1.09 | 639.710 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 150 (extrapolation) | library | 18343.700 | 18672.000 | -1.76 | 933.600 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 150 (extrapolation) | library | 13847.600 | 14009.700 | -1.16 | 700.485 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 150 (extrapolation) | library | 13363.900 | 13425.300 | -0.46 | 671.265 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 150 (extrapolation) | library | 16608.400 | 16889.000 | -1.66 | 844.450 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 150 (extrapolation) | library | 6564.940 | 6631.250 | -1.00 | 331.562 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 150 (extrapolation) | library | 12660.400 | 12794.200 | -1.05 | 639.710 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 150 (extrapolation) | library | 18361.100 | 18672.000 | -1.67 | 933.600 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 150 (extrapolation) | library | 13849.200 | 14009.700 | -1.15 | 700.485 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 150 (extrapolation) | library | 13380.000 | 13425.300 | -0.34 | 671.265 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | 85 | library | 575.365 | 580.430 | -0.87 | 29.021 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 85 | library | 1177.710 | 1162.720 | +1.29 | 58.136 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 85 | library | 1177.640 | 1162.720 | +1.28 | 58.136 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.35 | 85 | library | 885.161 | 895.209 | -1.12 | 44.760 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 85 | library | 1212.710 | 1197.680 | +1.25 | 59.884 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 85 | library | 1212.640 | 1197.680 | +1.25 | 59.884 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.35 | 85 | library | 767.191 | 774.977 | -1.00 | 38.749 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 85 | library | 1212.710 | 1197.680 | +1.25 | 59.884 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 85 | library | 1804.070 | 1805.080 | -0.06 | 90.254 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 85 | library | 674.457 | 672.249 | +0.33 | 33.612 | pass |
-| sg13g2_buf_1 | !A&!X | 1.35 | 85 | library | 1357.770 | 1346.470 | +0.84 | 67.323 | pass |
-| sg13g2_buf_1 | A&X | 1.35 | 85 | library | 1229.640 | 1223.840 | +0.47 | 61.192 | pass |
-| sg13g2_inv_8 | A&!Y | 1.35 | 85 | library | 8663.170 | 8538.280 | +1.46 | 426.914 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 85 | library | 1212.640 | 1197.680 | +1.25 | 59.884 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 85 | library | 1803.900 | 1805.080 | -0.07 | 90.254 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 85 | library | 674.364 | 672.249 | +0.31 | 33.612 | pass |
+| sg13g2_buf_1 | !A&!X | 1.35 | 85 | library | 1357.700 | 1346.470 | +0.83 | 67.323 | pass |
+| sg13g2_buf_1 | A&X | 1.35 | 85 | library | 1230.790 | 1223.840 | +0.57 | 61.192 | pass |
+| sg13g2_inv_8 | A&!Y | 1.35 | 85 | library | 8657.510 | 8538.280 | +1.40 | 426.914 | pass |
 | sg13g2_inv_8 | !A&Y | 1.35 | 85 | library | 3195.920 | 3237.070 | -1.27 | 161.853 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 85 | library | 1999.970 | 1993.720 | +0.31 | 99.686 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 85 | library | 2557.720 | 2550.220 | +0.29 | 127.511 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 85 | library | 2197.430 | 2193.910 | +0.16 | 109.696 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 85 | library | 2121.750 | 2116.870 | +0.23 | 105.843 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 85 | library | 2551.370 | 2530.630 | +0.82 | 126.531 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 85 | library | 2748.830 | 2730.830 | +0.66 | 136.542 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 85 | library | 3109.110 | 3087.120 | +0.71 | 154.356 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.35 | 85 | library | 2673.150 | 2653.770 | +0.73 | 132.689 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 85 | library | 1999.910 | 1993.720 | +0.31 | 99.686 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 85 | library | 2557.130 | 2550.220 | +0.27 | 127.511 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 85 | library | 2197.370 | 2193.910 | +0.16 | 109.696 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 85 | library | 2121.710 | 2116.870 | +0.23 | 105.843 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 85 | library | 2552.450 | 2530.630 | +0.86 | 126.531 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 85 | library | 2749.910 | 2730.830 | +0.70 | 136.542 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 85 | library | 3109.680 | 3087.120 | +0.73 | 154.356 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.35 | 85 | library | 2674.260 | 2653.770 | +0.77 | 132.689 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.35 | 85 | library | 174.653 | 174.675 | -0.01 | 8.734 | pass |
 | sg13g2_nand2_1 | !A&B | 1.35 | 85 | library | 484.450 | 489.454 | -1.02 | 24.473 | pass |
 | sg13g2_nand2_1 | A*!B | 1.35 | 85 | library | 366.480 | 369.222 | -0.74 | 18.461 | pass |
-| sg13g2_nand2_1 | A*B | 1.35 | 85 | library | 2160.470 | 2130.580 | +1.40 | 106.529 | pass |
+| sg13g2_nand2_1 | A*B | 1.35 | 85 | library | 2160.330 | 2130.580 | +1.40 | 106.529 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.35 | 85 | library | 190.553 | 190.705 | -0.08 | 9.535 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.35 | 85 | library | 258.393 | 258.377 | +0.01 | 12.919 | pass |
 | sg13g2_nand3_1 | !A&B&!C | 1.35 | 85 | library | 188.155 | 187.676 | +0.26 | 9.384 | pass |
@@ -134,15 +134,15 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.35 | 85 | library | 172.309 | 172.289 | +0.01 | 8.614 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.35 | 85 | library | 450.219 | 452.922 | -0.60 | 22.646 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.35 | 85 | library | 360.600 | 362.792 | -0.60 | 18.140 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.35 | 85 | library | 3240.700 | 3195.850 | +1.40 | 159.792 | pass |
-| sg13g2_nor2_2 | A&!B | 1.35 | 85 | library | 1860.570 | 1858.490 | +0.11 | 92.925 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.35 | 85 | library | 3240.500 | 3195.850 | +1.40 | 159.792 | pass |
+| sg13g2_nor2_2 | A&!B | 1.35 | 85 | library | 1860.540 | 1858.490 | +0.11 | 92.925 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.35 | 85 | library | 1600.010 | 1620.430 | -1.26 | 81.022 | pass |
-| sg13g2_nor2_2 | !A&B | 1.35 | 85 | library | 2260.220 | 2228.980 | +1.40 | 111.449 | pass |
-| sg13g2_nor2_2 | A&B | 1.35 | 85 | library | 884.489 | 884.441 | +0.01 | 44.222 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 85 | library | 1747.810 | 1740.120 | +0.44 | 87.006 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.35 | 85 | library | 2164.750 | 2166.500 | -0.08 | 108.325 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.35 | 85 | library | 1708.550 | 1716.720 | -0.48 | 85.836 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.35 | 85 | library | 1769.780 | 1763.280 | +0.37 | 88.164 | pass |
+| sg13g2_nor2_2 | !A&B | 1.35 | 85 | library | 2258.790 | 2228.980 | +1.34 | 111.449 | pass |
+| sg13g2_nor2_2 | A&B | 1.35 | 85 | library | 884.484 | 884.441 | +0.00 | 44.222 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 85 | library | 1747.740 | 1740.120 | +0.44 | 87.006 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.35 | 85 | library | 2164.760 | 2166.500 | -0.08 | 108.325 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.35 | 85 | library | 1708.180 | 1716.720 | -0.50 | 85.836 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.35 | 85 | library | 1769.560 | 1763.280 | +0.36 | 88.164 | pass |
 
 ## Misses
 

@@ -71,7 +71,7 @@ Off devices in series between each output and the rail opposite its level, from 
 
 | cell | state | vdd V | temperature C | source | prediction pW | ngspice pW | error % | limit pW | result |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_8 | A&!Y | 1.08 | -40 | prediction | 15.768 | 15.807 | -0.25 | 1.000 | pass |
+| sg13g2_inv_8 | A&!Y | 1.08 | -40 | prediction | 15.767 | 15.807 | -0.25 | 1.000 | pass |
 | sg13g2_inv_8 | !A&Y | 1.08 | -40 | prediction | 22.100 | 22.121 | -0.10 | 1.106 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.08 | -40 | prediction | 8.350 | 8.358 | -0.10 | 1.000 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.08 | -40 | prediction | 7.363 | 7.370 | -0.10 | 1.000 | pass |
@@ -97,7 +97,7 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | -40 | prediction | 6.460 | 6.470 | -0.15 | 1.000 | pass |
 | sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | -40 | prediction | 3.741 | 3.747 | -0.18 | 1.000 | pass |
 | sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | -40 | prediction | 5.460 | 5.469 | -0.15 | 1.000 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | -40 | prediction | 13.212 | 13.224 | -0.09 | 1.000 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | -40 | prediction | 13.211 | 13.224 | -0.09 | 1.000 | pass |
 | sg13g2_mux2_1 | A0&!A1&!S | 1.08 | -40 | prediction | 11.106 | 11.117 | -0.10 | 1.000 | pass |
 | sg13g2_mux2_1 | !A0&A1&!S | 1.08 | -40 | prediction | 10.744 | 10.752 | -0.08 | 1.000 | pass |
 | sg13g2_mux2_1 | A0&A1&!S | 1.08 | -40 | prediction | 12.913 | 12.926 | -0.10 | 1.000 | pass |
@@ -111,7 +111,7 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand2_1 | A*B | 1.08 | -40 | prediction | 3.859 | 3.869 | -0.24 | 1.000 | pass |
 | sg13g2_buf_1 | !A&!X | 1.08 | -40 | prediction | 3.988 | 3.993 | -0.12 | 1.000 | pass |
 | sg13g2_buf_1 | A&X | 1.08 | -40 | prediction | 4.153 | 4.158 | -0.12 | 1.000 | pass |
-| sg13g2_inv_8 | A&!Y | 1.08 | 0 | prediction | 24.448 | 24.469 | -0.08 | 1.223 | pass |
+| sg13g2_inv_8 | A&!Y | 1.08 | 0 | prediction | 24.463 | 24.469 | -0.03 | 1.223 | pass |
 | sg13g2_inv_8 | !A&Y | 1.08 | 0 | prediction | 29.323 | 29.347 | -0.08 | 1.467 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.08 | 0 | prediction | 10.688 | 10.697 | -0.08 | 1.000 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.08 | 0 | prediction | 9.477 | 9.485 | -0.09 | 1.000 | pass |
@@ -120,11 +120,11 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.08 | 0 | prediction | 7.129 | 7.135 | -0.08 | 1.000 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.08 | 0 | prediction | 5.988 | 5.991 | -0.05 | 1.000 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.08 | 0 | prediction | 3.683 | 3.684 | -0.02 | 1.000 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.08 | 0 | prediction | 9.007 | 9.015 | -0.09 | 1.000 | pass |
-| sg13g2_nor2_2 | A&!B | 1.08 | 0 | prediction | 5.759 | 5.762 | -0.06 | 1.000 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.08 | 0 | prediction | 9.008 | 9.015 | -0.09 | 1.000 | pass |
+| sg13g2_nor2_2 | A&!B | 1.08 | 0 | prediction | 5.757 | 5.762 | -0.09 | 1.000 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.08 | 0 | prediction | 14.820 | 14.828 | -0.05 | 1.000 | pass |
-| sg13g2_nor2_2 | !A&B | 1.08 | 0 | prediction | 13.006 | 13.015 | -0.07 | 1.000 | pass |
-| sg13g2_nor2_2 | A&B | 1.08 | 0 | prediction | 9.973 | 9.986 | -0.12 | 1.000 | pass |
+| sg13g2_nor2_2 | !A&B | 1.08 | 0 | prediction | 13.004 | 13.015 | -0.09 | 1.000 | pass |
+| sg13g2_nor2_2 | A&B | 1.08 | 0 | prediction | 9.973 | 9.986 | -0.13 | 1.000 | pass |
 | sg13g2_xor2_1 | !A&!B&!X | 1.08 | 0 | prediction | 16.586 | 16.592 | -0.04 | 1.000 | pass |
 | sg13g2_xor2_1 | A&B&!X | 1.08 | 0 | prediction | 9.065 | 9.075 | -0.11 | 1.000 | pass |
 | sg13g2_xor2_1 | A&!B&X | 1.08 | 0 | prediction | 11.863 | 11.867 | -0.03 | 1.000 | pass |
@@ -139,9 +139,9 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | 0 | prediction | 7.296 | 7.306 | -0.13 | 1.000 | pass |
 | sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 0 | prediction | 17.713 | 17.722 | -0.05 | 1.000 | pass |
 | sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 0 | prediction | 15.315 | 15.319 | -0.03 | 1.000 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 0 | prediction | 14.638 | 14.643 | -0.03 | 1.000 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 0 | prediction | 17.409 | 17.418 | -0.05 | 1.000 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 0 | prediction | 17.089 | 17.101 | -0.06 | 1.000 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 0 | prediction | 14.639 | 14.643 | -0.03 | 1.000 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 0 | prediction | 17.410 | 17.418 | -0.05 | 1.000 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 0 | prediction | 17.090 | 17.101 | -0.06 | 1.000 | pass |
 | sg13g2_mux2_1 | A0&!A1&S | 1.08 | 0 | prediction | 14.015 | 14.021 | -0.04 | 1.000 | pass |
 | sg13g2_mux2_1 | !A0&A1&S | 1.08 | 0 | prediction | 14.691 | 14.697 | -0.04 | 1.000 | pass |
 | sg13g2_mux2_1 | A0&A1&S | 1.08 | 0 | prediction | 16.786 | 16.796 | -0.06 | 1.000 | pass |
@@ -149,9 +149,9 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand2_1 | !A&B | 1.08 | 0 | prediction | 6.056 | 6.058 | -0.05 | 1.000 | pass |
 | sg13g2_nand2_1 | A*!B | 1.08 | 0 | prediction | 3.690 | 3.691 | -0.01 | 1.000 | pass |
 | sg13g2_nand2_1 | A*B | 1.08 | 0 | prediction | 6.005 | 6.010 | -0.09 | 1.000 | pass |
-| sg13g2_buf_1 | !A&!X | 1.08 | 0 | prediction | 5.722 | 5.723 | -0.03 | 1.000 | pass |
-| sg13g2_buf_1 | A&X | 1.08 | 0 | prediction | 5.854 | 5.855 | -0.02 | 1.000 | pass |
-| sg13g2_inv_8 | A&!Y | 1.08 | 85 | prediction | 581.688 | 572.732 | +1.56 | 28.637 | pass |
+| sg13g2_buf_1 | !A&!X | 1.08 | 0 | prediction | 5.722 | 5.723 | -0.02 | 1.000 | pass |
+| sg13g2_buf_1 | A&X | 1.08 | 0 | prediction | 5.854 | 5.855 | -0.01 | 1.000 | pass |
+| sg13g2_inv_8 | A&!Y | 1.08 | 85 | prediction | 580.612 | 572.732 | +1.38 | 28.637 | pass |
 | sg13g2_inv_8 | !A&Y | 1.08 | 85 | prediction | 207.424 | 206.754 | +0.32 | 10.338 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.08 | 85 | prediction | 18.897 | 18.915 | -0.09 | 1.000 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.08 | 85 | prediction | 19.225 | 19.198 | +0.14 | 1.000 | pass |
@@ -160,38 +160,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.08 | 85 | prediction | 15.604 | 15.573 | +0.19 | 1.000 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.08 | 85 | prediction | 27.583 | 27.375 | +0.76 | 1.369 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.08 | 85 | prediction | 23.743 | 23.537 | +0.87 | 1.177 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.08 | 85 | prediction | 217.662 | 214.536 | +1.46 | 10.727 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.08 | 85 | prediction | 217.712 | 214.536 | +1.48 | 10.727 | pass |
 | sg13g2_nor2_2 | A&!B | 1.08 | 85 | prediction | 147.819 | 146.770 | +0.71 | 7.339 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.08 | 85 | prediction | 104.206 | 103.587 | +0.60 | 5.179 | pass |
-| sg13g2_nor2_2 | !A&B | 1.08 | 85 | prediction | 155.608 | 153.573 | +1.33 | 7.679 | pass |
+| sg13g2_nor2_2 | !A&B | 1.08 | 85 | prediction | 155.607 | 153.573 | +1.32 | 7.679 | pass |
 | sg13g2_nor2_2 | A&B | 1.08 | 85 | prediction | 65.223 | 65.201 | +0.03 | 3.260 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.08 | 85 | prediction | 119.877 | 118.676 | +1.01 | 5.934 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.08 | 85 | prediction | 161.259 | 160.303 | +0.60 | 8.015 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.08 | 85 | prediction | 121.197 | 120.464 | +0.61 | 6.023 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.08 | 85 | prediction | 119.111 | 117.901 | +1.03 | 5.895 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.08 | 85 | prediction | 119.893 | 118.676 | +1.03 | 5.934 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.08 | 85 | prediction | 161.306 | 160.303 | +0.63 | 8.015 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.08 | 85 | prediction | 121.210 | 120.464 | +0.62 | 6.023 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.08 | 85 | prediction | 119.125 | 117.901 | +1.04 | 5.895 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.08 | 85 | prediction | 41.818 | 41.648 | +0.41 | 2.082 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.08 | 85 | prediction | 83.147 | 82.110 | +1.26 | 4.106 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.08 | 85 | prediction | 83.164 | 82.110 | +1.28 | 4.106 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.08 | 85 | prediction | 55.756 | 55.477 | +0.50 | 2.774 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.08 | 85 | prediction | 81.374 | 80.337 | +1.29 | 4.017 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.08 | 85 | prediction | 81.391 | 80.337 | +1.31 | 4.017 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.08 | 85 | prediction | 50.176 | 49.825 | +0.70 | 2.491 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | 85 | prediction | 81.374 | 80.337 | +1.29 | 4.017 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | 85 | prediction | 133.656 | 132.679 | +0.74 | 6.634 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | 85 | prediction | 81.391 | 80.337 | +1.31 | 4.017 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | 85 | prediction | 133.699 | 132.679 | +0.77 | 6.634 | pass |
 | sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | 85 | prediction | 45.965 | 45.822 | +0.31 | 2.291 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 85 | prediction | 133.574 | 132.282 | +0.98 | 6.614 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 85 | prediction | 180.317 | 178.782 | +0.86 | 8.939 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 85 | prediction | 142.552 | 141.079 | +1.04 | 7.054 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 85 | prediction | 143.620 | 142.563 | +0.74 | 7.128 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 85 | prediction | 170.665 | 168.734 | +1.14 | 8.437 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.08 | 85 | prediction | 179.643 | 177.532 | +1.19 | 8.877 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.08 | 85 | prediction | 217.408 | 215.235 | +1.01 | 10.762 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.08 | 85 | prediction | 180.712 | 179.016 | +0.95 | 8.951 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 85 | prediction | 133.590 | 132.282 | +0.99 | 6.614 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 85 | prediction | 180.343 | 178.782 | +0.87 | 8.939 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 85 | prediction | 142.568 | 141.079 | +1.06 | 7.054 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 85 | prediction | 143.639 | 142.563 | +0.75 | 7.128 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 85 | prediction | 170.660 | 168.734 | +1.14 | 8.437 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.08 | 85 | prediction | 179.638 | 177.532 | +1.19 | 8.877 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.08 | 85 | prediction | 217.412 | 215.235 | +1.01 | 10.762 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.08 | 85 | prediction | 180.708 | 179.016 | +0.95 | 8.951 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.08 | 85 | prediction | 15.701 | 15.672 | +0.19 | 1.000 | pass |
 | sg13g2_nand2_1 | !A&B | 1.08 | 85 | prediction | 29.640 | 29.502 | +0.47 | 1.475 | pass |
 | sg13g2_nand2_1 | A*!B | 1.08 | 85 | prediction | 24.060 | 23.849 | +0.88 | 1.192 | pass |
-| sg13g2_nand2_1 | A*B | 1.08 | 85 | prediction | 145.108 | 143.024 | +1.46 | 7.151 | pass |
-| sg13g2_buf_1 | !A&!X | 1.08 | 85 | prediction | 90.092 | 88.968 | +1.26 | 4.448 | pass |
-| sg13g2_buf_1 | A&X | 1.08 | 85 | prediction | 80.746 | 79.884 | +1.08 | 3.994 | pass |
-| sg13g2_inv_8 | A&!Y | 1.08 | 125 | library | 3834.680 | 3803.650 | +0.82 | 190.182 | pass |
+| sg13g2_nand2_1 | A*B | 1.08 | 85 | prediction | 145.141 | 143.024 | +1.48 | 7.151 | pass |
+| sg13g2_buf_1 | !A&!X | 1.08 | 85 | prediction | 90.109 | 88.968 | +1.28 | 4.448 | pass |
+| sg13g2_buf_1 | A&X | 1.08 | 85 | prediction | 80.723 | 79.884 | +1.05 | 3.994 | pass |
+| sg13g2_inv_8 | A&!Y | 1.08 | 125 | library | 3835.430 | 3803.650 | +0.84 | 190.182 | pass |
 | sg13g2_inv_8 | !A&Y | 1.08 | 125 | library | 1064.840 | 1061.530 | +0.31 | 53.076 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.08 | 125 | library | 36.892 | 37.139 | -0.67 | 1.857 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.08 | 125 | library | 48.162 | 48.196 | -0.07 | 2.410 | pass |
@@ -200,38 +200,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.08 | 125 | library | 44.110 | 44.157 | -0.11 | 2.208 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.08 | 125 | library | 125.557 | 124.769 | +0.63 | 6.238 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.08 | 125 | library | 119.621 | 118.966 | +0.55 | 5.948 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.08 | 125 | library | 1435.960 | 1426.110 | +0.69 | 71.305 | pass |
-| sg13g2_nor2_2 | A&!B | 1.08 | 125 | library | 1255.420 | 1253.480 | +0.15 | 62.674 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.08 | 125 | library | 1436.710 | 1426.110 | +0.74 | 71.305 | pass |
+| sg13g2_nor2_2 | A&!B | 1.08 | 125 | library | 1253.960 | 1253.480 | +0.04 | 62.674 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.08 | 125 | library | 531.163 | 531.000 | +0.03 | 26.550 | pass |
-| sg13g2_nor2_2 | !A&B | 1.08 | 125 | library | 971.628 | 963.090 | +0.89 | 48.154 | pass |
-| sg13g2_nor2_2 | A&B | 1.08 | 125 | library | 494.305 | 498.705 | -0.88 | 24.935 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.08 | 125 | library | 670.742 | 667.584 | +0.47 | 33.379 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.08 | 125 | library | 1233.860 | 1235.980 | -0.17 | 61.799 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.08 | 125 | library | 830.805 | 828.881 | +0.23 | 41.444 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.08 | 125 | library | 688.568 | 683.267 | +0.78 | 34.163 | pass |
+| sg13g2_nor2_2 | !A&B | 1.08 | 125 | library | 969.963 | 963.090 | +0.71 | 48.154 | pass |
+| sg13g2_nor2_2 | A&B | 1.08 | 125 | library | 493.680 | 498.705 | -1.01 | 24.935 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.08 | 125 | library | 670.991 | 667.584 | +0.51 | 33.379 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.08 | 125 | library | 1234.510 | 1235.980 | -0.12 | 61.799 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.08 | 125 | library | 830.865 | 828.881 | +0.24 | 41.444 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.08 | 125 | library | 688.620 | 683.267 | +0.78 | 34.163 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.08 | 125 | library | 177.403 | 176.989 | +0.23 | 8.849 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.08 | 125 | library | 491.067 | 487.794 | +0.67 | 24.390 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.08 | 125 | library | 491.316 | 487.794 | +0.72 | 24.390 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.08 | 125 | library | 270.953 | 270.076 | +0.32 | 13.504 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.08 | 125 | library | 489.017 | 485.741 | +0.67 | 24.287 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.08 | 125 | library | 489.266 | 485.741 | +0.73 | 24.287 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.08 | 125 | library | 254.799 | 253.562 | +0.49 | 12.678 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | 125 | library | 489.017 | 485.741 | +0.67 | 24.287 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | 125 | library | 1015.290 | 1015.020 | +0.03 | 50.751 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | 125 | library | 305.678 | 308.849 | -1.03 | 15.442 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 125 | library | 746.913 | 743.280 | +0.49 | 37.164 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 125 | library | 1218.580 | 1213.090 | +0.45 | 60.654 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 125 | library | 825.033 | 820.581 | +0.54 | 41.029 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 125 | library | 878.646 | 876.590 | +0.23 | 43.830 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 125 | library | 1017.180 | 1011.190 | +0.59 | 50.560 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.08 | 125 | library | 1095.300 | 1088.490 | +0.63 | 54.425 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.08 | 125 | library | 1488.850 | 1481.000 | +0.53 | 74.050 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.08 | 125 | library | 1148.910 | 1144.500 | +0.39 | 57.225 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | 125 | library | 489.266 | 485.741 | +0.73 | 24.287 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | 125 | library | 1015.910 | 1015.020 | +0.09 | 50.751 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | 125 | library | 305.699 | 308.849 | -1.02 | 15.442 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 125 | library | 747.162 | 743.280 | +0.52 | 37.164 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 125 | library | 1218.690 | 1213.090 | +0.46 | 60.654 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 125 | library | 825.282 | 820.581 | +0.57 | 41.029 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 125 | library | 878.720 | 876.590 | +0.24 | 43.830 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 125 | library | 1017.540 | 1011.190 | +0.63 | 50.560 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.08 | 125 | library | 1095.670 | 1088.490 | +0.66 | 54.425 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.08 | 125 | library | 1489.080 | 1481.000 | +0.55 | 74.050 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.08 | 125 | library | 1149.100 | 1144.500 | +0.40 | 57.225 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.08 | 125 | library | 44.005 | 44.033 | -0.06 | 2.202 | pass |
 | sg13g2_nand2_1 | !A&B | 1.08 | 125 | library | 137.555 | 137.120 | +0.32 | 6.856 | pass |
 | sg13g2_nand2_1 | A*!B | 1.08 | 125 | library | 121.400 | 120.606 | +0.66 | 6.030 | pass |
-| sg13g2_nand2_1 | A*B | 1.08 | 125 | library | 957.308 | 950.741 | +0.69 | 47.537 | pass |
-| sg13g2_buf_1 | !A&!X | 1.08 | 125 | library | 567.526 | 564.298 | +0.57 | 28.215 | pass |
-| sg13g2_buf_1 | A&X | 1.08 | 125 | library | 492.538 | 489.795 | +0.56 | 24.490 | pass |
-| sg13g2_inv_8 | A&!Y | 1.08 | 150 (extrapolation) | library | 12124.900 | 12115.900 | +0.07 | 605.795 | pass |
+| sg13g2_nand2_1 | A*B | 1.08 | 125 | library | 957.806 | 950.741 | +0.74 | 47.537 | pass |
+| sg13g2_buf_1 | !A&!X | 1.08 | 125 | library | 567.775 | 564.298 | +0.62 | 28.215 | pass |
+| sg13g2_buf_1 | A&X | 1.08 | 125 | library | 492.653 | 489.795 | +0.58 | 24.490 | pass |
+| sg13g2_inv_8 | A&!Y | 1.08 | 150 (extrapolation) | library | 12144.900 | 12115.900 | +0.24 | 605.795 | pass |
 | sg13g2_inv_8 | !A&Y | 1.08 | 150 (extrapolation) | library | 2827.140 | 2817.840 | +0.33 | 140.892 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.08 | 150 (extrapolation) | library | 71.349 | 72.916 | -2.15 | 3.646 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.08 | 150 (extrapolation) | library | 106.037 | 107.015 | -0.91 | 5.351 | pass |
@@ -240,38 +240,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.08 | 150 (extrapolation) | library | 102.415 | 103.877 | -1.41 | 5.194 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.08 | 150 (extrapolation) | library | 325.901 | 324.966 | +0.29 | 16.248 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.08 | 150 (extrapolation) | library | 316.722 | 316.649 | +0.02 | 15.832 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.08 | 150 (extrapolation) | library | 4539.210 | 4543.270 | -0.09 | 227.163 | pass |
-| sg13g2_nor2_2 | A&!B | 1.08 | 150 (extrapolation) | library | 4649.810 | 4675.340 | -0.55 | 233.767 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.08 | 150 (extrapolation) | library | 4542.030 | 4543.270 | -0.03 | 227.163 | pass |
+| sg13g2_nor2_2 | A&!B | 1.08 | 150 (extrapolation) | library | 4642.630 | 4675.340 | -0.70 | 233.767 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.08 | 150 (extrapolation) | library | 1403.520 | 1409.170 | -0.40 | 70.459 | pass |
-| sg13g2_nor2_2 | !A&B | 1.08 | 150 (extrapolation) | library | 3050.130 | 3042.250 | +0.26 | 152.113 | pass |
-| sg13g2_nor2_2 | A&B | 1.08 | 150 (extrapolation) | library | 1848.310 | 1876.080 | -1.48 | 93.804 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.08 | 150 (extrapolation) | library | 2001.970 | 2004.860 | -0.14 | 100.243 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.08 | 150 (extrapolation) | library | 4351.100 | 4390.670 | -0.90 | 219.534 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.08 | 150 (extrapolation) | library | 2784.410 | 2794.400 | -0.36 | 139.720 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.08 | 150 (extrapolation) | library | 2037.240 | 2030.580 | +0.33 | 101.529 | pass |
+| sg13g2_nor2_2 | !A&B | 1.08 | 150 (extrapolation) | library | 3042.210 | 3042.250 | -0.00 | 152.113 | pass |
+| sg13g2_nor2_2 | A&B | 1.08 | 150 (extrapolation) | library | 1845.070 | 1876.080 | -1.65 | 93.804 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.08 | 150 (extrapolation) | library | 2002.910 | 2004.860 | -0.10 | 100.243 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.08 | 150 (extrapolation) | library | 4353.520 | 4390.670 | -0.85 | 219.534 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.08 | 150 (extrapolation) | library | 2784.570 | 2794.400 | -0.35 | 139.720 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.08 | 150 (extrapolation) | library | 2037.360 | 2030.580 | +0.33 | 101.529 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.08 | 150 (extrapolation) | library | 455.182 | 455.456 | -0.06 | 22.773 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1526.660 | 1528.050 | -0.09 | 76.403 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1527.600 | 1528.050 | -0.03 | 76.403 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.08 | 150 (extrapolation) | library | 711.991 | 710.643 | +0.19 | 35.532 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1524.430 | 1525.800 | -0.09 | 76.290 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1525.370 | 1525.800 | -0.03 | 76.290 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.08 | 150 (extrapolation) | library | 675.048 | 673.410 | +0.24 | 33.670 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1524.430 | 1525.800 | -0.09 | 76.290 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | 150 (extrapolation) | library | 3530.790 | 3555.770 | -0.70 | 177.789 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1067.150 | 1085.960 | -1.73 | 54.298 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 150 (extrapolation) | library | 2207.050 | 2209.470 | -0.11 | 110.473 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 150 (extrapolation) | library | 4027.880 | 4034.270 | -0.16 | 201.714 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 150 (extrapolation) | library | 2427.710 | 2428.240 | -0.02 | 121.412 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 150 (extrapolation) | library | 2777.250 | 2786.890 | -0.35 | 139.344 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 150 (extrapolation) | library | 3102.730 | 3105.210 | -0.08 | 155.261 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.08 | 150 (extrapolation) | library | 3323.390 | 3323.990 | -0.02 | 166.200 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.08 | 150 (extrapolation) | library | 4923.560 | 4929.990 | -0.13 | 246.500 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.08 | 150 (extrapolation) | library | 3672.920 | 3682.630 | -0.26 | 184.132 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1525.370 | 1525.800 | -0.03 | 76.290 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.08 | 150 (extrapolation) | library | 3533.170 | 3555.770 | -0.64 | 177.789 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.08 | 150 (extrapolation) | library | 1067.200 | 1085.960 | -1.73 | 54.298 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.08 | 150 (extrapolation) | library | 2207.990 | 2209.470 | -0.07 | 110.473 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.08 | 150 (extrapolation) | library | 4028.150 | 4034.270 | -0.15 | 201.714 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.08 | 150 (extrapolation) | library | 2428.650 | 2428.240 | +0.02 | 121.412 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.08 | 150 (extrapolation) | library | 2777.390 | 2786.890 | -0.34 | 139.344 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.08 | 150 (extrapolation) | library | 3104.590 | 3105.210 | -0.02 | 155.261 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.08 | 150 (extrapolation) | library | 3325.250 | 3323.990 | +0.04 | 166.200 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.08 | 150 (extrapolation) | library | 4924.750 | 4929.990 | -0.11 | 246.500 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.08 | 150 (extrapolation) | library | 3673.990 | 3682.630 | -0.23 | 184.132 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.08 | 150 (extrapolation) | library | 101.470 | 102.427 | -0.93 | 5.121 | pass |
 | sg13g2_nand2_1 | !A&B | 1.08 | 150 (extrapolation) | library | 358.278 | 357.614 | +0.19 | 17.881 | pass |
 | sg13g2_nand2_1 | A*!B | 1.08 | 150 (extrapolation) | library | 321.335 | 320.381 | +0.30 | 16.019 | pass |
-| sg13g2_nand2_1 | A*B | 1.08 | 150 (extrapolation) | library | 3026.150 | 3028.870 | -0.09 | 151.444 | pass |
-| sg13g2_buf_1 | !A&!X | 1.08 | 150 (extrapolation) | library | 1749.680 | 1751.780 | -0.12 | 87.589 | pass |
-| sg13g2_buf_1 | A&X | 1.08 | 150 (extrapolation) | library | 1485.990 | 1486.110 | -0.01 | 74.305 | pass |
-| sg13g2_inv_8 | A&!Y | 1.35 | -40 | prediction | 86.374 | 86.843 | -0.54 | 4.342 | pass |
+| sg13g2_nand2_1 | A*B | 1.08 | 150 (extrapolation) | library | 3028.020 | 3028.870 | -0.03 | 151.444 | pass |
+| sg13g2_buf_1 | !A&!X | 1.08 | 150 (extrapolation) | library | 1750.610 | 1751.780 | -0.07 | 87.589 | pass |
+| sg13g2_buf_1 | A&X | 1.08 | 150 (extrapolation) | library | 1486.910 | 1486.110 | +0.05 | 74.305 | pass |
+| sg13g2_inv_8 | A&!Y | 1.35 | -40 | prediction | 86.372 | 86.843 | -0.54 | 4.342 | pass |
 | sg13g2_inv_8 | !A&Y | 1.35 | -40 | prediction | 61.878 | 61.886 | -0.01 | 3.094 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.35 | -40 | prediction | 23.279 | 23.282 | -0.01 | 1.164 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.35 | -40 | prediction | 25.674 | 25.677 | -0.01 | 1.284 | pass |
@@ -283,13 +283,13 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&B&C | 1.35 | -40 | prediction | 31.658 | 31.832 | -0.55 | 1.592 | pass |
 | sg13g2_nor2_2 | A&!B | 1.35 | -40 | prediction | 20.829 | 20.838 | -0.04 | 1.042 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.35 | -40 | prediction | 31.303 | 31.304 | -0.00 | 1.565 | pass |
-| sg13g2_nor2_2 | !A&B | 1.35 | -40 | prediction | 36.486 | 36.605 | -0.32 | 1.830 | pass |
+| sg13g2_nor2_2 | !A&B | 1.35 | -40 | prediction | 36.487 | 36.605 | -0.32 | 1.830 | pass |
 | sg13g2_nor2_2 | A&B | 1.35 | -40 | prediction | 41.742 | 41.854 | -0.27 | 2.093 | pass |
 | sg13g2_xor2_1 | !A&!B&!X | 1.35 | -40 | prediction | 39.867 | 39.922 | -0.14 | 1.996 | pass |
 | sg13g2_xor2_1 | A&B&!X | 1.35 | -40 | prediction | 34.715 | 34.773 | -0.17 | 1.739 | pass |
 | sg13g2_xor2_1 | A&!B&X | 1.35 | -40 | prediction | 33.037 | 33.036 | +0.00 | 1.652 | pass |
 | sg13g2_xor2_1 | !A&B&X | 1.35 | -40 | prediction | 29.834 | 29.881 | -0.16 | 1.494 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | -40 | prediction | 23.559 | 23.558 | +0.01 | 1.178 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | -40 | prediction | 23.559 | 23.558 | +0.00 | 1.178 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | -40 | prediction | 25.893 | 25.953 | -0.23 | 1.298 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.35 | -40 | prediction | 25.964 | 25.959 | +0.02 | 1.298 | pass |
 | sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | -40 | prediction | 28.288 | 28.348 | -0.21 | 1.417 | pass |
@@ -303,15 +303,15 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_mux2_1 | A0&A1&!S | 1.35 | -40 | prediction | 51.563 | 51.660 | -0.19 | 2.583 | pass |
 | sg13g2_mux2_1 | !A0&!A1&S | 1.35 | -40 | prediction | 48.748 | 48.850 | -0.21 | 2.443 | pass |
 | sg13g2_mux2_1 | A0&!A1&S | 1.35 | -40 | prediction | 41.816 | 41.915 | -0.24 | 2.096 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.35 | -40 | prediction | 42.730 | 42.828 | -0.23 | 2.141 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.35 | -40 | prediction | 53.017 | 53.161 | -0.27 | 2.658 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.35 | -40 | prediction | 42.729 | 42.828 | -0.23 | 2.141 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.35 | -40 | prediction | 53.016 | 53.161 | -0.27 | 2.658 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.35 | -40 | prediction | 15.609 | 15.611 | -0.01 | 1.000 | pass |
 | sg13g2_nand2_1 | !A&B | 1.35 | -40 | prediction | 18.014 | 18.012 | +0.01 | 1.000 | pass |
 | sg13g2_nand2_1 | A*!B | 1.35 | -40 | prediction | 7.785 | 7.784 | +0.02 | 1.000 | pass |
 | sg13g2_nand2_1 | A*B | 1.35 | -40 | prediction | 21.105 | 21.222 | -0.55 | 1.061 | pass |
 | sg13g2_buf_1 | !A&!X | 1.35 | -40 | prediction | 16.349 | 16.404 | -0.34 | 1.000 | pass |
 | sg13g2_buf_1 | A&X | 1.35 | -40 | prediction | 15.199 | 15.241 | -0.27 | 1.000 | pass |
-| sg13g2_inv_8 | A&!Y | 1.35 | 0 | prediction | 123.320 | 122.888 | +0.35 | 6.144 | pass |
+| sg13g2_inv_8 | A&!Y | 1.35 | 0 | prediction | 123.340 | 122.888 | +0.37 | 6.144 | pass |
 | sg13g2_inv_8 | !A&Y | 1.35 | 0 | prediction | 81.515 | 81.522 | -0.01 | 4.076 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.35 | 0 | prediction | 30.026 | 30.026 | +0.00 | 1.501 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.35 | 0 | prediction | 33.456 | 33.454 | +0.00 | 1.673 | pass |
@@ -320,13 +320,13 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.35 | 0 | prediction | 19.971 | 19.970 | +0.00 | 1.000 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.35 | 0 | prediction | 23.508 | 23.503 | +0.02 | 1.175 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.35 | 0 | prediction | 10.206 | 10.202 | +0.03 | 1.000 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.35 | 0 | prediction | 45.278 | 45.122 | +0.35 | 2.256 | pass |
-| sg13g2_nor2_2 | A&!B | 1.35 | 0 | prediction | 28.877 | 28.871 | +0.02 | 1.444 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.35 | 0 | prediction | 45.279 | 45.122 | +0.35 | 2.256 | pass |
+| sg13g2_nor2_2 | A&!B | 1.35 | 0 | prediction | 28.874 | 28.871 | +0.01 | 1.444 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.35 | 0 | prediction | 41.208 | 41.206 | +0.00 | 2.060 | pass |
-| sg13g2_nor2_2 | !A&B | 1.35 | 0 | prediction | 49.996 | 49.889 | +0.21 | 2.494 | pass |
-| sg13g2_nor2_2 | A&B | 1.35 | 0 | prediction | 56.173 | 56.044 | +0.23 | 2.802 | pass |
+| sg13g2_nor2_2 | !A&B | 1.35 | 0 | prediction | 49.993 | 49.889 | +0.21 | 2.494 | pass |
+| sg13g2_nor2_2 | A&B | 1.35 | 0 | prediction | 56.172 | 56.044 | +0.23 | 2.802 | pass |
 | sg13g2_xor2_1 | !A&!B&!X | 1.35 | 0 | prediction | 53.119 | 53.055 | +0.12 | 2.653 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.35 | 0 | prediction | 47.661 | 47.602 | +0.12 | 2.380 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.35 | 0 | prediction | 47.662 | 47.602 | +0.12 | 2.380 | pass |
 | sg13g2_xor2_1 | A&!B&X | 1.35 | 0 | prediction | 44.162 | 44.149 | +0.03 | 2.207 | pass |
 | sg13g2_xor2_1 | !A&B&X | 1.35 | 0 | prediction | 40.124 | 40.066 | +0.15 | 2.003 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | 0 | prediction | 30.627 | 30.623 | +0.01 | 1.531 | pass |
@@ -341,17 +341,17 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 0 | prediction | 55.868 | 55.803 | +0.12 | 2.790 | pass |
 | sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 0 | prediction | 54.380 | 54.313 | +0.12 | 2.716 | pass |
 | sg13g2_mux2_1 | A0&A1&!S | 1.35 | 0 | prediction | 69.301 | 69.183 | +0.17 | 3.459 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 0 | prediction | 66.038 | 65.938 | +0.15 | 3.297 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 0 | prediction | 66.039 | 65.938 | +0.15 | 3.297 | pass |
 | sg13g2_mux2_1 | A0&!A1&S | 1.35 | 0 | prediction | 57.236 | 57.132 | +0.18 | 2.857 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 0 | prediction | 58.724 | 58.621 | +0.17 | 2.931 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.35 | 0 | prediction | 72.157 | 72.002 | +0.22 | 3.600 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 0 | prediction | 58.724 | 58.621 | +0.18 | 2.931 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.35 | 0 | prediction | 72.158 | 72.002 | +0.22 | 3.600 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.35 | 0 | prediction | 20.173 | 20.173 | +0.00 | 1.009 | pass |
 | sg13g2_nand2_1 | !A&B | 1.35 | 0 | prediction | 23.736 | 23.732 | +0.02 | 1.187 | pass |
 | sg13g2_nand2_1 | A*!B | 1.35 | 0 | prediction | 10.225 | 10.221 | +0.04 | 1.000 | pass |
 | sg13g2_nand2_1 | A*B | 1.35 | 0 | prediction | 30.186 | 30.081 | +0.35 | 1.504 | pass |
 | sg13g2_buf_1 | !A&!X | 1.35 | 0 | prediction | 22.709 | 22.651 | +0.26 | 1.133 | pass |
-| sg13g2_buf_1 | A&X | 1.35 | 0 | prediction | 20.926 | 20.879 | +0.22 | 1.044 | pass |
-| sg13g2_inv_8 | A&!Y | 1.35 | 85 | prediction | 1065.848 | 1049.710 | +1.54 | 52.485 | pass |
+| sg13g2_buf_1 | A&X | 1.35 | 0 | prediction | 20.927 | 20.879 | +0.23 | 1.044 | pass |
+| sg13g2_inv_8 | A&!Y | 1.35 | 85 | prediction | 1065.047 | 1049.710 | +1.46 | 52.485 | pass |
 | sg13g2_inv_8 | !A&Y | 1.35 | 85 | prediction | 359.413 | 362.280 | -0.79 | 18.114 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.35 | 85 | prediction | 49.500 | 49.503 | -0.00 | 2.475 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.35 | 85 | prediction | 58.254 | 58.202 | +0.09 | 2.910 | pass |
@@ -360,38 +360,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.35 | 85 | prediction | 36.931 | 36.877 | +0.15 | 1.844 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.35 | 85 | prediction | 63.590 | 63.505 | +0.13 | 3.175 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.35 | 85 | prediction | 42.213 | 42.082 | +0.31 | 2.104 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.35 | 85 | prediction | 398.356 | 392.151 | +1.58 | 19.608 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.35 | 85 | prediction | 398.454 | 392.151 | +1.61 | 19.608 | pass |
 | sg13g2_nor2_2 | A&!B | 1.35 | 85 | prediction | 260.137 | 257.154 | +1.16 | 12.858 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.35 | 85 | prediction | 180.884 | 181.762 | -0.48 | 9.088 | pass |
-| sg13g2_nor2_2 | !A&B | 1.35 | 85 | prediction | 295.800 | 291.666 | +1.42 | 14.583 | pass |
-| sg13g2_nor2_2 | A&B | 1.35 | 85 | prediction | 162.562 | 162.442 | +0.07 | 8.122 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 85 | prediction | 229.552 | 227.601 | +0.86 | 11.380 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.35 | 85 | prediction | 301.174 | 298.325 | +0.96 | 14.916 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.35 | 85 | prediction | 223.583 | 222.861 | +0.32 | 11.143 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.35 | 85 | prediction | 215.689 | 214.188 | +0.70 | 10.709 | pass |
+| sg13g2_nor2_2 | !A&B | 1.35 | 85 | prediction | 295.803 | 291.666 | +1.42 | 14.583 | pass |
+| sg13g2_nor2_2 | A&B | 1.35 | 85 | prediction | 162.563 | 162.442 | +0.07 | 8.122 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 85 | prediction | 229.584 | 227.601 | +0.87 | 11.380 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.35 | 85 | prediction | 301.225 | 298.325 | +0.97 | 14.916 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.35 | 85 | prediction | 223.601 | 222.861 | +0.33 | 11.143 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.35 | 85 | prediction | 215.711 | 214.188 | +0.71 | 10.709 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | 85 | prediction | 82.617 | 82.847 | -0.28 | 4.142 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 85 | prediction | 162.872 | 160.795 | +1.29 | 8.040 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 85 | prediction | 162.905 | 160.795 | +1.31 | 8.040 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.35 | 85 | prediction | 111.800 | 112.337 | -0.48 | 5.617 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 85 | prediction | 168.854 | 166.772 | +1.25 | 8.339 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 85 | prediction | 168.886 | 166.772 | +1.27 | 8.339 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.35 | 85 | prediction | 87.953 | 88.150 | -0.22 | 4.407 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 85 | prediction | 168.854 | 166.772 | +1.25 | 8.339 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 85 | prediction | 237.738 | 234.892 | +1.21 | 11.745 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 85 | prediction | 116.270 | 116.076 | +0.17 | 5.804 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 85 | prediction | 262.232 | 260.450 | +0.68 | 13.023 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 85 | prediction | 329.170 | 326.545 | +0.80 | 16.327 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 85 | prediction | 269.307 | 267.492 | +0.68 | 13.375 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 85 | prediction | 287.445 | 286.073 | +0.48 | 14.304 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 85 | prediction | 329.919 | 326.651 | +1.00 | 16.333 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 85 | prediction | 336.993 | 333.693 | +0.99 | 16.685 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 85 | prediction | 396.857 | 392.746 | +1.05 | 19.637 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.35 | 85 | prediction | 355.132 | 352.274 | +0.81 | 17.614 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 85 | prediction | 168.886 | 166.772 | +1.27 | 8.339 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 85 | prediction | 237.782 | 234.892 | +1.23 | 11.745 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 85 | prediction | 116.273 | 116.076 | +0.17 | 5.804 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 85 | prediction | 262.265 | 260.450 | +0.70 | 13.023 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 85 | prediction | 329.211 | 326.545 | +0.82 | 16.327 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 85 | prediction | 269.339 | 267.492 | +0.69 | 13.375 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 85 | prediction | 287.474 | 286.073 | +0.49 | 14.304 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 85 | prediction | 329.908 | 326.651 | +1.00 | 16.333 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 85 | prediction | 336.982 | 333.693 | +0.99 | 16.685 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 85 | prediction | 396.854 | 392.746 | +1.05 | 19.637 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.35 | 85 | prediction | 355.117 | 352.274 | +0.81 | 17.614 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.35 | 85 | prediction | 37.229 | 37.186 | +0.12 | 1.859 | pass |
 | sg13g2_nand2_1 | !A&B | 1.35 | 85 | prediction | 66.413 | 66.677 | -0.40 | 3.334 | pass |
 | sg13g2_nand2_1 | A*!B | 1.35 | 85 | prediction | 42.565 | 42.489 | +0.18 | 2.124 | pass |
-| sg13g2_nand2_1 | A*B | 1.35 | 85 | prediction | 265.571 | 261.434 | +1.58 | 13.072 | pass |
-| sg13g2_buf_1 | !A&!X | 1.35 | 85 | prediction | 163.806 | 161.802 | +1.24 | 8.090 | pass |
-| sg13g2_buf_1 | A&X | 1.35 | 85 | prediction | 144.095 | 142.946 | +0.80 | 7.147 | pass |
-| sg13g2_inv_8 | A&!Y | 1.35 | 125 | library | 6105.840 | 6061.710 | +0.73 | 303.086 | pass |
+| sg13g2_nand2_1 | A*B | 1.35 | 85 | prediction | 265.636 | 261.434 | +1.61 | 13.072 | pass |
+| sg13g2_buf_1 | !A&!X | 1.35 | 85 | prediction | 163.838 | 161.802 | +1.26 | 8.090 | pass |
+| sg13g2_buf_1 | A&X | 1.35 | 85 | prediction | 144.051 | 142.946 | +0.77 | 7.147 | pass |
+| sg13g2_inv_8 | A&!Y | 1.35 | 125 | library | 6113.740 | 6061.710 | +0.86 | 303.086 | pass |
 | sg13g2_inv_8 | !A&Y | 1.35 | 125 | library | 1591.090 | 1613.090 | -1.36 | 80.655 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.35 | 125 | library | 77.184 | 77.513 | -0.42 | 3.876 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.35 | 125 | library | 102.155 | 102.280 | -0.12 | 5.114 | pass |
@@ -400,38 +400,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.35 | 125 | library | 77.288 | 77.348 | -0.08 | 3.867 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.35 | 125 | library | 210.076 | 210.171 | -0.05 | 10.509 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.35 | 125 | library | 183.314 | 183.120 | +0.11 | 9.156 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.35 | 125 | library | 2288.250 | 2271.390 | +0.74 | 113.569 | pass |
-| sg13g2_nor2_2 | A&!B | 1.35 | 125 | library | 1963.920 | 1953.610 | +0.53 | 97.680 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.35 | 125 | library | 2289.380 | 2271.390 | +0.79 | 113.569 | pass |
+| sg13g2_nor2_2 | A&!B | 1.35 | 125 | library | 1961.830 | 1953.610 | +0.42 | 97.680 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.35 | 125 | library | 794.896 | 807.250 | -1.53 | 40.362 | pass |
-| sg13g2_nor2_2 | !A&B | 1.35 | 125 | library | 1563.450 | 1549.820 | +0.88 | 77.491 | pass |
-| sg13g2_nor2_2 | A&B | 1.35 | 125 | library | 803.143 | 812.184 | -1.11 | 40.609 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 125 | library | 1071.070 | 1068.660 | +0.23 | 53.433 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.35 | 125 | library | 1939.990 | 1936.940 | +0.16 | 96.847 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.35 | 125 | library | 1296.050 | 1296.030 | +0.00 | 64.802 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.35 | 125 | library | 1078.190 | 1074.340 | +0.36 | 53.717 | pass |
+| sg13g2_nor2_2 | !A&B | 1.35 | 125 | library | 1561.410 | 1549.820 | +0.75 | 77.491 | pass |
+| sg13g2_nor2_2 | A&B | 1.35 | 125 | library | 802.343 | 812.184 | -1.21 | 40.609 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 125 | library | 1071.440 | 1068.660 | +0.26 | 53.433 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.35 | 125 | library | 1940.680 | 1936.940 | +0.19 | 96.847 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.35 | 125 | library | 1296.110 | 1296.030 | +0.01 | 64.802 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.35 | 125 | library | 1078.220 | 1074.340 | +0.36 | 53.717 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | 125 | library | 276.946 | 279.419 | -0.89 | 13.971 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 125 | library | 798.126 | 792.514 | +0.71 | 39.626 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 125 | library | 798.502 | 792.514 | +0.76 | 39.626 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.35 | 125 | library | 424.817 | 429.538 | -1.10 | 21.477 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 125 | library | 805.516 | 799.903 | +0.70 | 39.995 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 125 | library | 805.892 | 799.903 | +0.75 | 39.995 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.35 | 125 | library | 384.867 | 387.310 | -0.63 | 19.366 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 125 | library | 805.516 | 799.903 | +0.70 | 39.995 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 125 | library | 1592.880 | 1585.190 | +0.49 | 79.260 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 125 | library | 505.819 | 511.984 | -1.20 | 25.599 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 125 | library | 1192.400 | 1190.870 | +0.13 | 59.544 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 125 | library | 1913.950 | 1906.880 | +0.37 | 95.344 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 125 | library | 1302.360 | 1300.810 | +0.12 | 65.041 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 125 | library | 1397.720 | 1400.020 | -0.16 | 70.001 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 125 | library | 1629.210 | 1621.610 | +0.47 | 81.081 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 125 | library | 1739.170 | 1731.550 | +0.44 | 86.578 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 125 | library | 2350.760 | 2337.620 | +0.56 | 116.881 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.35 | 125 | library | 1834.530 | 1830.760 | +0.21 | 91.538 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 125 | library | 805.892 | 799.903 | +0.75 | 39.995 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 125 | library | 1593.550 | 1585.190 | +0.53 | 79.260 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 125 | library | 505.852 | 511.984 | -1.20 | 25.599 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 125 | library | 1192.780 | 1190.870 | +0.16 | 59.544 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 125 | library | 1914.040 | 1906.880 | +0.38 | 95.344 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 125 | library | 1302.740 | 1300.810 | +0.15 | 65.041 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 125 | library | 1397.770 | 1400.020 | -0.16 | 70.001 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 125 | library | 1629.820 | 1621.610 | +0.51 | 81.081 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 125 | library | 1739.780 | 1731.550 | +0.48 | 86.578 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 125 | library | 2351.080 | 2337.620 | +0.58 | 116.881 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.35 | 125 | library | 1834.810 | 1830.760 | +0.22 | 91.538 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.35 | 125 | library | 77.077 | 77.193 | -0.15 | 3.860 | pass |
 | sg13g2_nand2_1 | !A&B | 1.35 | 125 | library | 224.948 | 227.312 | -1.04 | 11.366 | pass |
 | sg13g2_nand2_1 | A*!B | 1.35 | 125 | library | 184.998 | 185.085 | -0.05 | 9.254 | pass |
-| sg13g2_nand2_1 | A*B | 1.35 | 125 | library | 1525.500 | 1514.270 | +0.74 | 75.713 | pass |
-| sg13g2_buf_1 | !A&!X | 1.35 | 125 | library | 896.497 | 892.481 | +0.45 | 44.624 | pass |
-| sg13g2_buf_1 | A&X | 1.35 | 125 | library | 770.428 | 768.312 | +0.28 | 38.416 | pass |
-| sg13g2_inv_8 | A&!Y | 1.35 | 150 (extrapolation) | prediction | 18774.973 | 18781.600 | -0.04 | 939.080 | pass |
+| sg13g2_nand2_1 | A*B | 1.35 | 125 | library | 1526.250 | 1514.270 | +0.79 | 75.713 | pass |
+| sg13g2_buf_1 | !A&!X | 1.35 | 125 | library | 896.873 | 892.481 | +0.49 | 44.624 | pass |
+| sg13g2_buf_1 | A&X | 1.35 | 125 | library | 770.657 | 768.312 | +0.31 | 38.416 | pass |
+| sg13g2_inv_8 | A&!Y | 1.35 | 150 (extrapolation) | prediction | 18825.710 | 18781.600 | +0.23 | 939.080 | pass |
 | sg13g2_inv_8 | !A&Y | 1.35 | 150 (extrapolation) | prediction | 4095.358 | 4157.180 | -1.49 | 207.859 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.35 | 150 (extrapolation) | prediction | 124.391 | 126.505 | -1.67 | 6.325 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.35 | 150 (extrapolation) | prediction | 181.463 | 183.063 | -0.87 | 9.153 | pass |
@@ -440,37 +440,37 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.35 | 150 (extrapolation) | prediction | 155.743 | 157.661 | -1.22 | 7.883 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.35 | 150 (extrapolation) | prediction | 502.762 | 504.140 | -0.27 | 25.207 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.35 | 150 (extrapolation) | prediction | 471.011 | 472.051 | -0.22 | 23.603 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.35 | 150 (extrapolation) | prediction | 7034.573 | 7041.300 | -0.10 | 352.065 | pass |
-| sg13g2_nor2_2 | A&!B | 1.35 | 150 (extrapolation) | prediction | 7181.662 | 7204.060 | -0.31 | 360.203 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.35 | 150 (extrapolation) | prediction | 7038.474 | 7041.300 | -0.04 | 352.065 | pass |
+| sg13g2_nor2_2 | A&!B | 1.35 | 150 (extrapolation) | prediction | 7171.662 | 7204.060 | -0.45 | 360.203 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.35 | 150 (extrapolation) | prediction | 2035.122 | 2079.340 | -2.13 | 103.967 | pass |
-| sg13g2_nor2_2 | !A&B | 1.35 | 150 (extrapolation) | prediction | 4740.917 | 4733.060 | +0.17 | 236.653 | pass |
-| sg13g2_nor2_2 | A&B | 1.35 | 150 (extrapolation) | prediction | 2821.297 | 2869.780 | -1.69 | 143.489 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 150 (extrapolation) | prediction | 3077.363 | 3090.910 | -0.44 | 154.546 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.35 | 150 (extrapolation) | prediction | 6696.780 | 6743.100 | -0.69 | 337.155 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.35 | 150 (extrapolation) | prediction | 4251.362 | 4275.000 | -0.55 | 213.750 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.35 | 150 (extrapolation) | prediction | 3101.029 | 3103.170 | -0.07 | 155.159 | pass |
+| sg13g2_nor2_2 | !A&B | 1.35 | 150 (extrapolation) | prediction | 4731.216 | 4733.060 | -0.04 | 236.653 | pass |
+| sg13g2_nor2_2 | A&B | 1.35 | 150 (extrapolation) | prediction | 2817.129 | 2869.780 | -1.83 | 143.489 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.35 | 150 (extrapolation) | prediction | 3078.663 | 3090.910 | -0.40 | 154.546 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.35 | 150 (extrapolation) | prediction | 6699.330 | 6743.100 | -0.65 | 337.155 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.35 | 150 (extrapolation) | prediction | 4251.490 | 4275.000 | -0.55 | 213.750 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.35 | 150 (extrapolation) | prediction | 3100.957 | 3103.170 | -0.07 | 155.159 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.35 | 150 (extrapolation) | prediction | 667.848 | 676.247 | -1.24 | 33.812 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 2383.642 | 2385.940 | -0.10 | 119.297 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 2384.942 | 2385.940 | -0.04 | 119.297 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.35 | 150 (extrapolation) | prediction | 1055.928 | 1069.730 | -1.29 | 53.486 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 2391.968 | 2394.270 | -0.10 | 119.713 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 2393.268 | 2394.270 | -0.04 | 119.713 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.35 | 150 (extrapolation) | prediction | 989.147 | 997.327 | -0.82 | 49.866 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 2391.968 | 2394.270 | -0.10 | 119.713 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 150 (extrapolation) | prediction | 5453.773 | 5475.350 | -0.39 | 273.767 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 1640.779 | 1672.900 | -1.92 | 83.645 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 150 (extrapolation) | prediction | 3377.607 | 3393.980 | -0.48 | 169.699 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 150 (extrapolation) | prediction | 6182.732 | 6199.050 | -0.26 | 309.953 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 150 (extrapolation) | prediction | 3701.143 | 3717.320 | -0.44 | 185.866 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 150 (extrapolation) | prediction | 4239.023 | 4270.260 | -0.73 | 213.513 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 150 (extrapolation) | prediction | 4787.634 | 4796.660 | -0.19 | 239.833 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 150 (extrapolation) | prediction | 5111.173 | 5120.020 | -0.17 | 256.001 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 150 (extrapolation) | prediction | 7592.758 | 7601.710 | -0.12 | 380.085 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.35 | 150 (extrapolation) | prediction | 5649.049 | 5672.940 | -0.42 | 283.647 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 2393.268 | 2394.270 | -0.04 | 119.713 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.35 | 150 (extrapolation) | prediction | 5456.311 | 5475.350 | -0.35 | 273.767 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.35 | 150 (extrapolation) | prediction | 1640.825 | 1672.900 | -1.92 | 83.645 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.35 | 150 (extrapolation) | prediction | 3378.907 | 3393.980 | -0.44 | 169.699 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.35 | 150 (extrapolation) | prediction | 6182.789 | 6199.050 | -0.26 | 309.953 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.35 | 150 (extrapolation) | prediction | 3702.443 | 3717.320 | -0.40 | 185.866 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.35 | 150 (extrapolation) | prediction | 4238.962 | 4270.260 | -0.73 | 213.513 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.35 | 150 (extrapolation) | prediction | 4790.751 | 4796.660 | -0.12 | 239.833 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.35 | 150 (extrapolation) | prediction | 5114.290 | 5120.020 | -0.11 | 256.001 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.35 | 150 (extrapolation) | prediction | 7594.631 | 7601.710 | -0.09 | 380.085 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.35 | 150 (extrapolation) | prediction | 5650.806 | 5672.940 | -0.39 | 283.647 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.35 | 150 (extrapolation) | prediction | 153.743 | 155.273 | -0.99 | 7.764 | pass |
 | sg13g2_nand2_1 | !A&B | 1.35 | 150 (extrapolation) | prediction | 541.823 | 548.759 | -1.26 | 27.438 | pass |
 | sg13g2_nand2_1 | A*!B | 1.35 | 150 (extrapolation) | prediction | 475.043 | 476.354 | -0.28 | 23.818 | pass |
-| sg13g2_nand2_1 | A*B | 1.35 | 150 (extrapolation) | prediction | 4689.722 | 4694.240 | -0.10 | 234.712 | pass |
-| sg13g2_buf_1 | !A&!X | 1.35 | 150 (extrapolation) | prediction | 2688.741 | 2696.620 | -0.29 | 134.831 | pass |
-| sg13g2_buf_1 | A&X | 1.35 | 150 (extrapolation) | prediction | 2268.011 | 2273.140 | -0.23 | 113.657 | pass |
+| sg13g2_nand2_1 | A*B | 1.35 | 150 (extrapolation) | prediction | 4692.322 | 4694.240 | -0.04 | 234.712 | pass |
+| sg13g2_buf_1 | !A&!X | 1.35 | 150 (extrapolation) | prediction | 2690.041 | 2696.620 | -0.24 | 134.831 | pass |
+| sg13g2_buf_1 | A&X | 1.35 | 150 (extrapolation) | prediction | 2269.828 | 2273.140 | -0.15 | 113.657 | pass |
 
 ## Misses
 

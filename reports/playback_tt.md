@@ -74,8 +74,8 @@ Off devices in series between each output and the rail opposite its level, from 
 
 | cell | state | vdd V | temperature C | source | prediction pW | ngspice pW | error % | limit pW | result |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_8 | A&!Y | 1.2 | -40 | prediction | 143.767 | 143.922 | -0.11 | 7.196 | pass |
-| sg13g2_inv_8 | !A&Y | 1.2 | -40 | prediction | 117.113 | 117.101 | +0.01 | 5.855 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | -40 | prediction | 143.836 | 143.922 | -0.06 | 7.196 | pass |
+| sg13g2_inv_8 | !A&Y | 1.2 | -40 | prediction | 117.114 | 117.101 | +0.01 | 5.855 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | -40 | prediction | 43.029 | 43.035 | -0.01 | 2.152 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | -40 | prediction | 44.557 | 44.564 | -0.01 | 2.228 | pass |
 | sg13g2_nand3_1 | !A&B&!C | 1.2 | -40 | prediction | 29.093 | 29.089 | +0.01 | 1.454 | pass |
@@ -83,17 +83,17 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | -40 | prediction | 28.672 | 28.675 | -0.01 | 1.434 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | -40 | prediction | 30.402 | 30.404 | -0.01 | 1.520 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | -40 | prediction | 14.706 | 14.706 | +0.00 | 1.000 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | -40 | prediction | 52.805 | 52.834 | -0.05 | 2.642 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | -40 | prediction | 34.643 | 34.666 | -0.07 | 1.733 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | -40 | prediction | 52.803 | 52.834 | -0.06 | 2.642 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | -40 | prediction | 34.650 | 34.666 | -0.05 | 1.733 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | -40 | prediction | 59.194 | 59.171 | +0.04 | 2.959 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | -40 | prediction | 63.547 | 63.588 | -0.07 | 3.179 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | -40 | prediction | 65.488 | 65.530 | -0.06 | 3.276 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | -40 | prediction | 72.134 | 72.146 | -0.02 | 3.607 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | -40 | prediction | 56.101 | 56.132 | -0.06 | 2.807 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | -40 | prediction | 57.538 | 57.536 | +0.00 | 2.877 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | -40 | prediction | 54.546 | 54.548 | -0.00 | 2.727 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | -40 | prediction | 63.564 | 63.588 | -0.04 | 3.179 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | -40 | prediction | 65.489 | 65.530 | -0.06 | 3.276 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | -40 | prediction | 72.133 | 72.146 | -0.02 | 3.607 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | -40 | prediction | 56.101 | 56.132 | -0.05 | 2.807 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | -40 | prediction | 57.541 | 57.536 | +0.01 | 2.877 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | -40 | prediction | 54.552 | 54.548 | +0.01 | 2.727 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | -40 | prediction | 43.892 | 43.891 | +0.00 | 2.195 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | -40 | prediction | 45.943 | 45.956 | -0.03 | 2.298 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | -40 | prediction | 45.942 | 45.956 | -0.03 | 2.298 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | -40 | prediction | 45.677 | 45.670 | +0.01 | 2.284 | pass |
 | sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | -40 | prediction | 47.441 | 47.455 | -0.03 | 2.373 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | -40 | prediction | 29.737 | 29.732 | +0.02 | 1.487 | pass |
@@ -101,20 +101,20 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | -40 | prediction | 34.148 | 34.161 | -0.04 | 1.708 | pass |
 | sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | -40 | prediction | 48.147 | 48.171 | -0.05 | 2.409 | pass |
 | sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | -40 | prediction | 83.020 | 83.031 | -0.01 | 4.152 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | -40 | prediction | 72.805 | 72.812 | -0.01 | 3.641 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | -40 | prediction | 70.536 | 70.542 | -0.01 | 3.527 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | -40 | prediction | 88.027 | 88.049 | -0.02 | 4.402 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | -40 | prediction | 84.240 | 84.254 | -0.02 | 4.213 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | -40 | prediction | 71.755 | 71.765 | -0.01 | 3.588 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | -40 | prediction | 74.024 | 74.035 | -0.01 | 3.702 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | -40 | prediction | 89.246 | 89.271 | -0.03 | 4.464 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | -40 | prediction | 72.814 | 72.812 | +0.00 | 3.641 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | -40 | prediction | 70.535 | 70.542 | -0.01 | 3.527 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | -40 | prediction | 88.034 | 88.049 | -0.02 | 4.402 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | -40 | prediction | 84.236 | 84.254 | -0.02 | 4.213 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | -40 | prediction | 71.751 | 71.765 | -0.02 | 3.588 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | -40 | prediction | 74.030 | 74.035 | -0.01 | 3.702 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | -40 | prediction | 89.250 | 89.271 | -0.02 | 4.464 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | -40 | prediction | 28.888 | 28.892 | -0.01 | 1.445 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | -40 | prediction | 30.673 | 30.671 | +0.01 | 1.534 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | -40 | prediction | 14.733 | 14.733 | +0.00 | 1.000 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | -40 | prediction | 35.203 | 35.222 | -0.05 | 1.761 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | -40 | prediction | 35.202 | 35.222 | -0.06 | 1.761 | pass |
 | sg13g2_buf_1 | !A&!X | 1.2 | -40 | prediction | 28.469 | 28.478 | -0.03 | 1.424 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | -40 | prediction | 27.091 | 27.089 | +0.01 | 1.354 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 0 | prediction | 296.687 | 295.001 | +0.57 | 14.750 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | -40 | prediction | 27.087 | 27.089 | -0.01 | 1.354 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 0 | prediction | 296.682 | 295.001 | +0.57 | 14.750 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 0 | prediction | 186.887 | 186.793 | +0.05 | 9.340 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 0 | prediction | 56.432 | 56.434 | -0.00 | 2.822 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 0 | prediction | 59.289 | 59.292 | -0.00 | 2.965 | pass |
@@ -123,38 +123,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 0 | prediction | 38.149 | 38.153 | -0.01 | 1.908 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 0 | prediction | 43.795 | 43.796 | -0.00 | 2.190 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 0 | prediction | 22.850 | 22.851 | -0.01 | 1.143 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 0 | prediction | 109.755 | 109.128 | +0.57 | 5.456 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 0 | prediction | 67.657 | 67.553 | +0.15 | 3.378 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 0 | prediction | 109.753 | 109.128 | +0.57 | 5.456 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 0 | prediction | 67.637 | 67.553 | +0.12 | 3.378 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 0 | prediction | 94.205 | 94.164 | +0.04 | 4.708 | pass |
 | sg13g2_nor2_2 | !A&B | 1.2 | 0 | prediction | 110.006 | 109.583 | +0.39 | 5.479 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 0 | prediction | 93.593 | 93.618 | -0.03 | 4.681 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 0 | prediction | 113.295 | 113.031 | +0.23 | 5.652 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 0 | prediction | 98.795 | 98.715 | +0.08 | 4.936 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 0 | prediction | 94.147 | 94.073 | +0.08 | 4.704 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 0 | prediction | 91.500 | 91.270 | +0.25 | 4.564 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 0 | prediction | 93.587 | 93.618 | -0.03 | 4.681 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 0 | prediction | 113.294 | 113.031 | +0.23 | 5.652 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 0 | prediction | 98.787 | 98.715 | +0.07 | 4.936 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 0 | prediction | 94.146 | 94.073 | +0.08 | 4.704 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 0 | prediction | 91.487 | 91.270 | +0.24 | 4.564 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 0 | prediction | 62.263 | 62.260 | +0.01 | 3.113 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 0 | prediction | 73.357 | 73.146 | +0.29 | 3.657 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 0 | prediction | 73.356 | 73.146 | +0.29 | 3.657 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 0 | prediction | 68.439 | 68.422 | +0.02 | 3.421 | pass |
 | sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 0 | prediction | 75.801 | 75.590 | +0.28 | 3.780 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 0 | prediction | 46.769 | 46.764 | +0.01 | 2.338 | pass |
 | sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 0 | prediction | 75.801 | 75.590 | +0.28 | 3.780 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 0 | prediction | 66.549 | 66.464 | +0.13 | 3.323 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 0 | prediction | 69.233 | 69.209 | +0.03 | 3.460 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 0 | prediction | 130.303 | 130.063 | +0.18 | 6.503 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 0 | prediction | 124.938 | 124.621 | +0.25 | 6.231 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 0 | prediction | 116.965 | 116.724 | +0.21 | 5.836 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 0 | prediction | 138.278 | 138.022 | +0.19 | 6.901 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 0 | prediction | 139.908 | 139.495 | +0.30 | 6.975 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 0 | prediction | 126.570 | 126.155 | +0.33 | 6.308 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 0 | prediction | 134.543 | 134.052 | +0.37 | 6.703 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 0 | prediction | 147.883 | 147.453 | +0.29 | 7.373 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 0 | prediction | 66.548 | 66.464 | +0.13 | 3.323 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 0 | prediction | 69.233 | 69.209 | +0.04 | 3.460 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 0 | prediction | 130.302 | 130.063 | +0.18 | 6.503 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 0 | prediction | 124.924 | 124.621 | +0.24 | 6.231 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 0 | prediction | 116.964 | 116.724 | +0.21 | 5.836 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 0 | prediction | 138.256 | 138.022 | +0.17 | 6.901 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 0 | prediction | 139.874 | 139.495 | +0.27 | 6.975 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 0 | prediction | 126.535 | 126.155 | +0.30 | 6.308 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 0 | prediction | 134.495 | 134.052 | +0.33 | 6.703 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 0 | prediction | 147.828 | 147.453 | +0.25 | 7.373 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 0 | prediction | 38.459 | 38.463 | -0.01 | 1.923 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 0 | prediction | 44.635 | 44.626 | +0.02 | 2.231 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 0 | prediction | 22.964 | 22.967 | -0.01 | 1.148 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 0 | prediction | 73.170 | 72.752 | +0.57 | 3.638 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 0 | prediction | 53.678 | 53.442 | +0.44 | 2.672 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 0 | prediction | 50.502 | 50.294 | +0.41 | 2.515 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 25 | library | 647.673 | 640.854 | +1.06 | 32.043 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 0 | prediction | 73.169 | 72.752 | +0.57 | 3.638 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 0 | prediction | 53.677 | 53.442 | +0.44 | 2.672 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 0 | prediction | 50.469 | 50.294 | +0.35 | 2.515 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 25 | library | 647.868 | 640.854 | +1.09 | 32.043 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 25 | library | 320.881 | 321.259 | -0.12 | 16.063 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 25 | library | 66.637 | 66.671 | -0.05 | 3.334 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 25 | library | 71.418 | 71.457 | -0.06 | 3.573 | pass |
@@ -163,38 +163,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 25 | library | 46.718 | 46.747 | -0.06 | 2.337 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 25 | library | 62.517 | 62.582 | -0.10 | 3.129 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 25 | library | 37.888 | 37.947 | -0.16 | 1.897 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 25 | library | 240.853 | 238.586 | +0.95 | 11.929 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 25 | library | 141.616 | 141.322 | +0.21 | 7.066 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 25 | library | 240.868 | 238.586 | +0.96 | 11.929 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 25 | library | 141.654 | 141.322 | +0.23 | 7.066 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 25 | library | 161.164 | 161.489 | -0.20 | 8.074 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 25 | library | 203.205 | 201.513 | +0.84 | 10.076 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 25 | library | 128.737 | 128.847 | -0.09 | 6.442 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 25 | library | 186.621 | 185.922 | +0.38 | 9.296 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 25 | library | 185.516 | 185.459 | +0.03 | 9.273 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 25 | library | 163.903 | 164.056 | -0.09 | 8.203 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 25 | library | 164.996 | 164.484 | +0.31 | 8.224 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 25 | library | 203.253 | 201.513 | +0.86 | 10.076 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 25 | library | 128.762 | 128.847 | -0.07 | 6.442 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 25 | library | 186.626 | 185.922 | +0.38 | 9.296 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 25 | library | 185.510 | 185.459 | +0.03 | 9.273 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 25 | library | 163.895 | 164.056 | -0.10 | 8.203 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 25 | library | 164.944 | 164.484 | +0.28 | 8.224 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 25 | library | 87.723 | 87.840 | -0.13 | 4.392 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 25 | library | 122.638 | 121.896 | +0.61 | 6.095 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 25 | library | 122.644 | 121.896 | +0.61 | 6.095 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 25 | library | 105.407 | 105.594 | -0.18 | 5.280 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 25 | library | 125.727 | 124.989 | +0.59 | 6.249 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 25 | library | 125.732 | 124.989 | +0.59 | 6.249 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 25 | library | 78.822 | 78.964 | -0.18 | 3.948 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 25 | library | 125.727 | 124.989 | +0.59 | 6.249 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 25 | library | 138.898 | 138.804 | +0.07 | 6.940 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 25 | library | 96.310 | 96.246 | +0.07 | 4.812 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 25 | library | 213.529 | 212.920 | +0.29 | 10.646 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 25 | library | 229.747 | 229.173 | +0.25 | 11.459 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 25 | library | 207.105 | 206.522 | +0.28 | 10.326 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 25 | library | 225.779 | 225.280 | +0.22 | 11.264 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 25 | library | 245.668 | 244.450 | +0.50 | 12.223 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 25 | library | 239.244 | 238.052 | +0.50 | 11.903 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 25 | library | 261.886 | 260.703 | +0.45 | 13.035 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 25 | library | 257.917 | 256.810 | +0.43 | 12.841 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 25 | library | 125.732 | 124.989 | +0.59 | 6.249 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 25 | library | 138.912 | 138.804 | +0.08 | 6.940 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 25 | library | 96.317 | 96.246 | +0.07 | 4.812 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 25 | library | 213.535 | 212.920 | +0.29 | 10.646 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 25 | library | 229.687 | 229.173 | +0.22 | 11.459 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 25 | library | 207.111 | 206.522 | +0.29 | 10.326 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 25 | library | 225.707 | 225.280 | +0.19 | 11.264 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 25 | library | 245.662 | 244.450 | +0.50 | 12.223 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 25 | library | 239.238 | 238.052 | +0.50 | 11.903 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 25 | library | 261.814 | 260.703 | +0.43 | 13.035 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 25 | library | 257.834 | 256.810 | +0.40 | 12.841 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 25 | library | 47.152 | 47.181 | -0.06 | 2.359 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 25 | library | 64.837 | 64.936 | -0.15 | 3.247 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 25 | library | 38.251 | 38.305 | -0.14 | 1.915 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 25 | library | 160.568 | 159.057 | +0.95 | 7.953 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 25 | library | 108.971 | 108.237 | +0.68 | 5.412 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 25 | library | 101.397 | 100.897 | +0.50 | 5.045 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 40 | prediction | 1130.230 | 1117.070 | +1.18 | 55.853 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 25 | library | 160.579 | 159.057 | +0.96 | 7.953 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 25 | library | 108.977 | 108.237 | +0.68 | 5.412 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 25 | library | 101.385 | 100.897 | +0.48 | 5.045 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 40 | prediction | 1130.781 | 1117.070 | +1.23 | 55.853 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 40 | prediction | 501.496 | 502.962 | -0.29 | 25.148 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 40 | prediction | 74.502 | 74.546 | -0.06 | 3.727 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 40 | prediction | 81.667 | 81.710 | -0.05 | 4.086 | pass |
@@ -203,38 +203,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 40 | prediction | 54.685 | 54.717 | -0.06 | 2.736 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 40 | prediction | 85.128 | 85.275 | -0.17 | 4.264 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 40 | prediction | 57.980 | 58.101 | -0.21 | 2.905 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 40 | prediction | 421.288 | 417.019 | +1.02 | 20.851 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 40 | prediction | 243.543 | 243.208 | +0.14 | 12.160 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 40 | prediction | 421.285 | 417.019 | +1.02 | 20.851 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 40 | prediction | 243.710 | 243.208 | +0.21 | 12.160 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 40 | prediction | 251.375 | 252.395 | -0.40 | 12.620 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 40 | prediction | 327.242 | 323.963 | +1.01 | 16.198 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 40 | prediction | 169.114 | 169.270 | -0.09 | 8.463 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 40 | prediction | 281.831 | 280.717 | +0.40 | 14.036 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 40 | prediction | 302.423 | 302.672 | -0.08 | 15.134 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 40 | prediction | 256.891 | 257.517 | -0.24 | 12.876 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 40 | prediction | 263.631 | 262.880 | +0.29 | 13.144 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 40 | prediction | 327.374 | 323.963 | +1.05 | 16.198 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 40 | prediction | 169.191 | 169.270 | -0.05 | 8.463 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 40 | prediction | 281.830 | 280.717 | +0.40 | 14.036 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 40 | prediction | 302.401 | 302.672 | -0.09 | 15.134 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 40 | prediction | 256.853 | 257.517 | -0.26 | 12.876 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 40 | prediction | 263.524 | 262.880 | +0.24 | 13.144 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 40 | prediction | 118.391 | 118.689 | -0.25 | 5.934 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 40 | prediction | 186.261 | 184.849 | +0.76 | 9.242 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 40 | prediction | 186.260 | 184.849 | +0.76 | 9.242 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 40 | prediction | 152.695 | 153.233 | -0.35 | 7.662 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 40 | prediction | 189.761 | 188.353 | +0.75 | 9.418 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 40 | prediction | 189.760 | 188.353 | +0.75 | 9.418 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 40 | prediction | 121.852 | 122.253 | -0.33 | 6.113 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 40 | prediction | 189.761 | 188.353 | +0.75 | 9.418 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 40 | prediction | 238.455 | 238.624 | -0.07 | 11.931 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 40 | prediction | 127.646 | 127.480 | +0.13 | 6.374 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 40 | prediction | 321.424 | 320.455 | +0.30 | 16.023 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 40 | prediction | 370.532 | 369.885 | +0.17 | 18.494 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 40 | prediction | 327.560 | 326.696 | +0.26 | 16.335 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 40 | prediction | 338.905 | 338.253 | +0.19 | 16.913 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 40 | prediction | 384.899 | 382.766 | +0.56 | 19.138 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 40 | prediction | 391.036 | 389.007 | +0.52 | 19.450 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 40 | prediction | 434.007 | 432.195 | +0.42 | 21.610 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 40 | prediction | 402.381 | 400.564 | +0.45 | 20.028 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 40 | prediction | 189.760 | 188.353 | +0.75 | 9.418 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 40 | prediction | 238.459 | 238.624 | -0.07 | 11.931 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 40 | prediction | 127.650 | 127.480 | +0.13 | 6.374 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 40 | prediction | 321.423 | 320.455 | +0.30 | 16.023 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 40 | prediction | 370.387 | 369.885 | +0.14 | 18.494 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 40 | prediction | 327.559 | 326.696 | +0.26 | 16.335 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 40 | prediction | 338.772 | 338.253 | +0.15 | 16.913 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 40 | prediction | 384.937 | 382.766 | +0.57 | 19.138 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 40 | prediction | 391.073 | 389.007 | +0.53 | 19.450 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 40 | prediction | 433.900 | 432.195 | +0.39 | 21.610 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 40 | prediction | 402.286 | 400.564 | +0.43 | 20.028 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 40 | prediction | 55.252 | 55.285 | -0.06 | 2.764 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 40 | prediction | 89.555 | 89.829 | -0.31 | 4.491 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 40 | prediction | 58.712 | 58.850 | -0.23 | 2.942 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 40 | prediction | 280.859 | 278.013 | +1.02 | 13.901 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 40 | prediction | 184.645 | 183.370 | +0.70 | 9.168 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 40 | prediction | 170.831 | 170.078 | +0.44 | 8.504 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 85 | prediction | 6479.328 | 6441.940 | +0.58 | 322.097 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 40 | prediction | 280.857 | 278.013 | +1.02 | 13.901 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 40 | prediction | 184.644 | 183.370 | +0.69 | 9.168 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 40 | prediction | 170.869 | 170.078 | +0.47 | 8.504 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 85 | prediction | 6477.560 | 6441.940 | +0.55 | 322.097 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 85 | prediction | 2531.169 | 2556.200 | -0.98 | 127.810 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 85 | prediction | 123.141 | 123.287 | -0.12 | 6.164 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 85 | prediction | 156.341 | 156.335 | +0.00 | 7.817 | pass |
@@ -243,38 +243,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 85 | prediction | 121.343 | 121.323 | +0.02 | 6.066 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 85 | prediction | 321.822 | 322.933 | -0.34 | 16.147 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 85 | prediction | 283.307 | 284.145 | -0.30 | 14.207 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 85 | prediction | 2426.322 | 2413.380 | +0.54 | 120.669 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 85 | prediction | 1409.699 | 1418.580 | -0.63 | 70.929 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 85 | prediction | 2426.112 | 2413.380 | +0.53 | 120.669 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 85 | prediction | 1410.485 | 1418.580 | -0.57 | 70.929 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 85 | prediction | 1266.643 | 1279.180 | -0.98 | 63.959 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 85 | prediction | 1675.213 | 1665.850 | +0.56 | 83.293 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 85 | prediction | 593.872 | 594.461 | -0.10 | 29.723 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 85 | prediction | 1313.779 | 1313.690 | +0.01 | 65.684 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 85 | prediction | 1619.579 | 1630.620 | -0.68 | 81.531 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 85 | prediction | 1299.270 | 1308.090 | -0.67 | 65.404 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 85 | prediction | 1356.637 | 1355.800 | +0.06 | 67.790 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 85 | prediction | 1674.750 | 1665.850 | +0.53 | 83.293 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 85 | prediction | 593.922 | 594.461 | -0.09 | 29.723 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 85 | prediction | 1313.709 | 1313.690 | +0.00 | 65.684 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 85 | prediction | 1619.552 | 1630.620 | -0.68 | 81.531 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 85 | prediction | 1298.820 | 1308.090 | -0.71 | 65.404 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 85 | prediction | 1356.363 | 1355.800 | +0.04 | 67.790 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 85 | prediction | 440.245 | 443.255 | -0.68 | 22.163 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 85 | prediction | 865.589 | 861.247 | +0.50 | 43.062 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 85 | prediction | 865.519 | 861.247 | +0.50 | 43.062 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 85 | prediction | 667.595 | 673.573 | -0.89 | 33.679 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 85 | prediction | 870.443 | 866.083 | +0.50 | 43.304 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 85 | prediction | 870.373 | 866.083 | +0.50 | 43.304 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 85 | prediction | 605.726 | 609.854 | -0.68 | 30.493 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 85 | prediction | 870.443 | 866.083 | +0.50 | 43.304 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 85 | prediction | 1366.641 | 1376.890 | -0.74 | 68.845 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 85 | prediction | 451.929 | 450.907 | +0.23 | 22.545 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 85 | prediction | 1492.062 | 1492.890 | -0.06 | 74.644 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 85 | prediction | 1941.021 | 1944.010 | -0.15 | 97.201 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 85 | prediction | 1660.847 | 1662.800 | -0.12 | 83.140 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 85 | prediction | 1573.073 | 1574.010 | -0.06 | 78.701 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 85 | prediction | 1897.310 | 1892.700 | +0.24 | 94.635 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 85 | prediction | 2066.095 | 2062.620 | +0.17 | 103.131 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 85 | prediction | 2346.268 | 2343.820 | +0.10 | 117.191 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 85 | prediction | 1978.320 | 1973.830 | +0.23 | 98.692 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 85 | prediction | 870.373 | 866.083 | +0.50 | 43.304 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 85 | prediction | 1366.479 | 1376.890 | -0.76 | 68.845 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 85 | prediction | 451.849 | 450.907 | +0.21 | 22.545 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 85 | prediction | 1491.992 | 1492.890 | -0.06 | 74.644 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 85 | prediction | 1940.297 | 1944.010 | -0.19 | 97.201 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 85 | prediction | 1660.777 | 1662.800 | -0.12 | 83.140 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 85 | prediction | 1572.935 | 1574.010 | -0.07 | 78.701 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 85 | prediction | 1897.099 | 1892.700 | +0.23 | 94.635 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 85 | prediction | 2065.885 | 2062.620 | +0.16 | 103.131 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 85 | prediction | 2345.404 | 2343.820 | +0.07 | 117.191 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 85 | prediction | 1978.041 | 1973.830 | +0.21 | 98.692 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 85 | prediction | 123.079 | 123.090 | -0.01 | 6.155 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 85 | prediction | 350.428 | 353.409 | -0.84 | 17.670 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 85 | prediction | 288.560 | 289.689 | -0.39 | 14.484 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 85 | prediction | 1617.549 | 1608.920 | +0.54 | 80.446 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 85 | prediction | 1028.463 | 1026.280 | +0.21 | 51.314 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 85 | prediction | 942.102 | 941.791 | +0.03 | 47.090 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 115 | prediction | 19598.486 | 19654.400 | -0.28 | 982.720 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 85 | prediction | 1617.409 | 1608.920 | +0.53 | 80.446 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 85 | prediction | 1028.392 | 1026.280 | +0.21 | 51.314 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 85 | prediction | 941.961 | 941.791 | +0.02 | 47.090 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 115 | prediction | 19570.824 | 19654.400 | -0.43 | 982.720 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 115 | prediction | 7485.781 | 7600.690 | -1.51 | 380.035 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 115 | prediction | 217.643 | 218.553 | -0.42 | 10.928 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 115 | prediction | 315.502 | 316.015 | -0.16 | 15.801 | pass |
@@ -283,38 +283,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 115 | prediction | 273.121 | 273.493 | -0.14 | 13.675 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 115 | prediction | 889.861 | 894.269 | -0.49 | 44.713 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 115 | prediction | 834.940 | 838.319 | -0.40 | 41.916 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 115 | prediction | 7357.384 | 7367.660 | -0.14 | 368.383 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 115 | prediction | 4486.773 | 4546.290 | -1.31 | 227.314 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 115 | prediction | 7358.688 | 7367.660 | -0.12 | 368.383 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 115 | prediction | 4485.565 | 4546.290 | -1.34 | 227.314 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 115 | prediction | 3751.457 | 3801.520 | -1.32 | 190.076 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 115 | prediction | 4962.357 | 4976.170 | -0.28 | 248.808 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 115 | prediction | 1733.356 | 1737.960 | -0.26 | 86.898 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 115 | prediction | 3833.415 | 3851.820 | -0.48 | 192.591 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 115 | prediction | 5023.513 | 5083.510 | -1.18 | 254.175 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 115 | prediction | 3946.659 | 3982.180 | -0.89 | 199.109 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 115 | prediction | 4037.009 | 4043.640 | -0.16 | 202.182 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 115 | prediction | 4955.523 | 4976.170 | -0.41 | 248.808 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 115 | prediction | 1731.369 | 1737.960 | -0.38 | 86.898 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 115 | prediction | 3833.850 | 3851.820 | -0.47 | 192.591 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 115 | prediction | 5025.476 | 5083.510 | -1.14 | 254.175 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 115 | prediction | 3945.928 | 3982.180 | -0.91 | 199.109 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 115 | prediction | 4038.529 | 4043.640 | -0.13 | 202.182 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 115 | prediction | 1216.736 | 1228.750 | -0.98 | 61.438 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 115 | prediction | 2517.010 | 2520.360 | -0.13 | 126.018 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 115 | prediction | 2517.445 | 2520.360 | -0.12 | 126.018 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 115 | prediction | 1916.870 | 1939.830 | -1.18 | 96.991 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 115 | prediction | 2522.861 | 2526.110 | -0.13 | 126.306 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 115 | prediction | 2523.296 | 2526.110 | -0.11 | 126.306 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 115 | prediction | 1791.098 | 1807.020 | -0.88 | 90.351 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 115 | prediction | 2522.861 | 2526.110 | -0.13 | 126.306 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 115 | prediction | 4259.874 | 4315.810 | -1.30 | 215.790 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 115 | prediction | 1283.587 | 1283.410 | +0.01 | 64.171 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 115 | prediction | 4349.326 | 4372.380 | -0.53 | 218.619 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 115 | prediction | 5892.955 | 5915.210 | -0.38 | 295.761 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 115 | prediction | 4927.440 | 4954.480 | -0.55 | 247.724 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 115 | prediction | 4639.140 | 4652.880 | -0.30 | 232.644 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 115 | prediction | 5586.124 | 5600.060 | -0.25 | 280.003 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 115 | prediction | 6164.245 | 6182.200 | -0.29 | 309.110 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 115 | prediction | 7129.746 | 7142.840 | -0.18 | 357.142 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 115 | prediction | 5875.934 | 5880.540 | -0.08 | 294.027 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 115 | prediction | 2523.296 | 2526.110 | -0.11 | 126.306 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 115 | prediction | 4260.498 | 4315.810 | -1.28 | 215.790 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 115 | prediction | 1283.667 | 1283.410 | +0.02 | 64.171 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 115 | prediction | 4349.761 | 4372.380 | -0.52 | 218.619 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 115 | prediction | 5893.745 | 5915.210 | -0.36 | 295.761 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 115 | prediction | 4927.875 | 4954.480 | -0.54 | 247.724 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 115 | prediction | 4641.999 | 4652.880 | -0.23 | 232.644 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 115 | prediction | 5583.324 | 5600.060 | -0.30 | 280.003 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 115 | prediction | 6161.446 | 6182.200 | -0.34 | 309.110 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 115 | prediction | 7127.301 | 7142.840 | -0.22 | 357.142 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 115 | prediction | 5875.559 | 5880.540 | -0.08 | 294.027 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 115 | prediction | 277.367 | 277.886 | -0.19 | 13.894 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 115 | prediction | 977.500 | 988.973 | -1.16 | 49.449 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 115 | prediction | 851.729 | 856.155 | -0.52 | 42.808 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 115 | prediction | 4904.934 | 4911.820 | -0.14 | 245.591 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 115 | prediction | 3105.675 | 3116.620 | -0.35 | 155.831 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 115 | prediction | 2829.375 | 2839.210 | -0.35 | 141.961 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 150 (extrapolation) | library | 66339.000 | 67283.700 | -1.40 | 3364.185 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 115 | prediction | 4905.804 | 4911.820 | -0.12 | 245.591 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 115 | prediction | 3106.110 | 3116.620 | -0.34 | 155.831 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 115 | prediction | 2826.141 | 2839.210 | -0.46 | 141.961 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 150 (extrapolation) | library | 66150.300 | 67283.700 | -1.68 | 3364.185 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 150 (extrapolation) | library | 24050.900 | 24583.800 | -2.17 | 1229.190 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 150 (extrapolation) | library | 522.149 | 528.995 | -1.29 | 26.450 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 150 (extrapolation) | library | 842.312 | 848.882 | -0.77 | 42.444 | pass |
@@ -323,38 +323,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 150 (extrapolation) | library | 786.448 | 792.641 | -0.78 | 39.632 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 150 (extrapolation) | library | 2788.030 | 2807.340 | -0.69 | 140.367 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 150 (extrapolation) | library | 2687.560 | 2704.810 | -0.64 | 135.240 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 150 (extrapolation) | library | 24967.900 | 25227.300 | -1.03 | 1261.365 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 150 (extrapolation) | library | 17058.500 | 17418.700 | -2.07 | 870.935 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 150 (extrapolation) | library | 24983.300 | 25227.300 | -0.97 | 1261.365 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 150 (extrapolation) | library | 17036.600 | 17418.700 | -2.19 | 870.935 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 150 (extrapolation) | library | 12084.700 | 12293.100 | -1.70 | 614.655 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 150 (extrapolation) | library | 16654.600 | 16889.000 | -1.39 | 844.450 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 150 (extrapolation) | library | 6580.750 | 6631.250 | -0.76 | 331.562 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 150 (extrapolation) | library | 12655.200 | 12794.200 | -1.09 | 639.710 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 150 (extrapolation) | library | 18343.700 | 18672.000 | -1.76 | 933.600 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 150 (extrapolation) | library | 13847.600 | 14009.700 | -1.16 | 700.485 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 150 (extrapolation) | library | 13363.900 | 13425.300 | -0.46 | 671.265 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 150 (extrapolation) | library | 16608.400 | 16889.000 | -1.66 | 844.450 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 150 (extrapolation) | library | 6564.940 | 6631.250 | -1.00 | 331.562 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 150 (extrapolation) | library | 12660.400 | 12794.200 | -1.05 | 639.710 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 150 (extrapolation) | library | 18361.100 | 18672.000 | -1.67 | 933.600 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 150 (extrapolation) | library | 13849.200 | 14009.700 | -1.15 | 700.485 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 150 (extrapolation) | library | 13380.000 | 13425.300 | -0.34 | 671.265 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 150 (extrapolation) | library | 3826.530 | 3879.200 | -1.36 | 193.960 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8396.560 | 8482.490 | -1.01 | 424.125 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8401.700 | 8482.490 | -0.95 | 424.125 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 150 (extrapolation) | library | 6100.650 | 6193.020 | -1.49 | 309.651 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8403.590 | 8488.620 | -1.00 | 424.431 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8408.730 | 8488.620 | -0.94 | 424.431 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 150 (extrapolation) | library | 5772.280 | 5837.810 | -1.12 | 291.891 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8403.590 | 8488.620 | -1.00 | 424.431 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 150 (extrapolation) | library | 15408.100 | 15708.400 | -1.91 | 785.420 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 4569.870 | 4593.380 | -0.51 | 229.669 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 14304.200 | 14470.800 | -1.15 | 723.540 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 20519.000 | 20657.200 | -0.67 | 1032.860 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 150 (extrapolation) | library | 16254.300 | 16434.700 | -1.10 | 821.735 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 150 (extrapolation) | library | 15721.900 | 15818.100 | -0.61 | 790.905 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 150 (extrapolation) | library | 18568.100 | 18740.900 | -0.92 | 937.045 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 150 (extrapolation) | library | 20518.300 | 20705.100 | -0.90 | 1035.255 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 150 (extrapolation) | library | 24782.900 | 24926.700 | -0.58 | 1246.335 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 150 (extrapolation) | library | 19985.800 | 20087.900 | -0.51 | 1004.395 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 8408.730 | 8488.620 | -0.94 | 424.431 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 150 (extrapolation) | library | 15417.000 | 15708.400 | -1.86 | 785.420 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 150 (extrapolation) | library | 4572.360 | 4593.380 | -0.46 | 229.669 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 14309.300 | 14470.800 | -1.12 | 723.540 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 150 (extrapolation) | library | 20536.600 | 20657.200 | -0.58 | 1032.860 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 150 (extrapolation) | library | 16259.500 | 16434.700 | -1.07 | 821.735 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 150 (extrapolation) | library | 15746.400 | 15818.100 | -0.45 | 790.905 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 150 (extrapolation) | library | 18549.300 | 18740.900 | -1.02 | 937.045 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 150 (extrapolation) | library | 20499.500 | 20705.100 | -0.99 | 1035.255 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 150 (extrapolation) | library | 24776.500 | 24926.700 | -0.60 | 1246.335 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 150 (extrapolation) | library | 19986.300 | 20087.900 | -0.51 | 1004.395 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 150 (extrapolation) | library | 798.224 | 804.670 | -0.80 | 40.233 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 150 (extrapolation) | library | 3072.350 | 3118.530 | -1.48 | 155.927 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 150 (extrapolation) | library | 2743.980 | 2763.300 | -0.70 | 138.165 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 150 (extrapolation) | library | 16645.400 | 16818.700 | -1.03 | 840.935 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 150 (extrapolation) | library | 10446.300 | 10559.200 | -1.07 | 527.960 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 150 (extrapolation) | library | 9415.870 | 9494.070 | -0.82 | 474.704 | pass |
-| sg13g2_inv_8 | A&!Y | 1.2 | 175 (extrapolation) | prediction | 153496.083 | 156957.000 | -2.21 | 7847.850 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 150 (extrapolation) | library | 16655.700 | 16818.700 | -0.97 | 840.935 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 150 (extrapolation) | library | 10451.500 | 10559.200 | -1.02 | 527.960 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 150 (extrapolation) | library | 9391.850 | 9494.070 | -1.08 | 474.704 | pass |
+| sg13g2_inv_8 | A&!Y | 1.2 | 175 (extrapolation) | prediction | 152928.296 | 156957.000 | -2.57 | 7847.850 | pass |
 | sg13g2_inv_8 | !A&Y | 1.2 | 175 (extrapolation) | prediction | 51646.837 | 53044.000 | -2.63 | 2652.200 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.2 | 175 (extrapolation) | prediction | 1035.387 | 1064.140 | -2.70 | 53.207 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.2 | 175 (extrapolation) | prediction | 1735.186 | 1764.160 | -1.64 | 88.208 | pass |
@@ -363,38 +363,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.2 | 175 (extrapolation) | prediction | 1663.752 | 1696.970 | -1.96 | 84.849 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.2 | 175 (extrapolation) | prediction | 5959.438 | 6018.820 | -0.99 | 300.941 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.2 | 175 (extrapolation) | prediction | 5787.623 | 5847.450 | -1.02 | 292.373 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.2 | 175 (extrapolation) | prediction | 57845.678 | 58850.200 | -1.71 | 2942.510 | pass |
-| sg13g2_nor2_2 | A&!B | 1.2 | 175 (extrapolation) | prediction | 44309.083 | 45533.200 | -2.69 | 2276.660 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.2 | 175 (extrapolation) | prediction | 57899.042 | 58850.200 | -1.62 | 2942.510 | pass |
+| sg13g2_nor2_2 | A&!B | 1.2 | 175 (extrapolation) | prediction | 44231.305 | 45533.200 | -2.86 | 2276.660 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.2 | 175 (extrapolation) | prediction | 26006.157 | 26523.000 | -1.95 | 1326.150 | pass |
-| sg13g2_nor2_2 | !A&B | 1.2 | 175 (extrapolation) | prediction | 38441.765 | 39299.400 | -2.18 | 1964.970 | pass |
-| sg13g2_nor2_2 | A&B | 1.2 | 175 (extrapolation) | prediction | 17402.023 | 17664.900 | -1.49 | 883.245 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 175 (extrapolation) | prediction | 28586.208 | 29039.200 | -1.56 | 1451.960 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.2 | 175 (extrapolation) | prediction | 45865.737 | 46931.700 | -2.27 | 2346.585 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.2 | 175 (extrapolation) | prediction | 33214.095 | 33716.200 | -1.49 | 1685.810 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.2 | 175 (extrapolation) | prediction | 30011.904 | 30239.700 | -0.75 | 1511.985 | pass |
+| sg13g2_nor2_2 | !A&B | 1.2 | 175 (extrapolation) | prediction | 38303.180 | 39299.400 | -2.53 | 1964.970 | pass |
+| sg13g2_nor2_2 | A&B | 1.2 | 175 (extrapolation) | prediction | 17353.978 | 17664.900 | -1.76 | 883.245 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.2 | 175 (extrapolation) | prediction | 28604.001 | 29039.200 | -1.50 | 1451.960 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.2 | 175 (extrapolation) | prediction | 45923.106 | 46931.700 | -2.15 | 2346.585 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.2 | 175 (extrapolation) | prediction | 33224.034 | 33716.200 | -1.46 | 1685.810 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.2 | 175 (extrapolation) | prediction | 30065.106 | 30239.700 | -0.58 | 1511.985 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.2 | 175 (extrapolation) | prediction | 8208.533 | 8351.010 | -1.71 | 417.550 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 19362.759 | 19695.400 | -1.69 | 984.770 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 19380.546 | 19695.400 | -1.60 | 984.770 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.2 | 175 (extrapolation) | prediction | 13091.910 | 13319.000 | -1.71 | 665.950 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 19370.416 | 19698.900 | -1.67 | 984.945 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 19388.202 | 19698.900 | -1.58 | 984.945 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.2 | 175 (extrapolation) | prediction | 12432.951 | 12606.400 | -1.38 | 630.320 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 19370.415 | 19698.900 | -1.67 | 984.945 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 175 (extrapolation) | prediction | 38084.825 | 39028.700 | -2.42 | 1951.435 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 11406.380 | 11541.200 | -1.17 | 577.060 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 175 (extrapolation) | prediction | 32131.095 | 32673.200 | -1.66 | 1633.660 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 175 (extrapolation) | prediction | 48859.968 | 49363.100 | -1.02 | 2468.155 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 175 (extrapolation) | prediction | 36360.596 | 36937.700 | -1.56 | 1846.885 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 175 (extrapolation) | prediction | 36534.294 | 36883.800 | -0.95 | 1844.190 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 175 (extrapolation) | prediction | 42278.365 | 42911.800 | -1.48 | 2145.590 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 175 (extrapolation) | prediction | 46508.287 | 47178.200 | -1.42 | 2358.910 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 175 (extrapolation) | prediction | 59006.924 | 59599.100 | -0.99 | 2979.955 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.2 | 175 (extrapolation) | prediction | 46681.410 | 47121.300 | -0.93 | 2356.065 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 19388.200 | 19698.900 | -1.58 | 984.945 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.2 | 175 (extrapolation) | prediction | 38116.514 | 39028.700 | -2.34 | 1951.435 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.2 | 175 (extrapolation) | prediction | 11416.045 | 11541.200 | -1.08 | 577.060 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.2 | 175 (extrapolation) | prediction | 32148.888 | 32673.200 | -1.60 | 1633.660 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.2 | 175 (extrapolation) | prediction | 48923.108 | 49363.100 | -0.89 | 2468.155 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.2 | 175 (extrapolation) | prediction | 36378.392 | 36937.700 | -1.51 | 1846.885 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.2 | 175 (extrapolation) | prediction | 36613.178 | 36883.800 | -0.73 | 1844.190 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.2 | 175 (extrapolation) | prediction | 42221.490 | 42911.800 | -1.61 | 2145.590 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.2 | 175 (extrapolation) | prediction | 46451.412 | 47178.200 | -1.54 | 2358.910 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.2 | 175 (extrapolation) | prediction | 58995.396 | 59599.100 | -1.01 | 2979.955 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.2 | 175 (extrapolation) | prediction | 46685.626 | 47121.300 | -0.92 | 2356.065 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.2 | 175 (extrapolation) | prediction | 1686.703 | 1715.340 | -1.67 | 85.767 | pass |
 | sg13g2_nand2_1 | !A&B | 1.2 | 175 (extrapolation) | prediction | 6570.096 | 6683.500 | -1.70 | 334.175 | pass |
 | sg13g2_nand2_1 | A*!B | 1.2 | 175 (extrapolation) | prediction | 5911.129 | 5970.800 | -1.00 | 298.540 | pass |
-| sg13g2_nand2_1 | A*B | 1.2 | 175 (extrapolation) | prediction | 38564.448 | 39236.300 | -1.71 | 1961.815 | pass |
-| sg13g2_buf_1 | !A&!X | 1.2 | 175 (extrapolation) | prediction | 23887.753 | 24282.800 | -1.63 | 1214.140 | pass |
-| sg13g2_buf_1 | A&X | 1.2 | 175 (extrapolation) | prediction | 21274.647 | 21537.400 | -1.22 | 1076.870 | pass |
-| sg13g2_inv_8 | A&!Y | 1.5 | -40 | prediction | 756.822 | 760.812 | -0.52 | 38.041 | pass |
+| sg13g2_nand2_1 | A*B | 1.2 | 175 (extrapolation) | prediction | 38600.025 | 39236.300 | -1.62 | 1961.815 | pass |
+| sg13g2_buf_1 | !A&!X | 1.2 | 175 (extrapolation) | prediction | 23905.543 | 24282.800 | -1.55 | 1214.140 | pass |
+| sg13g2_buf_1 | A&X | 1.2 | 175 (extrapolation) | prediction | 21199.976 | 21537.400 | -1.57 | 1076.870 | pass |
+| sg13g2_inv_8 | A&!Y | 1.5 | -40 | prediction | 756.942 | 760.812 | -0.51 | 38.041 | pass |
 | sg13g2_inv_8 | !A&Y | 1.5 | -40 | prediction | 322.945 | 323.034 | -0.03 | 16.152 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.5 | -40 | prediction | 118.632 | 118.672 | -0.03 | 5.934 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.5 | -40 | prediction | 167.179 | 167.227 | -0.03 | 8.361 | pass |
@@ -403,38 +403,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.5 | -40 | prediction | 78.659 | 78.668 | -0.01 | 3.933 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.5 | -40 | prediction | 127.529 | 127.532 | -0.00 | 6.377 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.5 | -40 | prediction | 40.077 | 40.073 | +0.01 | 2.004 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.5 | -40 | prediction | 277.422 | 278.848 | -0.51 | 13.942 | pass |
-| sg13g2_nor2_2 | A&!B | 1.5 | -40 | prediction | 182.585 | 182.676 | -0.05 | 9.134 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.5 | -40 | prediction | 277.419 | 278.848 | -0.51 | 13.942 | pass |
+| sg13g2_nor2_2 | A&!B | 1.5 | -40 | prediction | 182.609 | 182.676 | -0.04 | 9.134 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.5 | -40 | prediction | 163.267 | 163.269 | -0.00 | 8.163 | pass |
-| sg13g2_nor2_2 | !A&B | 1.5 | -40 | prediction | 263.925 | 264.929 | -0.38 | 13.246 | pass |
-| sg13g2_nor2_2 | A&B | 1.5 | -40 | prediction | 361.081 | 362.018 | -0.26 | 18.101 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.5 | -40 | prediction | 242.612 | 243.111 | -0.21 | 12.156 | pass |
+| sg13g2_nor2_2 | !A&B | 1.5 | -40 | prediction | 263.955 | 264.929 | -0.37 | 13.246 | pass |
+| sg13g2_nor2_2 | A&B | 1.5 | -40 | prediction | 361.082 | 362.018 | -0.26 | 18.101 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.5 | -40 | prediction | 242.611 | 243.111 | -0.21 | 12.156 | pass |
 | sg13g2_xor2_1 | A&B&!X | 1.5 | -40 | prediction | 302.135 | 302.600 | -0.15 | 15.130 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.5 | -40 | prediction | 232.223 | 232.266 | -0.02 | 11.613 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.5 | -40 | prediction | 180.100 | 180.525 | -0.24 | 9.026 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.5 | -40 | prediction | 232.231 | 232.266 | -0.01 | 11.613 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.5 | -40 | prediction | 180.111 | 180.525 | -0.23 | 9.026 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.5 | -40 | prediction | 121.204 | 121.243 | -0.03 | 6.062 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | -40 | prediction | 170.203 | 170.686 | -0.28 | 8.534 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | -40 | prediction | 170.202 | 170.686 | -0.28 | 8.534 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.5 | -40 | prediction | 170.169 | 170.188 | -0.01 | 8.509 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | -40 | prediction | 218.712 | 219.203 | -0.22 | 10.960 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | -40 | prediction | 218.711 | 219.203 | -0.22 | 10.960 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.5 | -40 | prediction | 81.553 | 81.548 | +0.01 | 4.077 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | -40 | prediction | 218.712 | 219.203 | -0.22 | 10.960 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | -40 | prediction | 179.991 | 180.044 | -0.03 | 9.002 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | -40 | prediction | 218.711 | 219.203 | -0.22 | 10.960 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | -40 | prediction | 179.990 | 180.044 | -0.03 | 9.002 | pass |
 | sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | -40 | prediction | 265.700 | 266.184 | -0.18 | 13.309 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | -40 | prediction | 317.696 | 318.229 | -0.17 | 15.911 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | -40 | prediction | 287.767 | 288.238 | -0.16 | 14.412 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | -40 | prediction | 282.558 | 283.047 | -0.17 | 14.152 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.5 | -40 | prediction | 375.649 | 376.511 | -0.23 | 18.826 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | -40 | prediction | 351.067 | 351.943 | -0.25 | 17.597 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.5 | -40 | prediction | 315.929 | 316.760 | -0.26 | 15.838 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.5 | -40 | prediction | 321.138 | 321.951 | -0.25 | 16.098 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.5 | -40 | prediction | 409.020 | 410.225 | -0.29 | 20.511 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | -40 | prediction | 317.695 | 318.229 | -0.17 | 15.911 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | -40 | prediction | 287.786 | 288.238 | -0.16 | 14.412 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | -40 | prediction | 282.557 | 283.047 | -0.17 | 14.152 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.5 | -40 | prediction | 375.661 | 376.511 | -0.23 | 18.826 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | -40 | prediction | 351.060 | 351.943 | -0.25 | 17.597 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.5 | -40 | prediction | 315.923 | 316.760 | -0.26 | 15.838 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.5 | -40 | prediction | 321.151 | 321.951 | -0.25 | 16.098 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.5 | -40 | prediction | 409.026 | 410.225 | -0.29 | 20.511 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.5 | -40 | prediction | 79.806 | 79.842 | -0.05 | 3.992 | pass |
 | sg13g2_nand2_1 | !A&B | 1.5 | -40 | prediction | 128.771 | 128.786 | -0.01 | 6.439 | pass |
 | sg13g2_nand2_1 | A*!B | 1.5 | -40 | prediction | 40.156 | 40.147 | +0.02 | 2.007 | pass |
-| sg13g2_nand2_1 | A*B | 1.5 | -40 | prediction | 184.948 | 185.899 | -0.51 | 9.295 | pass |
-| sg13g2_buf_1 | !A&!X | 1.5 | -40 | prediction | 122.657 | 123.139 | -0.39 | 6.157 | pass |
-| sg13g2_buf_1 | A&X | 1.5 | -40 | prediction | 104.952 | 105.305 | -0.34 | 5.265 | pass |
-| sg13g2_inv_8 | A&!Y | 1.5 | 0 | prediction | 1219.123 | 1213.260 | +0.48 | 60.663 | pass |
+| sg13g2_nand2_1 | A*B | 1.5 | -40 | prediction | 184.946 | 185.899 | -0.51 | 9.295 | pass |
+| sg13g2_buf_1 | !A&!X | 1.5 | -40 | prediction | 122.656 | 123.139 | -0.39 | 6.157 | pass |
+| sg13g2_buf_1 | A&X | 1.5 | -40 | prediction | 104.946 | 105.305 | -0.34 | 5.265 | pass |
+| sg13g2_inv_8 | A&!Y | 1.5 | 0 | prediction | 1218.971 | 1213.260 | +0.47 | 60.663 | pass |
 | sg13g2_inv_8 | !A&Y | 1.5 | 0 | prediction | 474.164 | 473.577 | +0.12 | 23.679 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.5 | 0 | prediction | 155.761 | 155.756 | +0.00 | 7.788 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.5 | 0 | prediction | 223.634 | 223.624 | +0.00 | 11.181 | pass |
@@ -443,38 +443,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.5 | 0 | prediction | 104.159 | 104.157 | +0.00 | 5.208 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.5 | 0 | prediction | 176.374 | 176.336 | +0.02 | 8.817 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.5 | 0 | prediction | 58.076 | 58.051 | +0.04 | 2.903 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.5 | 0 | prediction | 448.503 | 446.306 | +0.49 | 22.315 | pass |
-| sg13g2_nor2_2 | A&!B | 1.5 | 0 | prediction | 282.510 | 281.792 | +0.25 | 14.090 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.5 | 0 | prediction | 448.496 | 446.306 | +0.49 | 22.315 | pass |
+| sg13g2_nor2_2 | A&!B | 1.5 | 0 | prediction | 282.516 | 281.792 | +0.26 | 14.090 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.5 | 0 | prediction | 239.391 | 238.982 | +0.17 | 11.949 | pass |
-| sg13g2_nor2_2 | !A&B | 1.5 | 0 | prediction | 402.327 | 400.857 | +0.37 | 20.043 | pass |
-| sg13g2_nor2_2 | A&B | 1.5 | 0 | prediction | 501.649 | 500.786 | +0.17 | 25.039 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 0 | prediction | 354.413 | 353.529 | +0.25 | 17.676 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.5 | 0 | prediction | 449.742 | 448.688 | +0.23 | 22.434 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.5 | 0 | prediction | 339.642 | 339.048 | +0.18 | 16.952 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.5 | 0 | prediction | 273.106 | 272.241 | +0.32 | 13.612 | pass |
+| sg13g2_nor2_2 | !A&B | 1.5 | 0 | prediction | 402.290 | 400.857 | +0.36 | 20.043 | pass |
+| sg13g2_nor2_2 | A&B | 1.5 | 0 | prediction | 501.640 | 500.786 | +0.17 | 25.039 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 0 | prediction | 354.411 | 353.529 | +0.25 | 17.676 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.5 | 0 | prediction | 449.730 | 448.688 | +0.23 | 22.434 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.5 | 0 | prediction | 339.623 | 339.048 | +0.17 | 16.952 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.5 | 0 | prediction | 273.105 | 272.241 | +0.32 | 13.612 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.5 | 0 | prediction | 166.148 | 166.040 | +0.07 | 8.302 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 0 | prediction | 250.983 | 250.247 | +0.29 | 12.512 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 0 | prediction | 250.980 | 250.247 | +0.29 | 12.512 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.5 | 0 | prediction | 239.232 | 239.015 | +0.09 | 11.951 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 0 | prediction | 318.309 | 317.570 | +0.23 | 15.879 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 0 | prediction | 318.307 | 317.570 | +0.23 | 15.879 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.5 | 0 | prediction | 118.889 | 118.752 | +0.12 | 5.938 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 0 | prediction | 318.309 | 317.569 | +0.23 | 15.878 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 0 | prediction | 278.162 | 277.498 | +0.24 | 13.875 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 0 | prediction | 318.307 | 317.569 | +0.23 | 15.878 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 0 | prediction | 278.160 | 277.498 | +0.24 | 13.875 | pass |
 | sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 0 | prediction | 368.775 | 368.330 | +0.12 | 18.417 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 0 | prediction | 459.992 | 459.072 | +0.20 | 22.954 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 0 | prediction | 433.946 | 432.657 | +0.30 | 21.633 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 0 | prediction | 418.601 | 417.653 | +0.23 | 20.883 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 0 | prediction | 542.543 | 541.239 | +0.24 | 27.062 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 0 | prediction | 521.742 | 520.166 | +0.30 | 26.008 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 0 | prediction | 480.352 | 478.747 | +0.34 | 23.937 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 0 | prediction | 495.696 | 493.752 | +0.39 | 24.688 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.5 | 0 | prediction | 604.293 | 602.334 | +0.33 | 30.117 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 0 | prediction | 459.990 | 459.072 | +0.20 | 22.954 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 0 | prediction | 433.926 | 432.657 | +0.29 | 21.633 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 0 | prediction | 418.599 | 417.653 | +0.23 | 20.883 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 0 | prediction | 542.531 | 541.239 | +0.24 | 27.062 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 0 | prediction | 521.608 | 520.166 | +0.28 | 26.008 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 0 | prediction | 480.218 | 478.747 | +0.31 | 23.937 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 0 | prediction | 495.545 | 493.752 | +0.36 | 24.688 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.5 | 0 | prediction | 604.150 | 602.334 | +0.30 | 30.117 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.5 | 0 | prediction | 105.566 | 105.563 | +0.00 | 5.278 | pass |
 | sg13g2_nand2_1 | !A&B | 1.5 | 0 | prediction | 178.650 | 178.539 | +0.06 | 8.927 | pass |
 | sg13g2_nand2_1 | A*!B | 1.5 | 0 | prediction | 58.307 | 58.275 | +0.05 | 2.914 | pass |
-| sg13g2_nand2_1 | A*B | 1.5 | 0 | prediction | 299.002 | 297.537 | +0.49 | 14.877 | pass |
-| sg13g2_buf_1 | !A&!X | 1.5 | 0 | prediction | 193.383 | 192.577 | +0.42 | 9.629 | pass |
-| sg13g2_buf_1 | A&X | 1.5 | 0 | prediction | 166.215 | 165.380 | +0.50 | 8.269 | pass |
-| sg13g2_inv_8 | A&!Y | 1.5 | 25 | library | 1948.050 | 1925.000 | +1.20 | 96.250 | pass |
+| sg13g2_nand2_1 | A*B | 1.5 | 0 | prediction | 298.997 | 297.537 | +0.49 | 14.877 | pass |
+| sg13g2_buf_1 | !A&!X | 1.5 | 0 | prediction | 193.381 | 192.577 | +0.42 | 9.629 | pass |
+| sg13g2_buf_1 | A&X | 1.5 | 0 | prediction | 166.083 | 165.380 | +0.43 | 8.269 | pass |
+| sg13g2_inv_8 | A&!Y | 1.5 | 25 | library | 1947.710 | 1925.000 | +1.18 | 96.250 | pass |
 | sg13g2_inv_8 | !A&Y | 1.5 | 25 | library | 703.393 | 703.657 | -0.04 | 35.183 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.5 | 25 | library | 182.230 | 182.268 | -0.02 | 9.113 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.5 | 25 | library | 264.656 | 264.725 | -0.03 | 13.236 | pass |
@@ -483,38 +483,38 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.5 | 25 | library | 124.147 | 124.184 | -0.03 | 6.209 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.5 | 25 | library | 223.664 | 223.822 | -0.07 | 11.191 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.5 | 25 | library | 84.252 | 84.356 | -0.12 | 4.218 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.5 | 25 | library | 719.773 | 711.719 | +1.13 | 35.586 | pass |
-| sg13g2_nor2_2 | A&!B | 1.5 | 25 | library | 433.317 | 430.468 | +0.66 | 21.523 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.5 | 25 | library | 719.775 | 711.719 | +1.13 | 35.586 | pass |
+| sg13g2_nor2_2 | A&!B | 1.5 | 25 | library | 433.367 | 430.468 | +0.67 | 21.523 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.5 | 25 | library | 354.340 | 354.301 | +0.01 | 17.715 | pass |
-| sg13g2_nor2_2 | !A&B | 1.5 | 25 | library | 599.760 | 594.024 | +0.97 | 29.701 | pass |
-| sg13g2_nor2_2 | A&B | 1.5 | 25 | library | 620.905 | 618.862 | +0.33 | 30.943 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 25 | library | 503.059 | 500.449 | +0.52 | 25.022 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.5 | 25 | library | 641.792 | 638.521 | +0.51 | 31.926 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.5 | 25 | library | 481.670 | 480.520 | +0.24 | 24.026 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.5 | 25 | library | 412.967 | 410.670 | +0.56 | 20.534 | pass |
+| sg13g2_nor2_2 | !A&B | 1.5 | 25 | library | 599.669 | 594.024 | +0.95 | 29.701 | pass |
+| sg13g2_nor2_2 | A&B | 1.5 | 25 | library | 620.930 | 618.862 | +0.33 | 30.943 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 25 | library | 503.060 | 500.449 | +0.52 | 25.022 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.5 | 25 | library | 641.780 | 638.521 | +0.51 | 31.926 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.5 | 25 | library | 481.594 | 480.520 | +0.22 | 24.026 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.5 | 25 | library | 412.943 | 410.670 | +0.55 | 20.534 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.5 | 25 | library | 215.242 | 215.240 | +0.00 | 10.762 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 25 | library | 357.217 | 354.562 | +0.75 | 17.728 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 25 | library | 357.218 | 354.562 | +0.75 | 17.728 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.5 | 25 | library | 317.675 | 317.684 | -0.00 | 15.884 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 25 | library | 437.405 | 434.786 | +0.60 | 21.739 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 25 | library | 437.406 | 434.786 | +0.60 | 21.739 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.5 | 25 | library | 174.250 | 174.337 | -0.05 | 8.717 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 25 | library | 437.405 | 434.786 | +0.60 | 21.739 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 25 | library | 425.737 | 423.397 | +0.55 | 21.170 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 25 | library | 457.659 | 456.604 | +0.23 | 22.830 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 25 | library | 637.577 | 634.957 | +0.41 | 31.748 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 25 | library | 643.891 | 640.378 | +0.55 | 32.019 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 25 | library | 603.355 | 600.824 | +0.42 | 30.041 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 25 | library | 739.888 | 736.616 | +0.44 | 36.831 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 25 | library | 748.310 | 743.411 | +0.66 | 37.171 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 25 | library | 714.088 | 709.278 | +0.68 | 35.464 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 25 | library | 754.624 | 748.831 | +0.77 | 37.442 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.5 | 25 | library | 850.621 | 845.069 | +0.66 | 42.253 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 25 | library | 437.406 | 434.786 | +0.60 | 21.739 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 25 | library | 425.748 | 423.397 | +0.56 | 21.170 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 25 | library | 457.668 | 456.604 | +0.23 | 22.830 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 25 | library | 637.578 | 634.957 | +0.41 | 31.748 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 25 | library | 643.792 | 640.378 | +0.53 | 32.019 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 25 | library | 603.356 | 600.824 | +0.42 | 30.041 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 25 | library | 739.841 | 736.616 | +0.44 | 36.831 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 25 | library | 748.242 | 743.411 | +0.65 | 37.171 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 25 | library | 714.021 | 709.278 | +0.67 | 35.464 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 25 | library | 754.456 | 748.831 | +0.75 | 37.442 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.5 | 25 | library | 850.506 | 845.069 | +0.64 | 42.253 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.5 | 25 | library | 125.821 | 125.841 | -0.02 | 6.292 | pass |
 | sg13g2_nand2_1 | !A&B | 1.5 | 25 | library | 228.254 | 228.284 | -0.01 | 11.414 | pass |
 | sg13g2_nand2_1 | A*!B | 1.5 | 25 | library | 84.830 | 84.937 | -0.13 | 4.247 | pass |
-| sg13g2_nand2_1 | A*B | 1.5 | 25 | library | 479.849 | 474.480 | +1.13 | 23.724 | pass |
-| sg13g2_buf_1 | !A&!X | 1.5 | 25 | library | 303.810 | 301.146 | +0.88 | 15.057 | pass |
-| sg13g2_buf_1 | A&X | 1.5 | 25 | library | 264.039 | 261.759 | +0.87 | 13.088 | pass |
-| sg13g2_inv_8 | A&!Y | 1.5 | 85 | prediction | 11702.956 | 11545.400 | +1.36 | 577.270 | pass |
+| sg13g2_nand2_1 | A*B | 1.5 | 25 | library | 479.850 | 474.480 | +1.13 | 23.724 | pass |
+| sg13g2_buf_1 | !A&!X | 1.5 | 25 | library | 303.811 | 301.146 | +0.88 | 15.057 | pass |
+| sg13g2_buf_1 | A&X | 1.5 | 25 | library | 263.971 | 261.759 | +0.85 | 13.088 | pass |
+| sg13g2_inv_8 | A&!Y | 1.5 | 85 | prediction | 11698.400 | 11545.400 | +1.33 | 577.270 | pass |
 | sg13g2_inv_8 | !A&Y | 1.5 | 85 | prediction | 4001.349 | 4048.420 | -1.16 | 202.421 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.5 | 85 | prediction | 289.436 | 289.541 | -0.04 | 14.477 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.5 | 85 | prediction | 441.602 | 441.477 | +0.03 | 22.074 | pass |
@@ -523,39 +523,39 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.5 | 85 | prediction | 244.130 | 244.098 | +0.01 | 12.205 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.5 | 85 | prediction | 653.395 | 657.975 | -0.70 | 32.899 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.5 | 85 | prediction | 452.821 | 457.104 | -0.94 | 22.855 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.5 | 85 | prediction | 4371.179 | 4315.450 | +1.29 | 215.772 | pass |
-| sg13g2_nor2_2 | A&!B | 1.5 | 85 | prediction | 2501.588 | 2479.630 | +0.89 | 123.982 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.5 | 85 | prediction | 4371.017 | 4315.450 | +1.29 | 215.772 | pass |
+| sg13g2_nor2_2 | A&!B | 1.5 | 85 | prediction | 2500.483 | 2479.630 | +0.84 | 123.982 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.5 | 85 | prediction | 2004.031 | 2027.350 | -1.15 | 101.367 | pass |
-| sg13g2_nor2_2 | !A&B | 1.5 | 85 | prediction | 3077.841 | 3038.400 | +1.30 | 151.920 | pass |
-| sg13g2_nor2_2 | A&B | 1.5 | 85 | prediction | 1445.510 | 1446.110 | -0.04 | 72.306 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 85 | prediction | 2335.110 | 2325.710 | +0.40 | 116.285 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.5 | 85 | prediction | 2991.801 | 2975.740 | +0.54 | 148.787 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.5 | 85 | prediction | 2285.250 | 2286.380 | -0.05 | 114.319 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.5 | 85 | prediction | 2307.385 | 2300.180 | +0.31 | 115.009 | pass |
+| sg13g2_nor2_2 | !A&B | 1.5 | 85 | prediction | 3076.684 | 3038.400 | +1.26 | 151.920 | pass |
+| sg13g2_nor2_2 | A&B | 1.5 | 85 | prediction | 1445.507 | 1446.110 | -0.04 | 72.306 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 85 | prediction | 2335.056 | 2325.710 | +0.40 | 116.285 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.5 | 85 | prediction | 2991.842 | 2975.740 | +0.54 | 148.787 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.5 | 85 | prediction | 2284.980 | 2286.380 | -0.06 | 114.319 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.5 | 85 | prediction | 2306.909 | 2300.180 | +0.29 | 115.009 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.5 | 85 | prediction | 749.781 | 755.595 | -0.77 | 37.780 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 85 | prediction | 1615.343 | 1596.710 | +1.17 | 79.835 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 85 | prediction | 1615.289 | 1596.710 | +1.16 | 79.835 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.5 | 85 | prediction | 1197.946 | 1209.580 | -0.96 | 60.479 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 85 | prediction | 1730.063 | 1711.360 | +1.09 | 85.568 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 85 | prediction | 1730.009 | 1711.360 | +1.09 | 85.568 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.5 | 85 | prediction | 961.574 | 972.094 | -1.08 | 48.605 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 85 | prediction | 1730.063 | 1711.360 | +1.09 | 85.568 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 85 | prediction | 2428.130 | 2410.930 | +0.71 | 120.547 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 85 | prediction | 1091.842 | 1090.120 | +0.16 | 54.506 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 85 | prediction | 2721.154 | 2712.960 | +0.30 | 135.648 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 85 | prediction | 3405.167 | 3387.360 | +0.53 | 169.368 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 85 | prediction | 2942.045 | 2938.570 | +0.12 | 146.928 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 85 | prediction | 2942.669 | 2936.480 | +0.21 | 146.824 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 85 | prediction | 3482.009 | 3456.250 | +0.75 | 172.813 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 85 | prediction | 3702.902 | 3681.860 | +0.57 | 184.093 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 85 | prediction | 4166.022 | 4130.630 | +0.86 | 206.532 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.5 | 85 | prediction | 3703.524 | 3679.760 | +0.65 | 183.988 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 85 | prediction | 1730.009 | 1711.360 | +1.09 | 85.568 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 85 | prediction | 2427.966 | 2410.930 | +0.71 | 120.547 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 85 | prediction | 1091.736 | 1090.120 | +0.15 | 54.506 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 85 | prediction | 2721.100 | 2712.960 | +0.30 | 135.648 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 85 | prediction | 3404.421 | 3387.360 | +0.50 | 169.368 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 85 | prediction | 2941.991 | 2938.570 | +0.12 | 146.928 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 85 | prediction | 2942.397 | 2936.480 | +0.20 | 146.824 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 85 | prediction | 3484.509 | 3456.250 | +0.82 | 172.813 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 85 | prediction | 3705.401 | 3681.860 | +0.64 | 184.093 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 85 | prediction | 4167.829 | 4130.630 | +0.90 | 206.532 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.5 | 85 | prediction | 3705.806 | 3679.760 | +0.71 | 183.988 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.5 | 85 | prediction | 247.739 | 247.693 | +0.02 | 12.385 | pass |
 | sg13g2_nand2_1 | !A&B | 1.5 | 85 | prediction | 695.904 | 701.683 | -0.82 | 35.084 | pass |
 | sg13g2_nand2_1 | A*!B | 1.5 | 85 | prediction | 459.532 | 464.193 | -1.00 | 23.210 | pass |
-| sg13g2_nand2_1 | A*B | 1.5 | 85 | prediction | 2914.121 | 2876.980 | +1.29 | 143.849 | pass |
-| sg13g2_buf_1 | !A&!X | 1.5 | 85 | prediction | 1804.801 | 1790.850 | +0.78 | 89.543 | pass |
-| sg13g2_buf_1 | A&X | 1.5 | 85 | prediction | 1610.638 | 1603.530 | +0.44 | 80.176 | pass |
-| sg13g2_inv_8 | A&!Y | 1.5 | 150 (extrapolation) | prediction | 104618.388 | 105467.000 | -0.80 | 5273.350 | pass |
-| sg13g2_inv_8 | !A&Y | 1.5 | 150 (extrapolation) | prediction | 35253.244 | 36005.400 | -2.09 | 1800.270 | pass |
+| sg13g2_nand2_1 | A*B | 1.5 | 85 | prediction | 2914.013 | 2876.980 | +1.29 | 143.849 | pass |
+| sg13g2_buf_1 | !A&!X | 1.5 | 85 | prediction | 1804.747 | 1790.850 | +0.78 | 89.543 | pass |
+| sg13g2_buf_1 | A&X | 1.5 | 85 | prediction | 1613.191 | 1603.530 | +0.60 | 80.176 | pass |
+| sg13g2_inv_8 | A&!Y | 1.5 | 150 (extrapolation) | prediction | 104433.386 | 105467.000 | -0.98 | 5273.350 | pass |
+| sg13g2_inv_8 | !A&Y | 1.5 | 150 (extrapolation) | prediction | 35253.245 | 36005.400 | -2.09 | 1800.270 | pass |
 | sg13g2_nand3_1 | !A&!B&!C | 1.5 | 150 (extrapolation) | prediction | 840.790 | 850.077 | -1.09 | 42.504 | pass |
 | sg13g2_nand3_1 | !A&!B&C | 1.5 | 150 (extrapolation) | prediction | 1411.878 | 1421.960 | -0.71 | 71.098 | pass |
 | sg13g2_nand3_1 | !A&B&!C | 1.5 | 150 (extrapolation) | prediction | 1197.294 | 1205.210 | -0.66 | 60.261 | pass |
@@ -563,37 +563,37 @@ Off devices in series between each output and the rail opposite its level, from 
 | sg13g2_nand3_1 | A&!B&!C | 1.5 | 150 (extrapolation) | prediction | 1136.553 | 1146.190 | -0.84 | 57.309 | pass |
 | sg13g2_nand3_1 | A&!B&C | 1.5 | 150 (extrapolation) | prediction | 4269.620 | 4340.510 | -1.63 | 217.026 | pass |
 | sg13g2_nand3_1 | A&B&!C | 1.5 | 150 (extrapolation) | prediction | 3941.383 | 4006.980 | -1.64 | 200.349 | pass |
-| sg13g2_nand3_1 | A&B&C | 1.5 | 150 (extrapolation) | prediction | 39366.803 | 39529.600 | -0.41 | 1976.480 | pass |
-| sg13g2_nor2_2 | A&!B | 1.5 | 150 (extrapolation) | prediction | 26427.030 | 26699.300 | -1.02 | 1334.965 | pass |
+| sg13g2_nand3_1 | A&B&C | 1.5 | 150 (extrapolation) | prediction | 39388.784 | 39529.600 | -0.36 | 1976.480 | pass |
+| sg13g2_nor2_2 | A&!B | 1.5 | 150 (extrapolation) | prediction | 26365.302 | 26699.300 | -1.25 | 1334.965 | pass |
 | sg13g2_nor2_2 | !A&!B | 1.5 | 150 (extrapolation) | prediction | 17647.935 | 18006.500 | -1.99 | 900.325 | pass |
-| sg13g2_nor2_2 | !A&B | 1.5 | 150 (extrapolation) | prediction | 26350.020 | 26559.200 | -0.79 | 1327.960 | pass |
-| sg13g2_nor2_2 | A&B | 1.5 | 150 (extrapolation) | prediction | 10004.682 | 10132.600 | -1.26 | 506.630 | pass |
-| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 150 (extrapolation) | prediction | 19542.014 | 19692.800 | -0.77 | 984.640 | pass |
-| sg13g2_xor2_1 | A&B&!X | 1.5 | 150 (extrapolation) | prediction | 28247.074 | 28510.200 | -0.92 | 1425.510 | pass |
-| sg13g2_xor2_1 | A&!B&X | 1.5 | 150 (extrapolation) | prediction | 21029.812 | 21197.600 | -0.79 | 1059.880 | pass |
-| sg13g2_xor2_1 | !A&B&X | 1.5 | 150 (extrapolation) | prediction | 20370.369 | 20460.200 | -0.44 | 1023.010 | pass |
+| sg13g2_nor2_2 | !A&B | 1.5 | 150 (extrapolation) | prediction | 26306.076 | 26559.200 | -0.95 | 1327.960 | pass |
+| sg13g2_nor2_2 | A&B | 1.5 | 150 (extrapolation) | prediction | 9986.841 | 10132.600 | -1.44 | 506.630 | pass |
+| sg13g2_xor2_1 | !A&!B&!X | 1.5 | 150 (extrapolation) | prediction | 19549.342 | 19692.800 | -0.73 | 984.640 | pass |
+| sg13g2_xor2_1 | A&B&!X | 1.5 | 150 (extrapolation) | prediction | 28271.614 | 28510.200 | -0.84 | 1425.510 | pass |
+| sg13g2_xor2_1 | A&!B&X | 1.5 | 150 (extrapolation) | prediction | 21054.417 | 21197.600 | -0.68 | 1059.880 | pass |
+| sg13g2_xor2_1 | !A&B&X | 1.5 | 150 (extrapolation) | prediction | 20385.825 | 20460.200 | -0.36 | 1023.010 | pass |
 | sg13g2_a21oi_1 | !A1&!A2&!B1&Y | 1.5 | 150 (extrapolation) | prediction | 5565.767 | 5664.620 | -1.75 | 283.231 | pass |
-| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 13328.891 | 13382.500 | -0.40 | 669.125 | pass |
+| sg13g2_a21oi_1 | !A1&!A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 13336.218 | 13382.500 | -0.35 | 669.125 | pass |
 | sg13g2_a21oi_1 | !A1&A2&!B1&Y | 1.5 | 150 (extrapolation) | prediction | 9089.939 | 9269.010 | -1.93 | 463.450 | pass |
-| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 13486.208 | 13538.700 | -0.39 | 676.935 | pass |
+| sg13g2_a21oi_1 | !A1&A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 13493.535 | 13538.700 | -0.33 | 676.935 | pass |
 | sg13g2_a21oi_1 | A1&!A2&!B1&Y | 1.5 | 150 (extrapolation) | prediction | 8423.543 | 8583.460 | -1.86 | 429.173 | pass |
-| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 13486.206 | 13538.700 | -0.39 | 676.935 | pass |
-| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 150 (extrapolation) | prediction | 23874.111 | 24071.500 | -0.82 | 1203.575 | pass |
-| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 7074.165 | 7125.260 | -0.72 | 356.263 | pass |
-| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 150 (extrapolation) | prediction | 22004.181 | 22207.900 | -0.92 | 1110.395 | pass |
-| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 150 (extrapolation) | prediction | 31556.008 | 31612.600 | -0.18 | 1580.630 | pass |
-| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 150 (extrapolation) | prediction | 24873.884 | 25140.100 | -1.06 | 1257.005 | pass |
-| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 150 (extrapolation) | prediction | 24071.015 | 24204.400 | -0.55 | 1210.220 | pass |
-| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 150 (extrapolation) | prediction | 28924.972 | 29085.800 | -0.55 | 1454.290 | pass |
-| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 150 (extrapolation) | prediction | 31794.763 | 32018.600 | -0.70 | 1600.930 | pass |
-| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 150 (extrapolation) | prediction | 38476.731 | 38489.700 | -0.03 | 1924.485 | pass |
-| sg13g2_mux2_1 | A0&A1&S | 1.5 | 150 (extrapolation) | prediction | 30991.775 | 31082.000 | -0.29 | 1554.100 | pass |
+| sg13g2_a21oi_1 | A1&!A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 13493.533 | 13538.700 | -0.33 | 676.935 | pass |
+| sg13g2_a21oi_1 | A1&A2&!B1&!Y | 1.5 | 150 (extrapolation) | prediction | 23886.736 | 24071.500 | -0.77 | 1203.575 | pass |
+| sg13g2_a21oi_1 | A1&A2&B1&!Y | 1.5 | 150 (extrapolation) | prediction | 7077.342 | 7125.260 | -0.67 | 356.263 | pass |
+| sg13g2_mux2_1 | !A0&!A1&!S | 1.5 | 150 (extrapolation) | prediction | 22011.509 | 22207.900 | -0.88 | 1110.395 | pass |
+| sg13g2_mux2_1 | A0&!A1&!S | 1.5 | 150 (extrapolation) | prediction | 31596.071 | 31612.600 | -0.05 | 1580.630 | pass |
+| sg13g2_mux2_1 | !A0&A1&!S | 1.5 | 150 (extrapolation) | prediction | 24881.213 | 25140.100 | -1.03 | 1257.005 | pass |
+| sg13g2_mux2_1 | A0&A1&!S | 1.5 | 150 (extrapolation) | prediction | 24098.387 | 24204.400 | -0.44 | 1210.220 | pass |
+| sg13g2_mux2_1 | !A0&!A1&S | 1.5 | 150 (extrapolation) | prediction | 28910.581 | 29085.800 | -0.60 | 1454.290 | pass |
+| sg13g2_mux2_1 | A0&!A1&S | 1.5 | 150 (extrapolation) | prediction | 31780.372 | 32018.600 | -0.74 | 1600.930 | pass |
+| sg13g2_mux2_1 | !A0&A1&S | 1.5 | 150 (extrapolation) | prediction | 38495.075 | 38489.700 | +0.01 | 1924.485 | pass |
+| sg13g2_mux2_1 | A0&A1&S | 1.5 | 150 (extrapolation) | prediction | 30997.428 | 31082.000 | -0.27 | 1554.100 | pass |
 | sg13g2_nand2_1 | !A&!B | 1.5 | 150 (extrapolation) | prediction | 1151.142 | 1160.620 | -0.82 | 58.031 | pass |
 | sg13g2_nand2_1 | !A&B | 1.5 | 150 (extrapolation) | prediction | 4675.317 | 4765.060 | -1.88 | 238.253 | pass |
 | sg13g2_nand2_1 | A*!B | 1.5 | 150 (extrapolation) | prediction | 4008.920 | 4079.390 | -1.73 | 203.969 | pass |
-| sg13g2_nand2_1 | A*B | 1.5 | 150 (extrapolation) | prediction | 26244.659 | 26353.900 | -0.41 | 1317.695 | pass |
-| sg13g2_buf_1 | !A&!X | 1.5 | 150 (extrapolation) | prediction | 16213.097 | 16315.900 | -0.63 | 815.795 | pass |
-| sg13g2_buf_1 | A&X | 1.5 | 150 (extrapolation) | prediction | 14426.182 | 14520.300 | -0.65 | 726.015 | pass |
+| sg13g2_nand2_1 | A*B | 1.5 | 150 (extrapolation) | prediction | 26259.313 | 26353.900 | -0.36 | 1317.695 | pass |
+| sg13g2_buf_1 | !A&!X | 1.5 | 150 (extrapolation) | prediction | 16220.424 | 16315.900 | -0.59 | 815.795 | pass |
+| sg13g2_buf_1 | A&X | 1.5 | 150 (extrapolation) | prediction | 14404.462 | 14520.300 | -0.80 | 726.015 | pass |
 
 ## Misses
 

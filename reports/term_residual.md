@@ -21,14 +21,14 @@ Every geometry and term of the committed model files whose largest error against
 | tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | bulk | 72.4 |
 | tt | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 8.6 |
 | tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 83.9 |
-| tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 30.3 |
+| tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 27.5 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 83.5 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 23.0 |
 | tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 82.1 |
-| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 1655.9 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 1838.6 |
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | diode | 3.3 |
 | tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 83.6 |
-| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 23.0 |
+| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 34.2 |
 | tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 84.9 |
 | tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 23.0 |
 | tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 84.9 |
@@ -50,17 +50,17 @@ Every geometry and term of the committed model files whose largest error against
 | ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | channel | 68.1 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | diode | 3.8 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | bulk | 68.6 |
-| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 98.0 |
+| ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | channel | 100.2 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 69.0 |
-| ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 80.6 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 80.9 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 68.9 |
-| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 116.6 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 116.9 |
 | ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 68.9 |
-| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 271.4 |
+| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 273.8 |
 | ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 71.2 |
-| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 77.8 |
+| ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | channel | 81.3 |
 | ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | bulk | 71.2 |
-| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 56.5 |
+| ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | channel | 62.0 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | diode | 12.0 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | bulk | 54.9 |
 | ff | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | channel | 7.8 |
@@ -81,7 +81,7 @@ Every geometry and term of the committed model files whose largest error against
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | bulk | 86.1 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | channel | 17.9 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | bulk | 67.4 |
-| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 45.9 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | channel | 35.8 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | bulk | 87.3 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | channel | 17.9 |
 | ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | bulk | 87.3 |
@@ -96,11 +96,11 @@ The drain current of every subthreshold sweep point, usable or not, against ngsp
 | process | geometry | points beyond | of | largest factor, same sign | largest opposite current A |
 |---|---|---|---|---|---|
 | tt | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 2 | 24640 | 8.73 | 1.07e-15 |
-| tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 3 | 24640 | 9.85 | 9.46e-16 |
-| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 5 | 24640 | 17.6 | 3.41e-15 |
-| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 3 | 24640 | 16.7 | 8.54e-16 |
-| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 3 | 24640 | 8.73 | 1.92e-15 |
-| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 3 | 24640 | 8.73 | 7.75e-15 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 4 | 24640 | 10.3 | 9.46e-16 |
+| tt | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 5 | 24640 | 19.4 | 3.41e-15 |
+| tt | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 3 | 24640 | 16.9 | 8.54e-16 |
+| tt | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 8.73 | 1.92e-15 |
+| tt | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 8.73 | 7.75e-15 |
 | ss | sg13_lv_nmos:w=0.55u:l=0.13u:ng=1 | 9 | 24640 | 17.8 | 1.25e-17 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.13u:ng=1 | 8 | 24640 | 46.2 | 7.34e-18 |
 | ss | sg13_lv_nmos:w=0.74u:l=0.26u:ng=1 | 2 | 24640 | 10.7 | 0 |
@@ -108,12 +108,12 @@ The drain current of every subthreshold sweep point, usable or not, against ngsp
 | ss | sg13_lv_nmos:w=5.92u:l=0.13u:ng=8 | 3 | 24640 | 10.4 | 1.42e-17 |
 | ss | sg13_lv_pmos:w=0.84u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 2.63e-16 |
 | ss | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 4 | 24640 | 12.5 | 7.23e-18 |
-| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 9 | 24640 | 68.9 | 3.87e-16 |
-| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 4 | 24640 | 287 | 0 |
+| ss | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 9 | 24640 | 68.5 | 3.87e-16 |
+| ss | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 4 | 24640 | 30.2 | 0 |
 | ss | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 4 | 24640 | 12.5 | 1.18e-16 |
 | ss | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 4 | 24640 | 12.5 | 7.72e-16 |
 | ff | sg13_lv_pmos:w=1.12u:l=0.13u:ng=1 | 2 | 24640 | 6.23 | 2.07e-15 |
-| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 3 | 24640 | 12.7 | 1.41e-14 |
+| ff | sg13_lv_pmos:w=1.12u:l=0.26u:ng=1 | 3 | 24640 | 6.23 | 1.41e-14 |
 | ff | sg13_lv_pmos:w=1u:l=0.13u:ng=1 | 2 | 24640 | 6.23 | 4.71e-15 |
 | ff | sg13_lv_pmos:w=2.24u:l=0.13u:ng=2 | 2 | 24640 | 6.23 | 4.16e-15 |
 | ff | sg13_lv_pmos:w=8.96u:l=0.13u:ng=8 | 2 | 24640 | 6.23 | 1.67e-14 |
