@@ -55,6 +55,9 @@ def channel_exponents():
     return [e for e in itertools.product(range(CHANNEL_DEGREE + 1), repeat=3) if sum(e) <= CHANNEL_DEGREE]
 
 
+CHANNEL_EXPONENTS = channel_exponents()
+
+
 def temperature_basis(temp_c, shape, degree=TERM_TEMPERATURE_DEGREE, knot_c=None):
     # powers of u, or with a knot 1, u, u^2 and the cold-side cubic
     # (u - u_knot)^3 above u_knot, which takes the bend of the cold end so
@@ -82,32 +85,77 @@ def channel_basis(vgs, vds, vsb, temp_c):
     return np.stack(columns, axis=-1)
 
 
+def channel_correction(vgs, vds, vsb, temp_c, coefficients):
+    # channel_basis(...) @ coefficients without the column matrix. The columns
+    # run bias product-major and temperature function-minor, so each bias
+    # product meets one row of the coefficient block.
+    x = scaled(vgs, VGS_RANGE)
+    y = scaled(vds, VDS_RANGE)
+    z = scaled(vsb, VSB_RANGE)
+    shape = np.broadcast_shapes(x.shape, y.shape, z.shape)
+    polynomials = [legendre(np.broadcast_to(value, shape), CHANNEL_DEGREE) for value in (x, y, z)]
+
+    products = np.empty((len(CHANNEL_EXPONENTS),) + shape)
+    pairs = {}
+    for n, (i, j, k) in enumerate(CHANNEL_EXPONENTS):
+        if (i, j) not in pairs:
+            pairs[i, j] = polynomials[0][i] * polynomials[1][j]
+        np.multiply(pairs[i, j], polynomials[2][k], out=products[n, ...])
+    block = np.asarray(coefficients, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
+    weights = (block.T @ products.reshape(len(CHANNEL_EXPONENTS), -1)).reshape((-1,) + shape)
+
+    temp = np.asarray(temp_c, dtype=float)
+    temperature = temperature_basis(temp, temp.shape, knot_c=CHANNEL_KNOT_C)
+    total = temperature[0] * weights[0]
+    for function, weight in zip(temperature[1:], weights[1:]):
+        total = total + function * weight
+    return total
+
+
+def distinct(values):
+    # a broadcast view is cut to one element along each axis that repeats
+    # it, so that work on it is done once per distinct value and broadcast
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 0:
+        return values
+    cut = tuple(slice(0, 1) if stride == 0 and size > 1 else slice(None)
+                for stride, size in zip(values.strides, values.shape))
+    return values[cut]
+
+
 def grid_interpolate(axes, values, points):
     # multilinear on a rectilinear grid, each coordinate held at the ends of
-    # its axis
-    points = np.broadcast_arrays(*(np.asarray(p, dtype=float) for p in points))
-    shape = points[0].shape
-    lows, fractions = [], []
-    for axis, point in zip(axes, points):
+    # its axis; values may carry trailing axes, which are interpolated alike
+    values = np.asarray(values, dtype=float)
+    points = [np.asarray(p, dtype=float) for p in points]
+    shape = np.broadcast_shapes(*(p.shape for p in points))
+    trailing = values.shape[len(axes):]
+    flat = values.reshape((-1,) + trailing)
+
+    # flat offset and weight of both ends of each axis
+    ends = []
+    stride = 1
+    for axis, point in reversed(list(zip(axes, points))):
         axis = np.asarray(axis, dtype=float)
-        x = np.clip(point.ravel(), axis[0], axis[-1])
         if len(axis) == 1:
-            lows.append(np.zeros(x.shape, dtype=int))
-            fractions.append(np.zeros(x.shape))
-            continue
-        low = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
-        lows.append(low)
-        fractions.append((x - axis[low]) / (axis[low + 1] - axis[low]))
-    result = np.zeros(lows[0].shape)
-    for corner in itertools.product((0, 1), repeat=len(axes)):
-        index = []
-        weight = np.ones(result.shape)
-        for step, low, fraction, axis in zip(corner, lows, fractions, axes):
-            top = len(axis) - 1
-            index.append(np.minimum(low + step, top))
-            weight = weight * (fraction if step else 1.0 - fraction)
-        result = result + weight * values[tuple(index)]
-    return result.reshape(shape)
+            ends.append(((0, 0), (1.0, 0.0)))
+        else:
+            x = np.clip(point, axis[0], axis[-1])
+            low = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
+            fraction = (x - axis[low]) / (axis[low + 1] - axis[low])
+            ends.append(((low * stride, (low + 1) * stride), (1.0 - fraction, fraction)))
+        stride *= len(axis)
+    ends.reverse()
+
+    # corners in the order of the first axis, products of weights shared
+    corners = [(0, 1.0)]
+    for offsets, weights in ends:
+        corners = [(offset + offsets[step], weight * weights[step]) for offset, weight in corners for step in (0, 1)]
+    result = np.zeros(shape + trailing)
+    for offset, weight in corners:
+        weight = np.reshape(weight, np.shape(weight) + (1,) * len(trailing))
+        result += weight * np.take(flat, offset, axis=0)
+    return result
 
 
 @dataclass
@@ -158,8 +206,8 @@ class Usable:
 
     def interval(self, vds, vsb, temp_c):
         axes = (self.temperature_c, self.vsb, self.vds)
-        points = (temp_c, vsb, vds)
-        return grid_interpolate(axes, self.low, points), grid_interpolate(axes, self.high, points)
+        bounds = grid_interpolate(axes, np.stack([self.low, self.high], axis=-1), (temp_c, vsb, vds))
+        return bounds[..., 0], bounds[..., 1]
 
     def to_json(self):
         return {
@@ -236,31 +284,48 @@ class Table:
             raise ValueError("table row mixes numbers with NaN or infinity")
 
         self.known = ~np.isnan(self.coefficients[:, 0])
+        self.paired = self.known[:-1] & self.known[1:]
         self.filled = np.nan_to_num(self.coefficients, nan=0.0)
+        self.spans = np.diff(voltage)
+        self.complete = bool(self.paired.all())
 
     def __call__(self, magnitude, temp_c):
         # below the lowest fitted temperature the table is held at that
         # temperature; above its last node it goes on along its last interval
         nodes = self.voltage
-        magnitude, temp = np.broadcast_arrays(np.asarray(magnitude, dtype=float), np.asarray(temp_c, dtype=float))
+        magnitude = np.asarray(magnitude, dtype=float)
+        temp = distinct(temp_c)
         if self.lowest_c is not None:
             temp = np.maximum(temp, self.lowest_c)
-        powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE, self.knot_c), axis=-1)
+
+        # ln I and its slope at every node for each temperature, which are few
+        # once a broadcast temperature is cut to its distinct values
+        if temp.size > len(nodes):
+            levels, row = np.unique(temp, return_inverse=True)
+        else:
+            levels, row = temp.ravel(), np.arange(temp.size)
+        powers = np.stack(temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, self.knot_c), axis=-1)
+        logs = powers @ self.filled.T
+        slope = np.zeros_like(logs)
+        slope[:, :-1] = (logs[:, 1:] - logs[:, :-1]) / self.spans
+
         x = np.maximum(magnitude, nodes[0])
-        index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
-        low = np.einsum("...k,...k->...", self.filled[index], powers)
-        high = np.einsum("...k,...k->...", self.filled[index + 1], powers)
-        fraction = (x - nodes[index]) / (nodes[index + 1] - nodes[index])
+        index = np.minimum(np.searchsorted(nodes, x, side="right") - 1, len(nodes) - 2)
+        place = row.reshape(temp.shape) * len(nodes) + index
+        value = logs.take(place) + (x - nodes.take(index)) * slope.take(place)
 
         # log-linear between resolved nodes, linear next to a zero node
-        low_known = self.known[index]
-        high_known = self.known[index + 1]
-        resolved = low_known & high_known
-        logarithmic = np.exp(np.where(resolved, low + fraction * (high - low), 0.0))
-        linear = ((1 - fraction) * np.where(low_known, np.exp(low), 0.0)
-                  + fraction * np.where(high_known, np.exp(high), 0.0))
-        value = np.where(resolved, logarithmic, np.maximum(linear, 0.0))
-        return np.where(magnitude < nodes[0], value * np.maximum(magnitude, 0.0) / nodes[0], value)
+        if self.complete:
+            value = np.exp(value)
+        else:
+            fraction = (x - nodes.take(index)) / self.spans.take(index)
+            ends = np.where(self.known, np.exp(logs), 0.0)
+            linear = (1 - fraction) * ends.take(place) + fraction * ends.take(place + 1)
+            resolved = self.paired.take(index)
+            value = np.where(resolved, np.exp(np.where(resolved, value, 0.0)), np.maximum(linear, 0.0))
+        value = value * np.minimum(np.maximum(magnitude / nodes[0], 0.0), 1.0)
+        shape = np.broadcast_shapes(value.shape, np.shape(temp_c))
+        return value if value.shape == shape else np.broadcast_to(value, shape).copy()
 
     def to_json(self):
         rows = [None if np.isnan(row[0]) else list(map(float, row)) for row in self.coefficients]
@@ -353,7 +418,7 @@ class Device:
             low, high = self.usable.interval(held_vds, held_vsb, temp_c)
             gate = np.clip(gate, low, high)
             temp = np.maximum(temp_c, self.usable.temperature_c[0])
-        correction = channel_basis(gate, held_vds, held_vsb, temp) @ self.channel
+        correction = channel_correction(gate, held_vds, held_vsb, temp, self.channel)
         return self.log_core(vgs, vds, vsb, temp_c) + correction
 
     def channel_current(self, vgs, vds, vsb, temp_c):
@@ -389,6 +454,9 @@ class Device:
     def currents(self, vd, vg, vs, vb, temp_c):
         sign = 1.0 if self.model.endswith("nmos") else -1.0
         vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
+        shape = np.broadcast_shapes(vd.shape, vg.shape, vs.shape, vb.shape, np.shape(temp_c))
+        vd, vg, vs, vb = (np.broadcast_to(v, shape) for v in (vd, vg, vs, vb))
+        temp_c = distinct(temp_c)
         channel = self.channel_current(vg - vs, vd - vs, vs - vb, temp_c)
 
         # both diffusions in one call of each term

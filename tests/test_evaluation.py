@@ -1,0 +1,261 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from jigstack import device as dev
+from jigstack.device import (
+    TERM_TEMPERATURE_DEGREE,
+    VDS_RANGE,
+    VSB_RANGE,
+    Table,
+    channel_basis,
+    channel_correction,
+    grid_interpolate,
+    temperature_basis,
+)
+
+ROWS, WIDTH = 40, 7
+TEMPERATURES = (-70.0, 220.0)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return dev.load("tt")
+
+
+def layouts(rng, shape):
+    # a temperature per point, a temperature per row broadcast as the solver
+    # passes it, and one temperature for all
+    rows = rng.uniform(*TEMPERATURES, size=(shape[0], 1))
+    return {
+        "pointwise": rng.uniform(*TEMPERATURES, size=shape),
+        "row": np.broadcast_to(rows, shape),
+        "scalar": 175.0,
+    }
+
+
+# references written node by node and corner by corner
+
+def reference_table(table, magnitude, temp_c):
+    nodes = table.voltage
+    magnitude, temp = np.broadcast_arrays(np.asarray(magnitude, dtype=float), np.asarray(temp_c, dtype=float))
+    if table.lowest_c is not None:
+        temp = np.maximum(temp, table.lowest_c)
+    powers = np.stack(temperature_basis(temp, temp.shape, TERM_TEMPERATURE_DEGREE, table.knot_c), axis=-1)
+    filled = np.nan_to_num(table.coefficients, nan=0.0)
+    known = ~np.isnan(table.coefficients[:, 0])
+    x = np.maximum(magnitude, nodes[0])
+    index = np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, len(nodes) - 2)
+    low = np.einsum("...k,...k->...", filled[index], powers)
+    high = np.einsum("...k,...k->...", filled[index + 1], powers)
+    fraction = (x - nodes[index]) / (nodes[index + 1] - nodes[index])
+    resolved = known[index] & known[index + 1]
+    logarithmic = np.exp(np.where(resolved, low + fraction * (high - low), 0.0))
+    linear = ((1 - fraction) * np.where(known[index], np.exp(low), 0.0)
+              + fraction * np.where(known[index + 1], np.exp(high), 0.0))
+    value = np.where(resolved, logarithmic, np.maximum(linear, 0.0))
+    return np.where(magnitude < nodes[0], value * np.maximum(magnitude, 0.0) / nodes[0], value)
+
+
+def reference_grid(axes, values, points):
+    points = np.broadcast_arrays(*(np.asarray(p, dtype=float) for p in points))
+    lows, fractions = [], []
+    for axis, point in zip(axes, points):
+        x = np.clip(point.ravel(), axis[0], axis[-1])
+        low = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
+        lows.append(low)
+        fractions.append((x - axis[low]) / (axis[low + 1] - axis[low]))
+    result = np.zeros(lows[0].shape)
+    for corner in itertools.product((0, 1), repeat=len(axes)):
+        weight = np.ones(result.shape)
+        for step, fraction in zip(corner, fractions):
+            weight = weight * (fraction if step else 1.0 - fraction)
+        result = result + weight * values[tuple(low + step for step, low in zip(corner, lows))]
+    return result.reshape(points[0].shape)
+
+
+def reference_interval(usable, vds, vsb, temp_c):
+    axes = (usable.temperature_c, usable.vsb, usable.vds)
+    points = (temp_c, vsb, vds)
+    return reference_grid(axes, usable.low, points), reference_grid(axes, usable.high, points)
+
+
+def reference_channel(device, vgs, vds, vsb, temp_c):
+    vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (vgs, vds, vsb)))
+    forward = vds >= 0
+    gate = np.where(forward, vgs, vgs - vds)
+    drain = np.abs(vds)
+    body = np.where(forward, vsb, vsb + vds)
+    held_vds = np.clip(drain, *VDS_RANGE)
+    held_vsb = np.clip(body, *VSB_RANGE)
+    frozen = np.minimum(gate, device.vth(held_vsb, held_vds, temp_c))
+    low, high = reference_interval(device.usable, held_vds, held_vsb, temp_c)
+    temp = np.maximum(temp_c, device.usable.temperature_c[0])
+    correction = channel_basis(np.clip(frozen, low, high), held_vds, held_vsb, temp) @ device.channel
+    current = np.exp(device.log_core(gate, drain, body, temp_c) + correction)
+    return np.where(forward, current, -current)
+
+
+def synthetic_tables():
+    nodes = np.array([0.05, 0.1, 0.2, 0.35, 0.5, 0.8])
+    rows = np.array([[-30.0 + 4.0 * k, -2.0 - 0.5 * k, 0.1 * k, 0.01 * (k % 3)] for k in range(len(nodes))])
+    tables = {}
+    for name, empty in (("first node empty", [0]), ("inner nodes empty", [2, 3]), ("last node empty", [5])):
+        coefficients = rows.copy()
+        coefficients[empty] = np.nan
+        tables[name] = Table(nodes, coefficients, -40.0, None)
+    tables["with a knot"] = Table(nodes, rows, -40.0, dev.JUNCTION_KNOT_C)
+    return tables
+
+
+# channel correction
+
+def test_channel_correction_equals_the_column_matrix(typical):
+    rng = np.random.default_rng(20261)
+    shape = (ROWS, WIDTH)
+    vgs = rng.uniform(-1.0, 1.5, size=shape)
+    vds = rng.uniform(-0.3, 2.5, size=shape)
+    vsb = rng.uniform(-0.3, 2.2, size=shape)
+    random = 0.3 * rng.standard_normal(channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1])
+    assert (vds > VDS_RANGE[1]).any() and (vsb < VSB_RANGE[0]).any()
+
+    for coefficients in [device.channel for device in typical.devices.values()] + [random]:
+        for name, temp in layouts(rng, shape).items():
+            expected = channel_basis(vgs, vds, vsb, temp) @ coefficients
+            found = channel_correction(vgs, vds, vsb, temp, coefficients)
+
+            # the correction is a logarithm, so this is the relative error of the current
+            assert found.shape == expected.shape
+            assert np.abs(found - expected).max() <= 1e-12, name
+
+
+def test_channel_correction_of_scalars(typical):
+    device = next(iter(typical.devices.values()))
+    expected = channel_basis(0.1, 0.6, 0.2, 37.0) @ device.channel
+
+    assert float(channel_correction(0.1, 0.6, 0.2, 37.0, device.channel)) == pytest.approx(expected, abs=1e-12)
+
+
+# term tables
+
+def test_table_equals_the_node_by_node_evaluation(typical):
+    rng = np.random.default_rng(20262)
+    shape = (2, ROWS, WIDTH)
+    magnitude = rng.uniform(-0.5, 3.0, size=shape)
+    tables = synthetic_tables()
+    for device in typical.devices.values():
+        for name in ("gate_on", "edge", "diode", "gidl"):
+            tables[f"{device.key} {name}"] = getattr(device, name)
+    assert any(not table.known.all() for table in tables.values())
+
+    for label, table in tables.items():
+        assert (magnitude < 0).any() and (magnitude < table.voltage[0]).any() and (magnitude > table.voltage[-1]).any()
+        for name, temp in layouts(rng, shape[1:]).items():
+            found = table(magnitude, temp)
+            expected = reference_table(table, magnitude, temp)
+
+            assert found.shape == expected.shape
+            np.testing.assert_allclose(found, expected, rtol=1e-12, atol=0.0, err_msg=f"{label}, {name}")
+
+
+def test_table_takes_the_shape_of_a_broadcast_temperature():
+    table = synthetic_tables()["with a knot"]
+    temp = np.broadcast_to(np.array([[-50.0], [25.0], [150.0]]), (3, 4))
+
+    found = table(0.3, temp)
+
+    assert found.shape == (3, 4)
+    np.testing.assert_allclose(found, reference_table(table, 0.3, temp), rtol=1e-12, atol=0.0)
+
+
+# usable gate interval
+
+def test_usable_interval_equals_separate_interpolations(typical):
+    rng = np.random.default_rng(20263)
+    shape = (ROWS, WIDTH)
+    vds = rng.uniform(-0.5, 2.5, size=shape)
+    vsb = rng.uniform(-0.5, 2.2, size=shape)
+
+    for device in typical.devices.values():
+        usable = device.usable
+        assert (vds < usable.vds[0]).any() and (vsb > usable.vsb[-1]).any()
+        for name, temp in layouts(rng, shape).items():
+            found = usable.interval(vds, vsb, temp)
+            expected = reference_interval(usable, vds, vsb, temp)
+            for value, reference in zip(found, expected):
+                np.testing.assert_allclose(value, reference, rtol=1e-12, atol=0.0, err_msg=f"{device.key}, {name}")
+
+
+def test_grid_interpolation_of_trailing_axes_equals_one_by_one():
+    rng = np.random.default_rng(20264)
+    axes = (np.array([-40.0, 25.0, 125.0]), np.array([0.0, 0.4, 1.65]), np.array([0.01, 0.9, 1.8]))
+    values = rng.standard_normal((3, 3, 3, 2))
+    points = (rng.uniform(-70.0, 220.0, size=(9, 1)), rng.uniform(-0.5, 2.0, size=(9, 5)), rng.uniform(0.0, 2.0, 5))
+
+    found = grid_interpolate(axes, values, points)
+
+    assert found.shape == (9, 5, 2)
+    for k in range(2):
+        np.testing.assert_allclose(found[..., k], reference_grid(axes, values[..., k], points), rtol=1e-12)
+
+
+# channel current and terminal currents
+
+def test_channel_current_equals_the_column_matrix_evaluation(typical):
+    rng = np.random.default_rng(20265)
+    shape = (ROWS, WIDTH)
+    vgs = rng.uniform(-1.0, 2.0, size=shape)
+    vds = rng.uniform(-2.2, 2.5, size=shape)
+    vsb = rng.uniform(-0.3, 2.2, size=shape)
+
+    reached = set()
+    for device in typical.devices.values():
+        for name, temp in layouts(rng, shape).items():
+            found = device.channel_current(vgs, vds, vsb, temp)
+            expected = reference_channel(device, vgs, vds, vsb, temp)
+            np.testing.assert_allclose(found, expected, rtol=1e-12, atol=0.0, err_msg=f"{device.key}, {name}")
+
+            held_vds = np.clip(np.abs(vds), *VDS_RANGE)
+            held_vsb = np.clip(np.where(vds >= 0, vsb, vsb + vds), *VSB_RANGE)
+            gate = np.where(vds >= 0, vgs, vgs - vds)
+            threshold = device.vth(held_vsb, held_vds, temp)
+            low, high = reference_interval(device.usable, held_vds, held_vsb, temp)
+            frozen = np.minimum(gate, threshold)
+            regions = {
+                "above threshold": gate > threshold,
+                "held at the low end": frozen < low,
+                "held at the high end": frozen > high,
+                "below the first temperature": np.asarray(temp) < device.usable.temperature_c[0],
+            }
+            reached |= {region for region, hit in regions.items() if np.any(hit)}
+
+    # the sample reaches past the threshold, past both ends of the usable
+    # interval and below the first temperature of the correction
+    assert len(reached) == 4, reached
+
+
+def test_terminal_currents_do_not_depend_on_the_layout_of_the_temperature(typical):
+    rng = np.random.default_rng(20266)
+    shape = (ROWS, WIDTH)
+    bias = [rng.uniform(-0.3, 2.0, size=shape) for _ in range(4)]
+    temp = np.broadcast_to(rng.uniform(*TEMPERATURES, size=(ROWS, 1)), shape)
+
+    for device in typical.devices.values():
+        found = device.currents(*bias, temp)
+        expected = device.currents(*bias, np.array(temp))
+        for value, reference in zip(found, expected):
+            np.testing.assert_allclose(value, reference, rtol=1e-12, atol=0.0, err_msg=device.key)
+
+        single = device.currents(*(b[3, 5] for b in bias), float(temp[3, 0]))
+        assert [value[3, 5] for value in found] == pytest.approx(single, rel=1e-12)
+
+
+def test_terminal_currents_take_the_shape_of_a_broadcast_temperature(typical):
+    device = next(iter(typical.devices.values()))
+    temp = np.broadcast_to(np.array([[-40.0], [25.0], [175.0]]), (3, 4))
+
+    found = device.currents(0.0, 0.0, 1.2, 0.0, temp)
+
+    assert all(value.shape == (3, 4) for value in found)
+    assert [value[1, 2] for value in found] == pytest.approx(device.currents(0.0, 0.0, 1.2, 0.0, 25.0), rel=1e-12)
