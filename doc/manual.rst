@@ -310,6 +310,8 @@ The states of a cell are solved as one batch at every point that a command asks 
 
 ``leakage.predict_all`` groups its requests by cell and process, solves each group as one batch in a worker process, and returns the results in the order of the requests. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, and a row to give the same bits in a batch as alone.
 
+The device evaluation of a batch does the work that depends on temperature alone once for each distinct temperature. The solver passes one temperature per row, broadcast over the row's probes, and the evaluation cuts such a view down to its distinct values. Each term table computes ln I and its slope at every node once per temperature and then only looks up each bias. The usable gate interval interpolates its low and high ends in one pass. The channel correction multiplies each product of the bias polynomials with its row of four coefficients, one for each temperature function, and sums the four results with the temperature functions, so that the column matrix of the fit is never built. These paths compute what the fit's column matrix and a node-by-node evaluation of the tables compute, to within 1e-12 relative in the channel current and in each table. ``tests/test_evaluation.py`` checks this with fixed seeds on random biases and temperatures inside and beyond the fitted range, where the correction is frozen at threshold, held to its usable interval and held at its lowest temperature.
+
 Prediction speed
 ----------------
 

@@ -304,8 +304,8 @@ class Table:
             levels, row = np.unique(temp, return_inverse=True)
         else:
             levels, row = temp.ravel(), np.arange(temp.size)
-        powers = np.stack(temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, self.knot_c), axis=-1)
-        logs = powers @ self.filled.T
+        powers = temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, self.knot_c)
+        logs = sum(power[:, None] * column for power, column in zip(powers, self.filled.T))
         slope = np.zeros_like(logs)
         slope[:, :-1] = (logs[:, 1:] - logs[:, :-1]) / self.spans
 
