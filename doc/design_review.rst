@@ -115,7 +115,7 @@ Findings in the plan after the first release
      - A leave-top-out test at 5 % could pass a junction term 4 % off at 125 C, which is then used further out at 150 C and 175 C.
      - serious
      - States are held to the state limit at 100 C and 125 C, each term is reported against its 1.5 % budget, and a node that only the full fit resolves is checked at 125 C.
-     - ``make leave-top-out`` in ``make test`` (``reports/leave_top_out.md``): tt and ss pass, ff misses in two states (-5.34 % and -5.24 %, ``release:leave-top-out-ff``), every term figure is in the report, and no node was resolved by the full fit alone. ``tests/test_leave_top_out.py`` for the held-out set, the unresolved nodes, the limit and the verdict against the pending row.
+     - ``make leave-top-out`` in ``make test`` (``reports/leave_top_out.md``): every state within its limit at tt, ss and ff, every term figure in the report against the budget (all geometries over it in the bulk and channel terms, ``release:term-residual``), and no node resolved by the full fit alone. ``tests/test_leave_top_out.py`` for the held-out set, the unresolved nodes, the limit and the verdict against the pending row.
    * - P5
      - The time budget did not count the new direct runs, and a wall-time speed ratio moves fourfold on two cores.
      - serious
@@ -179,7 +179,7 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
      - The channel correction ran away where it had no data. The ss 0.55/0.13 um NMOS correction reached 2.5e25, and the 0.74/0.13 um NMOS stack device of ``sg13g2_nand3_1`` was solved at corrections of e^20 to e^33 in six states at ss and -40 C, with net2 at 0.586 V against 0.190 V in ngspice. At -55 C an off device drew 1.4e18 A.
      - serious
      - The correction is evaluated only inside the usable gate interval of its (Vds, Vsb) grid line, interpolated between lines and fitted temperatures, and at -40 C below -40 C. Every term table is held at -40 C below -40 C. The tables go on along their last interval above 1.8 V, because a hold there put the drain current 21 times low at 2.15 V from drain to gate.
-     - ``tests/test_refit.py``: every drain current of the recorded sweeps of 1 fA or more within a factor of 10 (tt, ss and ff are listed misses, see ``release:term-residual``), opposite signs only below 5 fA. The ``drain`` entry of each model file over every sweep point, and ``tests/test_fit.py::test_every_sweep_point_within_a_factor_of_10`` (listed miss, 19, 57 and 11 of 271040 points). ``tests/test_stack_nodes.py``: every node of every state of ``sg13g2_nand3_1`` within 20 mV of ngspice at tt 1.2 V 25 C (passes) and at ss 1.65 V -40 C (all pass since the model of the leave-top-out release). ``tests/test_device.py`` for the interval and the hold.
+     - ``tests/test_refit.py``: every drain current of the recorded sweeps of 1 fA or more within a factor of 10 (tt, ss and ff are listed misses, see ``release:term-residual``), opposite signs only below 5 fA. The ``drain`` entry of each model file over every sweep point, and ``tests/test_fit.py::test_every_sweep_point_within_a_factor_of_10`` (listed miss, 19, 57 and 11 of 271040 points). ``tests/test_stack_nodes.py``: every node of every state of ``sg13g2_nand3_1`` within 20 mV of ngspice at tt 1.2 V 25 C (passes) and at ss 1.65 V -40 C (seven pass, ``!A&!B&!C`` is a listed miss in ``release:stack-nodes``). ``tests/test_device.py`` for the interval and the hold.
    * - S3
      - At ``abstol=1e-16``, ``sg13g2_mux2_1`` ``A0&!A1&S`` at ss, 1.35 V and 150 C reached its operating point only by source stepping, so the cell had no reference there and was left out of every view.
      - serious
@@ -306,8 +306,8 @@ Findings of the batched solver and the leave-top-out release
    * - V3
      - Fitted without its 100 C and 125 C sweeps, the model of the previous release missed 70 of 160 states at ss 125 C (-18.3 % for ``sg13g2_nand3_1`` ``A&B&!C``), because a linear threshold misses the one at 125 C by 7.4 mV and a cubic in u bends away above the data.
      - serious
-     - The threshold is quadratic in temperature, and the correction and the bare-junction tables are quadratic in u with a cubic below a knot (35 C for the correction, 25 C for the tables).
-     - ``make leave-top-out``: tt and ss pass, ff misses in two states, listed in ``release:leave-top-out-ff``. No knot from 25 C to 45 C passes at the three processes together.
+     - The threshold is quadratic in temperature, and the correction and the bare-junction tables are quadratic in u with a cubic below a knot: 35 C for the NMOS correction, 45 C for the PMOS correction and 25 C for the tables. No single knot for both device types passed at tt, ss and ff together.
+     - ``make leave-top-out`` in ``make test``: every state within its limit at tt, ss and ff, worst -3.92 % (``reports/leave_top_out.md``). The knots tried are in the manual's Leave-top-out run section.
    * - V4
      - One bare-junction sweep point of the 1/0.13 um PMOS at ff and 10 C read 3.41e-17 A between neighbours of 6.46e-16 A and 1.2e-15 A, and the cubic of that node reached 60 times the sweep at 125 C in the reduced fit.
      - serious
@@ -319,10 +319,10 @@ Findings of the batched solver and the leave-top-out release
      - The accepted range spans the temperatures that every supply of the process plays back, so 175 C stays outside it.
      - ``tests/test_verify.py::test_a_temperature_played_back_at_one_supply_only_stays_outside_the_range`` with the extra temperature at either supply and at either end.
    * - V6
-     - The two listed stack-node misses of ``sg13g2_nand3_1`` at ss, 1.65 V and -40 C now pass, and the tt drain-current test of the refit records now misses at one point.
+     - Of the two listed stack-node misses of ``sg13g2_nand3_1`` at ss, 1.65 V and -40 C, ``!A&!B&C`` now passes and ``!A&!B&!C`` still has no solution. The tt drain-current test of the refit records now misses at one point.
      - minor
-     - ``release:stack-nodes`` is removed. The refit test at tt is a listed miss: the 1.12/0.13 um PMOS drain current of -1.80 fA at -40 C, vds 0.01 V and vsb 0.9 V is 10.1 times the model's.
-     - ``tests/test_stack_nodes.py`` (17 pass) and ``tests/test_refit.py`` (listed miss at tt).
+     - ``release:stack-nodes`` names the one state left. The refit test at tt is a listed miss: the 1.12/0.13 um PMOS drain current of -1.80 fA at -40 C, vds 0.01 V and vsb 0.9 V is 10.25 times the model's.
+     - ``tests/test_stack_nodes.py`` (16 pass, one listed miss) and ``tests/test_refit.py`` (listed miss at tt).
 
 Faults found in the first release
 ---------------------------------

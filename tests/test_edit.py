@@ -471,6 +471,7 @@ def test_garbled_grid_fails(vds, vsb, term):
     ("tt", 0.01, 85, "0.01 V is outside 1.2 V to 1.5 V"),
     ("tt", 1.2, 150.5, "150.5 C is outside -40 C to 150 C, the temperatures that the tt playback covers"),
     ("tt", 1.2, -40.5, "-40.5 C is outside -40 C to 150 C"),
+    ("tt", 1.2, 175, "175 C is outside -40 C to 150 C, the temperatures that the tt playback covers"),
     ("ss", 1.65, 150, "1.65 V is outside 1.08 V to 1.35 V, the supplies that the ss playback covers"),
     ("ss", 1.07, 25, "1.07 V is outside 1.08 V to 1.35 V"),
     ("ff", 1.31, 25, "1.31 V is outside 1.32 V to 1.65 V, the supplies that the ff playback covers"),

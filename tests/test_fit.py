@@ -121,8 +121,8 @@ def test_residual_row_matches_the_model_file(path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("channel 1655.9 %", "channel 1656.0 %"),
-    ("channel 1655.9 %", "channel 1655.8 %"),
+    ("channel 1838.6 %", "channel 1838.7 %"),
+    ("channel 1838.6 %", "channel 1838.5 %"),
     ("over the 11 geometries", "over the 8 geometries"),
     ("worst diode 6.3 %", "worst diode 13.6 %"),
 ])

@@ -89,7 +89,7 @@ def recorded(request):
 @pytest.mark.parametrize("process", [
     pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="listed miss: the 1.12/0.13 um PMOS drain current "
                                                                   "of -1.80 fA at -40 C, vgs 0.1 V, vds 0.01 V and "
-                                                                  "vsb 0.9 V is 10.1 times the model's -0.18 fA")),
+                                                                  "vsb 0.9 V is 10.25 times the model's -0.175 fA")),
     pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="listed miss: tunnelling drain currents at a "
                                                                   "drain to gate voltage of 1.85 to 2.15 V, beyond "
                                                                   "the 1.8 V of the junction sweep, 10 to 12 times "

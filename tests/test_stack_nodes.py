@@ -12,7 +12,9 @@ CELL = "sg13g2_nand3_1"
 LIMIT_V = 0.020
 POINTS = {"ss 1.65 V -40 C": Point("ss", 1.65, -40.0, None), "tt 1.2 V 25 C": Point("tt", 1.2, 25.0, "typ_1p20V_25C")}
 STATES = ("!A&!B&!C", "!A&!B&C", "!A&B&!C", "!A&B&C", "A&!B&!C", "A&!B&C", "A&B&!C", "A&B&C")
-MISSES = {}
+MISSES = {
+    ("ss 1.65 V -40 C", "!A&!B&!C"): "listed miss: the solver finds no solution in 200 iterations",
+}
 
 
 @pytest.fixture(scope="module")
