@@ -319,7 +319,7 @@ The kit's junction model divides a diffusion's current into a bottom part by are
      - 0.4999
      - 0.5000
 
-The NMOS share falls toward the area share as the temperature rises and is lowest at the lowest voltage. The PMOS share stays within 0.0005 of 1/2 from 25 C up. A split by area put the drain diode of the 2.24/0.13 um PMOS of ``sg13g2_nor2_2`` 28.5 % below a single-device run at ss, 1.08 V and 125 C, and the measured share puts it 0.30 % below (see Device playback). ``tests/test_junction.py`` plays back every state of that cell at that point and holds each diode term of 1 fA or more within 5 % of PSP's junction current of the device run alone.
+The NMOS share falls toward the area share as the temperature rises and is lowest at the lowest voltage. The PMOS share stays within 0.0005 of 1/2 from 25 C up. A split by area put the drain diode of the 2.24/0.13 um PMOS of ``sg13g2_nor2_2`` 28.5 % below a single-device run at ss, 1.08 V and 125 C, and the measured share puts it 0.27 % below (see Device playback). ``tests/test_junction.py`` plays back every state of that cell at that point and holds each diode term of 1 fA or more within 5 % of PSP's junction current of the device run alone.
 
 Reproducible refit
 ------------------
@@ -927,7 +927,7 @@ The model terms are those that the solver adds into its terminal currents, and t
 
 The report lists, for each state, the term with the largest relative error and the term with the largest difference in amperes, and for each ``sg13g2_nor2_2`` point a table of every term of every device in the listed states with the solved terminal voltages. A term whose model and ngspice currents are both below 1e-18 A is marked and not ranked. Neither is the channel of a device that conducts at switch level, because it carries the current of the cell's leakage paths at microvolts, so its error measures the on-resistance.
 
-In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli --jobs 2 device-playback`` on the committed model files), the drain diode of XP1 of ``sg13g2_nor2_2``, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply, gave the figures below. It was the largest difference in every state of the cell that missed its limit while the junction was split by area, and the last column gives its error in that release's run (``python -m jigstack.cli --jobs 4 device-playback``).
+In the run that wrote ``reports/device_playback.md`` (``make device-playback``, that is ``python -m jigstack.cli device-playback --jobs=8``, on the committed model files), the drain diode of XP1 of ``sg13g2_nor2_2``, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply, gave the figures below. It was the largest difference in every state of the cell that missed its limit while the junction was split by area, and the last column gives its error in that release's run (``python -m jigstack.cli --jobs 4 device-playback``).
 
 .. list-table::
    :header-rows: 1
@@ -940,33 +940,33 @@ In the run that wrote ``reports/device_playback.md`` (``python -m jigstack.cli -
      - error with the split by area
    * - ss, 1.08 V, 125 C
      - ``A&B``
-     - -2.2441e-10 A
+     - -2.2448e-10 A
      - -2.2508e-10 A
-     - -0.30 %
+     - -0.27 %
      - -28.51 %
    * - ss, 1.35 V, 125 C
      - ``A&B``
-     - -2.7764e-10 A
+     - -2.7771e-10 A
      - -2.7838e-10 A
-     - -0.26 %
+     - -0.24 %
      - -28.49 %
    * - ss, 1.08 V, 150 C
      - ``A&!B``, ``!A&B``, ``A&B``
-     - -1.0706e-09 A
+     - -1.0742e-09 A
      - -1.0864e-09 A
-     - -1.45 %
+     - -1.12 %
      - -29.34 %
    * - ss, 1.35 V, 150 C
      - ``A&!B``, ``!A&B``, ``A&B``
-     - -1.3239e-09 A
+     - -1.3278e-09 A
      - -1.3423e-09 A
-     - -1.37 %
+     - -1.08 %
      - -29.28 %
    * - tt, 1.2 V, 150 C
      - ``A&B``
-     - -1.2789e-09 A
+     - -1.2825e-09 A
      - -1.2965e-09 A
-     - -1.36 %
+     - -1.08 %
      - -29.28 %
 
 The split by area gave the drain 36 % of the bare junction of this device, where PSP gives it half. At ss, 1.65 V and 52 C, a point outside the playback where ``!A&B`` read +4.40 % in the release with nine corners, the largest difference is the drain tunnelling of XP1, -4.3722e-11 A against -3.7894e-11 A (+15.38 %).
@@ -1043,7 +1043,7 @@ In a run on ``jigstack/designs/majority_parity.v`` mapped by Yosys 0.69 with the
 Kit comparison
 --------------
 
-``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files with the per-process pending rows of this release, in which the two fast corners hold ``sg13g2_nor2_2``, gave:
+``make kit-median`` sets the predicted leakage of every state of the written cells against the kit's shipped ``leakage_power`` values at the six shipped corners, each with its own process's model file, and fails when the median of the absolute errors at any corner exceeds 40 %. The run of ``make kit-median`` on the committed model files of this release, with ``sg13g2_nor2_2`` at every corner, gave:
 
 .. list-table::
    :header-rows: 1
@@ -1054,25 +1054,25 @@ Kit comparison
      - worst state
      - worst error
    * - ``typ_1p20V_25C``
-     - 36
-     - 4.6 %
+     - 40
+     - 4.5 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
      - -16.3 %
    * - ``typ_1p50V_25C``
-     - 36
+     - 40
      - 2.1 %
      - ``sg13g2_nand3_1`` ``A&B&!C``
-     - -12.3 %
+     - -12.2 %
    * - ``slow_1p08V_125C``
-     - 36
+     - 40
+     - 0.7 %
+     - ``sg13g2_nand3_1`` ``A&!B&!C``
+     - -7.0 %
+   * - ``slow_1p35V_125C``
+     - 40
      - 1.0 %
      - ``sg13g2_nand3_1`` ``A&!B&!C``
-     - -6.9 %
-   * - ``slow_1p35V_125C``
-     - 36
-     - 1.3 %
-     - ``sg13g2_nand3_1`` ``A&!B&!C``
-     - -6.2 %
+     - -6.3 %
    * - ``fast_1p32V_m40C``
      - 40
      - 2.5 %
