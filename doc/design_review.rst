@@ -120,7 +120,7 @@ Findings in the plan after the first release
      - The time budget did not count the new direct runs, and a wall-time speed ratio moves fourfold on two cores.
      - serious
      - The budget counts the runs, and the speed bench compares CPU seconds per state and point outside CI.
-     - ``.ci/run`` from a fresh clone with an empty ``HOME``: 12 min 49 s on eight cores and 34 min 10 s pinned to two (``taskset -c 0,1``) for the release with nine corners, 9 min 12 s and 20 min 31 s for the refit release, and 10 min 48 s and 23 min 0 s for this release, each ``make test`` step in the table below. ``make bench`` measured a CPU-time ratio of the direct ngspice run to the prediction per state and point (see V1).
+     - ``.ci/run`` from a fresh clone with an empty ``HOME``: 12 min 49 s on eight cores and 34 min 10 s pinned to two (``taskset -c 0,1``) for the release with nine corners, 9 min 12 s and 20 min 31 s for the refit release, and 10 min 48 s and 23 min 0 s for this release, each ``make test`` step in the table below. ``make bench`` measured the CPU-time ratio of the direct ngspice run to the prediction per state and point (see V1), and this release's runs are in the table below.
 
 Findings of this work
 ---------------------
@@ -297,7 +297,7 @@ Findings of the batched solver and the leave-top-out release
      - The prediction of all 36 states of seven cells at tt, 1.2 V and 70 C took 7.5 s (8.80 s in a helper's run before this change, ``sg13g2_mux2_1`` alone 4.04 s), as long as the direct ngspice runs it stands for.
      - serious
      - Every state of a cell at every point of one process is one batch. Each device model is evaluated once per iteration over the rows that have not converged, a converged row is frozen, and a failing row is named while the others keep their values.
-     - ``tests/test_batch.py``: agreement with the single-state solver within 1e-6 for every state of the seven cells at three points, a failing row by name, and bit-identical results with the rows shuffled or reversed. ``make bench``: SPEED_FIGURE
+     - ``tests/test_batch.py``: agreement with the single-state solver within 1e-6 for every state of the seven cells at three points, a failing row by name, and bit-identical results with the rows shuffled or reversed. ``make bench`` on commit ``32aba1a``: 1.85 to 2.64 CPU ms per state and point against 193 to 220 ms for a direct ngspice run, a ratio of 115.3 with one worker process, 91.9 and 101.2 with two, and 85.4 and 83.4 with eight, against the goal of 100 (``release:speed-goal``). The faults check of ``.ci/run`` fell from 189 s to 34 s on eight cores and from 524 s to 62 s on two.
    * - V2
      - ``sg13g2_nor2_2`` ``A&B`` read -1.6 % at 115 C, -5.8 % at 150 C and -10.2 % at 175 C against direct ngspice, so the error grew with the distance from the fitted range.
      - serious
@@ -377,75 +377,80 @@ The first release was read against the project's rules after it landed. Each fau
 CI time
 -------
 
-The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The refit release is commit ``80b3c7a`` (eight cores) and ``de7a8ba`` (two cores, which differs in one local variable of the fit and in documents); this release is commit ``9cf17cf`` on both. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``).
+The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The previous release is commit ``9cf17cf`` and this release commit ``32aba1a``, on both. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``), and the refit release 9 min 12 s and 20 min 31 s (commits ``80b3c7a`` and ``de7a8ba``).
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - refit release, eight cores
-     - refit release, two cores
+     - previous release, eight cores
+     - previous release, two cores
      - this release, eight cores
      - this release, two cores
    * - ``make unit``
-     - 114 s
-     - 120 s
      - 187 s
      - 175 s
+     - 126 s
+     - 134 s
    * - ``make models`` (three fits, their checks and the nine views)
-     - 133 s
-     - 366 s
      - 139 s
      - 362 s
+     - 132 s
+     - 376 s
+   * - ``make leave-top-out``
+     - not a step
+     - not a step
+     - 33 s
+     - 58 s
    * - ``make playback``
-     - 56 s
-     - 164 s
      - 47 s
      - 177 s
+     - 40 s
+     - 103 s
    * - ``make convergence``
      - 4 s
      - 11 s
      - 4 s
-     - 11 s
+     - 9 s
    * - ``make rescale``
-     - 24 s
-     - 20 s
      - 16 s
      - 24 s
-   * - ``make mapping``
-     - 2 s
-     - 2 s
-     - 2 s
-     - 1 s
-   * - ``make design-power``
-     - 10 s
      - 9 s
      - 10 s
-     - 11 s
-   * - ``make kit-median``
-     - 10 s
-     - 28 s
-     - 11 s
-     - 28 s
-   * - ``make paper``
+   * - ``make mapping``
+     - 2 s
      - 1 s
+     - 2 s
+     - 2 s
+   * - ``make design-power``
+     - 10 s
+     - 11 s
+     - 11 s
+     - 9 s
+   * - ``make kit-median``
+     - 11 s
+     - 28 s
+     - 3 s
+     - 3 s
+   * - ``make paper``
+     - 2 s
      - 1 s
      - 2 s
      - 1 s
    * - ``signoff run signoff/rescale.toml``
-     - 4 s
-     - 9 s
      - 3 s
      - 10 s
+     - 4 s
+     - 9 s
    * - ``signoff run signoff/jigstack.toml``
-     - 178 s, of which faults 168 s
-     - 478 s, of which faults 444 s
      - 201 s, of which faults 189 s
      - 561 s, of which faults 524 s
+     - 47 s, of which faults 34 s
+     - 102 s, of which faults 62 s
    * - whole run
-     - 9 min 12 s
-     - 20 min 31 s
      - 10 min 48 s
      - 23 min 0 s
+     - 7 min 16 s
+     - 13 min 59 s
 
-``make unit`` grew by 73 s on eight cores, most of it in the tests of this release that run the installed command from a temporary folder (``tests/test_project.py``, 38 s in a helper's run on two cores) and map a design with Yosys (``tests/test_coverage.py``). The faults check grew by the two added playback points and by ``sg13g2_nor2_2`` in the three ff views. It rebuilds nine views in each of four copies and replays all 31 points in three of them, and takes 38 % of the two-core run, so the state solver remains the budget's bound (``release:batched-solver``).
+The faults check fell from 524 s to 62 s on two cores, because each faulted copy now predicts its nine views and 31 playback points in one batch per cell and process. ``make leave-top-out`` adds 33 s on eight cores and 58 s on two, for its refit of three processes without the 100 C and 125 C sweeps and its 480 direct runs. The two-core run now takes 14 minutes of the 60 that CI allows.

@@ -429,7 +429,39 @@ Prediction speed
    * - ratio
      - ngspice CPU time per state and point over prediction CPU time per state and point
 
-Both figures are CPU times, so the ratio does not depend on the number of processors given to the run. The goal is a ratio of 100, and the report states whether it was met. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
+Both figures are CPU times, so that the ratio depends on the number of processors given to the run as little as it can. On the build machine it still does, as the runs below show. The goal is a ratio of 100, and the report states whether it was met. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
+
+Five runs of ``make bench`` were made one after another on the build machine, an AMD EPYC with eight cores, with nothing else running, on commit ``32aba1a``. The last of them wrote ``reports/speed_bench.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``JOBS``
+     - prediction, CPU ms per state and point
+     - ngspice, CPU ms per state and point
+     - ratio
+   * - 8
+     - 2.263
+     - 193.1
+     - 85.4
+   * - 2
+     - 2.263
+     - 207.9
+     - 91.9
+   * - 8
+     - 2.638
+     - 220.0
+     - 83.4
+   * - 2
+     - 2.100
+     - 212.5
+     - 101.2
+   * - 1
+     - 1.850
+     - 213.2
+     - 115.3
+
+The goal of 100 was met with one worker process and in one of the two runs with two, and missed with eight (``release:speed-goal``). The prediction's CPU time per state grows with the number of worker processes, and both figures move by up to 15 % from run to run on this machine. Before the batched solver, the 36 states of seven cells at one point took 8.80 s of CPU, 244 ms a state, about as much as the direct run of the state.
 
 Leakage views
 -------------
