@@ -208,8 +208,8 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
    * - Q3
      - The 60-minute budget rested on a solver speed that nothing enforced.
      - serious
-     - Not built yet: the batched solver and the shared direct decks.
-     - Pending rows ``release:batched-solver``, ``release:shared-decks`` and ``release:fault-nand3``, and the CI time table below.
+     - The batched solver is built (row V1). The shared direct decks and the faults that replay ``sg13g2_nand3_1`` alone are not built yet.
+     - ``make bench`` (row V1) and the CI time table below, where the two-core run took 13 min 59 s. Pending rows ``release:shared-decks`` and ``release:fault-nand3``.
    * - Q4
      - Holding each voltage on its own left the runaway point of the ss 0.55/0.13 um NMOS (-40 C, Vgs -0.35 V, Vsb 1.65 V) inside the separate Vgs and Vsb ranges.
      - serious
