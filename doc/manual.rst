@@ -334,7 +334,7 @@ Reproducible refit
    * - threshold
      - linear least squares by Householder QR on columns scaled to unit norm
    * - core (I_o, m, eta, n0, n1)
-     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until no parameter moves by more than 1e-12 of its scale, at most 20 steps
+     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until no parameter moves by more than 1e-13 of its scale, at most 20 steps
    * - correction R
      - products of Legendre polynomials of the biases scaled to [-1, 1] over the swept box and of the temperature functions of u, solved by QR
    * - tables

@@ -23,7 +23,7 @@ CORE_START = (np.log(3e-7), 1.0, 0.05, 1.35, 0.0)
 CORE_SCALE = (1.0, 0.1, 0.01, 0.1, 1e-4)
 CORE_EVALUATIONS = 2000
 CORE_POLISH = 20
-CORE_STEP = 1e-12
+CORE_STEP = 1e-13
 
 # every sweep point's drain current within this factor of ngspice's
 DRAIN_FACTOR = 10.0

@@ -12,11 +12,10 @@ from jigstack import files, fit, leakage, pending, project, spec, sweeps, verify
 from jigstack.cli import DOUBLED_LENGTHS
 from jigstack.kit import Kit
 from jigstack.pool import JobError, Pool, SteppedError
+from jigstack.residuals import BUDGET_PCT, TERMS
 
 HELD_OUT_C = (100.0, 125.0)
 TABLES = ("gate_on", "edge", "diode", "gidl")
-TERMS = ("gate_on", "edge", "diode", "bulk", "channel")
-BUDGET_PCT = 1.5
 REPORT = "reports/leave_top_out.md"
 ROW_PREFIX = "release:leave-top-out-"
 

@@ -464,3 +464,36 @@ def test_table_is_held_below_its_lowest_temperature():
 
     assert held(0.10, -55.0) == pytest.approx(math.exp(node_log(1, -40.0)), rel=1e-12)
     assert held(0.10, -20.0) == pytest.approx(math.exp(node_log(1, -20.0)), rel=1e-12)
+
+
+# temperature form entries of a model file
+
+def written_entry(tmp_path, change):
+    device = mos("sg13_lv_pmos", log_io=-16.0)
+    device.usable = usable()
+    entry = device.to_json()
+    change(entry)
+    model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [entry]}))
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda entry: entry["threshold"].pop("kappa2"), "threshold parameters .*not .*kappa2"),
+    (lambda entry: entry["threshold"].update(kappa3=1e-9), "threshold parameters .*kappa3"),
+    (lambda entry: entry.pop("channel_knot_c"), "unreadable.*channel_knot_c"),
+    (lambda entry: entry["diode"].pop("knot_c"), "unreadable.*knot_c"),
+    (lambda entry: entry.update(channel_knot_c="warm"), "unreadable"),
+])
+def test_a_model_file_without_its_temperature_form_fails(tmp_path, change, match):
+    written_entry(tmp_path, change)
+    with pytest.raises(ModelError, match=match):
+        load("tt", tmp_path)
+
+
+def test_the_knots_of_a_model_file_are_read_back(tmp_path):
+    def knots(entry):
+        entry["channel_knot_c"] = 45.0
+        entry["diode"]["knot_c"] = 25.0
+
+    written_entry(tmp_path, knots)
+    found = load("tt", tmp_path).device("sg13_lv_pmos", 0.74e-6, 0.13e-6, 1)
+    assert (found.channel_knot_c, found.diode.knot_c, found.gate_on.knot_c) == (45.0, 25.0, None)
