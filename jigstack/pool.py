@@ -67,6 +67,10 @@ class FigureError(ValueError):
     pass
 
 
+class DeckError(ValueError):
+    pass
+
+
 class SourceError(FileNotFoundError):
     pass
 
@@ -119,6 +123,19 @@ def parse_figures(text, figures):
     if missing:
         raise FigureError(f"figures not printed: {', '.join(missing)}")
     return {name: found[name] for name in figures}
+
+
+def check_threads(deck):
+    # ngspice runs the PSP models on two OpenMP threads unless the control
+    # block sets its own count, whatever OMP_NUM_THREADS says
+    title = deck.partition("\n")[0]
+    lines = [line.strip().lower() for line in deck.splitlines()]
+    if ".control" not in lines:
+        raise DeckError(f"deck {title!r} has no control block to set num_threads=1")
+    start = lines.index(".control")
+    following = next((line for line in lines[start + 1 :] if line and not line.startswith("*")), "")
+    if following.split() != ["set", "num_threads=1"]:
+        raise DeckError(f"deck {title!r}: its control block does not start with set num_threads=1")
 
 
 def error_lines(text):
@@ -616,6 +633,8 @@ class Pool:
     def _run(self, jobs, keep_stepped, progress):
         # identical jobs share one run, and cache hits start none
         simulate = self._simulate_keeping if keep_stepped else self._simulate
+        for job in jobs:
+            check_threads(job.deck)
         results = [None] * len(jobs)
         groups = {}
         for index, job in enumerate(jobs):

@@ -14,6 +14,7 @@ flat leakage run of {{ top }}
 .nodeset v({{ start.node }})={{ start.volts }}
 {% endfor -%}
 .control
+set num_threads=1
 op
 let p = {% for source in sources if source.delivers -%}
 {{ " + " if not loop.first }}{{ source.volts }} * (-i({{ source.name }}))

@@ -13,6 +13,7 @@ vb b 0 {{ vb }}
 xdut d g s b {{ model }} w={{ w }} l={{ l }} ng={{ ng }} ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
 
 .control
+set num_threads=1
 op
 
 * terminal currents, into the device

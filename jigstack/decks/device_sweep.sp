@@ -16,6 +16,7 @@ vbj bj 0 0
 xjunction j j j bj {{ model }} w={{ w }} l={{ l }} ng={{ ng }} ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
 
 .control
+set num_threads=1
 * once ngspice has stepped gmin or sources in one analysis, later analyses of
 * the same run read up to 0.5 pA more gate current, all of it into the bulk,
 * so the gate is not read in the subthreshold grid and each later analysis

@@ -12,6 +12,7 @@ xcell {{ ports | join(" ") }} {{ cell }}
 .nodeset v({{ start.node }})={{ start.volts }}
 {% endfor -%}
 .control
+set num_threads=1
 op
 let p = {% for source in sources if source.delivers -%}
 {{ " + " if not loop.first }}{{ source.volts }} * (-i(v{{ source.port }}))

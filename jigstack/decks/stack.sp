@@ -12,6 +12,7 @@ vbulk bulk 0 0
 + ad={{ ad }} as={{ as_ }} pd={{ pd }} ps={{ ps }}
 {% endfor -%}
 .control
+set num_threads=1
 op
 let drain = -i(vdrain)
 let source = i(vsource)

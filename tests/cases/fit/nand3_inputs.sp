@@ -10,6 +10,7 @@ vb b 0 1.2
 vc c 0 1.2
 x1 y a b c supply ground sg13g2_nand3_1
 .control
+set num_threads=1
 op
 let a_current = -i(va)
 let b_current = -i(vb)

@@ -7,6 +7,7 @@ vs s 0 0
 vb b 0 0
 XM d g s b sg13_lv_nmos w={{ w }} l={{ l }} ng=1
 .control
+set num_threads=1
 op
 let id = -i(vd)
 echo "id = $&id"

@@ -10,6 +10,7 @@ vb b 0 1.08
 vc c 0 0
 x1 y a b c supply ground sg13g2_nand3_1
 .control
+set num_threads=1
 op
 let p = 1.08 * (-i(vsupply)) + 1.08 * (-i(va)) + 1.08 * (-i(vb))
 echo "power = $&p"

@@ -10,6 +10,7 @@ vb b 0 {{ vdd }}
 vc c 0 0
 x1 y a b c supply ground sg13g2_nand3_1
 .control
+set num_threads=1
 op
 let supply_current = -i(vsupply)
 let a_current = -i(va)
