@@ -201,7 +201,9 @@ A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status 
 Ngspice runs
 ------------
 
-Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review). Each run is pinned to one processor with ``taskset`` and runs one thread.
+Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review).
+
+Each run is pinned to one processor with ``taskset``, and every deck's control block starts with ``set num_threads=1``. Ngspice otherwise runs the compiled PSP models on two OpenMP threads, whatever ``OMP_NUM_THREADS`` says, and two threads then share the one processor. The pool refuses a deck whose control block does not start with that line before any run begins, and ``tests/test_decks.py`` renders one deck from every template and holds each to it. The sweep deck of the 0.74/0.13 um NMOS at ss and -40 C took 2.02 s of CPU with the line and 3.60 s without it, and its 6404 figures were equal to the last digit. The three model files refitted from sweeps with the line (``make models`` on commit ``3b93fa3``) equal the committed ones within 1e-6, and the nine views written from them equal the committed samples byte for byte.
 
 The direct, flat and stack decks set ``.option abstol=1e-15 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
 
