@@ -10,7 +10,6 @@ from jigstack import device as dev
 from jigstack import kit as kits
 from jigstack import files, leakage, liberty, library, pending, project, spec, verify
 from jigstack.liberty import Attribute, ComplexAttribute, Group, LibertyError
-from jigstack.pool import Steps
 
 # characterised at the base's corner, so a rescale leaves them out
 DROPPED_LIBRARY = {
@@ -100,6 +99,8 @@ def chosen_cells(requested, models, kit, rows):
 
 def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models_folder=None,
                  pending_path=None, kit=None):
+    # the view of every chosen cell that the stack solver solves in every
+    # state, and the reason for each cell left out because it does not
     kit = kit or kits.Kit()
     limits = spec.limits()
     models = dev.load(process, models_folder)
@@ -107,12 +108,24 @@ def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models
     chosen = chosen_cells(cells, models, kit, pending.read(pending_path))
     corner = spec.Corner(library.point_name(process, vdd, temp), process, vdd, temp)
     leakages = []
-    stage = f"leakage {process} {library.compact(vdd)} V {library.compact(temp)} C"
-    with Steps(stage, len(chosen)) as steps:
-        for cell in chosen:
-            steps.step(cell)
-            leakages.append(library.CellLeakage(cell, leakage.predict(cell, corner, models, kit)))
-    return library.view(corner, leakages, kit, command, limits)
+    unsolved = {}
+    for cell, states in zip(chosen, leakage.predict_cells(chosen, corner, models, kit, keep_errors=True)):
+        failed = [(when, error) for when, error in states if isinstance(error, leakage.stacks.SolveError)]
+        if failed:
+            unsolved[cell] = unsolved_reason(cell, corner, failed)
+        else:
+            leakages.append(library.CellLeakage(cell, states))
+    if not leakages:
+        raise EditError("no cell has a stack solution in every state: "
+                        + "; ".join(f"{cell} {reason}" for cell, reason in unsolved.items()))
+    return library.view(corner, leakages, kit, command, limits), unsolved
+
+
+def unsolved_reason(cell, corner, failed):
+    where = leakage.point_label(corner.process, corner.vdd, corner.temp)
+    found = [f"{when} at {where} ({str(error).removeprefix(f'{cell} {when} at {where}: ')})"
+             for when, error in failed]
+    return "no stack solution for " + "; ".join(found)
 
 
 # rescale
@@ -155,7 +168,7 @@ def rescale(base: liberty.Library, view: liberty.Library) -> liberty.Library:
     return liberty.merge(result, view)
 
 
-def dropped_cells(base_cells, kept, requested, models, kit, rows, process):
+def dropped_cells(base_cells, kept, requested, models, kit, rows, process, unsolved=None):
     characterised = spec.written_cells()
     listed = pending.left_out_cells(rows, process)
     found = []
@@ -175,10 +188,12 @@ def dropped_cells(base_cells, kept, requested, models, kit, rows, process):
             continue
         if cell in listed:
             found.append((2, cell, f"left out by a pending row ({listed[cell]})"))
+        elif cell in (unsolved or {}):
+            found.append((3, cell, unsolved[cell]))
         elif cell not in characterised:
-            found.append((3, cell, "not characterised"))
+            found.append((4, cell, "not characterised"))
         else:
-            found.append((4, cell, "not named by --cells"))
+            found.append((5, cell, "not named by --cells"))
     return {cell: reason for _, cell, reason in sorted(found, key=lambda item: item[0])}
 
 
@@ -257,8 +272,13 @@ def command_view(args):
     inputs = [*_model_files(args.models), project.path(pending.PENDING, args.pending)]
     files.check_output(args.out, inputs)
     command = _command("view", args.argv)
-    result = leakage_view(args.process, args.vdd, args.temp, _cells(args.cells), command,
-                          args.models, args.pending)
+    result, unsolved = leakage_view(args.process, args.vdd, args.temp, _cells(args.cells), command,
+                                    args.models, args.pending)
+    if unsolved:
+        kept = len(result.groups("cell"))
+        lines = dropped_lines("the view", unsolved, kept, kept + len(unsolved))
+        print("\n".join(lines), file=sys.stderr)
+        result.leading_comment = f"{result.leading_comment}\n{dropped_comment(lines)}"
     _write(args.out, result, inputs)
 
 
@@ -270,14 +290,15 @@ def command_rescale(args):
     command = _command("rescale", args.argv)
     requested = _cells(args.cells)
     kit = kits.Kit()
-    view = leakage_view(process, args.vdd, args.temp, requested, command, args.models, args.pending, kit=kit)
+    view, unsolved = leakage_view(process, args.vdd, args.temp, requested, command, args.models, args.pending,
+                                  kit=kit)
     result = rescale(base, view)
 
     # every base cell that the result lacks is named with its reason
     base_cells = liberty.cell_names(base)
     kept = liberty.cell_names(result)
     dropped = dropped_cells(base_cells, kept, requested, dev.load(process, args.models), kit,
-                            pending.read(args.pending), process)
+                            pending.read(args.pending), process, unsolved)
     counts = (dropped, len(kept), len(base_cells))
     print("\n".join(dropped_lines(args.base, *counts)), file=sys.stderr)
     comment = dropped_comment(dropped_lines(Path(args.base).name, *counts))

@@ -173,7 +173,8 @@ def run(process, pool, kit, limits, cells=None):
     cells = cells or spec.written_cells()
     models, terms, nodes = fit_reduced(process, pool, kit, dev.load(process))
     points = [(vdd, temp) for vdd in supplies(process) for temp in HELD_OUT_C]
-    by_cell = [leakage.predict_points(cell, process, points, models, kit, keep_errors=True) for cell in cells]
+    by_cell = [leakage.powers(solved)
+               for solved in leakage.solve_cells(cells, process, [points] * len(cells), models, kit, keep_errors=True)]
     predicted = [[by_cell[k][n] for k in range(len(cells))] for n in range(len(points))]
     measured = {(vdd, temp): verify.direct(cells, verify.Point(process, vdd, temp, None), pool, kit,
                                            stage="leave-top-out")

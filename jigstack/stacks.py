@@ -180,184 +180,275 @@ class Case:
     name: str = None
 
 
-@dataclass(eq=False)
-class _Stencil:
-    # the probe candidates of the devices of one model, side by side
-    model: object
-    columns: list
-    offsets: list
+@dataclass
+class CellCases:
+    # the cases of one cell, solved in a batch with those of other cells
+    subcircuit: object
+    devices: list
+    cases: list
 
 
 def _case_name(subcircuit, case):
     return case.name or f"{subcircuit.name} {case.vector} at {case.vdd:.12g} V {case.temp:.12g} C"
 
 
-def solve_batch(subcircuit, devices, cases):
-    # one Solution or SolveError per case, in order. The cases that fix the
-    # same nodes are solved together, each row by the steps of solve.
-    power, ground = subcircuit.supplies
-    out = [None] * len(cases)
-    groups = {}
-    for position, case in enumerate(cases):
-        fixed = {power: True, ground: False}
-        fixed.update(case.vector)
-        try:
-            levels = switch_levels(subcircuit, fixed)
-        except SolveError as error:
-            out[position] = SolveError(f"{_case_name(subcircuit, case)}: {error}")
-            continue
-        groups.setdefault(tuple(sorted(fixed)), []).append((position, fixed, levels))
+def solve_batch(cells):
+    # one list of Solution or SolveError per CellCases, a result per case in
+    # order. The cases of a cell that fix the same nodes form a group, which
+    # keeps its own node equations, and every device model is evaluated once
+    # per iteration over the rows of every group that uses it.
+    out = [[None] * len(entry.cases) for entry in cells]
+    groups = []
+    for number, entry in enumerate(cells):
+        power, ground = entry.subcircuit.supplies
+        members = {}
+        for position, case in enumerate(entry.cases):
+            fixed = {power: True, ground: False}
+            fixed.update(case.vector)
+            try:
+                levels = switch_levels(entry.subcircuit, fixed)
+            except SolveError as error:
+                out[number][position] = SolveError(f"{_case_name(entry.subcircuit, case)}: {error}")
+                continue
+            members.setdefault(tuple(sorted(fixed)), []).append((position, fixed, levels))
+        for found in members.values():
+            groups.append((number, [position for position, _, _ in found],
+                           _Group(entry.subcircuit, entry.devices, [entry.cases[position] for position, _, _ in found],
+                                  [fixed for _, fixed, _ in found], [levels for _, _, levels in found])))
 
-    for members in groups.values():
-        found = _solve_group(subcircuit, devices, [cases[position] for position, _, _ in members],
-                             [fixed for _, fixed, _ in members], [levels for _, _, levels in members])
-        for (position, _, _), result in zip(members, found):
-            out[position] = result
+    _iterate([group for _, _, group in groups])
+    _finish([group for _, _, group in groups])
+    for number, positions, group in groups:
+        for position, result in zip(positions, group.results):
+            out[number][position] = result
     return out
 
 
-def _stencils(subcircuit, devices, nodes, fixed_names, probe=True):
-    # each device is probed at its own free nodes only, and the devices that
-    # share a model are evaluated in one call
-    column = {node: k for k, node in enumerate(nodes)}
-    column.update({node: len(nodes) + k for k, node in enumerate(fixed_names)})
-    stencils = {}
-    places = []
-    for instance, model in zip(subcircuit.devices, devices):
-        pins = (instance.drain, instance.gate, instance.source, instance.bulk)
-        free = list(dict.fromkeys(column[pin] for pin in pins if column[pin] < len(nodes))) if probe else []
-        width = 1 + 2 * len(free)
-        stencil = stencils.setdefault(id(model), _Stencil(model, [[], [], [], []], [[], [], [], []]))
-        start = len(stencil.columns[0])
-        for t, pin in enumerate(pins):
-            offsets = np.zeros(width)
-            for j, k in enumerate(free):
-                if column[pin] == k:
-                    offsets[1 + 2 * j] = PROBE
-                    offsets[2 + 2 * j] = -PROBE
-            stencil.columns[t] += [column[pin]] * width
-            stencil.offsets[t] += list(offsets)
-        terminals = [column[pin] if column[pin] < len(nodes) else None for pin in pins]
-        places.append((stencil, start, width, terminals, free))
-    for stencil in stencils.values():
-        stencil.columns = [np.array(c, dtype=int) for c in stencil.columns]
-        stencil.offsets = [np.array(o, dtype=float) for o in stencil.offsets]
-    return list(stencils.values()), places
+class _Layout:
+    # the terminal columns of every device of a group and their probe
+    # offsets, the devices that share a model side by side, and where each
+    # terminal current lands in the node equations
+    def __init__(self, subcircuit, devices, nodes, fixed_names, probe):
+        column = {node: k for k, node in enumerate(nodes)}
+        column.update({node: len(nodes) + k for k, node in enumerate(fixed_names)})
+        size = len(nodes)
+        self.models = []
+        self.columns = []
+        self.offsets = []
+        slots = {}
+        places = []
+        for instance, model in zip(subcircuit.devices, devices):
+            pins = (instance.drain, instance.gate, instance.source, instance.bulk)
+            free = list(dict.fromkeys(column[pin] for pin in pins if column[pin] < size)) if probe else []
+            width = 1 + 2 * len(free)
+            if id(model) not in slots:
+                slots[id(model)] = len(self.models)
+                self.models.append(model)
+                self.columns.append([[], [], [], []])
+                self.offsets.append([[], [], [], []])
+            slot = slots[id(model)]
+            start = len(self.columns[slot][0])
+            for t, pin in enumerate(pins):
+                offsets = np.zeros(width)
+                for j, k in enumerate(free):
+                    if column[pin] == k:
+                        offsets[1 + 2 * j] = PROBE
+                        offsets[2 + 2 * j] = -PROBE
+                self.columns[slot][t] += [column[pin]] * width
+                self.offsets[slot][t] += list(offsets)
+            places.append((slot, start, [column[pin] for pin in pins], free))
+        self.columns = [[np.array(c, dtype=int) for c in columns] for columns in self.columns]
+        self.offsets = [[np.array(o, dtype=float) for o in offsets] for offsets in self.offsets]
+        self.widths = [len(columns[0]) for columns in self.columns]
+
+        # the terminal currents of a row side by side, model by model and
+        # terminal by terminal, and the entries of the residual and the
+        # Jacobian in netlist order, so that each sum is taken in that order
+        block = {}
+        at = 0
+        for slot, width in enumerate(self.widths):
+            for t in range(4):
+                block[slot, t] = at
+                at += width
+        self.places = [(slot, start) for slot, start, _, _ in places]
+        source, target, plus, minus, entry = [], [], [], [], []
+        for slot, start, terminals, free in places:
+            for t, k in enumerate(terminals):
+                if k >= size:
+                    continue
+                base = block[slot, t] + start
+                source.append(base)
+                target.append(k)
+                for j, other in enumerate(free):
+                    plus.append(base + 1 + 2 * j)
+                    minus.append(base + 2 + 2 * j)
+                    entry.append(k * size + other)
+        self.source = np.array(source, dtype=int)
+        self.target = np.array(target, dtype=int)
+        self.plus = np.array(plus, dtype=int)
+        self.minus = np.array(minus, dtype=int)
+        self.entry = np.array(entry, dtype=int)
+
+    def gather(self, currents):
+        # currents holds, for each model slot, its four terminal currents
+        # of shape (rows, width); the result has one row per case
+        return np.concatenate([current for found in currents for current in found], axis=1)
 
 
-def _evaluate(stencils, volts, temp):
-    found = {}
-    for stencil in stencils:
-        terminal = [volts[:, c] + o for c, o in zip(stencil.columns, stencil.offsets)]
-        temps = np.broadcast_to(temp[:, None], terminal[0].shape)
-        found[stencil] = stencil.model.currents(*terminal, temps)
+class _Group:
+    def __init__(self, subcircuit, devices, cases, fixeds, levels_list):
+        count = len(cases)
+        self.subcircuit = subcircuit
+        self.devices = devices
+        self.cases = cases
+        self.fixeds = fixeds
+        self.levels_list = levels_list
+        self.fixed_names = sorted(fixeds[0])
+        self.nodes = sorted({n for d in subcircuit.devices for n in (d.drain, d.gate, d.source, d.bulk)}
+                            - set(self.fixed_names))
+        self.size = len(self.nodes)
+        self.vdd = np.array([case.vdd for case in cases], dtype=float)
+        self.temp = np.array([case.temp for case in cases], dtype=float)
+        self.held = np.array([[case.vdd if fixed[name] else 0.0 for name in self.fixed_names]
+                              for case, fixed in zip(cases, fixeds)], dtype=float).reshape(count, len(self.fixed_names))
+        self.values = np.array([[case.vdd * levels[n] if levels.get(n) is not None else 0.5 * case.vdd
+                                 for n in self.nodes] for case, levels in zip(cases, levels_list)],
+                               dtype=float).reshape(count, self.size)
+        self.probe = _Layout(subcircuit, devices, self.nodes, self.fixed_names, probe=True)
+        self.results = [None] * count
+        self.iterations = np.zeros(count, dtype=int)
+        self.active = np.arange(count)
+
+    def name(self, row):
+        return _case_name(self.subcircuit, self.cases[row])
+
+    def volts(self, rows):
+        return np.concatenate([self.values[rows], self.held[rows]], axis=1)
+
+    def fail(self, row, text):
+        self.results[row] = SolveError(f"{self.name(row)}: {text}")
+
+
+def _evaluate(parts):
+    # parts holds (layout, volts, temp) for each group; each model is called
+    # once on the flattened probe columns of every group that uses it, and
+    # the currents go back to each group as (rows, width) blocks
+    uses = {}
+    for number, (layout, _, _) in enumerate(parts):
+        for slot, model in enumerate(layout.models):
+            uses.setdefault(id(model), (model, []))[1].append((number, slot))
+    found = [[None] * len(layout.models) for layout, _, _ in parts]
+    for model, places in uses.values():
+        terminals = [[], [], [], []]
+        temps = []
+        for number, slot in places:
+            layout, volts, temp = parts[number]
+            for t in range(4):
+                terminals[t].append((volts[:, layout.columns[slot][t]] + layout.offsets[slot][t]).ravel())
+            temps.append(np.repeat(temp, layout.widths[slot]))
+        currents = model.currents(*(np.concatenate(pieces) for pieces in terminals), np.concatenate(temps))
+        at = 0
+        for number, slot in places:
+            layout, volts, _ = parts[number]
+            size = volts.shape[0] * layout.widths[slot]
+            found[number][slot] = [current[at : at + size].reshape(volts.shape[0], layout.widths[slot])
+                                   for current in currents]
+            at += size
     return found
 
 
-def _solve_group(subcircuit, devices, cases, fixeds, levels_list):
-    count = len(cases)
-    fixed_names = sorted(fixeds[0])
-    nodes = sorted({n for d in subcircuit.devices for n in (d.drain, d.gate, d.source, d.bulk)} - set(fixed_names))
-    size = len(nodes)
-    vdd = np.array([case.vdd for case in cases], dtype=float)
-    temp = np.array([case.temp for case in cases], dtype=float)
-    held = np.array([[case.vdd if fixed[name] else 0.0 for name in fixed_names] for case, fixed in zip(cases, fixeds)],
-                    dtype=float).reshape(count, len(fixed_names))
-    values = np.array([[case.vdd * levels[n] if levels.get(n) is not None else 0.5 * case.vdd for n in nodes]
-                       for case, levels in zip(cases, levels_list)], dtype=float).reshape(count, size)
-    stencils, places = _stencils(subcircuit, devices, nodes, fixed_names)
-
-    results = [None] * count
-    iterations = np.zeros(count, dtype=int)
-    active = np.arange(count)
+def _iterate(groups):
     for iteration in range(1, MAX_ITERATIONS + 1):
-        if not len(active):
+        running = [group for group in groups if len(group.active)]
+        if not running:
             break
-        rows = len(active)
-        volts = np.concatenate([values[active], held[active]], axis=1)
-        flows = _evaluate(stencils, volts, temp[active])
+        flows = _evaluate([(group.probe, group.volts(group.active), group.temp[group.active]) for group in running])
+        for group, currents in zip(running, flows):
+            _newton_step(group, group.probe.gather(currents), iteration)
 
-        # residual, scale and central-difference Jacobian, summed device by
-        # device in netlist order
-        total = np.zeros((rows, size))
-        scale = np.zeros((rows, size))
-        jacobian = np.zeros((rows, size, size))
-        for stencil, start, width, terminals, free in places:
-            currents = flows[stencil]
-            for t, k in enumerate(terminals):
-                if k is None:
-                    continue
-                current = currents[t][:, start : start + width]
-                total[:, k] += current[:, 0]
-                scale[:, k] += np.abs(current[:, 0])
-                if free:
-                    jacobian[:, k, free] += current[:, 1::2] - current[:, 2::2]
-        jacobian /= 2 * PROBE
-        scale = np.maximum(scale, 1e-30)
-
-        finite = np.isfinite(total).all(axis=1) & np.isfinite(jacobian).all(axis=(1, 2))
-        for row in np.flatnonzero(~finite):
-            results[active[row]] = SolveError(
-                f"{_case_name(subcircuit, cases[active[row]])}: node currents not finite at iteration {iteration}")
-
-        step = np.zeros((rows, size))
-        solvable = finite.copy()
-        if size:
-            matrices = jacobian[finite] / scale[finite][:, :, None]
-            right = (total[finite] / scale[finite])[:, :, None]
-            try:
-                step[finite] = -np.linalg.solve(matrices, right)[:, :, 0]
-            except np.linalg.LinAlgError:
-                for row in np.flatnonzero(finite):
-                    try:
-                        step[row] = -np.linalg.solve(jacobian[row] / scale[row][:, None], total[row] / scale[row])
-                    except np.linalg.LinAlgError:
-                        solvable[row] = False
-                        results[active[row]] = SolveError(
-                            f"{_case_name(subcircuit, cases[active[row]])}: singular node equations")
-
-        largest = np.abs(step).max(axis=1) if size else np.zeros(rows)
-        capped = largest > MAX_STEP
-        step[capped] *= (MAX_STEP / largest[capped])[:, None]
-        moved = active[solvable]
-        low, high = -0.1 * vdd[moved], 1.1 * vdd[moved]
-        values[moved] = np.clip(values[moved] + step[solvable], low[:, None], high[:, None])
-
-        settled = (largest < STEP_TOLERANCE) | (
-            (largest < 1e-9) & np.all(np.abs(total) <= TOLERANCE * scale, axis=1))
-        done = solvable & settled
-        iterations[active[done]] = iteration
-        active = active[solvable & ~settled]
-
-    for row in active:
-        results[row] = SolveError(f"{_case_name(subcircuit, cases[row])}: no solution in {MAX_ITERATIONS} iterations")
-
-    solved = [row for row in range(count) if results[row] is None]
-    if solved:
-        found = _solutions(subcircuit, devices, [cases[row] for row in solved], [fixeds[row] for row in solved],
-                           [levels_list[row] for row in solved], nodes, fixed_names, values[solved], held[solved],
-                           iterations[solved])
-        for row, solution in zip(solved, found):
-            results[row] = solution
-    return results
+    for group in groups:
+        for row in group.active:
+            group.fail(row, f"no solution in {MAX_ITERATIONS} iterations")
+        group.active = group.active[:0]
 
 
-def _solutions(subcircuit, devices, cases, fixeds, levels_list, nodes, fixed_names, values, held, iterations):
+def _newton_step(group, currents, iteration):
+    # residual, scale and central-difference Jacobian, each summed device by
+    # device in netlist order
+    layout = group.probe
+    size = group.size
+    rows = len(group.active)
+    base = np.arange(rows)[:, None]
+    flat = (base * size + layout.target).ravel()
+    own = currents[:, layout.source]
+    total = np.bincount(flat, own.ravel(), rows * size).reshape(rows, size)
+    scale = np.bincount(flat, np.abs(own).ravel(), rows * size).reshape(rows, size)
+    jacobian = np.bincount((base * size * size + layout.entry).ravel(),
+                           (currents[:, layout.plus] - currents[:, layout.minus]).ravel(),
+                           rows * size * size).reshape(rows, size, size)
+    jacobian /= 2 * PROBE
+    scale = np.maximum(scale, 1e-30)
+
+    active = group.active
+    finite = np.isfinite(total).all(axis=1) & np.isfinite(jacobian).all(axis=(1, 2))
+    for row in np.flatnonzero(~finite):
+        group.fail(active[row], f"node currents not finite at iteration {iteration}")
+
+    step = np.zeros((rows, size))
+    solvable = finite.copy()
+    if size:
+        matrices = jacobian[finite] / scale[finite][:, :, None]
+        right = (total[finite] / scale[finite])[:, :, None]
+        try:
+            step[finite] = -np.linalg.solve(matrices, right)[:, :, 0]
+        except np.linalg.LinAlgError:
+            for row in np.flatnonzero(finite):
+                try:
+                    step[row] = -np.linalg.solve(jacobian[row] / scale[row][:, None], total[row] / scale[row])
+                except np.linalg.LinAlgError:
+                    solvable[row] = False
+                    group.fail(active[row], "singular node equations")
+
+    largest = np.abs(step).max(axis=1) if size else np.zeros(rows)
+    capped = largest > MAX_STEP
+    step[capped] *= (MAX_STEP / largest[capped])[:, None]
+    moved = active[solvable]
+    low, high = -0.1 * group.vdd[moved], 1.1 * group.vdd[moved]
+    group.values[moved] = np.clip(group.values[moved] + step[solvable], low[:, None], high[:, None])
+
+    settled = (largest < STEP_TOLERANCE) | ((largest < 1e-9) & np.all(np.abs(total) <= TOLERANCE * scale, axis=1))
+    done = solvable & settled
+    group.iterations[active[done]] = iteration
+    group.active = active[solvable & ~settled]
+
+
+def _finish(groups):
     # the device currents at the solved voltages, and the power drawn from
-    # every node held high
-    power, _ = subcircuit.supplies
-    stencils, places = _stencils(subcircuit, devices, nodes, fixed_names, probe=False)
-    volts = np.concatenate([values, held], axis=1)
-    temp = np.array([case.temp for case in cases], dtype=float)
-    vdd = np.array([case.vdd for case in cases], dtype=float)
-    flows = _evaluate(stencils, volts, temp)
-    high = {name: np.array([bool(fixed[name]) for fixed in fixeds]) for name in fixed_names}
+    # every node held high, for the solved rows of every group at once
+    done = []
+    for group in groups:
+        group.solved = [row for row in range(len(group.cases)) if group.results[row] is None]
+        if group.solved:
+            group.final = _Layout(group.subcircuit, group.devices, group.nodes, group.fixed_names, probe=False)
+            done.append(group)
+    flows = _evaluate([(group.final, group.volts(group.solved), group.temp[group.solved]) for group in done])
+    for group, currents in zip(done, flows):
+        for row, solution in zip(group.solved, _solutions(group, currents)):
+            group.results[row] = solution
 
-    supply = np.zeros(len(cases))
-    inputs = np.zeros(len(cases))
+
+def _solutions(group, flows):
+    power, _ = group.subcircuit.supplies
+    rows = group.solved
+    vdd = group.vdd[rows]
+    values = group.values[rows]
+    high = {name: np.array([bool(group.fixeds[row][name]) for row in rows]) for name in group.fixed_names}
+
+    supply = np.zeros(len(rows))
+    inputs = np.zeros(len(rows))
     terminals = []
-    for instance, (stencil, start, _, _, _) in zip(subcircuit.devices, places):
-        currents = [flow[:, start] for flow in flows[stencil]]
+    for instance, (slot, start) in zip(group.subcircuit.devices, group.final.places):
+        currents = [flow[:, start] for flow in flows[slot]]
         terminals.append(currents)
         for pin, current in zip((instance.drain, instance.gate, instance.source, instance.bulk), currents):
             if pin == power:
@@ -366,16 +457,16 @@ def _solutions(subcircuit, devices, cases, fixeds, levels_list, nodes, fixed_nam
                 inputs = np.where(high[pin], inputs + vdd * current, inputs)
 
     table = np.stack([np.stack(currents, axis=-1) for currents in terminals], axis=1).tolist()
-    names = [instance.name for instance in subcircuit.devices]
+    names = [instance.name for instance in group.subcircuit.devices]
     return [
         Solution(
-            voltages={node: float(values[row, k]) for k, node in enumerate(nodes)},
-            power=float(supply[row] + inputs[row]),
-            supply_power=float(supply[row]),
-            input_power=float(inputs[row]),
-            levels=levels_list[row],
-            iterations=int(iterations[row]),
-            currents={name: tuple(flow) for name, flow in zip(names, table[row])},
+            voltages={node: float(values[n, k]) for k, node in enumerate(group.nodes)},
+            power=float(supply[n] + inputs[n]),
+            supply_power=float(supply[n]),
+            input_power=float(inputs[n]),
+            levels=group.levels_list[row],
+            iterations=int(group.iterations[row]),
+            currents={name: tuple(flow) for name, flow in zip(names, table[n])},
         )
-        for row in range(len(cases))
+        for n, row in enumerate(rows)
     ]

@@ -135,10 +135,98 @@ def test_the_order_of_the_rows_does_not_change_any_result(kit, typical, cell):
     shuffled = list(ordered)
     random.Random(20).shuffle(shuffled)
 
-    reference = dict(zip((case.name for case in ordered), stacks.solve_batch(subcircuit, devices, ordered)))
+    reference = dict(zip((case.name for case in ordered),
+                         stacks.solve_batch([stacks.CellCases(subcircuit, devices, ordered)])[0]))
 
     for order in (shuffled, ordered[::-1]):
-        assert dict(zip((case.name for case in order), stacks.solve_batch(subcircuit, devices, order))) == reference
+        found = stacks.solve_batch([stacks.CellCases(subcircuit, devices, order)])[0]
+        assert dict(zip((case.name for case in order), found)) == reference
+
+
+# one batch over every cell
+
+def every_cell(kit, models, points, order=CELLS):
+    batch = []
+    for cell in order:
+        subcircuit = kit.subcircuit(cell)
+        batch.append(stacks.CellCases(subcircuit, leakage.cell_devices(models, subcircuit),
+                                      [case for case in cases(kit, cell, points)]))
+    return {cell: dict(zip((case.name for case in entry.cases), found))
+            for cell, entry, found in zip(order, batch, stacks.solve_batch(batch))}
+
+
+def test_a_cell_gives_the_same_bits_alone_and_in_a_shuffled_batch_of_every_cell(kit, typical):
+    points = TT_POINTS + [(1.5, -40.0)]
+    full = every_cell(kit, typical, points)
+    order = list(CELLS)
+    random.Random(7).shuffle(order)
+    shuffled = every_cell(kit, typical, points[::-1], order)
+
+    for cell in CELLS:
+        alone = every_cell(kit, typical, points, [cell])[cell]
+        assert all(isinstance(solution, stacks.Solution) for solution in alone.values())
+        assert full[cell] == alone
+        assert shuffled[cell] == alone
+    one_point = every_cell(kit, typical, points[1:2])
+    assert all(one_point[cell].items() <= full[cell].items() for cell in CELLS)
+
+
+def test_each_model_is_evaluated_once_an_iteration_over_every_cell(kit, typical, monkeypatch):
+    calls = []
+    currents = dev.Device.currents
+
+    def counted(device, *terminals):
+        calls.append(device.key)
+        return currents(device, *terminals)
+
+    monkeypatch.setattr(dev.Device, "currents", counted)
+    solved = every_cell(kit, typical, TT_POINTS[1:2])
+
+    # one point makes one group of each cell, which runs until its slowest row
+    uses = {cell: {device.key for device in leakage.cell_devices(typical, kit.subcircuit(cell))} for cell in CELLS}
+    last = {cell: max(solution.iterations for solution in solved[cell].values()) for cell in CELLS}
+    expected = sum(len(set().union(*(uses[cell] for cell in CELLS if last[cell] >= iteration)))
+                   for iteration in range(1, max(last.values()) + 1))
+    expected += len(set().union(*uses.values()))
+    assert len(calls) == expected
+    assert sum(map(len, uses.values())) > len(set().union(*uses.values()))
+
+
+def test_a_row_past_its_iteration_count_fails_alone_in_a_batch_of_every_cell(kit, typical, monkeypatch):
+    free = every_cell(kit, typical, TT_POINTS[1:2])
+    counts = sorted((solution.iterations, cell, name) for cell in CELLS for name, solution in free[cell].items())
+    slowest, cell, name = counts[-1]
+    assert counts[-2][0] < slowest
+    monkeypatch.setattr(stacks, "MAX_ITERATIONS", slowest - 1)
+
+    limited = every_cell(kit, typical, TT_POINTS[1:2])
+
+    assert str(limited[cell][name]) == f"{name}: no solution in {slowest - 1} iterations"
+    del limited[cell][name], free[cell][name]
+    assert limited == free
+
+
+def test_a_garbled_case_fails_alone_in_a_batch_of_every_cell(kit, typical):
+    subcircuit = kit.subcircuit("sg13g2_inv_8")
+    garbled = stacks.CellCases(subcircuit, leakage.cell_devices(typical, subcircuit),
+                               [stacks.Case({"A": True, "Y": True}, 1.2, 85.0, "garbled")])
+    reference = every_cell(kit, typical, TT_POINTS[1:2])
+    batch = [garbled] + [stacks.CellCases(kit.subcircuit(cell),
+                                          leakage.cell_devices(typical, kit.subcircuit(cell)),
+                                          cases(kit, cell, TT_POINTS[1:2])) for cell in CELLS]
+
+    found = stacks.solve_batch(batch)
+
+    assert len(found[0]) == 1 and isinstance(found[0][0], stacks.SolveError)
+    assert str(found[0][0]).startswith("garbled: sg13g2_inv_8: ") and "shorts the rails" in str(found[0][0])
+    for cell, results in zip(CELLS, found[1:]):
+        assert dict(zip(reference[cell], results)) == reference[cell]
+
+
+def test_an_empty_batch_and_a_cell_without_cases_give_empty_lists(kit, typical):
+    subcircuit = kit.subcircuit("sg13g2_inv_8")
+    assert stacks.solve_batch([]) == []
+    assert stacks.solve_batch([stacks.CellCases(subcircuit, leakage.cell_devices(typical, subcircuit), [])]) == [[]]
 
 
 # grouping of requests

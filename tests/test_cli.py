@@ -390,16 +390,3 @@ def test_the_fit_names_each_geometry_as_it_is_fitted(tmp_path, monkeypatch, caps
     assert len(fitted) == len(document["residuals"]) > 1
     assert lines == [f"fit ss: {index} of {len(fitted)} {key}" for index, key in enumerate(fitted, 1)]
     assert sweeps.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1) in fitted
-
-
-def test_a_view_names_each_cell_with_the_point_as_it_is_predicted(monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    predicted = []
-    monkeypatch.setattr(edit.leakage, "predict", lambda cell, corner, models, kit: predicted.append(cell) or [])
-    monkeypatch.setattr(edit.library, "view", lambda corner, leakages, kit, command, limits: leakages)
-
-    edit.leakage_view("tt", 1.35, 85, ["sg13g2_nand2_1", "sg13g2_inv_8"], "jigstack view")
-
-    assert predicted == ["sg13g2_nand2_1", "sg13g2_inv_8"]
-    assert capsys.readouterr().err.splitlines() == ["leakage tt 1.35 V 85 C: 1 of 2 sg13g2_nand2_1",
-                                                    "leakage tt 1.35 V 85 C: 2 of 2 sg13g2_inv_8"]

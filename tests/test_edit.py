@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import cli, device, edit, liberty, library, pending, spec
+from jigstack import cli, device, edit, liberty, library, pending, spec, stacks
 from jigstack.edit import EditError
 from jigstack.kit import Kit
 from jigstack.liberty import LibertyError
@@ -535,7 +535,9 @@ def test_default_cells_are_the_written_cells_less_the_left_out(models, kit):
 
 @pytest.fixture(scope="module")
 def point_view(kit):
-    return edit.leakage_view("tt", 1.35, 85, ["sg13g2_nand2_1", "sg13g2_inv_8"], "jigstack view", kit=kit)
+    view, unsolved = edit.leakage_view("tt", 1.35, 85, ["sg13g2_nand2_1", "sg13g2_inv_8"], "jigstack view", kit=kit)
+    assert unsolved == {}
+    return view
 
 
 def test_view_at_an_unfitted_point(point_view):
@@ -553,6 +555,96 @@ def test_corner_of_refuses_a_header_that_disagrees(point_view):
     renamed = liberty.Library("library", ["sg13g2_stdcell_typ_1p20V_25C"], point_view.children)
     with pytest.raises(library.LibraryError, match="is not named jigstack_sg13g2_PROCESS_VDDV_TEMPC"):
         library.corner_of(renamed)
+
+
+# one batch per point
+
+class Batches(list):
+    # every batch that the stack solver is given, with its results
+    def __call__(self, cells):
+        found = self.solve(cells)
+        self.append({case.name: result for entry, results in zip(cells, found)
+                     for case, result in zip(entry.cases, results)})
+        return found
+
+
+@pytest.fixture
+def batches(monkeypatch):
+    recorder = Batches()
+    recorder.solve = stacks.solve_batch
+    monkeypatch.setattr(stacks, "solve_batch", recorder)
+    return recorder
+
+
+def slowest_row(found):
+    counts = sorted((solution.iterations, name) for name, solution in found.items())
+    assert counts[-2][0] < counts[-1][0]
+    return counts[-1]
+
+
+def test_a_one_point_view_solves_every_cell_in_one_batch(kit, batches):
+    view, unsolved = edit.leakage_view("tt", 1.2, 85, None, "jigstack view", kit=kit)
+
+    assert unsolved == {}
+    assert len(batches) == 1
+    cells = liberty.cell_names(view)
+    assert cells == edit.chosen_cells(None, device.load("tt"), kit, pending.read()) and len(cells) == 8
+    assert {name.split()[0] for name in batches[0]} == set(cells)
+    assert len(batches[0]) == sum(len(library.cell_states(view, cell)) for cell in cells)
+
+
+def test_a_one_point_view_leaves_out_the_cell_of_a_row_past_its_iteration_count(kit, batches, monkeypatch):
+    edit.leakage_view("tt", 1.2, 85, None, "jigstack view", kit=kit)
+    slowest, name = slowest_row(batches[0])
+    cell, when = name.split()[:2]
+    monkeypatch.setattr(stacks, "MAX_ITERATIONS", slowest - 1)
+
+    view, unsolved = edit.leakage_view("tt", 1.2, 85, None, "jigstack view", kit=kit)
+
+    assert len(batches) == 2
+    assert unsolved == {cell: f"no stack solution for {when} at tt 1.2 V 85 C (no solution in {slowest - 1} "
+                              f"iterations)"}
+    assert cell not in liberty.cell_names(view) and len(liberty.cell_names(view)) == 7
+    assert str(batches[1].pop(name)) == f"{name}: no solution in {slowest - 1} iterations"
+    del batches[0][name]
+    assert batches[1] == batches[0]
+
+
+def test_a_view_without_a_solved_cell_fails(kit, monkeypatch):
+    monkeypatch.setattr(stacks, "MAX_ITERATIONS", 1)
+    with pytest.raises(EditError, match=r"^no cell has a stack solution in every state: sg13g2_inv_8 no stack "
+                                        r"solution for A&!Y at tt 1\.2 V 85 C \(no solution in 1 iterations\)"):
+        edit.leakage_view("tt", 1.2, 85, ["sg13g2_inv_8"], "jigstack view", kit=kit)
+
+
+def test_view_and_rescale_name_an_unsolved_cell_with_its_state_and_point(tmp_path, capsys, kit, monkeypatch):
+    cells = ["sg13g2_nand3_1", "sg13g2_inv_8"]
+    found = edit.leakage.solve_cells(cells, "tt", [[(1.2, 85.0)]] * 2, device.load("tt"), kit)
+    slowest, name = slowest_row({f"{cell} {when}": solution
+                                 for cell, solved in zip(cells, found) for when, solution in solved[0]})
+    monkeypatch.setattr(stacks, "MAX_ITERATIONS", slowest - 1)
+    cell, when = name.split()[:2]
+    reason = f"no stack solution for {when} at tt 1.2 V 85 C (no solution in {slowest - 1} iterations)"
+
+    out = tmp_path / "view.lib"
+    status = cli.main(["view", "--process", "tt", "--vdd", "1.2", "--temp", "85", "--cells",
+                       "sg13g2_nand3_1,sg13g2_inv_8", "-o", str(out)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    lines = ["left out of the view:", f"  {cell}: {reason}", "kept 1 of 2 cells"]
+    assert captured.err.splitlines() == lines
+    written = liberty.read(out)
+    assert liberty.cell_names(written) == ["sg13g2_inv_8"]
+    assert written.leading_comment.endswith("; do not edit */\n" + edit.dropped_comment(lines))
+
+    out = tmp_path / "rescaled.lib"
+    status = cli.main(["rescale", str(kit_typical()), "--vdd", "1.2", "--temp", "85", "--cells",
+                       "sg13g2_nand3_1,sg13g2_inv_8", "-o", str(out)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert f"  {cell}: {reason}" in captured.err.splitlines()
+    assert captured.err.splitlines()[-1] == "kept 1 of 84 cells"
+    assert f"   {cell}: {reason}\n" in liberty.read(out).leading_comment
 
 
 # rescale
@@ -622,6 +714,16 @@ def test_dropped_cells_are_named_with_their_reasons_in_order(models, kit):
     assert dropped["sg13g2_nor2_2"].startswith("left out by a pending row (playback miss at tt,")
     assert dropped["sg13g2_inv_1"] == "not characterised"
     assert dropped["sg13g2_nand3_1"] == "not named by --cells"
+
+
+def test_an_unsolved_cell_ranks_below_a_pending_row_and_above_an_uncharacterised_cell(models, kit):
+    base = ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_inv_8"]
+    unsolved = {"sg13g2_nand3_1": "no stack solution for !A&!B&!C at tt 1.2 V 85 C (no solution in 19 iterations)"}
+    for order in (base, base[::-1]):
+        dropped = edit.dropped_cells(order, ["sg13g2_inv_8"], None, models, kit, pending.read(LEFT_OUT), "tt",
+                                     unsolved)
+        assert list(dropped) == ["sg13g2_nor2_2", "sg13g2_nand3_1", "sg13g2_inv_1"]
+        assert dropped["sg13g2_nand3_1"] == unsolved["sg13g2_nand3_1"]
 
 
 @pytest.mark.parametrize("process, reason", [
