@@ -192,7 +192,7 @@ A number is refused unless it is finite, and ``--jobs`` unless it is a whole num
    * - 130
      - interrupted
 
-Progress goes to stderr. Each batch of ngspice runs gives a line with its stage and its counts of decks cached, run and failed. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``), and ``view`` and ``rescale`` name each cell with the point as they predict it (``leakage tt 1.35 V 85 C: 2 of 7 sg13g2_nand3_1``). On a terminal each stage is one line redrawn in place. In a file each fitted geometry and predicted cell has a line of its own, and a batch of ngspice runs only its last line.
+Progress goes to stderr. Each batch of ngspice runs gives a line with its stage and its counts of decks cached, run and failed. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``). ``view`` and ``rescale`` solve every cell in one batch, which takes well under a second, and print no progress. On a terminal each stage is one line redrawn in place. In a file each fitted geometry has a line of its own, and a batch of ngspice runs only its last line.
 
 The fit prints, for each geometry, the largest relative error of each term in percent, the largest threshold error in mV, and the worst factor between the fitted and the swept drain current where their signs agree, with the count of sweep points beyond a factor of 10. ``check-model`` names the fresh value of each difference first and the committed value second. A differing number is given with its difference relative to the committed value, the quantity that ``make models`` bounds.
 
@@ -404,64 +404,65 @@ Cell states
 
 The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. Its Jacobian comes from central differences of 100 nV. A node between two off devices whose other ends sit at the same rail settles exactly on the kink of its junction currents at zero bias, and a one-sided probe across that kink sent Newton back and forth by 40 nV for ever (``sg13g2_mux2_1`` net5 at ss, 1.08 V and 150 C with the threshold's temperature term negated, which the ``kappa_sign`` fault plants). ``cell_leakage_power`` is the mean over all states, each equally likely. The playback report lists, per state, the fewest off devices in series between each output and the rail opposite its level (the stack depth), from the switch levels alone.
 
-The states of a cell are solved as one batch at every point that a command asks of one process. Each row of the batch is one state at one point, and every device is evaluated once per iteration over all rows that have not converged, each row at its own temperature. The devices that share a fitted model are evaluated in one call, and each device is probed only at its own free nodes. A row takes the steps that the state would take alone, with each step capped at 50 mV and every node clipped to between -0.1 and 1.1 times the row's supply, and a row that has converged is frozen. A row that reaches the iteration limit, whose node equations are singular, or whose node currents are not finite fails with a message that names the cell, the state and the point (``sg13g2_nand3_1 !A&!B&!C at tt 1.2 V 85 C: node currents not finite at iteration 1``), and the other rows keep their values. The playback records such a state as unsolved, and ``views``, ``view``, ``rescale`` and ``make kit-median`` stop on it.
+Every state of every cell that a command asks of one process is solved in one batch, at every point asked of that cell. Each row of the batch is one state at one point. The rows of one cell that fix the same nodes form a group, which keeps its own node equations and its own linear solve. Each fitted device model is evaluated once per iteration, on the probe columns of every group that uses it flattened into one array, over the rows that have not converged, each row at its own temperature. Each device is probed only at its own free nodes, and the residual and the Jacobian of a row are summed device by device in netlist order. A row takes the steps that the state would take alone, with each step capped at 50 mV and every node clipped to between -0.1 and 1.1 times the row's supply, and a row that has converged is frozen. A row that reaches the iteration limit, whose node equations are singular, or whose node currents are not finite fails with a message that names the cell, the state and the point (``sg13g2_nand3_1 !A&!B&!C at tt 1.2 V 85 C: node currents not finite at iteration 1``), and the other rows keep their values. The playback and the leave-top-out run record no prediction for such a state, and ``views`` and ``make kit-median`` stop on it. ``view`` and ``rescale`` leave its cell out and name the cell, each unsolved state, the point and the solver's message on stderr and in a comment of the written library, the comment in which ``rescale`` names every other cell it leaves out. They fail when no chosen cell is left.
 
-``leakage.predict_all`` groups its requests by cell and process, solves each group as one batch in a worker process, and returns the results in the order of the requests. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, and a row to give the same bits in a batch as alone.
+``leakage.predict_all`` groups its requests by process, solves each process as one batch, in a worker process of its own when more than one job is allowed, and returns the results in the order of the requests. ``view`` and ``rescale`` solve their one point through ``leakage.predict_cells`` in the same way. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, with its cells shuffled, and for a cell alone and in a batch of every cell, so that no view or report depends on the number of jobs or on the cells asked for together. They also count one model evaluation per model and iteration over every cell, and check that a row forced past its iteration count, or a garbled case, fails alone while every other row keeps its bits.
 
 The device evaluation of a batch does the work that depends on temperature alone once for each distinct temperature. The solver passes one temperature per row, broadcast over the row's probes, and the evaluation cuts such a view down to its distinct values. Each term table computes ln I and its slope at every node once per temperature and then only looks up each bias. The usable gate interval interpolates its low and high ends in one pass. The channel correction multiplies each product of the bias polynomials with its row of four coefficients, one for each temperature function, and sums the four results with the temperature functions, so that the column matrix of the fit is never built. These paths compute what the fit's column matrix and a node-by-node evaluation of the tables compute, to within 1e-12 relative in the channel current and in each table. ``tests/test_evaluation.py`` checks this with fixed seeds on random biases and temperatures inside and beyond the fitted range, where the correction is frozen at threshold, held to its usable interval and held at its lowest temperature.
 
 Prediction speed
 ----------------
 
-``make bench`` times the prediction against direct ngspice runs of the same states, and is not part of ``make test``. It predicts every state of the written cells at 20 points of tt, at 1.2 V and 1.5 V and at -40, -15, 10, 25, 50, 75, 100, 125, 150 and 175 C, through ``leakage.predict_all``. It then runs the same states and points as direct ngspice operating points through the pool, in a fresh temporary folder under ``build``, so that no result comes from the cache. It writes ``reports/speed_bench.md`` with the command, the CPU model from ``/proc/cpuinfo``, the processors given to the run, the counts and the figures below.
+``make bench`` times the prediction against direct ngspice runs of the same states, and is not part of ``make test``. All its parts run in one process with one worker, and its ngspice runs are made in a fresh temporary folder under ``build``, so that no result comes from the cache. It writes ``reports/speed_bench.md`` with the command, the CPU model from ``/proc/cpuinfo``, the processors given to the run and the figures below, each as CPU ms per state and point.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - measured as
-   * - prediction CPU time
-     - user and system time of the command and of its reaped worker processes over the prediction, reading the kit and the model files included
-   * - ngspice CPU time
-     - user and system time of the reaped ngspice processes over the runs
-   * - CPU time per state and point
-     - each CPU time over the number of states and points
-   * - ratio
-     - ngspice CPU time per state and point over prediction CPU time per state and point
+   * - part
+     - what is timed
+   * - kit and model file read
+     - a fresh read of the kit's netlist, LEF and typical library, the states of every written cell and the tt model file
+   * - prediction at one point
+     - ``leakage.predict_cells`` as ``view`` calls it, every state of the written cells at tt, 1.2 V and 85 C in one batch, from the kit and the model file in memory to the last state, repeated five times
+   * - view written
+     - the view of those predictions, built and written to a file
+   * - prediction at 20 points
+     - every state at 20 points of tt, at 1.2 V and 1.5 V and at -40, -15, 10, 25, 50, 75, 100, 125, 150 and 175 C, in one batch
+   * - ngspice at one point and at 20 points
+     - the direct runs of the same states and points, one deck a state, as the reaped ngspice processes' user and system time
 
-Both figures are CPU times, so that the ratio depends on the number of processors given to the run as little as it can. On the build machine it still does, as the runs below show. The goal is a ratio of 100, and the report states whether it was met. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
+The goal is a prediction at one point that takes a hundredth of the CPU time of the direct run of the same state. Reading the kit and writing the view are reported beside it and are not part of the goal. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
 
-Five runs of ``make bench`` were made one after another on the build machine, an AMD EPYC with eight cores, with nothing else running, on commit ``32aba1a``. The last of them wrote ``reports/speed_bench.md``.
+``make bench JOBS=1``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz shared with other work), was run on commit ``5aa277d`` and wrote ``reports/speed_bench.md``.
 
 .. list-table::
    :header-rows: 1
 
-   * - ``JOBS``
-     - prediction, CPU ms per state and point
-     - ngspice, CPU ms per state and point
-     - ratio
-   * - 8
-     - 2.263
-     - 193.1
-     - 85.4
-   * - 2
-     - 2.263
-     - 207.9
-     - 91.9
-   * - 8
-     - 2.638
-     - 220.0
-     - 83.4
-   * - 2
-     - 2.100
-     - 212.5
-     - 101.2
-   * - 1
-     - 1.850
-     - 213.2
-     - 115.3
+   * - part
+     - CPU ms per state and point
+     - ngspice over this
+   * - kit and model file read
+     - 6.750
+     - 32.1
+   * - prediction at one point
+     - 11.650
+     - 18.6
+   * - view written
+     - 0.250
+     - 868.0
+   * - prediction at 20 points
+     - 1.262
+     - 214.1
+   * - ngspice at one point
+     - 217.0
+     -
+   * - ngspice at 20 points
+     - 270.3
+     -
 
-The goal of 100 was met with one worker process and in one of the two runs with two, and missed with eight (``release:speed-goal``). The prediction's CPU time per state grows with the number of worker processes, and both figures move by up to 15 % from run to run on this machine. Before the batched solver, the 36 states of seven cells at one point took 8.80 s of CPU, 244 ms a state, about as much as the direct run of the state.
+The goal is missed at one point (``release:speed-goal``). In that run nearly all of the prediction's time went to the device evaluation: each of the nine fitted geometries of the eight cells costs about 3.5 ms a call on up to a few hundred probes, and a geometry is called at every iteration while a row that uses it is unsolved and once more at the solution. The slowest row takes 20 iterations, so the one-point batch makes 136 calls, and a batch of 20 points hardly more. Before one batch per point, ``view`` evaluated each geometry once per cell and iteration, and the same 40 states took 36.5 ms each in a timing of ``leakage.predict`` cell by cell on the same machine.
+
+The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, with the unit tests running on the other processor, the shared process took 64.3 CPU ms for each state after the first, against 0.31 s for the first state's own deck. A run of the same measurement by hand just before, with the other processor idle, gave 30.0 ms, so the figure scatters by a factor of two on this machine. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a node without a switch level keeps the half-supply nodeset of the shared deck. The same measurement on ``sg13g2_nand3_1``, run by hand, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point.
 
 Leakage views
 -------------
