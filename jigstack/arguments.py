@@ -1,5 +1,7 @@
 import argparse
 import math
+import re
+import shlex
 
 EXIT_STATUSES = ("exit status: 0 when done, 1 on refused input or a failed check, 2 on a usage error, "
                  "130 when interrupted")
@@ -42,3 +44,29 @@ def add_run_options(parser):
                              "folder)")
     parser.add_argument("--jobs", type=count("jobs"), metavar="N", help="ngspice runs at once (default: one per "
                                                                          "processor)")
+
+
+class Parser(argparse.ArgumentParser):
+    # argparse reads only plain negative decimals such as -40 as values and
+    # takes -4e1 or -inf for an option, so every float form is matched here;
+    # its subparsers are made of this class too
+    NEGATIVE = re.compile(r"^-(?:\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?|inf|infinity|nan)$", re.IGNORECASE)
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self._negative_number_matcher = self.NEGATIVE
+
+
+def command_line(words):
+    # a generated file names the command that made it, without --jobs, so
+    # that it does not change with the number of processors
+    kept = []
+    skip = False
+    for word in words:
+        if skip:
+            skip = False
+        elif word == "--jobs":
+            skip = True
+        elif not word.startswith("--jobs="):
+            kept.append(word)
+    return shlex.join(kept)

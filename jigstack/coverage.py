@@ -1,7 +1,7 @@
 import sys
 from dataclasses import dataclass
 
-from jigstack import liberty, netlist
+from jigstack import arguments, liberty, netlist
 from jigstack.liberty import LibertyError
 from jigstack.netlist import NetlistError
 
@@ -141,8 +141,11 @@ def report(rows, names):
 # command line
 
 def add_parser(commands):
+    text = "count the instances of a mapped netlist whose cells have no leakage in the libraries"
     sub = commands.add_parser(
-        "coverage", help="count the instances of a mapped netlist whose cells have no leakage in the libraries")
+        "coverage", help=text, epilog=arguments.EXIT_STATUSES,
+        description=f"{text}, listing each cell with its instances and the first library that holds leakage for "
+                    f"it")
     sub.add_argument("netlist", help="mapped Verilog netlist, such as Yosys's write_verilog output")
     sub.add_argument("libraries", nargs="+", metavar="library", help="Liberty file, read in the order given")
     sub.add_argument("--top", metavar="NAME",

@@ -6,11 +6,10 @@ import sys
 from pathlib import Path
 
 from jigstack import arguments
-from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import files, leakage, liberty, library, pending, project, spec, verify
+from jigstack import files, liberty, library, pending, project, spec
 from jigstack.liberty import Attribute, ComplexAttribute, Group, LibertyError
-from jigstack.pool import Steps
+from jigstack.progress import Steps
 
 # characterised at the base's corner, so a rescale leaves them out
 DROPPED_LIBRARY = {
@@ -53,6 +52,8 @@ def covered_supplies(models):
 
 
 def check_point(process, vdd, temp, models, source):
+    from jigstack import verify
+
     # inside the range of the process's playback points first, then inside
     # the sweeps of the model file
     try:
@@ -75,6 +76,8 @@ def check_point(process, vdd, temp, models, source):
 
 
 def chosen_cells(requested, models, kit, rows):
+    from jigstack import device as dev, leakage
+
     left_out = pending.left_out_cells(rows, models.process)
     if requested is None:
         requested = [cell for cell in spec.written_cells() if cell not in left_out]
@@ -100,6 +103,8 @@ def chosen_cells(requested, models, kit, rows):
 
 def leakage_view(process, vdd, temp, cells=None, command="jigstack view", models_folder=None,
                  pending_path=None, kit=None):
+    from jigstack import device as dev, leakage
+
     kit = kit or kits.Kit()
     limits = spec.limits()
     models = dev.load(process, models_folder)
@@ -156,6 +161,8 @@ def rescale(base: liberty.Library, view: liberty.Library) -> liberty.Library:
 
 
 def dropped_cells(base_cells, kept, requested, models, kit, rows, process):
+    from jigstack import device as dev, leakage
+
     characterised = spec.written_cells()
     listed = pending.left_out_cells(rows, process)
     found = []
@@ -214,6 +221,8 @@ def _write(path, result, inputs):
 
 
 def _model_files(models):
+    from jigstack import device as dev
+
     return [dev.model_path(process, models) for process in sorted(library.PROCESS_NAMES)]
 
 
@@ -263,6 +272,8 @@ def command_view(args):
 
 
 def command_rescale(args):
+    from jigstack import device as dev
+
     inputs = [args.base, *_model_files(args.models), project.path(pending.PENDING, args.pending)]
     files.check_output(args.out, inputs)
     base = liberty.read(args.base)
@@ -310,9 +321,12 @@ def add_parsers(commands):
     sub.add_argument("-o", "--out", required=True, help="Liberty file to write")
     sub.set_defaults(handler=command_edit)
 
-    for name, text in (("view", "write a leakage view at any point"),
-                       ("rescale", "write a view at a new point and merge it into a subset of a base")):
-        sub = commands.add_parser(name, help=text, description=text, epilog=arguments.EXIT_STATUSES)
+    rescaled = ("write a view at a new point and merge it into a subset of a base, naming every base cell left "
+                "out with its reason on standard error and in a comment at the top of the written library")
+    for name, text, description in (
+            ("view", "write a leakage view at any point", "write a leakage view at any point"),
+            ("rescale", "write a view at a new point and merge it into a subset of a base", rescaled)):
+        sub = commands.add_parser(name, help=text, description=description, epilog=arguments.EXIT_STATUSES)
         if name == "rescale":
             sub.add_argument("base", help="Liberty library whose cells, pins and functions are kept")
         process = "MOS corner of the kit" + ("" if name == "view" else
@@ -332,15 +346,22 @@ def add_parsers(commands):
         sub.set_defaults(handler=command_view if name == "view" else command_rescale)
 
 
-ERRORS = (EditError, LibertyError, library.LibraryError, kits.KitError, dev.ModelError, spec.SpecError,
-          pending.PendingError, project.ProjectError, OSError)
+def errors():
+    # the device module loads numpy, so it is imported only once a subcommand
+    # has failed, and the file-level subcommands never load it otherwise
+    from jigstack import device as dev
+
+    return (EditError, LibertyError, library.LibraryError, kits.KitError, dev.ModelError, spec.SpecError,
+            pending.PendingError, project.ProjectError, OSError)
 
 
 def run(args, argv):
     args.argv = argv
     try:
         args.handler(args)
-    except ERRORS as error:
+    except Exception as error:
+        if not isinstance(error, errors()):
+            raise
         print(f"jigstack {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

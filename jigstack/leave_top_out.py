@@ -9,7 +9,6 @@ import numpy as np
 
 from jigstack import device as dev
 from jigstack import files, fit, leakage, pending, project, spec, sweeps, verify
-from jigstack.cli import DOUBLED_LENGTHS
 from jigstack.kit import Kit
 from jigstack.pool import JobError, Pool, SteppedError
 from jigstack.residuals import BUDGET_PCT, TERMS
@@ -123,7 +122,7 @@ def node_rows(key, table_name, nodes, full_model, geometry, sweep):
 
 
 def fit_reduced(process, pool, kit, full_models):
-    geometries = sweeps.geometries(kit, spec.written_cells(), DOUBLED_LENGTHS)
+    geometries = sweeps.geometries(kit, spec.written_cells(), sweeps.DOUBLED_LENGTHS)
     data = sweeps.run(pool, geometries, process)
     devices = {}
     terms = []

@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -17,6 +16,7 @@ from pathlib import Path
 import jinja2
 
 from jigstack.kit import KIT_NAME
+from jigstack.progress import Progress
 
 NGSPICE = "ngspice"
 DECKS = Path(__file__).parent / "decks"
@@ -225,83 +225,6 @@ class _Folders:
 
 class Stopped(Exception):
     pass
-
-
-class Status:
-    # one line redrawn in place on a terminal
-    def __init__(self, stream=None):
-        self.stream = stream or sys.stderr
-        self.live = self.stream.isatty()
-        self._width = 0
-
-    def _draw(self, text):
-        # pad over the last line drawn, which may have been longer
-        self.stream.write("\r" + text.ljust(self._width))
-        self._width = max(self._width, len(text))
-
-
-class Steps(Status):
-    # a line for each step of a stage, redrawn on a terminal and written
-    # one after another to a file
-    def __init__(self, stage, total, stream=None):
-        super().__init__(stream)
-        self.stage = stage
-        self.total = total
-        self.done = 0
-
-    def step(self, name):
-        self.done += 1
-        text = f"{self.stage}: {self.done} of {self.total} {name}"
-        if self.live:
-            self._draw(text)
-        else:
-            self.stream.write(text + "\n")
-        self.stream.flush()
-
-    def end(self):
-        if self.live and self._width:
-            self.stream.write("\n")
-            self.stream.flush()
-            self._width = 0
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.end()
-
-
-class Progress(Status):
-    def __init__(self, stage, total, stream=None):
-        super().__init__(stream)
-        self.stage = stage
-        self.total = total
-        self.cached = 0
-        self.ran = 0
-        self.failed = 0
-
-    def line(self, stopped=False):
-        finished = self.cached + self.ran + self.failed
-        decks = "deck" if self.total == 1 else "decks"
-        counts = f"{self.cached} cached, {self.ran} run, {self.failed} failed"
-        if stopped:
-            return f"{self.stage}: stopped at {finished} of {self.total} {decks}, {counts}"
-        if finished == self.total:
-            return f"{self.stage}: {self.total} {decks}, {counts}"
-        return f"{self.stage}: {finished} of {self.total} {decks}, {counts}"
-
-    def show(self):
-        if self.live:
-            self._draw(self.line())
-            self.stream.flush()
-
-    def end(self, stopped=False):
-        if self.live:
-            self._draw(self.line(stopped))
-            self.stream.write("\n")
-        else:
-            self.stream.write(self.line(stopped) + "\n")
-        self.stream.flush()
 
 
 class Pool:
@@ -663,8 +586,8 @@ class Pool:
                 done, running = wait(running, return_when=FIRST_COMPLETED)
                 for future in done:
                     self._count(progress, future, len(futures[future]))
+                    progress.show()
                 failed = any(future.exception() for future in done if not future.cancelled())
-                progress.show()
 
             # on a failure, jobs not yet started are cancelled and those running
             # finish, so that no ngspice outlives the call, and the failure of

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jigstack import cli, files, kit as kits, project, spec, sweeps
+from jigstack import files, kit as kits, project, spec, sweeps
 from jigstack.pool import STEPPED, FigureError, Pool, SteppedError
 
 REFERENCE_ABSTOL = sweeps.SWEEP_ABSTOL
@@ -267,7 +267,7 @@ def main(argv=None):
     path = project.path(DEFAULT_REPORT, args.report)
     files.check_output(path)
 
-    geometries = sweeps.geometries(kits.Kit(), spec.written_cells(), cli.DOUBLED_LENGTHS)
+    geometries = sweeps.geometries(kits.Kit(), spec.written_cells(), sweeps.DOUBLED_LENGTHS)
     pool = Pool(root=project.path(DEFAULT_BUILD, args.build), jobs=args.jobs)
     found = summaries()
     steady = summaries()

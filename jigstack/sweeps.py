@@ -57,6 +57,13 @@ def geometry_key(model, w, l, ng):
     return f"{model}:w={w * 1e6:.4g}u:l={l * 1e6:.4g}u:ng={ng}"
 
 
+# longer channels swept for length scaling
+DOUBLED_LENGTHS = (
+    geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1),
+    geometry_key("sg13_lv_pmos", 1.12e-6, 0.13e-6, 1),
+)
+
+
 def geometries(kit, cells, doubled_lengths=()):
     found = {}
     for cell in cells:

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import arguments, cli, edit, pending, sweeps
-from jigstack.cli import command_check_model, differences, dump, residual_line
+from jigstack import arguments, cli, develop, device_playback, edit, fit, leakage, library, paper, pending, sweeps, verify
+from jigstack import device as dev
+from jigstack.develop import command_check_model, differences, dump, residual_line
 from jigstack.device import ModelError, model_path
 
 ROOT = Path(__file__).parents[1]
@@ -113,7 +114,7 @@ def test_generator_line_is_ignored():
 
 def test_check_model_without_committed_file_fails_before_sweeping(tmp_path, monkeypatch, capsys):
     (tmp_path / "models").mkdir()
-    monkeypatch.setattr(cli, "fitted_models", no_sweep)
+    monkeypatch.setattr(develop, "fitted_models", no_sweep)
 
     assert command_check_model(namespace(tmp_path)) == 1
     assert "missing" in capsys.readouterr().err
@@ -124,7 +125,7 @@ def test_check_model_with_garbled_committed_file_fails_before_sweeping(tmp_path,
     path = model_path("tt", args.models)
     path.parent.mkdir()
     path.write_text('{"process": "tt", "devices": [')
-    monkeypatch.setattr(cli, "fitted_models", no_sweep)
+    monkeypatch.setattr(develop, "fitted_models", no_sweep)
 
     assert command_check_model(args) == 1
     assert f"{path}: not a model file" in capsys.readouterr().err
@@ -143,7 +144,7 @@ def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, c
     path = model_path("tt", args.models)
     path.parent.mkdir()
     path.write_text(dump(committed))
-    monkeypatch.setattr(cli, "fitted_models", lambda process, jobs, build, committed: copy.deepcopy(DOCUMENT))
+    monkeypatch.setattr(develop, "fitted_models", lambda process, jobs, build, committed: copy.deepcopy(DOCUMENT))
 
     assert command_check_model(args) == status
     assert capsys.readouterr().out.splitlines() == [line.format(path=path) for line in lines]
@@ -151,7 +152,7 @@ def test_check_model_compares_refit_with_committed_file(tmp_path, monkeypatch, c
 
 def test_samples_without_built_libraries_fail(tmp_path):
     args = argparse.Namespace(out=str(tmp_path / "empty"), target=str(tmp_path / "lib"))
-    assert cli.command_samples(args) == 1
+    assert develop.command_samples(args) == 1
     assert not (tmp_path / "lib").exists()
 
 
@@ -159,16 +160,16 @@ def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypa
     root = Path(__file__).parents[1]
     monkeypatch.chdir(root)
     written = []
-    monkeypatch.setattr(cli.dev, "load", lambda process, models: process)
-    monkeypatch.setattr(cli.leakage, "predict_all", lambda requests, folder, jobs: [[] for _ in requests])
-    monkeypatch.setattr(cli.library, "view", lambda corner, leakages, kit, command: [item.cell for item in leakages])
-    monkeypatch.setattr(cli.library, "write_view", lambda path, view, inputs: written.append((path.name, view)))
+    monkeypatch.setattr(dev, "load", lambda process, models: process)
+    monkeypatch.setattr(leakage, "predict_all", lambda requests, folder, jobs: [[] for _ in requests])
+    monkeypatch.setattr(library, "view", lambda corner, leakages, kit, command: [item.cell for item in leakages])
+    monkeypatch.setattr(library, "write_view", lambda path, view, inputs: written.append((path.name, view)))
     (tmp_path / "lib").mkdir()
     left_out = root / "tests/cases/edit/pending_nor2_2"
     args = argparse.Namespace(pending=str(left_out), out=str(tmp_path / "lib"), models="models",
                               jobs=1)
 
-    assert cli.command_views(args) == 0
+    assert develop.command_views(args) == 0
     rows = pending.read(left_out)
     names = ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C", "fast_1p32V_m40C",
              "fast_1p65V_m40C", "typ_1p20V_150C", "slow_1p08V_150C", "fast_1p32V_150C")
@@ -186,8 +187,8 @@ def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypa
 
 def test_playback_and_paper_get_the_global_options(monkeypatch):
     seen = {}
-    monkeypatch.setattr(cli.verify, "main", lambda argv: seen.setdefault("playback", argv) and 0)
-    monkeypatch.setattr(cli.paper, "main", lambda argv: seen.setdefault("paper", argv) and 0)
+    monkeypatch.setattr(verify, "main", lambda argv: seen.setdefault("playback", argv) and 0)
+    monkeypatch.setattr(paper, "main", lambda argv: seen.setdefault("paper", argv) and 0)
     cli.main(["--jobs", "3", "--models", "other", "playback", "--temperature", "85"])
     cli.main(["--models", "elsewhere", "paper"])
     assert seen["playback"] == ["--models=other", "--jobs=3", "--temperature", "85"]
@@ -199,7 +200,7 @@ def test_check_model_cuts_a_long_list_after_twenty_lines(tmp_path, monkeypatch, 
     path = model_path("tt", args.models)
     path.parent.mkdir()
     path.write_text(dump({"values": list(range(22))}))
-    monkeypatch.setattr(cli, "fitted_models", lambda process, jobs, build, committed: {"values": [-1] * 22})
+    monkeypatch.setattr(develop, "fitted_models", lambda process, jobs, build, committed: {"values": [-1] * 22})
 
     assert command_check_model(args) == 1
     lines = capsys.readouterr().out.splitlines()
@@ -343,8 +344,8 @@ def test_a_model_error_stops_a_subcommand_with_one_line_and_status_1(tmp_path, m
         raise ModelError("models/sg13g2_lv_tt.json: no devices")
 
     monkeypatch.chdir(ROOT)
-    monkeypatch.setattr(cli, "fitted_models", refuse)
-    monkeypatch.setattr(cli.leakage, "predict_all", refuse)
+    monkeypatch.setattr(develop, "fitted_models", refuse)
+    monkeypatch.setattr(leakage, "predict_all", refuse)
 
     status, out, err = run(["--models", "models", command, "--out", str(tmp_path)] if command == "views"
                            else [command], capsys)
@@ -354,12 +355,12 @@ def test_a_model_error_stops_a_subcommand_with_one_line_and_status_1(tmp_path, m
 
 
 @pytest.mark.parametrize("argv, target", [
-    (["views"], (cli, "command_views")),
-    (["fit"], (cli, "command_fit")),
+    (["views"], (develop, "command_views")),
+    (["fit"], (develop, "command_fit")),
     (["subset", "in.lib", "--cells", "a", "-o", "out.lib"], (edit, "command_subset")),
-    (["--jobs", "1", "playback", "--cell", "sg13g2_nand3_1"], (cli.verify, "main")),
-    (["paper"], (cli.paper, "main")),
-    (["device-playback"], (cli.device_playback, "main")),
+    (["--jobs", "1", "playback", "--cell", "sg13g2_nand3_1"], (verify, "main")),
+    (["paper"], (paper, "main")),
+    (["device-playback"], (device_playback, "main")),
 ])
 def test_an_interrupt_prints_one_line_and_exits_with_130(monkeypatch, capsys, argv, target):
     def interrupted(*args):
@@ -380,11 +381,11 @@ class Model:
 def test_the_fit_names_each_geometry_as_it_is_fitted(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     fitted = []
-    monkeypatch.setattr(cli.sweeps, "run", lambda pool, geometries, process: {g.key: None for g in geometries})
-    monkeypatch.setattr(cli.fit, "fit_device", lambda geometry, data, structure: fitted.append(geometry.key)
+    monkeypatch.setattr(sweeps, "run", lambda pool, geometries, process: {g.key: None for g in geometries})
+    monkeypatch.setattr(fit, "fit_device", lambda geometry, data, structure: fitted.append(geometry.key)
                         or (Model(), {}))
 
-    document = cli.fitted_models("ss", 1, tmp_path / "build")
+    document = develop.fitted_models("ss", 1, tmp_path / "build")
 
     lines = capsys.readouterr().err.splitlines()
     assert len(fitted) == len(document["residuals"]) > 1
@@ -395,8 +396,8 @@ def test_the_fit_names_each_geometry_as_it_is_fitted(tmp_path, monkeypatch, caps
 def test_a_view_names_each_cell_with_the_point_as_it_is_predicted(monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     predicted = []
-    monkeypatch.setattr(edit.leakage, "predict", lambda cell, corner, models, kit: predicted.append(cell) or [])
-    monkeypatch.setattr(edit.library, "view", lambda corner, leakages, kit, command, limits: leakages)
+    monkeypatch.setattr(leakage, "predict", lambda cell, corner, models, kit: predicted.append(cell) or [])
+    monkeypatch.setattr(library, "view", lambda corner, leakages, kit, command, limits: leakages)
 
     edit.leakage_view("tt", 1.35, 85, ["sg13g2_nand2_1", "sg13g2_inv_8"], "jigstack view")
 

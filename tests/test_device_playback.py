@@ -361,7 +361,7 @@ def test_single_device_run_matches_the_subthreshold_pair_and_mirrors(runs):
 
 def test_device_playback_gets_the_global_options(monkeypatch):
     seen = {}
-    monkeypatch.setattr(cli.device_playback, "main", lambda argv: seen.setdefault("argv", argv) and 0)
+    monkeypatch.setattr(dp, "main", lambda argv: seen.setdefault("argv", argv) and 0)
     cli.main(["--jobs", "3", "--models", "elsewhere", "device-playback", "--cell", "sg13g2_nor2_2"])
     assert seen["argv"] == ["--models=elsewhere", "--jobs=3", "--cell", "sg13g2_nor2_2"]
 

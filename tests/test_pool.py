@@ -20,7 +20,6 @@ from jigstack.pool import (
     Pool,
     SourceError,
     SteppedError,
-    Steps,
     error_lines,
     forbidden_notes,
     is_convergence_failure,
@@ -446,7 +445,7 @@ def test_progress_line_counts_cached_run_and_failed_decks(tmp_path):
     results = pool.outcomes(jobs, stage="mixed tt", stream=stream)
 
     assert isinstance(results[2], SteppedError)
-    assert stream.getvalue() == "mixed tt: 4 decks, 1 cached, 2 run, 1 failed\n"
+    assert stream.getvalue().splitlines()[-1] == "mixed tt: 4 decks, 1 cached, 2 run, 1 failed"
 
 
 def test_progress_line_says_a_broken_stage_stopped(tmp_path):
@@ -458,7 +457,8 @@ def test_progress_line_says_a_broken_stage_stopped(tmp_path):
         pool.run([divider("1k", "1k"), Job(case("syntax_error.sp"), ("va",), "broken")], stage="broken tt",
                  stream=stream)
 
-    assert stream.getvalue() == "broken tt: stopped at 2 of 2 decks, 1 cached, 0 run, 1 failed\n"
+    assert stream.getvalue() == ("broken tt: 1 of 2 decks, 1 cached, 0 run, 0 failed\n"
+                                 "broken tt: stopped at 2 of 2 decks, 1 cached, 0 run, 1 failed\n")
 
 
 def test_stage_of_cache_hits_prints_its_line_on_stderr(tmp_path, capsys):
@@ -472,13 +472,30 @@ def test_stage_of_cache_hits_prints_its_line_on_stderr(tmp_path, capsys):
     assert pool.ngspice_runs == 2
 
 
-def test_stream_that_is_no_terminal_gets_one_line(tmp_path):
+def test_stream_that_is_no_terminal_gets_a_line_per_deck_of_a_short_stage(tmp_path):
     pool = Pool(root=tmp_path, jobs=1)
     stream = io.StringIO()
 
     pool.run([divider("1k", "1k"), divider("1k", "3k"), divider("3k", "1k")], stage="sweeps tt", stream=stream)
 
-    assert stream.getvalue() == "sweeps tt: 3 decks, 0 cached, 3 run, 0 failed\n"
+    assert stream.getvalue() == ("sweeps tt: 1 of 3 decks, 0 cached, 1 run, 0 failed\n"
+                                 "sweeps tt: 2 of 3 decks, 0 cached, 2 run, 0 failed\n"
+                                 "sweeps tt: 3 decks, 0 cached, 3 run, 0 failed\n")
+
+
+def test_a_log_of_a_stage_with_more_than_ten_decks_gets_a_line_at_each_tenth(tmp_path):
+    pool = Pool(root=tmp_path, jobs=2)
+    pool.run([divider("1k", "1k")], stream=io.StringIO())
+    stream = io.StringIO()
+
+    jobs = [divider("1k", "1k")] + [divider("1k", f"{ohms}k") for ohms in range(2, 13)]
+    pool.run(jobs, stage="sweeps ss", stream=stream)
+
+    # the cached deck alone is less than a tenth of twelve, and twelve decks
+    # cross nine tenths before the last one
+    finished = [int(line.split(": ")[1].split()[0]) for line in stream.getvalue().splitlines()[:-1]]
+    assert finished == [2, 3, 4, 5, 6, 8, 9, 10, 11]
+    assert stream.getvalue().splitlines()[-1] == "sweeps ss: 12 decks, 1 cached, 11 run, 0 failed"
 
 
 def test_terminal_line_is_redrawn_in_place_and_ends_with_a_newline(tmp_path):
@@ -496,30 +513,6 @@ def test_terminal_line_is_redrawn_in_place_and_ends_with_a_newline(tmp_path):
     # a shorter line is padded so that no tail of the longer one stays on screen
     widths = [len(line) for line in drawn]
     assert widths == sorted(widths) and widths[-1] > len(drawn[-1].rstrip())
-
-
-def test_steps_write_a_line_each_to_a_file():
-    stream = io.StringIO()
-
-    with Steps("fit tt", 2, stream) as steps:
-        steps.step("sg13_lv_nmos:w=0.74u:l=0.13u:ng=1")
-        steps.step("sg13_lv_pmos:w=1.12u:l=0.13u:ng=1")
-
-    assert stream.getvalue() == ("fit tt: 1 of 2 sg13_lv_nmos:w=0.74u:l=0.13u:ng=1\n"
-                                 "fit tt: 2 of 2 sg13_lv_pmos:w=1.12u:l=0.13u:ng=1\n")
-
-
-def test_steps_redraw_one_terminal_line_and_end_it_on_an_interrupt():
-    stream = Terminal()
-
-    with pytest.raises(KeyboardInterrupt):
-        with Steps("leakage tt 1.2 V 25 C", 3, stream) as steps:
-            steps.step("sg13g2_nand3_1")
-            steps.step("sg13g2_inv_8")
-            raise KeyboardInterrupt
-
-    assert stream.getvalue() == ("\rleakage tt 1.2 V 25 C: 1 of 3 sg13g2_nand3_1"
-                                 "\rleakage tt 1.2 V 25 C: 2 of 3 sg13g2_inv_8  \n")
 
 
 @pytest.mark.parametrize("stream, text", [

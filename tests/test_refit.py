@@ -9,7 +9,8 @@ import pytest
 
 from jigstack import device as dev
 from jigstack import fit
-from jigstack.cli import TOLERANCE, differences
+from jigstack.commands import TOLERANCE
+from jigstack.develop import differences
 
 CASES = Path(__file__).parent / "cases" / "fit"
 PROCESSES = ("tt", "ss", "ff")

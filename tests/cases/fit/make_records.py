@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from jigstack import kit as kits, spec, sweeps
-from jigstack.cli import DOUBLED_LENGTHS
+from jigstack.sweeps import DOUBLED_LENGTHS
 from jigstack.pool import Pool
 
 HERE = Path(__file__).parent
