@@ -1,11 +1,9 @@
-import argparse
 import math
 import re
-import shlex
 import sys
 from dataclasses import dataclass
 
-from jigstack import files, pending, project, spec
+from jigstack import arguments, files, pending, project, spec
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import Pool, SteppedError
@@ -153,7 +151,7 @@ def write_report(result, path, command):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="python -m jigstack.convergence",
         description="Run every state of the written cells directly at every locked corner and at 175 C.")
     parser.add_argument("--pending")
@@ -162,7 +160,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "jigstack.convergence", *argv])
+    command = arguments.command_line(["python", "-m", "jigstack.convergence", *argv])
 
     try:
         report = project.path(REPORT, args.report)

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import boolean, files, liberty, project, spec, stacks
+from jigstack import arguments, boolean, files, liberty, project, spec, stacks
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
 from jigstack.library import LibraryError, cell_states, library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
@@ -498,7 +498,7 @@ def parse_vector(text):
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="python -m jigstack.design_power",
         description="Compare OpenSTA's leakage of a mapped design with a flat ngspice run.")
     parser.add_argument("--design", default=str(DESIGN))

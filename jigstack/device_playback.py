@@ -1,6 +1,4 @@
-import argparse
 import math
-import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -469,7 +467,7 @@ def requests_of(args):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="jigstack device-playback",
         description="Set each device of each state at the terminal voltages that the state solver found against "
                     "a single-device ngspice run at those voltages, term by term. Without a point, the "
@@ -486,7 +484,7 @@ def main(argv=None):
     parser.add_argument("--report", metavar="FILE",
                         help=f"Markdown report to write (default: {REPORT} in the project folder)")
     args = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "jigstack.cli", "device-playback", *argv])
+    command = arguments.command_line(["python", "-m", "jigstack.cli", "device-playback", *argv])
 
     try:
         report = project.path(str(REPORT), args.report)

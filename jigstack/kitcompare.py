@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import statistics
@@ -7,7 +6,7 @@ from dataclasses import dataclass
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import leakage, liberty, pending, spec
+from jigstack import arguments, leakage, liberty, pending, spec
 
 
 class CompareError(Exception):
@@ -82,7 +81,7 @@ def within(median, limits):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jigstack.kitcompare")
+    parser = arguments.Parser(prog="python -m jigstack.kitcompare")
     parser.add_argument("--cell", action="append", dest="cells")
     parser.add_argument("--pending")
     parser.add_argument("--corner", action="append", dest="corners", required=True)

@@ -1,14 +1,12 @@
-import argparse
 import math
 import os
-import shlex
 import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import files, fit, leakage, pending, project, spec, sweeps, verify
+from jigstack import arguments, files, fit, leakage, pending, project, spec, sweeps, verify
 from jigstack.kit import Kit
 from jigstack.pool import JobError, Pool, SteppedError
 from jigstack.residuals import BUDGET_PCT, TERMS
@@ -282,7 +280,7 @@ def render(results, command, limits):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jigstack.leave_top_out",
+    parser = arguments.Parser(prog="python -m jigstack.leave_top_out",
                                      description="fit without the 100 C and 125 C sweeps and predict both")
     parser.add_argument("--process", action="append", dest="processes", choices=("tt", "ss", "ff"),
                         help="process to run, repeated (default: tt, ss and ff)")
@@ -291,7 +289,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="ngspice runs at once, by default one per core")
     args = parser.parse_args(argv)
 
-    command = "python -m jigstack.leave_top_out " + shlex.join(argv if argv is not None else sys.argv[1:])
+    command = arguments.command_line(["python", "-m", "jigstack.leave_top_out",
+                                      *(sys.argv[1:] if argv is None else argv)])
     try:
         report = project.path(args.report)
         files.check_output(report)
@@ -300,7 +299,7 @@ def main(argv=None):
         pool = Pool(root=project.path("build"), jobs=args.jobs or os.cpu_count())
         kit = Kit()
         results = [run(process, pool, kit, limits) for process in args.processes or ("tt", "ss", "ff")]
-        files.write_text(report, render(results, command.strip(), limits))
+        files.write_text(report, render(results, command, limits))
     except (LeaveTopOutError, JobError, fit.FitError, dev.ModelError, pending.PendingError, spec.SpecError,
             verify.VerifyError, files.WriteError, ValueError) as error:
         print(f"leave-top-out: {error}", file=sys.stderr)

@@ -1,4 +1,3 @@
-import argparse
 import re
 import shutil
 import subprocess
@@ -7,7 +6,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from jigstack import files, liberty
+from jigstack import arguments, files, liberty
 from jigstack.netlist import NetlistError, read
 
 DESIGN = Path(__file__).parent / "designs" / "majority_parity.v"
@@ -144,7 +143,7 @@ def map_design(library, design, top, yosys="yosys", workdir=None) -> Mapping:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="python -m jigstack.mapping", description="Map a small design with each Liberty file given.")
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--top", default=TOP)

@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -351,7 +350,7 @@ def write_report(path, fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD, in
 # command line
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="jigstack paper",
         description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.",
         epilog=arguments.EXIT_STATUSES)

@@ -1,9 +1,8 @@
-import argparse
 import json
 import sys
 
 from jigstack import device as dev
-from jigstack import files, project
+from jigstack import arguments, files, project
 
 BUDGET_PCT = 1.5
 TERMS = ("gate_on", "edge", "diode", "bulk", "channel")
@@ -118,7 +117,7 @@ def drain_shares(document, path="model file"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jigstack.residuals",
+    parser = arguments.Parser(prog="python -m jigstack.residuals",
                                      description="list the term residuals of the model files over their budget")
     parser.add_argument("--models", help="folder of the model files")
     parser.add_argument("--report", help="Markdown report to write")

@@ -1,4 +1,3 @@
-import argparse
 import math
 import numbers
 import sys
@@ -6,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jigstack import files, kit as kits, project, spec, sweeps
+from jigstack import arguments, files, kit as kits, project, spec, sweeps
 from jigstack.pool import STEPPED, FigureError, Pool, SteppedError
 
 REFERENCE_ABSTOL = sweeps.SWEEP_ABSTOL
@@ -136,12 +135,10 @@ def measure(pool, geometries, process, into, steady, temperatures=sweeps.FIT_TEM
     return Stepping(len(plan), stepped, count)
 
 
-def command_line(processes, jobs, build, report):
+def command_line(processes, build, report):
     words = [COMMAND]
     for process in processes:
         words += ["--process", process]
-    if jobs is not None:
-        words += ["--jobs", str(jobs)]
     if build not in (None, DEFAULT_BUILD):
         words += ["--build", str(build)]
     if report not in (None, DEFAULT_REPORT):
@@ -257,7 +254,7 @@ def report(found, steady, stepping, processes, command, count):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser = arguments.Parser(prog=COMMAND)
     parser.add_argument("--process", action="append", required=True)
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--build")
@@ -277,7 +274,7 @@ def main(argv=None):
         counts = ", ".join(f"{len(stepping[process].stepped[abstol])} stepped at {abstol}" for abstol in ABSTOLS)
         print(f"{process}: {stepping[process].decks} decks, {counts}", flush=True)
 
-    command = command_line(processes, args.jobs, args.build, args.report)
+    command = command_line(processes, args.build, args.report)
     text = report(found, steady, stepping, processes, command, len(geometries))
     files.write_text(path, text)
     print(verdict(found, processes))

@@ -1,6 +1,4 @@
-import argparse
 import math
-import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -546,7 +544,7 @@ def point_line(point, rows):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="jigstack playback", description="Play leakage views back against direct ngspice runs.",
         epilog=arguments.EXIT_STATUSES)
     parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
@@ -575,7 +573,7 @@ def main(argv=None):
     parser.add_argument("--report", metavar="FILE",
                         help="one report of every point, in place of reports/playback_PROCESS.md for each process")
     args = parser.parse_args(argv)
-    command = shlex.join(["jigstack", "playback", *argv])
+    command = arguments.command_line(["jigstack", "playback", *argv])
 
     # an old report would read as this run's result if the playback stopped
     # on an error, so it is removed first

@@ -132,9 +132,9 @@ def test_figure_of_no_family_fails():
 
 
 def test_command_line_names_every_process_and_only_changed_paths():
-    assert command_line(["tt", "ss", "ff"], 2, "build", "reports/sweep_tolerance.md") == (
-        "python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2")
-    assert command_line(["tt"], None, "other", "out.md") == (
+    assert command_line(["tt", "ss", "ff"], "build", "reports/sweep_tolerance.md") == (
+        "python -m jigstack.sweep_tolerance --process tt --process ss --process ff")
+    assert command_line(["tt"], "other", "out.md") == (
         "python -m jigstack.sweep_tolerance --process tt --build other --report out.md")
 
 
