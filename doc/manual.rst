@@ -82,7 +82,9 @@ The locked limits, the sign-off configuration and corner file, the pending list 
 Command line
 ------------
 
-``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build``, ``--models`` and ``--jobs`` passed on and also take them after the subcommand. ``jigstack --help`` lists the subcommands, and ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
+``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build``, ``--models`` and ``--jobs`` passed on and also take them after the subcommand. ``jigstack --help`` lists the user subcommands (``subset``, ``merge``, ``edit``, ``view``, ``rescale`` and ``coverage``) and, in a section of their own, the developer steps that the Makefile runs (``fit``, ``check-model``, ``views``, ``samples``, ``playback``, ``paper`` and ``device-playback``). ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
+
+The command loads only what its subcommand needs. ``--help`` and the file-level subcommands ``subset``, ``merge``, ``edit`` and ``coverage`` load neither scipy nor the fitting code, and only the developer steps that fit load them. In 11 runs of ``cd /tmp && jigstack --help </dev/null >/dev/null`` on two processors, the whole process took a median of 0.24 s of wall time and 0.24 s of CPU time, against 1.44 s and 1.70 s when every subcommand's modules were loaded at start.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +178,7 @@ Command line
      - one point with ``--vdd`` in V and ``--temperature`` in C
      - the points of ``make device-playback``
 
-A number is refused unless it is finite, and ``--jobs`` unless it is a whole number of 1 or more. Such a refusal is a usage error that names the option and its unit.
+A negative number is a value in any form that Python reads as a float, so ``--temp -4e1`` is -40 C. A number is refused unless it is finite, and ``--jobs`` unless it is a whole number of 1 or more. Such a refusal is a usage error that names the option and its unit.
 
 .. list-table::
    :header-rows: 1
@@ -192,11 +194,15 @@ A number is refused unless it is finite, and ``--jobs`` unless it is a whole num
    * - 130
      - interrupted
 
-Progress goes to stderr. Each batch of ngspice runs gives a line with its stage and its counts of decks cached, run and failed. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``), and ``view`` and ``rescale`` name each cell with the point as they predict it (``leakage tt 1.35 V 85 C: 2 of 7 sg13g2_nand3_1``). On a terminal each stage is one line redrawn in place. In a file each fitted geometry and predicted cell has a line of its own, and a batch of ngspice runs only its last line.
+Progress goes to stderr. Each batch of ngspice runs gives lines with its stage and its counts of decks cached, run and failed (``sweeps ss: 44 of 88 decks, 12 cached, 32 run, 0 failed``). The sweeps of a process, the playback, the convergence check and the leave-top-out run of a process are each one batch over all their points. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``), ``views`` names each process as it predicts its corners (``views: 2 of 3 ss``), and ``view`` and ``rescale`` name each cell with the point as they predict it (``leakage tt 1.35 V 85 C: 2 of 7 sg13g2_nand3_1``).
+
+On a terminal each stage is one line redrawn in place. In a file each fitted geometry, predicted process and predicted cell has a line of its own. A batch of ngspice runs gives a line each time another tenth of its decks has ended, counted in whole decks, and a last line with its totals, so a batch of ten decks or fewer gives a line for every deck. A count decides when a line is printed, never a clock, so the log of a run reads the same on any machine.
+
+No report, sample library or model file depends on the number of jobs. The command line that a report names in its first line leaves ``--jobs`` out.
 
 The fit prints, for each geometry, the largest relative error of each term in percent, the largest threshold error in mV, and the worst factor between the fitted and the swept drain current where their signs agree, with the count of sweep points beyond a factor of 10. ``check-model`` names the fresh value of each difference first and the committed value second. A differing number is given with its difference relative to the committed value, the quantity that ``make models`` bounds.
 
-A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the batch in hand, and the batches not started are cancelled.
+A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. This holds from the command's first statement, while numpy, scipy or the kit are still loading, and a Ctrl-C then writes no file. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the batch in hand, and the batches not started are cancelled.
 
 Ngspice runs
 ------------
@@ -211,7 +217,7 @@ The decks ran at ``abstol=1e-16`` before. At that setting, state ``A0&!A1&S`` of
 
 ``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, no run stepped.
 
-Long pool runs print one line per stage to standard error, with its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``). On a terminal the line is redrawn as each deck ends.
+Pool runs print their progress to standard error, with the stage, its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``), as under Command line.
 
 A run that fails is run once more when its output names a convergence failure (``singular matrix``, ``timestep too small``, ``iteration limit`` or ``no convergence``, in upper or lower case). The second run takes the same deck with ``.options gminsteps=20`` after the title line. Ngspice 45 reads the default count of 1 as dynamic gmin stepping and a larger count as the fixed SPICE3 gmin ladder, so the second run tries another homotopy rather than the same one again. It runs in the same run folder and is checked as the first run is, so a direct, flat or stack run whose second run steps is still refused. The first log is kept as ``run.first.log`` in the run folder until the worker's next job. A second run that passes is cached under the key of the deck as written, and it leaves no mark in the cache record or the progress line. A run that fails both times is reported as failed after a retry with ``.options gminsteps=20``, with its second deck and log in ``build/failed/KEY.sp`` and ``build/failed/KEY.log`` and its first log in ``build/failed/KEY.first.log``.
 

@@ -29,6 +29,8 @@ HANDLERS = {
     "coverage": ("jigstack.coverage", "command"),
 }
 
+FITTING = ("fit", "check-model")
+
 # these keep their own parsers, and the global options pass through
 OWN_PARSERS = {
     "playback": ("jigstack.verify", "main"),
@@ -131,10 +133,10 @@ def _in_project(command, folder, handler, *values):
 
 def errors(command):
     # a subcommand's own error classes are loaded only once it has failed,
-    # so that no file-level subcommand loads the fitting code
+    # so that no other subcommand loads the fitting code
     found = (ValueError, OSError, project.ProjectError, *edit.errors())
-    if command in HANDLERS and HANDLERS[command][0] == "jigstack.develop":
-        found += import_module("jigstack.develop").ERRORS
-    elif command in OWN_PARSERS:
+    if command in OWN_PARSERS or HANDLERS.get(command, ("",))[0] == "jigstack.develop":
         found += (import_module("jigstack.pool").JobError,)
+    if command in FITTING:
+        found += (import_module("jigstack.fit").FitError,)
     return found

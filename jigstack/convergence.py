@@ -96,8 +96,9 @@ def check(cells, points, pool, kit, listed):
         raise ConvergenceError("no cell or no point to run")
     runs = {}
     stepped = []
+    measured = direct(cells, points, pool, kit, "convergence")
     for point in points:
-        powers = direct(cells, point, pool, kit, "convergence")
+        powers = measured[point]
         for cell in cells:
             runs[(cell, point)] = [when for when, _ in states_from_kit(kit, cell)]
         for (cell, when), outcome in powers.items():

@@ -6,16 +6,17 @@ import sys
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import fit, kit as kits, leakage, library, pending, spec, sweeps
+from jigstack import kit as kits, leakage, library, pending, spec, sweeps
 from jigstack import files, project
 from jigstack.commands import TOLERANCE
-from jigstack.pool import JobError, Pool
+from jigstack.pool import Pool
 from jigstack.progress import Steps
-
-ERRORS = (JobError, fit.FitError)
 
 
 def fitted_models(process, jobs, build, committed=None):
+    # scipy comes with the fit, and views and samples have no use for it
+    from jigstack import fit
+
     # with a committed document, every parameter that it removed as
     # undetermined stays removed in the refit
     kit = kits.Kit()
@@ -143,9 +144,18 @@ def command_views(args):
     cells = {corner: [cell for cell in spec.written_cells() if cell not in left_out[corner.process]]
              for corner in corners}
     requests = [(cell, corner) for corner in corners for cell in cells[corner]]
-    found = iter(leakage.predict_all(requests, args.models, args.jobs or os.cpu_count()))
+
+    # one batch of workers per process, so that a log shows which is being solved
+    processes = list(dict.fromkeys(corner.process for corner in corners))
+    found = {}
+    with Steps("views", len(processes)) as steps:
+        for process in processes:
+            steps.step(process)
+            batch = [request for request in requests if request[1].process == process]
+            found.update(zip(batch, leakage.predict_all(batch, args.models, args.jobs or os.cpu_count())))
+
     for corner in corners:
-        leakages = [library.CellLeakage(cell, next(found)) for cell in cells[corner]]
+        leakages = [library.CellLeakage(cell, found[(cell, corner)]) for cell in cells[corner]]
         view = library.view(corner, leakages, kit, "make views")
         path = out / f"{library.library_name(corner)}.lib"
         library.write_view(path, view, [dev.model_path(corner.process, args.models)])

@@ -172,9 +172,9 @@ def run(process, pool, kit, limits, cells=None):
     points = [(vdd, temp) for vdd in supplies(process) for temp in HELD_OUT_C]
     by_cell = [leakage.predict_points(cell, process, points, models, kit, keep_errors=True) for cell in cells]
     predicted = [[by_cell[k][n] for k in range(len(cells))] for n in range(len(points))]
-    measured = {(vdd, temp): verify.direct(cells, verify.Point(process, vdd, temp, None), pool, kit,
-                                           stage="leave-top-out")
-                for vdd, temp in points}
+    played = {(vdd, temp): verify.Point(process, vdd, temp, None) for vdd, temp in points}
+    found = verify.direct(cells, list(played.values()), pool, kit, f"leave-top-out {process}")
+    measured = {where: found[point] for where, point in played.items()}
     result = Result(process, terms=terms, nodes=nodes)
     return compare_states(result, cells, points, predicted, measured, limits)
 

@@ -277,28 +277,33 @@ def check_outputs(cell, when, levels, voltages, vdd):
                 f"more than {spec.RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
 
 
-def direct(cells, point, pool, kit, stage="playback"):
+def direct(cells, points, pool, kit, stage):
+    # every point in one batch, so that the stage's progress spans them all
     jobs = []
     expected = []
-    for cell in cells:
-        functions = output_functions(kit, cell)
-        for when, vector in states_from_kit(kit, cell):
-            jobs.append(direct_job(kit, cell, when, vector, point))
-            levels = {output: function.evaluate(vector) for output, function in functions.items()}
-            expected.append((cell, when, levels))
+    for point in points:
+        for cell in cells:
+            functions = output_functions(kit, cell)
+            for when, vector in states_from_kit(kit, cell):
+                jobs.append(direct_job(kit, cell, when, vector, point))
+                levels = {output: function.evaluate(vector) for output, function in functions.items()}
+                expected.append((point, cell, when, levels))
 
     # a state whose run stepped has no reference and maps to its error
-    powers = {}
-    outcomes = pool.outcomes(jobs, stage=f"{stage} {label(point)}")
-    for (cell, when, levels), figures in zip(expected, outcomes, strict=True):
+    powers = {point: {} for point in points}
+    outcomes = pool.outcomes(jobs, stage=stage)
+    for (point, cell, when, levels), figures in zip(expected, outcomes, strict=True):
         if isinstance(figures, SteppedError):
-            powers[(cell, when)] = figures
+            powers[point][(cell, when)] = figures
             continue
         voltages = {output: figures[f"v_{output}"] for output in levels}
-        check_outputs(cell, when, levels, voltages, point.vdd)
+        try:
+            check_outputs(cell, when, levels, voltages, point.vdd)
+        except DirectError as error:
+            raise DirectError(f"{error}, at {label(point)}") from None
         if not figures["power"] > 0:
             raise DirectError(f"{cell} {when} at {label(point)}: ngspice power {figures['power']!r} W is not positive")
-        powers[(cell, when)] = figures["power"]
+        powers[point][(cell, when)] = figures["power"]
     return powers
 
 
@@ -348,8 +353,10 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
     found = predict_all([(cell, corners[point]) for cell, point in requests], getattr(pool, "jobs", 1), models)
     predicted = dict(zip(requests, found, strict=True))
 
+    stage = f"playback {', '.join(dict.fromkeys(point.process for point in played))}"
+    measured_at = direct(cells, played, pool, kit, stage)
     for point in played:
-        measured = direct(cells, point, pool, kit)
+        measured = measured_at[point]
         library, present = libraries.get(point, (None, set()))
 
         for cell in cells:

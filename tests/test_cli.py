@@ -350,8 +350,10 @@ def test_a_model_error_stops_a_subcommand_with_one_line_and_status_1(tmp_path, m
     status, out, err = run(["--models", "models", command, "--out", str(tmp_path)] if command == "views"
                            else [command], capsys)
 
+    # views names its first process before the prediction fails
     assert status == 1 and out == ""
-    assert err == f"jigstack {command}: models/sg13g2_lv_tt.json: no devices\n"
+    assert err == ("views: 1 of 3 tt\n" if command == "views" else "") + (
+        f"jigstack {command}: models/sg13g2_lv_tt.json: no devices\n")
 
 
 @pytest.mark.parametrize("argv, target", [

@@ -53,11 +53,13 @@ def test_a_refused_file_level_subcommand_loads_no_fitting_code(tmp_path):
     assert [name for name in modules if name.split(".")[0] == "scipy" or name in FITTING] == []
 
 
-def test_a_developer_step_loads_the_fitting_code_when_it_runs(tmp_path):
-    status, modules = loaded(tmp_path, ["--models", str(tmp_path), "check-model"])
+def test_samples_and_a_refused_check_model_load_no_fitting_code(tmp_path):
+    for argv in (["samples", "--out", str(tmp_path / "none")], ["--models", str(tmp_path), "check-model"]):
+        status, modules = loaded(tmp_path, argv)
 
-    assert status == 1
-    assert "jigstack.fit" in modules and "scipy.optimize" in modules
+        assert status == 1
+        assert "jigstack.develop" in modules
+        assert [name for name in modules if name.split(".")[0] == "scipy" or name == "jigstack.fit"] == []
 
 
 # negative numbers

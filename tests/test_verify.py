@@ -57,8 +57,8 @@ def corner(name):
 def stub_simulation(monkeypatch, kit, measured, off=None):
     off = off or {}
 
-    def direct(cells, point, pool, kit_):
-        return {key: value for key, value in measured.items() if key[0] in cells}
+    def direct(cells, points, pool, kit_, stage):
+        return {point: {key: value for key, value in measured.items() if key[0] in cells} for point in points}
 
     def predict(cell, corner_):
         return [(when, measured[(cell, when)] * off.get((cell, when, corner_.temp), 1.0))
@@ -431,7 +431,7 @@ def test_direct_run_of_a_nand3_state(kit, pool, one_state):
     point = Point("tt", 1.2, 25.0, COOL)
     vector = {"A": True, "B": True, "C": False}
     (figures,) = pool.run([verify.direct_job(kit, "sg13g2_nand3_1", "A&B&!C", vector, point)])
-    powers = verify.direct(["sg13g2_nand3_1"], point, pool, kit)
+    powers = verify.direct(["sg13g2_nand3_1"], [point], pool, kit, "playback tt")[point]
 
     assert 5e-12 < figures["power"] < 100e-12
     assert figures["v_Y"] == pytest.approx(1.2, abs=1e-3)
@@ -444,8 +444,8 @@ def test_direct_run_of_a_nand3_state(kit, pool, one_state):
 
 
 def test_direct_run_with_a_wrong_output_fails(pool, one_state):
-    with pytest.raises(DirectError, match=r"sg13g2_nand3_1 A&B&!C: output Y sits at 1\.2 V"):
-        verify.direct(["sg13g2_nand3_1"], Point("tt", 1.2, 25.0, COOL), pool, InvertedNandKit())
+    with pytest.raises(DirectError, match=r"sg13g2_nand3_1 A&B&!C: output Y sits at 1\.2 V.*, at tt 1\.2 V 25 C$"):
+        verify.direct(["sg13g2_nand3_1"], [Point("tt", 1.2, 25.0, COOL)], pool, InvertedNandKit(), "playback tt")
 
 
 # libraries played back at the point that each names
@@ -495,9 +495,10 @@ def stepped(name="stepped run"):
 def stub_stepping(monkeypatch, kit, measured, stepped_states):
     stub_simulation(monkeypatch, kit, measured)
 
-    def direct(cells, point, pool, kit_):
-        return {key: (stepped() if (*key, point.temp) in stepped_states else value)
-                for key, value in measured.items() if key[0] in cells}
+    def direct(cells, points, pool, kit_, stage):
+        return {point: {key: (stepped() if (*key, point.temp) in stepped_states else value)
+                        for key, value in measured.items() if key[0] in cells}
+                for point in points}
 
     monkeypatch.setattr(verify, "direct", direct)
 
@@ -558,14 +559,18 @@ def test_direct_keeps_a_stepped_state_and_checks_the_rest(kit, monkeypatch):
     class SteppingPool:
         def outcomes(self, jobs, stage=None):
             self.stage = stage
+            self.count = len(jobs)
             return [stepped(job.name) if "A&X" in job.name else {"power": 1e-10, "v_X": 0.0} for job in jobs]
 
     pool = SteppingPool()
-    powers = verify.direct(["sg13g2_buf_1"], Point("tt", 1.2, 25.0, COOL), pool, kit)
+    cool, hot = Point("tt", 1.2, 25.0, COOL), Point("tt", 1.2, 85.0, None)
+    powers = verify.direct(["sg13g2_buf_1"], [cool, hot], pool, kit, "playback tt")
 
-    assert powers[("sg13g2_buf_1", "!A&!X")] == 1e-10
-    assert isinstance(powers[("sg13g2_buf_1", "A&X")], SteppedError)
-    assert pool.stage == "playback tt 1.2 V 25 C"
+    for point in (cool, hot):
+        assert powers[point][("sg13g2_buf_1", "!A&!X")] == 1e-10
+        assert isinstance(powers[point][("sg13g2_buf_1", "A&X")], SteppedError)
+    assert pool.stage == "playback tt"
+    assert pool.count == 4
 
 
 # one report per process
