@@ -2,9 +2,9 @@ import sys
 
 
 def main(argv=None):
-    # the command's modules are imported inside the handler, so that a Ctrl-C
-    # while numpy or the kit loads ends as one does later, and the pools have
-    # killed their ngspice runs by the time it arrives here
+    # import the command's modules inside the handler, so that a Ctrl-C while
+    # numpy or the kit loads ends like any other, with one line and status 130;
+    # the pools have killed their ngspice runs by the time it gets here
     try:
         from jigstack import commands
 

@@ -217,3 +217,26 @@ def test_an_interrupt_during_a_sweep_kills_its_ngspice_and_ends_with_one_line(tm
 
     assert_clean_interrupt(tmp_path, process)
     assert len(started_runs(tmp_path)) == 1
+
+
+@pytest.mark.xfail(strict=True, reason="an interrupt while Python imports site, before the first statement of "
+                                       "jigstack, ends with Python's fatal error, a traceback and status 1")
+def test_an_interrupt_before_the_first_statement_ends_with_one_line(tmp_path):
+    # a sitecustomize that waits holds the start where no jigstack code has run
+    site = tmp_path / "site"
+    site.mkdir()
+    (site / "sitecustomize.py").write_text(
+        "import pathlib, time\n"
+        f"pathlib.Path({str(tmp_path / 'waiting')!r}).touch()\n"
+        "for _ in range(1000):\n"
+        "    time.sleep(0.01)\n")
+    (tmp_path / "models").mkdir()
+    environment = dict(os.environ, PYTHONPATH=str(site))
+    process = subprocess.Popen([sys.executable, "-m", "jigstack.cli", "--help"], cwd=ROOT, env=environment,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+
+    poll(lambda: (tmp_path / "waiting").exists() or process.poll() is not None, "the start held")
+    process.send_signal(signal.SIGINT)
+
+    assert finish(process) == (130, "", "jigstack: interrupted\n")
