@@ -90,10 +90,11 @@ paper: venv
 unit: venv
 	$(BIN)/python -m pytest -q
 
-# prediction against direct ngspice runs in CPU time, outside make test
+# prediction against direct ngspice runs in CPU time with one worker,
+# outside make test
 bench: venv
 	mkdir -p reports
-	$(BIN)/python -m bench.speed --jobs $(JOBS)
+	$(BIN)/python -m bench.speed --jobs 1
 
 # each step timed, in the order of the prerequisites it replaces
 STEPS := unit models leave-top-out playback convergence rescale mapping design-power kit-median paper

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import shlex
 import sys
 import tempfile
 import time
@@ -10,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jigstack import device as dev
-from jigstack import files, leakage, library, project, spec, stacks
+from jigstack import arguments, files, leakage, library, project, spec, stacks
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import STEPPED, Job, JobError, Pool, SteppedError, render
@@ -298,7 +297,7 @@ def report_text(command, model, processors, cells, where, phases, shared_run):
         f"every cell in one batch from the kit and the model file in memory, run {REPEATS} times; the read of the "
         f"kit and the model file and the writing of the view are timed beside it. The ngspice runs were made in a "
         f"fresh build folder with one worker, so that none came from the cache. The CPU is {model}, and "
-        f"{processors} processors were given to the run.",
+        f"{processors} {'processor was' if processors == 1 else 'processors were'} given to the run.",
         "",
         "| | states and points | failed | CPU s | CPU ms per state and point | ngspice over this | wall s |",
         "|---|---|---|---|---|---|---|",
@@ -369,7 +368,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     parser.add_argument("--report", metavar="FILE", help=f"report to write (default: {REPORT})")
     args = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "bench.speed", *argv])
+    command = arguments.command_line(["python", "-m", "bench.speed", *argv])
     jobs = args.jobs or os.cpu_count()
 
     try:

@@ -1,11 +1,9 @@
-import argparse
 import math
 import re
-import shlex
 import sys
 from dataclasses import dataclass
 
-from jigstack import files, pending, project, spec
+from jigstack import arguments, files, pending, project, spec
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import Pool, SteppedError
@@ -98,8 +96,9 @@ def check(cells, points, pool, kit, listed):
         raise ConvergenceError("no cell or no point to run")
     runs = {}
     stepped = []
+    measured = direct(cells, points, pool, kit, "convergence")
     for point in points:
-        powers = direct(cells, point, pool, kit, "convergence")
+        powers = measured[point]
         for cell in cells:
             runs[(cell, point)] = [when for when, _ in states_from_kit(kit, cell)]
         for (cell, when), outcome in powers.items():
@@ -153,7 +152,7 @@ def write_report(result, path, command):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="python -m jigstack.convergence",
         description="Run every state of the written cells directly at every locked corner and at 175 C.")
     parser.add_argument("--pending")
@@ -162,7 +161,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "jigstack.convergence", *argv])
+    command = arguments.command_line(["python", "-m", "jigstack.convergence", *argv])
 
     try:
         report = project.path(REPORT, args.report)

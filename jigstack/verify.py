@@ -1,6 +1,4 @@
-import argparse
 import math
-import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -279,28 +277,33 @@ def check_outputs(cell, when, levels, voltages, vdd):
                 f"more than {spec.RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
 
 
-def direct(cells, point, pool, kit, stage="playback"):
+def direct(cells, points, pool, kit, stage):
+    # every point in one batch, so that the stage's progress spans them all
     jobs = []
     expected = []
-    for cell in cells:
-        functions = output_functions(kit, cell)
-        for when, vector in states_from_kit(kit, cell):
-            jobs.append(direct_job(kit, cell, when, vector, point))
-            levels = {output: function.evaluate(vector) for output, function in functions.items()}
-            expected.append((cell, when, levels))
+    for point in points:
+        for cell in cells:
+            functions = output_functions(kit, cell)
+            for when, vector in states_from_kit(kit, cell):
+                jobs.append(direct_job(kit, cell, when, vector, point))
+                levels = {output: function.evaluate(vector) for output, function in functions.items()}
+                expected.append((point, cell, when, levels))
 
     # a state whose run stepped has no reference and maps to its error
-    powers = {}
-    outcomes = pool.outcomes(jobs, stage=f"{stage} {label(point)}")
-    for (cell, when, levels), figures in zip(expected, outcomes, strict=True):
+    powers = {point: {} for point in points}
+    outcomes = pool.outcomes(jobs, stage=stage)
+    for (point, cell, when, levels), figures in zip(expected, outcomes, strict=True):
         if isinstance(figures, SteppedError):
-            powers[(cell, when)] = figures
+            powers[point][(cell, when)] = figures
             continue
         voltages = {output: figures[f"v_{output}"] for output in levels}
-        check_outputs(cell, when, levels, voltages, point.vdd)
+        try:
+            check_outputs(cell, when, levels, voltages, point.vdd)
+        except DirectError as error:
+            raise DirectError(f"{error}, at {label(point)}") from None
         if not figures["power"] > 0:
             raise DirectError(f"{cell} {when} at {label(point)}: ngspice power {figures['power']!r} W is not positive")
-        powers[(cell, when)] = figures["power"]
+        powers[point][(cell, when)] = figures["power"]
     return powers
 
 
@@ -350,8 +353,10 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
     found = predict_all([(cell, corners[point]) for cell, point in requests], getattr(pool, "jobs", 1), models)
     predicted = dict(zip(requests, found, strict=True))
 
+    stage = f"playback {', '.join(dict.fromkeys(point.process for point in played))}"
+    measured_at = direct(cells, played, pool, kit, stage)
     for point in played:
-        measured = direct(cells, point, pool, kit)
+        measured = measured_at[point]
         library, present = libraries.get(point, (None, set()))
 
         for cell in cells:
@@ -546,7 +551,7 @@ def point_line(point, rows):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="jigstack playback", description="Play leakage views back against direct ngspice runs.",
         epilog=arguments.EXIT_STATUSES)
     parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
@@ -575,7 +580,7 @@ def main(argv=None):
     parser.add_argument("--report", metavar="FILE",
                         help="one report of every point, in place of reports/playback_PROCESS.md for each process")
     args = parser.parse_args(argv)
-    command = shlex.join(["jigstack", "playback", *argv])
+    command = arguments.command_line(["jigstack", "playback", *argv])
 
     # an old report would read as this run's result if the playback stopped
     # on an error, so it is removed first

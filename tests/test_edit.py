@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import cli, device, edit, liberty, library, pending, spec, stacks
+from jigstack import cli, device, edit, leakage, liberty, library, pending, spec, stacks
 from jigstack.edit import EditError
 from jigstack.kit import Kit
 from jigstack.liberty import LibertyError
@@ -619,7 +619,7 @@ def test_a_view_without_a_solved_cell_fails(kit, monkeypatch):
 
 def test_view_and_rescale_name_an_unsolved_cell_with_its_state_and_point(tmp_path, capsys, kit, monkeypatch):
     cells = ["sg13g2_nand3_1", "sg13g2_inv_8"]
-    found = edit.leakage.solve_cells(cells, "tt", [[(1.2, 85.0)]] * 2, device.load("tt"), kit)
+    found = leakage.solve_cells(cells, "tt", [[(1.2, 85.0)]] * 2, device.load("tt"), kit)
     slowest, name = slowest_row({f"{cell} {when}": solution
                                  for cell, solved in zip(cells, found) for when, solution in solved[0]})
     monkeypatch.setattr(stacks, "MAX_ITERATIONS", slowest - 1)
