@@ -23,7 +23,6 @@ CORE_START = (np.log(3e-7), 1.0, 0.05, 1.35, 0.0)
 CORE_SCALE = (1.0, 0.1, 0.01, 0.1, 1e-4)
 CORE_EVALUATIONS = 2000
 CORE_POLISH = 20
-CORE_STEP = 1e-13
 
 # every sweep point's drain current within this factor of ngspice's
 DRAIN_FACTOR = 10.0
@@ -221,6 +220,28 @@ def core_jacobian(model, vgs, vds, vsb, temps):
     ], axis=-1)
 
 
+def polish(residual, jacobian, point, scale, magnitude):
+    # the steps end at the first one that is no less than half the step
+    # before it and moves no parameter further than one rounding of every
+    # residual, each in the worst direction, could; below that the kernel's
+    # last bits, not the data, set the step
+    previous = np.inf
+    for _ in range(CORE_POLISH):
+        inverse = np.linalg.pinv(jacobian(point) * scale)
+        step = -(inverse @ residual(point))
+        floor = np.finfo(float).eps * (np.abs(inverse) @ magnitude)
+        if not (np.isfinite(step).all() and np.isfinite(floor).all()):
+            raise FitError("core fit: a Gauss-Newton step is not finite")
+        point = point + step * scale
+        size = np.abs(step).max()
+        if size >= previous / 2 and (np.abs(step) <= floor).all():
+            return point
+        previous = size
+    over = np.abs(step) / np.maximum(floor, np.finfo(float).tiny)
+    raise FitError(f"core fit: Gauss-Newton steps still {size:.3g} after {CORE_POLISH}, {over.max():.3g} times "
+                   f"their rounding floor")
+
+
 def fit_core(model, data, removed=None):
     pick = data["usable"] & (data["vgs"] <= model.vth(data["vsb"], data["vds"], data["temps"]) - 0.1)
     args = [data[name][pick] for name in ("vgs", "vds", "vsb", "temps")]
@@ -254,15 +275,9 @@ def fit_core(model, data, removed=None):
         # Levenberg-Marquardt stops short of the minimum by up to 1e-8 in m,
         # which another machine's rounding moves, so Gauss-Newton steps on the
         # analytic Jacobian finish the way
-        point = result.x
-        for _ in range(CORE_POLISH):
-            rows = jacobian(point)
-            step = np.linalg.lstsq(rows * scale[free], -residual(point), rcond=None)[0]
-            point = point + step * scale[free]
-            if np.abs(step).max() <= CORE_STEP:
-                break
-        else:
-            raise FitError(f"core fit: Gauss-Newton steps still {np.abs(step).max():.3g} after {CORE_POLISH}")
+        model.core = dev.Core(*full(result.x))
+        magnitude = weight * (np.abs(model.log_core(*args)) + np.abs(target))
+        point = polish(residual, jacobian, result.x, scale[free], magnitude)
         values = full(point)
         misfit = residual(point)
         rows = jacobian(point)
