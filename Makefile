@@ -14,7 +14,7 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
-.PHONY: venv fit views models samples leave-top-out playback device-playback convergence rescale mapping design-power kit-median paper unit test bench
+.PHONY: venv fit views models refit-kernels samples leave-top-out playback device-playback convergence rescale mapping design-power kit-median paper unit test bench
 
 venv: $(VENV)/.installed
 
@@ -36,6 +36,12 @@ views: venv
 models: venv
 	for process in $(PROCESSES); do $(JIGSTACK) check-model --process $$process || exit 1; done
 	$(MAKE) views
+
+# each process refitted under every OpenBLAS kernel of the processor and with
+# numpy's AVX-512 and AVX2 dispatch off; uses the sweeps that models left in
+# the cache
+refit-kernels: venv
+	$(BIN)/python -m jigstack.kernels --jobs $(JOBS)
 
 samples: views
 	mkdir -p lib
@@ -96,7 +102,7 @@ bench: venv
 	$(BIN)/python -m bench.speed --jobs $(JOBS)
 
 # each step timed, in the order of the prerequisites it replaces
-STEPS := unit models leave-top-out playback convergence rescale mapping design-power kit-median paper
+STEPS := unit models refit-kernels leave-top-out playback convergence rescale mapping design-power kit-median paper
 
 test: venv
 	@for step in $(STEPS); do \

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from jigstack import device as dev
-from jigstack import fit
+from jigstack import fit, kernels
 from jigstack.cli import TOLERANCE, differences
 
 CASES = Path(__file__).parent / "cases" / "fit"
@@ -29,34 +29,16 @@ def against_committed(process, fresh):
     return differences(fresh, {key: expected[key] for key in fresh})
 
 
-def cpu_flags():
-    for line in Path("/proc/cpuinfo").read_text().splitlines():
-        if line.startswith("flags"):
-            return set(line.split(":", 1)[1].split())
-    raise RuntimeError("/proc/cpuinfo has no flags line")
-
-
-def settings():
-    # every OpenBLAS kernel that this processor executes, and numpy's AVX-512
-    # and AVX2 dispatch turned off in turn
-    flags = cpu_flags()
-    found = [{"OPENBLAS_CORETYPE": core} for core in ("Haswell", "Zen", "Sandybridge", "Prescott")]
-    if "avx512f" in flags:
-        found.append({"OPENBLAS_CORETYPE": "SkylakeX"})
-        found.append({"NPY_DISABLE_CPU_FEATURES": "X86_V4"})
-    found.append({"NPY_DISABLE_CPU_FEATURES": "X86_V4 X86_V3" if "avx512f" in flags else "X86_V3"})
-    return found
-
-
 @pytest.mark.parametrize("process", PROCESSES)
 def test_refit_of_the_records_equals_the_committed_model(process):
     assert against_committed(process, refit.refit(process)) == []
 
 
-@pytest.mark.parametrize("setting", settings(), ids=lambda s: " ".join(f"{k}={v}" for k, v in s.items()))
+@pytest.mark.parametrize("setting", kernels.this_machine(), ids=kernels.name)
 def test_refit_under_another_kernel_equals_the_committed_model(setting):
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "PYTHONPATH": str(CASES), **setting}
-    script = "import json, refit; print(json.dumps({p: refit.refit(p) for p in ('tt', 'ss', 'ff')}))"
+    script = ("import json, os, refit; from jigstack import kernels; kernels.confirm(kernels.requested(os.environ)); "
+              "print(json.dumps({p: refit.refit(p) for p in ('tt', 'ss', 'ff')}))")
     done = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True, check=False)
     assert done.returncode == 0, done.stderr[-2000:]
     fresh = json.loads(done.stdout)
