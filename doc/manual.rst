@@ -334,7 +334,7 @@ Reproducible refit
    * - threshold
      - linear least squares by Householder QR on columns scaled to unit norm
    * - core (I_o, m, eta, n0, n1)
-     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until no parameter moves by more than 1e-13 of its scale, at most 20 steps
+     - Levenberg-Marquardt with the analytic Jacobian, from a fixed start and a fixed scaling, then Gauss-Newton steps until the steps stop shrinking at the rounding floor, at most 20 steps
    * - correction R
      - products of Legendre polynomials of the biases scaled to [-1, 1] over the swept box and of the temperature functions of u, solved by QR
    * - tables
@@ -342,9 +342,15 @@ Reproducible refit
    * - drain share
      - the ratio of the two junction currents at each grid point, with no solve
 
+The Gauss-Newton polish ends at the first step that is at least half the step before it and moves no parameter by more than its rounding floor. The floor of a parameter is how far one rounding of every residual, each by 2.2e-16 of the sum of its two log currents in magnitude and each in the worst direction, moves that parameter through the pseudo-inverse of the scaled Jacobian. Below it the last bits of the kernel set the step, and the iteration only swaps between neighbouring points. Steps that still shrink by more than half after 20 steps, or that stop shrinking above their floor, fail the fit. The fixed bound of 1e-13 that came before failed the ss fit of the 0.74/0.26 um NMOS under the Sandybridge and Prescott kernels, where the steps swapped between two points 2.01e-13 apart.
+
 A parameter that the data leave undetermined is removed from the model, not tolerated by the check. Its standard error is computed from the fit's own residual, floored at one part in a million of the current (1 uV for the threshold), and a parameter that is not at least three standard errors is removed, the weakest first, until every one left is. ``kappa`` and ``Vth0`` of the threshold, and ``I_o`` and ``n0`` of the core, are never removed. The model file lists every removed parameter under ``removed``, and ``make models`` refits with that list, so that a removal cannot flip between machines. numpy and scipy are pinned to exact versions in ``pyproject.toml``, because a new wheel brings its own OpenBLAS and its own vectorised ``exp`` and ``log``. The Makefile sets one OpenMP and OpenBLAS thread for its Python steps. With the threads free, the fit of one process took 138.5 CPU seconds against 12.1 s.
 
 ``tests/test_refit.py`` refits three geometries per process (the 0.74/0.13 um NMOS and the 1.12/0.13 um PMOS of ``sg13g2_nand3_1``, and the 1.48/0.13 um NMOS with ng=2 of ``sg13g2_nor2_2``, whose drain share varies most) from sweep records committed in ``tests/cases/fit`` and compares every parameter and residual with the committed model files within one part in a million. It runs the refit in a subprocess under each OpenBLAS core type that the processor executes (Haswell, Zen, Sandybridge and Prescott, and SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch turned off (and its AVX-512 dispatch where present), and in the test process from records moved by one part in 1e12 in a fixed pattern. A move of one part in 1e4 must show as a difference.
+
+``make refit-kernels`` (``python -m jigstack.kernels``, a step of ``make test`` after ``make models``) refits every geometry of each process under the same settings, from the sweeps that ``make models`` left in the cache, and compares each refit with its committed model file as ``check-model`` does. The settings follow the flags line of ``/proc/cpuinfo`` and are listed once, in ``jigstack/kernels.py``. Each refit of one process under one setting runs in its own Python process, ``JOBS`` of them at once. Before it fits, each reads its setting back from the loaded libraries, the core name from numpy's and scipy's OpenBLAS and the dispatch targets from numpy, because numpy 2.4 turns off only its dispatch targets, such as ``X86_V3`` and ``X86_V4``, and ignores a feature name such as ``AVX512F`` without a message. With the pinned wheels OpenBLAS runs its Haswell kernels for ``Zen``, so that setting repeats ``Haswell``, and names its Prescott kernels ``Katmai``. The run fails when a refit differs from its file, when a setting cannot be read back, and when ``/proc/cpuinfo`` has no flags line, and it names the process and setting of every failed refit.
+
+Pinned to two processors, the target adds 2 min 28 s to ``make test``, with 278 s of user CPU for its 21 refits from a full cache. That run was ``taskset -c 0,1 make refit-kernels JOBS=2`` on the eight-processor AVX-512 machine of this change, whose other processors ran other work at the time. Its time on eight processors was not measured. The unit tests of the polish and of the target, ``tests/test_polish.py`` and ``tests/test_kernels.py``, took 1 s and 7 s on the same two processors.
 
 Leave-top-out run
 -----------------
