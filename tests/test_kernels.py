@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -76,7 +77,7 @@ def test_a_numpy_target_that_is_still_dispatched_or_unknown_is_refused(target, m
 
 def test_a_setting_that_numpy_refuses_while_it_is_imported_fails(tmp_path):
     done = subprocess.run([sys.executable, "-m", "jigstack.kernels", "--models", str(tmp_path), "--refit", "ss"],
-                          env={**kernels.os.environ, "NPY_DISABLE_CPU_FEATURES": "X86_V2"}, capture_output=True,
+                          env={**os.environ, "NPY_DISABLE_CPU_FEATURES": "X86_V2"}, capture_output=True,
                           text=True, check=False)
     assert done.returncode == 1
     assert "refit-kernels: During parsing environment variable" in done.stderr
