@@ -1,4 +1,5 @@
 import copy
+import math
 import re
 from bisect import bisect_right
 from dataclasses import dataclass, field
@@ -12,12 +13,17 @@ class LibertyError(Exception):
     pass
 
 
+# a statement that was read keeps its text in original, as its key at reading,
+# the blanks and comments before it and the statement itself; the writer
+# prints that text while the key still holds, and the statement is None when
+# OpenSTA would refuse it, as after a list that ends in a comma
 @dataclass
 class Attribute:
     name: str
     value: str
     line: int = field(default=0, compare=False)
     comments: list[str] = field(default_factory=list, compare=False)
+    original: "tuple | None" = field(default=None, compare=False, repr=False)
 
 
 @dataclass
@@ -26,6 +32,7 @@ class ComplexAttribute:
     values: list[str]
     line: int = field(default=0, compare=False)
     comments: list[str] = field(default_factory=list, compare=False)
+    original: "tuple | None" = field(default=None, compare=False, repr=False)
 
 
 _MISSING = object()
@@ -39,6 +46,8 @@ class Group:
     line: int = field(default=0, compare=False)
     comments: list[str] = field(default_factory=list, compare=False)
     closing_comments: list[str] = field(default_factory=list, compare=False)
+    original: "tuple | None" = field(default=None, compare=False, repr=False)
+    original_closing: "tuple | None" = field(default=None, compare=False, repr=False)
 
     def groups(self, name=None) -> list["Group"]:
         return [child for child in self.children
@@ -84,6 +93,16 @@ class Library(Group):
     leading_comment: str = ""
     source: str = field(default="<string>", compare=False, repr=False)
     trailing_comments: list[str] = field(default_factory=list, compare=False)
+    original_leading: "tuple | None" = field(default=None, compare=False, repr=False)
+    original_trailing: "tuple | None" = field(default=None, compare=False, repr=False)
+
+
+def _key(node):
+    if isinstance(node, Attribute):
+        return (node.name, node.value, tuple(node.comments))
+    if isinstance(node, ComplexAttribute):
+        return (node.name, tuple(node.values), tuple(node.comments))
+    return (node.name, tuple(node.args), tuple(node.comments))
 
 
 # tokenizer
@@ -273,6 +292,8 @@ class _Parser:
         stack = [root]
         children = root.children
         marked = self.marked
+        text, positions = self.text, self.positions
+        written = positions[0]
         index = 0
         while index < count:
             lexeme = lexemes[index]
@@ -285,8 +306,11 @@ class _Parser:
             if lexeme == "}":
                 if len(stack) == 1:
                     self.fail(index, "'}' without an open group")
+                group = stack[-1]
                 if marked and marked[-1] <= index:
-                    stack[-1].closing_comments = self.taken(index + 1)
+                    group.closing_comments = self.taken(index + 1)
+                group.original_closing = (tuple(group.closing_comments), text[written:positions[index]])
+                written = positions[index] + 1
                 stack.pop()
                 children = stack[-1].children
                 index += 1
@@ -312,6 +336,9 @@ class _Parser:
                 end = self.end(index + 3, lexeme, "';'")
                 if marked and marked[-1] < end:
                     attribute.comments = self.taken(end)
+                start, stop = positions[index], positions[end - 1] + len(lexemes[end - 1])
+                attribute.original = (_key(attribute), text[written:start], text[start:stop])
+                written = stop
                 children.append(attribute)
                 index = end
                 continue
@@ -321,6 +348,7 @@ class _Parser:
 
             # argument list
             values = []
+            ended_by_comma = False
             cursor = index + 2
             if cursor < count and lexemes[cursor] == ")":
                 cursor += 1
@@ -335,6 +363,7 @@ class _Parser:
 
                         # a comma may end the list, as Yosys reads it
                         if cursor < count and lexemes[cursor] == ")":
+                            ended_by_comma = True
                             cursor += 1
                             break
                     elif cursor < count and lexemes[cursor] == ")":
@@ -349,6 +378,9 @@ class _Parser:
                 group = Group(lexeme, values, [], self.line(index))
                 if marked and marked[-1] <= cursor:
                     group.comments = self.taken(cursor + 1)
+                start, stop = positions[index], positions[cursor] + 1
+                group.original = (_key(group), text[written:start], None if ended_by_comma else text[start:stop])
+                written = stop
                 children.append(group)
                 stack.append(group)
                 children = group.children
@@ -360,6 +392,10 @@ class _Parser:
                 end = self.end(cursor, f"{lexeme} (...)", "';' or '{'")
                 if marked and marked[-1] < end:
                     attribute.comments = self.taken(end)
+                start, stop = positions[index], positions[end - 1] + len(lexemes[end - 1])
+                attribute.original = (_key(attribute), text[written:start],
+                                      None if ended_by_comma else text[start:stop])
+                written = stop
                 children.append(attribute)
                 index = end
 
@@ -373,9 +409,12 @@ class _Parser:
             line = others[0].line if others else libraries[1].line if libraries else 1
             raise LibertyError(f"{self.source}:{line}: expected exactly one library group")
         top = libraries[0]
+        trailing = self.taken(count + 1)
         return Library(top.name, top.args, top.children, top.line, comments=top.comments,
-                       closing_comments=top.closing_comments, leading_comment=leading, source=self.source,
-                       trailing_comments=self.taken(count + 1))
+                       closing_comments=top.closing_comments, original=top.original,
+                       original_closing=top.original_closing, leading_comment=leading, source=self.source,
+                       trailing_comments=trailing, original_leading=(leading, text[:positions[0]]),
+                       original_trailing=(tuple(trailing), text[written:]))
 
 
 def parse(text: str, source: str = "<string>") -> Library:
@@ -444,59 +483,148 @@ def _written_comments(comments, node, where, source):
     return written
 
 
-def _write_group(group, depth, lines, source):
-    indent = "  " * depth
+# a statement that was read without its ';' gets one when the text after it
+# holds no line end, or a '//' comment before it, because the statement that
+# now follows would run on; Yosys refuses even a '}' on the same line
+_END = re.compile(r'\\\r?\n|' + _COMMENT + r'|' + _LINE_COMMENT + r'|\n|;')
+
+
+def _needs_semicolon(gap):
+    ending = None
+    for match in _END.finditer(gap):
+        mark = match.group()
+        if mark == ";":
+            return False
+        if ending is None and (mark.startswith("//") or (mark[0] != "\\" and "\n" in mark)):
+            ending = mark
+    return ending is None or ending.startswith("//")
+
+
+def _line_comment(comments):
+    return any(comment.startswith("//") for comment in comments)
+
+
+def _line_comments_in(text):
+    return any(match.group(1) is None for match in _LEADING.finditer(text))
+
+
+def _gap_holds(gap, comments):
+    return not _line_comment(comments) and _ANY_COMMENT.findall(gap) == list(comments)
+
+
+def _attribute_text(attribute, indent, source):
+    _check_name(attribute, source)
+    _check_value(attribute, source)
+    return f"{attribute.name} : {attribute.value};"
+
+
+def _complex_text(attribute, indent, source):
+    _check_name(attribute, source)
+    for value in attribute.values:
+        _check_lexeme(value, attribute, source)
+    if attribute.name == "values" and len(attribute.values) > 1:
+        # table rows one to a line, as the kit writes them
+        rows = "".join(f"\n{indent}  {value}, \\" for value in attribute.values[:-1])
+        return f"values ( \\{rows}\n{indent}  {attribute.values[-1]} \\\n{indent});"
+    return f"{attribute.name} ({', '.join(attribute.values)});"
+
+
+def _header_text(group, indent, source):
     _check_name(group, source)
     for argument in group.args:
         _check_lexeme(argument, group, source)
-    header = f"{indent}{group.name} ({', '.join(group.args)})"
-    if group.comments and depth == 0:
+    return f"{group.name} ({', '.join(group.args)}) {{"
+
+
+class _Writer:
+    def __init__(self, source):
+        self.source = source
+        self.chunks = []
+        self.open = False
+
+    def kept(self, gap, body):
+        if self.open and _needs_semicolon(gap):
+            self.chunks.append(";")
+        self.chunks += (gap, body)
+        self.open = body[-1] not in ";{}"
+
+    def new(self, node, comments, where, indent, body):
+        if comments:
+            self.chunks.extend(f"\n{indent}{comment}"
+                               for comment in _written_comments(comments, node, where, self.source))
+        self.chunks.append(f"\n{indent}{body}")
+        self.open = False
+
+    # a statement keeps its text while its key holds, and its blanks and
+    # comments when only its value or arguments changed
+    def statement(self, node, depth, text):
+        indent = "  " * depth
+        original = node.original
+        if original is not None:
+            key = _key(node)
+            if key == original[0] and original[2] is not None and not _line_comment(node.comments):
+                self.kept(original[1], original[2])
+                return
+            if key[-1] == original[0][-1] and _gap_holds(original[1], node.comments):
+                self.kept(original[1], text(node, indent, self.source))
+                return
+        self.new(node, node.comments, "before", indent, text(node, indent, self.source))
+
+    def library_header(self, library):
+        original = library.original
+        if (original is not None and _key(library) == original[0] and original[2] is not None
+                and not _line_comment(library.comments)):
+            self.kept(original[1], original[2])
+            return
+
         # the library's own comments stay in its header line, because on a line
         # before it they would be read back into the leading comment, and Yosys
         # ends a statement at a line break between ')' and '{'
-        header += "".join(f" {comment}" for comment in _written_comments(group.comments, group, "in", source))
-    elif group.comments:
-        lines.extend(indent + comment for comment in _written_comments(group.comments, group, "before", source))
-    lines.append(header + " {")
+        header = _header_text(library, "", self.source)[:-2]
+        header += "".join(f" {comment}" for comment in _written_comments(library.comments, library, "in",
+                                                                          self.source))
+        self.chunks.append(header + " {")
+        self.open = False
 
-    inner = indent + "  "
-    for child in group.children:
-        if isinstance(child, (Attribute, ComplexAttribute)) and child.comments:
-            lines.extend(inner + comment for comment in _written_comments(child.comments, child, "before", source))
-        if isinstance(child, Attribute):
-            _check_name(child, source)
-            _check_value(child, source)
-            lines.append(f"{inner}{child.name} : {child.value};")
-        elif isinstance(child, ComplexAttribute):
-            _check_name(child, source)
-            for value in child.values:
-                _check_lexeme(value, child, source)
-            if child.name == "values" and len(child.values) > 1:
-                # table rows one to a line, as the kit writes them
-                lines.append(f"{inner}{child.name} ( \\")
-                rows = [f"{inner}  {value}, \\" for value in child.values]
-                rows[-1] = f"{inner}  {child.values[-1]} \\"
-                lines.extend(rows)
-                lines.append(f"{inner});")
-            else:
-                lines.append(f"{inner}{child.name} ({', '.join(child.values)});")
-        elif isinstance(child, Group):
-            _write_group(child, depth + 1, lines, source)
+    def group(self, group, depth):
+        if depth == 0:
+            self.library_header(group)
         else:
-            raise LibertyError(f"{source}:{group.line}: {type(child).__name__} in {group.name} "
-                               f"is not a Liberty statement")
+            self.statement(group, depth, _header_text)
 
-    if group.closing_comments:
-        lines.extend(inner + comment for comment in _written_comments(
-            group.closing_comments, group, "before the closing brace of", source))
-    lines.append(f"{indent}}}")
+        for child in group.children:
+            if isinstance(child, Attribute):
+                self.statement(child, depth + 1, _attribute_text)
+            elif isinstance(child, ComplexAttribute):
+                self.statement(child, depth + 1, _complex_text)
+            elif isinstance(child, Group):
+                self.group(child, depth + 1)
+            else:
+                raise LibertyError(f"{self.source}:{group.line}: {type(child).__name__} in {group.name} "
+                                   f"is not a Liberty statement")
+
+        original = group.original_closing
+        closing = group.closing_comments
+        if original is not None and original[0] == tuple(closing) and not _line_comment(closing):
+            self.kept(original[1], "}")
+            return
+        indent = "  " * depth
+        self.chunks.extend(f"\n{indent}  {comment}" for comment in _written_comments(
+            closing, group, "before the closing brace of", self.source))
+        self.chunks.append(f"\n{indent}}}")
+        self.open = False
 
 
 def write(library: Library) -> str:
-    lines = []
     source = library.source
+    writer = _Writer(source)
+
+    # a leading comment that was read with '//' comments is written anew
+    original = library.original_leading
     comment = library.leading_comment.strip()
-    if comment:
+    if original is not None and original[0] == library.leading_comment and not _line_comments_in(original[1]):
+        writer.chunks.append(original[1])
+    elif comment:
         if "//" in comment:
             comment = _blocks(comment)
             for match in _LEADING.finditer(comment):
@@ -504,13 +632,18 @@ def write(library: Library) -> str:
                     raise _unwritable(match.group(), "before", library, source)
         if _COMMENTS.fullmatch(comment) is None:
             raise LibertyError(f"{source}:{library.line}: the leading comment is not a /* */ comment")
-        lines.append(comment)
-        lines.append("")
-    _write_group(library, 0, lines, source)
-    if library.trailing_comments:
-        lines.extend(_written_comments(library.trailing_comments, library, "after", source))
-    lines.append("")
-    return "\n".join(lines)
+        writer.chunks.append(f"{comment}\n\n")
+
+    writer.group(library, 0)
+
+    original = library.original_trailing
+    trailing = library.trailing_comments
+    if original is not None and original[0] == tuple(trailing) and not _line_comment(trailing):
+        writer.chunks.append(original[1])
+    else:
+        writer.chunks.extend(f"\n{comment}" for comment in _written_comments(trailing, library, "after", source))
+        writer.chunks.append("\n")
+    return "".join(writer.chunks)
 
 
 # equality key
@@ -758,6 +891,18 @@ def check_same_corner(base: Library, view: Library) -> None:
             _compare(f"voltage_map {name}", maps[0].get(name), maps[1].get(name), base, view)
 
 
+def new_text(node):
+    # the node and everything in it are written with the fixed indentation
+    node.original = None
+    if isinstance(node, Library):
+        node.original_leading = node.original_trailing = None
+    if isinstance(node, Group):
+        node.original_closing = None
+        for child in node.children:
+            new_text(child)
+    return node
+
+
 def _first_index(children, test, default):
     return next((index for index, child in enumerate(children) if test(child)), default)
 
@@ -777,7 +922,7 @@ def _merge_cell(cell, incoming, factor, view):
     # pg pins where the base has none, and the pins' supplies with them
     supplies = []
     if not cell.groups("pg_pin"):
-        supplies = [copy.deepcopy(group) for group in incoming.groups("pg_pin")]
+        supplies = [new_text(copy.deepcopy(group)) for group in incoming.groups("pg_pin")]
     if supplies:
         for pin in cell.groups("pin"):
             source = incoming.group("pin", unquote(pin.args[0])) if pin.args else None
@@ -792,7 +937,7 @@ def _merge_cell(cell, incoming, factor, view):
     total = incoming.attribute("cell_leakage_power")
     if total is None:
         raise LibertyError(f"{view.source}:{incoming.line}: {name} has no cell_leakage_power to merge")
-    replacement = [_converted(total, view.source, factor)]
+    replacement = [new_text(_converted(total, view.source, factor))]
     for group in incoming.groups("leakage_power"):
         value = group.attribute("value")
         if value is None:
@@ -804,7 +949,7 @@ def _merge_cell(cell, incoming, factor, view):
         moved = copy.deepcopy(group)
         moved.children = [_converted(child, view.source, factor) if original is value else child
                           for original, child in zip(group.children, moved.children)]
-        replacement.append(moved)
+        replacement.append(new_text(moved))
 
     # the view's leakage takes the place of the base's, or goes before the pins
     children = cell.children
@@ -835,7 +980,7 @@ def merge(base: Library, view: Library) -> Library:
         after = [index for index, child in enumerate(children)
                  if isinstance(child, Attribute) and child.name.startswith("nom_")]
         at = after[-1] + 1 if after else _first_index(children, _is_group, len(children))
-        children[at:at] = [copy.deepcopy(child) for child in maps]
+        children[at:at] = [new_text(copy.deepcopy(child)) for child in maps]
     return merged
 
 
@@ -882,10 +1027,22 @@ def _kind(lexeme):
     return "bare word"
 
 
+def _finite(lexeme):
+    try:
+        return math.isfinite(float(unquote(lexeme)))
+    except ValueError:
+        return True
+
+
 def _check_kind(path, name, lexeme, old):
     if lexeme[0] != '"' and _SUFFIXED.fullmatch(lexeme):
         raise LibertyError(f"path {path!r}: {lexeme} is a number with a unit suffix; give the number alone, "
                            f"in the library's unit")
+
+    # OpenSTA reads 1e999 as infinity, and Python's float takes inf, nan and
+    # Infinity in any case, so any text that float reads as such is refused
+    if not _finite(lexeme):
+        raise LibertyError(f"path {path!r}: {lexeme} is not a finite number")
     kind = _kind(lexeme)
     if old is not None and _kind(old) != kind:
         raise LibertyError(f"path {path!r}: {lexeme} is a {kind}, but the old value {old} is a {_kind(old)}")
@@ -896,8 +1053,8 @@ def _check_kind(path, name, lexeme, old):
             raise LibertyError(f"path {path!r}: {name} {lexeme} is negative")
 
 
-def edit(library: Library, path: str, value: "str | None" = None) -> Library:
-    # a value sets or adds the attribute, and no value removes it
+def edit(library: Library, path: str, value: "str | None" = None, add: bool = False) -> Library:
+    # a value sets the attribute, or adds it when asked to, and no value removes it
     steps = _steps(path)
     *groups, (name, argument) = steps
     if argument is not None:
@@ -915,10 +1072,17 @@ def edit(library: Library, path: str, value: "str | None" = None) -> Library:
         raise LibertyError(f"path {path!r} is ambiguous: {len(attributes)} attributes {name}")
 
     if value is None:
+        if add:
+            raise LibertyError(f"path {path!r}: an attribute is added with a value, not removed")
         if not attributes:
             raise LibertyError(f"path {path!r} names nothing: no attribute {name} to remove")
         target.children.remove(attributes[0])
         return edited
+    if add and attributes:
+        raise LibertyError(f"path {path!r} names an attribute that exists; set it without --add")
+    if not add and not attributes:
+        raise LibertyError(f"path {path!r} names nothing: no attribute {name} in {_describe(target)}; "
+                           f"give --add to add it")
 
     lexeme = value.strip()
     if _VALUE.fullmatch(lexeme) is None or (lexeme[0] != '"' and not _balanced(lexeme)):

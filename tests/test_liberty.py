@@ -132,7 +132,7 @@ def test_round_trip_notices_a_lost_comment():
 def test_sram_units_comment_stays_before_library_features():
     path = kit_lib("sg13g2_sram") / "RM_IHPSG13_1P_1024x64_c2_bm_bist_typ_1p20V_25C.lib"
     library = liberty.read(path)
-    written = liberty.write(library)
+    written = liberty.write(liberty.new_text(library))
     again = liberty.parse(written, "written")
     for tree in (library, again):
         features = tree.complex("library_features")
@@ -325,7 +325,8 @@ def test_semicolon_after_group_is_not_data():
     library = liberty.parse(text)
     assert liberty.data(library) == liberty.data(liberty.parse(plain))
     assert [pin.args for pin in library.group("cell").groups("pin")] == [["A"], ["Y"]]
-    assert "};" not in liberty.write(library)
+    assert liberty.write(library) == text
+    assert "};" not in liberty.write(liberty.new_text(library))
 
     empty = liberty.parse("library (x) {\n  ;\n  a : 1;;\n  b (2); ;\n}\n;\n")
     assert liberty.data(empty) == liberty.data(liberty.parse("library (x) {\n  a : 1;\n  b (2);\n}\n"))
@@ -363,7 +364,7 @@ def test_operator_values_keep_their_lexemes():
         Attribute("clear", "RESET_B'"), Attribute("preset", "SET_B ^ RESET_B")]
     assert cell.group("pin", "Q").value("function") == "IQ & RESET_B"
     assert cell.group("pin", "Q_N").value("function") == "IQN | SET_B"
-    written = liberty.write(library)
+    written = liberty.write(liberty.new_text(library))
     assert "next_state : !D;" in written
     assert "preset : SET_B ^ RESET_B;" in written
 
@@ -476,7 +477,20 @@ def test_comments_case_keeps_every_comment():
     assert again.trailing_comments == ["/* after the library */", "/* a line comment after the library */"]
     assert voltage.comments[0].startswith("/*\n    a block comment over several lines,\n")
 
-    # layout of the written text
+    # the text as read, but for the statements that hold a '//' comment
+    assert written == (path.read_text()
+                       .replace("  // a line comment before a complex attribute\n"
+                                "  capacitive_load_unit (1, /* inside an argument list */ pf);",
+                                "  /* a line comment before a complex attribute */\n"
+                                "  /* inside an argument list */\n  capacitive_load_unit (1, pf);")
+                       .replace("    area : 5.4432; // a line comment after a statement\n",
+                                "    area : 5.4432;\n    /* a line comment after a statement */\n")
+                       .replace("// a line comment before", "/* a line comment before")
+                       .replace("closing brace of a cell\n", "closing brace of a cell */\n")
+                       .replace("// a line comment after the library\n", "/* a line comment after the library */\n"))
+
+    # layout of the written text with the fixed indentation
+    written = liberty.write(liberty.new_text(library))
     assert written.startswith("/* comments at every place a statement can hold one */\n\n"
                               "library (comments) /* between the library name and its parenthesis */ {\n"
                               "  /* before a simple attribute */\n  delay_model : table_lookup;\n")
