@@ -248,9 +248,11 @@ def command_merge(args):
 def command_edit(args):
     if (args.value is None) == (not args.remove):
         raise EditError("give either a VALUE or --remove")
+    if args.add and args.remove:
+        raise EditError("give --add with a VALUE, not with --remove")
     inputs = [args.input]
     files.check_output(args.out, inputs)
-    _write(args.out, liberty.edit(liberty.read(args.input), args.path, args.value), inputs)
+    _write(args.out, liberty.edit(liberty.read(args.input), args.path, args.value, args.add), inputs)
 
 
 def command_view(args):
@@ -307,6 +309,7 @@ def add_parsers(commands):
     sub.add_argument("path", help="attribute path, such as cell(sg13g2_inv_8)/pin(A)/capacitance")
     sub.add_argument("value", nargs="?", help="Liberty value to set, in the library's own units")
     sub.add_argument("--remove", action="store_true", help="remove the attribute in place of setting it")
+    sub.add_argument("--add", action="store_true", help="add the attribute, which the group must not have yet")
     sub.add_argument("-o", "--out", required=True, help="Liberty file to write")
     sub.set_defaults(handler=command_edit)
 

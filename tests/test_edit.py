@@ -309,7 +309,7 @@ def test_edit_sets_adds_and_removes():
     path = "cell(sg13g2_nand2_1)/pin(A)/capacitance"
     assert liberty.edit(base, path, "0.0042").group("cell", "sg13g2_nand2_1").group("pin", "A").value(
         "capacitance") == "0.0042"
-    added = liberty.edit(base, "cell(sg13g2_inv_1)/pin(Y)/max_fanout", "8")
+    added = liberty.edit(base, "cell(sg13g2_inv_1)/pin(Y)/max_fanout", "8", add=True)
     pin = added.group("cell", "sg13g2_inv_1").group("pin", "Y")
     assert [child.name for child in pin.children][-1] == "max_fanout"
     removed = liberty.edit(base, path)
@@ -368,29 +368,30 @@ def test_edit_takes_a_value_of_the_same_kind(path, value):
     assert target.attribute(name).value == value
 
 
-@pytest.mark.parametrize("path, value", [
-    ("cell(sg13g2_nand2_1)/pin(A)/capacitance", "0.0042pf"),
-    ("nom_voltage", "1.2V"),
-    ("delay_model", "3ns"),
-    ("comment", "1e-3s"),
-    ("cell(sg13g2_inv_1)/pin(A)/rise_capacitance", "4.2fF"),
+@pytest.mark.parametrize("path, value, add", [
+    ("cell(sg13g2_nand2_1)/pin(A)/capacitance", "0.0042pf", False),
+    ("nom_voltage", "1.2V", False),
+    ("delay_model", "3ns", False),
+    ("comment", "1e-3s", False),
+    ("cell(sg13g2_inv_1)/pin(A)/rise_capacitance", "4.2fF", True),
 ])
-def test_edit_refuses_a_unit_suffix_whatever_the_old_value(path, value):
+def test_edit_refuses_a_unit_suffix_whatever_the_old_value(path, value, add):
     with pytest.raises(LibertyError, match=f"{value} is a number with a unit suffix"):
-        liberty.edit(case("base_nw"), path, value)
+        liberty.edit(case("base_nw"), path, value, add)
 
 
-@pytest.mark.parametrize("path", [
-    "cell(sg13g2_inv_1)/area", "cell(sg13g2_inv_1)/pin(A)/capacitance", "cell(sg13g2_inv_1)/pin(Y)/max_capacitance",
-    "default_input_pin_cap", "cell(sg13g2_inv_1)/pin(A)/fall_capacitance", "default_wire_load_area",
+@pytest.mark.parametrize("path, add", [
+    ("cell(sg13g2_inv_1)/area", False), ("cell(sg13g2_inv_1)/pin(A)/capacitance", False),
+    ("cell(sg13g2_inv_1)/pin(Y)/max_capacitance", False), ("default_input_pin_cap", False),
+    ("cell(sg13g2_inv_1)/pin(A)/fall_capacitance", True), ("default_wire_load_area", True),
 ])
-def test_area_and_capacitance_take_zero_but_not_less(path):
+def test_area_and_capacitance_take_zero_but_not_less(path, add):
     name = path.split("/")[-1]
     for value in ("-0", "0", "-0.0e3", "1e-9"):
-        liberty.edit(case("base_nw"), path, value)
+        liberty.edit(case("base_nw"), path, value, add)
     for value in ("-1e-9", "-1"):
         with pytest.raises(LibertyError) as refused:
-            liberty.edit(case("base_nw"), path, value)
+            liberty.edit(case("base_nw"), path, value, add)
         assert str(refused.value) == f"path {path!r}: {name} {value} is negative"
 
 
@@ -401,13 +402,13 @@ def test_area_and_capacitance_take_zero_but_not_less(path):
 ])
 def test_new_area_or_capacitance_takes_only_a_number(path, value, kind):
     with pytest.raises(LibertyError, match=f"{path.split('/')[-1]} takes a number, not the {kind} {value}"):
-        liberty.edit(case("base_nw"), path, value)
+        liberty.edit(case("base_nw"), path, value, add=True)
 
 
-@pytest.mark.parametrize("name, value", [("cell_footprint", '"inv"'), ("cell_footprint", "inv"),
-                                         ("dont_use", "true"), ("cell_leakage_power", "-0.1")])
-def test_new_attribute_takes_any_kind(name, value):
-    edited = liberty.edit(case("base_nw"), f"cell(sg13g2_inv_1)/{name}", value)
+@pytest.mark.parametrize("name, value, add", [("cell_footprint", '"inv"', True), ("cell_footprint", "inv", True),
+                                              ("dont_use", "true", True), ("cell_leakage_power", "-0.1", False)])
+def test_new_attribute_takes_any_kind(name, value, add):
+    edited = liberty.edit(case("base_nw"), f"cell(sg13g2_inv_1)/{name}", value, add)
     assert edited.group("cell", "sg13g2_inv_1").attribute(name).value == value
 
 
