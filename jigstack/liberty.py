@@ -483,21 +483,19 @@ def _written_comments(comments, node, where, source):
     return written
 
 
-# a statement that was read without its ';' gets one when the text after it
-# holds no line end, or a '//' comment before it, because the statement that
-# now follows would run on; Yosys refuses even a '}' on the same line
-_END = re.compile(r'\\\r?\n|' + _COMMENT + r'|' + _LINE_COMMENT + r'|\n|;')
+# a statement that was read without its ';' gets one when no line end follows
+# it before the next statement, which would otherwise run on; Yosys refuses
+# even a '}' on the same line. A '//' comment never stands in kept text, because
+# a statement or brace that holds one is written anew
+_END = re.compile(r'\\\r?\n|' + _COMMENT + r'|\n|;')
 
 
 def _needs_semicolon(gap):
-    ending = None
     for match in _END.finditer(gap):
         mark = match.group()
-        if mark == ";":
+        if mark == ";" or (mark[0] != "\\" and "\n" in mark):
             return False
-        if ending is None and (mark.startswith("//") or (mark[0] != "\\" and "\n" in mark)):
-            ending = mark
-    return ending is None or ending.startswith("//")
+    return True
 
 
 def _line_comment(comments):

@@ -1,4 +1,6 @@
+import difflib
 import os
+import re
 from decimal import Decimal
 from pathlib import Path
 
@@ -410,6 +412,144 @@ def test_new_area_or_capacitance_takes_only_a_number(path, value, kind):
 def test_new_attribute_takes_any_kind(name, value, add):
     edited = liberty.edit(case("base_nw"), f"cell(sg13g2_inv_1)/{name}", value, add)
     assert edited.group("cell", "sg13g2_inv_1").attribute(name).value == value
+
+
+def test_edit_refuses_add_with_remove():
+    with pytest.raises(LibertyError, match="an attribute is added with a value, not removed"):
+        liberty.edit(case("base_nw"), "cell(sg13g2_inv_1)/area", None, add=True)
+
+
+@pytest.mark.parametrize("path, add, message", [
+    ("cell(sg13g2_inv_1)/pin(A)/capacitanse", False,
+     "path 'cell(sg13g2_inv_1)/pin(A)/capacitanse' names nothing: no attribute capacitanse in pin (A); "
+     "give --add to add it"),
+    ("cell(sg13g2_inv_1)/pin(A)/capacitance", True,
+     "path 'cell(sg13g2_inv_1)/pin(A)/capacitance' names an attribute that exists; set it without --add"),
+])
+def test_edit_sets_only_what_exists_and_adds_only_what_does_not(path, add, message):
+    with pytest.raises(LibertyError) as refused:
+        liberty.edit(case("base_nw"), path, "0.004", add)
+    assert str(refused.value) == message
+    edited = liberty.edit(case("base_nw"), path, "0.004", not add)
+    assert edited.group("cell", "sg13g2_inv_1").group("pin", "A").value(path.split("/")[-1]) == "0.004"
+
+
+@pytest.mark.parametrize("path, value", [
+    ("cell(sg13g2_inv_1)/area", "1e999"), ("cell(sg13g2_inv_1)/area", "1.8e308"),
+    ("cell(sg13g2_inv_1)/area", "inf"), ("cell(sg13g2_inv_1)/area", "-inf"), ("cell(sg13g2_inv_1)/area", "+INF"),
+    ("cell(sg13g2_inv_1)/area", "nan"), ("cell(sg13g2_inv_1)/area", "Infinity"),
+    ("nom_voltage", "-1E+999"), ("nom_voltage", '"1e999"'), ("delay_model", "NaN"),
+])
+def test_edit_refuses_a_number_that_is_not_finite(path, value):
+    with pytest.raises(LibertyError) as refused:
+        liberty.edit(case("base_nw"), path, value)
+    assert str(refused.value) == f"path {path!r}: {value} is not a finite number"
+    with pytest.raises(LibertyError, match=" is not a finite number$"):
+        liberty.edit(case("base_nw"), "cell(sg13g2_inv_1)/dont_touch", value, add=True)
+
+
+@pytest.mark.parametrize("value", ["1.7976931348623157e308", "-1.7976931348623157e+308", "1e-999"])
+def test_edit_takes_the_largest_and_smallest_numbers(value):
+    edited = liberty.edit(case("base_nw"), "nom_voltage", value)
+    assert edited.value("nom_voltage") == value
+
+
+# text kept by the edits
+
+def changed_lines(before, after):
+    return [line for line in difflib.unified_diff(before.splitlines(), after.splitlines(), lineterm="", n=0)
+            if line[:1] in "+-" and not line.startswith(("+++", "---"))]
+
+
+def test_one_attribute_edit_of_the_kit_library_changes_one_line(tmp_path, capsys):
+    out = tmp_path / "edited.lib"
+    status, output = run(["edit", str(kit_typical()), "cell(sg13g2_inv_8)/pin(A)/capacitance", "0.0042",
+                          "-o", str(out)], capsys)
+    assert status == 0, output
+    assert changed_lines(kit_typical().read_text(), out.read_text()) == [
+        "-      capacitance : 0.0224507;", "+      capacitance : 0.0042;"]
+
+
+@pytest.mark.parametrize("path, value, add, lines", [
+    ("cell(sg13g2_inv_8)/area", "18.5", False, ["-    area : 18.144;", "+    area : 18.5;"]),
+    ("cell(sg13g2_inv_8)/pin(A)/max_transition", None, False, ["-      max_transition : 2.5074;"]),
+    ("cell(sg13g2_inv_8)/dont_use", "true", True, ["+    dont_use : true;"]),
+    ("cell(sg13g2_inv_8)/pin(A)/function", '"A"', True, ["+      function : \"A\";"]),
+])
+def test_set_remove_and_add_of_the_kit_library_change_one_line(path, value, add, lines):
+    text = kit_typical().read_text()
+    edited = liberty.write(liberty.edit(liberty.parse(text, KIT_TYPICAL), path, value, add))
+    assert changed_lines(text, edited) == lines
+
+
+def test_misspelt_attribute_fails_without_add_and_is_added_with_it(tmp_path, capsys):
+    out = tmp_path / "edited.lib"
+    path = "cell(sg13g2_inv_8)/pin(A)/capacitanse"
+    status, output = run(["edit", str(kit_typical()), path, "0.004", "-o", str(out)], capsys)
+    assert status == 1
+    assert (f"jigstack edit: path {path!r} names nothing: no attribute capacitanse in pin (A); "
+            f"give --add to add it") in output
+    assert not out.exists()
+
+    status, output = run(["edit", str(kit_typical()), path, "0.004", "--add", "-o", str(out)], capsys)
+    assert status == 0, output
+    pin = liberty.read(out).group("cell", "sg13g2_inv_8").group("pin", "A")
+    assert pin.value("capacitanse") == "0.004" and pin.value("capacitance") == "0.0224507"
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["cell(sg13g2_inv_8)/area", "18.5", "--add"],
+     "path 'cell(sg13g2_inv_8)/area' names an attribute that exists; set it without --add"),
+    (["cell(sg13g2_inv_8)/area", "--remove", "--add"], "give --add with a VALUE, not with --remove"),
+    (["cell(sg13g2_inv_8)/area", "--", "1e999"], "path 'cell(sg13g2_inv_8)/area': 1e999 is not a finite number"),
+    (["cell(sg13g2_inv_8)/area", "--", "inf"], "path 'cell(sg13g2_inv_8)/area': inf is not a finite number"),
+    (["cell(sg13g2_inv_8)/area", "--", "-inf"], "path 'cell(sg13g2_inv_8)/area': -inf is not a finite number"),
+    (["cell(sg13g2_inv_8)/area", "--", "nan"], "path 'cell(sg13g2_inv_8)/area': nan is not a finite number"),
+    (["cell(sg13g2_inv_8)/dont_use", "Infinity", "--add"],
+     "path 'cell(sg13g2_inv_8)/dont_use': Infinity is not a finite number"),
+])
+def test_edit_command_refusals(argv, message, tmp_path, capsys):
+    out = tmp_path / "edited.lib"
+    status, output = run(["edit", "-o", str(out), str(kit_typical()), *argv], capsys)
+    assert status == 1
+    assert f"jigstack edit: {message}" in output
+    assert not out.exists()
+
+
+def test_subset_of_the_kit_library_only_removes_lines():
+    text = kit_typical().read_text()
+    kept = liberty.write(liberty.subset(liberty.parse(text, KIT_TYPICAL), ["sg13g2_inv_8", "sg13g2_nand2_1"]))
+    lines = changed_lines(text, kept)
+    assert lines and all(line.startswith("-") for line in lines)
+    assert liberty.cell_names(liberty.parse(kept)) == ["sg13g2_inv_8", "sg13g2_nand2_1"]
+
+
+# lines of the leakage and supplies that a merge or rescale puts in or takes out
+LEAKAGE_LINE = re.compile(r"[+-] *(?:cell_leakage_power :|leakage_power \(\) \{|value :|when :|related_pg_pin :|"
+                          r"related_power_pin :|related_ground_pin :|pg_pin \(|voltage_name :|pg_type :|"
+                          r"voltage_map \(|\})")
+
+
+def test_merge_into_the_kit_library_changes_only_leakage_and_supplies():
+    text = kit_typical().read_text()
+    view = liberty.read(ROOT / "lib" / "jigstack_sg13g2_typ_1p20V_25C.lib")
+    merged = liberty.write(liberty.merge(liberty.parse(text, KIT_TYPICAL), view))
+    lines = changed_lines(text, merged)
+    assert [line for line in lines if not LEAKAGE_LINE.match(line)] == []
+    assert "+    leakage_power () {" in lines and "+    cell_leakage_power : 484.375;" in lines
+    assert "-    cell_leakage_power : 503.803;" in lines
+
+
+def test_rescale_keeps_the_text_of_the_base_header_and_cells(rescaled):
+    text = kit_typical().read_text()
+    written = liberty.write(rescaled)
+    assert "\n  capacitive_load_unit (1,pf);\n" in text and "\n  capacitive_load_unit (1,pf);\n" in written
+    for name in liberty.cell_names(rescaled):
+        start = text.index(f"\n  cell ({name}) {{")
+        end = text.index("\n  cell (", start + 1)
+        kept = written.index(f"\n  cell ({name}) {{")
+        lines = changed_lines(text[start:end], written[kept:written.index("\n  }", kept) + 4])
+        assert [line for line in lines if line.startswith("+") and not LEAKAGE_LINE.match(line)] == [], name
 
 
 # view at any point

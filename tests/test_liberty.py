@@ -57,12 +57,15 @@ def round_trip_failures(paths):
         try:
             text = Path(path).read_text(encoding="utf-8", errors="surrogateescape")
             library = liberty.parse(text, str(path))
-            again = liberty.parse(liberty.write(library), f"{path} (written)")
+            written = liberty.write(library)
+            again = liberty.parse(written, f"{path} (written)")
         except LibertyError as error:
             failures.append(str(error))
             continue
         if liberty.data(again) != liberty.data(library):
             failures.append(f"{path}: data differ after write")
+        if written != text:
+            failures.append(f"{path}: written text differs from the text read")
         failures += comment_failures(path, text, library, again)
     return failures
 
@@ -83,7 +86,7 @@ def test_stdcell_round_trip(corner):
 
     assert liberty.data(again) == liberty.data(library)
     assert comment_failures(path, text, library, again) == []
-    assert liberty.write(again) == written
+    assert written == text
     assert library.leading_comment.startswith("/*")
     assert "Licensed under the Apache License" in library.leading_comment
     assert written.startswith(library.leading_comment)
@@ -166,6 +169,68 @@ def test_written_kit_text_differs_only_in_layout(folder, name):
     written = liberty.write(liberty.parse(text, str(path)))
     assert squeezed(written) == squeezed(text)
     assert squeezed('a : "x ; y" ;\n  b (1, \\\n 2);') == 'a:"x ; y"b(1,2)'
+
+
+# kept text
+def test_unedited_kit_library_is_written_as_read():
+    path = kit_lib("sg13g2_stdcell") / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = path.read_text()
+    assert liberty.write(liberty.read(path)) == text
+    assert "values ( \\\n" in text and "capacitive_load_unit (1,pf);" in text
+
+
+def test_round_trip_names_a_file_whose_text_changes(tmp_path):
+    path = tmp_path / "spaced.lib"
+    path.write_text("library (x) {\n  a : 1;\n}\n")
+    assert round_trip_failures([path]) == []
+    path.write_text("library (x) {\n  a : 1 ; ;\n  b (1, 2, ) ;\n}\n")
+    assert round_trip_failures([path]) == [f"{path}: written text differs from the text read"]
+
+
+@pytest.mark.parametrize("before, after", [
+    ("library (x) {\n\n  /* unit */\n  a : 1 ;\n}\n", "library (x) {\n\n  /* unit */\n  a : 2;\n}\n"),
+    ("library (x) {\n  a : /* unit */ 1;\n}\n", "library (x) {\n  /* unit */\n  a : 2;\n}\n"),
+    ("library (x) {\n\ta : 1; b : 1;\n}\n", "library (x) {\n\ta : 2; b : 1;\n}\n"),
+])
+def test_changed_statement_keeps_its_blanks_and_comments_before_it(before, after):
+    library = liberty.parse(before)
+    library.set("a", "2")
+    assert liberty.write(library) == after
+
+
+def test_new_statement_takes_the_fixed_indentation():
+    library = liberty.parse("library (x) {\n\tpin (A) {\n\t\ta : 1;\n\t}\n}\n")
+    library.group("pin").set("b", "2")
+    library.children.append(ComplexAttribute("values", ['"1, 2"', '"3, 4"']))
+    assert liberty.write(library) == ('library (x) {\n\tpin (A) {\n\t\ta : 1;\n    b : 2;\n\t}\n'
+                                      '  values ( \\\n    "1, 2", \\\n    "3, 4" \\\n  );\n}\n')
+
+
+# a statement read without its ';' gets one only where the next statement or
+# brace would otherwise follow it on the same line
+@pytest.mark.parametrize("text, removed, written", [
+    ("library (x) {\n  a : 1\n  b : 2;\n  c : 3;\n}\n", "b", "library (x) {\n  a : 1\n  c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2; c : 3;\n}\n", "b", "library (x) {\n  a : 1; c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2; /* two\n lines */ c : 3;\n}\n", "b",
+     "library (x) {\n  a : 1 /* two\n lines */ c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2;\\\n  c : 3;\n}\n", "b", "library (x) {\n  a : 1;\\\n  c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2; ; c : 3;\n}\n", "b", "library (x) {\n  a : 1 ; c : 3;\n}\n"),
+    ("library (x) {\n  pin (A) {\n    i (1)\n    b : 2; }\n}\n", "pin(A)/b",
+     "library (x) {\n  pin (A) {\n    i (1); }\n}\n"),
+    ("library (x) {\n  pin (A) {\n    a : 1\n    b : 2;\n  }\n}\n", "pin(A)/b",
+     "library (x) {\n  pin (A) {\n    a : 1\n  }\n}\n"),
+])
+def test_statement_without_semicolon_stays_apart_from_the_next(text, removed, written):
+    library = liberty.parse(text)
+    edited = liberty.edit(library, removed)
+    assert liberty.write(edited) == written
+    assert liberty.data(liberty.parse(written)) == liberty.data(edited)
+
+
+def test_statement_without_semicolon_before_a_brace_on_its_line_gets_one():
+    path = CASES / "complex_without_semicolon.lib"
+    text = path.read_text()
+    assert liberty.write(liberty.read(path)) == text.replace("6.43) }", "6.43); }").replace("5.4432 }", "5.4432; }")
 
 
 # own lexeme case
