@@ -471,7 +471,13 @@ Each view takes its units and thresholds from the kit's ``typ_1p20V_25C`` header
 Liberty reader and writer
 -------------------------
 
-The reader builds a tree of groups, simple attributes, complex attributes and ``define`` statements in file order, and keeps every value as the text written in the file, so that ``0_1k`` and ``1.20`` survive unchanged. The writer prints the tree with fixed indentation. Two libraries are equal when their trees are, and ``parse(write(parse(text)))`` equals ``parse(text)`` for every Liberty file of the kit (stdcell, I/O and SRAM) and every written view. The leading comment is kept as data. Every other comment is kept as its text with the statement that follows it, or with the statement that holds it, and is written on its own lines before that statement. Comments before a group's closing brace stay with the group, and comments after the library with the library. Comments are not data, and ``liberty.comments`` lists them with the path of their statement, so that the round trip compares them too. The written text of every kit Liberty file then differs from the original only in white space, in the ``;`` that the writer puts after every statement, and in the line continuations of its value tables. A byte that is not UTF-8 is read as a surrogate and written back as the same byte by ``liberty.write_file``.
+The reader builds a tree of groups, simple attributes, complex attributes and ``define`` statements in file order, and keeps every value as the text written in the file, so that ``0_1k`` and ``1.20`` survive unchanged. Two libraries are equal when their trees are, and ``parse(write(parse(text)))`` equals ``parse(text)`` for every Liberty file of the kit (stdcell, I/O and SRAM) and every written view. The leading comment is kept as data. Every other comment is kept as its text with the statement that follows it, or with the statement that holds it. Comments before a group's closing brace stay with the group, and comments after the library with the library. Comments are not data, and ``liberty.comments`` lists them with the path of their statement, so that the round trip compares them too. A byte that is not UTF-8 is read as a surrogate and written back as the same byte by ``liberty.write_file``.
+
+Each statement that is read keeps its own text, together with the blanks and comments before it, and a group keeps the text of its header and of its closing brace. The writer prints that text for every statement whose name, value or arguments and comments are as they were read, line breaks and continuation lines included. A statement whose value or arguments changed keeps the blanks and comments before it, and only the statement itself is written anew. A new statement, or one whose comments changed, is written with two blanks of indentation for each level of groups, its comments on lines of their own before it, and the rows of a ``values`` table one to a line. A one-attribute edit therefore changes one line, and a subset only removes lines. A merge writes each merged cell's leakage groups, and the ``pg_pin`` groups and ``voltage_map`` entries that it adds, as new statements. ``liberty.new_text`` makes a tree or a part of it new, so that it is written with the fixed indentation.
+
+In the round-trip tests of ``tests/test_liberty.py``, a parse and write of each of the 97 Liberty files of the kit (6 stdcell, 7 I/O and 84 SRAM files) gave its text back byte for byte, and the tests fail on a file whose text changes.
+
+The writer departs from the text that was read only where a tool would read it otherwise. A statement that holds a ``//`` comment is written anew with the comment as a ``/* */`` comment, and a list that ends in a comma is written without the comma. A statement that was read without its ``;`` is given one when no line end follows it before the next statement or brace, as happens when the statement after it is removed, because the next statement would run on and Yosys refuses even a ``}`` on the same line.
 
 Libraries written by other tools carry constructs beyond the kit's style. The reader takes each construct that OpenSTA 3.1.0 or Yosys 0.69 reads with the same data, and refuses the others with the file and line. The cases are in ``tests/cases/liberty/``.
 
@@ -531,7 +537,7 @@ Libraries written by other tools carry constructs beyond the kit's style. The re
      - drops the second
      - refuses
 
-An empty value is refused, although Yosys reads it, because a value left out of a list would shift the values after it. The last construct is refused because the two tools disagree on its data. A comment or line continuation inside an unquoted value is written as one blank, and the comment goes before its statement. A comment between ``library (...)`` and ``{`` stays on that line, because on a line of its own above the library it would be read back as part of the leading comment.
+An empty value is refused, although Yosys reads it, because a value left out of a list would shift the values after it. The last construct is refused because the two tools disagree on its data. When a statement is written anew, a comment or line continuation inside its unquoted value is written as one blank, and the comment goes before the statement. A comment between ``library (...)`` and ``{`` stays on that line, because on a line of its own above the library it would be read back as part of the leading comment.
 
 Liberty editor
 --------------
@@ -553,10 +559,10 @@ Each editing operation is a ``jigstack`` subcommand that reads and writes Libert
      - every group and attribute of ``BASE`` in place, and its name and leading comment
      - each view cell's ``cell_leakage_power`` and ``leakage_power`` groups, converted to the base's ``leakage_power_unit``; ``pg_pin`` groups, the pins' ``related_power_pin`` and ``related_ground_pin``, and ``voltage_map`` where the base has none
      - a differing ``nom_*`` value, operating condition or ``voltage_map``; a view cell that the base lacks; an unreadable ``leakage_power_unit``; a ``related_pg_pin`` that names no ``pg_pin`` of the merged cell
-   * - ``edit IN PATH [VALUE] [--remove] -o OUT``
+   * - ``edit IN PATH [VALUE] [--remove] [--add] -o OUT``
      - everything else
-     - the simple attribute at ``PATH``, such as ``cell(sg13g2_inv_8)/pin(A)/capacitance``; a new attribute goes before the group's first subgroup
-     - a path that names nothing or more than one node, ends in a group or complex attribute, or a value that is not a Liberty value or that the value rules below refuse
+     - the simple attribute at ``PATH``, such as ``cell(sg13g2_inv_8)/pin(A)/capacitance``; with ``--add``, a new attribute, which goes before the group's first subgroup
+     - a path that names nothing or more than one node, ends in a group or complex attribute, names no attribute without ``--add`` or one that exists with it, or a value that is not a Liberty value or that the value rules below refuse
    * - ``view --process P --vdd V --temp T [--cells ...] -o OUT``
      - not applicable
      - a leakage view named in the kit's pattern, such as ``jigstack_sg13g2_typ_1p35V_85C``
@@ -568,9 +574,11 @@ Each editing operation is a ``jigstack`` subcommand that reads and writes Libert
 
 A merge joins data of one corner. ``nom_*`` values, the attributes of the default ``operating_conditions`` group and the ``voltage_map`` entries are compared as numbers, so ``1.20`` equals ``1.2``, and a refusal names the attribute and both values in the order of the command line. Leakage values are converted exactly in decimal arithmetic, so 37.9 in a 1 pW view is written 0.0379 in a 1 nW base, and a value in the same unit keeps its text.
 
-An edit keeps the kind of the value that it replaces. A value is a number such as ``-1.5e-3`` or ``.9``, a quoted string, or a bare word, which is any other unquoted value, an expression such as ``!A`` included. A value of another kind than the old one is refused, and the message names both kinds and the old value. An unquoted number followed by letters, such as ``0.0042pf``, ``1.2V`` or ``3ns``, is refused whatever the old value, because a library gives its units once in its unit attributes. An attribute named ``area`` or ``capacitance``, or whose name ends in ``_area``, ``_capacitance`` or ``_pin_cap``, takes only a number that is not negative, so ``-0`` is taken and ``-1e-9`` is refused. A new attribute has no old value and takes a value of any kind, under the same rules for unit suffixes, areas and capacitances.
+An edit sets only an attribute that the group has, and adds one only when ``--add`` is given, so that a misspelt name such as ``pin(A)/capacitanse`` is refused, with the path named, rather than added as an attribute that no tool reads. ``--add`` goes with a value and not with ``--remove``.
 
-In a probe run outside CI, OpenSTA 3.1.0 read such values without a warning. The kit's ``typ_1p20V_25C`` library was edited and read with ``read_liberty``, and ``get_property`` gave an area of 0 for ``sg13g2_inv_8`` with ``area : abc`` and of -1 with ``area : -1``. With the rise and fall capacitances of its pin A and their ranges removed, ``capacitance : 0.0042pf`` gave the library's ``default_input_pin_cap`` of 0.006, and ``capacitance : -0.01`` gave -0.01.
+An edit keeps the kind of the value that it replaces. A value is a number such as ``-1.5e-3`` or ``.9``, a quoted string, or a bare word, which is any other unquoted value, an expression such as ``!A`` included. A value of another kind than the old one is refused, and the message names both kinds and the old value. An unquoted number followed by letters, such as ``0.0042pf``, ``1.2V`` or ``3ns``, is refused whatever the old value, because a library gives its units once in its unit attributes. An attribute named ``area`` or ``capacitance``, or whose name ends in ``_area``, ``_capacitance`` or ``_pin_cap``, takes only a number that is not negative, so ``-0`` is taken and ``-1e-9`` is refused. A value that reads as a number that is not finite is refused in any spelling, such as ``1e999``, ``1.8e308``, ``inf``, ``-inf``, ``nan`` or ``Infinity``, and in quotes too, and the message names the value. ``1.7976931348623157e308``, the largest double, is taken. A new attribute has no old value and takes a value of any kind, under the same rules for unit suffixes, areas, capacitances and finite numbers.
+
+In a probe run outside CI, OpenSTA 3.1.0 read such values without a warning. The kit's ``typ_1p20V_25C`` library was edited and read with ``read_liberty``, and ``get_property`` gave an area of 0 for ``sg13g2_inv_8`` with ``area : abc`` and of -1 with ``area : -1``. With the rise and fall capacitances of its pin A and their ranges removed, ``capacitance : 0.0042pf`` gave the library's ``default_input_pin_cap`` of 0.006, and ``capacitance : -0.01`` gave -0.01. ``area : 1e999``, ``area : inf`` and ``area : 1.8e308`` gave an area of ``INF``, and ``area : nan`` gave ``nan``.
 
 A rescale writes the view at the new point for the chosen cells, keeps only those cells of the base, and merges the view into them. Without ``--cells`` it takes the cells of ``signoff/jigstack.toml`` less those that ``signoff/pending`` leaves out, and without ``--process`` the process of the base's name (``typ`` is ``tt``). It drops the timing and internal power groups, the pin capacitance and its ranges, the pins' design-rule limits and the library's ``default_max_*`` and ``default_*_pin_cap``, because they were characterised at the base's corner and would miss at the new one. The kit's ``sg13g2_nand3_1`` ``cell_rise`` moves by -26 % from 1.2 V to 1.5 V. The result's leading comment names the command, followed by the base's licence.
 
