@@ -337,7 +337,8 @@ class _Parser:
                 if marked and marked[-1] < end:
                     attribute.comments = self.taken(end)
                 start, stop = positions[index], positions[end - 1] + len(lexemes[end - 1])
-                attribute.original = (_key(attribute), text[written:start], text[start:stop])
+                attribute.original = ((lexeme, value, tuple(attribute.comments)), text[written:start],
+                                      text[start:stop])
                 written = stop
                 children.append(attribute)
                 index = end
@@ -379,7 +380,8 @@ class _Parser:
                 if marked and marked[-1] <= cursor:
                     group.comments = self.taken(cursor + 1)
                 start, stop = positions[index], positions[cursor] + 1
-                group.original = (_key(group), text[written:start], None if ended_by_comma else text[start:stop])
+                group.original = ((lexeme, tuple(values), tuple(group.comments)), text[written:start],
+                                  None if ended_by_comma else text[start:stop])
                 written = stop
                 children.append(group)
                 stack.append(group)
@@ -393,7 +395,7 @@ class _Parser:
                 if marked and marked[-1] < end:
                     attribute.comments = self.taken(end)
                 start, stop = positions[index], positions[end - 1] + len(lexemes[end - 1])
-                attribute.original = (_key(attribute), text[written:start],
+                attribute.original = ((lexeme, tuple(values), tuple(attribute.comments)), text[written:start],
                                       None if ended_by_comma else text[start:stop])
                 written = stop
                 children.append(attribute)
