@@ -13,10 +13,9 @@ class LibertyError(Exception):
     pass
 
 
-# a statement that was read keeps its text in original, as its key at reading,
-# the blanks and comments before it and the statement itself; the writer
-# prints that text while the key still holds, and the statement is None when
-# OpenSTA would refuse it, as after a list that ends in a comma
+# original holds a read statement's key at reading, the blanks and comments
+# before it, and its own text, which is None where OpenSTA would refuse it, as
+# after a list that ends in a comma. The writer prints that text while the key holds.
 @dataclass
 class Attribute:
     name: str
@@ -485,10 +484,10 @@ def _written_comments(comments, node, where, source):
     return written
 
 
-# a statement that was read without its ';' gets one when no line end follows
-# it before the next statement, which would otherwise run on; Yosys refuses
-# even a '}' on the same line. A '//' comment never stands in kept text, because
-# a statement or brace that holds one is written anew
+# give a statement that was read without its ';' one when no line end follows
+# it before the next statement, which would otherwise run on. Yosys refuses even
+# a '}' on the same line. No '//' comment stands in kept text, because a
+# statement or brace that holds one is written anew.
 _END = re.compile(r'\\\r?\n|' + _COMMENT + r'|\n|;')
 
 
@@ -529,11 +528,15 @@ def _complex_text(attribute, indent, source):
     return f"{attribute.name} ({', '.join(attribute.values)});"
 
 
-def _header_text(group, indent, source):
+def _heading(group, source):
     _check_name(group, source)
     for argument in group.args:
         _check_lexeme(argument, group, source)
-    return f"{group.name} ({', '.join(group.args)}) {{"
+    return f"{group.name} ({', '.join(group.args)})"
+
+
+def _header_text(group, indent, source):
+    return _heading(group, source) + " {"
 
 
 class _Writer:
@@ -580,10 +583,8 @@ class _Writer:
         # the library's own comments stay in its header line, because on a line
         # before it they would be read back into the leading comment, and Yosys
         # ends a statement at a line break between ')' and '{'
-        header = _header_text(library, "", self.source)[:-2]
-        header += "".join(f" {comment}" for comment in _written_comments(library.comments, library, "in",
-                                                                          self.source))
-        self.chunks.append(header + " {")
+        comments = _written_comments(library.comments, library, "in", self.source)
+        self.chunks.append(" ".join([_heading(library, self.source), *comments, "{"]))
         self.open = False
 
     def group(self, group, depth):
@@ -592,6 +593,7 @@ class _Writer:
         else:
             self.statement(group, depth, _header_text)
 
+        # statements in the group
         for child in group.children:
             if isinstance(child, Attribute):
                 self.statement(child, depth + 1, _attribute_text)
@@ -603,6 +605,7 @@ class _Writer:
                 raise LibertyError(f"{self.source}:{group.line}: {type(child).__name__} in {group.name} "
                                    f"is not a Liberty statement")
 
+        # closing brace
         original = group.original_closing
         closing = group.closing_comments
         if original is not None and original[0] == tuple(closing) and not _line_comment(closing):
@@ -636,6 +639,7 @@ def write(library: Library) -> str:
 
     writer.group(library, 0)
 
+    # comments after the library
     original = library.original_trailing
     trailing = library.trailing_comments
     if original is not None and original[0] == tuple(trailing) and not _line_comment(trailing):
@@ -1039,8 +1043,8 @@ def _check_kind(path, name, lexeme, old):
         raise LibertyError(f"path {path!r}: {lexeme} is a number with a unit suffix; give the number alone, "
                            f"in the library's unit")
 
-    # OpenSTA reads 1e999 as infinity, and Python's float takes inf, nan and
-    # Infinity in any case, so any text that float reads as such is refused
+    # refuse every spelling that float takes as infinite or nan, because OpenSTA
+    # reads 1e999 and inf as infinity and nan as nan without a warning
     if not _finite(lexeme):
         raise LibertyError(f"path {path!r}: {lexeme} is not a finite number")
     kind = _kind(lexeme)
