@@ -490,8 +490,8 @@ Libraries written by other tools carry constructs beyond the kit's style. The re
      - jigstack
    * - simple or complex attribute without ``;`` at the end of its line or before ``}``
      - reads
-     - reads, except a complex attribute before ``}``
-     - reads
+     - reads, except before a ``}`` on the same line
+     - reads, and writes a ``;`` before a ``}`` on the same line
    * - ``;`` after a group's ``}``
      - reads
      - reads
