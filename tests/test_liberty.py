@@ -57,12 +57,15 @@ def round_trip_failures(paths):
         try:
             text = Path(path).read_text(encoding="utf-8", errors="surrogateescape")
             library = liberty.parse(text, str(path))
-            again = liberty.parse(liberty.write(library), f"{path} (written)")
+            written = liberty.write(library)
+            again = liberty.parse(written, f"{path} (written)")
         except LibertyError as error:
             failures.append(str(error))
             continue
         if liberty.data(again) != liberty.data(library):
             failures.append(f"{path}: data differ after write")
+        if written != text:
+            failures.append(f"{path}: written text differs from the text read")
         failures += comment_failures(path, text, library, again)
     return failures
 
@@ -83,7 +86,7 @@ def test_stdcell_round_trip(corner):
 
     assert liberty.data(again) == liberty.data(library)
     assert comment_failures(path, text, library, again) == []
-    assert liberty.write(again) == written
+    assert written == text
     assert library.leading_comment.startswith("/*")
     assert "Licensed under the Apache License" in library.leading_comment
     assert written.startswith(library.leading_comment)
@@ -132,7 +135,7 @@ def test_round_trip_notices_a_lost_comment():
 def test_sram_units_comment_stays_before_library_features():
     path = kit_lib("sg13g2_sram") / "RM_IHPSG13_1P_1024x64_c2_bm_bist_typ_1p20V_25C.lib"
     library = liberty.read(path)
-    written = liberty.write(library)
+    written = liberty.write(liberty.new_text(library))
     again = liberty.parse(written, "written")
     for tree in (library, again):
         features = tree.complex("library_features")
@@ -166,6 +169,68 @@ def test_written_kit_text_differs_only_in_layout(folder, name):
     written = liberty.write(liberty.parse(text, str(path)))
     assert squeezed(written) == squeezed(text)
     assert squeezed('a : "x ; y" ;\n  b (1, \\\n 2);') == 'a:"x ; y"b(1,2)'
+
+
+# kept text
+def test_unedited_kit_library_is_written_as_read():
+    path = kit_lib("sg13g2_stdcell") / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = path.read_text()
+    assert liberty.write(liberty.read(path)) == text
+    assert "values ( \\\n" in text and "capacitive_load_unit (1,pf);" in text
+
+
+def test_round_trip_names_a_file_whose_text_changes(tmp_path):
+    path = tmp_path / "spaced.lib"
+    path.write_text("library (x) {\n  a : 1;\n}\n")
+    assert round_trip_failures([path]) == []
+    path.write_text("library (x) {\n  a : 1 ; ;\n  b (1, 2, ) ;\n}\n")
+    assert round_trip_failures([path]) == [f"{path}: written text differs from the text read"]
+
+
+@pytest.mark.parametrize("before, after", [
+    ("library (x) {\n\n  /* unit */\n  a : 1 ;\n}\n", "library (x) {\n\n  /* unit */\n  a : 2;\n}\n"),
+    ("library (x) {\n  a : /* unit */ 1;\n}\n", "library (x) {\n  /* unit */\n  a : 2;\n}\n"),
+    ("library (x) {\n\ta : 1; b : 1;\n}\n", "library (x) {\n\ta : 2; b : 1;\n}\n"),
+])
+def test_changed_statement_keeps_its_blanks_and_comments_before_it(before, after):
+    library = liberty.parse(before)
+    library.set("a", "2")
+    assert liberty.write(library) == after
+
+
+def test_new_statement_takes_the_fixed_indentation():
+    library = liberty.parse("library (x) {\n\tpin (A) {\n\t\ta : 1;\n\t}\n}\n")
+    library.group("pin").set("b", "2")
+    library.children.append(ComplexAttribute("values", ['"1, 2"', '"3, 4"']))
+    assert liberty.write(library) == ('library (x) {\n\tpin (A) {\n\t\ta : 1;\n    b : 2;\n\t}\n'
+                                      '  values ( \\\n    "1, 2", \\\n    "3, 4" \\\n  );\n}\n')
+
+
+# a statement read without its ';' gets one only where the next statement or
+# brace would otherwise follow it on the same line
+@pytest.mark.parametrize("text, removed, written", [
+    ("library (x) {\n  a : 1\n  b : 2;\n  c : 3;\n}\n", "b", "library (x) {\n  a : 1\n  c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2; c : 3;\n}\n", "b", "library (x) {\n  a : 1; c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2; /* two\n lines */ c : 3;\n}\n", "b",
+     "library (x) {\n  a : 1 /* two\n lines */ c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2;\\\n  c : 3;\n}\n", "b", "library (x) {\n  a : 1;\\\n  c : 3;\n}\n"),
+    ("library (x) {\n  a : 1\n  b : 2; ; c : 3;\n}\n", "b", "library (x) {\n  a : 1 ; c : 3;\n}\n"),
+    ("library (x) {\n  pin (A) {\n    i (1)\n    b : 2; }\n}\n", "pin(A)/b",
+     "library (x) {\n  pin (A) {\n    i (1); }\n}\n"),
+    ("library (x) {\n  pin (A) {\n    a : 1\n    b : 2;\n  }\n}\n", "pin(A)/b",
+     "library (x) {\n  pin (A) {\n    a : 1\n  }\n}\n"),
+])
+def test_statement_without_semicolon_stays_apart_from_the_next(text, removed, written):
+    library = liberty.parse(text)
+    edited = liberty.edit(library, removed)
+    assert liberty.write(edited) == written
+    assert liberty.data(liberty.parse(written)) == liberty.data(edited)
+
+
+def test_statement_without_semicolon_before_a_brace_on_its_line_gets_one():
+    path = CASES / "complex_without_semicolon.lib"
+    text = path.read_text()
+    assert liberty.write(liberty.read(path)) == text.replace("6.43) }", "6.43); }").replace("5.4432 }", "5.4432; }")
 
 
 # own lexeme case
@@ -325,7 +390,8 @@ def test_semicolon_after_group_is_not_data():
     library = liberty.parse(text)
     assert liberty.data(library) == liberty.data(liberty.parse(plain))
     assert [pin.args for pin in library.group("cell").groups("pin")] == [["A"], ["Y"]]
-    assert "};" not in liberty.write(library)
+    assert liberty.write(library) == text
+    assert "};" not in liberty.write(liberty.new_text(library))
 
     empty = liberty.parse("library (x) {\n  ;\n  a : 1;;\n  b (2); ;\n}\n;\n")
     assert liberty.data(empty) == liberty.data(liberty.parse("library (x) {\n  a : 1;\n  b (2);\n}\n"))
@@ -363,7 +429,7 @@ def test_operator_values_keep_their_lexemes():
         Attribute("clear", "RESET_B'"), Attribute("preset", "SET_B ^ RESET_B")]
     assert cell.group("pin", "Q").value("function") == "IQ & RESET_B"
     assert cell.group("pin", "Q_N").value("function") == "IQN | SET_B"
-    written = liberty.write(library)
+    written = liberty.write(liberty.new_text(library))
     assert "next_state : !D;" in written
     assert "preset : SET_B ^ RESET_B;" in written
 
@@ -476,7 +542,20 @@ def test_comments_case_keeps_every_comment():
     assert again.trailing_comments == ["/* after the library */", "/* a line comment after the library */"]
     assert voltage.comments[0].startswith("/*\n    a block comment over several lines,\n")
 
-    # layout of the written text
+    # the text as read, but for the statements that hold a '//' comment
+    assert written == (path.read_text()
+                       .replace("  // a line comment before a complex attribute\n"
+                                "  capacitive_load_unit (1, /* inside an argument list */ pf);",
+                                "  /* a line comment before a complex attribute */\n"
+                                "  /* inside an argument list */\n  capacitive_load_unit (1, pf);")
+                       .replace("    area : 5.4432; // a line comment after a statement\n",
+                                "    area : 5.4432;\n    /* a line comment after a statement */\n")
+                       .replace("// a line comment before", "/* a line comment before")
+                       .replace("closing brace of a cell\n", "closing brace of a cell */\n")
+                       .replace("// a line comment after the library\n", "/* a line comment after the library */\n"))
+
+    # layout of the written text with the fixed indentation
+    written = liberty.write(liberty.new_text(library))
     assert written.startswith("/* comments at every place a statement can hold one */\n\n"
                               "library (comments) /* between the library name and its parenthesis */ {\n"
                               "  /* before a simple attribute */\n  delay_model : table_lookup;\n")
