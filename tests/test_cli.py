@@ -393,3 +393,32 @@ def test_the_fit_names_each_geometry_as_it_is_fitted(tmp_path, monkeypatch, caps
     assert len(fitted) == len(document["residuals"]) > 1
     assert lines == [f"fit ss: {index} of {len(fitted)} {key}" for index, key in enumerate(fitted, 1)]
     assert sweeps.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1) in fitted
+
+
+def test_the_help_lists_the_developer_steps_apart_from_the_user_subcommands(capsys):
+    _, out, _ = run(["--help"], capsys)
+    sections = {}
+    for block in out.split("\n\n"):
+        lines = block.splitlines()
+        names = [re.match(r"^ {2,4}(\S+)", line) for line in lines[1:]]
+        sections[lines[0]] = [name.group(1) for name in names if name and name.group(1) != "SUBCOMMAND"]
+
+    assert sections["subcommands:"] == ["subset", "merge", "edit", "view", "rescale", "coverage"]
+    assert sections["developer steps, run by the Makefile:"] == ["fit", "check-model", "views", "samples", "playback",
+                                                                 "paper", "device-playback"]
+
+
+def test_the_coverage_help_has_a_description_and_the_exit_statuses(capsys):
+    status, out, _ = run(["coverage", "--help"], capsys)
+    text = " ".join(out.split())
+
+    assert status == 0
+    assert "count the instances of a mapped netlist whose cells have no leakage" in text
+    assert text.endswith(" ".join(arguments.EXIT_STATUSES.split()))
+
+
+def test_the_rescale_help_says_where_it_names_the_cells_it_leaves_out(capsys):
+    _, out, _ = run(["rescale", "--help"], capsys)
+    text = " ".join(out.split())
+
+    assert "naming every base cell left out with its reason on standard error and in a comment" in text
