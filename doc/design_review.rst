@@ -174,7 +174,7 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
      - On an eight-core AMD EPYC with AVX2 and no AVX-512, ``make models`` failed on a fresh clone. The tt refit differed from the committed file in 32 places (``/devices[0]/channel[0]``: -0.002457557809 against -0.002457554447), ss in 23 and ff in 50, up to 5.2e-5, ``core/m`` among them. A refit of the old code from sweep records moved by one part in 1e12 moved correction coefficients by more than 1e-6, channel[61] of the tt 0.55/0.13 um NMOS by 4.0e-6.
      - serious
      - The threshold is solved by QR, the core by Levenberg-Marquardt with the analytic Jacobian from a fixed start and scaling and then Gauss-Newton steps to the minimum, the correction in a Legendre basis by QR. A parameter that is not three standard errors is removed and listed under ``removed``, and ``make models`` refits with the committed list. numpy and scipy are pinned, and the Makefile sets one OpenMP and OpenBLAS thread. The manual's Reproducible refit section gives the method.
-     - ``tests/test_refit.py``: the refit of two geometries per process from committed sweep records equals the committed files within 1e-6 in the test process, under ``OPENBLAS_CORETYPE`` Haswell, Zen, Sandybridge and Prescott (SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch off, and from records moved by 1e-12 (a move of 1e-4 shows). ``make models`` on this AVX2 machine. The largest relative move of any parameter or residual figure for records moved by 1e-12, over all 33 geometries in a probe outside CI, was 1.5e-9 (the predicted current at the worst drain point of the tt 1.12/0.13 um PMOS).
+     - ``tests/test_refit.py``: the refit of three geometries per process from committed sweep records equals the committed files within 1e-6 in the test process, under ``OPENBLAS_CORETYPE`` Haswell, Zen, Sandybridge and Prescott (SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch off, and from records moved by 1e-12 (a move of 1e-4 shows). ``make models`` on this AVX2 machine. The largest relative move of any parameter or residual figure for records moved by 1e-12, over all 33 geometries in a probe outside CI, was 1.5e-9 (the predicted current at the worst drain point of the tt 1.12/0.13 um PMOS).
    * - S2
      - The channel correction ran away where it had no data. The ss 0.55/0.13 um NMOS correction reached 2.5e25, and the 0.74/0.13 um NMOS stack device of ``sg13g2_nand3_1`` was solved at corrections of e^20 to e^33 in six states at ss and -40 C, with net2 at 0.586 V against 0.190 V in ngspice. At -55 C an off device drew 1.4e18 A.
      - serious
@@ -219,7 +219,7 @@ The release with nine corners was run from fresh clones on an AVX2 machine and a
      - Varying the BLAS kernel alone does not make the refit reproducible: numpy's ``exp`` and ``log`` take other code on AVX-512, and unpinned wheels bring other kernels.
      - serious
      - As S1.
-     - As S1, and ``.ci/run`` green on this AVX2 machine.
+     - As S1, and ``.ci/run`` green on this AVX2 machine. Every geometry of each process is refitted under every setting by ``make refit-kernels`` since row X1.
 
 Findings from a fresh clone of the refit release
 ------------------------------------------------
@@ -323,6 +323,76 @@ Findings of the batched solver and the leave-top-out release
      - minor
      - ``release:stack-nodes`` names the one state left. The refit test at tt is a listed miss: the 1.12/0.13 um PMOS drain current of -1.80 fA at -40 C, vds 0.01 V and vsb 0.9 V is 10.25 times the model's.
      - ``tests/test_stack_nodes.py`` (16 pass, one listed miss) and ``tests/test_refit.py`` (listed miss at tt).
+
+Findings of the review of the batched-solver release
+----------------------------------------------------
+
+The release with the batched solver was run from a fresh clone as a new user would (commit ``d1dda7e``). The eight findings below came from that run, and rows T3 to T5 carry the findings of the same name from the review of the plan changes. Each test named in the last column fails on the code of ``d1dda7e``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - On an AVX-512 machine, ``check-model --process ss`` failed under ``OPENBLAS_CORETYPE=Sandybridge`` and ``Prescott`` with "core fit: Gauss-Newton steps still 2.01e-13 after 20" at the 0.74/0.26 um NMOS, whose steps swap between two points 2e-13 apart. The refit test sampled two other geometries, so it passed.
+     - serious
+     - The polish ends at the first step that is at least half the step before it and moves no parameter further than its rounding floor, the move that one rounding of every residual could cause. Steps that still shrink after 20, or stop above their floor, fail. ``make refit-kernels`` refits every geometry of each process under every setting of the processor.
+     - ``tests/test_polish.py::test_a_refit_that_stalls_in_its_last_bits_ends_at_the_rounding_floor`` and the cases just inside and outside the floor. ``make refit-kernels`` in ``make test``: 21 refits (tt, ss and ff under seven settings) equal the committed files within 1e-6. ``tests/test_kernels.py`` for the settings and their read-back.
+   * - X2
+     - Ngspice runs the PSP models on two OpenMP threads unless a deck sets ``num_threads``, whatever ``OMP_NUM_THREADS`` says, and the pool pins each run to one processor. The ss sweep deck of the 0.74/0.13 um NMOS at -40 C took 3.60 s of CPU without the setting and 2.02 s with it.
+     - minor
+     - Every deck template's control block starts with ``set num_threads=1``, and the pool refuses a deck without it before any run.
+     - ``tests/test_decks.py`` renders one deck from every template and refuses decks without the line. The 6404 figures of that sweep deck were equal with and without it. ``make models`` on commit ``3b93fa3`` refitted all three processes within 1e-6, and the nine views equal the committed samples byte for byte.
+   * - X3
+     - ``jigstack view`` at one point spent about 2 s of CPU beyond its imports on the 40 states of the eight cells, because each Newton step evaluated the device model once per cell on a handful of rows. The per-cell path took 36.5 ms a state.
+     - serious
+     - Every state of every requested cell at every requested point of one process is one batch. Each cell keeps its own node equations and linear solve, and each device model is evaluated once per iteration over the rows of every cell that uses it.
+     - ``tests/test_batch.py``: ``test_each_model_is_evaluated_once_an_iteration_over_every_cell``, ``test_a_cell_gives_the_same_bits_alone_and_in_a_shuffled_batch_of_every_cell``, and agreement with the single-state solver. ``tests/test_edit.py::test_a_one_point_view_solves_every_cell_in_one_batch``. ``make views`` gives the committed samples byte for byte.
+   * - X4
+     - ``make bench`` timed 20 points in each cell's batch, which hid the cost of the one point that ``view`` predicts, and left the view's read and write untimed.
+     - serious
+     - The bench times the prediction at one point as ``view`` makes it, the same at 20 points, the read of the kit and model file and the writing of the view beside them, and one ngspice deck per state, with one worker and the cache bypassed.
+     - ``make bench``, row T4.
+   * - X5
+     - ``jigstack --help`` took 1.4 s of wall time here (1.6 to 1.9 s in the review), because ``cli.py`` imported ``scipy.optimize``, and an interrupt in that time printed a traceback from inside scipy's import. ``--temp -4e1`` was taken for an option.
+     - serious
+     - ``cli.py`` holds only the entry point, which imports the rest inside its interrupt handler. Each subcommand's module is imported when it runs, and scipy only by ``fit`` and ``check-model``. A negative number in any form is a value.
+     - ``tests/test_startup.py``: the help and the file-level subcommands load no scipy, an interrupt while numpy or scipy loads ends with one line and status 130 and leaves no file or cache record, an interrupt during a sweep kills its ngspice, and ``-4e1`` is a value. The help now takes 0.24 s of wall time. An interrupt before Python has finished its own start-up still prints Python's traceback, a listed miss of ``test_an_interrupt_before_the_first_statement_ends_with_one_line``.
+   * - X6
+     - Without a terminal each process's sweep printed one line after about two minutes, and ``make test JOBS=3`` rewrote six committed reports whose only change was ``--jobs 3`` in their headers.
+     - minor
+     - ``progress.py`` prints a line each time another tenth of a stage's decks has ended, by count, and the playback, convergence and leave-top-out runs are one stage each. A report's command line leaves ``--jobs`` out.
+     - ``tests/test_progress.py`` (stages of 10, 11 and 88 decks), ``tests/test_pool.py::test_a_log_of_a_stage_with_more_than_ten_decks_gets_a_line_at_each_tenth`` and ``tests/test_startup.py::test_a_header_command_line_never_names_the_jobs``.
+   * - X7
+     - A one-attribute ``edit`` of the kit's typical library changed 2181 lines. ``edit`` of ``pin(A)/capacitanse`` added an attribute that no tool reads, and ``area 1e999`` was written and read by OpenSTA as infinity.
+     - serious
+     - The writer prints every statement that was read and not changed with its own text, and only new or changed statements with the fixed indentation. ``edit`` refuses a path that names no attribute unless ``--add`` is given, and any value that is not a finite number.
+     - ``tests/test_edit.py``: ``test_one_attribute_edit_of_the_kit_library_changes_one_line``, ``test_misspelt_attribute_fails_without_add_and_is_added_with_it``, ``test_edit_command_refusals`` and ``test_edit_refuses_a_number_that_is_not_finite`` (``1e999``, ``inf``, ``-inf``, ``nan`` and ``Infinity``). ``tests/test_liberty.py::test_unedited_kit_library_is_written_as_read``. All 97 kit Liberty files came back as the same text in a probe outside CI.
+   * - X8
+     - ``jigstack coverage --help`` had no description and no exit statuses, ``jigstack --help`` listed the developer steps among the user commands, and ``rescale --help`` did not say where it names the cells it leaves out.
+     - minor
+     - The help lists the developer steps in a section of their own, and the coverage and rescale help are complete.
+     - ``tests/test_cli.py``: ``test_the_help_lists_the_developer_steps_apart_from_the_user_subcommands``, ``test_the_coverage_help_has_a_description_and_the_exit_statuses`` and ``test_the_rescale_help_says_where_it_names_the_cells_it_leaves_out``.
+   * - T3
+     - The time budget relied on ``alter`` decks, which cannot set a state's nodesets, and counted fewer runs than each check makes.
+     - serious
+     - The budget counts states times points for each check. A shared ngspice process for the states of a cell is not used until every state reaches its own deck's operating point and power within 1e-4.
+     - ``make bench`` runs the states of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one process with ``alterparam`` and ``reset``. Every power agreed with the state's own deck within 1e-4, but in ``A0&A1&!S`` and ``A0&A1&S`` an internal node between two off PMOS sat 3.5e-4 of the supply away, because a nodeset cannot be taken back, so the shared process stays unused (``release:shared-decks``). The CI time table below.
+   * - T4
+     - The speed goal at one point counted the view's Liberty read, which no solver could hide.
+     - serious
+     - The goal is timed on the prediction alone, from the cell records and model file in memory, with the read and the write reported beside it.
+     - SPEEDROW
+   * - T5
+     - With one batch per process, a row that fails after its iteration count would stop every cell of that process, so a listed miss such as the unsolved ``sg13g2_nand3_1`` ``!A&!B&!C`` at ss, 1.65 V and -40 C would fail CI.
+     - serious
+     - A failed row keeps its error. ``view`` and ``rescale`` leave its cell out and name it with the state and point, on standard error and in the library's comment, and the playback and leave-top-out record no prediction for that state.
+     - ``tests/test_batch.py::test_a_row_past_its_iteration_count_fails_alone_in_a_batch_of_every_cell``, ``tests/test_edit.py::test_a_one_point_view_leaves_out_the_cell_of_a_row_past_its_iteration_count`` and ``test_view_and_rescale_name_an_unsolved_cell_with_its_state_and_point``. ``release:stack-nodes`` stays a listed miss in ``make playback``.
 
 Faults found in the first release
 ---------------------------------
