@@ -85,31 +85,35 @@ def channel_basis(vgs, vds, vsb, temp_c, knot_c=None):
     return np.stack(columns, axis=-1)
 
 
-def channel_correction(vgs, vds, vsb, temp_c, coefficients, knot_c=None):
-    # channel_basis(...) @ coefficients without the column matrix. The columns
-    # run bias product-major and temperature function-minor, so each bias
-    # product meets one row of the coefficient block.
+def bias_products(vgs, vds, vsb):
+    # the products of the Legendre polynomials of the scaled biases, one row
+    # per exponent triple, each formed as (P_i(x) P_j(y)) P_k(z)
     x = scaled(vgs, VGS_RANGE)
     y = scaled(vds, VDS_RANGE)
     z = scaled(vsb, VSB_RANGE)
     shape = np.broadcast_shapes(x.shape, y.shape, z.shape)
-    polynomials = [legendre(np.broadcast_to(value, shape), CHANNEL_DEGREE) for value in (x, y, z)]
+    polynomials = np.stack(legendre(np.stack([np.broadcast_to(value, shape) for value in (x, y, z)]), CHANNEL_DEGREE))
+    first, second, third = (np.array(column) for column in zip(*CHANNEL_EXPONENTS))
+    return polynomials[first, 0] * polynomials[second, 1] * polynomials[third, 2]
 
-    products = np.empty((len(CHANNEL_EXPONENTS),) + shape)
-    pairs = {}
-    for n, (i, j, k) in enumerate(CHANNEL_EXPONENTS):
-        if (i, j) not in pairs:
-            pairs[i, j] = polynomials[0][i] * polynomials[1][j]
-        np.multiply(pairs[i, j], polynomials[2][k], out=products[n, ...])
-    block = np.asarray(coefficients, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
-    weights = (block.T @ products.reshape(len(CHANNEL_EXPONENTS), -1)).reshape((-1,) + shape)
 
-    temp = np.asarray(temp_c, dtype=float)
-    temperature = temperature_basis(temp, temp.shape, knot_c=knot_c)
+def temperature_sum(temperature, weights):
     total = temperature[0] * weights[0]
     for function, weight in zip(temperature[1:], weights[1:]):
         total = total + function * weight
     return total
+
+
+def channel_correction(vgs, vds, vsb, temp_c, coefficients, knot_c=None):
+    # channel_basis(...) @ coefficients without the column matrix. The columns
+    # run bias product-major and temperature function-minor, so each bias
+    # product meets one row of the coefficient block.
+    products = bias_products(vgs, vds, vsb)
+    shape = products.shape[1:]
+    block = np.asarray(coefficients, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
+    weights = (block.T @ products.reshape(len(CHANNEL_EXPONENTS), -1)).reshape((-1,) + shape)
+    temp = np.asarray(temp_c, dtype=float)
+    return temperature_sum(temperature_basis(temp, temp.shape, knot_c=knot_c), weights)
 
 
 def distinct(values):
@@ -123,13 +127,16 @@ def distinct(values):
     return values[cut]
 
 
-def grid_interpolate(axes, values, points):
+def grid_interpolate(axes, values, points, grid=None):
     # multilinear on a rectilinear grid, each coordinate held at the ends of
-    # its axis; values may carry trailing axes, which are interpolated alike
+    # its axis; values may carry trailing axes, which are interpolated alike.
+    # With grid, values stack several grids on a leading axis and grid picks
+    # the grid of each point.
     values = np.asarray(values, dtype=float)
     points = [np.asarray(p, dtype=float) for p in points]
     shape = np.broadcast_shapes(*(p.shape for p in points))
-    trailing = values.shape[len(axes):]
+    lead = 0 if grid is None else 1
+    trailing = values.shape[lead + len(axes):]
     flat = values.reshape((-1,) + trailing)
 
     # flat offset and weight of both ends of each axis
@@ -148,7 +155,7 @@ def grid_interpolate(axes, values, points):
     ends.reverse()
 
     # corners in the order of the first axis, products of weights shared
-    corners = [(0, 1.0)]
+    corners = [(0 if grid is None else grid * stride, 1.0)]
     for offsets, weights in ends:
         corners = [(offset + offsets[step], weight * weights[step]) for offset, weight in corners for step in (0, 1)]
     result = np.zeros(shape + trailing)
@@ -286,6 +293,27 @@ class Share:
         return cls(*(np.array(data[name], dtype=float) for name in ("temperature_c", "voltage", "drain")))
 
 
+def interpolate_nodes(nodes, spans, logs, slope, ends, paired, place, pair, magnitude):
+    # ln I log-linear between resolved nodes and I linear next to a zero node,
+    # scaled toward zero volts below the first node and continued along the
+    # last interval above the last; place and pair are the offsets of each
+    # point's row in logs and in paired, and ends is None when every node is
+    # resolved
+    x = np.maximum(magnitude, nodes[0])
+    index = np.minimum(np.searchsorted(nodes, x, side="right") - 1, len(nodes) - 2)
+    place = place + index
+    offset = x - nodes.take(index)
+    value = logs.take(place) + offset * slope.take(place)
+    if ends is None:
+        value = np.exp(value)
+    else:
+        fraction = offset / spans.take(index)
+        linear = (1 - fraction) * ends.take(place) + fraction * ends.take(place + 1)
+        resolved = paired.take(pair + index)
+        value = np.where(resolved, np.exp(np.where(resolved, value, 0.0)), np.maximum(linear, 0.0))
+    return value * np.minimum(np.maximum(magnitude / nodes[0], 0.0), 1.0)
+
+
 @dataclass
 class Table:
     # ln I at each voltage node is a polynomial in the temperature variable;
@@ -350,41 +378,29 @@ class Table:
         self.spans = np.diff(voltage)
         self.complete = bool(self.paired.all())
 
-    def __call__(self, magnitude, temp_c):
-        # below the lowest fitted temperature the table is held at that
-        # temperature; above its last node it goes on along its last interval
-        nodes = self.voltage
-        magnitude = np.asarray(magnitude, dtype=float)
-        temp = distinct(temp_c)
+    def at(self, levels):
+        # ln I and its slope at every node for each temperature; below the
+        # lowest fitted temperature the table is held at that temperature
         if self.lowest_c is not None:
-            temp = np.maximum(temp, self.lowest_c)
-
-        # ln I and its slope at every node for each temperature, which are few
-        # once a broadcast temperature is cut to its distinct values
-        if temp.size > len(nodes):
-            levels, row = np.unique(temp, return_inverse=True)
-        else:
-            levels, row = temp.ravel(), np.arange(temp.size)
+            levels = np.maximum(levels, self.lowest_c)
         powers = temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, self.knot_c)
         logs = sum(power[:, None] * column for power, column in zip(powers, self.filled.T))
         slope = np.zeros_like(logs)
         slope[:, :-1] = (logs[:, 1:] - logs[:, :-1]) / self.spans
+        ends = None if self.complete else np.where(self.known, np.exp(logs), 0.0)
+        return logs, slope, ends
 
-        x = np.maximum(magnitude, nodes[0])
-        index = np.minimum(np.searchsorted(nodes, x, side="right") - 1, len(nodes) - 2)
-        place = row.reshape(temp.shape) * len(nodes) + index
-        value = logs.take(place) + (x - nodes.take(index)) * slope.take(place)
-
-        # log-linear between resolved nodes, linear next to a zero node
-        if self.complete:
-            value = np.exp(value)
+    def __call__(self, magnitude, temp_c):
+        # the node values are computed for each distinct temperature, which
+        # are few once a broadcast temperature is cut to its distinct values
+        magnitude = np.asarray(magnitude, dtype=float)
+        temp = distinct(temp_c)
+        if temp.size > len(self.voltage):
+            levels, row = np.unique(temp, return_inverse=True)
         else:
-            fraction = (x - nodes.take(index)) / self.spans.take(index)
-            ends = np.where(self.known, np.exp(logs), 0.0)
-            linear = (1 - fraction) * ends.take(place) + fraction * ends.take(place + 1)
-            resolved = self.paired.take(index)
-            value = np.where(resolved, np.exp(np.where(resolved, value, 0.0)), np.maximum(linear, 0.0))
-        value = value * np.minimum(np.maximum(magnitude / nodes[0], 0.0), 1.0)
+            levels, row = temp.ravel(), np.arange(temp.size)
+        value = interpolate_nodes(self.voltage, self.spans, *self.at(levels), self.paired,
+                                  row.reshape(temp.shape) * len(self.voltage), 0, magnitude)
         shape = np.broadcast_shapes(value.shape, np.shape(temp_c))
         return value if value.shape == shape else np.broadcast_to(value, shape).copy()
 
@@ -398,6 +414,39 @@ class Table:
         width = TERM_TEMPERATURE_DEGREE + 1
         rows = [np.full(width, np.nan) if row is None else np.array(row, dtype=float) for row in data["coefficients"]]
         return cls(np.array(data["voltage"], dtype=float), np.array(rows), data["lowest_c"], data["knot_c"])
+
+
+def threshold_terms(threshold, temp_c):
+    # the threshold at zero body bias and the body term's slope in vsb, which
+    # depend on temperature alone
+    dt = kelvin(temp_c) - T0
+    return threshold.vth0 - threshold.kappa * dt - threshold.kappa2 * dt * dt, threshold.k3 * dt
+
+
+def threshold_voltage(threshold, eta, terms, vsb, vds):
+    base, body_slope = terms
+    body = threshold.k1 * (np.sqrt(PHI + np.maximum(vsb, 0.0)) - np.sqrt(PHI)) - threshold.k2 * vsb + body_slope * vsb
+    return base + body - eta * (vds - VTH_VDS)
+
+
+def core_terms(core, log_size, temp_c):
+    # thermal voltage, its product with the slope factor and the log of the
+    # current prefactor, which depend on temperature alone
+    vt = thermal_voltage(temp_c)
+    slope = core.n0 + core.n1 * (kelvin(temp_c) - T0)
+    return vt, slope * vt, core.log_io + log_size + core.m * np.log(kelvin(temp_c) / T0)
+
+
+def log_current(terms, vgs, vth, vds):
+    vt, scale, prefix = terms
+    x = (vgs - vth) / scale
+
+    # ln of the softplus runs into its asymptote x / 2 far below threshold,
+    # where the softplus itself underflows
+    half = x / 2.0
+    held = np.maximum(half, -30.0)
+    smooth = np.log(np.logaddexp(0.0, held)) + (half - held)
+    return prefix + 2.0 * smooth + np.log(-np.expm1(-np.maximum(vds, 1e-12) / vt))
 
 
 @dataclass
@@ -443,31 +492,14 @@ class Device:
     # threshold and subthreshold law
 
     def vth(self, vsb, vds, temp_c):
-        p = self.threshold
-        dt = kelvin(temp_c) - T0
-        body = p.k1 * (np.sqrt(PHI + np.maximum(vsb, 0.0)) - np.sqrt(PHI)) - p.k2 * vsb + p.k3 * dt * vsb
-        curvature = p.kappa2 * dt * dt
-        return p.vth0 - p.kappa * dt - curvature + body - self.core.eta * (vds - VTH_VDS)
+        return threshold_voltage(self.threshold, self.core.eta, threshold_terms(self.threshold, temp_c), vsb, vds)
 
     def slope(self, temp_c):
         return self.core.n0 + self.core.n1 * (kelvin(temp_c) - T0)
 
     def log_core(self, vgs, vds, vsb, temp_c):
-        vt = thermal_voltage(temp_c)
-        x = (vgs - self.vth(vsb, vds, temp_c)) / (self.slope(temp_c) * vt)
-
-        # ln of the softplus runs into its asymptote x / 2 far below threshold,
-        # where the softplus itself underflows
-        half = x / 2.0
-        held = np.maximum(half, -30.0)
-        smooth = np.log(np.logaddexp(0.0, held)) + (half - held)
-        return (
-            self.core.log_io
-            + np.log(self.w / self.l)
-            + self.core.m * np.log(kelvin(temp_c) / T0)
-            + 2.0 * smooth
-            + np.log(-np.expm1(-np.maximum(vds, 1e-12) / vt))
-        )
+        terms = core_terms(self.core, np.log(self.w / self.l), temp_c)
+        return log_current(terms, vgs, self.vth(vsb, vds, temp_c), vds)
 
     def log_channel(self, vgs, vds, vsb, temp_c):
         # the correction is frozen above threshold and held to the usable
