@@ -624,6 +624,153 @@ class Device:
         )
 
 
+TERMS = ("gate_on", "edge", "diode", "gidl")
+
+
+def family(device):
+    # the axes of the device's tables and grids; devices of one family can
+    # share a bank
+    usable = device.usable
+    grids = [] if usable is None else [usable.temperature_c, usable.vsb, usable.vds]
+    grids += [device.drain_share.temperature_c, device.drain_share.voltage]
+    return (usable is None, *(np.asarray(getattr(device, name).voltage, dtype=float).tobytes() for name in TERMS),
+            *(np.asarray(axis, dtype=float).tobytes() for axis in grids))
+
+
+class Bank:
+    # devices of one family evaluated side by side, each point naming its
+    # device. What depends on the device and temperature alone is computed
+    # once for each set of temperatures and kept, and every point then takes
+    # the same floating-point steps as in Device.currents.
+
+    def __init__(self, devices):
+        self.devices = list(devices)
+        first = self.devices[0]
+        if any(family(device) != family(first) for device in self.devices):
+            raise ValueError("a bank holds devices with different table or grid axes")
+        self.sign = np.array([1.0 if device.model.endswith("nmos") else -1.0 for device in self.devices])
+        self.threshold = Threshold(*(np.array([getattr(device.threshold, field.name) for device in self.devices])
+                                     for field in fields(Threshold)))
+        self.eta = np.array([device.core.eta for device in self.devices])
+        self.blocks = [np.asarray(device.channel, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
+                       for device in self.devices]
+        self.usable = first.usable
+        if self.usable is not None:
+            self.intervals = np.stack([np.stack([device.usable.low, device.usable.high], axis=-1)
+                                       for device in self.devices])
+            self.coldest = np.array([device.usable.temperature_c[0] for device in self.devices])
+        self.share = first.drain_share
+        self.shares = np.stack([device.drain_share.drain for device in self.devices])
+        self.tables = {}
+        for name in TERMS:
+            tables = [getattr(device, name) for device in self.devices]
+            self.tables[name] = (tables[0].voltage, tables[0].spans, all(table.complete for table in tables),
+                                 np.concatenate([table.paired for table in tables]))
+        self.levels = {}
+
+    def at(self, temps):
+        # the temperature terms of every device at each temperature, stacked
+        # device-major so that device d at level k sits at row d * len + k
+        found = self.levels.get(temps.tobytes())
+        if found is not None:
+            return found
+        rows = []
+        tables = {name: [] for name in TERMS}
+        for device in self.devices:
+            coldest = temps if device.usable is None else np.maximum(temps, device.usable.temperature_c[0])
+            rows.append((*threshold_terms(device.threshold, temps),
+                         *core_terms(device.core, np.log(device.w / device.l), temps),
+                         np.stack(temperature_basis(coldest, coldest.shape, knot_c=device.channel_knot_c))))
+            for name in TERMS:
+                tables[name].append(getattr(device, name).at(temps))
+        names = ("base", "body", "vt", "scale", "prefix", "basis")
+        found = {name: np.concatenate(values, axis=-1) for name, values in zip(names, zip(*rows))}
+        for name in TERMS:
+            logs, slope, ends = zip(*tables[name])
+            if not self.tables[name][2]:
+                ends = np.concatenate([np.exp(log) if end is None else end for log, end in zip(logs, ends)])
+            else:
+                ends = None
+            found[name] = (np.concatenate(logs), np.concatenate(slope), ends)
+        self.levels[temps.tobytes()] = found
+        return found
+
+    def weights(self, which, products):
+        # one matrix product for each device over its own points, as the
+        # device's own evaluation makes it
+        order = np.argsort(which, kind="stable")
+        ends = np.cumsum(np.bincount(which, minlength=len(self.devices))).tolist()
+        pieces = []
+        start = 0
+        for block, end in zip(self.blocks, ends):
+            if end > start:
+                pieces.append(block.T @ products[:, order[start:end]])
+            start = end
+        weights = np.empty((pieces[0].shape[0], len(which)))
+        weights[:, order] = np.concatenate(pieces, axis=1)
+        return weights
+
+    def term(self, name, magnitude, at, key, which):
+        nodes, spans, _, paired = self.tables[name]
+        logs, slope, ends = at[name]
+        return interpolate_nodes(nodes, spans, logs, slope, ends, paired, key * len(nodes), which * (len(nodes) - 1),
+                                 magnitude)
+
+    def currents(self, which, vd, vg, vs, vb, temp_c):
+        # drain, gate, source and bulk currents of one-dimensional points
+        which = np.asarray(which, dtype=np.intp)
+        temp_c = np.asarray(temp_c, dtype=float)
+        levels, level = np.unique(temp_c, return_inverse=True)
+        at = self.at(levels)
+        key = which * len(levels) + level
+        sign = self.sign.take(which)
+        vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
+
+        # channel, drain to source and symmetric in the two diffusions
+        vgs, vds, vsb = vg - vs, vd - vs, vs - vb
+        forward = vds >= 0
+        gate = np.where(forward, vgs, vgs - vds)
+        drain = np.abs(vds)
+        body = np.where(forward, vsb, vsb + vds)
+        threshold = Threshold(*(value.take(which) for value in vars(self.threshold).values()))
+        eta = self.eta.take(which)
+        terms = (at["base"].take(key), at["body"].take(key))
+
+        held_vds = np.clip(drain, *VDS_RANGE)
+        held_vsb = np.clip(body, *VSB_RANGE)
+        limited = np.minimum(gate, threshold_voltage(threshold, eta, terms, held_vsb, held_vds))
+        if self.usable is not None:
+            usable = self.usable
+            low, high = np.moveaxis(grid_interpolate((usable.temperature_c, usable.vsb, usable.vds), self.intervals,
+                                                     (temp_c, held_vsb, held_vds), which), -1, 0)
+            limited = np.clip(limited, low, high)
+        weights = self.weights(which, bias_products(limited, held_vds, held_vsb))
+        correction = temperature_sum(at["basis"].take(key, axis=-1), weights)
+        core = (at["vt"].take(key), at["scale"].take(key), at["prefix"].take(key))
+        current = np.exp(log_current(core, gate, threshold_voltage(threshold, eta, terms, body, drain), drain)
+                         + correction)
+        channel = np.where(forward, current, -current)
+
+        # gate, edge and junction terms of both diffusions at once
+        overlap = np.stack([vg - vd, vg - vs])
+        reverse = np.stack([vd - vb, vs - vb])
+        on = self.term("gate_on", overlap, at, key, which)
+        edge = self.term("edge", -overlap, at, key, which)
+        gate_drain, gate_source = np.where(overlap >= 0, on, -edge)
+        drop = np.minimum(reverse, -overlap)
+        tunnelling = np.where(drop > 0, self.term("gidl", drop, at, key, which), 0.0)
+        share = grid_interpolate((self.share.temperature_c, self.share.voltage), self.shares, (temp_c, reverse), which)
+        bare = np.where(reverse > 0, self.term("diode", reverse, at, key, which), 0.0)
+        bare = bare * np.where(np.array([[True], [False]]), share, 1.0 - share)
+        junction_drain, junction_source = bare + tunnelling
+
+        drain = channel - gate_drain + junction_drain
+        source = -channel - gate_source + junction_source
+        gate = gate_drain + gate_source
+        bulk = -(junction_drain + junction_source)
+        return tuple(sign * current for current in (drain, gate, source, bulk))
+
+
 class ModelError(Exception):
     pass
 

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from jigstack import device as dev
+
 MAX_ITERATIONS = 200
 MAX_STEP = 0.05
 TOLERANCE = 1e-10
@@ -195,8 +197,8 @@ def _case_name(subcircuit, case):
 def solve_batch(cells):
     # one list of Solution or SolveError per CellCases, a result per case in
     # order. The cases of a cell that fix the same nodes form a group, which
-    # keeps its own node equations, and every device model is evaluated once
-    # per iteration over the rows of every group that uses it.
+    # keeps its own node equations, and the devices of every group are
+    # evaluated together once per iteration.
     out = [[None] * len(entry.cases) for entry in cells]
     groups = []
     for number, entry in enumerate(cells):
@@ -216,88 +218,18 @@ def solve_batch(cells):
                            _Group(entry.subcircuit, entry.devices, [entry.cases[position] for position, _, _ in found],
                                   [fixed for _, fixed, _ in found], [levels for _, _, levels in found])))
 
-    _iterate([group for _, _, group in groups])
-    _finish([group for _, _, group in groups])
+    if groups:
+        batch = _Batch([group for _, _, group in groups])
+        batch.iterate()
+        batch.finish()
     for number, positions, group in groups:
         for position, result in zip(positions, group.results):
             out[number][position] = result
     return out
 
 
-class _Layout:
-    # the terminal columns of every device of a group and their probe
-    # offsets, the devices that share a model side by side, and where each
-    # terminal current lands in the node equations
-    def __init__(self, subcircuit, devices, nodes, fixed_names, probe):
-        column = {node: k for k, node in enumerate(nodes)}
-        column.update({node: len(nodes) + k for k, node in enumerate(fixed_names)})
-        size = len(nodes)
-        self.models = []
-        self.columns = []
-        self.offsets = []
-        slots = {}
-        places = []
-        for instance, model in zip(subcircuit.devices, devices):
-            pins = (instance.drain, instance.gate, instance.source, instance.bulk)
-            free = list(dict.fromkeys(column[pin] for pin in pins if column[pin] < size)) if probe else []
-            width = 1 + 2 * len(free)
-            if id(model) not in slots:
-                slots[id(model)] = len(self.models)
-                self.models.append(model)
-                self.columns.append([[], [], [], []])
-                self.offsets.append([[], [], [], []])
-            slot = slots[id(model)]
-            start = len(self.columns[slot][0])
-            for t, pin in enumerate(pins):
-                offsets = np.zeros(width)
-                for j, k in enumerate(free):
-                    if column[pin] == k:
-                        offsets[1 + 2 * j] = PROBE
-                        offsets[2 + 2 * j] = -PROBE
-                self.columns[slot][t] += [column[pin]] * width
-                self.offsets[slot][t] += list(offsets)
-            places.append((slot, start, [column[pin] for pin in pins], free))
-        self.columns = [[np.array(c, dtype=int) for c in columns] for columns in self.columns]
-        self.offsets = [[np.array(o, dtype=float) for o in offsets] for offsets in self.offsets]
-        self.widths = [len(columns[0]) for columns in self.columns]
-
-        # the terminal currents of a row side by side, model by model and
-        # terminal by terminal, and the entries of the residual and the
-        # Jacobian in netlist order, so that each sum is taken in that order
-        block = {}
-        at = 0
-        for slot, width in enumerate(self.widths):
-            for t in range(4):
-                block[slot, t] = at
-                at += width
-        self.places = [(slot, start) for slot, start, _, _ in places]
-        source, target, plus, minus, entry = [], [], [], [], []
-        for slot, start, terminals, free in places:
-            for t, k in enumerate(terminals):
-                if k >= size:
-                    continue
-                base = block[slot, t] + start
-                source.append(base)
-                target.append(k)
-                for j, other in enumerate(free):
-                    plus.append(base + 1 + 2 * j)
-                    minus.append(base + 2 + 2 * j)
-                    entry.append(k * size + other)
-        self.source = np.array(source, dtype=int)
-        self.target = np.array(target, dtype=int)
-        self.plus = np.array(plus, dtype=int)
-        self.minus = np.array(minus, dtype=int)
-        self.entry = np.array(entry, dtype=int)
-
-    def gather(self, currents):
-        # currents holds, for each model slot, its four terminal currents
-        # of shape (rows, width); the result has one row per case
-        return np.concatenate([current for found in currents for current in found], axis=1)
-
-
 class _Group:
     def __init__(self, subcircuit, devices, cases, fixeds, levels_list):
-        count = len(cases)
         self.subcircuit = subcircuit
         self.devices = devices
         self.cases = cases
@@ -307,166 +239,299 @@ class _Group:
         self.nodes = sorted({n for d in subcircuit.devices for n in (d.drain, d.gate, d.source, d.bulk)}
                             - set(self.fixed_names))
         self.size = len(self.nodes)
-        self.vdd = np.array([case.vdd for case in cases], dtype=float)
-        self.temp = np.array([case.temp for case in cases], dtype=float)
-        self.held = np.array([[case.vdd if fixed[name] else 0.0 for name in self.fixed_names]
-                              for case, fixed in zip(cases, fixeds)], dtype=float).reshape(count, len(self.fixed_names))
-        self.values = np.array([[case.vdd * levels[n] if levels.get(n) is not None else 0.5 * case.vdd
-                                 for n in self.nodes] for case, levels in zip(cases, levels_list)],
-                               dtype=float).reshape(count, self.size)
-        self.probe = _Layout(subcircuit, devices, self.nodes, self.fixed_names, probe=True)
-        self.results = [None] * count
-        self.iterations = np.zeros(count, dtype=int)
-        self.active = np.arange(count)
-
-    def name(self, row):
-        return _case_name(self.subcircuit, self.cases[row])
-
-    def volts(self, rows):
-        return np.concatenate([self.values[rows], self.held[rows]], axis=1)
+        self.results = [None] * len(cases)
 
     def fail(self, row, text):
-        self.results[row] = SolveError(f"{self.name(row)}: {text}")
+        self.results[row] = SolveError(f"{_case_name(self.subcircuit, self.cases[row])}: {text}")
 
 
-def _evaluate(parts):
-    # parts holds (layout, volts, temp) for each group; each model is called
-    # once on the flattened probe columns of every group that uses it, and
-    # the currents go back to each group as (rows, width) blocks
-    uses = {}
-    for number, (layout, _, _) in enumerate(parts):
-        for slot, model in enumerate(layout.models):
-            uses.setdefault(id(model), (model, []))[1].append((number, slot))
-    found = [[None] * len(layout.models) for layout, _, _ in parts]
-    for model, places in uses.values():
-        terminals = [[], [], [], []]
-        temps = []
-        for number, slot in places:
-            layout, volts, temp = parts[number]
-            for t in range(4):
-                terminals[t].append((volts[:, layout.columns[slot][t]] + layout.offsets[slot][t]).ravel())
-            temps.append(np.repeat(temp, layout.widths[slot]))
-        currents = model.currents(*(np.concatenate(pieces) for pieces in terminals), np.concatenate(temps))
-        at = 0
-        for number, slot in places:
-            layout, volts, _ = parts[number]
-            size = volts.shape[0] * layout.widths[slot]
-            found[number][slot] = [current[at : at + size].reshape(volts.shape[0], layout.widths[slot])
-                                   for current in currents]
-            at += size
+def _parts(groups):
+    # fitted devices go into one bank per family, and any other model is
+    # called through its own currents
+    parts = []
+    where = {}
+    families = {}
+    for group in groups:
+        for model in group.devices:
+            if id(model) in where:
+                continue
+            if isinstance(model, dev.Device):
+                key = dev.family(model)
+                if key not in families:
+                    families[key] = len(parts)
+                    parts.append([])
+                part = families[key]
+            else:
+                part = len(parts)
+                parts.append([])
+            where[id(model)] = (part, len(parts[part]))
+            parts[part].append(model)
+    evaluators = [dev.Bank(models) if isinstance(models[0], dev.Device) else _Single(models[0]) for models in parts]
+    return evaluators, where
+
+
+class _Single:
+    def __init__(self, model):
+        self.model = model
+
+    def currents(self, which, *terminals):
+        return self.model.currents(*terminals)
+
+
+class _Batch:
+    # the rows of every group side by side. Row r holds the free node values
+    # of one case in columns 0 to size - 1 and its held nodes from column
+    # size on. Each device of a row is evaluated at the row's voltages and at
+    # a probe up and down of each free node on its terminals, and the
+    # residual and Jacobian entries are summed device by device in netlist
+    # order, as each group's own equations would sum them.
+    def __init__(self, groups):
+        self.groups = groups
+        self.size = size = max(group.size for group in groups)
+        self.width = width = size + max(len(group.fixed_names) for group in groups)
+        self.evaluators, where = _parts(groups)
+        self.group_of = []
+        self.case_of = []
+        self.first = []
+        values, vdd, temp = [], [], []
+        elements = {name: [] for name in ("row", "part", "which", "center", "index", "offset")}
+        residual = {name: [] for name in ("element", "terminal", "bin")}
+        jacobian = {name: [] for name in ("plus", "minus", "terminal", "bin")}
+        supply = {name: [] for name in ("element", "terminal", "row", "input")}
+        count = 0
+        for number, group in enumerate(groups):
+            self.first.append(len(self.group_of))
+            template = _template(group, where, size)
+            power, _ = group.subcircuit.supplies
+            for position, (case, fixed, levels) in enumerate(zip(group.cases, group.fixeds, group.levels_list)):
+                row = len(self.group_of)
+                self.group_of.append(number)
+                self.case_of.append(position)
+                free = [case.vdd * levels[n] if levels.get(n) is not None else 0.5 * case.vdd for n in group.nodes]
+                held = [case.vdd if fixed[name] else 0.0 for name in group.fixed_names]
+                values.append(free + [0.0] * (size - group.size) + held + [0.0] * (width - size - len(held)))
+                vdd.append(case.vdd)
+                temp.append(case.temp)
+                elements["row"] += [row] * len(template["part"])
+                for name in ("part", "which", "center", "offset"):
+                    elements[name] += template[name]
+                elements["index"] += [[row * width + column for column in columns] for columns in template["columns"]]
+                residual["element"] += [count + e for e in template["residual"][0]]
+                residual["terminal"] += template["residual"][1]
+                residual["bin"] += [row * size + k for k in template["residual"][2]]
+                jacobian["plus"] += [count + e for e in template["jacobian"][0]]
+                jacobian["minus"] += [count + e for e in template["jacobian"][1]]
+                jacobian["terminal"] += template["jacobian"][2]
+                jacobian["bin"] += [row * size * size + k for k in template["jacobian"][3]]
+                for element, terminal, pin in template["pins"]:
+                    if pin == power or pin in fixed and fixed[pin]:
+                        supply["element"].append(count + element)
+                        supply["terminal"].append(terminal)
+                        supply["row"].append(row)
+                        supply["input"].append(pin != power)
+                count += len(template["part"])
+
+        rows = len(self.group_of)
+        self.values = np.array(values, dtype=float).reshape(rows, width)
+        self.vdd = np.array(vdd, dtype=float)
+        self.temp = np.array(temp, dtype=float)
+        self.sizes = np.array([groups[number].size for number in self.group_of], dtype=int)
+        self.iterations = np.zeros(rows, dtype=int)
+        self.active = np.ones(rows, dtype=bool)
+        self.element_row = np.array(elements["row"], dtype=np.intp)
+        self.element_part = np.array(elements["part"], dtype=np.intp)
+        self.element_which = np.array(elements["which"], dtype=np.intp)
+        self.element_center = np.array(elements["center"], dtype=bool)
+        self.element_temp = self.temp.take(self.element_row)
+        self.element_index = np.array(elements["index"], dtype=np.intp).reshape(-1, 4).T.copy()
+        self.element_offset = np.array(elements["offset"], dtype=float).reshape(-1, 4).T.copy()
+        self.residual = {name: np.array(value, dtype=np.intp) for name, value in residual.items()}
+        self.residual_row = self.residual["bin"] // max(size, 1)
+        self.jacobian = {name: np.array(value, dtype=np.intp) for name, value in jacobian.items()}
+        self.jacobian_row = self.jacobian["bin"] // max(size * size, 1)
+        self.supply = {name: np.array(value, dtype=np.intp if name != "input" else bool)
+                       for name, value in supply.items()}
+
+    def name(self, row):
+        group = self.groups[self.group_of[row]]
+        return _case_name(group.subcircuit, group.cases[self.case_of[row]])
+
+    def fail(self, row, text):
+        self.groups[self.group_of[row]].fail(self.case_of[row], text)
+
+    def evaluate(self, picked):
+        # the four terminal currents of every picked element, and the place
+        # of each element among them
+        chosen = np.flatnonzero(picked)
+        volts = self.values.ravel().take(self.element_index[:, chosen]) + self.element_offset[:, chosen]
+        temp = self.element_temp.take(chosen)
+        which = self.element_which.take(chosen)
+        if not len(chosen):
+            flow = np.zeros((4, 0))
+        elif len(self.evaluators) == 1:
+            flow = np.stack(self.evaluators[0].currents(which, *volts, temp))
+        else:
+            flow = np.empty((4, len(chosen)))
+            parts = self.element_part.take(chosen)
+            for number, evaluator in enumerate(self.evaluators):
+                mine = np.flatnonzero(parts == number)
+                if len(mine):
+                    flow[:, mine] = np.stack(evaluator.currents(which.take(mine), *volts[:, mine], temp.take(mine)))
+        rank = np.cumsum(picked) - 1
+        return flow, rank
+
+    def iterate(self):
+        size = self.size
+        rows = len(self.group_of)
+        for iteration in range(1, MAX_ITERATIONS + 1):
+            if not self.active.any():
+                break
+            flow, rank = self.evaluate(self.active.take(self.element_row))
+            count = flow.shape[1]
+            flow = flow.ravel()
+
+            # residual, scale and central-difference Jacobian
+            entries = np.flatnonzero(self.active.take(self.residual_row))
+            own = flow.take(self.residual["terminal"].take(entries) * count
+                            + rank.take(self.residual["element"].take(entries)))
+            place = self.residual["bin"].take(entries)
+            total = np.bincount(place, own, rows * size).reshape(rows, size)
+            scale = np.bincount(place, np.abs(own), rows * size).reshape(rows, size)
+            entries = np.flatnonzero(self.active.take(self.jacobian_row))
+            terminal = self.jacobian["terminal"].take(entries) * count
+            plus = flow.take(terminal + rank.take(self.jacobian["plus"].take(entries)))
+            minus = flow.take(terminal + rank.take(self.jacobian["minus"].take(entries)))
+            jacobian = np.bincount(self.jacobian["bin"].take(entries), plus - minus,
+                                   rows * size * size).reshape(rows, size, size)
+            self.step(iteration, total, scale, jacobian)
+
+        for row in np.flatnonzero(self.active):
+            self.fail(row, f"no solution in {MAX_ITERATIONS} iterations")
+        self.active[:] = False
+
+    def step(self, iteration, total, scale, jacobian):
+        active = np.flatnonzero(self.active)
+        total = total[active]
+        scale = np.maximum(scale[active], 1e-30)
+        jacobian = jacobian[active]
+        jacobian /= 2 * PROBE
+        sizes = self.sizes[active]
+
+        finite = np.isfinite(total).all(axis=1) & np.isfinite(jacobian).all(axis=(1, 2))
+        for row in np.flatnonzero(~finite):
+            self.fail(active[row], f"node currents not finite at iteration {iteration}")
+
+        # rows of equal size are solved together, each by its own LU
+        step = np.zeros(total.shape)
+        solvable = finite.copy()
+        for size in np.unique(sizes[finite]).tolist():
+            if not size:
+                continue
+            rows = np.flatnonzero(finite & (sizes == size))
+            matrices = jacobian[rows, :size, :size] / scale[rows, :size, None]
+            right = (total[rows, :size] / scale[rows, :size])[:, :, None]
+            try:
+                step[rows, :size] = -np.linalg.solve(matrices, right)[:, :, 0]
+            except np.linalg.LinAlgError:
+                for row in rows:
+                    try:
+                        step[row, :size] = -np.linalg.solve(jacobian[row, :size, :size] / scale[row, :size, None],
+                                                            total[row, :size] / scale[row, :size])
+                    except np.linalg.LinAlgError:
+                        solvable[row] = False
+                        self.fail(active[row], "singular node equations")
+
+        largest = np.abs(step).max(axis=1) if self.size else np.zeros(len(active))
+        capped = largest > MAX_STEP
+        step[capped] *= (MAX_STEP / largest[capped])[:, None]
+        moved = active[solvable]
+        low, high = -0.1 * self.vdd[moved], 1.1 * self.vdd[moved]
+        free = self.values[moved, : self.size]
+        self.values[moved, : self.size] = np.clip(free + step[solvable], low[:, None], high[:, None])
+
+        settled = (largest < STEP_TOLERANCE) | ((largest < 1e-9) & np.all(np.abs(total) <= TOLERANCE * scale, axis=1))
+        done = solvable & settled
+        self.iterations[active[done]] = iteration
+        self.active[active[~(solvable & ~settled)]] = False
+
+    def finish(self):
+        # the device currents at the solved voltages, and the power drawn
+        # from every node held high
+        solved = np.array([self.groups[number].results[position] is None
+                           for number, position in zip(self.group_of, self.case_of)], dtype=bool)
+        if not solved.any():
+            return
+        flow, rank = self.evaluate(solved.take(self.element_row) & self.element_center)
+        count = flow.shape[1]
+        flat = flow.ravel()
+        entries = np.flatnonzero(solved.take(self.supply["row"]))
+        row = self.supply["row"].take(entries)
+        drawn = self.vdd.take(row) * flat.take(self.supply["terminal"].take(entries) * count
+                                               + rank.take(self.supply["element"].take(entries)))
+        rows = len(self.group_of)
+        inputs = self.supply["input"].take(entries)
+        supply = np.bincount(row[~inputs], drawn[~inputs], rows)
+        input_power = np.bincount(row[inputs], drawn[inputs], rows)
+
+        table = flow.T.tolist()
+        centers = np.flatnonzero(self.element_center)
+        bounds = np.searchsorted(self.element_row.take(centers), np.arange(rows + 1)).tolist()
+        for number, group in enumerate(self.groups):
+            names = [instance.name for instance in group.subcircuit.devices]
+            for position in range(len(group.cases)):
+                row = self.first[number] + position
+                if not solved[row]:
+                    continue
+                mine = rank.take(centers[bounds[row] : bounds[row + 1]]).tolist()
+                group.results[position] = Solution(
+                    voltages={node: float(self.values[row, k]) for k, node in enumerate(group.nodes)},
+                    power=float(supply[row] + input_power[row]),
+                    supply_power=float(supply[row]),
+                    input_power=float(input_power[row]),
+                    levels=group.levels_list[position],
+                    iterations=int(self.iterations[row]),
+                    currents={name: tuple(table[element]) for name, element in zip(names, mine)},
+                )
+
+
+def _template(group, where, size):
+    # the elements of one row of a group: each device at the row's voltages
+    # and at a probe up and down of each free node on its terminals
+    column = {node: k for k, node in enumerate(group.nodes)}
+    column.update({node: size + k for k, node in enumerate(group.fixed_names)})
+    found = {name: [] for name in ("part", "which", "center", "columns", "offset", "pins")}
+    residual = ([], [], [])
+    jacobian = ([], [], [], [])
+    for instance, model in zip(group.subcircuit.devices, group.devices):
+        pins = (instance.drain, instance.gate, instance.source, instance.bulk)
+        free = list(dict.fromkeys(column[pin] for pin in pins if column[pin] < size and pin in group.nodes))
+        base = len(found["part"])
+        part, which = where[id(model)]
+        for probe in range(1 + 2 * len(free)):
+            found["part"].append(part)
+            found["which"].append(which)
+            found["center"].append(probe == 0)
+            found["columns"].append([column[pin] for pin in pins])
+            offsets = [0.0] * 4
+            if probe:
+                node = free[(probe - 1) // 2]
+                for t, pin in enumerate(pins):
+                    if column[pin] == node:
+                        offsets[t] = PROBE if probe % 2 else -PROBE
+            found["offset"] += offsets
+        for t, pin in enumerate(pins):
+            found["pins"].append((base, t, pin))
+            if pin not in group.nodes:
+                continue
+            k = column[pin]
+            residual[0].append(base)
+            residual[1].append(t)
+            residual[2].append(k)
+            for j, other in enumerate(free):
+                jacobian[0].append(base + 1 + 2 * j)
+                jacobian[1].append(base + 2 + 2 * j)
+                jacobian[2].append(t)
+                jacobian[3].append(k * size + other)
+    found["residual"] = residual
+    found["jacobian"] = jacobian
     return found
-
-
-def _iterate(groups):
-    for iteration in range(1, MAX_ITERATIONS + 1):
-        running = [group for group in groups if len(group.active)]
-        if not running:
-            break
-        flows = _evaluate([(group.probe, group.volts(group.active), group.temp[group.active]) for group in running])
-        for group, currents in zip(running, flows):
-            _newton_step(group, group.probe.gather(currents), iteration)
-
-    for group in groups:
-        for row in group.active:
-            group.fail(row, f"no solution in {MAX_ITERATIONS} iterations")
-        group.active = group.active[:0]
-
-
-def _newton_step(group, currents, iteration):
-    # residual, scale and central-difference Jacobian, each summed device by
-    # device in netlist order
-    layout = group.probe
-    size = group.size
-    rows = len(group.active)
-    base = np.arange(rows)[:, None]
-    flat = (base * size + layout.target).ravel()
-    own = currents[:, layout.source]
-    total = np.bincount(flat, own.ravel(), rows * size).reshape(rows, size)
-    scale = np.bincount(flat, np.abs(own).ravel(), rows * size).reshape(rows, size)
-    jacobian = np.bincount((base * size * size + layout.entry).ravel(),
-                           (currents[:, layout.plus] - currents[:, layout.minus]).ravel(),
-                           rows * size * size).reshape(rows, size, size)
-    jacobian /= 2 * PROBE
-    scale = np.maximum(scale, 1e-30)
-
-    active = group.active
-    finite = np.isfinite(total).all(axis=1) & np.isfinite(jacobian).all(axis=(1, 2))
-    for row in np.flatnonzero(~finite):
-        group.fail(active[row], f"node currents not finite at iteration {iteration}")
-
-    step = np.zeros((rows, size))
-    solvable = finite.copy()
-    if size:
-        matrices = jacobian[finite] / scale[finite][:, :, None]
-        right = (total[finite] / scale[finite])[:, :, None]
-        try:
-            step[finite] = -np.linalg.solve(matrices, right)[:, :, 0]
-        except np.linalg.LinAlgError:
-            for row in np.flatnonzero(finite):
-                try:
-                    step[row] = -np.linalg.solve(jacobian[row] / scale[row][:, None], total[row] / scale[row])
-                except np.linalg.LinAlgError:
-                    solvable[row] = False
-                    group.fail(active[row], "singular node equations")
-
-    largest = np.abs(step).max(axis=1) if size else np.zeros(rows)
-    capped = largest > MAX_STEP
-    step[capped] *= (MAX_STEP / largest[capped])[:, None]
-    moved = active[solvable]
-    low, high = -0.1 * group.vdd[moved], 1.1 * group.vdd[moved]
-    group.values[moved] = np.clip(group.values[moved] + step[solvable], low[:, None], high[:, None])
-
-    settled = (largest < STEP_TOLERANCE) | ((largest < 1e-9) & np.all(np.abs(total) <= TOLERANCE * scale, axis=1))
-    done = solvable & settled
-    group.iterations[active[done]] = iteration
-    group.active = active[solvable & ~settled]
-
-
-def _finish(groups):
-    # the device currents at the solved voltages, and the power drawn from
-    # every node held high, for the solved rows of every group at once
-    done = []
-    for group in groups:
-        group.solved = [row for row in range(len(group.cases)) if group.results[row] is None]
-        if group.solved:
-            group.final = _Layout(group.subcircuit, group.devices, group.nodes, group.fixed_names, probe=False)
-            done.append(group)
-    flows = _evaluate([(group.final, group.volts(group.solved), group.temp[group.solved]) for group in done])
-    for group, currents in zip(done, flows):
-        for row, solution in zip(group.solved, _solutions(group, currents)):
-            group.results[row] = solution
-
-
-def _solutions(group, flows):
-    power, _ = group.subcircuit.supplies
-    rows = group.solved
-    vdd = group.vdd[rows]
-    values = group.values[rows]
-    high = {name: np.array([bool(group.fixeds[row][name]) for row in rows]) for name in group.fixed_names}
-
-    supply = np.zeros(len(rows))
-    inputs = np.zeros(len(rows))
-    terminals = []
-    for instance, (slot, start) in zip(group.subcircuit.devices, group.final.places):
-        currents = [flow[:, start] for flow in flows[slot]]
-        terminals.append(currents)
-        for pin, current in zip((instance.drain, instance.gate, instance.source, instance.bulk), currents):
-            if pin == power:
-                supply = supply + vdd * current
-            elif pin in high:
-                inputs = np.where(high[pin], inputs + vdd * current, inputs)
-
-    table = np.stack([np.stack(currents, axis=-1) for currents in terminals], axis=1).tolist()
-    names = [instance.name for instance in group.subcircuit.devices]
-    return [
-        Solution(
-            voltages={node: float(values[n, k]) for k, node in enumerate(group.nodes)},
-            power=float(supply[n] + inputs[n]),
-            supply_power=float(supply[n]),
-            input_power=float(inputs[n]),
-            levels=group.levels_list[row],
-            iterations=int(group.iterations[row]),
-            currents={name: tuple(flow) for name, flow in zip(names, table[n])},
-        )
-        for n, row in enumerate(rows)
-    ]

@@ -171,24 +171,25 @@ def test_a_cell_gives_the_same_bits_alone_and_in_a_shuffled_batch_of_every_cell(
     assert all(one_point[cell].items() <= full[cell].items() for cell in CELLS)
 
 
-def test_each_model_is_evaluated_once_an_iteration_over_every_cell(kit, typical, monkeypatch):
+def test_every_model_is_evaluated_in_one_call_an_iteration_over_every_cell(kit, typical, monkeypatch):
     calls = []
-    currents = dev.Device.currents
+    currents = dev.Bank.currents
 
-    def counted(device, *terminals):
-        calls.append(device.key)
-        return currents(device, *terminals)
+    def counted(bank, which, *terminals):
+        calls.append({bank.devices[k].key for k in np.unique(which)})
+        return currents(bank, which, *terminals)
 
-    monkeypatch.setattr(dev.Device, "currents", counted)
+    monkeypatch.setattr(dev.Bank, "currents", counted)
     solved = every_cell(kit, typical, TT_POINTS[1:2])
 
-    # one point makes one group of each cell, which runs until its slowest row
+    # one point makes one group of each cell, which runs until its slowest
+    # row, and the solved rows are evaluated once more
     uses = {cell: {device.key for device in leakage.cell_devices(typical, kit.subcircuit(cell))} for cell in CELLS}
     last = {cell: max(solution.iterations for solution in solved[cell].values()) for cell in CELLS}
-    expected = sum(len(set().union(*(uses[cell] for cell in CELLS if last[cell] >= iteration)))
-                   for iteration in range(1, max(last.values()) + 1))
-    expected += len(set().union(*uses.values()))
-    assert len(calls) == expected
+    expected = [set().union(*(uses[cell] for cell in CELLS if last[cell] >= iteration))
+                for iteration in range(1, max(last.values()) + 1)]
+    expected.append(set().union(*uses.values()))
+    assert calls == expected
     assert sum(map(len, uses.values())) > len(set().union(*uses.values()))
 
 

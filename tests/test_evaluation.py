@@ -262,3 +262,39 @@ def test_terminal_currents_take_the_shape_of_a_broadcast_temperature(typical):
 
     assert all(value.shape == (3, 4) for value in found)
     assert [value[1, 2] for value in found] == pytest.approx(device.currents(0.0, 0.0, 1.2, 0.0, 25.0), rel=1e-12)
+
+
+# several devices in one bank
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_a_bank_gives_the_bits_of_each_device_alone(process):
+    models = dev.load(process)
+    devices = list(models.devices.values())
+    bank = dev.Bank(devices)
+    rng = np.random.default_rng(20267)
+    count = 600
+    which = rng.integers(len(devices), size=count)
+    bias = [rng.uniform(-0.3, 2.0, size=count) for _ in range(4)]
+    bias[1][:40] = 0.0
+    temp = rng.choice([-55.0, -40.0, 25.0, 85.0, 150.0, 175.0], size=count)
+
+    found = bank.currents(which, *bias, temp)
+    again = bank.currents(which[::-1], *(b[::-1] for b in bias), temp[::-1])
+
+    for k, device in enumerate(devices):
+        mine = which == k
+        expected = device.currents(*(b[mine] for b in bias), temp[mine])
+        for value, reverse, reference in zip(found, again, expected):
+            assert value[mine].tobytes() == reference.tobytes(), device.key
+            assert reverse[::-1][mine].tobytes() == reference.tobytes(), device.key
+
+
+def test_a_bank_refuses_devices_of_different_axes(typical):
+    first, second = list(typical.devices.values())[:2]
+    table = second.gate_on
+    moved = dev.Table(table.voltage * 1.01, table.coefficients, table.lowest_c, table.knot_c)
+    other = dev.Device(**{**vars(second), "gate_on": moved})
+
+    assert dev.family(other) != dev.family(first)
+    with pytest.raises(ValueError, match="different table or grid axes"):
+        dev.Bank([first, other])

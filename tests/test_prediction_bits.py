@@ -79,3 +79,13 @@ def test_each_point_alone_gives_the_recorded_bits(kit, process):
         solved = leakage.solve_cells(cells, process, [[point]] * len(cells), models, kit, keep_errors=True)
         count += compare(process, cells, [point], solved)
     assert count == len(RECORDED[process])
+
+
+def test_a_bank_for_each_device_gives_the_recorded_bits(kit, monkeypatch):
+    monkeypatch.setattr(dev, "family", id)
+    cells = list(spec.written_cells())
+    points = points_of("tt")[:2]
+
+    solved = leakage.solve_cells(cells, "tt", [points] * len(cells), dev.load("tt"), kit, keep_errors=True)
+
+    assert compare("tt", cells, points, solved) == 2 * len(RECORDED["tt"]) // len(points_of("tt"))
