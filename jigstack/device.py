@@ -643,8 +643,9 @@ class Bank:
     # once for each set of temperatures and kept, and every point then takes
     # the same floating-point steps as in Device.currents.
 
-    def __init__(self, devices):
+    def __init__(self, devices, temps):
         self.devices = list(devices)
+        self.temps = np.asarray(temps, dtype=float)
         first = self.devices[0]
         if any(family(device) != family(first) for device in self.devices):
             raise ValueError("a bank holds devices with different table or grid axes")
@@ -666,14 +667,12 @@ class Bank:
             tables = [getattr(device, name) for device in self.devices]
             self.tables[name] = (tables[0].voltage, tables[0].spans, all(table.complete for table in tables),
                                  np.concatenate([table.paired for table in tables]))
-        self.levels = {}
+        self.at = self.terms(self.temps)
 
-    def at(self, temps):
+    def terms(self, temps):
         # the temperature terms of every device at each temperature, stacked
-        # device-major so that device d at level k sits at row d * len + k
-        found = self.levels.get(temps.tobytes())
-        if found is not None:
-            return found
+        # device-major so that device d at temperature k sits at row
+        # d * len(temps) + k
         rows = []
         tables = {name: [] for name in TERMS}
         for device in self.devices:
@@ -692,7 +691,6 @@ class Bank:
             else:
                 ends = None
             found[name] = (np.concatenate(logs), np.concatenate(slope), ends)
-        self.levels[temps.tobytes()] = found
         return found
 
     def weights(self, which, products):
@@ -710,19 +708,19 @@ class Bank:
         weights[:, order] = np.concatenate(pieces, axis=1)
         return weights
 
-    def term(self, name, magnitude, at, key, which):
+    def term(self, name, magnitude, key, which):
         nodes, spans, _, paired = self.tables[name]
-        logs, slope, ends = at[name]
+        logs, slope, ends = self.at[name]
         return interpolate_nodes(nodes, spans, logs, slope, ends, paired, key * len(nodes), which * (len(nodes) - 1),
                                  magnitude)
 
-    def currents(self, which, vd, vg, vs, vb, temp_c):
-        # drain, gate, source and bulk currents of one-dimensional points
+    def currents(self, which, level, vd, vg, vs, vb):
+        # drain, gate, source and bulk currents of one-dimensional points,
+        # each at the device and the temperature that it names
         which = np.asarray(which, dtype=np.intp)
-        temp_c = np.asarray(temp_c, dtype=float)
-        levels, level = np.unique(temp_c, return_inverse=True)
-        at = self.at(levels)
-        key = which * len(levels) + level
+        temp_c = self.temps.take(level)
+        at = self.at
+        key = which * len(self.temps) + level
         sign = self.sign.take(which)
         vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
 
@@ -754,13 +752,13 @@ class Bank:
         # gate, edge and junction terms of both diffusions at once
         overlap = np.stack([vg - vd, vg - vs])
         reverse = np.stack([vd - vb, vs - vb])
-        on = self.term("gate_on", overlap, at, key, which)
-        edge = self.term("edge", -overlap, at, key, which)
+        on = self.term("gate_on", overlap, key, which)
+        edge = self.term("edge", -overlap, key, which)
         gate_drain, gate_source = np.where(overlap >= 0, on, -edge)
         drop = np.minimum(reverse, -overlap)
-        tunnelling = np.where(drop > 0, self.term("gidl", drop, at, key, which), 0.0)
+        tunnelling = np.where(drop > 0, self.term("gidl", drop, key, which), 0.0)
         share = grid_interpolate((self.share.temperature_c, self.share.voltage), self.shares, (temp_c, reverse), which)
-        bare = np.where(reverse > 0, self.term("diode", reverse, at, key, which), 0.0)
+        bare = np.where(reverse > 0, self.term("diode", reverse, key, which), 0.0)
         bare = bare * np.where(np.array([[True], [False]]), share, 1.0 - share)
         junction_drain, junction_source = bare + tunnelling
 

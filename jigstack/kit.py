@@ -221,6 +221,7 @@ class Kit:
         self._sizes = None
         self._libraries = {}
         self._cells = {}
+        self._states = {}
 
     def _require(self, path):
         if not path.is_file():
@@ -281,7 +282,16 @@ def _expression(cell, kind, text):
 
 
 def states_from_kit(kit, cell, corner_name=REFERENCE_CORNER):
-    group = cell if isinstance(cell, liberty.Group) else kit.cell_liberty(cell, corner_name)
+    # a named cell's states are worked out once for each kit
+    if isinstance(cell, liberty.Group):
+        return _states(kit, cell)
+    found = kit._states.get((cell, corner_name))
+    if found is None:
+        found = kit._states[cell, corner_name] = _states(kit, kit.cell_liberty(cell, corner_name))
+    return [(text, dict(vector)) for text, vector in found]
+
+
+def _states(kit, group):
     name = liberty.unquote(group.args[0]) if group.args else "(unnamed cell)"
 
     # pins

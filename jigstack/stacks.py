@@ -245,7 +245,7 @@ class _Group:
         self.results[row] = SolveError(f"{_case_name(self.subcircuit, self.cases[row])}: {text}")
 
 
-def _parts(groups):
+def _parts(groups, temps):
     # fitted devices go into one bank per family, and any other model is
     # called through its own currents
     parts = []
@@ -266,16 +266,18 @@ def _parts(groups):
                 parts.append([])
             where[id(model)] = (part, len(parts[part]))
             parts[part].append(model)
-    evaluators = [dev.Bank(models) if isinstance(models[0], dev.Device) else _Single(models[0]) for models in parts]
+    evaluators = [dev.Bank(models, temps) if isinstance(models[0], dev.Device) else _Single(models[0], temps)
+                  for models in parts]
     return evaluators, where
 
 
 class _Single:
-    def __init__(self, model):
+    def __init__(self, model, temps):
         self.model = model
+        self.temps = temps
 
-    def currents(self, which, *terminals):
-        return self.model.currents(*terminals)
+    def currents(self, which, level, *terminals):
+        return self.model.currents(*terminals, self.temps.take(level))
 
 
 class _Batch:
@@ -289,7 +291,8 @@ class _Batch:
         self.groups = groups
         self.size = size = max(group.size for group in groups)
         self.width = width = size + max(len(group.fixed_names) for group in groups)
-        self.evaluators, where = _parts(groups)
+        temps = np.unique([case.temp for group in groups for case in group.cases])
+        self.evaluators, where = _parts(groups, temps)
         self.group_of = []
         self.case_of = []
         self.first = []
@@ -342,7 +345,7 @@ class _Batch:
         self.element_part = np.array(elements["part"], dtype=np.intp)
         self.element_which = np.array(elements["which"], dtype=np.intp)
         self.element_center = np.array(elements["center"], dtype=bool)
-        self.element_temp = self.temp.take(self.element_row)
+        self.element_level = np.searchsorted(temps, self.temp).take(self.element_row)
         self.element_index = np.array(elements["index"], dtype=np.intp).reshape(-1, 4).T.copy()
         self.element_offset = np.array(elements["offset"], dtype=float).reshape(-1, 4).T.copy()
         self.residual = {name: np.array(value, dtype=np.intp) for name, value in residual.items()}
@@ -364,19 +367,19 @@ class _Batch:
         # of each element among them
         chosen = np.flatnonzero(picked)
         volts = self.values.ravel().take(self.element_index[:, chosen]) + self.element_offset[:, chosen]
-        temp = self.element_temp.take(chosen)
+        level = self.element_level.take(chosen)
         which = self.element_which.take(chosen)
         if not len(chosen):
             flow = np.zeros((4, 0))
         elif len(self.evaluators) == 1:
-            flow = np.stack(self.evaluators[0].currents(which, *volts, temp))
+            flow = np.stack(self.evaluators[0].currents(which, level, *volts))
         else:
             flow = np.empty((4, len(chosen)))
             parts = self.element_part.take(chosen)
             for number, evaluator in enumerate(self.evaluators):
                 mine = np.flatnonzero(parts == number)
                 if len(mine):
-                    flow[:, mine] = np.stack(evaluator.currents(which.take(mine), *volts[:, mine], temp.take(mine)))
+                    flow[:, mine] = np.stack(evaluator.currents(which.take(mine), level.take(mine), *volts[:, mine]))
         rank = np.cumsum(picked) - 1
         return flow, rank
 

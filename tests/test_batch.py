@@ -175,9 +175,9 @@ def test_every_model_is_evaluated_in_one_call_an_iteration_over_every_cell(kit, 
     calls = []
     currents = dev.Bank.currents
 
-    def counted(bank, which, *terminals):
+    def counted(bank, which, *arguments):
         calls.append({bank.devices[k].key for k in np.unique(which)})
-        return currents(bank, which, *terminals)
+        return currents(bank, which, *arguments)
 
     monkeypatch.setattr(dev.Bank, "currents", counted)
     solved = every_cell(kit, typical, TT_POINTS[1:2])

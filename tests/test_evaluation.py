@@ -270,16 +270,18 @@ def test_terminal_currents_take_the_shape_of_a_broadcast_temperature(typical):
 def test_a_bank_gives_the_bits_of_each_device_alone(process):
     models = dev.load(process)
     devices = list(models.devices.values())
-    bank = dev.Bank(devices)
+    temps = np.array([-55.0, -40.0, 25.0, 85.0, 150.0, 175.0])
+    bank = dev.Bank(devices, temps)
     rng = np.random.default_rng(20267)
     count = 600
     which = rng.integers(len(devices), size=count)
     bias = [rng.uniform(-0.3, 2.0, size=count) for _ in range(4)]
     bias[1][:40] = 0.0
-    temp = rng.choice([-55.0, -40.0, 25.0, 85.0, 150.0, 175.0], size=count)
+    level = rng.integers(len(temps), size=count)
+    temp = temps[level]
 
-    found = bank.currents(which, *bias, temp)
-    again = bank.currents(which[::-1], *(b[::-1] for b in bias), temp[::-1])
+    found = bank.currents(which, level, *bias)
+    again = bank.currents(which[::-1], level[::-1], *(b[::-1] for b in bias))
 
     for k, device in enumerate(devices):
         mine = which == k
@@ -297,4 +299,4 @@ def test_a_bank_refuses_devices_of_different_axes(typical):
 
     assert dev.family(other) != dev.family(first)
     with pytest.raises(ValueError, match="different table or grid axes"):
-        dev.Bank([first, other])
+        dev.Bank([first, other], [25.0])
