@@ -127,42 +127,63 @@ def distinct(values):
     return values[cut]
 
 
-def grid_interpolate(axes, values, points, grid=None):
-    # multilinear on a rectilinear grid, each coordinate held at the ends of
-    # its axis; values may carry trailing axes, which are interpolated alike.
-    # With grid, values stack several grids on a leading axis and grid picks
-    # the grid of each point.
+class Grid:
+    # the axes of a rectilinear grid, each coordinate held at the ends of its
+    # axis, and the flat offsets of the corners of a cell, first axis slowest
+
+    def __init__(self, axes):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.spans = [np.diff(axis) for axis in self.axes]
+        self.strides = []
+        stride = 1
+        for axis in reversed(self.axes):
+            self.strides.insert(0, stride)
+            stride *= len(axis)
+        self.size = stride
+        steps = np.zeros(1, dtype=np.intp)
+        for axis, stride in zip(self.axes, self.strides):
+            steps = (steps[:, None] + np.array([0, stride if len(axis) > 1 else 0])).ravel()
+        self.steps = steps
+
+    def ends(self, number, point, shape):
+        # the flat offset of the lower end along one axis, and the weights of
+        # both ends
+        axis = self.axes[number]
+        if len(axis) == 1:
+            return 0, np.broadcast_to(np.array([1.0, 0.0]).reshape((2,) + (1,) * len(shape)), (2,) + shape)
+        x = np.clip(point, axis[0], axis[-1])
+        low = np.minimum(np.searchsorted(axis, x, side="right") - 1, len(axis) - 2)
+        fraction = (x - axis.take(low)) / self.spans[number].take(low)
+        fraction = np.broadcast_to(fraction, shape)
+        return low * self.strides[number], np.stack([1.0 - fraction, fraction])
+
+    def interpolate(self, flat, base, pairs, shape):
+        # a corner's weight is the product of its ends' weights in axis
+        # order, and the corners are summed one after another from zero
+        weights = pairs[0]
+        for pair in pairs[1:]:
+            weights = (weights[:, None] * pair[None]).reshape((-1,) + shape)
+        offsets = base + self.steps.reshape((-1,) + (1,) * len(shape))
+        values = flat.take(offsets, axis=0)
+        terms = weights.reshape(weights.shape + (1,) * (values.ndim - weights.ndim)) * values
+        terms[0] += 0.0
+        return np.add.accumulate(terms, axis=0)[-1]
+
+
+def grid_interpolate(axes, values, points):
+    # multilinear on a rectilinear grid; values may carry trailing axes,
+    # which are interpolated alike
     values = np.asarray(values, dtype=float)
     points = [np.asarray(p, dtype=float) for p in points]
     shape = np.broadcast_shapes(*(p.shape for p in points))
-    lead = 0 if grid is None else 1
-    trailing = values.shape[lead + len(axes):]
-    flat = values.reshape((-1,) + trailing)
-
-    # flat offset and weight of both ends of each axis
-    ends = []
-    stride = 1
-    for axis, point in reversed(list(zip(axes, points))):
-        axis = np.asarray(axis, dtype=float)
-        if len(axis) == 1:
-            ends.append(((0, 0), (1.0, 0.0)))
-        else:
-            x = np.clip(point, axis[0], axis[-1])
-            low = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
-            fraction = (x - axis[low]) / (axis[low + 1] - axis[low])
-            ends.append(((low * stride, (low + 1) * stride), (1.0 - fraction, fraction)))
-        stride *= len(axis)
-    ends.reverse()
-
-    # corners in the order of the first axis, products of weights shared
-    corners = [(0 if grid is None else grid * stride, 1.0)]
-    for offsets, weights in ends:
-        corners = [(offset + offsets[step], weight * weights[step]) for offset, weight in corners for step in (0, 1)]
-    result = np.zeros(shape + trailing)
-    for offset, weight in corners:
-        weight = np.reshape(weight, np.shape(weight) + (1,) * len(trailing))
-        result += weight * np.take(flat, offset, axis=0)
-    return result
+    grid = Grid(axes)
+    base = 0
+    pairs = []
+    for number, point in enumerate(points):
+        offset, pair = grid.ends(number, point, shape)
+        base = base + offset
+        pairs.append(pair)
+    return grid.interpolate(values.reshape((-1,) + values.shape[len(axes):]), base, pairs, shape)
 
 
 @dataclass
@@ -655,13 +676,15 @@ class Bank:
         self.eta = np.array([device.core.eta for device in self.devices])
         self.blocks = [np.asarray(device.channel, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
                        for device in self.devices]
-        self.usable = first.usable
-        if self.usable is not None:
-            self.intervals = np.stack([np.stack([device.usable.low, device.usable.high], axis=-1)
-                                       for device in self.devices])
-            self.coldest = np.array([device.usable.temperature_c[0] for device in self.devices])
-        self.share = first.drain_share
-        self.shares = np.stack([device.drain_share.drain for device in self.devices])
+        self.usable = None
+        if first.usable is not None:
+            grid = Grid((first.usable.temperature_c, first.usable.vsb, first.usable.vds))
+            intervals = np.stack([np.stack([device.usable.low, device.usable.high], axis=-1)
+                                  for device in self.devices])
+            self.usable = (grid, intervals.reshape(-1, 2), grid.ends(0, self.temps, self.temps.shape))
+        grid = Grid((first.drain_share.temperature_c, first.drain_share.voltage))
+        shares = np.stack([device.drain_share.drain for device in self.devices])
+        self.share = (grid, shares.ravel(), grid.ends(0, self.temps, self.temps.shape))
         self.tables = {}
         for name in TERMS:
             tables = [getattr(device, name) for device in self.devices]
@@ -708,6 +731,19 @@ class Bank:
         weights[:, order] = np.concatenate(pieces, axis=1)
         return weights
 
+    def interpolate(self, stacked, which, level, points, shape):
+        # the grid of each point's device, the temperature ends taken from
+        # those of the batch's temperatures
+        grid, flat, (offset, pair) = stacked
+        base = which * grid.size + offset.take(level)
+        pair = pair.take(level, axis=1).reshape((2,) + (1,) * (len(shape) - 1) + (-1,))
+        pairs = [np.broadcast_to(pair, (2,) + shape)]
+        for number, point in enumerate(points, 1):
+            offset, pair = grid.ends(number, point, shape)
+            base = base + offset
+            pairs.append(pair)
+        return grid.interpolate(flat, base, pairs, shape)
+
     def term(self, name, magnitude, key, which):
         nodes, spans, _, paired = self.tables[name]
         logs, slope, ends = self.at[name]
@@ -718,7 +754,6 @@ class Bank:
         # drain, gate, source and bulk currents of one-dimensional points,
         # each at the device and the temperature that it names
         which = np.asarray(which, dtype=np.intp)
-        temp_c = self.temps.take(level)
         at = self.at
         key = which * len(self.temps) + level
         sign = self.sign.take(which)
@@ -738,10 +773,8 @@ class Bank:
         held_vsb = np.clip(body, *VSB_RANGE)
         limited = np.minimum(gate, threshold_voltage(threshold, eta, terms, held_vsb, held_vds))
         if self.usable is not None:
-            usable = self.usable
-            low, high = np.moveaxis(grid_interpolate((usable.temperature_c, usable.vsb, usable.vds), self.intervals,
-                                                     (temp_c, held_vsb, held_vds), which), -1, 0)
-            limited = np.clip(limited, low, high)
+            bounds = self.interpolate(self.usable, which, level, (held_vsb, held_vds), which.shape)
+            limited = np.clip(limited, bounds[:, 0], bounds[:, 1])
         weights = self.weights(which, bias_products(limited, held_vds, held_vsb))
         correction = temperature_sum(at["basis"].take(key, axis=-1), weights)
         core = (at["vt"].take(key), at["scale"].take(key), at["prefix"].take(key))
@@ -757,7 +790,7 @@ class Bank:
         gate_drain, gate_source = np.where(overlap >= 0, on, -edge)
         drop = np.minimum(reverse, -overlap)
         tunnelling = np.where(drop > 0, self.term("gidl", drop, key, which), 0.0)
-        share = grid_interpolate((self.share.temperature_c, self.share.voltage), self.shares, (temp_c, reverse), which)
+        share = self.interpolate(self.share, which, level, (reverse,), reverse.shape)
         bare = np.where(reverse > 0, self.term("diode", reverse, key, which), 0.0)
         bare = bare * np.where(np.array([[True], [False]]), share, 1.0 - share)
         junction_drain, junction_source = bare + tunnelling
