@@ -314,6 +314,20 @@ class Share:
         return cls(*(np.array(data[name], dtype=float) for name in ("temperature_c", "voltage", "drain")))
 
 
+def node_values(filled, spans, known, complete, lowest_c, knot_c, levels):
+    # ln I and its slope at every node for each temperature, of one table or
+    # of tables stacked on a leading axis; below the lowest fitted
+    # temperature a table is held at that temperature
+    if lowest_c is not None:
+        levels = np.maximum(levels, lowest_c)
+    powers = temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, knot_c)
+    logs = sum(power[:, None] * filled[..., None, :, k] for k, power in enumerate(powers))
+    slope = np.zeros_like(logs)
+    slope[..., :-1] = (logs[..., 1:] - logs[..., :-1]) / spans
+    ends = None if complete else np.where(known[..., None, :], np.exp(logs), 0.0)
+    return logs, slope, ends
+
+
 def interpolate_nodes(nodes, spans, logs, slope, ends, paired, place, pair, magnitude):
     # ln I log-linear between resolved nodes and I linear next to a zero node,
     # scaled toward zero volts below the first node and continued along the
@@ -400,16 +414,7 @@ class Table:
         self.complete = bool(self.paired.all())
 
     def at(self, levels):
-        # ln I and its slope at every node for each temperature; below the
-        # lowest fitted temperature the table is held at that temperature
-        if self.lowest_c is not None:
-            levels = np.maximum(levels, self.lowest_c)
-        powers = temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, self.knot_c)
-        logs = sum(power[:, None] * column for power, column in zip(powers, self.filled.T))
-        slope = np.zeros_like(logs)
-        slope[:, :-1] = (logs[:, 1:] - logs[:, :-1]) / self.spans
-        ends = None if self.complete else np.where(self.known, np.exp(logs), 0.0)
-        return logs, slope, ends
+        return node_values(self.filled, self.spans, self.known, self.complete, self.lowest_c, self.knot_c, levels)
 
     def __call__(self, magnitude, temp_c):
         # the node values are computed for each distinct temperature, which
@@ -648,13 +653,21 @@ class Device:
 TERMS = ("gate_on", "edge", "diode", "gidl")
 
 
+@dataclass
+class _Body:
+    k1: np.ndarray
+    k2: np.ndarray
+
+
 def family(device):
     # the axes of the device's tables and grids; devices of one family can
     # share a bank
     usable = device.usable
     grids = [] if usable is None else [usable.temperature_c, usable.vsb, usable.vds]
     grids += [device.drain_share.temperature_c, device.drain_share.voltage]
-    return (usable is None, *(np.asarray(getattr(device, name).voltage, dtype=float).tobytes() for name in TERMS),
+    tables = [getattr(device, name) for name in TERMS]
+    return (usable is None, *((np.asarray(table.voltage, dtype=float).tobytes(), table.lowest_c, table.knot_c)
+                              for table in tables),
             *(np.asarray(axis, dtype=float).tobytes() for axis in grids))
 
 
@@ -671,8 +684,8 @@ class Bank:
         if any(family(device) != family(first) for device in self.devices):
             raise ValueError("a bank holds devices with different table or grid axes")
         self.sign = np.array([1.0 if device.model.endswith("nmos") else -1.0 for device in self.devices])
-        self.threshold = Threshold(*(np.array([getattr(device.threshold, field.name) for device in self.devices])
-                                     for field in fields(Threshold)))
+        self.k1 = np.array([device.threshold.k1 for device in self.devices])
+        self.k2 = np.array([device.threshold.k2 for device in self.devices])
         self.eta = np.array([device.core.eta for device in self.devices])
         self.blocks = [np.asarray(device.channel, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
                        for device in self.devices]
@@ -688,32 +701,37 @@ class Bank:
         self.tables = {}
         for name in TERMS:
             tables = [getattr(device, name) for device in self.devices]
-            self.tables[name] = (tables[0].voltage, tables[0].spans, all(table.complete for table in tables),
-                                 np.concatenate([table.paired for table in tables]))
+            self.tables[name] = (tables[0], np.stack([table.filled for table in tables]),
+                                 np.stack([table.known for table in tables]),
+                                 all(table.complete for table in tables), np.concatenate([table.paired for table in tables]))
         self.at = self.terms(self.temps)
 
     def terms(self, temps):
         # the temperature terms of every device at each temperature, stacked
         # device-major so that device d at temperature k sits at row
         # d * len(temps) + k
-        rows = []
-        tables = {name: [] for name in TERMS}
+        def column(values):
+            return np.array(values)[:, None]
+
+        threshold = Threshold(*(column([getattr(device.threshold, field.name) for device in self.devices])
+                                for field in fields(Threshold)))
+        core = Core(*(column([getattr(device.core, field.name) for device in self.devices]) for field in fields(Core)))
+        size = column([np.log(device.w / device.l) for device in self.devices])
+        found = dict(zip(("base", "body"), threshold_terms(threshold, temps)))
+        found.update(zip(("vt", "scale", "prefix"), core_terms(core, size, temps)))
+        found = {name: np.broadcast_to(value, (len(self.devices), len(temps))).ravel() for name, value in found.items()}
+
+        basis = []
         for device in self.devices:
             coldest = temps if device.usable is None else np.maximum(temps, device.usable.temperature_c[0])
-            rows.append((*threshold_terms(device.threshold, temps),
-                         *core_terms(device.core, np.log(device.w / device.l), temps),
-                         np.stack(temperature_basis(coldest, coldest.shape, knot_c=device.channel_knot_c))))
-            for name in TERMS:
-                tables[name].append(getattr(device, name).at(temps))
-        names = ("base", "body", "vt", "scale", "prefix", "basis")
-        found = {name: np.concatenate(values, axis=-1) for name, values in zip(names, zip(*rows))}
+            basis.append(np.stack(temperature_basis(coldest, coldest.shape, knot_c=device.channel_knot_c)))
+        found["basis"] = np.concatenate(basis, axis=-1)
+
         for name in TERMS:
-            logs, slope, ends = zip(*tables[name])
-            if not self.tables[name][2]:
-                ends = np.concatenate([np.exp(log) if end is None else end for log, end in zip(logs, ends)])
-            else:
-                ends = None
-            found[name] = (np.concatenate(logs), np.concatenate(slope), ends)
+            table, filled, known, complete, _ = self.tables[name]
+            logs, slope, ends = node_values(filled, table.spans, known, complete, table.lowest_c, table.knot_c, temps)
+            found[name] = tuple(None if value is None else value.reshape(-1, len(table.voltage))
+                                for value in (logs, slope, ends))
         return found
 
     def weights(self, which, products):
@@ -745,10 +763,11 @@ class Bank:
         return grid.interpolate(flat, base, pairs, shape)
 
     def term(self, name, magnitude, key, which):
-        nodes, spans, _, paired = self.tables[name]
+        table, _, _, _, paired = self.tables[name]
+        nodes = table.voltage
         logs, slope, ends = self.at[name]
-        return interpolate_nodes(nodes, spans, logs, slope, ends, paired, key * len(nodes), which * (len(nodes) - 1),
-                                 magnitude)
+        return interpolate_nodes(nodes, table.spans, logs, slope, ends, paired, key * len(nodes),
+                                 which * (len(nodes) - 1), magnitude)
 
     def currents(self, which, level, vd, vg, vs, vb):
         # drain, gate, source and bulk currents of one-dimensional points,
@@ -765,7 +784,7 @@ class Bank:
         gate = np.where(forward, vgs, vgs - vds)
         drain = np.abs(vds)
         body = np.where(forward, vsb, vsb + vds)
-        threshold = Threshold(*(value.take(which) for value in vars(self.threshold).values()))
+        threshold = _Body(self.k1.take(which), self.k2.take(which))
         eta = self.eta.take(which)
         terms = (at["base"].take(key), at["body"].take(key))
 

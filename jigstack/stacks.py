@@ -296,61 +296,69 @@ class _Batch:
         self.group_of = []
         self.case_of = []
         self.first = []
-        values, vdd, temp = [], [], []
+        values = []
         elements = {name: [] for name in ("row", "part", "which", "center", "index", "offset")}
         residual = {name: [] for name in ("element", "terminal", "bin")}
         jacobian = {name: [] for name in ("plus", "minus", "terminal", "bin")}
         supply = {name: [] for name in ("element", "terminal", "row", "input")}
         count = 0
         for number, group in enumerate(groups):
-            self.first.append(len(self.group_of))
-            template = _template(group, where, size)
-            power, _ = group.subcircuit.supplies
-            for position, (case, fixed, levels) in enumerate(zip(group.cases, group.fixeds, group.levels_list)):
-                row = len(self.group_of)
-                self.group_of.append(number)
-                self.case_of.append(position)
+            first = len(self.group_of)
+            self.first.append(first)
+            self.group_of += [number] * len(group.cases)
+            self.case_of += range(len(group.cases))
+            for case, fixed, levels in zip(group.cases, group.fixeds, group.levels_list):
                 free = [case.vdd * levels[n] if levels.get(n) is not None else 0.5 * case.vdd for n in group.nodes]
                 held = [case.vdd if fixed[name] else 0.0 for name in group.fixed_names]
                 values.append(free + [0.0] * (size - group.size) + held + [0.0] * (width - size - len(held)))
-                vdd.append(case.vdd)
-                temp.append(case.temp)
-                elements["row"] += [row] * len(template["part"])
-                for name in ("part", "which", "center", "offset"):
-                    elements[name] += template[name]
-                elements["index"] += [[row * width + column for column in columns] for columns in template["columns"]]
-                residual["element"] += [count + e for e in template["residual"][0]]
-                residual["terminal"] += template["residual"][1]
-                residual["bin"] += [row * size + k for k in template["residual"][2]]
-                jacobian["plus"] += [count + e for e in template["jacobian"][0]]
-                jacobian["minus"] += [count + e for e in template["jacobian"][1]]
-                jacobian["terminal"] += template["jacobian"][2]
-                jacobian["bin"] += [row * size * size + k for k in template["jacobian"][3]]
+
+            # the group's template repeated for each of its rows
+            template = _template(group, where, size)
+            span = len(template["part"])
+            rows = first + np.arange(len(group.cases))
+            starts = count + span * np.arange(len(group.cases))
+            elements["row"].append(np.repeat(rows, span))
+            for name in ("part", "which", "center", "offset"):
+                elements[name].append(np.tile(template[name], (len(rows),) + (1,) * (template[name].ndim - 1)))
+            elements["index"].append((rows[:, None, None] * width + template["columns"]).reshape(-1, 4))
+            element, terminal, node = template["residual"]
+            residual["element"].append((starts[:, None] + element).ravel())
+            residual["terminal"].append(np.tile(terminal, len(rows)))
+            residual["bin"].append((rows[:, None] * size + node).ravel())
+            plus, minus, terminal, entry = template["jacobian"]
+            jacobian["plus"].append((starts[:, None] + plus).ravel())
+            jacobian["minus"].append((starts[:, None] + minus).ravel())
+            jacobian["terminal"].append(np.tile(terminal, len(rows)))
+            jacobian["bin"].append((rows[:, None] * size * size + entry).ravel())
+
+            # the terminals on the supply and on inputs held high
+            power, _ = group.subcircuit.supplies
+            for row, start, fixed in zip(rows.tolist(), starts.tolist(), group.fixeds):
                 for element, terminal, pin in template["pins"]:
                     if pin == power or pin in fixed and fixed[pin]:
-                        supply["element"].append(count + element)
+                        supply["element"].append(start + element)
                         supply["terminal"].append(terminal)
                         supply["row"].append(row)
                         supply["input"].append(pin != power)
-                count += len(template["part"])
+            count += span * len(rows)
 
         rows = len(self.group_of)
         self.values = np.array(values, dtype=float).reshape(rows, width)
-        self.vdd = np.array(vdd, dtype=float)
-        self.temp = np.array(temp, dtype=float)
+        self.vdd = np.array([case.vdd for group in groups for case in group.cases], dtype=float)
+        self.temp = np.array([case.temp for group in groups for case in group.cases], dtype=float)
         self.sizes = np.array([groups[number].size for number in self.group_of], dtype=int)
         self.iterations = np.zeros(rows, dtype=int)
         self.active = np.ones(rows, dtype=bool)
-        self.element_row = np.array(elements["row"], dtype=np.intp)
-        self.element_part = np.array(elements["part"], dtype=np.intp)
-        self.element_which = np.array(elements["which"], dtype=np.intp)
-        self.element_center = np.array(elements["center"], dtype=bool)
+        self.element_row = np.concatenate(elements["row"]).astype(np.intp)
+        self.element_part = np.concatenate(elements["part"]).astype(np.intp)
+        self.element_which = np.concatenate(elements["which"]).astype(np.intp)
+        self.element_center = np.concatenate(elements["center"]).astype(bool)
         self.element_level = np.searchsorted(temps, self.temp).take(self.element_row)
-        self.element_index = np.array(elements["index"], dtype=np.intp).reshape(-1, 4).T.copy()
-        self.element_offset = np.array(elements["offset"], dtype=float).reshape(-1, 4).T.copy()
-        self.residual = {name: np.array(value, dtype=np.intp) for name, value in residual.items()}
+        self.element_index = np.ascontiguousarray(np.concatenate(elements["index"]).astype(np.intp).T)
+        self.element_offset = np.ascontiguousarray(np.concatenate(elements["offset"]).astype(float).T)
+        self.residual = {name: np.concatenate(value).astype(np.intp) for name, value in residual.items()}
         self.residual_row = self.residual["bin"] // max(size, 1)
-        self.jacobian = {name: np.array(value, dtype=np.intp) for name, value in jacobian.items()}
+        self.jacobian = {name: np.concatenate(value).astype(np.intp) for name, value in jacobian.items()}
         self.jacobian_row = self.jacobian["bin"] // max(size * size, 1)
         self.supply = {name: np.array(value, dtype=np.intp if name != "input" else bool)
                        for name, value in supply.items()}
@@ -507,7 +515,7 @@ def _template(group, where, size):
     jacobian = ([], [], [], [])
     for instance, model in zip(group.subcircuit.devices, group.devices):
         pins = (instance.drain, instance.gate, instance.source, instance.bulk)
-        free = list(dict.fromkeys(column[pin] for pin in pins if column[pin] < size and pin in group.nodes))
+        free = list(dict.fromkeys(column[pin] for pin in pins if column[pin] < size))
         base = len(found["part"])
         part, which = where[id(model)]
         for probe in range(1 + 2 * len(free)):
@@ -521,12 +529,12 @@ def _template(group, where, size):
                 for t, pin in enumerate(pins):
                     if column[pin] == node:
                         offsets[t] = PROBE if probe % 2 else -PROBE
-            found["offset"] += offsets
+            found["offset"].append(offsets)
         for t, pin in enumerate(pins):
             found["pins"].append((base, t, pin))
-            if pin not in group.nodes:
-                continue
             k = column[pin]
+            if k >= size:
+                continue
             residual[0].append(base)
             residual[1].append(t)
             residual[2].append(k)
@@ -535,6 +543,10 @@ def _template(group, where, size):
                 jacobian[1].append(base + 2 + 2 * j)
                 jacobian[2].append(t)
                 jacobian[3].append(k * size + other)
-    found["residual"] = residual
-    found["jacobian"] = jacobian
-    return found
+    arrays = {name: np.array(found[name], dtype=kind).reshape(shape) for name, kind, shape in
+              (("part", np.intp, -1), ("which", np.intp, -1), ("center", bool, -1), ("columns", np.intp, (-1, 4)),
+               ("offset", float, (-1, 4)))}
+    arrays["pins"] = found["pins"]
+    arrays["residual"] = tuple(np.array(value, dtype=np.intp) for value in residual)
+    arrays["jacobian"] = tuple(np.array(value, dtype=np.intp) for value in jacobian)
+    return arrays
