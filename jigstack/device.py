@@ -85,16 +85,21 @@ def channel_basis(vgs, vds, vsb, temp_c, knot_c=None):
     return np.stack(columns, axis=-1)
 
 
+EXPONENT_COLUMNS = tuple(np.array(column) for column in zip(*CHANNEL_EXPONENTS))
+
+
 def bias_products(vgs, vds, vsb):
-    # the products of the Legendre polynomials of the scaled biases, one row
-    # per exponent triple, each formed as (P_i(x) P_j(y)) P_k(z)
+    # the products of the Legendre polynomials of the scaled biases, one
+    # column per exponent triple on the last axis, each formed as
+    # (P_i(x) P_j(y)) P_k(z)
     x = scaled(vgs, VGS_RANGE)
     y = scaled(vds, VDS_RANGE)
     z = scaled(vsb, VSB_RANGE)
     shape = np.broadcast_shapes(x.shape, y.shape, z.shape)
-    polynomials = np.stack(legendre(np.stack([np.broadcast_to(value, shape) for value in (x, y, z)]), CHANNEL_DEGREE))
-    first, second, third = (np.array(column) for column in zip(*CHANNEL_EXPONENTS))
-    return polynomials[first, 0] * polynomials[second, 1] * polynomials[third, 2]
+    polynomials = np.stack(legendre(np.stack([np.broadcast_to(value, shape) for value in (x, y, z)], axis=-1),
+                                    CHANNEL_DEGREE), axis=-1)
+    first, second, third = EXPONENT_COLUMNS
+    return polynomials[..., 0, first] * polynomials[..., 1, second] * polynomials[..., 2, third]
 
 
 def temperature_sum(temperature, weights):
@@ -109,9 +114,9 @@ def channel_correction(vgs, vds, vsb, temp_c, coefficients, knot_c=None):
     # run bias product-major and temperature function-minor, so each bias
     # product meets one row of the coefficient block.
     products = bias_products(vgs, vds, vsb)
-    shape = products.shape[1:]
+    shape = products.shape[:-1]
     block = np.asarray(coefficients, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
-    weights = (block.T @ products.reshape(len(CHANNEL_EXPONENTS), -1)).reshape((-1,) + shape)
+    weights = (block.T @ products.reshape(-1, len(CHANNEL_EXPONENTS)).T).reshape((-1,) + shape)
     temp = np.asarray(temp_c, dtype=float)
     return temperature_sum(temperature_basis(temp, temp.shape, knot_c=knot_c), weights)
 
@@ -736,17 +741,22 @@ class Bank:
 
     def weights(self, which, products):
         # one matrix product for each device over its own points, as the
-        # device's own evaluation makes it
-        order = np.argsort(which, kind="stable")
+        # device's own evaluation makes it; points in device order need no
+        # reordering
+        order = None
+        if len(which) > 1 and (which[1:] < which[:-1]).any():
+            order = np.argsort(which, kind="stable")
+            products = products.take(order, axis=0)
         ends = np.cumsum(np.bincount(which, minlength=len(self.devices))).tolist()
         pieces = []
         start = 0
         for block, end in zip(self.blocks, ends):
             if end > start:
-                pieces.append(block.T @ products[:, order[start:end]])
+                pieces.append(block.T @ products[start:end].T)
             start = end
-        weights = np.empty((pieces[0].shape[0], len(which)))
-        weights[:, order] = np.concatenate(pieces, axis=1)
+        weights = np.concatenate(pieces, axis=1)
+        if order is not None:
+            weights[:, order] = weights.copy()
         return weights
 
     def interpolate(self, stacked, which, level, points, shape):

@@ -301,6 +301,7 @@ class _Batch:
         residual = {name: [] for name in ("element", "terminal", "bin")}
         jacobian = {name: [] for name in ("plus", "minus", "terminal", "bin")}
         supply = {name: [] for name in ("element", "terminal", "row", "input")}
+        centers = []
         count = 0
         for number, group in enumerate(groups):
             first = len(self.group_of)
@@ -321,6 +322,7 @@ class _Batch:
             for name in ("part", "which", "center", "offset"):
                 elements[name].append(np.tile(template[name], (len(rows),) + (1,) * (template[name].ndim - 1)))
             elements["index"].append((rows[:, None, None] * width + template["columns"]).reshape(-1, 4))
+            centers.append((starts[:, None] + np.flatnonzero(template["center"])).ravel())
             element, terminal, node = template["residual"]
             residual["element"].append((starts[:, None] + element).ravel())
             residual["terminal"].append(np.tile(terminal, len(rows)))
@@ -349,19 +351,35 @@ class _Batch:
         self.sizes = np.array([groups[number].size for number in self.group_of], dtype=int)
         self.iterations = np.zeros(rows, dtype=int)
         self.active = np.ones(rows, dtype=bool)
-        self.element_row = np.concatenate(elements["row"]).astype(np.intp)
-        self.element_part = np.concatenate(elements["part"]).astype(np.intp)
-        self.element_which = np.concatenate(elements["which"]).astype(np.intp)
-        self.element_center = np.concatenate(elements["center"]).astype(bool)
+        # elements in the order of their device, which a bank takes without
+        # reordering; the entries follow them
+        part = np.concatenate(elements["part"]).astype(np.intp)
+        which = np.concatenate(elements["which"]).astype(np.intp)
+        order = np.lexsort((np.arange(count), which, part))
+        place = np.empty(count, dtype=np.intp)
+        place[order] = np.arange(count)
+        self.element_row = np.concatenate(elements["row"]).astype(np.intp).take(order)
+        self.element_part = part.take(order)
+        self.element_which = which.take(order)
+        self.element_center = np.concatenate(elements["center"]).astype(bool).take(order)
         self.element_level = np.searchsorted(temps, self.temp).take(self.element_row)
-        self.element_index = np.ascontiguousarray(np.concatenate(elements["index"]).astype(np.intp).T)
-        self.element_offset = np.ascontiguousarray(np.concatenate(elements["offset"]).astype(float).T)
+        self.element_index = np.ascontiguousarray(np.concatenate(elements["index"]).astype(np.intp).take(order, axis=0).T)
+        self.element_offset = np.ascontiguousarray(np.concatenate(elements["offset"]).astype(float).take(order, axis=0).T)
         self.residual = {name: np.concatenate(value).astype(np.intp) for name, value in residual.items()}
+        self.residual["element"] = place.take(self.residual["element"])
         self.residual_row = self.residual["bin"] // max(size, 1)
         self.jacobian = {name: np.concatenate(value).astype(np.intp) for name, value in jacobian.items()}
+        self.jacobian["plus"] = place.take(self.jacobian["plus"])
+        self.jacobian["minus"] = place.take(self.jacobian["minus"])
         self.jacobian_row = self.jacobian["bin"] // max(size * size, 1)
         self.supply = {name: np.array(value, dtype=np.intp if name != "input" else bool)
                        for name, value in supply.items()}
+        self.supply["element"] = place.take(self.supply["element"])
+
+        # the elements of each row at its own voltages, in netlist order
+        self.centers = place.take(np.concatenate(centers).astype(np.intp))
+        self.center_bounds = np.cumsum([0] + [len(group.subcircuit.devices) for number in self.group_of
+                                              for group in (groups[number],)]).tolist()
 
     def name(self, row):
         group = self.groups[self.group_of[row]]
@@ -485,15 +503,14 @@ class _Batch:
         input_power = np.bincount(row[inputs], drawn[inputs], rows)
 
         table = flow.T.tolist()
-        centers = np.flatnonzero(self.element_center)
-        bounds = np.searchsorted(self.element_row.take(centers), np.arange(rows + 1)).tolist()
+        bounds = self.center_bounds
         for number, group in enumerate(self.groups):
             names = [instance.name for instance in group.subcircuit.devices]
             for position in range(len(group.cases)):
                 row = self.first[number] + position
                 if not solved[row]:
                     continue
-                mine = rank.take(centers[bounds[row] : bounds[row + 1]]).tolist()
+                mine = rank.take(self.centers[bounds[row] : bounds[row + 1]]).tolist()
                 group.results[position] = Solution(
                     voltages={node: float(self.values[row, k]) for k, node in enumerate(group.nodes)},
                     power=float(supply[row] + input_power[row]),
