@@ -159,8 +159,10 @@ class Grid:
         x = np.clip(point, axis[0], axis[-1])
         low = np.minimum(np.searchsorted(axis, x, side="right") - 1, len(axis) - 2)
         fraction = (x - axis.take(low)) / self.spans[number].take(low)
-        fraction = np.broadcast_to(fraction, shape)
-        return low * self.strides[number], np.stack([1.0 - fraction, fraction])
+        pair = np.empty((2,) + shape)
+        pair[0] = 1.0 - fraction
+        pair[1] = fraction
+        return low * self.strides[number], pair
 
     def interpolate(self, flat, base, pairs, shape):
         # a corner's weight is the product of its ends' weights in axis
@@ -171,8 +173,10 @@ class Grid:
         offsets = base + self.steps.reshape((-1,) + (1,) * len(shape))
         values = flat.take(offsets, axis=0)
         terms = weights.reshape(weights.shape + (1,) * (values.ndim - weights.ndim)) * values
-        terms[0] += 0.0
-        return np.add.accumulate(terms, axis=0)[-1]
+        total = terms[0] + 0.0
+        for term in terms[1:]:
+            total += term
+        return total
 
 
 def grid_interpolate(axes, values, points):
