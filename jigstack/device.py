@@ -715,6 +715,21 @@ class Bank:
                                  all(table.complete for table in tables), np.concatenate([table.paired for table in tables]))
         self.at = self.terms(self.temps)
 
+        # the term tables that share their nodes are interpolated in one pass
+        sets = {}
+        for name in TERMS:
+            sets.setdefault(self.tables[name][0].voltage.tobytes(), []).append(name)
+        self.sets = []
+        for names in sets.values():
+            table = self.tables[names[0]][0]
+            logs, slope = (np.concatenate([self.at[name][k] for name in names]) for k in range(2))
+            ends = None
+            if not all(self.tables[name][3] for name in names):
+                ends = np.concatenate([np.exp(self.at[name][0]) if self.at[name][2] is None else self.at[name][2]
+                                       for name in names])
+            paired = np.concatenate([self.tables[name][4] for name in names])
+            self.sets.append((names, table.voltage, table.spans, logs, slope, ends, paired))
+
     def terms(self, temps):
         # the temperature terms of every device at each temperature, stacked
         # device-major so that device d at temperature k sits at row
@@ -776,12 +791,17 @@ class Bank:
             pairs.append(pair)
         return grid.interpolate(flat, base, pairs, shape)
 
-    def term(self, name, magnitude, key, which):
-        table, _, _, _, paired = self.tables[name]
-        nodes = table.voltage
-        logs, slope, ends = self.at[name]
-        return interpolate_nodes(nodes, table.spans, logs, slope, ends, paired, key * len(nodes),
-                                 which * (len(nodes) - 1), magnitude)
+    def term_values(self, magnitudes, key, which):
+        found = {}
+        rows = len(self.devices) * len(self.temps)
+        for names, nodes, spans, logs, slope, ends, paired in self.sets:
+            kind = np.arange(len(names)).reshape(-1, 1, 1)
+            place = (kind * rows + key) * len(nodes)
+            pair = (kind * len(self.devices) + which) * (len(nodes) - 1)
+            values = interpolate_nodes(nodes, spans, logs, slope, ends, paired, place, pair,
+                                       np.stack([magnitudes[name] for name in names]))
+            found.update(zip(names, values))
+        return found
 
     def currents(self, which, level, vd, vg, vs, vb):
         # drain, gate, source and bulk currents of one-dimensional points,
@@ -818,13 +838,12 @@ class Bank:
         # gate, edge and junction terms of both diffusions at once
         overlap = np.stack([vg - vd, vg - vs])
         reverse = np.stack([vd - vb, vs - vb])
-        on = self.term("gate_on", overlap, key, which)
-        edge = self.term("edge", -overlap, key, which)
-        gate_drain, gate_source = np.where(overlap >= 0, on, -edge)
         drop = np.minimum(reverse, -overlap)
-        tunnelling = np.where(drop > 0, self.term("gidl", drop, key, which), 0.0)
+        terms = self.term_values({"gate_on": overlap, "edge": -overlap, "gidl": drop, "diode": reverse}, key, which)
+        gate_drain, gate_source = np.where(overlap >= 0, terms["gate_on"], -terms["edge"])
+        tunnelling = np.where(drop > 0, terms["gidl"], 0.0)
         share = self.interpolate(self.share, which, level, (reverse,), reverse.shape)
-        bare = np.where(reverse > 0, self.term("diode", reverse, key, which), 0.0)
+        bare = np.where(reverse > 0, terms["diode"], 0.0)
         bare = bare * np.where(np.array([[True], [False]]), share, 1.0 - share)
         junction_drain, junction_source = bare + tunnelling
 
