@@ -824,15 +824,15 @@ class Bank:
 
         held_vds = np.clip(drain, *VDS_RANGE)
         held_vsb = np.clip(body, *VSB_RANGE)
-        limited = np.minimum(gate, threshold_voltage(threshold, eta, terms, held_vsb, held_vds))
+        held, own = threshold_voltage(threshold, eta, terms, np.stack([held_vsb, body]), np.stack([held_vds, drain]))
+        limited = np.minimum(gate, held)
         if self.usable is not None:
             bounds = self.interpolate(self.usable, which, level, (held_vsb, held_vds), which.shape)
             limited = np.clip(limited, bounds[:, 0], bounds[:, 1])
         weights = self.weights(which, bias_products(limited, held_vds, held_vsb))
         correction = temperature_sum(at["basis"].take(key, axis=-1), weights)
         core = (at["vt"].take(key), at["scale"].take(key), at["prefix"].take(key))
-        current = np.exp(log_current(core, gate, threshold_voltage(threshold, eta, terms, body, drain), drain)
-                         + correction)
+        current = np.exp(log_current(core, gate, own, drain) + correction)
         channel = np.where(forward, current, -current)
 
         # gate, edge and junction terms of both diffusions at once
@@ -851,7 +851,7 @@ class Bank:
         source = -channel - gate_source + junction_source
         gate = gate_drain + gate_source
         bulk = -(junction_drain + junction_source)
-        return tuple(sign * current for current in (drain, gate, source, bulk))
+        return sign * np.stack([drain, gate, source, bulk])
 
 
 class ModelError(Exception):

@@ -333,15 +333,17 @@ class _Batch:
             jacobian["terminal"].append(np.tile(terminal, len(rows)))
             jacobian["bin"].append((rows[:, None] * size * size + entry).ravel())
 
-            # the terminals on the supply and on inputs held high
+            # the terminals on the supply and on inputs held high, row by row
+            # in netlist order
             power, _ = group.subcircuit.supplies
-            for row, start, fixed in zip(rows.tolist(), starts.tolist(), group.fixeds):
-                for element, terminal, pin in template["pins"]:
-                    if pin == power or pin in fixed and fixed[pin]:
-                        supply["element"].append(start + element)
-                        supply["terminal"].append(terminal)
-                        supply["row"].append(row)
-                        supply["input"].append(pin != power)
+            element, terminal, pins = template["pins"]
+            drawn = np.array([[pin == power or bool(fixed.get(pin)) for pin in pins] for fixed in group.fixeds],
+                             dtype=bool).reshape(len(rows), len(pins))
+            row, pin = np.nonzero(drawn)
+            supply["element"].append(starts.take(row) + element.take(pin))
+            supply["terminal"].append(terminal.take(pin))
+            supply["row"].append(rows.take(row))
+            supply["input"].append(np.array([name != power for name in pins], dtype=bool).take(pin))
             count += span * len(rows)
 
         rows = len(self.group_of)
@@ -349,6 +351,7 @@ class _Batch:
         self.vdd = np.array([case.vdd for group in groups for case in group.cases], dtype=float)
         self.temp = np.array([case.temp for group in groups for case in group.cases], dtype=float)
         self.sizes = np.array([groups[number].size for number in self.group_of], dtype=int)
+        self.classes = [(size, self.sizes == size) for size in sorted(set(self.sizes.tolist())) if size]
         self.iterations = np.zeros(rows, dtype=int)
         self.active = np.ones(rows, dtype=bool)
         # elements in the order of their device, which a bank takes without
@@ -372,8 +375,7 @@ class _Batch:
         self.jacobian["plus"] = place.take(self.jacobian["plus"])
         self.jacobian["minus"] = place.take(self.jacobian["minus"])
         self.jacobian_row = self.jacobian["bin"] // max(size * size, 1)
-        self.supply = {name: np.array(value, dtype=np.intp if name != "input" else bool)
-                       for name, value in supply.items()}
+        self.supply = {name: np.concatenate(value) for name, value in supply.items()}
         self.supply["element"] = place.take(self.supply["element"])
 
         # the elements of each row at its own voltages, in netlist order
@@ -398,7 +400,7 @@ class _Batch:
         if not len(chosen):
             flow = np.zeros((4, 0))
         elif len(self.evaluators) == 1:
-            flow = np.stack(self.evaluators[0].currents(which, level, *volts))
+            flow = np.asarray(self.evaluators[0].currents(which, level, *volts))
         else:
             flow = np.empty((4, len(chosen)))
             parts = self.element_part.take(chosen)
@@ -444,7 +446,6 @@ class _Batch:
         scale = np.maximum(scale[active], 1e-30)
         jacobian = jacobian[active]
         jacobian /= 2 * PROBE
-        sizes = self.sizes[active]
 
         finite = np.isfinite(total).all(axis=1) & np.isfinite(jacobian).all(axis=(1, 2))
         for row in np.flatnonzero(~finite):
@@ -453,10 +454,10 @@ class _Batch:
         # rows of equal size are solved together, each by its own LU
         step = np.zeros(total.shape)
         solvable = finite.copy()
-        for size in np.unique(sizes[finite]).tolist():
-            if not size:
+        for size, members in self.classes:
+            rows = np.flatnonzero(finite & members.take(active))
+            if not len(rows):
                 continue
-            rows = np.flatnonzero(finite & (sizes == size))
             matrices = jacobian[rows, :size, :size] / scale[rows, :size, None]
             right = (total[rows, :size] / scale[rows, :size])[:, :, None]
             try:
@@ -563,7 +564,9 @@ def _template(group, where, size):
     arrays = {name: np.array(found[name], dtype=kind).reshape(shape) for name, kind, shape in
               (("part", np.intp, -1), ("which", np.intp, -1), ("center", bool, -1), ("columns", np.intp, (-1, 4)),
                ("offset", float, (-1, 4)))}
-    arrays["pins"] = found["pins"]
+    arrays["pins"] = (np.array([element for element, _, _ in found["pins"]], dtype=np.intp),
+                      np.array([terminal for _, terminal, _ in found["pins"]], dtype=np.intp),
+                      [pin for _, _, pin in found["pins"]])
     arrays["residual"] = tuple(np.array(value, dtype=np.intp) for value in residual)
     arrays["jacobian"] = tuple(np.array(value, dtype=np.intp) for value in jacobian)
     return arrays
