@@ -660,6 +660,7 @@ class Device:
 
 
 TERMS = ("gate_on", "edge", "diode", "gidl")
+BANK_PART = 2048
 
 
 @dataclass
@@ -805,8 +806,22 @@ class Bank:
 
     def currents(self, which, level, vd, vg, vs, vb):
         # drain, gate, source and bulk currents of one-dimensional points,
-        # each at the device and the temperature that it names
+        # each at the device and the temperature that it names. Points in
+        # device order are taken in parts of whole devices, which keeps the
+        # temporaries small; a device is never split, because BLAS forms the
+        # products of a lone point with another kernel.
         which = np.asarray(which, dtype=np.intp)
+        if len(which) <= BANK_PART or (which[1:] < which[:-1]).any():
+            return self.part_currents(which, level, vd, vg, vs, vb)
+        cuts = [0]
+        for end in np.flatnonzero(np.diff(which)).tolist() + [len(which) - 1]:
+            if end + 1 - cuts[-1] > BANK_PART and end + 1 < len(which):
+                cuts.append(end + 1)
+        cuts.append(len(which))
+        return np.concatenate([self.part_currents(*(value[start:end] for value in (which, level, vd, vg, vs, vb)))
+                               for start, end in zip(cuts[:-1], cuts[1:])], axis=1)
+
+    def part_currents(self, which, level, vd, vg, vs, vb):
         at = self.at
         key = which * len(self.temps) + level
         sign = self.sign.take(which)

@@ -300,3 +300,32 @@ def test_a_bank_refuses_devices_of_different_axes(typical):
     assert dev.family(other) != dev.family(first)
     with pytest.raises(ValueError, match="different table or grid axes"):
         dev.Bank([first, other], [25.0])
+
+
+def test_a_bank_takes_points_in_device_order_in_parts_of_whole_devices(typical, monkeypatch):
+    devices = list(typical.devices.values())
+    temps = np.array([-40.0, 85.0])
+    bank = dev.Bank(devices, temps)
+    rng = np.random.default_rng(20268)
+    which = np.sort(rng.integers(len(devices), size=3 * dev.BANK_PART))
+    which[which == 3] = 4
+    which[-1] = 3
+    which.sort()
+    level = rng.integers(len(temps), size=len(which))
+    bias = [rng.uniform(-0.3, 2.0, size=len(which)) for _ in range(4)]
+    parts = []
+    whole = dev.Bank.part_currents
+
+    def recorded(self, which, *arguments):
+        parts.append(set(which.tolist()))
+        return whole(self, which, *arguments)
+
+    monkeypatch.setattr(dev.Bank, "part_currents", recorded)
+    found = bank.currents(which, level, *bias)
+    monkeypatch.setattr(dev, "BANK_PART", 10 * len(which))
+    parts_of_one = len(parts)
+    expected = bank.currents(which, level, *bias)
+
+    assert parts_of_one > 1 and len(parts) == parts_of_one + 1
+    assert all(not (first & second) for k, first in enumerate(parts[:parts_of_one]) for second in parts[k + 1:parts_of_one])
+    assert np.asarray(found).tobytes() == np.asarray(expected).tobytes()
