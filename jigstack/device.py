@@ -155,7 +155,8 @@ class Grid:
         # both ends
         axis = self.axes[number]
         if len(axis) == 1:
-            return 0, np.broadcast_to(np.array([1.0, 0.0]).reshape((2,) + (1,) * len(shape)), (2,) + shape)
+            ends = np.array([1.0, 0.0]).reshape((2,) + (1,) * len(shape))
+            return np.zeros(np.shape(point), dtype=np.intp), np.broadcast_to(ends, (2,) + shape)
         x = np.clip(point, axis[0], axis[-1])
         low = np.minimum(np.searchsorted(axis, x, side="right") - 1, len(axis) - 2)
         fraction = (x - axis.take(low)) / self.spans[number].take(low)
@@ -684,8 +685,8 @@ def family(device):
 class Bank:
     # devices of one family evaluated side by side, each point naming its
     # device. What depends on the device and temperature alone is computed
-    # once for each set of temperatures and kept, and every point then takes
-    # the same floating-point steps as in Device.currents.
+    # once at the temperatures of the batch, and every point then takes the
+    # same floating-point steps as in Device.currents.
 
     def __init__(self, devices, temps):
         self.devices = list(devices)
@@ -712,14 +713,14 @@ class Bank:
         for name in TERMS:
             tables = [getattr(device, name) for device in self.devices]
             self.tables[name] = (tables[0], np.stack([table.filled for table in tables]),
-                                 np.stack([table.known for table in tables]),
-                                 all(table.complete for table in tables), np.concatenate([table.paired for table in tables]))
+                                 np.stack([table.known for table in tables]), all(table.complete for table in tables),
+                                 np.concatenate([table.paired for table in tables]))
         self.at = self.terms(self.temps)
 
         # the term tables that share their nodes are interpolated in one pass
         sets = {}
         for name in TERMS:
-            sets.setdefault(self.tables[name][0].voltage.tobytes(), []).append(name)
+            sets.setdefault(np.asarray(self.tables[name][0].voltage, dtype=float).tobytes(), []).append(name)
         self.sets = []
         for names in sets.values():
             table = self.tables[names[0]][0]

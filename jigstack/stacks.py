@@ -272,6 +272,8 @@ def _parts(groups, temps):
 
 
 class _Single:
+    # a model that is not a fitted device, such as a stand-in, evaluated
+    # through its own currents
     def __init__(self, model, temps):
         self.model = model
         self.temps = temps
@@ -290,7 +292,7 @@ class _Batch:
     def __init__(self, groups):
         self.groups = groups
         self.size = size = max(group.size for group in groups)
-        self.width = width = size + max(len(group.fixed_names) for group in groups)
+        width = size + max(len(group.fixed_names) for group in groups)
         temps = np.unique([case.temp for group in groups for case in group.cases])
         self.evaluators, where = _parts(groups, temps)
         self.group_of = []
@@ -349,11 +351,11 @@ class _Batch:
         rows = len(self.group_of)
         self.values = np.array(values, dtype=float).reshape(rows, width)
         self.vdd = np.array([case.vdd for group in groups for case in group.cases], dtype=float)
-        self.temp = np.array([case.temp for group in groups for case in group.cases], dtype=float)
         self.sizes = np.array([groups[number].size for number in self.group_of], dtype=int)
         self.classes = [(size, self.sizes == size) for size in sorted(set(self.sizes.tolist())) if size]
         self.iterations = np.zeros(rows, dtype=int)
         self.active = np.ones(rows, dtype=bool)
+
         # elements in the order of their device, which a bank takes without
         # reordering; the entries follow them
         part = np.concatenate(elements["part"]).astype(np.intp)
@@ -365,9 +367,12 @@ class _Batch:
         self.element_part = part.take(order)
         self.element_which = which.take(order)
         self.element_center = np.concatenate(elements["center"]).astype(bool).take(order)
-        self.element_level = np.searchsorted(temps, self.temp).take(self.element_row)
-        self.element_index = np.ascontiguousarray(np.concatenate(elements["index"]).astype(np.intp).take(order, axis=0).T)
-        self.element_offset = np.ascontiguousarray(np.concatenate(elements["offset"]).astype(float).take(order, axis=0).T)
+        temp = [case.temp for group in groups for case in group.cases]
+        self.element_level = np.searchsorted(temps, temp).take(self.element_row)
+        index = np.concatenate(elements["index"]).astype(np.intp)
+        self.element_index = np.ascontiguousarray(index.take(order, axis=0).T)
+        offset = np.concatenate(elements["offset"]).astype(float)
+        self.element_offset = np.ascontiguousarray(offset.take(order, axis=0).T)
         self.residual = {name: np.concatenate(value).astype(np.intp) for name, value in residual.items()}
         self.residual["element"] = place.take(self.residual["element"])
         self.residual_row = self.residual["bin"] // max(size, 1)
@@ -382,10 +387,6 @@ class _Batch:
         self.centers = place.take(np.concatenate(centers).astype(np.intp))
         self.center_bounds = np.cumsum([0] + [len(group.subcircuit.devices) for number in self.group_of
                                               for group in (groups[number],)]).tolist()
-
-    def name(self, row):
-        group = self.groups[self.group_of[row]]
-        return _case_name(group.subcircuit, group.cases[self.case_of[row]])
 
     def fail(self, row, text):
         self.groups[self.group_of[row]].fail(self.case_of[row], text)

@@ -327,5 +327,26 @@ def test_a_bank_takes_points_in_device_order_in_parts_of_whole_devices(typical, 
     expected = bank.currents(which, level, *bias)
 
     assert parts_of_one > 1 and len(parts) == parts_of_one + 1
-    assert all(not (first & second) for k, first in enumerate(parts[:parts_of_one]) for second in parts[k + 1:parts_of_one])
+    split = parts[:parts_of_one]
+    assert all(not (first & second) for k, first in enumerate(split) for second in split[k + 1:])
     assert np.asarray(found).tobytes() == np.asarray(expected).tobytes()
+
+
+def test_a_bank_of_grids_with_one_temperature_gives_the_bits_of_each_device_alone(typical):
+    first, second = list(typical.devices.values())[:2]
+    share = dev.Share(np.array([25.0]), first.drain_share.voltage, first.drain_share.drain[:1] * 0.9)
+    devices = [dev.Device(**{**vars(device), "drain_share": share}) for device in (first, second)]
+    temps = np.array([-40.0, 125.0])
+    bank = dev.Bank(devices, temps)
+    rng = np.random.default_rng(20269)
+    which = np.repeat([0, 1], 50)
+    level = rng.integers(len(temps), size=len(which))
+    bias = [rng.uniform(-0.3, 2.0, size=len(which)) for _ in range(4)]
+
+    found = bank.currents(which, level, *bias)
+
+    for k, device in enumerate(devices):
+        mine = which == k
+        expected = device.currents(*(b[mine] for b in bias), temps[level[mine]])
+        for value, reference in zip(found, expected):
+            assert value[mine].tobytes() == reference.tobytes(), device.key

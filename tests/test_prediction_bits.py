@@ -45,7 +45,8 @@ def compare(process, cells, points, solved):
     for cell, found in zip(cells, solved):
         for (vdd, temp), states in zip(points, found):
             for when, solution in states:
-                assert written(solution) == expected[(vdd, temp, cell, when)], f"{process} {vdd} V {temp} C {cell} {when}"
+                label = f"{process} {vdd} V {temp} C {cell} {when}"
+                assert written(solution) == expected[(vdd, temp, cell, when)], label
                 count += 1
     return count
 
