@@ -375,13 +375,18 @@ class _Batch:
         self.element_offset = np.ascontiguousarray(offset.take(order, axis=0).T)
         self.residual = {name: np.concatenate(value).astype(np.intp) for name, value in residual.items()}
         self.residual["element"] = place.take(self.residual["element"])
-        self.residual_row = self.residual["bin"] // max(size, 1)
         self.jacobian = {name: np.concatenate(value).astype(np.intp) for name, value in jacobian.items()}
         self.jacobian["plus"] = place.take(self.jacobian["plus"])
         self.jacobian["minus"] = place.take(self.jacobian["minus"])
-        self.jacobian_row = self.jacobian["bin"] // max(size * size, 1)
         self.supply = {name: np.concatenate(value) for name, value in supply.items()}
         self.supply["element"] = place.take(self.supply["element"])
+
+        # the place of each entry's current in the flow of every element
+        self.flow = np.zeros((4, count))
+        self.residual_place = self.residual["terminal"] * count + self.residual["element"]
+        self.jacobian_plus = self.jacobian["terminal"] * count + self.jacobian["plus"]
+        self.jacobian_minus = self.jacobian["terminal"] * count + self.jacobian["minus"]
+        self.supply_place = self.supply["terminal"] * count + self.supply["element"]
 
         # the elements of each row at its own voltages, in netlist order
         self.centers = place.take(np.concatenate(centers).astype(np.intp))
@@ -392,25 +397,24 @@ class _Batch:
         self.groups[self.group_of[row]].fail(self.case_of[row], text)
 
     def evaluate(self, picked):
-        # the four terminal currents of every picked element, and the place
-        # of each element among them
+        # the four terminal currents of every picked element, written to its
+        # column of the flow; the other columns keep their last currents,
+        # which only the sums of rows that are not picked read
         chosen = np.flatnonzero(picked)
+        if not len(chosen):
+            return
         volts = self.values.ravel().take(self.element_index[:, chosen]) + self.element_offset[:, chosen]
         level = self.element_level.take(chosen)
         which = self.element_which.take(chosen)
-        if not len(chosen):
-            flow = np.zeros((4, 0))
-        elif len(self.evaluators) == 1:
-            flow = np.asarray(self.evaluators[0].currents(which, level, *volts))
-        else:
-            flow = np.empty((4, len(chosen)))
-            parts = self.element_part.take(chosen)
-            for number, evaluator in enumerate(self.evaluators):
-                mine = np.flatnonzero(parts == number)
-                if len(mine):
-                    flow[:, mine] = np.stack(evaluator.currents(which.take(mine), level.take(mine), *volts[:, mine]))
-        rank = np.cumsum(picked) - 1
-        return flow, rank
+        if len(self.evaluators) == 1:
+            self.flow[:, chosen] = self.evaluators[0].currents(which, level, *volts)
+            return
+        parts = self.element_part.take(chosen)
+        for number, evaluator in enumerate(self.evaluators):
+            mine = np.flatnonzero(parts == number)
+            if len(mine):
+                self.flow[:, chosen.take(mine)] = evaluator.currents(which.take(mine), level.take(mine),
+                                                                     *volts[:, mine])
 
     def iterate(self):
         size = self.size
@@ -418,23 +422,15 @@ class _Batch:
         for iteration in range(1, MAX_ITERATIONS + 1):
             if not self.active.any():
                 break
-            flow, rank = self.evaluate(self.active.take(self.element_row))
-            count = flow.shape[1]
-            flow = flow.ravel()
+            self.evaluate(self.active.take(self.element_row))
+            flow = self.flow.ravel()
 
             # residual, scale and central-difference Jacobian
-            entries = np.flatnonzero(self.active.take(self.residual_row))
-            own = flow.take(self.residual["terminal"].take(entries) * count
-                            + rank.take(self.residual["element"].take(entries)))
-            place = self.residual["bin"].take(entries)
-            total = np.bincount(place, own, rows * size).reshape(rows, size)
-            scale = np.bincount(place, np.abs(own), rows * size).reshape(rows, size)
-            entries = np.flatnonzero(self.active.take(self.jacobian_row))
-            terminal = self.jacobian["terminal"].take(entries) * count
-            plus = flow.take(terminal + rank.take(self.jacobian["plus"].take(entries)))
-            minus = flow.take(terminal + rank.take(self.jacobian["minus"].take(entries)))
-            jacobian = np.bincount(self.jacobian["bin"].take(entries), plus - minus,
-                                   rows * size * size).reshape(rows, size, size)
+            own = flow.take(self.residual_place)
+            total = np.bincount(self.residual["bin"], own, rows * size).reshape(rows, size)
+            scale = np.bincount(self.residual["bin"], np.abs(own), rows * size).reshape(rows, size)
+            difference = flow.take(self.jacobian_plus) - flow.take(self.jacobian_minus)
+            jacobian = np.bincount(self.jacobian["bin"], difference, rows * size * size).reshape(rows, size, size)
             self.step(iteration, total, scale, jacobian)
 
         for row in np.flatnonzero(self.active):
@@ -492,19 +488,15 @@ class _Batch:
                            for number, position in zip(self.group_of, self.case_of)], dtype=bool)
         if not solved.any():
             return
-        flow, rank = self.evaluate(solved.take(self.element_row) & self.element_center)
-        count = flow.shape[1]
-        flat = flow.ravel()
-        entries = np.flatnonzero(solved.take(self.supply["row"]))
-        row = self.supply["row"].take(entries)
-        drawn = self.vdd.take(row) * flat.take(self.supply["terminal"].take(entries) * count
-                                               + rank.take(self.supply["element"].take(entries)))
+        self.evaluate(solved.take(self.element_row) & self.element_center)
+        row = self.supply["row"]
+        drawn = self.vdd.take(row) * self.flow.ravel().take(self.supply_place)
         rows = len(self.group_of)
-        inputs = self.supply["input"].take(entries)
+        inputs = self.supply["input"]
         supply = np.bincount(row[~inputs], drawn[~inputs], rows)
         input_power = np.bincount(row[inputs], drawn[inputs], rows)
 
-        table = flow.T.tolist()
+        table = self.flow.T.tolist()
         bounds = self.center_bounds
         for number, group in enumerate(self.groups):
             names = [instance.name for instance in group.subcircuit.devices]
@@ -512,7 +504,7 @@ class _Batch:
                 row = self.first[number] + position
                 if not solved[row]:
                     continue
-                mine = rank.take(self.centers[bounds[row] : bounds[row + 1]]).tolist()
+                mine = self.centers[bounds[row] : bounds[row + 1]].tolist()
                 group.results[position] = Solution(
                     voltages={node: float(self.values[row, k]) for k, node in enumerate(group.nodes)},
                     power=float(supply[row] + input_power[row]),
