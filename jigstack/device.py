@@ -717,6 +717,14 @@ class Bank:
                                  np.concatenate([table.paired for table in tables]))
         self.at = self.terms(self.temps)
 
+        # the sign, body and DIBL terms and the temperature terms of each
+        # device and temperature side by side, which a point takes at once
+        count = len(self.temps)
+        per_device = [np.repeat(value, count) for value in (self.sign, self.k1, self.k2, self.eta)]
+        at = self.at
+        self.keyed = np.column_stack(per_device + [at[name] for name in ("base", "body", "vt", "scale", "prefix")]
+                                     + list(at["basis"]))
+
         # the term tables that share their nodes are interpolated in one pass
         sets = {}
         for name in TERMS:
@@ -823,9 +831,9 @@ class Bank:
                                for start, end in zip(cuts[:-1], cuts[1:])], axis=1)
 
     def part_currents(self, which, level, vd, vg, vs, vb):
-        at = self.at
         key = which * len(self.temps) + level
-        sign = self.sign.take(which)
+        keyed = self.keyed.take(key, axis=0)
+        sign, k1, k2, eta, base, body_slope, vt, scale, prefix = keyed[:, :9].T
         vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
 
         # channel, drain to source and symmetric in the two diffusions
@@ -834,9 +842,8 @@ class Bank:
         gate = np.where(forward, vgs, vgs - vds)
         drain = np.abs(vds)
         body = np.where(forward, vsb, vsb + vds)
-        threshold = _Body(self.k1.take(which), self.k2.take(which))
-        eta = self.eta.take(which)
-        terms = (at["base"].take(key), at["body"].take(key))
+        threshold = _Body(k1, k2)
+        terms = (base, body_slope)
 
         held_vds = np.clip(drain, *VDS_RANGE)
         held_vsb = np.clip(body, *VSB_RANGE)
@@ -846,9 +853,8 @@ class Bank:
             bounds = self.interpolate(self.usable, which, level, (held_vsb, held_vds), which.shape)
             limited = np.clip(limited, bounds[:, 0], bounds[:, 1])
         weights = self.weights(which, bias_products(limited, held_vds, held_vsb))
-        correction = temperature_sum(at["basis"].take(key, axis=-1), weights)
-        core = (at["vt"].take(key), at["scale"].take(key), at["prefix"].take(key))
-        current = np.exp(log_current(core, gate, own, drain) + correction)
+        correction = temperature_sum(keyed[:, 9:].T, weights)
+        current = np.exp(log_current((vt, scale, prefix), gate, own, drain) + correction)
         channel = np.where(forward, current, -current)
 
         # gate, edge and junction terms of both diffusions at once
