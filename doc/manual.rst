@@ -437,7 +437,7 @@ Prediction speed
 
 The goal is a prediction at one point that takes a hundredth of the CPU time of the direct run of the same state. Reading the kit and writing the view are reported beside it and are not part of the goal. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
 
-``make bench JOBS=1``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz shared with other work), was run on commit ``5aa277d`` and wrote ``reports/speed_bench.md``.
+``taskset -c 2 make bench JOBS=1``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz shared with other work), was run on commit ``df67d05`` and wrote ``reports/speed_bench.md``.
 
 .. list-table::
    :header-rows: 1
@@ -446,27 +446,27 @@ The goal is a prediction at one point that takes a hundredth of the CPU time of 
      - CPU ms per state and point
      - ngspice over this
    * - kit and model file read
-     - 6.750
-     - 32.1
+     - 10.750
+     - 26.2
    * - prediction at one point
-     - 11.650
-     - 18.6
+     - 2.750
+     - 102.3
    * - view written
-     - 0.250
-     - 868.0
+     - 0.500
+     - 562.5
    * - prediction at 20 points
-     - 1.262
-     - 214.1
+     - 1.825
+     - 145.7
    * - ngspice at one point
-     - 217.0
+     - 281.3
      -
    * - ngspice at 20 points
-     - 270.3
+     - 265.9
      -
 
-The goal is missed at one point (``release:speed-goal``). In that run nearly all of the prediction's time went to the device evaluation: each of the nine fitted geometries of the eight cells costs about 3.5 ms a call on up to a few hundred probes, and a geometry is called at every iteration while a row that uses it is unsolved and once more at the solution. The slowest row takes 20 iterations, so the one-point batch makes 136 calls, and a batch of 20 points hardly more. Before one batch per point, ``view`` evaluated each geometry once per cell and iteration, and the same 40 states took 36.5 ms each in a timing of ``leakage.predict`` cell by cell on the same machine.
+The goal is met at one point in that run, with little to spare. A run of the same command on the same commit just before gave 102.0 (2.950 against 301.0 CPU ms), and the kit read of the two runs took 10.250 and 10.750 ms against 6.750 ms in the run on ``5aa277d``, so the machine ran slower than then and every figure scatters by tens of percent between runs. In timings by hand of the one-point prediction on the same processor, a state took between 1.6 and 2.8 ms. At one point the batch makes 21 bank calls, one for each of the 20 iterations of the slowest row and one at the solution, on at most 1084 probes. In a timing of the parts by hand, about two thirds of the prediction went to the bank, about a seventh to the Newton steps, about a tenth to building the batch and the rest to gathering the probe voltages and writing the solutions. At 20 points the prediction took 1.825 ms a state against 1.262 ms in the run on ``5aa277d``. Timed by hand in turn on the same processor, the solver of commit ``4e61e9d`` took 1.69 to 2.14 ms a state and the bank 1.92 to 2.28 ms, so at 20 points the bank is no faster and may be slightly slower.
 
-The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, with the unit tests running on the other processor, the shared process took 64.3 CPU ms for each state after the first, against 0.31 s for the first state's own deck. A run of the same measurement by hand just before, with the other processor idle, gave 30.0 ms, so the figure scatters by a factor of two on this machine. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a node without a switch level keeps the half-supply nodeset of the shared deck. The same measurement on ``sg13g2_nand3_1``, run by hand, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point.
+The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, the shared process took 61.4 CPU ms for each state after the first, against 0.20 s for the first state's own deck. In the run on ``5aa277d``, with the unit tests running on the other processor, it took 64.3 ms, and a run of the same measurement by hand just before that, with the other processor idle, gave 30.0 ms, so the figure scatters by a factor of two on this machine. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a node without a switch level keeps the half-supply nodeset of the shared deck. The same measurement on ``sg13g2_nand3_1``, run by hand, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point.
 
 Leakage views
 -------------

@@ -5,14 +5,14 @@ Every state of sg13g2_inv_8, sg13g2_nand3_1, sg13g2_nor2_2, sg13g2_xor2_1, sg13g
 
 | | states and points | failed | CPU s | CPU ms per state and point | ngspice over this | wall s |
 |---|---|---|---|---|---|---|
-| kit and model file read | 40 | 0 unsolved | 0.27 | 6.750 | 32.1 | 0.3 |
-| prediction at one point | 40 x 5 | 0 unsolved | 2.33 | 11.650 | 18.6 | 2.3 |
-| view written | 40 | 0 unsolved | 0.01 | 0.250 | 868.0 | 0.0 |
-| prediction at 20 points | 800 | 0 unsolved | 1.01 | 1.262 | 214.1 | 1.0 |
-| ngspice at one point | 40 | 0 stepped | 8.68 | 217.000 |  | 8.8 |
-| ngspice at 20 points | 800 | 0 stepped | 216.24 | 270.300 |  | 221.1 |
+| kit and model file read | 40 | 0 unsolved | 0.43 | 10.750 | 26.2 | 0.4 |
+| prediction at one point | 40 x 5 | 0 unsolved | 0.55 | 2.750 | 102.3 | 0.6 |
+| view written | 40 | 0 unsolved | 0.02 | 0.500 | 562.5 | 0.0 |
+| prediction at 20 points | 800 | 0 unsolved | 1.46 | 1.825 | 145.7 | 1.5 |
+| ngspice at one point | 40 | 0 stepped | 11.25 | 281.250 |  | 11.4 |
+| ngspice at 20 points | 800 | 0 stepped | 212.74 | 265.925 |  | 217.3 |
 
-At one point a state took 18.6 times the CPU time in ngspice that it took in the prediction, which falls short of the goal of 100. At 20 points the ratio was 214.1.
+At one point a state took 102.3 times the CPU time in ngspice that it took in the prediction, which meets the goal of 100. At 20 points the ratio was 145.7.
 
 ## One ngspice process for the states of a cell
 
@@ -29,5 +29,5 @@ Every state of sg13g2_mux2_1 at tt 1.2 V 85 C was run once in a deck of its own 
 | !A0&A1&S | 2343.820 | 2343.820 | 0.00e+00 | 0.00e+00 | net6 | same |
 | A0&A1&S | 1973.830 | 1973.820 | 5.07e-06 | 3.50e-04 | net4 | elsewhere |
 
-The deck of the first state alone took 0.31 CPU s and the shared process 0.76 CPU s, 64.3 CPU ms for each state after the first, and 2 of 8 states landed elsewhere (A0&A1&!S, A0&A1&S).
+The deck of the first state alone took 0.20 CPU s and the shared process 0.63 CPU s, 61.4 CPU ms for each state after the first, and 2 of 8 states landed elsewhere (A0&A1&!S, A0&A1&S).
 The own decks' powers agree with the direct runs of the same states above within 0.00e+00.
