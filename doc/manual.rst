@@ -418,11 +418,13 @@ Cell states
 
 The states of a cell are the kit's ``when`` strings, each matched to exactly one input vector through the cell's ``function``. For each vector, the supply and the inputs are fixed, every other node is solved by Kirchhoff's current law with all terminal currents of every device (channel, gate, edge, junction and tunnelling), on devices included, and the state's leakage is the power delivered by the supply and the inputs together. The solver is a damped Newton iteration, started from the switch-level levels, with a limit of 200 iterations. Its Jacobian comes from central differences of 100 nV. A node between two off devices whose other ends sit at the same rail settles exactly on the kink of its junction currents at zero bias, and a one-sided probe across that kink sent Newton back and forth by 40 nV for ever (``sg13g2_mux2_1`` net5 at ss, 1.08 V and 150 C with the threshold's temperature term negated, which the ``kappa_sign`` fault plants). ``cell_leakage_power`` is the mean over all states, each equally likely. The playback report lists, per state, the fewest off devices in series between each output and the rail opposite its level (the stack depth), from the switch levels alone.
 
-Every state of every cell that a command asks of one process is solved in one batch, at every point asked of that cell. Each row of the batch is one state at one point. The rows of one cell that fix the same nodes form a group, which keeps its own node equations and its own linear solve. Each fitted device model is evaluated once per iteration, on the probe columns of every group that uses it flattened into one array, over the rows that have not converged, each row at its own temperature. Each device is probed only at its own free nodes, and the residual and the Jacobian of a row are summed device by device in netlist order. A row takes the steps that the state would take alone, with each step capped at 50 mV and every node clipped to between -0.1 and 1.1 times the row's supply, and a row that has converged is frozen. A row that reaches the iteration limit, whose node equations are singular, or whose node currents are not finite fails with a message that names the cell, the state and the point (``sg13g2_nand3_1 !A&!B&!C at tt 1.2 V 85 C: node currents not finite at iteration 1``), and the other rows keep their values. The playback and the leave-top-out run record no prediction for such a state, and ``views`` and ``make kit-median`` stop on it. ``view`` and ``rescale`` leave its cell out and name the cell, each unsolved state, the point and the solver's message on stderr and in a comment of the written library, the comment in which ``rescale`` names every other cell it leaves out. They fail when no chosen cell is left.
+Every state of every cell that a command asks of one process is solved in one batch, at every point asked of that cell. Each row of the batch is one state at one point. The rows of one cell that fix the same nodes form a group, which keeps its own node equations and its own linear solve. Every fitted device model of the batch is evaluated once per iteration in one call, on the probe columns of every row that has not converged, each row at its own temperature. Each device is probed only at its own free nodes. The residual and the Jacobian of every row are summed in one pass, device by device in netlist order within each row, and the rows with the same number of free nodes are solved together, each matrix by its own LU factorisation. A row takes the steps that the state would take alone, with each step capped at 50 mV and every node clipped to between -0.1 and 1.1 times the row's supply, and a row that has converged is frozen. A row that reaches the iteration limit, whose node equations are singular, or whose node currents are not finite fails with a message that names the cell, the state and the point (``sg13g2_nand3_1 !A&!B&!C at tt 1.2 V 85 C: node currents not finite at iteration 1``), and the other rows keep their values. The playback and the leave-top-out run record no prediction for such a state, and ``views`` and ``make kit-median`` stop on it. ``view`` and ``rescale`` leave its cell out and name the cell, each unsolved state, the point and the solver's message on stderr and in a comment of the written library, the comment in which ``rescale`` names every other cell it leaves out. They fail when no chosen cell is left.
 
-``leakage.predict_all`` groups its requests by process, solves each process as one batch, in a worker process of its own when more than one job is allowed, and returns the results in the order of the requests. ``view`` and ``rescale`` solve their one point through ``leakage.predict_cells`` in the same way. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, with its cells shuffled, and for a cell alone and in a batch of every cell, so that no view or report depends on the number of jobs or on the cells asked for together. They also count one model evaluation per model and iteration over every cell, and check that a row forced past its iteration count, or a garbled case, fails alone while every other row keeps its bits.
+``leakage.predict_all`` groups its requests by process, solves each process as one batch, in a worker process of its own when more than one job is allowed, and returns the results in the order of the requests. ``view`` and ``rescale`` solve their one point through ``leakage.predict_cells`` in the same way. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, with its cells shuffled, and for a cell alone and in a batch of every cell, so that no view or report depends on the number of jobs or on the cells asked for together. They also count one bank call per iteration over every cell, covering every model of the rows still running, and check that a row forced past its iteration count, or a garbled case, fails alone while every other row keeps its bits.
 
-The device evaluation of a batch does the work that depends on temperature alone once for each distinct temperature. The solver passes one temperature per row, broadcast over the row's probes, and the evaluation cuts such a view down to its distinct values. Each term table computes ln I and its slope at every node once per temperature and then only looks up each bias. The usable gate interval interpolates its low and high ends in one pass. The channel correction multiplies each product of the bias polynomials with its row of four coefficients, one for each temperature function, and sums the four results with the temperature functions, so that the column matrix of the fit is never built. These paths compute what the fit's column matrix and a node-by-node evaluation of the tables compute, to within 1e-12 relative in the channel current and in each table. ``tests/test_evaluation.py`` checks this with fixed seeds on random biases and temperatures inside and beyond the fitted range, where the correction is frozen at threshold, held to its usable interval and held at its lowest temperature.
+A bank (``device.Bank``) evaluates the fitted devices of a batch side by side, each probe naming its device and its temperature. Devices whose term tables and grids share their axes go into one bank, which in the written cells holds every device of a process. What depends on a device and a temperature alone is computed once, at the batch's temperatures, when the batch starts. This covers the threshold at zero body bias and its body slope, the thermal voltage and the current prefactor, the temperature functions of the channel correction, ln I and its slope at every node of each term table, and the temperature ends of the usable gate interval and the drain share. The four term tables are interpolated in one pass, and so are the usable intervals and the drain shares of all devices. The channel correction multiplies the bias polynomial products of a device's probes with that device's coefficient block in one matrix product, as the device's own evaluation does. A bank call of more than 2048 probes is taken in parts of whole devices, and a device is never split between parts, because OpenBLAS forms the product of a lone probe with another kernel and gives other last bits. Every probe otherwise takes the floating-point steps of ``Device.currents`` in the same order, so that no result depends on the batch, the order of its rows or the devices that share a bank. ``Device.currents`` itself, which the single-state solver and the device playback call, cuts a broadcast temperature down to its distinct values, and its term tables compute their node values once for each distinct temperature.
+
+``tests/test_evaluation.py`` holds a bank to each device's own evaluation bit for bit at tt, ss and ff, on random biases at six temperatures from -55 C to 175 C, with the probes in device order taken in parts and in any order taken whole. It also holds ``Device.currents`` to the fit's column matrix and a node-by-node evaluation of the tables within 1e-12 relative in the channel current and in each table, with fixed seeds on random biases and temperatures inside and beyond the fitted range, where the correction is frozen at threshold, held to its usable interval and held at its lowest temperature. ``tests/test_prediction_bits.py`` solves every state of the written cells at five points of tt, five of ss and four of ff, from -60 C to 175 C and including ``sg13g2_nand3_1`` ``!A&!B&!C`` at ss, 1.65 V and -40 C, which fails, once in one batch per process and once point by point. It requires the power, the supply and input power, every node voltage, the iteration count and any failure message to equal, bit for bit, those in ``tests/cases/evaluation/states.txt``, which ``tests/cases/evaluation/make_states.py`` wrote from the solver as it stood before the bank was built. At two points of tt it also requires them with every device in a bank of its own.
 
 Prediction speed
 ----------------
@@ -447,7 +449,7 @@ Prediction speed
 
 The goal is a prediction at one point that takes a hundredth of the CPU time of the direct run of the same state. Reading the kit and writing the view are reported beside it and are not part of the goal. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
 
-``make bench JOBS=1``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz shared with other work), was run on commit ``5aa277d`` and wrote ``reports/speed_bench.md``.
+``taskset -c 2 make bench JOBS=1``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz shared with other work), was run on commit ``df67d05`` and wrote ``reports/speed_bench.md``.
 
 .. list-table::
    :header-rows: 1
@@ -456,27 +458,27 @@ The goal is a prediction at one point that takes a hundredth of the CPU time of 
      - CPU ms per state and point
      - ngspice over this
    * - kit and model file read
-     - 6.750
-     - 32.1
+     - 10.750
+     - 26.2
    * - prediction at one point
-     - 11.650
-     - 18.6
+     - 2.750
+     - 102.3
    * - view written
-     - 0.250
-     - 868.0
+     - 0.500
+     - 562.5
    * - prediction at 20 points
-     - 1.262
-     - 214.1
+     - 1.825
+     - 145.7
    * - ngspice at one point
-     - 217.0
+     - 281.3
      -
    * - ngspice at 20 points
-     - 270.3
+     - 265.9
      -
 
-The goal is missed at one point (``release:speed-goal``). In that run nearly all of the prediction's time went to the device evaluation: each of the nine fitted geometries of the eight cells costs about 3.5 ms a call on up to a few hundred probes, and a geometry is called at every iteration while a row that uses it is unsolved and once more at the solution. The slowest row takes 20 iterations, so the one-point batch makes 136 calls, and a batch of 20 points hardly more. Before one batch per point, ``view`` evaluated each geometry once per cell and iteration, and the same 40 states took 36.5 ms each in a timing of ``leakage.predict`` cell by cell on the same machine.
+The goal is met at one point in that run, with little to spare. A run of the same command on the same commit just before gave 102.0 (2.950 against 301.0 CPU ms), and the kit read of the two runs took 10.250 and 10.750 ms against 6.750 ms in the run on ``5aa277d``, so the machine ran slower than then and every figure scatters by tens of percent between runs. In timings by hand of the one-point prediction on the same processor, a state took between 1.6 and 2.8 ms. At one point the batch makes 21 bank calls, one for each of the 20 iterations of the slowest row and one at the solution, on at most 1084 probes. In a timing of the parts by hand, about two thirds of the prediction went to the bank, about a seventh to the Newton steps, about a tenth to building the batch and the rest to gathering the probe voltages and writing the solutions. At 20 points the prediction took 1.825 ms a state against 1.262 ms in the run on ``5aa277d``. Timed by hand in turn on the same processor, the solver of commit ``4e61e9d`` took 1.69 to 2.14 ms a state and the bank 1.92 to 2.28 ms, so at 20 points the bank is no faster and may be slightly slower.
 
-The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, with the unit tests running on the other processor, the shared process took 64.3 CPU ms for each state after the first, against 0.31 s for the first state's own deck. A run of the same measurement by hand just before, with the other processor idle, gave 30.0 ms, so the figure scatters by a factor of two on this machine. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a node without a switch level keeps the half-supply nodeset of the shared deck. The same measurement on ``sg13g2_nand3_1``, run by hand, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point.
+The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, the shared process took 61.4 CPU ms for each state after the first, against 0.20 s for the first state's own deck. In the run on ``5aa277d``, with the unit tests running on the other processor, it took 64.3 ms, and a run of the same measurement by hand just before that, with the other processor idle, gave 30.0 ms, so the figure scatters by a factor of two on this machine. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a node without a switch level keeps the half-supply nodeset of the shared deck. The same measurement on ``sg13g2_nand3_1``, run by hand, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point.
 
 Leakage views
 -------------

@@ -85,31 +85,40 @@ def channel_basis(vgs, vds, vsb, temp_c, knot_c=None):
     return np.stack(columns, axis=-1)
 
 
-def channel_correction(vgs, vds, vsb, temp_c, coefficients, knot_c=None):
-    # channel_basis(...) @ coefficients without the column matrix. The columns
-    # run bias product-major and temperature function-minor, so each bias
-    # product meets one row of the coefficient block.
+EXPONENT_COLUMNS = tuple(np.array(column) for column in zip(*CHANNEL_EXPONENTS))
+
+
+def bias_products(vgs, vds, vsb):
+    # the products of the Legendre polynomials of the scaled biases, one
+    # column per exponent triple on the last axis, each formed as
+    # (P_i(x) P_j(y)) P_k(z)
     x = scaled(vgs, VGS_RANGE)
     y = scaled(vds, VDS_RANGE)
     z = scaled(vsb, VSB_RANGE)
     shape = np.broadcast_shapes(x.shape, y.shape, z.shape)
-    polynomials = [legendre(np.broadcast_to(value, shape), CHANNEL_DEGREE) for value in (x, y, z)]
+    polynomials = np.stack(legendre(np.stack([np.broadcast_to(value, shape) for value in (x, y, z)], axis=-1),
+                                    CHANNEL_DEGREE), axis=-1)
+    first, second, third = EXPONENT_COLUMNS
+    return polynomials[..., 0, first] * polynomials[..., 1, second] * polynomials[..., 2, third]
 
-    products = np.empty((len(CHANNEL_EXPONENTS),) + shape)
-    pairs = {}
-    for n, (i, j, k) in enumerate(CHANNEL_EXPONENTS):
-        if (i, j) not in pairs:
-            pairs[i, j] = polynomials[0][i] * polynomials[1][j]
-        np.multiply(pairs[i, j], polynomials[2][k], out=products[n, ...])
-    block = np.asarray(coefficients, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
-    weights = (block.T @ products.reshape(len(CHANNEL_EXPONENTS), -1)).reshape((-1,) + shape)
 
-    temp = np.asarray(temp_c, dtype=float)
-    temperature = temperature_basis(temp, temp.shape, knot_c=knot_c)
+def temperature_sum(temperature, weights):
     total = temperature[0] * weights[0]
     for function, weight in zip(temperature[1:], weights[1:]):
         total = total + function * weight
     return total
+
+
+def channel_correction(vgs, vds, vsb, temp_c, coefficients, knot_c=None):
+    # channel_basis(...) @ coefficients without the column matrix. The columns
+    # run bias product-major and temperature function-minor, so each bias
+    # product meets one row of the coefficient block.
+    products = bias_products(vgs, vds, vsb)
+    shape = products.shape[:-1]
+    block = np.asarray(coefficients, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
+    weights = (block.T @ products.reshape(-1, len(CHANNEL_EXPONENTS)).T).reshape((-1,) + shape)
+    temp = np.asarray(temp_c, dtype=float)
+    return temperature_sum(temperature_basis(temp, temp.shape, knot_c=knot_c), weights)
 
 
 def distinct(values):
@@ -123,39 +132,68 @@ def distinct(values):
     return values[cut]
 
 
+class Grid:
+    # the axes of a rectilinear grid, each coordinate held at the ends of its
+    # axis, and the flat offsets of the corners of a cell, first axis slowest
+
+    def __init__(self, axes):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.spans = [np.diff(axis) for axis in self.axes]
+        self.strides = []
+        stride = 1
+        for axis in reversed(self.axes):
+            self.strides.insert(0, stride)
+            stride *= len(axis)
+        self.size = stride
+        steps = np.zeros(1, dtype=np.intp)
+        for axis, stride in zip(self.axes, self.strides):
+            steps = (steps[:, None] + np.array([0, stride if len(axis) > 1 else 0])).ravel()
+        self.steps = steps
+
+    def ends(self, number, point, shape):
+        # the flat offset of the lower end along one axis, and the weights of
+        # both ends
+        axis = self.axes[number]
+        if len(axis) == 1:
+            ends = np.array([1.0, 0.0]).reshape((2,) + (1,) * len(shape))
+            return np.zeros(np.shape(point), dtype=np.intp), np.broadcast_to(ends, (2,) + shape)
+        x = np.clip(point, axis[0], axis[-1])
+        low = np.minimum(np.searchsorted(axis, x, side="right") - 1, len(axis) - 2)
+        fraction = (x - axis.take(low)) / self.spans[number].take(low)
+        pair = np.empty((2,) + shape)
+        pair[0] = 1.0 - fraction
+        pair[1] = fraction
+        return low * self.strides[number], pair
+
+    def interpolate(self, flat, base, pairs, shape):
+        # a corner's weight is the product of its ends' weights in axis
+        # order, and the corners are summed one after another from zero
+        weights = pairs[0]
+        for pair in pairs[1:]:
+            weights = (weights[:, None] * pair[None]).reshape((-1,) + shape)
+        offsets = base + self.steps.reshape((-1,) + (1,) * len(shape))
+        values = flat.take(offsets, axis=0)
+        terms = weights.reshape(weights.shape + (1,) * (values.ndim - weights.ndim)) * values
+        total = terms[0] + 0.0
+        for term in terms[1:]:
+            total += term
+        return total
+
+
 def grid_interpolate(axes, values, points):
-    # multilinear on a rectilinear grid, each coordinate held at the ends of
-    # its axis; values may carry trailing axes, which are interpolated alike
+    # multilinear on a rectilinear grid; values may carry trailing axes,
+    # which are interpolated alike
     values = np.asarray(values, dtype=float)
     points = [np.asarray(p, dtype=float) for p in points]
     shape = np.broadcast_shapes(*(p.shape for p in points))
-    trailing = values.shape[len(axes):]
-    flat = values.reshape((-1,) + trailing)
-
-    # flat offset and weight of both ends of each axis
-    ends = []
-    stride = 1
-    for axis, point in reversed(list(zip(axes, points))):
-        axis = np.asarray(axis, dtype=float)
-        if len(axis) == 1:
-            ends.append(((0, 0), (1.0, 0.0)))
-        else:
-            x = np.clip(point, axis[0], axis[-1])
-            low = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2)
-            fraction = (x - axis[low]) / (axis[low + 1] - axis[low])
-            ends.append(((low * stride, (low + 1) * stride), (1.0 - fraction, fraction)))
-        stride *= len(axis)
-    ends.reverse()
-
-    # corners in the order of the first axis, products of weights shared
-    corners = [(0, 1.0)]
-    for offsets, weights in ends:
-        corners = [(offset + offsets[step], weight * weights[step]) for offset, weight in corners for step in (0, 1)]
-    result = np.zeros(shape + trailing)
-    for offset, weight in corners:
-        weight = np.reshape(weight, np.shape(weight) + (1,) * len(trailing))
-        result += weight * np.take(flat, offset, axis=0)
-    return result
+    grid = Grid(axes)
+    base = 0
+    pairs = []
+    for number, point in enumerate(points):
+        offset, pair = grid.ends(number, point, shape)
+        base = base + offset
+        pairs.append(pair)
+    return grid.interpolate(values.reshape((-1,) + values.shape[len(axes):]), base, pairs, shape)
 
 
 @dataclass
@@ -286,6 +324,41 @@ class Share:
         return cls(*(np.array(data[name], dtype=float) for name in ("temperature_c", "voltage", "drain")))
 
 
+def node_values(filled, spans, known, complete, lowest_c, knot_c, levels):
+    # ln I and its slope at every node for each temperature, of one table or
+    # of tables stacked on a leading axis; below the lowest fitted
+    # temperature a table is held at that temperature
+    if lowest_c is not None:
+        levels = np.maximum(levels, lowest_c)
+    powers = temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, knot_c)
+    logs = sum(power[:, None] * filled[..., None, :, k] for k, power in enumerate(powers))
+    slope = np.zeros_like(logs)
+    slope[..., :-1] = (logs[..., 1:] - logs[..., :-1]) / spans
+    ends = None if complete else np.where(known[..., None, :], np.exp(logs), 0.0)
+    return logs, slope, ends
+
+
+def interpolate_nodes(nodes, spans, logs, slope, ends, paired, place, pair, magnitude):
+    # ln I log-linear between resolved nodes and I linear next to a zero node,
+    # scaled toward zero volts below the first node and continued along the
+    # last interval above the last; place and pair are the offsets of each
+    # point's row in logs and in paired, and ends is None when every node is
+    # resolved
+    x = np.maximum(magnitude, nodes[0])
+    index = np.minimum(np.searchsorted(nodes, x, side="right") - 1, len(nodes) - 2)
+    place = place + index
+    offset = x - nodes.take(index)
+    value = logs.take(place) + offset * slope.take(place)
+    if ends is None:
+        value = np.exp(value)
+    else:
+        fraction = offset / spans.take(index)
+        linear = (1 - fraction) * ends.take(place) + fraction * ends.take(place + 1)
+        resolved = paired.take(pair + index)
+        value = np.where(resolved, np.exp(np.where(resolved, value, 0.0)), np.maximum(linear, 0.0))
+    return value * np.minimum(np.maximum(magnitude / nodes[0], 0.0), 1.0)
+
+
 @dataclass
 class Table:
     # ln I at each voltage node is a polynomial in the temperature variable;
@@ -350,41 +423,20 @@ class Table:
         self.spans = np.diff(voltage)
         self.complete = bool(self.paired.all())
 
+    def at(self, levels):
+        return node_values(self.filled, self.spans, self.known, self.complete, self.lowest_c, self.knot_c, levels)
+
     def __call__(self, magnitude, temp_c):
-        # below the lowest fitted temperature the table is held at that
-        # temperature; above its last node it goes on along its last interval
-        nodes = self.voltage
+        # the node values are computed for each distinct temperature, which
+        # are few once a broadcast temperature is cut to its distinct values
         magnitude = np.asarray(magnitude, dtype=float)
         temp = distinct(temp_c)
-        if self.lowest_c is not None:
-            temp = np.maximum(temp, self.lowest_c)
-
-        # ln I and its slope at every node for each temperature, which are few
-        # once a broadcast temperature is cut to its distinct values
-        if temp.size > len(nodes):
+        if temp.size > len(self.voltage):
             levels, row = np.unique(temp, return_inverse=True)
         else:
             levels, row = temp.ravel(), np.arange(temp.size)
-        powers = temperature_basis(levels, levels.shape, TERM_TEMPERATURE_DEGREE, self.knot_c)
-        logs = sum(power[:, None] * column for power, column in zip(powers, self.filled.T))
-        slope = np.zeros_like(logs)
-        slope[:, :-1] = (logs[:, 1:] - logs[:, :-1]) / self.spans
-
-        x = np.maximum(magnitude, nodes[0])
-        index = np.minimum(np.searchsorted(nodes, x, side="right") - 1, len(nodes) - 2)
-        place = row.reshape(temp.shape) * len(nodes) + index
-        value = logs.take(place) + (x - nodes.take(index)) * slope.take(place)
-
-        # log-linear between resolved nodes, linear next to a zero node
-        if self.complete:
-            value = np.exp(value)
-        else:
-            fraction = (x - nodes.take(index)) / self.spans.take(index)
-            ends = np.where(self.known, np.exp(logs), 0.0)
-            linear = (1 - fraction) * ends.take(place) + fraction * ends.take(place + 1)
-            resolved = self.paired.take(index)
-            value = np.where(resolved, np.exp(np.where(resolved, value, 0.0)), np.maximum(linear, 0.0))
-        value = value * np.minimum(np.maximum(magnitude / nodes[0], 0.0), 1.0)
+        value = interpolate_nodes(self.voltage, self.spans, *self.at(levels), self.paired,
+                                  row.reshape(temp.shape) * len(self.voltage), 0, magnitude)
         shape = np.broadcast_shapes(value.shape, np.shape(temp_c))
         return value if value.shape == shape else np.broadcast_to(value, shape).copy()
 
@@ -398,6 +450,39 @@ class Table:
         width = TERM_TEMPERATURE_DEGREE + 1
         rows = [np.full(width, np.nan) if row is None else np.array(row, dtype=float) for row in data["coefficients"]]
         return cls(np.array(data["voltage"], dtype=float), np.array(rows), data["lowest_c"], data["knot_c"])
+
+
+def threshold_terms(threshold, temp_c):
+    # the threshold at zero body bias and the body term's slope in vsb, which
+    # depend on temperature alone
+    dt = kelvin(temp_c) - T0
+    return threshold.vth0 - threshold.kappa * dt - threshold.kappa2 * dt * dt, threshold.k3 * dt
+
+
+def threshold_voltage(threshold, eta, terms, vsb, vds):
+    base, body_slope = terms
+    body = threshold.k1 * (np.sqrt(PHI + np.maximum(vsb, 0.0)) - np.sqrt(PHI)) - threshold.k2 * vsb + body_slope * vsb
+    return base + body - eta * (vds - VTH_VDS)
+
+
+def core_terms(core, log_size, temp_c):
+    # thermal voltage, its product with the slope factor and the log of the
+    # current prefactor, which depend on temperature alone
+    vt = thermal_voltage(temp_c)
+    slope = core.n0 + core.n1 * (kelvin(temp_c) - T0)
+    return vt, slope * vt, core.log_io + log_size + core.m * np.log(kelvin(temp_c) / T0)
+
+
+def log_current(terms, vgs, vth, vds):
+    vt, scale, prefix = terms
+    x = (vgs - vth) / scale
+
+    # ln of the softplus runs into its asymptote x / 2 far below threshold,
+    # where the softplus itself underflows
+    half = x / 2.0
+    held = np.maximum(half, -30.0)
+    smooth = np.log(np.logaddexp(0.0, held)) + (half - held)
+    return prefix + 2.0 * smooth + np.log(-np.expm1(-np.maximum(vds, 1e-12) / vt))
 
 
 @dataclass
@@ -443,31 +528,14 @@ class Device:
     # threshold and subthreshold law
 
     def vth(self, vsb, vds, temp_c):
-        p = self.threshold
-        dt = kelvin(temp_c) - T0
-        body = p.k1 * (np.sqrt(PHI + np.maximum(vsb, 0.0)) - np.sqrt(PHI)) - p.k2 * vsb + p.k3 * dt * vsb
-        curvature = p.kappa2 * dt * dt
-        return p.vth0 - p.kappa * dt - curvature + body - self.core.eta * (vds - VTH_VDS)
+        return threshold_voltage(self.threshold, self.core.eta, threshold_terms(self.threshold, temp_c), vsb, vds)
 
     def slope(self, temp_c):
         return self.core.n0 + self.core.n1 * (kelvin(temp_c) - T0)
 
     def log_core(self, vgs, vds, vsb, temp_c):
-        vt = thermal_voltage(temp_c)
-        x = (vgs - self.vth(vsb, vds, temp_c)) / (self.slope(temp_c) * vt)
-
-        # ln of the softplus runs into its asymptote x / 2 far below threshold,
-        # where the softplus itself underflows
-        half = x / 2.0
-        held = np.maximum(half, -30.0)
-        smooth = np.log(np.logaddexp(0.0, held)) + (half - held)
-        return (
-            self.core.log_io
-            + np.log(self.w / self.l)
-            + self.core.m * np.log(kelvin(temp_c) / T0)
-            + 2.0 * smooth
-            + np.log(-np.expm1(-np.maximum(vds, 1e-12) / vt))
-        )
+        terms = core_terms(self.core, np.log(self.w / self.l), temp_c)
+        return log_current(terms, vgs, self.vth(vsb, vds, temp_c), vds)
 
     def log_channel(self, vgs, vds, vsb, temp_c):
         # the correction is frozen above threshold and held to the usable
@@ -590,6 +658,222 @@ class Device:
             removed=data["removed"],
             channel_knot_c=None if data["channel_knot_c"] is None else float(data["channel_knot_c"]),
         )
+
+
+TERMS = ("gate_on", "edge", "diode", "gidl")
+BANK_PART = 2048
+
+
+@dataclass
+class _Body:
+    k1: np.ndarray
+    k2: np.ndarray
+
+
+def family(device):
+    # the axes of the device's tables and grids; devices of one family can
+    # share a bank
+    usable = device.usable
+    grids = [] if usable is None else [usable.temperature_c, usable.vsb, usable.vds]
+    grids += [device.drain_share.temperature_c, device.drain_share.voltage]
+    tables = [getattr(device, name) for name in TERMS]
+    return (usable is None, *((np.asarray(table.voltage, dtype=float).tobytes(), table.lowest_c, table.knot_c)
+                              for table in tables),
+            *(np.asarray(axis, dtype=float).tobytes() for axis in grids))
+
+
+class Bank:
+    # devices of one family evaluated side by side, each point naming its
+    # device. What depends on the device and temperature alone is computed
+    # once at the temperatures of the batch, and every point then takes the
+    # same floating-point steps as in Device.currents.
+
+    def __init__(self, devices, temps):
+        self.devices = list(devices)
+        self.temps = np.asarray(temps, dtype=float)
+        first = self.devices[0]
+        if any(family(device) != family(first) for device in self.devices):
+            raise ValueError("a bank holds devices with different table or grid axes")
+        self.sign = np.array([1.0 if device.model.endswith("nmos") else -1.0 for device in self.devices])
+        self.k1 = np.array([device.threshold.k1 for device in self.devices])
+        self.k2 = np.array([device.threshold.k2 for device in self.devices])
+        self.eta = np.array([device.core.eta for device in self.devices])
+        self.blocks = [np.asarray(device.channel, dtype=float).reshape(len(CHANNEL_EXPONENTS), -1)
+                       for device in self.devices]
+        self.usable = None
+        if first.usable is not None:
+            grid = Grid((first.usable.temperature_c, first.usable.vsb, first.usable.vds))
+            intervals = np.stack([np.stack([device.usable.low, device.usable.high], axis=-1)
+                                  for device in self.devices])
+            self.usable = (grid, intervals.reshape(-1, 2), grid.ends(0, self.temps, self.temps.shape))
+        grid = Grid((first.drain_share.temperature_c, first.drain_share.voltage))
+        shares = np.stack([device.drain_share.drain for device in self.devices])
+        self.share = (grid, shares.ravel(), grid.ends(0, self.temps, self.temps.shape))
+        self.tables = {}
+        for name in TERMS:
+            tables = [getattr(device, name) for device in self.devices]
+            self.tables[name] = (tables[0], np.stack([table.filled for table in tables]),
+                                 np.stack([table.known for table in tables]), all(table.complete for table in tables),
+                                 np.concatenate([table.paired for table in tables]))
+        self.at = self.terms(self.temps)
+
+        # the sign, body and DIBL terms and the temperature terms of each
+        # device and temperature side by side, which a point takes at once
+        count = len(self.temps)
+        per_device = [np.repeat(value, count) for value in (self.sign, self.k1, self.k2, self.eta)]
+        at = self.at
+        self.keyed = np.column_stack(per_device + [at[name] for name in ("base", "body", "vt", "scale", "prefix")]
+                                     + list(at["basis"]))
+
+        # the term tables that share their nodes are interpolated in one pass
+        sets = {}
+        for name in TERMS:
+            sets.setdefault(np.asarray(self.tables[name][0].voltage, dtype=float).tobytes(), []).append(name)
+        self.sets = []
+        for names in sets.values():
+            table = self.tables[names[0]][0]
+            logs, slope = (np.concatenate([self.at[name][k] for name in names]) for k in range(2))
+            ends = None
+            if not all(self.tables[name][3] for name in names):
+                ends = np.concatenate([np.exp(self.at[name][0]) if self.at[name][2] is None else self.at[name][2]
+                                       for name in names])
+            paired = np.concatenate([self.tables[name][4] for name in names])
+            self.sets.append((names, table.voltage, table.spans, logs, slope, ends, paired))
+
+    def terms(self, temps):
+        # the temperature terms of every device at each temperature, stacked
+        # device-major so that device d at temperature k sits at row
+        # d * len(temps) + k
+        def column(values):
+            return np.array(values)[:, None]
+
+        threshold = Threshold(*(column([getattr(device.threshold, field.name) for device in self.devices])
+                                for field in fields(Threshold)))
+        core = Core(*(column([getattr(device.core, field.name) for device in self.devices]) for field in fields(Core)))
+        size = column([np.log(device.w / device.l) for device in self.devices])
+        found = dict(zip(("base", "body"), threshold_terms(threshold, temps)))
+        found.update(zip(("vt", "scale", "prefix"), core_terms(core, size, temps)))
+        found = {name: np.broadcast_to(value, (len(self.devices), len(temps))).ravel() for name, value in found.items()}
+
+        basis = []
+        for device in self.devices:
+            coldest = temps if device.usable is None else np.maximum(temps, device.usable.temperature_c[0])
+            basis.append(np.stack(temperature_basis(coldest, coldest.shape, knot_c=device.channel_knot_c)))
+        found["basis"] = np.concatenate(basis, axis=-1)
+
+        for name in TERMS:
+            table, filled, known, complete, _ = self.tables[name]
+            logs, slope, ends = node_values(filled, table.spans, known, complete, table.lowest_c, table.knot_c, temps)
+            found[name] = tuple(None if value is None else value.reshape(-1, len(table.voltage))
+                                for value in (logs, slope, ends))
+        return found
+
+    def weights(self, which, products):
+        # one matrix product for each device over its own points, as the
+        # device's own evaluation makes it; points in device order need no
+        # reordering
+        order = None
+        if len(which) > 1 and (which[1:] < which[:-1]).any():
+            order = np.argsort(which, kind="stable")
+            products = products.take(order, axis=0)
+        ends = np.cumsum(np.bincount(which, minlength=len(self.devices))).tolist()
+        pieces = []
+        start = 0
+        for block, end in zip(self.blocks, ends):
+            if end > start:
+                pieces.append(block.T @ products[start:end].T)
+            start = end
+        weights = np.concatenate(pieces, axis=1)
+        if order is not None:
+            weights[:, order] = weights.copy()
+        return weights
+
+    def interpolate(self, stacked, which, level, points, shape):
+        # the grid of each point's device, the temperature ends taken from
+        # those of the batch's temperatures
+        grid, flat, (offset, pair) = stacked
+        base = which * grid.size + offset.take(level)
+        pair = pair.take(level, axis=1).reshape((2,) + (1,) * (len(shape) - 1) + (-1,))
+        pairs = [np.broadcast_to(pair, (2,) + shape)]
+        for number, point in enumerate(points, 1):
+            offset, pair = grid.ends(number, point, shape)
+            base = base + offset
+            pairs.append(pair)
+        return grid.interpolate(flat, base, pairs, shape)
+
+    def term_values(self, magnitudes, key, which):
+        found = {}
+        rows = len(self.devices) * len(self.temps)
+        for names, nodes, spans, logs, slope, ends, paired in self.sets:
+            kind = np.arange(len(names)).reshape(-1, 1, 1)
+            place = (kind * rows + key) * len(nodes)
+            pair = (kind * len(self.devices) + which) * (len(nodes) - 1)
+            values = interpolate_nodes(nodes, spans, logs, slope, ends, paired, place, pair,
+                                       np.stack([magnitudes[name] for name in names]))
+            found.update(zip(names, values))
+        return found
+
+    def currents(self, which, level, vd, vg, vs, vb):
+        # drain, gate, source and bulk currents of one-dimensional points,
+        # each at the device and the temperature that it names. Points in
+        # device order are taken in parts of whole devices, which keeps the
+        # temporaries small; a device is never split, because BLAS forms the
+        # products of a lone point with another kernel.
+        which = np.asarray(which, dtype=np.intp)
+        if len(which) <= BANK_PART or (which[1:] < which[:-1]).any():
+            return self.part_currents(which, level, vd, vg, vs, vb)
+        cuts = [0]
+        for end in np.flatnonzero(np.diff(which)).tolist() + [len(which) - 1]:
+            if end + 1 - cuts[-1] > BANK_PART and end + 1 < len(which):
+                cuts.append(end + 1)
+        cuts.append(len(which))
+        return np.concatenate([self.part_currents(*(value[start:end] for value in (which, level, vd, vg, vs, vb)))
+                               for start, end in zip(cuts[:-1], cuts[1:])], axis=1)
+
+    def part_currents(self, which, level, vd, vg, vs, vb):
+        key = which * len(self.temps) + level
+        keyed = self.keyed.take(key, axis=0)
+        sign, k1, k2, eta, base, body_slope, vt, scale, prefix = keyed[:, :9].T
+        vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
+
+        # channel, drain to source and symmetric in the two diffusions
+        vgs, vds, vsb = vg - vs, vd - vs, vs - vb
+        forward = vds >= 0
+        gate = np.where(forward, vgs, vgs - vds)
+        drain = np.abs(vds)
+        body = np.where(forward, vsb, vsb + vds)
+        threshold = _Body(k1, k2)
+        terms = (base, body_slope)
+
+        held_vds = np.clip(drain, *VDS_RANGE)
+        held_vsb = np.clip(body, *VSB_RANGE)
+        held, own = threshold_voltage(threshold, eta, terms, np.stack([held_vsb, body]), np.stack([held_vds, drain]))
+        limited = np.minimum(gate, held)
+        if self.usable is not None:
+            bounds = self.interpolate(self.usable, which, level, (held_vsb, held_vds), which.shape)
+            limited = np.clip(limited, bounds[:, 0], bounds[:, 1])
+        weights = self.weights(which, bias_products(limited, held_vds, held_vsb))
+        correction = temperature_sum(keyed[:, 9:].T, weights)
+        current = np.exp(log_current((vt, scale, prefix), gate, own, drain) + correction)
+        channel = np.where(forward, current, -current)
+
+        # gate, edge and junction terms of both diffusions at once
+        overlap = np.stack([vg - vd, vg - vs])
+        reverse = np.stack([vd - vb, vs - vb])
+        drop = np.minimum(reverse, -overlap)
+        terms = self.term_values({"gate_on": overlap, "edge": -overlap, "gidl": drop, "diode": reverse}, key, which)
+        gate_drain, gate_source = np.where(overlap >= 0, terms["gate_on"], -terms["edge"])
+        tunnelling = np.where(drop > 0, terms["gidl"], 0.0)
+        share = self.interpolate(self.share, which, level, (reverse,), reverse.shape)
+        bare = np.where(reverse > 0, terms["diode"], 0.0)
+        bare = bare * np.where(np.array([[True], [False]]), share, 1.0 - share)
+        junction_drain, junction_source = bare + tunnelling
+
+        drain = channel - gate_drain + junction_drain
+        source = -channel - gate_source + junction_source
+        gate = gate_drain + gate_source
+        bulk = -(junction_drain + junction_source)
+        return sign * np.stack([drain, gate, source, bulk])
 
 
 class ModelError(Exception):

@@ -262,3 +262,91 @@ def test_terminal_currents_take_the_shape_of_a_broadcast_temperature(typical):
 
     assert all(value.shape == (3, 4) for value in found)
     assert [value[1, 2] for value in found] == pytest.approx(device.currents(0.0, 0.0, 1.2, 0.0, 25.0), rel=1e-12)
+
+
+# several devices in one bank
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_a_bank_gives_the_bits_of_each_device_alone(process):
+    models = dev.load(process)
+    devices = list(models.devices.values())
+    temps = np.array([-55.0, -40.0, 25.0, 85.0, 150.0, 175.0])
+    bank = dev.Bank(devices, temps)
+    rng = np.random.default_rng(20267)
+    count = 600
+    which = rng.integers(len(devices), size=count)
+    bias = [rng.uniform(-0.3, 2.0, size=count) for _ in range(4)]
+    bias[1][:40] = 0.0
+    level = rng.integers(len(temps), size=count)
+    temp = temps[level]
+
+    found = bank.currents(which, level, *bias)
+    again = bank.currents(which[::-1], level[::-1], *(b[::-1] for b in bias))
+
+    for k, device in enumerate(devices):
+        mine = which == k
+        expected = device.currents(*(b[mine] for b in bias), temp[mine])
+        for value, reverse, reference in zip(found, again, expected):
+            assert value[mine].tobytes() == reference.tobytes(), device.key
+            assert reverse[::-1][mine].tobytes() == reference.tobytes(), device.key
+
+
+def test_a_bank_refuses_devices_of_different_axes(typical):
+    first, second = list(typical.devices.values())[:2]
+    table = second.gate_on
+    moved = dev.Table(table.voltage * 1.01, table.coefficients, table.lowest_c, table.knot_c)
+    other = dev.Device(**{**vars(second), "gate_on": moved})
+
+    assert dev.family(other) != dev.family(first)
+    with pytest.raises(ValueError, match="different table or grid axes"):
+        dev.Bank([first, other], [25.0])
+
+
+def test_a_bank_takes_points_in_device_order_in_parts_of_whole_devices(typical, monkeypatch):
+    devices = list(typical.devices.values())
+    temps = np.array([-40.0, 85.0])
+    bank = dev.Bank(devices, temps)
+    rng = np.random.default_rng(20268)
+    which = np.sort(rng.integers(len(devices), size=3 * dev.BANK_PART))
+    which[which == 3] = 4
+    which[-1] = 3
+    which.sort()
+    level = rng.integers(len(temps), size=len(which))
+    bias = [rng.uniform(-0.3, 2.0, size=len(which)) for _ in range(4)]
+    parts = []
+    whole = dev.Bank.part_currents
+
+    def recorded(self, which, *arguments):
+        parts.append(set(which.tolist()))
+        return whole(self, which, *arguments)
+
+    monkeypatch.setattr(dev.Bank, "part_currents", recorded)
+    found = bank.currents(which, level, *bias)
+    monkeypatch.setattr(dev, "BANK_PART", 10 * len(which))
+    parts_of_one = len(parts)
+    expected = bank.currents(which, level, *bias)
+
+    assert parts_of_one > 1 and len(parts) == parts_of_one + 1
+    split = parts[:parts_of_one]
+    assert all(not (first & second) for k, first in enumerate(split) for second in split[k + 1:])
+    assert np.asarray(found).tobytes() == np.asarray(expected).tobytes()
+
+
+def test_a_bank_of_grids_with_one_temperature_gives_the_bits_of_each_device_alone(typical):
+    first, second = list(typical.devices.values())[:2]
+    share = dev.Share(np.array([25.0]), first.drain_share.voltage, first.drain_share.drain[:1] * 0.9)
+    devices = [dev.Device(**{**vars(device), "drain_share": share}) for device in (first, second)]
+    temps = np.array([-40.0, 125.0])
+    bank = dev.Bank(devices, temps)
+    rng = np.random.default_rng(20269)
+    which = np.repeat([0, 1], 50)
+    level = rng.integers(len(temps), size=len(which))
+    bias = [rng.uniform(-0.3, 2.0, size=len(which)) for _ in range(4)]
+
+    found = bank.currents(which, level, *bias)
+
+    for k, device in enumerate(devices):
+        mine = which == k
+        expected = device.currents(*(b[mine] for b in bias), temps[level[mine]])
+        for value, reference in zip(found, expected):
+            assert value[mine].tobytes() == reference.tobytes(), device.key
