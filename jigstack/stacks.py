@@ -246,8 +246,7 @@ class _Group:
 
 
 def _parts(groups, temps):
-    # fitted devices go into one bank per family, and any other model is
-    # called through its own currents
+    # one bank per family of fitted devices
     parts = []
     where = {}
     families = {}
@@ -255,31 +254,14 @@ def _parts(groups, temps):
         for model in group.devices:
             if id(model) in where:
                 continue
-            if isinstance(model, dev.Device):
-                key = dev.family(model)
-                if key not in families:
-                    families[key] = len(parts)
-                    parts.append([])
-                part = families[key]
-            else:
-                part = len(parts)
+            key = dev.family(model)
+            if key not in families:
+                families[key] = len(parts)
                 parts.append([])
+            part = families[key]
             where[id(model)] = (part, len(parts[part]))
             parts[part].append(model)
-    evaluators = [dev.Bank(models, temps) if isinstance(models[0], dev.Device) else _Single(models[0], temps)
-                  for models in parts]
-    return evaluators, where
-
-
-class _Single:
-    # a model that is not a fitted device, such as a stand-in, evaluated
-    # through its own currents
-    def __init__(self, model, temps):
-        self.model = model
-        self.temps = temps
-
-    def currents(self, which, level, *terminals):
-        return self.model.currents(*terminals, self.temps.take(level))
+    return [dev.Bank(models, temps) for models in parts], where
 
 
 class _Batch:

@@ -1,5 +1,4 @@
 import random
-from dataclasses import dataclass
 
 import numpy as np
 import pytest
@@ -32,25 +31,16 @@ def cases(kit, cell, points):
             for vdd, temp in points for when, vector in states_from_kit(kit, cell)]
 
 
-@dataclass
-class StandIn:
-    # a fitted device whose currents turn into NaN, or vanish, at one temperature
-    device: dev.Device
-    temp: float
-    value: float
+def spoil(monkeypatch, temp, value):
+    # every device's currents turn into value at one temperature of the batch
+    currents = dev.Bank.currents
 
-    def __getattr__(self, name):
-        return getattr(self.device, name)
+    def spoiled(bank, which, level, *terminals):
+        found = currents(bank, which, level, *terminals)
+        hit = bank.temps.take(level) == temp
+        return tuple(np.where(hit, value, current) for current in found)
 
-    def currents(self, vd, vg, vs, vb, temp_c):
-        hit = np.asarray(temp_c) == self.temp
-        return tuple(np.where(hit, self.value, current) for current in self.device.currents(vd, vg, vs, vb, temp_c))
-
-
-def stand_in_models(models, temp, value, keys=None):
-    devices = {key: StandIn(device, temp, value) if keys is None or key in keys else device
-               for key, device in models.devices.items()}
-    return dev.ModelSet(models.process, devices, models.document)
+    monkeypatch.setattr(dev.Bank, "currents", spoiled)
 
 
 # agreement with the single-state solver
@@ -81,12 +71,12 @@ def test_batched_and_single_state_solvers_agree(kit, process, vdd, temp):
 
 # rows that fail
 
-def test_nan_currents_at_one_temperature_fail_those_rows_by_name(kit, typical):
-    models = stand_in_models(typical, 85.0, np.nan)
-
-    solved = leakage.solve_points("sg13g2_nand3_1", "tt", TT_POINTS, models, kit, keep_errors=True)
+def test_nan_currents_at_one_temperature_fail_those_rows_by_name(kit, typical, monkeypatch):
     alone = [leakage.solve_points("sg13g2_nand3_1", "tt", [point], typical, kit)[0] for point in (TT_POINTS[0],
                                                                                                    TT_POINTS[2])]
+    spoil(monkeypatch, 85.0, np.nan)
+
+    solved = leakage.solve_points("sg13g2_nand3_1", "tt", TT_POINTS, typical, kit, keep_errors=True)
 
     for when, error in solved[1]:
         assert isinstance(error, stacks.SolveError)
@@ -94,18 +84,19 @@ def test_nan_currents_at_one_temperature_fail_those_rows_by_name(kit, typical):
     assert solved[0] == alone[0]
     assert solved[2] == alone[1]
     with pytest.raises(stacks.SolveError, match=r"^sg13g2_nand3_1 !A&!B&!C at tt 1\.2 V 85 C: node currents not "):
-        leakage.solve_points("sg13g2_nand3_1", "tt", TT_POINTS, models, kit)
+        leakage.solve_points("sg13g2_nand3_1", "tt", TT_POINTS, typical, kit)
 
 
-def test_vanishing_currents_give_a_singular_row_by_name(kit, typical):
-    models = stand_in_models(typical, 125.0, 0.0)
+def test_vanishing_currents_give_a_singular_row_by_name(kit, typical, monkeypatch):
+    reference = leakage.predict_points("sg13g2_nor2_2", "tt", TT_POINTS[:2], typical, kit)
+    spoil(monkeypatch, 125.0, 0.0)
 
-    solved = leakage.predict_points("sg13g2_nor2_2", "tt", TT_POINTS, models, kit, keep_errors=True)
+    solved = leakage.predict_points("sg13g2_nor2_2", "tt", TT_POINTS, typical, kit, keep_errors=True)
 
     for when, error in solved[2]:
         assert isinstance(error, stacks.SolveError)
         assert str(error) == f"sg13g2_nor2_2 {when} at tt 1.5 V 125 C: singular node equations"
-    assert solved[:2] == leakage.predict_points("sg13g2_nor2_2", "tt", TT_POINTS[:2], typical, kit)
+    assert solved[:2] == reference
 
 
 def test_rows_past_the_iteration_limit_fail_and_the_others_keep_their_values(kit, typical, monkeypatch):
