@@ -19,9 +19,9 @@ PROCESS = "tt"
 SUPPLIES = (1.2, 1.5)
 TEMPERATURES = (-40.0, -15.0, 10.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0, 175.0)
 VIEW_POINT = Point(PROCESS, 1.2, 85.0, None)
-# the prediction at one point takes well under a second, so it is repeated
-# to even out the scatter of the CPU clock
-REPEATS = 5
+# os.times counts in 10 ms ticks, so the one-point prediction of about 0.1 s
+# is repeated until a tick is well under 1 % of the total
+REPEATS = 25
 SHARED_CELL = "sg13g2_mux2_1"
 SHARED_TOLERANCE = 1e-4
 DECKS = Path(__file__).parent / "decks"
