@@ -19,8 +19,8 @@ PROCESS = "tt"
 SUPPLIES = (1.2, 1.5)
 TEMPERATURES = (-40.0, -15.0, 10.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0, 175.0)
 VIEW_POINT = Point(PROCESS, 1.2, 85.0, None)
-# os.times counts in 10 ms ticks, so the one-point prediction of about 0.1 s
-# is repeated until a tick is well under 1 % of the total
+# the one-point prediction takes about 0.1 s, so it is repeated to even out
+# the scatter of the CPU clock
 REPEATS = 25
 SHARED_CELL = "sg13g2_mux2_1"
 SHARED_TOLERANCE = 1e-4
@@ -89,13 +89,9 @@ def cpu_model(text):
     return found.group(1)
 
 
-def spent(before, after, own=True):
-    # CPU seconds between two os.times readings, of the reaped children and,
-    # with own, of this process as well
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    if own:
-        seconds += (after.user - before.user) + (after.system - before.system)
-    return seconds
+def spent(before, after):
+    # CPU seconds of the reaped children between two os.times readings
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def per_state(seconds, count):
@@ -119,10 +115,11 @@ def points():
 
 
 def timed(work):
-    before, start = os.times(), time.perf_counter()
+    # this process's own CPU clock, because the 10 ms ticks of os.times are
+    # coarser than writing a view
+    before, start = time.process_time(), time.perf_counter()
     found = work()
-    wall, after = time.perf_counter() - start, os.times()
-    return found, spent(before, after), wall
+    return found, time.process_time() - before, time.perf_counter() - start
 
 
 def read_kit(cells, models):
@@ -180,7 +177,7 @@ def run_fresh(jobs, build, workers, stage):
         wall, after = time.perf_counter() - start, os.times()
     if pool.ngspice_runs < len(jobs):
         raise BenchError(f"the pool ran {pool.ngspice_runs} of {len(jobs)} decks")
-    return outcomes, spent(before, after, own=False), wall
+    return outcomes, spent(before, after), wall
 
 
 def simulate(kit, cells, where, build, jobs):

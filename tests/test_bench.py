@@ -31,12 +31,18 @@ def test_a_missing_or_garbled_cpu_model_fails(text):
 
 # arithmetic
 
-def test_cpu_time_counts_this_process_unless_told_not_to():
+def test_cpu_time_of_the_runs_counts_the_reaped_children_alone():
     before = times(1.0, 0.5, 10.0, 2.0)
     after = times(1.25, 0.75, 13.0, 2.5)
 
-    assert speed.spent(before, after) == pytest.approx(4.0)
-    assert speed.spent(before, after, own=False) == pytest.approx(3.5)
+    assert speed.spent(before, after) == pytest.approx(3.5)
+
+
+def test_work_in_this_process_is_timed_on_its_own_clock():
+    found, cpu, wall = speed.timed(lambda: sum(range(200000)))
+
+    assert found == sum(range(200000))
+    assert 0 < cpu < 10 and 0 < wall < 10
 
 
 def test_time_per_state_just_inside_its_limits():
