@@ -349,7 +349,7 @@ The release with the batched solver was run from a fresh clone as a new user wou
      - Every deck template's control block starts with ``set num_threads=1``, and the pool refuses a deck without it before any run.
      - ``tests/test_decks.py`` renders one deck from every template and refuses decks without the line. The 6404 figures of that sweep deck were equal with and without it. ``make models`` on commit ``3b93fa3`` refitted all three processes within 1e-6, and the nine views equal the committed samples byte for byte.
    * - X3
-     - ``jigstack view`` at one point spent about 2 s of CPU beyond its imports on the 40 states of the eight cells, because each Newton step evaluated the device model once per cell on a handful of rows. The per-cell path took 36.5 ms a state.
+     - ``jigstack view`` at one point spent about 2 s of CPU beyond its imports on the 40 states of the eight cells, because each Newton step evaluated the device model once per cell on a handful of rows. The per-cell path took 36.5 ms a state in a timing of the 40 states outside the bench.
      - serious
      - Every state of every requested cell at every requested point of one process is one batch. Each cell keeps its own node equations and linear solve, and each device model is evaluated once per iteration over the rows of every cell that uses it.
      - ``tests/test_batch.py``: ``test_each_model_is_evaluated_once_an_iteration_over_every_cell``, ``test_a_cell_gives_the_same_bits_alone_and_in_a_shuffled_batch_of_every_cell``, and agreement with the single-state solver. ``tests/test_edit.py::test_a_one_point_view_solves_every_cell_in_one_batch``. ``make views`` gives the committed samples byte for byte.
@@ -387,7 +387,7 @@ The release with the batched solver was run from a fresh clone as a new user wou
      - The speed goal at one point counted the view's Liberty read, which no solver could hide.
      - serious
      - The goal is timed on the prediction alone, from the cell records and model file in memory, with the read and the write reported beside it.
-     - SPEEDROW
+     - ``make bench`` on commit ``4371b17``: the prediction at one point took 2.849 CPU ms a state against 186.75 ms for a direct ngspice run, a ratio of 65.5 against the goal of 100, with the read of the kit and model file (11.806 ms) and the view's write (0.475 ms) reported beside it. The goal stays unmet in ``release:speed-goal``. The one-point prediction took 11.65 ms a state in the bench run on commit ``5aa277d``, before every device of the batch was evaluated in one call per iteration.
    * - T5
      - With one batch per process, a row that fails after its iteration count would stop every cell of that process, so a listed miss such as the unsolved ``sg13g2_nand3_1`` ``!A&!B&!C`` at ss, 1.65 V and -40 C would fail CI.
      - serious

@@ -429,7 +429,7 @@ A bank (``device.Bank``) evaluates the fitted devices of a batch side by side, e
 Prediction speed
 ----------------
 
-``make bench`` times the prediction against direct ngspice runs of the same states, and is not part of ``make test``. All its parts run in one process with one worker, and its ngspice runs are made in a fresh temporary folder under ``build``, so that no result comes from the cache. It writes ``reports/speed_bench.md`` with the command, the CPU model from ``/proc/cpuinfo``, the processors given to the run and the figures below, each as CPU ms per state and point.
+``make bench`` times the prediction against direct ngspice runs of the same states, and is not part of ``make test``. All its parts run in one process with one worker, and its ngspice runs are made in a fresh temporary folder under ``build``, so that no result comes from the cache. It writes ``reports/speed_bench.md`` with the command, the CPU model from ``/proc/cpuinfo``, the processors given to the run and the figures below, each as CPU ms per state and point. The parts that run in the bench's own process are timed on that process's CPU clock, and the ngspice runs by the user and system time of the reaped processes, because the 10 ms ticks of the latter are coarser than the writing of a view.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +439,7 @@ Prediction speed
    * - kit and model file read
      - a fresh read of the kit's netlist, LEF and typical library, the states of every written cell and the tt model file
    * - prediction at one point
-     - ``leakage.predict_cells`` as ``view`` calls it, every state of the written cells at tt, 1.2 V and 85 C in one batch, from the kit and the model file in memory to the last state, repeated five times
+     - ``leakage.predict_cells`` as ``view`` calls it, every state of the written cells at tt, 1.2 V and 85 C in one batch, from the kit and the model file in memory to the last state, repeated 25 times
    * - view written
      - the view of those predictions, built and written to a file
    * - prediction at 20 points
@@ -449,7 +449,7 @@ Prediction speed
 
 The goal is a prediction at one point that takes a hundredth of the CPU time of the direct run of the same state. Reading the kit and writing the view are reported beside it and are not part of the goal. A stepped run or an unsolved state still counts, and the report gives their numbers. A CPU time that is zero or not finite, unequal counts of predicted states and runs, a CPU description without a model name, or a pool that ran fewer decks than it was given stops the bench with an error and no report.
 
-``taskset -c 2 make bench JOBS=1``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz shared with other work), was run on commit ``df67d05`` and wrote ``reports/speed_bench.md``.
+``taskset -c 7 make bench``, pinned to one processor of the build machine (an Intel Xeon at 2.0 GHz with AVX-512), was run on commit ``4371b17`` and wrote ``reports/speed_bench.md``. The machine ran no other work at the time.
 
 .. list-table::
    :header-rows: 1
@@ -458,27 +458,29 @@ The goal is a prediction at one point that takes a hundredth of the CPU time of 
      - CPU ms per state and point
      - ngspice over this
    * - kit and model file read
-     - 10.750
-     - 26.2
+     - 11.806
+     - 15.8
    * - prediction at one point
-     - 2.750
-     - 102.3
+     - 2.849
+     - 65.5
    * - view written
-     - 0.500
-     - 562.5
+     - 0.475
+     - 393.5
    * - prediction at 20 points
-     - 1.825
-     - 145.7
+     - 1.532
+     - 159.2
    * - ngspice at one point
-     - 281.3
+     - 186.75
      -
    * - ngspice at 20 points
-     - 265.9
+     - 243.79
      -
 
-The goal is met at one point in that run, with little to spare. A run of the same command on the same commit just before gave 102.0 (2.950 against 301.0 CPU ms), and the kit read of the two runs took 10.250 and 10.750 ms against 6.750 ms in the run on ``5aa277d``, so the machine ran slower than then and every figure scatters by tens of percent between runs. In timings by hand of the one-point prediction on the same processor, a state took between 1.6 and 2.8 ms. At one point the batch makes 21 bank calls, one for each of the 20 iterations of the slowest row and one at the solution, on at most 1084 probes. In a timing of the parts by hand, about two thirds of the prediction went to the bank, about a seventh to the Newton steps, about a tenth to building the batch and the rest to gathering the probe voltages and writing the solutions. At 20 points the prediction took 1.825 ms a state against 1.262 ms in the run on ``5aa277d``. Timed by hand in turn on the same processor, the solver of commit ``4e61e9d`` took 1.69 to 2.14 ms a state and the bank 1.92 to 2.28 ms, so at 20 points the bank is no faster and may be slightly slower.
+The goal is not met, and ``release:speed-goal`` stands in the pending list. The prediction at one point took 11.65 ms a state in the bench run on commit ``5aa277d``, when each device model was still evaluated by a call of its own, and 2.75 to 2.95 ms in four runs since the batch evaluates every device in one bank call per iteration. The ratio moves mostly with the ngspice figure, which is the mean of only 40 decks. On the same solver it was 283.5 ms in a run on commit ``94a3303`` (a ratio of 99.5), 281.3 ms on commit ``df67d05`` (102.3) and 186.75 ms in the run above, while the mean over the 800 decks at 20 points stayed between 243 and 266 ms. Against that mean the one-point prediction stands at about 85.
 
-The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, the shared process took 61.4 CPU ms for each state after the first, against 0.20 s for the first state's own deck. In the run on ``5aa277d``, with the unit tests running on the other processor, it took 64.3 ms, and a run of the same measurement by hand just before that, with the other processor idle, gave 30.0 ms, so the figure scatters by a factor of two on this machine. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a node without a switch level keeps the half-supply nodeset of the shared deck. The same measurement on ``sg13g2_nand3_1``, run by hand, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point.
+At one point the batch makes 21 bank calls, one for each of the 20 iterations of the slowest row and one at the solution, on at most 1084 probes. About two thirds of the prediction goes to the bank, a seventh to the Newton steps and a tenth to building the batch, in a profile of the one-point prediction outside the bench. At 20 points the bank is no faster than the per-model evaluation of commit ``4e61e9d``, which took 1.69 to 2.14 ms a state in the same profile against 1.92 to 2.28 ms.
+
+The bench also runs every state of ``sg13g2_mux2_1`` at tt, 1.2 V and 85 C in one ngspice process, with the inputs and nodesets as parameters that ``alterparam`` and ``reset`` change before each ``op``, and compares each state with a deck of its own. This is a measurement and not a product path. In the run above, the shared process took 44.3 CPU ms for each state after the first, against 0.31 s for the first state's own deck, and the figure has ranged from 30 to 64 ms in other runs. Every state's power agreed within 1e-4, and six of the eight states agreed within 1e-4 of the supply in every node. In ``A0&A1&!S`` and ``A0&A1&S`` the internal node between two off PMOS devices (``net5`` and ``net4``) settled 0.42 mV from its own deck, 3.5e-4 of the supply, because a nodeset cannot be taken back, so a node without a switch level starts at the half-supply nodeset of the shared deck instead of being left free. The same measurement on ``sg13g2_nand3_1``, run outside the bench, gave 45.7 ms a state after the first and every state within 1e-4 in power and in every node. A shared deck stays out of the playback until every state of a cell lands on its own deck's operating point (``release:shared-decks``).
 
 Leakage views
 -------------
