@@ -10,10 +10,11 @@ from pathlib import Path
 
 from jigstack import device as dev
 from jigstack import arguments, files, leakage, library, project, spec, stacks
+from jigstack.direct import job as direct_job, output_functions
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import STEPPED, Job, JobError, Pool, SteppedError, render
-from jigstack.verify import Point, direct_job, number, output_functions
+from jigstack.spec import Point, number
 
 PROCESS = "tt"
 SUPPLIES = (1.2, 1.5)

@@ -1,18 +1,16 @@
 import math
-import re
 import sys
 from dataclasses import dataclass
 
-from jigstack import arguments, files, pending, project, spec
+from jigstack import arguments, direct, files, pending, project, spec
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import Pool, SteppedError
-from jigstack.verify import Point, direct, escape, label
+from jigstack.spec import Point
 
 # beyond the locked corners, at the supply of each process's hot corner
 HOT_TEMPERATURE = 175.0
 REPORT = "reports/convergence.md"
-ROW = re.compile(r"release:direct-run:(?P<cell>[^/\s]+)/(?P<when>[^/\s]+)/(?P<point>[^/\s]+)")
 
 
 class ConvergenceError(Exception):
@@ -60,19 +58,6 @@ def run_points(corners):
     return found
 
 
-def listed_misses(rows):
-    # pending rows that name a state whose direct run still steps
-    listed = {}
-    for row in rows:
-        if not row.key.startswith("release:direct-run:"):
-            continue
-        match = ROW.fullmatch(row.key)
-        if match is None:
-            raise ConvergenceError(f"pending row {row.key} is not release:direct-run:CELL/STATE/POINT")
-        listed[(match["cell"], match["when"], match["point"])] = row.reason
-    return listed
-
-
 def judge(cells, points, runs, stepped, listed):
     failures = []
     found = {entry.key for entry in stepped}
@@ -80,12 +65,12 @@ def judge(cells, points, runs, stepped, listed):
     names = {name(point) for point in points}
     for entry in stepped:
         if entry.key not in listed:
-            failures.append(f"{entry.cell} {entry.when} at {label(entry.point)} stepped and has no pending row "
-                            f"release:direct-run:{entry.cell}/{entry.when}/{name(entry.point)}")
+            failures.append(f"{entry.cell} {entry.when} at {entry.point.label} stepped and has no pending row "
+                            f"{pending.direct_run_key(*entry.key)}")
     for key in listed:
         cell, when, point = key
         if (cell, when) not in states or point not in names:
-            failures.append(f"pending row release:direct-run:{cell}/{when}/{point} names no run of this check")
+            failures.append(f"pending row {pending.direct_run_key(*key)} names no run of this check")
         elif key not in found:
             failures.append(f"{cell} {when} at {point} converged directly, so its pending row must be removed")
     return failures
@@ -96,7 +81,7 @@ def check(cells, points, pool, kit, listed):
         raise ConvergenceError("no cell or no point to run")
     runs = {}
     stepped = []
-    measured = direct(cells, points, pool, kit, "convergence")
+    measured = direct.run(cells, points, pool, kit, "convergence")
     for point in points:
         powers = measured[point]
         for cell in cells:
@@ -142,7 +127,7 @@ def write_report(result, path, command):
         lines += ["| cell | state | point | first note | pending row |", "|---|---|---|---|---|"]
         for entry in result.stepped:
             row = "listed" if entry.key in result.listed else "none"
-            lines.append(f"| {entry.cell} | {escape(entry.when)} | {name(entry.point)} | "
+            lines.append(f"| {entry.cell} | {files.escape(entry.when)} | {name(entry.point)} | "
                          f"{entry.note} | {row} |")
     else:
         lines.append("No run stepped.")
@@ -167,7 +152,7 @@ def main(argv=None):
         report = project.path(REPORT, args.report)
         files.check_output(report)
         report.unlink(missing_ok=True)
-        listed = listed_misses(pending.read(args.pending))
+        listed = pending.stepped_runs(pending.read(args.pending))
         points = run_points(spec.corners(args.corner_file))
         pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
         result = check(list(spec.written_cells()), points, pool, Kit(), listed)

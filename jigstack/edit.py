@@ -51,15 +51,13 @@ def covered_supplies(models):
 
 
 def check_point(process, vdd, temp, models, source):
-    from jigstack import verify
-
     # inside the range of the process's playback points first, then inside
     # the sweeps of the model file
     try:
-        (low_v, high_v), (low_t, high_t) = verify.accepted_range(process)
-    except verify.VerifyError as error:
+        (low_v, high_v), (low_t, high_t) = spec.accepted_range(process)
+    except spec.SpecError as error:
         raise EditError(str(error)) from None
-    played = f"the {process} playback covers ({verify.range_text((low_v, high_v), (low_t, high_t))})"
+    played = f"the {process} playback covers ({spec.range_text((low_v, high_v), (low_t, high_t))})"
     if not low_v <= vdd <= high_v:
         raise EditError(f"{library.compact(vdd)} V is outside {library.compact(low_v)} V to "
                         f"{library.compact(high_v)} V, the supplies that {played}")

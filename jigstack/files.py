@@ -112,3 +112,15 @@ def copy(source, target):
     except OSError as error:
         raise WriteError(f"cannot copy {os.fspath(source)}: {_cause(error)}") from error
     write_bytes(target, data, [source])
+
+
+# Markdown tables of the reports
+
+def escape(text):
+    return str(text).replace("|", "\\|")
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    out += ["| " + " | ".join(escape(field) for field in line) + " |" for line in lines]
+    return out

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import arguments, files, fit, leakage, pending, project, spec, sweeps, verify
+from jigstack import arguments, direct, files, fit, leakage, pending, project, spec, sweeps
 from jigstack.kit import Kit
 from jigstack.pool import JobError, Pool, SteppedError
 from jigstack.residuals import BUDGET_PCT, TERMS
@@ -14,7 +14,6 @@ from jigstack.residuals import BUDGET_PCT, TERMS
 HELD_OUT_C = (100.0, 125.0)
 TABLES = ("gate_on", "edge", "diode", "gidl")
 REPORT = "reports/leave_top_out.md"
-ROW_PREFIX = "release:leave-top-out-"
 
 
 class LeaveTopOutError(Exception):
@@ -143,7 +142,7 @@ def fit_reduced(process, pool, kit, full_models):
 
 
 def supplies(process):
-    found = sorted(vdd for where, vdd in verify.SUPPLY_TEMPERATURES if where == process)
+    found = sorted(vdd for where, vdd in spec.SUPPLY_TEMPERATURES if where == process)
     if not found:
         raise LeaveTopOutError(f"no playback supply of process {process}")
     return found
@@ -161,7 +160,7 @@ def compare_states(result, cells, points, predicted, measured, limits):
                 if not isinstance(value, float):
                     result.unsolved.append(where)
                     continue
-                error_pct, _, miss = verify.compare(value, reference, limits)
+                error_pct, _, miss = limits.compare(value, reference)
                 result.states.append(StateRow(cell, when, vdd, temp, value, reference, error_pct, miss))
     return result
 
@@ -173,33 +172,23 @@ def run(process, pool, kit, limits, cells=None):
     by_cell = [leakage.powers(solved)
                for solved in leakage.solve_cells(cells, process, [points] * len(cells), models, kit, keep_errors=True)]
     predicted = [[by_cell[k][n] for k in range(len(cells))] for n in range(len(points))]
-    played = {(vdd, temp): verify.Point(process, vdd, temp, None) for vdd, temp in points}
-    found = verify.direct(cells, list(played.values()), pool, kit, f"leave-top-out {process}")
+    played = {(vdd, temp): spec.Point(process, vdd, temp, None) for vdd, temp in points}
+    found = direct.run(cells, list(played.values()), pool, kit, f"leave-top-out {process}")
     measured = {where: found[point] for where, point in played.items()}
     result = Result(process, terms=terms, nodes=nodes)
     return compare_states(result, cells, points, predicted, measured, limits)
 
 
-def listed(rows):
-    found = {}
-    for row in rows:
-        if row.key.startswith(ROW_PREFIX):
-            process = row.key[len(ROW_PREFIX):]
-            if process not in ("tt", "ss", "ff"):
-                raise LeaveTopOutError(f"{row.key}: {process!r} is not a process")
-            found[process] = row.reason
-    return found
-
-
 def verdict(result, rows):
     # a miss passes only where a pending row lists the process, and a listed
     # process must still miss
-    listing = listed(rows)
+    listing = pending.leave_top_out_misses(rows)
     process = result.process
+    key = pending.leave_top_out_key(process)
     if result.failed and process not in listing:
-        return [f"{process}: {summary(result)}, and no pending row {ROW_PREFIX}{process} lists it"]
+        return [f"{process}: {summary(result)}, and no pending row {key} lists it"]
     if not result.failed and process in listing:
-        return [f"{process}: every state is within its limit, so the pending row {ROW_PREFIX}{process} must go"]
+        return [f"{process}: every state is within its limit, so the pending row {key} must go"]
     return []
 
 
@@ -250,7 +239,7 @@ def render(results, command, limits):
                 row = worst(here, lambda r: abs(r.error_pct))
                 missed = sum(r.miss for r in here)
                 lines.append(f"| {result.process} | {vdd:g} | {temp:g} | {len(here)} | {missed} | "
-                             f"{row.error_pct:+.2f} | {row.cell} {verify.escape(row.when)} |")
+                             f"{row.error_pct:+.2f} | {row.cell} {files.escape(row.when)} |")
     lines += ["", "States without a solution or with a stepped direct run:", ""]
     broken = [f"- {result.process}: {where}" for result in results for where in result.unsolved + result.stepped]
     lines += broken or ["- none"]
@@ -302,7 +291,7 @@ def main(argv=None):
         results = [run(process, pool, kit, limits) for process in args.processes or ("tt", "ss", "ff")]
         files.write_text(report, render(results, command, limits))
     except (LeaveTopOutError, JobError, fit.FitError, dev.ModelError, pending.PendingError, spec.SpecError,
-            verify.VerifyError, files.WriteError, ValueError) as error:
+            direct.DirectError, files.WriteError, ValueError) as error:
         print(f"leave-top-out: {error}", file=sys.stderr)
         return 1
 

@@ -6,6 +6,9 @@ from jigstack.library import PROCESS_NAMES
 
 PENDING = "signoff/pending"
 _PRESENT = re.compile(r"jigstack:liberty:(?P<cell>[^/\s]+)/(?P<corners>[^/\s]+)/present")
+DIRECT_RUN = "release:direct-run:"
+_DIRECT_RUN = re.compile(re.escape(DIRECT_RUN) + r"(?P<cell>[^/\s]+)/(?P<when>[^/\s]+)/(?P<point>[^/\s]+)")
+LEAVE_TOP_OUT = "release:leave-top-out-"
 
 
 class PendingError(Exception):
@@ -68,3 +71,38 @@ def left_out_cells(rows, process):
     if process not in PROCESS_NAMES:
         raise PendingError(f"process {process!r} is none of {', '.join(PROCESS_NAMES)}")
     return {cell: reasons[process] for cell, reasons in left_out(rows).items() if process in reasons}
+
+
+# direct runs that step, by cell, state and point name
+
+def direct_run_key(cell, when, point):
+    return f"{DIRECT_RUN}{cell}/{when}/{point}"
+
+
+def stepped_runs(rows):
+    listed = {}
+    for row in rows:
+        if not row.key.startswith(DIRECT_RUN):
+            continue
+        match = _DIRECT_RUN.fullmatch(row.key)
+        if match is None:
+            raise PendingError(f"pending row {row.key} is not {DIRECT_RUN}CELL/STATE/POINT")
+        listed[(match["cell"], match["when"], match["point"])] = row.reason
+    return listed
+
+
+# processes whose leave-top-out run misses
+
+def leave_top_out_key(process):
+    return f"{LEAVE_TOP_OUT}{process}"
+
+
+def leave_top_out_misses(rows):
+    found = {}
+    for row in rows:
+        if row.key.startswith(LEAVE_TOP_OUT):
+            process = row.key[len(LEAVE_TOP_OUT):]
+            if process not in PROCESS_NAMES:
+                raise PendingError(f"{row.key}: {process!r} is not a process")
+            found[process] = row.reason
+    return found

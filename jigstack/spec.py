@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,18 @@ LIMITS = project.LIMITS
 # supply from its rail has not reached the state it was set up for
 RAIL_TOLERANCE = 0.1
 
+# extra playback temperatures per process and supply, beside the written
+# corners
+UNFITTED = (-40.0, 0.0, 85.0, 150.0)
+SUPPLY_TEMPERATURES = {
+    ("tt", 1.2): (-40.0, 0.0, 40.0, 85.0, 115.0, 175.0),
+    ("tt", 1.5): (-40.0, 0.0, 85.0, 150.0),
+    ("ss", 1.08): UNFITTED,
+    ("ss", 1.35): UNFITTED,
+    ("ff", 1.32): UNFITTED,
+    ("ff", 1.65): UNFITTED,
+}
+
 
 class SpecError(Exception):
     pass
@@ -23,6 +36,18 @@ class Corner:
     process: str
     vdd: float
     temp: float
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    vdd: float
+    temp: float
+    corner: str | None
+
+    @property
+    def label(self):
+        return f"{self.process} {number(self.vdd)} V {number(self.temp)} C"
 
 
 @dataclass(frozen=True)
@@ -40,6 +65,21 @@ class Limits:
     def is_extrapolation(self, temp):
         low, high = self.fit_range_c
         return not low <= temp <= high
+
+    def compare(self, predicted_w, reference_w):
+        if not (math.isfinite(predicted_w) and math.isfinite(reference_w)):
+            raise ValueError(f"cannot compare {predicted_w!r} W with {reference_w!r} W")
+        difference = predicted_w - reference_w
+        if reference_w != 0:
+            error_pct = difference / abs(reference_w) * 100
+        else:
+            error_pct = math.copysign(math.inf, difference) if difference else 0.0
+        limit_w = self.state_limit_w(reference_w)
+        return error_pct, limit_w, abs(difference) > limit_w
+
+
+def number(value):
+    return f"{value:.12g}"
 
 
 def _load(path):
@@ -165,3 +205,57 @@ def written_corners(path=None, corner_file=None):
     if unknown:
         raise SpecError(f"{path}: corners {', '.join(unknown)} have a lib but are no corner of {corner_file}")
     return [known[name] for name in names]
+
+
+# playback points and the range that view and rescale accept
+
+def playback_points(written_corners, temperatures):
+    names = [corner.name for corner in written_corners]
+    if len(set(names)) != len(names):
+        raise SpecError(f"a written corner is given twice: {', '.join(names)}")
+    supplies = sorted({(corner.process, corner.vdd) for corner in written_corners})
+    if not isinstance(temperatures, dict):
+        if len(supplies) != 1:
+            raise SpecError(f"written corners {', '.join(names)} do not share one process and supply")
+        temperatures = {supplies[0]: temperatures}
+
+    found = []
+    for process, vdd in supplies:
+        here = [Point(c.process, c.vdd, c.temp, c.name)
+                for c in written_corners if (c.process, c.vdd) == (process, vdd)]
+        extra = [temps for (where, supply), temps in temperatures.items()
+                 if where == process and math.isclose(supply, vdd, abs_tol=1e-9)]
+        if len(extra) != 1:
+            raise SpecError(f"no extra temperatures are given for {process} at {number(vdd)} V")
+        for temp in extra[0]:
+            if not any(math.isclose(point.temp, temp, abs_tol=1e-9) for point in here):
+                here.append(Point(process, vdd, float(temp), None))
+        found += sorted(here, key=lambda point: point.temp)
+    return found
+
+
+def accepted_range(process):
+    # a view is written only between played-back points, so the range spans
+    # the temperatures that every supply plays back, and every corner of it
+    # must be a playback point itself
+    here = [point for point in playback_points(written_corners(), SUPPLY_TEMPERATURES) if point.process == process]
+    if not here:
+        raise SpecError(f"the playback has no point at process {process}")
+    supplies = (min(point.vdd for point in here), max(point.vdd for point in here))
+    spans = {}
+    for point in here:
+        low, high = spans.get(point.vdd, (point.temp, point.temp))
+        spans[point.vdd] = (min(low, point.temp), max(high, point.temp))
+    temps = (max(low for low, _ in spans.values()), min(high for _, high in spans.values()))
+    missing = [f"{number(vdd)} V {number(temp)} C" for vdd in supplies for temp in temps
+               if not any(math.isclose(point.vdd, vdd, abs_tol=1e-9) and math.isclose(point.temp, temp, abs_tol=1e-9)
+                          for point in here)]
+    if missing:
+        places = missing[0] if len(missing) == 1 else ", ".join(missing[:-1]) + " and " + missing[-1]
+        raise SpecError(f"the {process} playback has no point at {places}, "
+                        f"a corner of its range {range_text(supplies, temps)}")
+    return supplies, temps
+
+
+def range_text(supplies, temps):
+    return f"{number(supplies[0])} V to {number(supplies[1])} V and {number(temps[0])} C to {number(temps[1])} C"

@@ -4,21 +4,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jigstack import arguments
-from jigstack import boolean, files, leakage, liberty, pending, project, spec, stacks, sweeps
+from jigstack import direct, files, leakage, liberty, pending, project, spec, stacks, sweeps
 from jigstack.kit import Kit, states_from_kit
-from jigstack.library import LibraryError, cell_states, corner_of, library_name
-from jigstack.pool import STEPPED, Job, Pool, SteppedError, render
+from jigstack.library import LibraryError, cell_states, corner_of, library_name, point_name
+from jigstack.pool import Pool, SteppedError
+from jigstack.spec import Point, number
 
-# extra temperatures per process and supply, beside the written corners
-UNFITTED = (-40.0, 0.0, 85.0, 150.0)
-SUPPLY_TEMPERATURES = {
-    ("tt", 1.2): (-40.0, 0.0, 40.0, 85.0, 115.0, 175.0),
-    ("tt", 1.5): (-40.0, 0.0, 85.0, 150.0),
-    ("ss", 1.08): UNFITTED,
-    ("ss", 1.35): UNFITTED,
-    ("ff", 1.32): UNFITTED,
-    ("ff", 1.65): UNFITTED,
-}
 REPORTS = "reports"
 NO_MISSES = "No state missed its limit."
 
@@ -27,20 +18,8 @@ class VerifyError(Exception):
     pass
 
 
-class DirectError(VerifyError):
-    pass
-
-
 class ReportError(VerifyError):
     pass
-
-
-@dataclass(frozen=True)
-class Point:
-    process: str
-    vdd: float
-    temp: float
-    corner: str | None
 
 
 @dataclass
@@ -78,88 +57,12 @@ class Result:
         return not self.failures
 
 
-def number(value):
-    return f"{value:.12g}"
-
-
-def label(point):
-    return f"{point.process} {number(point.vdd)} V {number(point.temp)} C"
-
-
 def fitted(temp):
     return any(math.isclose(temp, fitted_temp, abs_tol=1e-9) for fitted_temp in sweeps.FIT_TEMPERATURES)
 
 
 def predict_all(requests, jobs, models=None):
     return leakage.predict_all(requests, folder=models, jobs=jobs, keep_errors=True)
-
-
-# playback points
-
-def points(written_corners, temperatures):
-    # temperatures is one list for corners of one process and supply, or a
-    # map from each (process, supply) to its own list
-    names = [corner.name for corner in written_corners]
-    if len(set(names)) != len(names):
-        raise VerifyError(f"a written corner is given twice: {', '.join(names)}")
-    supplies = sorted({(corner.process, corner.vdd) for corner in written_corners})
-    if not isinstance(temperatures, dict):
-        if len(supplies) != 1:
-            raise VerifyError(f"written corners {', '.join(names)} do not share one process and supply")
-        temperatures = {supplies[0]: temperatures}
-
-    found = []
-    for process, vdd in supplies:
-        here = [Point(c.process, c.vdd, c.temp, c.name)
-                for c in written_corners if (c.process, c.vdd) == (process, vdd)]
-        extra = [temps for (where, supply), temps in temperatures.items()
-                 if where == process and math.isclose(supply, vdd, abs_tol=1e-9)]
-        if len(extra) != 1:
-            raise VerifyError(f"no extra temperatures are given for {process} at {number(vdd)} V")
-        for temp in extra[0]:
-            if not any(math.isclose(point.temp, temp, abs_tol=1e-9) for point in here):
-                here.append(Point(process, vdd, float(temp), None))
-        found += sorted(here, key=lambda point: point.temp)
-    return found
-
-
-def accepted_range(process, written_corners=None, temperatures=SUPPLY_TEMPERATURES):
-    # a view is written only between played-back points, so the range spans
-    # the temperatures that every supply plays back, and every corner of it
-    # must be a playback point itself
-    corners = spec.written_corners() if written_corners is None else written_corners
-    here = [point for point in points(corners, temperatures) if point.process == process]
-    if not here:
-        raise VerifyError(f"the playback has no point at process {process}")
-    supplies = (min(point.vdd for point in here), max(point.vdd for point in here))
-    spans = {}
-    for point in here:
-        low, high = spans.get(point.vdd, (point.temp, point.temp))
-        spans[point.vdd] = (min(low, point.temp), max(high, point.temp))
-    temps = (max(low for low, _ in spans.values()), min(high for _, high in spans.values()))
-    missing = [f"{number(vdd)} V {number(temp)} C" for vdd in supplies for temp in temps
-               if not any(math.isclose(point.vdd, vdd, abs_tol=1e-9) and math.isclose(point.temp, temp, abs_tol=1e-9)
-                          for point in here)]
-    if missing:
-        raise VerifyError(f"the {process} playback has no point at {_listing(missing)}, "
-                          f"a corner of its range {range_text(supplies, temps)}")
-    return supplies, temps
-
-
-def range_text(supplies, temps):
-    return f"{number(supplies[0])} V to {number(supplies[1])} V and {number(temps[0])} C to {number(temps[1])} C"
-
-
-def compare(predicted_w, ngspice_w, limits):
-    if not (math.isfinite(predicted_w) and math.isfinite(ngspice_w)):
-        raise VerifyError(f"cannot compare {predicted_w!r} W with {ngspice_w!r} W")
-    difference = predicted_w - ngspice_w
-    if ngspice_w != 0:
-        error_pct = difference / abs(ngspice_w) * 100
-    else:
-        error_pct = math.copysign(math.inf, difference) if difference else 0.0
-    limit_w = limits.state_limit_w(ngspice_w)
-    return error_pct, limit_w, abs(difference) > limit_w
 
 
 def worst(rows):
@@ -211,102 +114,6 @@ def library_points(folder):
     return cells, corners, temperatures
 
 
-# direct ngspice runs
-
-def output_functions(kit, cell):
-    functions = {}
-    for pin in kit.cell_liberty(cell).groups("pin"):
-        if pin.value("direction", "") == "output":
-            functions[liberty.unquote(pin.args[0])] = boolean.parse(pin.value("function"))
-    if not functions:
-        raise DirectError(f"{cell}: no output pin with a function")
-    return functions
-
-
-def starts(subcircuit, vector, outputs, vdd):
-    # every output and internal stage output starts at its switch level,
-    # because an output nodeset alone still let sg13g2_mux2_1 step at ff 150 C
-    inputs = {pin: level for pin, level in vector.items() if pin not in outputs}
-    return [{"node": node if node in outputs else f"xcell.{node}", "volts": number(vdd if level else 0.0)}
-            for node, level in stacks.node_levels(subcircuit, inputs).items()]
-
-
-def direct_job(kit, cell, when, vector, point):
-    subcircuit = kit.subcircuit(cell)
-    power, ground = subcircuit.supplies
-    outputs = list(output_functions(kit, cell))
-
-    sources = []
-    for port in subcircuit.ports:
-        if port == power:
-            volts = point.vdd
-        elif port == ground:
-            volts = 0.0
-        elif port in vector:
-            volts = point.vdd if vector[port] else 0.0
-        elif port in outputs:
-            continue
-        else:
-            raise DirectError(f"{cell}: port {port} is neither a supply, an input nor an output")
-        sources.append({"port": port, "volts": number(volts), "delivers": volts != 0})
-    unknown = set(vector) - set(subcircuit.ports)
-    if unknown:
-        raise DirectError(f"{cell}: inputs {', '.join(sorted(unknown))} are not subcircuit ports")
-
-    deck = render(
-        "direct.sp",
-        cell=cell,
-        process=point.process,
-        temp=number(point.temp),
-        sources=sources,
-        ports=subcircuit.ports,
-        outputs=outputs,
-        starts=starts(subcircuit, vector, outputs, point.vdd),
-    )
-    figures = ("power", *(f"v_{output}" for output in outputs))
-    return Job(deck, figures, f"{cell} {when} at {label(point)}", forbidden=STEPPED)
-
-
-def check_outputs(cell, when, levels, voltages, vdd):
-    for output, level in levels.items():
-        rail = vdd if level else 0.0
-        voltage = voltages[output]
-        if abs(voltage - rail) > spec.RAIL_TOLERANCE * vdd:
-            raise DirectError(
-                f"{cell} {when}: output {output} sits at {voltage:.4g} V, "
-                f"more than {spec.RAIL_TOLERANCE:.0%} of the supply from the {number(rail)} V rail")
-
-
-def direct(cells, points, pool, kit, stage):
-    # every point in one batch, so that the stage's progress spans them all
-    jobs = []
-    expected = []
-    for point in points:
-        for cell in cells:
-            functions = output_functions(kit, cell)
-            for when, vector in states_from_kit(kit, cell):
-                jobs.append(direct_job(kit, cell, when, vector, point))
-                levels = {output: function.evaluate(vector) for output, function in functions.items()}
-                expected.append((point, cell, when, levels))
-
-    # a state whose run stepped has no reference and maps to its error
-    powers = {point: {} for point in points}
-    outcomes = pool.outcomes(jobs, stage=stage)
-    for (point, cell, when, levels), figures in zip(expected, outcomes, strict=True):
-        if isinstance(figures, SteppedError):
-            powers[point][(cell, when)] = figures
-            continue
-        voltages = {output: figures[f"v_{output}"] for output in levels}
-        try:
-            check_outputs(cell, when, levels, voltages, point.vdd)
-        except DirectError as error:
-            raise DirectError(f"{error}, at {label(point)}") from None
-        if not figures["power"] > 0:
-            raise DirectError(f"{cell} {when} at {label(point)}: ngspice power {figures['power']!r} W is not positive")
-        powers[point][(cell, when)] = figures["power"]
-    return powers
-
-
 # playback
 
 def off_stacks(kit, cells):
@@ -315,7 +122,7 @@ def off_stacks(kit, cells):
     for cell in cells:
         subcircuit = kit.subcircuit(cell)
         power, ground = subcircuit.supplies
-        outputs = list(output_functions(kit, cell))
+        outputs = list(direct.output_functions(kit, cell))
         for when, vector in states_from_kit(kit, cell):
             fixed = {power: True, ground: False}
             inputs = {pin: level for pin, level in vector.items() if pin in subcircuit.ports and pin not in outputs}
@@ -336,7 +143,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
     listed = pending.left_out(pending_rows)
     left_out = {(cell, process): reason for cell in cells for process, reason in listed.get(cell, {}).items()}
     whens = {cell: [when for when, _ in states_from_kit(kit, cell)] for cell in cells}
-    played = points(written_corners, temperatures)
+    played = spec.playback_points(written_corners, temperatures)
     rows = []
     failures = []
 
@@ -344,7 +151,8 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
     corners = {}
     libraries = {}
     for point in played:
-        corner = spec.Corner(point.corner or label(point), point.process, point.vdd, point.temp)
+        name = point.corner or point_name(point.process, point.vdd, point.temp)
+        corner = spec.Corner(name, point.process, point.vdd, point.temp)
         corners[point] = corner
         if point.corner is not None:
             library = liberty.read(Path(library_folder) / f"{library_name(corner)}.lib")
@@ -354,7 +162,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
     predicted = dict(zip(requests, found, strict=True))
 
     stage = f"playback {', '.join(dict.fromkeys(point.process for point in played))}"
-    measured_at = direct(cells, played, pool, kit, stage)
+    measured_at = direct.run(cells, played, pool, kit, stage)
     for point in played:
         measured = measured_at[point]
         library, present = libraries.get(point, (None, set()))
@@ -368,7 +176,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
                                     f"at {point.process}")
             else:
                 source = "prediction"
-                values = _values(cell, predicted[(cell, point)], whens[cell], f"the prediction at {label(point)}")
+                values = _values(cell, predicted[(cell, point)], whens[cell], f"the prediction at {point.label}")
                 if library is not None and (cell, point.process) not in left_out:
                     failures.append(f"{cell} is missing from {library.source} and has no pending row")
 
@@ -381,7 +189,7 @@ def playback(cells, written_corners, temperatures, library_folder, pending_rows,
                                     math.nan if stepped else reference, math.nan, math.nan, True,
                                     limits.is_extrapolation(point.temp), stepped=stepped, unsolved=unsolved))
                     continue
-                error_pct, limit_w, miss = compare(values[when], reference, limits)
+                error_pct, limit_w, miss = limits.compare(values[when], reference)
                 rows.append(Row(cell, when, point, source, values[when], reference,
                                 error_pct, limit_w, miss, limits.is_extrapolation(point.temp)))
 
@@ -406,27 +214,17 @@ def _verdict(cell, process, cell_rows, listed):
     if any(row.compared for row in misses):
         row = worst(misses)
         return [f"{cell} misses its limit in {len(misses)} of {len(cell_rows)} rows at {process}, worst "
-                f"{row.error_pct:+.2f} % for {row.when} at {label(row.point)}"]
+                f"{row.error_pct:+.2f} % for {row.when} at {row.point.label}"]
     if unreferenced:
         row = unreferenced[0]
         return [f"{cell} has no reference in {len(unreferenced)} of {len(cell_rows)} rows at {process}, because "
-                f"their direct runs stepped, first {row.when} at {label(row.point)}"]
+                f"their direct runs stepped, first {row.when} at {row.point.label}"]
     row = unsolved[0]
     return [f"{cell} has no prediction in {len(unsolved)} of {len(cell_rows)} rows at {process}, because the "
-            f"state solver found no solution, first {row.when} at {label(row.point)}"]
+            f"state solver found no solution, first {row.when} at {row.point.label}"]
 
 
 # report
-
-def escape(text):
-    return str(text).replace("|", "\\|")
-
-
-def _table(header, lines):
-    out = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    out += ["| " + " | ".join(escape(field) for field in line) + " |" for line in lines]
-    return out
-
 
 def _temperature(row):
     text = number(row.point.temp)
@@ -502,27 +300,27 @@ def write_report(result, path, command):
             "yes" if fitted(point.temp) else "no", "yes" if result.limits.is_extrapolation(point.temp) else "no",
         ])
     lines += ["## Points", ""]
-    lines += _table(["process", "vdd V", "temperature C", "written corner", "source", "fitted", "extrapolation"],
-                    point_lines)
+    lines += files.table(["process", "vdd V", "temperature C", "written corner", "source", "fitted", "extrapolation"],
+                         point_lines)
 
     # off stacks
     if result.depths:
         lines += ["", "## Stacks", "",
                   "Off devices in series between each output and the rail opposite its level, "
                   "from the switch levels of the state.", ""]
-        lines += _table(["cell", "state", "off devices in series"],
-                        [[cell, when, ", ".join(f"{output} {depth}" for output, depth in outputs.items())]
-                         for (cell, when), outputs in result.depths.items()])
+        lines += files.table(["cell", "state", "off devices in series"],
+                             [[cell, when, ", ".join(f"{output} {depth}" for output, depth in outputs.items())]
+                              for (cell, when), outputs in result.depths.items()])
 
     # states and misses
+    header = ["cell", "state", "vdd V", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
+              "limit pW", "result"]
     lines += ["", "## States", ""]
-    lines += _table(["cell", "state", "vdd V", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
-                     "limit pW", "result"], [_state_line(row, result) for row in result.rows])
+    lines += files.table(header, [_state_line(row, result) for row in result.rows])
     misses = [row for row in result.rows if row.miss]
     lines += ["", "## Misses", ""]
     if misses:
-        lines += _table(["cell", "state", "vdd V", "temperature C", "source", "prediction pW", "ngspice pW", "error %",
-                         "limit pW", "result"], [_state_line(row, result) for row in misses])
+        lines += files.table(header, [_state_line(row, result) for row in misses])
     else:
         lines.append(NO_MISSES)
 
@@ -538,7 +336,7 @@ def point_line(point, rows):
     missed = sum(1 for row in here if row.miss)
     stepped = sum(1 for row in here if row.stepped)
     unsolved = sum(1 for row in here if row.unsolved)
-    line = f"{label(point)} ({corner}): {len(here)} states, {missed} missed"
+    line = f"{point.label} ({corner}): {len(here)} states, {missed} missed"
     if stepped:
         line += f" ({stepped} without a reference)"
     if unsolved:
@@ -612,7 +410,7 @@ def main(argv=None):
                 if not corners:
                     raise VerifyError(f"no written corner of process {args.process}")
             cells = args.cells or list(spec.written_cells())
-            temperatures = SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
+            temperatures = spec.SUPPLY_TEMPERATURES if args.temperatures is None else args.temperatures
         rows = pending.read(args.pending)
         kit = Kit()
         pool = Pool(root=project.path("build", args.build), jobs=args.jobs)

@@ -3,11 +3,10 @@ from pathlib import Path
 import pytest
 
 from jigstack import convergence, spec
-from jigstack.convergence import ConvergenceError, Stepped, judge, listed_misses, run_points
+from jigstack.convergence import ConvergenceError, Stepped, judge, run_points
 from jigstack.kit import Kit
-from jigstack.pending import Row
 from jigstack.pool import SteppedError
-from jigstack.verify import Point
+from jigstack.spec import Point
 
 ROOT = Path(__file__).parents[1]
 CORNERS = spec.corners(ROOT / "signoff/jigstack.limits.toml")
@@ -42,20 +41,6 @@ def test_points_are_the_locked_corners_and_175_c_at_each_hot_supply():
     assert [point.corner for point in found[:9]] == [corner.name for corner in CORNERS]
     assert found[9:] == [Point("ff", 1.32, 175.0, None), Point("ss", 1.08, 175.0, None),
                          Point("tt", 1.2, 175.0, None)]
-
-
-# pending rows
-
-def test_listed_misses_read_their_rows():
-    rows = [Row(ROW, "steps"), Row("release:kit-median", "not yet")]
-
-    assert listed_misses(rows) == {("sg13g2_buf_1", "A&X", "fast_1p32V_175C"): "steps"}
-
-
-@pytest.mark.parametrize("key", ["release:direct-run:sg13g2_buf_1/A&X", "release:direct-run:sg13g2_buf_1//x/y"])
-def test_a_garbled_row_fails(key):
-    with pytest.raises(ConvergenceError, match="is not release:direct-run:CELL/STATE/POINT"):
-        listed_misses([Row(key, "steps")])
 
 
 # verdict

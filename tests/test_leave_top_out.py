@@ -5,7 +5,7 @@ from jigstack import device as dev
 from jigstack import leave_top_out as lto
 from jigstack import spec
 from jigstack.leave_top_out import LeaveTopOutError, NodeRow, Result, StateRow, TermRow
-from jigstack.pending import Row
+from jigstack.pending import PendingError, Row
 from jigstack.pool import SteppedError
 from jigstack.stacks import SolveError
 from jigstack.sweeps import FIT_TEMPERATURES, Sweep
@@ -127,7 +127,7 @@ def test_a_miss_passes_only_where_a_row_lists_its_process(result, rows, failed):
 
 
 def test_a_row_naming_no_process_fails():
-    with pytest.raises(LeaveTopOutError, match="'typ' is not a process"):
+    with pytest.raises(PendingError, match="'typ' is not a process"):
         lto.verdict(PASSED, [Row("release:leave-top-out-typ", "garbled")])
 
 

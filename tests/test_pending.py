@@ -2,7 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from jigstack.pending import PendingError, Row, left_out, left_out_cells, read
+from jigstack.pending import (
+    PendingError,
+    Row,
+    leave_top_out_misses,
+    left_out,
+    left_out_cells,
+    read,
+    stepped_runs,
+)
 
 CASES = Path(__file__).parent / "cases" / "verify"
 
@@ -73,3 +81,34 @@ def test_row_without_reason_fails_naming_the_line():
 def test_repeated_key_fails():
     with pytest.raises(PendingError, match=r"pending_repeated:2: jigstack:paper is already listed on line 1"):
         read(CASES / "pending_repeated")
+
+
+# stepped direct runs
+
+STEPPED_ROW = "release:direct-run:sg13g2_buf_1/A&X/fast_1p32V_175C"
+
+
+def test_stepped_runs_read_their_rows():
+    rows = [Row(STEPPED_ROW, "steps"), Row("release:kit-median", "not yet")]
+
+    assert stepped_runs(rows) == {("sg13g2_buf_1", "A&X", "fast_1p32V_175C"): "steps"}
+
+
+@pytest.mark.parametrize("key", ["release:direct-run:sg13g2_buf_1/A&X", "release:direct-run:sg13g2_buf_1//x/y"])
+def test_a_garbled_direct_run_row_fails(key):
+    with pytest.raises(PendingError, match="is not release:direct-run:CELL/STATE/POINT"):
+        stepped_runs([Row(key, "steps")])
+
+
+# leave-top-out misses
+
+def test_leave_top_out_misses_read_their_processes():
+    rows = [Row("release:leave-top-out-ss", "misses at ss"), Row("release:leave-top-out-ff", "misses at ff"),
+            Row("release:kit-median", "not yet")]
+
+    assert leave_top_out_misses(rows) == {"ss": "misses at ss", "ff": "misses at ff"}
+
+
+def test_a_leave_top_out_row_naming_no_process_fails():
+    with pytest.raises(PendingError, match="'typ' is not a process"):
+        leave_top_out_misses([Row("release:leave-top-out-typ", "garbled")])

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jigstack import spec
-from jigstack.spec import Corner, SpecError
+from jigstack.spec import Corner, Point, SpecError
 
 ROOT = Path(__file__).parents[1]
 LIMITS = ROOT / "spec/leakage_limits.toml"
@@ -228,3 +228,128 @@ def test_corner_table_instead_of_an_array_fails(tmp_path):
 
 def test_unknown_corner_fails(tmp_path):
     fails(written(tmp_path, CORNERS_TEXT), "no corner typ_1p20V_99C", lambda path: spec.corner("typ_1p20V_99C", path))
+
+
+# state limit
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize(("reference_pw", "off_pw", "miss"), [
+    (100, 5.01, True),
+    (100, 4.99, False),
+    (10, 1.01, True),
+    (10, 0.99, False),
+])
+def test_compare_limit(sign, reference_pw, off_pw, miss):
+    limits = spec.limits(LIMITS)
+    error_pct, limit_w, missed = limits.compare((reference_pw + sign * off_pw) * 1e-12, reference_pw * 1e-12)
+
+    assert missed is miss
+    assert error_pct == pytest.approx(sign * off_pw / reference_pw * 100)
+    assert limit_w == pytest.approx(max(reference_pw * 0.05, 1) * 1e-12)
+
+
+@pytest.mark.parametrize("predicted_w, reference_w", [(float("nan"), 1e-12), (1e-12, float("inf"))])
+def test_compare_refuses_a_value_that_is_not_finite(predicted_w, reference_w):
+    with pytest.raises(ValueError, match="cannot compare"):
+        spec.limits(LIMITS).compare(predicted_w, reference_w)
+
+
+# playback points
+
+COOL = "typ_1p20V_25C"
+HOT = "typ_1p20V_150C"
+
+
+def corner(name):
+    return spec.corner(name, CORNER_FILE)
+
+
+def test_points_add_extra_temperatures_once():
+    found = spec.playback_points([corner(HOT), corner(COOL)], [-40, 25, 85])
+
+    assert found == [
+        Point("tt", 1.2, -40.0, None),
+        Point("tt", 1.2, 25.0, COOL),
+        Point("tt", 1.2, 85.0, None),
+        Point("tt", 1.2, 150.0, HOT),
+    ]
+
+
+def test_points_refuse_corners_of_two_supplies():
+    with pytest.raises(SpecError, match="one process and supply"):
+        spec.playback_points([corner(COOL), corner("typ_1p50V_25C")], [85])
+
+
+def test_points_take_temperatures_per_supply():
+    found = spec.playback_points([corner("typ_1p50V_25C"), corner(COOL)], {("tt", 1.5): [0], ("tt", 1.2): [85]})
+
+    assert found == [
+        Point("tt", 1.2, 25.0, COOL),
+        Point("tt", 1.2, 85.0, None),
+        Point("tt", 1.5, 0.0, None),
+        Point("tt", 1.5, 25.0, "typ_1p50V_25C"),
+    ]
+
+
+def test_points_refuse_a_supply_without_temperatures():
+    with pytest.raises(SpecError, match="no extra temperatures"):
+        spec.playback_points([corner(COOL), corner("typ_1p50V_25C")], {("tt", 1.2): [85], ("ss", 1.5): [0]})
+
+
+def test_points_refuse_a_corner_given_twice():
+    with pytest.raises(SpecError, match="a written corner is given twice"):
+        spec.playback_points([corner(COOL), corner(COOL)], [85])
+
+
+def test_point_label():
+    assert Point("ff", 1.65, -40.0, None).label == "ff 1.65 V -40 C"
+
+
+# accepted range
+
+TT_CORNERS = [Corner("typ_1p20V_25C", "tt", 1.2, 25.0), Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
+
+
+def played_back(monkeypatch, corners, temperatures):
+    monkeypatch.setattr(spec, "written_corners", lambda: corners)
+    monkeypatch.setattr(spec, "SUPPLY_TEMPERATURES", temperatures)
+
+
+@pytest.mark.parametrize("process, supplies, temps", [
+    ("tt", (1.2, 1.5), (-40.0, 150.0)), ("ss", (1.08, 1.35), (-40.0, 150.0)), ("ff", (1.32, 1.65), (-40.0, 150.0)),
+])
+def test_accepted_range_of_each_process(process, supplies, temps):
+    assert spec.accepted_range(process) == (supplies, temps)
+
+
+@pytest.mark.parametrize("temperatures, missing", [
+    ({("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-20.0, 150.0]}, "1.2 V -20 C"),
+    ({("tt", 1.2): [-20.0, 150.0], ("tt", 1.5): [-40.0, 150.0]}, "1.5 V -20 C"),
+    ({("tt", 1.2): [-20.0, 150.0], ("tt", 1.5): [-40.0, 175.0]}, "1.5 V -20 C and 1.5 V 150 C"),
+])
+def test_a_range_without_a_corner_point_fails(monkeypatch, temperatures, missing):
+    played_back(monkeypatch, TT_CORNERS, temperatures)
+    with pytest.raises(SpecError, match=f"the tt playback has no point at {missing}, a corner of its range "
+                                        "1.2 V to 1.5 V and -20 C to 150 C"):
+        spec.accepted_range("tt")
+
+
+@pytest.mark.parametrize("temperatures", [
+    {("tt", 1.2): [-40.0, 150.0, 175.0], ("tt", 1.5): [-40.0, 150.0]},
+    {("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-40.0, 150.0, 175.0]},
+    {("tt", 1.2): [-50.0, -40.0, 150.0], ("tt", 1.5): [-40.0, 150.0]},
+    {("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-50.0, -40.0, 150.0]},
+])
+def test_a_temperature_played_back_at_one_supply_only_stays_outside_the_range(monkeypatch, temperatures):
+    played_back(monkeypatch, TT_CORNERS, temperatures)
+    assert spec.accepted_range("tt") == ((1.2, 1.5), (-40.0, 150.0))
+
+
+def test_a_range_of_a_process_without_points_fails(monkeypatch):
+    played_back(monkeypatch, TT_CORNERS[:1], {("tt", 1.2): []})
+    with pytest.raises(SpecError, match="the playback has no point at process ss"):
+        spec.accepted_range("ss")
+
+
+def test_range_text():
+    assert spec.range_text((1.08, 1.35), (-40.0, 150.0)) == "1.08 V to 1.35 V and -40 C to 150 C"

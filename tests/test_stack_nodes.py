@@ -2,11 +2,11 @@ from dataclasses import replace
 
 import pytest
 
-from jigstack import leakage
+from jigstack import direct, leakage
 from jigstack.kit import Kit, states_from_kit
 from jigstack.pool import Pool
+from jigstack.spec import Point
 from jigstack.stacks import SolveError
-from jigstack.verify import Point, direct_job
 
 CELL = "sg13g2_nand3_1"
 LIMIT_V = 0.020
@@ -29,7 +29,7 @@ def pool(tmp_path_factory):
 
 def node_job(kit, when, vector, point, nodes):
     # the direct deck with every solved node printed as well
-    job = direct_job(kit, CELL, when, vector, point)
+    job = direct.job(kit, CELL, when, vector, point)
     ports = kit.subcircuit(CELL).ports
     names = {node: node if node in ports else f"xcell.{node}" for node in nodes}
     lines = "".join(f'let n_{node} = v({name})\necho "n_{node} = $&n_{node}"\n' for node, name in names.items())

@@ -1,24 +1,15 @@
-import copy
 import shutil
 from pathlib import Path
 
 import pytest
 
-from jigstack import leakage, liberty, spec, sweeps, verify
+from jigstack import direct, leakage, liberty, spec, sweeps, verify
 from jigstack.stacks import SolveError
-from jigstack.kit import REFERENCE_CORNER, Kit, states_from_kit
+from jigstack.kit import Kit, states_from_kit
 from jigstack.pending import Row as PendingRow
-from jigstack.pool import Job, Pool, SteppedError, render
-from jigstack.verify import (
-    DirectError,
-    Point,
-    Row,
-    VerifyError,
-    check_outputs,
-    compare,
-    points,
-    worst,
-)
+from jigstack.pool import SteppedError
+from jigstack.spec import Point
+from jigstack.verify import Row, VerifyError, worst
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "verify"
@@ -57,7 +48,7 @@ def corner(name):
 def stub_simulation(monkeypatch, kit, measured, off=None):
     off = off or {}
 
-    def direct(cells, points, pool, kit_, stage):
+    def run(cells, points, pool, kit_, stage):
         return {point: {key: value for key, value in measured.items() if key[0] in cells} for point in points}
 
     def predict(cell, corner_):
@@ -67,7 +58,7 @@ def stub_simulation(monkeypatch, kit, measured, off=None):
     monkeypatch.setattr(leakage, "predict", predict)
     monkeypatch.setattr(leakage, "predict_all",
                         lambda requests, **options: [leakage.predict(cell, corner_) for cell, corner_ in requests])
-    monkeypatch.setattr(verify, "direct", direct)
+    monkeypatch.setattr(direct, "run", run)
 
 
 def play(tmp_path, kit, limits, case, rows=(), cells=PAIR):
@@ -79,66 +70,6 @@ def left_out(cell):
     return PendingRow(f"jigstack:liberty:{cell}/*/present", "the prediction misses its limit")
 
 
-# accepted range
-
-@pytest.mark.parametrize("process, supplies, temps", [
-    ("tt", (1.2, 1.5), (-40.0, 150.0)), ("ss", (1.08, 1.35), (-40.0, 150.0)), ("ff", (1.32, 1.65), (-40.0, 150.0)),
-])
-def test_accepted_range_of_each_process(process, supplies, temps):
-    corners = spec.written_corners(ROOT / spec.SIGNOFF, CORNER_FILE)
-    assert verify.accepted_range(process, corners) == (supplies, temps)
-
-
-@pytest.mark.parametrize("temperatures, missing", [
-    ({("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-20.0, 150.0]}, "1.2 V -20 C"),
-    ({("tt", 1.2): [-20.0, 150.0], ("tt", 1.5): [-40.0, 150.0]}, "1.5 V -20 C"),
-    ({("tt", 1.2): [-20.0, 150.0], ("tt", 1.5): [-40.0, 175.0]}, "1.5 V -20 C and 1.5 V 150 C"),
-])
-def test_a_range_without_a_corner_point_fails(temperatures, missing):
-    corners = [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
-    with pytest.raises(VerifyError, match=f"the tt playback has no point at {missing}, a corner of its range "
-                                          "1.2 V to 1.5 V and -20 C to 150 C"):
-        verify.accepted_range("tt", corners, temperatures)
-
-
-@pytest.mark.parametrize("temperatures", [
-    {("tt", 1.2): [-40.0, 150.0, 175.0], ("tt", 1.5): [-40.0, 150.0]},
-    {("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-40.0, 150.0, 175.0]},
-    {("tt", 1.2): [-50.0, -40.0, 150.0], ("tt", 1.5): [-40.0, 150.0]},
-    {("tt", 1.2): [-40.0, 150.0], ("tt", 1.5): [-50.0, -40.0, 150.0]},
-])
-def test_a_temperature_played_back_at_one_supply_only_stays_outside_the_range(temperatures):
-    corners = [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0), spec.Corner("typ_1p50V_25C", "tt", 1.5, 25.0)]
-    assert verify.accepted_range("tt", corners, temperatures) == ((1.2, 1.5), (-40.0, 150.0))
-
-
-def test_a_range_of_a_process_without_points_fails():
-    with pytest.raises(VerifyError, match="the playback has no point at process ss"):
-        verify.accepted_range("ss", [spec.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)], {("tt", 1.2): []})
-
-
-# comparison
-
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize(("reference_pw", "off_pw", "miss"), [
-    (100, 5.01, True),
-    (100, 4.99, False),
-    (10, 1.01, True),
-    (10, 0.99, False),
-])
-def test_compare_limit(limits, sign, reference_pw, off_pw, miss):
-    error_pct, limit_w, missed = compare((reference_pw + sign * off_pw) * 1e-12, reference_pw * 1e-12, limits)
-
-    assert missed is miss
-    assert error_pct == pytest.approx(sign * off_pw / reference_pw * 100)
-    assert limit_w == pytest.approx(max(reference_pw * 0.05, 1) * 1e-12)
-
-
-def test_compare_refuses_a_value_that_is_not_finite(limits):
-    with pytest.raises(VerifyError):
-        compare(float("nan"), 1e-12, limits)
-
-
 def test_worst_takes_the_largest_error_in_either_order():
     point = Point("tt", 1.2, 25.0, COOL)
     low = Row("c", "A", point, "library", 0, 0, -7.0, 0, True, False)
@@ -146,40 +77,6 @@ def test_worst_takes_the_largest_error_in_either_order():
 
     assert worst([low, high]) is low
     assert worst([high, low]) is low
-
-
-# points
-
-def test_points_add_extra_temperatures_once():
-    found = points([corner(HOT), corner(COOL)], [-40, 25, 85])
-
-    assert found == [
-        Point("tt", 1.2, -40.0, None),
-        Point("tt", 1.2, 25.0, COOL),
-        Point("tt", 1.2, 85.0, None),
-        Point("tt", 1.2, 150.0, HOT),
-    ]
-
-
-def test_points_refuse_corners_of_two_supplies():
-    with pytest.raises(VerifyError, match="one process and supply"):
-        points([corner(COOL), corner("typ_1p50V_25C")], [85])
-
-
-def test_points_take_temperatures_per_supply():
-    found = points([corner("typ_1p50V_25C"), corner(COOL)], {("tt", 1.5): [0], ("tt", 1.2): [85]})
-
-    assert found == [
-        Point("tt", 1.2, 25.0, COOL),
-        Point("tt", 1.2, 85.0, None),
-        Point("tt", 1.5, 0.0, None),
-        Point("tt", 1.5, 25.0, "typ_1p50V_25C"),
-    ]
-
-
-def test_points_refuse_a_supply_without_temperatures():
-    with pytest.raises(VerifyError, match="no extra temperatures"):
-        points([corner(COOL), corner("typ_1p50V_25C")], {("tt", 1.2): [85], ("ss", 1.5): [0]})
 
 
 # playback decisions
@@ -262,7 +159,7 @@ def test_playback_rows_at_extra_temperatures_and_extrapolation(tmp_path, monkeyp
     stub_simulation(monkeypatch, kit, measured, {("sg13g2_nand3_1", "A&!B&C", 115.0): 1.2})
     for name in (COOL, HOT):
         shutil.copy(CASES / "inverter.lib", tmp_path / f"jigstack_sg13g2_{name}.lib")
-    temperatures = verify.SUPPLY_TEMPERATURES[("tt", 1.2)]
+    temperatures = spec.SUPPLY_TEMPERATURES[("tt", 1.2)]
     result = verify.playback(["sg13g2_nand3_1"], [corner(COOL), corner(HOT)], temperatures, tmp_path,
                              [left_out("sg13g2_nand3_1")], None, kit, limits)
 
@@ -388,66 +285,6 @@ def test_main_stops_on_a_corner_file_without_a_written_corner(tmp_path, monkeypa
     assert "typ_1p50V_25C, slow_1p08V_125C, " in capsys.readouterr().err
 
 
-# output rails
-
-@pytest.mark.parametrize(("level", "voltage", "fails"), [
-    (True, 1.079, True),
-    (True, 1.081, False),
-    (False, 0.119, False),
-    (False, 0.121, True),
-])
-def test_output_rail_tolerance(level, voltage, fails):
-    if fails:
-        with pytest.raises(DirectError, match=f"cell A: output Y sits at {voltage} V"):
-            check_outputs("cell", "A", {"Y": level}, {"Y": voltage}, 1.2)
-    else:
-        check_outputs("cell", "A", {"Y": level}, {"Y": voltage}, 1.2)
-
-
-# ngspice runs
-
-class InvertedNandKit(Kit):
-    def cell_liberty(self, cell, corner_name=REFERENCE_CORNER):
-        group = copy.deepcopy(super().cell_liberty(cell, corner_name))
-        if cell == "sg13g2_nand3_1":
-            group.group("pin", "Y").set("function", '"(A&B&C)"')
-        return group
-
-
-@pytest.fixture(scope="module")
-def pool(tmp_path_factory):
-    return Pool(root=tmp_path_factory.mktemp("build"))
-
-
-@pytest.fixture
-def one_state(monkeypatch):
-    def states(kit, cell):
-        return [state for state in states_from_kit(kit, cell) if state[0] == "A&B&!C"]
-
-    monkeypatch.setattr(verify, "states_from_kit", states)
-
-
-def test_direct_run_of_a_nand3_state(kit, pool, one_state):
-    point = Point("tt", 1.2, 25.0, COOL)
-    vector = {"A": True, "B": True, "C": False}
-    (figures,) = pool.run([verify.direct_job(kit, "sg13g2_nand3_1", "A&B&!C", vector, point)])
-    powers = verify.direct(["sg13g2_nand3_1"], [point], pool, kit, "playback tt")[point]
-
-    assert 5e-12 < figures["power"] < 100e-12
-    assert figures["v_Y"] == pytest.approx(1.2, abs=1e-3)
-    assert powers == {("sg13g2_nand3_1", "A&B&!C"): figures["power"]}
-
-    deck = render("currents.sp", CASES, process="tt", vdd="1.2", temp="25")
-    (currents,) = pool.run([Job(deck, ("i_vdd", "i_a", "i_b"), "nand3 source currents")])
-    assert currents["i_vdd"] > 0
-    assert figures["power"] == pytest.approx(1.2 * (currents["i_vdd"] + currents["i_a"] + currents["i_b"]), rel=1e-4)
-
-
-def test_direct_run_with_a_wrong_output_fails(pool, one_state):
-    with pytest.raises(DirectError, match=r"sg13g2_nand3_1 A&B&!C: output Y sits at 1\.2 V.*, at tt 1\.2 V 25 C$"):
-        verify.direct(["sg13g2_nand3_1"], [Point("tt", 1.2, 25.0, COOL)], pool, InvertedNandKit(), "playback tt")
-
-
 # libraries played back at the point that each names
 
 def test_library_points_come_from_the_headers(tmp_path):
@@ -458,7 +295,7 @@ def test_library_points_come_from_the_headers(tmp_path):
     assert temperatures == {("tt", 1.2): (), ("tt", 1.5): ()}
     assert cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1",
                      "sg13g2_mux2_1", "sg13g2_nand2_1", "sg13g2_buf_1"]
-    assert [point.corner for point in points(corners, temperatures)] == [HOT, "typ_1p50V_25C"]
+    assert [point.corner for point in spec.playback_points(corners, temperatures)] == [HOT, "typ_1p50V_25C"]
 
 
 def test_library_points_refuse_a_file_named_for_another_point(tmp_path):
@@ -495,12 +332,12 @@ def stepped(name="stepped run"):
 def stub_stepping(monkeypatch, kit, measured, stepped_states):
     stub_simulation(monkeypatch, kit, measured)
 
-    def direct(cells, points, pool, kit_, stage):
+    def run(cells, points, pool, kit_, stage):
         return {point: {key: (stepped() if (*key, point.temp) in stepped_states else value)
                         for key, value in measured.items() if key[0] in cells}
                 for point in points}
 
-    monkeypatch.setattr(verify, "direct", direct)
+    monkeypatch.setattr(direct, "run", run)
 
 
 def test_written_cell_without_a_reference_fails(tmp_path, monkeypatch, kit, limits):
@@ -523,9 +360,9 @@ def test_left_out_cell_without_a_reference_passes(tmp_path, monkeypatch, kit, li
 def test_a_miss_outranks_a_missing_reference(tmp_path, monkeypatch, kit, limits):
     measured = dict(NGSPICE_W)
     stub_stepping(monkeypatch, kit, measured, {("sg13g2_inv_8", "!A&Y", 85.0)})
-    stub = verify.direct
+    stub = direct.run
     stub_simulation(monkeypatch, kit, measured, {("sg13g2_inv_8", "A&!Y", 85.0): 1.07})
-    monkeypatch.setattr(verify, "direct", stub)
+    monkeypatch.setattr(direct, "run", stub)
     result = play(tmp_path, kit, limits, "picowatt.lib")
 
     assert result.failures == ["sg13g2_inv_8 misses its limit in 2 of 4 rows at tt, worst +7.00 % for A&!Y at tt 1.2 V 85 C"]
@@ -553,24 +390,6 @@ def test_report_counts_a_state_without_a_reference_as_a_miss(tmp_path, monkeypat
     assert len(table_rows(path.read_text(), "Misses")) == 1 and result.passed
     line = verify.point_line(Point("tt", 1.2, 85.0, None), result.rows)
     assert line.startswith("tt 1.2 V 85 C (extra temperature): 4 states, 1 missed (1 without a reference), worst")
-
-
-def test_direct_keeps_a_stepped_state_and_checks_the_rest(kit, monkeypatch):
-    class SteppingPool:
-        def outcomes(self, jobs, stage=None):
-            self.stage = stage
-            self.count = len(jobs)
-            return [stepped(job.name) if "A&X" in job.name else {"power": 1e-10, "v_X": 0.0} for job in jobs]
-
-    pool = SteppingPool()
-    cool, hot = Point("tt", 1.2, 25.0, COOL), Point("tt", 1.2, 85.0, None)
-    powers = verify.direct(["sg13g2_buf_1"], [cool, hot], pool, kit, "playback tt")
-
-    for point in (cool, hot):
-        assert powers[point][("sg13g2_buf_1", "!A&!X")] == 1e-10
-        assert isinstance(powers[point][("sg13g2_buf_1", "A&X")], SteppedError)
-    assert pool.stage == "playback tt"
-    assert pool.count == 4
 
 
 # one report per process
@@ -667,25 +486,6 @@ def test_main_refuses_a_process_without_a_written_corner(tmp_path, monkeypatch, 
     assert verify.main(["--process", "nokit", "--build", str(tmp_path / "build"),
                         "--report", str(tmp_path / "playback.md")]) == 1
     assert "no written corner of process nokit" in capsys.readouterr().err
-
-
-# nodesets
-
-def test_starts_set_every_switch_level_node_of_the_mux(kit):
-    subcircuit = kit.subcircuit("sg13g2_mux2_1")
-    found = verify.starts(subcircuit, {"A0": False, "A1": True, "S": True, "X": True}, ["X"], 1.32)
-
-    assert {start["node"]: start["volts"] for start in found} == {
-        "X": "1.32", "xcell.Sb": "0", "xcell.net6": "0", "xcell.net5": "1.32", "xcell.net4": "0", "xcell.net3": "0"}
-
-
-def test_direct_deck_carries_the_options_and_nodesets(kit):
-    vector = {"A0": False, "A1": True, "S": True}
-    deck = verify.direct_job(kit, "sg13g2_mux2_1", "!A0&A1&S", vector, Point("ff", 1.32, 150.0, None)).deck
-
-    assert ".option abstol=1e-15 vntol=1e-9 itl1=2000\n" in deck
-    assert ".nodeset v(xcell.Sb)=0\n" in deck and ".nodeset v(X)=1.32\n" in deck
-    assert ".nodeset v(A1)" not in deck and ".nodeset v(VDD)" not in deck
 
 
 # states without a prediction
