@@ -7,6 +7,7 @@ from jigstack import device as dev
 from jigstack import leakage, stacks
 from jigstack.kit import Kit, states_from_kit
 from jigstack.spec import Corner
+from single_state import solve
 
 CELLS = ("sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_inv_8",
          "sg13g2_buf_1")
@@ -56,7 +57,7 @@ def test_batched_and_single_state_solvers_agree(kit, process, vdd, temp):
             inputs = {pin: level for pin, level in vector.items() if pin in subcircuit.ports}
             found = batched[when]
             try:
-                single = stacks.solve(subcircuit, devices, inputs, vdd, temp)
+                single = solve(subcircuit, devices, inputs, vdd, temp)
             except stacks.SolveError:
                 assert isinstance(found, stacks.SolveError), f"{cell} {when}"
                 continue

@@ -7,7 +7,8 @@ import pytest
 from jigstack import device as dev
 from jigstack import leakage, stacks
 from jigstack.kit import Device, Kit, Subcircuit
-from jigstack.stacks import SolveError, solve, switch_levels
+from jigstack.stacks import SolveError, switch_levels
+from single_state import solve
 
 VDD = 1.2
 NMOS = "sg13_lv_nmos"
