@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jigstack import arguments, boolean, files, liberty, project, spec, stacks
-from jigstack.kit import REFERENCE_CORNER, Kit, KitError
+from jigstack.kit import Kit, KitError
 from jigstack.library import LibraryError, cell_states, library_name
 from jigstack.mapping import DESIGN, TOP, MappingError, map_design
 from jigstack.netlist import CONSTANT, HIGH, LOW, PLAIN, Netlist, NetlistError, constant_level, read_scalar
@@ -165,17 +165,6 @@ def library_cells(library, names) -> dict[str, Cell]:
     return cells
 
 
-def kit_cells(kit, names) -> dict[str, Cell]:
-    cells = {}
-    for name in sorted(set(names)):
-        try:
-            group = kit.cell_liberty(name)
-        except (KitError, liberty.LibertyError, OSError) as error:
-            raise PowerError(str(error)) from None
-        cells[name] = _cell(group, kit.stdcell_liberty(REFERENCE_CORNER), [])
-    return cells
-
-
 # connectivity and levels
 
 def resolve(netlist, cells, vector) -> Circuit:
@@ -275,7 +264,7 @@ def resolve(netlist, cells, vector) -> Circuit:
     return Circuit(netlist, cells, nodes, pins, states)
 
 
-def _state_power(circuit):
+def state_power(circuit):
     total = 0.0
     for instance, values in zip(circuit.netlist.instances, circuit.levels):
         cell = circuit.cells[instance.cell]
@@ -288,16 +277,13 @@ def _state_power(circuit):
     return total
 
 
-def liberty_sum(library, netlist, top, vector) -> float:
-    parsed = read_mapped(netlist, top)
-    view = _read_library(library)
-    cells = library_cells(view, [instance.cell for instance in parsed.instances])
-    return _state_power(resolve(parsed, cells, vector))
+def library_circuit(library, netlist, vector) -> Circuit:
+    return resolve(netlist, library_cells(library, [instance.cell for instance in netlist.instances]), vector)
 
 
 # flat ngspice deck
 
-def _flat(circuit, kit, process, vdd, temp):
+def flat_deck(circuit, kit, process, vdd, temp):
     netlist = circuit.netlist
     where = netlist.top
     supplies = set()
@@ -351,12 +337,6 @@ def _flat(circuit, kit, process, vdd, temp):
     deck = render("design_leakage.sp", top=netlist.top, process=process, temp=_number(temp),
                   sources=sources, instances=instances, nodes=list(circuit.nodes), starts=starts)
     return deck, list(circuit.nodes)
-
-
-def flat_deck(netlist, top, vector, kit, process, vdd, temp) -> str:
-    parsed = read_mapped(netlist, top)
-    circuit = resolve(parsed, kit_cells(kit, [instance.cell for instance in parsed.instances]), vector)
-    return _flat(circuit, kit, process, vdd, temp)[0]
 
 
 # OpenSTA
@@ -472,10 +452,10 @@ def compare(library, design, top, vector, pool, kit, limits, corner_file=None) -
     parsed = read_mapped(netlist, top)
 
     opensta_w = opensta_leakage(library, netlist, top, vector, sta=STA)
-    circuit = resolve(parsed, library_cells(view, [instance.cell for instance in parsed.instances]), vector)
-    liberty_sum_w = _state_power(circuit)
+    circuit = library_circuit(view, parsed, vector)
+    liberty_sum_w = state_power(circuit)
 
-    deck, nodes = _flat(circuit, kit, corner.process, corner.vdd, corner.temp)
+    deck, nodes = flat_deck(circuit, kit, corner.process, corner.vdd, corner.temp)
     name = f"{top} {vector_label(vector)} at {corner.name}"
     job = Job(deck, ("power", *(f"v_{node}" for node in nodes)), name, forbidden=STEPPED)
     (figures,) = pool.run([job], stage=f"flat {name}")

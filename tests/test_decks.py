@@ -2,14 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import device_playback, paper, sweeps
-from jigstack.design_power import flat_deck
+from jigstack import design_power, device_playback, direct, liberty, paper, sweeps
 from jigstack.kit import Kit, states_from_kit
 from jigstack.kit import Device as Instance
 from jigstack.pool import DECKS, DeckError, Job, Pool, check_threads
-from jigstack.verify import Point, direct_job
+from jigstack.spec import Point
 
 CASES = Path(__file__).parent / "cases"
+VIEW = Path(__file__).parents[1] / "lib" / "jigstack_sg13g2_typ_1p20V_25C.lib"
 PAIR = Instance("XM", "d", "g", "s", "b", "sg13_lv_nmos", 0.74e-6, 0.13e-6, 1, 2.516e-13, 2.516e-13, 2.16e-6,
                 2.16e-6, 1)
 
@@ -23,13 +23,14 @@ def rendered(kit):
     # one deck from each builder of the package, by template
     geometry = sweeps.geometries(kit, ["sg13g2_nand3_1"])[0]
     when, vector = states_from_kit(kit, "sg13g2_nand3_1")[0]
+    netlist = design_power.read_mapped(CASES / "design_power" / "kit_pair.v", "kit_pair")
+    circuit = design_power.library_circuit(liberty.read(VIEW), netlist, {"a": False})
     return {
         "device_sweep.sp": sweeps.deck(geometry, "tt", 25.0),
-        "direct.sp": direct_job(kit, "sg13g2_nand3_1", when, vector, Point("tt", 1.2, 25.0, None)).deck,
+        "direct.sp": direct.job(kit, "sg13g2_nand3_1", when, vector, Point("tt", 1.2, 25.0, None)).deck,
         "stack.sp": paper.stack_job(paper.stack_geometry(kit), 3, "tt", 25.0, 1.2)[0].deck,
         "device_point.sp": device_playback.device_job(PAIR, (1.2, 0.0, 0.0, 0.0), "tt", 25.0, "pair").deck,
-        "design_leakage.sp": flat_deck(CASES / "design_power" / "kit_pair.v", "kit_pair", {"a": False}, kit, "tt",
-                                       1.2, 25),
+        "design_leakage.sp": design_power.flat_deck(circuit, kit, "tt", 1.2, 25)[0],
     }
 
 

@@ -2,17 +2,18 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import design_power, mapping, spec
+from jigstack import design_power, liberty, mapping, spec
 from jigstack.design_power import (
     Comparison,
     PowerError,
     check_rails,
     compare,
-    flat_deck,
-    liberty_sum,
+    library_circuit,
     main,
     opensta_leakage,
     parse_report,
+    read_mapped,
+    state_power,
 )
 from jigstack.kit import Kit
 from jigstack.pool import Pool
@@ -149,6 +150,10 @@ def test_missing_or_garbled_limits_stop_the_command(tmp_path, capsys, text):
 
 # Liberty state sum
 
+def liberty_sum(library, netlist, top, vector):
+    return state_power(library_circuit(liberty.read(library), read_mapped(netlist, top), vector))
+
+
 @pytest.mark.parametrize("vector, expected_pw", [
     ({"a": True, "b": False}, 4 + 16),
     ({"a": False, "b": True}, 2 + 32),
@@ -184,8 +189,15 @@ def test_missing_netlist_fails(tmp_path):
 
 # flat deck
 
+def flat_deck(kit):
+    circuit = library_circuit(liberty.read(COOL), read_mapped(CASES / "kit_pair.v", "kit_pair"), {"a": False})
+    deck, nodes = design_power.flat_deck(circuit, kit, "tt", 1.2, 25)
+    assert nodes == ["a", "y", "z"]
+    return deck
+
+
 def test_flat_deck_binds_instances_in_kit_port_order(kit):
-    deck = flat_deck(CASES / "kit_pair.v", "kit_pair", {"a": False}, kit, "tt", 1.2, 25)
+    deck = flat_deck(kit)
     lines = deck.splitlines()
     assert ".lib cornerMOSlv.lib mos_tt" in lines
     assert ".temp 25" in lines
@@ -197,7 +209,7 @@ def test_flat_deck_binds_instances_in_kit_port_order(kit):
 
 
 def test_flat_deck_starts_nets_and_internal_stage_outputs_at_their_levels(kit):
-    lines = flat_deck(CASES / "kit_pair.v", "kit_pair", {"a": False}, kit, "tt", 1.2, 25).splitlines()
+    lines = flat_deck(kit).splitlines()
 
     assert ".option abstol=1e-15 vntol=1e-9 itl1=2000" in lines
     assert [line for line in lines if line.startswith(".nodeset")] == [
