@@ -282,16 +282,14 @@ def _expression(cell, kind, text):
 
 
 def states_from_kit(kit, cell, corner_name=REFERENCE_CORNER):
-    # a named cell's states are worked out once for each kit
-    if isinstance(cell, liberty.Group):
-        return _states(kit, cell)
+    # a cell's states are worked out once for each kit
     found = kit._states.get((cell, corner_name))
     if found is None:
-        found = kit._states[cell, corner_name] = _states(kit, kit.cell_liberty(cell, corner_name))
+        found = kit._states[cell, corner_name] = group_states(kit.cell_liberty(cell, corner_name))
     return [(text, dict(vector)) for text, vector in found]
 
 
-def _states(kit, group):
+def group_states(group):
     name = liberty.unquote(group.args[0]) if group.args else "(unnamed cell)"
 
     # pins

@@ -11,6 +11,7 @@ from jigstack.kit import (
     KitError,
     Subcircuit,
     device,
+    group_states,
     read_lef_sizes,
     read_netlist,
     spice_number,
@@ -234,20 +235,20 @@ def test_target_cells_match(kit, cell):
 
 
 def test_output_values_come_from_the_function(when_cases):
-    states = dict(states_from_kit(None, when_cases.group("cell", "inv_output_when")))
+    states = dict(group_states(when_cases.group("cell", "inv_output_when")))
     assert states == {"A&!Y": {"A": True}, "!A&Y": {"A": False}}
     with pytest.raises(KitError, match="inv_wrong_output_when"):
-        states_from_kit(None, when_cases.group("cell", "inv_wrong_output_when"))
+        group_states(when_cases.group("cell", "inv_wrong_output_when"))
 
 
 def test_missing_when_fails(when_cases):
     with pytest.raises(KitError, match=r"nand3_missing_when: vector A&B&C matches 0"):
-        states_from_kit(None, when_cases.group("cell", "nand3_missing_when"))
+        group_states(when_cases.group("cell", "nand3_missing_when"))
 
 
 def test_when_matching_two_vectors_fails(when_cases):
     with pytest.raises(KitError, match=r"nand3_double_when: when 'A&B' matches 2 vectors"):
-        states_from_kit(None, when_cases.group("cell", "nand3_double_when"))
+        group_states(when_cases.group("cell", "nand3_double_when"))
 
 
 def test_kit_cell_with_a_shared_when_fails(kit):
@@ -258,7 +259,7 @@ def test_kit_cell_with_a_shared_when_fails(kit):
 @pytest.mark.parametrize("cell", ["inv_unknown_pin", "inv_garbled_when", "inv_no_when"])
 def test_bad_when_fails(when_cases, cell):
     with pytest.raises(KitError, match=cell):
-        states_from_kit(None, when_cases.group("cell", cell))
+        group_states(when_cases.group("cell", cell))
 
 
 def test_sequential_cell_fails(kit):
