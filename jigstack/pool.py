@@ -32,9 +32,8 @@ GMIN_STEPS = ".options gminsteps=20"
 # ngspice writes both "Timestep too small" and "timestep too small"
 CONVERGENCE_FAILURES = ("singular matrix", "timestep too small", "iteration limit", "no convergence")
 
-# an operating point that ngspice reached only by stepping gmin or sources is
-# no reference: at ss and -40 C such a run of sg13g2_nand3_1 A&B&!C drew 3.4 pA
-# into each high input that no device accounts for at its node voltages
+# an operating point that ngspice reached only by stepping gmin or sources,
+# or by a transient operating point, is no reference
 STEPPED = ("stepping", "Transient op")
 
 _FIGURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
