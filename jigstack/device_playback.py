@@ -28,18 +28,6 @@ CLOSURE_RELATIVE = 1e-4
 CLOSURE_ABSOLUTE = 1e-18
 
 POINTS = (("tt", 1.2, 25.0), ("ss", 1.08, 125.0), ("ff", 1.32, -40.0))
-NOR2 = "sg13g2_nor2_2"
-
-# the states of sg13g2_nor2_2 that miss their limit in the playback, and
-# !A&B at ss 1.65 V 52 C, which is off by +4.40 % and within it
-NOR2_STATES = {
-    ("ss", 1.08, 125.0): ("A&B",),
-    ("ss", 1.08, 150.0): ("A&!B", "!A&B", "A&B"),
-    ("ss", 1.35, 125.0): ("A&B",),
-    ("ss", 1.35, 150.0): ("A&!B", "!A&B", "A&B"),
-    ("ss", 1.65, 52.0): ("!A&B",),
-    ("tt", 1.2, 150.0): ("A&B",),
-}
 REPORT = Path("reports/device_playback.md")
 
 
@@ -316,10 +304,6 @@ def play_points(requests, models=None, pool=None, kit=None):
     return out
 
 
-def play(cell, process, vdd, temp, models=None, pool=None, kit=None):
-    return play_points([(cell, process, vdd, temp)], models, pool, kit)[0]
-
-
 # picks
 
 def ranked(rows):
@@ -362,12 +346,6 @@ def percent(term):
 
 def volts(row):
     return " / ".join(f"{value:.4f}" for value in row.voltages)
-
-
-def table(header, lines):
-    out = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    out += ["| " + " | ".join(str(field).replace("|", "\\|") for field in line) + " |" for line in lines]
-    return out
 
 
 def states_of(rows):
@@ -425,8 +403,8 @@ def write_report(path, command, rows, details):
         "in amperes.",
         "",
     ]
-    lines += table(["point", "cell", "state", "worst term", "model A", "ngspice A", "error %",
-                    "largest difference", "model A", "ngspice A", "error %"], state_lines(rows))
+    lines += files.table(["point", "cell", "state", "worst term", "model A", "ngspice A", "error %",
+                          "largest difference", "model A", "ngspice A", "error %"], state_lines(rows))
 
     for (cell, point, states), detail_rows in details:
         here = [row for row in detail_rows if row.state in states]
@@ -435,7 +413,8 @@ def write_report(path, command, rows, details):
         lines += ["", f"## {cell} at {label(*point)}", "",
                   f"Every term of every device in {', '.join(states)}, with the terminal voltages vd / vg / vs / vb "
                   f"that the solver found. The devices are {', '.join(geometries)}.", ""]
-        lines += table(["state", "device", "switch", "voltages V", "term", "model A", "ngspice A", "error %"], body)
+        lines += files.table(["state", "device", "switch", "voltages V", "term", "model A", "ngspice A", "error %"],
+                             body)
         if quiet:
             lines += ["", f"Below {FLOOR_A:g} A in both: {', '.join(quiet)}."]
     lines.append("")
@@ -446,8 +425,8 @@ def write_report(path, command, rows, details):
 # command line
 
 def requests_of(args):
-    # the written cells at one point per process and sg13g2_nor2_2 at the
-    # points of its listed states, or the cells at the one point given
+    # the written cells at one point per process, or the cells at the one
+    # point given
     point = (args.process, args.vdd, args.temperature)
     if any(value is not None for value in point):
         if any(value is None for value in point):
@@ -456,13 +435,7 @@ def requests_of(args):
         details = [(cell, point, None) for cell in args.cells or ()]
         return [(cell, *point) for cell in cells], details
     cells = args.cells or list(spec.written_cells())
-    requests = [(cell, *where) for where in POINTS for cell in cells]
-    details = []
-    for where, states in NOR2_STATES.items():
-        if (NOR2, *where) not in requests:
-            requests.append((NOR2, *where))
-        details.append((NOR2, where, states))
-    return requests, details
+    return [(cell, *where) for where in POINTS for cell in cells], []
 
 
 def main(argv=None):

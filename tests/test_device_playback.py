@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jigstack import cli, leakage, pool
+from jigstack import cli, leakage, pool, spec
 from jigstack import device as dev
 from jigstack import device_playback as dp
 from jigstack.kit import Device as Instance
@@ -234,7 +234,7 @@ def test_a_known_model_gives_one_row_per_device_and_state(tmp_path, kit):
     models = write_models(tmp_path, kit, "sg13g2_inv_8")
     replay = Replay(models)
 
-    rows = dp.play("sg13g2_inv_8", "tt", 1.2, 25.0, tmp_path, replay, kit)
+    rows = dp.play_points([("sg13g2_inv_8", "tt", 1.2, 25.0)], tmp_path, replay, kit)[0]
 
     states = dict(leakage.solve_states("sg13g2_inv_8", "tt", 1.2, 25.0, dev.load("tt", tmp_path), kit))
     assert [(row.state, row.device) for row in rows] == [(when, name) for when in states for name in ("XN0", "XP0")]
@@ -263,7 +263,7 @@ def test_a_known_model_gives_one_row_per_device_and_state(tmp_path, kit):
 def test_a_channel_read_at_half_gives_plus_100_percent(tmp_path, kit):
     models = write_models(tmp_path, kit, "sg13g2_inv_8")
 
-    rows = dp.play("sg13g2_inv_8", "tt", 1.2, 25.0, tmp_path, Replay(models, scale=0.5), kit)
+    rows = dp.play_points([("sg13g2_inv_8", "tt", 1.2, 25.0)], tmp_path, Replay(models, scale=0.5), kit)[0]
 
     off = [row for row in rows if not row.conducting]
     assert len(off) == 2
@@ -277,7 +277,7 @@ def test_a_state_without_a_solution_fails_naming_it(tmp_path, kit, monkeypatch):
 
     monkeypatch.setattr(leakage.stacks, "MAX_ITERATIONS", 1)
     with pytest.raises(dp.DevicePlaybackError, match=r"sg13g2_inv_8 \S+ at tt 1.2 V 25 C: no solution"):
-        dp.play("sg13g2_inv_8", "tt", 1.2, 25.0, tmp_path, Replay({}), kit)
+        dp.play_points([("sg13g2_inv_8", "tt", 1.2, 25.0)], tmp_path, Replay({}), kit)
 
 
 def test_a_stepped_run_fails_naming_the_device(tmp_path, kit):
@@ -288,7 +288,7 @@ def test_a_stepped_run_fails_naming_the_device(tmp_path, kit):
             raise pool.SteppedError(f"job {jobs[0].name} failed: stepping", "deck", "log", ["gmin stepping"])
 
     with pytest.raises(dp.DevicePlaybackError, match=r"job sg13g2_inv_8 \S+ XN0 at tt 1.2 V 25 C failed"):
-        dp.play("sg13g2_inv_8", "tt", 1.2, 25.0, tmp_path, Stepping(), kit)
+        dp.play_points([("sg13g2_inv_8", "tt", 1.2, 25.0)], tmp_path, Stepping(), kit)
 
 
 # picks
@@ -374,12 +374,11 @@ def test_a_partial_point_is_refused(tmp_path, capsys):
     assert not (tmp_path / "report.md").exists()
 
 
-def test_the_default_run_covers_each_process_and_the_nor2_states():
+def test_the_default_run_covers_each_written_cell_at_each_process():
     class Empty:
         process = vdd = temperature = cells = None
 
     requests, details = dp.requests_of(Empty())
 
-    assert {request[1:] for request in requests} == set(dp.POINTS) | set(dp.NOR2_STATES)
-    assert [detail[1] for detail in details] == list(dp.NOR2_STATES)
-    assert len(requests) == len(set(requests))
+    assert requests == [(cell, *point) for point in dp.POINTS for cell in spec.written_cells()]
+    assert details == []

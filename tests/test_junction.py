@@ -264,7 +264,7 @@ def test_nor2_2_diodes_against_single_device_runs(tmp_path):
     # 1.08 V and 125 C against PSP's junction current of the device run alone;
     # the split by area put the drain diode of XP1 in A&B 28.5 % low, and it
     # or a swapped share moves the drains of XN0 and XN1 in !A&!B by 16 % or 34 %
-    rows = dp.play("sg13g2_nor2_2", "ss", 1.08, 125.0, pool=pool.Pool(root=tmp_path))
+    (rows,) = dp.play_points([("sg13g2_nor2_2", "ss", 1.08, 125.0)], pool=pool.Pool(root=tmp_path))
 
     errors = {(row.state, row.device, term.side): term.error_pct for row in rows for term in row.terms
               if term.name == "diode" and abs(term.ngspice_a) >= 1e-15}
