@@ -100,7 +100,7 @@ Findings in the plan after the first release
      - With a nodeset of the output alone, ``sg13g2_mux2_1`` ``!A0&A1&S`` still stepped at ``fast_1p32V_150C``.
      - serious
      - Every node with a switch-level value, the outputs and every internal stage output, is nodeset at its level in the direct and flat decks.
-     - ``make convergence``: 480 direct runs of the eight characterised cells at the nine corners and at 175 C, of which ``!A0&A1&S`` at ``fast_1p32V_150C`` converges and one steps, ``A0&!A1&S`` at ff, 1.32 V and 175 C, listed by the pending row ``release:direct-run:sg13g2_mux2_1/A0&!A1&S/fast_1p32V_175C``. The same state also steps at ss, 1.35 V and 150 C, a playback point, so ``sg13g2_mux2_1`` is left out of every view by its pending row. ``tests/test_verify.py::test_starts_set_every_switch_level_node_of_the_mux`` and ``tests/test_design_power.py::test_flat_deck_starts_nets_and_internal_stage_outputs_at_their_levels``.
+     - ``make convergence``: 480 direct runs of the eight characterised cells at the nine corners and at 175 C, of which ``!A0&A1&S`` at ``fast_1p32V_150C`` converges and one steps, ``A0&!A1&S`` at ff, 1.32 V and 175 C, listed by the pending row ``release:direct-run:sg13g2_mux2_1/A0&!A1&S/fast_1p32V_175C``. The same state also steps at ss, 1.35 V and 150 C, a playback point, so ``sg13g2_mux2_1`` is left out of every view by its pending row. ``tests/test_direct_runs.py::test_starts_set_every_switch_level_node_of_the_mux`` and ``tests/test_design_power.py::test_flat_deck_starts_nets_and_internal_stage_outputs_at_their_levels``.
    * - P2
      - A rescale that kept the base's arcs under the new corner's name would carry ``sg13g2_nand3_1`` ``cell_rise`` 26 % off at 1.5 V and 40 % off at slow 125 C.
      - serious
@@ -239,7 +239,7 @@ The refit release was tried from a fresh clone as a new user would, and its view
      - ``view`` and ``rescale`` took any supply from 0.01 V to 1.65 V at -40 C to 150 C at every process. At ss, 1.65 V and 150 C, ``sg13g2_inv_8`` ``A&!Y`` read -6.94 %, where the ss playback had no point above 1.35 V, and at 0.01 V nine of 28 states had outputs on the wrong side of half the supply.
      - serious
      - Each process accepts the supplies and temperatures between its lowest and highest playback points, and the playback holds every corner of that range: tt 1.2 V to 1.5 V, ss 1.08 V to 1.35 V, ff 1.32 V to 1.65 V, each at -40 C to 150 C. tt 1.5 V 150 C and ff 1.65 V 150 C were added to the playback. A refusal names the range.
-     - ``tests/test_verify.py::test_accepted_range_of_each_process`` and ``test_a_range_without_a_corner_point_fails``; ``tests/test_edit.py::test_point_beyond_the_playback_fails`` (ss 1.65 V among the cases), ``test_point_at_the_ends_passes`` and ``test_view_beyond_the_playback_fails``. ``make playback``: every state of the written cells within the limit at the two new points (worst -3.18 % at tt 1.5 V 150 C and -2.85 % at ff 1.65 V 150 C, both ``sg13g2_nor2_2``).
+     - ``tests/test_spec.py::test_accepted_range_of_each_process`` and ``test_a_range_without_a_corner_point_fails``; ``tests/test_edit.py::test_point_beyond_the_playback_fails`` (ss 1.65 V among the cases), ``test_point_at_the_ends_passes`` and ``test_view_beyond_the_playback_fails``. ``make playback``: every state of the written cells within the limit at the two new points (worst -3.18 % at tt 1.5 V 150 C and -2.85 % at ff 1.65 V 150 C, both ``sg13g2_nor2_2``).
    * - U2
      - A listed miss left its cell out of the views of all three processes, so ``sg13g2_nor2_2`` was missing from the ff views although every ff point was within 2.9 %.
      - serious
@@ -317,7 +317,7 @@ Findings of the batched solver and the leave-top-out release
      - With 175 C played back at tt and 1.2 V only, the accepted range of tt had a corner, 1.5 V and 175 C, that was never played back, and ``view`` refused every point.
      - serious
      - The accepted range spans the temperatures that every supply of the process plays back, so 175 C stays outside it.
-     - ``tests/test_verify.py::test_a_temperature_played_back_at_one_supply_only_stays_outside_the_range`` with the extra temperature at either supply and at either end.
+     - ``tests/test_spec.py::test_a_temperature_played_back_at_one_supply_only_stays_outside_the_range`` with the extra temperature at either supply and at either end.
    * - V6
      - Of the two listed stack-node misses of ``sg13g2_nand3_1`` at ss, 1.65 V and -40 C, ``!A&!B&C`` now passes and ``!A&!B&!C`` still has no solution. The tt drain-current test of the refit records now misses at one point.
      - minor

@@ -420,7 +420,7 @@ The states of a cell are the kit's ``when`` strings, each matched to exactly one
 
 Every state of every cell that a command asks of one process is solved in one batch, at every point asked of that cell. Each row of the batch is one state at one point. The rows of one cell that fix the same nodes form a group, which keeps its own node equations and its own linear solve. Every fitted device model of the batch is evaluated once per iteration in one call, on the probe columns of every row that has not converged, each row at its own temperature. Each device is probed only at its own free nodes. The residual and the Jacobian of every row are summed in one pass, device by device in netlist order within each row, and the rows with the same number of free nodes are solved together, each matrix by its own LU factorisation. A row takes the steps that the state would take alone, with each step capped at 50 mV and every node clipped to between -0.1 and 1.1 times the row's supply, and a row that has converged is frozen. A row that reaches the iteration limit, whose node equations are singular, or whose node currents are not finite fails with a message that names the cell, the state and the point (``sg13g2_nand3_1 !A&!B&!C at tt 1.2 V 85 C: node currents not finite at iteration 1``), and the other rows keep their values. The playback and the leave-top-out run record no prediction for such a state, and ``views`` and ``make kit-median`` stop on it. ``view`` and ``rescale`` leave its cell out and name the cell, each unsolved state, the point and the solver's message on stderr and in a comment of the written library, the comment in which ``rescale`` names every other cell it leaves out. They fail when no chosen cell is left.
 
-``leakage.predict_all`` groups its requests by process, solves each process as one batch, in a worker process of its own when more than one job is allowed, and returns the results in the order of the requests. ``view`` and ``rescale`` solve their one point through ``leakage.predict_cells`` in the same way. ``stacks.solve`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, with its cells shuffled, and for a cell alone and in a batch of every cell, so that no view or report depends on the number of jobs or on the cells asked for together. They also count one bank call per iteration over every cell, covering every model of the rows still running, and check that a row forced past its iteration count, or a garbled case, fails alone while every other row keeps its bits.
+``leakage.predict_all`` groups its requests by process, solves each process as one batch, in a worker process of its own when more than one job is allowed, and returns the results in the order of the requests. ``view`` and ``rescale`` solve their one point through ``leakage.predict_cells`` in the same way. ``tests/single_state.py`` still solves a single state, for the device playback and the tests. ``tests/test_batch.py`` holds the batched solver to it within 1e-6 in power and 1 uV in every node voltage, with the same iteration count, for every state of ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_inv_8`` and ``sg13g2_buf_1`` at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.65 V and -40 C. The same tests require every result of a batch to be bit for bit the same with its rows shuffled or reversed, with its cells shuffled, and for a cell alone and in a batch of every cell, so that no view or report depends on the number of jobs or on the cells asked for together. They also count one bank call per iteration over every cell, covering every model of the rows still running, and check that a row forced past its iteration count, or a garbled case, fails alone while every other row keeps its bits.
 
 A bank (``device.Bank``) evaluates the fitted devices of a batch side by side, each probe naming its device and its temperature. Devices whose term tables and grids share their axes go into one bank, which in the written cells holds every device of a process. What depends on a device and a temperature alone is computed once, at the batch's temperatures, when the batch starts. This covers the threshold at zero body bias and its body slope, the thermal voltage and the current prefactor, the temperature functions of the channel correction, ln I and its slope at every node of each term table, and the temperature ends of the usable gate interval and the drain share. The four term tables are interpolated in one pass, and so are the usable intervals and the drain shares of all devices. The channel correction multiplies the bias polynomial products of a device's probes with that device's coefficient block in one matrix product, as the device's own evaluation does. A bank call of more than 2048 probes is taken in parts of whole devices, and a device is never split between parts, because OpenBLAS forms the product of a lone probe with another kernel and gives other last bits. Every probe otherwise takes the floating-point steps of ``Device.currents`` in the same order, so that no result depends on the batch, the order of its rows or the devices that share a bank. ``Device.currents`` itself, which the single-state solver and the device playback call, cuts a broadcast temperature down to its distinct values, and its term tables compute their node values once for each distinct temperature.
 
