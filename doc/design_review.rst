@@ -120,7 +120,7 @@ Findings in the plan after the first release
      - The time budget did not count the new direct runs, and a wall-time speed ratio moves fourfold on two cores.
      - serious
      - The budget counts the runs, and the speed bench compares CPU seconds per state and point outside CI.
-     - ``.ci/run`` from a fresh clone with an empty ``HOME``: 12 min 49 s on eight cores and 34 min 10 s pinned to two (``taskset -c 0,1``) for the release with nine corners, 9 min 12 s and 20 min 31 s for the refit release, and 10 min 48 s and 23 min 0 s for this release, each ``make test`` step in the table below. ``make bench`` measured the CPU-time ratio of the direct ngspice run to the prediction per state and point (see V1), and this release's runs are in the table below.
+     - ``.ci/run`` from a fresh clone with an empty ``HOME``, on eight cores and pinned to two (``taskset -c 0,1``), with the time of each ``make test`` step in the CI time section below. ``make bench`` measures the CPU-time ratio of the direct ngspice run to the prediction per state and point (rows V1 and T4).
 
 Findings of this work
 ---------------------
@@ -447,80 +447,85 @@ The first release was read against the project's rules after it landed. Each fau
 CI time
 -------
 
-The runs below were made from fresh clones with an empty ``HOME`` on the build machine, an AMD EPYC with eight cores, AVX2 and no AVX-512, on all eight cores and pinned to two with ``taskset -c 0,1``. The previous release is commit ``9cf17cf`` and this release commit ``32aba1a``, on both. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``), and the refit release 9 min 12 s and 20 min 31 s (commits ``80b3c7a`` and ``de7a8ba``).
+The runs below were made from fresh clones with an empty ``HOME``. The batched-solver release (commit ``32aba1a``) ran on an AMD EPYC with eight cores, AVX2 and no AVX-512. The repairs of its review ran on an Intel Xeon at 2.0 GHz with eight cores and AVX-512: commit ``94a3303`` on all eight cores with the machine otherwise idle, and commit ``dd445c8``, which differs from it in the bench and the documents, pinned to two with ``taskset -c 0,1`` while other work ran on the other six. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``), and the refit release 9 min 12 s and 20 min 31 s (commits ``80b3c7a`` and ``de7a8ba``).
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - previous release, eight cores
-     - previous release, two cores
-     - this release, eight cores
-     - this release, two cores
+     - batched solver, eight cores
+     - batched solver, two cores
+     - repairs, eight cores
+     - repairs, two cores
    * - ``make unit``
-     - 187 s
-     - 175 s
      - 126 s
      - 134 s
+     - 271 s
+     - 305 s
    * - ``make models`` (three fits, their checks and the nine views)
-     - 139 s
-     - 362 s
      - 132 s
      - 376 s
+     - 130 s
+     - 436 s
+   * - ``make refit-kernels``
+     - not a step
+     - not a step
+     - 47 s
+     - 156 s
    * - ``make leave-top-out``
-     - not a step
-     - not a step
      - 33 s
      - 58 s
+     - 56 s
+     - 123 s
    * - ``make playback``
-     - 47 s
-     - 177 s
      - 40 s
      - 103 s
+     - 44 s
+     - 194 s
    * - ``make convergence``
      - 4 s
-     - 11 s
-     - 4 s
      - 9 s
+     - 4 s
+     - 15 s
    * - ``make rescale``
-     - 16 s
-     - 24 s
      - 9 s
      - 10 s
+     - 7 s
+     - 15 s
    * - ``make mapping``
      - 2 s
-     - 1 s
      - 2 s
      - 2 s
+     - 3 s
    * - ``make design-power``
-     - 10 s
-     - 11 s
      - 11 s
      - 9 s
+     - 14 s
+     - 16 s
    * - ``make kit-median``
-     - 11 s
-     - 28 s
      - 3 s
      - 3 s
+     - 5 s
+     - 6 s
    * - ``make paper``
      - 2 s
      - 1 s
-     - 2 s
+     - 1 s
      - 1 s
    * - ``signoff run signoff/rescale.toml``
-     - 3 s
-     - 10 s
      - 4 s
      - 9 s
+     - 5 s
+     - 17 s
    * - ``signoff run signoff/jigstack.toml``
-     - 201 s, of which faults 189 s
-     - 561 s, of which faults 524 s
      - 47 s, of which faults 34 s
      - 102 s, of which faults 62 s
+     - 53 s, of which faults 37 s
+     - 154 s, of which faults 84 s
    * - whole run
-     - 10 min 48 s
-     - 23 min 0 s
      - 7 min 16 s
      - 13 min 59 s
+     - 11 min 10 s
+     - 24 min 32 s
 
-The faults check fell from 524 s to 62 s on two cores, because each faulted copy now predicts its nine views and 31 playback points in one batch per cell and process. ``make leave-top-out`` adds 33 s on eight cores and 58 s on two, for its refit of three processes without the 100 C and 125 C sweeps and its 480 direct runs. The two-core run now takes 14 minutes of the 60 that CI allows.
+The unit tests doubled, to 1568 of them, with the interrupt tests in subprocesses, the bit-for-bit prediction test, the text round trip of the kit's libraries and the kernel checks. ``make refit-kernels`` refits three processes under seven settings. The two-core run took 24.5 minutes of the 60 that CI allows, and it shared the machine with other work, which the slower playback and leave-top-out steps show.

@@ -3,269 +3,6 @@ jigstack reference manual
 
 jigstack predicts the leakage of every input state of an sg13g2 standard cell from the cell's transistors, at any temperature and supply, and writes the result as Liberty leakage views. The device currents come from a model fitted to ngspice sweeps of the kit's PSP models, and each state is solved at node level with that model. Every number in a written view comes from the project's own ngspice runs, except the cell area, which is the LEF size.
 
-Flow
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - stage
-     - command
-     - reads
-     - writes
-   * - sweeps and fit
-     - ``make fit``
-     - kit MOS models through the kit's ``.spiceinit``, cell netlists
-     - ``models/sg13g2_lv_tt.json``, ``models/sg13g2_lv_ss.json``, ``models/sg13g2_lv_ff.json``
-   * - views
-     - ``make views``
-     - the committed model file, kit Liberty header and cells, LEF, ``signoff/pending``
-     - ``build/lib/jigstack_sg13g2_CORNER.lib``
-   * - model check
-     - ``make models``
-     - a fresh fit of each process
-     - exit status: fails when any parameter differs from its committed file by more than 1e-6
-   * - playback
-     - ``make playback``
-     - written views, model files, direct ngspice runs
-     - ``reports/playback_tt.md``, ``reports/playback_ss.md``, ``reports/playback_ff.md``, exit status
-   * - device playback
-     - ``make device-playback``
-     - model files, single-device ngspice runs
-     - ``reports/device_playback.md``
-   * - convergence
-     - ``make convergence``
-     - direct ngspice runs, ``signoff/pending``
-     - ``reports/convergence.md``, exit status
-   * - rescale
-     - ``make rescale``
-     - the kit's ``typ_1p20V_25C`` library, the committed model file, direct ngspice runs
-     - ``build/rescale/``, ``reports/playback_rescale.md``, exit status
-   * - mapping
-     - ``make mapping``
-     - written views, ``jigstack/designs/majority_parity.v``
-     - exit status: fails unless Yosys and ABC map the design to the view's own cells
-   * - sign-off
-     - ``signoff run signoff/rescale.toml`` and ``signoff run signoff/jigstack.toml``
-     - everything above
-     - ``build/signoff/rescale/report.json``, ``build/signoff/jigstack/report.json``
-
-``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output. A garbled cache record stops the run with its file named, and the job runs again once that file is deleted.
-
-Project folder
---------------
-
-The locked limits, the sign-off configuration and corner file, the pending list and the model files are read from the project folder, whatever the current folder. ``make venv`` installs the package editable, so the project folder is the folder above the installed ``jigstack`` package. The global option ``--project DIR`` of ``jigstack`` names another folder and takes precedence. A folder that holds no ``spec/leakage_limits.toml`` is refused with exit status 1, and the message names ``--project``. The defaults below lie in the project folder, while a path given on the command line is taken relative to the current folder.
-
-.. list-table::
-   :header-rows: 1
-
-   * - file or option
-     - default in the project folder
-   * - locked limits
-     - ``spec/leakage_limits.toml``
-   * - sign-off configuration and corner file
-     - ``signoff/jigstack.toml``, ``signoff/jigstack.limits.toml``
-   * - ``--pending``
-     - ``signoff/pending``
-   * - ``--models``
-     - ``models``
-   * - ``--build``
-     - ``build``
-   * - ``--out`` of ``views`` and ``samples``, ``--library-folder`` of ``playback``
-     - ``build/lib``
-   * - ``--target`` of ``samples``
-     - ``lib``
-   * - reports
-     - ``reports``
-
-Command line
-------------
-
-``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build``, ``--models`` and ``--jobs`` passed on and also take them after the subcommand. ``jigstack --help`` lists the user subcommands (``subset``, ``merge``, ``edit``, ``view``, ``rescale`` and ``coverage``) and, in a section of their own, the developer steps that the Makefile runs (``fit``, ``check-model``, ``views``, ``samples``, ``playback``, ``paper`` and ``device-playback``). ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
-
-The command loads only what its subcommand needs. ``--help`` and the file-level subcommands ``subset``, ``merge``, ``edit`` and ``coverage`` load neither scipy nor the fitting code, and only the developer steps that fit load them. In 11 runs of ``cd /tmp && jigstack --help </dev/null >/dev/null`` on two processors, the whole process took a median of 0.24 s of wall time and 0.24 s of CPU time, against 1.44 s and 1.70 s when every subcommand's modules were loaded at start.
-
-.. list-table::
-   :header-rows: 1
-
-   * - subcommand
-     - option
-     - meaning
-     - default
-   * - any, before the subcommand
-     - ``--project DIR``
-     - project folder, as under Project folder
-     - the folder above the installed package
-   * - any, before the subcommand
-     - ``--build DIR``
-     - folder of the ngspice result cache and run folders
-     - ``build``
-   * - any, before the subcommand
-     - ``--models DIR``
-     - folder of the model files ``sg13g2_lv_PROCESS.json``
-     - ``models``
-   * - any, before the subcommand
-     - ``--jobs N``
-     - ngspice runs at once, and for ``views`` the state-solving processes, a whole number of 1 or more
-     - one per processor
-   * - ``fit``, ``check-model``
-     - ``--process``
-     - MOS corner, ``tt``, ``ss`` or ``ff``
-     - ``tt``
-   * - ``views``
-     - ``--out DIR``
-     - folder of the written views
-     - ``build/lib``
-   * - ``views``, ``view``, ``rescale``, ``playback``
-     - ``--pending FILE``
-     - pending list whose rows leave cells out
-     - ``signoff/pending``
-   * - ``samples``
-     - ``--out DIR``, ``--target DIR``
-     - folder of the written views, and the folder they are copied to
-     - ``build/lib``, ``lib``
-   * - ``subset``, ``merge``, ``edit``
-     - as under Liberty editor
-     - Liberty files to read and ``-o OUT`` to write
-     - none
-   * - ``view``, ``rescale``
-     - ``--vdd``, ``--temp``
-     - supply in V and temperature in C, both required
-     - none
-   * - ``view``, ``rescale``
-     - ``--process``
-     - MOS corner, required by ``view``
-     - for ``rescale``, the corner in the base's library name
-   * - ``view``, ``rescale``
-     - ``--cells A,B``
-     - cells to write
-     - the cells of ``signoff/jigstack.toml`` that the pending list keeps
-   * - ``playback``
-     - ``--cell``, ``--corner``
-     - a cell and a written corner, each repeatable
-     - every cell of ``signoff/jigstack.toml`` at every written corner
-   * - ``playback``
-     - ``--process``
-     - the written corners of this process only
-     - all three processes
-   * - ``playback``
-     - ``--temperature``
-     - extra temperature in C, repeatable
-     - the extra temperatures of each supply, as under Playback
-   * - ``playback``
-     - ``--library-folder DIR``
-     - views read back at the written corners
-     - ``build/lib``
-   * - ``playback``
-     - ``--libraries DIR``
-     - every library of the folder at the point its header names, with no extra temperatures
-     - none
-   * - ``playback``
-     - ``--limits FILE``, ``--corner-file FILE``
-     - state limit and fitted range, and the written corners
-     - ``spec/leakage_limits.toml``, ``signoff/jigstack.limits.toml``
-   * - ``playback``
-     - ``--report FILE``
-     - one report of every point
-     - ``reports/playback_PROCESS.md`` for each process
-   * - ``paper``
-     - ``--process``, ``--report FILE``
-     - MOS corner and the Markdown report
-     - ``tt``, ``reports/paper_PROCESS.md``
-   * - ``device-playback``
-     - as under Device playback
-     - one point with ``--vdd`` in V and ``--temperature`` in C
-     - the points of ``make device-playback``
-
-A negative number is a value in any form that Python reads as a float, so ``--temp -4e1`` is -40 C. A number is refused unless it is finite, and ``--jobs`` unless it is a whole number of 1 or more. Such a refusal is a usage error that names the option and its unit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - exit status
-     - meaning
-   * - 0
-     - done, and every check passed
-   * - 1
-     - refused input, a failed check, or a run stopped on an error, with the reason on stderr
-   * - 2
-     - usage error, such as an unknown option, a missing argument or a number that is not finite
-   * - 130
-     - interrupted
-
-Progress goes to stderr. Each batch of ngspice runs gives lines with its stage and its counts of decks cached, run and failed (``sweeps ss: 44 of 88 decks, 12 cached, 32 run, 0 failed``). The sweeps of a process, the playback, the convergence check and the leave-top-out run of a process are each one batch over all their points. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``), and ``views`` names each process as it predicts its corners (``views: 2 of 3 ss``). ``view`` and ``rescale`` solve every cell in one batch, which takes well under a second, and print no progress.
-
-On a terminal each stage is one line redrawn in place. In a file each fitted geometry and predicted process has a line of its own. A batch of ngspice runs gives a line each time another tenth of its decks has ended, counted in whole decks, and a last line with its totals, so a batch of ten decks or fewer gives a line for every deck. A count decides when a line is printed, never a clock, so the log of a run reads the same on any machine.
-
-No report, sample library or model file depends on the number of jobs. The command line that a report names in its first line leaves ``--jobs`` out.
-
-The fit prints, for each geometry, the largest relative error of each term in percent, the largest threshold error in mV, and the worst factor between the fitted and the swept drain current where their signs agree, with the count of sweep points beyond a factor of 10. ``check-model`` names the fresh value of each difference first and the committed value second. A differing number is given with its difference relative to the committed value, the quantity that ``make models`` bounds.
-
-A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. This holds from the command's first statement, while numpy, scipy or the kit are still loading, and a Ctrl-C then writes no file. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the batch in hand, and the batches not started are cancelled.
-
-Ngspice runs
-------------
-
-Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review).
-
-Each run is pinned to one processor with ``taskset``, and every deck's control block starts with ``set num_threads=1``. Ngspice otherwise runs the compiled PSP models on two OpenMP threads, whatever ``OMP_NUM_THREADS`` says, and two threads then share the one processor. The pool refuses a deck whose control block does not start with that line before any run begins, and ``tests/test_decks.py`` renders one deck from every template and holds each to it. The sweep deck of the 0.74/0.13 um NMOS at ss and -40 C took 2.02 s of CPU with the line and 3.60 s without it, and its 6404 figures were equal to the last digit. The three model files refitted from sweeps with the line (``make models`` on commit ``3b93fa3``) equal the committed ones within 1e-6, and the nine views written from them equal the committed samples byte for byte.
-
-The direct, flat and stack decks set ``.option abstol=1e-15 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
-
-The decks ran at ``abstol=1e-16`` before. At that setting, state ``A0&!A1&S`` of ``sg13g2_mux2_1`` at ss, 1.35 V and 150 C reached its operating point only by source stepping, and in a probe run outside CI it still did so with every internal node set to its own converged solution. At 1e-15 A the same deck converges directly, at 5120.02 pW against 5120.08 pW from the stepped run at 1e-16 A. In a probe run outside CI of 1760 direct runs, the eight cells at 44 points, every run converged directly at 1e-15 A, and every power was within 5.8e-4 of its value at 1e-16 A. At the highest supply of 1.65 V, a current of 1e-15 A is 1.65e-15 W, a thousandth of the 1 pW floor of the state limit. A run that still steps at 1e-15 A is refused, and no other setting is tried in its place.
-
-``tests/test_direct_runs.py`` holds the setting. Three cold states that stepped at 1e-18 A, the mux state above and every state of ``sg13g2_mux2_1`` at tt, 1.2 V and -40 C must converge directly, and the first of the cold states must still step and be refused at 1e-18 A. In ``test_a_tighter_second_run_agrees_within_1e_4`` the three cold states and the mux state are run again at ``.option abstol=1e-15 reltol=1e-6 vntol=1e-12 itl1=2000`` and must agree in power within 1e-4. Every second run converged directly. The largest difference was 4.8e-5, for ``A1&!A2&!B1&Y`` of ``sg13g2_a21oi_1`` at tt, 1.5 V and -40 C (81.5482 pW against 81.5521 pW), and the mux state differed by 1.2e-5. Ngspice prints each power to six significant digits.
-
-``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, no run stepped.
-
-Pool runs print their progress to standard error, with the stage, its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``), as under Command line.
-
-A run that fails is run once more when its output names a convergence failure (``singular matrix``, ``timestep too small``, ``iteration limit`` or ``no convergence``, in upper or lower case). The second run takes the same deck with ``.options gminsteps=20`` after the title line. Ngspice 45 reads the default count of 1 as dynamic gmin stepping and a larger count as the fixed SPICE3 gmin ladder, so the second run tries another homotopy rather than the same one again. It runs in the same run folder and is checked as the first run is, so a direct, flat or stack run whose second run steps is still refused. The first log is kept as ``run.first.log`` in the run folder until the worker's next job. A second run that passes is cached under the key of the deck as written, and it leaves no mark in the cache record or the progress line. A run that fails both times is reported as failed after a retry with ``.options gminsteps=20``, with its second deck and log in ``build/failed/KEY.sp`` and ``build/failed/KEY.log`` and its first log in ``build/failed/KEY.first.log``.
-
-Sweeps
-------
-
-Each of the nine distinct device geometries (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling, eleven geometries in all. ``sg13g2_mux2_1`` adds no geometry of its own. The sweeps and the fit are repeated for each of the kit's tt, ss and ff MOS corners (``mos_tt``, ``mos_ss`` and ``mos_ff``), and each process has its own model file. One deck per geometry and temperature holds five analyses.
-
-.. list-table::
-   :header-rows: 1
-
-   * - analysis
-     - gate
-     - drain
-     - source to bulk
-     - reads
-   * - subthreshold
-     - -0.35 to 0.6 V in 50 mV steps
-     - 14 values from 10 mV to 1.8 V
-     - 11 values from 0 to 1.65 V
-     - drain and source currents
-   * - threshold
-     - constant current of 100 nA per square
-     - 50 mV
-     - 11 values from 0 to 1.65 V
-     - gate voltage
-   * - gate on
-     - 0 to 1.8 V
-     - tied to source and bulk
-     - 0
-     - gate current
-   * - edge and junction
-     - 0
-     - 0 to 1.8 V
-     - 0
-     - gate and bulk currents
-   * - bare junction
-     - tied to both diffusions
-     - 0 to 1.8 V against the bulk
-     - 0
-     - bulk current, and PSP's junction current of each diffusion
-
-PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
-
-The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-15 A. In ``python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
-
 Device model
 ------------
 
@@ -329,6 +66,68 @@ The kit's junction model divides a diffusion's current into a bottom part by are
 
 The NMOS share falls toward the area share as the temperature rises and is lowest at the lowest voltage. The PMOS share stays within 0.0005 of 1/2 from 25 C up. A split by area put the drain diode of the 2.24/0.13 um PMOS of ``sg13g2_nor2_2`` 28.5 % below a single-device run at ss, 1.08 V and 125 C, and the measured share puts it 0.27 % below (see Device playback). ``tests/test_junction.py`` plays back every state of that cell at that point and holds each diode term of 1 fA or more within 5 % of PSP's junction current of the device run alone.
 
+Sweeps
+------
+
+Each of the nine distinct device geometries (type, w, l, ng) of the characterised cells (``sg13g2_inv_8``, ``sg13g2_nand3_1``, ``sg13g2_nor2_2``, ``sg13g2_xor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_nand2_1`` and ``sg13g2_buf_1``) is swept at the fitted temperatures -40, -15, 10, 25, 55, 70, 100 and 125 C, together with 260 nm versions of the 0.74 um NMOS and 1.12 um PMOS for length scaling, eleven geometries in all. ``sg13g2_mux2_1`` adds no geometry of its own. The sweeps and the fit are repeated for each of the kit's tt, ss and ff MOS corners (``mos_tt``, ``mos_ss`` and ``mos_ff``), and each process has its own model file. One deck per geometry and temperature holds five analyses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - analysis
+     - gate
+     - drain
+     - source to bulk
+     - reads
+   * - subthreshold
+     - -0.35 to 0.6 V in 50 mV steps
+     - 14 values from 10 mV to 1.8 V
+     - 11 values from 0 to 1.65 V
+     - drain and source currents
+   * - threshold
+     - constant current of 100 nA per square
+     - 50 mV
+     - 11 values from 0 to 1.65 V
+     - gate voltage
+   * - gate on
+     - 0 to 1.8 V
+     - tied to source and bulk
+     - 0
+     - gate current
+   * - edge and junction
+     - 0
+     - 0 to 1.8 V
+     - 0
+     - gate and bulk currents
+   * - bare junction
+     - tied to both diffusions
+     - 0 to 1.8 V against the bulk
+     - 0
+     - bulk current, and PSP's junction current of each diffusion
+
+PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
+
+The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-15 A. In ``python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
+
+Ngspice runs
+------------
+
+Every deck is a template in ``jigstack/decks/`` with a title line. The pool renders it, runs ``ngspice -b`` in the worker's own run folder with the kit's ``.spiceinit`` beside it, and reads lines of the form ``name = value``. A run fails when ngspice exits non-zero, prints an error, or does not print every expected figure exactly once as a finite number. A direct, flat or stack run also fails when its notes show gmin stepping, source stepping or a transient operating point, because such a point is no reference (finding W3 of the design review).
+
+Each run is pinned to one processor with ``taskset``, and every deck's control block starts with ``set num_threads=1``. Ngspice otherwise runs the compiled PSP models on two OpenMP threads, whatever ``OMP_NUM_THREADS`` says, and two threads then share the one processor. The pool refuses a deck whose control block does not start with that line before any run begins, and ``tests/test_decks.py`` renders one deck from every template and holds each to it. The sweep deck of the 0.74/0.13 um NMOS at ss and -40 C took 2.02 s of CPU with the line and 3.60 s without it, and its 6404 figures were equal to the last digit. The three model files refitted from sweeps with the line (``make models`` on commit ``3b93fa3``) equal the committed ones within 1e-6, and the nine views written from them equal the committed samples byte for byte.
+
+The direct, flat and stack decks set ``.option abstol=1e-15 vntol=1e-9 itl1=2000`` and a ``.nodeset`` of every node that has a switch-level value at that level. These nodes are the outputs and every internal stage output (``sb`` and ``net6`` of ``sg13g2_mux2_1``, for example), as the switch-level pass of the state solver finds them, and a node inside a cell is named through its instance (``xcell.net6``). A stack deck has every gate off, so it has no such node. At ngspice's default ``abstol`` of 1 pA the internal nodes of the kit's PSP subcircuits settle anywhere inside the tolerance at leakage currents, so a current depends on the solver's history (finding W1). At 1e-18 A some cold operating points were reached only by stepping (finding W4), and a nodeset of the outputs alone still let ``sg13g2_mux2_1`` step at ``fast_1p32V_150C`` (finding P1). The sweep decks keep ``abstol=1e-18``, for the reason given under Sweeps.
+
+The decks ran at ``abstol=1e-16`` before. At that setting, state ``A0&!A1&S`` of ``sg13g2_mux2_1`` at ss, 1.35 V and 150 C reached its operating point only by source stepping, and in a probe run outside CI it still did so with every internal node set to its own converged solution. At 1e-15 A the same deck converges directly, at 5120.02 pW against 5120.08 pW from the stepped run at 1e-16 A. In a probe run outside CI of 1760 direct runs, the eight cells at 44 points, every run converged directly at 1e-15 A, and every power was within 5.8e-4 of its value at 1e-16 A. At the highest supply of 1.65 V, a current of 1e-15 A is 1.65e-15 W, a thousandth of the 1 pW floor of the state limit. A run that still steps at 1e-15 A is refused, and no other setting is tried in its place.
+
+``tests/test_direct_runs.py`` holds the setting. Three cold states that stepped at 1e-18 A, the mux state above and every state of ``sg13g2_mux2_1`` at tt, 1.2 V and -40 C must converge directly, and the first of the cold states must still step and be refused at 1e-18 A. In ``test_a_tighter_second_run_agrees_within_1e_4`` the three cold states and the mux state are run again at ``.option abstol=1e-15 reltol=1e-6 vntol=1e-12 itl1=2000`` and must agree in power within 1e-4. Every second run converged directly. The largest difference was 4.8e-5, for ``A1&!A2&!B1&Y`` of ``sg13g2_a21oi_1`` at tt, 1.5 V and -40 C (81.5482 pW against 81.5521 pW), and the mux state differed by 1.2e-5. Ngspice prints each power to six significant digits.
+
+``make convergence`` runs every state of the eight characterised cells directly at the nine locked corners and at 175 C at the supply of each process's 150 C corner, 480 runs. It fails when a run steps without a pending row ``release:direct-run:CELL/STATE/POINT``, or when a listed state converges. In the run that wrote ``reports/convergence.md``, no run stepped.
+
+Pool runs print their progress to standard error, with the stage, its decks, cached decks, decks run and failed decks (``sweeps ss: 88 decks, 12 cached, 76 run, 0 failed``), as under Command line.
+
+A run that fails is run once more when its output names a convergence failure (``singular matrix``, ``timestep too small``, ``iteration limit`` or ``no convergence``, in upper or lower case). The second run takes the same deck with ``.options gminsteps=20`` after the title line. Ngspice 45 reads the default count of 1 as dynamic gmin stepping and a larger count as the fixed SPICE3 gmin ladder, so the second run tries another homotopy rather than the same one again. It runs in the same run folder and is checked as the first run is, so a direct, flat or stack run whose second run steps is still refused. The first log is kept as ``run.first.log`` in the run folder until the worker's next job. A second run that passes is cached under the key of the deck as written, and it leaves no mark in the cache record or the progress line. A run that fails both times is reported as failed after a retry with ``.options gminsteps=20``, with its second deck and log in ``build/failed/KEY.sp`` and ``build/failed/KEY.log`` and its first log in ``build/failed/KEY.first.log``.
+
 Reproducible refit
 ------------------
 
@@ -358,7 +157,7 @@ A parameter that the data leave undetermined is removed from the model, not tole
 
 ``make refit-kernels`` (``python -m jigstack.kernels``, a step of ``make test`` after ``make models``) refits every geometry of each process under the same settings, from the sweeps that ``make models`` left in the cache, and compares each refit with its committed model file as ``check-model`` does. The settings follow the flags line of ``/proc/cpuinfo`` and are listed once, in ``jigstack/kernels.py``. Each refit of one process under one setting runs in its own Python process, ``JOBS`` of them at once. Before it fits, each reads its setting back from the loaded libraries, the core name from numpy's and scipy's OpenBLAS and the dispatch targets from numpy, because numpy 2.4 turns off only its dispatch targets, such as ``X86_V3`` and ``X86_V4``, and ignores a feature name such as ``AVX512F`` without a message. With the pinned wheels OpenBLAS runs its Haswell kernels for ``Zen``, so that setting repeats ``Haswell``, and names its Prescott kernels ``Katmai``. The run fails when a refit differs from its file, when a setting cannot be read back, and when ``/proc/cpuinfo`` has no flags line, and it names the process and setting of every failed refit.
 
-Pinned to two processors, the target adds 2 min 28 s to ``make test``, with 278 s of user CPU for its 21 refits from a full cache. That run was ``taskset -c 0,1 make refit-kernels JOBS=2`` on the eight-processor AVX-512 machine of this change, whose other processors ran other work at the time. Its time on eight processors was not measured. The unit tests of the polish and of the target, ``tests/test_polish.py`` and ``tests/test_kernels.py``, took 1 s and 7 s on the same two processors.
+Pinned to two processors, the target adds 2 min 28 s to ``make test``, with 278 s of user CPU for its 21 refits from a full cache. That run was ``taskset -c 0,1 make refit-kernels JOBS=2`` on the eight-processor AVX-512 machine of this change, whose other processors ran other work at the time. In the fresh-clone run of ``.ci/run`` on commit ``94a3303`` on all eight processors of that machine, it took 47 s. The unit tests of the polish and of the target, ``tests/test_polish.py`` and ``tests/test_kernels.py``, took 1 s and 7 s on the same two processors.
 
 Leave-top-out run
 -----------------
@@ -1030,75 +829,6 @@ In the run that wrote ``reports/device_playback.md`` (``make device-playback``, 
 
 The split by area gave the drain 36 % of the bare junction of this device, where PSP gives it half. At ss, 1.65 V and 52 C, a point outside the playback where ``!A&B`` read +4.40 % in the release with nine corners, the largest difference is the drain tunnelling of XP1, -4.3722e-11 A against -3.7894e-11 A (+15.38 %).
 
-Sign-off and faults
--------------------
-
-``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to each of the nine locked corners, lists the eight characterised cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
-
-.. list-table::
-   :header-rows: 1
-
-   * - fault
-     - planted in
-     - fails
-   * - ``swapped_when``
-     - the writer trades ``A&B&C`` and ``A&B&!C`` of ``sg13g2_nand3_1``
-     - the playback
-   * - ``pw_as_nw``
-     - the writer states nW and writes pW
-     - signoff's arcs check, on leakage
-   * - ``kappa_sign``
-     - the model evaluation flips the sign of kappa; built by ``make views`` with no refit
-     - the playback
-   * - ``doubled_length``
-     - the netlist reader doubles the length of XN1 of ``sg13g2_nand3_1``
-     - the playback
-
-Limits
-------
-
-The 5 % or 1 pW state limit, the 40 % kit median limit and the fitted temperature range come from ``spec/leakage_limits.toml``, and the corners from ``signoff/jigstack.limits.toml``. Both files are locked copies.
-
-Mapping
--------
-
-``make mapping`` maps ``jigstack/designs/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. In the run of ``make mapping`` on the committed views, each view maps the design to 9 cells: 3 ``sg13g2_a21oi_1``, 4 ``sg13g2_inv_8`` and 2 ``sg13g2_nand3_1``.
-
-Coverage
---------
-
-``jigstack coverage`` counts the cell instances of a mapped Verilog netlist and shows, for each cell type, whether one of the given Liberty libraries holds leakage for it. A library holds leakage for a cell that has a ``cell_leakage_power`` attribute or at least one ``leakage_power`` group. The netlist is read with the reader of the mapping, and instances are counted through the hierarchy from the top module, so the cells of a module that is instantiated twice count twice. A module of the netlist that holds no instance is a black box and is counted as a cell of its own name.
-
-.. list-table::
-   :header-rows: 1
-
-   * - argument
-     - meaning
-   * - ``NETLIST``
-     - the mapped netlist, such as the ``write_verilog`` output of Yosys
-   * - ``LIBRARY...``
-     - one or more Liberty files, looked up in the order given
-   * - ``--top NAME``
-     - the top module, by default the one module that no other module instantiates
-   * - ``--allow-missing``
-     - exit with status 0 when some instances have no leakage
-
-The table gives each cell type with its instance count, ``yes`` or ``no`` for leakage, and where it was found. That is the first library that holds leakage for the cell, with the number of its ``leakage_power`` states, and otherwise the first library that holds the cell at all. A cell that no library holds is shown as ``not in any library``. The last line gives the instances without leakage as a count and a share of all instances, with the libraries named.
-
-.. list-table::
-   :header-rows: 1
-
-   * - status
-     - when
-   * - 0
-     - every instance has leakage, or ``--allow-missing`` is given
-   * - 1
-     - an instance has no leakage, or a file is missing or unreadable, the top module is not found or not unique, or the top holds no cell instance
-   * - 2
-     - the command line is not understood
-
-In a run on ``jigstack/designs/majority_parity.v`` mapped by Yosys 0.69 with the kit's typical library, ``lib/jigstack_sg13g2_typ_1p20V_25C.lib`` held leakage for ``sg13g2_a21oi_1`` and ``sg13g2_nand3_1`` only, and the command exited with status 1 after ``4 of 6 instances (66.7 %) have no leakage in lib/jigstack_sg13g2_typ_1p20V_25C.lib``.
-
 Kit comparison
 --------------
 
@@ -1249,6 +979,46 @@ In the run of ``make design-power`` on the committed views, in the CI run of com
      - 685.07
      - -0.90 %
 
+Mapping
+-------
+
+``make mapping`` maps ``jigstack/designs/majority_parity.v``, a three-input majority with a parity output, with each written view through Yosys's ``synth`` and ABC, and fails when the netlist holds a cell that the view lacks, an unmapped Yosys cell, or no cell. ABC breaks every design into two-input gates and maps nothing with a library that has no two-input NAND or AND, and it refuses a library without a buffer, so ``sg13g2_nand2_1`` and ``sg13g2_buf_1`` are written beside the cells of the release. In the run of ``make mapping`` on the committed views, each view maps the design to 9 cells: 3 ``sg13g2_a21oi_1``, 4 ``sg13g2_inv_8`` and 2 ``sg13g2_nand3_1``.
+
+Coverage
+--------
+
+``jigstack coverage`` counts the cell instances of a mapped Verilog netlist and shows, for each cell type, whether one of the given Liberty libraries holds leakage for it. A library holds leakage for a cell that has a ``cell_leakage_power`` attribute or at least one ``leakage_power`` group. The netlist is read with the reader of the mapping, and instances are counted through the hierarchy from the top module, so the cells of a module that is instantiated twice count twice. A module of the netlist that holds no instance is a black box and is counted as a cell of its own name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``NETLIST``
+     - the mapped netlist, such as the ``write_verilog`` output of Yosys
+   * - ``LIBRARY...``
+     - one or more Liberty files, looked up in the order given
+   * - ``--top NAME``
+     - the top module, by default the one module that no other module instantiates
+   * - ``--allow-missing``
+     - exit with status 0 when some instances have no leakage
+
+The table gives each cell type with its instance count, ``yes`` or ``no`` for leakage, and where it was found. That is the first library that holds leakage for the cell, with the number of its ``leakage_power`` states, and otherwise the first library that holds the cell at all. A cell that no library holds is shown as ``not in any library``. The last line gives the instances without leakage as a count and a share of all instances, with the libraries named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - status
+     - when
+   * - 0
+     - every instance has leakage, or ``--allow-missing`` is given
+   * - 1
+     - an instance has no leakage, or a file is missing or unreadable, the top module is not found or not unique, or the top holds no cell instance
+   * - 2
+     - the command line is not understood
+
+In a run on ``jigstack/designs/majority_parity.v`` mapped by Yosys 0.69 with the kit's typical library, ``lib/jigstack_sg13g2_typ_1p20V_25C.lib`` held leakage for ``sg13g2_a21oi_1`` and ``sg13g2_nand3_1`` only, and the command exited with status 1 after ``4 of 6 instances (66.7 %) have no leakage in lib/jigstack_sg13g2_typ_1p20V_25C.lib``.
+
 Paper report
 ------------
 
@@ -1289,3 +1059,233 @@ Paper report
      - 6.24 : 1.54 : 1
 
 The recomputed column uses V_T at 300 K. The ngspice currents are those into the top drain of each stack, and Vds3 in ngspice is the voltage across the lowest device of the three-stack.
+
+Limits
+------
+
+The 5 % or 1 pW state limit, the 40 % kit median limit and the fitted temperature range come from ``spec/leakage_limits.toml``, and the corners from ``signoff/jigstack.limits.toml``. Both files are locked copies.
+
+Sign-off and faults
+-------------------
+
+``signoff/jigstack.toml`` includes the locked limits, gives ``lib`` to each of the nine locked corners, lists the eight characterised cells and holds ``lib/`` to ``build/lib/``. Four planted faults, each a patch in ``tests/faults/`` applied by ``signoff`` to a copy, must each fail a check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted in
+     - fails
+   * - ``swapped_when``
+     - the writer trades ``A&B&C`` and ``A&B&!C`` of ``sg13g2_nand3_1``
+     - the playback
+   * - ``pw_as_nw``
+     - the writer states nW and writes pW
+     - signoff's arcs check, on leakage
+   * - ``kappa_sign``
+     - the model evaluation flips the sign of kappa; built by ``make views`` with no refit
+     - the playback
+   * - ``doubled_length``
+     - the netlist reader doubles the length of XN1 of ``sg13g2_nand3_1``
+     - the playback
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - sweeps and fit
+     - ``make fit``
+     - kit MOS models through the kit's ``.spiceinit``, cell netlists
+     - ``models/sg13g2_lv_tt.json``, ``models/sg13g2_lv_ss.json``, ``models/sg13g2_lv_ff.json``
+   * - views
+     - ``make views``
+     - the committed model file, kit Liberty header and cells, LEF, ``signoff/pending``
+     - ``build/lib/jigstack_sg13g2_CORNER.lib``
+   * - model check
+     - ``make models``
+     - a fresh fit of each process
+     - exit status: fails when any parameter differs from its committed file by more than 1e-6
+   * - playback
+     - ``make playback``
+     - written views, model files, direct ngspice runs
+     - ``reports/playback_tt.md``, ``reports/playback_ss.md``, ``reports/playback_ff.md``, exit status
+   * - device playback
+     - ``make device-playback``
+     - model files, single-device ngspice runs
+     - ``reports/device_playback.md``
+   * - convergence
+     - ``make convergence``
+     - direct ngspice runs, ``signoff/pending``
+     - ``reports/convergence.md``, exit status
+   * - rescale
+     - ``make rescale``
+     - the kit's ``typ_1p20V_25C`` library, the committed model file, direct ngspice runs
+     - ``build/rescale/``, ``reports/playback_rescale.md``, exit status
+   * - mapping
+     - ``make mapping``
+     - written views, ``jigstack/designs/majority_parity.v``
+     - exit status: fails unless Yosys and ABC map the design to the view's own cells
+   * - sign-off
+     - ``signoff run signoff/rescale.toml`` and ``signoff run signoff/jigstack.toml``
+     - everything above
+     - ``build/signoff/rescale/report.json``, ``build/signoff/jigstack/report.json``
+
+``make samples`` copies the views to ``lib/``, where ``signoff``'s rebuilt check holds them equal to ``build/lib/``. Every ngspice run goes through a thread pool with one run folder per worker and one thread per ngspice process. Results are cached under ``build/cache`` by the SHA-256 of the deck, the ``.spiceinit``, the OSDI files, every file that the deck reads through ``.lib`` or ``.include``, and the whole ``ngspice -v`` output. A garbled cache record stops the run with its file named, and the job runs again once that file is deleted.
+
+Project folder
+--------------
+
+The locked limits, the sign-off configuration and corner file, the pending list and the model files are read from the project folder, whatever the current folder. ``make venv`` installs the package editable, so the project folder is the folder above the installed ``jigstack`` package. The global option ``--project DIR`` of ``jigstack`` names another folder and takes precedence. A folder that holds no ``spec/leakage_limits.toml`` is refused with exit status 1, and the message names ``--project``. The defaults below lie in the project folder, while a path given on the command line is taken relative to the current folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file or option
+     - default in the project folder
+   * - locked limits
+     - ``spec/leakage_limits.toml``
+   * - sign-off configuration and corner file
+     - ``signoff/jigstack.toml``, ``signoff/jigstack.limits.toml``
+   * - ``--pending``
+     - ``signoff/pending``
+   * - ``--models``
+     - ``models``
+   * - ``--build``
+     - ``build``
+   * - ``--out`` of ``views`` and ``samples``, ``--library-folder`` of ``playback``
+     - ``build/lib``
+   * - ``--target`` of ``samples``
+     - ``lib``
+   * - reports
+     - ``reports``
+
+Command line
+------------
+
+``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build``, ``--models`` and ``--jobs`` passed on and also take them after the subcommand. ``jigstack --help`` lists the user subcommands (``subset``, ``merge``, ``edit``, ``view``, ``rescale`` and ``coverage``) and, in a section of their own, the developer steps that the Makefile runs (``fit``, ``check-model``, ``views``, ``samples``, ``playback``, ``paper`` and ``device-playback``). ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
+
+The command loads only what its subcommand needs. ``--help`` and the file-level subcommands ``subset``, ``merge``, ``edit`` and ``coverage`` load neither scipy nor the fitting code, and only the developer steps that fit load them. In 11 runs of ``cd /tmp && jigstack --help </dev/null >/dev/null`` on two processors, the whole process took a median of 0.24 s of wall time and 0.24 s of CPU time, against 1.44 s and 1.70 s when every subcommand's modules were loaded at start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcommand
+     - option
+     - meaning
+     - default
+   * - any, before the subcommand
+     - ``--project DIR``
+     - project folder, as under Project folder
+     - the folder above the installed package
+   * - any, before the subcommand
+     - ``--build DIR``
+     - folder of the ngspice result cache and run folders
+     - ``build``
+   * - any, before the subcommand
+     - ``--models DIR``
+     - folder of the model files ``sg13g2_lv_PROCESS.json``
+     - ``models``
+   * - any, before the subcommand
+     - ``--jobs N``
+     - ngspice runs at once, and for ``views`` the state-solving processes, a whole number of 1 or more
+     - one per processor
+   * - ``fit``, ``check-model``
+     - ``--process``
+     - MOS corner, ``tt``, ``ss`` or ``ff``
+     - ``tt``
+   * - ``views``
+     - ``--out DIR``
+     - folder of the written views
+     - ``build/lib``
+   * - ``views``, ``view``, ``rescale``, ``playback``
+     - ``--pending FILE``
+     - pending list whose rows leave cells out
+     - ``signoff/pending``
+   * - ``samples``
+     - ``--out DIR``, ``--target DIR``
+     - folder of the written views, and the folder they are copied to
+     - ``build/lib``, ``lib``
+   * - ``subset``, ``merge``, ``edit``
+     - as under Liberty editor
+     - Liberty files to read and ``-o OUT`` to write
+     - none
+   * - ``view``, ``rescale``
+     - ``--vdd``, ``--temp``
+     - supply in V and temperature in C, both required
+     - none
+   * - ``view``, ``rescale``
+     - ``--process``
+     - MOS corner, required by ``view``
+     - for ``rescale``, the corner in the base's library name
+   * - ``view``, ``rescale``
+     - ``--cells A,B``
+     - cells to write
+     - the cells of ``signoff/jigstack.toml`` that the pending list keeps
+   * - ``playback``
+     - ``--cell``, ``--corner``
+     - a cell and a written corner, each repeatable
+     - every cell of ``signoff/jigstack.toml`` at every written corner
+   * - ``playback``
+     - ``--process``
+     - the written corners of this process only
+     - all three processes
+   * - ``playback``
+     - ``--temperature``
+     - extra temperature in C, repeatable
+     - the extra temperatures of each supply, as under Playback
+   * - ``playback``
+     - ``--library-folder DIR``
+     - views read back at the written corners
+     - ``build/lib``
+   * - ``playback``
+     - ``--libraries DIR``
+     - every library of the folder at the point its header names, with no extra temperatures
+     - none
+   * - ``playback``
+     - ``--limits FILE``, ``--corner-file FILE``
+     - state limit and fitted range, and the written corners
+     - ``spec/leakage_limits.toml``, ``signoff/jigstack.limits.toml``
+   * - ``playback``
+     - ``--report FILE``
+     - one report of every point
+     - ``reports/playback_PROCESS.md`` for each process
+   * - ``paper``
+     - ``--process``, ``--report FILE``
+     - MOS corner and the Markdown report
+     - ``tt``, ``reports/paper_PROCESS.md``
+   * - ``device-playback``
+     - as under Device playback
+     - one point with ``--vdd`` in V and ``--temperature`` in C
+     - the points of ``make device-playback``
+
+A negative number is a value in any form that Python reads as a float, so ``--temp -4e1`` is -40 C. A number is refused unless it is finite, and ``--jobs`` unless it is a whole number of 1 or more. Such a refusal is a usage error that names the option and its unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit status
+     - meaning
+   * - 0
+     - done, and every check passed
+   * - 1
+     - refused input, a failed check, or a run stopped on an error, with the reason on stderr
+   * - 2
+     - usage error, such as an unknown option, a missing argument or a number that is not finite
+   * - 130
+     - interrupted
+
+Progress goes to stderr. Each batch of ngspice runs gives lines with its stage and its counts of decks cached, run and failed (``sweeps ss: 44 of 88 decks, 12 cached, 32 run, 0 failed``). The sweeps of a process, the playback, the convergence check and the leave-top-out run of a process are each one batch over all their points. The fit names each geometry as it fits it (``fit tt: 3 of 11 sg13_lv_nmos:w=0.74u:l=0.26u:ng=1``), and ``views`` names each process as it predicts its corners (``views: 2 of 3 ss``). ``view`` and ``rescale`` solve every cell in one batch, which takes well under a second, and print no progress.
+
+On a terminal each stage is one line redrawn in place. In a file each fitted geometry and predicted process has a line of its own. A batch of ngspice runs gives a line each time another tenth of its decks has ended, counted in whole decks, and a last line with its totals, so a batch of ten decks or fewer gives a line for every deck. A count decides when a line is printed, never a clock, so the log of a run reads the same on any machine.
+
+No report, sample library or model file depends on the number of jobs. The command line that a report names in its first line leaves ``--jobs`` out.
+
+The fit prints, for each geometry, the largest relative error of each term in percent, the largest threshold error in mV, and the worst factor between the fitted and the swept drain current where their signs agree, with the count of sweep points beyond a factor of 10. ``check-model`` names the fresh value of each difference first and the committed value second. A differing number is given with its difference relative to the committed value, the quantity that ``make models`` bounds.
+
+A Ctrl-C prints ``jigstack: interrupted`` and nothing else, and the exit status is 130. This holds from the command's first statement, while numpy, scipy or the kit are still loading, and a Ctrl-C then writes no file. Runs not yet started are cancelled, and every ngspice still running is killed and leaves no cache record and no failed deck. Each ngspice runs in its own process group, so that a Ctrl-C on the terminal reaches only ``jigstack``, which then kills the runs. The state-solving processes of ``views`` ignore the Ctrl-C and finish the batch in hand, and the batches not started are cancelled.

@@ -35,7 +35,7 @@ Two commands do all the set-up on a fresh machine, with the tools below on the P
     make models
     make test
 
-Each creates the virtual environment `.venv` it needs. `JOBS` sets the number of ngspice runs and prediction workers at once (`make test JOBS=4`); it defaults to the number of cores. From a fresh clone, with no cached runs, `make models` took about 2 min on eight cores and 6 min on two, and `make test` about 6.5 min and 13 min (the CI runs of this release, in the CI time section of "Design review" in `doc/`).
+Each creates the virtual environment `.venv` it needs. `JOBS` sets the number of ngspice runs and prediction workers at once (`make test JOBS=4`); it defaults to the number of cores. The CI time section of the design review in `doc/` gives the time of each step from a fresh clone on eight and on two cores.
 
 | command | what it does |
 |---|---|
