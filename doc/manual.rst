@@ -1110,7 +1110,7 @@ Flow
    * - model check
      - ``make models``
      - a fresh fit of each process
-     - exit status: fails when any parameter differs from its committed file by more than 1e-6
+     - exit status: fails when a refit differs from its committed file (Reproducible refit)
    * - playback
      - ``make playback``
      - written views, model files, direct ngspice runs

@@ -39,7 +39,7 @@ Each creates the virtual environment `.venv` it needs. `JOBS` sets the number of
 
 | command | what it does |
 |---|---|
-| `make models` | the main job: runs the sweeps, refits the device model of each process from fresh ngspice sweeps, fails when a refit differs from `models/sg13g2_lv_tt.json`, `models/sg13g2_lv_ss.json` or `models/sg13g2_lv_ff.json` by more than 1e-6 in any parameter, and writes the views to `build/lib/` |
+| `make models` | the main job: runs the sweeps, refits the device model of each process from fresh ngspice sweeps, fails when a refit differs from `models/sg13g2_lv_tt.json`, `models/sg13g2_lv_ss.json` or `models/sg13g2_lv_ff.json` (the manual's Reproducible refit section gives the rule), and writes the views to `build/lib/` |
 | `make test` | the tests: unit tests, `make models`, the refit of each process under every OpenBLAS kernel that the processor runs and with numpy's AVX-512 and AVX2 dispatch off, the leave-top-out run (the model fitted without its 100 C and 125 C sweeps, against direct runs at both), the playback against direct ngspice runs, the direct-run convergence check at the nine corners and 175 C, the rescale of the kit's typical library to two points with its mapping and playback, the Yosys mapping of a small design with each view, its total leakage in OpenSTA against a flat ngspice run, the median error against the kit's tables, the paper report, `signoff run signoff/rescale.toml` and `signoff run signoff/jigstack.toml` |
 
 Other targets are `make fit` (rewrites the committed model files), `make views` (writes views from the committed model files without refitting), `make samples` (copies `build/lib/` to the committed samples in `lib/`), `make playback`, `make convergence`, `make rescale`, `make mapping`, `make design-power`, `make kit-median`, `make leave-top-out`, `make refit-kernels`, `make paper` and `make bench` (the speed of the prediction against direct ngspice runs in CPU time, not part of `make test`).
@@ -50,7 +50,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` naming the folder tha
 
 | tool | use |
 |---|---|
-| Python 3.11 | the package, with numpy 2.4.6, scipy 1.17.1 and jinja2 3.1.6 from PyPI, pinned in `pyproject.toml` because a refit must equal the committed model files to one part in a million on any machine |
+| Python 3.11 | the package, with numpy 2.4.6, scipy 1.17.1 and jinja2 3.1.6 from PyPI, pinned in `pyproject.toml` because a refit must equal the committed model files on any machine |
 | ngspice | sweeps and direct runs, with the kit's compiled PSP models loaded through its `.spiceinit` |
 | OpenSTA (`sta`) and Yosys | reading the written views |
 | `signoff` | the project's sign-off |
