@@ -722,7 +722,7 @@ The device playback looks inside a state. Each state of a cell is solved as for 
 
 The deck sets ``.option abstol=1e-15 vntol=1e-9 itl1=2000``, as the direct runs do. At the sweeps' 1e-18 A, a conducting 1.12/0.13 um PMOS of ``sg13g2_nand3_1`` at ff, 1.32 V and -40 C, with 1.5 nV across it, reached its operating point only by source stepping, because the node behind the gate resistance of the kit's PSP card cannot meet that tolerance in floating point. At 1e-16 A the same run converged directly and gave the same operating-point currents to the six printed digits, and the report is made at 1e-15 A, the setting of the direct runs.
 
-``make device-playback`` runs ``jigstack device-playback`` with no point, which plays back the characterised cells at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.32 V and -40 C, and ``sg13g2_nor2_2`` at each point of its playback misses and at ss, 1.65 V and 52 C. It reads the model files in ``--models`` as they stand.
+``make device-playback`` runs ``jigstack device-playback`` with no point, which plays back the characterised cells at tt, 1.2 V and 25 C, at ss, 1.08 V and 125 C and at ff, 1.32 V and -40 C. It reads the model files in ``--models`` as they stand.
 
 .. list-table::
    :header-rows: 1
@@ -783,9 +783,9 @@ A point needs all of ``--process``, ``--vdd`` and ``--temperature``. Each device
 
 The model terms are those that the solver adds into its terminal currents, and they must rebuild them. PSP reports its operating-point currents in the NMOS frame, with drain and source swapped wherever that frame's drain-source voltage is negative, and the playback turns them back to the instance's own terminals. ``ids`` leaves out a drain-source conductance of about 1 fS that the terminal currents include, so the channel is read off the terminal of the lower diffusion, less its gate share and plus its junction share, as the fit reads the channel off the sweep's source. The higher diffusion's terminal current, the bulk terminal current and the two junction currents must equal the sums of their terms within 1e-4 of the summed magnitudes plus 1e-18 A. The gate terminal current is not checked, because its path through the gate resistance loses about 1e-16 A to rounding at a gate voltage of 1 V. The error of a term is the model current less the ngspice current, over the ngspice current, so a negative error is a model current too small in magnitude in either direction.
 
-The report lists, for each state, the term with the largest relative error and the term with the largest difference in amperes, and for each ``sg13g2_nor2_2`` point a table of every term of every device in the listed states with the solved terminal voltages. A term whose model and ngspice currents are both below 1e-18 A is marked and not ranked. Neither is the channel of a device that conducts at switch level, because it carries the current of the cell's leakage paths at microvolts, so its error measures the on-resistance.
+The report lists, for each state, the term with the largest relative error and the term with the largest difference in amperes, and, for a cell named by ``--cell`` at a given point, a table of every term of every device in every state with the solved terminal voltages. A term whose model and ngspice currents are both below 1e-18 A is marked and not ranked. Neither is the channel of a device that conducts at switch level, because it carries the current of the cell's leakage paths at microvolts, so its error measures the on-resistance.
 
-In the run that wrote ``reports/device_playback.md`` (``make device-playback``, that is ``python -m jigstack.cli device-playback --jobs=8``, on the committed model files), the drain diode of XP1 of ``sg13g2_nor2_2``, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply, gave the figures below. It was the largest difference in every state of the cell that missed its limit while the junction was split by area, and the last column gives its error in that release's run (``python -m jigstack.cli --jobs 4 device-playback``).
+``make device-playback`` on commit ``d1dda7e`` also played back ``sg13g2_nor2_2`` at the points where it had missed its limit before the junction split, and at ss, 1.65 V and 52 C. Those points are no longer part of the run, because no state misses there, and each can be played back with ``--cell sg13g2_nor2_2`` and the point. In that run, on the model files committed now, the drain diode of XP1 of ``sg13g2_nor2_2``, the 2.24/0.13 um PMOS with ng=2 whose drain is the output, at 0 V against a bulk at the supply, gave the figures below. It was the largest difference in every state of the cell that missed its limit while the junction was split by area, and the last column gives its error in that release's run (``python -m jigstack.cli --jobs 4 device-playback``).
 
 .. list-table::
    :header-rows: 1
