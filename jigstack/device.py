@@ -5,6 +5,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from jigstack import project
+from jigstack.kit import Geometry
 
 MODELS = "models"
 BOLTZMANN = 1.380649e-23
@@ -506,13 +507,7 @@ class Core:
 
 @dataclass
 class Device:
-    key: str
-    model: str
-    w: float
-    l: float
-    ng: int
-    ad: float
-    as_: float
+    geometry: Geometry
     threshold: Threshold
     core: Core
     channel: np.ndarray
@@ -534,7 +529,7 @@ class Device:
         return self.core.n0 + self.core.n1 * (kelvin(temp_c) - T0)
 
     def log_core(self, vgs, vds, vsb, temp_c):
-        terms = core_terms(self.core, np.log(self.w / self.l), temp_c)
+        terms = core_terms(self.core, np.log(self.geometry.w / self.geometry.l), temp_c)
         return log_current(terms, vgs, self.vth(vsb, vds, temp_c), vds)
 
     def log_channel(self, vgs, vds, vsb, temp_c):
@@ -590,7 +585,7 @@ class Device:
     # terminal currents
 
     def currents(self, vd, vg, vs, vb, temp_c):
-        sign = 1.0 if self.model.endswith("nmos") else -1.0
+        sign = float(self.geometry.sign)
         vd, vg, vs, vb = (sign * np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
         shape = np.broadcast_shapes(vd.shape, vg.shape, vs.shape, vb.shape, np.shape(temp_c))
         vd, vg, vs, vb = (np.broadcast_to(v, shape) for v in (vd, vg, vs, vb))
@@ -612,14 +607,15 @@ class Device:
     # model file
 
     def to_json(self):
+        geometry = self.geometry
         return {
-            "key": self.key,
-            "model": self.model,
-            "w": self.w,
-            "l": self.l,
-            "ng": self.ng,
-            "ad": self.ad,
-            "as": self.as_,
+            "key": geometry.key,
+            "model": geometry.model,
+            "w": geometry.w,
+            "l": geometry.l,
+            "ng": geometry.ng,
+            "ad": geometry.ad,
+            "as": geometry.as_,
             "threshold": vars(self.threshold),
             "core": vars(self.core),
             "channel": list(map(float, self.channel)),
@@ -635,17 +631,14 @@ class Device:
 
     @classmethod
     def from_json(cls, data):
+        geometry = Geometry(data["model"], data["w"], data["l"], data["ng"], data["ad"], data["as"])
+        if geometry.key != data["key"]:
+            raise ValueError(f"{data['key']}: its model, w, l and ng give the key {geometry.key}")
         names = {field.name for field in fields(Threshold)}
         if set(data["threshold"]) != names:
             raise ValueError(f"{data['key']}: threshold parameters {sorted(data['threshold'])}, not {sorted(names)}")
         return cls(
-            key=data["key"],
-            model=data["model"],
-            w=data["w"],
-            l=data["l"],
-            ng=data["ng"],
-            ad=data["ad"],
-            as_=data["as"],
+            geometry=geometry,
             threshold=Threshold(**data["threshold"]),
             core=Core(**data["core"]),
             channel=np.array(data["channel"]),
@@ -694,7 +687,7 @@ class Bank:
         first = self.devices[0]
         if any(family(device) != family(first) for device in self.devices):
             raise ValueError("a bank holds devices with different table or grid axes")
-        self.sign = np.array([1.0 if device.model.endswith("nmos") else -1.0 for device in self.devices])
+        self.sign = np.array([float(device.geometry.sign) for device in self.devices])
         self.k1 = np.array([device.threshold.k1 for device in self.devices])
         self.k2 = np.array([device.threshold.k2 for device in self.devices])
         self.eta = np.array([device.core.eta for device in self.devices])
@@ -750,7 +743,7 @@ class Bank:
         threshold = Threshold(*(column([getattr(device.threshold, field.name) for device in self.devices])
                                 for field in fields(Threshold)))
         core = Core(*(column([getattr(device.core, field.name) for device in self.devices]) for field in fields(Core)))
-        size = column([np.log(device.w / device.l) for device in self.devices])
+        size = column([np.log(device.geometry.w / device.geometry.l) for device in self.devices])
         found = dict(zip(("base", "body"), threshold_terms(threshold, temps)))
         found.update(zip(("vt", "scale", "prefix"), core_terms(core, size, temps)))
         found = {name: np.broadcast_to(value, (len(self.devices), len(temps))).ravel() for name, value in found.items()}
@@ -886,10 +879,7 @@ class ModelSet:
     devices: dict
     document: dict
 
-    def device(self, model, w, l, ng):
-        from jigstack.sweeps import geometry_key
-
-        key = geometry_key(model, w, l, ng)
+    def device(self, key):
         try:
             return self.devices[key]
         except KeyError:
@@ -908,7 +898,7 @@ def load(process, folder=None):
         raise ModelError(f"{path}: missing; run make fit") from None
     try:
         document = json.loads(text)
-        devices = {entry["key"]: Device.from_json(entry) for entry in document["devices"]}
+        devices = {device.geometry.key: device for device in map(Device.from_json, document["devices"])}
         return ModelSet(document["process"], devices, document)
     except (ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: unreadable model file ({error})") from None

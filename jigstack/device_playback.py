@@ -10,7 +10,6 @@ from jigstack import device as dev
 from jigstack import kit as kits
 from jigstack import files, leakage, project, spec, stacks
 from jigstack.pool import STEPPED, Job, JobError, Pool, render
-from jigstack.sweeps import Geometry
 
 # PSP operating-point currents, each in the NMOS frame and with drain and
 # source swapped where that frame's vds is negative
@@ -113,7 +112,7 @@ def model_terms(model, voltages, temp):
     # each term as the device model evaluates it inside Device.currents, in
     # the physical frame: channel from drain to source, gate into each
     # diffusion, each diffusion into the bulk
-    sign = 1.0 if model.model.endswith("nmos") else -1.0
+    sign = float(model.geometry.sign)
     d, g, s, b = (sign * v for v in voltages)
     channel = float(model.channel_current(g - s, d - s, s - b, temp))
     gate = {"drain": float(model.gate_side(g - d, temp)), "source": float(model.gate_side(g - s, temp))}
@@ -133,7 +132,7 @@ def model_terms(model, voltages, temp):
     solver = [sign * float(current) for current in model.currents(*voltages, temp)]
     for name, mine, theirs in zip(TERMINALS, rebuilt, solver):
         if not math.isclose(mine, theirs, rel_tol=1e-9, abs_tol=1e-30):
-            raise DevicePlaybackError(f"{model.key}: the {name} current of the device model is {theirs!r} A "
+            raise DevicePlaybackError(f"{model.geometry.key}: the {name} current of the device model is {theirs!r} A "
                                       f"but its terms add up to {mine!r} A")
 
     terms = {"channel": channel}
@@ -224,11 +223,9 @@ def terms(model_values, ngspice_values, overlap):
 # single-device runs
 
 def device_job(instance, voltages, process, temp, name):
-    geometry = Geometry(instance.model, instance.w, instance.l, instance.ng,
-                        instance.ad, instance.as_, instance.pd, instance.ps)
     deck = render(
         "device_point.sp",
-        **geometry.instance(),
+        **instance.geometry.instance(),
         process=process,
         temp=number(temp),
         vd=f"{voltages[0]:.17g}",
@@ -277,9 +274,9 @@ def plan(cell, process, vdd, temp, models, kit):
             state_power += sum(model_values[key] * crossing[key] for key in model_values)
             conducting = stacks.conducts(instance, solution.levels.get(instance.gate))
             name = f"{cell} {when} {instance.name} at {where}"
-            row = Row(cell, when, process, vdd, temp, instance.name, model.key, voltages, conducting, ())
+            row = Row(cell, when, process, vdd, temp, instance.name, model.geometry.key, voltages, conducting, ())
             job = device_job(instance, voltages, process, temp, name)
-            planned.append(Planned(instance.model, row, model_values, overlap, job))
+            planned.append(Planned(instance.geometry.model, row, model_values, overlap, job))
 
         # the terms must also give the state power that the solver found
         if not math.isclose(state_power, solution.power, rel_tol=1e-9, abs_tol=1e-30):

@@ -325,7 +325,7 @@ def usable_vgs(data, count):
 
 def sweep_currents(model, vgs, vds, vsb, temps):
     # terminal currents of a sweep point in the sweep's own frame
-    sign = 1.0 if model.model.endswith("nmos") else -1.0
+    sign = float(model.geometry.sign)
     zero = np.zeros_like(vgs)
     currents = model.currents(sign * vds, sign * vgs, zero, -sign * vsb, temps)
     return tuple(sign * current for current in currents)
@@ -395,13 +395,7 @@ def fit_device(geometry, sweep_list, structure=None):
     threshold, threshold_error, threshold_removed = fit_threshold(sweep_list, structure.get("threshold"))
     tables = fit_terms(geometry, sweep_list)
     model = dev.Device(
-        key=geometry.key,
-        model=geometry.model,
-        w=geometry.w,
-        l=geometry.l,
-        ng=geometry.ng,
-        ad=geometry.ad,
-        as_=geometry.as_,
+        geometry=geometry,
         threshold=threshold,
         core=dev.Core(*CORE_START),
         channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),

@@ -32,20 +32,52 @@ DEVICE_PARAMETERS = ("w", "l", "ng", "ad", "as", "pd", "ps", "m")
 
 
 @dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
+class Geometry:
     model: str
     w: float
     l: float
     ng: int
     ad: float
     as_: float
-    pd: float
-    ps: float
+
+    # a model file keeps no perimeters, so a geometry read from one has none
+    pd: float = None
+    ps: float = None
+
+    @property
+    def key(self):
+        return geometry_key(self.model, self.w, self.l, self.ng)
+
+    @property
+    def sign(self):
+        return 1 if self.model.endswith("nmos") else -1
+
+    def instance(self):
+        # the values of an instance line, as a deck template takes them
+        return {
+            "model": self.model,
+            "w": f"{self.w:.6g}",
+            "l": f"{self.l:.6g}",
+            "ng": self.ng,
+            "ad": f"{self.ad:.6g}",
+            "as_": f"{self.as_:.6g}",
+            "pd": f"{self.pd:.6g}",
+            "ps": f"{self.ps:.6g}",
+        }
+
+
+def geometry_key(model, w, l, ng):
+    return f"{model}:w={w * 1e6:.4g}u:l={l * 1e6:.4g}u:ng={ng}"
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    geometry: Geometry
     m: int
 
 
@@ -53,14 +85,14 @@ class Device:
 class Subcircuit:
     name: str
     ports: list[str]
-    devices: list[Device]
+    devices: list[Instance]
 
     @property
     def supplies(self):
         return self._bulk("pmos"), self._bulk("nmos")
 
     def _bulk(self, kind):
-        bulks = {device.bulk for device in self.devices if kind in device.model.lower()}
+        bulks = {device.bulk for device in self.devices if kind in device.geometry.model.lower()}
         if len(bulks) != 1:
             found = ", ".join(sorted(bulks)) or "none"
             raise KitError(f"{self.name}: expected one {kind} bulk net, found {found}")
@@ -81,7 +113,7 @@ def spice_number(text):
     return value
 
 
-def device(line):
+def instance(line):
     fields = line.split()
     if len(fields) < 6 or not fields[0].upper().startswith("X") or any("=" in field for field in fields[:6]):
         raise KitError(f"not a MOS device line: {line.strip()!r}")
@@ -101,12 +133,9 @@ def device(line):
             raise KitError(f"{key} is not a positive count in {line.strip()!r}")
 
     name, drain, gate, source, bulk, model = fields[:6]
-    return Device(
-        name, drain, gate, source, bulk, model,
-        w=values["w"], l=values["l"], ng=int(values["ng"]),
-        ad=values["ad"], as_=values["as"], pd=values["pd"], ps=values["ps"],
-        m=int(values["m"]),
-    )
+    geometry = Geometry(model, values["w"], values["l"], int(values["ng"]),
+                        values["ad"], values["as"], values["pd"], values["ps"])
+    return Instance(name, drain, gate, source, bulk, geometry, int(values["m"]))
 
 
 def _spice_lines(path):
@@ -153,7 +182,7 @@ def read_netlist(path):
             break
         elif current is not None:
             try:
-                current.devices.append(device(text))
+                current.devices.append(instance(text))
             except KitError as error:
                 failure = failure or KitError(f"{current.name}: {path}:{number}: {error}")
         else:

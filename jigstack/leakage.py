@@ -24,7 +24,7 @@ def cell_devices(models, subcircuit):
     for device in subcircuit.devices:
         if device.m != 1:
             raise dev.ModelError(f"{subcircuit.name}: {device.name} has m={device.m}")
-        found.append(models.device(device.model, device.w, device.l, device.ng))
+        found.append(models.device(device.geometry.key))
     return found
 
 

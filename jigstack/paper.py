@@ -5,15 +5,16 @@ from dataclasses import dataclass
 from jigstack import arguments
 from jigstack import device as dev
 from jigstack import files, project
-from jigstack.kit import Kit
+from jigstack.kit import Kit, geometry_key
 from jigstack.pool import STEPPED, Job, Pool, render
-from jigstack.sweeps import geometries, geometry_key
+from jigstack.sweeps import geometries
 
 TITLE = "Power Dissipation Analysis and Optimization of Deep Submicron CMOS Digital Circuits"
 
 MODEL = "sg13_lv_nmos"
 WIDTH = 0.74e-6
 LENGTH = 0.13e-6
+STACK_KEY = geometry_key(MODEL, WIDTH, LENGTH, 1)
 # the stacks take the geometry of this cell's three-device pulldown
 GEOMETRY_CELL = "sg13g2_nand3_1"
 COUNTS = (1, 2, 3)
@@ -141,7 +142,7 @@ def fitted_parameters(models, temp=TEMPERATURE):
     # slope k1 / (2 sqrt(phi)) - k2 at Vsb = 0, as the paper's has at phi_s, so
     # k1 and k2 enter C as written with phi_s = phi. Away from 25 C the k3 term
     # adds to that slope and is folded into k2.
-    device = models.device(MODEL, WIDTH, LENGTH, 1)
+    device = models.device(STACK_KEY)
     threshold = device.threshold
     kelvin = float(dev.kelvin(temp))
     return Parameters(
@@ -157,11 +158,10 @@ def fitted_parameters(models, temp=TEMPERATURE):
 # ngspice stacks
 
 def stack_geometry(kit):
-    key = geometry_key(MODEL, WIDTH, LENGTH, 1)
     for geometry in geometries(kit, [GEOMETRY_CELL]):
-        if geometry.key == key:
+        if geometry.key == STACK_KEY:
             return geometry
-    raise PaperError(f"{GEOMETRY_CELL}: no {key} device in the kit netlist")
+    raise PaperError(f"{GEOMETRY_CELL}: no {STACK_KEY} device in the kit netlist")
 
 
 def stack_job(geometry, count, process, temp, vdd):

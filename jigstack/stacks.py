@@ -30,7 +30,7 @@ class Solution:
 def conducts(device, level):
     if level is None:
         return False
-    return level if device.model.endswith("nmos") else not level
+    return level if device.geometry.sign > 0 else not level
 
 
 def switch_levels(subcircuit, fixed):

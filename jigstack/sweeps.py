@@ -1,10 +1,11 @@
 import math
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from jigstack import pool as jobs
+from jigstack.kit import geometry_key
 
 FIT_TEMPERATURES = (-40.0, -15.0, 10.0, 25.0, 55.0, 70.0, 100.0, 125.0)
 DEVICE_TYPES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -20,43 +21,6 @@ THRESHOLD_DENSITY = 100e-9
 SWEEP_ABSTOL = "1e-18"
 
 
-@dataclass(frozen=True)
-class Geometry:
-    model: str
-    w: float
-    l: float
-    ng: int
-    ad: float
-    as_: float
-    pd: float
-    ps: float
-
-    @property
-    def key(self):
-        return geometry_key(self.model, self.w, self.l, self.ng)
-
-    @property
-    def sign(self):
-        return 1 if self.model.endswith("nmos") else -1
-
-    def instance(self):
-        # the values of an instance line, as a deck template takes them
-        return {
-            "model": self.model,
-            "w": f"{self.w:.6g}",
-            "l": f"{self.l:.6g}",
-            "ng": self.ng,
-            "ad": f"{self.ad:.6g}",
-            "as_": f"{self.as_:.6g}",
-            "pd": f"{self.pd:.6g}",
-            "ps": f"{self.ps:.6g}",
-        }
-
-
-def geometry_key(model, w, l, ng):
-    return f"{model}:w={w * 1e6:.4g}u:l={l * 1e6:.4g}u:ng={ng}"
-
-
 # longer channels swept for length scaling
 DOUBLED_LENGTHS = (
     geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1),
@@ -68,16 +32,14 @@ def geometries(kit, cells, doubled_lengths=()):
     found = {}
     for cell in cells:
         for device in kit.subcircuit(cell).devices:
-            if device.model not in DEVICE_TYPES:
-                raise ValueError(f"{cell}: device {device.name} has model {device.model}")
-            geometry = Geometry(device.model, device.w, device.l, device.ng,
-                                device.ad, device.as_, device.pd, device.ps)
-            found.setdefault(geometry.key, geometry)
+            if device.geometry.model not in DEVICE_TYPES:
+                raise ValueError(f"{cell}: device {device.name} has model {device.geometry.model}")
+            found.setdefault(device.geometry.key, device.geometry)
 
     # longer channels for length scaling
     for key in doubled_lengths:
         base = found[key]
-        longer = Geometry(base.model, base.w, 2 * base.l, base.ng, base.ad, base.as_, base.pd, base.ps)
+        longer = replace(base, l=2 * base.l)
         found.setdefault(longer.key, longer)
     return [found[key] for key in sorted(found)]
 

@@ -167,7 +167,7 @@ def test_every_model_is_evaluated_in_one_call_an_iteration_over_every_cell(kit, 
     currents = dev.Bank.currents
 
     def counted(bank, which, *arguments):
-        calls.append({bank.devices[k].key for k in np.unique(which)})
+        calls.append({bank.devices[k].geometry.key for k in np.unique(which)})
         return currents(bank, which, *arguments)
 
     monkeypatch.setattr(dev.Bank, "currents", counted)
@@ -175,7 +175,8 @@ def test_every_model_is_evaluated_in_one_call_an_iteration_over_every_cell(kit, 
 
     # one point makes one group of each cell, which runs until its slowest
     # row, and the solved rows are evaluated once more
-    uses = {cell: {device.key for device in leakage.cell_devices(typical, kit.subcircuit(cell))} for cell in CELLS}
+    uses = {cell: {device.geometry.key for device in leakage.cell_devices(typical, kit.subcircuit(cell))}
+            for cell in CELLS}
     last = {cell: max(solution.iterations for solution in solved[cell].values()) for cell in CELLS}
     expected = [set().union(*(uses[cell] for cell in CELLS if last[cell] >= iteration))
                 for iteration in range(1, max(last.values()) + 1)]

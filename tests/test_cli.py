@@ -9,6 +9,7 @@ from jigstack import arguments, cli, develop, device_playback, edit, fit, leakag
 from jigstack import device as dev
 from jigstack.develop import command_check_model, differences, dump, residual_line
 from jigstack.device import ModelError, model_path
+from jigstack.kit import geometry_key
 
 ROOT = Path(__file__).parents[1]
 
@@ -392,7 +393,7 @@ def test_the_fit_names_each_geometry_as_it_is_fitted(tmp_path, monkeypatch, caps
     lines = capsys.readouterr().err.splitlines()
     assert len(fitted) == len(document["residuals"]) > 1
     assert lines == [f"fit ss: {index} of {len(fitted)} {key}" for index, key in enumerate(fitted, 1)]
-    assert sweeps.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1) in fitted
+    assert geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1) in fitted
 
 
 def test_the_help_lists_the_developer_steps_apart_from_the_user_subcommands(capsys):

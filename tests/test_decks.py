@@ -5,13 +5,11 @@ import pytest
 from jigstack import device_playback, paper, sweeps
 from jigstack.design_power import flat_deck
 from jigstack.kit import Kit, states_from_kit
-from jigstack.kit import Device as Instance
 from jigstack.pool import DECKS, DeckError, Job, Pool, check_threads
 from jigstack.verify import Point, direct_job
+from transistors import PAIR
 
 CASES = Path(__file__).parent / "cases"
-PAIR = Instance("XM", "d", "g", "s", "b", "sg13_lv_nmos", 0.74e-6, 0.13e-6, 1, 2.516e-13, 2.516e-13, 2.16e-6,
-                2.16e-6, 1)
 
 
 @pytest.fixture(scope="module")

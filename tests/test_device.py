@@ -5,20 +5,10 @@ import re
 import numpy as np
 import pytest
 
-from jigstack.device import (
-    Core,
-    Device,
-    ModelError,
-    ModelSet,
-    Share,
-    Table,
-    Threshold,
-    Usable,
-    channel_basis,
-    load,
-    model_path,
-)
-from jigstack.sweeps import FIT_TEMPERATURES, geometry_key
+from jigstack.device import Core, ModelError, ModelSet, Table, Usable, load, model_path
+from jigstack.kit import geometry_key
+from jigstack.sweeps import FIT_TEMPERATURES
+from transistors import fitted, geometry
 
 NODES = np.array([0.05, 0.10, 0.15])
 COEFFICIENTS = np.array([
@@ -41,30 +31,8 @@ def arrhenius(prefactor, energy_ev, temp):
     return prefactor * math.exp(-energy_ev / (8.617333262e-5 * (temp + 273.15)))
 
 
-def table(low, high):
-    # flat in temperature, log-linear from 0.05 V to 1.8 V
-    return Table(np.array([0.05, 1.8]), np.array([[math.log(low), 0, 0, 0], [math.log(high), 0, 0, 0]]))
-
-
 def mos(model, log_io=-15.0):
-    w, l = 0.74e-6, 0.13e-6
-    return Device(
-        key=geometry_key(model, w, l, 1),
-        model=model,
-        w=w,
-        l=l,
-        ng=1,
-        ad=2.5e-13,
-        as_=3.5e-13,
-        threshold=Threshold(vth0=0.45, kappa=8e-4, k1=0.3, k2=0.02, k3=1e-5),
-        core=Core(log_io=log_io, m=1.5, eta=0.04, n0=1.4, n1=1.5e-3),
-        channel=np.zeros(channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
-        gate_on=table(1e-15, 1e-11),
-        edge=table(2e-16, 5e-12),
-        diode=table(1e-15, 3e-14),
-        gidl=table(1e-17, 1e-12),
-        drain_share=Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), 0.5)),
-    )
+    return fitted(geometry(model, as_=3.5e-13), core=Core(log_io=log_io, m=1.5, eta=0.04, n0=1.4, n1=1.5e-3))
 
 
 def channel(device, vd, vg, vs, vb, temp=25.0):
@@ -321,7 +289,7 @@ def test_load_returns_written_devices(tmp_path):
     model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [device.to_json()]}))
 
     models = load("tt", tmp_path)
-    found = models.device("sg13_lv_pmos", 0.74e-6, 0.13e-6, 1)
+    found = models.device(geometry_key("sg13_lv_pmos", 0.74e-6, 0.13e-6, 1))
 
     assert models.process == "tt"
     assert found.core == device.core
@@ -363,12 +331,23 @@ def test_load_fails_without_usable_gate_intervals(tmp_path):
         load("tt", tmp_path)
 
 
+def test_load_fails_on_a_key_that_the_geometry_does_not_give(tmp_path):
+    device = mos("sg13_lv_nmos")
+    device.usable = usable()
+    entry = device.to_json()
+    entry["l"] = 0.26e-6
+    model_path("tt", tmp_path).write_text(json.dumps({"process": "tt", "devices": [entry]}))
+
+    with pytest.raises(ModelError, match=re.escape("ng give the key sg13_lv_nmos:w=0.74u:l=0.26u:ng=1")):
+        load("tt", tmp_path)
+
+
 def test_unknown_geometry_fails_naming_it():
     models = ModelSet("tt", {}, {})
     key = geometry_key("sg13_lv_nmos", 0.74e-6, 0.26e-6, 1)
 
     with pytest.raises(ModelError, match=re.escape(key)):
-        models.device("sg13_lv_nmos", 0.74e-6, 0.26e-6, 1)
+        models.device(key)
 
 
 # usable gate interval and the hold of the correction
@@ -495,5 +474,5 @@ def test_the_knots_of_a_model_file_are_read_back(tmp_path):
         entry["diode"]["knot_c"] = 25.0
 
     written_entry(tmp_path, knots)
-    found = load("tt", tmp_path).device("sg13_lv_pmos", 0.74e-6, 0.13e-6, 1)
+    found = load("tt", tmp_path).device(geometry_key("sg13_lv_pmos", 0.74e-6, 0.13e-6, 1))
     assert (found.channel_knot_c, found.diode.knot_c, found.gate_on.knot_c) == (45.0, 25.0, None)

@@ -4,20 +4,15 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from jigstack import cli, leakage, pool
 from jigstack import device as dev
 from jigstack import device_playback as dp
-from jigstack.kit import Device as Instance
 from jigstack.kit import Kit
-from jigstack.sweeps import geometry_key
+from transistors import NMOS, PAIR, PMOS, stack_model, whole_box
 
 CASES = Path(__file__).parent / "cases" / "fit"
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-PAIR = Instance("XM", "d", "g", "s", "b", NMOS, 0.74e-6, 0.13e-6, 1, 2.516e-13, 2.516e-13, 2.16e-6, 2.16e-6, 1)
 
 
 @pytest.fixture(scope="module")
@@ -25,40 +20,10 @@ def kit():
     return Kit()
 
 
-def table(low, high):
-    return dev.Table(np.array([0.05, 1.8]), np.array([[math.log(low), 0, 0, 0], [math.log(high), 0, 0, 0]]))
-
-
-def tiny(instance):
-    return dev.Device(
-        key=key_of(instance),
-        model=instance.model,
-        w=instance.w,
-        l=instance.l,
-        ng=instance.ng,
-        ad=instance.ad,
-        as_=instance.as_,
-        threshold=dev.Threshold(vth0=0.45, kappa=6e-4, k1=0.3, k2=0.0, k3=0.0),
-        core=dev.Core(log_io=-15.0 if instance.model == NMOS else -16.0, m=1.5, eta=0.04, n0=1.4, n1=1e-3),
-        channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
-        gate_on=table(1e-16, 1e-12),
-        edge=table(1e-17, 1e-13),
-        diode=table(1e-16, 1e-15),
-        gidl=table(1e-18, 1e-14),
-        drain_share=dev.Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), 0.5)),
-        usable=dev.Usable(np.array([-40.0, 125.0]), np.array([0.0, 1.65]), np.array([0.01, 1.8]),
-                          np.full((2, 2, 2), -0.35), np.full((2, 2, 2), 0.6)),
-    )
-
-
-def key_of(instance):
-    return geometry_key(instance.model, instance.w, instance.l, instance.ng)
-
-
 def write_models(folder, kit, cell, process="tt"):
     found = {}
-    for instance in kit.subcircuit(cell).devices:
-        found.setdefault(key_of(instance), tiny(instance))
+    for device in kit.subcircuit(cell).devices:
+        found.setdefault(device.geometry.key, stack_model(device.geometry, usable=whole_box()))
     document = {"process": process, "devices": [model.to_json() for model in found.values()]}
     dev.model_path(process, folder).write_text(json.dumps(document))
     return found
@@ -105,7 +70,7 @@ def test_deck_has_its_title_first_and_the_four_voltages():
 
 def test_deck_voltages_read_back_as_the_same_floats():
     voltages = (1.0386420913265183, 1.08, 1.08, 1.08)
-    job = dp.device_job(replace(PAIR, model=PMOS), voltages, "tt", 25.0, "x")
+    job = dp.device_job(replace(PAIR, geometry=replace(PAIR.geometry, model=PMOS)), voltages, "tt", 25.0, "x")
     sources = {m.group(1): float(m.group(2)) for m in re.finditer(r"^v([dgsb]) \w+ 0 (\S+)$", job.deck, re.M)}
 
     assert tuple(sources[name] for name in "dgsb") == voltages
@@ -210,10 +175,10 @@ class Replay:
         voltages = tuple(volts[name] for name in "dgsb")
         name = re.search(r"^xdut d g s b (\S+) w=(\S+) l=(\S+) ng=(\d+)", job.deck, re.M)
         model = next(m for m in self.models.values()
-                     if m.model == name.group(1) and math.isclose(m.w, float(name.group(2)))
-                     and math.isclose(m.l, float(name.group(3))) and m.ng == int(name.group(4)))
+                     if m.geometry.model == name.group(1) and math.isclose(m.geometry.w, float(name.group(2)))
+                     and math.isclose(m.geometry.l, float(name.group(3))) and m.geometry.ng == int(name.group(4)))
         values, _ = dp.model_terms(model, voltages, 25.0)
-        sign = 1.0 if model.model == NMOS else -1.0
+        sign = 1.0 if model.geometry.model == NMOS else -1.0
         forward = sign * (voltages[0] - voltages[2]) >= 0
         high, low = ("drain", "source") if forward else ("source", "drain")
         frame = {key: sign * value for key, value in values.items()}
@@ -227,7 +192,7 @@ class Replay:
             "igidl": frame[f"tunnelling {high}"],
             "igisl": frame[f"tunnelling {low}"],
         }
-        return figures(model.model, voltages, opvars)
+        return figures(model.geometry.model, voltages, opvars)
 
 
 def test_a_known_model_gives_one_row_per_device_and_state(tmp_path, kit):
@@ -245,7 +210,7 @@ def test_a_known_model_gives_one_row_per_device_and_state(tmp_path, kit):
         instance = next(d for d in kit.subcircuit("sg13g2_inv_8").devices if d.name == row.device)
         assert row.voltages == tuple(known[node] for node in (instance.drain, instance.gate, instance.source,
                                                               instance.bulk))
-        assert row.key == key_of(instance)
+        assert row.key == instance.geometry.key
         assert [term.label for term in row.terms][0] == "channel"
         assert len(row.terms) == 7
         for term in row.terms:

@@ -149,7 +149,7 @@ def test_table_equals_the_node_by_node_evaluation(typical):
     tables = synthetic_tables()
     for device in typical.devices.values():
         for name in ("gate_on", "edge", "diode", "gidl"):
-            tables[f"{device.key} {name}"] = getattr(device, name)
+            tables[f"{device.geometry.key} {name}"] = getattr(device, name)
     assert any(not table.known.all() for table in tables.values())
 
     for label, table in tables.items():
@@ -187,7 +187,8 @@ def test_usable_interval_equals_separate_interpolations(typical):
             found = usable.interval(vds, vsb, temp)
             expected = reference_interval(usable, vds, vsb, temp)
             for value, reference in zip(found, expected):
-                np.testing.assert_allclose(value, reference, rtol=1e-12, atol=0.0, err_msg=f"{device.key}, {name}")
+                np.testing.assert_allclose(value, reference, rtol=1e-12, atol=0.0,
+                                           err_msg=f"{device.geometry.key}, {name}")
 
 
 def test_grid_interpolation_of_trailing_axes_equals_one_by_one():
@@ -217,7 +218,7 @@ def test_channel_current_equals_the_column_matrix_evaluation(typical):
         for name, temp in layouts(rng, shape).items():
             found = device.channel_current(vgs, vds, vsb, temp)
             expected = reference_channel(device, vgs, vds, vsb, temp)
-            np.testing.assert_allclose(found, expected, rtol=1e-12, atol=0.0, err_msg=f"{device.key}, {name}")
+            np.testing.assert_allclose(found, expected, rtol=1e-12, atol=0.0, err_msg=f"{device.geometry.key}, {name}")
 
             held_vds = np.clip(np.abs(vds), *VDS_RANGE)
             held_vsb = np.clip(np.where(vds >= 0, vsb, vsb + vds), *VSB_RANGE)
@@ -248,7 +249,7 @@ def test_terminal_currents_do_not_depend_on_the_layout_of_the_temperature(typica
         found = device.currents(*bias, temp)
         expected = device.currents(*bias, np.array(temp))
         for value, reference in zip(found, expected):
-            np.testing.assert_allclose(value, reference, rtol=1e-12, atol=0.0, err_msg=device.key)
+            np.testing.assert_allclose(value, reference, rtol=1e-12, atol=0.0, err_msg=device.geometry.key)
 
         single = device.currents(*(b[3, 5] for b in bias), float(temp[3, 0]))
         assert [value[3, 5] for value in found] == pytest.approx(single, rel=1e-12)
@@ -287,8 +288,8 @@ def test_a_bank_gives_the_bits_of_each_device_alone(process):
         mine = which == k
         expected = device.currents(*(b[mine] for b in bias), temp[mine])
         for value, reverse, reference in zip(found, again, expected):
-            assert value[mine].tobytes() == reference.tobytes(), device.key
-            assert reverse[::-1][mine].tobytes() == reference.tobytes(), device.key
+            assert value[mine].tobytes() == reference.tobytes(), device.geometry.key
+            assert reverse[::-1][mine].tobytes() == reference.tobytes(), device.geometry.key
 
 
 def test_a_bank_refuses_devices_of_different_axes(typical):
@@ -349,4 +350,4 @@ def test_a_bank_of_grids_with_one_temperature_gives_the_bits_of_each_device_alon
         mine = which == k
         expected = device.currents(*(b[mine] for b in bias), temps[level[mine]])
         for value, reference in zip(found, expected):
-            assert value[mine].tobytes() == reference.tobytes(), device.key
+            assert value[mine].tobytes() == reference.tobytes(), device.geometry.key

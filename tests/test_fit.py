@@ -45,7 +45,7 @@ def test_slope_factor_against_the_decade_slope_of_one_sweep(models, runs):
     measured_n = slope / (thermal * math.log(10))
     assert 1.2 < measured_n < 1.6
 
-    nmos = models.device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1)
+    nmos = models.device(kit.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1))
     low = float(nmos.channel_current(0.05, 1.2, 0.0, 25.0))
     high = float(nmos.channel_current(0.15, 1.2, 0.0, 25.0))
     fitted_n = 0.1 / (thermal * math.log(high / low))
@@ -57,7 +57,7 @@ def test_on_gate_current_against_nand3_input_power(models, runs):
     measured = 1.2 * sum(figures.values())
 
     # three on NMOS at -40 C, each drawing gate current into both halves of its channel
-    nmos = models.device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1)
+    nmos = models.device(kit.geometry_key("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1))
     on_gate = 3 * 1.2 * 2 * float(nmos.gate_side(1.2, -40.0))
     assert 0.9 * measured < on_gate < measured
 

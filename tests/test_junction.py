@@ -4,51 +4,24 @@ import math
 import numpy as np
 import pytest
 
-from jigstack import device as dev
 from jigstack import device_playback as dp
 from jigstack import fit, pool, residuals, sweeps
-from jigstack.device import Core, Device, ModelError, Share, Table, Threshold, channel_basis, load, model_path
-from jigstack.sweeps import geometry_key
+from jigstack.device import ModelError, Share, load, model_path
+from transistors import fitted, flat_share, geometry, quiet_table, table, whole_box
 
 PROCESSES = ("tt", "ss", "ff")
 LOW, HIGH = 1e-15, 3e-14
-
-
-def diode_table():
-    # flat in temperature, log-linear from 0.05 V to 1.8 V
-    return Table(np.array([0.05, 1.8]), np.array([[math.log(LOW), 0, 0, 0], [math.log(HIGH), 0, 0, 0]]))
+GEOMETRY = geometry(w=1.48e-6, ng=2, ad=2.812e-13, as_=5.032e-13, pd=2.24e-6, ps=4.32e-6)
 
 
 def hand_diode(volts):
     return math.exp(math.log(LOW) + (volts - 0.05) / 1.75 * math.log(HIGH / LOW))
 
 
-def flat(share):
-    return Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), share))
-
-
 def nmos(share):
-    w, l = 1.48e-6, 0.13e-6
-    quiet = Table(np.array([0.05, 1.8]), np.full((2, 4), np.nan))
-    return Device(
-        key=geometry_key("sg13_lv_nmos", w, l, 2),
-        model="sg13_lv_nmos",
-        w=w,
-        l=l,
-        ng=2,
-        ad=2.812e-13,
-        as_=5.032e-13,
-        threshold=Threshold(vth0=0.45, kappa=8e-4, k1=0.3, k2=0.02, k3=1e-5),
-        core=Core(log_io=-15.0, m=1.5, eta=0.04, n0=1.4, n1=1.5e-3),
-        channel=np.zeros(channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
-        gate_on=quiet,
-        edge=quiet,
-        diode=diode_table(),
-        gidl=quiet,
-        drain_share=share,
-        usable=dev.Usable(np.array([-40.0, 125.0]), np.array([0.0, 1.65]), np.array([0.01, 1.8]),
-                          np.full((2, 2, 2), -0.35), np.full((2, 2, 2), 0.6)),
-    )
+    quiet = quiet_table()
+    return fitted(GEOMETRY, drain_share=share, usable=whole_box(), gate_on=quiet, edge=quiet, diode=table(LOW, HIGH),
+                  gidl=quiet)
 
 
 # split of the bare junction
@@ -57,7 +30,7 @@ def nmos(share):
 def test_every_single_gate_geometry_splits_its_junction_in_half(process):
     # one gate between two diffusions of equal area and perimeter: each takes
     # half by symmetry
-    single = [model for model in load(process).devices.values() if model.ng == 1]
+    single = [model for model in load(process).devices.values() if model.geometry.ng == 1]
     assert single
 
     for model in single:
@@ -70,7 +43,7 @@ def test_every_single_gate_geometry_splits_its_junction_in_half(process):
 @pytest.mark.parametrize("drain_volts, source_volts", [(1.0, 0.4), (0.4, 1.0)])
 def test_unequal_sides_take_their_own_share_of_their_own_voltage(drain_volts, source_volts):
     # the gate sits at the higher diffusion, so neither side tunnels
-    model = nmos(flat(0.3))
+    model = nmos(flat_share(0.3))
     gate = max(drain_volts, source_volts)
 
     bulk = model.currents(drain_volts, gate, source_volts, 0.0, 25.0)[3]
@@ -80,7 +53,7 @@ def test_unequal_sides_take_their_own_share_of_their_own_voltage(drain_volts, so
 
 
 def test_a_side_at_zero_volts_has_no_diode():
-    model = nmos(flat(0.3))
+    model = nmos(flat_share(0.3))
 
     assert model.bare_diode(0.0, 25.0, drain=False) == 0.0
     assert model.bare_diode(-0.2, 25.0, drain=True) == 0.0
@@ -165,9 +138,6 @@ def sweep(temp, junction, diode, drain, source):
     return sweeps.unpack(values, temp)
 
 
-GEOMETRY = sweeps.Geometry("sg13_lv_nmos", 1.48e-6, 0.13e-6, 2, 2.812e-13, 5.032e-13, 2.24e-6, 4.32e-6)
-
-
 @pytest.mark.parametrize("drain, source, tunnelling", [(3e-15, 1e-15, 2e-15), (1e-15, 3e-15, 4e-15)])
 def test_tunnelling_is_the_junction_less_the_drain_share_of_the_diode(drain, source, tunnelling):
     sweep_list = [sweep(25.0, 5e-15, 4e-15, drain, source), sweep(125.0, 5e-15, 4e-15, drain, source)]
@@ -206,7 +176,7 @@ def test_model_file_round_trip_keeps_the_share(tmp_path):
     model = nmos(Share(TEMPERATURES, VOLTAGES, GRID))
     write(tmp_path, model.to_json())
 
-    found = load("tt", tmp_path).devices[model.key]
+    found = load("tt", tmp_path).devices[model.geometry.key]
 
     np.testing.assert_array_equal(found.drain_share.drain, GRID)
     assert found.currents(1.0, 0.0, 0.4, 0.0, 50.0) == pytest.approx(model.currents(1.0, 0.0, 0.4, 0.0, 50.0),
@@ -214,7 +184,7 @@ def test_model_file_round_trip_keeps_the_share(tmp_path):
 
 
 def test_model_file_without_a_share_fails_naming_it(tmp_path):
-    entry = nmos(flat(0.4)).to_json()
+    entry = nmos(flat_share(0.4)).to_json()
     del entry["drain_share"]
     write(tmp_path, entry)
 
@@ -231,7 +201,7 @@ def test_model_file_without_a_share_fails_naming_it(tmp_path):
     {"temperature_c": []},
 ], ids=["above one", "zero", "NaN", "wrong shape", "falling axis", "empty axis"])
 def test_garbled_share_in_a_model_file_fails_naming_it(tmp_path, change):
-    entry = nmos(flat(0.4)).to_json()
+    entry = nmos(flat_share(0.4)).to_json()
     entry["drain_share"].update(change)
     write(tmp_path, entry)
 
@@ -241,7 +211,7 @@ def test_garbled_share_in_a_model_file_fails_naming_it(tmp_path, change):
 
 @pytest.mark.parametrize("value", [None, "half", 0.5])
 def test_share_that_is_no_grid_fails_naming_it(tmp_path, value):
-    entry = nmos(flat(0.4)).to_json()
+    entry = nmos(flat_share(0.4)).to_json()
     entry["drain_share"] = value
     write(tmp_path, entry)
 
@@ -250,7 +220,7 @@ def test_share_that_is_no_grid_fails_naming_it(tmp_path, value):
 
 
 def test_residual_report_names_a_geometry_without_a_share():
-    entry = nmos(flat(0.4)).to_json()
+    entry = nmos(flat_share(0.4)).to_json()
     del entry["drain_share"]
 
     with pytest.raises(residuals.ResidualError, match="sg13_lv_nmos:w=1.48u:l=0.13u:ng=2 has no readable drain share"):
@@ -279,10 +249,10 @@ def test_residual_report_gives_the_least_and_greatest_share(cold, hot):
     report = {term: {"max_pct": 0.5, "rms_pct": 0.1} for term in residuals.TERMS}
     report["drain"] = {"points": 10, "opposite_sign": 0, "beyond_factor_10": 0, "worst_factor": 2.0,
                        "largest_opposite_a": 0.0}
-    document = {"residuals": {model.key: report}, "devices": [model.to_json()]}
+    document = {"residuals": {model.geometry.key: report}, "devices": [model.to_json()]}
 
     text = residuals.render({"tt": ("models/sg13g2_lv_tt.json", document)})
 
     # 25 C lies 65/165 of the way from -40 C to 125 C
-    assert (f"| tt | {model.key} | 0.3585 | 0.3000 to 0.4500 at -40 C | 0.3197 to 0.3515 | "
+    assert (f"| tt | {model.geometry.key} | 0.3585 | 0.3000 to 0.4500 at -40 C | 0.3197 to 0.3515 | "
             f"0.2000 to 0.3500 at 125 C | 0.2000 to 0.4500 |") in text.splitlines()

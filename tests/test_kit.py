@@ -6,16 +6,16 @@ import pytest
 from jigstack import liberty
 from jigstack.kit import (
     KIT_NAME,
-    Device,
     Kit,
     KitError,
     Subcircuit,
-    device,
+    instance,
     read_lef_sizes,
     read_netlist,
     spice_number,
     states_from_kit,
 )
+from transistors import transistor
 
 CASES = Path(__file__).parent / "cases"
 
@@ -104,7 +104,7 @@ NMOS_LINE = ("XN1 net2 B net3 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 "
 ])
 def test_garbled_device_line_fails(line):
     with pytest.raises(KitError):
-        device(line)
+        instance(line)
 
 
 # subcircuits
@@ -114,14 +114,15 @@ def test_nand3_subcircuit(kit):
     assert nand3.ports == ["Y", "A", "B", "C", "VDD", "VSS"]
     assert len(nand3.devices) == 6
     (xn1,) = [item for item in nand3.devices if item.name == "XN1"]
-    assert (xn1.drain, xn1.gate, xn1.source, xn1.bulk, xn1.model) == ("net2", "B", "net3", "VSS", "sg13_lv_nmos")
-    assert xn1.w == pytest.approx(0.74e-6, rel=1e-12)
-    assert xn1.l == pytest.approx(0.13e-6, rel=1e-12)
-    assert xn1.ng == 1 and xn1.m == 1
-    assert xn1.ad == pytest.approx(2.516e-13, rel=1e-12)
-    assert xn1.as_ == pytest.approx(2.516e-13, rel=1e-12)
-    assert xn1.pd == pytest.approx(2.16e-6, rel=1e-12)
-    assert xn1.ps == pytest.approx(2.16e-6, rel=1e-12)
+    geometry = xn1.geometry
+    assert (xn1.drain, xn1.gate, xn1.source, xn1.bulk, geometry.model) == ("net2", "B", "net3", "VSS", "sg13_lv_nmos")
+    assert geometry.w == pytest.approx(0.74e-6, rel=1e-12)
+    assert geometry.l == pytest.approx(0.13e-6, rel=1e-12)
+    assert geometry.ng == 1 and xn1.m == 1
+    assert geometry.ad == pytest.approx(2.516e-13, rel=1e-12)
+    assert geometry.as_ == pytest.approx(2.516e-13, rel=1e-12)
+    assert geometry.pd == pytest.approx(2.16e-6, rel=1e-12)
+    assert geometry.ps == pytest.approx(2.16e-6, rel=1e-12)
     assert nand3.supplies == ("VDD", "VSS")
 
 
@@ -143,7 +144,7 @@ def test_netlist_cells_and_continuation():
     cells = read_netlist(CASES / "netlist_cells.spice")
     good = cells["good_inv"]
     assert [item.name for item in good.devices] == ["XP0", "XN0"]
-    assert good.devices[0].ps == pytest.approx(2.92e-6, rel=1e-12)
+    assert good.devices[0].geometry.ps == pytest.approx(2.92e-6, rel=1e-12)
     assert isinstance(cells["bad_inv"], KitError)
     assert "1.12q" in str(cells["bad_inv"])
 
@@ -154,7 +155,7 @@ def test_unclosed_subcircuit_fails():
 
 
 def _mos(name, model, bulk):
-    return Device(name, "Y", "A", bulk, bulk, model, 1e-6, 1.3e-7, 1, 0.0, 0.0, 0.0, 0.0, 1)
+    return transistor(name, "Y", "A", bulk, bulk, model)
 
 
 def test_supplies_follow_the_bulk_nets():

@@ -6,9 +6,10 @@ import pytest
 
 from jigstack import device as dev
 from jigstack import paper
-from jigstack.kit import Device as KitDevice, Kit, Subcircuit
+from jigstack.kit import Kit, Subcircuit
 from jigstack.paper import PaperError, lambert_x, paper_c, stack_ratios, vds3
 from jigstack.pool import Pool
+from transistors import transistor
 
 MODELS = Path(__file__).parent.parent / "models"
 ROOM_VT = dev.BOLTZMANN * 300.0 / dev.CHARGE
@@ -143,7 +144,7 @@ def test_with_c_equal_to_n_the_factor_is_one_over_x():
 # fitted parameters
 
 def test_fitted_c_uses_the_model_body_slope(models, fitted):
-    device = models.device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1)
+    device = models.device(paper.STACK_KEY)
 
     assert fitted.phi_s == dev.PHI
     assert fitted.n == pytest.approx(device.core.n0)
@@ -240,8 +241,8 @@ def test_drain_loss_span_reads_the_same_in_either_order(fitted, losses, span):
 
 
 def test_a_kit_without_the_stack_device_is_refused():
-    narrow = KitDevice("XN0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", 0.64e-6, 0.13e-6, 1,
-                       2.176e-13, 2.176e-13, 1.96e-6, 1.96e-6, 1)
+    narrow = transistor("XN0", "Y", "A", "VSS", "VSS", w=0.64e-6, ad=2.176e-13, as_=2.176e-13, pd=1.96e-6,
+                        ps=1.96e-6)
 
     class NarrowKit:
         def subcircuit(self, cell):

@@ -1,17 +1,14 @@
 import copy
-import math
 
-import numpy as np
 import pytest
 
 from jigstack import device as dev
 from jigstack import leakage, stacks
-from jigstack.kit import Device, Kit, Subcircuit
+from jigstack.kit import Kit, Subcircuit
 from jigstack.stacks import SolveError, solve, switch_levels
+from transistors import NMOS, PMOS, stack_model, transistor
 
 VDD = 1.2
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 
 
 @pytest.fixture(scope="module")
@@ -19,47 +16,21 @@ def kit():
     return Kit()
 
 
-def table(low, high):
-    return dev.Table(np.array([0.05, 1.8]), np.array([[math.log(low), 0, 0, 0], [math.log(high), 0, 0, 0]]))
-
-
-def zero_table():
-    return dev.Table(np.array([0.05, 1.8]), np.full((2, 4), np.nan))
-
-
-def model(instance, terms=True):
-    small = {
-        "gate_on": table(1e-16, 1e-12),
-        "edge": table(1e-17, 1e-13),
-        "diode": table(1e-16, 1e-15),
-        "gidl": table(1e-18, 1e-14),
-    }
-    zero = {name: zero_table() for name in small}
-    return dev.Device(
-        key=instance.name,
-        model=instance.model,
-        w=instance.w,
-        l=instance.l,
-        ng=instance.ng,
-        ad=instance.ad,
-        as_=instance.as_,
-        threshold=dev.Threshold(vth0=0.45, kappa=6e-4, k1=0.3, k2=0.0, k3=0.0),
-        core=dev.Core(log_io=-15.0 if instance.model == NMOS else -16.0, m=1.5, eta=0.04, n0=1.4, n1=1e-3),
-        channel=np.zeros(dev.channel_basis(0.0, 0.5, 0.0, 25.0).shape[-1]),
-        drain_share=dev.Share(np.array([25.0]), np.array([0.05, 1.8]), np.full((1, 2), 0.5)),
-        **(small if terms else zero),
-    )
+def model(device, terms=True):
+    return stack_model(device.geometry, terms)
 
 
 def mos(name, drain, gate, source, kind, w=0.74e-6):
     bulk = "VSS" if kind == NMOS else "VDD"
-    return Device(name, drain, gate, source, bulk, kind, w, 0.13e-6, 1, 2.5e-13, 2.5e-13, 2.2e-6, 2.2e-6, 1)
+    return transistor(name, drain, gate, source, bulk, kind, w=w)
 
 
 def inverter():
     return Subcircuit("inverter", ["Y", "A", "VDD", "VSS"], [
-        Device("XN0", "Y", "A", "VSS", "VSS", NMOS, 5.92e-6, 0.13e-6, 8, 1.125e-12, 1.347e-12, 8.96e-6, 1.104e-05, 1),
-        Device("XP0", "Y", "A", "VDD", "VDD", PMOS, 8.96e-6, 0.13e-6, 8, 1.702e-12, 2.038e-12, 1.2e-5, 1.484e-05, 1),
+        transistor("XN0", "Y", "A", "VSS", "VSS", NMOS, w=5.92e-6, ng=8, ad=1.125e-12, as_=1.347e-12, pd=8.96e-6,
+                 ps=1.104e-05),
+        transistor("XP0", "Y", "A", "VDD", "VDD", PMOS, w=8.96e-6, ng=8, ad=1.702e-12, as_=2.038e-12, pd=1.2e-5,
+                 ps=1.484e-05),
     ])
 
 

@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from jigstack.pool import FigureError
-from jigstack.sweeps import GATE_V, SUB_VDS, SUB_VGS, SUB_VSB, THRESHOLD_VSB, Geometry, deck, figures, job, unpack
+from jigstack.sweeps import GATE_V, SUB_VDS, SUB_VGS, SUB_VSB, THRESHOLD_VSB, deck, figures, job, unpack
+from transistors import geometry
 
-GEOMETRY = Geometry("sg13_lv_nmos", 5.92e-6, 0.13e-6, 8, 1.1e-12, 1.3e-12, 9.4e-6, 12.1e-6)
+GEOMETRY = geometry(w=5.92e-6, ng=8, ad=1.1e-12, as_=1.3e-12, pd=9.4e-6, ps=12.1e-6)
 
 
 def values():

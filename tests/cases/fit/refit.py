@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jigstack import device as dev, fit, sweeps
+from jigstack.kit import Geometry
 
 HERE = Path(__file__).parent
 
@@ -17,7 +18,7 @@ def records(process, perturbation=0.0):
     with gzip.open(HERE / f"sweep_records_{process}.json.gz", "rt") as stream:
         document = json.load(stream)
     names = sweeps.figures()
-    geometries = {geometry.key: geometry for geometry in (sweeps.Geometry(**entry) for entry in document["geometries"])}
+    geometries = {geometry.key: geometry for geometry in (Geometry(**entry) for entry in document["geometries"])}
     found = {}
     for record in document["records"]:
         values = np.array(record["figures"], dtype=float)
