@@ -131,7 +131,7 @@ def measured_share(sweep):
     return np.divide(sweep.drain_diode, total, out=np.zeros_like(total), where=total != 0)
 
 
-def term_data(sweep_list, name, geometry):
+def term_data(sweep_list, name):
     voltage = np.concatenate([s.gate_v for s in sweep_list])
     temps = np.concatenate([np.full(len(s.gate_v), s.temp) for s in sweep_list])
     if name == "gate_on":
@@ -162,17 +162,17 @@ def fit_share(sweep_list):
         raise FitError(f"drain share: {error}") from None
 
 
-def fit_terms(geometry, sweep_list):
+def fit_terms(sweep_list):
     # the gate terms are cubic in the temperature variable, and the bare
     # junction quadratic with a cubic below its knot
-    tables = {name: dev.Table.fit(*term_data(sweep_list, name, geometry)) for name in ("gate_on", "edge")}
-    tables["diode"] = dev.Table.fit(*term_data(sweep_list, "diode", geometry), knot_c=dev.JUNCTION_KNOT_C)
+    tables = {name: dev.Table.fit(*term_data(sweep_list, name)) for name in ("gate_on", "edge")}
+    tables["diode"] = dev.Table.fit(*term_data(sweep_list, "diode"), knot_c=dev.JUNCTION_KNOT_C)
 
     # tunnelling is kept only where it stands clear of the diode, and is
     # linear in the temperature variable because the diode hides it at the
     # hot end, where a cubic would run away
-    voltage, temps, current = term_data(sweep_list, "gidl", geometry)
-    _, _, bulk = term_data(sweep_list, "bulk", geometry)
+    voltage, temps, current = term_data(sweep_list, "gidl")
+    _, _, bulk = term_data(sweep_list, "bulk")
     tables["gidl"] = dev.Table.fit(voltage, temps, current, floor=0.02 * bulk, degree=1, least=3, ceiling=0.5 * bulk)
     return tables
 
@@ -336,10 +336,10 @@ def relative(predicted, measured):
     return {"max_pct": 100 * float(np.abs(error).max()), "rms_pct": 100 * float(np.sqrt(np.mean(error**2)))}
 
 
-def residuals(model, geometry, sweep_list):
+def residuals(model, sweep_list):
     out = {}
     for name in ("gate_on", "edge", "diode"):
-        voltage, temps, measured = term_data(sweep_list, name, geometry)
+        voltage, temps, measured = term_data(sweep_list, name)
         keep = (voltage >= 0.1) & (measured > 0)
         if name == "gate_on":
             predicted = model.gate_side(voltage, temps)
@@ -350,7 +350,7 @@ def residuals(model, geometry, sweep_list):
         out[name] = relative(predicted[keep], measured[keep])
 
     # tunnelling is judged with the diode, on the bulk current it shares
-    voltage, temps, measured = term_data(sweep_list, "bulk", geometry)
+    voltage, temps, measured = term_data(sweep_list, "bulk")
     keep = (voltage >= 0.1) & (measured > 0)
     predicted = model.junction_current(voltage, -voltage, temps) + model.diode(np.zeros_like(voltage), temps)
     out["bulk"] = relative(predicted[keep], measured[keep])
@@ -393,7 +393,7 @@ def fit_device(geometry, sweep_list, structure=None):
     # with structure, the parameters that a committed fit removed stay removed
     structure = structure or {}
     threshold, threshold_error, threshold_removed = fit_threshold(sweep_list, structure.get("threshold"))
-    tables = fit_terms(geometry, sweep_list)
+    tables = fit_terms(sweep_list)
     model = dev.Device(
         geometry=geometry,
         threshold=threshold,
@@ -412,7 +412,7 @@ def fit_device(geometry, sweep_list, structure=None):
         "core": core_removed,
         "channel": [int(k) for k in channel_removed],
     }
-    report = residuals(model, geometry, sweep_list)
+    report = residuals(model, sweep_list)
     report["threshold"] = {"max_mv": 1e3 * threshold_error}
     report["drain"] = drain_agreement(model, sweep_list)
     return model, report

@@ -100,10 +100,10 @@ def unresolved_nodes(reduced_table, full_table):
             if large and not small]
 
 
-def node_rows(key, table_name, nodes, full_model, geometry, sweep):
+def node_rows(key, table_name, nodes, full_model, sweep):
     # the full fit at each unresolved node against the term read from the
     # sweep at the same node
-    voltage, temps, measured = fit.term_data([sweep], table_name, geometry)
+    voltage, temps, measured = fit.term_data([sweep], table_name)
     table = getattr(full_model, table_name)
     rows = []
     for node in nodes:
@@ -130,7 +130,7 @@ def fit_reduced(process, pool, kit, full_models):
         model, _ = fit.fit_device(geometry, kept)
         devices[geometry.key] = model
         for temp, sweep in held.items():
-            for term, figures in fit.residuals(model, geometry, [sweep]).items():
+            for term, figures in fit.residuals(model, [sweep]).items():
                 if term in TERMS:
                     terms.append(TermRow(geometry.key, temp, term, figures["max_pct"], figures["rms_pct"]))
         full = full_models.devices.get(geometry.key)
@@ -138,7 +138,7 @@ def fit_reduced(process, pool, kit, full_models):
             raise LeaveTopOutError(f"no committed model of {geometry.key} at {process}")
         for name in TABLES:
             found = unresolved_nodes(getattr(model, name), getattr(full, name))
-            nodes += node_rows(geometry.key, name, found, full, geometry, held[max(HELD_OUT_C)])
+            nodes += node_rows(geometry.key, name, found, full, held[max(HELD_OUT_C)])
     return dev.ModelSet(process, devices, {}), terms, nodes
 
 

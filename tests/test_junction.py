@@ -142,11 +142,11 @@ def sweep(temp, junction, diode, drain, source):
 def test_tunnelling_is_the_junction_less_the_drain_share_of_the_diode(drain, source, tunnelling):
     sweep_list = [sweep(25.0, 5e-15, 4e-15, drain, source), sweep(125.0, 5e-15, 4e-15, drain, source)]
 
-    voltage, temps, current = fit.term_data(sweep_list, "gidl", GEOMETRY)
+    voltage, temps, current = fit.term_data(sweep_list, "gidl")
 
     assert voltage.min() == fit.TERM_START
     np.testing.assert_allclose(current, tunnelling, rtol=1e-12)
-    np.testing.assert_allclose(fit.term_data(sweep_list, "diode", GEOMETRY)[2], 4e-15, rtol=0)
+    np.testing.assert_allclose(fit.term_data(sweep_list, "diode")[2], 4e-15, rtol=0)
 
 
 def test_fitted_share_of_the_sweeps():
