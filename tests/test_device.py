@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from jigstack.device import Core, ModelError, ModelSet, Table, Usable, load, model_path
+from jigstack.device import Core, Device, ModelError, ModelSet, Table, Usable, load, model_path
 from jigstack.kit import geometry_key
 from jigstack.sweeps import FIT_TEMPERATURES
 from transistors import fitted, geometry
@@ -295,6 +295,12 @@ def test_load_returns_written_devices(tmp_path):
     assert found.core == device.core
     expected = device.currents(0.0, 1.2, 1.2, 1.2, 25.0)
     assert found.currents(0.0, 1.2, 1.2, 1.2, 25.0) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_committed_devices_write_back_as_read(process):
+    for entry in load(process).document["devices"]:
+        assert json.dumps(Device.from_json(entry).to_json()) == json.dumps(entry)
 
 
 def test_load_missing_file_fails(tmp_path):
