@@ -17,7 +17,7 @@ def transistor(name, drain, gate, source, bulk, model=NMOS, m=1, **figures):
     return Instance(name, drain, gate, source, bulk, geometry(model, **figures), m)
 
 
-# the kit's narrowest NMOS, on nodes of its own
+# the 0.74/0.13 um NMOS of the nand3 stack, on nodes of its own
 PAIR = transistor("XM", "d", "g", "s", "b", ad=2.516e-13, as_=2.516e-13, pd=2.16e-6, ps=2.16e-6)
 
 
