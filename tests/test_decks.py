@@ -4,14 +4,12 @@ import pytest
 
 from jigstack import design_power, device_playback, direct, liberty, paper, sweeps
 from jigstack.kit import Kit, states_from_kit
-from jigstack.kit import Device as Instance
 from jigstack.pool import DECKS, DeckError, Job, Pool, check_threads
 from jigstack.spec import Point
+from transistors import PAIR
 
 CASES = Path(__file__).parent / "cases"
 VIEW = Path(__file__).parents[1] / "lib" / "jigstack_sg13g2_typ_1p20V_25C.lib"
-PAIR = Instance("XM", "d", "g", "s", "b", "sg13_lv_nmos", 0.74e-6, 0.13e-6, 1, 2.516e-13, 2.516e-13, 2.16e-6,
-                2.16e-6, 1)
 
 
 @pytest.fixture(scope="module")
