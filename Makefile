@@ -27,7 +27,7 @@ $(VENV)/.installed: pyproject.toml
 fit: venv
 	mkdir -p models reports
 	for process in $(PROCESSES); do $(JIGSTACK) fit --process $$process || exit 1; done
-	$(BIN)/python -m jigstack.residuals
+	$(JIGSTACK) residuals
 
 views: venv
 	mkdir -p build/lib
@@ -41,7 +41,7 @@ models: venv
 # numpy's AVX-512 and AVX2 dispatch off; uses the sweeps that models left in
 # the cache
 refit-kernels: venv
-	$(BIN)/python -m jigstack.kernels --jobs $(JOBS)
+	$(JIGSTACK) refit-kernels
 
 samples: views
 	mkdir -p lib
@@ -60,7 +60,7 @@ device-playback: venv
 # every state at the nine corners and at 175 C, none stepping unless listed
 convergence: venv
 	mkdir -p reports
-	$(BIN)/python -m jigstack.convergence --jobs $(JOBS)
+	$(JIGSTACK) convergence
 
 # the kit's typical library at a written corner and at a point with no
 # fitted temperature and no written view
@@ -69,24 +69,24 @@ rescale: venv
 	mkdir -p $(RESCALED) reports
 	$(JIGSTACK) rescale $(KIT_TYPICAL) --vdd 1.2 --temp 150 -o $(RESCALED)/jigstack_sg13g2_typ_1p20V_150C.lib
 	$(JIGSTACK) rescale $(KIT_TYPICAL) --vdd 1.35 --temp 85 -o $(RESCALED)/jigstack_sg13g2_typ_1p35V_85C.lib
-	$(BIN)/python -m jigstack.mapping $(RESCALED)/*.lib
+	$(JIGSTACK) mapping $(RESCALED)/*.lib
 	$(JIGSTACK) playback --libraries $(RESCALED) --report reports/playback_rescale.md
 
 # the model fitted without the 100 C and 125 C sweeps, every state predicted
 # at both against direct runs; uses the sweeps that models left in the cache
 leave-top-out: venv
 	mkdir -p reports
-	$(BIN)/python -m jigstack.leave_top_out --jobs $(JOBS)
+	$(JIGSTACK) leave-top-out
 
 # the kit median at the six shipped corners
 kit-median: venv
-	$(BIN)/python -m jigstack.kitcompare --jobs $(JOBS) $(addprefix --corner ,$(KIT_CORNERS))
+	$(JIGSTACK) kit-median $(addprefix --corner ,$(KIT_CORNERS))
 
 mapping: $(VIEWS)
-	$(BIN)/python -m jigstack.mapping build/lib/*.lib
+	$(JIGSTACK) mapping build/lib/*.lib
 
 design-power: $(VIEWS)
-	$(BIN)/python -m jigstack.design_power build/lib/*.lib
+	$(JIGSTACK) design-power build/lib/*.lib
 
 # reported, not gated
 paper: venv

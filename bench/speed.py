@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -357,13 +356,12 @@ def shared_text(run):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(prog="python -m bench.speed",
-                                     description="Time the state prediction against direct ngspice runs.")
-    parser.add_argument("--models", metavar="DIR", help="folder of the model files (default: models)")
-    parser.add_argument("--build", metavar="DIR",
-                        help="folder that holds the fresh run folder (default: build in the project folder)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
-    parser.add_argument("--report", metavar="FILE", help=f"report to write (default: {REPORT})")
+    parser = arguments.Parser(prog="python -m bench.speed",
+                              description="Time the state prediction against direct ngspice runs.",
+                              epilog=arguments.EXIT_STATUSES)
+    arguments.add_run_options(parser, top=True)
+    parser.add_argument("--report", metavar="FILE",
+                        help=f"Markdown report to write (default: {REPORT} in the project folder)")
     args = parser.parse_args(argv)
     command = arguments.command_line(["python", "-m", "bench.speed", *argv])
     jobs = args.jobs or os.cpu_count()

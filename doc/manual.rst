@@ -264,7 +264,7 @@ Each of the nine distinct device geometries (type, w, l, ng) of the characterise
 
 PMOS devices are swept with every voltage and current negated, so that both types are fitted in the NMOS frame. An analysis that follows a gmin or source stepping in the same run reads extra gate current into the bulk, so the subthreshold grid reads no gate current and each later analysis starts after ``reset``.
 
-The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-15 A. In ``python -m jigstack.sweep_tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
+The sweep decks keep ``abstol`` at 1e-18 A, although the direct, flat and stack decks run at 1e-15 A. In ``jigstack sweep-tolerance --process tt --process ss --process ff --jobs 2``, which writes ``reports/sweep_tolerance.md``, an ``abstol`` of 1e-16 A moved 3161 of the 1665312 swept currents by more than 0.1 % against 1e-18 A, the largest by 1.86e+06 % (``diode_15`` of the 1.12/0.26 um PMOS at -40 C, ss). Even in the 99 decks that stepped at neither setting, 570 currents moved by more than 0.1 %. Of the 264 decks, 165 reached their operating points only by gmin stepping, source stepping or a transient operating point at 1e-18 A, and 30 at 1e-16 A. The sweeps therefore still step at either setting, and the ``reset`` lines stay.
 
 Device model
 ------------
@@ -284,7 +284,7 @@ The correction is evaluated only on its data. For each (Vds, Vsb) line of the sw
 
 The gate, edge, bare-junction and band-to-band terms are tables in voltage at 50 mV nodes. At each node ln I is a function of u: cubic for the gate and edge terms, the temperature functions of R with the knot at 25 C for the bare junction, and linear for band-to-band tunnelling, which the junction hides at the hot end. A bare-junction sweep point more than a factor of 1.2 from the geometric mean of its two voltage neighbours is a glitch of ngspice's DC sweep and is left out of the fit of the junction and tunnelling terms. A deep glitch also puts its inner neighbours off their own means, and they are left out with it. The 0.15 V point of the 1/0.13 um PMOS at ff and 10 C reads 3.41e-17 A between 6.46e-16 A and 1.2e-15 A, and it alone put the cubic of that node 60 times high at 125 C in a fit without the 100 C and 125 C sweeps. Between nodes the current is log-linear in voltage, and above the last node, 1.8 V, it goes on along the last interval. Below -40 C a table is evaluated at -40 C. Holding the tables at 1.8 V as well was tried, and it put the drain current at sweep points with 2.15 V from drain to gate (the subthreshold sweep at Vgs -0.35 V, Vds 1.8 V) 21 times below ngspice, where band-to-band tunnelling carries it. No cell biases a device beyond 1.65 V. The gate-on current is split equally between the two diffusions, the edge current flows between the gate and each diffusion below it, the bare junction is split by the drain share described below, and tunnelling counts where the gate sits below the diffusion.
 
-Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign. ``make fit`` ends with ``python -m jigstack.residuals``, which lists every geometry and term over the 1.5 % budget, and every geometry with a drain current beyond a factor of 10, in ``reports/term_residual.md``.
+Every parameter is fitted per geometry, so the 130 nm and 260 nm devices do not share a threshold or a DIBL value. The model file records, per geometry and term, the largest and the rms error against the term's own sweep, and under ``drain`` how the drain current of every subthreshold sweep point, usable or not, compares with ngspice: the largest factor where both have the same sign, the number of points beyond a factor of 10 or of the opposite sign, and the largest measured current of opposite sign. ``make fit`` ends with ``jigstack residuals``, which lists every geometry and term over the 1.5 % budget, and every geometry with a drain current beyond a factor of 10, in ``reports/term_residual.md``.
 
 Junction split
 ~~~~~~~~~~~~~~
@@ -356,14 +356,14 @@ A parameter that the data leave undetermined is removed from the model, not tole
 
 ``tests/test_refit.py`` refits three geometries per process (the 0.74/0.13 um NMOS and the 1.12/0.13 um PMOS of ``sg13g2_nand3_1``, and the 1.48/0.13 um NMOS with ng=2 of ``sg13g2_nor2_2``, whose drain share varies most) from sweep records committed in ``tests/cases/fit`` and compares every parameter and residual with the committed model files within one part in a million. It runs the refit in a subprocess under each OpenBLAS core type that the processor executes (Haswell, Zen, Sandybridge and Prescott, and SkylakeX where the processor has AVX-512), with numpy's AVX2 dispatch turned off (and its AVX-512 dispatch where present), and in the test process from records moved by one part in 1e12 in a fixed pattern. A move of one part in 1e4 must show as a difference.
 
-``make refit-kernels`` (``python -m jigstack.kernels``, a step of ``make test`` after ``make models``) refits every geometry of each process under the same settings, from the sweeps that ``make models`` left in the cache, and compares each refit with its committed model file as ``check-model`` does. The settings follow the flags line of ``/proc/cpuinfo`` and are listed once, in ``jigstack/kernels.py``. Each refit of one process under one setting runs in its own Python process, ``JOBS`` of them at once. Before it fits, each reads its setting back from the loaded libraries, the core name from numpy's and scipy's OpenBLAS and the dispatch targets from numpy, because numpy 2.4 turns off only its dispatch targets, such as ``X86_V3`` and ``X86_V4``, and ignores a feature name such as ``AVX512F`` without a message. With the pinned wheels OpenBLAS runs its Haswell kernels for ``Zen``, so that setting repeats ``Haswell``, and names its Prescott kernels ``Katmai``. The run fails when a refit differs from its file, when a setting cannot be read back, and when ``/proc/cpuinfo`` has no flags line, and it names the process and setting of every failed refit.
+``make refit-kernels`` (``jigstack refit-kernels``, a step of ``make test`` after ``make models``) refits every geometry of each process under the same settings, from the sweeps that ``make models`` left in the cache, and compares each refit with its committed model file as ``check-model`` does. The settings follow the flags line of ``/proc/cpuinfo`` and are listed once, in ``jigstack/kernels.py``. Each refit of one process under one setting runs in its own Python process, ``JOBS`` of them at once. Before it fits, each reads its setting back from the loaded libraries, the core name from numpy's and scipy's OpenBLAS and the dispatch targets from numpy, because numpy 2.4 turns off only its dispatch targets, such as ``X86_V3`` and ``X86_V4``, and ignores a feature name such as ``AVX512F`` without a message. With the pinned wheels OpenBLAS runs its Haswell kernels for ``Zen``, so that setting repeats ``Haswell``, and names its Prescott kernels ``Katmai``. The run fails when a refit differs from its file, when a setting cannot be read back, and when ``/proc/cpuinfo`` has no flags line, and it names the process and setting of every failed refit.
 
 Pinned to two processors, the target adds 2 min 28 s to ``make test``, with 278 s of user CPU for its 21 refits from a full cache. That run was ``taskset -c 0,1 make refit-kernels JOBS=2`` on the eight-processor AVX-512 machine of this change, whose other processors ran other work at the time. Its time on eight processors was not measured. The unit tests of the polish and of the target, ``tests/test_polish.py`` and ``tests/test_kernels.py``, took 1 s and 7 s on the same two processors.
 
 Leave-top-out run
 -----------------
 
-``make leave-top-out`` (``python -m jigstack.leave_top_out``, a step of ``make test``) fits every geometry of each process again without its 100 C and 125 C sweeps, from the sweeps that ``make models`` left in the cache, and predicts every state of the written cells from that reduced fit at both temperatures and at both playback supplies of the process, 160 states a process. Each is set against a direct ngspice run under the state limit. Each term of the reduced fit is also set against its own sweep at both temperatures, against the 1.5 % term budget. A table node that the full fit resolves and the reduced fit does not is listed with the full fit's value at 125 C against its sweep. The run writes ``reports/leave_top_out.md`` and fails on a state that misses, has no solution or whose direct run stepped, unless a pending row ``release:leave-top-out-PROCESS`` lists that process, and it fails on such a row when nothing at its process misses. The 150 C and 175 C playback points play no part in it.
+``make leave-top-out`` (``jigstack leave-top-out``, a step of ``make test``) fits every geometry of each process again without its 100 C and 125 C sweeps, from the sweeps that ``make models`` left in the cache, and predicts every state of the written cells from that reduced fit at both temperatures and at both playback supplies of the process, 160 states a process. Each is set against a direct ngspice run under the state limit. Each term of the reduced fit is also set against its own sweep at both temperatures, against the 1.5 % term budget. A table node that the full fit resolves and the reduced fit does not is listed with the full fit's value at 125 C against its sweep. The run writes ``reports/leave_top_out.md`` and fails on a state that misses, has no solution or whose direct run stepped, unless a pending row ``release:leave-top-out-PROCESS`` lists that process, and it fails on such a row when nothing at its process misses. The 150 C and 175 C playback points play no part in it.
 
 The temperature forms were chosen by this run. With the forms of the previous release (a linear threshold in temperature, and a correction and tables cubic in u), the reduced fit missed 70 of the 160 states at ss (``sg13g2_nand3_1`` ``A&B&!C`` at 1.08 V and 125 C, -18.3 %), and at ff the solver found no solution for ``sg13g2_xor2_1`` ``A&B`` at 125 C, where a glitch of the bare-junction sweep had put one node of the 1/0.13 um PMOS table 60 times high. The quadratic threshold, the cold-side cubic of the correction and of the bare-junction tables, and the glitch filter answer these. The knot of the correction was then chosen from these runs, each on the committed sweeps, first one knot for both device types:
 
@@ -677,7 +677,7 @@ The following outputs are refused before any input is read.
    * - an existing file that may not be written
      - ``cannot write OUT: [Errno 13] Permission denied``
 
-The inputs of ``subset``, ``merge`` and ``edit`` are their Liberty files, and those of ``view`` and ``rescale`` are the base, the three model files and the pending list. The paper report, the device playback and ``jigstack.residuals`` take the model files as inputs. No folder is created, so the Makefile creates ``build/lib``, ``build/rescale``, ``lib``, ``models`` and ``reports`` in the targets that write into them. The reports of the playback, the convergence check, the device playback and the paper are removed when their run starts, so that a run that stops leaves no report of an earlier run.
+The inputs of ``subset``, ``merge`` and ``edit`` are their Liberty files, and those of ``view`` and ``rescale`` are the base, the three model files and the pending list. The paper report, the device playback and ``jigstack residuals`` take the model files as inputs. No folder is created, so the Makefile creates ``build/lib``, ``build/rescale``, ``lib``, ``models`` and ``reports`` in the targets that write into them. The reports of the playback, the convergence check, the device playback and the paper are removed when their run starts, so that a run that stops leaves no report of an earlier run.
 
 Playback
 --------

@@ -35,15 +35,34 @@ def count(what):
     return parse
 
 
-def add_run_options(parser):
-    parser.add_argument("--models", metavar="DIR",
-                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
-                             "folder)")
-    parser.add_argument("--build", metavar="DIR",
-                        help="folder of the ngspice result cache and run folders (default: build in the project "
-                             "folder)")
-    parser.add_argument("--jobs", type=count("jobs"), metavar="N", help="ngspice runs at once (default: one per "
-                                                                         "processor)")
+def levels(text):
+    from jigstack.netlist import PLAIN
+
+    found = {}
+    for item in text.split(","):
+        name, equals, level = item.strip().partition("=")
+        if not equals or PLAIN.fullmatch(name) is None or level not in ("0", "1") or name in found:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a list such as a=1,b=0,c=1")
+        found[name] = level == "1"
+    return found
+
+
+RUN_OPTIONS = {
+    "build": ("DIR", None, "folder of the ngspice result cache and run folders (default: build in the project "
+                           "folder)"),
+    "models": ("DIR", None, "folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
+                            "folder)"),
+    "jobs": ("N", count("jobs"), "{jobs} at once (default: one per processor)"),
+}
+
+
+def add_run_options(parser, names=tuple(RUN_OPTIONS), jobs="ngspice runs", top=False):
+    # a subparser writes its defaults over the values that the top parser has
+    # read, so after a subcommand an option that is not given is left unset
+    for name in names:
+        metavar, kind, text = RUN_OPTIONS[name]
+        parser.add_argument(f"--{name}", metavar=metavar, type=kind, help=text.format(jobs=jobs),
+                            default=None if top else argparse.SUPPRESS)
 
 
 class Parser(argparse.ArgumentParser):

@@ -3,7 +3,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from jigstack import arguments, files, pending, project, spec
+from jigstack import files, pending, project, spec
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import point_name
 from jigstack.pool import Pool, SteppedError
@@ -150,19 +150,7 @@ def write_report(result, path, command):
     files.write_text(path, "\n".join(lines))
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    parser = arguments.Parser(
-        prog="python -m jigstack.convergence",
-        description="Run every state of the written cells directly at every locked corner and at 175 C.")
-    parser.add_argument("--pending")
-    parser.add_argument("--corner-file")
-    parser.add_argument("--build")
-    parser.add_argument("--jobs", type=int)
-    parser.add_argument("--report")
-    args = parser.parse_args(argv)
-    command = arguments.command_line(["python", "-m", "jigstack.convergence", *argv])
-
+def command(args):
     try:
         report = project.path(REPORT, args.report)
         files.check_output(report)
@@ -171,7 +159,7 @@ def main(argv=None):
         points = run_points(spec.corners(args.corner_file))
         pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
         result = check(list(spec.written_cells()), points, pool, Kit(), listed)
-        write_report(result, report, command)
+        write_report(result, report, args.command_line)
     except Exception as error:
         print(f"convergence check stopped: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
@@ -182,6 +170,3 @@ def main(argv=None):
         print(f"  {failure}")
     return 0 if result.passed else 1
 
-
-if __name__ == "__main__":
-    sys.exit(main())

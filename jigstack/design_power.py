@@ -1,4 +1,3 @@
-import argparse
 import math
 import re
 import shutil
@@ -8,11 +7,11 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import arguments, boolean, files, liberty, project, spec, stacks
+from jigstack import boolean, files, liberty, project, spec, stacks
 from jigstack.kit import REFERENCE_CORNER, Kit, KitError
 from jigstack.library import LibraryError, cell_states, library_name
-from jigstack.mapping import DESIGN, TOP, MappingError, map_design
-from jigstack.netlist import CONSTANT, HIGH, LOW, PLAIN, Netlist, NetlistError, constant_level, read_scalar
+from jigstack.mapping import MappingError, map_design
+from jigstack.netlist import CONSTANT, HIGH, LOW, Netlist, NetlistError, constant_level, read_scalar
 from jigstack.pool import STEPPED, Job, Pool, render
 
 STA = "sta"
@@ -487,34 +486,11 @@ def compare(library, design, top, vector, pool, kit, limits, corner_file=None) -
 
 # command line
 
-def parse_vector(text):
-    vector = {}
-    for item in text.split(","):
-        name, equals, level = item.strip().partition("=")
-        if not equals or PLAIN.fullmatch(name) is None or level not in ("0", "1") or name in vector:
-            raise argparse.ArgumentTypeError(f"{text!r} is not a list such as a=1,b=0,c=1")
-        vector[name] = level == "1"
-    return vector
-
-
-def main(argv=None) -> int:
-    parser = arguments.Parser(
-        prog="python -m jigstack.design_power",
-        description="Compare OpenSTA's leakage of a mapped design with a flat ngspice run.")
-    parser.add_argument("--design", default=str(DESIGN))
-    parser.add_argument("--top", default=TOP)
-    parser.add_argument("--vector", action="append", dest="vectors", type=parse_vector,
-                        help="input levels such as a=1,b=0,c=1, repeatable")
-    parser.add_argument("--corner-file")
-    parser.add_argument("--limits")
-    parser.add_argument("--build")
-    parser.add_argument("libraries", nargs="+", metavar="LIB")
-    args = parser.parse_args(argv)
-
+def command(args):
     try:
         limits = spec.limits(args.limits)
         kit = Kit()
-        pool = Pool(root=project.path("build", args.build))
+        pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
     except (spec.SpecError, KitError, OSError, ValueError, project.ProjectError) as error:
         print(f"design leakage check stopped: {error}", file=sys.stderr)
         return 2
@@ -537,6 +513,3 @@ def main(argv=None) -> int:
             failed = failed or not comparison.passed
     return 1 if failed else 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

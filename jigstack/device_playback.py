@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-from jigstack import arguments
 from jigstack import device as dev
 from jigstack import kit as kits
 from jigstack import files, leakage, project, spec, stacks
@@ -465,27 +464,7 @@ def requests_of(args):
     return requests, details
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    parser = arguments.Parser(
-        prog="jigstack device-playback",
-        description="Set each device of each state at the terminal voltages that the state solver found against "
-                    "a single-device ngspice run at those voltages, term by term. Without a point, the "
-                    "characterised cells are played back at tt 1.2 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C, "
-                    "and sg13g2_nor2_2 at the points of its playback misses and at ss 1.65 V 52 C.",
-        epilog=arguments.EXIT_STATUSES)
-    parser.add_argument("--process", choices=("tt", "ss", "ff"), help="MOS corner of the one point")
-    parser.add_argument("--vdd", type=arguments.number("V"), help="supply of the one point, in V")
-    parser.add_argument("--temperature", type=arguments.number("C"), help="temperature of the one point, in C")
-    parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
-                        help="cell to play back, repeatable (default: the cells of signoff/jigstack.toml); at a "
-                             "given point, every term of every device of the cell is listed")
-    arguments.add_run_options(parser)
-    parser.add_argument("--report", metavar="FILE",
-                        help=f"Markdown report to write (default: {REPORT} in the project folder)")
-    args = parser.parse_args(argv)
-    command = arguments.command_line(["python", "-m", "jigstack.cli", "device-playback", *argv])
-
+def command(args):
     try:
         report = project.path(str(REPORT), args.report)
         files.check_output(report, [dev.model_path(process, args.models) for process in ("tt", "ss", "ff")])
@@ -502,7 +481,7 @@ def main(argv=None):
             group = found[requests.index((cell, *point))]
             names = states or tuple(dict.fromkeys(row.state for row in group))
             details.append(((cell, point, names), group))
-        write_report(report, command, rows, details)
+        write_report(report, args.command_line, rows, details)
     except Exception as error:
         print(f"device playback stopped: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
@@ -514,6 +493,3 @@ def main(argv=None):
     print(f"report {report}")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

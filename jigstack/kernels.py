@@ -1,4 +1,3 @@
-import argparse
 import ctypes
 import os
 import subprocess
@@ -6,8 +5,6 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-from jigstack import arguments
 
 CPUINFO = Path("/proc/cpuinfo")
 PROCESSES = ("tt", "ss", "ff")
@@ -147,7 +144,7 @@ class Runs:
 
     def refit(self, setting, process, options):
         environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", **setting}
-        command = [sys.executable, "-m", "jigstack.kernels", *options, "--refit", process]
+        command = [sys.executable, "-m", "jigstack.cli", *options, "refit-kernels", "--refit", process]
         with self._lock:
             if self._stopping:
                 return None
@@ -192,29 +189,8 @@ def run(processes, jobs, options):
     return tasks, failed
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m jigstack.kernels",
-        description="Refit each process under every OpenBLAS kernel that the processor executes and with numpy's "
-                    "AVX-512 and AVX2 dispatch turned off in turn, and compare each refit with the committed model "
-                    "file as jigstack check-model does.",
-        epilog=arguments.EXIT_STATUSES)
-    parser.add_argument("--process", action="append", dest="processes", choices=PROCESSES,
-                        help="process to refit, repeated (default: tt, ss and ff)")
-    parser.add_argument("--refit", choices=PROCESSES, metavar="PROCESS",
-                        help="refit this one process in this Python process, under the kernel that "
-                             "OPENBLAS_CORETYPE and NPY_DISABLE_CPU_FEATURES select, after reading that kernel "
-                             "back from the loaded libraries")
-    parser.add_argument("--models", metavar="DIR",
-                        help="folder of the model files sg13g2_lv_PROCESS.json (default: models in the project "
-                             "folder)")
-    parser.add_argument("--build", metavar="DIR",
-                        help="folder of the ngspice result cache and run folders (default: build in the project "
-                             "folder)")
-    parser.add_argument("--jobs", type=arguments.count("jobs"), metavar="N",
-                        help="refits at once, each in its own process (default: one per processor)")
-    args = parser.parse_args(argv)
-    options = [item for option in ("models", "build") if getattr(args, option)
+def command(args):
+    options = [item for option in ("project", "models", "build") if getattr(args, option)
                for item in (f"--{option}", getattr(args, option))]
 
     try:
@@ -224,9 +200,6 @@ def main(argv=None):
     except KernelError as error:
         print(f"refit-kernels: {error}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
-        print("refit-kernels: interrupted", file=sys.stderr)
-        return 130
     if failed:
         print(f"refit-kernels: {len(failed)} of {len(tasks)} refits differ or failed: {', '.join(failed)}",
               file=sys.stderr)
@@ -234,6 +207,3 @@ def main(argv=None):
     print(f"refit-kernels: all {len(tasks)} refits equal the committed model files")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

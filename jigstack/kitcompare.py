@@ -1,12 +1,11 @@
 import math
 import os
 import statistics
-import sys
 from dataclasses import dataclass
 
 from jigstack import device as dev
 from jigstack import kit as kits
-from jigstack import arguments, leakage, liberty, pending, spec
+from jigstack import leakage, liberty, pending, spec
 
 
 class CompareError(Exception):
@@ -80,15 +79,7 @@ def within(median, limits):
     return median <= limits.kit_median_error_pct
 
 
-def main(argv=None):
-    parser = arguments.Parser(prog="python -m jigstack.kitcompare")
-    parser.add_argument("--cell", action="append", dest="cells")
-    parser.add_argument("--pending")
-    parser.add_argument("--corner", action="append", dest="corners", required=True)
-    parser.add_argument("--models")
-    parser.add_argument("--jobs", type=int, help="prediction worker processes, by default one per core")
-    args = parser.parse_args(argv)
-
+def command(args):
     limits = spec.limits()
     kit = kits.Kit()
 
@@ -116,6 +107,3 @@ def main(argv=None):
         failed = failed or verdict != "pass"
     return 1 if failed else 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

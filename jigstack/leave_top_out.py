@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from jigstack import device as dev
-from jigstack import arguments, files, fit, leakage, pending, project, spec, sweeps, verify
+from jigstack import files, fit, leakage, pending, project, spec, sweeps, verify
 from jigstack.kit import Kit
 from jigstack.pool import JobError, Pool, SteppedError
 from jigstack.residuals import BUDGET_PCT, TERMS
@@ -280,27 +280,16 @@ def render(results, command, limits):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = arguments.Parser(prog="python -m jigstack.leave_top_out",
-                                     description="fit without the 100 C and 125 C sweeps and predict both")
-    parser.add_argument("--process", action="append", dest="processes", choices=("tt", "ss", "ff"),
-                        help="process to run, repeated (default: tt, ss and ff)")
-    parser.add_argument("--pending", metavar="FILE", help="pending list (default: signoff/pending)")
-    parser.add_argument("--report", default=REPORT, metavar="FILE", help=f"report to write (default: {REPORT})")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once, by default one per core")
-    args = parser.parse_args(argv)
-
-    command = arguments.command_line(["python", "-m", "jigstack.leave_top_out",
-                                      *(sys.argv[1:] if argv is None else argv)])
+def command(args):
     try:
-        report = project.path(args.report)
+        report = project.path(REPORT, args.report)
         files.check_output(report)
         limits = spec.limits()
         rows = pending.read(args.pending)
-        pool = Pool(root=project.path("build"), jobs=args.jobs or os.cpu_count())
+        pool = Pool(root=project.path("build", args.build), jobs=args.jobs or os.cpu_count())
         kit = Kit()
         results = [run(process, pool, kit, limits) for process in args.processes or ("tt", "ss", "ff")]
-        files.write_text(report, render(results, command, limits))
+        files.write_text(report, render(results, args.command_line, limits))
     except (LeaveTopOutError, JobError, fit.FitError, dev.ModelError, pending.PendingError, spec.SpecError,
             verify.VerifyError, files.WriteError, ValueError) as error:
         print(f"leave-top-out: {error}", file=sys.stderr)
@@ -315,6 +304,3 @@ def main(argv=None):
     print(f"report {report}")
     return 1 if failures else 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,12 +1,11 @@
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from jigstack import arguments, files, liberty
+from jigstack import files, liberty
 from jigstack.netlist import NetlistError, read
 
 DESIGN = Path(__file__).parent / "designs" / "majority_parity.v"
@@ -142,14 +141,7 @@ def map_design(library, design, top, yosys="yosys", workdir=None) -> Mapping:
         return _run(library, design, top, executable, Path(scratch), cells)
 
 
-def main(argv=None) -> int:
-    parser = arguments.Parser(
-        prog="python -m jigstack.mapping", description="Map a small design with each Liberty file given.")
-    parser.add_argument("--design", default=str(DESIGN))
-    parser.add_argument("--top", default=TOP)
-    parser.add_argument("libraries", nargs="+", metavar="LIB")
-    args = parser.parse_args(argv)
-
+def command(args):
     failed = False
     for library in args.libraries:
         try:
@@ -162,6 +154,3 @@ def main(argv=None) -> int:
         print(f"{library}: {args.top} maps to {sum(mapping.cells.values())} cells, {counts}")
     return 1 if failed else 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,7 +2,6 @@ import math
 import sys
 from dataclasses import dataclass
 
-from jigstack import arguments
 from jigstack import device as dev
 from jigstack import files, project
 from jigstack.kit import Kit
@@ -349,18 +348,7 @@ def write_report(path, fitted, runs, process="tt", temp=TEMPERATURE, vdd=VDD, in
 
 # command line
 
-def main(argv=None) -> int:
-    parser = arguments.Parser(
-        prog="jigstack paper",
-        description="Set the stack leakage forms of Gu and Elmasry against the fitted model and ngspice.",
-        epilog=arguments.EXIT_STATUSES)
-    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"),
-                        help="MOS corner of the kit (default: tt)")
-    arguments.add_run_options(parser)
-    parser.add_argument("--report", metavar="FILE",
-                        help="Markdown report to write (default: reports/paper_PROCESS.md in the project folder)")
-    args = parser.parse_args(argv)
-
+def command(args):
     try:
         report = project.path(f"reports/paper_{args.process}.md", args.report)
         model_file = dev.model_path(args.process, args.models)
@@ -383,6 +371,3 @@ def main(argv=None) -> int:
           f"report {report}")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

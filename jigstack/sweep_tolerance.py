@@ -1,11 +1,10 @@
 import math
 import numbers
-import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from jigstack import arguments, files, kit as kits, project, spec, sweeps
+from jigstack import files, kit as kits, project, spec, sweeps
 from jigstack.pool import STEPPED, FigureError, Pool, SteppedError
 
 REFERENCE_ABSTOL = sweeps.SWEEP_ABSTOL
@@ -14,7 +13,6 @@ ABSTOLS = (REFERENCE_ABSTOL, TRIAL_ABSTOL)
 LIMIT = 1e-3
 CURRENT_FAMILIES = ("sd", "ss", "gon", "edge", "junc", "diode", "ijd", "ijs")
 THRESHOLD_FAMILY = "vth"
-COMMAND = "python -m jigstack.sweep_tolerance"
 DEFAULT_BUILD = "build"
 DEFAULT_REPORT = "reports/sweep_tolerance.md"
 
@@ -135,17 +133,6 @@ def measure(pool, geometries, process, into, steady, temperatures=sweeps.FIT_TEM
     return Stepping(len(plan), stepped, count)
 
 
-def command_line(processes, build, report):
-    words = [COMMAND]
-    for process in processes:
-        words += ["--process", process]
-    if build not in (None, DEFAULT_BUILD):
-        words += ["--build", str(build)]
-    if report not in (None, DEFAULT_REPORT):
-        words += ["--report", str(report)]
-    return " ".join(words)
-
-
 def listing(words):
     words = list(words)
     if len(words) < 3:
@@ -253,14 +240,8 @@ def report(found, steady, stepping, processes, command, count):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = arguments.Parser(prog=COMMAND)
-    parser.add_argument("--process", action="append", required=True)
-    parser.add_argument("--jobs", type=int)
-    parser.add_argument("--build")
-    parser.add_argument("--report")
-    args = parser.parse_args(argv)
-    processes = list(dict.fromkeys(args.process))
+def command(args):
+    processes = list(dict.fromkeys(args.processes))
     path = project.path(DEFAULT_REPORT, args.report)
     files.check_output(path)
 
@@ -274,13 +255,9 @@ def main(argv=None):
         counts = ", ".join(f"{len(stepping[process].stepped[abstol])} stepped at {abstol}" for abstol in ABSTOLS)
         print(f"{process}: {stepping[process].decks} decks, {counts}", flush=True)
 
-    command = command_line(processes, args.build, args.report)
-    text = report(found, steady, stepping, processes, command, len(geometries))
+    text = report(found, steady, stepping, processes, args.command_line, len(geometries))
     files.write_text(path, text)
     print(verdict(found, processes))
     print(f"wrote {path} ({pool.ngspice_runs} ngspice runs)")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

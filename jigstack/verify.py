@@ -3,7 +3,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jigstack import arguments
 from jigstack import boolean, files, leakage, liberty, pending, project, spec, stacks, sweeps
 from jigstack.kit import Kit, states_from_kit
 from jigstack.library import LibraryError, cell_states, corner_of, library_name
@@ -549,39 +548,7 @@ def point_line(point, rows):
     return line
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    parser = arguments.Parser(
-        prog="jigstack playback", description="Play leakage views back against direct ngspice runs.",
-        epilog=arguments.EXIT_STATUSES)
-    parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
-                        help="cell to play back, repeatable (default: the cells of signoff/jigstack.toml)")
-    parser.add_argument("--process", help="play back the written corners of this process only (tt, ss or ff)")
-    parser.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
-                        help="written corner, such as typ_1p20V_25C, repeatable (default: every written corner)")
-    parser.add_argument("--temperature", action="append", type=arguments.number("C"), dest="temperatures",
-                        metavar="TEMPERATURE",
-                        help="extra temperature in C, repeatable (default: the extra temperatures of each supply)")
-    parser.add_argument("--library-folder", metavar="DIR",
-                        help="folder of the views read back at the written corners (default: build/lib in the "
-                             "project folder)")
-    parser.add_argument("--libraries", metavar="DIR",
-                        help="play back every library in this folder at the point its header names, with no "
-                             "extra temperatures")
-    parser.add_argument("--pending", metavar="FILE",
-                        help="pending list whose rows leave cells out (default: signoff/pending in the project "
-                             "folder)")
-    parser.add_argument("--limits", metavar="FILE",
-                        help="state limit and temperature ranges (default: spec/leakage_limits.toml in the "
-                             "project folder)")
-    parser.add_argument("--corner-file", metavar="FILE",
-                        help="written corners (default: signoff/jigstack.limits.toml in the project folder)")
-    arguments.add_run_options(parser)
-    parser.add_argument("--report", metavar="FILE",
-                        help="one report of every point, in place of reports/playback_PROCESS.md for each process")
-    args = parser.parse_args(argv)
-    command = arguments.command_line(["jigstack", "playback", *argv])
-
+def command(args):
     # an old report would read as this run's result if the playback stopped
     # on an error, so it is removed first
     if args.report:
@@ -626,7 +593,7 @@ def main(argv=None):
                 raise VerifyError(f"no written corner for {', '.join(str(path) for path in missing)}")
             written = {path: parts[path.stem.removeprefix("playback_")] for path in reports}
         for path, part in written.items():
-            write_report(part, path, command)
+            write_report(part, path, args.command_line)
     except Exception as error:
         print(f"playback stopped: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
@@ -642,6 +609,3 @@ def main(argv=None):
         print(f"  {failure}")
     return 1
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import arguments, cli, develop, device_playback, edit, fit, leakage, library, paper, pending, sweeps, verify
+from jigstack import arguments, cli, commands, convergence, develop, device_playback, edit, fit, kernels, kitcompare
+from jigstack import leakage, library, paper, pending, residuals, sweeps, verify
 from jigstack import device as dev
 from jigstack.develop import command_check_model, differences, dump, residual_line
 from jigstack.device import ModelError, model_path
@@ -185,14 +186,35 @@ def test_views_write_the_written_cells_at_the_written_corners(tmp_path, monkeypa
     assert [len(cells) for _, cells in written] == [7, 7, 7, 7, 8, 8, 7, 7, 8]
 
 
-def test_playback_and_paper_get_the_global_options(monkeypatch):
-    seen = {}
-    monkeypatch.setattr(verify, "main", lambda argv: seen.setdefault("playback", argv) and 0)
-    monkeypatch.setattr(paper, "main", lambda argv: seen.setdefault("paper", argv) and 0)
-    cli.main(["--jobs", "3", "--models", "other", "playback", "--temperature", "85"])
-    cli.main(["--models", "elsewhere", "paper"])
-    assert seen["playback"] == ["--models=other", "--jobs=3", "--temperature", "85"]
-    assert seen["paper"] == ["--models=elsewhere"]
+@pytest.mark.parametrize("argv, build, models, jobs", [
+    (["--jobs", "3", "--models", "other", "playback", "--temperature", "85"], None, "other", 3),
+    (["--models", "elsewhere", "paper", "--models", "here", "--jobs", "2"], None, "here", 2),
+    (["--build", "b", "--jobs", "4", "convergence"], "b", None, 4),
+    (["kit-median", "--corner", "typ_1p20V_25C", "--jobs", "1", "--models", "m"], None, "m", 1),
+])
+def test_a_run_option_reaches_the_step_before_or_after_its_name(monkeypatch, argv, build, models, jobs):
+    seen = []
+    for module in (verify, paper, convergence, kitcompare):
+        monkeypatch.setattr(module, "command", lambda args: seen.append(args) or 0)
+
+    assert cli.main(argv) == 0
+    (args,) = seen
+    assert (args.build, args.models, args.jobs) == (build, models, jobs)
+
+
+@pytest.mark.parametrize("argv, line", [
+    (["--jobs", "3", "playback"], "jigstack playback"),
+    (["--jobs", "3", "--models", "other", "convergence", "--jobs=2", "--report", "a b.md"],
+     "jigstack --models other convergence --report 'a b.md'"),
+    (["residuals", "--models", "m"], "jigstack residuals --models m"),
+])
+def test_a_step_gets_its_command_line_without_the_jobs(monkeypatch, argv, line):
+    seen = []
+    for module in (verify, convergence, residuals):
+        monkeypatch.setattr(module, "command", lambda args: seen.append(args.command_line) or 0)
+
+    assert cli.main(argv) == 0
+    assert seen == [line]
 
 
 def test_check_model_cuts_a_long_list_after_twenty_lines(tmp_path, monkeypatch, capsys):
@@ -253,6 +275,14 @@ def run(argv, capsys):
     (["paper"], "jigstack paper", ["ngspice runs at once", "(default: tt)", "(default: models in the project folder)"]),
     (["device-playback"], "jigstack device-playback", ["supply of the one point, in V",
                                                        "temperature of the one point, in C"]),
+    (["residuals"], "jigstack residuals", ["(default: reports/term_residual.md in the project folder)"]),
+    (["refit-kernels"], "jigstack refit-kernels", ["refits at once", "(default: tt, ss and ff)"]),
+    (["convergence"], "jigstack convergence", ["ngspice runs at once", "(default: reports/convergence.md in"]),
+    (["leave-top-out"], "jigstack leave-top-out", ["(default: reports/leave_top_out.md in the project folder)"]),
+    (["kit-median"], "jigstack kit-median", ["shipped corner", "(default: models in the project folder)"]),
+    (["mapping"], "jigstack mapping", ["(default: majority_parity)"]),
+    (["design-power"], "jigstack design-power", ["(default: a=1,b=0,c=1 and a=0,b=0,c=0)"]),
+    (["sweep-tolerance"], "jigstack sweep-tolerance", ["(default: reports/sweep_tolerance.md in the project"]),
 ])
 def test_help_names_the_program_the_units_and_the_defaults(capsys, argv, program, texts):
     status, out, err = run([*argv, "--help"], capsys)
@@ -264,8 +294,8 @@ def test_help_names_the_program_the_units_and_the_defaults(capsys, argv, program
         assert wanted in text
 
 
-@pytest.mark.parametrize("argv", [[], ["fit"], ["check-model"], ["views"], ["samples"], ["subset"], ["merge"],
-                                  ["edit"], ["view"], ["rescale"], ["playback"], ["paper"], ["device-playback"]])
+@pytest.mark.parametrize("argv", [[], ["subset"], ["merge"], ["edit"], ["view"], ["rescale"], ["coverage"],
+                                  *([name] for name in commands.DEVELOPER_STEPS)])
 def test_help_describes_every_option_and_subcommand(capsys, argv):
     # an option listed without text on its own line has no continuation line
     _, out, _ = run([*argv, "--help"], capsys)
@@ -291,6 +321,8 @@ def test_help_describes_every_option_and_subcommand(capsys, argv):
     (["--jobs", "four", "views"], "--jobs", "number of jobs"),
     (["--jobs", "0", "playback"], "--jobs", "number of jobs"),
     (["paper", "--jobs", "1.5"], "--jobs", "number of jobs"),
+    (["convergence", "--jobs", "0"], "--jobs", "number of jobs"),
+    (["design-power", "--vector", "a=2", "x.lib"], "--vector", "a=1,b=0,c=1"),
 ])
 def test_a_text_or_infinite_number_is_a_usage_error_naming_option_and_unit(capsys, argv, option, unit):
     status, out, err = run(argv, capsys)
@@ -360,9 +392,10 @@ def test_a_model_error_stops_a_subcommand_with_one_line_and_status_1(tmp_path, m
     (["views"], (develop, "command_views")),
     (["fit"], (develop, "command_fit")),
     (["subset", "in.lib", "--cells", "a", "-o", "out.lib"], (edit, "command_subset")),
-    (["--jobs", "1", "playback", "--cell", "sg13g2_nand3_1"], (verify, "main")),
-    (["paper"], (paper, "main")),
-    (["device-playback"], (device_playback, "main")),
+    (["--jobs", "1", "playback", "--cell", "sg13g2_nand3_1"], (verify, "command")),
+    (["paper"], (paper, "command")),
+    (["device-playback"], (device_playback, "command")),
+    (["refit-kernels"], (kernels, "run")),
 ])
 def test_an_interrupt_prints_one_line_and_exits_with_130(monkeypatch, capsys, argv, target):
     def interrupted(*args):
@@ -404,8 +437,9 @@ def test_the_help_lists_the_developer_steps_apart_from_the_user_subcommands(caps
         sections[lines[0]] = [name.group(1) for name in names if name and name.group(1) != "SUBCOMMAND"]
 
     assert sections["subcommands:"] == ["subset", "merge", "edit", "view", "rescale", "coverage"]
-    assert sections["developer steps, run by the Makefile:"] == ["fit", "check-model", "views", "samples", "playback",
-                                                                 "paper", "device-playback"]
+    assert sections["developer steps, run by the Makefile:"] == [
+        "fit", "residuals", "check-model", "refit-kernels", "views", "samples", "playback", "device-playback",
+        "convergence", "leave-top-out", "kit-median", "mapping", "design-power", "paper", "sweep-tolerance"]
 
 
 def test_the_coverage_help_has_a_description_and_the_exit_statuses(capsys):

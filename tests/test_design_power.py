@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import design_power, mapping, spec
+from jigstack import cli, design_power, mapping, spec
 from jigstack.design_power import (
     Comparison,
     PowerError,
@@ -10,7 +10,6 @@ from jigstack.design_power import (
     compare,
     flat_deck,
     liberty_sum,
-    main,
     opensta_leakage,
     parse_report,
 )
@@ -134,7 +133,7 @@ def test_missing_sta_fails(monkeypatch, pool, kit, limits):
 
 
 def test_missing_library_fails_the_command(tmp_path, capsys):
-    assert main(["--build", str(tmp_path / "build"), str(tmp_path / "missing.lib")]) == 1
+    assert cli.main(["design-power", "--build", str(tmp_path / "build"), str(tmp_path / "missing.lib")]) == 1
     assert "check stopped" in capsys.readouterr().out
 
 
@@ -143,7 +142,7 @@ def test_missing_or_garbled_limits_stop_the_command(tmp_path, capsys, text):
     limits = tmp_path / "leakage_limits.toml"
     if text is not None:
         limits.write_text(text)
-    assert main(["--build", str(tmp_path / "build"), "--limits", str(limits), str(COOL)]) == 2
+    assert cli.main(["design-power", "--build", str(tmp_path / "build"), "--limits", str(limits), str(COOL)]) == 2
     assert f"design leakage check stopped: {limits}" in capsys.readouterr().err
 
 

@@ -360,14 +360,16 @@ def test_single_device_run_matches_the_subthreshold_pair_and_mirrors(runs):
 # command line
 
 def test_device_playback_gets_the_global_options(monkeypatch):
-    seen = {}
-    monkeypatch.setattr(dp, "main", lambda argv: seen.setdefault("argv", argv) and 0)
+    seen = []
+    monkeypatch.setattr(dp, "command", lambda args: seen.append(args) or 0)
     cli.main(["--jobs", "3", "--models", "elsewhere", "device-playback", "--cell", "sg13g2_nor2_2"])
-    assert seen["argv"] == ["--models=elsewhere", "--jobs=3", "--cell", "sg13g2_nor2_2"]
+    (args,) = seen
+    assert (args.jobs, args.models, args.build, args.cells) == (3, "elsewhere", None, ["sg13g2_nor2_2"])
 
 
 def test_a_partial_point_is_refused(tmp_path, capsys):
-    status = dp.main(["--process", "ss", "--vdd", "1.08", "--report", str(tmp_path / "report.md")])
+    status = cli.main(["device-playback", "--process", "ss", "--vdd", "1.08", "--report",
+                       str(tmp_path / "report.md")])
 
     assert status == 1
     assert "--process, --vdd and --temperature together" in capsys.readouterr().err

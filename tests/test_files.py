@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import cli, files, liberty, paper, verify
+from jigstack import cli, files, liberty
 from jigstack.files import WriteError
 
 ROOT = Path(__file__).parents[1]
@@ -286,9 +286,9 @@ def test_samples_copy_the_built_libraries(tmp_path, capsys):
 
 def test_a_report_into_a_missing_folder_stops_before_the_run(tmp_path, capsys):
     report = tmp_path / "missing" / "playback.md"
-    assert verify.main(["--report", str(report)]) != 0
+    assert cli.main(["playback", "--report", str(report)]) != 0
     assert f"no folder {tmp_path / 'missing'}" in capsys.readouterr().err
-    assert paper.main(["--report", str(report)]) != 0
+    assert cli.main(["paper", "--report", str(report)]) != 0
     assert f"no folder {tmp_path / 'missing'}" in capsys.readouterr().err
     assert names(tmp_path) == []
 
@@ -297,6 +297,6 @@ def test_a_report_over_a_model_file_is_refused_and_the_file_kept(tmp_path, capsy
     models = tmp_path / "models"
     shutil.copytree(ROOT / "models", models)
     before = (models / "sg13g2_lv_tt.json").read_bytes()
-    assert paper.main(["--models", str(models), "--report", str(models / "sg13g2_lv_tt.json")]) != 0
+    assert cli.main(["paper", "--models", str(models), "--report", str(models / "sg13g2_lv_tt.json")]) != 0
     assert "it is the input" in capsys.readouterr().err
     assert (models / "sg13g2_lv_tt.json").read_bytes() == before

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from jigstack import kernels
+from jigstack import cli, kernels
 
 AVX512_MACHINE = ("fpu sse sse2 pni ssse3 fma sse4_1 sse4_2 avx f16c avx2 bmi1 bmi2 avx512f avx512dq avx512cd "
                   "avx512bw avx512vl")
@@ -53,7 +53,7 @@ def test_cpuinfo_without_a_readable_flags_line_fails(text):
 
 def test_a_missing_cpuinfo_fails_the_check(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(kernels, "CPUINFO", tmp_path / "cpuinfo")
-    assert kernels.main(["--jobs", "1"]) == 1
+    assert cli.main(["refit-kernels", "--jobs", "1"]) == 1
     assert "No such file" in capsys.readouterr().err
 
 
@@ -76,8 +76,8 @@ def test_a_numpy_target_that_is_still_dispatched_or_unknown_is_refused(target, m
 
 
 def test_a_setting_that_numpy_refuses_while_it_is_imported_fails(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "jigstack.kernels", "--models", str(tmp_path), "--refit", "ss"],
-                          env={**os.environ, "NPY_DISABLE_CPU_FEATURES": "X86_V2"}, capture_output=True,
+    command = [sys.executable, "-m", "jigstack.cli", "--models", str(tmp_path), "refit-kernels", "--refit", "ss"]
+    done = subprocess.run(command, env={**os.environ, "NPY_DISABLE_CPU_FEATURES": "X86_V2"}, capture_output=True,
                           text=True, check=False)
     assert done.returncode == 1
     assert "refit-kernels: During parsing environment variable" in done.stderr
@@ -88,7 +88,7 @@ def test_a_setting_that_numpy_refuses_while_it_is_imported_fails(tmp_path):
 def test_every_setting_is_read_back_and_each_failed_refit_is_named(tmp_path, capsys):
     # with no model files, every refit stops at once after its kernel was
     # read back from the libraries of its own process
-    assert kernels.main(["--process", "ss", "--models", str(tmp_path), "--jobs", "2"]) == 1
+    assert cli.main(["refit-kernels", "--process", "ss", "--models", str(tmp_path), "--jobs", "2"]) == 1
     out, err = capsys.readouterr()
     settings = names(kernels.this_machine())
     for index, setting in enumerate(settings, start=1):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import mapping
-from jigstack.mapping import MappingError, library_cells, main, map_design
+from jigstack import cli, mapping
+from jigstack.mapping import MappingError, library_cells, map_design
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "mapping"
@@ -95,7 +95,7 @@ def test_default_design_maps_from_any_folder(tmp_path, monkeypatch, capsys):
     library = (CASES / "two_input.lib").resolve()
     monkeypatch.chdir(tmp_path)
 
-    assert main([str(library)]) == 0
+    assert cli.main(["mapping", str(library)]) == 0
     assert capsys.readouterr().out.startswith(f"{library}: {TOP} maps to ")
 
 
@@ -177,7 +177,7 @@ def test_faulty_yosys_run_fails(tmp_path, output, status, netlist, reason):
 def test_main_reports_each_library_and_fails_on_any(capsys):
     good = CASES / "two_input.lib"
     bad = CASES / "inverter_only.lib"
-    status = main(["--design", str(DESIGN), "--top", TOP, str(good), str(bad)])
+    status = cli.main(["mapping", "--design", str(DESIGN), "--top", TOP, str(good), str(bad)])
     lines = capsys.readouterr().out.splitlines()
 
     assert status == 1
@@ -188,5 +188,5 @@ def test_main_reports_each_library_and_fails_on_any(capsys):
 
 
 def test_main_passes_when_every_library_maps(capsys):
-    assert main(["--design", str(DESIGN), "--top", TOP, str(CASES / "two_input.lib")]) == 0
+    assert cli.main(["mapping", "--design", str(DESIGN), "--top", TOP, str(CASES / "two_input.lib")]) == 0
     assert len(capsys.readouterr().out.splitlines()) == 1

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from jigstack import device as dev
-from jigstack import paper
+from jigstack import cli, paper
 from jigstack.kit import Device as KitDevice, Kit, Subcircuit
 from jigstack.paper import PaperError, lambert_x, paper_c, stack_ratios, vds3
 from jigstack.pool import Pool
@@ -207,7 +207,7 @@ def test_report_starts_with_the_generator_line(tmp_path, runs, fitted):
 def test_missing_model_file_fails_without_a_report(tmp_path):
     report = tmp_path / "paper.md"
 
-    assert paper.main(["--models", str(tmp_path / "none"), "--report", str(report)]) == 1
+    assert cli.main(["paper", "--models", str(tmp_path / "none"), "--report", str(report)]) == 1
     assert not report.exists()
 
 
@@ -218,7 +218,8 @@ def test_garbled_model_file_fails_and_removes_an_old_report(tmp_path):
     report = tmp_path / "paper.md"
     report.write_text("old\n")
 
-    assert paper.main(["--models", str(folder), "--report", str(report), "--build", str(tmp_path / "build")]) == 1
+    assert cli.main(["paper", "--models", str(folder), "--report", str(report),
+                     "--build", str(tmp_path / "build")]) == 1
     assert not report.exists()
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jigstack import device as dev
-from jigstack import residuals
+from jigstack import cli, residuals
 
 ROOT = Path(__file__).parent.parent
 
@@ -47,7 +47,8 @@ def test_missing_drain_figures_fail():
     del report["drain"]
 
     with pytest.raises(residuals.ResidualError, match="drain figures"):
-        residuals.render({"tt": ("models/sg13g2_lv_tt.json", {"residuals": {"geometry": report}})})
+        residuals.render({"tt": ("models/sg13g2_lv_tt.json", {"residuals": {"geometry": report}})},
+                         "jigstack residuals")
 
 
 def test_committed_report_equals_the_committed_model_files():
@@ -55,10 +56,10 @@ def test_committed_report_equals_the_committed_model_files():
                            json.loads(dev.model_path(process, ROOT / "models").read_text()))
                  for process in residuals.PROCESSES}
 
-    assert (ROOT / residuals.REPORT).read_text() == residuals.render(documents)
+    assert (ROOT / residuals.REPORT).read_text() == residuals.render(documents, "jigstack residuals")
 
 
 def test_a_missing_model_file_fails(tmp_path, capsys):
-    assert residuals.main(["--models", str(tmp_path), "--report", str(tmp_path / "report.md")]) == 1
+    assert cli.main(["residuals", "--models", str(tmp_path), "--report", str(tmp_path / "report.md")]) == 1
     assert "sg13g2_lv_tt.json" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from jigstack import arguments, commands
+from jigstack import arguments, cli, commands
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -108,7 +108,7 @@ def test_a_negative_temperature_reaches_the_playback(monkeypatch, tmp_path, caps
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(verify, "playback", playback)
 
-    status = verify.main(["--temperature", "-4e1", "--temperature=-2.5e1", "--report", str(tmp_path / "r.md")])
+    status = cli.main(["playback", "--temperature", "-4e1", "--temperature=-2.5e1", "--report", str(tmp_path / "r.md")])
 
     assert status == 1 and capsys.readouterr().err == "playback stopped: VerifyError: stopped here\n"
     assert seen["temperatures"] == [-40.0, -25.0]
@@ -120,7 +120,7 @@ def test_a_negative_temperature_reaches_the_playback(monkeypatch, tmp_path, caps
     (["jigstack", "playback", "--jobs=8"], "jigstack playback"),
     (["jigstack", "playback", "--jobs", "3", "--process", "tt"], "jigstack playback --process tt"),
     (["jigstack", "playback", "--process", "tt", "--jobs", "3"], "jigstack playback --process tt"),
-    (["python", "-m", "jigstack.convergence", "--report", "a b.md"], "python -m jigstack.convergence --report 'a b.md'"),
+    (["jigstack", "convergence", "--report", "a b.md"], "jigstack convergence --report 'a b.md'"),
     (["jigstack", "playback", "--jobsite", "x"], "jigstack playback --jobsite x"),
 ])
 def test_a_header_command_line_never_names_the_jobs(words, text):

@@ -9,7 +9,6 @@ from jigstack.sweep_tolerance import (
     CURRENT_FAMILIES,
     Stepping,
     changes,
-    command_line,
     relative_change,
     report,
     summarise,
@@ -87,7 +86,7 @@ def test_infinite_change_is_reported_and_wins_the_verdict():
     found = compared(sweep(diode_0=0.0), sweep(diode_0=1e-21))
     stepping = {"tt": Stepping(1, {"1e-18": ["deck"], "1e-16": []})}
 
-    text = report(found, summaries(), stepping, ["tt"], "python -m jigstack.sweep_tolerance --process tt", 1)
+    text = report(found, summaries(), stepping, ["tt"], "jigstack sweep-tolerance --process tt", 1)
 
     assert "| diode | 37 | infinite | deck | diode_0 | 0 | 1e-21 | 1 |" in text
     assert "None of the 11 threshold voltages moved." in text
@@ -131,19 +130,12 @@ def test_figure_of_no_family_fails():
         compared({"id_0": 1e-12}, {"id_0": 1e-12}, names=["id_0"])
 
 
-def test_command_line_names_every_process_and_only_changed_paths():
-    assert command_line(["tt", "ss", "ff"], "build", "reports/sweep_tolerance.md") == (
-        "python -m jigstack.sweep_tolerance --process tt --process ss --process ff")
-    assert command_line(["tt"], "other", "out.md") == (
-        "python -m jigstack.sweep_tolerance --process tt --build other --report out.md")
-
-
 def test_report_gives_the_threshold_move_and_the_decks_that_never_stepped():
     found = compared(sweep(vth_2=0.5), sweep(vth_2=0.5015), deck="stepped")
     steady = compared(sweep(), sweep(sd_0_0_0=2e-12), deck="steady")
     stepping = {"ff": Stepping(2, {"1e-18": ["stepped"], "1e-16": []}, 1)}
 
-    text = report(found, steady, stepping, ["ff"], "python -m jigstack.sweep_tolerance --process ff", 1)
+    text = report(found, steady, stepping, ["ff"], "jigstack sweep-tolerance --process ff", 1)
 
     assert "moved by at most 1.5 mV, in vth_2 of stepped (0.5 V at abstol 1e-18 and 0.5015 V at 1e-16)" in text
     assert "| ff | 2 | 1 | 0 |" in text
