@@ -162,7 +162,7 @@ def command(args):
         write_report(result, report, args.command_line)
     except Exception as error:
         print(f"convergence check stopped: {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
+        return 1
 
     total = sum(len(whens) for whens in result.runs.values())
     print(f"{total} direct runs at {len(result.points)} points, {len(result.stepped)} stepped, report {report}")

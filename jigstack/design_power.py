@@ -493,7 +493,7 @@ def command(args):
         pool = Pool(root=project.path("build", args.build), jobs=args.jobs)
     except (spec.SpecError, KitError, OSError, ValueError, project.ProjectError) as error:
         print(f"design leakage check stopped: {error}", file=sys.stderr)
-        return 2
+        return 1
 
     failed = False
     for library in args.libraries:

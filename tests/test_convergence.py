@@ -117,11 +117,11 @@ def test_check_lists_the_stepped_states_and_writes_the_report(tmp_path, kit):
     assert "| sg13g2_buf_1 | A&X | fast_1p32V_175C | Note: Starting dynamic gmin stepping | none |" in text
 
 
-def test_main_stops_on_a_missing_pending_file(tmp_path, capsys):
+def test_the_check_stops_on_a_missing_pending_file(tmp_path, capsys):
     report = tmp_path / "convergence.md"
     report.write_text("an earlier report\n")
 
-    assert cli.main(["convergence", "--pending", str(tmp_path / "missing"), "--report", str(report)]) == 2
+    assert cli.main(["convergence", "--pending", str(tmp_path / "missing"), "--report", str(report)]) == 1
     assert "missing" in capsys.readouterr().err
     assert not report.exists()
 

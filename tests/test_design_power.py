@@ -142,7 +142,7 @@ def test_missing_or_garbled_limits_stop_the_command(tmp_path, capsys, text):
     limits = tmp_path / "leakage_limits.toml"
     if text is not None:
         limits.write_text(text)
-    assert cli.main(["design-power", "--build", str(tmp_path / "build"), "--limits", str(limits), str(COOL)]) == 2
+    assert cli.main(["design-power", "--build", str(tmp_path / "build"), "--limits", str(limits), str(COOL)]) == 1
     assert f"design leakage check stopped: {limits}" in capsys.readouterr().err
 
 
