@@ -3,6 +3,8 @@ import math
 import re
 import shlex
 
+from jigstack.netlist import PLAIN
+
 EXIT_STATUSES = ("exit status: 0 when done, 1 on refused input or a failed check, 2 on a usage error, "
                  "130 when interrupted")
 
@@ -36,8 +38,6 @@ def count(what):
 
 
 def levels(text):
-    from jigstack.netlist import PLAIN
-
     found = {}
     for item in text.split(","):
         name, equals, level = item.strip().partition("=")

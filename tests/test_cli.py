@@ -354,6 +354,16 @@ def test_a_count_starts_at_one(text, taken):
             parse(text)
 
 
+def test_input_levels_are_read_by_name():
+    assert arguments.levels("a=1, b=0,c=1") == {"a": True, "b": False, "c": True}
+
+
+@pytest.mark.parametrize("text", ["a=1,a=0", "a=2", "a", "1a=1", "a=1,", ""])
+def test_input_levels_without_one_plain_name_and_level_each_are_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="is not a list such as a=1,b=0,c=1"):
+        arguments.levels(text)
+
+
 def test_refused_inputs_exit_with_status_1(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     report = str(tmp_path / "report.md")

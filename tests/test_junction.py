@@ -281,7 +281,7 @@ def test_residual_report_gives_the_least_and_greatest_share(cold, hot):
                        "largest_opposite_a": 0.0}
     document = {"residuals": {model.key: report}, "devices": [model.to_json()]}
 
-    text = residuals.render({"tt": ("models/sg13g2_lv_tt.json", document)})
+    text = residuals.render({"tt": ("models/sg13g2_lv_tt.json", document)}, "jigstack residuals")
 
     # 25 C lies 65/165 of the way from -40 C to 125 C
     assert (f"| tt | {model.key} | 0.3585 | 0.3000 to 0.4500 at -40 C | 0.3197 to 0.3515 | "
