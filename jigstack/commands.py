@@ -31,7 +31,7 @@ DEVELOPER_STEPS = {
 DETAILS = {
     "device-playback": "Each device is set at the terminal voltages that the state solver found. Without a point, "
                        "the characterised cells are played back at tt 1.2 V 25 C, ss 1.08 V 125 C and ff 1.32 V "
-                       "-40 C, and sg13g2_nor2_2 at the points of its playback misses and at ss 1.65 V 52 C.",
+                       "-40 C.",
     "refit-kernels": "Each refit runs in a Python process of its own.",
 }
 
