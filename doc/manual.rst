@@ -1089,6 +1089,39 @@ Sign-off and faults
      - the netlist reader doubles the length of XN1 of ``sg13g2_nand3_1``
      - the playback
 
+Package
+-------
+
+Each fact has one module that owns it, and a check imports the pipeline, never another check. A transistor geometry (``kit.Geometry``: type, w, l, ng and the diffusion figures) is one type from the netlist reader through the sweeps to the fitted model, whose key has the form ``sg13_lv_nmos:w=0.74u:l=0.13u:ng=1``. A netlist instance (``kit.Instance``) and a fitted model (``device.Device``) each hold one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - owns
+   * - ``spec.py``
+     - the locked limits, the corners and their names, the playback points and the accepted range of ``view`` and ``rescale``
+   * - ``pending.py``
+     - the grammar of ``signoff/pending``, and the cells, stepped runs and leave-top-out misses that its rows name
+   * - ``kit.py``, ``netlist.py``
+     - the kit's paths, Liberty header, LEF sizes, SPICE subcircuits with their geometries, and the states of a cell
+   * - ``pool.py``, ``progress.py``
+     - ngspice jobs, the deck-hash cache, and the progress lines
+   * - ``sweeps.py``, ``fit.py``, ``device.py``, ``kernels.py``
+     - the device sweeps, the fit, the fitted currents and the refit under each kernel
+   * - ``stacks.py``, ``leakage.py``
+     - the switch levels and the batched node solution, and the prediction of each state
+   * - ``direct.py``
+     - the direct-run deck of a cell state and its reading, which the playback, the convergence check, the leave-top-out run and the bench share
+   * - ``liberty.py``, ``boolean.py``, ``library.py``, ``edit.py``
+     - the Liberty reader and writer, ``when`` and ``function`` strings, the leakage views, and the editor's subcommands
+   * - ``verify.py``, ``convergence.py``, ``leave_top_out.py``, ``kitcompare.py``, ``mapping.py``, ``design_power.py``, ``device_playback.py``, ``paper.py``, ``residuals.py``, ``sweep_tolerance.py``
+     - one check or report each
+   * - ``cli.py``, ``commands.py``, ``develop.py``, ``arguments.py``
+     - the entry point, the one parser of every subcommand and step, the developer steps, and the shared options
+
+The tests build geometries, instances and fitted models through one factory, ``tests/transistors.py``, and the single-state solver that the batch is held to lives in ``tests/single_state.py``.
+
 Flow
 ----
 
@@ -1168,7 +1201,7 @@ The locked limits, the sign-off configuration and corner file, the pending list 
 Command line
 ------------
 
-``jigstack`` is the package's command, and the Makefile runs it as ``python -m jigstack.cli --jobs N``. The global options ``--project``, ``--build``, ``--models`` and ``--jobs`` stand before the subcommand, and every default path lies in the project folder. ``playback``, ``paper`` and ``device-playback`` get ``--build``, ``--models`` and ``--jobs`` passed on and also take them after the subcommand. ``jigstack --help`` lists the user subcommands (``subset``, ``merge``, ``edit``, ``view``, ``rescale`` and ``coverage``) and, in a section of their own, the developer steps that the Makefile runs (``fit``, ``check-model``, ``views``, ``samples``, ``playback``, ``paper`` and ``device-playback``). ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults.
+``jigstack`` is the package's command, and the Makefile runs every step through it as ``python -m jigstack.cli --jobs N STEP``. The run options ``--build``, ``--models`` and ``--jobs`` are defined once and are taken before or after the subcommand, and a step takes only those it uses. ``--project`` stands before the subcommand, and every default path lies in the project folder. ``jigstack --help`` lists the user subcommands (``subset``, ``merge``, ``edit``, ``view``, ``rescale`` and ``coverage``) and, in a section of their own, the developer steps that the Makefile runs (``fit``, ``residuals``, ``check-model``, ``refit-kernels``, ``views``, ``samples``, ``playback``, ``device-playback``, ``convergence``, ``leave-top-out``, ``kit-median``, ``mapping``, ``design-power``, ``paper`` and ``sweep-tolerance``). ``jigstack SUBCOMMAND --help`` gives the options of each with their units and defaults. A report names the command that wrote it in its first line, as ``jigstack`` with the whole command line less ``--jobs``. Only ``make bench`` runs a module of its own, ``python -m bench.speed``, with the same run options.
 
 The command loads only what its subcommand needs. ``--help`` and the file-level subcommands ``subset``, ``merge``, ``edit`` and ``coverage`` load neither scipy nor the fitting code, and only the developer steps that fit load them. In 11 runs of ``cd /tmp && jigstack --help </dev/null >/dev/null`` on two processors, the whole process took a median of 0.24 s of wall time and 0.24 s of CPU time, against 1.44 s and 1.70 s when every subcommand's modules were loaded at start.
 
@@ -1183,15 +1216,15 @@ The command loads only what its subcommand needs. ``--help`` and the file-level 
      - ``--project DIR``
      - project folder, as under Project folder
      - the folder above the installed package
-   * - any, before the subcommand
+   * - any step that uses it, before or after the subcommand
      - ``--build DIR``
      - folder of the ngspice result cache and run folders
      - ``build``
-   * - any, before the subcommand
+   * - any step that uses it, before or after the subcommand
      - ``--models DIR``
      - folder of the model files ``sg13g2_lv_PROCESS.json``
      - ``models``
-   * - any, before the subcommand
+   * - any step that uses it, before or after the subcommand
      - ``--jobs N``
      - ngspice runs at once, and for ``views`` the state-solving processes, a whole number of 1 or more
      - one per processor
