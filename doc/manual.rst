@@ -1092,7 +1092,7 @@ Sign-off and faults
 Package
 -------
 
-Each fact has one module that owns it, and a check imports the pipeline, never another check. A transistor geometry (``kit.Geometry``: type, w, l, ng and the diffusion figures) is one type from the netlist reader through the sweeps to the fitted model, whose key has the form ``sg13_lv_nmos:w=0.74u:l=0.13u:ng=1``. A netlist instance (``kit.Instance``) and a fitted model (``device.Device``) each hold one.
+Each fact has one module that owns it. The checks share the pipeline and the direct runs of ``direct.py``, and two take a part of another: the design leakage check maps its design through the mapping check's Yosys run, and the leave-top-out run takes the term list and budget of the residual report. A transistor geometry (``kit.Geometry``: type, w, l, ng and the diffusion figures) is one type from the netlist reader through the sweeps to the fitted model, whose key has the form ``sg13_lv_nmos:w=0.74u:l=0.13u:ng=1``. A netlist instance (``kit.Instance``) and a fitted model (``device.Device``) each hold one.
 
 .. list-table::
    :header-rows: 1
