@@ -1,3 +1,4 @@
+import ast
 import os
 import shutil
 import subprocess
@@ -137,3 +138,32 @@ def test_a_package_outside_a_project_asks_for_the_project_option(tmp_path, elsew
                       elsewhere, module)
     assert (result.returncode, messages(result)) == (0, "")
     assert written(elsewhere / "view.lib") == ["sg13g2_nand3_1"]
+
+
+def imported_modules(path):
+    # the jigstack modules that one source file imports, at any depth
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("jigstack"):
+            if node.module == "jigstack":
+                found.update(alias.name for alias in node.names)
+            else:
+                found.add(node.module.split(".")[1])
+        elif isinstance(node, ast.Import):
+            found.update(alias.name.split(".")[1] for alias in node.names if alias.name.startswith("jigstack."))
+    return found
+
+
+def test_no_module_of_the_package_imports_the_playback_verdict():
+    package = Path(__file__).parents[1] / "jigstack"
+    importers = sorted(path.name for path in package.glob("*.py") if "verify" in imported_modules(path))
+
+    assert importers == []
+
+
+def test_the_import_reader_sees_each_form_of_import(tmp_path):
+    source = tmp_path / "probe.py"
+    source.write_text("import jigstack.verify\nfrom jigstack import direct, spec\nfrom jigstack.pool import Job\n"
+                      "def late():\n    from jigstack import verify as check\n")
+
+    assert imported_modules(source) == {"verify", "direct", "spec", "pool"}
