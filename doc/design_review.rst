@@ -394,6 +394,51 @@ The release with the batched solver was run from a fresh clone as a new user wou
      - A failed row keeps its error. ``view`` and ``rescale`` leave its cell out and name it with the state and point, on standard error and in the library's comment, and the playback and leave-top-out record no prediction for that state.
      - ``tests/test_batch.py::test_a_row_past_its_iteration_count_fails_alone_in_a_batch_of_every_cell``, ``tests/test_edit.py::test_a_one_point_view_leaves_out_the_cell_of_a_row_past_its_iteration_count`` and ``test_view_and_rescale_name_an_unsolved_cell_with_its_state_and_point``. ``release:stack-nodes`` stays a listed miss in ``make playback``.
 
+Findings of the structure review of the batched-solver release
+---------------------------------------------------------------
+
+The same release was read for its structure, with its import graph and its repeated code. Checks imported checks, so the import graph was eleven levels deep, and several facts were held in more than one place. None of the fixes below changes a written value: the views, samples, model files and reports are the same bytes before and after, which ``make test`` in the working tree, ``make device-playback``, ``jigstack residuals`` and ``jigstack sweep-tolerance`` showed, with one exception named in row Y4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Y1
+     - ``verify.py`` (642 lines) held the editor's point policy, the direct-run decks that ``leave_top_out.py``, ``convergence.py`` and ``bench/speed.py`` imported from it, the off-stack listing, the playback verdict, its report and a command line, so ``edit.py`` imported a check.
+     - minor
+     - The direct-run decks and their reading are in ``direct.py``, and the accepted range, the playback points and the state comparison in ``spec.py``. ``verify.py`` (409 lines) keeps the verdict and its report.
+     - ``tests/test_project.py::test_no_module_of_the_package_imports_the_playback_verdict``, and the moved tests in ``tests/test_direct_runs.py`` and ``tests/test_spec.py``.
+   * - Y2
+     - ``kit.Device``, ``sweeps.Geometry`` and ``device.Device`` each declared type, w, l, ng and the diffusion figures, and the tests built models field by field in three places.
+     - minor
+     - ``kit.Geometry`` is the one type, held by each netlist instance and each fitted model. A model file whose key does not match its figures is refused. The tests build them through ``tests/transistors.py``.
+     - ``tests/test_device.py::test_committed_devices_write_back_as_read`` and ``test_load_fails_on_a_key_that_the_geometry_does_not_give``. ``check-model`` of tt, ss and ff within 1e-6, and ``tests/test_prediction_bits.py`` bit for bit.
+   * - Y3
+     - ``convergence.ROW`` and ``leave_top_out.ROW_PREFIX`` parsed pending-row keys beside ``pending.py``.
+     - minor
+     - ``pending.py`` alone reads the row grammar, and gives the stepped runs and leave-top-out misses that the rows name.
+     - ``tests/test_pending.py``: ``test_stepped_runs_read_their_rows``, ``test_a_garbled_direct_run_row_fails``, ``test_leave_top_out_misses_read_their_processes`` and ``test_a_leave_top_out_row_naming_no_process_fails``.
+   * - Y4
+     - The package held code that only tests called: ``stacks.solve``, ``design_power.liberty_sum`` and ``flat_deck``, ``device_playback.play``, the ``kit=None`` mode of ``states_from_kit`` and test-only parameters of ``accepted_range``. ``device_playback.NOR2_STATES`` kept the points of a miss that no longer misses, and the playback named a corner with a label such as "tt 1.2 V 85 C".
+     - minor
+     - The single-state solver is in ``tests/single_state.py``, and the flat design deck is rendered from a written library through ``design_power.library_circuit``. The accepted-range tests set the module's points instead of passing parameters. The ``sg13g2_nor2_2`` points were removed from the default device playback, which took 232 lines out of ``reports/device_playback.md``, every other line unchanged. A corner is always named as a corner (``typ_1p20V_85C``).
+     - ``tests/test_batch.py`` and ``tests/test_stacks.py`` against the single-state solver, ``tests/test_decks.py`` and ``tests/test_design_power.py`` on the flat deck, and ``tests/test_spec.py::test_a_range_without_a_corner_point_fails``. ``make device-playback``.
+   * - Y5
+     - Eleven modules had a ``__main__``, with three argument styles, and ``cli.py`` forwarded ``--build``, ``--models`` and ``--jobs`` by hand while ``arguments.add_run_options`` defined them again.
+     - minor
+     - Every step of the Makefile is a ``jigstack`` subcommand of one parser, and the run options are defined once and taken before or after the subcommand. ``convergence`` and ``design-power`` now end with status 1, not 2, when they stop.
+     - ``tests/test_cli.py``: a run option reaches the step before or after its name, a step's command line names no ``--jobs``, and the help of every step. ``tests/test_startup.py`` still holds the start-up and interrupt.
+   * - Y6
+     - The manual opened with 260 lines of flow, folders, options, exit statuses and progress before the device model. The README's CI times restated the review's, the 1e-6 rule was stated three times, and row P5 called the previous release's CI times its own.
+     - minor
+     - The manual opens with the device model, the stack solution and the views, and gives the package and the commands after the checks. The CI times are given once, in the CI time section below, and the 1e-6 rule once, in the manual's Reproducible refit section. Stale comments in ``device_playback.py``, ``verify.py`` and ``pool.py`` were removed.
+     - Reading of ``doc/manual.rst``, ``README.md`` and this table.
+
 Faults found in the first release
 ---------------------------------
 
