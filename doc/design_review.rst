@@ -397,7 +397,7 @@ The release with the batched solver was run from a fresh clone as a new user wou
 Findings of the structure review of the batched-solver release
 ---------------------------------------------------------------
 
-The same release was read for its structure, with its import graph and its repeated code. Checks imported checks, so the import graph was eleven levels deep, and several facts were held in more than one place. None of the fixes below changes a written value: the views, samples, model files and reports are the same bytes before and after, which ``make test`` in the working tree, ``make device-playback``, ``jigstack residuals`` and ``jigstack sweep-tolerance`` showed, with one exception named in row Y4.
+The same release was read for its structure, with its import graph and its repeated code. Checks imported checks, so the import graph was eleven levels deep, and several facts were held in more than one place. None of the fixes below changes a written value. The views, samples and model files are the same bytes before and after, and so are the reports, except for the command line that five of them name in their headers (row Y5) and the lines taken out of the device playback report (row Y4). ``make test`` in the working tree, ``make device-playback``, ``jigstack residuals`` and ``jigstack sweep-tolerance`` showed this.
 
 .. list-table::
    :header-rows: 1
