@@ -275,7 +275,7 @@ The goal is a prediction at one point that takes a hundredth of the CPU time of 
      - 243.79
      -
 
-The goal is not met, and ``release:speed-goal`` stands in the pending list. The prediction at one point took 11.65 ms a state in the bench run on commit ``5aa277d``, when each device model was still evaluated by a call of its own, and 2.75 to 2.95 ms in four runs since the batch evaluates every device in one bank call per iteration. The ratio moves mostly with the ngspice figure, which is the mean of only 40 decks. On the same solver it was 283.5 ms in a run on commit ``94a3303`` (a ratio of 99.5), 281.3 ms on commit ``df67d05`` (102.3) and 186.75 ms in the run above, while the mean over the 800 decks at 20 points stayed between 243 and 266 ms. Against that mean the one-point prediction stands at about 85.
+The goal is not met, and ``release:speed-goal`` stands in the pending list. The prediction at one point took 11.65 ms a state in the bench run on commit ``5aa277d``, when each device model was still evaluated by a call of its own, and 2.75 to 2.95 ms in four runs since the batch evaluates every device in one bank call per iteration. The ratio moves mostly with the ngspice figure, which is the mean of only 40 decks. On the same solver it was 283.5 ms in a run on commit ``0f6d51e`` (a ratio of 99.5, with five repeats of the prediction), 281.3 ms on commit ``df67d05`` (102.3) and 186.75 ms in the run above, while the mean over the 800 decks at 20 points stayed between 243 and 266 ms. Against that mean the one-point prediction stands at about 85.
 
 At one point the batch makes 21 bank calls, one for each of the 20 iterations of the slowest row and one at the solution, on at most 1084 probes. About two thirds of the prediction goes to the bank, a seventh to the Newton steps and a tenth to building the batch, in a profile of the one-point prediction outside the bench. At 20 points the bank is no faster than the per-model evaluation of commit ``4e61e9d``, which took 1.69 to 2.14 ms a state in the same profile against 1.92 to 2.28 ms.
 
