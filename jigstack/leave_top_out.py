@@ -275,6 +275,7 @@ def command(args):
         files.check_output(report)
         limits = spec.limits()
         rows = pending.read(args.pending)
+        pending.leave_top_out_misses(rows)
         pool = Pool(root=project.path("build", args.build), jobs=args.jobs or os.cpu_count())
         kit = Kit()
         results = [run(process, pool, kit, limits) for process in args.processes or ("tt", "ss", "ff")]

@@ -3,7 +3,7 @@ import pytest
 
 from jigstack import device as dev
 from jigstack import leave_top_out as lto
-from jigstack import spec
+from jigstack import cli, spec
 from jigstack.leave_top_out import LeaveTopOutError, NodeRow, Result, StateRow, TermRow
 from jigstack.pending import PendingError, Row
 from jigstack.pool import SteppedError
@@ -145,3 +145,15 @@ def test_the_report_gives_the_worst_term_and_the_count_over_budget(limits):
     text = lto.render([Result("tt", states=PASSED.states, terms=terms)], "command", limits)
     assert "| tt | diode | 125 | 3.00 | two | 1 of 2 |" in text
     assert "| none | | | | | | |" in text
+
+
+def test_a_garbled_row_stops_the_run_with_one_line_before_any_fit(tmp_path, capsys, monkeypatch):
+    listing = tmp_path / "pending"
+    listing.write_text("release:leave-top-out-typ   garbled\n")
+    monkeypatch.setattr(lto, "run", lambda *arguments: pytest.fail("the run started"))
+
+    status = cli.main(["leave-top-out", "--pending", str(listing), "--report", str(tmp_path / "report.md")])
+
+    assert status == 1
+    assert capsys.readouterr().err.splitlines() == ["leave-top-out: release:leave-top-out-typ: 'typ' is not a process"]
+    assert not (tmp_path / "report.md").exists()
