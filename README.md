@@ -15,6 +15,8 @@ The `jigstack` command subsets, merges and edits Liberty files, writes a leakage
     jigstack rescale sg13g2_stdcell_typ_1p20V_25C.lib --vdd 1.35 --temp 85 -o jigstack_sg13g2_typ_1p35V_85C.lib
     jigstack coverage design.v jigstack_sg13g2_typ_1p35V_85C.lib
 
+Every statement that a subcommand reads and does not change is written back with its own text, so a one-attribute edit of a kit library changes one line. `edit` sets an attribute that exists, adds one only with `--add`, and refuses a number that is not finite.
+
 `make venv` installs the command in `.venv/bin/`. It finds the locked limits, the pending list and the model files in the checkout that it was installed from, so it runs from any folder; `--project DIR` names another checkout. `jigstack --help` and `jigstack SUBCOMMAND --help` give every option with its unit.
 
 `view` and `rescale` accept a point only inside the range of its process's playback points, so that every accepted point lies between points that were compared with direct ngspice runs:
