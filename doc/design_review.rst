@@ -492,7 +492,7 @@ The first release was read against the project's rules after it landed. Each fau
 CI time
 -------
 
-The runs below were made from fresh clones with an empty ``HOME``. The batched-solver release (commit ``32aba1a``) ran on an AMD EPYC with eight cores, AVX2 and no AVX-512. The repairs of its review ran on an Intel Xeon at 2.0 GHz with eight cores and AVX-512: commit ``94a3303`` on all eight cores with the machine otherwise idle, and commit ``dd445c8``, which differs from it in the bench and the documents, pinned to two with ``taskset -c 0,1`` while other work ran on the other six. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``), and the refit release 9 min 12 s and 20 min 31 s (commits ``80b3c7a`` and ``de7a8ba``).
+The runs below were made from fresh clones with an empty ``HOME``. The batched-solver release (commit ``32aba1a``) ran on an AMD EPYC with eight cores, AVX2 and no AVX-512. The repairs of its review ran on an Intel Xeon at 2.0 GHz with eight cores and AVX-512, with the machine otherwise idle: commit ``ec3d829`` on all eight cores, and commit ``7e04b36``, which differs from it in the manual alone, pinned to two with ``taskset -c 0,1``. ``JOBS`` follows ``nproc``. The rest of each run, about 40 s, is the virtual environment. The release with nine corners took 12 min 49 s on eight cores and 34 min 10 s on two (commits ``60aeb66`` and ``75fe77e``), and the refit release 9 min 12 s and 20 min 31 s (commits ``80b3c7a`` and ``de7a8ba``).
 
 .. list-table::
    :header-rows: 1
@@ -505,53 +505,53 @@ The runs below were made from fresh clones with an empty ``HOME``. The batched-s
    * - ``make unit``
      - 126 s
      - 134 s
-     - 271 s
-     - 305 s
+     - 309 s
+     - 289 s
    * - ``make models`` (three fits, their checks and the nine views)
      - 132 s
      - 376 s
-     - 130 s
-     - 436 s
+     - 153 s
+     - 369 s
    * - ``make refit-kernels``
      - not a step
      - not a step
-     - 47 s
-     - 156 s
+     - 42 s
+     - 154 s
    * - ``make leave-top-out``
      - 33 s
      - 58 s
-     - 56 s
-     - 123 s
+     - 48 s
+     - 102 s
    * - ``make playback``
      - 40 s
      - 103 s
-     - 44 s
-     - 194 s
+     - 47 s
+     - 152 s
    * - ``make convergence``
      - 4 s
      - 9 s
-     - 4 s
-     - 15 s
+     - 5 s
+     - 12 s
    * - ``make rescale``
      - 9 s
      - 10 s
-     - 7 s
-     - 15 s
+     - 9 s
+     - 12 s
    * - ``make mapping``
      - 2 s
      - 2 s
-     - 2 s
      - 3 s
+     - 2 s
    * - ``make design-power``
      - 11 s
      - 9 s
      - 14 s
-     - 16 s
+     - 14 s
    * - ``make kit-median``
      - 3 s
      - 3 s
      - 5 s
-     - 6 s
+     - 4 s
    * - ``make paper``
      - 2 s
      - 1 s
@@ -560,17 +560,17 @@ The runs below were made from fresh clones with an empty ``HOME``. The batched-s
    * - ``signoff run signoff/rescale.toml``
      - 4 s
      - 9 s
-     - 5 s
-     - 17 s
+     - 6 s
+     - 13 s
    * - ``signoff run signoff/jigstack.toml``
      - 47 s, of which faults 34 s
      - 102 s, of which faults 62 s
-     - 53 s, of which faults 37 s
-     - 154 s, of which faults 84 s
+     - 57 s, of which faults 39 s
+     - 131 s, of which faults 71 s
    * - whole run
      - 7 min 16 s
      - 13 min 59 s
-     - 11 min 10 s
-     - 24 min 32 s
+     - 12 min 15 s
+     - 21 min 30 s
 
-The unit tests doubled, to 1568 of them, with the interrupt tests in subprocesses, the bit-for-bit prediction test, the text round trip of the kit's libraries and the kernel checks. ``make refit-kernels`` refits three processes under seven settings. The two-core run took 24.5 minutes of the 60 that CI allows, and it shared the machine with other work, which the slower playback and leave-top-out steps show.
+The unit tests more than doubled, to about 1630 of them, with the interrupt tests in subprocesses, the bit-for-bit prediction test, the text round trip of the kit's libraries and the kernel checks. ``make refit-kernels`` refits three processes under seven settings. The two-core run took 21.5 minutes of the 60 that CI allows. A two-core run of commit ``dd445c8``, before the structure repairs and with other work on the other six cores, took 24 min 32 s.

@@ -6,6 +6,8 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from jigstack.pool import block_interrupt
+
 CPUINFO = Path("/proc/cpuinfo")
 PROCESSES = ("tt", "ss", "ff")
 AVX512 = frozenset({"avx512f", "avx512cd", "avx512bw", "avx512dq", "avx512vl"})
@@ -169,7 +171,7 @@ def run(processes, jobs, options):
     tasks = [(setting, process) for setting in this_machine() for process in processes]
     runs = Runs()
     failed = []
-    with ThreadPoolExecutor(max_workers=jobs) as executor:
+    with ThreadPoolExecutor(max_workers=jobs, initializer=block_interrupt) as executor:
         try:
             futures = [executor.submit(runs.refit, setting, process, options) for setting, process in tasks]
 

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 import threading
@@ -224,6 +225,12 @@ class _Folders:
 
 class Stopped(Exception):
     pass
+
+
+def block_interrupt():
+    # a worker thread takes no Ctrl-C, because one that did would leave the
+    # main thread asleep in its wait for the runs, with nobody to stop them
+    signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
 
 
 class Pool:
@@ -571,7 +578,7 @@ class Pool:
         if not groups:
             return results
 
-        executor = ThreadPoolExecutor(max_workers=self.jobs)
+        executor = ThreadPoolExecutor(max_workers=self.jobs, initializer=block_interrupt)
         futures = {}
         try:
             for (key, _), indices in groups.items():

@@ -551,3 +551,20 @@ def test_an_interrupt_kills_the_running_ngspice_and_starts_no_other(tmp_path, mo
     assert stream.getvalue() == text
     assert not (tmp_path / "build" / "failed").exists() and not (tmp_path / "build" / "cache").exists()
     assert all(thread.daemon or thread is threading.main_thread() for thread in threading.enumerate())
+
+
+def test_a_worker_thread_blocks_the_interrupt_so_that_it_reaches_the_waiting_thread(tmp_path, monkeypatch):
+    masks = []
+    thread = threading.Thread(target=lambda: (pool_module.block_interrupt(),
+                                              masks.append(signal.pthread_sigmask(signal.SIG_BLOCK, []))))
+    thread.start()
+    thread.join()
+    assert signal.SIGINT in masks[0]
+    assert signal.SIGINT not in signal.pthread_sigmask(signal.SIG_BLOCK, [])
+
+    # every worker of a pool run starts with it
+    built = []
+    executor = pool_module.ThreadPoolExecutor
+    monkeypatch.setattr(pool_module, "ThreadPoolExecutor", lambda **options: built.append(options) or executor(**options))
+    assert Pool(tmp_path).run([divider("3k", "1k")])[0] == {"vout": pytest.approx(0.25)}
+    assert [options["initializer"] for options in built] == [pool_module.block_interrupt]
