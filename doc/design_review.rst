@@ -362,7 +362,7 @@ The release with the batched solver was run from a fresh clone as a new user wou
      - ``jigstack --help`` took 1.4 s of wall time here (1.6 to 1.9 s in the review), because ``cli.py`` imported ``scipy.optimize``, and an interrupt in that time printed a traceback from inside scipy's import. ``--temp -4e1`` was taken for an option.
      - serious
      - ``cli.py`` holds only the entry point, which imports the rest inside its interrupt handler. Each subcommand's module is imported when it runs, and scipy only by ``fit`` and ``check-model``. A negative number in any form is a value.
-     - ``tests/test_startup.py``: the help and the file-level subcommands load no scipy, an interrupt while numpy or scipy loads ends with one line and status 130 and leaves no file or cache record, an interrupt during a sweep kills its ngspice, and ``-4e1`` is a value. The help now takes 0.24 s of wall time. An interrupt before Python has finished its own start-up still prints Python's traceback, a listed miss of ``test_an_interrupt_before_the_first_statement_ends_with_one_line``.
+     - ``tests/test_startup.py``: the help and the file-level subcommands load no scipy, an interrupt while numpy or scipy loads ends with one line and status 130 and leaves no file or cache record, an interrupt during a sweep kills its ngspice, and ``-4e1`` is a value. The test of an interrupt during a sweep hung in 3 of 6 runs on one processor, because the kernel could hand the Ctrl-C to a worker thread of the pool while the main thread slept in its wait for the runs. The workers now block it, and the test passed 10 of 10 runs on one processor, with ``tests/test_pool.py::test_a_worker_thread_blocks_the_interrupt_so_that_it_reaches_the_waiting_thread``. The help now takes 0.24 s of wall time. An interrupt before Python has finished its own start-up still prints Python's traceback, a listed miss of ``test_an_interrupt_before_the_first_statement_ends_with_one_line``.
    * - X6
      - Without a terminal each process's sweep printed one line after about two minutes, and ``make test JOBS=3`` rewrote six committed reports whose only change was ``--jobs 3`` in their headers.
      - minor
