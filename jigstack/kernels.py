@@ -168,7 +168,10 @@ class Runs:
 
 
 def run(processes, jobs, options):
-    tasks = [(setting, process) for setting in this_machine() for process in processes]
+    settings_here = this_machine()
+    if not settings_here:
+        raise KernelError(f"{CPUINFO} names no processor flags of any kernel setting, so nothing would be refitted")
+    tasks = [(setting, process) for setting in settings_here for process in processes]
     runs = Runs()
     failed = []
     with ThreadPoolExecutor(max_workers=jobs, initializer=block_interrupt) as executor:

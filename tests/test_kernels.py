@@ -57,6 +57,15 @@ def test_a_missing_cpuinfo_fails_the_check(monkeypatch, tmp_path, capsys):
     assert "No such file" in capsys.readouterr().err
 
 
+def test_a_processor_with_no_flags_of_any_setting_fails_rather_than_refitting_nothing(monkeypatch, tmp_path, capsys):
+    cpuinfo = tmp_path / "cpuinfo"
+    cpuinfo.write_text("processor\t: 0\nflags\t\t: fpu vme sse sse2\n")
+    monkeypatch.setattr(kernels, "CPUINFO", cpuinfo)
+
+    assert cli.main(["refit-kernels", "--jobs", "1"]) == 1
+    assert "nothing would be refitted" in capsys.readouterr().err
+
+
 # the kernel in effect
 
 def test_another_openblas_kernel_than_the_running_one_is_refused():
