@@ -44,10 +44,13 @@ def test_every_rendered_deck_sets_one_thread_first_in_its_control_block(kit):
 
 
 def test_every_case_deck_sets_one_thread(kit):
+    checked = 0
     for path in CASES.rglob("*.sp"):
         text = path.read_text()
         if ".control" in text.splitlines():
             check_threads(text)
+            checked += 1
+    assert checked >= 10
 
 
 DIVIDER = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\n{setting}op\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
